@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, cell builds, tests and sign-off
+# ----------------------------------------------------------------------------
+
+VENV   = .venv
+PY     = $(VENV)/bin/python
+NIPIPE = $(VENV)/bin/nipipe
+CELLS  = npp_tap_1 npp_fill_1 npp_fill_2 npp_clkinv_2 npp_dor4_1
+
+STAMP        = $(VENV)/.nipipe-installed
+TAP_CELL     = npp_tap_1
+OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
+PYTEST_FLAGS =
+
+# .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
+.PHONY: all setup cells $(CELLS) pytest signoff test pictures clean
+.DELETE_ON_ERROR:
+
+all: setup .WAIT cells .WAIT signoff
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+setup: $(STAMP)
+
+$(PY):
+	python3.11 -m venv $(VENV)
+
+$(STAMP): pyproject.toml | $(PY)
+	$(PY) -m pip install --disable-pip-version-check -q -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+# The tap cell is built first because every other cell is judged beside it.
+cells: $(CELLS)
+
+$(TAP_CELL): $(STAMP)
+	$(NIPIPE) build $@
+
+$(OTHER_CELLS): $(TAP_CELL)
+	$(NIPIPE) build $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+pytest: $(STAMP)
+	$(PY) -m pytest -q $(PYTEST_FLAGS) tests
+
+signoff:
+	signoff run signoff/npp.toml
+
+test: cells .WAIT pytest .WAIT signoff
+
+# ----------------------------------------------------------------------------
+# Pictures and cleaning
+# ----------------------------------------------------------------------------
+
+pictures: $(STAMP)
+	$(PY) -m nipipe.views.picture
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* npp_fill_1: row fill, no devices
+.subckt npp_fill_1 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,10 @@
+// ---------------------------------------------------------------------------
+// npp_tap_1.v  Functional model, no logic
+// ---------------------------------------------------------------------------
+module npp_tap_1 (
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR
+);
+endmodule

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The table below holds the findings DR-1 to DR-8 of *Design review of the
+nipipe plan*, each with its failing case, its severity, the fix now in the
+plan (*nipipe architecture*) and the test or run that covers it. A step named
+in the last column is a step of the order of work (*nipipe architecture*,
+section 14), and its checks are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 11 29 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With CLK and B high, A rises on npp_dg_1 and Y should fall. The inner
+       inverter had already let X discharge at the clock edge, so Y stays at
+       1.8 V and logic fails at tt and ss (npp_dp_1 likewise with B low).
+     - Blocks the mission
+     - Every domino cell is positive-unate in every pin with no inverter
+       inside. npp_dp_1 takes A, A_N, B and B_N with
+       ``legal = "(A ^ A_N) & (B ^ B_N)"``, npp_dg_1 takes A_N and B_N, and
+       static inverters outside make the complement rails.
+     - Steps 2 and 3 (the P and G cells, then their logic, liberty and arcs
+       checks).
+   * - DR-2
+     - The lvt stack at 0.18 V leaks under 1 nA into about 4 fF, a droop of
+       under 1 mV in 5 ns even without a keeper, so the weakened-keeper fault
+       could never fail the row. The leakiest corner, ff at 75 C, was not run.
+     - Blocks the mission
+     - The keeper row is the noise margin, the highest DC input level at
+       which X stays within 10% of the supply through a 5 ns evaluation, at
+       least 0.5 V at every corner at 0 C and 75 C. The keeper is sized with
+       the OR width.
+     - Step 4 (the margin benches and the weakened-keeper fault).
+   * - DR-3
+     - On a clean clone the first ``nipipe build`` ran the drawn checks of
+       the whole library and failed on the cells not yet built, which stopped
+       make. Parallel builds also shared one output folder.
+     - Blocks the mission
+     - ``nipipe build`` judges one cell beside npp_tap_1 through
+       signoff/cell.toml with ``-D cell=CELL`` and its own output folder. CI
+       judges the library once, after every cell is built and cla8 is routed.
+     - ``make cells`` on a clean clone in .ci/run, which builds each cell
+       through ``nipipe build`` and starts no library-wide run.
+       tests/test_build.py::test_parallel_builds runs two ``nipipe build``
+       calls in parallel.
+   * - DR-4
+     - npp_dor9_1 at one corner needed about 4,400 transients on the kit's
+       grids, and the library at three corners about 149,000 (124 minutes on
+       2 cores). Each ngspice process spent about 8 s loading the models
+       through ``.lib``.
+     - Blocks the mission
+     - The models are loaded as the corner's .include lines. Delay tables are
+       5 by 5 over the range the block sees, constraint tables 2 by 2 or 3 by
+       3, and each constraint is a seeded bracketed search of at most six
+       short transients from a saved precharged state. The longest sessions
+       run first.
+     - Step 3 (the characteriser).
+   * - DR-5
+     - The 8-core stage targets of the plan added up to 42 minutes before
+       tests, path runs and the variant. On 2 cores the estimates ran from 70
+       to over 150 minutes against the 60-minute limit.
+     - Breaks a requirement
+     - Budgets are set and measured for 2 cores. The sweep, the comparison,
+       the path runs and the all-SVT variant are make targets of their own
+       that CI runs only while the budget allows, and an overrun is a pending
+       row with its figure, never a thinned check.
+     - The stage times of .ci/run, kept with the budgets of *nipipe
+       architecture*, section 13.
+   * - DR-6
+     - Listed in signoff/npp.toml, every _svt cell fails ``[routed]``
+       because the dual-Vt cla8 holds no instance of it. Left out,
+       ``signoff extract`` refuses it, so it cannot be characterised.
+     - Breaks a requirement
+     - The _svt cells have a configuration of their own, signoff/npp_svt.toml,
+       with its own ``[routed]`` block on the all-SVT cla8.
+     - Step 10 (the all-SVT variant).
+   * - DR-7
+     - A tapless cell has no metal on its wells, so a VPB label with a pin
+       shape lands on the VPWR rail. Magic merges VPB with VPWR while the
+       pfet bodies sit on an unlabelled well, and LVS fails on every tapless
+       cell.
+     - Costs rework
+     - VPB is labelled on 64/5 over the nwell and VNB on 64/59, with no
+       metal pin. The LEF writes them as well pins.
+     - The lvs item of npp_clkinv_2 in ``signoff run signoff/npp.toml``, and
+       tests/test_bulk_label.py, which applies tests/cases/vpb_on_rail.patch
+       to a copy and expects lvs to fail.
+   * - DR-8
+     - One pass of the dorN step needed about 94 minutes of tool time on 2
+       cores (characterisation 51, sign-off 20, flow 13, sweep 10) before any
+       drawing or debugging, and the all-SVT step about as much. Either is far
+       larger than a three-hour issue.
+     - Costs rework
+     - The order of work splits them.
+     - The split into steps 6 to 10.
+
+Second review
+-------------
+
+The second review of the plan, filed as an issue, worked five further cases
+through it. The table below gives each case and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - Failing case
+     - State
+   * - 1
+     - No run checks the coupling onto a held net that floats while the next
+       stage evaluates.
+     - Not built yet. The block and its extraction come in step 5.
+   * - 2
+     - After a held Y of 1 the keeper, gated by Y, is still off when
+       evaluation starts, so X begins the phase without a keeper.
+     - Not built yet. The margin benches come in step 4, and the bench must
+       start from both held Y states.
+   * - 3
+     - The output hold row is measured only at the largest load.
+     - The clocked nfet of the output stage goes next to Y, so a held Y is
+       isolated from the inner node during precharge. The bench (step 4, not
+       built yet) must still measure both the smallest real load and the
+       largest Liberty load.
+   * - 4
+     - The keeper row of npp_dp_1 with every input at the noise level tests
+       an easier state than a legal one, in which one rail of each pair is
+       high.
+     - Not built yet. The bench comes in step 4 and must hold one rail of
+       each pair high.
+   * - 5
+     - Two Vt band endings that the plan allowed break the 0.38 um spacing
+       when they meet, a piece stopping 0.19 um inside a side edge beside a
+       neighbour's piece that reaches it.
+     - Fixed. The rule table now requires a piece that stops short of a side
+       edge to stop at least the Vt spacing, 0.38 um, inside it, and the
+       reader refuses a smaller value (tests/test_template.py, the vt_inset
+       cases).

@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# build.py  Draws one cell, writes its views and runs its drawn checks
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+
+from nipipe import template
+from nipipe.layout import cells
+from nipipe.views import lef
+
+ROOT = template.ROOT
+DRAWN = "drc,abutment,lvs,pex,lef,original"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def views(cell, table=None):
+    t = template.load(table)
+    gds = cells.draw(cell, ROOT / "build" / "gds" / f"{cell}.gds", table=table)
+    lef.write_site(ROOT / "lef" / f"{t.site.name}.lef", t)
+    lef.write_cell(cell, gds, [tuple(pin) for pin in cells.CELLS[cell].pins],
+                   ROOT / "lef" / f"{cell}.lef", t)
+    return gds
+
+
+def build(cell):
+    if cell not in cells.CELLS:
+        print(f"nipipe build: unknown cell {cell}", file=sys.stderr)
+        return 2
+    try:
+        views(cell)
+    except lef.LefError as error:
+        print(f"nipipe build: {cell}: {error}", file=sys.stderr)
+        return 1
+
+    # extraction for characterisation, then the drawn checks of this cell beside the tap
+    extract = subprocess.run(["signoff", "extract", "signoff/npp.toml", cell], cwd=ROOT)
+    if extract.returncode:
+        print(f"nipipe build: signoff extract failed for {cell}", file=sys.stderr)
+        return extract.returncode
+    run = subprocess.run(["signoff", "run", "signoff/cell.toml", "-D", f"cell={cell}",
+                          "--only", DRAWN], cwd=ROOT)
+    return run.returncode

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------------------
+# cells.py  The npp cells, drawn from the npp PCells
+# ---------------------------------------------------------------------------
+from collections import namedtuple
+
+import math
+
+from nipipe import template
+from nipipe.layout import pcells
+from nipipe.layout.builder import Builder
+
+Pin = namedtuple("Pin", "name direction use")
+
+SUPPLY = [Pin("VGND", "inout", "ground"), Pin("VNB", "inout", "ground"),
+          Pin("VPB", "inout", "power"), Pin("VPWR", "inout", "power")]
+
+
+def _pins(before, after=()):
+    return [*before, *SUPPLY, *after]
+
+
+# ---------------------------------------------------------------------------
+# Tap and fill
+# ---------------------------------------------------------------------------
+def tap_1(table=None):
+    b = Builder("npp_tap_1", template.load(table).bands.tap.sites, kind="tap", table=table)
+    x = b.width / 2
+    b.tap(x, "p")
+    b.tap(x, "n")
+    return b
+
+
+def fill(sites):
+    def draw(table=None):
+        return Builder(f"npp_fill_{sites}", sites, kind="fill", table=table)
+    return draw
+
+
+# ---------------------------------------------------------------------------
+# Static clock inverter, two fingers
+# ---------------------------------------------------------------------------
+def clkinv_2(table=None):
+    b = Builder("npp_clkinv_2", 4, table=table)
+    t, r = b.t, b.t.rules
+    track = lambda i: template.li1_track(t, i)
+    edge = t.edges.diff_clear + r.licon_diff_enc[0] + r.licon / 2
+    contacts = [track(1), track(2), b.width - edge]
+    wn, wp = 0.64, t.bands.pdiff[1] - t.bands.pdiff[0]
+
+    gates = b.mos("n", "svt", wn, contacts)
+    b.mos("p", "svt", wp, contacts)
+    n_top = t.bands.ndiff[0] + wn + r.poly_endcap
+    p_bottom = t.bands.pdiff[0] - r.poly_endcap
+    for x in gates:
+        b.vline("poly", x, n_top - r.poly_endcap, p_bottom + r.poly_endcap)
+
+    # input pad at the left edge, strapped to both gates
+    level = template.met1_track(t, 5)
+    pad_x = r.poly_space / 2 + r.licon_poly_enc[0] + r.licon / 2
+    b.pad(pad_x, level, cover="y")
+    b.hline("poly", level, pad_x, gates[-1] + r.poly_width / 2)
+    pin_x1 = min(track(0) - r.mcon / 2, pad_x - r.licon / 2)
+    pin_x2 = max(track(0) + r.mcon / 2, pad_x + r.licon / 2)
+    low, high = template.met1_track(t, 2) - r.mcon / 2, template.met1_track(t, 9) + r.mcon / 2
+    b.li1(pin_x1, low, pin_x2, high)
+    b.port("A", pin_x1, low, pin_x2, high)
+
+    # supplies
+    for x in (contacts[0], contacts[2]):
+        b.vline("li1", x, 0.0, t.bands.ndiff[0] + wn / 2)
+        b.vline("li1", x, t.bands.pdiff[1] - wp / 2, b.height)
+
+    # output
+    y_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
+    y_high = t.bands.pdiff[1] - r.licon_diff_enc[1] + r.licon_li1_enc[1]
+    b.vline("li1", contacts[1], y_low, y_high)
+    b.port("Y", contacts[1] - r.li1_width / 2, y_low, contacts[1] + r.li1_width / 2, y_high)
+    return b
+
+
+# ---------------------------------------------------------------------------
+# Dual-Vt domino OR with a clocked output stage
+# ---------------------------------------------------------------------------
+def domino_or(n, w_eval=0.84, w_pre=0.64, w_out_n=0.64, vt_eval="lvt", vt_pre="hvt"):
+    def draw(table=None):
+        t = pcells.rules(str(table) if table else None)
+        r = t.rules
+        track = lambda i: template.li1_track(t, i)
+        level = lambda k: template.met1_track(t, k)
+        low_level, high_level = level(4), level(6)
+        edge = t.edges.diff_clear + r.licon_diff_enc[0] + r.licon / 2
+
+        # contact columns: foot source last, F and X alternating before it
+        inputs = [f"A{i + 1}" for i in range(n)]
+        nets = ["X" if (n - i) % 2 else "F" for i in range(n + 1)] + ["G"]
+        xs = [edge] + [track(k) for k in range(1, n + 2)]
+        g = xs[-1]
+        out = [g + 2 * t.site.width, g + 3 * t.site.width, g + 4 * t.site.width]
+        sites = math.ceil((out[-1] + edge - 1e-9) / t.site.width)
+        b = Builder(f"npp_dor{n}_1", sites, table=table)
+
+        # evaluation stack and foot
+        kinds = {"F": "low", "X": "high", "G": "low"}
+        gates = b.mos("n", vt_eval, w_eval, xs, licons=[kinds[v] for v in nets])
+        foot = gates[-1]
+        n_top = t.bands.ndiff[0] + w_eval
+        f_li = [x for x, v in zip(xs, nets) if v == "F"]
+        x_li = [x for x, v in zip(xs, nets) if v == "X"]
+        low_licon = t.bands.ndiff[0] + r.licon_diff_enc[1]
+        high_licon = n_top - r.licon_diff_enc[1] - r.licon
+        b.li1(f_li[0] - r.li1_width / 2, low_licon - r.licon_li1_enc[1],
+              f_li[-1] + r.li1_width / 2, low_licon + r.licon)
+        b.li1(x_li[0] - r.li1_width / 2, high_licon, g + r.li1_width / 2, high_licon + r.licon)
+        b.vline("li1", g, 0.0, low_licon + r.licon)
+
+        # precharge and keeper over the foot
+        p_top = t.bands.pdiff[1]
+        pre = b.mos("p", vt_pre, w_pre, [g - t.site.width, g, g + t.site.width])
+        p_low = p_top - w_pre
+        for x in (g - t.site.width, g + t.site.width):
+            b.vline("li1", x, p_low + w_pre / 2, b.height)
+        keeper = pre[1]
+
+        # output stage: Y, clocked nfet, M, X nfet, VGND; pfet aligned with the X nfet
+        wp = t.bands.pdiff[1] - t.bands.pdiff[0]
+        stage = b.mos("n", "svt", w_out_n, out)
+        b.mos("p", "svt", wp, out[1:])
+        clocked, x_gate = stage
+        b.vline("li1", out[2], 0.0, t.bands.ndiff[0] + w_out_n / 2)
+        b.vline("li1", out[2], p_top - wp / 2, b.height)
+
+        # poly: clock line from foot to precharge, clock run to the clocked nfet, X line
+        b.vline("poly", foot, n_top, p_low)
+        run_y = t.bands.ndiff[1] + r.poly_width
+        b.hline("poly", run_y, foot - r.poly_width / 2, clocked + r.poly_width / 2)
+        b.vline("poly", clocked, t.bands.ndiff[0] + w_out_n, run_y)
+        b.vline("poly", x_gate, t.bands.ndiff[0] + w_out_n, t.bands.pdiff[0])
+
+        # input pads, alternating levels, each pin along one met1 track
+        for i, (name, x) in enumerate(zip(inputs, gates[:-1])):
+            y = low_level if i % 2 == 0 else high_level
+            b.vline("poly", x, n_top, y)
+            b.pad(x, y)
+            left, right = xs[i] if i else track(0), xs[i + 1]
+            x1, x2 = left - r.mcon / 2, right + r.mcon / 2
+            b.li1(x1, y - r.licon / 2, x2, y + r.licon / 2)
+            b.port(name, x1, y - r.licon / 2, x2, y + r.licon / 2)
+
+        # clock pin on the clock run, reaching down one more track
+        clk_x = g + t.site.width
+        b.pad(clk_x, low_level)
+        clk_low = level(2) - r.mcon / 2
+        b.li1(clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
+        b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
+
+        # X wall from the evaluation drains to the precharge drain, met1 over to the X gate
+        keep_y = t.bands.npc[1] - r.npc_enc - r.licon / 2
+        x_pad_y = keep_y - r.licon - r.li1_space
+        b.vline("li1", g, high_licon, p_low + r.licon_diff_enc[1] + r.licon)
+        b.pad(x_gate, x_pad_y)
+        for x in (g, x_gate):
+            b.rect("mcon", x - r.mcon / 2, x_pad_y - r.mcon / 2, x + r.mcon / 2, x_pad_y + r.mcon / 2)
+        b.rect("met1", g - r.mcon / 2 - r.mcon_met1_enc[1], x_pad_y - r.mcon / 2 - r.mcon_met1_enc[0],
+               x_gate + r.mcon / 2 + r.mcon_met1_enc[1], x_pad_y + r.mcon / 2 + r.mcon_met1_enc[0])
+        b.label("X", g, (n_top + p_low) / 2)
+
+        # keeper pad beside the X wall, Y ties it to both output drains
+        keep_x = g + t.site.width
+        b.pad(keep_x, keep_y)
+        b.poly(keeper - r.poly_width / 2, keep_y - r.licon / 2 - r.licon_poly_enc[1],
+               keep_x, keep_y + r.licon / 2 + r.licon_poly_enc[1])
+        b.vline("poly", keeper, keep_y, p_low)
+        y_col = out[0]
+        y_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
+        b.vline("li1", y_col, y_low, keep_y + r.licon / 2)
+        b.li1(keep_x - r.licon / 2, keep_y - r.licon / 2, out[1] + r.li1_width / 2, keep_y + r.licon / 2)
+        b.vline("li1", out[1], keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
+        b.port("Y", y_col - r.li1_width / 2, y_low, y_col + r.li1_width / 2, keep_y + r.licon / 2)
+        return b
+    return draw
+
+
+# ---------------------------------------------------------------------------
+# Registry
+# ---------------------------------------------------------------------------
+Cell = namedtuple("Cell", "draw pins")
+
+CELLS = {
+    "npp_tap_1": Cell(tap_1, SUPPLY),
+    "npp_fill_1": Cell(fill(1), SUPPLY),
+    "npp_fill_2": Cell(fill(2), SUPPLY),
+    "npp_clkinv_2": Cell(clkinv_2, _pins([Pin("A", "input", "clock")], [Pin("Y", "output", "clock")])),
+    "npp_dor4_1": Cell(domino_or(4), _pins([Pin(f"A{i}", "input", "signal") for i in range(1, 5)]
+                                           + [Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
+}
+
+
+def draw(name, path, table=None):
+    builder = CELLS[name].draw(table)
+    builder.finish()
+    return builder.write(path)

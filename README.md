@@ -1,0 +1,69 @@
+# nipipe
+
+nipipe draws SKY130 standard cells for the critical path of cla8, an 8-bit
+pipelined dual-threshold domino carry-lookahead adder, writes their views and
+signs them off with the machine's `signoff` command. The circuits follow the
+paper "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold
+Voltage Domino Logic", sections II-B, II-D, II-E and III. The cells are drawn
+with klayout.db from the schematics in cells/.
+
+The library is not released while signoff/pending holds a row.
+
+## 1. Tools
+
+The following tools must be on the machine.
+
+| Tool                                       | Use                                                 |
+|--------------------------------------------|-----------------------------------------------------|
+| KLayout and its Python module (klayout.db) | Cell layout                                         |
+| Magic                                      | LEF views, plus DRC and extraction run by `signoff` |
+| Netgen                                     | LVS run by `signoff`                                |
+| ngspice 45                                 | Characterisation and margin benches                 |
+| Python 3.11                                | nipipe itself, in the venv .venv                    |
+| sky130A kit at $PDK_ROOT                   | Design rules, device models and kit cells           |
+| `signoff`                                  | Sign-off of the cells and of cla8                   |
+
+The last line printed by `signoff` is its verdict. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+## 2. Use
+
+On a fresh machine two commands set up and run everything.
+
+| Command     | Action                                                          |
+|-------------|-----------------------------------------------------------------|
+| `make`      | Creates the venv, builds every cell and signs off the library   |
+| `make test` | Builds every cell, runs pytest and signs off the library (CI)   |
+
+Both install nipipe and its pinned Python packages into .venv first, using
+`python3.11`. `make -j` builds the cells side by side once npp_tap_1 is done,
+because every other cell is judged beside the tap cell.
+
+A single cell is built and checked with
+
+    .venv/bin/nipipe build CELL
+
+which writes build/gds/CELL.gds, lef/CELL.lef and cells/CELL.v and then runs
+the drawn checks of that cell alone through signoff/cell.toml. The output and
+exit code of that `signoff` run are passed through unchanged. The whole
+library is judged by `signoff run signoff/npp.toml` (`make signoff`).
+
+## 3. Repository
+
+The repository is laid out as follows.
+
+| Path          | Contents                                                               |
+|---------------|------------------------------------------------------------------------|
+| nipipe/       | The Python package and its `nipipe` command                            |
+| template/     | npp.toml, the rule table                                               |
+| cells/        | CELL.spice schematics and CELL.v models                                |
+| lef/, lib/    | Committed LEF and Liberty views                                        |
+| designs/cla8/ | The generated gate netlist, RTL and testbenches                        |
+| flow/         | Platform, SDC, PDN and tap scripts for cla8                            |
+| benches/      | ngspice decks for margins and paths                                    |
+| signoff/      | Sign-off configurations, limits files and pending                      |
+| tests/        | pytest cases, fixtures and planted faults                              |
+| doc/          | Datasheet, design review and CI figures                                |
+| .ci/run       | CI entry, which runs the `make test` stages and prints signoff/pending |
+
+Build output goes to build/ and is never committed.
