@@ -49,9 +49,11 @@ $(OTHER_CELLS): $(TAP_CELL)
 # ----------------------------------------------------------------------------
 
 pytest: $(STAMP)
+	@echo "== stage pytest"
 	$(PY) -m pytest -q $(PYTEST_FLAGS) tests
 
 signoff:
+	@echo "== stage signoff"
 	signoff run signoff/npp.toml
 
 test: cells .WAIT pytest .WAIT signoff
