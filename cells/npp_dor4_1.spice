@@ -2,7 +2,7 @@
 .subckt npp_dor4_1 A1 A2 A3 A4 CLK VGND VNB VPB VPWR Y
 * precharge and keeper, high Vt
 XMPC X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMPK X Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMPK X K VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * evaluation network and clocked foot, low Vt
 XMN1 X A1 F VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMN2 X A2 F VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
@@ -13,4 +13,7 @@ XMNF F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMPO Y X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
 XMNC Y CLK M VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMNO M X VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+* keeper inverter, so the keeper is on whenever X is high, whatever Y holds
+XMPI K X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
+XMNI K X VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 .ends

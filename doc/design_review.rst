@@ -82,15 +82,15 @@ section 14), and its checks are not built yet.
      - Step 10 (the all-SVT variant).
    * - DR-7
      - A tapless cell has no metal on its wells, so a VPB label with a pin
-       shape lands on the VPWR rail. Magic merges VPB with VPWR while the
-       pfet bodies sit on an unlabelled well, and LVS fails on every tapless
-       cell.
+       shape lands on the VPWR rail. Magic merges VPB with VPWR, and LVS
+       fails on every tapless cell.
      - Costs rework
      - VPB is labelled on 64/5 over the nwell and VNB on 64/59, with no
        metal pin. The LEF writes them as well pins.
      - The lvs item of npp_clkinv_2 in ``signoff run signoff/npp.toml``, and
        tests/test_bulk_label.py, which applies tests/cases/vpb_on_rail.patch
-       to a copy and expects lvs to fail.
+       to a copy and expects lvs to fail. On 2026-12-20 signoff reported
+       "the ports VPB and VPWR are shorted" for the patched copy.
    * - DR-8
      - One pass of the dorN step needed about 94 minutes of tool time on 2
        cores (characterisation 51, sign-off 20, flow 13, sweep 10) before any
@@ -120,14 +120,28 @@ through it. The table below gives each case and its state.
    * - 2
      - After a held Y of 1 the keeper, gated by Y, is still off when
        evaluation starts, so X begins the phase without a keeper.
-     - Not built yet. The margin benches come in step 4, and the bench must
-       start from both held Y states.
+     - Fixed. The case held for the drawn npp_dor4_1 with the keeper gated by
+       Y: with every input at 0.5 V and 50 fF on Y, X fell 17.3% at
+       ff_000C_1v80 and 75 C, against 10%. The keeper is now gated by K, the
+       output of a small static inverter on X, so it is on whenever X is
+       high. The own row keeper_held_one_npp_dor4_1 runs that case at every
+       corner at 0 C and 75 C (4.2% at ff and 75 C), and the fault
+       keeper_from_y, the keeper gated by Y again in a copy, fails it. Both
+       figures are from ``signoff run signoff/npp.toml`` of 2026-12-20. The
+       locked keeper row (step 4) must still start from both held Y states.
    * - 3
      - The output hold row is measured only at the largest load.
-     - The clocked nfet of the output stage goes next to Y, so a held Y is
-       isolated from the inner node during precharge. The bench (step 4, not
-       built yet) must still measure both the smallest real load and the
-       largest Liberty load.
+     - Already handled in the drawing, and now a row. The clocked nfet of
+       the output stage is drawn next to Y, so a held Y is cut off from the
+       inner node during precharge. An ngspice run of the schematic with the
+       clocked nfet moved to the ground side (tt_025C_1v80, drain areas taken
+       as W times 0.29 um, deck not kept) showed the case: a held high Y fell
+       12.6% at 0.5 fF, 6.6% at 2 fF and none at 50 fF, against 1.1% for the
+       order as drawn. The own row hold_min_load_npp_dor4_1 holds the drawn
+       cell with one minimum inverter input as its load (1.8% at
+       ss_075C_1v80 in ``signoff run signoff/npp.toml`` of 2026-12-20). No
+       planted fault guards this row yet. The locked hold row (step 4) must
+       measure both loads.
    * - 4
      - The keeper row of npp_dp_1 with every input at the noise level tests
        an easier state than a legal one, in which one rail of each pair is
@@ -142,3 +156,32 @@ through it. The table below gives each case and its state.
        edge to stop at least the Vt spacing, 0.38 um, inside it, and the
        reader refuses a smaller value (tests/test_template.py, the vt_inset
        cases).
+
+
+Change to the plan
+------------------
+
+Case 2 changes the modified domino gate of *nipipe architecture*, section
+4, which gates the keeper by Y. The table below records the change in the
+form of the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 10 20 20
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Keeper gate
+     - Y holds its last value through precharge. After a held 1 the keeper
+       gated by Y is off at the start of evaluation, and a noisy input
+       discharges X before Y falls. At ff_000C_1v80 and 75 C, inputs at
+       0.5 V and 50 fF on Y, X fell 17.3%.
+     - Breaks a requirement
+     - The keeper pfet (pfet_01v8_hvt) is gated by K, the output of a static
+       inverter on X (pfet_01v8 1.16/0.15, nfet_01v8 0.64/0.15), drawn in
+       the output stage's diffusions. npp_dor4_1 grows from 11 to 12 sites.
+     - The own row keeper_held_one_npp_dor4_1 and the fault keeper_from_y
+       in signoff/npp.toml.

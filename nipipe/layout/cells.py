@@ -79,7 +79,7 @@ def clkinv_2(table=None):
 
 
 # ---------------------------------------------------------------------------
-# Dual-Vt domino OR with a clocked output stage
+# Dual-Vt domino OR with a clocked output stage and an X-driven keeper
 # ---------------------------------------------------------------------------
 def domino_or(n, w_eval=0.84, w_pre=0.64, w_out_n=0.64, vt_eval="lvt", vt_pre="hvt"):
     def draw(table=None):
@@ -95,7 +95,7 @@ def domino_or(n, w_eval=0.84, w_pre=0.64, w_out_n=0.64, vt_eval="lvt", vt_pre="h
         nets = ["X" if (n - i) % 2 else "F" for i in range(n + 1)] + ["G"]
         xs = [edge] + [track(k) for k in range(1, n + 2)]
         g = xs[-1]
-        out = [g + 2 * t.site.width, g + 3 * t.site.width, g + 4 * t.site.width]
+        out = [g + k * t.site.width for k in (2, 3, 4, 5)]
         sites = math.ceil((out[-1] + edge - 1e-9) / t.site.width)
         b = Builder(f"npp_dor{n}_1", sites, table=table)
 
@@ -121,20 +121,22 @@ def domino_or(n, w_eval=0.84, w_pre=0.64, w_out_n=0.64, vt_eval="lvt", vt_pre="h
             b.vline("li1", x, p_low + w_pre / 2, b.height)
         keeper = pre[1]
 
-        # output stage: Y, clocked nfet, M, X nfet, VGND; pfet aligned with the X nfet
+        # output stage and keeper inverter: Y, clocked nfet, M, X nfet, VGND, X nfet, K;
+        # the pfets share the X gate lines
         wp = t.bands.pdiff[1] - t.bands.pdiff[0]
         stage = b.mos("n", "svt", w_out_n, out)
         b.mos("p", "svt", wp, out[1:])
-        clocked, x_gate = stage
+        clocked, x_gate, k_gate = stage
         b.vline("li1", out[2], 0.0, t.bands.ndiff[0] + w_out_n / 2)
         b.vline("li1", out[2], p_top - wp / 2, b.height)
 
-        # poly: clock line from foot to precharge, clock run to the clocked nfet, X line
+        # poly: clock line from foot to precharge, clock run to the clocked nfet, X lines
         b.vline("poly", foot, n_top, p_low)
         run_y = t.bands.ndiff[1] + r.poly_width
         b.hline("poly", run_y, foot - r.poly_width / 2, clocked + r.poly_width / 2)
         b.vline("poly", clocked, t.bands.ndiff[0] + w_out_n, run_y)
-        b.vline("poly", x_gate, t.bands.ndiff[0] + w_out_n, t.bands.pdiff[0])
+        for x in (x_gate, k_gate):
+            b.vline("poly", x, t.bands.ndiff[0] + w_out_n, t.bands.pdiff[0])
 
         # input pads, alternating levels, each pin along one met1 track
         for i, (name, x) in enumerate(zip(inputs, gates[:-1])):
@@ -153,27 +155,35 @@ def domino_or(n, w_eval=0.84, w_pre=0.64, w_out_n=0.64, vt_eval="lvt", vt_pre="h
         b.li1(clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
         b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
 
-        # X wall from the evaluation drains to the precharge drain, met1 over to the X gate
+        # X wall from the evaluation drains to the precharge drain, met1 over to the X gates
         keep_y = t.bands.npc[1] - r.npc_enc - r.licon / 2
-        x_pad_y = keep_y - r.licon - r.li1_space
+        x_pad_y = level(5)
+        x_pad = out[2]
         b.vline("li1", g, high_licon, p_low + r.licon_diff_enc[1] + r.licon)
-        b.pad(x_gate, x_pad_y)
-        for x in (g, x_gate):
-            b.rect("mcon", x - r.mcon / 2, x_pad_y - r.mcon / 2, x + r.mcon / 2, x_pad_y + r.mcon / 2)
-        b.rect("met1", g - r.mcon / 2 - r.mcon_met1_enc[1], x_pad_y - r.mcon / 2 - r.mcon_met1_enc[0],
-               x_gate + r.mcon / 2 + r.mcon_met1_enc[1], x_pad_y + r.mcon / 2 + r.mcon_met1_enc[0])
+        b.pad(x_pad, x_pad_y)
+        pad_half = r.licon / 2 + r.licon_poly_enc[1]
+        b.poly(x_gate - r.poly_width / 2, x_pad_y - pad_half, k_gate + r.poly_width / 2, x_pad_y + pad_half)
         b.label("X", g, (n_top + p_low) / 2)
 
-        # keeper pad beside the X wall, Y ties it to both output drains
+        # keeper gate from the keeper inverter output K, which the held Y can't keep off
         keep_x = g + t.site.width
         b.pad(keep_x, keep_y)
-        b.poly(keeper - r.poly_width / 2, keep_y - r.licon / 2 - r.licon_poly_enc[1],
-               keep_x, keep_y + r.licon / 2 + r.licon_poly_enc[1])
+        b.poly(keeper - r.poly_width / 2, keep_y - pad_half, keep_x, keep_y + pad_half)
         b.vline("poly", keeper, keep_y, p_low)
+        k_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
+        k_high = t.bands.pdiff[1] - r.licon_diff_enc[1] + r.licon_li1_enc[1]
+        b.vline("li1", out[3], k_low, k_high)
+        for (x1, x2), y in (((g, x_pad), x_pad_y), ((keep_x, out[3]), keep_y)):
+            for x in (x1, x2):
+                b.rect("mcon", x - r.mcon / 2, y - r.mcon / 2, x + r.mcon / 2, y + r.mcon / 2)
+            b.rect("met1", x1 - r.mcon / 2 - r.mcon_met1_enc[1], y - r.mcon / 2 - r.mcon_met1_enc[0],
+                   x2 + r.mcon / 2 + r.mcon_met1_enc[1], y + r.mcon / 2 + r.mcon_met1_enc[0])
+
+        # Y from the clocked nfet drain up to the pfet drain
         y_col = out[0]
         y_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
         b.vline("li1", y_col, y_low, keep_y + r.licon / 2)
-        b.li1(keep_x - r.licon / 2, keep_y - r.licon / 2, out[1] + r.li1_width / 2, keep_y + r.licon / 2)
+        b.li1(y_col - r.li1_width / 2, keep_y - r.licon / 2, out[1] + r.li1_width / 2, keep_y + r.licon / 2)
         b.vline("li1", out[1], keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
         b.port("Y", y_col - r.li1_width / 2, y_low, y_col + r.li1_width / 2, keep_y + r.licon / 2)
         return b

@@ -43,27 +43,31 @@ A single cell is built and checked with
 
     .venv/bin/nipipe build CELL
 
-which writes build/gds/CELL.gds, lef/CELL.lef and cells/CELL.v and then runs
-the drawn checks of that cell alone through signoff/cell.toml. The output and
-exit code of that `signoff` run are passed through unchanged. The whole
-library is judged by `signoff run signoff/npp.toml` (`make signoff`).
+which writes build/gds/CELL.gds, lef/CELL.lef and lef/npp_site.lef, runs
+`signoff extract signoff/npp.toml CELL` (which writes
+build/extracted/CELL.spice) and then runs the drawn checks of that cell beside
+the tap cell through signoff/cell.toml. The output and exit code of that last
+`signoff` run are passed through unchanged. The Verilog models cells/CELL.v
+are committed sources like the schematics, and the build does not write them.
+The whole library is judged by `signoff run signoff/npp.toml` (`make
+signoff`).
 
 ## 3. Repository
 
 The repository is laid out as follows.
 
-| Path          | Contents                                                               |
-|---------------|------------------------------------------------------------------------|
-| nipipe/       | The Python package and its `nipipe` command                            |
-| template/     | npp.toml, the rule table                                               |
-| cells/        | CELL.spice schematics and CELL.v models                                |
-| lef/, lib/    | Committed LEF and Liberty views                                        |
-| designs/cla8/ | The generated gate netlist, RTL and testbenches                        |
-| flow/         | Platform, SDC, PDN and tap scripts for cla8                            |
-| benches/      | ngspice decks for margins and paths                                    |
-| signoff/      | Sign-off configurations, limits files and pending                      |
-| tests/        | pytest cases, fixtures and planted faults                              |
-| doc/          | Datasheet, design review and CI figures                                |
-| .ci/run       | CI entry, which runs the `make test` stages and prints signoff/pending |
+| Path          | Contents                                                                                              |
+|---------------|-------------------------------------------------------------------------------------------------------|
+| nipipe/       | The Python package and its `nipipe` command                                                           |
+| template/     | npp.toml, the rule table                                                                              |
+| cells/        | CELL.spice schematics and CELL.v models                                                               |
+| lef/, lib/    | Committed LEF and Liberty views                                                                       |
+| designs/cla8/ | The generated gate netlist, RTL and testbenches                                                       |
+| flow/         | Platform, SDC, PDN and tap scripts for cla8                                                           |
+| benches/      | ngspice decks for margins and paths                                                                   |
+| signoff/      | Sign-off configurations, limits files and pending                                                     |
+| tests/        | pytest cases, fixtures and planted faults                                                             |
+| doc/          | Datasheet, design review and CI figures                                                               |
+| .ci/run       | CI entry, which runs `make setup` and then `make test` and prints the stage times and signoff/pending |
 
 Build output goes to build/ and is never committed.
