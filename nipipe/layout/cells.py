@@ -1,9 +1,8 @@
 # ---------------------------------------------------------------------------
 # cells.py  The npp cells, drawn from the npp PCells
 # ---------------------------------------------------------------------------
-from collections import namedtuple
-
 import math
+from collections import namedtuple
 
 from nipipe import template
 from nipipe.layout import pcells
@@ -23,7 +22,8 @@ def _pins(before, after=()):
 # Tap and fill
 # ---------------------------------------------------------------------------
 def tap_1(table=None):
-    b = Builder("npp_tap_1", template.load(table).bands.tap.sites, kind="tap", table=table)
+    sites = pcells.rules(str(table) if table else None).bands.tap.sites
+    b = Builder("npp_tap_1", sites, kind="tap", table=table)
     x = b.width / 2
     b.tap(x, "p")
     b.tap(x, "n")
@@ -49,10 +49,8 @@ def clkinv_2(table=None):
 
     gates = b.mos("n", "svt", wn, contacts)
     b.mos("p", "svt", wp, contacts)
-    n_top = t.bands.ndiff[0] + wn + r.poly_endcap
-    p_bottom = t.bands.pdiff[0] - r.poly_endcap
     for x in gates:
-        b.vline("poly", x, n_top - r.poly_endcap, p_bottom + r.poly_endcap)
+        b.vline("poly", x, t.bands.ndiff[0] + wn, t.bands.pdiff[0])
 
     # input pad at the left edge, strapped to both gates
     level = template.met1_track(t, 5)

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # layers.py  SKY130 GDS layers used by the npp cells
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import klayout.db as db
 
 LAYERS = {
@@ -53,3 +55,23 @@ def add_centered(cell, name, x, y, width, height):
 
 def label(cell, name, text, x, y):
     cell.shapes(index(cell.layout(), name)).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+class GdsError(ValueError):
+    pass
+
+
+def read_cell(path, name):
+    """Reads a GDS and returns its layout and the named cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise GdsError(f"{path} has no cell {name}")
+    return layout, cell

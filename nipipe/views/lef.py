@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from nipipe import template
-from nipipe.layout.layers import LAYERS
+from nipipe.layout.layers import LAYERS, GdsError, read_cell
 
 MAGIC_RC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 
@@ -101,16 +101,10 @@ def _texts(cell, name):
 
 
 def _read_gds(cell, gds_path):
-    if not gds_path.is_file():
-        raise LefError(f"lef {cell}: no GDS at {gds_path}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LefError(f"lef {cell}: cannot read {gds_path}: {str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"lef {cell}: {gds_path} has no cell {cell}")
+        layout, top = read_cell(gds_path, cell)
+    except GdsError as error:
+        raise LefError(f"lef {cell}: {error}") from None
     boundary = _region(top, "boundary")
     if boundary.is_empty():
         layer, datatype = LAYERS["boundary"]

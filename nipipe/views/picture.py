@@ -6,8 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
+
+from nipipe.layout.layers import LAYERS, GdsError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 GDS_DIR = ROOT / "build" / "gds"
@@ -16,32 +17,10 @@ OUT_DIR = ROOT / "doc" / "pictures"
 HEIGHT = 400
 MARGIN = 0.05
 
-# drawing layers
-SHOWN = {
-    (65, 20),    # diff
-    (65, 44),    # tap
-    (66, 20),    # poly
-    (66, 44),    # licon1
-    (67, 20),    # li1
-    (67, 44),    # mcon
-    (68, 20),    # met1
-    (64, 20),    # nwell
-    (93, 44),    # nsdm
-    (94, 20),    # psdm
-    (78, 44),    # hvtp
-    (125, 44),   # lvtn
-}
-
-# label layers
-LABELS = {
-    (64, 5),     # nwell, VPB
-    (64, 59),    # substrate, VNB
-    (65, 6),     # diff
-    (65, 5),     # tap
-    (66, 5),     # poly
-    (67, 5),     # li1
-    (68, 5),     # met1
-}
+# drawing and label layers shown
+SHOWN = {LAYERS[name] for name in ("diff", "tap", "poly", "licon", "li1", "mcon", "met1",
+                                   "nwell", "nsdm", "psdm", "hvtp", "lvtn")}
+LABELS = {LAYERS[name] for name in ("nwell_label", "pwell_label", "li1_label", "met1_label")}
 
 
 class PictureError(Exception):
@@ -60,17 +39,10 @@ def layer_properties():
 
 def draw(gds, cell, png, lyp):
     gds, png = Path(gds), Path(png)
-    if not gds.is_file():
-        raise PictureError(f"missing GDS {gds}")
-
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PictureError(f"{gds} has no cell {cell}")
+        layout, top = read_cell(gds, cell)
+    except GdsError as error:
+        raise PictureError(str(error)) from None
     box = top.dbbox()
     if box.empty() or box.height() <= 0:
         raise PictureError(f"cell {cell} in {gds} is empty")
