@@ -17,9 +17,6 @@ from nipipe.layout.layers import LAYERS, GdsError, read_cell
 
 MAGIC_RC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 
-# A hang guard only: Magic reads a cell in a few seconds, and a time-out is a failure.
-MAGIC_TIMEOUT = 300
-
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
 SIGNAL_USES = {"signal", "clock"}
@@ -212,11 +209,8 @@ def _run_magic(cell, gds_path, ports, facts, t):
         shutil.copyfile(gds_path, work / f"{cell}.gds")
         script = work / "lef.tcl"
         script.write_text(_script(cell, f"{cell}.gds", f"{cell}.magic.lef", ports, facts, t))
-        try:
-            run = subprocess.run([*command, str(script)], cwd=work, stdin=subprocess.DEVNULL,
-                                 capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise LefError(f"lef {cell}: Magic did not finish in {MAGIC_TIMEOUT} s") from None
+        run = subprocess.run([*command, str(script)], cwd=work, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True)
         output = run.stdout + run.stderr
 
         # Magic exits with 0 after a script error, so only the last line of the script counts
