@@ -8,16 +8,20 @@ NIPIPE = $(VENV)/bin/nipipe
 CELLS  = npp_tap_1 npp_fill_1 npp_fill_2 npp_clkinv_2 npp_dor4_1 npp_dp_1 npp_dg_1 \
          npp_tspcdff_1
 
+# cells with Liberty, and their corners
+LIB_CELLS = npp_clkinv_2 npp_dor4_1 npp_dp_1 npp_dg_1
+CORNERS   = tt_25,ss_75,ff_0
+
 STAMP        = $(VENV)/.nipipe-installed
 TAP_CELL     = npp_tap_1
 OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
 PYTEST_FLAGS =
 
 # .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
-.PHONY: all setup cells $(CELLS) pytest signoff test pictures clean
+.PHONY: all setup cells $(CELLS) lib views pytest signoff test pictures clean
 .DELETE_ON_ERROR:
 
-all: setup .WAIT cells .WAIT signoff
+all: setup .WAIT cells .WAIT lib .WAIT signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -46,6 +50,25 @@ $(OTHER_CELLS): $(TAP_CELL)
 	$(NIPIPE) build $@
 
 # ----------------------------------------------------------------------------
+# Liberty and Verilog timing
+# ----------------------------------------------------------------------------
+
+# Every view is rebuilt under build/, and signoff's rebuilt check compares it
+# with the committed one. `make views` copies the rebuilt views over the
+# committed ones after a change that moves them.
+lib: $(STAMP)
+	@echo "== stage lib"
+	$(NIPIPE) char $(LIB_CELLS) --corners $(CORNERS) --out build/lib
+	mkdir -p build/verilog
+	cp cells/*.v build/verilog/
+	$(PY) -m nipipe.views.verilog --lib build/lib --models build/verilog $(LIB_CELLS)
+
+views:
+	cp build/lef/*.lef lef/
+	cp -r build/lib/. lib/
+	cp build/verilog/*.v cells/
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -57,7 +80,7 @@ signoff:
 	@echo "== stage signoff"
 	signoff run signoff/npp.toml
 
-test: cells .WAIT pytest .WAIT signoff
+test: cells .WAIT lib .WAIT pytest .WAIT signoff
 
 # ----------------------------------------------------------------------------
 # Pictures and cleaning

@@ -20,9 +20,10 @@ class BuildError(RuntimeError):
 def views(cell, table=None):
     t = template.load(table)
     gds = cells.draw(cell, ROOT / "build" / "gds" / f"{cell}.gds", table=table)
-    lef.write_site(ROOT / "lef" / f"{t.site.name}.lef", t)
+    # views go under build/; signoff's rebuilt check compares them with the committed ones
+    lef.write_site(ROOT / "build" / "lef" / f"{t.site.name}.lef", t)
     lef.write_cell(cell, gds, [tuple(pin) for pin in cells.CELLS[cell].pins],
-                   ROOT / "lef" / f"{cell}.lef", t)
+                   ROOT / "build" / "lef" / f"{cell}.lef", t)
     return gds
 
 

@@ -14,6 +14,12 @@ def main(argv=None):
     build.add_argument("cell")
     qa = commands.add_parser("qa", help="template and pin checks of built cells")
     qa.add_argument("cells", nargs="+", metavar="CELL")
+    char = commands.add_parser("char", help="characterise extracted cells into lib/CORNER/CELL.lib")
+    char.add_argument("cells", nargs="+", metavar="CELL")
+    char.add_argument("--corners", default="tt_25,ss_75,ff_0",
+                      help="comma-separated corners, such as tt_25,ss_75,ff_0")
+    char.add_argument("--jobs", type=int, default=None, help="corners run side by side")
+    char.add_argument("--out", default="lib", help="folder of the CORNER/CELL.lib files")
     args = parser.parse_args(argv)
 
     try:
@@ -23,6 +29,9 @@ def main(argv=None):
         if args.command == "qa":
             from nipipe.qa.run import run as run_qa
             return run_qa(args.cells)
+        if args.command == "char":
+            from nipipe.char.run import run as run_char
+            return run_char(args.cells, args.corners, jobs=args.jobs, out=args.out)
     except TemplateError as error:
         print(f"nipipe: {error}", file=sys.stderr)
         return 2

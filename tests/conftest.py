@@ -23,7 +23,7 @@ def project(tmp_path):
     return copy
 
 
-def nipipe(copy, *args):
-    env = dict(os.environ, PYTHONPATH=str(copy))
+def nipipe(copy, *args, env=None):
+    env = dict(os.environ, PYTHONPATH=str(copy), **(env or {}))
     return subprocess.run([sys.executable, "-m", "nipipe.cli", *args], cwd=copy, env=env,
                           capture_output=True, text=True)

@@ -502,7 +502,7 @@ def test_command_missing_gds(project):
 @pytest.mark.parametrize("damage", ["garbled", "missing", "other"])
 def test_command_bad_lef(project, damage):
     _views(project, "npp_clkinv_2")
-    path = project / "lef" / "npp_clkinv_2.lef"
+    path = project / "build" / "lef" / "npp_clkinv_2.lef"
     if damage == "garbled":
         shutil.copy(GARBLED, path)
     elif damage == "missing":
@@ -556,7 +556,7 @@ def test_build_fails_on_a_qa_finding_and_keeps_the_views(project):
     assert result.stdout.splitlines()[0] == "npp_clkinv_2: pins: pin A has no access point on the track grid"
     assert "the own QA failed" in result.stderr
     assert (project / "build" / "gds" / "npp_clkinv_2.gds").is_file()
-    assert "RECT 0.150 0.765 0.330 3.315" in (project / "lef" / "npp_clkinv_2.lef").read_text()
+    assert "RECT 0.150 0.765 0.330 3.315" in (project / "build" / "lef" / "npp_clkinv_2.lef").read_text()
 
 
 # ---------------------------------------------------------------------------

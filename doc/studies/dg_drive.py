@@ -2,34 +2,23 @@
 # dg_drive.py  Output drive of npp_dg_1 against the G fanout
 # ---------------------------------------------------------------------------
 # Runs on the extracted netlists in build/extracted; prints markdown tables.
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(ROOT))
+
+from nipipe.char.spice import model_lines  # noqa: E402
+
 CORNERS = {"tt_025C_1v80": ("tt", 25), "ss_075C_1v80": ("ss", 75)}
 LOADS_FF = [5, 10, 20, 40]
 VDD = 1.8
 
 
 def section(name):
-    # the corner's .include lines, because .lib on the whole file loads far slower
-    lines, inside = [], False
-    for line in LIB.read_text().splitlines():
-        text = line.strip()
-        if re.match(rf"\.lib\s+{name}\s*$", text):
-            inside = True
-        elif inside and text.startswith(".endl"):
-            return "\n".join(lines)
-        elif inside and text.startswith(".include"):
-            path = text.split(None, 1)[1].strip('"')
-            lines.append(f'.include "{LIB.parent / path}"')
-        elif inside and text:
-            lines.append(line)
-    raise SystemExit(f"dg_drive: no section {name} in {LIB}")
+    return "\n".join(model_lines(name))
 
 
 def netlist(cell, one_finger=False):

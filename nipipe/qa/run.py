@@ -21,7 +21,7 @@ def kind(cell):
 
 def paths(cell):
     root = template.ROOT
-    return root / "build" / "gds" / f"{cell}.gds", root / "lef" / f"{cell}.lef"
+    return root / "build" / "gds" / f"{cell}.gds", root / "build" / "lef" / f"{cell}.lef"
 
 
 def check_cell(cell, t, expected_pins=None):

@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# cells.py  What is characterised for each cell
+# ---------------------------------------------------------------------------
+import itertools
+import re
+from dataclasses import dataclass, field
+
+# input slews of every table (ns, 20 to 80%), the clock tree's and the
+# domino inputs' range in cla8; the last one is also max_transition
+SLEWS = [0.01, 0.04, 0.12, 0.3, 0.6]
+
+# loads as shares of the output's max_capacitance at the corner
+LOAD_SHARES = [0.01, 0.04, 0.12, 0.35, 1.0]
+
+# constraint tables: clock slew by data slew, at these indices of SLEWS
+CONSTRAINT_SLEWS = [1, 3]
+
+
+class CellUnknown(KeyError):
+    pass
+
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str                       # comb or domino
+    inputs: list                    # signal inputs in .subckt order
+    output: str
+    function: str                   # Liberty syntax
+    clock: str | None = None
+    pairs: dict = field(default_factory=dict)    # rail and its complement
+
+    @property
+    def data(self):
+        return [pin for pin in self.inputs if pin != self.clock]
+
+    def value(self, state):
+        return evaluate(self.function, state)
+
+    def legal(self, state):
+        return all(state[a] != state[b] for a, b in self.pairs.items())
+
+    def states(self):
+        """Every legal data vector, as dicts of 0 and 1."""
+        pins = self.data
+        vectors = (dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins)))
+        return [vector for vector in vectors if self.legal(vector)]
+
+    def partner(self, pin):
+        for a, b in self.pairs.items():
+            if pin == a:
+                return b
+            if pin == b:
+                return a
+        return None
+
+    def side_states(self, pin):
+        """Data vectors, with pin low, from which a rise of pin (and a fall of
+        its partner) raises the output."""
+        found = []
+        for state in self.states():
+            if state[pin] != 0:
+                continue
+            after = dict(state)
+            after[pin] = 1
+            partner = self.partner(pin)
+            if partner:
+                after[partner] = 0
+            if not self.value(state) and self.value(after):
+                found.append(state)
+        return found
+
+
+def evaluate(function, state):
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text)) - {"not", "and", "or"}
+    missing = names - set(state)
+    if missing:
+        raise KeyError(f"no value for {' '.join(sorted(missing))}")
+    return bool(eval(text, {"__builtins__": {}}, {name: bool(state[name]) for name in names}))
+
+
+def when(state):
+    return "&".join(("" if value else "!") + pin for pin, value in state.items())
+
+
+CELLS = {
+    "npp_clkinv_2": CellSpec("npp_clkinv_2", "comb", ["A"], "Y", "!A"),
+    "npp_dor4_1": CellSpec("npp_dor4_1", "domino", ["A1", "A2", "A3", "A4", "CLK"], "Y",
+                           "A1|A2|A3|A4", clock="CLK"),
+    "npp_dp_1": CellSpec("npp_dp_1", "domino", ["A", "A_N", "B", "B_N", "CLK"], "Y",
+                         "(A&B)|(A_N&B_N)", clock="CLK", pairs={"A": "A_N", "B": "B_N"}),
+    "npp_dg_1": CellSpec("npp_dg_1", "domino", ["A_N", "B_N", "CLK"], "Y", "A_N|B_N",
+                         clock="CLK"),
+}
+
+
+def spec(name):
+    if name not in CELLS:
+        raise CellUnknown(name)
+    return CELLS[name]

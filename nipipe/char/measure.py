@@ -1,0 +1,478 @@
+# ---------------------------------------------------------------------------
+# measure.py  Delay, slew, energy, constraint, leakage and capacitance runs
+# ---------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+from nipipe.char import cells as cellspec
+from nipipe.char.model import Arc, Constraint, Leakage, Pin, Table
+from nipipe.char.spice import CharError
+
+SETTLE = 0.05e-9          # quiet time before the first edge
+PUSH_OUT = 0.01           # a constraint holds while the output moves at most 1% later
+GLITCH = 0.05             # or, where it must not move, by at most 5% of the supply
+SEARCH_RUNS = 6           # transients per constraint point
+PREPARE_SLEW = 0.04e-9    # edges that set up a state before the measured edge
+CAP_RUNS = 8              # transients per max_capacitance search
+CAP_RANGE = (1e-15, 2e-12)
+
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+@dataclass
+class Edge:
+    at: float             # 50% crossing (s)
+    slew: float           # 20 to 80% (s)
+    to: float             # level after the edge (V)
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    @property
+    def start(self):
+        return self.at - self.ramp / 2
+
+    @property
+    def end(self):
+        return self.at + self.ramp / 2
+
+
+def wave_params(pin, level, edges):
+    name = pin.lower()
+    if len(edges) > 2:
+        raise CharError(f"{pin}: more than two edges")
+    params = {f"{name}_v0": level}
+    far = 1e-6
+    slots = list(edges) + [None] * (2 - len(edges))
+    last = level
+    for slot, edge in zip(("a", "b"), slots):
+        if edge is None:
+            params.update({f"{name}_t{slot}": far, f"{name}_r{slot}": 1e-11, f"{name}_v{slot}": last})
+            far += 1e-6
+        else:
+            params.update({f"{name}_t{slot}": edge.start, f"{name}_r{slot}": edge.ramp,
+                           f"{name}_v{slot}": edge.to})
+            last = edge.to
+    return params
+
+
+def pick_worst(delays):
+    """Key of the largest delay; a missing delay is an error, never a pick."""
+    if not delays:
+        raise CharError("no side state to compare")
+    for key, value in delays.items():
+        if value is None or not math.isfinite(value):
+            raise CharError(f"side state {key} gave no delay")
+    return max(delays, key=lambda key: (delays[key], str(key)))
+
+
+# ---------------------------------------------------------------------------
+# Bench on one session
+# ---------------------------------------------------------------------------
+class Bench:
+    def __init__(self, session, spec, corner):
+        self.session = session
+        self.spec = spec
+        self.vdd = corner.vdd
+        self.leak_watts = 0.0
+
+    @property
+    def transients(self):
+        return self.session.transients
+
+    def run(self, waves, load, y_start, stop, measures):
+        params = {}
+        for pin in self.spec.inputs:
+            level, edges = waves.get(pin, (0, []))
+            params.update(wave_params(pin, level * self.vdd if level in (0, 1) else level, edges))
+        out = self.spec.output.lower()
+        params[f"{out}_cl"] = load
+        params[f"{out}_ic"] = y_start * self.vdd
+        if self.spec.kind == "domino":
+            # the operating point at time 0 has X discharged only in an evaluation of a true function
+            start = {pin: waves.get(pin, (0, []))[0] for pin in self.spec.inputs}
+            discharged = start[self.spec.clock] == 1 and self.spec.value(start)
+            params["x_guess"] = 0.0 if discharged else self.vdd
+        step = max(1e-12, stop / 2000)
+        return self.session.transient(params, stop, measures, step=step)
+
+    def levels(self, state):
+        return {pin: (value, []) for pin, value in state.items()}
+
+    # -----------------------------------------------------------------------
+    # Output edge
+    # -----------------------------------------------------------------------
+    def output_edge(self, waves, load, y_start, trigger, rising, stop, window_start):
+        """Delay and 20 to 80% transition of the output after trigger (s), and
+        the supply energy from window_start to stop less leakage and CV2/2."""
+        out = self.spec.output.lower()
+        sense = "rise" if rising else "fall"
+        levels = {"t20": 0.2, "t50": 0.5, "t80": 0.8}
+        measures = {key: f"when v({out})={share * self.vdd:.6g} {sense}=1 td={window_start:.6g}"
+                    for key, share in levels.items()}
+        measures["charge"] = f"integ i(vdd) from={window_start:.6g} to={stop:.6g}"
+        measures["last"] = f"find v({out}) at={stop * 0.9999:.6g}"
+        for attempt in range(3):
+            values = self.run(waves, load, y_start, stop, measures)
+            final = values["last"]
+            settled = final is not None and (final > 0.95 * self.vdd if rising else final < 0.05 * self.vdd)
+            if None not in (values["t20"], values["t50"], values["t80"]) and settled:
+                break
+            stop = window_start + (stop - window_start) * 3
+            measures["charge"] = f"integ i(vdd) from={window_start:.6g} to={stop:.6g}"
+            measures["last"] = f"find v({out}) at={stop * 0.9999:.6g}"
+        else:
+            return None
+        delay = values["t50"] - trigger
+        transition = abs(values["t80"] - values["t20"])
+        supply = -values["charge"] * self.vdd
+        energy = supply - self.leak_watts * (stop - window_start) - 0.5 * load * self.vdd ** 2
+        return delay, transition, energy
+
+    # -----------------------------------------------------------------------
+    # Arc points
+    # -----------------------------------------------------------------------
+    def comb_point(self, pin, rising_in, slew, load, guess):
+        edge = Edge(SETTLE + slew / 0.6 / 2, slew, 1 if rising_in else 0)
+        edge_v = Edge(edge.at, slew, edge.to * self.vdd)
+        rising_out = self.spec.value({pin: edge.to})
+        waves = {pin: (1 - edge.to, [edge_v])}
+        stop = edge.end + guess
+        return self.output_edge(waves, load, 0 if rising_out else 1, edge.at, rising_out, stop,
+                                edge.start)
+
+    def clock_point(self, state, rising_out, slew, load, guess, before=None):
+        """CLK rise with the data at state. Where the output must fall, it is first
+        raised by an evaluation of the data before, then held through a precharge in
+        which the data move to state, so the inner nodes are as in use."""
+        clock = self.spec.clock
+        if rising_out or before is None:
+            edge = Edge(SETTLE + slew / 0.6 / 2, slew, self.vdd)
+            waves = self.levels(state)
+            waves[clock] = (0, [edge])
+        else:
+            precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
+            moves = precharge.end + 0.2e-9
+            edge = Edge(moves + 0.3e-9 + slew / 0.6 / 2, slew, self.vdd)
+            waves = {}
+            for pin in self.spec.data:
+                if before[pin] == state[pin]:
+                    waves[pin] = (state[pin], [])
+                else:
+                    waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
+            waves[clock] = (1, [precharge, edge])
+        stop = edge.end + guess
+        return self.output_edge(waves, load, 0 if rising_out else 1, edge.at, rising_out, stop,
+                                edge.start)
+
+    def data_point(self, pin, state, slew, load, guess, clock_slew):
+        clock = self.spec.clock
+        clock_edge = Edge(SETTLE + clock_slew / 0.6 / 2, clock_slew, self.vdd)
+        data_edge = Edge(clock_edge.end + 0.2e-9 + slew / 0.6 / 2, slew, self.vdd)
+        waves = self.levels(state)
+        waves[clock] = (0, [clock_edge])
+        waves[pin] = (0, [data_edge])
+        partner = self.spec.partner(pin)
+        if partner:
+            waves[partner] = (1, [Edge(data_edge.at, slew, 0.0)])
+        stop = data_edge.end + guess
+        return self.output_edge(waves, load, 0, data_edge.at, True, stop, data_edge.start)
+
+    # -----------------------------------------------------------------------
+    # max_capacitance
+    # -----------------------------------------------------------------------
+    def max_capacitance(self, point, limit):
+        """Load at which point(load) gives a transition of limit (s), by a
+        secant search on log load and log transition."""
+        def transition(load):
+            result = point(load)
+            if result is None:
+                raise CharError(f"{self.spec.name}: no output edge at {load * 1e15:.3g} fF")
+            return result[1]
+
+        low, high = CAP_RANGE
+        t_low, t_high = transition(low), transition(high)
+        if not t_low < limit < t_high:
+            raise CharError(f"{self.spec.name}: transition {limit * 1e9:.3g} ns not between "
+                            f"{t_low * 1e9:.3g} and {t_high * 1e9:.3g} ns over the load range")
+        for _ in range(CAP_RUNS - 2):
+            x0, x1 = math.log(low), math.log(high)
+            y0, y1 = math.log(t_low / limit), math.log(t_high / limit)
+            guess = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+            guess = min(max(guess, low * 1.001), high / 1.001)
+            value = transition(guess)
+            if value < limit:
+                low, t_low = guess, value
+            else:
+                high, t_high = guess, value
+            if high / low < 1.01:
+                break
+        # the side that meets the limit
+        return low
+
+    # -----------------------------------------------------------------------
+    # Leakage
+    # -----------------------------------------------------------------------
+    def leakage(self, state, clock_high):
+        """Supply power (W) at the DC operating point of a state."""
+        params = {}
+        levels = dict(state)
+        if self.spec.clock:
+            levels[self.spec.clock] = 1 if clock_high else 0
+        for pin in self.spec.inputs:
+            params.update(wave_params(pin, levels.get(pin, 0) * self.vdd, []))
+        if self.spec.kind == "domino":
+            # X kept high unless the function has discharged it while CLK is high
+            discharged = clock_high and self.spec.value(state)
+            params["x_guess"] = 0.0 if discharged else self.vdd
+        current = self.session.operating_point(params, "i(vdd)")
+        if current is None:
+            raise CharError(f"{self.spec.name}: no supply current for {levels}")
+        return -current * self.vdd
+
+    # -----------------------------------------------------------------------
+    # Pin capacitance and input pin energy
+    # -----------------------------------------------------------------------
+    def pin_charge(self, pin, state, slew, y_start=0):
+        """Charge into pin over its rise and over its fall, and the supply
+        energy of each, with the other inputs held at state and CLK low."""
+        waves = self.levels(state)
+        if self.spec.clock and pin != self.spec.clock:
+            waves[self.spec.clock] = (0, [])
+        rise = Edge(SETTLE + slew / 0.6 / 2, slew, self.vdd)
+        fall = Edge(rise.end + 0.6e-9 + slew / 0.6 / 2, slew, 0.0)
+        waves[pin] = (0, [rise, fall])
+        partner = self.spec.partner(pin)
+        if partner:
+            waves[partner] = (1, [Edge(rise.at, slew, 0.0), Edge(fall.at, slew, self.vdd)])
+        stop = fall.end + 0.6e-9
+        middle = rise.end + 0.6e-9
+        source = f"v_{pin.lower()}"
+        measures = {
+            "q_rise": f"integ i({source}) from={rise.start:.6g} to={middle:.6g}",
+            "q_fall": f"integ i({source}) from={middle:.6g} to={stop:.6g}",
+            "e_rise": f"integ i(vdd) from={rise.start:.6g} to={middle:.6g}",
+            "e_fall": f"integ i(vdd) from={middle:.6g} to={stop:.6g}",
+        }
+        values = self.run(waves, 1e-15, y_start, stop, measures)
+        if None in values.values():
+            raise CharError(f"{self.spec.name}: pin run of {pin} gave no figure")
+        return {
+            "rise_capacitance": -values["q_rise"] / self.vdd,
+            "fall_capacitance": values["q_fall"] / self.vdd,
+            "rise_power": -values["e_rise"] * self.vdd - self.leak_watts * (middle - rise.start),
+            "fall_power": -values["e_fall"] * self.vdd - self.leak_watts * (stop - middle),
+        }
+
+
+# ---------------------------------------------------------------------------
+# Constraint search
+# ---------------------------------------------------------------------------
+def search(probe, works_at, fails_at, runs=SEARCH_RUNS):
+    """Least offset that works, near a bracket seeded from the delay tables.
+    probe(offset) gives a figure at most 0 where the cell works and above 0
+    where it is disturbed. A bracket that holds no crossing is moved by its
+    width toward it; bisection and Illinois steps then alternate. The result
+    is the working end of the last bracket, and a search that finds no
+    crossing within its runs fails."""
+    if runs < 2:
+        raise CharError("a search needs at least two runs")
+    good, bad = works_at, fails_at
+    good_value, bad_value = probe(good), probe(bad)
+    used = 2
+    while good_value > 0 or bad_value <= 0:
+        if used >= runs:
+            where = "disturbed" if good_value > 0 else "works"
+            raise CharError(f"bracket holds no crossing: {where} at both ends "
+                            f"({good:.4g}, {bad:.4g}) after {used} runs")
+        width = good - bad
+        if good_value > 0:
+            bad, bad_value = good, good_value
+            good = good + width
+            good_value = probe(good)
+        else:
+            good, good_value = bad, bad_value
+            bad = bad - width
+            bad_value = probe(bad)
+        used += 1
+    side = None
+    for step in range(runs - used):
+        if step % 2 == 0:
+            share = 0.5
+        else:
+            # Illinois step on the figures, kept off the ends of the bracket
+            share = -good_value / (bad_value - good_value)
+            share = min(max(share, 0.05), 0.95)
+        offset = good + (bad - good) * share
+        value = probe(offset)
+        if value <= 0:
+            good, good_value = offset, value
+            if side == "good":
+                bad_value /= 2
+            side = "good"
+        else:
+            bad, bad_value = offset, value
+            if side == "bad":
+                good_value /= 2
+            side = "bad"
+    return good
+
+
+class Constraints:
+    """The four races of a domino data pin against CLK. Where the output must
+    move, a point works while the output crosses 50% no later than the
+    reference crossing pushed out by PUSH_OUT and ends at its rail; where it
+    must hold, while it moves by at most GLITCH of the supply."""
+
+    def __init__(self, bench, pin, state, delays):
+        self.bench = bench
+        self.pin = pin
+        self.state = state
+        self.delays = delays          # callables (slew) -> s: clock rise, clock fall, data rise
+        self.spec = bench.spec
+        self.vdd = bench.vdd
+        self.out = self.spec.output.lower()
+        self.load = None
+
+    def _waves(self, data_level, data_edges, clock_edges):
+        waves = self.bench.levels(self.state)
+        waves[self.pin] = (data_level, data_edges)
+        partner = self.spec.partner(self.pin)
+        if partner:
+            mirrored = [Edge(edge.at, edge.slew, self.vdd - edge.to) for edge in data_edges]
+            waves[partner] = (1 - data_level, mirrored)
+        waves[self.spec.clock] = (0, clock_edges)
+        return waves
+
+    def _reference(self, waves, y_start, trigger, after, rising, stop):
+        sense = "rise" if rising else "fall"
+        values = self.bench.run(waves, self.load, y_start, stop, {
+            "t50": f"when v({self.out})={0.5 * self.vdd:.6g} {sense}=1 td={after:.6g}"})
+        if values["t50"] is None:
+            raise CharError(f"{self.spec.name}: {self.pin} gave no reference edge")
+        return values["t50"] - trigger
+
+    def _late(self, waves, y_start, deadline, rising, stop, settle):
+        """Figure of a run that must move the output: above 0 if it crosses 50%
+        after the deadline, ends off its rail or moves back after settle."""
+        values = self.bench.run(waves, self.load, y_start, stop, {
+            "level": f"find v({self.out}) at={deadline:.6g}",
+            "low": f"min v({self.out}) from={settle:.6g} to={stop * 0.9999:.6g}",
+            "high": f"max v({self.out}) from={settle:.6g} to={stop * 0.9999:.6g}"})
+        if None in values.values():
+            raise CharError(f"{self.spec.name}: {self.pin} constraint run gave no level")
+        share = values["level"] / self.vdd
+        figure = 0.5 - share if rising else share - 0.5
+        # worst distance from the rail once settled, past GLITCH
+        away = (1 - values["low"] / self.vdd) if rising else values["high"] / self.vdd
+        if away > GLITCH:
+            figure = max(figure, away - GLITCH)
+        return figure
+
+    def setup_rising(self, clock_slew, data_slew, load):
+        # data falls before CLK rises: Y, held high, must fall on time
+        self.load = load
+        data_delay = self.delays["data_rise"](data_slew)
+        clock_delay = self.delays["clock_fall"](clock_slew)
+        ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
+        works, fails = _bracket(-(0.9 * data_delay + 0.1 * ramp_c),
+                                0.2 * data_delay + 0.05 * ramp_c + 15e-12)
+        clock_at = SETTLE + works + ramp_d + ramp_c / 2
+        stop = clock_at + ramp_c + 4 * clock_delay + 0.2e-9
+        clock = [Edge(clock_at, clock_slew, self.vdd)]
+        reference = self._reference(self._waves(0, [], clock), 1, clock_at, clock_at - ramp_c / 2,
+                                    False, stop)
+        deadline = clock_at + reference * (1 + PUSH_OUT)
+        settle = clock_at + 3 * reference + ramp_c / 2
+
+        def probe(offset):
+            waves = self._waves(1, [Edge(clock_at - offset, data_slew, 0.0)], clock)
+            return self._late(waves, 1, deadline, False, stop, settle)
+
+        return search(probe, works, fails)
+
+    def hold_rising(self, clock_slew, data_slew, load):
+        # data falls after CLK rose: Y must still rise on time
+        self.load = load
+        clock_delay = self.delays["clock_rise"](clock_slew)
+        ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
+        works, fails = _bracket(0.7 * clock_delay + 0.45 * ramp_d,
+                                0.15 * clock_delay + 0.1 * ramp_d + 15e-12)
+        clock_at = SETTLE + max(-fails, 0) + ramp_d + ramp_c / 2
+        stop = clock_at + ramp_c + works + 4 * clock_delay + 0.2e-9
+        clock = [Edge(clock_at, clock_slew, self.vdd)]
+        reference = self._reference(self._waves(1, [], clock), 0, clock_at, clock_at - ramp_c / 2,
+                                    True, stop)
+        deadline = clock_at + reference * (1 + PUSH_OUT)
+
+        def probe(offset):
+            data_at = clock_at + offset
+            settle = max(clock_at + 3 * reference + ramp_c / 2, data_at + ramp_d)
+            waves = self._waves(1, [Edge(data_at, data_slew, 0.0)], clock)
+            return self._late(waves, 0, deadline, True, stop, settle)
+
+        return search(probe, works, fails)
+
+    def setup_falling(self, clock_slew, data_slew, load):
+        # data rises before CLK falls: Y must rise on time and stay high
+        self.load = load
+        data_delay = self.delays["data_rise"](data_slew)
+        ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
+        works, fails = _bracket(0.7 * data_delay + 0.4 * ramp_c,
+                                0.15 * data_delay + 0.1 * ramp_c + 15e-12)
+        rise_at = SETTLE + ramp_c / 2
+        fall_at = rise_at + ramp_c + 0.2e-9 + works + ramp_d
+        stop = fall_at + ramp_c + 4 * data_delay + 0.3e-9
+        clock = [Edge(rise_at, clock_slew, self.vdd), Edge(fall_at, clock_slew, 0.0)]
+
+        def waves_at(offset):
+            return self._waves(0, [Edge(fall_at - offset, data_slew, self.vdd)], clock)
+
+        early = fall_at - works - ramp_d
+        reference = self._reference(waves_at(works + ramp_d), 0, early, early - ramp_d / 2, True,
+                                    stop)
+
+        def probe(offset):
+            deadline = fall_at - offset + reference * (1 + PUSH_OUT)
+            settle = max(fall_at - offset + 3 * reference, fall_at + ramp_c / 2)
+            return self._late(waves_at(offset), 0, deadline, True, stop, settle)
+
+        return search(probe, works, fails)
+
+    def hold_falling(self, clock_slew, data_slew, load):
+        # data rises after CLK fell: Y, low, must not move
+        self.load = load
+        data_delay = self.delays["data_rise"](data_slew)
+        ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
+        works, fails = _bracket(-(0.4 * data_delay + 0.09 * ramp_c + 0.07 * ramp_d),
+                                0.15 * data_delay + 0.05 * (ramp_c + ramp_d) + 15e-12)
+        rise_at = SETTLE + ramp_c / 2
+        fall_at = rise_at + ramp_c + 0.2e-9 + (data_delay + 2 * ramp_d)
+        stop = fall_at + works + ramp_d + 4 * data_delay + 0.3e-9
+        clock = [Edge(rise_at, clock_slew, self.vdd), Edge(fall_at, clock_slew, 0.0)]
+
+        def probe(offset):
+            data_at = fall_at + offset
+            waves = self._waves(0, [Edge(data_at, data_slew, self.vdd)], clock)
+            start = min(data_at, fall_at) - ramp_d
+            values = self.bench.run(waves, load, 0, stop, {
+                "peak": f"max v({self.out}) from={start:.6g} to={stop * 0.9999:.6g}"})
+            if values["peak"] is None:
+                raise CharError(f"{self.spec.name}: {self.pin} hold run gave no level")
+            return values["peak"] / self.vdd - GLITCH
+
+        return search(probe, works, fails)
+
+
+def _bracket(estimate, half):
+    """Working and failing ends around an estimate made from the delay tables."""
+    return estimate + half, estimate - half
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+def table(index_1, index_2, values):
+    return Table([round(x, 6) for x in index_1], [round(x, 6) for x in index_2], values)

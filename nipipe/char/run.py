@@ -1,0 +1,368 @@
+# ---------------------------------------------------------------------------
+# run.py  nipipe char: one ngspice process per corner
+# ---------------------------------------------------------------------------
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from nipipe.char import cells as cellspec
+from nipipe.char.measure import CharError, Bench, Constraints, pick_worst, table
+from nipipe.char.model import SHORT, CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin
+from nipipe.char.spice import Session
+from nipipe.qa import macro as lefmacro
+from nipipe.qa.shapes import QaError, UNIT
+
+ROOT = Path(__file__).resolve().parents[2]
+SUPPLY_PINS = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"),
+               ("VNB", "pwell")]
+
+# slowest first, so the longest session starts first
+ORDER = ["ss_075C_1v80", "tt_025C_1v80", "ff_000C_1v80"]
+
+# the output load of the constraint runs, that of the logic check
+CONSTRAINT_LOAD = 2e-15
+
+
+class UsageError(Exception):
+    pass
+
+
+def corners(text):
+    names = []
+    for word in text.split(","):
+        word = word.strip()
+        name = SHORT.get(word, word)
+        if name not in CORNERS:
+            raise UsageError(f"unknown corner {word!r}; known: {', '.join(SHORT)}")
+        if name not in names:
+            names.append(name)
+    return sorted(names, key=ORDER.index)
+
+
+# ---------------------------------------------------------------------------
+# One cell at one corner
+# ---------------------------------------------------------------------------
+def characterise(cell, corner_name, root=ROOT, log=None):
+    spec = cellspec.spec(cell)
+    corner = Corner.named(corner_name)
+    log = log or (lambda text: None)
+    area = _area(root, cell)
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    folder = root / "build" / "char" / cell / corner_name
+    internal = ["X"] if spec.kind == "domino" else []
+    session = Session(cell, netlist, corner, spec.inputs, [spec.output], folder, internal=internal)
+    with session:
+        bench = Bench(session, spec, corner)
+        model = CellModel(cell, corner, area, [], SUPPLY_PINS)
+        if spec.kind == "comb":
+            _combinational(bench, spec, model, log)
+        else:
+            _domino(bench, spec, model, log)
+        model.transients = session.transients
+    return model
+
+
+def _area(root, cell):
+    try:
+        macro = lefmacro.read(root / "build" / "lef" / f"{cell}.lef", cell)
+    except QaError as error:
+        raise CharError(str(error)) from None
+    return round(macro.width * UNIT * macro.height * UNIT, 6)
+
+
+def _leakage(bench, spec, model, clock_states):
+    items = []
+    for state in spec.states():
+        for clock in clock_states:
+            full = dict(state)
+            if spec.clock:
+                full = {**state, spec.clock: clock}
+            watts = bench.leakage(state, clock == 1)
+            items.append(Leakage(cellspec.when(full), round(watts * 1e9, 6)))
+    model.leakage = items
+    bench.leak_watts = sum(item.value for item in items) / len(items) * 1e-9
+
+
+def _grid(bench, point, slews, loads):
+    """Delay, transition and energy tables over slews by loads."""
+    delay, transition, energy = [], [], []
+    for slew in slews:
+        rows = ([], [], [])
+        for load in loads:
+            result = point(slew * 1e-9, load * 1e-12)
+            if result is None:
+                raise CharError(f"{bench.spec.name}: no output edge at slew {slew} ns, "
+                                f"load {load} pF")
+            for row, value, scale in zip(rows, result, (1e9, 1e9, 1e12)):
+                row.append(round(value * scale, 6))
+        delay.append(rows[0])
+        transition.append(rows[1])
+        energy.append(rows[2])
+    return delay, transition, energy
+
+
+def _loads(max_cap_pf):
+    return [float(f"{max_cap_pf * share:.3g}") for share in cellspec.LOAD_SHARES]
+
+
+def _guess(slew, load):
+    # window after the input edge, from a 20 kohm driver; a short one is extended and rerun
+    return 0.3e-9 + 20e3 * load + 2 * slew
+
+
+# ---------------------------------------------------------------------------
+# Static cell
+# ---------------------------------------------------------------------------
+def _combinational(bench, spec, model, log):
+    _leakage(bench, spec, model, [None])
+    pin = spec.inputs[0]
+    slews = cellspec.SLEWS
+    limit = slews[-1] * 1e-9
+
+    def worst_transition(load):
+        results = [bench.comb_point(pin, rising, limit, load, _guess(limit, load))
+                   for rising in (True, False)]
+        if None in results:
+            return None
+        return max(results, key=lambda item: item[1])
+
+    max_cap = bench.max_capacitance(worst_transition, limit)
+    loads = _loads(max_cap * 1e12)
+    log(f"max_capacitance {max_cap * 1e15:.1f} fF")
+    tables, power = {}, {}
+    for rising_in, out_edge in ((False, "rise"), (True, "fall")):
+        delay, transition, energy = _grid(
+            bench, lambda s, c: bench.comb_point(pin, rising_in, s, c, _guess(s, c)), slews, loads)
+        tables[f"cell_{out_edge}"] = table(slews, loads, delay)
+        tables[f"{out_edge}_transition"] = table(slews, loads, transition)
+        power[f"{out_edge}_power"] = table(slews, loads, energy)
+    model.arcs.append(Arc(spec.output, pin, "combinational", "negative_unate", tables, power))
+    charge = bench.pin_charge(pin, {}, slews[1] * 1e-9)
+    model.pins = [_input(pin, charge),
+                  Pin(spec.output, "output", function=spec.function,
+                      max_capacitance=round(max_cap * 1e12, 6), max_transition=slews[-1])]
+
+
+def _input(pin, charge, clock=False, power=None, index=None):
+    rise = charge["rise_capacitance"] * 1e12
+    fall = charge["fall_capacitance"] * 1e12
+    return Pin(pin, "input", capacitance=round(max(rise, fall), 6),
+               rise_capacitance=round(rise, 6), fall_capacitance=round(fall, 6), clock=clock,
+               power=power or {}, power_index=index or [])
+
+
+# ---------------------------------------------------------------------------
+# Domino cell
+# ---------------------------------------------------------------------------
+def _domino(bench, spec, model, log):
+    _leakage(bench, spec, model, [0, 1])
+    slews = cellspec.SLEWS
+    middle = slews[len(slews) // 2] * 1e-9
+    probe_load = 5e-15
+    clock = spec.clock
+    states = spec.states()
+    high = [state for state in states if spec.value(state)]
+    low = [state for state in states if not spec.value(state)]
+
+    # slowest side states at the middle slew
+    def delay_of(result):
+        return None if result is None else result[0]
+
+    rise_state = _worst(high, lambda s: delay_of(bench.clock_point(s, True, middle, probe_load,
+                                                                     _guess(middle, probe_load))))
+    fall_state = _worst(low, lambda s: delay_of(bench.clock_point(s, False, middle, probe_load,
+                                                                    _guess(middle, probe_load),
+                                                                    before=rise_state)))
+    data_states = {}
+    for pin in spec.data:
+        data_states[pin] = _worst(
+            spec.side_states(pin),
+            lambda s: delay_of(bench.data_point(pin, s, middle, probe_load,
+                                                _guess(middle, probe_load), middle)))
+    log(f"side states: rise {rise_state}, fall {fall_state}")
+
+    # max_capacitance from the clock edges at the largest slew
+    limit = slews[-1] * 1e-9
+
+    def worst_transition(load):
+        results = [bench.clock_point(rise_state, True, limit, load, _guess(limit, load)),
+                   bench.clock_point(fall_state, False, limit, load, _guess(limit, load),
+                                     before=rise_state)]
+        if None in results:
+            return None
+        return max(results, key=lambda item: item[1])
+
+    max_cap = bench.max_capacitance(worst_transition, limit)
+    loads = _loads(max_cap * 1e12)
+    log(f"max_capacitance {max_cap * 1e15:.1f} fF")
+
+    # clock arc
+    tables, power = {}, {}
+    for rising, state, edge in ((True, rise_state, "rise"), (False, fall_state, "fall")):
+        delay, transition, energy = _grid(
+            bench, lambda s, c: bench.clock_point(state, rising, s, c, _guess(s, c), before=rise_state),
+            slews, loads)
+        tables[f"cell_{edge}"] = table(slews, loads, delay)
+        tables[f"{edge}_transition"] = table(slews, loads, transition)
+        power[f"{edge}_power"] = table(slews, loads, energy)
+    model.arcs.append(Arc(spec.output, clock, "rising_edge", "non_unate", tables, power))
+
+    # data arcs
+    data_tables = {}
+    for pin in spec.data:
+        state = data_states[pin]
+        delay, transition, energy = _grid(
+            bench, lambda s, c: bench.data_point(pin, state, s, c, _guess(s, c), middle),
+            slews, loads)
+        data_tables[pin] = table(slews, loads, delay)
+        model.arcs.append(Arc(spec.output, pin, "combinational", "positive_unate",
+                              {"cell_rise": data_tables[pin],
+                               "rise_transition": table(slews, loads, transition)},
+                              {"rise_power": table(slews, loads, energy)}))
+    log(f"arcs done, {bench.transients} transients")
+
+    # constraints
+    clock_tables = model.arcs[0].tables
+    constraint_slews = [slews[i] for i in cellspec.CONSTRAINT_SLEWS]
+    load = CONSTRAINT_LOAD
+    for pin in spec.data:
+        delays = {
+            "clock_rise": _lookup(clock_tables["cell_rise"], load * 1e12),
+            "clock_fall": _lookup(clock_tables["cell_fall"], load * 1e12),
+            "data_rise": _lookup(data_tables[pin], load * 1e12),
+        }
+        races = Constraints(bench, pin, data_states[pin], delays)
+        # A pin with a complement rail flips its partner too, which in the other
+        # states discharges X at any time in evaluation, so no hold serves them:
+        # its holds are stated for the state in which it controls.
+        partner = spec.partner(pin)
+        hold_when = None
+        if partner:
+            side = {name: value for name, value in data_states[pin].items()
+                    if name not in (pin, partner)}
+            hold_when = cellspec.when(side)
+        for kind, sense in (("setup_rising", "fall_constraint"), ("hold_rising", "fall_constraint"),
+                            ("setup_falling", "rise_constraint"),
+                            ("hold_falling", "rise_constraint")):
+            values = []
+            for clock_slew in constraint_slews:
+                row = []
+                for data_slew in constraint_slews:
+                    found = getattr(races, kind)(clock_slew * 1e-9, data_slew * 1e-9, load)
+                    row.append(round(found * 1e9, 6))
+                values.append(row)
+            model.constraints.append(Constraint(
+                pin, clock, kind, {sense: table(constraint_slews, constraint_slews, values)},
+                when=hold_when if kind.startswith("hold") else None))
+    log(f"constraints done, {bench.transients} transients")
+
+    # pins; data pins move in precharge, with the rails low and their complements high
+    resting = {pin: 0 for pin in spec.data}
+    for complement in spec.pairs.values():
+        resting[complement] = 1
+    model.pins = []
+    for pin in spec.inputs:
+        if pin == clock:
+            model.pins.append(_clock_pin(bench, spec, rise_state, fall_state, slews))
+            continue
+        side = {name: value for name, value in resting.items()
+                if name not in (pin, spec.partner(pin))}
+        charge = bench.pin_charge(pin, side, slews[1] * 1e-9)
+        model.pins.append(_input(pin, charge))
+    model.pins.append(Pin(spec.output, "output", function="IQ",
+                          max_capacitance=round(max_cap * 1e12, 6), max_transition=slews[-1]))
+    model.latch = {"enable": clock, "data_in": spec.function}
+
+
+def _clock_pin(bench, spec, rise_state, fall_state, slews):
+    charge = bench.pin_charge(spec.clock, fall_state, slews[1] * 1e-9)
+    pin = _input(spec.clock, charge, clock=True)
+    # CLK's own energy with the output already at its value: the precharge of a
+    # discharged X (function true) and of a kept X (function false)
+    groups = {}
+    for name, state, y_start in (("true", rise_state, 1), ("false", fall_state, 0)):
+        rises, falls = [], []
+        for slew in slews:
+            figures = bench.pin_charge(spec.clock, state, slew * 1e-9, y_start=y_start)
+            rises.append(round(figures["rise_power"] * 1e12, 6))
+            falls.append(round(figures["fall_power"] * 1e12, 6))
+        groups[name] = {"rise_power": rises, "fall_power": falls}
+    pin.power_when = {
+        spec.function: groups["true"],
+        f"!({spec.function})": groups["false"],
+    }
+    pin.power_index = list(slews)
+    return pin
+
+
+def _lookup(tab, load):
+    """Delay (s) at a table slew and at a load inside the table, linear in load."""
+    loads = tab.index_2
+    if not loads[0] <= load <= loads[-1]:
+        raise CharError(f"load {load} pF outside the table")
+    right = next(i for i in range(1, len(loads)) if loads[i] >= load)
+    share = (load - loads[right - 1]) / (loads[right] - loads[right - 1])
+    values = {round(slew, 6): row[right - 1] + share * (row[right] - row[right - 1])
+              for slew, row in zip(tab.index_1, tab.values)}
+
+    def find(slew):
+        key = round(slew * 1e9, 6)
+        if key in values:
+            return values[key] * 1e-9
+        raise CharError(f"no table row at slew {slew * 1e9} ns")
+    return find
+
+
+def _worst(states, delay):
+    if not states:
+        raise CharError("no side state")
+    delays = {json.dumps(state, sort_keys=False): delay(state) for state in states}
+    return json.loads(pick_worst(delays))
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+def _job(cell, corner_name, root):
+    began = time.perf_counter()
+    lines = []
+    model = characterise(cell, corner_name, Path(root), log=lines.append)
+    return model, time.perf_counter() - began, lines
+
+
+def run(cells, corner_text="tt_25,ss_75,ff_0", root=ROOT, jobs=None, out="lib"):
+    try:
+        names = corners(corner_text)
+        for cell in cells:
+            cellspec.spec(cell)
+    except UsageError as error:
+        print(f"nipipe char: {error}", file=sys.stderr)
+        return 2
+    except cellspec.CellUnknown as error:
+        print(f"nipipe char: unknown cell {error.args[0]}; known: {', '.join(cellspec.CELLS)}",
+              file=sys.stderr)
+        return 2
+    from nipipe.char import liberty
+
+    work = [(cell, corner) for corner in names for cell in cells]
+    jobs = jobs or min(len(work), len(os.sched_getaffinity(0)))
+    failed = 0
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {(cell, corner): pool.submit(_job, cell, corner, str(root)) for cell, corner in work}
+        for (cell, corner), future in futures.items():
+            target = Path(root) / out / corner / f"{cell}.lib"
+            try:
+                model, seconds, lines = future.result()
+            except CharError as error:
+                print(f"nipipe char: {cell} {corner}: {error}; {target} left as it was",
+                      file=sys.stderr)
+                failed = 1
+                continue
+            target.parent.mkdir(parents=True, exist_ok=True)
+            liberty.write(model, target)
+            print(f"{cell} {corner}: {model.transients} transients, {seconds:.1f} s -> "
+                  f"{os.path.relpath(target, root)}")
+    return failed

@@ -1,0 +1,256 @@
+# ---------------------------------------------------------------------------
+# spice.py  ngspice session on one extracted cell at one corner
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+DONE = "@@done"
+NUMBER = re.compile(r"^@@(\S+)\s+(\S+)\s*$")
+ABORTED = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "singular matrix",
+           "no such vector", "unknown subckt", "could not find a valid modelname")
+
+
+class CharError(Exception):
+    """A characterisation step that cannot give a figure."""
+
+
+# ---------------------------------------------------------------------------
+# Models
+# ---------------------------------------------------------------------------
+def model_lines(process, root=None):
+    # the corner's own lines of the combined library, because .lib on the whole file loads far slower
+    root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise CharError(f"no model library at {library}")
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        text = line.strip()
+        if re.fullmatch(rf"\.lib\s+{re.escape(process)}", text):
+            inside = True
+        elif inside and re.match(r"\.endl\b", text):
+            return lines
+        elif inside and text.lower().startswith(".include"):
+            path = text.split(None, 1)[1].strip().strip("\"'")
+            lines.append(f'.include "{library.parent / path}"')
+        elif inside and text and not text.startswith("*"):
+            lines.append(text)
+    raise CharError(f"no section {process} in {library}")
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+def read_netlist(path, cell):
+    """Ports of the cell in .subckt order; any line that is not a device or a
+    capacitor of the extraction fails, so a garbled netlist is never simulated."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"no extracted netlist {path}; run nipipe build {cell}")
+    ports, ended, devices = None, False, 0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None or len(words) < 2 or words[1] != cell:
+                raise CharError(f"{path}:{number}: unexpected .subckt line")
+            ports = words[2:]
+        elif head == ".ends":
+            if ports is None or ended:
+                raise CharError(f"{path}:{number}: .ends outside the cell")
+            ended = True
+        elif ports is None or ended:
+            raise CharError(f"{path}:{number}: line outside .subckt {cell}")
+        elif head[0] == "x" and len(words) >= 6 and words[5].startswith("sky130_fd_pr__"):
+            devices += 1
+        elif head[0] == "c" and len(words) == 4 and _number(words[3]) is not None:
+            pass
+        else:
+            raise CharError(f"{path}:{number}: unreadable line: {line.strip()[:60]}")
+    if ports is None or not ended:
+        raise CharError(f"{path}: no complete .subckt {cell}")
+    if devices == 0:
+        raise CharError(f"{path}: .subckt {cell} has no devices")
+    missing = [name for name in SUPPLIES if name not in ports]
+    if missing:
+        raise CharError(f"{path}: supply ports missing: {' '.join(missing)}")
+    return ports
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+# ---------------------------------------------------------------------------
+# Session
+# ---------------------------------------------------------------------------
+class Session:
+    """One ngspice process in pipe mode. Every input pin is a two-edge PWL source
+    whose levels and times are parameters, so each transient is alterparam,
+    reset and tran on a deck that was read once."""
+
+    def __init__(self, cell, netlist, corner, inputs, outputs, folder, ngspice="ngspice",
+                 internal=()):
+        self.cell = cell
+        self.corner = corner
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        self.internal = list(internal)
+        self.folder = Path(folder)
+        self.transients = 0
+        self.params = {}
+        self._serial = 0
+        ports = read_netlist(netlist, cell)
+        unknown = [name for name in ports if name not in SUPPLIES and name not in self.inputs
+                   and name not in self.outputs]
+        if unknown:
+            raise CharError(f"{cell}: ports not described: {' '.join(unknown)}")
+        if shutil.which(ngspice) is None:
+            raise CharError(f"{ngspice} is not on PATH")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        deck = self.folder / "cell.sp"
+        deck.write_text(self._deck(Path(netlist).resolve(), ports))
+        self.process = subprocess.Popen(
+            [ngspice, "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+            env={**os.environ, "HOME": str(self.folder)})
+        self.command([f"source {deck.name}"])
+
+    def _deck(self, netlist, ports):
+        lines = [f"* nipipe char {self.cell} {self.corner.name}"]
+        lines += model_lines(self.corner.process)
+        lines.append(f'.include "{netlist}"')
+        lines.append(f".param vdd={self.corner.vdd}")
+        for pin in self.inputs:
+            name = pin.lower()
+            values = {"v0": 0, "ta": 1e-6, "ra": 1e-11, "va": 0, "tb": 2e-6, "rb": 1e-11, "vb": 0}
+            self.params.update({f"{name}_{key}": value for key, value in values.items()})
+            lines.append(".param " + " ".join(f"{name}_{key}={value}" for key, value in values.items()))
+            lines.append(f"v_{name} {name} 0 PWL(0 {{{name}_v0}} {{{name}_ta}} {{{name}_v0}} "
+                         f"{{{name}_ta+{name}_ra}} {{{name}_va}} {{{name}_tb}} {{{name}_va}} "
+                         f"{{{name}_tb+{name}_rb}} {{{name}_vb}})")
+        lines.append("vdd vdd 0 {vdd}")
+        nodes = [SUPPLIES.get(port, port.lower()) for port in ports]
+        lines.append(f"xdut {' '.join(nodes)} {self.cell}")
+        for pin in self.outputs:
+            name = pin.lower()
+            self.params.update({f"{name}_cl": 1e-15, f"{name}_ic": 0})
+            lines.append(f".param {name}_cl=1e-15 {name}_ic=0")
+            lines.append(f"c_{name} {name} 0 {{{name}_cl}}")
+            lines.append(f".ic v({name})={{{name}_ic}}")
+        # a starting guess for the operating point of a node that can hold either level
+        for node in self.internal:
+            name = node.lower()
+            self.params[f"{name}_guess"] = 0
+            lines.append(f".param {name}_guess=0")
+            lines.append(f".nodeset v(xdut.{name})={{{name}_guess}}")
+        lines.append(f".temp {self.corner.temp}")
+        lines.append(".options reltol=1e-4")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    # -----------------------------------------------------------------------
+    # Pipe
+    # -----------------------------------------------------------------------
+    def command(self, lines):
+        text = "\n".join(lines + [f"echo {DONE}"]) + "\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise CharError(f"ngspice stopped: {error}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise CharError("ngspice stopped: " + " | ".join(output[-5:]).strip())
+            if line.strip() == DONE:
+                return output
+            output.append(line.rstrip("\n"))
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    # -----------------------------------------------------------------------
+    # Operating point
+    # -----------------------------------------------------------------------
+    def operating_point(self, params, vector):
+        lines = self._alter(params)
+        lines += ["reset", "op", f"echo @@value $&{vector}", "destroy all"]
+        output = self.command(lines)
+        for line in output:
+            if any(word in line for word in ABORTED):
+                raise CharError(f"{self.cell} {self.corner.name}: ngspice: {line.strip()}")
+        for line in output:
+            found = NUMBER.match(line.strip())
+            if found and found.group(1) == "value":
+                return _number(found.group(2))
+        return None
+
+    def _alter(self, params):
+        lines = []
+        for key, value in params.items():
+            if key not in self.params:
+                raise CharError(f"unknown parameter {key}")
+            if self.params[key] != value:
+                lines.append(f"alterparam {key}={value:.9g}")
+                self.params[key] = value
+        return lines
+
+    # -----------------------------------------------------------------------
+    # One transient
+    # -----------------------------------------------------------------------
+    def transient(self, params, stop, measures, step=1e-12):
+        """Sets the parameters, runs one transient to `stop` and returns each
+        measure by name, None where it found nothing."""
+        self._serial += 1
+        lines = self._alter(params)
+        # run a little past stop, so no measure or source corner sits on the last point
+        lines += ["reset", f"tran {step:.3g} {stop + 4 * step:.6g}"]
+        names = {}
+        for name, text in measures.items():
+            variable = f"m{self._serial}_{name}".lower()
+            names[variable] = name
+            lines.append(f"meas tran {variable} {text}")
+        for variable in names:
+            lines.append(f"echo @@{variable} $&{variable}")
+        lines.append("destroy all")
+        output = self.command(lines)
+        self.transients += 1
+        for line in output:
+            if any(word in line for word in ABORTED):
+                raise CharError(f"{self.cell} {self.corner.name}: ngspice: {line.strip()}")
+        values = {name: None for name in measures}
+        for line in output:
+            found = NUMBER.match(line.strip())
+            if found and found.group(1) in names:
+                value = _number(found.group(2))
+                if value is not None and math.isfinite(value):
+                    values[names[found.group(1)]] = value
+        return values

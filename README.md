@@ -20,7 +20,7 @@ The following tools must be on the machine.
 | Netgen                                     | LVS run by `signoff`                                  |
 | OpenROAD                                   | Pin access, compared with the own pin check in pytest |
 | ngspice 45                                 | Characterisation and margin benches                   |
-| Python 3.11                                | nipipe itself, in the venv .venv                      |
+| Python 3.11                                | nipipe itself, in the venv .venv, with liberty-parser |
 | sky130A kit at $PDK_ROOT                   | Design rules, device models and kit cells             |
 | `signoff`                                  | Sign-off of the cells and of cla8                     |
 
@@ -33,8 +33,9 @@ On a fresh machine two commands set up and run everything.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | Creates the venv, builds every cell and signs off the library   |
-| `make test` | Builds every cell, runs pytest and signs off the library (CI)   |
+| `make`      | Creates the venv, builds and characterises every cell and signs off the library |
+| `make test` | Builds and characterises every cell, runs pytest and signs off the library (CI) |
+| `make views`| Copies the rebuilt LEF, Liberty and Verilog views over the committed ones        |
 
 Both install nipipe and its pinned Python packages into .venv first, using
 `python3.11`. `make -j` builds the cells side by side once npp_tap_1 is done,
@@ -44,7 +45,7 @@ A single cell is built and checked with
 
     .venv/bin/nipipe build CELL
 
-which writes build/gds/CELL.gds, lef/CELL.lef and lef/npp_site.lef, runs the
+which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/npp_site.lef, runs the
 own QA on them, runs `signoff extract signoff/npp.toml CELL` (which writes
 build/extracted/CELL.spice) and then runs the drawn checks of that cell beside
 the tap cell through signoff/cell.toml. The output and exit code of that last
@@ -55,12 +56,30 @@ The own QA checks what `signoff` does not judge, and `nipipe qa CELL ...` runs
 it on cells already built. The template check holds the nwell, nsdm, psdm,
 npc, lvtn and hvtp pieces, the height, the width on the site grid and the
 areaid.standardc cover of build/gds/CELL.gds to the rule table. The pin check
-finds the met1 access points of every signal pin of lef/CELL.lef on the track
+finds the met1 access points of every signal pin of build/lef/CELL.lef on the track
 grid and requires two that are not on adjacent tracks at the same x. It exits
 with 0 when clean, 1 on a finding and 2 when an input is missing or cannot be
-read. The Verilog models cells/CELL.v
-are committed sources like the schematics, and the build does not write them.
-The whole library is judged by `signoff run signoff/npp.toml` (`make
+read.
+
+A cell with a Liberty model is characterised with
+
+    .venv/bin/nipipe char CELL ... --corners tt_25,ss_75,ff_0 [--out DIR]
+
+which reads only build/extracted/CELL.spice, runs one ngspice process with one
+thread per cell and corner, the slowest corner first, and writes
+DIR/CORNER/CELL.lib (DIR is lib/ unless given). An unknown cell or corner is a
+one-line error with exit code 2. A run that fails or does not converge leaves
+the earlier file in place and exits with 1. The specify block of each Verilog
+model is written from the three corners' Liberty by
+
+    .venv/bin/python -m nipipe.views.verilog [--lib DIR] [--models DIR] CELL ...
+
+The rest of each model, its function, is a committed source like the
+schematics. `make lib` writes the Liberty to build/lib/ and the models to
+build/verilog/, as `make cells` writes the LEF to build/lef/. The library run
+judges the committed lef/, lib/ and cells/*.v, and its rebuilt check requires
+them to equal the rebuilt views, so `make views` follows any change that moves
+them. The whole library is judged by `signoff run signoff/npp.toml` (`make
 signoff`).
 
 ## 3. Repository
