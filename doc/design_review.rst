@@ -25,10 +25,10 @@ section 14), and its checks are not built yet.
        inside. npp_dp_1 takes A, A_N, B and B_N with
        ``legal = "(A ^ A_N) & (B ^ B_N)"``, npp_dg_1 takes A_N and B_N, and
        static inverters outside make the complement rails.
-     - The logic items of npp_dp_1 and npp_dg_1 in ``signoff run
-       signoff/npp.toml``, run with the configured precharge and, for
-       npp_dp_1, the configured legal pairs, at tt_025C_1v80, ss_075C_1v80
-       and ff_000C_1v80. Their liberty and arcs checks come with step 3.
+     - The logic, liberty and arcs items of npp_dp_1 and npp_dg_1 in
+       ``signoff run signoff/npp.toml``, run with the configured precharge
+       and, for npp_dp_1, the configured legal pairs, at tt_025C_1v80,
+       ss_075C_1v80 and ff_000C_1v80. All passed in the CI run at 45a6f7a.
    * - DR-2
      - The lvt stack at 0.18 V leaks under 1 nA into about 4 fF, a droop of
        under 1 mV in 5 ns even without a keeper, so the weakened-keeper fault
@@ -62,7 +62,10 @@ section 14), and its checks are not built yet.
        3, and each constraint is a seeded bracketed search of at most six
        short transients from a saved precharged state. The longest sessions
        run first.
-     - Step 3 (the characteriser).
+     - ``taskset -c 0 nipipe char npp_dor4_1 --corners ss_75``: 633
+       transients in 116.8 s on one core (*CI times*, section 3).
+       npp_dor9_1 is not drawn yet (step 6), so the plan's figure for it is
+       still to be shown.
    * - DR-5
      - The 8-core stage targets of the plan added up to 42 minutes before
        tests, path runs and the variant. On 2 cores the estimates ran from 70
@@ -190,3 +193,19 @@ form of the findings above.
        the output stage's diffusions. npp_dor4_1 grows from 11 to 12 sites.
      - The own row keeper_held_one_npp_dor4_1 and the fault keeper_from_y
        in signoff/npp.toml.
+   * - Pair holds
+     - In npp_dp_1 a pin flips with its complement. With A = 1 and B = 0 at
+       the rising CLK, a later fall of A raises A_N and discharges X at any
+       time in evaluation, so no hold_rising of A serves that state. signoff's
+       arcs check reported "the cell still fails at 132.5 ps, from A=1 A_N=0
+       B=0 B_N=1 CLK=0 Y=1: the limit must serve for storing either level"
+       for a hold taken in the controlling state.
+     - Breaks a requirement
+     - The hold constraints of each pin of npp_dp_1 carry the ``when`` of
+       the state in which the pin controls the output (A and A_N with
+       B = 1 or B = 0, B and B_N likewise), and the Verilog model writes them
+       as conditioned ``$hold`` checks. The pairs must move only while CLK
+       is low, as section 4 of the plan already requires. No timing check
+       holds the driver to that yet.
+     - The hold items of npp_dp_1 in the arcs check, such as
+       ``hold/CLK-A@B&!B_N/fall``.

@@ -227,3 +227,43 @@ def test_failed_simulation_keeps_the_earlier_library(char_project, tmp_path):
     assert result.returncode == 1
     assert "Timestep too small" in result.stderr
     assert (char_project / "lib" / "tt_025C_1v80" / "npp_clkinv_2.lib").read_text() == "earlier library\n"
+
+
+# ---------------------------------------------------------------------------
+# Slower edge, max_capacitance and seeds
+# ---------------------------------------------------------------------------
+def test_slower_edge_in_both_orders():
+    rise, fall = (100e-12, 300e-12, 0.0), (80e-12, 200e-12, 0.0)
+    assert charrun._slower([rise, fall]) is rise
+    assert charrun._slower([fall, rise]) is rise
+    assert charrun._slower([rise, None]) is None
+
+
+def bench():
+    from nipipe.char.measure import Bench
+    from nipipe.char.model import Corner
+    return Bench(None, cellspec.spec("npp_clkinv_2"), Corner.named("tt_025C_1v80"))
+
+
+def test_max_capacitance_meets_the_limit_from_below():
+    # transition of 4 ps per fF plus 20 ps reaches 600 ps at 145 fF
+    found = bench().max_capacitance(lambda load: (0.0, 20e-12 + 4e-12 * load * 1e15, 0.0), 600e-12)
+    assert 0.99 * 145e-15 <= found <= 145e-15
+
+
+def test_max_capacitance_outside_the_load_range_fails():
+    with pytest.raises(CharError, match="not between"):
+        bench().max_capacitance(lambda load: (0.0, 10e-12, 0.0), 600e-12)
+    with pytest.raises(CharError, match="no output edge"):
+        bench().max_capacitance(lambda load: None, 600e-12)
+
+
+def test_delay_seed_between_loads():
+    from nipipe.char.model import Table
+    table = Table([0.04, 0.3], [0.001, 0.01], [[0.1, 0.2], [0.3, 0.4]])
+    seed = charrun._lookup(table, 0.0055)
+    assert seed(0.3e-9) == pytest.approx(0.35e-9)
+    with pytest.raises(CharError, match="no table row"):
+        seed(0.12e-9)
+    with pytest.raises(CharError, match="outside the table"):
+        charrun._lookup(table, 0.02)

@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 import math
 import numbers
-import os
-import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group, WithUnit
 
+from nipipe import textfile
 from nipipe.char.model import CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin, Table
 
 DIGITS = 6
@@ -405,18 +404,7 @@ def write(model: CellModel, path):
     except Exception as error:
         raise LibertyError(f"liberty {model.name}: the written text does not parse: {_line(error)}") from None
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        # mkstemp makes the file private; a committed view is world-readable
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    return textfile.replace(path, text)
 
 
 # ---------------------------------------------------------------------------

@@ -104,6 +104,13 @@ def _grid(bench, point, slews, loads):
     return delay, transition, energy
 
 
+def _slower(results):
+    """The output edge with the longer transition, or None if either is missing."""
+    if None in results:
+        return None
+    return max(results, key=lambda item: item[1])
+
+
 def _loads(max_cap_pf):
     return [float(f"{max_cap_pf * share:.3g}") for share in cellspec.LOAD_SHARES]
 
@@ -123,11 +130,8 @@ def _combinational(bench, spec, model, log):
     limit = slews[-1] * 1e-9
 
     def worst_transition(load):
-        results = [bench.comb_point(pin, rising, limit, load, _guess(limit, load))
-                   for rising in (True, False)]
-        if None in results:
-            return None
-        return max(results, key=lambda item: item[1])
+        return _slower([bench.comb_point(pin, rising, limit, load, _guess(limit, load))
+                        for rising in (True, False)])
 
     max_cap = bench.max_capacitance(worst_transition, limit)
     loads = _loads(max_cap * 1e12)
@@ -188,12 +192,9 @@ def _domino(bench, spec, model, log):
     limit = slews[-1] * 1e-9
 
     def worst_transition(load):
-        results = [bench.clock_point(rise_state, True, limit, load, _guess(limit, load)),
-                   bench.clock_point(fall_state, False, limit, load, _guess(limit, load),
-                                     before=rise_state)]
-        if None in results:
-            return None
-        return max(results, key=lambda item: item[1])
+        return _slower([bench.clock_point(rise_state, True, limit, load, _guess(limit, load)),
+                        bench.clock_point(fall_state, False, limit, load, _guess(limit, load),
+                                          before=rise_state)])
 
     max_cap = bench.max_capacitance(worst_transition, limit)
     loads = _loads(max_cap * 1e12)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nipipe import template
+from nipipe import template, textfile
 from nipipe.layout.layers import LAYERS, GdsError, read_cell
 from nipipe.qa import macro as lefmacro
 from nipipe.qa.shapes import QaError
@@ -34,22 +34,6 @@ DONE = "nipipe-lef: written"
 
 class LefError(RuntimeError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Output by temporary name
-# ---------------------------------------------------------------------------
-def _replace(out_path, text):
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out_path.name}.", suffix=".tmp", dir=out_path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, out_path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def _length(value):
@@ -79,7 +63,7 @@ def site_text(t):
 
 
 def write_site(out_path, t):
-    _replace(out_path, site_text(t))
+    textfile.replace(out_path, site_text(t))
 
 
 # ---------------------------------------------------------------------------
@@ -323,7 +307,7 @@ def write_cell(cell, gds_path, ports, out_path, t):
     _check(cell, macro, ports, t)
 
     header = f"# {cell}: written by nipipe.views.lef, Magic lef write of the cell's GDS\n"
-    _replace(out_path, header + _complete(raw, macro))
+    textfile.replace(out_path, header + _complete(raw, macro))
 
 
 # ---------------------------------------------------------------------------

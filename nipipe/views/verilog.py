@@ -2,14 +2,12 @@
 # verilog.py  Specify blocks of the cell models from Liberty
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from nipipe import template
+from nipipe import template, textfile
 from nipipe.char import liberty
 
 LIB = template.ROOT / "lib"
@@ -319,19 +317,6 @@ def rewrite(cell, text, lines_of_block):
     return "\n".join(_with_timescale(cell, lines)) + "\n"
 
 
-def _replace(path, text):
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        # mkstemp makes the file private; a committed view is world-readable
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def generate(cells, lib=None, models=None):
     lib = Path(lib or LIB)
     models = Path(models or CELLS)
@@ -348,7 +333,7 @@ def generate(cells, lib=None, models=None):
         written.append((path, rewrite(cell, text, lines_of_block)))
 
     for path, text in written:
-        _replace(path, text)
+        textfile.replace(path, text)
     return [path for path, _ in written]
 
 

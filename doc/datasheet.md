@@ -55,13 +55,13 @@ minimum device size, the poly, licon and metal rules and the Vt spacing.
 ## 3. Cells
 
 The figures of this section come from one whole CI run, `HOME=$(mktemp -d)
-CI=true bash .ci/run`, made on 2026-12-20 in a clean clone at commit f1515d4
+CI=true bash .ci/run`, made on 2026-12-20 in a clean clone at commit 45a6f7a
 on a machine with 8 cores. The run built every cell with `nipipe build`,
-which also ran the own QA, and then judged the library with `signoff run
-signoff/npp.toml` (signoff 1.6c), which ended with the verdict line below.
-The CI run exited with 0.
+which also ran the own QA, characterised four cells with `nipipe char`, and
+then judged the library with `signoff run signoff/npp.toml` (signoff 1.6c),
+which ended with the verdict line below. The CI run exited with 0.
 
-    SIGNOFF OPEN npp (not signed off): 9 passed; open: routed, liberty, arcs, spec; not applicable: rebuilt, goals
+    SIGNOFF OPEN npp (not signed off): 10 passed; open: routed, liberty, arcs, spec; not applicable: goals
 
 The drawn cells are listed below. The area is the figure CELL.area_um2 of that
 run. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
@@ -323,6 +323,120 @@ are not run yet, because their benches come with step 4 of the order of work
 both held Y states, and the locked hold row must be measured at the smallest
 real load as well as the largest.
 
+### 3.6 Timing, energy and leakage
+
+npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
+char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
+`signoff extract` wrote. The figures of this section are those of lib/ and
+cells/*.v as committed at 45a6f7a, which the `make lib` stage of the CI run
+of section 5 rebuilt and signoff's rebuilt check found equal.
+
+Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
+from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
+input slews of 10, 40, 120, 300 and 600 ps and loads of 1, 4, 12, 35 and 100%
+of the output's max_capacitance. max_capacitance is the load at which the
+slower output edge reaches a transition of 600 ps at an input slew of 600 ps,
+and 600 ps is also the max_transition of Y. The table below gives it with the
+input capacitance at tt_025C_1v80 (charge over swing, the larger of rise and
+fall).
+
+| Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
+|--------------|-----------------------------------|-----------------------------------------------|
+| npp_clkinv_2 | 164.3 / 149.8 / 170.4             | A 5.69                                        |
+| npp_dor4_1   | 78.5 / 58.9 / 87.5                | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 3.43  |
+| npp_dp_1     | 78.5 / 58.9 / 87.5                | A 0.91, A_N 0.89, B 0.77, B_N 0.94, CLK 3.43  |
+| npp_dg_1     | 110.2 / 83.8 / 136.3              | A_N 0.78, B_N 0.91, CLK 3.65                  |
+
+The domino cells are latches enabled by CLK with data_in equal to the
+function. CLK to Y rises from the slowest state in which the function is true,
+with Y held low. CLK to Y falls from the slowest state in which it is false,
+after an evaluation of the rising state has raised Y and a precharge has
+moved the data, so the foot and stack nodes stand as they do in use. Each data
+pin rises to Y during evaluation from the slowest side state in which it
+controls the output. The slowest states are found at 120 ps and 5 fF, and the
+pick of the larger of two delays is tested in both orders in
+tests/test_char.py.
+
+The constraints are 2 by 2 tables over clock and data slews of 40 and 300 ps,
+with 2 fF on Y, the load of signoff's logic check. A falling input must come
+before CLK rises (setup_rising) and may leave only after the evaluation has
+taken it (hold_rising). A rising input must come early enough before CLK falls
+to raise Y on time (setup_falling) and may come after it only so late that Y
+does not move (hold_falling). Where Y must move, a point works while Y crosses
+50% no more than 1% later than with the data edge far away and stays within 5%
+of its rail once settled. Where Y must hold, a point works while Y moves by
+less than 5% of the supply. Each point is a bracketed search of at most six
+transients around an estimate made from the delay tables. In npp_dp_1 a pin
+switches with its complement, so in the states where it does not control the
+output a flip during evaluation discharges X at any time. Its hold
+constraints therefore carry the `when` of the state in which it controls, and
+the pairs must move only while CLK is low.
+
+Energy is given per output transition as the supply energy less leakage and
+half the load's CV^2, so a falling output has a negative entry and rise plus
+fall is the energy of a cycle less CV^2. CLK carries its own energy twice,
+when the function is true and when it is false, with the output already at its
+value, so the precharge of a discharged X is charged to CLK. Leakage is the
+supply power at the DC operating point of each state, with X held high except
+where CLK is high and the function is true.
+
+The delays at one middle point are set beside the kit's nearest cell below,
+from doc/studies/kit_compare.py on the committed files. The kit's
+sequential-free cells have no clock arc, so that column is empty for the
+clock rows.
+
+| Cell | Arc | Edge | nipipe | Kit cell | Kit arc | Kit |
+|---|---|---|---:|---|---|---:|
+| npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
+| npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
+| npp_dor4_1 | CLK to Y | rise | 143.9 | or4_1 | none | none |
+| npp_dor4_1 | CLK to Y | fall | 81.3 | or4_1 | none | none |
+| npp_dor4_1 | A1 to Y | rise | 145.2 | or4_1 | A to output | 139.5 |
+| npp_dp_1 | CLK to Y | rise | 163.3 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 81.4 | xnor2_1 | none | none |
+| npp_dp_1 | A to Y | rise | 165.1 | xnor2_1 | A to output | 143.1 |
+| npp_dg_1 | CLK to Y | rise | 127.0 | nand2_1 | none | none |
+| npp_dg_1 | CLK to Y | fall | 72.2 | nand2_1 | none | none |
+| npp_dg_1 | A_N to Y | rise | 130.9 | nand2_1 | A to output | 100.2 |
+
+npp_dor4_1 and npp_dp_1 are slower than or4_1 and xnor2_1 at this point. The
+domino path is the clocked foot, the lvt stack, X and an output stage whose
+pull-up is a standard-threshold pfet of 1.16 um, about a third of the kit's
+drive, and npp_dg_1 drives its larger fanout through two fingers. The kit's
+clkinv_2 pulls up through three pfet_01v8_hvt fingers, so it leaks about a
+hundredth of npp_clkinv_2, whose pull-up is pfet_01v8.
+
+The leakage of each state at tt_025C_1v80 is listed below.
+
+| Cell         | State                                    | Leakage (nW) |
+|--------------|------------------------------------------|-------------:|
+| npp_clkinv_2 | !A                                       |        0.007 |
+| npp_clkinv_2 | A                                        |        1.066 |
+| npp_dor4_1   | !CLK, every input low                    |        0.550 |
+| npp_dor4_1   | !CLK, any input high (15 states)         | 0.566 to 0.567 |
+| npp_dor4_1   | CLK, every input low                     |        1.095 |
+| npp_dor4_1   | CLK, any input high (15 states)          |        0.024 |
+| npp_dp_1     | !CLK, A = B                              |        0.560 |
+| npp_dp_1     | !CLK, A != B                             |        0.549 |
+| npp_dp_1     | CLK, A = B                               |        0.024 |
+| npp_dp_1     | CLK, A != B                              |        1.085 |
+| npp_dg_1     | !CLK, A_N and B_N low                    |        0.544 |
+| npp_dg_1     | !CLK, A_N or B_N high (3 states)         | 0.554 to 0.555 |
+| npp_dg_1     | CLK, A_N and B_N low                     |        1.613 |
+| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.024 |
+
+The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.328 nW for
+npp_dor4_1, 0.554 nW for npp_dp_1 and 0.486 nW for npp_dg_1, against 0.004,
+0.001, 0.002 and 0.002 nW in the kit's Liberty of clkinv_2, or4_1, xnor2_1 and
+nand2_1. A complement rail of npp_dp_1 is always the inverse of its rail, so
+each state is named by A and B. With CLK high and the function false, X is
+kept high and the lvt stack leaks across the whole supply, which is the
+leakiest state of each domino cell.
+
+The characterisation counts, per corner, are 67 transients for npp_clkinv_2,
+633 for npp_dor4_1 (631 at ff_000C_1v80), 621 for npp_dp_1 (619) and 351 for
+npp_dg_1. Their times are in *CI times*, section 3.
+
 ## 4. Pictures
 
 The pictures below are drawn by `make pictures` (nipipe/views/picture.py)
@@ -370,9 +484,11 @@ labels.
 ## 5. Status
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
-lef and original checks, and the logic, lock and faults checks passed as well.
-Every cell passed the own QA in its `nipipe build`. The checks of that run and
-their results are listed below.
+lef and original checks, and the logic, lock, rebuilt and faults checks passed
+as well. Every cell passed the own QA in its `nipipe build`. The liberty and
+arcs checks passed for every item of npp_clkinv_2, npp_dor4_1, npp_dp_1 and
+npp_dg_1 at the three corners, and failed only on npp_tspcdff_1, which has no
+Liberty yet. The checks of that run and their results are listed below.
 
 | Check    | Result | Items passed | Note from the run                                                                                                             |
 |----------|--------|-------------:|-------------------------------------------------------------------------------------------------------------------------------|
@@ -382,14 +498,14 @@ their results are listed below.
 | pex      | PASS   |       8 of 8 | npp_dp_1 has 7.449 fF of wiring, npp_dg_1 6.508 fF and npp_tspcdff_1 8.305 fF                                                  |
 | lef      | PASS   |     24 of 24 | Every piece of metal is under a PIN or OBS                                                                                    |
 | original | PASS   |       5 of 5 | Each cell with devices differs from all 1170 kit cells. Fill and tap cells hold no device and are not compared                |
-| logic    | PASS   |     16 of 16 | The domino cells were run with their configured precharge (!CLK), and npp_dp_1 with its legal pairs                           |
+| logic    | PASS   |     28 of 28 | The domino cells were run with their configured precharge (!CLK), and npp_dp_1 with its legal pairs, at the three corners     |
 | lock     | PASS   |       2 of 2 |                                                                                                                               |
 | faults   | PASS   |       3 of 3 | keeper_from_y, pin_off_grid and tspc_swap are caught                                                                          |
-| liberty  | OPEN   |       0 of 1 | No corner has a Liberty file                                                                                                  |
-| arcs     | OPEN   |       0 of 1 | No corner has a Liberty file                                                                                                  |
+| liberty  | OPEN   |     76 of 79 | The three failing items are npp_tspcdff_1, which is in no corner's Liberty yet                                                |
+| arcs     | OPEN   |   315 of 318 | The three failing items are npp_tspcdff_1. The rise constraints of npp_dp_1 were not simulated, since no allowed sequence shows them |
 | spec     | OPEN   |      5 of 15 | The 5 own rows of npp_dor4_1 pass, and the 10 locked rows have no bench yet                                                   |
 | routed   | OPEN   |       0 of 1 | cla8 is not placed and routed                                                                                                 |
-| rebuilt  | N/A    |         none | No rebuilt view is listed                                                                                                     |
+| rebuilt  | PASS   |     29 of 29 | The committed LEF, Liberty and Verilog views equal those rebuilt by `make cells` and `make lib`                              |
 | goals    | N/A    |         none | No goal has a bound                                                                                                           |
 
 The three planted faults were reported by signoff as below. keeper_from_y
@@ -404,10 +520,11 @@ tspc_swap swaps the D and CLK labels of npp_tspcdff_1.
 The spec check also noted that the two load devices of the bench
 hold_min_load_npp_dor4_1 are kit devices in no layout.
 
-The Liberty views, the Verilog timing (specify blocks), the locked margin
-benches and the routed cla8 block are not built yet. Each has its rows in
+The Liberty and Verilog timing of npp_tspcdff_1, the locked margin benches
+and the routed cla8 block are not built yet. Each has its rows in
 signoff/pending, and the library is not released while that file holds a row.
-No delay, energy or leakage figure of the library exists yet, because no cell
-has been characterised. The foot of npp_dor4_1 is low-Vt and its output stage
-is standard-threshold as drawn, and the delay and leakage of that choice are
-still to be measured.
+The data pins of the domino cells carry no energy of their own in the
+Liberty, and that row is on signoff/pending too. The foot of npp_dor4_1 is
+low-Vt and its output stage is standard-threshold as drawn. Section 3.6 gives
+the delay and leakage of that choice, and no variant with another threshold
+has been measured against it.
