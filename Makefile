@@ -18,7 +18,7 @@ OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
 PYTEST_FLAGS =
 
 # .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
-.PHONY: all setup cells $(CELLS) lib views pytest signoff test pictures clean
+.PHONY: all setup cells $(CELLS) lib views pytest signoff test pictures margin-plots clean
 .DELETE_ON_ERROR:
 
 all: setup .WAIT cells .WAIT lib .WAIT signoff
@@ -88,6 +88,11 @@ test: cells .WAIT lib .WAIT pytest .WAIT signoff
 
 pictures: $(STAMP)
 	$(PY) -m nipipe.views.picture
+
+# matplotlib comes from the plot extra, which CI does not install
+margin-plots: $(STAMP)
+	$(PY) -m pip install --disable-pip-version-check -q -e '.[plot]'
+	$(PY) doc/studies/margin_plots.py
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ XLP   yb ymin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 .control
 set num_threads=1
-tran 10p 21n
+tran 2p 21n
 meas tran supply AVG v(vdd) from=0 to=1n
 meas tran big_high FIND v(ybig) AT=6n
 meas tran big_high_max MAX v(ybig) from=6n to=11n

@@ -5,23 +5,27 @@
 * to the noise level in the precharge between. Ten halvings of the bracket
 * from 0 V to the supply find the highest level at which X of both copies
 * stays within 10% of the supply through the second evaluation, and the last
-* level that passed is printed. The load is the largest of the Liberty tables
-* at any corner.
+* level that passed is printed. A search that never fails prints no figure.
+* The held levels of Y are read in the last run of the search. The load is
+* the largest of the Liberty tables at any corner.
 
 .param noise = 0
+.param slew  = 10p
+.param ramp  = {slew / 0.6}
 .param load  = 87.5f
 
 VDD   vdd 0 {vdd}
-VCLK  clk 0 PWL(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
+VCLK  clk 0 PWL(0 0 1n 0 {1n + ramp} {vdd} 6n {vdd} {6n + ramp} 0 11n 0 {11n + ramp} {vdd}
++ 16n {vdd} {16n + ramp} 0)
 
 * held high Y
-VHI   ahi 0 PWL(0 {vdd} 6.5n {vdd} 6.55n {noise})
-VHN   nhi 0 PWL(0 0 6.5n 0 6.55n {noise})
+VHI   ahi 0 PWL(0 {vdd} 6.5n {vdd} {6.5n + ramp} {noise})
+VHN   nhi 0 PWL(0 0 6.5n 0 {6.5n + ramp} {noise})
 XHI   ahi nhi nhi nhi clk 0 0 vdd vdd yhi npp_dor4_1
 CHI   yhi 0 {load}
 
 * held low Y
-VLO   alo 0 PWL(0 0 6.5n 0 6.55n {noise})
+VLO   alo 0 PWL(0 0 6.5n 0 {6.5n + ramp} {noise})
 XLO   alo alo alo alo clk 0 0 vdd vdd ylo npp_dor4_1
 CLO   ylo 0 {load}
 
@@ -31,6 +35,7 @@ op
 let top = v(vdd)
 set passed = 0
 set failed = "$&top"
+set ceiling = "$&top"
 repeat 10
   let middle = ($passed + $failed) / 2
   set level = "$&middle"
@@ -51,6 +56,10 @@ meas tran lo_y FIND v(ylo) AT=11n
 let noise_v = $passed
 let held_high_pct = 100 * hi_y / supply
 let held_low_pct = 100 * lo_y / supply
-print noise_v held_high_pct held_low_pct
+if $failed < $ceiling
+  print noise_v held_high_pct held_low_pct
+else
+  echo no figure: X held at every level up to the supply, so the search found no margin
+end
 .endc
 .end

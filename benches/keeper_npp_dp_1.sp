@@ -7,20 +7,25 @@
 * evaluation is A.B for X1H, A_N.B_N for X2H, and a false state for X1L and
 * X2L. Ten halvings of the bracket from 0 V to the supply find the highest
 * level at which X of all four copies stays within 10% of the supply through
-* the second evaluation, and the last level that passed is printed. The load
-* is the largest of the Liberty tables at any corner.
+* the second evaluation, and the last level that passed is printed. A search
+* that never fails prints no figure. The held levels of Y are read in the last
+* run of the search. The load is the largest of the Liberty tables at any
+* corner.
 
 .param noise = 0
+.param slew  = 10p
+.param ramp  = {slew / 0.6}
 .param load  = 87.5f
 
 VDD   vdd 0 {vdd}
-VCLK  clk 0 PWL(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
+VCLK  clk 0 PWL(0 0 1n 0 {1n + ramp} {vdd} 6n {vdd} {6n + ramp} 0 11n 0 {11n + ramp} {vdd}
++ 16n {vdd} {16n + ramp} 0)
 VON   on  0 {vdd}
 
 * rails held high from the precharge on, low before it or high before it
-VRL   rl  0 PWL(0 0 6.5n 0 6.55n {vdd})
-VNL   nl  0 PWL(0 0 6.5n 0 6.55n {noise})
-VNH   nh  0 PWL(0 {vdd} 6.5n {vdd} 6.55n {noise})
+VRL   rl  0 PWL(0 0 6.5n 0 {6.5n + ramp} {vdd})
+VNL   nl  0 PWL(0 0 6.5n 0 {6.5n + ramp} {noise})
+VNH   nh  0 PWL(0 {vdd} 6.5n {vdd} {6.5n + ramp} {noise})
 
 * A and B_N held high
 X1H   on nl nh rl clk 0 0 vdd vdd y1h npp_dp_1
@@ -41,6 +46,7 @@ op
 let top = v(vdd)
 set passed = 0
 set failed = "$&top"
+set ceiling = "$&top"
 repeat 10
   let middle = ($passed + $failed) / 2
   set level = "$&middle"
@@ -66,6 +72,10 @@ meas tran y2l_start FIND v(y2l) AT=11n
 let noise_v = $passed
 let held_high_pct = 100 * min(y1h_start, y2h_start) / supply
 let held_low_pct = 100 * max(y1l_start, y2l_start) / supply
-print noise_v held_high_pct held_low_pct
+if $failed < $ceiling
+  print noise_v held_high_pct held_low_pct
+else
+  echo no figure: X held at every level up to the supply, so the search found no margin
+end
 .endc
 .end

@@ -91,9 +91,10 @@ def deck(cell):
         "*",
         f"* Each move ends as the second CLK edge starts to rise, {LATE:g} ns, the latest",
         "* time at which the inputs still stand before evaluation begins. A later",
-        "* fall is a setup race, which the Liberty constraints hold. The fall of X",
-        f"* counts from {SETTLED:g} ns, when X has recovered from the first evaluation, to the",
-        "* end of a false second evaluation (droop_pct). Before a true evaluation X",
+        "* fall overlaps the evaluation and is the race of the setup constraint,",
+        "* whose own criterion on Y the Liberty states. The fall of X counts from",
+        f"* {SETTLED:g} ns, when X has recovered from the first evaluation, to the end of a",
+        "* false second evaluation (droop_pct). Before a true evaluation X",
         "* must fall anyway, so its dip up to the clock edge (true_dip_pct) is",
         "* printed but not judged here. It reaches Y only through the held output,",
         "* which the hold bench loads with the same kind of move. Y carries the",
@@ -131,19 +132,23 @@ def deck(cell):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 10p {STOP:g}n",
+        f"tran 2p {STOP:g}n",
         "meas tran supply AVG v(vdd) from=0 to=1n",
     ]
     for measure, tag, true in measures:
         stop = LATE if true else STOP
         lines.append(f"meas tran {measure} MIN v(x{tag}.x) from={SETTLED:g}n to={stop:g}n")
-    for kind, want in (("false_least", False), ("true_least", True)):
+    # A let on a missing measurement fails alone and the chain goes on, so a
+    # flat sum of every measurement guards the figures. Nested min() calls
+    # would do it in one line, but ngspice parses them in exponential time.
+    for kind, want in (("false", False), ("true", True)):
         names = [measure for measure, _, true in measures if true == want]
-        lines.append(f"let {kind} = {names[0]}")
-        lines += [f"let {kind} = min({kind}, {other})" for other in names[1:]]
+        lines.append(f"let {kind}_least = {names[0]}")
+        lines += [f"let {kind}_least = min({kind}_least, {other})" for other in names[1:]]
+        lines.append(f"let {kind}_every = {' + '.join(names)}")
     lines += [
-        "let droop_pct = 100 * (supply - false_least) / supply",
-        "let true_dip_pct = 100 * (supply - true_least) / supply",
+        "let droop_pct = 100 * (supply - false_least) / supply + 0 * false_every",
+        "let true_dip_pct = 100 * (supply - true_least) / supply + 0 * true_every",
         "print droop_pct true_dip_pct",
         ".endc",
         ".end",
