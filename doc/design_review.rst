@@ -39,7 +39,16 @@ section 14), and its checks are not built yet.
        which X stays within 10% of the supply through a 5 ns evaluation, at
        least 0.5 V at every corner at 0 C and 75 C. The keeper is sized with
        the OR width.
-     - Step 4 (the margin benches and the weakened-keeper fault).
+     - The locked rows keeper_npp_dor4_1, keeper_npp_dp_1 and keeper_npp_dg_1
+       (benches/keeper_CELL.sp, a ten-step search of the input level from both
+       held Y states at the largest Liberty load) at every corner at 0 C and
+       75 C. The least margin is 0.575 V, npp_dor4_1 at ff_000C_1v80 and
+       75 C. The fault weak_keeper, a keeper of w=0.42 l=0.5 in a copy of
+       npp_dor4_1 (0.29 of the drawn keeper's current), fails
+       keeper_npp_dor4_1 with 0.475 V. Both figures are from the CI run of
+       *CI times*, section 1. tests/test_margins.py::
+       test_keeper_noise_level_against_a_dc_balance compares the searched
+       level with the DC balance of keeper and stack at tt_025C_1v80.
    * - DR-3
      - On a clean clone the first ``nipipe build`` ran the drawn checks of
        the whole library and failed on the cells not yet built, which stopped
@@ -130,11 +139,11 @@ through it. The table below gives each case and its state.
        Y: with every input at 0.5 V and 50 fF on Y, X fell 17.3% at
        ff_000C_1v80 and 75 C, against 10%. The keeper is now gated by K, the
        output of a small static inverter on X, so it is on whenever X is
-       high. The own row keeper_held_one_npp_dor4_1 runs that case at every
-       corner at 0 C and 75 C (4.2% at ff and 75 C), and the fault
-       keeper_from_y, the keeper gated by Y again in a copy, fails it. Both
-       figures are from ``signoff run signoff/npp.toml`` of 2026-12-20. The
-       locked keeper row (step 4) must still start from both held Y states.
+       high. The locked keeper row keeper_npp_dor4_1 starts one copy of the
+       cell from a held high Y and one from a held low Y, at every corner
+       at 0 C and 75 C, and the fault keeper_from_y, the keeper gated by Y
+       again in a copy, fails it. The own row keeper_held_one_npp_dor4_1,
+       which ran the case at a fixed 0.5 V, is replaced by that row.
    * - 3
      - The output hold row is measured only at the largest load.
      - Already handled in the drawing, and now a row. The clocked nfet of
@@ -143,17 +152,21 @@ through it. The table below gives each case and its state.
        clocked nfet moved to the ground side (tt_025C_1v80, drain areas taken
        as W times 0.29 um, deck not kept) showed the case: a held high Y fell
        12.6% at 0.5 fF, 6.6% at 2 fF and none at 50 fF, against 1.1% for the
-       order as drawn. The own row hold_min_load_npp_dor4_1 holds the drawn
-       cell with one minimum inverter input as its load (1.8% at
-       ss_075C_1v80 in ``signoff run signoff/npp.toml`` of 2026-12-20). No
-       planted fault guards this row yet. The locked hold row (step 4) must
-       measure both loads.
+       order as drawn. The locked rows hold_CELL now measure both loads, one
+       minimum inverter input and the largest Liberty load, and both
+       directions of the move. They fail on a new case, *Held low output
+       below ground* below. The own rows hold_toward_CELL take the move
+       towards the other rail alone, which this case threatens, and pass
+       at 4.7% or less. The fault output_hold, the clocked nfet deleted in a
+       copy of npp_dor4_1, fails hold_toward_npp_dor4_1 with 100%.
    * - 4
      - The keeper row of npp_dp_1 with every input at the noise level tests
        an easier state than a legal one, in which one rail of each pair is
        high.
-     - Not built yet. The bench comes in step 4 and must hold one rail of
-       each pair high.
+     - Fixed in the bench. keeper_npp_dp_1 holds A and B_N at the supply
+       in two copies and A_N and B in two more, and sweeps the other two
+       rails, from both held Y states. The least margin is 0.649 V at
+       ff_000C_1v80 and 75 C.
    * - 5
      - Two Vt band endings that the plan allowed break the 0.38 um spacing
        when they meet, a piece stopping 0.19 um inside a side edge beside a
@@ -210,3 +223,36 @@ form of the findings above.
        holds the driver to that yet.
      - The hold items of npp_dp_1 in the arcs check, such as
        ``hold/CLK-A@B&!B_N/fall``.
+
+
+Findings of the margin benches
+------------------------------
+
+The margin benches of step 4 found the case below in the drawn cells. It
+changes the output stage of the modified domino gate (*nipipe architecture*,
+section 4), so its fix needs the review of a plan change and is not made here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 10 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Held low output below ground
+     - A held low Y with one minimum inverter input as its load is pushed
+       below ground when CLK falls, because the channel charge and the
+       overlap of the clocked nfet next to Y couple the clock edge into the
+       floating node. With a 10 ps clock slew the move is 16.5% to 17.0% of
+       the supply at ss_075C_1v80 for npp_dor4_1, npp_dp_1 and npp_dg_1,
+       against 10%. It falls below 10% only at clock slews of 120 ps and more.
+     - Breaks a requirement
+     - None yet. A pfet capacitor on Y (w=1.16 l=0.5, gate on Y, the rest on
+       VPWR) took the schematic of npp_dor4_1 from 20.4% to 6.8% at ss and
+       cost about 21% of CLK to Y at 5 fF. It is not drawn. The rows stay on
+       signoff/pending.
+     - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1.
+       The slew and capacitor figures are from doc/studies/hold_slew.py
+       (*npp cell library*, section 3.5).

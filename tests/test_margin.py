@@ -58,13 +58,13 @@ def _expected(benches, at=()):
             for bench in benches for corner in CORNERS]
 
 
-def test_margin_runs_both_benches_of_npp_dor4_1_at_every_corner(project, tmp_path):
+def test_margin_runs_the_three_benches_of_npp_dor4_1_at_every_corner(project, tmp_path):
     env, log = _fake(tmp_path)
     result = nipipe(project, "margin", "npp_dor4_1", env=env)
     assert result.returncode == 0, result.stderr
-    assert _calls(log) == _expected(["keeper_held_one_npp_dor4_1", "hold_min_load_npp_dor4_1"])
-    assert result.stdout.count("fake signoff sim") == 6
-    assert "--- hold_min_load_npp_dor4_1 at ff_000C_1v80\nfake signoff sim" in result.stdout
+    assert _calls(log) == _expected(["hold_npp_dor4_1", "keeper_npp_dor4_1", "share_npp_dor4_1"])
+    assert result.stdout.count("fake signoff sim") == 9
+    assert "--- share_npp_dor4_1 at ff_000C_1v80\nfake signoff sim" in result.stdout
 
 
 def test_margin_runs_the_slowclock_bench_with_each_at(project, tmp_path):
@@ -116,9 +116,9 @@ def test_margin_refuses_a_cell_without_a_bench(project, tmp_path):
 
 
 def test_margin_refuses_a_missing_deck(project, tmp_path):
-    (project / "benches" / "hold_min_load_npp_dor4_1.sp").unlink()
+    (project / "benches" / "keeper_npp_dor4_1.sp").unlink()
     stderr = _refused(project, tmp_path, "npp_dor4_1")
-    assert "no deck benches/hold_min_load_npp_dor4_1.sp" in stderr
+    assert "no deck benches/keeper_npp_dor4_1.sp" in stderr
 
 
 def test_margin_refuses_a_garbled_configuration(project, tmp_path):
