@@ -205,8 +205,9 @@ form of the findings above.
      - The keeper pfet (pfet_01v8_hvt) is gated by K, the output of a static
        inverter on X (pfet_01v8 1.16/0.15, nfet_01v8 0.64/0.15), drawn in
        the output stage's diffusions. npp_dor4_1 grows from 11 to 12 sites.
-     - The own row keeper_held_one_npp_dor4_1 and the fault keeper_from_y
-       in signoff/npp.toml.
+     - The locked row keeper_npp_dor4_1, whose bench starts one copy from a
+       held high Y, and the fault keeper_from_y in signoff/npp.toml (0.443 V
+       at ff_000C_1v80 and 75 C against at least 0.5 V).
    * - Pair holds
      - In npp_dp_1 a pin flips with its complement. With A = 1 and B = 0 at
        the rising CLK, a later fall of A raises A_N and discharges X at any
@@ -250,9 +251,9 @@ section 4), so its fix needs the review of a plan change and is not made here.
        against 10%. It falls below 10% only at clock slews of 120 ps and more.
      - Breaks a requirement
      - None yet. A pfet capacitor on Y (w=1.16 l=0.5, gate on Y, the rest on
-       VPWR) took the schematic of npp_dor4_1 from 20.4% to 6.8% at ss and
-       cost about 21% of CLK to Y at 5 fF. It is not drawn. The rows stay on
-       signoff/pending.
+       VPWR) took the schematic of npp_dor4_1 from 20.1% to 6.8% at ss and
+       cost 20% to 24% of CLK to Y at 5 fF. It is not drawn. The rows stay
+       on signoff/pending.
      - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1.
        The slew and capacitor figures are from doc/studies/hold_slew.py
        (*npp cell library*, section 3.5).

@@ -8,33 +8,40 @@ runs the own QA. `make lib` then characterises npp_clkinv_2, npp_dor4_1,
 npp_dp_1, npp_dg_1 and npp_tspcdff_1 at three corners into build/lib/ and
 writes the Verilog models into build/verilog/. pytest runs next, and `signoff
 run signoff/npp.toml` judges the library whole. The stage times below come
-from the script's own stage table, on clean clones of commit e15f239 made on
-2026-12-20 under /work, each run as `HOME=$(mktemp -d) CI=true bash .ci/run`.
-The 8-core run had the machine to itself. The 2-core run was made under
-`taskset -c 0,1`, while other work ran on the remaining six cores. Both runs
-exited 0 with the verdict SIGNOFF OPEN, and pytest gave 454 passed, 0 failed
-and 3 listed misses.
+from the script's own stage table, on two clean clones of commit fd5b798 made
+on 2026-12-20 under /work, each run as `HOME=$(mktemp -d) CI=true bash
+.ci/run`. The two runs went side by side, one under `taskset -c 0,1` and one
+under `taskset -c 2-7`, so neither had the machine to itself. Both exited 0
+with the verdict SIGNOFF OPEN, and pytest gave 577 passed, 0 failed and 3
+listed misses.
 
 The stage times are listed below in seconds. The last row is the sum of the
 set-up and `make test`, since the script does not time itself as a whole.
 
-| Stage                                          | 8 cores | 2 cores |
+| Stage                                          | 6 cores | 2 cores |
 |------------------------------------------------|--------:|--------:|
-| setup (venv and pinned packages)               |      25 |      30 |
-| cells (eight cells, `make -j cells`)           |      26 |      83 |
-| lib (`nipipe char` of five cells, specify)     |     218 |     618 |
-| pytest (457 tests)                             |     222 |     274 |
-| signoff run signoff/npp.toml                   |      38 |      90 |
-| make test as a whole                           |     504 |    1066 |
-| setup and make test                            |     529 |    1096 |
+| setup (venv and pinned packages)               |      39 |      41 |
+| cells (eight cells, `make -j cells`)           |      51 |     126 |
+| lib (`nipipe char` of five cells, specify)     |     336 |     887 |
+| pytest (580 tests)                             |     334 |     468 |
+| signoff run signoff/npp.toml                   |     157 |     349 |
+| make test as a whole                           |     878 |    1830 |
+| setup and make test                            |     917 |    1871 |
 
 pytest rebuilds cells in copies of the project, runs OpenROAD's pin access
-twice, runs second simulations of the characterised figures and runs the
-slow-clock bench six times through `signoff sim` with a 50 ns period, at and
-past the clock slew limit of npp_tspcdff_1 at each corner. Those six runs take
-about 35 s each and run side by side on the cores there are. The signoff stage
-includes the three planted faults and the rebuilt check of the LEF, Liberty
-and Verilog views.
+twice, runs second simulations of the characterised figures and of the margin
+benches, and runs the slow-clock bench six times through `signoff sim` with a
+50 ns period, at and past the clock slew limit of npp_tspcdff_1 at each
+corner. Those six runs take about 35 s each and run side by side on the cores
+there are. The signoff stage runs the nine margin benches of the domino cells
+(the keeper benches at two temperatures per corner), the five planted faults,
+three of which rebuild npp_dor4_1 and rerun one margin row, and the rebuilt
+check of the LEF, Liberty and Verilog views.
+
+The lib stage took 887 s on 2 cores here, against 618 s at commit e15f239,
+with the same characteriser and the same transient counts. Both 2-core runs
+shared the machine with other work, this one with a whole CI run on the other
+six cores, so the difference is not a change of the method.
 
 ## 2. Budgets
 
@@ -44,24 +51,27 @@ marked as such, and they are on signoff/pending.
 
 | Work                                           | Target on 2 cores | Measured on 2 cores                 |
 |------------------------------------------------|------------------:|-------------------------------------|
-| Set-up and build of all cells                  |             4 min | 113 s (setup and cells)             |
-| Characterisation at three corners              |            12 min | 618 s, the five central cells       |
+| Set-up and build of all cells                  |             4 min | 167 s (setup and cells)             |
+| Characterisation at three corners              |            12 min | 887 s, the five central cells       |
 | One cla8 flow run                              |             6 min | not built yet                       |
-| `make test` tests (pytest, the Icarus test)    |             4 min | 274 s (pytest, no Icarus test yet)  |
-| signoff run signoff/npp.toml                   |            20 min | 90 s                                |
+| `make test` tests (pytest, the Icarus test)    |             4 min | 468 s (pytest, no Icarus test yet)  |
+| signoff run signoff/npp.toml                   |            16 min | 349 s                               |
 | signoff run signoff/cla8.toml                  |            10 min | not built yet                       |
 
-pytest runs 34 s over its 4-minute target on 2 cores. The overrun is a row of
-signoff/pending (budget:pytest) with its figure. The sweep, the comparison
-with sky130_fd_sc_hd, the path runs and the all-SVT variant are not built, so
-CI runs none of them.
+pytest runs 228 s over its 4-minute target on 2 cores, and the
+characterisation of five cells 167 s over its 12 minutes, which are meant for
+the whole library. Both overruns are rows of signoff/pending (budget:pytest,
+budget:lib) with their figures. The whole CI run took 31 minutes on 2 cores,
+inside its 60. The sweep, the comparison with sky130_fd_sc_hd, the path runs
+and the all-SVT variant are not built, so CI runs none of them.
 
 ## 3. Characterisation
 
 `nipipe char` runs one ngspice process per cell and corner with one thread,
 the slowest corner first, as many side by side as there are cores. The
-transients and seconds of each session in the 8-core run are listed below,
-with fifteen sessions sharing eight cores.
+transients and seconds of each session in the 8-core run at commit e15f239
+are listed below, with fifteen sessions sharing eight cores. The
+characteriser has not changed since.
 
 | Cell          | Transients per corner (tt / ss / ff) | Seconds (tt / ss / ff) |
 |---------------|--------------------------------------|------------------------|
@@ -89,13 +99,13 @@ domino cells, because each passes a whole clock cycle before the edge it
 measures, the slew runs use clock ramps of up to 27 ns and the last table
 row ramps of up to 14 ns.
 
-The single-core run of DR-4 was made in the clean clone of the 8-core run,
+The single-core run of DR-4 was made in the clean clone of that 8-core run,
 with nothing else running on the machine:
 
     taskset -c 0 .venv/bin/nipipe char npp_dor4_1 --corners ss_75 --out build/dr4
 
 It ran 633 transients in 116.8 s (118.1 s wall time, 99% of one core), and
-its Liberty file equals the one of the 8-core run. npp_dor9_1, the cell that
+its Liberty file equals the one of that 8-core run. npp_dor9_1, the cell that
 DR-4 names, is not drawn yet, so its figure (at most about 1,100 transients in
 under 3 minutes) is still to be shown. At this cell's 0.18 s per transient,
 1,100 transients would take about 200 s, over the 3 minutes, and that

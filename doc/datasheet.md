@@ -55,8 +55,9 @@ minimum device size, the poly, licon and metal rules and the Vt spacing.
 ## 3. Cells
 
 The figures of this section come from one whole CI run, `HOME=$(mktemp -d)
-CI=true bash .ci/run`, made on 2026-12-20 in a clean clone at commit e15f239
-on a machine with 8 cores. The run built every cell with `nipipe build`,
+CI=true bash .ci/run`, made on 2026-12-20 in a clean clone at commit fd5b798
+on 6 of the 8 cores of the machine (*CI times*, section 1). The run built
+every cell with `nipipe build`,
 which also ran the own QA, characterised five cells with `nipipe char`, and
 then judged the library with `signoff run signoff/npp.toml` (signoff 1.6c),
 which ended with the verdict line below. The CI run exited with 0.
@@ -273,48 +274,168 @@ tests stay in as expected failures. OpenROAD still reaches a pin whose li1 is
 judges each pin alone, so it keeps points whose pads are 0.11 um from a pad
 that another pin could place.
 
-### 3.5 Margins measured so far
+### 3.5 Margins
 
-Two own rows of signoff/npp.toml cover cases 2 and 3 of the second review of
-the plan (*Design review*, section "Second review"). Their benches ran in the
-run above on the netlist of npp_dor4_1 extracted from the layout with its
-wiring capacitance, and each figure is a percentage of the supply.
+The margins of the domino cells are measured by plain ngspice decks in
+benches/, one per row and cell, which `signoff` runs on the extracted
+netlists at every corner and judges by the locked rows of the specification
+(*nipipe architecture*, section 6). The keeper rows also run at 0 C and 75 C
+at each corner. Every clock and input edge of the decks has the fastest slew
+of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
 
-- keeper_held_one_npp_dor4_1 is the largest fall of X in an evaluation that
-  starts from a held high Y, with every input at 0.5 V and 50 fF on Y, and it
-  is run because a keeper gated by Y, as the plan first had it, is still off
-  at that moment and lets a noisy input discharge X.
-- hold_min_load_npp_dor4_1 is the larger move of a held Y, high over one 5 ns
-  precharge phase and low over the next, with one minimum inverter input
-  (nfet and pfet of 0.42/0.15) as its only load, and it is run because charge
-  and leakage move a floating Y most when its load is smallest, while the
-  locked hold row is measured only at the largest load.
+| Bench          | Copies of the cell                                                                     | Figure                                                                                                  |
+|----------------|----------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------|
+| hold_CELL      | Two, one at the largest Liberty load of any corner and one at one minimum inverter input | Largest move of a held Y, up or down from its level at the falling CLK edge, over one 5 ns precharge, held high and then held low |
+| keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
+| share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
 
-The figures of both rows at every corner and temperature are listed below.
+The largest Liberty loads are 87.5 fF for npp_dor4_1 and npp_dp_1 and 136 fF
+for npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
+0.589 and 0.838 fF. The share decks are written by benches/share.py, whose
+header in each deck gives the reason for its moves. npp_dp_1 can join X to a
+stack node that the last evaluation grounded through the upper device of a
+stack while the lower one is off, which keeps the evaluation false. In
+npp_dor4_1 and npp_dg_1 the inputs join X to the foot node in parallel, so a
+false evaluation sees no charge sharing, only the coupling of inputs that fall
+just before CLK rises.
 
-| Row                        | Corner       | Temperature (C) | Figure (%) | Limit (%)  |
-|----------------------------|--------------|----------------:|-----------:|------------|
-| keeper_held_one_npp_dor4_1 | tt_025C_1v80 |               0 |       0.71 | at most 10 |
-| keeper_held_one_npp_dor4_1 | tt_025C_1v80 |              75 |       1.68 | at most 10 |
-| keeper_held_one_npp_dor4_1 | ss_075C_1v80 |               0 |       0.37 | at most 10 |
-| keeper_held_one_npp_dor4_1 | ss_075C_1v80 |              75 |       0.73 | at most 10 |
-| keeper_held_one_npp_dor4_1 | ff_000C_1v80 |               0 |       2.08 | at most 10 |
-| keeper_held_one_npp_dor4_1 | ff_000C_1v80 |              75 |       4.18 | at most 10 |
-| hold_min_load_npp_dor4_1   | tt_025C_1v80 |              25 |       1.75 | at most 10 |
-| hold_min_load_npp_dor4_1   | ss_075C_1v80 |              75 |       1.92 | at most 10 |
-| hold_min_load_npp_dor4_1   | ff_000C_1v80 |               0 |       1.59 | at most 10 |
+The figures of every domino margin row are listed below, from the `signoff
+run signoff/npp.toml` of the CI run of section 3. Each is the
+value at the corner named, with the keeper rows at 0 C and 75 C. The hold and
+share figures are percentages of the supply.
 
-Both rows pass, at worst 4.18% at ff_000C_1v80 and 75 C and 1.92% at
-ss_075C_1v80. Three further rows check that each bench reached the state it
-names before the measured phase, and their worst figures are listed below. A
-start figure above 100% means that Y stood slightly above the supply in the
-last nanosecond of the precharge phase.
+| Row               | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
+|-------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
+| hold_npp_dor4_1   | of the corner   | at most 10 %   |        16.20 |        16.47 |        15.99 | missed |
+| hold_npp_dp_1     | of the corner   | at most 10 %   |        16.34 |        16.53 |        16.15 | missed |
+| hold_npp_dg_1     | of the corner   | at most 10 %   |        16.65 |        17.00 |        16.44 | missed |
+| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.670 |        0.726 |        0.606 | met    |
+| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.640 |        0.698 |        0.575 | met    |
+| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.735 |        0.788 |        0.673 | met    |
+| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.712 |        0.768 |        0.649 | met    |
+| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.712 |        0.766 |        0.650 | met    |
+| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.689 |        0.745 |        0.626 | met    |
+| share_npp_dor4_1  | of the corner   | at most 10 %   |         9.37 |         9.50 |         9.24 | met    |
+| share_npp_dp_1    | of the corner   | at most 10 %   |         7.51 |         7.29 |         7.49 | met    |
+| share_npp_dg_1    | of the corner   | at most 10 %   |         4.25 |         4.33 |         4.18 | met    |
 
-| Row                                 | State                                          | Worst (%) | Where             | Limit (%)   |
-|-------------------------------------|------------------------------------------------|----------:|-------------------|-------------|
-| keeper_held_one_start_npp_dor4_1    | Y is held high when the evaluation starts      |    100.52 | ss_075C_1v80, 0 C | at least 90 |
-| hold_min_load_high_start_npp_dor4_1 | Y is high at the start of the first held phase |    99.999 | ss_075C_1v80      | at least 90 |
-| hold_min_load_low_start_npp_dor4_1  | Y is low at the start of the second held phase |   0.00014 | ss_075C_1v80      | at most 10  |
+The keeper rows and the charge-sharing rows pass at every corner and
+temperature. The least keeper margin is 0.575 V, npp_dor4_1 at ff_000C_1v80
+and 75 C, where the lvt stack leaks most. The worst false sequences at
+ss_075C_1v80 were all four inputs of npp_dor4_1 falling together (X at
+1.629 V), A and B of npp_dp_1 moving from 0, 1 to 1, 0 (1.669 V), and both
+inputs of npp_dg_1 falling (1.722 V). npp_dor4_1 comes within 0.5% of the
+supply of its limit, from the coupling of four inputs that fall in 17 ps just
+before the clock rises. The dip of X before a true evaluation, which the deck
+prints as true_dip_pct and no row judges, was at most 9.95% (npp_dp_1,
+ff_000C_1v80).
+
+The hold rows fail for all three cells, and they are on signoff/pending. The
+move that fails is a held low Y at one minimum inverter input, pushed below
+ground when CLK falls (to -0.30 V for npp_dor4_1 at ss_075C_1v80). The
+clocked nfet next to Y gives up its channel charge and couples the clock edge
+through its overlap into the floating node, whose capacitance is only the
+inverter input and the cell's own drains. At the largest load the same edge
+moves Y by under 1%. The move towards the other rail, the one that could turn
+a held value, is judged by the own rows hold_toward_CELL and stays at 4.74% or
+less, and the states the benches start from are checked by the own rows
+hold_high_start_CELL, hold_low_start_CELL, keeper_held_high_CELL and
+keeper_held_low_CELL, which all pass.
+
+The move depends on the clock edge, as the table below shows. It was made by
+doc/studies/hold_slew.py at commit fd5b798 through `signoff sim` on the
+extracted netlists, with the slew of every edge of the hold decks set as
+given (20% to 80%).
+
+| Cell       | Corner       | 10 ps | 40 ps | 120 ps | 300 ps | 600 ps |
+|------------|--------------|------:|------:|-------:|-------:|-------:|
+| npp_dor4_1 | tt_025C_1v80 | 16.20 | 10.89 |   8.05 |   6.78 |   6.15 |
+| npp_dor4_1 | ss_075C_1v80 | 16.47 | 11.60 |   8.35 |   6.85 |   6.14 |
+| npp_dor4_1 | ff_000C_1v80 | 15.99 | 10.40 |   7.88 |   6.76 |   6.19 |
+| npp_dp_1   | tt_025C_1v80 | 16.34 | 11.25 |   8.40 |   7.14 |   6.50 |
+| npp_dp_1   | ss_075C_1v80 | 16.53 | 11.94 |   8.69 |   7.19 |   6.47 |
+| npp_dp_1   | ff_000C_1v80 | 16.15 | 10.82 |   8.30 |   7.18 |   6.60 |
+| npp_dg_1   | tt_025C_1v80 | 16.65 | 10.67 |   8.36 |   8.42 |   7.27 |
+| npp_dg_1   | ss_075C_1v80 | 17.00 | 11.28 |   8.10 |   8.04 |   7.50 |
+| npp_dg_1   | ff_000C_1v80 | 16.44 | 10.31 |   8.99 |   8.83 |   7.24 |
+
+The rows pass from a clock slew of 120 ps, but the Liberty tables reach down
+to 10 ps and the bench is run there. From 120 ps on, the largest move is a
+held high Y pushed above the supply when X precharges, through the gate
+overlap of the output pull-up, which is why npp_dg_1 with its two pull-up
+fingers reads highest there. A repair was tried on the schematic only, in a
+copy of the project by the same study: a pfet capacitor on Y (gate on Y,
+source, drain and body on VPWR, w=1.16 l=0.5) took hold_npp_dor4_1 at 10 ps
+from 18.91%, 20.09% and 18.01% to 6.66%, 6.76% and 6.61% at tt, ss and ff,
+and slowed CLK to Y rise at 5 fF by 20.8, 23.4 and 19.8 ps (20% to 24%). The
+capacitor is not drawn, and the change of the output stage is recorded in
+*Design review*, section "Findings of the margin benches".
+
+The hold bench also shows a dip of Y that no row measures. A Y held high
+that enters a true evaluation falls while X is still high, because the
+clocked nfet conducts at once and X needs the foot and the stack to
+discharge. With one minimum inverter input Y fell to 0.26 V and stayed
+below half the supply for 78 ps at ss_075C_1v80 in the run of the picture
+below (at 1 ns), and fell to 1.73 V at the largest load. Whether a reader of
+such a Y in cla8 can take the dip for a value depends on its phase and its
+clock skew, and that is not checked yet.
+
+The hold and keeper benches of npp_dor4_1 at ss_075C_1v80 are drawn below by
+`make margin-plots` (doc/studies/margin_plots.py) at commit fd5b798. The
+generator reruns the deck that `signoff sim` wrote, with probes added, and
+checks that its figures equal those of signoff. The hold picture shades the
+two held phases. The keeper picture shows the 75 C run at the level the
+search found, 0.698 V, where X of both copies stays above 90.0% of the
+supply, and at 50 mV above it, where X settles at 83.7%.
+
+![hold_npp_dor4_1](pictures/hold_npp_dor4_1.png)
+
+![keeper_npp_dor4_1](pictures/keeper_npp_dor4_1.png)
+
+The keeper costs delay, because it fights the evaluation until X falls past
+the keeper inverter's threshold. The table below gives CLK to Y and A1 to Y
+(rising Y, 50% points, 40 ps input slew) of the extracted npp_dor4_1 with
+the keeper and with the keeper pfet removed from a copy of the netlist, from
+doc/studies/keeper_cost.py at commit fd5b798. The removal also takes away the
+keeper's drain capacitance on X and its gate on K.
+
+| Corner       | Load (fF) | Arc      | With keeper (ps) | Without (ps) | Cost (ps) | Cost (%) |
+|--------------|----------:|----------|-----------------:|-------------:|----------:|---------:|
+| tt_025C_1v80 |         5 | CLK to Y |            123.0 |        108.8 |      14.2 |     13.0 |
+| tt_025C_1v80 |         5 | A1 to Y  |            116.8 |        103.2 |      13.6 |     13.2 |
+| tt_025C_1v80 |        20 | CLK to Y |            196.9 |        182.2 |      14.7 |      8.0 |
+| tt_025C_1v80 |        20 | A1 to Y  |            190.7 |        176.5 |      14.2 |      8.0 |
+| ss_075C_1v80 |         5 | CLK to Y |            151.7 |        132.4 |      19.3 |     14.6 |
+| ss_075C_1v80 |         5 | A1 to Y  |            142.4 |        124.0 |      18.4 |     14.8 |
+| ss_075C_1v80 |        20 | CLK to Y |            234.2 |        214.0 |      20.2 |      9.4 |
+| ss_075C_1v80 |        20 | A1 to Y  |            224.8 |        205.6 |      19.3 |      9.4 |
+| ff_000C_1v80 |         5 | CLK to Y |            104.5 |         93.3 |      11.2 |     12.0 |
+| ff_000C_1v80 |         5 | A1 to Y  |            100.3 |         89.6 |      10.7 |     12.0 |
+| ff_000C_1v80 |        20 | CLK to Y |            175.0 |        163.6 |      11.4 |      7.0 |
+| ff_000C_1v80 |        20 | A1 to Y  |            170.9 |        159.8 |      11.1 |      6.9 |
+
+The evaluation wins at every corner with the keeper as drawn. At
+ss_075C_1v80 the keeper adds 19 to 20 ps, and the CLK to Y delay with it
+matches the committed Liberty within 1.5 ps at 5 fF, whose arcs signoff's
+arcs check passed. The keeper of npp_dor4_1 is sized for this margin and not
+for the planted faults. The fault weak_keeper (w=0.42 l=0.5, 0.29 of the
+drawn keeper's current at a gate drive of 1.8 V and 0.18 V across it, tt)
+took keeper_npp_dor4_1 to 0.475 V at ff_000C_1v80 and 75 C, so the row falls
+by only 0.10 V for a keeper about a third as strong, because the lvt stack
+current rises steeply with the input level.
+
+Each bench has one figure compared with a second simulation in
+tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
+figure fails the comparison. The values below are from a run of the test's
+comparison at commit fd5b798. The keeper level of npp_dor4_1 (0.670 V at
+0 C, 0.640 V at 75 C) is set against the DC balance of the keeper and the
+stack with X held at 90% of the supply (0.672 V and 0.643 V). The hold move
+of npp_dor4_1 (16.20%) is set against a held state from an operating point
+and one clock fall (16.39%). At 5 ns the move is the charge injected at the
+clock edge, and in the second simulation leakage moved Y back by only about
+17 mV over the phase, so an estimate of leakage current over capacitance
+would not test it. The worst false move of npp_dp_1 (7.51%) is set against a
+second deck that reaches the same state after a 1 ns precharge (7.56%).
 
 The locked row slowclock_npp_tspcdff_1 stores 32 random bits (seed 1) in
 npp_tspcdff_1 at a 100 MHz clock with a slew of 600 ps and 5 fF on Q, and
@@ -322,16 +443,11 @@ counts the cycles in which Q crosses half the supply between the end of one
 rising clock ramp plus 1 ns and the start of the next. Each bit reaches D in
 the middle of the high phase before the edge that stores it, which is where a
 slow falling edge can lose a stored 0. The deck is written by
-benches/slowclock.py, and `nipipe margin npp_tspcdff_1` shows what `signoff
-sim` prints for it. In the CI run of section 5 it gave 0 errors at
-tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80, against a limit of 0.
+benches/slowclock.py. In the CI run it gave 0 errors at tt_025C_1v80,
+ss_075C_1v80 and ff_000C_1v80, against a limit of 0.
 
-The locked margin rows of npp_dor4_1 (hold_npp_dor4_1, keeper_npp_dor4_1 and
-share_npp_dor4_1, for output hold, keeper noise margin and charge sharing)
-are not run yet, because their benches come with step 4 of the order of work
-(*nipipe architecture*, section 14). The locked keeper bench must start from
-both held Y states, and the locked hold row must be measured at the smallest
-real load as well as the largest.
+`nipipe margin CELL` shows what `signoff sim` prints for each bench of the
+cell at each corner.
 
 ### 3.6 Timing, energy and leakage
 
@@ -607,41 +723,47 @@ as well. Every cell passed the own QA in its `nipipe build`. The liberty and
 arcs checks passed for every item of the five cells with a Liberty at the
 three corners. The checks of that run and their results are listed below.
 
-| Check    | Result | Items passed | Note from the run                                                                                                             |
-|----------|--------|-------------:|-------------------------------------------------------------------------------------------------------------------------------|
-| drc      | PASS   |       8 of 8 | Antenna rules are not run                                                                                                     |
-| abutment | PASS   |       1 of 1 | 136 side-by-side junctions in 15 rows. Each cell meets itself and a sample of the others above and below                      |
-| lvs      | PASS   |     16 of 16 | npp_dp_1 matches in 12 devices and 10 ports, npp_dg_1 in 10 and 8, npp_tspcdff_1 in 15 and 7                                  |
-| pex      | PASS   |       8 of 8 | npp_dp_1 has 7.449 fF of wiring, npp_dg_1 6.508 fF and npp_tspcdff_1 8.305 fF                                                  |
-| lef      | PASS   |     24 of 24 | Every piece of metal is under a PIN or OBS                                                                                    |
-| original | PASS   |       5 of 5 | Each cell with devices differs from all 1170 kit cells. Fill and tap cells hold no device and are not compared                |
-| logic    | PASS   |     31 of 31 | The domino cells were run with their configured precharge (!CLK), and npp_dp_1 with its legal pairs, at the three corners     |
-| lock     | PASS   |       2 of 2 |                                                                                                                               |
-| faults   | PASS   |       3 of 3 | keeper_from_y, pin_off_grid and tspc_swap are caught                                                                          |
-| liberty  | PASS   |     92 of 92 | Every cell with outputs has its Liberty at the three corners                                                                  |
+| Check    | Result | Items passed | Note from the run                                                                                                                                                       |
+|----------|--------|-------------:|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| drc      | PASS   |       8 of 8 | Antenna rules are not run                                                                                                                                               |
+| abutment | PASS   |       1 of 1 | 136 side-by-side junctions in 15 rows. Each cell meets itself and a sample of the others above and below                                                                |
+| lvs      | PASS   |     16 of 16 | npp_dp_1 matches in 12 devices and 10 ports, npp_dg_1 in 10 and 8, npp_tspcdff_1 in 15 and 7                                                                            |
+| pex      | PASS   |       8 of 8 | npp_dp_1 has 7.449 fF of wiring, npp_dg_1 6.508 fF and npp_tspcdff_1 8.305 fF                                                                                           |
+| lef      | PASS   |     24 of 24 | Every piece of metal is under a PIN or OBS                                                                                                                              |
+| original | PASS   |       5 of 5 | Each cell with devices differs from all 1170 kit cells. Fill and tap cells hold no device and are not compared                                                          |
+| logic    | PASS   |     31 of 31 | The domino cells were run with their configured precharge (!CLK), and npp_dp_1 with its legal pairs, at the three corners                                               |
+| lock     | PASS   |       2 of 2 |                                                                                                                                                                         |
+| faults   | PASS   |       5 of 5 | keeper_from_y, weak_keeper, output_hold, pin_off_grid and tspc_swap are caught                                                                                          |
+| liberty  | PASS   |     92 of 92 | Every cell with outputs has its Liberty at the three corners                                                                                                            |
 | arcs     | PASS   |   388 of 388 | The rise constraints of npp_dp_1 were not simulated, since no allowed sequence shows them, nor the leakage of npp_tspcdff_1 in states that the DC operating point loses |
-| spec     | OPEN   |      6 of 15 | The 5 own rows of npp_dor4_1 and slowclock_npp_tspcdff_1 pass, and the 9 locked domino rows have no bench yet                 |
-| routed   | OPEN   |       0 of 1 | cla8 is not placed and routed                                                                                                 |
-| rebuilt  | PASS   |     32 of 32 | The committed LEF, Liberty and Verilog views equal those rebuilt by `make cells` and `make lib`                              |
-| goals    | N/A    |         none | No goal has a bound                                                                                                           |
+| spec     | OPEN   |     22 of 25 | The keeper, charge-sharing, own and slow-clock rows pass. The three locked hold rows miss, each a row of signoff/pending                                                |
+| routed   | OPEN   |       0 of 1 | cla8 is not placed and routed                                                                                                                                           |
+| rebuilt  | PASS   |     32 of 32 | The committed LEF, Liberty and Verilog views equal those rebuilt by `make cells` and `make lib`                                                                         |
+| goals    | N/A    |         none | No goal has a bound                                                                                                                                                     |
 
-The three planted faults were reported by signoff as below. keeper_from_y
-gates the keeper by Y again, pin_off_grid moves the li1 of pin A of
-npp_clkinv_2 5 nm off its track so that the own pin check must fail, and
-tspc_swap swaps the D and CLK labels of npp_tspcdff_1.
+The five planted faults were reported by signoff as below. keeper_from_y
+gates the keeper by Y again, weak_keeper draws the keeper of npp_dor4_1 at
+w=0.42 l=0.5, output_hold deletes the clocked nfet of its output stage,
+pin_off_grid moves the li1 of pin A of npp_clkinv_2 5 nm off its track so
+that the own pin check must fail, and tspc_swap swaps the D and CLK labels of
+npp_tspcdff_1.
 
-    keeper_from_y: caught by spec:keeper_held_one_npp_dor4_1: 17.30917 % (at most 10) at ff_000C_1v80 temp=75; 6 values from 0.81111 to 17.309, 1 outside
+    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.442968 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.44297 to 0.60469, 3 outside
+    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.474609 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.47461 to 0.66094, 1 outside
+    output_hold: caught by spec:hold_toward_npp_dor4_1: 100.0634 % (at most 10) at ss_075C_1v80; 3 values from 100.05 to 100.06, 3 outside
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
     tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
 
-The spec check also noted that the two load devices of the bench
-hold_min_load_npp_dor4_1 are kit devices in no layout.
+output_hold fails the own row of the move towards the other rail, because
+the locked hold row of npp_dor4_1 already fails on the drawn cell. The spec
+check also noted that the two load devices of each hold bench, one minimum
+inverter, are kit devices in no layout.
 
-The locked margin benches of the domino cells and the routed cla8 block are
-not built yet. Each has its rows in
-signoff/pending, and the library is not released while that file holds a row.
-The data pins of the domino cells carry no energy of their own in the
-Liberty, and that row is on signoff/pending too. The foot of npp_dor4_1 is
+The locked hold rows of the three domino cells and the routed cla8 block are
+not met yet. Each has its rows in signoff/pending, and the library is not
+released while that file holds a row. The data pins of the domino cells
+carry no energy of their own in the Liberty, and that row is on
+signoff/pending too. The foot of npp_dor4_1 is
 low-Vt and its output stage is standard-threshold as drawn. Section 3.6 gives
 the delay and leakage of that choice, and no variant with another threshold
 has been measured against it.
