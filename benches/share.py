@@ -7,7 +7,7 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 
-# smallest load of the Liberty tables at any corner (pF), for the fastest Y
+# smallest load of the Liberty tables at any corner, for the fastest Y
 CELLS = {
     "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.589f"),
     "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.589f"),
