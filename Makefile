@@ -18,10 +18,11 @@ OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
 PYTEST_FLAGS =
 
 # .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
-.PHONY: all setup cells $(CELLS) lib views pytest signoff test pictures margin-plots clean
+.PHONY: all setup cells $(CELLS) lib views block cla8-sim pytest signoff signoff-cla8 test pictures \
+        margin-plots clean
 .DELETE_ON_ERROR:
 
-all: setup .WAIT cells .WAIT lib .WAIT signoff
+all: setup .WAIT cells .WAIT lib .WAIT signoff .WAIT signoff-cla8
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -72,6 +73,16 @@ views:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# The committed netlist is the generator's output, which pytest checks, so
+# `make block` is run only after a change of the generator or the Liberty.
+block: $(STAMP)
+	$(NIPIPE) block cla8
+
+# The gate netlist runs on the committed cell models at ff, tt and ss delays.
+cla8-sim: $(STAMP)
+	@echo "== stage cla8-sim"
+	$(PY) -m nipipe.block.sim -T min,typ,max --out build/cla8-sim
+
 pytest: $(STAMP)
 	@echo "== stage pytest"
 	$(PY) -m pytest -q $(PYTEST_FLAGS) tests
@@ -80,7 +91,11 @@ signoff:
 	@echo "== stage signoff"
 	signoff run signoff/npp.toml
 
-test: cells .WAIT lib .WAIT pytest .WAIT signoff
+signoff-cla8:
+	@echo "== stage signoff-cla8"
+	signoff run signoff/cla8.toml
+
+test: cells .WAIT lib .WAIT cla8-sim .WAIT pytest .WAIT signoff .WAIT signoff-cla8
 
 # ----------------------------------------------------------------------------
 # Pictures and cleaning

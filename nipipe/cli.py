@@ -26,6 +26,12 @@ def main(argv=None):
                         help="comma-separated corners, such as tt_25,ss_75,ff_0")
     margin.add_argument("--at", action="append", metavar="TEXT",
                         help="passed to signoff sim, once for each parameter")
+    block = commands.add_parser("block", help="generate a block's gate netlist")
+    block.add_argument("block", metavar="BLOCK", help="cla8")
+    block.add_argument("--bits", type=int, default=8)
+    block.add_argument("--or-widths", default="4", help="comma-separated OR widths of the library")
+    block.add_argument("--lib", default="lib", help="folder of the CORNER/CELL.lib files")
+    block.add_argument("--out", default=None, help="folder of the netlist, designs/BLOCK unless given")
     args = parser.parse_args(argv)
 
     try:
@@ -41,6 +47,14 @@ def main(argv=None):
         if args.command == "margin":
             from nipipe.margin import run as run_margin
             return run_margin(args.cells, args.corners, at=args.at)
+        if args.command == "block":
+            from nipipe.block.cla import run as run_block
+            try:
+                widths = tuple(int(width) for width in args.or_widths.split(","))
+            except ValueError:
+                print(f"nipipe: --or-widths takes integers, not {args.or_widths}", file=sys.stderr)
+                return 2
+            return run_block(args.block, args.bits, widths, out=args.out, lib=args.lib)
     except TemplateError as error:
         print(f"nipipe: {error}", file=sys.stderr)
         return 2

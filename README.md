@@ -20,6 +20,8 @@ The following tools must be on the machine.
 | Netgen                                     | LVS run by `signoff`                                  |
 | OpenROAD                                   | Pin access, compared with the own pin check in pytest |
 | ngspice 45                                 | Characterisation and margin benches                   |
+| Icarus Verilog                             | Gate-level run of cla8 with the cells' models         |
+| Verilator                                  | Builds cla8's testbench in `signoff`                  |
 | Python 3.11                                | nipipe itself, in the venv .venv, with liberty-parser |
 | sky130A kit at $PDK_ROOT                   | Design rules, device models and kit cells             |
 | `signoff`                                  | Sign-off of the cells and of cla8                     |
@@ -108,6 +110,23 @@ benches/slowclock_npp_tspcdff_1.sp, with its random bits, by `python3
 benches/slowclock.py`. pytest requires the committed decks to equal the
 generators' output.
 
+The gate netlist of cla8 is written by
+
+    .venv/bin/nipipe block cla8 [--bits 8] [--or-widths 4] [--lib lib] [--out designs/cla8]
+
+which generates the PLA-style adder of sections II-D and II-E of the paper from
+the library's cells, sizes its clock tree of npp_clkinv_2 from the Liberty in
+lib/, checks the phase rule and the clock rules, writes
+designs/cla8/cla8_gates.v and designs/cla8/cla8_hold.v and prints the instance
+count of each cell and the clock tree's figures. A tree or netlist that breaks
+a rule is refused with exit code 1 and the leaf or pin named, and a missing
+or unreadable Liberty or limits file gives exit code 2. The committed netlist
+must equal the generator's output, which pytest checks. `make cla8-sim` runs
+the testbench on the gate netlist in Icarus, and `signoff run
+signoff/cla8.toml` (`make signoff-cla8`) judges the block against the
+behavioural rtl/cla8.v. The block is not placed and routed yet, so the
+layout and timing checks of that run are on signoff/pending.
+
 ## 3. Repository
 
 The repository is laid out as follows.
@@ -118,7 +137,8 @@ The repository is laid out as follows.
 | template/     | npp.toml, the rule table                                                                              |
 | cells/        | CELL.spice schematics and CELL.v models                                                               |
 | lef/, lib/    | Committed LEF and Liberty views                                                                       |
-| designs/cla8/ | The generated gate netlist, RTL and testbenches                                                       |
+| designs/cla8/ | The generated gate netlist and hold monitor, and the testbench                                        |
+| rtl/          | The behavioural cla8                                                                                  |
 | flow/         | Platform, SDC, PDN and tap scripts for cla8                                                           |
 | benches/      | ngspice decks for margins and paths                                                                   |
 | signoff/      | Sign-off configurations, limits files and pending                                                     |
