@@ -131,7 +131,10 @@ through it. The table below gives each case and its state.
    * - 1
      - No run checks the coupling onto a held net that floats while the next
        stage evaluates.
-     - Not built yet. The block and its extraction come in step 5.
+     - Not built yet. The cla8 netlist exists, and its routed extraction
+       comes with the issue "cla8 placed and routed by OpenROAD at 0.70".
+       The check itself comes with the timing issue after it
+       (review:coupling on signoff/pending).
    * - 2
      - After a held Y of 1 the keeper, gated by Y, is still off when
        evaluation starts, so X begins the phase without a keeper.
@@ -257,3 +260,96 @@ section 4), so its fix needs the review of a plan change and is not made here.
      - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1.
        The slew and capacitor figures are from doc/studies/hold_slew.py
        (*npp cell library*, section 3.5).
+
+
+Review of the first cla8
+------------------------
+
+The plan's section on the first cla8 (*nipipe architecture*, sections 7.1
+and 7.2) changed when the five central cells were ordered to route in cla8
+before any other cell is drawn. *Design review of the nipipe plan* gives the
+findings on it as DR-9 to DR-13, and the table below holds them. A step named
+in the last column is a step of the order of work, and an issue named there
+is the one that will show the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 11 29 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - With only GPL_TIMING_DRIVEN set, the stock floorplan, placement and
+       clock tree stages look for a tie cell and a buffer that the library
+       lacks, clone every clock inverter that drives registers and then stop,
+       and later repair steps would rewire domino inputs whose phase the
+       generator set.
+     - Blocks the mission
+     - The flow skips tie repair, port buffering, incremental repair, pin
+       swaps and gate cloning, replaces the clock tree stage by a step that
+       only propagates the generated tree's clocks, and a ``[frozen]`` entry
+       keeps the generated netlist.
+     - Not built yet. The next issue, "cla8 placed and routed by OpenROAD at
+       0.70", builds the flow, and signoff's frozen netlist item on the routed
+       cla8 will show it. The generated netlist already holds its own clock
+       tree, so no stage has a cell to insert.
+   * - DR-10
+     - A leaf of eight domino clock pins and 12 fF of wire is under
+       max_capacitance but gives about 150 ps of slew at tt, and a CLKB
+       stage one inverter below the CLK leaves closes after a P or G
+       complement rail can rise at ff.
+     - Breaks a requirement
+     - The generator sizes every clock net by its slew at tt from the
+       clkinv_2 tables, keeps every load under max_capacitance at ss, and
+       balances the CLK and CLKB leaves within delta at ff, refusing a tree
+       that breaks a rule and naming the leaf.
+     - tests/test_cla.py: test_leaf_one_pin_past_the_slew_rule_is_refused
+       (each kind of clock pin, at the limit and one pin past it),
+       test_skew_just_past_delta_is_refused and
+       test_load_over_max_capacitance_is_refused_naming_the_net.
+       tests/test_cla_slew.py compares the generator's slew of the worst leaf
+       with an ngspice run of the extracted clkinv_2 and its sinks (134.4 ps
+       against 135.4 ps rising). ``make cla8-sim`` with the hold monitor at
+       the min, typ and max delays of the models passed at commit 97327ab.
+       signoff's clocks item and hold at ff_000C_1v80 on the routed block
+       come with the next issue and the timing issue after it (cla8:clocks
+       and cla8:slack on signoff/pending).
+   * - DR-11
+     - A and B went straight to the operand registers and S and CO came
+       straight from the result registers, 25 ports without a buffer, so
+       signoff's electrical item fails.
+     - Breaks a requirement
+     - An npp_clkinv_2 stands at every data port. The operand registers
+       store the complements, and the sum stage computes NOT S, which the
+       inverter after each result register turns back into S.
+     - tests/test_cla.py::test_registers_and_port_inverters (3n + 1 port
+       inverters for n bits) and test_adder_function_without_carry_in, and
+       ``make cla8-sim`` (65,536 pairs at three delay selections). signoff's
+       electrical item on the routed cla8 comes with the next issue
+       (cla8:electrical on signoff/pending).
+   * - DR-12
+     - At the plan's settings npp_dp_1, npp_dg_1 and npp_dor2_1 to
+       npp_dor9_1 need about 6,550 transients per corner and the _svt cells
+       as many again. At npp_dor9_1's bound of 164 ms a transient the
+       dual-Vt cells alone take 27 minutes on 2 cores, against 12.
+       npp_dor4_1 took 0.18 s a transient on an idle core and 0.30 s in CI.
+     - Breaks a requirement
+     - The budget is per transient (about 35 ms) or the counts fall, and the
+       method changes before npp_dorN_1 is characterised.
+     - Not shown yet. The issue "Characterisation four times faster"
+       measures it, and until then review:dr4_rate and budget:lib stay on
+       signoff/pending.
+   * - DR-13
+     - gatesim, equivalence, structure and crossings read the final
+       netlist, which exists only after routing, so a whole ``signoff run``
+       of cla8 before routing fails them.
+     - Costs rework
+     - Until the block is routed, each such item is a pending row that names
+       the routing issue, and CI still runs ``signoff run
+       signoff/cla8.toml`` whole.
+     - .ci/run at the netlist step ends the cla8 run with SIGNOFF OPEN and
+       the cla8:* rows of signoff/pending, each naming the next issue. That
+       issue removes them.

@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_cla_slew.py  Clock leaf slew of the cla8 generator against ngspice
 # ---------------------------------------------------------------------------
-import re
 import shutil
-import subprocess
 
 import pytest
 
 from conftest import ROOT
+from test_margins import _ngspice
 from nipipe.block import cla, clock
 from nipipe.block.timing import TYPICAL, Library
 from nipipe.char import cells as cellspec
@@ -28,10 +27,7 @@ RAMP_FIT  = 0.01                   # input 20 to 80% against the slew asked for
 STEP    = 2e-12                    # 1 ps moved no slew by more than 0.02 ps
 SETTLE  = 0.2e-9
 QUIET   = 1e-9                     # after each input ramp
-TIMEOUT = 120
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\b", re.M)
 NAMES  = ("in_rise_20", "in_rise_80", "in_fall_80", "in_fall_20", "rise_20", "rise_80", "fall_80",
           "fall_20", "rise_charge", "fall_charge")
 
@@ -163,28 +159,8 @@ def _deck(node, edges, extracted=EXTRACTED):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def _figures(output, required):
-    """Last value of every "name = number" line; a required one that is
-    missing fails."""
-    figures = {name: float(value) for name, value in FIGURE.findall(output)}
-    missing = [name for name in required if name not in figures]
-    if missing:
-        tail = " | ".join(output.strip().splitlines()[-6:])
-        pytest.fail(f"ngspice printed no {' '.join(missing)}: {tail}")
-    return figures
-
-
 def _simulate(folder, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT} s in {folder}")
-    figures = _figures(done.stdout + done.stderr, NAMES)
+    figures = _ngspice(folder, text, NAMES)
     vdd = Corner.named(TYPICAL).vdd
     return dict(input_rise=figures["in_fall_20"] - figures["in_fall_80"],
                 input_fall=figures["in_rise_80"] - figures["in_rise_20"],
@@ -312,10 +288,10 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         _simulate(tmp_path / "run", "* no run\n.end\n")
 
 
-def test_failed_measure_fails():
-    # text of a failed WHEN measure as ngspice 45 prints it
-    output = ("Error: measure  rise_80  when(WHEN) : out of interval\n"
-              " meas tran rise_80 when v(leaf)=1.44 rise=1 failed!\n\n"
-              "rise_20             =  3.600000e-10\n")
+def test_failed_measure_fails(tmp_path):
+    # the leaf never reaches 1.44 V, so ngspice prints no rise_80
+    deck = ["* failed measure", "vleaf leaf 0 pwl(0 0 1n 1)", ".control", "set num_threads=1",
+            "tran 10p 2n", "meas tran rise_20 when v(leaf)=0.36 rise=1",
+            "meas tran rise_80 when v(leaf)=1.44 rise=1", ".endc", ".end"]
     with pytest.raises(pytest.fail.Exception, match="rise_80"):
-        _figures(output, ["rise_20", "rise_80"])
+        _ngspice(tmp_path / "run", "\n".join(deck) + "\n", ["rise_20", "rise_80"])

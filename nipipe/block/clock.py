@@ -77,27 +77,19 @@ def propagate(tree, library, corner, port_rising):
     slew_in = library.smallest_slew(tree.driver, "A", "Y", corner)
     _, slew = library.edge(tree.driver, "A", "Y", corner, port_rising, slew_in, load)
     edges = {tree.port: Edge(0.0, slew, port_rising)}
-    driven_by = {}
-    for node in tree.nodes:
-        for sink in node.sinks:
-            driven_by[sink.instance] = node
-    for sink in tree.root_sinks:
-        driven_by.setdefault(sink.instance, None)
+    source = {sink.instance: node.net for node in tree.nodes for sink in node.sinks}
 
     for node in tree.nodes:
-        source = tree.port if node.level == 1 else _input_net(tree, node)
-        before = edges[source]
+        if node.level == 1:
+            before = edges[tree.port]
+        elif node.name in source:
+            before = edges[source[node.name]]
+        else:
+            raise TreeError(f"clock inverter {node.name} has no driver")
         load = net_load(library, node.sinks, corner)
         delay, slew = library.edge(INVERTER, "A", "Y", corner, not before.rising, before.slew, load)
         edges[node.net] = Edge(before.arrival + delay, slew, not before.rising)
     return edges
-
-
-def _input_net(tree, node):
-    for other in tree.nodes:
-        if any(sink.instance == node.name for sink in other.sinks):
-            return other.net
-    raise TreeError(f"clock inverter {node.name} has no driver")
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,193 @@
+# cla8 block
+
+## 1. Design
+
+cla8 is an 8-bit pipelined adder, {CO, S[7:0]} = A[7:0] + B[7:0], built from
+the npp cells as the PLA-style carry-lookahead adder of sections II-D and
+II-E of the paper "A Low Power High-Speed 8-Bit Pipelining CLA Design Using
+Dual Threshold Voltage Domino Logic". Domino P and G cells make the inverted
+propagate and generate of each bit, a first OR plane of domino ORs makes the
+inverted product terms, static inverters turn them into the terms, a second
+OR plane makes the carries, and a domino XNOR on both rails of P and of the
+carry makes the sum. Each stage evaluates in one half of the clock, and the
+stages alternate between CLK and CLKB, so every stage reads held outputs of
+the other phase.
+
+The first cla8 uses only the five central cells, npp_dp_1, npp_dg_1,
+npp_dor4_1, npp_tspcdff_1 and npp_clkinv_2. Its gate netlist,
+designs/cla8/cla8_gates.v, is written by the generator nipipe/block/cla.py
+through `nipipe block cla8`, and the figures of this document are the
+generator's output at commit 97327ab unless a section names another run.
+
+## 2. Ports and timing
+
+The ports are listed below. There is one clock and no reset.
+
+| Port    | Direction | Width | Function                                   |
+|---------|-----------|------:|--------------------------------------------|
+| CLK     | input     |     1 | Clock, 1.0 ns in the specification         |
+| A, B    | input     |     8 | Operands, sampled at the falling CLK edge  |
+| S       | output    |     8 | Sum, from the result registers             |
+| CO      | output    |     1 | Carry out, from its result register        |
+
+Every data port has an npp_clkinv_2 as its buffer (DR-11). The operand
+registers therefore store NOT A and NOT B, and static inverters on their Q
+make the true rails. The sum stage computes NOT S, because its npp_dp_1 takes
+P where the paper's takes the inverted P, and the inverter after each result
+register turns it back into S.
+
+The latency is three cycles, from the rising edge that starts the P and G
+evaluation to the rising edge that latches the result. The operands are
+sampled half a cycle before that edge, so a pair applied after rising edge k
+is on S and CO after rising edge k + 4 and is read by the testbench at edge
+k + 5. The behavioural rtl/cla8.v has the same ports and cycle timing: a
+falling-edge operand register, three falling-edge stages and a rising-edge
+result register.
+
+## 3. Stages
+
+The stages are listed below with the half cycle in which they evaluate,
+counted from the P and G edge. An OR wider than four inputs is split over two
+levels in alternating phases, so each OR plane takes two half cycles. An OR
+with fewer inputs than four joins its spare inputs to one of its own, and a
+pass stage is an npp_dor4_1 with its four inputs on one net. Equal parts of
+different ORs are shared, because each level groups its inputs in aligned
+blocks of four bit positions.
+
+| Half | Clock         | Stage                                       | Cells |
+|-----:|---------------|---------------------------------------------|-------|
+|    0 | rising CLKB   | Operand registers                           | 16 npp_tspcdff_1, 16 npp_clkinv_2 for the true rails |
+|    1 | CLK high      | Inverted P and G                            | 8 npp_dp_1, 8 npp_dg_1 |
+|    2 | CLKB high     | First OR plane, level 1                     | 15 ORs (7 of two inputs, 5 of three, 3 of four), 16 pass stages |
+|    3 | CLK high      | First OR plane, level 2                     | 16 ORs of two inputs, 28 pass stages, then 36 npp_clkinv_2 for the terms |
+|    4 | CLKB high     | Second OR plane, level 1                    | 10 ORs (2 of two inputs, 2 of three, 6 of four), 10 pass stages |
+|    5 | CLK high      | Second OR plane, level 2 (carries)          | 4 ORs of two inputs, 12 pass stages, then 8 npp_clkinv_2 for NOT C and 7 for P |
+|    6 | CLKB high     | Sum                                         | 7 npp_dp_1, 2 pass stages (bit 0 and CO) |
+|    6 | rising CLK    | Result registers                            | 9 npp_tspcdff_1, 9 npp_clkinv_2 at S and CO |
+
+The carry into bit i + 1 is the OR of the terms T(i, j) = G(j) P(j+1) ...
+P(i) for j from 0 to i. There is no C0 column, because C0 = 0 makes its
+terms false, so the widest OR has eight inputs. The inverted P of each bit
+reaches the sum stage through four pass stages, and the inverted P of bit 0
+and the carry out pass through the sum phase too, so that every result
+register samples a held output of the CLKB phase.
+
+The phase rule is checked by nipipe/block/phase.py on the written netlist,
+which traces every clock pin to the CLK port through the tree. Every data
+input of a domino cell must come from a held output of the other phase, or
+from a register clocked by the other phase, directly or through static
+inverters. Every register that samples a domino output must take a CLKB held
+output directly on a rising CLK, and every output port must come from a
+register. The generator refuses a netlist that breaks the rule and names the
+pin.
+
+## 4. Instance count
+
+The instance count of each cell is listed below.
+
+| Cell          | Instances | Use |
+|---------------|----------:|-----|
+| npp_clkinv_2  |       134 | 42 in the clock tree, 25 at the data ports, 67 for complement rails and between the planes |
+| npp_dor4_1    |       113 | ORs of the two planes and pass stages |
+| npp_dp_1      |        15 | 8 inverted P, 7 sums |
+| npp_dg_1      |         8 | Inverted G |
+| npp_tspcdff_1 |        25 | 16 operand registers, 9 result registers |
+| Total         |       295 | |
+
+The specification plans 250 cells, and signoff's size item allows 1.5 times
+that in the synthesised netlist. The pass stages (68 of the 136 domino
+cells) and the clock tree are the cost of the three-cycle build.
+
+## 5. Clock tree
+
+The clock tree is built by the generator from npp_clkinv_2 and sized from
+the Liberty in lib/, before any flow runs (*nipipe architecture*, section
+7.2, and DR-10). Each leaf drives the clock pins of one phase. The wire of
+every net is estimated as 1.5 fF per pin, the figure of DR-10, until routed
+parasitics replace it. The rules are listed below with the figure of the
+generated tree.
+
+| Rule | Limit | Generated tree |
+|------|-------|----------------|
+| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 135.8 ps (the port's five root inverters), 134.4 ps at a leaf |
+| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.8 fF | 36.0 fF |
+| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 62.5 ps against 123.4 ps |
+| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 45.3 ps at most (ss_075C_1v80) |
+
+delta is the shortest launch into a domino reader of the other phase, less
+the largest hold_falling constraint of the domino cells and the hold
+uncertainty of the specification (20 ps), all at ff_000C_1v80. The shortest
+launch is 107.4 ps, CLK to Y of dom_y3_15 into dom_y4_6, and the largest
+hold constraint is -36.0 ps. A launch through a complement inverter counts as
+the falling CLK to Y plus the inverter's rising delay, and the operand
+registers' CLK to Q counts as a launch too. The skew is the largest distance
+between any CLK leaf and any CLKB leaf for either edge of the port.
+
+The generator tries 24 shapes of tree and keeps the one with the most hold
+margin (delta less skew, in 5 ps steps), and among equals the one with the
+fewest inverters. In the kept shape the CLK leaves are one level nearer the
+port, and each CLKB leaf has an inverter of its own before it, so that the
+CLKB path is fast enough to meet the CLK leaves. A tree that breaks a rule is
+refused with the leaf or net named.
+
+The tree is listed below by level. The arrival is the range over the level's
+inverters, in ps from the edge of the port, for the port's rising and
+falling edges.
+
+| Level | Phase | Kind  | Inverters | Pins | Load (fF) | Slew at tt (ps) | Arrival at tt | Arrival at ss | Arrival at ff |
+|------:|-------|-------|----------:|-----:|----------:|----------------:|---------------|---------------|---------------|
+|     1 | CLKB  | inner |         5 |   25 |      36.0 |           135.8 | 116 / 127     | 140 / 145     | 97 / 117      |
+|     2 | CLK   | inner |        12 |   12 |       7.2 |            46.3 | 174 / 183     | 208 / 213     | 148 / 161     |
+|     2 | CLK   | leaf  |        13 |   85 |      35.4 |           134.4 | 229-246 / 230-243 | 268-287 / 269-284 | 200-217 / 203-213 |
+|     3 | CLKB  | leaf  |        12 |   76 |      35.2 |           130.8 | 248-258 / 279-293 | 300-312 / 319-334 | 209-217 / 252-265 |
+
+tests/test_cla_slew.py compares the slew of the leaf with the largest slew,
+clk_2_1 with seven P and G clock pins, with one ngspice transient of the
+extracted npp_clkinv_2 loaded by the extracted sink cells and the wire
+estimate at tt_025C_1v80. In the run of that test at commit 97327ab the
+generator gave 134.40 ps rising and 91.23 ps falling against ngspice's
+135.41 ps and 88.89 ps, and the test allows 10%.
+
+## 6. Proofs
+
+The function of the gate netlist is shown by `make cla8-sim`, which runs
+the testbench designs/cla8/tb/cla8_tb.v in Icarus with the cells' Verilog
+models and their specify delays, at the min, typ and max selections (the ff,
+tt and ss Liberty). It applies all 65,536 operand pairs back to back, one a
+cycle, checks S and CO at the stated latency, checks that each output moves
+at most once a cycle, and prints every failing vector. The hold monitor
+designs/cla8/cla8_hold.v, written by the generator, watches the D pin of every
+result register and fails the run if it moves while that register's CLK is
+high. Icarus does not support the models' timing checks ($setuphold, $width),
+so setup and hold are left to static timing. At commit 97327ab each selection
+checked 65,536 pairs at a latency of three cycles with no failure, and the
+last output move came 0.478, 0.541 and 0.606 ns after the clock edge at min,
+typ and max.
+
+`signoff run signoff/cla8.toml` judges the block against the behavioural
+RTL. Before routing its design, bench, coverage, mutants and size items pass,
+and the gate simulation of the generated netlist passes from all four
+starts. Every other item needs the routed block or the flow's SDC and is a
+pending row (section 7). The domino cells are latches and are allowed as
+such, and the RTL's pipeline registers are listed as retimed, because the
+netlist replaces them with domino latches.
+
+The generator's tests, tests/test_cla.py, run the 4-bit adder exhaustively in
+Icarus for OR widths {4} and {2, ..., 9}, hold the planted cases of the
+phase and clock rules and check that the committed netlist equals the
+generator's output.
+
+## 7. Not in the first cla8
+
+The parts of the planned block that the first cla8 leaves out are listed
+below with their rows on signoff/pending.
+
+| Part of the planned block | In the first cla8 | Pending row |
+|---|---|---|
+| Two-cycle latency with npp_dor5_1 to npp_dor9_1 | Three cycles, each OR plane over two levels of npp_dor4_1 | plan:block:two_cycle |
+| C0 column tied low by npp_conb_1, widest OR 9 | No C0 column, widest OR 8 | plan:block:carry_in, plan:cell:npp_conb_1 |
+| npp_inv_1 between the planes and for the rails | npp_clkinv_2 | plan:cell:npp_inv_1 |
+| npp_tspcdff_2 as result registers | npp_tspcdff_1 | plan:cell:npp_tspcdff_2 |
+| npp_buf_2 at the ports and in the tree | npp_clkinv_2 | plan:cell:npp_buf_2 |
+| Flow, placement and routing at 0.70 | Not built | plan:block:flow and the cla8:* rows |
+| Timing at three corners and the coupling on held nets | Not built | cla8:slack, cla8:clocks, review:coupling |
