@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_cla_slew.py  Clock leaf slew of the cla8 generator against ngspice
+# test_cla_slew.py  Clock leaf slew and delay, generator against ngspice
 # ---------------------------------------------------------------------------
 import shutil
 
@@ -29,7 +29,7 @@ SETTLE  = 0.2e-9
 QUIET   = 1e-9                     # after each input ramp
 
 NAMES  = ("in_rise_20", "in_rise_80", "in_fall_80", "in_fall_20", "rise_20", "rise_80", "fall_80",
-          "fall_20", "rise_charge", "fall_charge")
+          "fall_20", "rise_charge", "fall_charge", "in_fall_50", "in_rise_50", "rise_50", "fall_50")
 
 
 # ---------------------------------------------------------------------------
@@ -54,7 +54,8 @@ def _input_net(tree, leaf):
 
 
 def _edges(tree, library, leaf):
-    """Input and output slew (ns) of the leaf, keyed by the output edge."""
+    """Input and output slew and the delay (ns) of the leaf, keyed by the
+    output edge."""
     source = _input_net(tree, leaf)
     found = {}
     for port_rising in (True, False):
@@ -62,7 +63,8 @@ def _edges(tree, library, leaf):
         output = edges[leaf.net]
         if edges[source].rising == output.rising:
             pytest.fail(f"clock leaf {leaf.name} does not invert its input edge")
-        found["rise" if output.rising else "fall"] = (edges[source].slew, output.slew)
+        found["rise" if output.rising else "fall"] = (edges[source].slew, output.slew,
+                                                      output.arrival - edges[source].arrival)
     if sorted(found) != ["fall", "rise"]:
         pytest.fail(f"clock leaf {leaf.name} gave one output edge for both port edges")
     return found
@@ -139,7 +141,7 @@ def _deck(node, edges, extracted=EXTRACTED):
         lines.append(f"c{sink.instance} {nets[output]} 0 1f")
         lines.append(f".ic v({nets[output]})=0")
 
-    low, high = 0.2 * vdd, 0.8 * vdd
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     lines += [f".temp {corner.temp:g}", ".options reltol=1e-4", ".control", "set num_threads=1",
               f"tran {STEP:.3g} {stop:.6g}",
               f"meas tran in_fall_80 when v(in)={high:.6g} fall=1",
@@ -150,6 +152,10 @@ def _deck(node, edges, extracted=EXTRACTED):
               f"meas tran rise_80 when v(leaf)={high:.6g} rise=1",
               f"meas tran fall_80 when v(leaf)={high:.6g} fall=1",
               f"meas tran fall_20 when v(leaf)={low:.6g} fall=1",
+              f"meas tran in_fall_50 when v(in)={middle:.6g} fall=1",
+              f"meas tran in_rise_50 when v(in)={middle:.6g} rise=1",
+              f"meas tran rise_50 when v(leaf)={middle:.6g} rise=1",
+              f"meas tran fall_50 when v(leaf)={middle:.6g} fall=1",
               f"meas tran rise_charge integ i(vpins) from={falls:.6g} to={rises:.6g}",
               f"meas tran fall_charge integ i(vpins) from={rises:.6g} to={stop:.6g}",
               ".endc", ".end"]
@@ -167,7 +173,9 @@ def _simulate(folder, text):
                 rise=figures["rise_80"] - figures["rise_20"],
                 fall=figures["fall_20"] - figures["fall_80"],
                 pins_rise=figures["rise_charge"] / vdd,
-                pins_fall=-figures["fall_charge"] / vdd)
+                pins_fall=-figures["fall_charge"] / vdd,
+                delay_rise=figures["rise_50"] - figures["in_fall_50"],
+                delay_fall=figures["fall_50"] - figures["in_rise_50"])
 
 
 @pytest.fixture(scope="module")
@@ -184,7 +192,7 @@ def _agree(generator, ngspice):
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_leaf_slew_against_ngspice(leaf, measured, edge):
-    node, (slew_in, slew_out) = leaf["node"], leaf["edges"][edge]
+    node, (slew_in, slew_out, _) = leaf["node"], leaf["edges"][edge]
     pins = ", ".join(f"{sink.instance}/{sink.pin} ({sink.cell})" for sink in node.sinks)
     print(f"{node.name}: {pins}")
     print(f"load {leaf['load'] * 1e3:.2f} fF at {TYPICAL}: pins {leaf['pins'] * 1e3:.2f} fF in the "
@@ -193,6 +201,15 @@ def test_leaf_slew_against_ngspice(leaf, measured, edge):
     print(f"{edge}: input {slew_in * 1e3:.2f} ps, generator {slew_out * 1e3:.2f} ps, "
           f"ngspice {measured[edge] * 1e12:.2f} ps")
     assert _agree(slew_out * 1e-9, measured[edge])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_leaf_delay_against_ngspice(leaf, measured, edge):
+    delay = leaf["edges"][edge][2]
+    print(f"{edge}: generator delay {delay * 1e3:.2f} ps, ngspice {measured[f'delay_{edge}'] * 1e12:.2f} ps")
+    assert _agree(delay * 1e-9, measured[f"delay_{edge}"])
+    assert not _agree(2 * delay * 1e-9, measured[f"delay_{edge}"])
+    assert not _agree(0.5 * delay * 1e-9, measured[f"delay_{edge}"])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
