@@ -35,9 +35,11 @@ On a fresh machine two commands set up and run everything.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | Creates the venv, builds and characterises every cell and signs off the library |
-| `make test` | Builds and characterises every cell, runs pytest and signs off the library (CI) |
+| `make`      | Creates the venv, builds and characterises every cell and signs off the library and cla8 |
+| `make test` | Builds and characterises every cell, runs the cla8 gate-level test and pytest, and signs off the library and cla8 (CI) |
 | `make views`| Copies the rebuilt LEF, Liberty and Verilog views over the committed ones        |
+| `make block`| Writes the cla8 gate netlist again from the generator and the committed Liberty |
+| `make cla8-sim` | Runs the cla8 testbench on the gate netlist in Icarus at ff, tt and ss delays |
 
 Both install nipipe and its pinned Python packages into .venv first, using
 `python3.11`. `make -j` builds the cells side by side once npp_tap_1 is done,

@@ -144,9 +144,20 @@ falling edges.
 tests/test_cla_slew.py compares the slew of the leaf with the largest slew,
 clk_2_1 with seven P and G clock pins, with one ngspice transient of the
 extracted npp_clkinv_2 loaded by the extracted sink cells and the wire
-estimate at tt_025C_1v80. In the run of that test at commit 97327ab the
-generator gave 134.40 ps rising and 91.23 ps falling against ngspice's
-135.41 ps and 88.89 ps, and the test allows 10%.
+estimate at tt_025C_1v80. The test allows 10%, and the figures below are
+from its run at commit f46c377.
+
+| Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
+|------------------|---------------------:|-------------------:|----------------------:|--------------------:|
+| Rising           |               134.40 |             135.41 |                130.01 |              126.13 |
+| Falling          |                91.23 |              88.89 |                115.28 |              118.66 |
+
+A sweep of the same deck over all 25 leaves, run once in a scratch folder
+and not kept, put the generator between 8.6% under and 4.0% over ngspice.
+The largest difference was at the rising output of the register leaves,
+whose ngspice slew of about 143 ps leaves 7 ps to the limit where the
+generator shows 16 to 19 ps. The sinks' data state moves the figures by up to
+about 9%, and the test holds one state only.
 
 ## 6. Proofs
 
@@ -159,15 +170,20 @@ at most once a cycle, and prints every failing vector. The hold monitor
 designs/cla8/cla8_hold.v, written by the generator, watches the D pin of every
 result register and fails the run if it moves while that register's CLK is
 high. Icarus does not support the models' timing checks ($setuphold, $width),
-so setup and hold are left to static timing. At commit 97327ab each selection
-checked 65,536 pairs at a latency of three cycles with no failure, and the
-last output move came 0.478, 0.541 and 0.606 ns after the clock edge at min,
-typ and max.
+so setup and hold are left to static timing. In the CI runs at commits
+97327ab and 06c9f0d each selection checked 65,536 pairs at a latency of three
+cycles with no failure, and the last output move came 0.478, 0.541 and 0.606
+ns after the clock edge at min, typ and max. These delays come from the
+middle entries of the models' tables with no wire, so they only point at the
+timing that the routed block will show.
 
 `signoff run signoff/cla8.toml` judges the block against the behavioural
-RTL. Before routing its design, bench, coverage, mutants and size items pass,
-and the gate simulation of the generated netlist passes from all four
-starts. Every other item needs the routed block or the flow's SDC and is a
+RTL. In the CI runs at commit 06c9f0d (*CI times*, section 1) its design,
+bench, coverage, mutants and size items passed, and the gate simulation of
+the generated netlist passed from all four starts. Its mutants item caught
+every drawn mutant (mutants_percent and control_mutants_percent 100), but
+signoff noted that the draw gave only 1 of 20 control mutants that are not
+output, because the RTL has no control logic. Every other item needs the routed block or the flow's SDC and is a
 pending row (section 7). The domino cells are latches and are allowed as
 such, and the RTL's pipeline registers are listed as retimed, because the
 netlist replaces them with domino latches.
