@@ -183,10 +183,11 @@ bench, coverage, mutants and size items passed, and the gate simulation of
 the generated netlist passed from all four starts. Its mutants item caught
 every drawn mutant (mutants_percent and control_mutants_percent 100), but
 signoff noted that the draw gave only 1 of 20 control mutants that are not
-output, because the RTL has no control logic. Every other item needs the routed block or the flow's SDC and is a
-pending row (section 7). The domino cells are latches and are allowed as
-such, and the RTL's pipeline registers are listed as retimed, because the
-netlist replaces them with domino latches.
+equivalent, because the RTL has no control logic. Every other item needs the
+routed block or the flow's SDC and is a pending row (section 7). The domino
+cells are latches and are allowed as such, and the RTL's pipeline registers
+are listed as retimed, because the netlist replaces them with domino
+latches.
 
 The generator's tests, tests/test_cla.py, run the 4-bit adder exhaustively in
 Icarus for OR widths {4} and {2, ..., 9}, hold the planted cases of the
