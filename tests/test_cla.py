@@ -749,3 +749,27 @@ def test_four_bit_adder_exhaustively_in_icarus(tmp_path, widths, timed):
         assert text.rstrip().splitlines()[-1] == "BENCH PASS"
         assert "BENCH FAIL" not in text
     assert code == 0
+
+
+def test_hold_monitor_catches_a_result_register_on_clkb(tmp_path):
+    # Deliberate test bug, made in a copy of the generated 4-bit netlist:
+    # reg_s_1 takes its clock from a CLKB leaf, so its D, a CLKB held
+    # output, moves while that register's CLK is high.
+    from nipipe.block import sim
+
+    result = generated(4, (4,))
+    phases = phase.Phases(result.netlist)
+    clkb_leaf = next(node.net for node in result.tree.leaves() if node.phase == "CLKB")
+    netlist = cla.write(result, tmp_path)
+    text = netlist.read_text()
+    register = next(instance for instance in result.netlist.instances if instance.name == "reg_s_1")
+    assert phases.phase["reg_s_1"] == "CLK"
+    old = f".CLK({register.pins['CLK']}), .D({register.pins['D']})"
+    assert text.count(old) == 1
+    netlist.write_text(text.replace(old, f".CLK({clkb_leaf}), .D({register.pins['D']})"))
+
+    code = sim.run(["--netlist", str(netlist), "--hold", str(tmp_path / "cla8_hold.v"), "--width", "4",
+                    "--latency", str(result.adder.latency), "-T", "typ", "--out", str(tmp_path / "run")])
+    log = (tmp_path / "run" / "cla8_typ.log").read_text()
+    assert code == 1
+    assert "BENCH FAIL hold: reg_s_1 D moved" in log
