@@ -308,9 +308,9 @@ def generate(bits=8, widths=(4,), name="cla8", library=None, limits=None):
             raise GeneratorError("phase rule: " + "; ".join(problems))
         phases = phase.Phases(netlist)
         report = clock.judge(tree, library, None, limits["period"], _port_registers(netlist, phases))
-        edges = {key: edge for key, edge in report.arrivals[FAST].items()}
-        delta, launch, hold, path = hold_budget(netlist, phases, library, edges, limits["hold_uncertainty"])
-        report = clock.judge(tree, library, delta, limits["period"], _port_registers(netlist, phases))
+        delta, launch, hold, path = hold_budget(netlist, phases, library, report.arrivals[FAST],
+                                                limits["hold_uncertainty"])
+        clock.judge_skew(report, delta)
         result = Result(netlist, adder, tree, report, launch, hold, path, shape, library)
         if best is None or _rank(result) < _rank(best):
             best = result

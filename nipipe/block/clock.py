@@ -298,9 +298,8 @@ def judge(tree, library, delta, period, port_registers):
 
     report.skew = leaf_skew(tree, {net: edge for (net, rising), edge in arrivals[FAST].items() if rising},
                             {net: edge for (net, rising), edge in arrivals[FAST].items() if not rising})
-    if delta is not None and report.skew >= delta:
-        report.problems.append(f"CLK to CLKB leaf skew {report.skew * 1000:.1f} ps at {FAST} "
-                               f"is not under delta {delta * 1000:.1f} ps")
+    if delta is not None:
+        judge_skew(report, delta)
 
     if port_registers:
         spread = max(PORT_SPREAD[0] * period, PORT_SPREAD[1])
@@ -315,6 +314,14 @@ def judge(tree, library, delta, period, port_registers):
                     report.problems.append(f"port register {register} is clocked {(time - mean) * 1000:+.1f} ps "
                                            f"from the mean at {corner}, over {spread * 1000:.0f} ps")
     return report
+
+
+def judge_skew(report, delta):
+    """The skew rule on a judged tree, once delta is known."""
+    report.delta = delta
+    if report.skew >= delta:
+        report.problems.append(f"CLK to CLKB leaf skew {report.skew * 1000:.1f} ps at {FAST} "
+                               f"is not under delta {delta * 1000:.1f} ps")
 
 
 def leaf_pin_limit(library, cell, pin, input_slew):
