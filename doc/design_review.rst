@@ -312,8 +312,9 @@ is the one that will show the fix.
        test_load_over_max_capacitance_is_refused_naming_the_net.
        tests/test_cla_slew.py compares the generator's slew of the worst leaf
        with an ngspice run of the extracted clkinv_2 and its sinks (134.4 ps
-       against 135.4 ps rising). ``make cla8-sim`` with the hold monitor at
-       the min, typ and max delays of the models passed at commit 97327ab.
+       against 135.4 ps rising, in its run at commit f46c377). ``make
+       cla8-sim`` with the hold monitor at the min, typ and max delays of the
+       models passed in the CI runs at commits 97327ab, 06c9f0d and 76f94ff.
        signoff's clocks item and hold at ff_000C_1v80 on the routed block
        come with the next issue and the timing issue after it (cla8:clocks
        and cla8:slack on signoff/pending).
@@ -327,7 +328,8 @@ is the one that will show the fix.
        inverter after each result register turns back into S.
      - tests/test_cla.py::test_registers_and_port_inverters (3n + 1 port
        inverters for n bits) and test_adder_function_without_carry_in, and
-       ``make cla8-sim`` (65,536 pairs at three delay selections). signoff's
+       ``make cla8-sim`` (65,536 pairs at three delay selections, in the CI
+       runs at commits 97327ab, 06c9f0d and 76f94ff). signoff's
        electrical item on the routed cla8 comes with the next issue
        (cla8:electrical on signoff/pending).
    * - DR-12
