@@ -18,11 +18,11 @@ OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
 PYTEST_FLAGS =
 
 # .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
-.PHONY: all setup cells $(CELLS) lib views block cla8-sim pytest signoff signoff-cla8 test pictures \
+.PHONY: all setup cells $(CELLS) lib views block cla8-flow cla8-sim pytest signoff signoff-cla8 test pictures \
         margin-plots clean
 .DELETE_ON_ERROR:
 
-all: setup .WAIT cells .WAIT lib .WAIT signoff .WAIT signoff-cla8
+all: setup .WAIT cells .WAIT lib .WAIT cla8-flow .WAIT signoff .WAIT signoff-cla8
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -42,7 +42,10 @@ $(STAMP): pyproject.toml | $(PY)
 # ----------------------------------------------------------------------------
 
 # The tap cell is built first because every other cell is judged beside it.
+# The library LEF is merged in the recipe of cells, which make starts only
+# after every cell is built, also under -j.
 cells: $(CELLS)
+	$(PY) -m nipipe.views.library --lef build/lef --out build/lef/npp.lef $(CELLS)
 
 $(TAP_CELL): $(STAMP)
 	$(NIPIPE) build $@
@@ -78,6 +81,12 @@ views:
 block: $(STAMP)
 	$(NIPIPE) block cla8
 
+# The routed cla8 on the committed netlist, LEF and Liberty and the cells'
+# GDS: the flow runs in build/cla8/util_70/, and signoff-cla8 judges it.
+cla8-flow: $(STAMP)
+	@echo "== stage cla8-flow"
+	$(PY) -m nipipe.block.flow cla8 --util 0.70
+
 # The gate netlist runs on the committed cell models at ff, tt and ss delays.
 cla8-sim: $(STAMP)
 	@echo "== stage cla8-sim"
@@ -95,7 +104,7 @@ signoff-cla8:
 	@echo "== stage signoff-cla8"
 	signoff run signoff/cla8.toml
 
-test: cells .WAIT lib .WAIT cla8-sim .WAIT pytest .WAIT signoff .WAIT signoff-cla8
+test: cells .WAIT lib .WAIT cla8-flow .WAIT cla8-sim .WAIT pytest .WAIT signoff .WAIT signoff-cla8
 
 # ----------------------------------------------------------------------------
 # Pictures and cleaning

@@ -23,7 +23,7 @@ def views(cell, table=None):
     # views go under build/; signoff's rebuilt check compares them with the committed ones
     lef.write_site(ROOT / "build" / "lef" / f"{t.site.name}.lef", t)
     lef.write_cell(cell, gds, [tuple(pin) for pin in cells.CELLS[cell].pins],
-                   ROOT / "build" / "lef" / f"{cell}.lef", t)
+                   ROOT / "build" / "lef" / f"{cell}.lef", t, cells.LEF_CLASSES.get(cell, lef.CELL_CLASS))
     return gds
 
 

@@ -26,12 +26,16 @@ def main(argv=None):
                         help="comma-separated corners, such as tt_25,ss_75,ff_0")
     margin.add_argument("--at", action="append", metavar="TEXT",
                         help="passed to signoff sim, once for each parameter")
-    block = commands.add_parser("block", help="generate a block's gate netlist")
+    block = commands.add_parser("block", help="generate a block's gate netlist, and place and route it")
     block.add_argument("block", metavar="BLOCK", help="cla8")
     block.add_argument("--bits", type=int, default=8)
     block.add_argument("--or-widths", default="4", help="comma-separated OR widths of the library")
     block.add_argument("--lib", default="lib", help="folder of the CORNER/CELL.lib files")
     block.add_argument("--out", default=None, help="folder of the netlist, designs/BLOCK unless given")
+    block.add_argument("--util", type=float, default=None,
+                       help="also place and route at this utilisation (0.70), sign off and report")
+    block.add_argument("--threads", type=int, default=None, help="threads of each flow step")
+    block.add_argument("--no-signoff", action="store_true", help="stop after the flow")
     args = parser.parse_args(argv)
 
     try:
@@ -54,7 +58,14 @@ def main(argv=None):
             except ValueError:
                 print(f"nipipe: --or-widths takes integers, not {args.or_widths}", file=sys.stderr)
                 return 2
-            return run_block(args.block, args.bits, widths, out=args.out, lib=args.lib)
+            if args.util is not None and args.out is not None:
+                print("nipipe: --util places the netlist of designs/BLOCK, so it takes no --out", file=sys.stderr)
+                return 2
+            status = run_block(args.block, args.bits, widths, out=args.out, lib=args.lib)
+            if status or args.util is None:
+                return status
+            from nipipe.block.flow import build as build_block
+            return build_block(args.block, args.util, threads=args.threads, signoff=not args.no_signoff)
     except TemplateError as error:
         print(f"nipipe: {error}", file=sys.stderr)
         return 2

@@ -139,3 +139,32 @@ def test_path_or_via_geometry_fails(line):
     first = text.index("LAYER li1 ;") + len("LAYER li1 ;")
     with pytest.raises(lef.LefError, match="cannot read"):
         lef.parse(text[:first] + "\n        " + line + text[first:], "npp_clkinv_2")
+
+
+# ---------------------------------------------------------------------------
+# Classes and pin uses of the library
+# ---------------------------------------------------------------------------
+def test_class_is_written(tmp_path, t, kit_cell):
+    gds, ports = kit_cell
+    out = tmp_path / f"{KIT_CELL}.lef"
+    lef.write_cell(KIT_CELL, gds, ports, out, t, "CORE WELLTAP")
+    assert lef.parse(out.read_text()).properties["CLASS"] == "CORE WELLTAP"
+
+
+def test_committed_classes():
+    from nipipe.layout import cells
+    for name in cells.CELLS:
+        macro = lef.parse((ROOT / "lef" / f"{name}.lef").read_text(), name)
+        assert macro.properties["CLASS"] == cells.LEF_CLASSES.get(name, lef.CELL_CLASS), name
+    assert cells.LEF_CLASSES["npp_tap_1"] == "CORE WELLTAP"
+    assert {cells.LEF_CLASSES[name] for name in ("npp_fill_1", "npp_fill_2")} == {"CORE SPACER"}
+
+
+def test_only_clock_inputs_are_clock_pins():
+    # A CLOCK output made OpenROAD's eliminate_dead_logic drop the whole of
+    # cla8, whose port and rail inverters are npp_clkinv_2 on data nets.
+    from nipipe.layout import cells
+    for name in cells.CELLS:
+        macro = lef.parse((ROOT / "lef" / f"{name}.lef").read_text(), name)
+        clocks = [pin.name for pin in macro.pins if pin.use == "CLOCK"]
+        assert clocks in ([], ["CLK"]), name

@@ -13,10 +13,10 @@ from conftest import ROOT, nipipe
 from nipipe import template
 from nipipe.layout import cells
 from nipipe.layout.layers import LAYERS
-from nipipe.qa import access, edges, macro, run
+from nipipe.qa import access, edges, run
 from nipipe.qa.access import Point
 from nipipe.qa.shapes import QaError, least_gap
-from nipipe.views import lef
+from nipipe.views import lef, macro
 
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"

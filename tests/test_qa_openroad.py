@@ -12,8 +12,8 @@ import pytest
 from conftest import ROOT
 from nipipe import template
 from nipipe.layout import cells
-from nipipe.qa import access, macro
-from nipipe.views import lef
+from nipipe.qa import access
+from nipipe.views import lef, macro
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 TECH_LEF = KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef"

@@ -14,7 +14,7 @@ from nipipe.char.flop import Flop
 from nipipe.char.measure import CharError, Bench, Constraints, pick_worst, table
 from nipipe.char.model import SHORT, CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin, Table
 from nipipe.char.spice import Session
-from nipipe.qa import macro as lefmacro
+from nipipe.views import macro as lefmacro
 from nipipe.qa.shapes import QaError, UNIT
 
 ROOT = Path(__file__).resolve().parents[2]

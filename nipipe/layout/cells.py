@@ -223,7 +223,7 @@ CELLS = {
     "npp_tap_1": Cell(tap_1, SUPPLY),
     "npp_fill_1": Cell(fill(1), SUPPLY),
     "npp_fill_2": Cell(fill(2), SUPPLY),
-    "npp_clkinv_2": Cell(clkinv_2, _pins([Pin("A", "input", "clock")], [Pin("Y", "output", "clock")])),
+    "npp_clkinv_2": Cell(clkinv_2, _pins([Pin("A", "input", "signal")], [Pin("Y", "output", "signal")])),
     "npp_dor4_1": Cell(domino_or(4), _pins([Pin(f"A{i}", "input", "signal") for i in range(1, 5)]
                                            + [Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
     "npp_dp_1": Cell(domino_p, _pins([Pin(name, "input", "signal") for name in ("A", "A_N", "B", "B_N")]
@@ -232,6 +232,13 @@ CELLS = {
                                       Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
     "npp_tspcdff_1": Cell(tspcdff_1, _pins([Pin("CLK", "input", "clock"), Pin("D", "input", "signal")],
                                            [Pin("Q", "output", "signal")])),
+}
+
+# LEF classes other than CORE, as the placer and tap checks expect them
+LEF_CLASSES = {
+    "npp_tap_1":  "CORE WELLTAP",
+    "npp_fill_1": "CORE SPACER",
+    "npp_fill_2": "CORE SPACER",
 }
 
 

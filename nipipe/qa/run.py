@@ -5,7 +5,8 @@ import sys
 
 from nipipe import template
 from nipipe.layout import cells
-from nipipe.qa import access, edges, macro
+from nipipe.qa import access, edges
+from nipipe.views import macro
 from nipipe.qa.shapes import QaError
 
 CLEAN, FINDING, UNREADABLE = 0, 1, 2

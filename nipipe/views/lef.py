@@ -14,7 +14,7 @@ import klayout.db as db
 
 from nipipe import template, textfile
 from nipipe.layout.layers import LAYERS, GdsError, read_cell
-from nipipe.qa import macro as lefmacro
+from nipipe.views import macro as lefmacro
 from nipipe.qa.shapes import QaError
 
 MAGIC_RC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -112,7 +112,7 @@ def _read_gds(cell, gds_path):
 # ---------------------------------------------------------------------------
 # Magic script
 # ---------------------------------------------------------------------------
-def _script(cell, gds_name, lef_name, ports, facts, t):
+def _script(cell, gds_name, lef_name, ports, facts, t, cell_class=CELL_CLASS):
     names = [name for name, _, _ in ports]
     lines = [
         "gds readonly true",
@@ -155,7 +155,7 @@ def _script(cell, gds_name, lef_name, ports, facts, t):
     # -toplayer keeps a rail pin on met1 and puts the li1 under it in OBS
     lines += [
         "",
-        f"property LEFclass {CELL_CLASS}",
+        f"property LEFclass {{{cell_class}}}",
         f"property LEFsite {t.site.name}",
         f"property LEFsymmetry {{{CELL_SYMMETRY}}}",
         f"lef write {lef_name} -toplayer",
@@ -188,13 +188,13 @@ def _magic_reason(output):
     return "Magic stopped before lef write"
 
 
-def _run_magic(cell, gds_path, ports, facts, t):
+def _run_magic(cell, gds_path, ports, facts, t, cell_class=CELL_CLASS):
     command = _magic_command(cell)
     with tempfile.TemporaryDirectory(prefix=f"nipipe-lef-{cell}-") as work:
         work = Path(work)
         shutil.copyfile(gds_path, work / f"{cell}.gds")
         script = work / "lef.tcl"
-        script.write_text(_script(cell, f"{cell}.gds", f"{cell}.magic.lef", ports, facts, t))
+        script.write_text(_script(cell, f"{cell}.gds", f"{cell}.magic.lef", ports, facts, t, cell_class))
         run = subprocess.run([*command, str(script)], cwd=work, stdin=subprocess.DEVNULL,
                              capture_output=True, text=True)
         output = run.stdout + run.stderr
@@ -216,7 +216,7 @@ def parse(text, cell="LEF"):
         raise LefError(f"lef {cell}: {error}") from None
 
 
-def _check(cell, macro, ports, t):
+def _check(cell, macro, ports, t, cell_class=CELL_CLASS):
     if macro.name != cell:
         raise LefError(f"lef {cell}: Magic wrote macro {macro.name}")
 
@@ -229,7 +229,7 @@ def _check(cell, macro, ports, t):
     if written != wanted:
         raise LefError(f"lef {cell}: pin order {' '.join(written)} differs from {' '.join(wanted)}")
 
-    expected = {"CLASS": CELL_CLASS, "SITE": t.site.name, "SYMMETRY": CELL_SYMMETRY}
+    expected = {"CLASS": cell_class, "SITE": t.site.name, "SYMMETRY": CELL_SYMMETRY}
     for key, value in expected.items():
         if macro.properties.get(key) != value:
             raise LefError(f"lef {cell}: {key} is {macro.properties.get(key)}, not {value}")
@@ -296,15 +296,15 @@ def _check_ports(cell, ports):
             raise LefError(f"lef {cell}: port {name} is listed twice")
 
 
-def write_cell(cell, gds_path, ports, out_path, t):
+def write_cell(cell, gds_path, ports, out_path, t, cell_class=CELL_CLASS):
     ports = [tuple(port) for port in ports]
     gds_path = Path(gds_path)
     _check_ports(cell, ports)
 
     facts = _read_gds(cell, gds_path)
-    raw = _run_magic(cell, gds_path, ports, facts, t)
+    raw = _run_magic(cell, gds_path, ports, facts, t, cell_class)
     macro = parse(raw, cell)
-    _check(cell, macro, ports, t)
+    _check(cell, macro, ports, t, cell_class)
 
     header = f"# {cell}: written by nipipe.views.lef, Magic lef write of the cell's GDS\n"
     textfile.replace(out_path, header + _complete(raw, macro))

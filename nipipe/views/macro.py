@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# macro.py  Reader of a cell LEF, for the QA and the LEF writer
+# macro.py  Strict reader of a cell LEF
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass, field
 from pathlib import Path

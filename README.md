@@ -19,6 +19,7 @@ The following tools must be on the machine.
 | Magic                                      | LEF views, plus DRC and extraction run by `signoff`   |
 | Netgen                                     | LVS run by `signoff`                                  |
 | OpenROAD                                   | Pin access, compared with the own pin check in pytest |
+| OpenROAD-flow-scripts at $FLOW_HOME        | Placement and routing of cla8 on the platform flow/npp |
 | ngspice 45                                 | Characterisation and margin benches                   |
 | Icarus Verilog                             | Gate-level run of cla8 with the cells' models         |
 | Verilator                                  | Builds cla8's testbench in `signoff`                  |
@@ -35,10 +36,11 @@ On a fresh machine two commands set up and run everything.
 
 | Command     | Action                                                          |
 |-------------|-----------------------------------------------------------------|
-| `make`      | Creates the venv, builds and characterises every cell and signs off the library and cla8 |
-| `make test` | Builds and characterises every cell, runs the cla8 gate-level test and pytest, and signs off the library and cla8 (CI) |
+| `make`      | Creates the venv, builds and characterises every cell, places and routes cla8 and signs off the library and cla8 |
+| `make test` | Builds and characterises every cell, places and routes cla8, runs the cla8 gate-level test and pytest, and signs off the library and cla8 (CI) |
 | `make views`| Copies the rebuilt LEF, Liberty and Verilog views over the committed ones        |
 | `make block`| Writes the cla8 gate netlist again from the generator and the committed Liberty |
+| `make cla8-flow` | Places and routes the committed cla8 netlist at 0.70 in build/cla8/ |
 | `make cla8-sim` | Runs the cla8 testbench on the gate netlist in Icarus at ff, tt and ss delays |
 
 Both install nipipe and its pinned Python packages into .venv first, using
@@ -126,8 +128,34 @@ or unreadable Liberty or limits file gives exit code 2. The committed netlist
 must equal the generator's output, which pytest checks. `make cla8-sim` runs
 the testbench on the gate netlist in Icarus, and `signoff run
 signoff/cla8.toml` (`make signoff-cla8`) judges the block against the
-behavioural rtl/cla8.v. The block is not placed and routed yet, so the
-layout and timing checks of that run are on signoff/pending.
+behavioural rtl/cla8.v.
+
+`make cells` also merges the cell LEFs into build/lef/npp.lef with
+
+    .venv/bin/python -m nipipe.views.library --lef DIR --out FILE CELL ...
+
+which puts npp_site first and copies each macro as written, and refuses a
+missing, unreadable or repeated cell. The committed lef/npp.lef is the
+library LEF that the flow and signoff read.
+
+cla8 is placed and routed by
+
+    .venv/bin/nipipe block cla8 --util 0.70 [--threads N] [--no-signoff]
+
+which writes the netlist, runs OpenROAD-flow-scripts on the platform flow/npp
+in build/cla8/util_70/ (one folder for each utilisation, emptied first),
+copies the routed database, DEF and GDS, merged with the cells' GDS, to
+build/cla8/cla8.odb, cla8.def and cla8.gds, then runs `signoff run
+signoff/cla8.toml` and writes reports/cla8.md and doc/pictures/cla8.png from
+signoff's figures. The platform keeps every cell of the generated netlist:
+the stages that would buffer, resize, clone or swap are switched off, and the
+resize and clock tree stages are replaced by flow/npp/resize.tcl and
+flow/npp/cts.tcl, which only report and propagate the generated clock tree
+(doc/cla8.md, section 7). Each step uses N threads, all the cores that the
+process may run on unless given. A failed step ends the command with exit
+code 1 and the end of build/cla8/util_70/flow.log, and a missing flow
+installation or configuration with exit code 2. `make cla8-flow` runs the
+flow alone on the committed netlist.
 
 ## 3. Repository
 
@@ -139,9 +167,10 @@ The repository is laid out as follows.
 | template/     | npp.toml, the rule table                                                                              |
 | cells/        | CELL.spice schematics and CELL.v models                                                               |
 | lef/, lib/    | Committed LEF and Liberty views                                                                       |
-| designs/cla8/ | The generated gate netlist and hold monitor, and the testbench                                        |
+| designs/cla8/ | The generated gate netlist and hold monitor, the testbench, the flow settings and the SDC             |
 | rtl/          | The behavioural cla8                                                                                  |
-| flow/         | Platform, SDC, PDN and tap scripts for cla8                                                           |
+| flow/npp/     | The OpenROAD-flow-scripts platform: settings, PDN, taps and the two own steps                        |
+| reports/      | cla8.md, the report of the routed block                                                               |
 | benches/      | ngspice decks for margins and paths                                                                   |
 | signoff/      | Sign-off configurations, limits files and pending                                                     |
 | tests/        | pytest cases, fixtures and planted faults                                                             |
