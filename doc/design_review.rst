@@ -73,7 +73,7 @@ section 14), and its checks are not built yet.
        short transients from a saved precharged state. The longest sessions
        run first.
      - ``taskset -c 0 nipipe char npp_dor4_1 --corners ss_75``: 633
-       transients in 116.8 s on one core (*CI times*, section 3).
+       transients in 116.8 s on one core (*CI times*, section 4).
        npp_dor9_1 is not drawn yet (step 6), so the plan's figure for it is
        still to be shown.
    * - DR-5
@@ -292,10 +292,14 @@ is the one that will show the fix.
        swaps and gate cloning, replaces the clock tree stage by a step that
        only propagates the generated tree's clocks, and a ``[frozen]`` entry
        keeps the generated netlist.
-     - Not built yet. The next issue, "cla8 placed and routed by OpenROAD at
-       0.70", builds the flow, and signoff's frozen netlist item on the routed
-       cla8 will show it. The generated netlist already holds its own clock
-       tree, so no stage has a cell to insert.
+     - ``nipipe block cla8 --util 0.70`` at commit ec3662d, run on 8 cores
+       and again under ``taskset -c 0,1``: signoff's frozen netlist item
+       passed against the generated netlist, with no cell added, removed or
+       resized (cells_added, cells_removed and cells_resized 0), and the
+       routed block held all 295 instances. The floorplan's repair_timing and
+       the placement's repair_design also stop with no buffer cell, so the
+       floorplan runs remove_buffers (REMOVE_ABC_BUFFERS), which finds none,
+       and flow/npp/resize.tcl stands in for the placement step.
    * - DR-10
      - A leaf of eight domino clock pins and 12 fF of wire is under
        max_capacitance but gives about 150 ps of slew at tt, and a CLKB
@@ -315,9 +319,11 @@ is the one that will show the fix.
        against 135.4 ps rising, in its run at commit f46c377). ``make
        cla8-sim`` with the hold monitor at the min, typ and max delays of the
        models passed in the CI runs at commits 97327ab, 06c9f0d and 76f94ff.
-       signoff's clocks item and hold at ff_000C_1v80 on the routed block
-       come with the next issue and the timing issue after it (cla8:clocks
-       and cla8:slack on signoff/pending).
+       On the routed block of ``nipipe block cla8 --util 0.70`` at commit
+       ec3662d signoff's clocks item passed (clock slew 145.7 ps at tt,
+       port skew 0.037 ns) and hold at ff_000C_1v80 passed with 0.070 ns of
+       slack. Timing closure at three corners is the next issue's
+       (cla8:slack on signoff/pending).
    * - DR-11
      - A and B went straight to the operand registers and S and CO came
        straight from the result registers, 25 ports without a buffer, so
@@ -330,8 +336,8 @@ is the one that will show the fix.
        inverters for n bits) and test_adder_function_without_carry_in, and
        ``make cla8-sim`` (65,536 pairs at three delay selections, in the CI
        runs at commits 97327ab, 06c9f0d and 76f94ff). signoff's
-       electrical item on the routed cla8 comes with the next issue
-       (cla8:electrical on signoff/pending).
+       electrical item passed on the routed cla8 in the run of ``nipipe
+       block cla8 --util 0.70`` at commit ec3662d.
    * - DR-12
      - At the plan's settings npp_dp_1, npp_dg_1 and npp_dor2_1 to
        npp_dor9_1 need about 6,550 transients per corner and the _svt cells
@@ -352,6 +358,9 @@ is the one that will show the fix.
      - Until the block is routed, each such item is a pending row that names
        the routing issue, and CI still runs ``signoff run
        signoff/cla8.toml`` whole.
-     - .ci/run at the netlist step ends the cla8 run with SIGNOFF OPEN and
-       the cla8:* rows of signoff/pending, each naming the next issue. That
-       issue removes them.
+     - .ci/run at the netlist step ended the cla8 run with SIGNOFF OPEN and
+       the cla8:* rows of signoff/pending, each naming the routing issue. On
+       the routed block of ``nipipe block cla8 --util 0.70`` at commit
+       ec3662d every one of those items passed except setup at
+       ss_075C_1v80, which stays as cla8:slack with its measured slack, and
+       the other rows were removed.

@@ -52,7 +52,26 @@ and 618 s at commit e15f239, with the same characteriser and the same
 transient counts. Each 2-core run shared the machine with a whole CI run on
 the other six cores, so the differences are not a change of the method.
 
-## 2. Budgets
+## 2. Flow and sign-off runs
+
+The flow and the two sign-off runs were timed alone on the machine at commit
+ec3662d, first with all 8 cores and then under `taskset -c 0,1`. The flow
+run is `nipipe block cla8 --util 0.70 --no-signoff`, which writes the
+netlist and runs every flow step with as many threads as the process has
+cores. Both flow runs gave the same layout, and signoff's record check passed
+on each. The times are listed below in seconds.
+
+| Run                                                  | 8 cores | 2 cores |
+|------------------------------------------------------|--------:|--------:|
+| nipipe block cla8 --util 0.70 --no-signoff           |      64 |      63 |
+| signoff run signoff/cla8.toml                        |      39 |      80 |
+| signoff run signoff/npp.toml                         |     173 |     392 |
+
+The flow hardly gains from more cores, because the block is small and most
+steps run on one thread. Both sign-off runs ended with SIGNOFF OPEN, cla8 with
+29 items passed and slack open, npp with 13 passed and spec open.
+
+## 3. Budgets
 
 The targets of *nipipe architecture*, section 13, are for 2 cores. The table
 below sets the 2-core figures beside them. Stages that do not exist yet are
@@ -62,7 +81,7 @@ marked as such, and they are on signoff/pending.
 |------------------------------------------------|------------------:|-------------------------------------|
 | Set-up and build of all cells                  |             4 min | 142 s (setup and cells)             |
 | Characterisation at three corners              |            12 min | 768 s, the five central cells       |
-| One cla8 flow run                              |             6 min | not built yet                       |
+| One cla8 flow run                              |             6 min | 63 s at ec3662d (section 2)         |
 | `make test` tests (pytest, the Icarus test)    |             4 min | 455 s (pytest 408, cla8-sim 47)     |
 | signoff run signoff/npp.toml                   |            16 min | 316 s                               |
 | signoff run signoff/cla8.toml                  |            10 min | 42 s, before routing                |
@@ -75,7 +94,7 @@ minutes on 2 cores, inside its 60. cla8 is not placed and routed yet, so the
 flow has no figure and the cla8 sign-off run judges no layout. The sweep, the comparison with sky130_fd_sc_hd, the path runs
 and the all-SVT variant are not built, so CI runs none of them.
 
-## 3. Characterisation
+## 4. Characterisation
 
 `nipipe char` runs one ngspice process per cell and corner with one thread,
 the slowest corner first, as many side by side as there are cores. The

@@ -184,7 +184,7 @@ the generated netlist passed from all four starts. Its mutants item caught
 every drawn mutant (mutants_percent and control_mutants_percent 100), but
 signoff noted that the draw gave only 1 of 20 control mutants that are not
 equivalent, because the RTL has no control logic. Every other item needs the
-routed block or the flow's SDC and is a pending row (section 7). The domino
+routed block or the flow's SDC, which section 7 brings. The domino
 cells are latches and are allowed as such, and the RTL's pipeline registers
 are listed as retimed, because the netlist replaces them with domino
 latches.
@@ -194,7 +194,57 @@ Icarus for OR widths {4} and {2, ..., 9}, hold the planted cases of the
 phase and clock rules and check that the committed netlist equals the
 generator's output.
 
-## 7. Not in the first cla8
+## 7. Placement and routing
+
+cla8 is placed and routed by OpenROAD-flow-scripts on the project's own
+platform, flow/npp/config.mk, whose folder lies outside $FLOW_HOME. The
+platform reads the kit's technology LEF as it is and lef/npp.lef, the library
+LEF that nipipe.views.library merges from the cell LEFs with npp_site first.
+It takes the three Liberty corners of lib/, places npp_tap_1 every 14 um in a
+row (the rule table's tap reach of 15 um less the tap's width) and at both
+ends of each row, fills with npp_fill_2 and npp_fill_1, and builds a met1
+follow-pin grid on the 4.08 um rows with met4 and met5 straps. The SDC,
+designs/cla8/cla8.sdc, gives the specification's clock of 1.0 ns with its
+uncertainties, npp_clkinv_2 as the driver of every input, 5 fF on every
+output, 5% derates, and port delays of 5% and 20% of the period on the inputs
+and 0% and 40% on the outputs, counted from the mean clock arrival at the
+registers.
+
+No stage may change the generated netlist, because the generator sets the
+phase of every domino input (DR-9). The flow runs with SKIP_REPAIR_TIE_FANOUT,
+DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR, SKIP_PIN_SWAP, SKIP_GATE_CLONING,
+SKIP_BUFFER_REMOVAL and GPL_TIMING_DRIVEN set to keep every cell. Two stock
+stages stop for want of a buffer cell (RSZ-0022) and are handled as follows.
+
+| Stage | Stock step | In this flow |
+|---|---|---|
+| Floorplan | repair_timing | REMOVE_ABC_BUFFERS, so remove_buffers runs, which finds no buffer |
+| Placement | resize.tcl, repair_design | flow/npp/resize.tcl reports slew, load and floating nets and writes the placement unchanged |
+| Clock tree | cts.tcl, which clones clock inverters | flow/npp/cts.tcl propagates the generated tree's clocks, reads the SDC again for the port budgets and writes 4_cts.odb and 4_cts.sdc |
+
+The driver, nipipe/block/flow.py, runs the stock stages through the flow's
+do- targets, which do not check dependencies, and the two own steps through
+its run target. Each step uses a thread count, and the detailed router stops
+after 64 iterations. Two findings of the first runs changed the cell views.
+npp_clkinv_2 marked A and Y as clock pins, and with a clock pin driving each
+data port, OpenROAD's eliminate_dead_logic removed all 295 instances, so
+both pins are now signal pins as in the kit's clkinv_2. Signoff's placement
+check and Magic's well rules need the tap cell to be a CORE WELLTAP and a row
+end that keeps the nwell enclosure of p diffusion, so npp_tap_1 is a CORE
+WELLTAP that also closes every row, and the fill cells are CORE SPACER.
+
+The routed block of `nipipe block cla8 --util 0.70` at commit ec3662d is
+summarised in reports/cla8.md, from signoff's figures of that run. The request of 70% sizes
+the core from the netlist's cell area before the rows are snapped and the
+taps placed, and signoff's utilisation_pct, the reported figure, counts cells
+and taps over the core that was built. In that run it was 78.4%, with zero
+detailed-route violations, and every item of `signoff run signoff/cla8.toml`
+passed except setup at ss_075C_1v80 (cla8:slack on signoff/pending), which
+the next issue closes. The frozen netlist item passed with no cell added,
+removed or resized, and the same routed block passes the routed check of
+`signoff run signoff/npp.toml`, with DRC and LVS of every row cell in it.
+
+## 8. Not in the first cla8
 
 The parts of the planned block that the first cla8 leaves out are listed
 below with their rows on signoff/pending.
@@ -206,5 +256,5 @@ below with their rows on signoff/pending.
 | npp_inv_1 between the planes and for the rails | npp_clkinv_2 | plan:cell:npp_inv_1 |
 | npp_tspcdff_2 as result registers | npp_tspcdff_1 | plan:cell:npp_tspcdff_2 |
 | npp_buf_2 at the ports and in the tree | npp_clkinv_2 | plan:cell:npp_buf_2 |
-| Flow, placement and routing at 0.70 | Not built | plan:block:flow and the cla8:* rows |
-| Timing at three corners and the coupling on held nets | Not built | cla8:slack, cla8:clocks, review:coupling |
+| Utilisation sweep to the highest that routes | Only 0.70 | plan:block:sweep |
+| Timing closed at three corners and the coupling on held nets | Setup at ss misses | cla8:slack, review:coupling |

@@ -564,7 +564,7 @@ leakiest state of each domino cell.
 
 The characterisation counts, per corner, are 67 transients for npp_clkinv_2,
 633 for npp_dor4_1 (631 at ff_000C_1v80), 621 for npp_dp_1 (619) and 351 for
-npp_dg_1. Their times are in *CI times*, section 3.
+npp_dg_1. Their times are in *CI times*, section 4.
 
 ### 3.7 npp_tspcdff_1 timing
 
@@ -669,7 +669,7 @@ The mean is 0.458 nW against 0.008 nW for dfxtp_1. The kit's netlist of
 dfxtp_1 has twelve pfet_01v8_hvt, while every device of npp_tspcdff_1 is
 standard-threshold. The
 characterisation takes 365 to 368 transients per corner, and its time is in
-*CI times*, section 3.
+*CI times*, section 4.
 
 ## 4. Pictures
 
