@@ -6,15 +6,18 @@ import tempfile
 from pathlib import Path
 
 
-def replace(path, text):
+def replace(path, text, check=None, suffix=".tmp"):
     """Writes text to path through a temporary file in the same folder, so a
-    failed write never leaves a half-written view in place of a good one."""
+    failed write never leaves a half-written view in place of a good one.
+    check, if given, is called with the temporary file before the rename."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=suffix, dir=path.parent)
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        if check is not None:
+            check(Path(temporary))
         # mkstemp makes the file private; a view is world-readable
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)

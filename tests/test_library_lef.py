@@ -293,3 +293,18 @@ def test_openroad_warns_of_a_site_after_the_macros(tmp_path):
     masters, missing, sites, complaints = openroad_reads(tmp_path, TECH_LEFS["kit"], late)
     assert any("unknown site npp_site" in line for line in complaints), complaints
     assert all(found[2] == "none" for found in masters.values())
+
+
+def test_a_failed_read_back_keeps_the_previous_file(tmp_path, monkeypatch):
+    out = tmp_path / "npp.lef"
+    out.write_text("previous\n")
+
+    def refuse(path, text, site, macros):
+        assert path.suffix == ".lef" and path.read_text() == text
+        raise library.LibraryError("read-back refused")
+
+    monkeypatch.setattr(library, "check_written", refuse)
+    with pytest.raises(library.LibraryError, match="read-back refused"):
+        library.write(ROOT / "lef", ["npp_tap_1"], out)
+    assert out.read_text() == "previous\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["npp.lef"]

@@ -219,15 +219,7 @@ def main(argv=None):
     parser.add_argument("--util", type=float, required=True)
     parser.add_argument("--threads", type=int, default=None)
     args = parser.parse_args(argv)
-    try:
-        run(args.block, args.util, threads=args.threads)
-    except SetupError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 2
-    except FlowError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return build(args.block, args.util, threads=args.threads, signoff=False)
 
 
 if __name__ == "__main__":

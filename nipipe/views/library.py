@@ -2,13 +2,12 @@
 # library.py  One LEF of the whole library
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from nipipe import textfile
 from nipipe.qa.shapes import QaError
 from nipipe.views import macro as lefmacro
 
@@ -218,22 +217,9 @@ def check_written(path, text, site, macros):
 # The text is checked in its temporary file before the rename. A failed check
 # then leaves the previous library LEF in place.
 def write(folder, cells, out_path):
-    out_path = Path(out_path)
     text, site, macros = merge(folder, list(cells))
-
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out_path.stem}.", suffix=".lef",
-                                         dir=out_path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        check_written(Path(temporary), text, site, macros)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, out_path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return out_path
+    return textfile.replace(out_path, text, check=lambda temporary: check_written(temporary, text, site, macros),
+                            suffix=".lef")
 
 
 # ---------------------------------------------------------------------------
