@@ -131,16 +131,23 @@ def test_a_block_without_flow_settings_fails(tmp_path):
         flow.settings("nokit_block", 0.7, tmp_path / "work", 1)
 
 
-def fake_flow(tmp_path, failing=None, results=True):
+def fake_flow(tmp_path, failing=None, results=True, ordered=False):
     home = tmp_path / "flowhome"
     (home / flow.KIT_PLATFORM).mkdir(parents=True)
     for name in flow.KLAYOUT_FILES:
         (home / flow.KIT_PLATFORM / name).write_text("<technology/>\n")
 
     recipes = {}
+    previous = None
     for step in flow.STEPS:
         for target in step.targets or ("run",):
-            recipes[target] = ["exit 1" if target == failing else "true"]
+            commands = ["exit 1" if target == failing else "true"]
+            if ordered:
+                # each target needs the one before, and a slow first target shows a race
+                wait = [f"test -f $(WORK_HOME)/{previous}.done"] if previous and target != "run" else ["sleep 1"]
+                commands = wait + commands + [f"touch $(WORK_HOME)/{target}.done"]
+            recipes[target] = commands
+            previous = target
     if results:
         base = "$(WORK_HOME)/results/npp/cla8/base"
         logs = "$(WORK_HOME)/logs/npp/cla8/base"
@@ -189,3 +196,10 @@ def test_build_with_a_failing_step_exits_1(tmp_path, monkeypatch, capsys):
     status = flow.build("cla8", 0.7, threads=1, signoff=False, out=tmp_path / "out", echo=lambda text: None)
     assert status == 1
     assert "routing failed" in capsys.readouterr().err
+
+
+def test_steps_run_in_order_under_a_parallel_make(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow(tmp_path, ordered=True)))
+    monkeypatch.setenv("MAKEFLAGS", "-j8")
+    work = flow.run("cla8", 0.7, out=tmp_path / "out", threads=1, echo=lambda text: None)
+    assert (work / "do-finish.done").is_file()

@@ -95,11 +95,18 @@ def settings(block, util, work, threads, root=ROOT):
 # ---------------------------------------------------------------------------
 # Running
 # ---------------------------------------------------------------------------
+# Under `make -j` the caller's MAKEFLAGS would run the targets of one step side
+# by side, though each reads the result of the one before.
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def _make(home, variables, targets, log):
-    command = ["make", "-C", str(home), "--no-print-directory", *variables, *targets]
+    environment = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
+    command = ["make", "-j1", "-C", str(home), "--no-print-directory", *variables, *targets]
     log.write(f"$ {' '.join(command)}\n")
     log.flush()
-    run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                         env=environment)
     return run.returncode
 
 
