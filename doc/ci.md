@@ -4,34 +4,37 @@
 
 CI runs `.ci/run`, which makes the venv (`make setup`) and then runs `make
 test`. Every cell is rebuilt from source through `nipipe build`, which also
-runs the own QA. `make lib` then characterises npp_clkinv_2, npp_dor4_1,
-npp_dp_1, npp_dg_1 and npp_tspcdff_1 at three corners into build/lib/ and
-writes the Verilog models into build/verilog/. `make cla8-sim` runs the cla8
-testbench on the committed gate netlist in Icarus at the min, typ and max
-delays of the cells' models, side by side. pytest runs next, `signoff run
-signoff/npp.toml` judges the library whole and `signoff run
-signoff/cla8.toml` judges cla8 whole. The stage times below come from the
-script's own stage table, on two clean clones of commit 06c9f0d made on
-2026-12-20 under /work, each run as `HOME=$(mktemp -d) CI=true bash
-.ci/run`. The two runs went side by side, one under `taskset -c 0,1` and one
-under `taskset -c 2-7`, so neither had the machine to itself. Both exited 0
-with the verdicts SIGNOFF OPEN for npp and for cla8, and pytest gave 748
-passed, 0 failed and 4 listed misses.
+runs the own QA, and `make cells` then merges build/lef/npp.lef. `make lib`
+characterises npp_clkinv_2, npp_dor4_1, npp_dp_1, npp_dg_1 and npp_tspcdff_1
+at three corners into build/lib/ and writes the Verilog models into
+build/verilog/. `make cla8-flow` places and routes the committed cla8
+netlist at 0.70 in build/cla8/. `make cla8-sim` runs the cla8 testbench on
+the committed gate netlist in Icarus at the min, typ and max delays of the
+cells' models, side by side. pytest runs next, `signoff run
+signoff/npp.toml` judges the library whole with the routed cla8 as its
+[routed] block, and `signoff run signoff/cla8.toml` judges cla8 whole. The
+stage times below come from the script's own stage table, on two clean
+clones of commit 31709cd made on 2026-12-20 under /work, each run as
+`HOME=$(mktemp -d) CI=true bash .ci/run`. The two runs went side by side, one
+under `taskset -c 0,1` and one under `taskset -c 2-7`, so neither had the
+machine to itself. Both exited 0 with the verdicts SIGNOFF OPEN for npp and
+for cla8, and pytest gave 834 passed, 0 failed and 4 listed misses.
 
 The stage times are listed below in seconds. The last row is the sum of the
 set-up and `make test`, since the script does not time itself as a whole.
 
 | Stage                                          | 6 cores | 2 cores |
 |------------------------------------------------|--------:|--------:|
-| setup (venv and pinned packages)               |      34 |      33 |
-| cells (eight cells, `make -j cells`)           |      51 |     109 |
-| lib (`nipipe char` of five cells, specify)     |     321 |     768 |
-| cla8-sim (Icarus, three delay selections)      |      29 |      47 |
-| pytest (752 tests)                             |     304 |     408 |
-| signoff run signoff/npp.toml                   |     140 |     316 |
-| signoff run signoff/cla8.toml                  |      19 |      42 |
-| make test as a whole                           |     864 |    1690 |
-| setup and make test                            |     898 |    1723 |
+| setup (venv and pinned packages)               |      46 |      45 |
+| cells (eight cells and the library LEF)        |      64 |     114 |
+| lib (`nipipe char` of five cells, specify)     |     411 |     998 |
+| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |    73 |      72 |
+| cla8-sim (Icarus, three delay selections)      |      32 |      41 |
+| pytest (838 tests)                             |     393 |     499 |
+| signoff run signoff/npp.toml                   |     177 |     446 |
+| signoff run signoff/cla8.toml                  |      34 |      93 |
+| make test as a whole                           |    1184 |    2262 |
+| setup and make test                            |    1230 |    2307 |
 
 pytest rebuilds cells in copies of the project, runs OpenROAD's pin access
 twice, runs second simulations of the characterised figures and of the margin
@@ -42,13 +45,14 @@ there are. It also runs the 4-bit cla8 exhaustively in Icarus for two sets of
 OR widths and one ngspice run of a clock leaf. The signoff stage runs the
 nine margin benches of the domino cells (the keeper benches at two
 temperatures per corner), the five planted faults, three of which rebuild
-npp_dor4_1 and rerun one margin row, and the rebuilt check of the LEF,
-Liberty and Verilog views. The cla8 run builds the testbench in Verilator,
-runs it on the RTL and on the generated netlist, and draws the mutants. Its
-layout and timing items need the routed block and wait on signoff/pending.
+npp_dor4_1 and rerun one margin row, the rebuilt check of the LEF, Liberty
+and Verilog views, and DRC and LVS of the routed cla8. The cla8 run builds
+the testbench in Verilator, runs it on the RTL and on the generated and the
+routed netlist, draws the mutants, and judges the routed layout and its
+timing at three corners.
 
-The lib stage took 768 s on 2 cores here, against 887 s at commit fd5b798
-and 618 s at commit e15f239, with the same characteriser and the same
+The lib stage took 998 s on 2 cores here, against 768 s at commit 06c9f0d
+and 887 s at commit fd5b798, with the same characteriser and the same
 transient counts. Each 2-core run shared the machine with a whole CI run on
 the other six cores, so the differences are not a change of the method.
 
@@ -79,20 +83,20 @@ marked as such, and they are on signoff/pending.
 
 | Work                                           | Target on 2 cores | Measured on 2 cores                 |
 |------------------------------------------------|------------------:|-------------------------------------|
-| Set-up and build of all cells                  |             4 min | 142 s (setup and cells)             |
-| Characterisation at three corners              |            12 min | 768 s, the five central cells       |
-| One cla8 flow run                              |             6 min | 63 s at ec3662d (section 2)         |
-| `make test` tests (pytest, the Icarus test)    |             4 min | 455 s (pytest 408, cla8-sim 47)     |
-| signoff run signoff/npp.toml                   |            16 min | 316 s                               |
-| signoff run signoff/cla8.toml                  |            10 min | 42 s, before routing                |
+| Set-up and build of all cells                  |             4 min | 159 s (setup and cells)             |
+| Characterisation at three corners              |            12 min | 998 s, the five central cells       |
+| One cla8 flow run                              |             6 min | 72 s in CI, 63 s alone (section 2)  |
+| `make test` tests (pytest, the Icarus test)    |             4 min | 540 s (pytest 499, cla8-sim 41)     |
+| signoff run signoff/npp.toml                   |            16 min | 446 s                               |
+| signoff run signoff/cla8.toml                  |            10 min | 93 s                                |
 
-pytest and the Icarus test run 215 s over their 4-minute target on 2 cores,
-and the characterisation of five cells 48 s over its 12 minutes, which are
+pytest and the Icarus test run 300 s over their 4-minute target on 2 cores,
+and the characterisation of five cells 278 s over its 12 minutes, which are
 meant for the whole library. Both overruns are rows of signoff/pending
-(budget:pytest, budget:lib) with their figures. The whole CI run took 29
-minutes on 2 cores, inside its 60. cla8 is not placed and routed yet, so the
-flow has no figure and the cla8 sign-off run judges no layout. The sweep, the comparison with sky130_fd_sc_hd, the path runs
-and the all-SVT variant are not built, so CI runs none of them.
+(budget:pytest, budget:lib) with their figures. The whole CI run took 38
+minutes on 2 cores, inside its 60. The sweep, the comparison with
+sky130_fd_sc_hd, the path runs and the all-SVT variant are not built, so CI
+runs none of them.
 
 ## 4. Characterisation
 

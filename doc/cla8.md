@@ -178,16 +178,18 @@ middle entries of the models' tables with no wire, so they only point at the
 timing that the routed block will show.
 
 `signoff run signoff/cla8.toml` judges the block against the behavioural
-RTL. In the CI runs at commit 06c9f0d (*CI times*, section 1) its design,
-bench, coverage, mutants and size items passed, and the gate simulation of
-the generated netlist passed from all four starts. Its mutants item caught
+RTL. In the CI runs at commit 31709cd (*CI times*, section 1) it ended with
+SIGNOFF OPEN, 29 items passed and slack open. The gate simulation passed on
+the generated and on the routed netlist from all four starts, and equiv
+passed against the generated netlist. rtl passed against the RTL with 9 of
+its 36 compare points (CO and S, behind the registers listed as retimed)
+resting on 20,000 random cycles, as signoff notes. The layout, power and
+timing items passed on the routed block (section 7). Its mutants item caught
 every drawn mutant (mutants_percent and control_mutants_percent 100), but
 signoff noted that the draw gave only 1 of 20 control mutants that are not
-equivalent, because the RTL has no control logic. Every other item needs the
-routed block or the flow's SDC, which section 7 brings. The domino
-cells are latches and are allowed as such, and the RTL's pipeline registers
-are listed as retimed, because the netlist replaces them with domino
-latches.
+equivalent, because the RTL has no control logic. The domino cells are
+latches and are allowed as such, and the RTL's pipeline registers are listed
+as retimed, because the netlist replaces them with domino latches.
 
 The generator's tests, tests/test_cla.py, run the 4-bit adder exhaustively in
 Icarus for OR widths {4} and {2, ..., 9}, hold the planted cases of the
