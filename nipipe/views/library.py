@@ -23,13 +23,6 @@ class LibraryError(RuntimeError):
     pass
 
 
-def _statements(text):
-    for number, line in enumerate(text.splitlines(), 1):
-        body = line.split("#", 1)[0].strip()
-        if body:
-            yield number, body
-
-
 def _read_text(path):
     if not path.is_file():
         raise LibraryError(f"no LEF at {path}")
@@ -57,7 +50,7 @@ def parse_site(text, source):
     name = first = last = None
     seen = set()
     state = "top"
-    for number, body in _statements(text):
+    for number, body in lefmacro.statements(text):
         where = f"{source} line {number}"
         words = body.rstrip(";").split()
         if not words:
@@ -102,7 +95,7 @@ def read_site(path):
 def macro_block(path, text, name):
     """The MACRO ... END block of a cell LEF that the strict reader has accepted."""
     first = last = None
-    for number, body in _statements(text):
+    for number, body in lefmacro.statements(text):
         words = body.rstrip(";").split()
         if words == ["MACRO", name]:
             first = number

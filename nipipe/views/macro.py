@@ -43,7 +43,7 @@ class Macro:
         return [pin for pin in self.pins if pin.use in SIGNAL_USES]
 
 
-def _statements(text):
+def statements(text):
     for number, line in enumerate(text.splitlines(), 1):
         body = line.split("#", 1)[0].strip()
         if body:
@@ -78,7 +78,7 @@ def parse(text, source="LEF"):
     layer = None
     state = "top"
     shapes = None
-    for number, body in _statements(text):
+    for number, body in statements(text):
         where = f"{source} line {number}"
         ends = body.endswith(";")
         words = body.rstrip(";").split()
