@@ -18,8 +18,8 @@ OTHER_CELLS  = $(filter-out $(TAP_CELL),$(CELLS))
 PYTEST_FLAGS =
 
 # .WAIT keeps the stages in order under -j and needs GNU make 4.4 or later.
-.PHONY: all setup cells $(CELLS) lib views block cla8-flow cla8-sim pytest signoff signoff-cla8 test pictures \
-        margin-plots clean
+.PHONY: all setup cells $(CELLS) lib views bench-char block cla8-flow cla8-sim pytest signoff signoff-cla8 \
+        test pictures margin-plots clean
 .DELETE_ON_ERROR:
 
 all: setup .WAIT cells .WAIT lib .WAIT cla8-flow .WAIT signoff .WAIT signoff-cla8
@@ -66,6 +66,12 @@ lib: $(STAMP)
 	mkdir -p build/verilog
 	cp cells/*.v build/verilog/
 	$(PY) -m nipipe.views.verilog --lib build/lib --models build/verilog $(LIB_CELLS)
+
+# A benchmark, not a test: four cells at three corners on core 0, one session
+# after the other, and the projection for the planned library. It needs the
+# extracted netlists of `make cells`.
+bench-char: $(STAMP)
+	taskset -c 0 $(PY) -m nipipe.char.bench
 
 views:
 	cp build/lef/*.lef lef/

@@ -12,7 +12,8 @@ import pytest
 from conftest import ROOT, nipipe
 from nipipe.char import cells as cellspec
 from nipipe.char import run as charrun
-from nipipe.char.measure import Edge, pick_worst, search, wave_params
+from nipipe.char.measure import RESOLUTION, Bracket, Edge, pick_worst, search, search_larger, wave_params
+from nipipe.char.flop import SLEW_RUNS
 from nipipe.char.spice import CharError, read_netlist
 
 CASES = ROOT / "tests" / "cases"
@@ -32,49 +33,128 @@ class Counted:
         return self.function(offset)
 
 
+def linear(crossing):
+    return Counted(lambda offset: (crossing - offset) / 100e-12)
+
+
 def test_search_without_crossing_fails_when_it_always_works():
     probe = Counted(lambda offset: -1.0)
     with pytest.raises(CharError, match="bracket holds no crossing: works at both ends"):
         search(probe, 50e-12, -50e-12)
-    assert len(probe.calls) == 6
+    # both ends, then one move to the lower limit
+    assert probe.calls == pytest.approx([50e-12, -50e-12, -150e-12])
 
 
 def test_search_without_crossing_fails_when_it_is_always_disturbed():
     probe = Counted(lambda offset: 1.0)
     with pytest.raises(CharError, match="bracket holds no crossing: disturbed at both ends"):
         search(probe, 50e-12, -50e-12)
-    assert len(probe.calls) == 6
+    assert probe.calls == pytest.approx([50e-12, -50e-12, 150e-12])
 
 
-def test_search_result_works_and_lies_near_the_crossing():
+def test_search_result_works_and_lies_within_the_resolution():
     crossing = 37.3e-12
-    probe = Counted(lambda offset: (crossing - offset) / 100e-12)
+    probe = linear(crossing)
     found = search(probe, 80e-12, 0.0)
-    assert len(probe.calls) == 6
-    assert found >= crossing
-    assert found - crossing < 1e-12
+    # 80 ps halved six times is 1.25 ps, the first width under 2 ps
+    assert len(probe.calls) == 2 + 6
+    assert found.runs == 8
+    assert found.fails < crossing <= found.works
+    assert found.width <= RESOLUTION
 
 
 def test_search_on_a_step_keeps_the_working_side():
-    # no slope to follow: only the two bisection steps close in
     crossing = 12.0e-12
     probe = Counted(lambda offset: 1.0 if offset < crossing else -0.01)
     found = search(probe, 60e-12, -40e-12)
-    assert crossing <= found <= crossing + 100e-12 / 4
+    assert found.fails < crossing <= found.works <= crossing + RESOLUTION
 
 
-def test_search_moves_a_bracket_that_misses():
-    crossing = -70e-12
-    probe = Counted(lambda offset: (crossing - offset) / 100e-12)
+def test_search_of_a_bracket_just_inside_the_resolution_takes_two_runs():
+    probe = linear(1e-12)
+    found = search(probe, 1e-12 + RESOLUTION / 2, 1e-12 - RESOLUTION / 2)
+    assert len(probe.calls) == 2
+    assert found.width == pytest.approx(RESOLUTION)
+
+
+def test_search_of_a_bracket_just_past_the_resolution_takes_three_runs():
+    probe = linear(1e-12)
+    found = search(probe, 1e-12 + RESOLUTION * 0.51, 1e-12 - RESOLUTION * 0.51)
+    assert len(probe.calls) == 3
+    assert found.width <= RESOLUTION
+
+
+def test_search_moves_a_bracket_that_misses_within_its_limits():
+    crossing = -45e-12
+    probe = linear(crossing)
     found = search(probe, 20e-12, -20e-12)
-    assert len(probe.calls) <= 6
-    assert crossing <= found < crossing + 10e-12
+    assert found.fails < crossing <= found.works
+    assert min(probe.calls) >= -60e-12
 
 
-def test_search_gives_up_after_six_runs():
-    probe = Counted(lambda offset: (-1e-9 - offset) / 100e-12)
-    with pytest.raises(CharError, match="after 6 runs"):
-        search(probe, 20e-12, -20e-12)
+def test_search_moves_a_bracket_up_to_a_crossing_above_it():
+    crossing = 115e-12
+    probe = linear(crossing)
+    found = search(probe, 10e-12, 0.0, runs=12, limits=(-100e-12, 200e-12))
+    assert found.fails < crossing <= found.works
+    # 10 ps, then 20, 40 and 80 ps moves: 30, 70 and 150 ps
+    assert probe.calls[:5] == pytest.approx([10e-12, 0.0, 30e-12, 70e-12, 150e-12])
+
+
+def test_search_does_not_pass_its_limits():
+    probe = linear(-75e-12)
+    with pytest.raises(CharError, match="no crossing"):
+        search(probe, 20e-12, -20e-12, limits=(-70e-12, 50e-12))
+    assert min(probe.calls) == pytest.approx(-70e-12)
+
+
+def test_search_refuses_a_bracket_outside_its_limits():
+    with pytest.raises(CharError, match="not inside its limits"):
+        search(linear(0.0), 20e-12, -20e-12, limits=(-10e-12, 50e-12))
+
+
+def test_search_that_runs_out_before_the_resolution_fails():
+    probe = linear(37.3e-12)
+    with pytest.raises(CharError, match="still wider than"):
+        search(probe, 80e-12, 0.0, runs=7)
+    assert len(probe.calls) == 7
+
+
+@pytest.mark.xfail(strict=True, reason="bisection stops at any crossing: a working pocket below a "
+                                       "failing range, as setup_rising of npp_dp_1 has at tt with a "
+                                       "300 ps clock, is stated as the constraint")
+def test_search_finds_the_top_crossing_above_a_working_pocket():
+    def figure(offset):
+        if -145e-12 <= offset <= -100e-12 or offset >= -47e-12:
+            return -0.004
+        return 0.004
+
+    found = search(Counted(figure), 0.0, -200e-12)
+    assert found.fails < -47e-12 <= found.works
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 55e-12), (55e-12, 30e-12)])
+def test_larger_of_two_searches_in_both_orders(first, second):
+    probes = [linear(first), linear(second)]
+    found = search_larger([(probes[0], 100e-12, 0.0), (probes[1], 100e-12, 0.0)])
+    assert found.fails < max(first, second) <= found.works
+    assert found.width <= RESOLUTION
+
+
+def test_larger_search_tries_a_lower_crossing_once():
+    low, high = linear(10e-12), linear(60e-12)
+    found = search_larger([(low, 100e-12, 0.0), (high, 120e-12, 0.0)])
+    assert len(low.calls) == 1
+    assert low.calls[0] == pytest.approx(found.fails)
+    assert found.runs == len(high.calls) + 1
+
+
+def test_larger_search_keeps_both_failing_ends():
+    # the second crossing lies just above the first search's failing end
+    first, second = linear(50e-12), linear(49.5e-12)
+    found = search_larger([(first, 100e-12, 0.0), (second, 90e-12, 0.0)])
+    assert found.fails < 50e-12 <= found.works
+    assert found.width <= RESOLUTION
 
 
 # ---------------------------------------------------------------------------
@@ -346,17 +426,18 @@ class Figures:
         return 0.5 if slew > self.limits[value] else -0.5
 
 
-@pytest.mark.parametrize("limits, worst", [
-    ({1: 5e-9, 0: 7e-9}, 5e-9),
-    ({1: 7e-9, 0: 5e-9}, 5e-9),
+@pytest.mark.parametrize("limits, worst, runs", [
+    ({1: 5e-9, 0: 7e-9}, 5e-9, 2 * SLEW_RUNS),
+    # the 0, searched first, is lost first: the 1 is tried once
+    ({1: 7e-9, 0: 5e-9}, 5e-9, SLEW_RUNS + 1),
 ])
-def test_slew_limit_is_the_lower_of_both_values(limits, worst):
+def test_slew_limit_is_the_lower_of_both_values(limits, worst, runs):
     cell = flop()
     cell.stores = Figures(limits)
     works, fails = cell.slew_limit(5e-15)
     assert works <= worst < fails
-    assert fails / works < 1.05
-    assert cell.stores.runs <= 2 * 10
+    assert fails / works < 1.011
+    assert cell.stores.runs <= runs
 
 
 def test_slew_limit_of_a_cell_that_never_stores_fails():
@@ -366,17 +447,23 @@ def test_slew_limit_of_a_cell_that_never_stores_fails():
         cell.slew_limit(5e-15)
 
 
-@pytest.mark.parametrize("results", [[30e-12, 50e-12], [50e-12, 30e-12]])
-def test_setup_and_hold_take_the_larger_of_both_stored_values(monkeypatch, results):
+def test_setup_and_hold_search_both_stored_values(monkeypatch):
     from nipipe.char import flop as flopmodule
-    found = iter(results * 2)
-    monkeypatch.setattr(flopmodule, "search", lambda probe, works, fails: next(found))
+    given = []
+
+    def larger(searches):
+        given.append(searches)
+        return Bracket(50e-12, 49e-12)
+
+    monkeypatch.setattr(flopmodule, "search_larger", larger)
     cell = flop()
     # the reference run of the moving case
     cell.bench.run = lambda waves, load, stored, stop, measures: {"t50": 2e-9}
     delays = {1: 120e-12, 0: 200e-12}
-    assert cell.setup(1, 0.04e-9, 0.04e-9, 2e-15, delays) == 50e-12
-    assert cell.hold(0, 0.04e-9, 0.04e-9, 2e-15, delays) == 50e-12
+    assert cell.setup(1, 0.04e-9, 0.04e-9, 2e-15, delays).works == 50e-12
+    assert cell.hold(0, 0.04e-9, 0.04e-9, 2e-15, delays).works == 50e-12
+    # one search for each stored value, whose larger crossing is stated
+    assert [len(searches) for searches in given] == [2, 2]
 
 
 def test_data_edges_that_overlap_fail():

@@ -83,9 +83,9 @@ library ("npp_clkinv_2__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00577;
+      capacitance : 0.005771;
       rise_capacitance : 0.00577;
-      fall_capacitance : 0.005766;
+      fall_capacitance : 0.005771;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("npp_clkinv_2__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.170412;
+      max_capacitance : 0.170244;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -105,14 +105,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.016602, 0.025618, 0.048157, 0.111933, 0.29087", \
-            "0.016414, 0.024953, 0.047483, 0.111558, 0.290722", \
-            "0.017706, 0.025695, 0.047531, 0.11125, 0.290497", \
-            "0.021723, 0.029001, 0.049854, 0.112313, 0.290746", \
-            "0.029356, 0.035684, 0.05533, 0.11609, 0.292638" \
+            "0.016609, 0.025607, 0.048162, 0.111963, 0.290855", \
+            "0.016419, 0.024942, 0.04749, 0.111583, 0.290697", \
+            "0.017711, 0.025683, 0.047535, 0.111284, 0.290468", \
+            "0.021732, 0.028997, 0.049862, 0.112309, 0.290719", \
+            "0.029361, 0.035685, 0.055376, 0.116097, 0.292611" \
           );
         }
         fall_power ("energy_5x5") {
@@ -120,14 +120,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "-0.007038, -0.014759, -0.036424, -0.099784, -0.278572", \
-            "-0.007918, -0.015613, -0.036944, -0.100007, -0.278659", \
-            "-0.007655, -0.016009, -0.037544, -0.100404, -0.27884", \
-            "-0.004264, -0.014283, -0.03724, -0.100617, -0.279027", \
-            "0.003162, -0.008529, -0.034376, -0.099773, -0.278848" \
+            "-0.007036, -0.014742, -0.036426, -0.099786, -0.278581", \
+            "-0.00791, -0.015589, -0.036938, -0.100009, -0.278663", \
+            "-0.007651, -0.015989, -0.037536, -0.100402, -0.27883", \
+            "-0.004253, -0.014261, -0.037234, -0.100611, -0.279022", \
+            "0.003174, -0.008498, -0.03436, -0.099767, -0.278845" \
           );
         }
       }
@@ -140,14 +140,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.015881, 0.02851, 0.060236, 0.150062, 0.402082", \
-            "0.025342, 0.038833, 0.070297, 0.160403, 0.412688", \
-            "0.037382, 0.060887, 0.099967, 0.189067, 0.441239", \
-            "0.052583, 0.086884, 0.148328, 0.256763, 0.506834", \
-            "0.07107, 0.114492, 0.196762, 0.350165, 0.61914" \
+            "0.015917, 0.028567, 0.060257, 0.150106, 0.402163", \
+            "0.025341, 0.038828, 0.07047, 0.160532, 0.412751", \
+            "0.037382, 0.060817, 0.099997, 0.189079, 0.441296", \
+            "0.052594, 0.086837, 0.148246, 0.256819, 0.506849", \
+            "0.071047, 0.11442, 0.196707, 0.350062, 0.61921" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -155,14 +155,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.011681, 0.018925, 0.037179, 0.089143, 0.23514", \
-            "0.018337, 0.028686, 0.047482, 0.099584, 0.245676", \
-            "0.023875, 0.041964, 0.072299, 0.127901, 0.273873", \
-            "0.025527, 0.053231, 0.100834, 0.185384, 0.338097", \
-            "0.019977, 0.057877, 0.123573, 0.242628, 0.44425" \
+            "0.011689, 0.018932, 0.037248, 0.089325, 0.235201", \
+            "0.018308, 0.028671, 0.047496, 0.099608, 0.245709", \
+            "0.023861, 0.041953, 0.07224, 0.127978, 0.273923", \
+            "0.025502, 0.053157, 0.100626, 0.185261, 0.338073", \
+            "0.01998, 0.05773, 0.123378, 0.242568, 0.444096" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -170,14 +170,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.012455, 0.02958, 0.074994, 0.206043, 0.575107", \
-            "0.019109, 0.031633, 0.074994, 0.206043, 0.575107", \
-            "0.03481, 0.052299, 0.085218, 0.206043, 0.575107", \
-            "0.058411, 0.086129, 0.132142, 0.2291, 0.575105", \
-            "0.092366, 0.126974, 0.192969, 0.306116, 0.598621" \
+            "0.012488, 0.029645, 0.07522, 0.206615, 0.575276", \
+            "0.019187, 0.031675, 0.075231, 0.206626, 0.575343", \
+            "0.034952, 0.052533, 0.085562, 0.206699, 0.575357", \
+            "0.058553, 0.086412, 0.132855, 0.230085, 0.575231", \
+            "0.092744, 0.127348, 0.193356, 0.306691, 0.599113" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -185,14 +185,14 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0017, 0.00682, 0.0204, 0.0596, 0.17" \
+            "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.006493, 0.015452, 0.039265, 0.10803, 0.301706", \
-            "0.012225, 0.019248, 0.039727, 0.10803, 0.301707", \
-            "0.024099, 0.035976, 0.056057, 0.111353, 0.301706", \
-            "0.045585, 0.062886, 0.093634, 0.149433, 0.308272", \
-            "0.077983, 0.100314, 0.141126, 0.218319, 0.360921" \
+            "0.006472, 0.015447, 0.039309, 0.108301, 0.30229", \
+            "0.012243, 0.019266, 0.039784, 0.108283, 0.302295", \
+            "0.024138, 0.036055, 0.056231, 0.111679, 0.302163", \
+            "0.045705, 0.062976, 0.093896, 0.149589, 0.309031", \
+            "0.078198, 0.100603, 0.141493, 0.218644, 0.361465" \
           );
         }
       }

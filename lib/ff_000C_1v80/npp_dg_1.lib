@@ -128,7 +128,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000783;
-      rise_capacitance : 0.000673;
+      rise_capacitance : 0.000666;
       fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.059, -0.113", \
-            "-0.093, -0.145" \
+            "-0.06, -0.113", \
+            "-0.111, -0.171" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.295", \
-            "0.134, 0.309" \
+            "0.089, 0.287", \
+            "0.128, 0.309" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.079, 0.135", \
-            "0.257, 0.274" \
+            "0.077, 0.13", \
+            "0.257, 0.271" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.039, -0.071", \
-            "-0.06, -0.098" \
+            "-0.039, -0.073", \
+            "-0.062, -0.099" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000809;
-      fall_capacitance : 0.000913;
+      capacitance : 0.000914;
+      rise_capacitance : 0.000808;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -218,7 +218,7 @@ library ("npp_dg_1__ff_000C_1v80") {
           );
           values ( \
             "-0.059, -0.113", \
-            "-0.093, -0.145" \
+            "-0.111, -0.171" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.295", \
-            "0.134, 0.309" \
+            "0.09, 0.287", \
+            "0.128, 0.309" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.079, 0.135", \
-            "0.258, 0.273" \
+            "0.078, 0.13", \
+            "0.257, 0.271" \
           );
         }
       }
@@ -265,8 +265,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.039, -0.071", \
-            "-0.06, -0.098" \
+            "-0.039, -0.072", \
+            "-0.061, -0.098" \
           );
         }
       }
@@ -275,7 +275,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       direction : "input";
       capacitance : 0.003708;
       rise_capacitance : 0.003708;
-      fall_capacitance : 0.003641;
+      fall_capacitance : 0.003645;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038436, 0.03797, 0.039249, 0.04477, 0.054068" \
+            "0.038436, 0.037974, 0.03925, 0.044771, 0.05407" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032547, 0.03211, 0.031891, 0.032228, 0.033721" \
+            "0.032563, 0.032117, 0.031895, 0.032233, 0.033732" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003023, -0.003023, -0.003023, -0.003022, -0.003021" \
+            "-0.003024, -0.003023, -0.003023, -0.003023, -0.003019" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003466, 0.003312, 0.003247, 0.003217, 0.003202" \
+            "0.00348, 0.003316, 0.003246, 0.003218, 0.003198" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.136268;
+      max_capacitance : 0.136305;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -336,11 +336,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.035919, 0.042565, 0.059994, 0.110261, 0.253042", \
-            "0.035961, 0.042513, 0.059938, 0.110274, 0.253118", \
-            "0.037206, 0.04379, 0.061368, 0.111854, 0.254777", \
-            "0.042415, 0.0489, 0.066434, 0.116904, 0.259807", \
-            "0.051272, 0.05759, 0.074935, 0.125251, 0.268052" \
+            "0.035918, 0.042564, 0.059994, 0.110259, 0.252979", \
+            "0.035962, 0.042516, 0.059939, 0.110272, 0.253042", \
+            "0.037209, 0.043793, 0.061369, 0.111854, 0.2547", \
+            "0.042419, 0.048901, 0.066435, 0.116904, 0.259724", \
+            "0.051275, 0.057595, 0.074937, 0.125251, 0.267976" \
           );
         }
         fall_power ("energy_5x5") {
@@ -351,11 +351,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "-0.001415, -0.008184, -0.02601, -0.07678, -0.219868", \
-            "-0.001414, -0.008184, -0.026011, -0.07678, -0.21986", \
-            "-0.001413, -0.008184, -0.02601, -0.07678, -0.21986", \
-            "-0.001412, -0.008182, -0.026009, -0.076779, -0.219858", \
-            "-0.00141, -0.00818, -0.026007, -0.076777, -0.219856" \
+            "-0.001415, -0.008184, -0.026011, -0.076781, -0.21986", \
+            "-0.001415, -0.008185, -0.02601, -0.07678, -0.21986", \
+            "-0.001414, -0.008185, -0.02601, -0.076777, -0.219861", \
+            "-0.001412, -0.008182, -0.026009, -0.076779, -0.219857", \
+            "-0.001408, -0.00818, -0.026005, -0.076776, -0.219856" \
           );
         }
       }
@@ -369,11 +369,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.037808, 0.044687, 0.062754, 0.113656, 0.256284", \
-            "0.038473, 0.045321, 0.063378, 0.11432, 0.257033", \
-            "0.042181, 0.048858, 0.066787, 0.117756, 0.26065", \
-            "0.050109, 0.056532, 0.074134, 0.124908, 0.267949", \
-            "0.061954, 0.068125, 0.085325, 0.135678, 0.278628" \
+            "0.037816, 0.044695, 0.062757, 0.113659, 0.256216", \
+            "0.038478, 0.045327, 0.063384, 0.11432, 0.256959", \
+            "0.042189, 0.048867, 0.066795, 0.117759, 0.260582", \
+            "0.050121, 0.056543, 0.074144, 0.124912, 0.26788", \
+            "0.061968, 0.068139, 0.085338, 0.135687, 0.278564" \
           );
         }
       }
@@ -387,11 +387,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.037686, 0.044565, 0.062632, 0.113533, 0.256163", \
-            "0.038345, 0.045193, 0.063251, 0.114192, 0.256907", \
-            "0.042046, 0.048724, 0.066653, 0.117623, 0.260517", \
-            "0.049971, 0.056394, 0.073997, 0.12477, 0.267812", \
-            "0.061815, 0.067987, 0.085187, 0.13554, 0.27849" \
+            "0.037694, 0.04457, 0.062639, 0.113535, 0.256093", \
+            "0.038351, 0.045203, 0.063258, 0.114196, 0.256831", \
+            "0.042056, 0.048733, 0.066661, 0.117628, 0.260445", \
+            "0.049983, 0.056404, 0.074006, 0.124775, 0.267743", \
+            "0.061827, 0.067999, 0.085202, 0.13555, 0.278425" \
           );
         }
       }
@@ -407,11 +407,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.070804, 0.083655, 0.111389, 0.183156, 0.384215", \
-            "0.078044, 0.090799, 0.118553, 0.190411, 0.391541", \
-            "0.094907, 0.108408, 0.136708, 0.208817, 0.410039", \
-            "0.119718, 0.135572, 0.165566, 0.23829, 0.439509", \
-            "0.142541, 0.161508, 0.193715, 0.267105, 0.46843" \
+            "0.070805, 0.083658, 0.111393, 0.183168, 0.384249", \
+            "0.078054, 0.090813, 0.118568, 0.190435, 0.391574", \
+            "0.094903, 0.108408, 0.136712, 0.208831, 0.410047", \
+            "0.119692, 0.135571, 0.165566, 0.238291, 0.439528", \
+            "0.142496, 0.161466, 0.193691, 0.267089, 0.46843" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -422,11 +422,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.017863, 0.031201, 0.066615, 0.1667, 0.447213", \
-            "0.027679, 0.041628, 0.077069, 0.177216, 0.457763", \
-            "0.039848, 0.063441, 0.104905, 0.204785, 0.485247", \
-            "0.045356, 0.084251, 0.150436, 0.266937, 0.546627", \
-            "0.033467, 0.091787, 0.188277, 0.353087, 0.649547" \
+            "0.017868, 0.031243, 0.06664, 0.16673, 0.447283", \
+            "0.027673, 0.041625, 0.077109, 0.177238, 0.457773", \
+            "0.039801, 0.063402, 0.104901, 0.204813, 0.485257", \
+            "0.045227, 0.084049, 0.150392, 0.266957, 0.546637", \
+            "0.033297, 0.091677, 0.188007, 0.352917, 0.649587" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -437,11 +437,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.023375, 0.036593, 0.070579, 0.171429, 0.465598", \
-            "0.023515, 0.036766, 0.070662, 0.17144, 0.465598", \
-            "0.025047, 0.037984, 0.071307, 0.171524, 0.465599", \
-            "0.028364, 0.040636, 0.072085, 0.171286, 0.465557", \
-            "0.035949, 0.047382, 0.075646, 0.171257, 0.464575" \
+            "0.0234, 0.036645, 0.070593, 0.171493, 0.465928", \
+            "0.023563, 0.036785, 0.070682, 0.171537, 0.465775", \
+            "0.025091, 0.038044, 0.07135, 0.171625, 0.465809", \
+            "0.028449, 0.040678, 0.072151, 0.171484, 0.465762", \
+            "0.036044, 0.047461, 0.075725, 0.171291, 0.464731" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -452,11 +452,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.014265, 0.031458, 0.077754, 0.210368, 0.583399", \
-            "0.017889, 0.032441, 0.077897, 0.210451, 0.583414", \
-            "0.030778, 0.047947, 0.084327, 0.210461, 0.583414", \
-            "0.052972, 0.078289, 0.122943, 0.226331, 0.58336", \
-            "0.08336, 0.11876, 0.17861, 0.29171, 0.59848" \
+            "0.014274, 0.031512, 0.077906, 0.210597, 0.583567", \
+            "0.01789, 0.032478, 0.077968, 0.210839, 0.583836", \
+            "0.030819, 0.048055, 0.084443, 0.210909, 0.583829", \
+            "0.053128, 0.078487, 0.123566, 0.226886, 0.58379", \
+            "0.08357, 0.11939, 0.1792, 0.29221, 0.59877" \
           );
         }
       }
@@ -472,11 +472,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.064956, 0.078108, 0.106594, 0.179115, 0.380001", \
-            "0.074406, 0.087528, 0.116015, 0.18859, 0.389589", \
-            "0.100471, 0.113672, 0.142123, 0.214734, 0.415945", \
-            "0.138147, 0.152663, 0.181896, 0.254803, 0.45613", \
-            "0.17754, 0.19399, 0.22442, 0.29704, 0.49858" \
+            "0.064954, 0.078115, 0.1066, 0.179126, 0.380035", \
+            "0.074409, 0.087539, 0.116022, 0.188607, 0.389628", \
+            "0.10048, 0.113681, 0.142132, 0.214748, 0.415984", \
+            "0.138119, 0.152656, 0.181888, 0.254792, 0.45615", \
+            "0.17748, 0.19394, 0.22437, 0.297, 0.49855" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -487,11 +487,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.023332, 0.036371, 0.070236, 0.171301, 0.465595", \
-            "0.023352, 0.036414, 0.070256, 0.171301, 0.465597", \
-            "0.025236, 0.037628, 0.070692, 0.171363, 0.465595", \
-            "0.032017, 0.043144, 0.073589, 0.172328, 0.465669", \
-            "0.04005, 0.05068, 0.07783, 0.17335, 0.46627" \
+            "0.023395, 0.036413, 0.070282, 0.171424, 0.465843", \
+            "0.023424, 0.036436, 0.070292, 0.17145, 0.465825", \
+            "0.025277, 0.037658, 0.07074, 0.171472, 0.465872", \
+            "0.032117, 0.043183, 0.073662, 0.172515, 0.466022", \
+            "0.04014, 0.05086, 0.07786, 0.17357, 0.4664" \
           );
         }
       }
@@ -507,11 +507,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.065015, 0.078166, 0.106651, 0.17917, 0.380057", \
-            "0.074461, 0.087582, 0.116066, 0.18864, 0.38964", \
-            "0.100524, 0.113722, 0.142171, 0.214781, 0.415992", \
-            "0.138195, 0.152709, 0.181942, 0.254852, 0.45618", \
-            "0.17758, 0.19404, 0.22446, 0.29709, 0.49863" \
+            "0.065015, 0.078172, 0.106656, 0.179181, 0.380114", \
+            "0.074463, 0.087592, 0.116073, 0.188651, 0.389672", \
+            "0.100534, 0.113733, 0.142179, 0.214795, 0.416028", \
+            "0.138172, 0.152698, 0.181931, 0.254839, 0.45621", \
+            "0.17752, 0.19398, 0.22442, 0.29706, 0.4986" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -522,11 +522,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.02333, 0.036368, 0.070233, 0.171299, 0.4656", \
-            "0.023351, 0.03641, 0.070252, 0.1713, 0.465597", \
-            "0.025233, 0.037625, 0.070687, 0.171362, 0.465598", \
-            "0.032018, 0.043144, 0.073588, 0.172332, 0.46567", \
-            "0.04005, 0.05068, 0.07783, 0.17334, 0.46628" \
+            "0.023392, 0.036407, 0.070264, 0.171358, 0.465702", \
+            "0.023418, 0.036445, 0.070282, 0.171423, 0.465816", \
+            "0.025269, 0.037678, 0.070725, 0.171475, 0.46587", \
+            "0.032086, 0.043309, 0.073659, 0.172469, 0.466043", \
+            "0.04013, 0.05084, 0.07791, 0.17347, 0.46663" \
           );
         }
       }

@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000804;
+      capacitance : 0.000805;
       rise_capacitance : 0.000682;
-      fall_capacitance : 0.000804;
+      fall_capacitance : 0.000805;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.061, -0.118", \
+            "-0.107, -0.165" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.09, 0.285", \
+            "0.131, 0.307" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.08, 0.134", \
+            "0.253, 0.269" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.04, -0.08", \
+            "-0.06, -0.102" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000915;
-      rise_capacitance : 0.000801;
-      fall_capacitance : 0.000915;
+      capacitance : 0.000916;
+      rise_capacitance : 0.0008;
+      fall_capacitance : 0.000916;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.06, -0.118", \
+            "-0.107, -0.165" \
           );
         }
       }
@@ -330,7 +330,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
           );
           values ( \
             "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.131, 0.307" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.079, 0.134", \
+            "0.253, 0.269" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.04, -0.079", \
+            "-0.061, -0.103" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.00084;
+      capacitance : 0.000842;
       rise_capacitance : 0.000725;
-      fall_capacitance : 0.00084;
+      fall_capacitance : 0.000842;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.061, -0.118", \
+            "-0.107, -0.165" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.09, 0.285", \
+            "0.131, 0.307" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.08, 0.134", \
+            "0.255, 0.269" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.102" \
+            "-0.04, -0.08", \
+            "-0.06, -0.102" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000934;
+      capacitance : 0.000935;
       rise_capacitance : 0.000819;
-      fall_capacitance : 0.000934;
+      fall_capacitance : 0.000935;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.06, -0.118", \
+            "-0.107, -0.165" \
           );
         }
       }
@@ -476,7 +476,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
           );
           values ( \
             "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.131, 0.307" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.081, 0.134", \
+            "0.253, 0.269" \
           );
         }
       }
@@ -507,8 +507,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.04, -0.079", \
+            "-0.061, -0.103" \
           );
         }
       }
@@ -517,7 +517,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
       direction : "input";
       capacitance : 0.003481;
       rise_capacitance : 0.003481;
-      fall_capacitance : 0.003425;
+      fall_capacitance : 0.003429;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030364, 0.029878, 0.031037, 0.036016, 0.044566" \
+            "0.030368, 0.02988, 0.031036, 0.036016, 0.044566" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034699, 0.034233, 0.034005, 0.034336, 0.035762" \
+            "0.034713, 0.034239, 0.034009, 0.034344, 0.035772" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003039, -0.003039, -0.003039, -0.003038, -0.003038" \
+            "-0.003038, -0.003039, -0.003039, -0.003036, -0.00304" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003379, 0.003272, 0.003219, 0.003195, 0.003183" \
+            "0.00339, 0.003274, 0.003219, 0.003195, 0.003185" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087538;
+      max_capacitance : 0.087504;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -578,11 +578,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.027956, 0.032195, 0.043262, 0.075401, 0.166959", \
-            "0.027962, 0.03214, 0.043208, 0.07542, 0.167109", \
-            "0.029119, 0.033343, 0.044546, 0.076901, 0.168818", \
-            "0.033782, 0.037972, 0.049185, 0.081562, 0.173591", \
-            "0.041828, 0.045932, 0.057058, 0.089366, 0.181361" \
+            "0.027961, 0.032198, 0.043263, 0.075359, 0.166932", \
+            "0.027966, 0.032145, 0.043212, 0.075376, 0.167083", \
+            "0.029122, 0.033346, 0.044549, 0.076877, 0.168793", \
+            "0.03379, 0.037976, 0.04919, 0.081541, 0.173564", \
+            "0.041833, 0.045934, 0.05706, 0.089348, 0.181332" \
           );
         }
         fall_power ("energy_5x5") {
@@ -593,11 +593,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "-0.001579, -0.005885, -0.017269, -0.049869, -0.142065", \
-            "-0.001579, -0.005885, -0.017269, -0.04987, -0.142066", \
-            "-0.001578, -0.005885, -0.017269, -0.049869, -0.142065", \
-            "-0.001577, -0.005884, -0.017268, -0.049868, -0.142064", \
-            "-0.001576, -0.005882, -0.017266, -0.049867, -0.142063" \
+            "-0.001582, -0.005888, -0.01727, -0.049873, -0.14207", \
+            "-0.001581, -0.005888, -0.017272, -0.049873, -0.142069", \
+            "-0.001582, -0.005887, -0.017272, -0.04987, -0.142068", \
+            "-0.001579, -0.005886, -0.017269, -0.04987, -0.142066", \
+            "-0.001579, -0.005885, -0.017265, -0.049866, -0.142066" \
           );
         }
       }
@@ -611,11 +611,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029879, 0.034297, 0.045844, 0.078503, 0.16999", \
-            "0.030564, 0.034962, 0.046504, 0.079209, 0.170851", \
-            "0.033999, 0.038306, 0.049782, 0.082525, 0.174468", \
-            "0.041128, 0.045305, 0.05661, 0.089254, 0.181436", \
-            "0.051775, 0.055828, 0.066925, 0.099346, 0.191522" \
+            "0.029885, 0.034303, 0.045848, 0.078483, 0.169969", \
+            "0.030571, 0.034969, 0.04651, 0.079189, 0.170831", \
+            "0.034007, 0.038314, 0.049789, 0.082508, 0.174447", \
+            "0.041136, 0.045315, 0.05662, 0.089237, 0.181418", \
+            "0.051785, 0.055836, 0.066935, 0.099354, 0.191504" \
           );
         }
       }
@@ -629,11 +629,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029753, 0.034171, 0.045718, 0.078377, 0.169864", \
-            "0.030437, 0.034835, 0.046377, 0.079081, 0.170723", \
-            "0.03387, 0.038177, 0.049653, 0.082396, 0.174339", \
-            "0.040998, 0.045176, 0.056481, 0.089125, 0.181306", \
-            "0.051645, 0.055698, 0.066795, 0.099216, 0.191391" \
+            "0.029759, 0.034178, 0.045723, 0.07836, 0.169843", \
+            "0.030443, 0.034842, 0.046384, 0.079068, 0.170703", \
+            "0.033878, 0.038185, 0.049661, 0.082376, 0.174319", \
+            "0.041006, 0.045185, 0.056491, 0.089108, 0.181288", \
+            "0.051655, 0.055706, 0.066805, 0.099225, 0.191373" \
           );
         }
       }
@@ -647,11 +647,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029884, 0.034301, 0.045848, 0.078508, 0.169994", \
-            "0.030556, 0.034954, 0.046496, 0.079201, 0.170844", \
-            "0.033978, 0.038285, 0.049762, 0.082505, 0.174449", \
-            "0.041101, 0.045278, 0.056583, 0.089228, 0.181409", \
-            "0.051746, 0.055799, 0.066897, 0.099317, 0.191493" \
+            "0.029889, 0.034307, 0.045852, 0.078487, 0.169972", \
+            "0.030562, 0.034961, 0.046502, 0.079171, 0.17082", \
+            "0.033985, 0.038295, 0.049769, 0.082486, 0.174429", \
+            "0.04111, 0.045287, 0.056591, 0.08921, 0.181391", \
+            "0.051758, 0.05581, 0.066907, 0.099326, 0.191474" \
           );
         }
       }
@@ -665,11 +665,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029759, 0.034176, 0.045723, 0.078382, 0.16987", \
-            "0.030436, 0.034834, 0.046376, 0.079081, 0.170723", \
-            "0.033862, 0.038169, 0.049645, 0.082389, 0.174332", \
-            "0.040988, 0.045165, 0.05647, 0.089114, 0.181295", \
-            "0.051633, 0.055687, 0.066784, 0.099204, 0.19138" \
+            "0.029765, 0.034182, 0.045727, 0.078364, 0.169846", \
+            "0.030442, 0.03484, 0.046384, 0.079061, 0.170703", \
+            "0.033871, 0.038177, 0.049653, 0.08237, 0.174312", \
+            "0.040996, 0.045174, 0.05648, 0.089097, 0.181276", \
+            "0.051643, 0.055694, 0.066794, 0.099212, 0.19136" \
           );
         }
       }
@@ -685,11 +685,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.076268, 0.09054, 0.123771, 0.214804, 0.473794", \
-            "0.083808, 0.09794, 0.131201, 0.222376, 0.481469", \
-            "0.0999, 0.11474, 0.148613, 0.240153, 0.499424", \
-            "0.124069, 0.140565, 0.175779, 0.267597, 0.52699", \
-            "0.146152, 0.164914, 0.20165, 0.293932, 0.55314" \
+            "0.076267, 0.090545, 0.123775, 0.214813, 0.473805", \
+            "0.083818, 0.097953, 0.131215, 0.222397, 0.481535", \
+            "0.099899, 0.114741, 0.148612, 0.240165, 0.499468", \
+            "0.124048, 0.140558, 0.175774, 0.267588, 0.527023", \
+            "0.146104, 0.164882, 0.201623, 0.29393, 0.55312" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -700,11 +700,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.017349, 0.02893, 0.059458, 0.146177, 0.391376", \
-            "0.026809, 0.039168, 0.069686, 0.156453, 0.401663", \
-            "0.037706, 0.059023, 0.096943, 0.183396, 0.428457", \
-            "0.040773, 0.075918, 0.136583, 0.244417, 0.488487", \
-            "0.025197, 0.077927, 0.166537, 0.319907, 0.589517" \
+            "0.017351, 0.02894, 0.05949, 0.146211, 0.391436", \
+            "0.026801, 0.039161, 0.069732, 0.156475, 0.401713", \
+            "0.037675, 0.058969, 0.096937, 0.183431, 0.428497", \
+            "0.040714, 0.075704, 0.136529, 0.244417, 0.488507", \
+            "0.025077, 0.077657, 0.166307, 0.319757, 0.589527" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -715,11 +715,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028161, 0.045007, 0.089346, 0.221159, 0.601342", \
-            "0.028312, 0.045171, 0.089415, 0.221165, 0.601341", \
-            "0.029587, 0.046179, 0.089905, 0.22121, 0.601342", \
-            "0.031239, 0.046878, 0.089127, 0.220212, 0.601357", \
-            "0.037235, 0.051724, 0.090916, 0.219038, 0.59968" \
+            "0.028205, 0.045037, 0.089379, 0.221316, 0.601617", \
+            "0.02834, 0.045208, 0.089447, 0.221457, 0.601385", \
+            "0.029638, 0.046239, 0.090004, 0.221433, 0.601582", \
+            "0.031294, 0.046945, 0.089165, 0.2205, 0.601475", \
+            "0.037346, 0.051857, 0.091016, 0.219508, 0.599881" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -730,11 +730,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.014469, 0.029621, 0.07025, 0.187243, 0.517639", \
-            "0.018661, 0.031088, 0.070391, 0.187326, 0.517651", \
-            "0.032031, 0.047409, 0.079044, 0.187346, 0.517647", \
-            "0.055221, 0.077795, 0.118777, 0.209117, 0.51757", \
-            "0.08698, 0.11849, 0.17357, 0.27883, 0.54197" \
+            "0.014476, 0.029657, 0.07041, 0.187433, 0.518032", \
+            "0.018662, 0.03112, 0.070463, 0.187716, 0.51785", \
+            "0.032077, 0.047474, 0.079175, 0.187709, 0.517963", \
+            "0.05532, 0.077943, 0.119097, 0.20945, 0.51801", \
+            "0.08715, 0.11872, 0.17441, 0.2795, 0.54254" \
           );
         }
       }
@@ -750,11 +750,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068361, 0.083094, 0.117475, 0.209808, 0.468645", \
-            "0.077879, 0.092565, 0.126946, 0.219357, 0.478365", \
-            "0.103241, 0.117885, 0.152175, 0.244638, 0.504", \
-            "0.139342, 0.154541, 0.18912, 0.281729, 0.54134", \
-            "0.17718, 0.19332, 0.22823, 0.3202, 0.58018" \
+            "0.068365, 0.0831, 0.117479, 0.209828, 0.46871", \
+            "0.077883, 0.092573, 0.126952, 0.219378, 0.478397", \
+            "0.103253, 0.117895, 0.15218, 0.244649, 0.50405", \
+            "0.139316, 0.154528, 0.189111, 0.281714, 0.54133", \
+            "0.1771, 0.19327, 0.22818, 0.32016, 0.58017" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -765,11 +765,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028099, 0.044772, 0.089047, 0.221082, 0.601342", \
-            "0.02812, 0.044812, 0.089062, 0.221082, 0.601342", \
-            "0.029524, 0.045699, 0.089345, 0.221106, 0.601339", \
-            "0.034351, 0.049214, 0.091212, 0.22175, 0.601355", \
-            "0.04035, 0.05412, 0.09343, 0.2223, 0.60191" \
+            "0.02815, 0.044804, 0.089138, 0.221272, 0.601475", \
+            "0.028177, 0.044852, 0.089153, 0.221277, 0.601596", \
+            "0.029589, 0.045739, 0.089443, 0.221449, 0.601503", \
+            "0.034392, 0.049282, 0.091321, 0.221928, 0.601638", \
+            "0.04056, 0.05423, 0.09351, 0.22263, 0.6022" \
           );
         }
       }
@@ -785,11 +785,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068362, 0.083094, 0.117473, 0.209806, 0.468643", \
-            "0.077882, 0.092566, 0.126946, 0.219356, 0.478365", \
-            "0.103244, 0.117886, 0.152175, 0.244637, 0.504", \
-            "0.139347, 0.154544, 0.189121, 0.281728, 0.54134", \
-            "0.17719, 0.19332, 0.22823, 0.3202, 0.58018" \
+            "0.068362, 0.083101, 0.117478, 0.209822, 0.468676", \
+            "0.07789, 0.092575, 0.126952, 0.219372, 0.478425", \
+            "0.103255, 0.117896, 0.152181, 0.244653, 0.50403", \
+            "0.139317, 0.154533, 0.18911, 0.281722, 0.54137", \
+            "0.17711, 0.19327, 0.22818, 0.32016, 0.58016" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -800,11 +800,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028095, 0.044768, 0.089044, 0.221081, 0.601345", \
-            "0.028116, 0.044808, 0.08906, 0.221081, 0.601343", \
-            "0.029521, 0.045694, 0.08934, 0.221105, 0.60134", \
-            "0.03435, 0.049211, 0.091207, 0.221749, 0.601356", \
-            "0.04035, 0.05412, 0.09342, 0.22229, 0.60191" \
+            "0.028134, 0.044808, 0.089087, 0.221373, 0.601569", \
+            "0.028175, 0.044845, 0.089103, 0.221388, 0.601422", \
+            "0.02958, 0.045742, 0.089436, 0.221333, 0.601598", \
+            "0.034552, 0.04927, 0.091322, 0.221987, 0.601401", \
+            "0.04054, 0.05423, 0.09352, 0.22268, 0.602" \
           );
         }
       }
@@ -820,11 +820,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068524, 0.083255, 0.117635, 0.209968, 0.468805", \
-            "0.078024, 0.092711, 0.127091, 0.219501, 0.478509", \
-            "0.103385, 0.118027, 0.152316, 0.244778, 0.50414", \
-            "0.139472, 0.154669, 0.189254, 0.281876, 0.54148", \
-            "0.1773, 0.19345, 0.22836, 0.32034, 0.58034" \
+            "0.068532, 0.08326, 0.117638, 0.209984, 0.46887", \
+            "0.078037, 0.092719, 0.127098, 0.219513, 0.478584", \
+            "0.103397, 0.118034, 0.152323, 0.244795, 0.50419", \
+            "0.139443, 0.154656, 0.189244, 0.281862, 0.54149", \
+            "0.17723, 0.19339, 0.22831, 0.3203, 0.58031" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -835,11 +835,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028095, 0.044768, 0.089042, 0.221081, 0.601343", \
-            "0.028117, 0.044807, 0.089059, 0.221081, 0.601338", \
-            "0.029525, 0.0457, 0.089342, 0.221105, 0.601338", \
-            "0.034352, 0.049218, 0.091224, 0.221757, 0.601358", \
-            "0.04035, 0.05413, 0.09343, 0.22232, 0.60193" \
+            "0.028142, 0.044803, 0.089156, 0.221301, 0.601376", \
+            "0.028158, 0.044847, 0.089139, 0.221459, 0.601376", \
+            "0.029562, 0.045726, 0.089439, 0.221327, 0.601458", \
+            "0.034446, 0.049297, 0.091302, 0.222055, 0.601592", \
+            "0.0405, 0.05423, 0.09353, 0.22255, 0.60207" \
           );
         }
       }
@@ -855,11 +855,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068443, 0.083175, 0.117554, 0.209887, 0.468724", \
-            "0.077953, 0.092639, 0.127018, 0.219428, 0.478437", \
-            "0.103315, 0.117956, 0.152244, 0.244707, 0.50407", \
-            "0.139409, 0.154606, 0.189187, 0.281801, 0.54141", \
-            "0.17724, 0.19338, 0.22829, 0.32027, 0.58026" \
+            "0.068456, 0.08318, 0.117557, 0.209893, 0.468788", \
+            "0.077956, 0.092646, 0.127027, 0.219442, 0.478489", \
+            "0.103328, 0.117965, 0.15225, 0.244709, 0.50414", \
+            "0.139385, 0.154596, 0.189173, 0.2818, 0.54145", \
+            "0.17717, 0.19333, 0.22824, 0.32023, 0.58024" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -870,11 +870,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028095, 0.044767, 0.089043, 0.22108, 0.601344", \
-            "0.028116, 0.044808, 0.089059, 0.221082, 0.601341", \
-            "0.029521, 0.045696, 0.089341, 0.221105, 0.60134", \
-            "0.034349, 0.049214, 0.091216, 0.221754, 0.601353", \
-            "0.04035, 0.05412, 0.09343, 0.2223, 0.60192" \
+            "0.028117, 0.044804, 0.089103, 0.221271, 0.6015", \
+            "0.028181, 0.044847, 0.089139, 0.221442, 0.601625", \
+            "0.02959, 0.045727, 0.08943, 0.221424, 0.601422", \
+            "0.034528, 0.049263, 0.091247, 0.22211, 0.6015", \
+            "0.04054, 0.05423, 0.09346, 0.2227, 0.60204" \
           );
         }
       }

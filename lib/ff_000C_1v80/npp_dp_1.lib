@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000906;
-      rise_capacitance : 0.000834;
-      fall_capacitance : 0.000906;
+      capacitance : 0.000907;
+      rise_capacitance : 0.000827;
+      fall_capacitance : 0.000907;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.14", \
-            "-0.109, -0.171" \
+            "-0.073, -0.149", \
+            "-0.118, -0.194" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.104, 0.296", \
-            "0.14, 0.321" \
+            "0.105, 0.295", \
+            "0.14, 0.322" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.165", \
-            "0.23, 0.27" \
+            "0.085, 0.159", \
+            "0.229, 0.268" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.09", \
-            "-0.053, -0.114" \
+            "-0.042, -0.098", \
+            "-0.055, -0.114" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.138", \
-            "-0.11, -0.171" \
+            "-0.072, -0.147", \
+            "-0.118, -0.194" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.294", \
-            "0.139, 0.32" \
+            "0.104, 0.295", \
+            "0.138, 0.32" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.165", \
-            "0.231, 0.27" \
+            "0.086, 0.159", \
+            "0.229, 0.27" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.038, -0.091", \
-            "-0.055, -0.115" \
+            "-0.043, -0.098", \
+            "-0.058, -0.116" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000764;
-      rise_capacitance : 0.00073;
-      fall_capacitance : 0.000764;
+      capacitance : 0.000762;
+      rise_capacitance : 0.000735;
+      fall_capacitance : 0.000762;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.126", \
-            "-0.089, -0.16" \
+            "-0.065, -0.125", \
+            "-0.11, -0.17" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.285", \
-            "0.134, 0.298" \
+            "0.101, 0.281", \
+            "0.134, 0.294" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.095, 0.154", \
-            "0.24, 0.271" \
+            "0.089, 0.147", \
+            "0.239, 0.27" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.081", \
-            "-0.07, -0.11" \
+            "-0.047, -0.089", \
+            "-0.069, -0.111" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000942;
+      capacitance : 0.000943;
       rise_capacitance : 0.000872;
-      fall_capacitance : 0.000942;
+      fall_capacitance : 0.000943;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.125", \
-            "-0.084, -0.16" \
+            "-0.066, -0.125", \
+            "-0.11, -0.17" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.284", \
-            "0.133, 0.297" \
+            "0.1, 0.281", \
+            "0.134, 0.292" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.095, 0.154", \
-            "0.241, 0.272" \
+            "0.09, 0.147", \
+            "0.239, 0.27" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.043, -0.082", \
-            "-0.07, -0.111" \
+            "-0.047, -0.088", \
+            "-0.07, -0.112" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003477;
-      rise_capacitance : 0.003477;
-      fall_capacitance : 0.003426;
+      capacitance : 0.003476;
+      rise_capacitance : 0.003476;
+      fall_capacitance : 0.003429;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032378, 0.032003, 0.032202, 0.036417, 0.044747" \
+            "0.032378, 0.032006, 0.032203, 0.036422, 0.044753" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033664, 0.033251, 0.033021, 0.033322, 0.034719" \
+            "0.033679, 0.033258, 0.033023, 0.033335, 0.034734" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003038, -0.003039, -0.003038, -0.003038, -0.003037" \
+            "-0.00304, -0.003039, -0.003039, -0.003042, -0.003036" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003385, 0.003272, 0.003217, 0.003192, 0.003179" \
+            "0.003394, 0.003274, 0.003215, 0.003191, 0.003178" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087474;
+      max_capacitance : 0.087432;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.029032, 0.033319, 0.044464, 0.076569, 0.168036", \
-            "0.028988, 0.033215, 0.044319, 0.076483, 0.16809", \
-            "0.02969, 0.033901, 0.045092, 0.077417, 0.169297", \
-            "0.033817, 0.037998, 0.049205, 0.081569, 0.173582", \
-            "0.041736, 0.04583, 0.056945, 0.089242, 0.181224" \
+            "0.029028, 0.033314, 0.04446, 0.076521, 0.167838", \
+            "0.028988, 0.033218, 0.044321, 0.076447, 0.167903", \
+            "0.029693, 0.033905, 0.045096, 0.077396, 0.169112", \
+            "0.033821, 0.038006, 0.049211, 0.081546, 0.173401", \
+            "0.041742, 0.045836, 0.05695, 0.089243, 0.181035" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "-0.001557, -0.005857, -0.017228, -0.049801, -0.141956", \
-            "-0.001545, -0.005847, -0.01722, -0.049796, -0.141954", \
-            "-0.001522, -0.005825, -0.017201, -0.049784, -0.141947", \
-            "-0.00149, -0.005794, -0.017174, -0.049763, -0.141935", \
-            "-0.001458, -0.005763, -0.017145, -0.049738, -0.141918" \
+            "-0.001568, -0.005869, -0.017241, -0.049814, -0.141809", \
+            "-0.001557, -0.00586, -0.017233, -0.049809, -0.141806", \
+            "-0.001534, -0.005838, -0.017214, -0.049796, -0.141801", \
+            "-0.001502, -0.005807, -0.017188, -0.049775, -0.141786", \
+            "-0.001468, -0.005775, -0.017157, -0.049751, -0.141769" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.030991, 0.035368, 0.046904, 0.079578, 0.171066", \
-            "0.031683, 0.036046, 0.047571, 0.080283, 0.171928", \
-            "0.035452, 0.039728, 0.05117, 0.083901, 0.175849", \
-            "0.043814, 0.047953, 0.059197, 0.091787, 0.183958", \
-            "0.056329, 0.060341, 0.071364, 0.103687, 0.195807" \
+            "0.030993, 0.035373, 0.046908, 0.079557, 0.170884", \
+            "0.031687, 0.036053, 0.047577, 0.080254, 0.171748", \
+            "0.035458, 0.039737, 0.05118, 0.083884, 0.175668", \
+            "0.04382, 0.04796, 0.059205, 0.091758, 0.183774", \
+            "0.056336, 0.060349, 0.071369, 0.103694, 0.195624" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031249, 0.035627, 0.047163, 0.079836, 0.171323", \
-            "0.031904, 0.036268, 0.047794, 0.080506, 0.172149", \
-            "0.035639, 0.039915, 0.051358, 0.08409, 0.176038", \
-            "0.043983, 0.048122, 0.059367, 0.091957, 0.184127", \
-            "0.056495, 0.060507, 0.071529, 0.103853, 0.195973" \
+            "0.031251, 0.035631, 0.047166, 0.079817, 0.171143", \
+            "0.031907, 0.036274, 0.0478, 0.080486, 0.171967", \
+            "0.035646, 0.039925, 0.051368, 0.084073, 0.175858", \
+            "0.043988, 0.048128, 0.059373, 0.091938, 0.183947", \
+            "0.056502, 0.060514, 0.071534, 0.10386, 0.195789" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031281, 0.035658, 0.047194, 0.079869, 0.171354", \
-            "0.031727, 0.036093, 0.047621, 0.080332, 0.171976", \
-            "0.034375, 0.038673, 0.050142, 0.082881, 0.174822", \
-            "0.040862, 0.045038, 0.056345, 0.088991, 0.181175", \
-            "0.050915, 0.054972, 0.066078, 0.098511, 0.190697" \
+            "0.031281, 0.035661, 0.047195, 0.079846, 0.171175", \
+            "0.031729, 0.036096, 0.047624, 0.080299, 0.171791", \
+            "0.034378, 0.038679, 0.050148, 0.082859, 0.174638", \
+            "0.040864, 0.045043, 0.056349, 0.08897, 0.180991", \
+            "0.050918, 0.054974, 0.06608, 0.098512, 0.19051" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031009, 0.035387, 0.046923, 0.079598, 0.171084", \
-            "0.031441, 0.035807, 0.047336, 0.080048, 0.17169", \
-            "0.03407, 0.038368, 0.049838, 0.082577, 0.174517", \
-            "0.040544, 0.04472, 0.056027, 0.088674, 0.180858", \
-            "0.050595, 0.054652, 0.065757, 0.098191, 0.190377" \
+            "0.031013, 0.035392, 0.046927, 0.079581, 0.170907", \
+            "0.031441, 0.03581, 0.047338, 0.080026, 0.171506", \
+            "0.034074, 0.038373, 0.049843, 0.082556, 0.174334", \
+            "0.040545, 0.044722, 0.056029, 0.088651, 0.180671", \
+            "0.050594, 0.05465, 0.065757, 0.09819, 0.190186" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.093277, 0.109045, 0.143999, 0.235476, 0.494269", \
-            "0.099491, 0.11511, 0.149994, 0.241571, 0.500478", \
-            "0.111156, 0.127213, 0.16263, 0.254634, 0.513793", \
-            "0.131495, 0.14914, 0.186027, 0.278555, 0.537879", \
-            "0.153798, 0.173155, 0.21138, 0.304576, 0.56383" \
+            "0.093264, 0.109047, 0.144008, 0.235482, 0.493867", \
+            "0.099484, 0.115116, 0.150001, 0.241584, 0.500061", \
+            "0.111134, 0.127214, 0.162634, 0.254641, 0.513385", \
+            "0.131469, 0.149143, 0.186031, 0.278563, 0.537469", \
+            "0.153771, 0.173142, 0.211374, 0.304565, 0.5634" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.017331, 0.028896, 0.059415, 0.146173, 0.391425", \
-            "0.026803, 0.039157, 0.069673, 0.156475, 0.401733", \
-            "0.037705, 0.059024, 0.096943, 0.183418, 0.428527", \
-            "0.040777, 0.075926, 0.136587, 0.244417, 0.488527", \
-            "0.025207, 0.077937, 0.166537, 0.319907, 0.589537" \
+            "0.017329, 0.0289, 0.059439, 0.146173, 0.391034", \
+            "0.026791, 0.039153, 0.069694, 0.156487, 0.401343", \
+            "0.037676, 0.058985, 0.096921, 0.183451, 0.428127", \
+            "0.040714, 0.075821, 0.136503, 0.244387, 0.488127", \
+            "0.025117, 0.077877, 0.166567, 0.319937, 0.589177" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032191, 0.048998, 0.092315, 0.222113, 0.601582", \
-            "0.032271, 0.049151, 0.092414, 0.222127, 0.601582", \
-            "0.034091, 0.050872, 0.093006, 0.222208, 0.601584", \
-            "0.033517, 0.050102, 0.092314, 0.221543, 0.601601", \
-            "0.038165, 0.053657, 0.093628, 0.220419, 0.6001" \
+            "0.03224, 0.049036, 0.092378, 0.222516, 0.60104", \
+            "0.032345, 0.049193, 0.092452, 0.222319, 0.601211", \
+            "0.03414, 0.050903, 0.093034, 0.222363, 0.601157", \
+            "0.033573, 0.050185, 0.092405, 0.221843, 0.60109", \
+            "0.038257, 0.053783, 0.0937, 0.220564, 0.599736" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.014436, 0.029595, 0.070272, 0.187325, 0.517719", \
-            "0.018644, 0.031081, 0.070419, 0.187401, 0.517725", \
-            "0.032021, 0.04741, 0.079066, 0.187403, 0.517712", \
-            "0.055214, 0.077794, 0.118789, 0.209146, 0.51762", \
-            "0.08697, 0.11849, 0.17358, 0.27885, 0.54201" \
+            "0.01443, 0.029622, 0.070386, 0.187461, 0.517465", \
+            "0.018642, 0.031102, 0.070571, 0.187775, 0.517554", \
+            "0.032048, 0.047471, 0.079184, 0.187852, 0.517528", \
+            "0.055296, 0.07791, 0.118941, 0.209436, 0.51734", \
+            "0.08708, 0.11875, 0.17411, 0.27934, 0.54192" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.080487, 0.096503, 0.132398, 0.225252, 0.484115", \
-            "0.089872, 0.105853, 0.141733, 0.234644, 0.493668", \
-            "0.117894, 0.133708, 0.169445, 0.262379, 0.52175", \
-            "0.165566, 0.181677, 0.217564, 0.3105, 0.57006", \
-            "0.22352, 0.24016, 0.27615, 0.36852, 0.62826" \
+            "0.080477, 0.096506, 0.132404, 0.225267, 0.48373", \
+            "0.089866, 0.105866, 0.141745, 0.23466, 0.49328", \
+            "0.117886, 0.133712, 0.16945, 0.262383, 0.52135", \
+            "0.16553, 0.181662, 0.217554, 0.31049, 0.56964", \
+            "0.22343, 0.24009, 0.27608, 0.36847, 0.62776" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032167, 0.048841, 0.091971, 0.221968, 0.601586", \
-            "0.032176, 0.048864, 0.091987, 0.221968, 0.601584", \
-            "0.032893, 0.049367, 0.092222, 0.222005, 0.601584", \
-            "0.036824, 0.052351, 0.094044, 0.222612, 0.60159", \
-            "0.04197, 0.0564, 0.09598, 0.22339, 0.60207" \
+            "0.032201, 0.048899, 0.09205, 0.221998, 0.601047", \
+            "0.032216, 0.048921, 0.092072, 0.22237, 0.601047", \
+            "0.032938, 0.049395, 0.092308, 0.222347, 0.601002", \
+            "0.036966, 0.052442, 0.094142, 0.223001, 0.60115", \
+            "0.04212, 0.05651, 0.09608, 0.22369, 0.60161" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.081117, 0.097132, 0.133025, 0.225879, 0.484744", \
-            "0.090423, 0.106407, 0.142287, 0.235197, 0.494222", \
-            "0.118408, 0.134218, 0.169955, 0.26289, 0.52226", \
-            "0.166011, 0.182134, 0.218049, 0.31103, 0.57059", \
-            "0.22394, 0.24059, 0.27659, 0.369, 0.6288" \
+            "0.081117, 0.097134, 0.13303, 0.225886, 0.484318", \
+            "0.09043, 0.106418, 0.142298, 0.235228, 0.493831", \
+            "0.118406, 0.134226, 0.16996, 0.262892, 0.52183", \
+            "0.165975, 0.182115, 0.218035, 0.31103, 0.57013", \
+            "0.22386, 0.24052, 0.27653, 0.36895, 0.62833" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032164, 0.048834, 0.091963, 0.221966, 0.601577", \
-            "0.032178, 0.048864, 0.091982, 0.221967, 0.601579", \
-            "0.032897, 0.049369, 0.09222, 0.222005, 0.601583", \
-            "0.036846, 0.052379, 0.094111, 0.222661, 0.60159", \
-            "0.04197, 0.05641, 0.09601, 0.22347, 0.60214" \
+            "0.032239, 0.04885, 0.092045, 0.222266, 0.601151", \
+            "0.032244, 0.048922, 0.092061, 0.222133, 0.60102", \
+            "0.032926, 0.049406, 0.092298, 0.222328, 0.601155", \
+            "0.036991, 0.052455, 0.094193, 0.222962, 0.60119", \
+            "0.04205, 0.05648, 0.09606, 0.22373, 0.60157" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.085959, 0.101969, 0.137858, 0.230714, 0.489593", \
-            "0.093765, 0.109752, 0.145636, 0.238542, 0.497575", \
-            "0.115357, 0.131247, 0.167051, 0.260005, 0.51936", \
-            "0.152286, 0.168657, 0.20481, 0.297904, 0.55751", \
-            "0.19518, 0.21226, 0.24881, 0.34156, 0.60142" \
+            "0.085939, 0.101967, 0.137856, 0.230728, 0.489156", \
+            "0.093764, 0.109761, 0.145651, 0.238566, 0.497184", \
+            "0.115342, 0.131246, 0.167051, 0.26001, 0.51896", \
+            "0.152253, 0.168643, 0.204797, 0.297887, 0.55705", \
+            "0.19511, 0.21221, 0.24877, 0.34152, 0.60096" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032161, 0.048831, 0.09196, 0.221956, 0.60156", \
-            "0.032175, 0.04886, 0.091978, 0.221963, 0.601576", \
-            "0.032945, 0.049372, 0.092191, 0.221996, 0.601576", \
-            "0.036726, 0.052471, 0.094074, 0.222598, 0.601593", \
-            "0.04176, 0.05669, 0.09639, 0.22336, 0.60201" \
+            "0.032179, 0.048895, 0.09202, 0.222226, 0.60118", \
+            "0.032244, 0.048902, 0.092009, 0.222357, 0.600975", \
+            "0.033028, 0.049423, 0.092243, 0.222051, 0.600968", \
+            "0.036902, 0.052556, 0.094099, 0.222889, 0.6012", \
+            "0.04197, 0.0568, 0.09646, 0.22366, 0.60143" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.086291, 0.102302, 0.138191, 0.231046, 0.489926", \
-            "0.094077, 0.110065, 0.145948, 0.238853, 0.497887", \
-            "0.115642, 0.131531, 0.167333, 0.260286, 0.51964", \
-            "0.152506, 0.168878, 0.205046, 0.298171, 0.55778", \
-            "0.19537, 0.21245, 0.24902, 0.34179, 0.6017" \
+            "0.086281, 0.102298, 0.138187, 0.231054, 0.489497", \
+            "0.094079, 0.110076, 0.145963, 0.238877, 0.497515", \
+            "0.11563, 0.131529, 0.167334, 0.260288, 0.51924", \
+            "0.152472, 0.168869, 0.205037, 0.29816, 0.55736", \
+            "0.1953, 0.2124, 0.24897, 0.34175, 0.60124" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.03216, 0.048829, 0.091955, 0.221955, 0.601568", \
-            "0.032175, 0.048853, 0.091971, 0.221962, 0.601584", \
-            "0.03296, 0.049366, 0.092188, 0.221994, 0.601584", \
-            "0.036732, 0.052485, 0.094113, 0.222633, 0.601595", \
-            "0.04176, 0.0567, 0.0964, 0.22341, 0.60205" \
+            "0.032206, 0.048888, 0.092033, 0.222112, 0.601137", \
+            "0.03225, 0.048891, 0.092031, 0.22207, 0.600951", \
+            "0.032982, 0.049402, 0.092233, 0.222216, 0.600976", \
+            "0.036867, 0.052539, 0.094136, 0.222756, 0.601168", \
+            "0.04195, 0.05679, 0.09647, 0.22363, 0.60144" \
           );
         }
       }

@@ -133,9 +133,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005617;
-      rise_capacitance : 0.005617;
-      fall_capacitance : 0.005577;
+      capacitance : 0.005616;
+      rise_capacitance : 0.005616;
+      fall_capacitance : 0.005582;
       clock : "true";
       max_transition : 4.2;
       related_ground_pin : "VGND";
@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007311, 0.006504, 0.005992, 0.006806, 0.009238" \
+            "0.007317, 0.006506, 0.005994, 0.006814, 0.009235" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.020274, 0.019883, 0.020035, 0.021039, 0.023104" \
+            "0.020308, 0.019894, 0.020038, 0.021045, 0.023118" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007718, -0.007908, -0.00795, -0.007961, -0.007965" \
+            "-0.007715, -0.007907, -0.007951, -0.007961, -0.007959" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007945, 0.007967, 0.007974, 0.007975, 0.007975" \
+            "0.007979, 0.007975, 0.007973, 0.007975, 0.007963" \
           );
         }
       }
@@ -186,7 +186,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.141, 0.341" \
+            "0.141, 0.337" \
           );
         }
         fall_constraint ("constraint_2") {
@@ -194,16 +194,16 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.148, 0.364" \
+            "0.148, 0.365" \
           );
         }
       }
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002135;
-      rise_capacitance : 0.002135;
-      fall_capacitance : 0.002133;
+      capacitance : 0.002136;
+      rise_capacitance : 0.002136;
+      fall_capacitance : 0.002135;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00204, 0.001827, 0.001691, 0.002017, 0.003135" \
+            "0.002048, 0.00183, 0.001692, 0.002019, 0.003136" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008561, 0.008322, 0.008209, 0.008468, 0.009476" \
+            "0.008571, 0.008325, 0.008209, 0.008469, 0.00948" \
           );
         }
       }
@@ -236,8 +236,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.052, 0.042", \
-            "0.057, 0.055" \
+            "0.044, 0.038", \
+            "0.057, 0.052" \
           );
         }
         fall_constraint ("constraint_2x2") {
@@ -248,8 +248,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.133, 0.213", \
-            "0.27, 0.33" \
+            "0.132, 0.212", \
+            "0.267, 0.322" \
           );
         }
       }
@@ -264,8 +264,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.068, 0.081", \
-            "0.195, 0.202" \
+            "0.066, 0.08", \
+            "0.182, 0.19" \
           );
         }
         fall_constraint ("constraint_2x2") {
@@ -276,8 +276,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.067, -0.115", \
-            "-0.135, -0.191" \
+            "-0.07, -0.116", \
+            "-0.153, -0.198" \
           );
         }
       }
@@ -285,7 +285,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.064926;
+      max_capacitance : 0.064892;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -300,11 +300,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.013918, 0.017375, 0.026231, 0.050455, 0.116764", \
-            "0.013661, 0.017077, 0.02591, 0.050347, 0.117177", \
-            "0.013127, 0.016456, 0.02521, 0.049875, 0.117805", \
-            "0.013922, 0.017103, 0.025619, 0.050111, 0.119029", \
-            "0.027772, 0.030921, 0.039457, 0.064111, 0.133787" \
+            "0.013921, 0.017379, 0.026237, 0.050439, 0.116757", \
+            "0.013665, 0.017077, 0.02591, 0.050319, 0.117168", \
+            "0.013133, 0.01646, 0.025211, 0.049855, 0.117797", \
+            "0.01393, 0.017111, 0.025626, 0.050115, 0.11902", \
+            "0.027799, 0.03094, 0.039469, 0.064126, 0.1338" \
           );
         }
         fall_power ("energy_5x5") {
@@ -315,11 +315,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.025782, 0.022916, 0.014951, -0.008684, -0.07664", \
-            "0.025412, 0.022538, 0.014579, -0.009062, -0.076998", \
-            "0.025988, 0.023114, 0.015169, -0.008481, -0.076428", \
-            "0.035724, 0.032813, 0.024807, 0.001065, -0.066978", \
-            "0.101248, 0.098253, 0.090201, 0.066486, -0.00152" \
+            "0.025799, 0.022925, 0.014961, -0.008678, -0.076623", \
+            "0.025421, 0.022539, 0.014587, -0.009059, -0.076996", \
+            "0.025975, 0.023124, 0.015177, -0.008477, -0.076423", \
+            "0.035726, 0.032813, 0.024808, 0.001071, -0.066986", \
+            "0.101224, 0.098277, 0.090214, 0.066513, -0.001491" \
           );
         }
       }
@@ -335,11 +335,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.082683, 0.096263, 0.129263, 0.218483, 0.466863", \
-            "0.092573, 0.106063, 0.138983, 0.228433, 0.477013", \
-            "0.116767, 0.130147, 0.162877, 0.252627, 0.501947", \
-            "0.173347, 0.188387, 0.222067, 0.311367, 0.561217", \
-            "0.109467, 0.135957, 0.191297, 0.301177, 0.554417" \
+            "0.082723, 0.096293, 0.129303, 0.218573, 0.466923", \
+            "0.092603, 0.106083, 0.139003, 0.228473, 0.477073", \
+            "0.116777, 0.130157, 0.162897, 0.252647, 0.502027", \
+            "0.173357, 0.188407, 0.222107, 0.311407, 0.561247", \
+            "0.109487, 0.135967, 0.191267, 0.301227, 0.554437" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -350,11 +350,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.145223, 0.154073, 0.172943, 0.217003, 0.330263", \
-            "0.155753, 0.164683, 0.183733, 0.228023, 0.341503", \
-            "0.177597, 0.186557, 0.205707, 0.250127, 0.363797", \
-            "0.266147, 0.274997, 0.293897, 0.337937, 0.451197", \
-            "0.678187, 0.687197, 0.706437, 0.751027, 0.864727" \
+            "0.145233, 0.154083, 0.172963, 0.217023, 0.330283", \
+            "0.155743, 0.164683, 0.183743, 0.228033, 0.341503", \
+            "0.177587, 0.186557, 0.205707, 0.250127, 0.363787", \
+            "0.266147, 0.274987, 0.293907, 0.337937, 0.451207", \
+            "0.677917, 0.686907, 0.706147, 0.750737, 0.864497" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -365,11 +365,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.0408, 0.05686, 0.10081, 0.23017, 0.59901", \
-            "0.04093, 0.05701, 0.10091, 0.23019, 0.599", \
-            "0.04248, 0.05807, 0.10136, 0.23026, 0.59901", \
-            "0.05598, 0.06898, 0.10725, 0.2318, 0.59972", \
-            "0.10257, 0.12167, 0.16284, 0.2675, 0.60782" \
+            "0.04093, 0.05705, 0.10108, 0.23032, 0.59931", \
+            "0.04103, 0.05714, 0.10101, 0.23066, 0.59925", \
+            "0.04259, 0.05818, 0.10151, 0.23045, 0.59923", \
+            "0.05611, 0.06915, 0.10734, 0.23233, 0.59997", \
+            "0.10246, 0.12174, 0.16298, 0.26813, 0.60819" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -380,11 +380,11 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.0263, 0.0334, 0.05097, 0.10055, 0.24589", \
-            "0.02675, 0.03387, 0.05148, 0.10112, 0.24639", \
-            "0.02701, 0.03413, 0.05177, 0.1015, 0.2468", \
-            "0.02628, 0.03337, 0.05092, 0.10053, 0.24653", \
-            "0.02831, 0.03491, 0.05244, 0.10148, 0.24627" \
+            "0.02636, 0.03344, 0.05103, 0.10068, 0.24615", \
+            "0.02677, 0.0339, 0.05157, 0.10121, 0.24667", \
+            "0.02706, 0.03418, 0.05182, 0.10152, 0.24701", \
+            "0.02625, 0.03337, 0.05097, 0.10064, 0.24671", \
+            "0.02738, 0.03447, 0.05192, 0.10143, 0.24643" \
           );
         }
       }

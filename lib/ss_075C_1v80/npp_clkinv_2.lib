@@ -83,9 +83,9 @@ library ("npp_clkinv_2__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.005666;
-      rise_capacitance : 0.005666;
-      fall_capacitance : 0.005665;
+      capacitance : 0.00567;
+      rise_capacitance : 0.005664;
+      fall_capacitance : 0.00567;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("npp_clkinv_2__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.149816;
+      max_capacitance : 0.149702;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -108,11 +108,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.016919, 0.024794, 0.044633, 0.100536, 0.258681", \
-            "0.016376, 0.02405, 0.044084, 0.100274, 0.258602", \
-            "0.016825, 0.024066, 0.043708, 0.099894, 0.258407", \
-            "0.0188, 0.02558, 0.044528, 0.100018, 0.2583", \
-            "0.022746, 0.028993, 0.047158, 0.101539, 0.258857" \
+            "0.016925, 0.0248, 0.044636, 0.100536, 0.258685", \
+            "0.016381, 0.024055, 0.044088, 0.100292, 0.258584", \
+            "0.016829, 0.02407, 0.043712, 0.099916, 0.258387", \
+            "0.018805, 0.025587, 0.044532, 0.099973, 0.25828", \
+            "0.022753, 0.029006, 0.047208, 0.101573, 0.258832" \
           );
         }
         fall_power ("energy_5x5") {
@@ -123,11 +123,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "-0.006242, -0.012953, -0.032077, -0.087663, -0.245701", \
-            "-0.007215, -0.013839, -0.0326, -0.087891, -0.245808", \
-            "-0.00735, -0.014394, -0.033272, -0.088308, -0.245992", \
-            "-0.005953, -0.013696, -0.03328, -0.088631, -0.246218", \
-            "-0.002379, -0.011054, -0.031803, -0.088148, -0.24617" \
+            "-0.006248, -0.012914, -0.03211, -0.087615, -0.245724", \
+            "-0.007202, -0.013839, -0.032603, -0.087889, -0.245809", \
+            "-0.007346, -0.014389, -0.033262, -0.088299, -0.245983", \
+            "-0.005947, -0.013687, -0.033272, -0.088622, -0.246209", \
+            "-0.002371, -0.011046, -0.03179, -0.088139, -0.246163" \
           );
         }
       }
@@ -143,11 +143,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.018377, 0.030906, 0.062553, 0.151692, 0.403845", \
-            "0.029152, 0.041952, 0.073726, 0.163222, 0.415603", \
-            "0.044348, 0.067261, 0.105271, 0.194515, 0.447059", \
-            "0.060967, 0.09739, 0.160038, 0.266654, 0.518475", \
-            "0.077177, 0.126203, 0.214975, 0.369913, 0.63895" \
+            "0.018386, 0.031017, 0.062796, 0.152031, 0.403929", \
+            "0.029165, 0.04199, 0.073825, 0.163429, 0.415704", \
+            "0.044346, 0.067252, 0.105295, 0.194742, 0.44708", \
+            "0.060927, 0.097313, 0.160097, 0.266709, 0.518548", \
+            "0.07713, 0.126113, 0.214738, 0.369777, 0.63901" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -158,11 +158,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.016795, 0.02681, 0.052081, 0.123347, 0.32502", \
-            "0.026458, 0.037599, 0.063218, 0.13482, 0.33667", \
-            "0.039695, 0.059719, 0.093745, 0.165735, 0.367778", \
-            "0.053977, 0.08558, 0.140558, 0.236052, 0.4382", \
-            "0.066219, 0.110063, 0.187455, 0.32459, 0.55668" \
+            "0.016803, 0.026839, 0.052163, 0.123521, 0.32509", \
+            "0.026459, 0.037594, 0.063324, 0.13488, 0.336704", \
+            "0.039605, 0.059591, 0.093735, 0.165825, 0.367766", \
+            "0.053952, 0.085372, 0.140378, 0.235976, 0.438171", \
+            "0.066193, 0.109981, 0.187256, 0.324571, 0.55666" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -173,11 +173,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.014482, 0.031681, 0.077672, 0.209379, 0.583038", \
-            "0.019019, 0.03273, 0.077674, 0.209377, 0.583038", \
-            "0.035784, 0.051876, 0.085506, 0.209378, 0.583038", \
-            "0.059757, 0.086428, 0.129998, 0.228099, 0.583039", \
-            "0.089396, 0.126985, 0.191411, 0.299312, 0.60055" \
+            "0.014504, 0.031773, 0.077775, 0.209621, 0.583351", \
+            "0.019118, 0.032888, 0.077892, 0.20994, 0.583231", \
+            "0.036008, 0.052123, 0.085856, 0.210007, 0.583183", \
+            "0.059973, 0.086834, 0.130762, 0.228758, 0.583231", \
+            "0.089856, 0.127477, 0.192044, 0.299787, 0.600941" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -188,11 +188,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.010027, 0.02231, 0.05523, 0.149534, 0.4171", \
-            "0.014074, 0.023547, 0.055231, 0.149534, 0.4171", \
-            "0.027081, 0.040086, 0.064425, 0.149661, 0.417099", \
-            "0.048253, 0.068704, 0.103891, 0.173181, 0.417178", \
-            "0.076991, 0.105209, 0.15451, 0.242331, 0.444777" \
+            "0.010032, 0.022347, 0.055345, 0.149902, 0.417604", \
+            "0.014125, 0.023605, 0.055341, 0.14984, 0.417572", \
+            "0.02716, 0.040253, 0.064654, 0.150026, 0.417631", \
+            "0.048378, 0.068958, 0.104382, 0.173738, 0.417771", \
+            "0.077245, 0.105515, 0.155024, 0.243191, 0.445608" \
           );
         }
       }

@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.168", \
-            "-0.155, -0.24" \
+            "-0.083, -0.172", \
+            "-0.166, -0.256" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.325", \
-            "0.193, 0.38" \
+            "0.124, 0.317", \
+            "0.188, 0.371" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.194", \
-            "0.286, 0.341" \
+            "0.105, 0.193", \
+            "0.284, 0.342" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.131", \
-            "-0.109, -0.172" \
+            "-0.061, -0.134", \
+            "-0.114, -0.181" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000911;
+      capacitance : 0.000913;
       rise_capacitance : 0.000817;
-      fall_capacitance : 0.000911;
+      fall_capacitance : 0.000913;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.168", \
-            "-0.155, -0.24" \
+            "-0.082, -0.172", \
+            "-0.166, -0.254" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.325", \
-            "0.192, 0.38" \
+            "0.125, 0.317", \
+            "0.188, 0.371" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.194", \
-            "0.286, 0.341" \
+            "0.106, 0.193", \
+            "0.284, 0.342" \
           );
         }
       }
@@ -265,8 +265,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.131", \
-            "-0.11, -0.172" \
+            "-0.062, -0.134", \
+            "-0.114, -0.181" \
           );
         }
       }
@@ -275,7 +275,7 @@ library ("npp_dg_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.003618;
       rise_capacitance : 0.003618;
-      fall_capacitance : 0.00355;
+      fall_capacitance : 0.003553;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040047, 0.039647, 0.039832, 0.043398, 0.049952" \
+            "0.040048, 0.039648, 0.039832, 0.043397, 0.049952" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032883, 0.032546, 0.032222, 0.032119, 0.032429" \
+            "0.032898, 0.032553, 0.032226, 0.032123, 0.032433" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00297, -0.00297, -0.00297, -0.002969, -0.002968" \
+            "-0.002971, -0.00297, -0.00297, -0.002969, -0.002968" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003449, 0.003303, 0.00321, 0.003168, 0.003148" \
+            "0.00346, 0.003306, 0.003208, 0.003167, 0.003147" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.083837;
+      max_capacitance : 0.08373;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.036694, 0.0408, 0.051556, 0.082237, 0.170199", \
-            "0.036589, 0.040663, 0.051403, 0.08211, 0.1701", \
-            "0.03707, 0.041102, 0.051871, 0.082674, 0.170736", \
-            "0.039951, 0.043983, 0.054821, 0.085712, 0.173805", \
-            "0.045815, 0.049761, 0.06052, 0.091372, 0.179421" \
+            "0.036691, 0.040799, 0.051391, 0.082231, 0.16993", \
+            "0.036588, 0.040665, 0.051245, 0.08211, 0.169837", \
+            "0.03707, 0.041105, 0.051715, 0.082677, 0.170477", \
+            "0.039955, 0.043985, 0.054663, 0.085715, 0.173546", \
+            "0.045814, 0.049763, 0.060361, 0.091372, 0.179157" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "-0.000211, -0.004413, -0.015447, -0.046621, -0.134967", \
-            "-0.000209, -0.004412, -0.015447, -0.04662, -0.134965", \
-            "-0.000208, -0.00441, -0.015445, -0.046619, -0.134962", \
-            "-0.000208, -0.004409, -0.015444, -0.046618, -0.134959", \
-            "-0.000207, -0.004408, -0.015443, -0.046616, -0.134957" \
+            "-0.000197, -0.004412, -0.015282, -0.046619, -0.134805", \
+            "-0.000208, -0.004412, -0.015283, -0.046621, -0.134803", \
+            "-0.000206, -0.00441, -0.015286, -0.046619, -0.1348", \
+            "-0.000208, -0.004412, -0.015281, -0.046618, -0.134798", \
+            "-0.000212, -0.004409, -0.01528, -0.046617, -0.134794" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.03855, 0.042781, 0.053984, 0.085303, 0.173248", \
-            "0.03881, 0.043028, 0.054218, 0.085555, 0.173563", \
-            "0.040799, 0.04496, 0.056097, 0.087467, 0.175645", \
-            "0.046601, 0.050627, 0.061577, 0.092842, 0.181194", \
-            "0.055306, 0.05919, 0.069902, 0.100914, 0.189257" \
+            "0.03855, 0.042784, 0.053823, 0.085305, 0.172989", \
+            "0.038811, 0.043031, 0.054057, 0.085558, 0.173304", \
+            "0.040806, 0.044969, 0.055942, 0.087474, 0.175386", \
+            "0.046608, 0.050639, 0.061425, 0.092849, 0.18094", \
+            "0.055315, 0.059201, 0.069753, 0.100923, 0.189005" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.038429, 0.04266, 0.053863, 0.085182, 0.173127", \
-            "0.038682, 0.0429, 0.054091, 0.085429, 0.173435", \
-            "0.040664, 0.044826, 0.055962, 0.087333, 0.17551", \
-            "0.046462, 0.050488, 0.061438, 0.092703, 0.181055", \
-            "0.055166, 0.059049, 0.069762, 0.100773, 0.189116" \
+            "0.03843, 0.042663, 0.053702, 0.085183, 0.172866", \
+            "0.038683, 0.042904, 0.053928, 0.08543, 0.173176", \
+            "0.040671, 0.044834, 0.055808, 0.087341, 0.17526", \
+            "0.04647, 0.050497, 0.061286, 0.092708, 0.180801", \
+            "0.055175, 0.05906, 0.069612, 0.100782, 0.188866" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.106558, 0.117907, 0.141413, 0.195689, 0.336921", \
-            "0.115388, 0.126704, 0.150217, 0.204558, 0.345842", \
-            "0.136847, 0.148268, 0.172019, 0.226614, 0.368019", \
-            "0.178901, 0.192088, 0.21773, 0.273538, 0.415167", \
-            "0.231529, 0.247061, 0.275368, 0.333459, 0.476" \
+            "0.106533, 0.117909, 0.1411, 0.195683, 0.336674", \
+            "0.115376, 0.126708, 0.149907, 0.204556, 0.345596", \
+            "0.13684, 0.148275, 0.171711, 0.226629, 0.36779", \
+            "0.178877, 0.192069, 0.217392, 0.273535, 0.414919", \
+            "0.231471, 0.247004, 0.274987, 0.333438, 0.47572" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.024726, 0.037849, 0.072979, 0.172449, 0.451933", \
-            "0.03578, 0.0489, 0.08411, 0.183691, 0.463213", \
-            "0.055451, 0.075353, 0.11374, 0.21328, 0.492797", \
-            "0.07293, 0.106082, 0.167307, 0.279407, 0.558517", \
-            "0.076457, 0.126507, 0.216777, 0.375747, 0.668077" \
+            "0.024726, 0.037865, 0.072479, 0.172498, 0.451483", \
+            "0.035768, 0.048892, 0.083627, 0.183738, 0.462743", \
+            "0.055398, 0.075311, 0.113211, 0.213296, 0.492297", \
+            "0.072842, 0.10602, 0.166391, 0.279417, 0.557997", \
+            "0.076277, 0.126107, 0.215537, 0.375537, 0.667567" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030283, 0.040534, 0.065295, 0.133085, 0.335882", \
-            "0.030332, 0.040616, 0.065354, 0.133094, 0.335882", \
-            "0.031394, 0.041483, 0.065826, 0.133224, 0.335894", \
-            "0.033385, 0.043757, 0.067695, 0.134098, 0.336063", \
-            "0.038615, 0.048915, 0.071515, 0.135643, 0.335999" \
+            "0.030324, 0.04063, 0.065011, 0.133195, 0.33601", \
+            "0.030361, 0.040685, 0.065072, 0.13319, 0.336013", \
+            "0.031442, 0.041581, 0.065548, 0.133329, 0.335548", \
+            "0.033457, 0.043926, 0.06741, 0.134212, 0.336191", \
+            "0.038741, 0.049019, 0.071323, 0.135708, 0.336123" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.020953, 0.038029, 0.084121, 0.215725, 0.588257", \
-            "0.022315, 0.038222, 0.084313, 0.215868, 0.588282", \
-            "0.035566, 0.051357, 0.088593, 0.215978, 0.588306", \
-            "0.059433, 0.081609, 0.124167, 0.22818, 0.58825", \
-            "0.09255, 0.12319, 0.17907, 0.28804, 0.59933" \
+            "0.020981, 0.038109, 0.083617, 0.216098, 0.587949", \
+            "0.022312, 0.038247, 0.083702, 0.216151, 0.587727", \
+            "0.035635, 0.051434, 0.088106, 0.21644, 0.587946", \
+            "0.059545, 0.081771, 0.123933, 0.22865, 0.58794", \
+            "0.0927, 0.12345, 0.17898, 0.28856, 0.59933" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.09687, 0.108441, 0.132615, 0.18765, 0.328824", \
-            "0.107095, 0.11866, 0.142832, 0.197911, 0.339181", \
-            "0.13798, 0.149482, 0.173624, 0.228804, 0.370332", \
-            "0.200276, 0.212535, 0.237471, 0.29321, 0.43502", \
-            "0.27713, 0.29093, 0.31749, 0.37437, 0.517" \
+            "0.096856, 0.108429, 0.132286, 0.187653, 0.328586", \
+            "0.107079, 0.118656, 0.142509, 0.197919, 0.338952", \
+            "0.13798, 0.14948, 0.173304, 0.228813, 0.370093", \
+            "0.200245, 0.212522, 0.23714, 0.293216, 0.43477", \
+            "0.27707, 0.29088, 0.3171, 0.37433, 0.5167" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030204, 0.040274, 0.064706, 0.132605, 0.33582", \
-            "0.030215, 0.040292, 0.064718, 0.132599, 0.335814", \
-            "0.030456, 0.040534, 0.064886, 0.132643, 0.335813", \
-            "0.035756, 0.045084, 0.067937, 0.133842, 0.335922", \
-            "0.04412, 0.05296, 0.07363, 0.13678, 0.33705" \
+            "0.030257, 0.040338, 0.064401, 0.132677, 0.335937", \
+            "0.030286, 0.040351, 0.06442, 0.132743, 0.335916", \
+            "0.030519, 0.040646, 0.064617, 0.13275, 0.33595", \
+            "0.035831, 0.045234, 0.067679, 0.133872, 0.335937", \
+            "0.04412, 0.05299, 0.07341, 0.13691, 0.33685" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.096962, 0.108534, 0.132705, 0.187738, 0.32891", \
-            "0.107182, 0.118748, 0.142917, 0.197992, 0.339262", \
-            "0.138055, 0.149556, 0.173695, 0.228872, 0.370398", \
-            "0.200347, 0.212604, 0.237541, 0.293277, 0.43509", \
-            "0.2772, 0.291, 0.31755, 0.37444, 0.51706" \
+            "0.096944, 0.108524, 0.132378, 0.187739, 0.328675", \
+            "0.107167, 0.118743, 0.142596, 0.197998, 0.339021", \
+            "0.138045, 0.149557, 0.173374, 0.228881, 0.370163", \
+            "0.200315, 0.212592, 0.237207, 0.293279, 0.43485", \
+            "0.27714, 0.29094, 0.31716, 0.3744, 0.51676" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030199, 0.040271, 0.064701, 0.132599, 0.335818", \
-            "0.030215, 0.040291, 0.064712, 0.132594, 0.335812", \
-            "0.030453, 0.04053, 0.06488, 0.132638, 0.335815", \
-            "0.035753, 0.045082, 0.067936, 0.133843, 0.335914", \
-            "0.04412, 0.05295, 0.07363, 0.13678, 0.33705" \
+            "0.030276, 0.040367, 0.064397, 0.132635, 0.33595", \
+            "0.03024, 0.040374, 0.064425, 0.132723, 0.335946", \
+            "0.030483, 0.040635, 0.064593, 0.132751, 0.33567", \
+            "0.03583, 0.045244, 0.067674, 0.133964, 0.335857", \
+            "0.04414, 0.05299, 0.07346, 0.1369, 0.33678" \
           );
         }
       }

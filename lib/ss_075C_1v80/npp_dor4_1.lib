@@ -224,7 +224,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("A1") {
       direction : "input";
       capacitance : 0.000801;
-      rise_capacitance : 0.000693;
+      rise_capacitance : 0.000701;
       fall_capacitance : 0.000801;
       clock : "false";
       related_ground_pin : "VGND";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.084, -0.176", \
+            "-0.065, -0.252" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.195, 0.38" \
+            "0.129, 0.318", \
+            "0.194, 0.373" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.2", \
-            "0.283, 0.343" \
+            "0.11, 0.198", \
+            "0.284, 0.341" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.062, -0.139", \
+            "-0.113, -0.182" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000911;
+      capacitance : 0.000912;
       rise_capacitance : 0.000811;
-      fall_capacitance : 0.000911;
+      fall_capacitance : 0.000912;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.083, -0.176", \
+            "-0.065, -0.252" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.196, 0.38" \
+            "0.13, 0.318", \
+            "0.194, 0.373" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.2", \
-            "0.283, 0.343" \
+            "0.111, 0.198", \
+            "0.284, 0.341" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.061, -0.139", \
+            "-0.113, -0.182" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000836;
+      capacitance : 0.000842;
       rise_capacitance : 0.000735;
-      fall_capacitance : 0.000836;
+      fall_capacitance : 0.000842;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.084, -0.176", \
+            "-0.065, -0.252" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.316", \
-            "0.195, 0.379" \
+            "0.129, 0.318", \
+            "0.194, 0.373" \
           );
         }
       }
@@ -418,7 +418,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.201", \
+            "0.112, 0.198", \
             "0.284, 0.343" \
           );
         }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.062, -0.139", \
+            "-0.113, -0.182" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000929;
+      capacitance : 0.000936;
       rise_capacitance : 0.000829;
-      fall_capacitance : 0.000929;
+      fall_capacitance : 0.000936;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.085, -0.176", \
+            "-0.065, -0.252" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.195, 0.38" \
+            "0.13, 0.318", \
+            "0.194, 0.373" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.201", \
-            "0.285, 0.343" \
+            "0.111, 0.198", \
+            "0.284, 0.341" \
           );
         }
       }
@@ -507,8 +507,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.061, -0.139", \
+            "-0.113, -0.182" \
           );
         }
       }
@@ -517,7 +517,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.003398;
       rise_capacitance : 0.003398;
-      fall_capacitance : 0.003339;
+      fall_capacitance : 0.003343;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.031608, 0.031241, 0.031314, 0.034464, 0.040466" \
+            "0.031613, 0.031245, 0.031313, 0.034463, 0.040466" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.035577, 0.035225, 0.034887, 0.034783, 0.035049" \
+            "0.03559, 0.035231, 0.034892, 0.034786, 0.035056" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002987, -0.002987, -0.002987, -0.002986, -0.002986" \
+            "-0.002987, -0.002987, -0.002987, -0.002986, -0.002988" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003351, 0.003256, 0.003183, 0.003149, 0.003133" \
+            "0.00336, 0.003259, 0.003181, 0.003149, 0.003133" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058882;
+      max_capacitance : 0.058811;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.028919, 0.031784, 0.039225, 0.060668, 0.121492", \
-            "0.028781, 0.03163, 0.039069, 0.060595, 0.121686", \
-            "0.029193, 0.032023, 0.0395, 0.061143, 0.122703", \
-            "0.031784, 0.034638, 0.042196, 0.063931, 0.125768", \
-            "0.037016, 0.039834, 0.047375, 0.069118, 0.130973" \
+            "0.028911, 0.031766, 0.039206, 0.060634, 0.121297", \
+            "0.028781, 0.031616, 0.039056, 0.060564, 0.121497", \
+            "0.029194, 0.032009, 0.039486, 0.061126, 0.122512", \
+            "0.031784, 0.034625, 0.042183, 0.063933, 0.125573", \
+            "0.037021, 0.039823, 0.047361, 0.06912, 0.130776" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "-0.000862, -0.003776, -0.011447, -0.033412, -0.095514", \
-            "-0.000861, -0.003776, -0.011446, -0.033408, -0.095507", \
-            "-0.000861, -0.003775, -0.011445, -0.033404, -0.095491", \
-            "-0.00086, -0.003774, -0.011444, -0.033403, -0.095479", \
-            "-0.000859, -0.003773, -0.011443, -0.033402, -0.095476" \
+            "-0.000861, -0.003765, -0.011435, -0.03341, -0.095354", \
+            "-0.00086, -0.00376, -0.01143, -0.033408, -0.095345", \
+            "-0.000858, -0.003759, -0.011429, -0.033406, -0.095327", \
+            "-0.000857, -0.003757, -0.011428, -0.033402, -0.095318", \
+            "-0.000862, -0.003761, -0.011429, -0.033402, -0.095318" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030796, 0.033777, 0.041579, 0.063524, 0.124354", \
-            "0.031053, 0.034027, 0.041823, 0.06384, 0.124951", \
-            "0.033018, 0.035959, 0.043729, 0.065815, 0.127448", \
-            "0.038321, 0.041191, 0.048868, 0.07092, 0.132953", \
-            "0.046231, 0.049027, 0.056581, 0.078507, 0.140619" \
+            "0.030798, 0.033763, 0.041566, 0.06353, 0.12417", \
+            "0.031054, 0.034014, 0.041811, 0.063844, 0.124766", \
+            "0.033024, 0.035951, 0.043722, 0.065824, 0.12726", \
+            "0.038327, 0.041184, 0.048861, 0.070928, 0.132764", \
+            "0.046238, 0.04902, 0.056574, 0.078516, 0.140432" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03067, 0.033651, 0.041453, 0.063398, 0.124228", \
-            "0.030925, 0.0339, 0.041696, 0.063713, 0.124825", \
-            "0.032889, 0.03583, 0.0436, 0.065686, 0.127318", \
-            "0.038191, 0.04106, 0.048738, 0.07079, 0.132822", \
-            "0.0461, 0.048896, 0.05645, 0.078377, 0.140489" \
+            "0.030672, 0.033639, 0.041441, 0.063404, 0.124044", \
+            "0.030927, 0.033886, 0.041682, 0.063717, 0.124638", \
+            "0.032895, 0.035822, 0.043592, 0.065694, 0.127134", \
+            "0.038196, 0.041055, 0.048732, 0.070798, 0.132635", \
+            "0.046107, 0.048889, 0.056443, 0.078386, 0.1403" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030803, 0.033784, 0.041585, 0.063531, 0.124359", \
-            "0.031045, 0.034019, 0.041816, 0.063833, 0.124944", \
-            "0.032995, 0.035936, 0.043707, 0.065793, 0.127424", \
-            "0.038289, 0.041159, 0.048836, 0.070888, 0.132921", \
-            "0.046196, 0.048992, 0.056546, 0.078473, 0.140585" \
+            "0.030803, 0.03377, 0.04157, 0.063514, 0.124174", \
+            "0.031047, 0.034006, 0.041803, 0.063837, 0.124759", \
+            "0.033002, 0.035928, 0.043699, 0.0658, 0.127241", \
+            "0.038295, 0.041153, 0.04883, 0.070896, 0.132732", \
+            "0.046205, 0.048986, 0.056539, 0.078483, 0.140397" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030676, 0.033658, 0.041459, 0.063405, 0.124233", \
-            "0.030925, 0.0339, 0.041696, 0.063713, 0.124823", \
-            "0.032881, 0.035822, 0.043592, 0.065678, 0.127311", \
-            "0.038178, 0.041048, 0.048725, 0.070777, 0.132809", \
-            "0.046086, 0.048882, 0.056436, 0.078363, 0.140475" \
+            "0.030678, 0.033644, 0.041445, 0.063389, 0.124048", \
+            "0.030926, 0.033886, 0.041683, 0.063717, 0.124638", \
+            "0.032887, 0.035814, 0.043584, 0.065687, 0.127124", \
+            "0.038185, 0.041042, 0.048719, 0.070786, 0.132622", \
+            "0.046093, 0.048876, 0.05643, 0.078373, 0.140288" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.115009, 0.127849, 0.156475, 0.228167, 0.425434", \
-            "0.124395, 0.137199, 0.165849, 0.237635, 0.434977", \
-            "0.145884, 0.158786, 0.187722, 0.259842, 0.457367", \
-            "0.187589, 0.201977, 0.232547, 0.305637, 0.503356", \
-            "0.23949, 0.255778, 0.288634, 0.363567, 0.56178" \
+            "0.115002, 0.127782, 0.156417, 0.228157, 0.424926", \
+            "0.124386, 0.137134, 0.165785, 0.237625, 0.434473", \
+            "0.145878, 0.158726, 0.187667, 0.259854, 0.456886", \
+            "0.187549, 0.201886, 0.232475, 0.30562, 0.502843", \
+            "0.239434, 0.255665, 0.28854, 0.363537, 0.56122" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.025578, 0.038539, 0.072869, 0.170634, 0.445623", \
-            "0.036598, 0.049555, 0.083963, 0.181836, 0.456853", \
-            "0.05661, 0.07602, 0.113476, 0.211283, 0.486277", \
-            "0.074576, 0.106802, 0.166475, 0.277117, 0.551677", \
-            "0.078717, 0.127247, 0.215117, 0.372147, 0.660807" \
+            "0.025572, 0.03847, 0.072837, 0.170697, 0.444963", \
+            "0.036582, 0.049471, 0.083878, 0.181844, 0.456163", \
+            "0.056554, 0.075884, 0.113381, 0.211322, 0.485577", \
+            "0.074479, 0.106544, 0.16619, 0.277107, 0.550977", \
+            "0.078547, 0.126817, 0.214647, 0.372077, 0.660077" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036177, 0.049836, 0.083844, 0.181867, 0.471792", \
-            "0.036239, 0.049912, 0.083888, 0.181869, 0.471791", \
-            "0.037288, 0.05073, 0.084295, 0.181965, 0.471795", \
-            "0.038365, 0.051932, 0.08537, 0.182335, 0.47184", \
-            "0.042065, 0.055273, 0.087221, 0.182192, 0.471007" \
+            "0.036254, 0.049872, 0.083848, 0.181911, 0.471275", \
+            "0.036323, 0.04988, 0.083897, 0.182091, 0.471363", \
+            "0.03739, 0.050713, 0.084315, 0.182223, 0.471404", \
+            "0.038506, 0.051943, 0.085354, 0.182577, 0.471341", \
+            "0.04218, 0.055283, 0.087244, 0.182274, 0.470381" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.022945, 0.040006, 0.085564, 0.216885, 0.587729", \
-            "0.024357, 0.040214, 0.085765, 0.217025, 0.587749", \
-            "0.03832, 0.053632, 0.090316, 0.217109, 0.587769", \
-            "0.06352, 0.08474, 0.126381, 0.230233, 0.5877", \
-            "0.09869, 0.1276, 0.18172, 0.29119, 0.60015" \
+            "0.022969, 0.03998, 0.085536, 0.217374, 0.587058", \
+            "0.024395, 0.040198, 0.085873, 0.217517, 0.58719", \
+            "0.038393, 0.053638, 0.090407, 0.217597, 0.586975", \
+            "0.06362, 0.084786, 0.126603, 0.230903, 0.5871", \
+            "0.09885, 0.1277, 0.18203, 0.29175, 0.59987" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101683, 0.114914, 0.144583, 0.217546, 0.414725", \
-            "0.111953, 0.125171, 0.15484, 0.227876, 0.425205", \
-            "0.142857, 0.155997, 0.185637, 0.258823, 0.45656", \
-            "0.203721, 0.217293, 0.247452, 0.32096, 0.51916", \
-            "0.279, 0.2934, 0.32442, 0.39849, 0.59743" \
+            "0.101664, 0.11484, 0.144519, 0.217545, 0.414226", \
+            "0.111944, 0.125104, 0.154785, 0.227885, 0.424733", \
+            "0.142846, 0.155933, 0.185578, 0.258826, 0.45606", \
+            "0.203706, 0.217219, 0.247393, 0.32097, 0.51867", \
+            "0.27891, 0.29327, 0.32432, 0.39845, 0.59687" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03606, 0.049508, 0.083229, 0.181445, 0.471774", \
-            "0.036066, 0.049525, 0.08324, 0.18144, 0.471773", \
-            "0.036282, 0.049725, 0.083362, 0.181459, 0.471771", \
-            "0.040113, 0.052922, 0.085488, 0.182187, 0.47179", \
-            "0.04619, 0.05818, 0.089, 0.18406, 0.47254" \
+            "0.036156, 0.049511, 0.083194, 0.181609, 0.471239", \
+            "0.036111, 0.049529, 0.083239, 0.181505, 0.471339", \
+            "0.036317, 0.049733, 0.083366, 0.181622, 0.471358", \
+            "0.040304, 0.052997, 0.085518, 0.182207, 0.47133", \
+            "0.04644, 0.05821, 0.08899, 0.18408, 0.47199" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.10168, 0.11491, 0.144576, 0.217537, 0.414716", \
-            "0.111956, 0.125173, 0.154839, 0.227872, 0.425201", \
-            "0.142859, 0.155998, 0.185635, 0.258818, 0.45655", \
-            "0.203724, 0.217295, 0.247451, 0.32096, 0.51915", \
-            "0.279, 0.2934, 0.32443, 0.39849, 0.59742" \
+            "0.101658, 0.114838, 0.144511, 0.217538, 0.414226", \
+            "0.111944, 0.125107, 0.154783, 0.227886, 0.424726", \
+            "0.142861, 0.155932, 0.185578, 0.258826, 0.45606", \
+            "0.20371, 0.217224, 0.247391, 0.32097, 0.51865", \
+            "0.27891, 0.29327, 0.32432, 0.39845, 0.59687" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036057, 0.049504, 0.083224, 0.181443, 0.471773", \
-            "0.036063, 0.049519, 0.083235, 0.181436, 0.471767", \
-            "0.036278, 0.04972, 0.083358, 0.181455, 0.471766", \
-            "0.040109, 0.052917, 0.08548, 0.182177, 0.4718", \
-            "0.04618, 0.05819, 0.089, 0.18405, 0.47253" \
+            "0.036158, 0.049494, 0.083227, 0.181485, 0.47122", \
+            "0.036076, 0.04953, 0.083255, 0.181636, 0.47137", \
+            "0.036366, 0.049724, 0.083375, 0.181712, 0.471213", \
+            "0.04025, 0.052936, 0.0855, 0.182358, 0.47123", \
+            "0.04656, 0.05821, 0.089, 0.18408, 0.47212" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101947, 0.115175, 0.144842, 0.217803, 0.414983", \
-            "0.112191, 0.12541, 0.155076, 0.22811, 0.425439", \
-            "0.143066, 0.156206, 0.185843, 0.259027, 0.45676", \
-            "0.203917, 0.217493, 0.247657, 0.32117, 0.51936", \
-            "0.27919, 0.29359, 0.32462, 0.39869, 0.59764" \
+            "0.101925, 0.115103, 0.144777, 0.217806, 0.414485", \
+            "0.112183, 0.125342, 0.155025, 0.228118, 0.424959", \
+            "0.143068, 0.15614, 0.185784, 0.259036, 0.45627", \
+            "0.203902, 0.217422, 0.247598, 0.32118, 0.51887", \
+            "0.27911, 0.29347, 0.32451, 0.39865, 0.5971" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036051, 0.049504, 0.083225, 0.181443, 0.471766", \
-            "0.036069, 0.04952, 0.083235, 0.181436, 0.471768", \
-            "0.03628, 0.049719, 0.083357, 0.181454, 0.471766", \
-            "0.040119, 0.05293, 0.085498, 0.182192, 0.47179", \
-            "0.04619, 0.05818, 0.08901, 0.18408, 0.47256" \
+            "0.03615, 0.049494, 0.083242, 0.181709, 0.471322", \
+            "0.036072, 0.049523, 0.083213, 0.181635, 0.471271", \
+            "0.036378, 0.049727, 0.083358, 0.18172, 0.471215", \
+            "0.040349, 0.052926, 0.085506, 0.182345, 0.47129", \
+            "0.04636, 0.05827, 0.08905, 0.18411, 0.47211" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101816, 0.115043, 0.14471, 0.21767, 0.414849", \
-            "0.112074, 0.125292, 0.154958, 0.227991, 0.42532", \
-            "0.142962, 0.156101, 0.185737, 0.258921, 0.45666", \
-            "0.203819, 0.217393, 0.247553, 0.32106, 0.51926", \
-            "0.2791, 0.2935, 0.32452, 0.39859, 0.59753" \
+            "0.101794, 0.114969, 0.144645, 0.21767, 0.41437", \
+            "0.112059, 0.125225, 0.154903, 0.228001, 0.424835", \
+            "0.14295, 0.156034, 0.185682, 0.258927, 0.45618", \
+            "0.203792, 0.217318, 0.24749, 0.32107, 0.51877", \
+            "0.27901, 0.29337, 0.32441, 0.39855, 0.59699" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036052, 0.049503, 0.083224, 0.181442, 0.471769", \
-            "0.036066, 0.04952, 0.083235, 0.181436, 0.471768", \
-            "0.036279, 0.04972, 0.083357, 0.181455, 0.471762", \
-            "0.040112, 0.052924, 0.085489, 0.182186, 0.47179", \
-            "0.04619, 0.05819, 0.08901, 0.18407, 0.47254" \
+            "0.036075, 0.049509, 0.08325, 0.181643, 0.471325", \
+            "0.036127, 0.049517, 0.083202, 0.181681, 0.471223", \
+            "0.036324, 0.049719, 0.083351, 0.181499, 0.471383", \
+            "0.040285, 0.052924, 0.085498, 0.182368, 0.47141", \
+            "0.04651, 0.05823, 0.08904, 0.18409, 0.47211" \
           );
         }
       }

@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000909;
-      rise_capacitance : 0.000843;
-      fall_capacitance : 0.000909;
+      capacitance : 0.00091;
+      rise_capacitance : 0.000844;
+      fall_capacitance : 0.00091;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.212", \
-            "-0.185, -0.281" \
+            "-0.108, -0.22", \
+            "-0.185, -0.29" \
           );
         }
       }
@@ -162,8 +162,85 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.34", \
-            "0.222, 0.402" \
+            "0.163, 0.341", \
+            "0.216, 0.391" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_falling";
+        rise_constraint ("constraint_2x2") {
+          index_1 ( \
+            "0.04, 0.3" \
+          );
+          index_2 ( \
+            "0.04, 0.3" \
+          );
+          values ( \
+            "0.127, 0.231", \
+            "0.274, 0.346" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_falling";
+        when : "B&!B_N";
+        sdf_cond : "B&!B_N";
+        rise_constraint ("constraint_2x2") {
+          index_1 ( \
+            "0.04, 0.3" \
+          );
+          index_2 ( \
+            "0.04, 0.3" \
+          );
+          values ( \
+            "-0.07, -0.163", \
+            "-0.113, -0.197" \
+          );
+        }
+      }
+    }
+    pin ("A_N") {
+      direction : "input";
+      capacitance : 0.000885;
+      rise_capacitance : 0.000781;
+      fall_capacitance : 0.000885;
+      clock : "false";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        fall_constraint ("constraint_2x2") {
+          index_1 ( \
+            "0.04, 0.3" \
+          );
+          index_2 ( \
+            "0.04, 0.3" \
+          );
+          values ( \
+            "-0.105, -0.22", \
+            "-0.183, -0.29" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : "hold_rising";
+        when : "!B&B_N";
+        sdf_cond : "!B&B_N";
+        fall_constraint ("constraint_2x2") {
+          index_1 ( \
+            "0.04, 0.3" \
+          );
+          index_2 ( \
+            "0.04, 0.3" \
+          );
+          values ( \
+            "0.162, 0.341", \
+            "0.216, 0.389" \
           );
         }
       }
@@ -179,84 +256,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "0.128, 0.231", \
-            "0.278, 0.35" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : "hold_falling";
-        when : "B&!B_N";
-        sdf_cond : "B&!B_N";
-        rise_constraint ("constraint_2x2") {
-          index_1 ( \
-            "0.04, 0.3" \
-          );
-          index_2 ( \
-            "0.04, 0.3" \
-          );
-          values ( \
-            "-0.071, -0.155", \
-            "-0.112, -0.188" \
-          );
-        }
-      }
-    }
-    pin ("A_N") {
-      direction : "input";
-      capacitance : 0.000883;
-      rise_capacitance : 0.00078;
-      fall_capacitance : 0.000883;
-      clock : "false";
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      timing () {
-        related_pin : "CLK";
-        timing_type : "setup_rising";
-        fall_constraint ("constraint_2x2") {
-          index_1 ( \
-            "0.04, 0.3" \
-          );
-          index_2 ( \
-            "0.04, 0.3" \
-          );
-          values ( \
-            "-0.096, -0.209", \
-            "-0.184, -0.282" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : "hold_rising";
-        when : "!B&B_N";
-        sdf_cond : "!B&B_N";
-        fall_constraint ("constraint_2x2") {
-          index_1 ( \
-            "0.04, 0.3" \
-          );
-          index_2 ( \
-            "0.04, 0.3" \
-          );
-          values ( \
-            "0.161, 0.339", \
-            "0.22, 0.4" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : "setup_falling";
-        rise_constraint ("constraint_2x2") {
-          index_1 ( \
-            "0.04, 0.3" \
-          );
-          index_2 ( \
-            "0.04, 0.3" \
-          );
-          values ( \
-            "0.128, 0.232", \
-            "0.279, 0.351" \
+            "0.274, 0.346" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.155", \
-            "-0.113, -0.189" \
+            "-0.071, -0.163", \
+            "-0.113, -0.197" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000764;
+      capacitance : 0.000765;
       rise_capacitance : 0.000738;
-      fall_capacitance : 0.000764;
+      fall_capacitance : 0.000765;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.184", \
-            "-0.158, -0.222" \
+            "-0.096, -0.186", \
+            "-0.175, -0.256" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.33", \
-            "0.211, 0.373" \
+            "0.157, 0.327", \
+            "0.21, 0.371" \
           );
         }
       }
@@ -333,7 +333,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "0.135, 0.217", \
-            "0.286, 0.347" \
+            "0.282, 0.344" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.146", \
-            "-0.121, -0.183" \
+            "-0.078, -0.151", \
+            "-0.127, -0.195" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000938;
+      capacitance : 0.000942;
       rise_capacitance : 0.000892;
-      fall_capacitance : 0.000938;
+      fall_capacitance : 0.000942;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.093, -0.18", \
-            "-0.158, -0.223" \
+            "-0.095, -0.186", \
+            "-0.173, -0.256" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.328", \
-            "0.209, 0.372" \
+            "0.156, 0.325", \
+            "0.21, 0.371" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.218", \
-            "0.287, 0.347" \
+            "0.136, 0.217", \
+            "0.282, 0.344" \
           );
         }
       }
@@ -427,8 +427,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.146", \
-            "-0.122, -0.184" \
+            "-0.079, -0.151", \
+            "-0.127, -0.195" \
           );
         }
       }
@@ -437,7 +437,7 @@ library ("npp_dp_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.003393;
       rise_capacitance : 0.003393;
-      fall_capacitance : 0.00334;
+      fall_capacitance : 0.003343;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034459, 0.03418, 0.034003, 0.035888, 0.041075" \
+            "0.034459, 0.034179, 0.034003, 0.035888, 0.041072" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034019, 0.0337, 0.033394, 0.03329, 0.033553" \
+            "0.034033, 0.033705, 0.033397, 0.033294, 0.03356" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002984, -0.002985, -0.002985, -0.002984, -0.002984" \
+            "-0.002984, -0.002984, -0.002984, -0.002984, -0.002986" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003363, 0.00326, 0.003184, 0.003148, 0.003131" \
+            "0.003374, 0.003263, 0.003183, 0.003147, 0.003131" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058874;
+      max_capacitance : 0.058766;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03048, 0.033374, 0.040909, 0.062322, 0.122929", \
-            "0.030376, 0.033245, 0.04076, 0.062278, 0.123177", \
-            "0.030747, 0.033549, 0.041014, 0.062623, 0.124064", \
-            "0.032631, 0.035448, 0.042988, 0.064714, 0.126515", \
-            "0.037337, 0.040124, 0.047648, 0.069391, 0.131224" \
+            "0.030478, 0.033371, 0.04089, 0.062292, 0.122737", \
+            "0.030374, 0.033244, 0.040743, 0.062245, 0.122987", \
+            "0.030743, 0.033551, 0.040998, 0.0626, 0.12387", \
+            "0.032628, 0.035447, 0.042973, 0.064711, 0.126317", \
+            "0.037335, 0.040123, 0.047629, 0.069386, 0.131025" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "-0.0008, -0.003692, -0.01135, -0.033303, -0.095356", \
-            "-0.000784, -0.003676, -0.011337, -0.033291, -0.095345", \
-            "-0.000752, -0.003646, -0.011309, -0.033267, -0.095317", \
-            "-0.000707, -0.003603, -0.01127, -0.033234, -0.095285", \
-            "-0.000665, -0.003561, -0.01123, -0.033199, -0.095257" \
+            "-0.000798, -0.003695, -0.011334, -0.033304, -0.095196", \
+            "-0.000783, -0.003677, -0.011321, -0.033291, -0.095184", \
+            "-0.00075, -0.003648, -0.011296, -0.033268, -0.095156", \
+            "-0.000708, -0.003605, -0.011255, -0.033236, -0.095123", \
+            "-0.000666, -0.003563, -0.011212, -0.033199, -0.095094" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03241, 0.035345, 0.043126, 0.065066, 0.125815", \
-            "0.032714, 0.035636, 0.043407, 0.065434, 0.126484", \
-            "0.034656, 0.037555, 0.045296, 0.067389, 0.128996", \
-            "0.040817, 0.043642, 0.051276, 0.073307, 0.135335", \
-            "0.050311, 0.053059, 0.060554, 0.082426, 0.144503" \
+            "0.032409, 0.035346, 0.043111, 0.065049, 0.125631", \
+            "0.032714, 0.035639, 0.043395, 0.065439, 0.126299", \
+            "0.034663, 0.037563, 0.045289, 0.067394, 0.128811", \
+            "0.040822, 0.04365, 0.051268, 0.073312, 0.135144", \
+            "0.050314, 0.053062, 0.060544, 0.08243, 0.14431" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032673, 0.035608, 0.043389, 0.065328, 0.126076", \
-            "0.032939, 0.035862, 0.043634, 0.065661, 0.126709", \
-            "0.034838, 0.037737, 0.045479, 0.067572, 0.12918", \
-            "0.040976, 0.043801, 0.051434, 0.073466, 0.135495", \
-            "0.050461, 0.053209, 0.060705, 0.082576, 0.144654" \
+            "0.032671, 0.035609, 0.043375, 0.065332, 0.125888", \
+            "0.03294, 0.035865, 0.043622, 0.065665, 0.126522", \
+            "0.034844, 0.037745, 0.045471, 0.06758, 0.128993", \
+            "0.040981, 0.043809, 0.051426, 0.073472, 0.135303", \
+            "0.050464, 0.053213, 0.060691, 0.08258, 0.144462" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032741, 0.035678, 0.04346, 0.065392, 0.126121", \
-            "0.032917, 0.03584, 0.043613, 0.065639, 0.126673", \
-            "0.034179, 0.037081, 0.04483, 0.066923, 0.128523", \
-            "0.038507, 0.041352, 0.049019, 0.071079, 0.133109", \
-            "0.045822, 0.048598, 0.056147, 0.078086, 0.140199" \
+            "0.032736, 0.035676, 0.04344, 0.065368, 0.12593", \
+            "0.032914, 0.035841, 0.043597, 0.065639, 0.126484", \
+            "0.03418, 0.037086, 0.044817, 0.066925, 0.128334", \
+            "0.038508, 0.041356, 0.049007, 0.071081, 0.132914", \
+            "0.045823, 0.0486, 0.056133, 0.078088, 0.140003" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032466, 0.035404, 0.043186, 0.065118, 0.125843", \
-            "0.032624, 0.035547, 0.043321, 0.065347, 0.12638", \
-            "0.033869, 0.036771, 0.04452, 0.066614, 0.128215", \
-            "0.038181, 0.041026, 0.048692, 0.070753, 0.132783", \
-            "0.045489, 0.048265, 0.055814, 0.077754, 0.139866" \
+            "0.032461, 0.035401, 0.043166, 0.065118, 0.125654", \
+            "0.032621, 0.035547, 0.043304, 0.065346, 0.126191", \
+            "0.033871, 0.036776, 0.044509, 0.066617, 0.128026", \
+            "0.038181, 0.04103, 0.048681, 0.070755, 0.132588", \
+            "0.045488, 0.048264, 0.055797, 0.077754, 0.139668" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.14747, 0.162101, 0.193708, 0.267961, 0.465539", \
-            "0.156031, 0.17063, 0.202218, 0.276536, 0.474194", \
-            "0.174015, 0.188472, 0.220051, 0.294592, 0.492443", \
-            "0.207825, 0.223603, 0.256621, 0.332226, 0.530385", \
-            "0.254664, 0.272123, 0.307334, 0.384952, 0.58383" \
+            "0.147441, 0.162083, 0.193634, 0.267944, 0.465014", \
+            "0.155989, 0.170614, 0.202139, 0.276512, 0.473678", \
+            "0.173989, 0.188468, 0.219984, 0.294591, 0.491948", \
+            "0.207773, 0.223578, 0.256542, 0.332219, 0.529878", \
+            "0.254579, 0.272085, 0.307234, 0.384916, 0.58327" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.02556, 0.038454, 0.072799, 0.17069, 0.445763", \
-            "0.036603, 0.049499, 0.083933, 0.181928, 0.457013", \
-            "0.056635, 0.075973, 0.113465, 0.211374, 0.486417", \
-            "0.074623, 0.106729, 0.166459, 0.277177, 0.551767", \
-            "0.078787, 0.127137, 0.215077, 0.372207, 0.660857" \
+            "0.02556, 0.03846, 0.072745, 0.170746, 0.445073", \
+            "0.03659, 0.049494, 0.083867, 0.181967, 0.456313", \
+            "0.056589, 0.075944, 0.11338, 0.211391, 0.485717", \
+            "0.074533, 0.106672, 0.166242, 0.277177, 0.551077", \
+            "0.078637, 0.126987, 0.214687, 0.372067, 0.660167" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042587, 0.056392, 0.090063, 0.185819, 0.472769", \
-            "0.042606, 0.056446, 0.090116, 0.185824, 0.472768", \
-            "0.043267, 0.057126, 0.09059, 0.185978, 0.472778", \
-            "0.044516, 0.058608, 0.091902, 0.186788, 0.472842", \
-            "0.045827, 0.059875, 0.092646, 0.186476, 0.472392" \
+            "0.042685, 0.056505, 0.090078, 0.185974, 0.472217", \
+            "0.042706, 0.056591, 0.090148, 0.18594, 0.47239", \
+            "0.043379, 0.057252, 0.090622, 0.186006, 0.472291", \
+            "0.044574, 0.058705, 0.091939, 0.186927, 0.472302", \
+            "0.045907, 0.060087, 0.092656, 0.186596, 0.471775" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.022897, 0.039881, 0.085519, 0.217052, 0.587891", \
-            "0.024329, 0.040113, 0.085732, 0.217179, 0.587907", \
-            "0.038298, 0.053537, 0.090258, 0.217233, 0.587899", \
-            "0.063478, 0.08458, 0.126264, 0.230291, 0.58781", \
-            "0.09863, 0.12736, 0.18153, 0.29119, 0.60021" \
+            "0.022895, 0.039924, 0.085595, 0.217341, 0.587206", \
+            "0.024374, 0.040194, 0.085777, 0.217673, 0.587314", \
+            "0.038342, 0.053587, 0.090362, 0.21769, 0.58714", \
+            "0.063608, 0.084763, 0.126433, 0.230648, 0.58723", \
+            "0.09881, 0.12754, 0.18173, 0.29152, 0.59993" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.12559, 0.1404, 0.172775, 0.248305, 0.446063", \
-            "0.135577, 0.150379, 0.182748, 0.258337, 0.456237", \
-            "0.166993, 0.181731, 0.214049, 0.289744, 0.48802", \
-            "0.239068, 0.253883, 0.286219, 0.36192, 0.56063", \
-            "0.33791, 0.35315, 0.38604, 0.46224, 0.66139" \
+            "0.125561, 0.140389, 0.172706, 0.248305, 0.445574", \
+            "0.13556, 0.150384, 0.182693, 0.25835, 0.455762", \
+            "0.166979, 0.181739, 0.213997, 0.289758, 0.48753", \
+            "0.239044, 0.253877, 0.28615, 0.36191, 0.56012", \
+            "0.33782, 0.35309, 0.38591, 0.46219, 0.66084" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042548, 0.056214, 0.089521, 0.185265, 0.472709", \
-            "0.042553, 0.056223, 0.089532, 0.185256, 0.472712", \
-            "0.042621, 0.056327, 0.089629, 0.185275, 0.472704", \
-            "0.044863, 0.058237, 0.090841, 0.18567, 0.47272", \
-            "0.04963, 0.06233, 0.09389, 0.18759, 0.47327" \
+            "0.042604, 0.056288, 0.089557, 0.18534, 0.472169", \
+            "0.042599, 0.056338, 0.089562, 0.185315, 0.472198", \
+            "0.042656, 0.056469, 0.089639, 0.185511, 0.472001", \
+            "0.04504, 0.058376, 0.090877, 0.185837, 0.4722", \
+            "0.04974, 0.06256, 0.09395, 0.18775, 0.47288" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.126657, 0.141465, 0.17384, 0.249371, 0.447132", \
-            "0.13652, 0.151322, 0.183691, 0.25928, 0.457182", \
-            "0.167788, 0.182525, 0.214842, 0.290537, 0.48882", \
-            "0.239806, 0.254639, 0.286985, 0.36269, 0.5614", \
-            "0.33858, 0.35383, 0.38673, 0.46299, 0.66219" \
+            "0.126628, 0.141454, 0.173772, 0.249373, 0.446653", \
+            "0.136502, 0.151326, 0.183636, 0.259292, 0.456696", \
+            "0.167773, 0.182533, 0.214789, 0.290553, 0.48832", \
+            "0.239767, 0.254629, 0.28691, 0.36269, 0.56089", \
+            "0.33847, 0.35376, 0.3866, 0.46293, 0.66163" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042544, 0.05621, 0.089517, 0.185262, 0.47271", \
-            "0.042549, 0.056218, 0.089528, 0.185254, 0.472706", \
-            "0.042614, 0.056325, 0.089626, 0.185271, 0.472699", \
-            "0.044915, 0.058283, 0.090874, 0.185675, 0.47273", \
-            "0.04963, 0.06236, 0.09394, 0.1877, 0.47332" \
+            "0.042656, 0.056311, 0.089544, 0.185457, 0.472322", \
+            "0.042603, 0.056326, 0.089541, 0.185332, 0.472172", \
+            "0.042672, 0.056481, 0.089653, 0.185477, 0.472166", \
+            "0.045084, 0.058406, 0.09091, 0.185826, 0.47213", \
+            "0.04994, 0.06248, 0.09398, 0.18783, 0.4728" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.135587, 0.15039, 0.182755, 0.258286, 0.456062", \
-            "0.144544, 0.159345, 0.191713, 0.267302, 0.465228", \
-            "0.169093, 0.183844, 0.216179, 0.291862, 0.49012", \
-            "0.224472, 0.239481, 0.272118, 0.34797, 0.54668", \
-            "0.3014, 0.31704, 0.35054, 0.42723, 0.62659" \
+            "0.135555, 0.150367, 0.182677, 0.258277, 0.45557", \
+            "0.144515, 0.159336, 0.191639, 0.267296, 0.464741", \
+            "0.169079, 0.183856, 0.216126, 0.291883, 0.48964", \
+            "0.224436, 0.239457, 0.272039, 0.34796, 0.54618", \
+            "0.30131, 0.31699, 0.35043, 0.42718, 0.62604" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.04254, 0.056205, 0.089504, 0.185229, 0.472675", \
-            "0.042552, 0.056219, 0.08952, 0.185236, 0.472703", \
-            "0.04264, 0.056324, 0.089605, 0.185253, 0.472696", \
-            "0.045217, 0.058606, 0.091095, 0.185731, 0.47273", \
-            "0.04979, 0.0629, 0.09457, 0.18788, 0.47336" \
+            "0.042601, 0.056284, 0.089519, 0.185339, 0.472243", \
+            "0.042582, 0.056314, 0.089485, 0.185443, 0.472166", \
+            "0.042759, 0.056457, 0.089605, 0.185308, 0.472172", \
+            "0.045297, 0.058679, 0.091136, 0.185797, 0.47234", \
+            "0.05003, 0.06301, 0.09463, 0.18808, 0.47281" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.136147, 0.150951, 0.183315, 0.258845, 0.456622", \
-            "0.145062, 0.159864, 0.192229, 0.267818, 0.465745", \
-            "0.169576, 0.184324, 0.216658, 0.29234, 0.4906", \
-            "0.224868, 0.239887, 0.272543, 0.3484, 0.54711", \
-            "0.30172, 0.31738, 0.35089, 0.42761, 0.62701" \
+            "0.136109, 0.150927, 0.183237, 0.258835, 0.456115", \
+            "0.145026, 0.159849, 0.192157, 0.267812, 0.465261", \
+            "0.169561, 0.184337, 0.216609, 0.292361, 0.49013", \
+            "0.224833, 0.23987, 0.272461, 0.34839, 0.5466", \
+            "0.30164, 0.31733, 0.35077, 0.42756, 0.62647" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042531, 0.056195, 0.089498, 0.185224, 0.472665", \
-            "0.04254, 0.056211, 0.089514, 0.185232, 0.472696", \
-            "0.04263, 0.05632, 0.0896, 0.185249, 0.472696", \
-            "0.045247, 0.05864, 0.091126, 0.185737, 0.47273", \
-            "0.04981, 0.06291, 0.09461, 0.18795, 0.47341" \
+            "0.042641, 0.056238, 0.089513, 0.185372, 0.472155", \
+            "0.042635, 0.056327, 0.089533, 0.185439, 0.472319", \
+            "0.042724, 0.056443, 0.089607, 0.185351, 0.472199", \
+            "0.045322, 0.058798, 0.091134, 0.185924, 0.47225", \
+            "0.05008, 0.06305, 0.09462, 0.18809, 0.47294" \
           );
         }
       }

@@ -133,11 +133,11 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005527;
-      rise_capacitance : 0.005527;
-      fall_capacitance : 0.005484;
+      capacitance : 0.005526;
+      rise_capacitance : 0.005526;
+      fall_capacitance : 0.005489;
       clock : "true";
-      max_transition : 8.3;
+      max_transition : 8.4;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007521, 0.006981, 0.006059, 0.006122, 0.007231" \
+            "0.00753, 0.00699, 0.006059, 0.006116, 0.007236" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.020995, 0.020595, 0.020476, 0.020914, 0.022021" \
+            "0.021028, 0.020606, 0.020479, 0.020915, 0.022029" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007623, -0.007778, -0.007821, -0.007835, -0.00784" \
+            "-0.007621, -0.007776, -0.007818, -0.007835, -0.00784" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007804, 0.007831, 0.007844, 0.007848, 0.007849" \
+            "0.007839, 0.007839, 0.007843, 0.00785, 0.007843" \
           );
         }
       }
@@ -186,7 +186,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.217, 0.489" \
+            "0.213, 0.488" \
           );
         }
         fall_constraint ("constraint_2") {
@@ -194,7 +194,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.208, 0.445" \
+            "0.208, 0.444" \
           );
         }
       }
@@ -203,7 +203,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.002094;
       rise_capacitance : 0.002094;
-      fall_capacitance : 0.002092;
+      fall_capacitance : 0.002094;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.002307, 0.002102, 0.001897, 0.001901, 0.002304" \
+            "0.002308, 0.002103, 0.001899, 0.0019, 0.002305" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008855, 0.008624, 0.008471, 0.008454, 0.008757" \
+            "0.008865, 0.008626, 0.008471, 0.008456, 0.00876" \
           );
         }
       }
@@ -236,8 +236,8 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.069, 0.133", \
-            "0.045, 0.07" \
+            "0.07, 0.114", \
+            "0.04, 0.069" \
           );
         }
         fall_constraint ("constraint_2x2") {
@@ -249,7 +249,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
           );
           values ( \
             "0.182, 0.261", \
-            "0.332, 0.379" \
+            "0.323, 0.379" \
           );
         }
       }
@@ -264,8 +264,8 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.086", \
-            "0.264, 0.244" \
+            "0.107, 0.082", \
+            "0.264, 0.237" \
           );
         }
         fall_constraint ("constraint_2x2") {
@@ -276,8 +276,8 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.091, -0.144", \
-            "-0.189, -0.245" \
+            "-0.092, -0.145", \
+            "-0.201, -0.246" \
           );
         }
       }
@@ -285,7 +285,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.052015;
+      max_capacitance : 0.051986;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -294,32 +294,32 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
         related_pin : "CLK";
         rise_power ("energy_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.01435, 0.017114, 0.02417, 0.042888, 0.092458", \
-            "0.014152, 0.01691, 0.024036, 0.043266, 0.093782", \
-            "0.013776, 0.016473, 0.023548, 0.043303, 0.096001", \
-            "0.013713, 0.016299, 0.023202, 0.042963, 0.098241", \
-            "0.033031, 0.035581, 0.042393, 0.062139, 0.118091" \
+            "0.014352, 0.017119, 0.024175, 0.04287, 0.092462", \
+            "0.014156, 0.016915, 0.024039, 0.043248, 0.093782", \
+            "0.013779, 0.016472, 0.023545, 0.043279, 0.096001", \
+            "0.013721, 0.016302, 0.023209, 0.042954, 0.098232", \
+            "0.033292, 0.035809, 0.042629, 0.062383, 0.118355" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.028002, 0.025936, 0.019892, 0.001238, -0.05294", \
-            "0.02842, 0.026196, 0.019964, 0.001202, -0.053003", \
-            "0.028925, 0.026629, 0.020321, 0.00151, -0.052713", \
-            "0.036969, 0.034651, 0.028311, 0.009431, -0.044912", \
-            "0.147258, 0.144831, 0.138396, 0.119491, 0.065184" \
+            "0.028006, 0.025947, 0.019901, 0.001252, -0.052931", \
+            "0.028427, 0.026205, 0.019969, 0.001207, -0.052999", \
+            "0.028934, 0.026626, 0.020325, 0.001517, -0.05271", \
+            "0.036974, 0.034662, 0.028314, 0.009435, -0.044915", \
+            "0.148551, 0.146178, 0.139738, 0.120823, 0.066517" \
           );
         }
       }
@@ -329,62 +329,62 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
         timing_type : "rising_edge";
         cell_rise ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.124753, 0.139253, 0.173653, 0.263103, 0.507703", \
-            "0.135303, 0.149803, 0.184243, 0.273893, 0.518593", \
-            "0.163957, 0.178287, 0.212527, 0.302477, 0.547807", \
-            "0.267817, 0.283287, 0.318807, 0.409637, 0.656407", \
-            "0.39632, 0.42818, 0.49609, 0.62944, 0.89383" \
+            "0.124803, 0.139313, 0.173703, 0.263163, 0.507833", \
+            "0.135343, 0.149853, 0.184273, 0.273943, 0.518703", \
+            "0.163997, 0.178337, 0.212567, 0.302557, 0.547897", \
+            "0.267817, 0.283307, 0.318867, 0.409697, 0.656417", \
+            "0.395037, 0.426967, 0.495027, 0.628887, 0.893847" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.226063, 0.236883, 0.260703, 0.316783, 0.459523", \
-            "0.239533, 0.250463, 0.274503, 0.330893, 0.473933", \
-            "0.267087, 0.278057, 0.302237, 0.358897, 0.502267", \
-            "0.390057, 0.400917, 0.424877, 0.481227, 0.624817", \
-            "1.65822, 1.66941, 1.69373, 1.7506, 1.894" \
+            "0.226083, 0.236903, 0.260733, 0.316823, 0.459553", \
+            "0.239503, 0.250453, 0.274503, 0.330893, 0.473923", \
+            "0.267087, 0.278047, 0.302247, 0.358897, 0.502257", \
+            "0.390067, 0.400937, 0.424907, 0.481247, 0.624847", \
+            "1.67274, 1.68376, 1.70802, 1.76487, 1.90837" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.05381, 0.06958, 0.11203, 0.23749, 0.59864", \
-            "0.05397, 0.06975, 0.11217, 0.23754, 0.59866", \
-            "0.05446, 0.07025, 0.11256, 0.23768, 0.59867", \
-            "0.06578, 0.07987, 0.11903, 0.24073, 0.59966", \
-            "0.14601, 0.16736, 0.21331, 0.31617, 0.62724" \
+            "0.05392, 0.06965, 0.11209, 0.23778, 0.59875", \
+            "0.05413, 0.06994, 0.11248, 0.2381, 0.5987", \
+            "0.05462, 0.07042, 0.11272, 0.23824, 0.59895", \
+            "0.06591, 0.07998, 0.11928, 0.24094, 0.59996", \
+            "0.14616, 0.16795, 0.21379, 0.31744, 0.62825" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 8.3" \
+            "0.01, 0.04, 0.12, 0.6, 8.4" \
           );
           index_2 ( \
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.03742, 0.04622, 0.06831, 0.13072, 0.31263", \
-            "0.03803, 0.04685, 0.06901, 0.13152, 0.31334", \
-            "0.03844, 0.04729, 0.0695, 0.13215, 0.31401", \
-            "0.03781, 0.04662, 0.06886, 0.13195, 0.31467", \
-            "0.04149, 0.0504, 0.07148, 0.13277, 0.31346" \
+            "0.03748, 0.04632, 0.06841, 0.13091, 0.31321", \
+            "0.03809, 0.0469, 0.06911, 0.13161, 0.31386", \
+            "0.03852, 0.0474, 0.06962, 0.13225, 0.31433", \
+            "0.0378, 0.04666, 0.06894, 0.13215, 0.31492", \
+            "0.0393, 0.04814, 0.07013, 0.13239, 0.3139" \
           );
         }
       }

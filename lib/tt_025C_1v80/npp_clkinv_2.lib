@@ -83,9 +83,9 @@ library ("npp_clkinv_2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.005693;
+      capacitance : 0.005696;
       rise_capacitance : 0.005693;
-      fall_capacitance : 0.005691;
+      fall_capacitance : 0.005696;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("npp_clkinv_2__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.164291;
+      max_capacitance : 0.164094;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -105,14 +105,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.01677, 0.025427, 0.047147, 0.108597, 0.281199", \
-            "0.016322, 0.024669, 0.046525, 0.108284, 0.281077", \
-            "0.016932, 0.024823, 0.0462, 0.107868, 0.280843", \
-            "0.019216, 0.026612, 0.047256, 0.108108, 0.28074", \
-            "0.023691, 0.030482, 0.050292, 0.109949, 0.281456" \
+            "0.016775, 0.025416, 0.047152, 0.108442, 0.28118", \
+            "0.016326, 0.024658, 0.046529, 0.108145, 0.281054", \
+            "0.016936, 0.024811, 0.046204, 0.107725, 0.280816", \
+            "0.019223, 0.026604, 0.04726, 0.107898, 0.280716", \
+            "0.0237, 0.030477, 0.050338, 0.109784, 0.281418" \
           );
         }
         fall_power ("energy_5x5") {
@@ -120,14 +120,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "-0.006665, -0.014087, -0.035037, -0.096139, -0.268624", \
-            "-0.007605, -0.014955, -0.035544, -0.096351, -0.268701", \
-            "-0.007765, -0.015525, -0.03621, -0.096761, -0.268879", \
-            "-0.006257, -0.014912, -0.036318, -0.097133, -0.269124", \
-            "-0.002242, -0.012171, -0.035041, -0.096832, -0.269168" \
+            "-0.006666, -0.014081, -0.035035, -0.095978, -0.268621", \
+            "-0.007603, -0.014933, -0.035537, -0.096192, -0.268704", \
+            "-0.00776, -0.015503, -0.036206, -0.096594, -0.268877", \
+            "-0.006251, -0.014886, -0.036308, -0.09697, -0.26913", \
+            "-0.002232, -0.012143, -0.035034, -0.096664, -0.269162" \
           );
         }
       }
@@ -140,14 +140,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.016929, 0.029494, 0.061132, 0.150647, 0.402039", \
-            "0.027603, 0.040649, 0.072277, 0.162124, 0.41376", \
-            "0.042555, 0.065931, 0.104057, 0.193417, 0.445149", \
-            "0.060109, 0.096882, 0.159386, 0.265952, 0.51658", \
-            "0.079169, 0.128125, 0.216254, 0.37059, 0.63746" \
+            "0.016971, 0.029526, 0.06131, 0.150644, 0.402095", \
+            "0.027614, 0.040663, 0.072384, 0.162071, 0.413835", \
+            "0.042563, 0.065858, 0.104081, 0.193474, 0.445185", \
+            "0.060095, 0.096735, 0.159291, 0.265801, 0.516647", \
+            "0.07918, 0.127964, 0.216163, 0.370129, 0.63754" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -155,14 +155,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.013999, 0.022655, 0.044479, 0.106444, 0.280625", \
-            "0.02262, 0.03345, 0.055492, 0.117692, 0.292003", \
-            "0.032567, 0.052055, 0.08446, 0.148, 0.322387", \
-            "0.040962, 0.07178, 0.124182, 0.214839, 0.391221", \
-            "0.044404, 0.087266, 0.161211, 0.29149, 0.50725" \
+            "0.014003, 0.022673, 0.044544, 0.106446, 0.280689", \
+            "0.022596, 0.033429, 0.055607, 0.117718, 0.292012", \
+            "0.032483, 0.051902, 0.0844, 0.148005, 0.322355", \
+            "0.040983, 0.071575, 0.123941, 0.214571, 0.391238", \
+            "0.044326, 0.087179, 0.161231, 0.29095, 0.50722" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -170,14 +170,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.013234, 0.03049, 0.076405, 0.208566, 0.580913", \
-            "0.018557, 0.031861, 0.076404, 0.208566, 0.580913", \
-            "0.035096, 0.051422, 0.084742, 0.208567, 0.580912", \
-            "0.059259, 0.086489, 0.129908, 0.227756, 0.580913", \
-            "0.090087, 0.128035, 0.192521, 0.299705, 0.598981" \
+            "0.013264, 0.030529, 0.07657, 0.208671, 0.581136", \
+            "0.018641, 0.031946, 0.076631, 0.208802, 0.581231", \
+            "0.03523, 0.051728, 0.085104, 0.208441, 0.580932", \
+            "0.059534, 0.086804, 0.130298, 0.228067, 0.581143", \
+            "0.090527, 0.128487, 0.193518, 0.300072, 0.599595" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -185,14 +185,14 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00164, 0.00657, 0.0197, 0.0575, 0.164" \
+            "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.008008, 0.018591, 0.046841, 0.128186, 0.357383", \
-            "0.012896, 0.020842, 0.046841, 0.128187, 0.357384", \
-            "0.02523, 0.037654, 0.059073, 0.129182, 0.357383", \
-            "0.045819, 0.065218, 0.098127, 0.158641, 0.358977", \
-            "0.074781, 0.101126, 0.147063, 0.228868, 0.396835" \
+            "0.007999, 0.018614, 0.046932, 0.128332, 0.358034", \
+            "0.012913, 0.020882, 0.04696, 0.128213, 0.357977", \
+            "0.025312, 0.037731, 0.059317, 0.129314, 0.358025", \
+            "0.045954, 0.065378, 0.098438, 0.159064, 0.359401", \
+            "0.074991, 0.101404, 0.147526, 0.22926, 0.397891" \
           );
         }
       }

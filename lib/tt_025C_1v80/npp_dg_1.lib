@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
+      capacitance : 0.000784;
       rise_capacitance : 0.000678;
-      fall_capacitance : 0.000783;
+      fall_capacitance : 0.000784;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.139", \
-            "-0.135, -0.209" \
+            "-0.069, -0.143", \
+            "-0.136, -0.211" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.307", \
-            "0.157, 0.343" \
+            "0.103, 0.3", \
+            "0.157, 0.338" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.165", \
-            "0.272, 0.308" \
+            "0.089, 0.161", \
+            "0.27, 0.307" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.104", \
-            "-0.09, -0.143" \
+            "-0.05, -0.106", \
+            "-0.092, -0.145" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000912;
+      capacitance : 0.000914;
       rise_capacitance : 0.000814;
-      fall_capacitance : 0.000912;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.139", \
-            "-0.135, -0.209" \
+            "-0.068, -0.143", \
+            "-0.136, -0.211" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.307", \
-            "0.157, 0.343" \
+            "0.104, 0.3", \
+            "0.157, 0.338" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.165", \
-            "0.272, 0.309" \
+            "0.09, 0.161", \
+            "0.27, 0.307" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.104", \
-            "-0.09, -0.143" \
+            "-0.05, -0.105", \
+            "-0.091, -0.146" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003652;
-      rise_capacitance : 0.003652;
-      fall_capacitance : 0.003587;
+      capacitance : 0.003653;
+      rise_capacitance : 0.003653;
+      fall_capacitance : 0.00359;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038876, 0.038362, 0.038996, 0.043444, 0.051037" \
+            "0.038883, 0.038362, 0.039, 0.043444, 0.051036" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032419, 0.032026, 0.031717, 0.031705, 0.032239" \
+            "0.032435, 0.032032, 0.031718, 0.031706, 0.03225" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00298, -0.00298, -0.00298, -0.00298, -0.002979" \
+            "-0.00298, -0.002981, -0.00298, -0.00298, -0.002979" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003441, 0.003289, 0.003211, 0.003175, 0.003157" \
+            "0.003455, 0.003293, 0.003211, 0.003175, 0.003155" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.110202;
+      max_capacitance : 0.110104;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.036003, 0.041409, 0.055408, 0.096118, 0.211504", \
-            "0.035953, 0.041299, 0.05528, 0.096036, 0.211465", \
-            "0.03668, 0.042031, 0.056131, 0.097033, 0.212541", \
-            "0.040555, 0.045881, 0.060025, 0.100984, 0.216508", \
-            "0.047537, 0.052754, 0.066802, 0.107703, 0.223176" \
+            "0.036008, 0.041396, 0.055408, 0.095963, 0.211412", \
+            "0.035955, 0.041287, 0.055283, 0.095875, 0.211369", \
+            "0.036683, 0.042017, 0.056135, 0.096872, 0.212451", \
+            "0.040558, 0.045868, 0.060026, 0.100823, 0.216412", \
+            "0.047541, 0.05274, 0.066803, 0.10754, 0.223092" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "-0.000805, -0.006302, -0.02063, -0.061846, -0.177557", \
-            "-0.000804, -0.006301, -0.020631, -0.061847, -0.177558", \
-            "-0.000803, -0.006301, -0.02063, -0.061846, -0.177558", \
-            "-0.000803, -0.0063, -0.02063, -0.061846, -0.177557", \
-            "-0.000802, -0.006299, -0.020629, -0.061845, -0.177556" \
+            "-0.000796, -0.006287, -0.020632, -0.061685, -0.177558", \
+            "-0.000804, -0.006285, -0.020631, -0.061683, -0.177558", \
+            "-0.000803, -0.006286, -0.020631, -0.061684, -0.177557", \
+            "-0.000805, -0.006283, -0.020628, -0.061686, -0.177555", \
+            "-0.000801, -0.006276, -0.020627, -0.06168, -0.177557" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.037872, 0.043458, 0.05801, 0.099369, 0.214654", \
-            "0.038299, 0.043867, 0.058407, 0.099794, 0.215153", \
-            "0.041065, 0.046538, 0.061011, 0.102446, 0.217993", \
-            "0.047635, 0.052939, 0.067204, 0.10854, 0.224275", \
-            "0.057408, 0.062539, 0.076536, 0.11761, 0.233355" \
+            "0.037874, 0.043447, 0.058014, 0.099208, 0.214564", \
+            "0.038303, 0.043854, 0.05841, 0.099635, 0.215061", \
+            "0.041073, 0.046532, 0.061021, 0.102292, 0.217905", \
+            "0.047645, 0.052933, 0.067215, 0.108383, 0.22419", \
+            "0.05742, 0.062534, 0.076547, 0.117457, 0.233271" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.03775, 0.043336, 0.057888, 0.099246, 0.214534", \
-            "0.038171, 0.043739, 0.05828, 0.099667, 0.215025", \
-            "0.040931, 0.046404, 0.060876, 0.102312, 0.217858", \
-            "0.047496, 0.0528, 0.067065, 0.108401, 0.224136", \
-            "0.057268, 0.062399, 0.076396, 0.11747, 0.233215" \
+            "0.037753, 0.043325, 0.057889, 0.099085, 0.214442", \
+            "0.038174, 0.043727, 0.058286, 0.099508, 0.214933", \
+            "0.04094, 0.046399, 0.060886, 0.102158, 0.217772", \
+            "0.047505, 0.052793, 0.067075, 0.108245, 0.224051", \
+            "0.057279, 0.062394, 0.076407, 0.117316, 0.23313" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.085006, 0.096925, 0.12178, 0.183548, 0.351733", \
-            "0.093112, 0.104965, 0.129826, 0.19167, 0.359914", \
-            "0.113043, 0.125271, 0.150524, 0.212642, 0.380995", \
-            "0.147844, 0.162152, 0.189281, 0.252378, 0.420879", \
-            "0.186927, 0.203957, 0.233451, 0.29795, 0.46684" \
+            "0.085, 0.09689, 0.121783, 0.183312, 0.351748", \
+            "0.093117, 0.104941, 0.129838, 0.19145, 0.359931", \
+            "0.113038, 0.125236, 0.150526, 0.212413, 0.381017", \
+            "0.147834, 0.162106, 0.189282, 0.252135, 0.420877", \
+            "0.18687, 0.203879, 0.233429, 0.297701, 0.46688" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.020612, 0.033972, 0.069221, 0.170099, 0.451223", \
-            "0.03141, 0.044888, 0.080197, 0.181164, 0.462323", \
-            "0.047557, 0.069564, 0.109369, 0.210194, 0.491307", \
-            "0.060024, 0.096546, 0.16023, 0.275307, 0.555867", \
-            "0.057817, 0.112807, 0.206247, 0.369187, 0.663777" \
+            "0.020617, 0.033951, 0.069238, 0.169747, 0.451283", \
+            "0.031398, 0.044843, 0.0802, 0.180814, 0.462353", \
+            "0.047496, 0.069453, 0.109364, 0.20981, 0.491347", \
+            "0.059932, 0.096286, 0.16015, 0.274917, 0.555897", \
+            "0.057677, 0.112237, 0.205977, 0.368587, 0.663777" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.025503, 0.037122, 0.065875, 0.14978, 0.396788", \
-            "0.025588, 0.037246, 0.065952, 0.149794, 0.396789", \
-            "0.027338, 0.038499, 0.06644, 0.149889, 0.396793", \
-            "0.029182, 0.040433, 0.067703, 0.150201, 0.396903", \
-            "0.035487, 0.046184, 0.071211, 0.150712, 0.396167" \
+            "0.025556, 0.037132, 0.065926, 0.14954, 0.397186", \
+            "0.025614, 0.037278, 0.066001, 0.149549, 0.39722", \
+            "0.027363, 0.038511, 0.066479, 0.149628, 0.397075", \
+            "0.029255, 0.040492, 0.067756, 0.149897, 0.397333", \
+            "0.035547, 0.046178, 0.071301, 0.150407, 0.396351" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.016832, 0.034034, 0.079992, 0.213165, 0.58641", \
-            "0.019293, 0.034571, 0.080163, 0.213275, 0.586427", \
-            "0.03248, 0.048909, 0.085394, 0.213329, 0.586443", \
-            "0.05542, 0.07918, 0.122251, 0.226746, 0.58638", \
-            "0.0869, 0.12005, 0.17732, 0.28847, 0.59862" \
+            "0.016843, 0.034037, 0.080141, 0.213064, 0.586799", \
+            "0.019305, 0.034573, 0.080324, 0.212963, 0.58675", \
+            "0.03255, 0.048963, 0.085514, 0.213154, 0.5867", \
+            "0.055543, 0.079296, 0.122522, 0.22659, 0.58662", \
+            "0.0871, 0.12025, 0.17817, 0.28855, 0.59919" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.077695, 0.089875, 0.115427, 0.177935, 0.346006", \
-            "0.087669, 0.099832, 0.125383, 0.187937, 0.356111", \
-            "0.117071, 0.129185, 0.15472, 0.217372, 0.385789", \
-            "0.167554, 0.180766, 0.207208, 0.270449, 0.43908", \
-            "0.22595, 0.24091, 0.26875, 0.33238, 0.50152" \
+            "0.077693, 0.089841, 0.115428, 0.177707, 0.346033", \
+            "0.08767, 0.099803, 0.125388, 0.187714, 0.356138", \
+            "0.117066, 0.129158, 0.154722, 0.217141, 0.385812", \
+            "0.16752, 0.180723, 0.2072, 0.270208, 0.43908", \
+            "0.2259, 0.24082, 0.2687, 0.3321, 0.50147" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.025441, 0.03689, 0.065429, 0.149527, 0.396782", \
-            "0.025457, 0.036915, 0.065446, 0.149526, 0.396777", \
-            "0.026209, 0.037433, 0.065694, 0.149577, 0.396782", \
-            "0.032373, 0.042445, 0.068682, 0.150705, 0.396847", \
-            "0.04039, 0.04975, 0.07322, 0.15235, 0.39763" \
+            "0.025484, 0.036918, 0.06546, 0.149218, 0.396969", \
+            "0.02552, 0.036962, 0.065496, 0.149298, 0.397188", \
+            "0.026228, 0.037444, 0.065727, 0.149289, 0.39721", \
+            "0.032407, 0.042608, 0.068747, 0.150394, 0.397247", \
+            "0.04048, 0.04979, 0.07332, 0.15217, 0.39806" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.077771, 0.089947, 0.115497, 0.178003, 0.346074", \
-            "0.087738, 0.099898, 0.125447, 0.187999, 0.356172", \
-            "0.117131, 0.129244, 0.154776, 0.217425, 0.385842", \
-            "0.167609, 0.180822, 0.207263, 0.270505, 0.43913", \
-            "0.22601, 0.24097, 0.2688, 0.33243, 0.50158" \
+            "0.077767, 0.089917, 0.115498, 0.177774, 0.346101", \
+            "0.08773, 0.099871, 0.125451, 0.187773, 0.3562", \
+            "0.117137, 0.129213, 0.154778, 0.21719, 0.385858", \
+            "0.167577, 0.180779, 0.207257, 0.270269, 0.43914", \
+            "0.22595, 0.24087, 0.26875, 0.33215, 0.50153" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.025442, 0.036884, 0.065424, 0.149525, 0.396774", \
-            "0.025457, 0.036911, 0.06544, 0.149524, 0.396775", \
-            "0.026202, 0.037428, 0.065688, 0.149573, 0.396779", \
-            "0.032372, 0.042445, 0.068681, 0.15071, 0.396851", \
-            "0.04038, 0.04975, 0.07322, 0.15236, 0.39764" \
+            "0.0255, 0.036878, 0.065454, 0.149287, 0.396941", \
+            "0.02552, 0.03693, 0.065484, 0.149207, 0.396877", \
+            "0.026214, 0.037455, 0.065718, 0.14933, 0.397176", \
+            "0.032403, 0.042641, 0.068747, 0.150439, 0.397241", \
+            "0.04047, 0.04977, 0.07331, 0.15217, 0.39807" \
           );
         }
       }

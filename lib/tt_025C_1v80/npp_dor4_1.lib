@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000803;
+      capacitance : 0.000802;
       rise_capacitance : 0.000688;
-      fall_capacitance : 0.000803;
+      fall_capacitance : 0.000802;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.071, -0.147", \
+            "-0.037, -0.208" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.299", \
-            "0.16, 0.337" \
+            "0.105, 0.298", \
+            "0.161, 0.338" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.092, 0.164", \
+            "0.268, 0.305" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.09, -0.141" \
+            "-0.052, -0.111", \
+            "-0.09, -0.146" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000913;
+      capacitance : 0.000914;
       rise_capacitance : 0.000806;
-      fall_capacitance : 0.000913;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.07, -0.147", \
+            "-0.037, -0.208" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.297", \
-            "0.16, 0.338" \
+            "0.106, 0.298", \
+            "0.161, 0.338" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.093, 0.164", \
+            "0.268, 0.305" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.09, -0.141" \
+            "-0.052, -0.112", \
+            "-0.089, -0.147" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000838;
+      capacitance : 0.00084;
       rise_capacitance : 0.000731;
-      fall_capacitance : 0.000838;
+      fall_capacitance : 0.00084;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.069, -0.147", \
+            "-0.037, -0.206" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.297", \
-            "0.16, 0.337" \
+            "0.105, 0.298", \
+            "0.161, 0.338" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.092, 0.164", \
+            "0.268, 0.305" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.091, -0.141" \
+            "-0.052, -0.111", \
+            "-0.09, -0.146" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000932;
+      capacitance : 0.000936;
       rise_capacitance : 0.000825;
-      fall_capacitance : 0.000932;
+      fall_capacitance : 0.000936;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.07, -0.147", \
+            "-0.037, -0.208" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.299", \
-            "0.16, 0.337" \
+            "0.106, 0.298", \
+            "0.161, 0.338" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.093, 0.164", \
+            "0.268, 0.305" \
           );
         }
       }
@@ -507,8 +507,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.091, -0.141" \
+            "-0.052, -0.112", \
+            "-0.089, -0.147" \
           );
         }
       }
@@ -517,7 +517,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
       direction : "input";
       capacitance : 0.003429;
       rise_capacitance : 0.003429;
-      fall_capacitance : 0.003374;
+      fall_capacitance : 0.003377;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030674, 0.030164, 0.03067, 0.034663, 0.04169" \
+            "0.030672, 0.030166, 0.030674, 0.034663, 0.041689" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034872, 0.034457, 0.034135, 0.034122, 0.03459" \
+            "0.034888, 0.034465, 0.03414, 0.034127, 0.034595" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002996, -0.002997, -0.002996, -0.002996, -0.002996" \
+            "-0.002996, -0.002996, -0.002996, -0.002996, -0.002994" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003352, 0.003246, 0.003184, 0.003155, 0.003141" \
+            "0.003362, 0.003249, 0.003184, 0.003156, 0.003139" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078482;
+      max_capacitance : 0.078421;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.028327, 0.032131, 0.042055, 0.070893, 0.152618", \
-            "0.028233, 0.032, 0.041923, 0.070834, 0.152738", \
-            "0.028917, 0.032708, 0.042738, 0.071793, 0.154032", \
-            "0.032447, 0.036248, 0.046343, 0.075463, 0.157913", \
-            "0.038791, 0.042541, 0.052607, 0.081717, 0.164178" \
+            "0.028323, 0.032131, 0.042035, 0.070685, 0.152432", \
+            "0.028235, 0.032003, 0.041908, 0.070637, 0.152553", \
+            "0.02892, 0.032712, 0.042725, 0.07161, 0.153849", \
+            "0.032449, 0.036252, 0.04633, 0.075266, 0.157728", \
+            "0.038794, 0.042543, 0.052593, 0.081556, 0.163991" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "-0.00129, -0.005152, -0.015366, -0.044697, -0.127346", \
-            "-0.00129, -0.005152, -0.015367, -0.044696, -0.127342", \
-            "-0.001289, -0.005151, -0.015366, -0.044696, -0.127339", \
-            "-0.001289, -0.005151, -0.015366, -0.044696, -0.127338", \
-            "-0.001288, -0.00515, -0.015365, -0.044695, -0.127337" \
+            "-0.001291, -0.005152, -0.015349, -0.044536, -0.127182", \
+            "-0.001289, -0.005151, -0.01535, -0.044534, -0.12718", \
+            "-0.001288, -0.005151, -0.015352, -0.044534, -0.127178", \
+            "-0.001289, -0.005151, -0.015349, -0.044534, -0.127176", \
+            "-0.001291, -0.00515, -0.015351, -0.044535, -0.127174" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030218, 0.034184, 0.044554, 0.073892, 0.155527", \
-            "0.030651, 0.034606, 0.044971, 0.074368, 0.156207", \
-            "0.033317, 0.037218, 0.047554, 0.077024, 0.159269", \
-            "0.039341, 0.043152, 0.05338, 0.082818, 0.165423", \
-            "0.04829, 0.052009, 0.062094, 0.091402, 0.174098" \
+            "0.030218, 0.034187, 0.044538, 0.073699, 0.155347", \
+            "0.030653, 0.03461, 0.044958, 0.074188, 0.156027", \
+            "0.033324, 0.037228, 0.047546, 0.076844, 0.159087", \
+            "0.039348, 0.04316, 0.053373, 0.082639, 0.165241", \
+            "0.048298, 0.05202, 0.062088, 0.091247, 0.173913" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030092, 0.034058, 0.044428, 0.073766, 0.155402", \
-            "0.030523, 0.034478, 0.044844, 0.074241, 0.156081", \
-            "0.033188, 0.037089, 0.047425, 0.076895, 0.159139", \
-            "0.039211, 0.043022, 0.05325, 0.082689, 0.165293", \
-            "0.04816, 0.051879, 0.061964, 0.091272, 0.173969" \
+            "0.030093, 0.034058, 0.044413, 0.073576, 0.155221", \
+            "0.030526, 0.034483, 0.044832, 0.074059, 0.155901", \
+            "0.033196, 0.037099, 0.047418, 0.076715, 0.158957", \
+            "0.039217, 0.043031, 0.053241, 0.082507, 0.165109", \
+            "0.048168, 0.051889, 0.061958, 0.091118, 0.173783" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030222, 0.034188, 0.044558, 0.073896, 0.155532", \
-            "0.030642, 0.034597, 0.044963, 0.07436, 0.1562", \
-            "0.033295, 0.037196, 0.047532, 0.077002, 0.159245", \
-            "0.039311, 0.043122, 0.05335, 0.082789, 0.165394", \
-            "0.048258, 0.051977, 0.062062, 0.09137, 0.174066" \
+            "0.030222, 0.034189, 0.044542, 0.073704, 0.155352", \
+            "0.030645, 0.034602, 0.04495, 0.074178, 0.15602", \
+            "0.033302, 0.037207, 0.047524, 0.076823, 0.159063", \
+            "0.039319, 0.043132, 0.053343, 0.082608, 0.165214", \
+            "0.048266, 0.051987, 0.062056, 0.091215, 0.173882" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030097, 0.034064, 0.044433, 0.073772, 0.155408", \
-            "0.030523, 0.034478, 0.044844, 0.07424, 0.156079", \
-            "0.03318, 0.037081, 0.047417, 0.076887, 0.159132", \
-            "0.039199, 0.04301, 0.053238, 0.082677, 0.165282", \
-            "0.048146, 0.051866, 0.061951, 0.091259, 0.173954" \
+            "0.030098, 0.034066, 0.044418, 0.07358, 0.155228", \
+            "0.030525, 0.03448, 0.044831, 0.07406, 0.155899", \
+            "0.033187, 0.037091, 0.047409, 0.076708, 0.15895", \
+            "0.039205, 0.043019, 0.05323, 0.082495, 0.165099", \
+            "0.048155, 0.051876, 0.061944, 0.091104, 0.173772" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.091812, 0.105889, 0.137951, 0.223185, 0.463216", \
-            "0.100369, 0.114367, 0.146455, 0.231799, 0.47191", \
-            "0.119891, 0.13423, 0.166798, 0.2525, 0.492787", \
-            "0.154201, 0.170241, 0.204418, 0.290766, 0.531186", \
-            "0.192548, 0.210681, 0.2467, 0.333992, 0.5746" \
+            "0.091797, 0.105891, 0.137904, 0.22271, 0.462745", \
+            "0.100376, 0.114371, 0.146411, 0.231336, 0.471455", \
+            "0.119878, 0.134224, 0.166746, 0.252031, 0.492326", \
+            "0.154181, 0.170233, 0.20436, 0.29028, 0.530723", \
+            "0.192488, 0.210648, 0.24662, 0.333481, 0.57411" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.021059, 0.034203, 0.06893, 0.167797, 0.445863", \
-            "0.031896, 0.045107, 0.07989, 0.178837, 0.456923", \
-            "0.048188, 0.069716, 0.10898, 0.207753, 0.485777", \
-            "0.060795, 0.09647, 0.159311, 0.272677, 0.550107", \
-            "0.058647, 0.112287, 0.204497, 0.365307, 0.657737" \
+            "0.021057, 0.034213, 0.068892, 0.167279, 0.445353", \
+            "0.031881, 0.045101, 0.079887, 0.178344, 0.456403", \
+            "0.04815, 0.069685, 0.108914, 0.207211, 0.485257", \
+            "0.060693, 0.096397, 0.159064, 0.272137, 0.549547", \
+            "0.058477, 0.112107, 0.204357, 0.364437, 0.657217" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.031051, 0.04713, 0.088482, 0.211051, 0.56675", \
-            "0.031156, 0.047241, 0.088536, 0.211058, 0.56675", \
-            "0.032961, 0.04832, 0.088913, 0.211111, 0.56675", \
-            "0.033312, 0.048807, 0.088957, 0.21076, 0.566764", \
-            "0.038129, 0.052716, 0.090542, 0.209844, 0.565518" \
+            "0.031117, 0.047157, 0.088447, 0.210677, 0.566297", \
+            "0.031176, 0.047268, 0.088553, 0.21058, 0.566269", \
+            "0.03298, 0.048333, 0.088893, 0.210825, 0.566371", \
+            "0.033345, 0.048881, 0.08891, 0.210248, 0.56624", \
+            "0.0382, 0.052779, 0.09055, 0.209531, 0.565122" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.018125, 0.035236, 0.081119, 0.213559, 0.586196", \
-            "0.02071, 0.035836, 0.081291, 0.213663, 0.58621", \
-            "0.034591, 0.050593, 0.086847, 0.213692, 0.586217", \
-            "0.058755, 0.081531, 0.124273, 0.228168, 0.58617", \
-            "0.09195, 0.12348, 0.17996, 0.29117, 0.5996" \
+            "0.018132, 0.035282, 0.081184, 0.213061, 0.585803", \
+            "0.020713, 0.035907, 0.081358, 0.213372, 0.585788", \
+            "0.034653, 0.050671, 0.086933, 0.213437, 0.585776", \
+            "0.058838, 0.081651, 0.124562, 0.228037, 0.58583", \
+            "0.09209, 0.1237, 0.18054, 0.29107, 0.59943" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.081883, 0.096417, 0.129592, 0.216065, 0.455858", \
-            "0.091906, 0.106417, 0.139593, 0.226144, 0.466091", \
-            "0.120995, 0.135427, 0.168579, 0.255273, 0.49561", \
-            "0.169874, 0.184896, 0.218572, 0.30561, 0.54633", \
-            "0.22674, 0.24267, 0.27695, 0.36391, 0.60527" \
+            "0.081875, 0.096421, 0.129543, 0.2156, 0.455424", \
+            "0.09191, 0.106422, 0.139551, 0.225683, 0.465653", \
+            "0.120987, 0.135429, 0.168532, 0.254803, 0.49516", \
+            "0.169851, 0.184888, 0.218521, 0.30513, 0.54587", \
+            "0.22668, 0.24262, 0.27685, 0.36339, 0.60477" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030967, 0.046845, 0.088061, 0.210889, 0.566744", \
-            "0.030984, 0.046868, 0.088072, 0.210887, 0.566751", \
-            "0.031576, 0.047262, 0.088234, 0.210905, 0.566747", \
-            "0.035899, 0.050576, 0.090245, 0.211563, 0.56676", \
-            "0.04176, 0.05528, 0.09266, 0.21252, 0.56736" \
+            "0.031006, 0.046899, 0.088017, 0.210462, 0.566368", \
+            "0.031038, 0.046935, 0.088107, 0.210416, 0.566366", \
+            "0.031591, 0.047326, 0.088225, 0.210581, 0.56637", \
+            "0.035966, 0.050627, 0.090261, 0.211278, 0.56638", \
+            "0.04195, 0.05538, 0.09267, 0.21207, 0.56698" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.081884, 0.096416, 0.129589, 0.216061, 0.455853", \
-            "0.091909, 0.106418, 0.139593, 0.226142, 0.466089", \
-            "0.120998, 0.135428, 0.168578, 0.25527, 0.49561", \
-            "0.169879, 0.184899, 0.218572, 0.30561, 0.54633", \
-            "0.22674, 0.24267, 0.27695, 0.36391, 0.60527" \
+            "0.08188, 0.096417, 0.12954, 0.215593, 0.455416", \
+            "0.091902, 0.106426, 0.139551, 0.225684, 0.465653", \
+            "0.121001, 0.135431, 0.16853, 0.254801, 0.49516", \
+            "0.169864, 0.184891, 0.218518, 0.30513, 0.54587", \
+            "0.22668, 0.24262, 0.27686, 0.36339, 0.60475" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030963, 0.046841, 0.088057, 0.210887, 0.566749", \
-            "0.030981, 0.046863, 0.088069, 0.210885, 0.566743", \
-            "0.031572, 0.047258, 0.08823, 0.210904, 0.566749", \
-            "0.035897, 0.050572, 0.090239, 0.211563, 0.56676", \
-            "0.04175, 0.05528, 0.09266, 0.21252, 0.56735" \
+            "0.030988, 0.046899, 0.088009, 0.210545, 0.566337", \
+            "0.031021, 0.046908, 0.088026, 0.210609, 0.566083", \
+            "0.031599, 0.047284, 0.088218, 0.210616, 0.566382", \
+            "0.036013, 0.050664, 0.090225, 0.211277, 0.56633", \
+            "0.04195, 0.05539, 0.0927, 0.21214, 0.56695" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.082082, 0.096618, 0.12979, 0.216261, 0.456055", \
-            "0.092085, 0.106597, 0.139772, 0.226321, 0.466268", \
-            "0.121163, 0.135592, 0.168743, 0.255436, 0.49577", \
-            "0.170027, 0.185052, 0.218733, 0.30578, 0.54651", \
-            "0.22689, 0.24281, 0.2771, 0.36407, 0.60545" \
+            "0.082079, 0.096619, 0.129739, 0.215791, 0.455605", \
+            "0.092082, 0.106606, 0.139729, 0.225861, 0.465831", \
+            "0.121152, 0.135596, 0.168695, 0.254966, 0.49531", \
+            "0.170002, 0.185045, 0.218682, 0.3053, 0.54605", \
+            "0.22682, 0.24276, 0.277, 0.36355, 0.60493" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030968, 0.046843, 0.088058, 0.210886, 0.566747", \
-            "0.030986, 0.046865, 0.08807, 0.210885, 0.566744", \
-            "0.031571, 0.047259, 0.08823, 0.210904, 0.566754", \
-            "0.035901, 0.050582, 0.090259, 0.211573, 0.56676", \
-            "0.04176, 0.05528, 0.09267, 0.21254, 0.56738" \
+            "0.031014, 0.046897, 0.088015, 0.210215, 0.566304", \
+            "0.031016, 0.046914, 0.088013, 0.210634, 0.566133", \
+            "0.031603, 0.047318, 0.088249, 0.210612, 0.566319", \
+            "0.036074, 0.050677, 0.090244, 0.211112, 0.56619", \
+            "0.04196, 0.05539, 0.0927, 0.21214, 0.56698" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.081983, 0.096517, 0.12969, 0.216161, 0.455954", \
-            "0.091997, 0.106508, 0.139682, 0.226231, 0.466178", \
-            "0.12108, 0.13551, 0.168659, 0.255352, 0.49569", \
-            "0.169952, 0.184975, 0.218652, 0.30569, 0.54642", \
-            "0.22682, 0.24274, 0.27703, 0.36399, 0.60536" \
+            "0.081973, 0.09652, 0.129642, 0.21569, 0.455515", \
+            "0.09199, 0.106515, 0.13964, 0.225773, 0.465736", \
+            "0.121078, 0.135514, 0.16861, 0.254881, 0.49524", \
+            "0.169937, 0.184967, 0.218595, 0.30521, 0.54594", \
+            "0.22675, 0.24269, 0.27693, 0.36347, 0.60485" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
           );
           values ( \
-            "0.030966, 0.046841, 0.088058, 0.210887, 0.566748", \
-            "0.030983, 0.046863, 0.088068, 0.210885, 0.566744", \
-            "0.031571, 0.047257, 0.088229, 0.210904, 0.566748", \
-            "0.035898, 0.050575, 0.090249, 0.211564, 0.56676", \
-            "0.04176, 0.05528, 0.09267, 0.21252, 0.56736" \
+            "0.031, 0.046898, 0.088032, 0.21035, 0.56633", \
+            "0.03103, 0.046926, 0.088015, 0.210411, 0.566265", \
+            "0.031609, 0.047306, 0.088212, 0.210624, 0.566331", \
+            "0.036023, 0.050642, 0.090216, 0.211148, 0.56633", \
+            "0.04195, 0.05539, 0.09271, 0.21204, 0.56681" \
           );
         }
       }

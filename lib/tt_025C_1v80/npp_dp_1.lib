@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000908;
+      capacitance : 0.000909;
       rise_capacitance : 0.000839;
-      fall_capacitance : 0.000908;
+      fall_capacitance : 0.000909;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.075, -0.173", \
-            "-0.125, -0.238" \
+            "-0.087, -0.183", \
+            "-0.148, -0.238" \
           );
         }
       }
@@ -163,7 +163,7 @@ library ("npp_dp_1__tt_025C_1v80") {
           );
           values ( \
             "0.127, 0.313", \
-            "0.173, 0.359" \
+            "0.172, 0.352" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.194", \
-            "0.255, 0.31" \
+            "0.102, 0.191", \
+            "0.253, 0.306" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.054, -0.129", \
-            "-0.082, -0.156" \
+            "-0.055, -0.132", \
+            "-0.086, -0.159" \
           );
         }
       }
@@ -205,7 +205,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000886;
-      rise_capacitance : 0.000775;
+      rise_capacitance : 0.000774;
       fall_capacitance : 0.000886;
       clock : "false";
       related_ground_pin : "VGND";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.074, -0.17", \
-            "-0.126, -0.238" \
+            "-0.086, -0.181", \
+            "-0.146, -0.238" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.313", \
-            "0.171, 0.356" \
+            "0.126, 0.311", \
+            "0.172, 0.352" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.194", \
-            "0.256, 0.311" \
+            "0.103, 0.193", \
+            "0.253, 0.308" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.13", \
-            "-0.083, -0.158" \
+            "-0.056, -0.132", \
+            "-0.088, -0.161" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000766;
-      rise_capacitance : 0.000736;
-      fall_capacitance : 0.000766;
+      capacitance : 0.000765;
+      rise_capacitance : 0.000738;
+      fall_capacitance : 0.000765;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.154", \
-            "-0.13, -0.188" \
+            "-0.079, -0.155", \
+            "-0.138, -0.21" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.303", \
-            "0.167, 0.334" \
+            "0.123, 0.299", \
+            "0.168, 0.33" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.183", \
-            "0.263, 0.31" \
+            "0.108, 0.179", \
+            "0.261, 0.306" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.121", \
-            "-0.101, -0.157" \
+            "-0.061, -0.122", \
+            "-0.1, -0.155" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000939;
+      capacitance : 0.000941;
       rise_capacitance : 0.000881;
-      fall_capacitance : 0.000939;
+      fall_capacitance : 0.000941;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.155", \
-            "-0.13, -0.188" \
+            "-0.078, -0.155", \
+            "-0.138, -0.21" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.123, 0.302", \
-            "0.167, 0.333" \
+            "0.124, 0.297", \
+            "0.168, 0.33" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.183", \
-            "0.263, 0.31" \
+            "0.109, 0.179", \
+            "0.261, 0.306" \
           );
         }
       }
@@ -427,8 +427,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.121", \
-            "-0.101, -0.157" \
+            "-0.06, -0.122", \
+            "-0.1, -0.157" \
           );
         }
       }
@@ -437,7 +437,7 @@ library ("npp_dp_1__tt_025C_1v80") {
       direction : "input";
       capacitance : 0.003425;
       rise_capacitance : 0.003425;
-      fall_capacitance : 0.003374;
+      fall_capacitance : 0.003377;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033065, 0.032692, 0.032459, 0.035358, 0.041955" \
+            "0.033071, 0.032694, 0.032458, 0.035357, 0.041953" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03358, 0.033211, 0.032908, 0.032883, 0.033339" \
+            "0.033596, 0.033216, 0.032911, 0.032889, 0.033347" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002995, -0.002995, -0.002995, -0.002995, -0.002995" \
+            "-0.002995, -0.002995, -0.002996, -0.002995, -0.002993" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003358, 0.003247, 0.003182, 0.003152, 0.003137" \
+            "0.00337, 0.003249, 0.003182, 0.003153, 0.003137" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078475;
+      max_capacitance : 0.078479;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -498,11 +498,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.029549, 0.033407, 0.043421, 0.072225, 0.153823", \
-            "0.029447, 0.033271, 0.043258, 0.072132, 0.153924", \
-            "0.029888, 0.033664, 0.043682, 0.072699, 0.154878", \
-            "0.032699, 0.03649, 0.04658, 0.075687, 0.158118", \
-            "0.03877, 0.042512, 0.05257, 0.081672, 0.164122" \
+            "0.029551, 0.033407, 0.04342, 0.072183, 0.153796", \
+            "0.029447, 0.033271, 0.043256, 0.072084, 0.153895", \
+            "0.02989, 0.033663, 0.043686, 0.072666, 0.154851", \
+            "0.032699, 0.03649, 0.04658, 0.075665, 0.158089", \
+            "0.038772, 0.04251, 0.052568, 0.081669, 0.164089" \
           );
         }
         fall_power ("energy_5x5") {
@@ -513,11 +513,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "-0.001255, -0.005111, -0.015312, -0.044614, -0.127217", \
-            "-0.001242, -0.005099, -0.015302, -0.044607, -0.127211", \
-            "-0.001215, -0.005074, -0.015281, -0.044592, -0.127201", \
-            "-0.001179, -0.00504, -0.01525, -0.044568, -0.127184", \
-            "-0.001144, -0.005006, -0.015218, -0.044541, -0.127165" \
+            "-0.001258, -0.005109, -0.015313, -0.044615, -0.127216", \
+            "-0.00124, -0.005099, -0.015303, -0.044608, -0.127212", \
+            "-0.001214, -0.005075, -0.015282, -0.044592, -0.127201", \
+            "-0.00118, -0.00504, -0.01525, -0.044569, -0.127185", \
+            "-0.001144, -0.005006, -0.015217, -0.044541, -0.127165" \
           );
         }
       }
@@ -531,11 +531,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.03148, 0.035416, 0.04578, 0.075128, 0.156748", \
-            "0.031941, 0.035867, 0.046223, 0.075632, 0.157459", \
-            "0.034739, 0.038617, 0.048931, 0.078399, 0.160642", \
-            "0.041807, 0.045587, 0.055771, 0.085178, 0.167784", \
-            "0.052409, 0.056093, 0.06612, 0.095361, 0.17803" \
+            "0.031483, 0.035418, 0.045783, 0.075101, 0.156725", \
+            "0.031945, 0.035872, 0.046226, 0.075612, 0.157436", \
+            "0.034748, 0.038627, 0.048939, 0.07837, 0.160622", \
+            "0.041815, 0.045594, 0.055779, 0.085159, 0.167762", \
+            "0.052417, 0.056098, 0.066125, 0.095366, 0.178009" \
           );
         }
       }
@@ -549,11 +549,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.03174, 0.035675, 0.04604, 0.075388, 0.157008", \
-            "0.032163, 0.03609, 0.046446, 0.075855, 0.157681", \
-            "0.034922, 0.0388, 0.049114, 0.078583, 0.160825", \
-            "0.041969, 0.045749, 0.055933, 0.08534, 0.167947", \
-            "0.052565, 0.05625, 0.066276, 0.095518, 0.178189" \
+            "0.031742, 0.035679, 0.046042, 0.07536, 0.156984", \
+            "0.032166, 0.036093, 0.04645, 0.075834, 0.157657", \
+            "0.034931, 0.038809, 0.049123, 0.078555, 0.160805", \
+            "0.041977, 0.045757, 0.055943, 0.085322, 0.167928", \
+            "0.052571, 0.056256, 0.06628, 0.095499, 0.178164" \
           );
         }
       }
@@ -567,11 +567,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.03179, 0.035725, 0.046089, 0.075438, 0.157051", \
-            "0.032062, 0.035989, 0.046348, 0.075756, 0.15758", \
-            "0.033956, 0.037846, 0.048173, 0.07764, 0.159875", \
-            "0.039228, 0.043036, 0.053263, 0.082702, 0.165307", \
-            "0.047639, 0.051359, 0.061446, 0.090759, 0.17346" \
+            "0.03179, 0.035725, 0.046089, 0.075406, 0.157027", \
+            "0.032063, 0.035992, 0.04635, 0.075734, 0.157555", \
+            "0.03396, 0.037851, 0.048177, 0.077619, 0.159851", \
+            "0.039232, 0.043041, 0.053268, 0.082679, 0.165282", \
+            "0.047641, 0.051361, 0.061449, 0.09076, 0.173433" \
           );
         }
       }
@@ -585,11 +585,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031518, 0.035453, 0.045818, 0.075166, 0.156779", \
-            "0.031772, 0.0357, 0.046059, 0.075467, 0.15729", \
-            "0.033649, 0.037539, 0.047866, 0.077334, 0.159569", \
-            "0.038904, 0.042712, 0.052939, 0.082378, 0.164985", \
-            "0.047311, 0.051031, 0.061119, 0.090432, 0.173133" \
+            "0.031519, 0.035454, 0.045818, 0.075136, 0.156756", \
+            "0.031774, 0.035702, 0.04606, 0.075445, 0.157267", \
+            "0.033653, 0.037544, 0.047871, 0.077303, 0.159545", \
+            "0.038906, 0.042715, 0.052942, 0.082355, 0.164958", \
+            "0.047311, 0.051031, 0.061118, 0.090431, 0.173102" \
           );
         }
       }
@@ -605,11 +605,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.114599, 0.13041, 0.164745, 0.251055, 0.490948", \
-            "0.122094, 0.137824, 0.172116, 0.258505, 0.498487", \
-            "0.137201, 0.153025, 0.187629, 0.274384, 0.514596", \
-            "0.165378, 0.182836, 0.219074, 0.306662, 0.547075", \
-            "0.201875, 0.220972, 0.258897, 0.347687, 0.58844" \
+            "0.114583, 0.130403, 0.164741, 0.251048, 0.490958", \
+            "0.122076, 0.137814, 0.172109, 0.258496, 0.49849", \
+            "0.137192, 0.15303, 0.187636, 0.274397, 0.51462", \
+            "0.16536, 0.182829, 0.219066, 0.306655, 0.547079", \
+            "0.201837, 0.220946, 0.258874, 0.347663, 0.58842" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -620,11 +620,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.021042, 0.034173, 0.068896, 0.167808, 0.445943", \
-            "0.031896, 0.045104, 0.07989, 0.178878, 0.457023", \
-            "0.048202, 0.069733, 0.108995, 0.207793, 0.485867", \
-            "0.060823, 0.096504, 0.159336, 0.272697, 0.550167", \
-            "0.058687, 0.112347, 0.204537, 0.365317, 0.657767" \
+            "0.021048, 0.03418, 0.068924, 0.167841, 0.445973", \
+            "0.031889, 0.0451, 0.079924, 0.178928, 0.457053", \
+            "0.04818, 0.069698, 0.108991, 0.207816, 0.485897", \
+            "0.060779, 0.09647, 0.159215, 0.272707, 0.550167", \
+            "0.058597, 0.112167, 0.204207, 0.365217, 0.657777" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -635,11 +635,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035883, 0.052038, 0.092625, 0.212824, 0.567121", \
-            "0.03593, 0.052131, 0.092699, 0.212837, 0.567121", \
-            "0.037481, 0.053256, 0.093204, 0.212935, 0.567123", \
-            "0.037045, 0.053298, 0.09347, 0.212936, 0.567155", \
-            "0.039992, 0.055643, 0.094232, 0.212046, 0.566135" \
+            "0.035916, 0.052072, 0.092699, 0.21285, 0.567295", \
+            "0.035999, 0.05217, 0.092751, 0.212979, 0.567443", \
+            "0.037574, 0.053287, 0.093255, 0.212977, 0.567444", \
+            "0.037134, 0.053418, 0.093515, 0.213204, 0.567423", \
+            "0.040075, 0.055699, 0.094342, 0.2121, 0.566346" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -650,11 +650,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.018085, 0.035209, 0.081155, 0.213675, 0.586306", \
-            "0.020686, 0.035827, 0.081336, 0.213767, 0.586311", \
-            "0.03457, 0.050584, 0.086874, 0.213777, 0.5863", \
-            "0.058727, 0.081509, 0.124274, 0.22822, 0.58623", \
-            "0.09191, 0.12344, 0.17995, 0.29119, 0.59964" \
+            "0.018092, 0.035242, 0.081331, 0.213904, 0.586676", \
+            "0.020704, 0.035846, 0.081451, 0.214129, 0.586714", \
+            "0.034603, 0.050652, 0.086976, 0.214058, 0.58657", \
+            "0.058817, 0.081643, 0.124518, 0.228763, 0.58663", \
+            "0.09206, 0.12366, 0.18038, 0.29188, 0.60029" \
           );
         }
       }
@@ -670,11 +670,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.098443, 0.114495, 0.149727, 0.237337, 0.477231", \
-            "0.108253, 0.124287, 0.15951, 0.247182, 0.487222", \
-            "0.138795, 0.154714, 0.189873, 0.277654, 0.51807", \
-            "0.199221, 0.215398, 0.250844, 0.33872, 0.57951", \
-            "0.27713, 0.29381, 0.32955, 0.4175, 0.65873" \
+            "0.098444, 0.114495, 0.149728, 0.237347, 0.477267", \
+            "0.108253, 0.124295, 0.159521, 0.247199, 0.487252", \
+            "0.138794, 0.154717, 0.189878, 0.277666, 0.5181", \
+            "0.199197, 0.215387, 0.250837, 0.33871, 0.57951", \
+            "0.27705, 0.29374, 0.32949, 0.41744, 0.65869" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -685,11 +685,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035849, 0.051857, 0.092182, 0.212561, 0.56711", \
-            "0.035856, 0.051874, 0.092196, 0.212559, 0.567109", \
-            "0.036068, 0.052082, 0.092328, 0.212583, 0.567113", \
-            "0.039219, 0.054573, 0.093924, 0.213061, 0.56712", \
-            "0.04403, 0.05829, 0.09607, 0.21428, 0.56761" \
+            "0.035942, 0.051883, 0.092285, 0.212737, 0.567427", \
+            "0.035926, 0.051955, 0.09227, 0.212863, 0.567434", \
+            "0.036113, 0.052125, 0.092388, 0.212706, 0.567319", \
+            "0.039308, 0.054626, 0.094007, 0.213352, 0.56745", \
+            "0.04423, 0.05842, 0.09615, 0.2144, 0.56767" \
           );
         }
       }
@@ -705,11 +705,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.099236, 0.115286, 0.150517, 0.238127, 0.478024", \
-            "0.108952, 0.124984, 0.160206, 0.247876, 0.487918", \
-            "0.139406, 0.155321, 0.19048, 0.278261, 0.51868", \
-            "0.199773, 0.215962, 0.251446, 0.33934, 0.58013", \
-            "0.27765, 0.29433, 0.33008, 0.41809, 0.65938" \
+            "0.099227, 0.115286, 0.150517, 0.238134, 0.478058", \
+            "0.10895, 0.12499, 0.160216, 0.247891, 0.487957", \
+            "0.139411, 0.155323, 0.190485, 0.278272, 0.51871", \
+            "0.199751, 0.215953, 0.251438, 0.33933, 0.58014", \
+            "0.27756, 0.29426, 0.33002, 0.41802, 0.65933" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -720,11 +720,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035843, 0.051852, 0.092178, 0.212559, 0.567117", \
-            "0.035859, 0.051865, 0.092193, 0.212557, 0.567113", \
-            "0.036069, 0.052082, 0.092323, 0.212581, 0.567114", \
-            "0.039246, 0.054614, 0.093982, 0.213086, 0.56712", \
-            "0.04405, 0.0583, 0.09611, 0.21439, 0.56768" \
+            "0.035909, 0.051887, 0.092232, 0.212862, 0.567435", \
+            "0.035926, 0.051955, 0.092212, 0.212867, 0.567149", \
+            "0.036147, 0.052166, 0.092354, 0.212634, 0.567438", \
+            "0.039336, 0.054669, 0.094069, 0.213357, 0.5673", \
+            "0.04416, 0.05843, 0.09618, 0.21453, 0.56777" \
           );
         }
       }
@@ -740,11 +740,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.105592, 0.121638, 0.156864, 0.244479, 0.484391", \
-            "0.114032, 0.130067, 0.165291, 0.252963, 0.493021", \
-            "0.137856, 0.153815, 0.189005, 0.276777, 0.51717", \
-            "0.185276, 0.201682, 0.23734, 0.32539, 0.56618", \
-            "0.24602, 0.26313, 0.29944, 0.38774, 0.62904" \
+            "0.105587, 0.121627, 0.156855, 0.244476, 0.484405", \
+            "0.114047, 0.130075, 0.165304, 0.252982, 0.493056", \
+            "0.137856, 0.153818, 0.18901, 0.276787, 0.51719", \
+            "0.185245, 0.201665, 0.237326, 0.32538, 0.56619", \
+            "0.24597, 0.26308, 0.29939, 0.38769, 0.62899" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -755,11 +755,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035849, 0.05185, 0.092173, 0.212546, 0.5671", \
-            "0.03586, 0.051866, 0.092186, 0.212551, 0.567109", \
-            "0.036108, 0.052078, 0.092303, 0.21257, 0.567112", \
-            "0.039333, 0.05477, 0.094054, 0.213118, 0.56712", \
-            "0.04401, 0.05874, 0.0966, 0.21435, 0.56759" \
+            "0.035968, 0.051897, 0.092211, 0.212829, 0.567372", \
+            "0.035935, 0.051944, 0.092275, 0.21281, 0.567288", \
+            "0.0362, 0.05212, 0.09238, 0.212863, 0.567439", \
+            "0.039472, 0.054876, 0.094096, 0.213402, 0.56745", \
+            "0.0442, 0.05886, 0.09668, 0.21436, 0.56779" \
           );
         }
       }
@@ -775,11 +775,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.106016, 0.12206, 0.157284, 0.244898, 0.484812", \
-            "0.11442, 0.130456, 0.16568, 0.25335, 0.493409", \
-            "0.138218, 0.154174, 0.189362, 0.277134, 0.51753", \
-            "0.185557, 0.201968, 0.237647, 0.32572, 0.56651", \
-            "0.24627, 0.26338, 0.2997, 0.38803, 0.62937" \
+            "0.10601, 0.122051, 0.157273, 0.244895, 0.484826", \
+            "0.114417, 0.130461, 0.165687, 0.253361, 0.493447", \
+            "0.138211, 0.154175, 0.189366, 0.277145, 0.51755", \
+            "0.185526, 0.201956, 0.237634, 0.32571, 0.56651", \
+            "0.24621, 0.26333, 0.29965, 0.38798, 0.62933" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -790,11 +790,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035844, 0.051843, 0.092168, 0.212544, 0.5671", \
-            "0.035849, 0.051863, 0.092179, 0.21255, 0.567111", \
-            "0.036103, 0.052074, 0.092296, 0.212568, 0.567114", \
-            "0.039351, 0.054793, 0.094093, 0.213145, 0.56713", \
-            "0.04402, 0.05876, 0.09663, 0.21441, 0.56764" \
+            "0.035939, 0.05193, 0.092217, 0.212841, 0.567372", \
+            "0.035921, 0.051937, 0.092225, 0.212754, 0.567433", \
+            "0.036184, 0.052117, 0.092316, 0.21271, 0.567389", \
+            "0.039467, 0.054879, 0.094157, 0.213447, 0.56745", \
+            "0.0442, 0.05884, 0.09673, 0.21444, 0.56791" \
           );
         }
       }

@@ -133,11 +133,11 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005548;
-      rise_capacitance : 0.005548;
-      fall_capacitance : 0.005507;
+      capacitance : 0.005547;
+      rise_capacitance : 0.005547;
+      fall_capacitance : 0.005512;
       clock : "true";
-      max_transition : 7;
+      max_transition : 7.1;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00729, 0.006581, 0.005806, 0.006029, 0.007288" \
+            "0.007306, 0.006579, 0.005808, 0.00603, 0.007291" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.020556, 0.020143, 0.020096, 0.02063, 0.021865" \
+            "0.020589, 0.020151, 0.020099, 0.020635, 0.021875" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007658, -0.007811, -0.007843, -0.007852, -0.007856" \
+            "-0.007656, -0.007813, -0.007843, -0.007852, -0.007855" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007821, 0.007848, 0.007859, 0.007861, 0.007862" \
+            "0.007853, 0.007856, 0.007859, 0.00786, 0.007856" \
           );
         }
       }
@@ -186,7 +186,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.171, 0.403" \
+            "0.172, 0.403" \
           );
         }
         fall_constraint ("constraint_2") {
@@ -194,7 +194,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.6" \
           );
           values ( \
-            "0.177, 0.419" \
+            "0.177, 0.42" \
           );
         }
       }
@@ -203,7 +203,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
       direction : "input";
       capacitance : 0.002106;
       rise_capacitance : 0.002106;
-      fall_capacitance : 0.002105;
+      fall_capacitance : 0.002106;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.002154, 0.001947, 0.001756, 0.001818, 0.002348" \
+            "0.002155, 0.001947, 0.001756, 0.001816, 0.002349" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008665, 0.008425, 0.008292, 0.008327, 0.008784" \
+            "0.008672, 0.008428, 0.008291, 0.008329, 0.008786" \
           );
         }
       }
@@ -236,7 +236,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.056, 0.088", \
+            "0.056, 0.076", \
             "0.047, 0.057" \
           );
         }
@@ -248,7 +248,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.157, 0.242", \
+            "0.157, 0.241", \
             "0.303, 0.363" \
           );
         }
@@ -264,8 +264,8 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.085, 0.076", \
-            "0.225, 0.221" \
+            "0.082, 0.076", \
+            "0.219, 0.212" \
           );
         }
         fall_constraint ("constraint_2x2") {
@@ -276,8 +276,8 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.136", \
-            "-0.188, -0.228" \
+            "-0.081, -0.137", \
+            "-0.188, -0.236" \
           );
         }
       }
@@ -285,7 +285,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058852;
+      max_capacitance : 0.058833;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -294,32 +294,32 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
         related_pin : "CLK";
         rise_power ("energy_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.014075, 0.017201, 0.02524, 0.046976, 0.105731", \
-            "0.013856, 0.016961, 0.025011, 0.047077, 0.106509", \
-            "0.013356, 0.016387, 0.024369, 0.046768, 0.107736", \
-            "0.013368, 0.016276, 0.024068, 0.046393, 0.108994", \
-            "0.029709, 0.032555, 0.040265, 0.062591, 0.125818" \
+            "0.014075, 0.017202, 0.025247, 0.04698, 0.105582", \
+            "0.013852, 0.016963, 0.025011, 0.04706, 0.106354", \
+            "0.01336, 0.016391, 0.024374, 0.046751, 0.107574", \
+            "0.013378, 0.016279, 0.024074, 0.046384, 0.108821", \
+            "0.029959, 0.032796, 0.040511, 0.062848, 0.125924" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.026674, 0.024166, 0.017046, -0.004333, -0.065887", \
-            "0.026558, 0.023997, 0.016836, -0.004548, -0.066122", \
-            "0.026913, 0.024331, 0.017166, -0.004232, -0.065811", \
-            "0.035307, 0.032697, 0.025487, 0.004006, -0.057686", \
-            "0.12951, 0.126811, 0.119531, 0.098059, 0.036412" \
+            "0.026685, 0.02418, 0.017057, -0.004315, -0.065717", \
+            "0.026572, 0.024005, 0.016839, -0.004539, -0.065951", \
+            "0.026927, 0.024339, 0.017171, -0.004224, -0.065643", \
+            "0.035309, 0.032693, 0.025482, 0.004012, -0.05752", \
+            "0.130996, 0.128079, 0.120915, 0.099453, 0.037972" \
           );
         }
       }
@@ -329,62 +329,62 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
         timing_type : "rising_edge";
         cell_rise ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.100003, 0.113873, 0.147313, 0.236403, 0.482993", \
-            "0.110533, 0.124363, 0.157793, 0.247103, 0.493823", \
-            "0.138137, 0.151797, 0.185047, 0.274687, 0.522147", \
-            "0.221267, 0.236227, 0.270537, 0.360357, 0.608847", \
-            "0.196613, 0.227503, 0.292173, 0.417583, 0.676153" \
+            "0.100033, 0.113893, 0.147353, 0.236513, 0.482393", \
+            "0.110553, 0.124383, 0.157823, 0.247143, 0.493283", \
+            "0.138157, 0.151827, 0.185077, 0.274747, 0.521557", \
+            "0.221257, 0.236247, 0.270567, 0.360397, 0.608297", \
+            "0.1934, 0.22445, 0.28938, 0.41536, 0.67382" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.181223, 0.191013, 0.212253, 0.262053, 0.389503", \
-            "0.193093, 0.202983, 0.224443, 0.274523, 0.402283", \
-            "0.217937, 0.227857, 0.249437, 0.299727, 0.427757", \
-            "0.324437, 0.334247, 0.355547, 0.405317, 0.533147", \
-            "1.19566, 1.20574, 1.22738, 1.27784, 1.40588" \
+            "0.181233, 0.191023, 0.212283, 0.262093, 0.389213", \
+            "0.193073, 0.202973, 0.224443, 0.274533, 0.401953", \
+            "0.217917, 0.227847, 0.249447, 0.299737, 0.427417", \
+            "0.324447, 0.334267, 0.355567, 0.405337, 0.532837", \
+            "1.20744, 1.2174, 1.23902, 1.28947, 1.41727" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.04595, 0.06182, 0.10518, 0.23321, 0.59953", \
-            "0.04608, 0.06197, 0.10528, 0.23324, 0.59954", \
-            "0.04684, 0.06259, 0.10565, 0.23333, 0.59954", \
-            "0.05889, 0.07236, 0.1114, 0.23527, 0.60037", \
-            "0.12817, 0.14897, 0.19285, 0.29543, 0.61759" \
+            "0.04602, 0.06197, 0.10532, 0.23384, 0.59887", \
+            "0.0462, 0.06212, 0.10549, 0.23348, 0.59884", \
+            "0.04693, 0.06276, 0.1057, 0.23366, 0.59891", \
+            "0.05907, 0.07249, 0.11166, 0.23539, 0.59946", \
+            "0.12868, 0.14954, 0.19365, 0.29647, 0.61745" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ( \
-            "0.01, 0.04, 0.12, 0.6, 7" \
+            "0.01, 0.04, 0.12, 0.6, 7.1" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03073, 0.03854, 0.05817, 0.11357, 0.27543", \
-            "0.03129, 0.03914, 0.05884, 0.11433, 0.27613", \
-            "0.03161, 0.03948, 0.05921, 0.11482, 0.27668", \
-            "0.03086, 0.0387, 0.05831, 0.11398, 0.27681", \
-            "0.03405, 0.04193, 0.06041, 0.11506, 0.27619" \
+            "0.0308, 0.03861, 0.05824, 0.11368, 0.27531", \
+            "0.03132, 0.03921, 0.05891, 0.11448, 0.27601", \
+            "0.03166, 0.03955, 0.05933, 0.115, 0.27658", \
+            "0.03087, 0.03874, 0.0584, 0.11414, 0.27658", \
+            "0.03214, 0.03998, 0.05953, 0.11491, 0.27605" \
           );
         }
       }

@@ -61,6 +61,16 @@ class CellSpec:
                 return a
         return None
 
+    def least_true_states(self):
+        """States in which the function is true and no other true state has a
+        subset of their high inputs. The function is positive-unate, so a
+        stack with more inputs high discharges X at least as fast, and the
+        slowest true state is one of these."""
+        true = [state for state in self.states() if self.value(state)]
+        return [state for state in true
+                if not any(other != state and all(other[pin] <= state[pin] for pin in state)
+                           for other in true)]
+
     def side_states(self, pin):
         """Data vectors, with pin low, from which a rise of pin (and a fall of
         its partner) raises the output."""

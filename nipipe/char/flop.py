@@ -3,14 +3,16 @@
 # ---------------------------------------------------------------------------
 import math
 
-from nipipe.char.measure import PREPARE_SLEW, PUSH_OUT, SETTLE, Edge, late, search, wave_params
+from nipipe.char.measure import (PREPARE_SLEW, PUSH_OUT, SETTLE, Edge, late, search, search_larger,
+                                 wave_params)
 from nipipe.char.spice import CharError
 
 LOW_PHASE = 0.6e-9        # latch open and b precharged before the measured edge
 PREPARE_HIGH = 0.5e-9     # high phase of the cycle before it
 HIGH_PHASE = 2e-9         # flat top of the clock in the slew runs
-SLEW_RUNS = 10            # transients per stored level in the clock slew search
+SLEW_RUNS = 12            # most transients per stored level in the clock slew search
 SLEW_RANGE = (1e-9, 16e-9)
+SLEW_RESOLUTION = 0.01    # of log slew, 1% of the slew
 
 # Bracket centres as shares of the clock to Q delay towards the stored value and
 # of the clock and data ramps, by race, stored value and whether Q held it
@@ -118,7 +120,7 @@ class Flop:
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
         low = LOW_PHASE + 3 * max(0.0, *(_bracket(("setup", new, same), delay, ramp_c, ramp_d)[0]
                                          for same in (False, True))) + ramp_d
-        found = []
+        searches = []
         for stored in (1 - new, new):
             works, fails = _bracket(("setup", new, stored == new), delay, ramp_c, ramp_d)
             waves, rise = self._capture(new, clock_slew, low=low, stored=stored)
@@ -130,12 +132,12 @@ class Flop:
             else:
                 deadline = settle = rise.start
 
-            def probe(lead):
+            def probe(lead, stored=stored, deadline=deadline, settle=settle, stop=stop):
                 waves, _ = self._capture(new, clock_slew, lead, data_slew, low, stored)
                 return self._figure(waves, stored, new, deadline, settle, stop)
 
-            found.append(search(probe, works, fails))
-        return max(found)
+            searches.append((probe, works, fails))
+        return search_larger(searches)
 
     def hold(self, kept, clock_slew, data_slew, load, delays):
         """Least time after CLK's 50% point at which D may leave the value kept
@@ -147,11 +149,11 @@ class Flop:
         brackets = {same: _bracket(("hold", kept, same), delays[kept], ramp_c, ramp_d)
                     for same in (False, True)}
         low = LOW_PHASE + 3 * max(0.0, *(-fails for _, fails in brackets.values())) + ramp_d
-        found = []
+        searches = []
         for stored in (1 - kept, kept):
             works, fails = brackets[stored == kept]
 
-            def waves_of(lag):
+            def waves_of(lag, stored=stored):
                 waves, fallen, rise = self._cycle(stored, clock_slew, low)
                 edges = []
                 if stored != kept:
@@ -170,7 +172,8 @@ class Flop:
             else:
                 reference, deadline = 0.0, rise.start
 
-            def probe(lag):
+            def probe(lag, stored=stored, waves_of=waves_of, reference=reference, deadline=deadline,
+                      stop=stop):
                 waves, rise = waves_of(lag)
                 end_of_data = rise.at + lag + ramp_d / 2
                 settle = max(rise.at + 3 * reference + ramp_c / 2, end_of_data)
@@ -179,8 +182,8 @@ class Flop:
                 end = max(stop, end_of_data + 4 * delay + 0.3e-9)
                 return self._figure(waves, stored, kept, deadline, settle, end)
 
-            found.append(search(probe, works, fails))
-        return max(found)
+            searches.append((probe, works, fails))
+        return search_larger(searches)
 
     # -----------------------------------------------------------------------
     # Pulse widths
@@ -193,9 +196,9 @@ class Flop:
         delay = max(delays.values())
         ramp = clock_slew / 0.6
         wide = ramp + 4 * delay + 0.5e-9
-        found = []
+        searches = []
         for new in (1, 0):
-            def waves_of(width):
+            def waves_of(width, new=new):
                 if high:
                     # a cycle holding the other value, D at new, then one high pulse
                     waves, rise = self._capture(new, clock_slew)
@@ -215,7 +218,7 @@ class Flop:
             stop = ended + 4 * delay + 0.5e-9
             reference = self._reference(waves, 1 - new, _Mark(measured, ramp), bool(new), stop)
 
-            def probe(width):
+            def probe(width, new=new, waves_of=waves_of, reference=reference):
                 waves, measured, ended = waves_of(width)
                 deadline = measured + reference * (1 + PUSH_OUT)
                 settle = max(measured + 3 * reference, ended) + 0.1e-9
@@ -224,8 +227,8 @@ class Flop:
 
             works, fails = _bracket(("pulse_high" if high else "pulse_low", new, False), delays[new],
                                     ramp, 0.0)
-            found.append(search(probe, works, fails))
-        return max(found)
+            searches.append((probe, works, fails))
+        return search_larger(searches)
 
     def _ordered(self, edges):
         for earlier, later in zip(edges, edges[1:]):
@@ -286,22 +289,18 @@ class Flop:
 
     def slew_limit(self, load):
         """Largest clock slew (s) at which both levels are stored, and the least
-        slew found to fail, by a search on log slew."""
-        limits = []
-        for value in (1, 0):
-            failing = []
+        slew found to fail, by a search on log slew. A stored 0 is lost at the
+        lower slew (section 3.7 of the datasheet), so it is searched first and
+        a stored 1 is then tried once at the slew where the 0 failed."""
+        low, high = SLEW_RANGE
+        searches = []
+        for value in (0, 1):
+            def probe(offset, value=value):
+                return self.stores(value, math.exp(-offset), load)
 
-            def probe(offset):
-                slew = math.exp(-offset)
-                figure = self.stores(value, slew, load)
-                if figure > 0:
-                    failing.append(slew)
-                return figure
-
-            low, high = SLEW_RANGE
-            works = search(probe, -math.log(low), -math.log(high), runs=SLEW_RUNS)
-            limits.append((math.exp(-works), min(failing)))
-        return min(limits)
+            searches.append((probe, -math.log(low), -math.log(high)))
+        found = search_larger(searches, runs=SLEW_RUNS, resolution=SLEW_RESOLUTION)
+        return math.exp(-found.works), math.exp(-found.fails)
 
 
 class _Mark:

@@ -11,7 +11,9 @@ from nipipe.char.spice import SLOT_NAMES, CharError
 SETTLE = 0.05e-9          # quiet time before the first edge
 PUSH_OUT = 0.01           # a constraint holds while the output moves at most 1% later
 GLITCH = 0.05             # or, where it must not move, by at most 5% of the supply
-SEARCH_RUNS = 6           # transients per constraint point
+SEARCH_RUNS = 12          # most transients per constraint search
+RESOLUTION = 2e-12        # width of the last bracket of a constraint search
+NEAR = 1e-12              # half width of a bracket about a crossing of another pin
 PREPARE_SLEW = 0.04e-9    # edges that set up a state before the measured edge
 CAP_RUNS = 8              # transients per max_capacitance search
 CAP_RANGE = (1e-15, 2e-12)
@@ -76,6 +78,7 @@ class Bench:
         self.spec = spec
         self.vdd = corner.vdd
         self.leak_watts = 0.0
+        self.brackets = []
 
     @property
     def transients(self):
@@ -98,8 +101,7 @@ class Bench:
         elif self.spec.kind == "ff":
             clock, data = (waves.get(pin, (0, []))[0] for pin in (self.spec.clock, self.spec.data[0]))
             params.update(self.flop_nodes(clock, data, y_start))
-        step = max(1e-12, stop / 2000)
-        return self.session.transient(params, stop, measures, step=step)
+        return self.session.transient(params, stop, measures)
 
     def levels(self, state):
         return {pin: (value, []) for pin, value in state.items()}
@@ -285,54 +287,84 @@ class Bench:
 # ---------------------------------------------------------------------------
 # Constraint search
 # ---------------------------------------------------------------------------
-def search(probe, works_at, fails_at, runs=SEARCH_RUNS):
-    """Least offset that works, near a bracket seeded from the delay tables.
-    probe(offset) gives a figure at most 0 where the cell works and above 0
-    where it is disturbed. A bracket that holds no crossing is moved by its
-    width toward it; bisection and Illinois steps then alternate. The result
-    is the working end of the last bracket, and a search that finds no
-    crossing within its runs fails."""
+@dataclass
+class Bracket:
+    """Last bracket of a search: the crossing lies between fails and works,
+    and a larger offset works."""
+    works: float
+    fails: float
+    runs: int = 0
+
+    @property
+    def width(self):
+        return self.works - self.fails
+
+
+def search(probe, works_at, fails_at, runs=SEARCH_RUNS, resolution=RESOLUTION, limits=None):
+    """Least offset that works, by bisection of a bracket until it is no wider
+    than resolution. probe(offset) gives a figure at most 0 where the cell
+    works and above 0 where it is disturbed. A bracket that holds no crossing
+    is moved toward it, doubling its width each time, but never past limits
+    (lowest, highest), by default one width beyond each end. A search that has
+    no crossing or has not reached the resolution after runs transients fails."""
     if runs < 2:
         raise CharError("a search needs at least two runs")
+    width = works_at - fails_at
+    lowest, highest = limits or (fails_at - width, works_at + width)
+    if not lowest <= fails_at < works_at <= highest:
+        raise CharError(f"bracket ({works_at:.4g}, {fails_at:.4g}) is not inside its limits")
     good, bad = works_at, fails_at
     good_value, bad_value = probe(good), probe(bad)
     used = 2
     while good_value > 0 or bad_value <= 0:
-        if used >= runs:
+        width = good - bad
+        if used >= runs or (good_value > 0 and good >= highest) or (bad_value <= 0 and bad <= lowest):
             where = "disturbed" if good_value > 0 else "works"
             raise CharError(f"bracket holds no crossing: {where} at both ends "
                             f"({good:.4g}, {bad:.4g}) after {used} runs")
-        width = good - bad
         if good_value > 0:
             bad, bad_value = good, good_value
-            good = good + width
+            good = min(good + 2 * width, highest)
             good_value = probe(good)
         else:
             good, good_value = bad, bad_value
-            bad = bad - width
+            bad = max(bad - 2 * width, lowest)
             bad_value = probe(bad)
         used += 1
-    side = None
-    for step in range(runs - used):
-        if step % 2 == 0:
-            share = 0.5
+    while good - bad > resolution:
+        if used >= runs:
+            raise CharError(f"bracket ({good:.4g}, {bad:.4g}) still wider than {resolution:.3g} "
+                            f"after {used} runs")
+        offset = (good + bad) / 2
+        if probe(offset) <= 0:
+            good = offset
         else:
-            # Illinois step on the figures, kept off the ends of the bracket
-            share = -good_value / (bad_value - good_value)
-            share = min(max(share, 0.05), 0.95)
-        offset = good + (bad - good) * share
-        value = probe(offset)
-        if value <= 0:
-            good, good_value = offset, value
-            if side == "good":
-                bad_value /= 2
-            side = "good"
-        else:
-            bad, bad_value = offset, value
-            if side == "bad":
-                good_value /= 2
-            side = "bad"
-    return good
+            bad = offset
+        used += 1
+    return Bracket(good, bad, used)
+
+
+def search_larger(searches, runs=SEARCH_RUNS, resolution=RESOLUTION):
+    """The larger crossing of several searches, each given as (probe, works_at,
+    fails_at). The search with the largest working end runs first; each other
+    probe is then tried once at the failing end found so far, and searched
+    only where it is still disturbed there."""
+    order = sorted(searches, key=lambda item: -item[1])
+    probe, works_at, fails_at = order[0]
+    best = search(probe, works_at, fails_at, runs, resolution)
+    used = best.runs
+    for probe, works_at, fails_at in order[1:]:
+        figure = probe(best.fails)
+        used += 1
+        if figure <= 0:
+            continue
+        # this crossing lies above best.fails, so it can only raise the result
+        known = {best.fails: figure}
+        found = search(lambda offset: known[offset] if offset in known else probe(offset),
+                       max(works_at, best.works), best.fails, runs, resolution)
+        used += found.runs - 1
+        best = Bracket(max(best.works, found.works), max(best.fails, found.fails))
+    return Bracket(best.works, best.fails, used)
 
 
 class Constraints:
@@ -350,6 +382,7 @@ class Constraints:
         self.vdd = bench.vdd
         self.out = self.spec.output.lower()
         self.load = None
+        self.references = {}
 
     def _waves(self, data_level, data_edges, clock_edges):
         waves = self.bench.levels(self.state)
@@ -361,31 +394,54 @@ class Constraints:
         waves[self.spec.clock] = (0, clock_edges)
         return waves
 
-    def _reference(self, waves, y_start, trigger, after, rising, stop):
+    def _reference(self, waves, y_start, trigger, after, rising, stop, key=None):
+        """Delay of the output edge with the data edge far away. A run whose data
+        does not move depends on the clock slew alone and is kept under key."""
+        if key in self.references:
+            return self.references[key]
         sense = "rise" if rising else "fall"
         values = self.bench.run(waves, self.load, y_start, stop, {
             "t50": f"when v({self.out})={0.5 * self.vdd:.6g} {sense}=1 td={after:.6g}"})
         if values["t50"] is None:
             raise CharError(f"{self.spec.name}: {self.pin} gave no reference edge")
+        if key is not None:
+            self.references[key] = values["t50"] - trigger
         return values["t50"] - trigger
 
     def _late(self, waves, y_start, deadline, rising, stop, settle):
         return late(self.bench, waves, self.load, y_start, deadline, rising, stop, settle,
                     f"{self.pin} constraint run")
 
-    def setup_rising(self, clock_slew, data_slew, load):
+    def table_bracket(self, kind, clock_slew, data_slew):
+        """Working and failing ends about an estimate from the delay tables."""
+        data_delay = self.delays["data_rise"](data_slew)
+        clock_delay = self.delays["clock_rise"](clock_slew)
+        ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
+        if kind == "setup_rising":
+            return _bracket(-(0.9 * data_delay + 0.1 * ramp_c),
+                            0.2 * data_delay + 0.05 * ramp_c + 15e-12)
+        if kind == "hold_rising":
+            return _bracket(0.7 * clock_delay + 0.45 * ramp_d,
+                            0.15 * clock_delay + 0.1 * ramp_d + 15e-12)
+        if kind == "setup_falling":
+            return _bracket(0.7 * data_delay + 0.4 * ramp_c, 0.15 * data_delay + 0.1 * ramp_c + 15e-12)
+        if kind == "hold_falling":
+            return _bracket(-(0.4 * data_delay + 0.09 * ramp_c + 0.07 * ramp_d),
+                            0.15 * data_delay + 0.05 * (ramp_c + ramp_d) + 15e-12)
+        raise CharError(f"unknown constraint {kind}")
+
+    def setup_rising(self, clock_slew, data_slew, load, near=None):
         # data falls before CLK rises: Y, held high, must fall on time
         self.load = load
-        data_delay = self.delays["data_rise"](data_slew)
         clock_delay = self.delays["clock_fall"](clock_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
-        works, fails = _bracket(-(0.9 * data_delay + 0.1 * ramp_c),
-                                0.2 * data_delay + 0.05 * ramp_c + 15e-12)
-        clock_at = SETTLE + works + ramp_d + ramp_c / 2
+        start, (lowest, highest) = _start(self.table_bracket("setup_rising", clock_slew, data_slew),
+                                          near)
+        clock_at = SETTLE + max(highest, 0) + ramp_d + ramp_c / 2
         stop = clock_at + ramp_c + 4 * clock_delay + 0.2e-9
         clock = [Edge(clock_at, clock_slew, self.vdd)]
         reference = self._reference(self._waves(0, [], clock), 1, clock_at, clock_at - ramp_c / 2,
-                                    False, stop)
+                                    False, stop, key=("setup_rising", clock_slew))
         deadline = clock_at + reference * (1 + PUSH_OUT)
         settle = clock_at + 3 * reference + ramp_c / 2
 
@@ -393,20 +449,20 @@ class Constraints:
             waves = self._waves(1, [Edge(clock_at - offset, data_slew, 0.0)], clock)
             return self._late(waves, 1, deadline, False, stop, settle)
 
-        return search(probe, works, fails)
+        return search(probe, *start, limits=(lowest, highest))
 
-    def hold_rising(self, clock_slew, data_slew, load):
+    def hold_rising(self, clock_slew, data_slew, load, near=None):
         # data falls after CLK rose: Y must still rise on time
         self.load = load
         clock_delay = self.delays["clock_rise"](clock_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
-        works, fails = _bracket(0.7 * clock_delay + 0.45 * ramp_d,
-                                0.15 * clock_delay + 0.1 * ramp_d + 15e-12)
-        clock_at = SETTLE + max(-fails, 0) + ramp_d + ramp_c / 2
-        stop = clock_at + ramp_c + works + 4 * clock_delay + 0.2e-9
+        start, (lowest, highest) = _start(self.table_bracket("hold_rising", clock_slew, data_slew),
+                                          near)
+        clock_at = SETTLE + max(-lowest, 0) + ramp_d + ramp_c / 2
+        stop = clock_at + ramp_c + max(highest, 0) + ramp_d + 4 * clock_delay + 0.2e-9
         clock = [Edge(clock_at, clock_slew, self.vdd)]
         reference = self._reference(self._waves(1, [], clock), 0, clock_at, clock_at - ramp_c / 2,
-                                    True, stop)
+                                    True, stop, key=("hold_rising", clock_slew))
         deadline = clock_at + reference * (1 + PUSH_OUT)
 
         def probe(offset):
@@ -415,17 +471,18 @@ class Constraints:
             waves = self._waves(1, [Edge(data_at, data_slew, 0.0)], clock)
             return self._late(waves, 0, deadline, True, stop, settle)
 
-        return search(probe, works, fails)
+        return search(probe, *start, limits=(lowest, highest))
 
-    def setup_falling(self, clock_slew, data_slew, load):
+    def setup_falling(self, clock_slew, data_slew, load, near=None):
         # data rises before CLK falls: Y must rise on time and stay high
         self.load = load
         data_delay = self.delays["data_rise"](data_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
-        works, fails = _bracket(0.7 * data_delay + 0.4 * ramp_c,
-                                0.15 * data_delay + 0.1 * ramp_c + 15e-12)
+        table = self.table_bracket("setup_falling", clock_slew, data_slew)
+        start, (lowest, highest) = _start(table, near)
+        works = table[0]
         rise_at = SETTLE + ramp_c / 2
-        fall_at = rise_at + ramp_c + 0.2e-9 + works + ramp_d
+        fall_at = rise_at + ramp_c + 0.2e-9 + max(highest, 0) + ramp_d
         stop = fall_at + ramp_c + 4 * data_delay + 0.3e-9
         clock = [Edge(rise_at, clock_slew, self.vdd), Edge(fall_at, clock_slew, 0.0)]
 
@@ -441,18 +498,18 @@ class Constraints:
             settle = max(fall_at - offset + 3 * reference, fall_at + ramp_c / 2)
             return self._late(waves_at(offset), 0, deadline, True, stop, settle)
 
-        return search(probe, works, fails)
+        return search(probe, *start, limits=(lowest, highest))
 
-    def hold_falling(self, clock_slew, data_slew, load):
+    def hold_falling(self, clock_slew, data_slew, load, near=None):
         # data rises after CLK fell: Y, low, must not move
         self.load = load
         data_delay = self.delays["data_rise"](data_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
-        works, fails = _bracket(-(0.4 * data_delay + 0.09 * ramp_c + 0.07 * ramp_d),
-                                0.15 * data_delay + 0.05 * (ramp_c + ramp_d) + 15e-12)
+        start, (lowest, highest) = _start(self.table_bracket("hold_falling", clock_slew, data_slew),
+                                          near)
         rise_at = SETTLE + ramp_c / 2
-        fall_at = rise_at + ramp_c + 0.2e-9 + (data_delay + 2 * ramp_d)
-        stop = fall_at + works + ramp_d + 4 * data_delay + 0.3e-9
+        fall_at = rise_at + ramp_c + 0.2e-9 + max(-lowest, data_delay + 2 * ramp_d)
+        stop = fall_at + max(highest, 0) + ramp_d + 4 * data_delay + 0.3e-9
         clock = [Edge(rise_at, clock_slew, self.vdd), Edge(fall_at, clock_slew, 0.0)]
 
         def probe(offset):
@@ -465,7 +522,7 @@ class Constraints:
                 raise CharError(f"{self.spec.name}: {self.pin} hold run gave no level")
             return values["peak"] / self.vdd - GLITCH
 
-        return search(probe, works, fails)
+        return search(probe, *start, limits=(lowest, highest))
 
 
 def late(bench, waves, load, y_start, deadline, rising, stop, settle, what):
@@ -490,6 +547,21 @@ def late(bench, waves, load, y_start, deadline, rising, stop, settle, what):
 def _bracket(estimate, half):
     """Working and failing ends around an estimate made from the delay tables."""
     return estimate + half, estimate - half
+
+
+def _start(bracket, near):
+    """First bracket and limits of a search. The limits reach one width past
+    the bracket from the delay tables on either side; the first bracket is
+    that one, or one about a predicted crossing, given as (crossing, half
+    width), kept inside them."""
+    works, fails = bracket
+    width = works - fails
+    lowest, highest = fails - width, works + width
+    if near is None:
+        return (works, fails), (lowest, highest)
+    crossing, half = near
+    centre = min(max(crossing, lowest + half), highest - half)
+    return (centre + half, centre - half), (lowest, highest)
 
 
 # ---------------------------------------------------------------------------

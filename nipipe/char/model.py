@@ -92,6 +92,9 @@ class CellModel:
     latch: dict | None = None       # {"enable": "CLK", "data_in": "A1|A2"}
     ff: dict | None = None          # {"clocked_on": "CLK", "next_state": "D"}
     transients: int = 0
+    brackets: list = field(default_factory=list)    # (pin, related, "type/table", row, column, Bracket)
+    pin_transients: dict = field(default_factory=dict)   # transients spent on each data pin
+    rise_candidates: int = 0        # transients of the search for the slowest true state
 
     @property
     def library(self):

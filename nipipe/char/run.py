@@ -11,7 +11,7 @@ from pathlib import Path
 
 from nipipe.char import cells as cellspec
 from nipipe.char.flop import Flop
-from nipipe.char.measure import CharError, Bench, Constraints, pick_worst, table
+from nipipe.char.measure import NEAR, Bracket, CharError, Bench, Constraints, pick_worst, table
 from nipipe.char.model import SHORT, CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin, Table
 from nipipe.char.spice import Session
 from nipipe.views import macro as lefmacro
@@ -71,7 +71,20 @@ def characterise(cell, corner_name, root=ROOT, log=None):
         else:
             _flipflop(bench, spec, model, log)
         model.transients = session.transients
+        model.brackets = [(pin, spec.clock, entry, row, column, bracket)
+                          for pin, entry, row, column, bracket in bench.brackets]
+    _write_brackets(model, folder / "brackets.csv")
     return model
+
+
+def _write_brackets(model, path):
+    """The last bracket of every constraint search, beside the session's deck."""
+    lines = ["cell,corner,pin,related,timing_type,table,row,column,works,fails,runs"]
+    for pin, related, entry, row, column, bracket in model.brackets:
+        kind, table_name = entry.split("/")
+        lines.append(f"{model.name},{model.corner.name},{pin},{related},{kind},{table_name},{row},"
+                     f"{column},{bracket.works * 1e9:.6f},{bracket.fails * 1e9:.6f},{bracket.runs}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def _area(root, cell):
@@ -83,14 +96,21 @@ def _area(root, cell):
 
 
 def _leakage(bench, spec, model, clock_states):
+    cases = [(state, clock) for state in spec.states() for clock in clock_states]
+    # States with X discharged go last, so the guess of X changes once and
+    # the deck is reloaded once; the Liberty keeps the order of the states.
+    order = sorted(range(len(cases)), key=lambda index: cases[index][1] == 1
+                   and spec.clock is not None and spec.value(cases[index][0]))
+    watts = {}
+    for index in order:
+        state, clock = cases[index]
+        watts[index] = bench.leakage(state, clock == 1)
     items = []
-    for state in spec.states():
-        for clock in clock_states:
-            full = dict(state)
-            if spec.clock:
-                full = {**state, spec.clock: clock}
-            watts = bench.leakage(state, clock == 1)
-            items.append(Leakage(cellspec.when(full), round(watts * 1e9, 6)))
+    for index, (state, clock) in enumerate(cases):
+        full = dict(state)
+        if spec.clock:
+            full = {**state, spec.clock: clock}
+        items.append(Leakage(cellspec.when(full), round(watts[index] * 1e9, 6)))
     model.leakage = items
     bench.leak_watts = sum(item.value for item in items) / len(items) * 1e-9
 
@@ -177,7 +197,7 @@ def _domino(bench, spec, model, log):
     probe_load = 5e-15
     clock = spec.clock
     states = spec.states()
-    high = [state for state in states if spec.value(state)]
+    high = spec.least_true_states()
     low = [state for state in states if not spec.value(state)]
 
     # slowest side states at the middle slew
@@ -189,12 +209,16 @@ def _domino(bench, spec, model, log):
     fall_state = _worst(low, lambda s: delay_of(bench.clock_point(s, False, middle, probe_load,
                                                                     _guess(middle, probe_load),
                                                                     before=rise_state)))
+    # transients that each data pin costs, for the projection of wider cells
+    spent = dict.fromkeys(spec.data, 0)
     data_states = {}
     for pin in spec.data:
+        begin = bench.transients
         data_states[pin] = _worst(
             spec.side_states(pin),
             lambda s: delay_of(bench.data_point(pin, s, middle, probe_load,
                                                 _guess(middle, probe_load), middle)))
+        spent[pin] += bench.transients - begin
     log(f"side states: rise {rise_state}, fall {fall_state}")
 
     # max_capacitance from the clock edges at the largest slew
@@ -223,10 +247,12 @@ def _domino(bench, spec, model, log):
     # data arcs
     data_tables = {}
     for pin in spec.data:
+        begin = bench.transients
         state = data_states[pin]
         delay, transition, energy = _grid(
             bench, lambda s, c: bench.data_point(pin, state, s, c, _guess(s, c), middle),
             slews, loads)
+        spent[pin] += bench.transients - begin
         data_tables[pin] = table(slews, loads, delay)
         model.arcs.append(Arc(spec.output, pin, "combinational", "positive_unate",
                               {"cell_rise": data_tables[pin],
@@ -238,7 +264,9 @@ def _domino(bench, spec, model, log):
     clock_tables = model.arcs[0].tables
     constraint_slews = [slews[i] for i in cellspec.CONSTRAINT_SLEWS]
     load = CONSTRAINT_LOAD
+    found = {}
     for pin in spec.data:
+        begin = bench.transients
         delays = {
             "clock_rise": _lookup(clock_tables["cell_rise"], load * 1e12),
             "clock_fall": _lookup(clock_tables["cell_fall"], load * 1e12),
@@ -258,15 +286,20 @@ def _domino(bench, spec, model, log):
                             ("setup_falling", "rise_constraint"),
                             ("hold_falling", "rise_constraint")):
             values = []
-            for clock_slew in constraint_slews:
+            for row_index, clock_slew in enumerate(constraint_slews):
                 row = []
-                for data_slew in constraint_slews:
-                    found = getattr(races, kind)(clock_slew * 1e-9, data_slew * 1e-9, load)
-                    row.append(_limit(found))
+                for column, data_slew in enumerate(constraint_slews):
+                    point = (kind, row_index, column)
+                    bracket = getattr(races, kind)(clock_slew * 1e-9, data_slew * 1e-9, load,
+                                                   near=_predict(found, pin, point))
+                    found[pin, point] = bracket
+                    bench.brackets.append((pin, f"{kind}/{sense}", row_index, column, bracket))
+                    row.append(_limit(bracket.works))
                 values.append(row)
             model.constraints.append(Constraint(
                 pin, clock, kind, {sense: table(constraint_slews, constraint_slews, values)},
                 when=hold_when if kind.startswith("hold") else None))
+        spent[pin] += bench.transients - begin
     log(f"constraints done, {bench.transients} transients")
 
     # pins; data pins move in precharge, with the rails low and their complements high
@@ -280,11 +313,31 @@ def _domino(bench, spec, model, log):
             continue
         side = {name: value for name, value in resting.items()
                 if name not in (pin, spec.partner(pin))}
+        begin = bench.transients
         charge = bench.pin_charge(pin, side, slews[1] * 1e-9)
+        spent[pin] += bench.transients - begin
         model.pins.append(_input(pin, charge))
     model.pins.append(Pin(spec.output, "output", function="IQ",
                           max_capacitance=round(max_cap * 1e12, 6), max_transition=slews[-1]))
     model.latch = {"enable": clock, "data_in": spec.function}
+    model.pin_transients = spent
+    model.rise_candidates = len(high)
+
+
+def _predict(found, pin, point):
+    """(crossing, half width) of a constraint point from the pins searched
+    before: the last one's crossing there, moved by the difference of both
+    pins at the first point of the table; None for the first pin, whose
+    searches start from the delay tables."""
+    earlier = [other for other, at in found if at == point and other != pin]
+    if not earlier:
+        return None
+    other = earlier[-1]
+    first = (point[0], 0, 0)
+    shift = 0.0
+    if (pin, first) in found and (other, first) in found:
+        shift = found[pin, first].works - found[other, first].works
+    return found[other, point].works + shift, NEAR
 
 
 def _clock_pin(bench, spec, rise_state, fall_state, slews):
@@ -324,6 +377,8 @@ def _flipflop(bench, spec, model, log):
     # the slowest clock edge at which both levels are still stored ends the tables
     probe_load = 5e-15
     works, fails = flop.slew_limit(probe_load)
+    # the working end is the lower slew here
+    bench.brackets.append((clock, "max_transition/slew", 0, 0, Bracket(works, fails)))
     limit = _round_down(works * 1e9)
     log(f"clock slew: stores at {works * 1e9:.3f} ns, fails at {fails * 1e9:.3f} ns, "
         f"max_transition {limit} ns")
@@ -358,9 +413,13 @@ def _flipflop(bench, spec, model, log):
     clock_slews = [slews[i] for i in cellspec.FLOP_CONSTRAINT_CLOCK]
     widths = {}
     for high, name in ((True, "rise_constraint"), (False, "fall_constraint")):
-        widths[name] = Table(clock_slews, [], [
-            _limit(flop.pulse(high, slew * 1e-9, load, {new: delays[new](slew * 1e-9) for new in (0, 1)}))
-            for slew in clock_slews])
+        entries = []
+        for row_index, slew in enumerate(clock_slews):
+            bracket = flop.pulse(high, slew * 1e-9, load,
+                                 {new: delays[new](slew * 1e-9) for new in (0, 1)})
+            bench.brackets.append((clock, f"min_pulse_width/{name}", row_index, 0, bracket))
+            entries.append(_limit(bracket.works))
+        widths[name] = Table(clock_slews, [], entries)
     model.constraints.append(Constraint(clock, clock, "min_pulse_width", widths))
 
     data_slews = [cellspec.SLEWS[i] for i in cellspec.CONSTRAINT_SLEWS]
@@ -371,10 +430,14 @@ def _flipflop(bench, spec, model, log):
             if kind == "hold_rising":
                 value = 1 - value
             values = []
-            for clock_slew in clock_slews:
+            for row_index, clock_slew in enumerate(clock_slews):
                 at = {new: delays[new](clock_slew * 1e-9) for new in (0, 1)}
-                values.append([_limit(race(value, clock_slew * 1e-9, data_slew * 1e-9, load, at))
-                               for data_slew in data_slews])
+                row = []
+                for column, data_slew in enumerate(data_slews):
+                    bracket = race(value, clock_slew * 1e-9, data_slew * 1e-9, load, at)
+                    bench.brackets.append((data, f"{kind}/{name}", row_index, column, bracket))
+                    row.append(_limit(bracket.works))
+                values.append(row)
             constraint_tables[name] = table(clock_slews, data_slews, values)
         model.constraints.append(Constraint(data, clock, kind, constraint_tables))
     log(f"constraints done, {bench.transients} transients")

@@ -12,6 +12,17 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 DONE = "@@done"
 NUMBER = re.compile(r"^@@(\S+)\s+(\S+)\s*$")
 SLOT_NAMES = "abcd"
+
+# Tolerances of every run. The default chgtol of 1e-14 C is far above the
+# femtocoulombs of a cell's nodes and leaves the step control loose, so it is
+# set near the charge of a small node. trtol=2 in place of 7 keeps the 20 to
+# 80% points of a slow output within 1 ps, which linear interpolation
+# between the time points would otherwise miss.
+OPTIONS = ".options reltol=1e-4 chgtol=1e-17 trtol=2"
+
+# largest time step, and the share of a long window that may be used instead
+MAX_STEP = 30e-12
+WINDOW_STEPS = 200
 ABORTED = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "singular matrix",
            "no such vector", "unknown subckt", "could not find a valid modelname")
 
@@ -96,9 +107,10 @@ def _number(text):
 # Session
 # ---------------------------------------------------------------------------
 class Session:
-    """One ngspice process in pipe mode. Every input pin is a two-edge PWL source
-    whose levels and times are parameters, so each transient is alterparam,
-    reset and tran on a deck that was read once."""
+    """One ngspice process in pipe mode on a deck that is read once. The input
+    edges and the output loads are changed in place with alter. The start
+    levels (.ic and .nodeset) are deck parameters, and only a change of one of
+    them costs alterparam and reset."""
 
     def __init__(self, cell, netlist, corner, inputs, outputs, folder, ngspice="ngspice",
                  internal=(), output_guess=False, slots=2, hold_internal=False):
@@ -115,6 +127,8 @@ class Session:
         self.folder = Path(folder)
         self.transients = 0
         self.params = {}
+        self.deck_params = set()
+        self.live = {}
         self._serial = 0
         ports = read_netlist(netlist, cell)
         unknown = [name for name in ports if name not in SUPPLIES and name not in self.inputs
@@ -140,26 +154,25 @@ class Session:
         lines.append(f".param vdd={self.corner.vdd}")
         for pin in self.inputs:
             name = pin.lower()
-            values = {"v0": 0}
-            points = [f"0 {{{name}_v0}}"]
-            previous = "v0"
+            self.params[f"{name}_v0"] = 0
             for number, slot in enumerate(SLOT_NAMES[:self.slots], start=1):
-                values.update({f"t{slot}": number * 1e-6, f"r{slot}": 1e-11, f"v{slot}": 0})
-                points.append(f"{{{name}_t{slot}}} {{{name}_{previous}}} "
-                              f"{{{name}_t{slot}+{name}_r{slot}}} {{{name}_v{slot}}}")
-                previous = f"v{slot}"
-            self.params.update({f"{name}_{key}": value for key, value in values.items()})
-            lines.append(".param " + " ".join(f"{name}_{key}={value}" for key, value in values.items()))
-            lines.append(f"v_{name} {name} 0 PWL({' '.join(points)})")
+                self.params.update({f"{name}_t{slot}": number * 1e-6, f"{name}_r{slot}": 1e-11,
+                                    f"{name}_v{slot}": 0})
+            lines.append(f"v_{name} {name} 0 PWL({self._points(pin)})")
+            self.live[f"v_{name}"] = self._points(pin)
         lines.append("vdd vdd 0 {vdd}")
         nodes = [SUPPLIES.get(port, port.lower()) for port in ports]
         lines.append(f"xdut {' '.join(nodes)} {self.cell}")
+        saved = ["i(vdd)"] + [f"i(v_{pin.lower()})" for pin in self.inputs]
         for pin in self.outputs:
             name = pin.lower()
             self.params.update({f"{name}_cl": 1e-15, f"{name}_ic": 0})
-            lines.append(f".param {name}_cl=1e-15 {name}_ic=0")
-            lines.append(f"c_{name} {name} 0 {{{name}_cl}}")
+            self.deck_params.add(f"{name}_ic")
+            lines.append(f".param {name}_ic=0")
+            lines.append(f"c_{name} {name} 0 1e-15")
+            self.live[f"c_{name}"] = "1e-15"
             lines.append(f".ic v({name})={{{name}_ic}}")
+            saved.append(f"v({name})")
             # a stored output, which the operating point must find at its held level
             if self.output_guess:
                 lines.append(f".nodeset v({name})={{{name}_ic}}")
@@ -167,15 +180,32 @@ class Session:
         for node in self.internal:
             name = node.lower()
             self.params[f"{name}_guess"] = 0
+            self.deck_params.add(f"{name}_guess")
             lines.append(f".param {name}_guess=0")
             lines.append(f".nodeset v(xdut.{name})={{{name}_guess}}")
+            saved.append(f"v(xdut.{name})")
             # a node that may float in a held state starts each transient at its level
             if self.hold_internal:
                 lines.append(f".ic v(xdut.{name})={{{name}_guess}}")
+        # only the vectors that the measures read are kept
+        lines.append(".save " + " ".join(saved))
         lines.append(f".temp {self.corner.temp}")
-        lines.append(".options reltol=1e-4")
+        lines.append(OPTIONS)
         lines.append(".end")
         return "\n".join(lines) + "\n"
+
+    def _points(self, pin):
+        """Time and level pairs of the PWL source of pin, from its parameters."""
+        name = pin.lower()
+        values = self.params
+        points = [0.0, values[f"{name}_v0"]]
+        previous = values[f"{name}_v0"]
+        for slot in SLOT_NAMES[:self.slots]:
+            start = values[f"{name}_t{slot}"]
+            level = values[f"{name}_v{slot}"]
+            points += [start, previous, start + values[f"{name}_r{slot}"], level]
+            previous = level
+        return " ".join(f"{value:.12g}" for value in points)
 
     # -----------------------------------------------------------------------
     # Pipe
@@ -222,7 +252,7 @@ class Session:
         list of vectors; None where ngspice printed none."""
         vectors = [vector] if isinstance(vector, str) else list(vector)
         lines = self._alter(params)
-        lines += ["reset", "op"]
+        lines.append("op")
         lines += [f"echo @@value{number} $&{name}" for number, name in enumerate(vectors)]
         lines.append("destroy all")
         output = self.command(lines)
@@ -239,25 +269,46 @@ class Session:
         return values[vector] if isinstance(vector, str) else values
 
     def _alter(self, params):
+        """Commands that bring the deck to params: alterparam and reset where a
+        start level changes, then alter for every source or load that differs
+        from what the simulator holds, since a reset reloads the deck's own."""
         lines = []
         for key, value in params.items():
             if key not in self.params:
                 raise CharError(f"unknown parameter {key}")
             if self.params[key] != value:
-                lines.append(f"alterparam {key}={value:.9g}")
                 self.params[key] = value
+                if key in self.deck_params:
+                    lines.append(f"alterparam {key}={value:.9g}")
+        if lines:
+            lines.append("reset")
+            self.live = {}
+        for pin in self.inputs:
+            source = f"v_{pin.lower()}"
+            points = self._points(pin)
+            if self.live.get(source) != points:
+                lines.append(f"alter @{source}[pwl] = [ {points} ]")
+                self.live[source] = points
+        for pin in self.outputs:
+            load = f"c_{pin.lower()}"
+            value = f"{self.params[f'{pin.lower()}_cl']:.9g}"
+            if self.live.get(load) != value:
+                lines.append(f"alter {load} = {value}")
+                self.live[load] = value
         return lines
 
     # -----------------------------------------------------------------------
     # One transient
     # -----------------------------------------------------------------------
-    def transient(self, params, stop, measures, step=1e-12):
+    def transient(self, params, stop, measures, step=None):
         """Sets the parameters, runs one transient to `stop` and returns each
-        measure by name, None where it found nothing."""
+        measure by name, None where it found nothing. The step is the largest
+        that ngspice may take, by default MAX_STEP or a share of a long window."""
         self._serial += 1
         lines = self._alter(params)
+        step = step or max(MAX_STEP, stop / WINDOW_STEPS)
         # run a little past stop, so no measure or source corner sits on the last point
-        lines += ["reset", f"tran {step:.3g} {stop + 4 * step:.6g}"]
+        lines.append(f"tran {step:.3g} {stop + 4 * step:.6g}")
         names = {}
         for name, text in measures.items():
             variable = f"m{self._serial}_{name}".lower()

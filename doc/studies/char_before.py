@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# char_before.py  Constraint brackets of the characteriser before its speed-up
+# ---------------------------------------------------------------------------
+# Exports nipipe/ of commit 7485c21 (the last commit with the per-transient
+# reset and the 1 ps time step) and runs its characteriser on build/extracted
+# with every search logged. It writes the Liberty files, the working and
+# failing end of every stated constraint (and of the clock slew limit of a
+# flip-flop, whose working end is the lower slew) and the SHA-256 of each
+# extracted netlist to tests/cases/char_before/, and says whether each
+# Liberty file equals the one committed at that commit.
+#
+#     .venv/bin/python doc/studies/char_before.py [--jobs N]
+import argparse
+import csv
+import hashlib
+import io
+import math
+import os
+import subprocess
+import sys
+import tarfile
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+COMMIT = "7485c21"
+CELLS = ["npp_clkinv_2", "npp_dor4_1", "npp_dp_1", "npp_dg_1", "npp_tspcdff_1"]
+CORNERS = ["ss_075C_1v80", "tt_025C_1v80", "ff_000C_1v80"]
+OUT = ROOT / "tests" / "cases" / "char_before"
+FIELDS = ["cell", "corner", "pin", "related", "timing_type", "table", "row", "column", "works",
+          "fails"]
+
+
+# ---------------------------------------------------------------------------
+# One session of the old characteriser
+# ---------------------------------------------------------------------------
+def _session(source, cell, corner):
+    sys.path.insert(0, source)
+    from nipipe.char import flop, liberty, measure, run
+
+    searches = []
+    original = measure.search
+
+    def logged(probe, works_at, fails_at, runs=measure.SEARCH_RUNS):
+        calls = []
+
+        def recorded(offset):
+            value = probe(offset)
+            calls.append((offset, value))
+            return value
+
+        works = original(recorded, works_at, fails_at, runs)
+        failing = [offset for offset, value in calls if value > 0 and offset < works]
+        searches.append((works, max(failing)))
+        return works
+
+    measure.search = logged
+    flop.search = logged
+    model = run.characterise(cell, corner, ROOT)
+    folder = Path(tempfile.mkdtemp(prefix="char_before_"))
+    target = folder / corner / f"{cell}.lib"
+    target.parent.mkdir(parents=True)
+    liberty.write(model, target)
+    return target.read_text(), _brackets(model, searches), model.transients
+
+
+def _brackets(model, searches):
+    """Pairs the logged searches with the constraint entries, in the order in
+    which the characteriser ran them; where an entry is the larger of two
+    searches, its bracket is the larger of both ends."""
+    rows = []
+    queue = list(searches)
+    kind = "ff" if model.ff else "domino"
+    if kind == "ff":
+        # the clock slew limit runs first, two searches on log slew, and the
+        # lower working slew of the two is stated
+        slews = [(math.exp(-works), math.exp(-fails)) for works, fails in queue[:2]]
+        stores, fails = min(slews)
+        rows.append({"cell": model.name, "corner": model.corner.name, "pin": "CLK",
+                     "related": "CLK", "timing_type": "max_transition", "table": "slew",
+                     "row": 0, "column": 0, "works": f"{stores * 1e9:.6f}",
+                     "fails": f"{fails * 1e9:.6f}"})
+        queue = queue[2:]
+    for constraint in model.constraints:
+        for name, table in constraint.tables.items():
+            shape = [(i, j) for i in range(len(table.index_1))
+                     for j in range(max(1, len(table.index_2)))]
+            per_entry = 1 if kind == "domino" else 2
+            for i, j in shape:
+                taken, queue = queue[:per_entry], queue[per_entry:]
+                works = max(item[0] for item in taken)
+                fails = max(item[1] for item in taken)
+                rows.append({"cell": model.name, "corner": model.corner.name, "pin": constraint.pin,
+                             "related": constraint.related, "timing_type": constraint.timing_type,
+                             "table": name, "row": i, "column": j,
+                             "works": f"{works * 1e9:.6f}", "fails": f"{fails * 1e9:.6f}"})
+    if queue:
+        raise SystemExit(f"{model.name}: {len(queue)} searches not matched to an entry")
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args()
+    source = tempfile.mkdtemp(prefix="nipipe_before_")
+    archive = subprocess.run(["git", "archive", COMMIT, "nipipe"], cwd=ROOT, check=True,
+                             capture_output=True).stdout
+    tarfile.open(fileobj=io.BytesIO(archive)).extractall(source)
+
+    work = [(cell, corner) for corner in CORNERS for cell in CELLS]
+    rows = []
+    header = f"generated by doc/studies/char_before.py with the characteriser of {COMMIT}"
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {key: pool.submit(_session, source, *key) for key in work}
+        for (cell, corner), future in futures.items():
+            text, brackets, transients = future.result()
+            committed = subprocess.run(["git", "show", f"{COMMIT}:lib/{corner}/{cell}.lib"], cwd=ROOT,
+                                       capture_output=True, text=True).stdout
+            print(f"{cell} {corner}: {transients} transients, {len(brackets)} brackets, "
+                  f"Liberty {'equal to' if text == committed else 'not equal to'} lib/ of {COMMIT}")
+            target = OUT / corner / f"{cell}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+            rows += brackets
+
+    with (OUT / "brackets.csv").open("w", newline="") as stream:
+        stream.write(f"# {header}\n")
+        writer = csv.DictWriter(stream, FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    lines = [f"# {header}: SHA-256 of the extracted netlists it read"]
+    for cell in CELLS:
+        digest = hashlib.sha256((ROOT / "build" / "extracted" / f"{cell}.spice").read_bytes())
+        lines.append(f"{cell} {digest.hexdigest()}")
+    (OUT / "netlists.sha256").write_text("\n".join(lines) + "\n")
+    print(f"{len(rows)} brackets -> {(OUT / 'brackets.csv').relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
