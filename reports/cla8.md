@@ -1,26 +1,26 @@
 # cla8 routed block
 
-cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at ec3662d", and signoff's verdict on that run is SIGNOFF OPEN.
+cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it", and signoff's verdict on that run is SIGNOFF OPEN.
 
 ## 1. Floorplan and utilisation
 
-Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Quantity | Source | Value |
 |---|---|---|
 | Core utilisation requested | CORE_UTILIZATION | 70 % |
 | Placement density requested | PLACE_DENSITY | 0.85 |
-| Utilisation, the reported figure | utilisation_pct | 78.41 % |
-| Logic cell area over core area | cell_area_um2 / core_area_um2 | 72.99 % |
-| Die area | die_area_um2 | 7861.48 um2 |
-| Core area | core_area_um2 | 6240.36 um2 |
-| Core width | core_width_um | 80.50 um |
+| Utilisation, the reported figure | utilisation_pct | 78.92 % |
+| Logic cell area over core area | cell_area_um2 / core_area_um2 | 73.53 % |
+| Die area | die_area_um2 | 7955.75 um2 |
+| Core area | core_area_um2 | 6276.02 um2 |
+| Core width | core_width_um | 80.96 um |
 | Core height | core_height_um | 77.52 um |
-| Logic cell area | cell_area_um2 | 4554.99 um2 |
+| Logic cell area | cell_area_um2 | 4615.05 um2 |
 
 The reported utilisation is signoff's utilisation_pct, not the CORE_UTILIZATION request. The flow sizes the core from the netlist's cell area before the core is snapped to whole rows and sites and before the taps are placed, while utilisation_pct counts the cells and the taps over the core that was built.
 
-Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Check | State | Detail |
 |---|---|---|
@@ -29,22 +29,22 @@ Table 2 gives signoff's state of the floorplan checks in the run "nipipe block c
 
 ## 2. Routing
 
-Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at ec3662d" as signoff reports them.
+Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" as signoff reports them.
 
 | Quantity | Figure | Value |
 |---|---|---|
 | Detailed-route violations | router_violations | 0 |
-| Wire length, all layers | wire_length_um | 4483.6 um |
+| Wire length, all layers | wire_length_um | 4451.9 um |
 | Wire length, li1 | wire_length_li1_um | 0.0 um |
-| Wire length, met1 | wire_length_met1_um | 2409.5 um |
-| Wire length, met2 | wire_length_met2_um | 1940.5 um |
-| Wire length, met3 | wire_length_met3_um | 133.6 um |
+| Wire length, met1 | wire_length_met1_um | 2296.5 um |
+| Wire length, met2 | wire_length_met2_um | 2014.9 um |
+| Wire length, met3 | wire_length_met3_um | 140.5 um |
 | Wire length, met4 | wire_length_met4_um | 0.0 um |
 | Wire length, met5 | wire_length_met5_um | 0.0 um |
-| Vias | vias | 1816 |
+| Vias | vias | 1858 |
 | DRC violations | drc_violations | 0 |
 
-Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Check | State | Detail |
 |---|---|---|
@@ -55,23 +55,23 @@ Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the
 
 ## 3. Cells
 
-Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at ec3662d" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
+Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
 
 | Cell | Kind | Routed | Netlist |
 |---|---|---|---|
-| npp_clkinv_2 | logic | 134 | 134 |
+| npp_clkinv_2 | logic | 142 | 142 |
 | npp_dg_1 | logic | 8 | 8 |
 | npp_dor4_1 | logic | 113 | 113 |
 | npp_dp_1 | logic | 15 | 15 |
 | npp_tspcdff_1 | logic | 25 | 25 |
-| All logic | logic | 295 | 295 |
+| All logic | logic | 303 | 303 |
 | npp_tap_1 | tap | 90 | added by the flow |
-| npp_fill_1 | fill | 100 | added by the flow |
-| npp_fill_2 | fill | 309 | added by the flow |
+| npp_fill_1 | fill | 99 | added by the flow |
+| npp_fill_2 | fill | 303 | added by the flow |
 
-The routed block holds the generated netlist's logic instances, master by master. The DEF holds 794 components in all, and signoff counts 295 placed cells (placed_cells).
+The routed block holds the generated netlist's logic instances, master by master. The DEF holds 795 components in all, and signoff counts 303 placed cells (placed_cells).
 
-Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Check | State | Detail |
 |---|---|---|
@@ -79,33 +79,33 @@ Table 6 gives signoff's state of the frozen netlist check in the run "nipipe blo
 
 ## 4. Timing
 
-Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at ec3662d" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
+Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
 
 | Mode | Corner | Setup slack (ns) | Setup | Hold slack (ns) | Hold |
 |---|---|---|---|---|---|
-| func | ss_075C_1v80 | -0.046 | open | 0.118 | passed |
-| func | tt_025C_1v80 | 0.000 | passed | 0.093 | passed |
-| func | ff_000C_1v80 | 0.000 | passed | 0.070 | passed |
+| func | ss_075C_1v80 | -0.007 | open | 0.075 | passed |
+| func | tt_025C_1v80 | 0.000 | passed | 0.061 | passed |
+| func | ff_000C_1v80 | 0.000 | passed | 0.048 | passed |
 
-Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Quantity | Figure | Value |
 |---|---|---|
-| Clock slew | clock_slew_ps | 145.7 ps |
-| Clock skew | clock_skew_ns | 0.058 ns |
-| Port clock skew | port_skew_ns | 0.037 ns |
-| Power | power_mw | 13.77 mW |
+| Clock slew | clock_slew_ps | 141.7 ps |
+| Clock skew | clock_skew_ns | 0.099 ns |
+| Port clock skew | port_skew_ns | 0.040 ns |
+| Power | power_mw | 13.99 mW |
 
-Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at ec3662d".
+Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
 
 | Check | State | Detail |
 |---|---|---|
-| slack | open | setup/func/ss_075C_1v80: pending, setup at ss_075C_1v80 misses by 0.046 ns on the routed block (B\[7\] through its port inverter to reg_b_7/D, half a cycle from the input delay to the CLKB edge; 16 of 553 endpoints miss, 0.318 ns in all), as runs/signoff.csv records for nipipe block cla8 --util 0.70; tt and ff meet setup, and hold is met at all three corners |
+| slack | open | setup/func/ss_075C_1v80: pending, setup at ss_075C_1v80 misses by 0.0075 ns on the routed block (B\[4\] through its port inverter to reg_b_4/D, half a cycle from the input delay to the CLKB edge; 2 of 553 endpoints miss, 0.0137 ns in all), as runs/signoff.csv records for nipipe block cla8 --util 0.70 at be07442 on the Liberty of the faster characteriser; tt and ff meet setup, and hold is met at all three corners |
 | clocks | passed | 5 items passed |
 | electrical | passed | 7 items passed |
 
 ## 5. Layout
 
-Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at ec3662d", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
+Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
 
-![Routed cla8, run "nipipe block cla8 --util 0.70 at ec3662d"](../doc/pictures/cla8.png)
+![Routed cla8, run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it"](../doc/pictures/cla8.png)
