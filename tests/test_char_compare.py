@@ -115,9 +115,9 @@ def test_an_energy_near_zero_is_held_to_its_table():
     assert len(failed(findings_of(model, changed))) == 1
 
 
-@pytest.mark.parametrize("shift, passes", [(0.0, True), (0.002 + 0.00099, True), (0.002 + 0.00101, False),
-                                           (-0.002 - 0.00101, False)])
-def test_constraint_brackets_must_meet_within_the_noise(shift, passes):
+@pytest.mark.parametrize("shift, passes", [(0.0, True), (0.002 + 0.00199, True), (0.002 + 0.00201, False),
+                                           (-0.002 - 0.00201, False)])
+def test_constraint_brackets_must_meet_within_the_resolution(shift, passes):
     # both brackets are 2 ps wide, so a shift of 2 ps leaves them touching
     model = sample_model()
     changed = copy.deepcopy(model)
@@ -244,11 +244,11 @@ def slew_brackets(model, works, fails):
 
 @pytest.mark.parametrize("works, fails, passes", [
     (7.05, 7.15, True),
-    # the later bracket starts just inside and just past the noise above the earlier one
-    (7.15 + 0.00099, 7.3, True),
-    (7.15 + 0.00101, 7.3, False),
+    # the later bracket starts just inside and just past 1% of 7.068 ns above the earlier one
+    (7.15 + 0.0706, 7.3, True),
+    (7.15 + 0.0708, 7.3, False),
 ])
-def test_slew_limit_brackets_must_meet_within_the_noise(works, fails, passes):
+def test_slew_limit_brackets_must_meet_within_the_resolution(works, fails, passes):
     model = flop_model()
     before = slew_brackets(model, 7.068, 7.15)
     after = slew_brackets(model, works, fails)

@@ -93,7 +93,7 @@ library ("npp_clkinv_2__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.170244;
+      max_capacitance : 0.170243;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -108,10 +108,10 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.016609, 0.025607, 0.048162, 0.111963, 0.290855", \
-            "0.016419, 0.024942, 0.04749, 0.111583, 0.290697", \
-            "0.017711, 0.025683, 0.047535, 0.111284, 0.290468", \
-            "0.021732, 0.028997, 0.049862, 0.112309, 0.290719", \
+            "0.016604, 0.025607, 0.04816, 0.111969, 0.290855", \
+            "0.016419, 0.024942, 0.047488, 0.111582, 0.290697", \
+            "0.017711, 0.025683, 0.047534, 0.111277, 0.290468", \
+            "0.021732, 0.028997, 0.049861, 0.112309, 0.290719", \
             "0.029361, 0.035685, 0.055376, 0.116097, 0.292611" \
           );
         }
@@ -123,11 +123,11 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "-0.007036, -0.014742, -0.036426, -0.099786, -0.278581", \
-            "-0.00791, -0.015589, -0.036938, -0.100009, -0.278663", \
-            "-0.007651, -0.015989, -0.037536, -0.100402, -0.27883", \
-            "-0.004253, -0.014261, -0.037234, -0.100611, -0.279022", \
-            "0.003174, -0.008498, -0.03436, -0.099767, -0.278845" \
+            "-0.007036, -0.014743, -0.036426, -0.099786, -0.278581", \
+            "-0.007913, -0.01559, -0.036936, -0.100007, -0.278663", \
+            "-0.007649, -0.015989, -0.037538, -0.1004, -0.27883", \
+            "-0.004256, -0.014258, -0.037232, -0.100612, -0.279022", \
+            "0.003175, -0.008498, -0.03436, -0.099767, -0.278845" \
           );
         }
       }
@@ -143,11 +143,11 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.015917, 0.028567, 0.060257, 0.150106, 0.402163", \
-            "0.025341, 0.038828, 0.07047, 0.160532, 0.412751", \
-            "0.037382, 0.060817, 0.099997, 0.189079, 0.441296", \
-            "0.052594, 0.086837, 0.148246, 0.256819, 0.506849", \
-            "0.071047, 0.11442, 0.196707, 0.350062, 0.61921" \
+            "0.015906, 0.028494, 0.060421, 0.15018, 0.402163", \
+            "0.025355, 0.038819, 0.070404, 0.160625, 0.412751", \
+            "0.037378, 0.060818, 0.099998, 0.189276, 0.441296", \
+            "0.052579, 0.086823, 0.148261, 0.256817, 0.506849", \
+            "0.071048, 0.114413, 0.196706, 0.350062, 0.61921" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -158,11 +158,11 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.011689, 0.018932, 0.037248, 0.089325, 0.235201", \
-            "0.018308, 0.028671, 0.047496, 0.099608, 0.245709", \
-            "0.023861, 0.041953, 0.07224, 0.127978, 0.273923", \
-            "0.025502, 0.053157, 0.100626, 0.185261, 0.338073", \
-            "0.01998, 0.05773, 0.123378, 0.242568, 0.444096" \
+            "0.011692, 0.018927, 0.037187, 0.089333, 0.235201", \
+            "0.018315, 0.028662, 0.04748, 0.099624, 0.245709", \
+            "0.023879, 0.041857, 0.072238, 0.127922, 0.273923", \
+            "0.025505, 0.053163, 0.100618, 0.185245, 0.338073", \
+            "0.019983, 0.057732, 0.123377, 0.242568, 0.444096" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -173,11 +173,11 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.012488, 0.029645, 0.07522, 0.206615, 0.575276", \
-            "0.019187, 0.031675, 0.075231, 0.206626, 0.575343", \
-            "0.034952, 0.052533, 0.085562, 0.206699, 0.575357", \
-            "0.058553, 0.086412, 0.132855, 0.230085, 0.575231", \
-            "0.092744, 0.127348, 0.193356, 0.306691, 0.599113" \
+            "0.012486, 0.029641, 0.075092, 0.206601, 0.575276", \
+            "0.01914, 0.031733, 0.075231, 0.206496, 0.575343", \
+            "0.034926, 0.052535, 0.085559, 0.206625, 0.575357", \
+            "0.058707, 0.086435, 0.132847, 0.230038, 0.575231", \
+            "0.092744, 0.127389, 0.193351, 0.306691, 0.599113" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -188,11 +188,11 @@ library ("npp_clkinv_2__ff_000C_1v80") {
             "0.0017, 0.00681, 0.0204, 0.0596, 0.17" \
           );
           values ( \
-            "0.006472, 0.015447, 0.039309, 0.108301, 0.30229", \
-            "0.012243, 0.019266, 0.039784, 0.108283, 0.302295", \
-            "0.024138, 0.036055, 0.056231, 0.111679, 0.302163", \
-            "0.045705, 0.062976, 0.093896, 0.149589, 0.309031", \
-            "0.078198, 0.100603, 0.141493, 0.218644, 0.361465" \
+            "0.006472, 0.01545, 0.039338, 0.108304, 0.30229", \
+            "0.012231, 0.019247, 0.039788, 0.108281, 0.302295", \
+            "0.024144, 0.036048, 0.056194, 0.111676, 0.302163", \
+            "0.045698, 0.063043, 0.093897, 0.149677, 0.309031", \
+            "0.078249, 0.100604, 0.141492, 0.218644, 0.361465" \
           );
         }
       }

@@ -128,7 +128,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000783;
-      rise_capacitance : 0.000666;
+      rise_capacitance : 0.000665;
       fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
@@ -200,9 +200,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000914;
-      rise_capacitance : 0.000808;
-      fall_capacitance : 0.000914;
+      capacitance : 0.000915;
+      rise_capacitance : 0.000803;
+      fall_capacitance : 0.000915;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038436, 0.037974, 0.03925, 0.044771, 0.05407" \
+            "0.038438, 0.037974, 0.039249, 0.044771, 0.05407" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032563, 0.032117, 0.031895, 0.032233, 0.033732" \
+            "0.032562, 0.032118, 0.031895, 0.032238, 0.033732" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003024, -0.003023, -0.003023, -0.003023, -0.003019" \
+            "-0.003023, -0.003023, -0.003023, -0.003025, -0.003019" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00348, 0.003316, 0.003246, 0.003218, 0.003198" \
+            "0.003478, 0.003315, 0.003246, 0.003216, 0.003198" \
           );
         }
       }
@@ -336,11 +336,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.035918, 0.042564, 0.059994, 0.110259, 0.252979", \
-            "0.035962, 0.042516, 0.059939, 0.110272, 0.253042", \
-            "0.037209, 0.043793, 0.061369, 0.111854, 0.2547", \
-            "0.042419, 0.048901, 0.066435, 0.116904, 0.259724", \
-            "0.051275, 0.057595, 0.074937, 0.125251, 0.267976" \
+            "0.035919, 0.042563, 0.059992, 0.110252, 0.252979", \
+            "0.035961, 0.042516, 0.059939, 0.110272, 0.253042", \
+            "0.037209, 0.043791, 0.061369, 0.111854, 0.2547", \
+            "0.042418, 0.048901, 0.066436, 0.116904, 0.259724", \
+            "0.051275, 0.057594, 0.074937, 0.125251, 0.267976" \
           );
         }
         fall_power ("energy_5x5") {
@@ -351,9 +351,9 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "-0.001415, -0.008184, -0.026011, -0.076781, -0.21986", \
-            "-0.001415, -0.008185, -0.02601, -0.07678, -0.21986", \
-            "-0.001414, -0.008185, -0.02601, -0.076777, -0.219861", \
+            "-0.001417, -0.008185, -0.026011, -0.076781, -0.21986", \
+            "-0.001412, -0.008185, -0.026011, -0.07678, -0.21986", \
+            "-0.001417, -0.008184, -0.02601, -0.076777, -0.219861", \
             "-0.001412, -0.008182, -0.026009, -0.076779, -0.219857", \
             "-0.001408, -0.00818, -0.026005, -0.076776, -0.219856" \
           );
@@ -369,10 +369,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.037816, 0.044695, 0.062757, 0.113659, 0.256216", \
-            "0.038478, 0.045327, 0.063384, 0.11432, 0.256959", \
-            "0.042189, 0.048867, 0.066795, 0.117759, 0.260582", \
-            "0.050121, 0.056543, 0.074144, 0.124912, 0.26788", \
+            "0.037813, 0.044693, 0.062759, 0.113661, 0.256216", \
+            "0.038478, 0.045329, 0.063385, 0.114322, 0.256959", \
+            "0.042188, 0.048868, 0.066797, 0.117761, 0.260582", \
+            "0.050119, 0.056544, 0.074145, 0.124914, 0.26788", \
             "0.061968, 0.068139, 0.085338, 0.135687, 0.278564" \
           );
         }
@@ -387,10 +387,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.037694, 0.04457, 0.062639, 0.113535, 0.256093", \
-            "0.038351, 0.045203, 0.063258, 0.114196, 0.256831", \
-            "0.042056, 0.048733, 0.066661, 0.117628, 0.260445", \
-            "0.049983, 0.056404, 0.074006, 0.124775, 0.267743", \
+            "0.037692, 0.044572, 0.062637, 0.113537, 0.256093", \
+            "0.038349, 0.045203, 0.063256, 0.114194, 0.256831", \
+            "0.042055, 0.048734, 0.066661, 0.117626, 0.260445", \
+            "0.049982, 0.056405, 0.074006, 0.124775, 0.267743", \
             "0.061827, 0.067999, 0.085202, 0.13555, 0.278425" \
           );
         }
@@ -407,11 +407,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.070805, 0.083658, 0.111393, 0.183168, 0.384249", \
-            "0.078054, 0.090813, 0.118568, 0.190435, 0.391574", \
-            "0.094903, 0.108408, 0.136712, 0.208831, 0.410047", \
-            "0.119692, 0.135571, 0.165566, 0.238291, 0.439528", \
-            "0.142496, 0.161466, 0.193691, 0.267089, 0.46843" \
+            "0.070803, 0.083658, 0.111393, 0.183167, 0.384249", \
+            "0.078058, 0.090815, 0.118569, 0.190428, 0.391574", \
+            "0.094898, 0.108412, 0.136712, 0.20883, 0.410047", \
+            "0.119692, 0.135568, 0.165568, 0.238297, 0.439528", \
+            "0.142518, 0.161465, 0.193692, 0.267089, 0.46843" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -422,9 +422,9 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.017868, 0.031243, 0.06664, 0.16673, 0.447283", \
-            "0.027673, 0.041625, 0.077109, 0.177238, 0.457773", \
-            "0.039801, 0.063402, 0.104901, 0.204813, 0.485257", \
+            "0.017869, 0.031223, 0.066661, 0.16673, 0.447283", \
+            "0.027664, 0.041626, 0.077097, 0.177238, 0.457773", \
+            "0.039777, 0.063418, 0.104901, 0.204813, 0.485257", \
             "0.045227, 0.084049, 0.150392, 0.266957, 0.546637", \
             "0.033297, 0.091677, 0.188007, 0.352917, 0.649587" \
           );
@@ -437,11 +437,11 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.0234, 0.036645, 0.070593, 0.171493, 0.465928", \
-            "0.023563, 0.036785, 0.070682, 0.171537, 0.465775", \
-            "0.025091, 0.038044, 0.07135, 0.171625, 0.465809", \
-            "0.028449, 0.040678, 0.072151, 0.171484, 0.465762", \
-            "0.036044, 0.047461, 0.075725, 0.171291, 0.464731" \
+            "0.023415, 0.03664, 0.070624, 0.171558, 0.465928", \
+            "0.023543, 0.036798, 0.0707, 0.171716, 0.465775", \
+            "0.025093, 0.038029, 0.071351, 0.171627, 0.465809", \
+            "0.028445, 0.04069, 0.072141, 0.171482, 0.465762", \
+            "0.036053, 0.047491, 0.07573, 0.171291, 0.464731" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -452,9 +452,9 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.014274, 0.031512, 0.077906, 0.210597, 0.583567", \
-            "0.01789, 0.032478, 0.077968, 0.210839, 0.583836", \
-            "0.030819, 0.048055, 0.084443, 0.210909, 0.583829", \
+            "0.014278, 0.031479, 0.077848, 0.210597, 0.583567", \
+            "0.017886, 0.03248, 0.078055, 0.210839, 0.583836", \
+            "0.03082, 0.048041, 0.084443, 0.210909, 0.583829", \
             "0.053128, 0.078487, 0.123566, 0.226886, 0.58379", \
             "0.08357, 0.11939, 0.1792, 0.29221, 0.59877" \
           );
@@ -472,10 +472,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.064954, 0.078115, 0.1066, 0.179126, 0.380035", \
-            "0.074409, 0.087539, 0.116022, 0.188607, 0.389628", \
-            "0.10048, 0.113681, 0.142132, 0.214748, 0.415984", \
-            "0.138119, 0.152656, 0.181888, 0.254792, 0.45615", \
+            "0.064962, 0.078112, 0.106599, 0.179127, 0.380035", \
+            "0.07441, 0.087534, 0.116022, 0.188598, 0.389628", \
+            "0.100482, 0.113678, 0.14213, 0.214741, 0.415984", \
+            "0.138118, 0.152652, 0.181889, 0.254791, 0.45615", \
             "0.17748, 0.19394, 0.22437, 0.297, 0.49855" \
           );
         }
@@ -487,10 +487,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.023395, 0.036413, 0.070282, 0.171424, 0.465843", \
-            "0.023424, 0.036436, 0.070292, 0.17145, 0.465825", \
-            "0.025277, 0.037658, 0.07074, 0.171472, 0.465872", \
-            "0.032117, 0.043183, 0.073662, 0.172515, 0.466022", \
+            "0.023358, 0.036402, 0.070251, 0.171386, 0.465843", \
+            "0.023419, 0.036452, 0.070291, 0.17138, 0.465825", \
+            "0.025277, 0.037665, 0.07071, 0.171468, 0.465872", \
+            "0.032103, 0.043214, 0.073664, 0.172356, 0.466022", \
             "0.04014, 0.05086, 0.07786, 0.17357, 0.4664" \
           );
         }
@@ -507,10 +507,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.065015, 0.078172, 0.106656, 0.179181, 0.380114", \
-            "0.074463, 0.087592, 0.116073, 0.188651, 0.389672", \
-            "0.100534, 0.113733, 0.142179, 0.214795, 0.416028", \
-            "0.138172, 0.152698, 0.181931, 0.254839, 0.45621", \
+            "0.065023, 0.078172, 0.106656, 0.179177, 0.380114", \
+            "0.074465, 0.087591, 0.116074, 0.18865, 0.389672", \
+            "0.100535, 0.113731, 0.142179, 0.214787, 0.416028", \
+            "0.138166, 0.152697, 0.181932, 0.254839, 0.45621", \
             "0.17752, 0.19398, 0.22442, 0.29706, 0.4986" \
           );
         }
@@ -522,10 +522,10 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
           );
           values ( \
-            "0.023392, 0.036407, 0.070264, 0.171358, 0.465702", \
-            "0.023418, 0.036445, 0.070282, 0.171423, 0.465816", \
-            "0.025269, 0.037678, 0.070725, 0.171475, 0.46587", \
-            "0.032086, 0.043309, 0.073659, 0.172469, 0.466043", \
+            "0.023374, 0.036396, 0.07027, 0.171349, 0.465702", \
+            "0.02342, 0.03642, 0.070287, 0.171482, 0.465816", \
+            "0.025266, 0.03766, 0.070734, 0.17149, 0.46587", \
+            "0.032122, 0.043335, 0.07366, 0.172489, 0.466043", \
             "0.04013, 0.05084, 0.07791, 0.17347, 0.46663" \
           );
         }

@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000805;
-      rise_capacitance : 0.000682;
-      fall_capacitance : 0.000805;
+      capacitance : 0.000806;
+      rise_capacitance : 0.000689;
+      fall_capacitance : 0.000806;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -297,7 +297,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("A2") {
       direction : "input";
       capacitance : 0.000916;
-      rise_capacitance : 0.0008;
+      rise_capacitance : 0.000795;
       fall_capacitance : 0.000916;
       clock : "false";
       related_ground_pin : "VGND";
@@ -369,9 +369,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000842;
-      rise_capacitance : 0.000725;
-      fall_capacitance : 0.000842;
+      capacitance : 0.000843;
+      rise_capacitance : 0.000719;
+      fall_capacitance : 0.000843;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -442,9 +442,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000935;
-      rise_capacitance : 0.000819;
-      fall_capacitance : 0.000935;
+      capacitance : 0.000936;
+      rise_capacitance : 0.000814;
+      fall_capacitance : 0.000936;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030368, 0.02988, 0.031036, 0.036016, 0.044566" \
+            "0.030368, 0.029881, 0.031038, 0.036017, 0.044566" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034713, 0.034239, 0.034009, 0.034344, 0.035772" \
+            "0.034714, 0.034242, 0.034011, 0.034344, 0.03577" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003038, -0.003039, -0.003039, -0.003036, -0.00304" \
+            "-0.003039, -0.003039, -0.003039, -0.003041, -0.00304" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00339, 0.003274, 0.003219, 0.003195, 0.003185" \
+            "0.003389, 0.003274, 0.003219, 0.003195, 0.003185" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087504;
+      max_capacitance : 0.087495;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -578,11 +578,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.027961, 0.032198, 0.043263, 0.075359, 0.166932", \
-            "0.027966, 0.032145, 0.043212, 0.075376, 0.167083", \
-            "0.029122, 0.033346, 0.044549, 0.076877, 0.168793", \
-            "0.03379, 0.037976, 0.04919, 0.081541, 0.173564", \
-            "0.041833, 0.045934, 0.05706, 0.089348, 0.181332" \
+            "0.027959, 0.032198, 0.043263, 0.07536, 0.166929", \
+            "0.027967, 0.032145, 0.043211, 0.075375, 0.167085", \
+            "0.029124, 0.033347, 0.044548, 0.07687, 0.168798", \
+            "0.033789, 0.037973, 0.049187, 0.081537, 0.173563", \
+            "0.04183, 0.045934, 0.057057, 0.089348, 0.181332" \
           );
         }
         fall_power ("energy_5x5") {
@@ -593,11 +593,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "-0.001582, -0.005888, -0.01727, -0.049873, -0.14207", \
-            "-0.001581, -0.005888, -0.017272, -0.049873, -0.142069", \
-            "-0.001582, -0.005887, -0.017272, -0.04987, -0.142068", \
-            "-0.001579, -0.005886, -0.017269, -0.04987, -0.142066", \
-            "-0.001579, -0.005885, -0.017265, -0.049866, -0.142066" \
+            "-0.001579, -0.005885, -0.017268, -0.04987, -0.142067", \
+            "-0.001579, -0.005885, -0.017269, -0.04987, -0.142066", \
+            "-0.001579, -0.005884, -0.017269, -0.049867, -0.142065", \
+            "-0.001576, -0.005884, -0.017266, -0.049868, -0.142063", \
+            "-0.001578, -0.005882, -0.017262, -0.049865, -0.142064" \
           );
         }
       }
@@ -611,10 +611,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029885, 0.034303, 0.045848, 0.078483, 0.169969", \
-            "0.030571, 0.034969, 0.04651, 0.079189, 0.170831", \
-            "0.034007, 0.038314, 0.049789, 0.082508, 0.174447", \
-            "0.041136, 0.045315, 0.05662, 0.089237, 0.181418", \
+            "0.029885, 0.034304, 0.045848, 0.078475, 0.169967", \
+            "0.030571, 0.034969, 0.04651, 0.079186, 0.170831", \
+            "0.034005, 0.038315, 0.049789, 0.082506, 0.174449", \
+            "0.041137, 0.045314, 0.05662, 0.089236, 0.181418", \
             "0.051785, 0.055836, 0.066935, 0.099354, 0.191504" \
           );
         }
@@ -629,10 +629,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029759, 0.034178, 0.045723, 0.07836, 0.169843", \
-            "0.030443, 0.034842, 0.046384, 0.079068, 0.170703", \
-            "0.033878, 0.038185, 0.049661, 0.082376, 0.174319", \
-            "0.041006, 0.045185, 0.056491, 0.089108, 0.181288", \
+            "0.029759, 0.034177, 0.045723, 0.078352, 0.169843", \
+            "0.030444, 0.034842, 0.046382, 0.079059, 0.170703", \
+            "0.033877, 0.038184, 0.04966, 0.082377, 0.174321", \
+            "0.041007, 0.045185, 0.056489, 0.089106, 0.181288", \
             "0.051655, 0.055706, 0.066805, 0.099225, 0.191373" \
           );
         }
@@ -647,10 +647,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029889, 0.034307, 0.045852, 0.078487, 0.169972", \
-            "0.030562, 0.034961, 0.046502, 0.079171, 0.17082", \
-            "0.033985, 0.038295, 0.049769, 0.082486, 0.174429", \
-            "0.04111, 0.045287, 0.056591, 0.08921, 0.181391", \
+            "0.029889, 0.034307, 0.045852, 0.078482, 0.169972", \
+            "0.030562, 0.03496, 0.046502, 0.079173, 0.17082", \
+            "0.033986, 0.038293, 0.04977, 0.082487, 0.174429", \
+            "0.04111, 0.045287, 0.056594, 0.08921, 0.181391", \
             "0.051758, 0.05581, 0.066907, 0.099326, 0.191474" \
           );
         }
@@ -665,10 +665,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.029765, 0.034182, 0.045727, 0.078364, 0.169846", \
-            "0.030442, 0.03484, 0.046384, 0.079061, 0.170703", \
-            "0.033871, 0.038177, 0.049653, 0.08237, 0.174312", \
-            "0.040996, 0.045174, 0.05648, 0.089097, 0.181276", \
+            "0.029765, 0.034183, 0.045728, 0.078355, 0.169846", \
+            "0.030443, 0.034841, 0.046383, 0.07906, 0.170701", \
+            "0.033869, 0.038177, 0.049652, 0.082369, 0.174312", \
+            "0.040996, 0.045174, 0.056477, 0.089097, 0.181276", \
             "0.051643, 0.055694, 0.066794, 0.099212, 0.19136" \
           );
         }
@@ -685,11 +685,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.076267, 0.090545, 0.123775, 0.214813, 0.473805", \
-            "0.083818, 0.097953, 0.131215, 0.222397, 0.481535", \
-            "0.099899, 0.114741, 0.148612, 0.240165, 0.499468", \
-            "0.124048, 0.140558, 0.175774, 0.267588, 0.527023", \
-            "0.146104, 0.164882, 0.201623, 0.29393, 0.55312" \
+            "0.076267, 0.090543, 0.123772, 0.214811, 0.473837", \
+            "0.083814, 0.097951, 0.131213, 0.222391, 0.481494", \
+            "0.099905, 0.114741, 0.148614, 0.240153, 0.499431", \
+            "0.124051, 0.140559, 0.175775, 0.267586, 0.527023", \
+            "0.146099, 0.164887, 0.201623, 0.29393, 0.55312" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -700,11 +700,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.017351, 0.02894, 0.05949, 0.146211, 0.391436", \
-            "0.026801, 0.039161, 0.069732, 0.156475, 0.401713", \
-            "0.037675, 0.058969, 0.096937, 0.183431, 0.428497", \
-            "0.040714, 0.075704, 0.136529, 0.244417, 0.488507", \
-            "0.025077, 0.077657, 0.166307, 0.319757, 0.589527" \
+            "0.017351, 0.028939, 0.059494, 0.146228, 0.391419", \
+            "0.026803, 0.039162, 0.069734, 0.156499, 0.401713", \
+            "0.037679, 0.05897, 0.096914, 0.183428, 0.428457", \
+            "0.040713, 0.075705, 0.13658, 0.244367, 0.488517", \
+            "0.025107, 0.077657, 0.166527, 0.319747, 0.589557" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -715,11 +715,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028205, 0.045037, 0.089379, 0.221316, 0.601617", \
-            "0.02834, 0.045208, 0.089447, 0.221457, 0.601385", \
-            "0.029638, 0.046239, 0.090004, 0.221433, 0.601582", \
-            "0.031294, 0.046945, 0.089165, 0.2205, 0.601475", \
-            "0.037346, 0.051857, 0.091016, 0.219508, 0.599881" \
+            "0.028216, 0.045051, 0.089406, 0.221482, 0.601465", \
+            "0.028367, 0.045197, 0.089488, 0.221564, 0.601609", \
+            "0.029661, 0.046215, 0.089995, 0.221611, 0.601618", \
+            "0.031293, 0.04696, 0.089227, 0.220335, 0.601493", \
+            "0.037345, 0.051854, 0.090943, 0.219506, 0.599861" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -730,11 +730,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.014476, 0.029657, 0.07041, 0.187433, 0.518032", \
-            "0.018662, 0.03112, 0.070463, 0.187716, 0.51785", \
-            "0.032077, 0.047474, 0.079175, 0.187709, 0.517963", \
-            "0.05532, 0.077943, 0.119097, 0.20945, 0.51801", \
-            "0.08715, 0.11872, 0.17441, 0.2795, 0.54254" \
+            "0.014477, 0.029671, 0.070407, 0.187577, 0.518106", \
+            "0.01867, 0.031121, 0.070463, 0.187718, 0.517858", \
+            "0.032078, 0.047476, 0.0792, 0.187686, 0.518109", \
+            "0.055318, 0.077967, 0.119159, 0.209384, 0.51793", \
+            "0.08713, 0.11871, 0.17427, 0.27952, 0.54242" \
           );
         }
       }
@@ -750,10 +750,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068365, 0.0831, 0.117479, 0.209828, 0.46871", \
-            "0.077883, 0.092573, 0.126952, 0.219378, 0.478397", \
-            "0.103253, 0.117895, 0.15218, 0.244649, 0.50405", \
-            "0.139316, 0.154528, 0.189111, 0.281714, 0.54133", \
+            "0.068374, 0.083099, 0.117479, 0.209814, 0.468709", \
+            "0.077884, 0.092573, 0.126952, 0.21937, 0.478396", \
+            "0.103246, 0.117894, 0.152181, 0.244656, 0.50407", \
+            "0.139321, 0.154528, 0.189111, 0.281715, 0.54133", \
             "0.1771, 0.19327, 0.22818, 0.32016, 0.58017" \
           );
         }
@@ -765,10 +765,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.02815, 0.044804, 0.089138, 0.221272, 0.601475", \
-            "0.028177, 0.044852, 0.089153, 0.221277, 0.601596", \
-            "0.029589, 0.045739, 0.089443, 0.221449, 0.601503", \
-            "0.034392, 0.049282, 0.091321, 0.221928, 0.601638", \
+            "0.028135, 0.044817, 0.089134, 0.221295, 0.601509", \
+            "0.028133, 0.044841, 0.08915, 0.221335, 0.601567", \
+            "0.029582, 0.045719, 0.089444, 0.221281, 0.601371", \
+            "0.034433, 0.049292, 0.091244, 0.221937, 0.601638", \
             "0.04056, 0.05423, 0.09351, 0.22263, 0.6022" \
           );
         }
@@ -785,10 +785,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068362, 0.083101, 0.117478, 0.209822, 0.468676", \
-            "0.07789, 0.092575, 0.126952, 0.219372, 0.478425", \
-            "0.103255, 0.117896, 0.152181, 0.244653, 0.50403", \
-            "0.139317, 0.154533, 0.18911, 0.281722, 0.54137", \
+            "0.068362, 0.083098, 0.117477, 0.209818, 0.468706", \
+            "0.07789, 0.092573, 0.126952, 0.219369, 0.478405", \
+            "0.103245, 0.117898, 0.152181, 0.244656, 0.50407", \
+            "0.139327, 0.154533, 0.189109, 0.281715, 0.54137", \
             "0.17711, 0.19327, 0.22818, 0.32016, 0.58016" \
           );
         }
@@ -800,11 +800,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028134, 0.044808, 0.089087, 0.221373, 0.601569", \
-            "0.028175, 0.044845, 0.089103, 0.221388, 0.601422", \
-            "0.02958, 0.045742, 0.089436, 0.221333, 0.601598", \
-            "0.034552, 0.04927, 0.091322, 0.221987, 0.601401", \
-            "0.04054, 0.05423, 0.09352, 0.22268, 0.602" \
+            "0.028149, 0.044808, 0.089136, 0.221457, 0.601523", \
+            "0.028131, 0.044832, 0.089155, 0.221193, 0.60157", \
+            "0.029566, 0.045746, 0.089434, 0.221281, 0.601411", \
+            "0.034506, 0.049269, 0.091286, 0.222077, 0.601401", \
+            "0.04061, 0.05423, 0.09352, 0.22268, 0.602" \
           );
         }
       }
@@ -820,10 +820,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068532, 0.08326, 0.117638, 0.209984, 0.46887", \
-            "0.078037, 0.092719, 0.127098, 0.219513, 0.478584", \
-            "0.103397, 0.118034, 0.152323, 0.244795, 0.50419", \
-            "0.139443, 0.154656, 0.189244, 0.281862, 0.54149", \
+            "0.068536, 0.083259, 0.117639, 0.209983, 0.468841", \
+            "0.078032, 0.09272, 0.127097, 0.219513, 0.47857", \
+            "0.103399, 0.118036, 0.152321, 0.244794, 0.5042", \
+            "0.139446, 0.154657, 0.189243, 0.281868, 0.54149", \
             "0.17723, 0.19339, 0.22831, 0.3203, 0.58031" \
           );
         }
@@ -835,10 +835,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028142, 0.044803, 0.089156, 0.221301, 0.601376", \
-            "0.028158, 0.044847, 0.089139, 0.221459, 0.601376", \
-            "0.029562, 0.045726, 0.089439, 0.221327, 0.601458", \
-            "0.034446, 0.049297, 0.091302, 0.222055, 0.601592", \
+            "0.028132, 0.044795, 0.08915, 0.221315, 0.601566", \
+            "0.028177, 0.044842, 0.089152, 0.221456, 0.601397", \
+            "0.029566, 0.04574, 0.089415, 0.221324, 0.601396", \
+            "0.034408, 0.0493, 0.09125, 0.222133, 0.601592", \
             "0.0405, 0.05423, 0.09353, 0.22255, 0.60207" \
           );
         }
@@ -855,10 +855,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.068456, 0.08318, 0.117557, 0.209893, 0.468788", \
-            "0.077956, 0.092646, 0.127027, 0.219442, 0.478489", \
-            "0.103328, 0.117965, 0.15225, 0.244709, 0.50414", \
-            "0.139385, 0.154596, 0.189173, 0.2818, 0.54145", \
+            "0.068444, 0.083181, 0.117559, 0.209892, 0.46879", \
+            "0.077962, 0.092644, 0.127024, 0.219447, 0.478499", \
+            "0.103321, 0.117967, 0.15225, 0.244724, 0.50413", \
+            "0.139378, 0.154592, 0.189173, 0.281796, 0.54145", \
             "0.17717, 0.19333, 0.22824, 0.32023, 0.58024" \
           );
         }
@@ -870,11 +870,11 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
           );
           values ( \
-            "0.028117, 0.044804, 0.089103, 0.221271, 0.6015", \
-            "0.028181, 0.044847, 0.089139, 0.221442, 0.601625", \
-            "0.02959, 0.045727, 0.08943, 0.221424, 0.601422", \
-            "0.034528, 0.049263, 0.091247, 0.22211, 0.6015", \
-            "0.04054, 0.05423, 0.09346, 0.2227, 0.60204" \
+            "0.02815, 0.044811, 0.089153, 0.221256, 0.601478", \
+            "0.028142, 0.044847, 0.089152, 0.221299, 0.601373", \
+            "0.029547, 0.045742, 0.089437, 0.221335, 0.601512", \
+            "0.034454, 0.049283, 0.091305, 0.222072, 0.6015", \
+            "0.04059, 0.05423, 0.09346, 0.2227, 0.60204" \
           );
         }
       }

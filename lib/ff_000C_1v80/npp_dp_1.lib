@@ -128,7 +128,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("A") {
       direction : "input";
       capacitance : 0.000907;
-      rise_capacitance : 0.000827;
+      rise_capacitance : 0.000834;
       fall_capacitance : 0.000907;
       clock : "false";
       related_ground_pin : "VGND";
@@ -204,9 +204,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000888;
-      rise_capacitance : 0.000769;
-      fall_capacitance : 0.000888;
+      capacitance : 0.00089;
+      rise_capacitance : 0.000767;
+      fall_capacitance : 0.00089;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,7 +240,7 @@ library ("npp_dp_1__ff_000C_1v80") {
           );
           values ( \
             "0.104, 0.295", \
-            "0.138, 0.32" \
+            "0.138, 0.322" \
           );
         }
       }
@@ -281,9 +281,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000762;
-      rise_capacitance : 0.000735;
-      fall_capacitance : 0.000762;
+      capacitance : 0.000761;
+      rise_capacitance : 0.00073;
+      fall_capacitance : 0.000761;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -358,9 +358,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000943;
+      capacitance : 0.000944;
       rise_capacitance : 0.000872;
-      fall_capacitance : 0.000943;
+      fall_capacitance : 0.000944;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -435,8 +435,8 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003476;
-      rise_capacitance : 0.003476;
+      capacitance : 0.003477;
+      rise_capacitance : 0.003477;
       fall_capacitance : 0.003429;
       clock : "true";
       related_ground_pin : "VGND";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032378, 0.032006, 0.032203, 0.036422, 0.044753" \
+            "0.032376, 0.032003, 0.032203, 0.036422, 0.044753" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033679, 0.033258, 0.033023, 0.033335, 0.034734" \
+            "0.033678, 0.033258, 0.033025, 0.033334, 0.034734" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00304, -0.003039, -0.003039, -0.003042, -0.003036" \
+            "-0.003039, -0.003039, -0.003039, -0.003039, -0.003036" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003394, 0.003274, 0.003215, 0.003191, 0.003178" \
+            "0.003393, 0.003274, 0.003216, 0.003192, 0.003178" \
           );
         }
       }
@@ -498,11 +498,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.029028, 0.033314, 0.04446, 0.076521, 0.167838", \
-            "0.028988, 0.033218, 0.044321, 0.076447, 0.167903", \
-            "0.029693, 0.033905, 0.045096, 0.077396, 0.169112", \
-            "0.033821, 0.038006, 0.049211, 0.081546, 0.173401", \
-            "0.041742, 0.045836, 0.05695, 0.089243, 0.181035" \
+            "0.029029, 0.033315, 0.044461, 0.076524, 0.167838", \
+            "0.028989, 0.033217, 0.044321, 0.07644, 0.167903", \
+            "0.029691, 0.033905, 0.045096, 0.077386, 0.169114", \
+            "0.033824, 0.038004, 0.04921, 0.081552, 0.173401", \
+            "0.041741, 0.045834, 0.05695, 0.089243, 0.181035" \
           );
         }
         fall_power ("energy_5x5") {
@@ -513,9 +513,9 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "-0.001568, -0.005869, -0.017241, -0.049814, -0.141809", \
-            "-0.001557, -0.00586, -0.017233, -0.049809, -0.141806", \
-            "-0.001534, -0.005838, -0.017214, -0.049796, -0.141801", \
+            "-0.001568, -0.00587, -0.017241, -0.049815, -0.141809", \
+            "-0.001557, -0.005859, -0.017233, -0.049809, -0.141806", \
+            "-0.001533, -0.005837, -0.017214, -0.049796, -0.141801", \
             "-0.001502, -0.005807, -0.017188, -0.049775, -0.141786", \
             "-0.001468, -0.005775, -0.017157, -0.049751, -0.141769" \
           );
@@ -531,10 +531,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.030993, 0.035373, 0.046908, 0.079557, 0.170884", \
-            "0.031687, 0.036053, 0.047577, 0.080254, 0.171748", \
-            "0.035458, 0.039737, 0.05118, 0.083884, 0.175668", \
-            "0.04382, 0.04796, 0.059205, 0.091758, 0.183774", \
+            "0.030993, 0.035373, 0.046908, 0.079552, 0.170882", \
+            "0.031687, 0.036053, 0.047577, 0.080265, 0.171748", \
+            "0.035459, 0.039738, 0.05118, 0.083872, 0.175669", \
+            "0.043819, 0.047959, 0.059205, 0.091768, 0.183774", \
             "0.056336, 0.060349, 0.071369, 0.103694, 0.195624" \
           );
         }
@@ -549,10 +549,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031251, 0.035631, 0.047166, 0.079817, 0.171143", \
-            "0.031907, 0.036274, 0.0478, 0.080486, 0.171967", \
-            "0.035646, 0.039925, 0.051368, 0.084073, 0.175858", \
-            "0.043988, 0.048128, 0.059373, 0.091938, 0.183947", \
+            "0.03125, 0.035631, 0.047166, 0.07981, 0.171141", \
+            "0.031908, 0.036273, 0.0478, 0.080476, 0.171967", \
+            "0.035647, 0.039925, 0.051367, 0.084073, 0.175858", \
+            "0.043988, 0.048128, 0.059374, 0.091938, 0.183947", \
             "0.056502, 0.060514, 0.071534, 0.10386, 0.195789" \
           );
         }
@@ -567,11 +567,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031281, 0.035661, 0.047195, 0.079846, 0.171175", \
-            "0.031729, 0.036096, 0.047624, 0.080299, 0.171791", \
-            "0.034378, 0.038679, 0.050148, 0.082859, 0.174638", \
+            "0.031281, 0.035661, 0.047197, 0.07984, 0.171175", \
+            "0.031728, 0.036095, 0.047624, 0.08031, 0.171791", \
+            "0.034378, 0.038679, 0.050148, 0.082861, 0.174638", \
             "0.040864, 0.045043, 0.056349, 0.08897, 0.180991", \
-            "0.050918, 0.054974, 0.06608, 0.098512, 0.19051" \
+            "0.050917, 0.054974, 0.06608, 0.098512, 0.19051" \
           );
         }
       }
@@ -585,9 +585,9 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.031013, 0.035392, 0.046927, 0.079581, 0.170907", \
-            "0.031441, 0.03581, 0.047338, 0.080026, 0.171506", \
-            "0.034074, 0.038373, 0.049843, 0.082556, 0.174334", \
+            "0.031012, 0.035391, 0.046927, 0.079571, 0.170905", \
+            "0.031442, 0.03581, 0.047339, 0.080015, 0.171505", \
+            "0.034072, 0.038373, 0.049844, 0.082554, 0.174334", \
             "0.040545, 0.044722, 0.056029, 0.088651, 0.180671", \
             "0.050594, 0.05465, 0.065757, 0.09819, 0.190186" \
           );
@@ -605,11 +605,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.093264, 0.109047, 0.144008, 0.235482, 0.493867", \
-            "0.099484, 0.115116, 0.150001, 0.241584, 0.500061", \
-            "0.111134, 0.127214, 0.162634, 0.254641, 0.513385", \
-            "0.131469, 0.149143, 0.186031, 0.278563, 0.537469", \
-            "0.153771, 0.173142, 0.211374, 0.304565, 0.5634" \
+            "0.093278, 0.109051, 0.14401, 0.235483, 0.493825", \
+            "0.099489, 0.115113, 0.150001, 0.241577, 0.500078", \
+            "0.111133, 0.127212, 0.162635, 0.254642, 0.513391", \
+            "0.131468, 0.149143, 0.18603, 0.278562, 0.537469", \
+            "0.153767, 0.173142, 0.211374, 0.304565, 0.5634" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -620,9 +620,9 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.017329, 0.0289, 0.059439, 0.146173, 0.391034", \
-            "0.026791, 0.039153, 0.069694, 0.156487, 0.401343", \
-            "0.037676, 0.058985, 0.096921, 0.183451, 0.428127", \
+            "0.017329, 0.028899, 0.059439, 0.146202, 0.391034", \
+            "0.026793, 0.039152, 0.069708, 0.156487, 0.401343", \
+            "0.037678, 0.058996, 0.096921, 0.183451, 0.428127", \
             "0.040714, 0.075821, 0.136503, 0.244387, 0.488127", \
             "0.025117, 0.077877, 0.166567, 0.319937, 0.589177" \
           );
@@ -635,11 +635,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.03224, 0.049036, 0.092378, 0.222516, 0.60104", \
-            "0.032345, 0.049193, 0.092452, 0.222319, 0.601211", \
-            "0.03414, 0.050903, 0.093034, 0.222363, 0.601157", \
-            "0.033573, 0.050185, 0.092405, 0.221843, 0.60109", \
-            "0.038257, 0.053783, 0.0937, 0.220564, 0.599736" \
+            "0.032246, 0.049068, 0.092405, 0.222463, 0.601191", \
+            "0.03236, 0.049188, 0.092476, 0.222516, 0.60098", \
+            "0.034137, 0.050901, 0.093105, 0.222309, 0.601024", \
+            "0.033579, 0.050195, 0.092402, 0.221932, 0.60109", \
+            "0.038252, 0.053781, 0.093702, 0.220564, 0.599736" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -650,9 +650,9 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.01443, 0.029622, 0.070386, 0.187461, 0.517465", \
-            "0.018642, 0.031102, 0.070571, 0.187775, 0.517554", \
-            "0.032048, 0.047471, 0.079184, 0.187852, 0.517528", \
+            "0.014436, 0.029605, 0.070414, 0.187585, 0.517465", \
+            "0.018642, 0.03112, 0.070465, 0.187775, 0.517554", \
+            "0.032041, 0.047479, 0.079178, 0.187852, 0.517528", \
             "0.055296, 0.07791, 0.118941, 0.209436, 0.51734", \
             "0.08708, 0.11875, 0.17411, 0.27934, 0.54192" \
           );
@@ -670,10 +670,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.080477, 0.096506, 0.132404, 0.225267, 0.48373", \
-            "0.089866, 0.105866, 0.141745, 0.23466, 0.49328", \
-            "0.117886, 0.133712, 0.16945, 0.262383, 0.52135", \
-            "0.16553, 0.181662, 0.217554, 0.31049, 0.56964", \
+            "0.080485, 0.096507, 0.132404, 0.225271, 0.483723", \
+            "0.089867, 0.105862, 0.141746, 0.234661, 0.493232", \
+            "0.117885, 0.133712, 0.16945, 0.262387, 0.52131", \
+            "0.165526, 0.181661, 0.217552, 0.3105, 0.56964", \
             "0.22343, 0.24009, 0.27608, 0.36847, 0.62776" \
           );
         }
@@ -685,11 +685,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032201, 0.048899, 0.09205, 0.221998, 0.601047", \
-            "0.032216, 0.048921, 0.092072, 0.22237, 0.601047", \
-            "0.032938, 0.049395, 0.092308, 0.222347, 0.601002", \
-            "0.036966, 0.052442, 0.094142, 0.223001, 0.60115", \
-            "0.04212, 0.05651, 0.09608, 0.22369, 0.60161" \
+            "0.032221, 0.048877, 0.092049, 0.222258, 0.601124", \
+            "0.032254, 0.048895, 0.092072, 0.22209, 0.601199", \
+            "0.03293, 0.049399, 0.092305, 0.22241, 0.601161", \
+            "0.036952, 0.052442, 0.094121, 0.222981, 0.60115", \
+            "0.04211, 0.05651, 0.09608, 0.22369, 0.60161" \
           );
         }
       }
@@ -705,10 +705,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.081117, 0.097134, 0.13303, 0.225886, 0.484318", \
-            "0.09043, 0.106418, 0.142298, 0.235228, 0.493831", \
-            "0.118406, 0.134226, 0.16996, 0.262892, 0.52183", \
-            "0.165975, 0.182115, 0.218035, 0.31103, 0.57013", \
+            "0.081119, 0.097136, 0.13303, 0.225896, 0.484351", \
+            "0.090433, 0.106415, 0.1423, 0.235213, 0.493834", \
+            "0.118407, 0.134221, 0.169961, 0.262892, 0.52182", \
+            "0.165972, 0.182116, 0.218035, 0.31103, 0.57013", \
             "0.22386, 0.24052, 0.27653, 0.36895, 0.62833" \
           );
         }
@@ -720,10 +720,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032239, 0.04885, 0.092045, 0.222266, 0.601151", \
-            "0.032244, 0.048922, 0.092061, 0.222133, 0.60102", \
-            "0.032926, 0.049406, 0.092298, 0.222328, 0.601155", \
-            "0.036991, 0.052455, 0.094193, 0.222962, 0.60119", \
+            "0.032244, 0.048847, 0.092045, 0.22211, 0.601145", \
+            "0.032247, 0.048887, 0.092002, 0.222371, 0.601007", \
+            "0.032933, 0.049421, 0.092294, 0.222327, 0.601188", \
+            "0.036998, 0.052433, 0.094209, 0.222961, 0.60119", \
             "0.04205, 0.05648, 0.09606, 0.22373, 0.60157" \
           );
         }
@@ -740,10 +740,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.085939, 0.101967, 0.137856, 0.230728, 0.489156", \
-            "0.093764, 0.109761, 0.145651, 0.238566, 0.497184", \
-            "0.115342, 0.131246, 0.167051, 0.26001, 0.51896", \
-            "0.152253, 0.168643, 0.204797, 0.297887, 0.55705", \
+            "0.085941, 0.101964, 0.137857, 0.23072, 0.489203", \
+            "0.093761, 0.109763, 0.145652, 0.238563, 0.49718", \
+            "0.115342, 0.131246, 0.167052, 0.260004, 0.51895", \
+            "0.152255, 0.168642, 0.204797, 0.297904, 0.55705", \
             "0.19511, 0.21221, 0.24877, 0.34152, 0.60096" \
           );
         }
@@ -755,10 +755,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032179, 0.048895, 0.09202, 0.222226, 0.60118", \
-            "0.032244, 0.048902, 0.092009, 0.222357, 0.600975", \
-            "0.033028, 0.049423, 0.092243, 0.222051, 0.600968", \
-            "0.036902, 0.052556, 0.094099, 0.222889, 0.6012", \
+            "0.03223, 0.048871, 0.092008, 0.222345, 0.601006", \
+            "0.032198, 0.04888, 0.092072, 0.222113, 0.601077", \
+            "0.033023, 0.04943, 0.092267, 0.222214, 0.60106", \
+            "0.036801, 0.052552, 0.094098, 0.222939, 0.6012", \
             "0.04197, 0.0568, 0.09646, 0.22366, 0.60143" \
           );
         }
@@ -775,10 +775,10 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.086281, 0.102298, 0.138187, 0.231054, 0.489497", \
-            "0.094079, 0.110076, 0.145963, 0.238877, 0.497515", \
-            "0.11563, 0.131529, 0.167334, 0.260288, 0.51924", \
-            "0.152472, 0.168869, 0.205037, 0.29816, 0.55736", \
+            "0.086275, 0.102296, 0.138187, 0.231054, 0.489489", \
+            "0.094075, 0.110075, 0.145963, 0.238876, 0.497504", \
+            "0.115624, 0.13153, 0.167333, 0.260295, 0.51923", \
+            "0.152472, 0.168868, 0.205037, 0.298163, 0.55736", \
             "0.1953, 0.2124, 0.24897, 0.34175, 0.60124" \
           );
         }
@@ -790,11 +790,11 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
           );
           values ( \
-            "0.032206, 0.048888, 0.092033, 0.222112, 0.601137", \
-            "0.03225, 0.048891, 0.092031, 0.22207, 0.600951", \
-            "0.032982, 0.049402, 0.092233, 0.222216, 0.600976", \
-            "0.036867, 0.052539, 0.094136, 0.222756, 0.601168", \
-            "0.04195, 0.05679, 0.09647, 0.22363, 0.60144" \
+            "0.032221, 0.048877, 0.092033, 0.222123, 0.601178", \
+            "0.032213, 0.048885, 0.092049, 0.222349, 0.601025", \
+            "0.033021, 0.049428, 0.092266, 0.222257, 0.601017", \
+            "0.036867, 0.052571, 0.094137, 0.222896, 0.601168", \
+            "0.04193, 0.05679, 0.09647, 0.22363, 0.60144" \
           );
         }
       }

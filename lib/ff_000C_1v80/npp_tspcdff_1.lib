@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007317, 0.006506, 0.005994, 0.006814, 0.009235" \
+            "0.007303, 0.006506, 0.005995, 0.006808, 0.009235" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.020308, 0.019894, 0.020038, 0.021045, 0.023118" \
+            "0.020311, 0.019894, 0.020038, 0.021045, 0.023118" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007715, -0.007907, -0.007951, -0.007961, -0.007959" \
+            "-0.007715, -0.007907, -0.00795, -0.007961, -0.007959" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007979, 0.007975, 0.007973, 0.007975, 0.007963" \
+            "0.007979, 0.007975, 0.007974, 0.007975, 0.007963" \
           );
         }
       }
@@ -201,8 +201,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002136;
-      rise_capacitance : 0.002136;
+      capacitance : 0.002138;
+      rise_capacitance : 0.002138;
       fall_capacitance : 0.002135;
       clock : "false";
       related_ground_pin : "VGND";
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.002048, 0.00183, 0.001692, 0.002019, 0.003136" \
+            "0.002041, 0.001824, 0.001692, 0.002019, 0.003136" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008571, 0.008325, 0.008209, 0.008469, 0.00948" \
+            "0.008572, 0.008324, 0.008206, 0.008473, 0.00948" \
           );
         }
       }
@@ -236,7 +236,7 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.044, 0.038", \
+            "0.044, 0.037", \
             "0.057, 0.052" \
           );
         }
@@ -300,9 +300,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.013921, 0.017379, 0.026237, 0.050439, 0.116757", \
-            "0.013665, 0.017077, 0.02591, 0.050319, 0.117168", \
-            "0.013133, 0.01646, 0.025211, 0.049855, 0.117797", \
+            "0.013924, 0.017379, 0.026236, 0.050439, 0.116757", \
+            "0.013665, 0.017081, 0.025911, 0.050312, 0.117168", \
+            "0.013132, 0.016458, 0.025211, 0.049855, 0.117797", \
             "0.01393, 0.017111, 0.025626, 0.050115, 0.11902", \
             "0.027799, 0.03094, 0.039469, 0.064126, 0.1338" \
           );
@@ -315,9 +315,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.025799, 0.022925, 0.014961, -0.008678, -0.076623", \
-            "0.025421, 0.022539, 0.014587, -0.009059, -0.076996", \
-            "0.025975, 0.023124, 0.015177, -0.008477, -0.076423", \
+            "0.025794, 0.022927, 0.014959, -0.008684, -0.076628", \
+            "0.025421, 0.022552, 0.014591, -0.009066, -0.076996", \
+            "0.025984, 0.023118, 0.015177, -0.008473, -0.076423", \
             "0.035726, 0.032813, 0.024808, 0.001071, -0.066986", \
             "0.101224, 0.098277, 0.090214, 0.066513, -0.001491" \
           );
@@ -335,8 +335,8 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.082723, 0.096293, 0.129303, 0.218573, 0.466923", \
-            "0.092603, 0.106083, 0.139003, 0.228473, 0.477073", \
+            "0.082713, 0.096303, 0.129283, 0.218573, 0.466923", \
+            "0.092593, 0.106083, 0.138993, 0.228503, 0.477073", \
             "0.116777, 0.130157, 0.162897, 0.252647, 0.502027", \
             "0.173357, 0.188407, 0.222107, 0.311407, 0.561247", \
             "0.109487, 0.135967, 0.191267, 0.301227, 0.554437" \
@@ -350,9 +350,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.145233, 0.154083, 0.172963, 0.217023, 0.330283", \
-            "0.155743, 0.164683, 0.183743, 0.228033, 0.341503", \
-            "0.177587, 0.186557, 0.205707, 0.250127, 0.363787", \
+            "0.145233, 0.154083, 0.172953, 0.217023, 0.330283", \
+            "0.155753, 0.164683, 0.183743, 0.228033, 0.341503", \
+            "0.177587, 0.186547, 0.205707, 0.250127, 0.363787", \
             "0.266147, 0.274987, 0.293907, 0.337937, 0.451207", \
             "0.677917, 0.686907, 0.706147, 0.750737, 0.864497" \
           );
@@ -365,9 +365,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.04093, 0.05705, 0.10108, 0.23032, 0.59931", \
-            "0.04103, 0.05714, 0.10101, 0.23066, 0.59925", \
-            "0.04259, 0.05818, 0.10151, 0.23045, 0.59923", \
+            "0.04088, 0.057, 0.10108, 0.23031, 0.59931", \
+            "0.04098, 0.05719, 0.10093, 0.23063, 0.59925", \
+            "0.04261, 0.05818, 0.1015, 0.23047, 0.59923", \
             "0.05611, 0.06915, 0.10734, 0.23233, 0.59997", \
             "0.10246, 0.12174, 0.16298, 0.26813, 0.60819" \
           );
@@ -380,9 +380,9 @@ library ("npp_tspcdff_1__ff_000C_1v80") {
             "0.000649, 0.0026, 0.00779, 0.0227, 0.0649" \
           );
           values ( \
-            "0.02636, 0.03344, 0.05103, 0.10068, 0.24615", \
-            "0.02677, 0.0339, 0.05157, 0.10121, 0.24667", \
-            "0.02706, 0.03418, 0.05182, 0.10152, 0.24701", \
+            "0.02636, 0.03343, 0.05104, 0.10068, 0.24613", \
+            "0.02677, 0.03391, 0.05153, 0.10125, 0.24667", \
+            "0.02705, 0.03416, 0.05182, 0.10158, 0.24701", \
             "0.02625, 0.03337, 0.05097, 0.10064, 0.24671", \
             "0.02738, 0.03447, 0.05192, 0.10143, 0.24643" \
           );

@@ -83,9 +83,9 @@ library ("npp_clkinv_2__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00567;
-      rise_capacitance : 0.005664;
-      fall_capacitance : 0.00567;
+      capacitance : 0.005669;
+      rise_capacitance : 0.005663;
+      fall_capacitance : 0.005669;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("npp_clkinv_2__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.149702;
+      max_capacitance : 0.149704;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -108,11 +108,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.016925, 0.0248, 0.044636, 0.100536, 0.258685", \
-            "0.016381, 0.024055, 0.044088, 0.100292, 0.258584", \
-            "0.016829, 0.02407, 0.043712, 0.099916, 0.258387", \
-            "0.018805, 0.025587, 0.044532, 0.099973, 0.25828", \
-            "0.022753, 0.029006, 0.047208, 0.101573, 0.258832" \
+            "0.016924, 0.024799, 0.044637, 0.100523, 0.258685", \
+            "0.016381, 0.024057, 0.044087, 0.100262, 0.258584", \
+            "0.016829, 0.024069, 0.043711, 0.099925, 0.258387", \
+            "0.018805, 0.025587, 0.044531, 0.099973, 0.25828", \
+            "0.02275, 0.029006, 0.047209, 0.101573, 0.258832" \
           );
         }
         fall_power ("energy_5x5") {
@@ -123,11 +123,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "-0.006248, -0.012914, -0.03211, -0.087615, -0.245724", \
-            "-0.007202, -0.013839, -0.032603, -0.087889, -0.245809", \
-            "-0.007346, -0.014389, -0.033262, -0.088299, -0.245983", \
-            "-0.005947, -0.013687, -0.033272, -0.088622, -0.246209", \
-            "-0.002371, -0.011046, -0.03179, -0.088139, -0.246163" \
+            "-0.006242, -0.012957, -0.032094, -0.087688, -0.245724", \
+            "-0.007203, -0.013837, -0.032602, -0.087887, -0.245809", \
+            "-0.007345, -0.014391, -0.033268, -0.088303, -0.245983", \
+            "-0.005945, -0.013687, -0.033271, -0.088618, -0.246209", \
+            "-0.00237, -0.011049, -0.031794, -0.088139, -0.246163" \
           );
         }
       }
@@ -143,11 +143,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.018386, 0.031017, 0.062796, 0.152031, 0.403929", \
-            "0.029165, 0.04199, 0.073825, 0.163429, 0.415704", \
-            "0.044346, 0.067252, 0.105295, 0.194742, 0.44708", \
-            "0.060927, 0.097313, 0.160097, 0.266709, 0.518548", \
-            "0.07713, 0.126113, 0.214738, 0.369777, 0.63901" \
+            "0.018386, 0.030935, 0.062634, 0.151934, 0.403929", \
+            "0.029168, 0.042, 0.073927, 0.163363, 0.415704", \
+            "0.044304, 0.067285, 0.105296, 0.194828, 0.44708", \
+            "0.060923, 0.097395, 0.160045, 0.266718, 0.518548", \
+            "0.077131, 0.126103, 0.214734, 0.369777, 0.63901" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -158,11 +158,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.016803, 0.026839, 0.052163, 0.123521, 0.32509", \
-            "0.026459, 0.037594, 0.063324, 0.13488, 0.336704", \
-            "0.039605, 0.059591, 0.093735, 0.165825, 0.367766", \
-            "0.053952, 0.085372, 0.140378, 0.235976, 0.438171", \
-            "0.066193, 0.109981, 0.187256, 0.324571, 0.55666" \
+            "0.016805, 0.026837, 0.052136, 0.123528, 0.32509", \
+            "0.026447, 0.037592, 0.063258, 0.134981, 0.336704", \
+            "0.039666, 0.059583, 0.093733, 0.165901, 0.367766", \
+            "0.053838, 0.085373, 0.140132, 0.235944, 0.438171", \
+            "0.066227, 0.109927, 0.187453, 0.324571, 0.55666" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -173,11 +173,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.014504, 0.031773, 0.077775, 0.209621, 0.583351", \
-            "0.019118, 0.032888, 0.077892, 0.20994, 0.583231", \
-            "0.036008, 0.052123, 0.085856, 0.210007, 0.583183", \
-            "0.059973, 0.086834, 0.130762, 0.228758, 0.583231", \
-            "0.089856, 0.127477, 0.192044, 0.299787, 0.600941" \
+            "0.014504, 0.031792, 0.077892, 0.209952, 0.583351", \
+            "0.01909, 0.032853, 0.077821, 0.209978, 0.583231", \
+            "0.035938, 0.052213, 0.085791, 0.209877, 0.583183", \
+            "0.060012, 0.086789, 0.130829, 0.228687, 0.583231", \
+            "0.089847, 0.127464, 0.191898, 0.299787, 0.600941" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -188,11 +188,11 @@ library ("npp_clkinv_2__ss_075C_1v80") {
             "0.0015, 0.00599, 0.018, 0.0524, 0.15" \
           );
           values ( \
-            "0.010032, 0.022347, 0.055345, 0.149902, 0.417604", \
-            "0.014125, 0.023605, 0.055341, 0.14984, 0.417572", \
-            "0.02716, 0.040253, 0.064654, 0.150026, 0.417631", \
-            "0.048378, 0.068958, 0.104382, 0.173738, 0.417771", \
-            "0.077245, 0.105515, 0.155024, 0.243191, 0.445608" \
+            "0.010029, 0.022356, 0.05535, 0.149935, 0.417604", \
+            "0.01412, 0.023625, 0.055371, 0.149924, 0.417572", \
+            "0.027155, 0.040232, 0.064662, 0.150039, 0.417631", \
+            "0.048409, 0.068952, 0.104242, 0.173829, 0.417771", \
+            "0.077303, 0.105514, 0.154992, 0.243191, 0.445608" \
           );
         }
       }

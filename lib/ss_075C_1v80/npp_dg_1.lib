@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000782;
+      capacitance : 0.000783;
       rise_capacitance : 0.000682;
-      fall_capacitance : 0.000782;
+      fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -200,9 +200,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000817;
-      fall_capacitance : 0.000913;
+      capacitance : 0.000911;
+      rise_capacitance : 0.000823;
+      fall_capacitance : 0.000911;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -266,7 +266,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "-0.062, -0.134", \
-            "-0.114, -0.181" \
+            "-0.115, -0.181" \
           );
         }
       }
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040048, 0.039648, 0.039832, 0.043397, 0.049952" \
+            "0.040047, 0.03965, 0.039832, 0.043397, 0.049952" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032898, 0.032553, 0.032226, 0.032123, 0.032433" \
+            "0.032898, 0.032554, 0.032226, 0.032119, 0.032433" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002971, -0.00297, -0.00297, -0.002969, -0.002968" \
+            "-0.00297, -0.00297, -0.00297, -0.002969, -0.002968" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00346, 0.003306, 0.003208, 0.003167, 0.003147" \
+            "0.00346, 0.003306, 0.003209, 0.003168, 0.003147" \
           );
         }
       }
@@ -336,11 +336,11 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.036691, 0.040799, 0.051391, 0.082231, 0.16993", \
-            "0.036588, 0.040665, 0.051245, 0.08211, 0.169837", \
-            "0.03707, 0.041105, 0.051715, 0.082677, 0.170477", \
-            "0.039955, 0.043985, 0.054663, 0.085715, 0.173546", \
-            "0.045814, 0.049763, 0.060361, 0.091372, 0.179157" \
+            "0.036689, 0.040798, 0.051394, 0.082231, 0.16993", \
+            "0.036588, 0.040665, 0.051245, 0.082108, 0.169837", \
+            "0.03707, 0.041104, 0.051715, 0.082678, 0.170475", \
+            "0.039955, 0.043986, 0.054662, 0.085715, 0.173546", \
+            "0.045815, 0.049764, 0.060361, 0.091372, 0.179157" \
           );
         }
         fall_power ("energy_5x5") {
@@ -351,9 +351,9 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "-0.000197, -0.004412, -0.015282, -0.046619, -0.134805", \
-            "-0.000208, -0.004412, -0.015283, -0.046621, -0.134803", \
-            "-0.000206, -0.00441, -0.015286, -0.046619, -0.1348", \
+            "-0.000213, -0.004414, -0.015286, -0.046622, -0.134805", \
+            "-0.000208, -0.004412, -0.015284, -0.046621, -0.134803", \
+            "-0.000207, -0.004412, -0.015283, -0.046619, -0.1348", \
             "-0.000208, -0.004412, -0.015281, -0.046618, -0.134798", \
             "-0.000212, -0.004409, -0.01528, -0.046617, -0.134794" \
           );
@@ -369,10 +369,10 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.03855, 0.042784, 0.053823, 0.085305, 0.172989", \
-            "0.038811, 0.043031, 0.054057, 0.085558, 0.173304", \
-            "0.040806, 0.044969, 0.055942, 0.087474, 0.175386", \
-            "0.046608, 0.050639, 0.061425, 0.092849, 0.18094", \
+            "0.038551, 0.042784, 0.053824, 0.085306, 0.172989", \
+            "0.038811, 0.043031, 0.054057, 0.085558, 0.173307", \
+            "0.040806, 0.044969, 0.055941, 0.087476, 0.175386", \
+            "0.046608, 0.050636, 0.061424, 0.09285, 0.18094", \
             "0.055315, 0.059201, 0.069753, 0.100923, 0.189005" \
           );
         }
@@ -387,10 +387,10 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.03843, 0.042663, 0.053702, 0.085183, 0.172866", \
-            "0.038683, 0.042904, 0.053928, 0.08543, 0.173176", \
-            "0.040671, 0.044834, 0.055808, 0.087341, 0.17526", \
-            "0.04647, 0.050497, 0.061286, 0.092708, 0.180801", \
+            "0.038429, 0.042662, 0.053702, 0.085183, 0.172866", \
+            "0.038683, 0.042904, 0.05393, 0.085432, 0.173176", \
+            "0.040671, 0.044835, 0.055808, 0.087341, 0.17526", \
+            "0.046469, 0.050497, 0.061287, 0.092711, 0.180801", \
             "0.055175, 0.05906, 0.069612, 0.100782, 0.188866" \
           );
         }
@@ -407,11 +407,11 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.106533, 0.117909, 0.1411, 0.195683, 0.336674", \
-            "0.115376, 0.126708, 0.149907, 0.204556, 0.345596", \
-            "0.13684, 0.148275, 0.171711, 0.226629, 0.36779", \
-            "0.178877, 0.192069, 0.217392, 0.273535, 0.414919", \
-            "0.231471, 0.247004, 0.274987, 0.333438, 0.47572" \
+            "0.106554, 0.117897, 0.141099, 0.195684, 0.336666", \
+            "0.115385, 0.126701, 0.149903, 0.204559, 0.345597", \
+            "0.136833, 0.148278, 0.17171, 0.226629, 0.367788", \
+            "0.178877, 0.192071, 0.21739, 0.273534, 0.414919", \
+            "0.231454, 0.247005, 0.274986, 0.333438, 0.47572" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -422,9 +422,9 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.024726, 0.037865, 0.072479, 0.172498, 0.451483", \
-            "0.035768, 0.048892, 0.083627, 0.183738, 0.462743", \
-            "0.055398, 0.075311, 0.113211, 0.213296, 0.492297", \
+            "0.024726, 0.037866, 0.072476, 0.172469, 0.451483", \
+            "0.035769, 0.048893, 0.083643, 0.183739, 0.462743", \
+            "0.055399, 0.07532, 0.113211, 0.213296, 0.492297", \
             "0.072842, 0.10602, 0.166391, 0.279417, 0.557997", \
             "0.076277, 0.126107, 0.215537, 0.375537, 0.667567" \
           );
@@ -437,11 +437,11 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030324, 0.04063, 0.065011, 0.133195, 0.33601", \
-            "0.030361, 0.040685, 0.065072, 0.13319, 0.336013", \
-            "0.031442, 0.041581, 0.065548, 0.133329, 0.335548", \
-            "0.033457, 0.043926, 0.06741, 0.134212, 0.336191", \
-            "0.038741, 0.049019, 0.071323, 0.135708, 0.336123" \
+            "0.030329, 0.040601, 0.065024, 0.133206, 0.336015", \
+            "0.030386, 0.040698, 0.065059, 0.133173, 0.336013", \
+            "0.03143, 0.041621, 0.065539, 0.13333, 0.336025", \
+            "0.033439, 0.043928, 0.067408, 0.134213, 0.336191", \
+            "0.038714, 0.049017, 0.071319, 0.135708, 0.336123" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -452,9 +452,9 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.020981, 0.038109, 0.083617, 0.216098, 0.587949", \
-            "0.022312, 0.038247, 0.083702, 0.216151, 0.587727", \
-            "0.035635, 0.051434, 0.088106, 0.21644, 0.587946", \
+            "0.02098, 0.038079, 0.083618, 0.215988, 0.587949", \
+            "0.022327, 0.03826, 0.083743, 0.21615, 0.587727", \
+            "0.035635, 0.051434, 0.088089, 0.21644, 0.587946", \
             "0.059545, 0.081771, 0.123933, 0.22865, 0.58794", \
             "0.0927, 0.12345, 0.17898, 0.28856, 0.59933" \
           );
@@ -472,10 +472,10 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.096856, 0.108429, 0.132286, 0.187653, 0.328586", \
-            "0.107079, 0.118656, 0.142509, 0.197919, 0.338952", \
-            "0.13798, 0.14948, 0.173304, 0.228813, 0.370093", \
-            "0.200245, 0.212522, 0.23714, 0.293216, 0.43477", \
+            "0.09685, 0.108439, 0.132286, 0.187651, 0.328588", \
+            "0.107075, 0.118656, 0.142512, 0.197917, 0.33895", \
+            "0.137977, 0.149479, 0.173303, 0.228813, 0.370094", \
+            "0.200245, 0.212521, 0.237142, 0.293212, 0.43477", \
             "0.27707, 0.29088, 0.3171, 0.37433, 0.5167" \
           );
         }
@@ -487,11 +487,11 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030257, 0.040338, 0.064401, 0.132677, 0.335937", \
-            "0.030286, 0.040351, 0.06442, 0.132743, 0.335916", \
-            "0.030519, 0.040646, 0.064617, 0.13275, 0.33595", \
-            "0.035831, 0.045234, 0.067679, 0.133872, 0.335937", \
-            "0.04412, 0.05299, 0.07341, 0.13691, 0.33685" \
+            "0.030243, 0.040358, 0.064407, 0.132699, 0.335917", \
+            "0.03026, 0.040366, 0.064445, 0.132701, 0.335796", \
+            "0.030522, 0.040645, 0.064597, 0.132709, 0.335949", \
+            "0.035835, 0.045284, 0.06768, 0.133983, 0.335937", \
+            "0.04416, 0.05299, 0.07341, 0.13691, 0.33685" \
           );
         }
       }
@@ -507,10 +507,10 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.096944, 0.108524, 0.132378, 0.187739, 0.328675", \
-            "0.107167, 0.118743, 0.142596, 0.197998, 0.339021", \
-            "0.138045, 0.149557, 0.173374, 0.228881, 0.370163", \
-            "0.200315, 0.212592, 0.237207, 0.293279, 0.43485", \
+            "0.096938, 0.108524, 0.132376, 0.187739, 0.328679", \
+            "0.107182, 0.118743, 0.142599, 0.198001, 0.339017", \
+            "0.138056, 0.149555, 0.173375, 0.22888, 0.370157", \
+            "0.200315, 0.212591, 0.237207, 0.29328, 0.43485", \
             "0.27714, 0.29094, 0.31716, 0.3744, 0.51676" \
           );
         }
@@ -522,10 +522,10 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
           );
           values ( \
-            "0.030276, 0.040367, 0.064397, 0.132635, 0.33595", \
-            "0.03024, 0.040374, 0.064425, 0.132723, 0.335946", \
-            "0.030483, 0.040635, 0.064593, 0.132751, 0.33567", \
-            "0.03583, 0.045244, 0.067674, 0.133964, 0.335857", \
+            "0.030232, 0.04037, 0.064401, 0.132697, 0.335887", \
+            "0.030275, 0.040363, 0.064439, 0.132654, 0.335944", \
+            "0.030518, 0.040575, 0.064603, 0.132685, 0.335843", \
+            "0.035833, 0.04517, 0.067645, 0.133964, 0.335857", \
             "0.04414, 0.05299, 0.07346, 0.1369, 0.33678" \
           );
         }

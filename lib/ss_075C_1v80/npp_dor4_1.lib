@@ -224,7 +224,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("A1") {
       direction : "input";
       capacitance : 0.000801;
-      rise_capacitance : 0.000701;
+      rise_capacitance : 0.000693;
       fall_capacitance : 0.000801;
       clock : "false";
       related_ground_pin : "VGND";
@@ -241,7 +241,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
           );
           values ( \
             "-0.084, -0.176", \
-            "-0.065, -0.252" \
+            "-0.068, -0.252" \
           );
         }
       }
@@ -296,9 +296,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000912;
+      capacitance : 0.000913;
       rise_capacitance : 0.000811;
-      fall_capacitance : 0.000912;
+      fall_capacitance : 0.000913;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.176", \
-            "-0.065, -0.252" \
+            "-0.085, -0.176", \
+            "-0.068, -0.252" \
           );
         }
       }
@@ -369,9 +369,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000842;
+      capacitance : 0.000836;
       rise_capacitance : 0.000735;
-      fall_capacitance : 0.000842;
+      fall_capacitance : 0.000836;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -387,7 +387,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
           );
           values ( \
             "-0.084, -0.176", \
-            "-0.065, -0.252" \
+            "-0.068, -0.252" \
           );
         }
       }
@@ -442,9 +442,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000936;
+      capacitance : 0.000931;
       rise_capacitance : 0.000829;
-      fall_capacitance : 0.000936;
+      fall_capacitance : 0.000931;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -460,7 +460,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
           );
           values ( \
             "-0.085, -0.176", \
-            "-0.065, -0.252" \
+            "-0.068, -0.252" \
           );
         }
       }
@@ -492,7 +492,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
           );
           values ( \
             "0.111, 0.198", \
-            "0.284, 0.341" \
+            "0.284, 0.343" \
           );
         }
       }
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.031613, 0.031245, 0.031313, 0.034463, 0.040466" \
+            "0.031606, 0.031242, 0.031312, 0.034463, 0.040465" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03559, 0.035231, 0.034892, 0.034786, 0.035056" \
+            "0.035591, 0.035231, 0.034891, 0.034785, 0.035053" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002987, -0.002987, -0.002987, -0.002986, -0.002988" \
+            "-0.002986, -0.002988, -0.002987, -0.002986, -0.002988" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00336, 0.003259, 0.003181, 0.003149, 0.003133" \
+            "0.003362, 0.003259, 0.003183, 0.00315, 0.003133" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058811;
+      max_capacitance : 0.058755;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.028911, 0.031766, 0.039206, 0.060634, 0.121297", \
-            "0.028781, 0.031616, 0.039056, 0.060564, 0.121497", \
-            "0.029194, 0.032009, 0.039486, 0.061126, 0.122512", \
-            "0.031784, 0.034625, 0.042183, 0.063933, 0.125573", \
-            "0.037021, 0.039823, 0.047361, 0.06912, 0.130776" \
+            "0.028915, 0.031766, 0.03919, 0.060639, 0.121303", \
+            "0.028782, 0.031616, 0.03904, 0.060563, 0.121497", \
+            "0.029194, 0.03201, 0.039472, 0.061122, 0.122512", \
+            "0.031785, 0.034625, 0.042168, 0.063933, 0.125573", \
+            "0.037018, 0.039822, 0.047346, 0.069118, 0.130776" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "-0.000861, -0.003765, -0.011435, -0.03341, -0.095354", \
-            "-0.00086, -0.00376, -0.01143, -0.033408, -0.095345", \
-            "-0.000858, -0.003759, -0.011429, -0.033406, -0.095327", \
-            "-0.000857, -0.003757, -0.011428, -0.033402, -0.095318", \
-            "-0.000862, -0.003761, -0.011429, -0.033402, -0.095318" \
+            "-0.000863, -0.00376, -0.011416, -0.033415, -0.095354", \
+            "-0.000859, -0.00376, -0.011412, -0.033408, -0.095345", \
+            "-0.000861, -0.003758, -0.01141, -0.033405, -0.095329", \
+            "-0.000857, -0.003757, -0.011411, -0.033402, -0.095316", \
+            "-0.000861, -0.003762, -0.011413, -0.033402, -0.095317" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030798, 0.033763, 0.041566, 0.06353, 0.12417", \
-            "0.031054, 0.034014, 0.041811, 0.063844, 0.124766", \
-            "0.033024, 0.035951, 0.043722, 0.065824, 0.12726", \
-            "0.038327, 0.041184, 0.048861, 0.070928, 0.132764", \
-            "0.046238, 0.04902, 0.056574, 0.078516, 0.140432" \
+            "0.030798, 0.033764, 0.041549, 0.063506, 0.12417", \
+            "0.031054, 0.034014, 0.041793, 0.063844, 0.124766", \
+            "0.033024, 0.03595, 0.043705, 0.065823, 0.127262", \
+            "0.038327, 0.041185, 0.048845, 0.070927, 0.132764", \
+            "0.04624, 0.04902, 0.056558, 0.078516, 0.140432" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030672, 0.033639, 0.041441, 0.063404, 0.124044", \
-            "0.030927, 0.033886, 0.041682, 0.063717, 0.124638", \
-            "0.032895, 0.035822, 0.043592, 0.065694, 0.127134", \
-            "0.038196, 0.041055, 0.048732, 0.070798, 0.132635", \
-            "0.046107, 0.048889, 0.056443, 0.078386, 0.1403" \
+            "0.030672, 0.033638, 0.041424, 0.06338, 0.124044", \
+            "0.030926, 0.033886, 0.041666, 0.063695, 0.124638", \
+            "0.032895, 0.035821, 0.043576, 0.065694, 0.127133", \
+            "0.038196, 0.041054, 0.048715, 0.070797, 0.132635", \
+            "0.046107, 0.048889, 0.056428, 0.078386, 0.1403" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030803, 0.03377, 0.04157, 0.063514, 0.124174", \
-            "0.031047, 0.034006, 0.041803, 0.063837, 0.124759", \
-            "0.033002, 0.035928, 0.043699, 0.0658, 0.127241", \
-            "0.038295, 0.041153, 0.04883, 0.070896, 0.132732", \
-            "0.046205, 0.048986, 0.056539, 0.078483, 0.140397" \
+            "0.030803, 0.03377, 0.041555, 0.06351, 0.124174", \
+            "0.031047, 0.034006, 0.041786, 0.063816, 0.124757", \
+            "0.033002, 0.035928, 0.043682, 0.0658, 0.127239", \
+            "0.038295, 0.041153, 0.048813, 0.070896, 0.132732", \
+            "0.046204, 0.048986, 0.056523, 0.078483, 0.140397" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030678, 0.033644, 0.041445, 0.063389, 0.124048", \
-            "0.030926, 0.033886, 0.041683, 0.063717, 0.124638", \
-            "0.032887, 0.035814, 0.043584, 0.065687, 0.127124", \
-            "0.038185, 0.041042, 0.048719, 0.070786, 0.132622", \
-            "0.046093, 0.048876, 0.05643, 0.078373, 0.140288" \
+            "0.030677, 0.033644, 0.041429, 0.063385, 0.124048", \
+            "0.030926, 0.033887, 0.041666, 0.063716, 0.124638", \
+            "0.032886, 0.035814, 0.043568, 0.065686, 0.127124", \
+            "0.038184, 0.041042, 0.048701, 0.070785, 0.132622", \
+            "0.046094, 0.048876, 0.056414, 0.078373, 0.140288" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.115002, 0.127782, 0.156417, 0.228157, 0.424926", \
-            "0.124386, 0.137134, 0.165785, 0.237625, 0.434473", \
-            "0.145878, 0.158726, 0.187667, 0.259854, 0.456886", \
-            "0.187549, 0.201886, 0.232475, 0.30562, 0.502843", \
-            "0.239434, 0.255665, 0.28854, 0.363537, 0.56122" \
+            "0.114993, 0.127783, 0.156362, 0.228157, 0.424927", \
+            "0.124384, 0.137128, 0.165728, 0.23763, 0.434474", \
+            "0.145882, 0.158725, 0.187611, 0.259853, 0.456881", \
+            "0.187546, 0.201887, 0.232415, 0.305625, 0.502851", \
+            "0.239409, 0.255662, 0.28848, 0.363539, 0.56124" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.025572, 0.03847, 0.072837, 0.170697, 0.444963", \
-            "0.036582, 0.049471, 0.083878, 0.181844, 0.456163", \
-            "0.056554, 0.075884, 0.113381, 0.211322, 0.485577", \
-            "0.074479, 0.106544, 0.16619, 0.277107, 0.550977", \
-            "0.078547, 0.126817, 0.214647, 0.372077, 0.660077" \
+            "0.025576, 0.038473, 0.072794, 0.170681, 0.444963", \
+            "0.036582, 0.049476, 0.08383, 0.181876, 0.456143", \
+            "0.056562, 0.075898, 0.113315, 0.211282, 0.485577", \
+            "0.07449, 0.106546, 0.166086, 0.277107, 0.550967", \
+            "0.078557, 0.126817, 0.214517, 0.372077, 0.660087" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036254, 0.049872, 0.083848, 0.181911, 0.471275", \
-            "0.036323, 0.04988, 0.083897, 0.182091, 0.471363", \
-            "0.03739, 0.050713, 0.084315, 0.182223, 0.471404", \
-            "0.038506, 0.051943, 0.085354, 0.182577, 0.471341", \
-            "0.04218, 0.055283, 0.087244, 0.182274, 0.470381" \
+            "0.036204, 0.049867, 0.083741, 0.181917, 0.471262", \
+            "0.036299, 0.049938, 0.083821, 0.182131, 0.471281", \
+            "0.037387, 0.050725, 0.084244, 0.182211, 0.471411", \
+            "0.038445, 0.051962, 0.085334, 0.182592, 0.471429", \
+            "0.042139, 0.055417, 0.087191, 0.182253, 0.470596" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.022969, 0.03998, 0.085536, 0.217374, 0.587058", \
-            "0.024395, 0.040198, 0.085873, 0.217517, 0.58719", \
-            "0.038393, 0.053638, 0.090407, 0.217597, 0.586975", \
-            "0.06362, 0.084786, 0.126603, 0.230903, 0.5871", \
-            "0.09885, 0.1277, 0.18203, 0.29175, 0.59987" \
+            "0.022962, 0.039984, 0.085595, 0.217083, 0.587142", \
+            "0.024359, 0.040204, 0.085768, 0.21752, 0.587104", \
+            "0.038407, 0.053623, 0.090343, 0.21759, 0.587201", \
+            "0.063613, 0.084807, 0.126527, 0.230931, 0.58694", \
+            "0.09887, 0.12764, 0.18191, 0.29175, 0.59992" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101664, 0.11484, 0.144519, 0.217545, 0.414226", \
-            "0.111944, 0.125104, 0.154785, 0.227885, 0.424733", \
-            "0.142846, 0.155933, 0.185578, 0.258826, 0.45606", \
-            "0.203706, 0.217219, 0.247393, 0.32097, 0.51867", \
-            "0.27891, 0.29327, 0.32432, 0.39845, 0.59687" \
+            "0.101662, 0.114838, 0.14446, 0.217545, 0.414236", \
+            "0.111938, 0.125106, 0.154725, 0.227886, 0.424707", \
+            "0.14286, 0.155931, 0.185523, 0.258831, 0.45607", \
+            "0.2037, 0.217219, 0.247334, 0.32097, 0.51867", \
+            "0.27891, 0.29327, 0.32426, 0.39845, 0.59687" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036156, 0.049511, 0.083194, 0.181609, 0.471239", \
-            "0.036111, 0.049529, 0.083239, 0.181505, 0.471339", \
-            "0.036317, 0.049733, 0.083366, 0.181622, 0.471358", \
-            "0.040304, 0.052997, 0.085518, 0.182207, 0.47133", \
-            "0.04644, 0.05821, 0.08899, 0.18408, 0.47199" \
+            "0.036127, 0.04951, 0.083151, 0.181518, 0.471219", \
+            "0.036164, 0.049536, 0.083166, 0.181491, 0.471309", \
+            "0.036372, 0.049736, 0.083259, 0.181476, 0.471219", \
+            "0.040326, 0.052997, 0.085454, 0.182412, 0.47133", \
+            "0.04645, 0.05821, 0.08893, 0.18408, 0.47199" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101658, 0.114838, 0.144511, 0.217538, 0.414226", \
-            "0.111944, 0.125107, 0.154783, 0.227886, 0.424726", \
-            "0.142861, 0.155932, 0.185578, 0.258826, 0.45606", \
-            "0.20371, 0.217224, 0.247391, 0.32097, 0.51865", \
-            "0.27891, 0.29327, 0.32432, 0.39845, 0.59687" \
+            "0.101661, 0.114838, 0.144455, 0.217533, 0.41424", \
+            "0.111943, 0.125106, 0.154725, 0.227882, 0.424718", \
+            "0.142854, 0.155932, 0.185518, 0.258824, 0.45607", \
+            "0.203702, 0.21722, 0.247332, 0.32096, 0.51865", \
+            "0.27891, 0.29327, 0.32425, 0.39845, 0.59687" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036158, 0.049494, 0.083227, 0.181485, 0.47122", \
-            "0.036076, 0.04953, 0.083255, 0.181636, 0.47137", \
-            "0.036366, 0.049724, 0.083375, 0.181712, 0.471213", \
-            "0.04025, 0.052936, 0.0855, 0.182358, 0.47123", \
-            "0.04656, 0.05821, 0.089, 0.18408, 0.47212" \
+            "0.036154, 0.04947, 0.08315, 0.181494, 0.471379", \
+            "0.036079, 0.049516, 0.083163, 0.181676, 0.471262", \
+            "0.036324, 0.049731, 0.083305, 0.181489, 0.471222", \
+            "0.040261, 0.05299, 0.085433, 0.18234, 0.47123", \
+            "0.04648, 0.05821, 0.08898, 0.18408, 0.47212" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101925, 0.115103, 0.144777, 0.217806, 0.414485", \
-            "0.112183, 0.125342, 0.155025, 0.228118, 0.424959", \
-            "0.143068, 0.15614, 0.185784, 0.259036, 0.45627", \
-            "0.203902, 0.217422, 0.247598, 0.32118, 0.51887", \
-            "0.27911, 0.29347, 0.32451, 0.39865, 0.5971" \
+            "0.101936, 0.115103, 0.144721, 0.2178, 0.414498", \
+            "0.112192, 0.125343, 0.154964, 0.22812, 0.424956", \
+            "0.143058, 0.15614, 0.18573, 0.259035, 0.45629", \
+            "0.203893, 0.217421, 0.247539, 0.32118, 0.51887", \
+            "0.2791, 0.29347, 0.32445, 0.39865, 0.5971" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.03615, 0.049494, 0.083242, 0.181709, 0.471322", \
-            "0.036072, 0.049523, 0.083213, 0.181635, 0.471271", \
-            "0.036378, 0.049727, 0.083358, 0.18172, 0.471215", \
-            "0.040349, 0.052926, 0.085506, 0.182345, 0.47129", \
-            "0.04636, 0.05827, 0.08905, 0.18411, 0.47211" \
+            "0.036127, 0.049466, 0.083149, 0.181515, 0.471222", \
+            "0.03614, 0.049523, 0.083113, 0.181523, 0.471253", \
+            "0.036391, 0.049726, 0.083245, 0.181472, 0.471366", \
+            "0.040303, 0.05294, 0.08544, 0.182453, 0.47129", \
+            "0.04636, 0.05827, 0.08899, 0.18411, 0.47211" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.101794, 0.114969, 0.144645, 0.21767, 0.41437", \
-            "0.112059, 0.125225, 0.154903, 0.228001, 0.424835", \
-            "0.14295, 0.156034, 0.185682, 0.258927, 0.45618", \
-            "0.203792, 0.217318, 0.24749, 0.32107, 0.51877", \
-            "0.27901, 0.29337, 0.32441, 0.39855, 0.59699" \
+            "0.101794, 0.114969, 0.144588, 0.217668, 0.41435", \
+            "0.112057, 0.125225, 0.154844, 0.228001, 0.424843", \
+            "0.142949, 0.156035, 0.185622, 0.258927, 0.45615", \
+            "0.203802, 0.217321, 0.247434, 0.32107, 0.51877", \
+            "0.279, 0.29337, 0.32435, 0.39855, 0.59699" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
+            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.036075, 0.049509, 0.08325, 0.181643, 0.471325", \
-            "0.036127, 0.049517, 0.083202, 0.181681, 0.471223", \
-            "0.036324, 0.049719, 0.083351, 0.181499, 0.471383", \
-            "0.040285, 0.052924, 0.085498, 0.182368, 0.47141", \
-            "0.04651, 0.05823, 0.08904, 0.18409, 0.47211" \
+            "0.03615, 0.049507, 0.083147, 0.181566, 0.471186", \
+            "0.036114, 0.049523, 0.083161, 0.181468, 0.471331", \
+            "0.036327, 0.049735, 0.0833, 0.181609, 0.47123", \
+            "0.040259, 0.052983, 0.085437, 0.182295, 0.47141", \
+            "0.0465, 0.05823, 0.08898, 0.18409, 0.47211" \
           );
         }
       }

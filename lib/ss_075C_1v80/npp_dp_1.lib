@@ -128,7 +128,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("A") {
       direction : "input";
       capacitance : 0.00091;
-      rise_capacitance : 0.000844;
+      rise_capacitance : 0.000836;
       fall_capacitance : 0.00091;
       clock : "false";
       related_ground_pin : "VGND";
@@ -205,7 +205,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000885;
-      rise_capacitance : 0.000781;
+      rise_capacitance : 0.00078;
       fall_capacitance : 0.000885;
       clock : "false";
       related_ground_pin : "VGND";
@@ -221,7 +221,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.105, -0.22", \
+            "-0.107, -0.22", \
             "-0.183, -0.29" \
           );
         }
@@ -240,7 +240,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "0.162, 0.341", \
-            "0.216, 0.389" \
+            "0.216, 0.391" \
           );
         }
       }
@@ -256,7 +256,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "0.128, 0.231", \
-            "0.274, 0.346" \
+            "0.276, 0.346" \
           );
         }
       }
@@ -332,7 +332,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.217", \
+            "0.137, 0.217", \
             "0.282, 0.344" \
           );
         }
@@ -358,9 +358,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000942;
+      capacitance : 0.00094;
       rise_capacitance : 0.000892;
-      fall_capacitance : 0.000942;
+      fall_capacitance : 0.00094;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,7 +375,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.186", \
+            "-0.097, -0.186", \
             "-0.173, -0.256" \
           );
         }
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034459, 0.034179, 0.034003, 0.035888, 0.041072" \
+            "0.034459, 0.03418, 0.034002, 0.035885, 0.041072" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034033, 0.033705, 0.033397, 0.033294, 0.03356" \
+            "0.034033, 0.033706, 0.033398, 0.033292, 0.03356" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002984, -0.002984, -0.002984, -0.002984, -0.002986" \
+            "-0.002985, -0.002986, -0.002988, -0.002984, -0.002986" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003374, 0.003263, 0.003183, 0.003147, 0.003131" \
+            "0.003374, 0.003262, 0.003183, 0.003147, 0.003131" \
           );
         }
       }
@@ -498,11 +498,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.030478, 0.033371, 0.04089, 0.062292, 0.122737", \
-            "0.030374, 0.033244, 0.040743, 0.062245, 0.122987", \
-            "0.030743, 0.033551, 0.040998, 0.0626, 0.12387", \
-            "0.032628, 0.035447, 0.042973, 0.064711, 0.126317", \
-            "0.037335, 0.040123, 0.047629, 0.069386, 0.131025" \
+            "0.030477, 0.033371, 0.040889, 0.062299, 0.122737", \
+            "0.030374, 0.033244, 0.040743, 0.062246, 0.122985", \
+            "0.030745, 0.03355, 0.040999, 0.062605, 0.12387", \
+            "0.03263, 0.035449, 0.042972, 0.064715, 0.126317", \
+            "0.037335, 0.040123, 0.047629, 0.069387, 0.131025" \
           );
         }
         fall_power ("energy_5x5") {
@@ -513,9 +513,9 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "-0.000798, -0.003695, -0.011334, -0.033304, -0.095196", \
-            "-0.000783, -0.003677, -0.011321, -0.033291, -0.095184", \
-            "-0.00075, -0.003648, -0.011296, -0.033268, -0.095156", \
+            "-0.000819, -0.003692, -0.011335, -0.033305, -0.095196", \
+            "-0.000782, -0.003677, -0.011321, -0.03329, -0.095184", \
+            "-0.000748, -0.003647, -0.011296, -0.033268, -0.095156", \
             "-0.000708, -0.003605, -0.011255, -0.033236, -0.095123", \
             "-0.000666, -0.003563, -0.011212, -0.033199, -0.095094" \
           );
@@ -531,11 +531,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032409, 0.035346, 0.043111, 0.065049, 0.125631", \
-            "0.032714, 0.035639, 0.043395, 0.065439, 0.126299", \
-            "0.034663, 0.037563, 0.045289, 0.067394, 0.128811", \
-            "0.040822, 0.04365, 0.051268, 0.073312, 0.135144", \
-            "0.050314, 0.053062, 0.060544, 0.08243, 0.14431" \
+            "0.032409, 0.035347, 0.043111, 0.065046, 0.125627", \
+            "0.032714, 0.035639, 0.043394, 0.065437, 0.126297", \
+            "0.034663, 0.037563, 0.045289, 0.067395, 0.128811", \
+            "0.040822, 0.04365, 0.051267, 0.073312, 0.135144", \
+            "0.050313, 0.053062, 0.060544, 0.08243, 0.14431" \
           );
         }
       }
@@ -549,11 +549,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032671, 0.035609, 0.043375, 0.065332, 0.125888", \
-            "0.03294, 0.035865, 0.043622, 0.065665, 0.126522", \
-            "0.034844, 0.037745, 0.045471, 0.06758, 0.128993", \
-            "0.040981, 0.043809, 0.051426, 0.073472, 0.135303", \
-            "0.050464, 0.053213, 0.060691, 0.08258, 0.144462" \
+            "0.032672, 0.03561, 0.043374, 0.065308, 0.125888", \
+            "0.032939, 0.035865, 0.043621, 0.065663, 0.126522", \
+            "0.034843, 0.037745, 0.045471, 0.06758, 0.128993", \
+            "0.040982, 0.043809, 0.051427, 0.073472, 0.135303", \
+            "0.050462, 0.053213, 0.060691, 0.08258, 0.144462" \
           );
         }
       }
@@ -567,11 +567,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032736, 0.035676, 0.04344, 0.065368, 0.12593", \
-            "0.032914, 0.035841, 0.043597, 0.065639, 0.126484", \
-            "0.03418, 0.037086, 0.044817, 0.066925, 0.128334", \
-            "0.038508, 0.041356, 0.049007, 0.071081, 0.132914", \
-            "0.045823, 0.0486, 0.056133, 0.078088, 0.140003" \
+            "0.032736, 0.035675, 0.04344, 0.065367, 0.125932", \
+            "0.032915, 0.035841, 0.043596, 0.06564, 0.126484", \
+            "0.03418, 0.037086, 0.044818, 0.066925, 0.128334", \
+            "0.038507, 0.041356, 0.049007, 0.071081, 0.132914", \
+            "0.045822, 0.0486, 0.056133, 0.078088, 0.140003" \
           );
         }
       }
@@ -585,11 +585,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.032461, 0.035401, 0.043166, 0.065118, 0.125654", \
-            "0.032621, 0.035547, 0.043304, 0.065346, 0.126191", \
-            "0.033871, 0.036776, 0.044509, 0.066617, 0.128026", \
-            "0.038181, 0.04103, 0.048681, 0.070755, 0.132588", \
-            "0.045488, 0.048264, 0.055797, 0.077754, 0.139668" \
+            "0.03246, 0.035401, 0.043165, 0.065094, 0.125653", \
+            "0.032621, 0.035548, 0.043304, 0.065326, 0.126191", \
+            "0.033871, 0.036776, 0.044508, 0.066617, 0.128026", \
+            "0.038182, 0.04103, 0.04868, 0.070754, 0.132588", \
+            "0.045487, 0.048264, 0.055797, 0.077754, 0.139668" \
           );
         }
       }
@@ -605,11 +605,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.147441, 0.162083, 0.193634, 0.267944, 0.465014", \
-            "0.155989, 0.170614, 0.202139, 0.276512, 0.473678", \
-            "0.173989, 0.188468, 0.219984, 0.294591, 0.491948", \
-            "0.207773, 0.223578, 0.256542, 0.332219, 0.529878", \
-            "0.254579, 0.272085, 0.307234, 0.384916, 0.58327" \
+            "0.147444, 0.162089, 0.193634, 0.267941, 0.465024", \
+            "0.155994, 0.170612, 0.202133, 0.276512, 0.473671", \
+            "0.174, 0.188468, 0.219985, 0.294594, 0.491946", \
+            "0.207795, 0.223587, 0.25654, 0.332222, 0.529883", \
+            "0.254579, 0.272084, 0.307234, 0.384915, 0.58327" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -620,9 +620,9 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.02556, 0.03846, 0.072745, 0.170746, 0.445073", \
-            "0.03659, 0.049494, 0.083867, 0.181967, 0.456313", \
-            "0.056589, 0.075944, 0.11338, 0.211391, 0.485717", \
+            "0.025561, 0.038461, 0.072746, 0.170721, 0.445073", \
+            "0.036588, 0.049493, 0.083866, 0.181966, 0.456313", \
+            "0.056588, 0.075944, 0.11338, 0.211391, 0.485717", \
             "0.074533, 0.106672, 0.166242, 0.277177, 0.551077", \
             "0.078637, 0.126987, 0.214687, 0.372067, 0.660167" \
           );
@@ -635,11 +635,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042685, 0.056505, 0.090078, 0.185974, 0.472217", \
-            "0.042706, 0.056591, 0.090148, 0.18594, 0.47239", \
-            "0.043379, 0.057252, 0.090622, 0.186006, 0.472291", \
-            "0.044574, 0.058705, 0.091939, 0.186927, 0.472302", \
-            "0.045907, 0.060087, 0.092656, 0.186596, 0.471775" \
+            "0.042684, 0.056519, 0.090072, 0.185892, 0.472382", \
+            "0.042707, 0.056596, 0.0901, 0.185871, 0.472298", \
+            "0.043402, 0.057224, 0.090595, 0.186049, 0.47239", \
+            "0.044612, 0.058714, 0.091938, 0.186975, 0.472353", \
+            "0.04587, 0.06009, 0.09266, 0.186643, 0.471775" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -650,9 +650,9 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.022895, 0.039924, 0.085595, 0.217341, 0.587206", \
-            "0.024374, 0.040194, 0.085777, 0.217673, 0.587314", \
-            "0.038342, 0.053587, 0.090362, 0.21769, 0.58714", \
+            "0.022893, 0.039944, 0.085598, 0.21746, 0.587206", \
+            "0.02434, 0.040163, 0.085801, 0.217675, 0.587314", \
+            "0.038371, 0.053589, 0.090355, 0.21769, 0.58714", \
             "0.063608, 0.084763, 0.126433, 0.230648, 0.58723", \
             "0.09881, 0.12754, 0.18173, 0.29152, 0.59993" \
           );
@@ -670,10 +670,10 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.125561, 0.140389, 0.172706, 0.248305, 0.445574", \
-            "0.13556, 0.150384, 0.182693, 0.25835, 0.455762", \
-            "0.166979, 0.181739, 0.213997, 0.289758, 0.48753", \
-            "0.239044, 0.253877, 0.28615, 0.36191, 0.56012", \
+            "0.125561, 0.140391, 0.172707, 0.248304, 0.445578", \
+            "0.13556, 0.150382, 0.182696, 0.258352, 0.455741", \
+            "0.166978, 0.181741, 0.213997, 0.28975, 0.48754", \
+            "0.239033, 0.253875, 0.286147, 0.36191, 0.56012", \
             "0.33782, 0.35309, 0.38591, 0.46219, 0.66084" \
           );
         }
@@ -685,11 +685,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042604, 0.056288, 0.089557, 0.18534, 0.472169", \
-            "0.042599, 0.056338, 0.089562, 0.185315, 0.472198", \
-            "0.042656, 0.056469, 0.089639, 0.185511, 0.472001", \
-            "0.04504, 0.058376, 0.090877, 0.185837, 0.4722", \
-            "0.04974, 0.06256, 0.09395, 0.18775, 0.47288" \
+            "0.042663, 0.056346, 0.089557, 0.185337, 0.472292", \
+            "0.042588, 0.056299, 0.08956, 0.185465, 0.472279", \
+            "0.042677, 0.056476, 0.089652, 0.18532, 0.472161", \
+            "0.04503, 0.058368, 0.090867, 0.185769, 0.4722", \
+            "0.04978, 0.06256, 0.09395, 0.18775, 0.47288" \
           );
         }
       }
@@ -705,11 +705,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.126628, 0.141454, 0.173772, 0.249373, 0.446653", \
-            "0.136502, 0.151326, 0.183636, 0.259292, 0.456696", \
-            "0.167773, 0.182533, 0.214789, 0.290553, 0.48832", \
-            "0.239767, 0.254629, 0.28691, 0.36269, 0.56089", \
-            "0.33847, 0.35376, 0.3866, 0.46293, 0.66163" \
+            "0.126629, 0.141456, 0.173766, 0.249368, 0.446653", \
+            "0.13651, 0.151322, 0.183635, 0.259293, 0.456698", \
+            "0.167788, 0.182534, 0.214786, 0.290552, 0.48834", \
+            "0.239771, 0.254626, 0.286915, 0.36269, 0.56089", \
+            "0.33848, 0.35376, 0.3866, 0.46293, 0.66163" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -720,11 +720,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042656, 0.056311, 0.089544, 0.185457, 0.472322", \
-            "0.042603, 0.056326, 0.089541, 0.185332, 0.472172", \
-            "0.042672, 0.056481, 0.089653, 0.185477, 0.472166", \
-            "0.045084, 0.058406, 0.09091, 0.185826, 0.47213", \
-            "0.04994, 0.06248, 0.09398, 0.18783, 0.4728" \
+            "0.042624, 0.056347, 0.089494, 0.185377, 0.472262", \
+            "0.042647, 0.056292, 0.089557, 0.185434, 0.472193", \
+            "0.042716, 0.056466, 0.08962, 0.185425, 0.472305", \
+            "0.04498, 0.058362, 0.090902, 0.185844, 0.47213", \
+            "0.04986, 0.06248, 0.09398, 0.18783, 0.4728" \
           );
         }
       }
@@ -740,11 +740,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.135555, 0.150367, 0.182677, 0.258277, 0.45557", \
-            "0.144515, 0.159336, 0.191639, 0.267296, 0.464741", \
-            "0.169079, 0.183856, 0.216126, 0.291883, 0.48964", \
-            "0.224436, 0.239457, 0.272039, 0.34796, 0.54618", \
-            "0.30131, 0.31699, 0.35043, 0.42718, 0.62604" \
+            "0.135555, 0.150377, 0.182676, 0.258276, 0.455552", \
+            "0.144511, 0.159332, 0.191638, 0.267298, 0.464749", \
+            "0.169084, 0.183861, 0.216133, 0.291883, 0.48965", \
+            "0.224432, 0.239458, 0.272038, 0.34796, 0.54618", \
+            "0.3013, 0.31699, 0.35043, 0.42718, 0.62604" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -755,11 +755,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042601, 0.056284, 0.089519, 0.185339, 0.472243", \
-            "0.042582, 0.056314, 0.089485, 0.185443, 0.472166", \
-            "0.042759, 0.056457, 0.089605, 0.185308, 0.472172", \
-            "0.045297, 0.058679, 0.091136, 0.185797, 0.47234", \
-            "0.05003, 0.06301, 0.09463, 0.18808, 0.47281" \
+            "0.042662, 0.056327, 0.089536, 0.185359, 0.472214", \
+            "0.042576, 0.056279, 0.089564, 0.185371, 0.472284", \
+            "0.042755, 0.056477, 0.089642, 0.1853, 0.472302", \
+            "0.045318, 0.058748, 0.091127, 0.185907, 0.47234", \
+            "0.05004, 0.06301, 0.09463, 0.18808, 0.47281" \
           );
         }
       }
@@ -775,11 +775,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.136109, 0.150927, 0.183237, 0.258835, 0.456115", \
-            "0.145026, 0.159849, 0.192157, 0.267812, 0.465261", \
-            "0.169561, 0.184337, 0.216609, 0.292361, 0.49013", \
-            "0.224833, 0.23987, 0.272461, 0.34839, 0.5466", \
-            "0.30164, 0.31733, 0.35077, 0.42756, 0.62647" \
+            "0.13612, 0.15093, 0.183233, 0.258828, 0.456119", \
+            "0.145041, 0.159855, 0.192158, 0.26781, 0.465264", \
+            "0.169572, 0.184339, 0.216608, 0.292358, 0.49013", \
+            "0.224834, 0.239867, 0.27246, 0.34839, 0.5466", \
+            "0.30163, 0.31733, 0.35077, 0.42756, 0.62647" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -790,11 +790,11 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
           );
           values ( \
-            "0.042641, 0.056238, 0.089513, 0.185372, 0.472155", \
-            "0.042635, 0.056327, 0.089533, 0.185439, 0.472319", \
-            "0.042724, 0.056443, 0.089607, 0.185351, 0.472199", \
-            "0.045322, 0.058798, 0.091134, 0.185924, 0.47225", \
-            "0.05008, 0.06305, 0.09462, 0.18809, 0.47294" \
+            "0.042652, 0.056279, 0.089502, 0.185388, 0.472047", \
+            "0.042646, 0.056339, 0.089528, 0.185422, 0.472209", \
+            "0.04273, 0.056468, 0.089637, 0.185426, 0.472249", \
+            "0.045323, 0.058739, 0.091173, 0.185766, 0.47225", \
+            "0.04994, 0.06305, 0.09462, 0.18809, 0.47294" \
           );
         }
       }

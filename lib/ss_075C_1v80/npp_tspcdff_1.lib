@@ -135,7 +135,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.005526;
       rise_capacitance : 0.005526;
-      fall_capacitance : 0.005489;
+      fall_capacitance : 0.005488;
       clock : "true";
       max_transition : 8.4;
       related_ground_pin : "VGND";
@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00753, 0.00699, 0.006059, 0.006116, 0.007236" \
+            "0.007483, 0.006991, 0.006058, 0.006122, 0.007236" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.021028, 0.020606, 0.020479, 0.020915, 0.022029" \
+            "0.021029, 0.020605, 0.020479, 0.020916, 0.022029" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007621, -0.007776, -0.007818, -0.007835, -0.00784" \
+            "-0.007621, -0.007777, -0.00782, -0.007835, -0.00784" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007839, 0.007839, 0.007843, 0.00785, 0.007843" \
+            "0.007839, 0.007839, 0.007844, 0.007851, 0.007843" \
           );
         }
       }
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.002308, 0.002103, 0.001899, 0.0019, 0.002305" \
+            "0.002308, 0.002103, 0.001899, 0.001902, 0.002305" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008865, 0.008626, 0.008471, 0.008456, 0.00876" \
+            "0.008864, 0.008626, 0.008471, 0.008456, 0.00876" \
           );
         }
       }
@@ -300,9 +300,9 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.014352, 0.017119, 0.024175, 0.04287, 0.092462", \
-            "0.014156, 0.016915, 0.024039, 0.043248, 0.093782", \
-            "0.013779, 0.016472, 0.023545, 0.043279, 0.096001", \
+            "0.014354, 0.017118, 0.024175, 0.042914, 0.092465", \
+            "0.014156, 0.016913, 0.02404, 0.043245, 0.093783", \
+            "0.013782, 0.016484, 0.023551, 0.043283, 0.096001", \
             "0.013721, 0.016302, 0.023209, 0.042954, 0.098232", \
             "0.033292, 0.035809, 0.042629, 0.062383, 0.118355" \
           );
@@ -315,9 +315,9 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.028006, 0.025947, 0.019901, 0.001252, -0.052931", \
-            "0.028427, 0.026205, 0.019969, 0.001207, -0.052999", \
-            "0.028934, 0.026626, 0.020325, 0.001517, -0.05271", \
+            "0.028007, 0.025949, 0.019895, 0.001245, -0.052933", \
+            "0.028429, 0.026199, 0.019972, 0.001209, -0.052998", \
+            "0.028934, 0.026632, 0.020328, 0.001519, -0.05271", \
             "0.036974, 0.034662, 0.028314, 0.009435, -0.044915", \
             "0.148551, 0.146178, 0.139738, 0.120823, 0.066517" \
           );
@@ -335,9 +335,9 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.124803, 0.139313, 0.173703, 0.263163, 0.507833", \
-            "0.135343, 0.149853, 0.184273, 0.273943, 0.518703", \
-            "0.163997, 0.178337, 0.212567, 0.302557, 0.547897", \
+            "0.124803, 0.139293, 0.173703, 0.263133, 0.507773", \
+            "0.135343, 0.149843, 0.184283, 0.273963, 0.518693", \
+            "0.164007, 0.178337, 0.212567, 0.302547, 0.547897", \
             "0.267817, 0.283307, 0.318867, 0.409697, 0.656417", \
             "0.395037, 0.426967, 0.495027, 0.628887, 0.893847" \
           );
@@ -351,8 +351,8 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
           );
           values ( \
             "0.226083, 0.236903, 0.260733, 0.316823, 0.459553", \
-            "0.239503, 0.250453, 0.274503, 0.330893, 0.473923", \
-            "0.267087, 0.278047, 0.302247, 0.358897, 0.502257", \
+            "0.239513, 0.250453, 0.274513, 0.330893, 0.473933", \
+            "0.267087, 0.278057, 0.302257, 0.358907, 0.502257", \
             "0.390067, 0.400937, 0.424907, 0.481247, 0.624847", \
             "1.67274, 1.68376, 1.70802, 1.76487, 1.90837" \
           );
@@ -365,9 +365,9 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.05392, 0.06965, 0.11209, 0.23778, 0.59875", \
-            "0.05413, 0.06994, 0.11248, 0.2381, 0.5987", \
-            "0.05462, 0.07042, 0.11272, 0.23824, 0.59895", \
+            "0.05396, 0.06977, 0.1123, 0.23806, 0.59892", \
+            "0.05407, 0.06995, 0.11225, 0.23788, 0.59877", \
+            "0.0546, 0.07048, 0.11289, 0.23815, 0.59895", \
             "0.06591, 0.07998, 0.11928, 0.24094, 0.59996", \
             "0.14616, 0.16795, 0.21379, 0.31744, 0.62825" \
           );
@@ -380,9 +380,9 @@ library ("npp_tspcdff_1__ss_075C_1v80") {
             "0.00052, 0.00208, 0.00624, 0.0182, 0.052" \
           );
           values ( \
-            "0.03748, 0.04632, 0.06841, 0.13091, 0.31321", \
-            "0.03809, 0.0469, 0.06911, 0.13161, 0.31386", \
-            "0.03852, 0.0474, 0.06962, 0.13225, 0.31433", \
+            "0.03753, 0.04632, 0.06841, 0.13088, 0.31311", \
+            "0.03811, 0.04692, 0.06911, 0.13163, 0.31383", \
+            "0.03851, 0.04737, 0.06962, 0.13223, 0.31433", \
             "0.0378, 0.04666, 0.06894, 0.13215, 0.31492", \
             "0.0393, 0.04814, 0.07013, 0.13239, 0.3139" \
           );

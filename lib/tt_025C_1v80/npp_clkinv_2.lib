@@ -83,9 +83,9 @@ library ("npp_clkinv_2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.005696;
-      rise_capacitance : 0.005693;
-      fall_capacitance : 0.005696;
+      capacitance : 0.005695;
+      rise_capacitance : 0.005694;
+      fall_capacitance : 0.005695;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("npp_clkinv_2__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.164094;
+      max_capacitance : 0.164093;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -108,11 +108,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.016775, 0.025416, 0.047152, 0.108442, 0.28118", \
-            "0.016326, 0.024658, 0.046529, 0.108145, 0.281054", \
-            "0.016936, 0.024811, 0.046204, 0.107725, 0.280816", \
-            "0.019223, 0.026604, 0.04726, 0.107898, 0.280716", \
-            "0.0237, 0.030477, 0.050338, 0.109784, 0.281418" \
+            "0.016775, 0.025416, 0.047151, 0.108456, 0.28118", \
+            "0.016328, 0.024657, 0.04653, 0.108131, 0.281054", \
+            "0.016936, 0.024811, 0.046203, 0.107713, 0.280816", \
+            "0.019222, 0.026604, 0.047261, 0.107946, 0.280716", \
+            "0.0237, 0.030478, 0.050319, 0.109784, 0.281418" \
           );
         }
         fall_power ("energy_5x5") {
@@ -123,11 +123,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "-0.006666, -0.014081, -0.035035, -0.095978, -0.268621", \
-            "-0.007603, -0.014933, -0.035537, -0.096192, -0.268704", \
-            "-0.00776, -0.015503, -0.036206, -0.096594, -0.268877", \
-            "-0.006251, -0.014886, -0.036308, -0.09697, -0.26913", \
-            "-0.002232, -0.012143, -0.035034, -0.096664, -0.269162" \
+            "-0.006666, -0.014077, -0.035043, -0.095972, -0.268621", \
+            "-0.007603, -0.014931, -0.035539, -0.096191, -0.268704", \
+            "-0.007761, -0.015505, -0.0362, -0.096593, -0.268877", \
+            "-0.006253, -0.014887, -0.036309, -0.096968, -0.26913", \
+            "-0.002232, -0.012141, -0.035033, -0.096664, -0.269162" \
           );
         }
       }
@@ -143,11 +143,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.016971, 0.029526, 0.06131, 0.150644, 0.402095", \
-            "0.027614, 0.040663, 0.072384, 0.162071, 0.413835", \
-            "0.042563, 0.065858, 0.104081, 0.193474, 0.445185", \
-            "0.060095, 0.096735, 0.159291, 0.265801, 0.516647", \
-            "0.07918, 0.127964, 0.216163, 0.370129, 0.63754" \
+            "0.016944, 0.029561, 0.061341, 0.150714, 0.402095", \
+            "0.027605, 0.040638, 0.072341, 0.162157, 0.413835", \
+            "0.042523, 0.065852, 0.104079, 0.193379, 0.445185", \
+            "0.060097, 0.096817, 0.159265, 0.265804, 0.516647", \
+            "0.079158, 0.128013, 0.216177, 0.370129, 0.63754" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -158,11 +158,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.014003, 0.022673, 0.044544, 0.106446, 0.280689", \
-            "0.022596, 0.033429, 0.055607, 0.117718, 0.292012", \
-            "0.032483, 0.051902, 0.0844, 0.148005, 0.322355", \
-            "0.040983, 0.071575, 0.123941, 0.214571, 0.391238", \
-            "0.044326, 0.087179, 0.161231, 0.29095, 0.50722" \
+            "0.014005, 0.022673, 0.044516, 0.106476, 0.280689", \
+            "0.022593, 0.033429, 0.055603, 0.117717, 0.292012", \
+            "0.032512, 0.051901, 0.084426, 0.148005, 0.322355", \
+            "0.040918, 0.071747, 0.124204, 0.214565, 0.391238", \
+            "0.044327, 0.087103, 0.160891, 0.29095, 0.50722" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -173,11 +173,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.013264, 0.030529, 0.07657, 0.208671, 0.581136", \
-            "0.018641, 0.031946, 0.076631, 0.208802, 0.581231", \
-            "0.03523, 0.051728, 0.085104, 0.208441, 0.580932", \
-            "0.059534, 0.086804, 0.130298, 0.228067, 0.581143", \
-            "0.090527, 0.128487, 0.193518, 0.300072, 0.599595" \
+            "0.013246, 0.030482, 0.076476, 0.208418, 0.581136", \
+            "0.018655, 0.031966, 0.076609, 0.208582, 0.581231", \
+            "0.035207, 0.051683, 0.08487, 0.208769, 0.580932", \
+            "0.059534, 0.086788, 0.130132, 0.228185, 0.581143", \
+            "0.090523, 0.128444, 0.193523, 0.300072, 0.599595" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -188,11 +188,11 @@ library ("npp_clkinv_2__tt_025C_1v80") {
             "0.00164, 0.00656, 0.0197, 0.0574, 0.164" \
           );
           values ( \
-            "0.007999, 0.018614, 0.046932, 0.128332, 0.358034", \
-            "0.012913, 0.020882, 0.04696, 0.128213, 0.357977", \
-            "0.025312, 0.037731, 0.059317, 0.129314, 0.358025", \
-            "0.045954, 0.065378, 0.098438, 0.159064, 0.359401", \
-            "0.074991, 0.101404, 0.147526, 0.22926, 0.397891" \
+            "0.00799, 0.01859, 0.046951, 0.128313, 0.358034", \
+            "0.01291, 0.020868, 0.046988, 0.128278, 0.357977", \
+            "0.025279, 0.037732, 0.059248, 0.129312, 0.358025", \
+            "0.04594, 0.065313, 0.098539, 0.158975, 0.359401", \
+            "0.074968, 0.10144, 0.147483, 0.22926, 0.397891" \
           );
         }
       }

@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000784;
-      rise_capacitance : 0.000678;
-      fall_capacitance : 0.000784;
+      capacitance : 0.000783;
+      rise_capacitance : 0.00067;
+      fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -161,7 +161,7 @@ library ("npp_dg_1__tt_025C_1v80") {
           );
           values ( \
             "0.103, 0.3", \
-            "0.157, 0.338" \
+            "0.157, 0.339" \
           );
         }
       }
@@ -200,9 +200,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000914;
+      capacitance : 0.000913;
       rise_capacitance : 0.000814;
-      fall_capacitance : 0.000914;
+      fall_capacitance : 0.000913;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -234,7 +234,7 @@ library ("npp_dg_1__tt_025C_1v80") {
           );
           values ( \
             "0.104, 0.3", \
-            "0.157, 0.338" \
+            "0.157, 0.339" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003653;
-      rise_capacitance : 0.003653;
+      capacitance : 0.003652;
+      rise_capacitance : 0.003652;
       fall_capacitance : 0.00359;
       clock : "true";
       related_ground_pin : "VGND";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038883, 0.038362, 0.039, 0.043444, 0.051036" \
+            "0.038883, 0.038371, 0.038996, 0.043443, 0.051036" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032435, 0.032032, 0.031718, 0.031706, 0.03225" \
+            "0.032435, 0.032034, 0.031723, 0.031712, 0.03225" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00298, -0.002981, -0.00298, -0.00298, -0.002979" \
+            "-0.00298, -0.002979, -0.00298, -0.00298, -0.002979" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003455, 0.003293, 0.003211, 0.003175, 0.003155" \
+            "0.003454, 0.003292, 0.003211, 0.003174, 0.003155" \
           );
         }
       }
@@ -336,11 +336,11 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.036008, 0.041396, 0.055408, 0.095963, 0.211412", \
-            "0.035955, 0.041287, 0.055283, 0.095875, 0.211369", \
-            "0.036683, 0.042017, 0.056135, 0.096872, 0.212451", \
-            "0.040558, 0.045868, 0.060026, 0.100823, 0.216412", \
-            "0.047541, 0.05274, 0.066803, 0.10754, 0.223092" \
+            "0.036005, 0.041397, 0.05541, 0.095957, 0.211414", \
+            "0.035955, 0.041287, 0.055283, 0.095873, 0.211369", \
+            "0.036682, 0.042017, 0.056132, 0.096872, 0.212451", \
+            "0.040558, 0.045868, 0.060027, 0.100821, 0.216412", \
+            "0.047537, 0.052739, 0.066802, 0.10754, 0.223092" \
           );
         }
         fall_power ("energy_5x5") {
@@ -351,9 +351,9 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "-0.000796, -0.006287, -0.020632, -0.061685, -0.177558", \
-            "-0.000804, -0.006285, -0.020631, -0.061683, -0.177558", \
-            "-0.000803, -0.006286, -0.020631, -0.061684, -0.177557", \
+            "-0.000803, -0.006286, -0.020633, -0.061685, -0.177558", \
+            "-0.000804, -0.006285, -0.02063, -0.061683, -0.177558", \
+            "-0.000804, -0.006284, -0.02063, -0.061684, -0.177557", \
             "-0.000805, -0.006283, -0.020628, -0.061686, -0.177555", \
             "-0.000801, -0.006276, -0.020627, -0.06168, -0.177557" \
           );
@@ -369,10 +369,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.037874, 0.043447, 0.058014, 0.099208, 0.214564", \
-            "0.038303, 0.043854, 0.05841, 0.099635, 0.215061", \
-            "0.041073, 0.046532, 0.061021, 0.102292, 0.217905", \
-            "0.047645, 0.052933, 0.067215, 0.108383, 0.22419", \
+            "0.037874, 0.043444, 0.058009, 0.099205, 0.214564", \
+            "0.038303, 0.043854, 0.058411, 0.099636, 0.215061", \
+            "0.041073, 0.046532, 0.06102, 0.102291, 0.217905", \
+            "0.047645, 0.052934, 0.067215, 0.108384, 0.22419", \
             "0.05742, 0.062534, 0.076547, 0.117457, 0.233271" \
           );
         }
@@ -387,10 +387,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.037753, 0.043325, 0.057889, 0.099085, 0.214442", \
-            "0.038174, 0.043727, 0.058286, 0.099508, 0.214933", \
-            "0.04094, 0.046399, 0.060886, 0.102158, 0.217772", \
-            "0.047505, 0.052793, 0.067075, 0.108245, 0.224051", \
+            "0.037751, 0.043324, 0.057887, 0.099084, 0.214442", \
+            "0.038177, 0.043727, 0.058285, 0.099506, 0.214933", \
+            "0.040939, 0.046398, 0.060886, 0.102157, 0.217772", \
+            "0.047507, 0.052795, 0.067076, 0.108245, 0.224051", \
             "0.057279, 0.062394, 0.076407, 0.117316, 0.23313" \
           );
         }
@@ -407,11 +407,11 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.085, 0.09689, 0.121783, 0.183312, 0.351748", \
-            "0.093117, 0.104941, 0.129838, 0.19145, 0.359931", \
-            "0.113038, 0.125236, 0.150526, 0.212413, 0.381017", \
-            "0.147834, 0.162106, 0.189282, 0.252135, 0.420877", \
-            "0.18687, 0.203879, 0.233429, 0.297701, 0.46688" \
+            "0.085003, 0.096893, 0.121781, 0.18331, 0.351743", \
+            "0.093119, 0.104942, 0.129837, 0.191449, 0.359925", \
+            "0.11303, 0.125234, 0.150525, 0.212413, 0.381017", \
+            "0.14783, 0.162104, 0.189283, 0.252135, 0.420877", \
+            "0.186871, 0.20389, 0.233426, 0.297701, 0.46688" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -422,9 +422,9 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.020617, 0.033951, 0.069238, 0.169747, 0.451283", \
-            "0.031398, 0.044843, 0.0802, 0.180814, 0.462353", \
-            "0.047496, 0.069453, 0.109364, 0.20981, 0.491347", \
+            "0.020617, 0.033951, 0.069245, 0.169747, 0.451283", \
+            "0.031398, 0.044844, 0.080233, 0.180814, 0.462353", \
+            "0.047495, 0.069453, 0.109363, 0.20981, 0.491347", \
             "0.059932, 0.096286, 0.16015, 0.274917, 0.555897", \
             "0.057677, 0.112237, 0.205977, 0.368587, 0.663777" \
           );
@@ -437,11 +437,11 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.025556, 0.037132, 0.065926, 0.14954, 0.397186", \
-            "0.025614, 0.037278, 0.066001, 0.149549, 0.39722", \
-            "0.027363, 0.038511, 0.066479, 0.149628, 0.397075", \
-            "0.029255, 0.040492, 0.067756, 0.149897, 0.397333", \
-            "0.035547, 0.046178, 0.071301, 0.150407, 0.396351" \
+            "0.025557, 0.037158, 0.065902, 0.149541, 0.397215", \
+            "0.025616, 0.037274, 0.065985, 0.149491, 0.397226", \
+            "0.027365, 0.038515, 0.066475, 0.149618, 0.397075", \
+            "0.029219, 0.040485, 0.067764, 0.149956, 0.397333", \
+            "0.035573, 0.046254, 0.071299, 0.150407, 0.396351" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -452,9 +452,9 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.016843, 0.034037, 0.080141, 0.213064, 0.586799", \
-            "0.019305, 0.034573, 0.080324, 0.212963, 0.58675", \
-            "0.03255, 0.048963, 0.085514, 0.213154, 0.5867", \
+            "0.016843, 0.034038, 0.080129, 0.213064, 0.586799", \
+            "0.019292, 0.034583, 0.080262, 0.212963, 0.58675", \
+            "0.032557, 0.048961, 0.085471, 0.213154, 0.5867", \
             "0.055543, 0.079296, 0.122522, 0.22659, 0.58662", \
             "0.0871, 0.12025, 0.17817, 0.28855, 0.59919" \
           );
@@ -472,10 +472,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.077693, 0.089841, 0.115428, 0.177707, 0.346033", \
-            "0.08767, 0.099803, 0.125388, 0.187714, 0.356138", \
-            "0.117066, 0.129158, 0.154722, 0.217141, 0.385812", \
-            "0.16752, 0.180723, 0.2072, 0.270208, 0.43908", \
+            "0.077698, 0.089843, 0.115429, 0.177705, 0.346033", \
+            "0.087676, 0.099801, 0.125389, 0.187713, 0.356138", \
+            "0.117066, 0.129153, 0.154724, 0.217138, 0.385812", \
+            "0.16752, 0.180726, 0.207202, 0.27021, 0.43908", \
             "0.2259, 0.24082, 0.2687, 0.3321, 0.50147" \
           );
         }
@@ -487,10 +487,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.025484, 0.036918, 0.06546, 0.149218, 0.396969", \
-            "0.02552, 0.036962, 0.065496, 0.149298, 0.397188", \
-            "0.026228, 0.037444, 0.065727, 0.149289, 0.39721", \
-            "0.032407, 0.042608, 0.068747, 0.150394, 0.397247", \
+            "0.025485, 0.03692, 0.065476, 0.149316, 0.396969", \
+            "0.025499, 0.036954, 0.065482, 0.149221, 0.397188", \
+            "0.026227, 0.037473, 0.065743, 0.149325, 0.39721", \
+            "0.032412, 0.042519, 0.068739, 0.150423, 0.397247", \
             "0.04048, 0.04979, 0.07332, 0.15217, 0.39806" \
           );
         }
@@ -507,10 +507,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.077767, 0.089917, 0.115498, 0.177774, 0.346101", \
-            "0.08773, 0.099871, 0.125451, 0.187773, 0.3562", \
-            "0.117137, 0.129213, 0.154778, 0.21719, 0.385858", \
-            "0.167577, 0.180779, 0.207257, 0.270269, 0.43914", \
+            "0.077771, 0.089914, 0.115498, 0.177773, 0.346101", \
+            "0.087731, 0.099867, 0.125452, 0.187769, 0.3562", \
+            "0.117124, 0.129215, 0.154778, 0.217193, 0.385858", \
+            "0.167578, 0.180773, 0.207255, 0.270264, 0.43914", \
             "0.22595, 0.24087, 0.26875, 0.33215, 0.50153" \
           );
         }
@@ -522,10 +522,10 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
           );
           values ( \
-            "0.0255, 0.036878, 0.065454, 0.149287, 0.396941", \
-            "0.02552, 0.03693, 0.065484, 0.149207, 0.396877", \
-            "0.026214, 0.037455, 0.065718, 0.14933, 0.397176", \
-            "0.032403, 0.042641, 0.068747, 0.150439, 0.397241", \
+            "0.02548, 0.036922, 0.065453, 0.149235, 0.396941", \
+            "0.025527, 0.036937, 0.065497, 0.149288, 0.396877", \
+            "0.026224, 0.037451, 0.065708, 0.149317, 0.397176", \
+            "0.032413, 0.04246, 0.068734, 0.150419, 0.397241", \
             "0.04047, 0.04977, 0.07331, 0.15217, 0.39807" \
           );
         }

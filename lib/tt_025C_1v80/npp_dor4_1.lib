@@ -241,7 +241,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
           );
           values ( \
             "-0.071, -0.147", \
-            "-0.037, -0.208" \
+            "-0.034, -0.208" \
           );
         }
       }
@@ -296,9 +296,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000914;
-      rise_capacitance : 0.000806;
-      fall_capacitance : 0.000914;
+      capacitance : 0.000916;
+      rise_capacitance : 0.0008;
+      fall_capacitance : 0.000916;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -314,7 +314,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
           );
           values ( \
             "-0.07, -0.147", \
-            "-0.037, -0.208" \
+            "-0.034, -0.208" \
           );
         }
       }
@@ -369,9 +369,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.00084;
+      capacitance : 0.000841;
       rise_capacitance : 0.000731;
-      fall_capacitance : 0.00084;
+      fall_capacitance : 0.000841;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -387,7 +387,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
           );
           values ( \
             "-0.069, -0.147", \
-            "-0.037, -0.206" \
+            "-0.033, -0.206" \
           );
         }
       }
@@ -442,9 +442,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000936;
-      rise_capacitance : 0.000825;
-      fall_capacitance : 0.000936;
+      capacitance : 0.000933;
+      rise_capacitance : 0.000819;
+      fall_capacitance : 0.000933;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -460,7 +460,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
           );
           values ( \
             "-0.07, -0.147", \
-            "-0.037, -0.208" \
+            "-0.034, -0.208" \
           );
         }
       }
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030672, 0.030166, 0.030674, 0.034663, 0.041689" \
+            "0.030673, 0.030167, 0.03067, 0.034664, 0.04169" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034888, 0.034465, 0.03414, 0.034127, 0.034595" \
+            "0.034886, 0.034465, 0.034141, 0.034128, 0.034594" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002996, -0.002996, -0.002996, -0.002996, -0.002994" \
+            "-0.002996, -0.002998, -0.002996, -0.002996, -0.002994" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003362, 0.003249, 0.003184, 0.003156, 0.003139" \
+            "0.003362, 0.003249, 0.003185, 0.003156, 0.003139" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078421;
+      max_capacitance : 0.07849;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.028323, 0.032131, 0.042035, 0.070685, 0.152432", \
-            "0.028235, 0.032003, 0.041908, 0.070637, 0.152553", \
-            "0.02892, 0.032712, 0.042725, 0.07161, 0.153849", \
-            "0.032449, 0.036252, 0.04633, 0.075266, 0.157728", \
-            "0.038794, 0.042543, 0.052593, 0.081556, 0.163991" \
+            "0.028325, 0.032128, 0.042051, 0.070854, 0.152594", \
+            "0.028236, 0.032005, 0.041924, 0.070794, 0.152717", \
+            "0.028921, 0.032711, 0.042743, 0.07177, 0.154011", \
+            "0.032452, 0.036253, 0.046347, 0.07544, 0.157888", \
+            "0.038798, 0.042544, 0.05261, 0.081718, 0.16415" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "-0.001291, -0.005152, -0.015349, -0.044536, -0.127182", \
-            "-0.001289, -0.005151, -0.01535, -0.044534, -0.12718", \
-            "-0.001288, -0.005151, -0.015352, -0.044534, -0.127178", \
-            "-0.001289, -0.005151, -0.015349, -0.044534, -0.127176", \
-            "-0.001291, -0.00515, -0.015351, -0.044535, -0.127174" \
+            "-0.00129, -0.005152, -0.015366, -0.044697, -0.127345", \
+            "-0.00129, -0.005152, -0.015367, -0.044696, -0.127343", \
+            "-0.00129, -0.005152, -0.015368, -0.044696, -0.12734", \
+            "-0.00129, -0.005151, -0.015365, -0.044695, -0.127338", \
+            "-0.001293, -0.005154, -0.015364, -0.044697, -0.127339" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.030218, 0.034187, 0.044538, 0.073699, 0.155347", \
-            "0.030653, 0.03461, 0.044958, 0.074188, 0.156027", \
-            "0.033324, 0.037228, 0.047546, 0.076844, 0.159087", \
-            "0.039348, 0.04316, 0.053373, 0.082639, 0.165241", \
-            "0.048298, 0.05202, 0.062088, 0.091247, 0.173913" \
+            "0.03022, 0.034186, 0.044555, 0.073868, 0.155507", \
+            "0.030655, 0.034608, 0.044977, 0.074339, 0.156185", \
+            "0.033326, 0.037227, 0.047563, 0.076996, 0.159249", \
+            "0.039349, 0.043164, 0.053389, 0.082801, 0.165401", \
+            "0.0483, 0.05202, 0.062104, 0.09141, 0.174075" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.030093, 0.034058, 0.044413, 0.073576, 0.155221", \
-            "0.030526, 0.034483, 0.044832, 0.074059, 0.155901", \
-            "0.033196, 0.037099, 0.047418, 0.076715, 0.158957", \
-            "0.039217, 0.043031, 0.053241, 0.082507, 0.165109", \
-            "0.048168, 0.051889, 0.061958, 0.091118, 0.173783" \
+            "0.030094, 0.034063, 0.044429, 0.073738, 0.155381", \
+            "0.030527, 0.034481, 0.044848, 0.074211, 0.156059", \
+            "0.033197, 0.037098, 0.047435, 0.076879, 0.159119", \
+            "0.039219, 0.043032, 0.053258, 0.08266, 0.165271", \
+            "0.04817, 0.051889, 0.061974, 0.09128, 0.173945" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.030222, 0.034189, 0.044542, 0.073704, 0.155352", \
-            "0.030645, 0.034602, 0.04495, 0.074178, 0.15602", \
-            "0.033302, 0.037207, 0.047524, 0.076823, 0.159063", \
-            "0.039319, 0.043132, 0.053343, 0.082608, 0.165214", \
-            "0.048266, 0.051987, 0.062056, 0.091215, 0.173882" \
+            "0.030224, 0.034191, 0.044559, 0.073873, 0.155514", \
+            "0.030647, 0.034601, 0.044967, 0.074341, 0.156178", \
+            "0.033303, 0.037205, 0.04754, 0.076985, 0.159227", \
+            "0.039318, 0.043132, 0.053358, 0.08276, 0.165376", \
+            "0.048268, 0.051987, 0.062071, 0.091378, 0.174044" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.030098, 0.034066, 0.044418, 0.07358, 0.155228", \
-            "0.030525, 0.03448, 0.044831, 0.07406, 0.155899", \
-            "0.033187, 0.037091, 0.047409, 0.076708, 0.15895", \
-            "0.039205, 0.043019, 0.05323, 0.082495, 0.165099", \
-            "0.048155, 0.051876, 0.061944, 0.091104, 0.173772" \
+            "0.0301, 0.034067, 0.044433, 0.073745, 0.155386", \
+            "0.030526, 0.034481, 0.044848, 0.07421, 0.156058", \
+            "0.033189, 0.037091, 0.047427, 0.076871, 0.15911", \
+            "0.039208, 0.04302, 0.053247, 0.082648, 0.165259", \
+            "0.048156, 0.051876, 0.061961, 0.091267, 0.173934" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.091797, 0.105891, 0.137904, 0.22271, 0.462745", \
-            "0.100376, 0.114371, 0.146411, 0.231336, 0.471455", \
-            "0.119878, 0.134224, 0.166746, 0.252031, 0.492326", \
-            "0.154181, 0.170233, 0.20436, 0.29028, 0.530723", \
-            "0.192488, 0.210648, 0.24662, 0.333481, 0.57411" \
+            "0.09181, 0.105891, 0.137953, 0.223182, 0.463233", \
+            "0.10037, 0.11437, 0.14646, 0.2318, 0.471934", \
+            "0.119887, 0.134228, 0.166794, 0.2525, 0.492796", \
+            "0.154182, 0.170233, 0.204411, 0.29076, 0.531192", \
+            "0.192499, 0.210649, 0.246674, 0.333953, 0.57457" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.021057, 0.034213, 0.068892, 0.167279, 0.445353", \
-            "0.031881, 0.045101, 0.079887, 0.178344, 0.456403", \
-            "0.04815, 0.069685, 0.108914, 0.207211, 0.485257", \
-            "0.060693, 0.096397, 0.159064, 0.272137, 0.549547", \
-            "0.058477, 0.112107, 0.204357, 0.364437, 0.657217" \
+            "0.021061, 0.034212, 0.068969, 0.167856, 0.445903", \
+            "0.031888, 0.045101, 0.079937, 0.178886, 0.456923", \
+            "0.048152, 0.069668, 0.108968, 0.207755, 0.485797", \
+            "0.0607, 0.096303, 0.15915, 0.272677, 0.550127", \
+            "0.058507, 0.112107, 0.204477, 0.365137, 0.657767" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031117, 0.047157, 0.088447, 0.210677, 0.566297", \
-            "0.031176, 0.047268, 0.088553, 0.21058, 0.566269", \
-            "0.03298, 0.048333, 0.088893, 0.210825, 0.566371", \
-            "0.033345, 0.048881, 0.08891, 0.210248, 0.56624", \
-            "0.0382, 0.052779, 0.09055, 0.209531, 0.565122" \
+            "0.031104, 0.04716, 0.088493, 0.211139, 0.567068", \
+            "0.031192, 0.047297, 0.088613, 0.211116, 0.567066", \
+            "0.032972, 0.048387, 0.089001, 0.211349, 0.567069", \
+            "0.033347, 0.04889, 0.088977, 0.211014, 0.567093", \
+            "0.038224, 0.052776, 0.090609, 0.210223, 0.565808" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.018132, 0.035282, 0.081184, 0.213061, 0.585803", \
-            "0.020713, 0.035907, 0.081358, 0.213372, 0.585788", \
-            "0.034653, 0.050671, 0.086933, 0.213437, 0.585776", \
-            "0.058838, 0.081651, 0.124562, 0.228037, 0.58583", \
-            "0.09209, 0.1237, 0.18054, 0.29107, 0.59943" \
+            "0.01812, 0.035274, 0.081284, 0.213813, 0.586604", \
+            "0.020731, 0.03588, 0.081427, 0.214103, 0.586602", \
+            "0.034645, 0.050682, 0.087012, 0.214167, 0.586356", \
+            "0.05887, 0.081684, 0.124603, 0.228699, 0.58642", \
+            "0.09211, 0.12371, 0.18062, 0.29154, 0.60005" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.081875, 0.096421, 0.129543, 0.2156, 0.455424", \
-            "0.09191, 0.106422, 0.139551, 0.225683, 0.465653", \
-            "0.120987, 0.135429, 0.168532, 0.254803, 0.49516", \
-            "0.169851, 0.184888, 0.218521, 0.30513, 0.54587", \
-            "0.22668, 0.24262, 0.27685, 0.36339, 0.60477" \
+            "0.081888, 0.096418, 0.129593, 0.216069, 0.455897", \
+            "0.091906, 0.106424, 0.139601, 0.226156, 0.466124", \
+            "0.120995, 0.135431, 0.168583, 0.255277, 0.49563", \
+            "0.169856, 0.184895, 0.218571, 0.3056, 0.54635", \
+            "0.22668, 0.24262, 0.2769, 0.36387, 0.60524" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031006, 0.046899, 0.088017, 0.210462, 0.566368", \
-            "0.031038, 0.046935, 0.088107, 0.210416, 0.566366", \
-            "0.031591, 0.047326, 0.088225, 0.210581, 0.56637", \
-            "0.035966, 0.050627, 0.090261, 0.211278, 0.56638", \
-            "0.04195, 0.05538, 0.09267, 0.21207, 0.56698" \
+            "0.031025, 0.04691, 0.088084, 0.21129, 0.567022", \
+            "0.031031, 0.046929, 0.088091, 0.211229, 0.567066", \
+            "0.031601, 0.047321, 0.088278, 0.211306, 0.566915", \
+            "0.036087, 0.050642, 0.090329, 0.211969, 0.56708", \
+            "0.04196, 0.05538, 0.09275, 0.21274, 0.56767" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.08188, 0.096417, 0.12954, 0.215593, 0.455416", \
-            "0.091902, 0.106426, 0.139551, 0.225684, 0.465653", \
-            "0.121001, 0.135431, 0.16853, 0.254801, 0.49516", \
-            "0.169864, 0.184891, 0.218518, 0.30513, 0.54587", \
-            "0.22668, 0.24262, 0.27686, 0.36339, 0.60475" \
+            "0.081877, 0.096417, 0.129589, 0.216066, 0.455888", \
+            "0.091917, 0.106428, 0.139601, 0.226156, 0.466109", \
+            "0.121, 0.135431, 0.16858, 0.255271, 0.49563", \
+            "0.169871, 0.184892, 0.218566, 0.3056, 0.54634", \
+            "0.22669, 0.24262, 0.2769, 0.36387, 0.60522" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.030988, 0.046899, 0.088009, 0.210545, 0.566337", \
-            "0.031021, 0.046908, 0.088026, 0.210609, 0.566083", \
-            "0.031599, 0.047284, 0.088218, 0.210616, 0.566382", \
-            "0.036013, 0.050664, 0.090225, 0.211277, 0.56633", \
-            "0.04195, 0.05539, 0.0927, 0.21214, 0.56695" \
+            "0.031021, 0.046905, 0.088072, 0.211139, 0.567065", \
+            "0.031039, 0.046917, 0.088165, 0.211198, 0.567048", \
+            "0.031595, 0.047299, 0.088289, 0.21108, 0.567077", \
+            "0.036013, 0.050635, 0.090306, 0.211849, 0.56709", \
+            "0.04197, 0.05539, 0.09271, 0.21273, 0.56766" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.082079, 0.096619, 0.129739, 0.215791, 0.455605", \
-            "0.092082, 0.106606, 0.139729, 0.225861, 0.465831", \
-            "0.121152, 0.135596, 0.168695, 0.254966, 0.49531", \
-            "0.170002, 0.185045, 0.218682, 0.3053, 0.54605", \
-            "0.22682, 0.24276, 0.277, 0.36355, 0.60493" \
+            "0.08208, 0.096616, 0.129788, 0.216268, 0.456094", \
+            "0.092096, 0.106605, 0.139779, 0.226332, 0.466303", \
+            "0.12117, 0.135597, 0.168744, 0.25544, 0.49579", \
+            "0.170009, 0.185051, 0.21873, 0.30578, 0.54652", \
+            "0.22683, 0.24276, 0.27705, 0.36403, 0.60541" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031014, 0.046897, 0.088015, 0.210215, 0.566304", \
-            "0.031016, 0.046914, 0.088013, 0.210634, 0.566133", \
-            "0.031603, 0.047318, 0.088249, 0.210612, 0.566319", \
-            "0.036074, 0.050677, 0.090244, 0.211112, 0.56619", \
-            "0.04196, 0.05539, 0.0927, 0.21214, 0.56698" \
+            "0.031003, 0.046908, 0.088095, 0.211322, 0.566942", \
+            "0.031037, 0.046905, 0.088119, 0.211323, 0.56684", \
+            "0.031599, 0.047319, 0.088313, 0.211237, 0.566953", \
+            "0.036082, 0.050645, 0.090312, 0.211854, 0.56709", \
+            "0.04196, 0.05539, 0.09278, 0.21276, 0.56769" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.081973, 0.09652, 0.129642, 0.21569, 0.455515", \
-            "0.09199, 0.106515, 0.13964, 0.225773, 0.465736", \
-            "0.121078, 0.135514, 0.16861, 0.254881, 0.49524", \
-            "0.169937, 0.184967, 0.218595, 0.30521, 0.54594", \
-            "0.22675, 0.24269, 0.27693, 0.36347, 0.60485" \
+            "0.081978, 0.096521, 0.12969, 0.216162, 0.455977", \
+            "0.091997, 0.106513, 0.139689, 0.226241, 0.466212", \
+            "0.121084, 0.135514, 0.168661, 0.255358, 0.49571", \
+            "0.169946, 0.184969, 0.218645, 0.30568, 0.54641", \
+            "0.22676, 0.24269, 0.27698, 0.36395, 0.60532" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000784, 0.00314, 0.00941, 0.0274, 0.0784" \
+            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031, 0.046898, 0.088032, 0.21035, 0.56633", \
-            "0.03103, 0.046926, 0.088015, 0.210411, 0.566265", \
-            "0.031609, 0.047306, 0.088212, 0.210624, 0.566331", \
-            "0.036023, 0.050642, 0.090216, 0.211148, 0.56633", \
-            "0.04195, 0.05539, 0.09271, 0.21204, 0.56681" \
+            "0.031018, 0.046891, 0.088077, 0.211091, 0.567063", \
+            "0.031029, 0.046925, 0.08811, 0.211109, 0.567062", \
+            "0.031601, 0.047322, 0.088284, 0.211147, 0.567077", \
+            "0.036019, 0.050655, 0.090273, 0.21191, 0.56703", \
+            "0.04196, 0.05539, 0.09276, 0.21275, 0.56754" \
           );
         }
       }

@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000909;
+      capacitance : 0.00091;
       rise_capacitance : 0.000839;
-      fall_capacitance : 0.000909;
+      fall_capacitance : 0.00091;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -204,9 +204,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000886;
-      rise_capacitance : 0.000774;
-      fall_capacitance : 0.000886;
+      capacitance : 0.000885;
+      rise_capacitance : 0.000775;
+      fall_capacitance : 0.000885;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -281,9 +281,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000765;
-      rise_capacitance : 0.000738;
-      fall_capacitance : 0.000765;
+      capacitance : 0.000766;
+      rise_capacitance : 0.000736;
+      fall_capacitance : 0.000766;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,7 +298,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.155", \
+            "-0.077, -0.155", \
             "-0.138, -0.21" \
           );
         }
@@ -359,7 +359,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("B_N") {
       direction : "input";
       capacitance : 0.000941;
-      rise_capacitance : 0.000881;
+      rise_capacitance : 0.000879;
       fall_capacitance : 0.000941;
       clock : "false";
       related_ground_pin : "VGND";
@@ -393,7 +393,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.297", \
+            "0.122, 0.297", \
             "0.168, 0.33" \
           );
         }
@@ -435,9 +435,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003425;
-      rise_capacitance : 0.003425;
-      fall_capacitance : 0.003377;
+      capacitance : 0.003424;
+      rise_capacitance : 0.003424;
+      fall_capacitance : 0.003378;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033071, 0.032694, 0.032458, 0.035357, 0.041953" \
+            "0.033069, 0.032695, 0.032458, 0.035358, 0.041953" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033596, 0.033216, 0.032911, 0.032889, 0.033347" \
+            "0.033594, 0.033219, 0.032911, 0.032894, 0.033347" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002995, -0.002995, -0.002996, -0.002995, -0.002993" \
+            "-0.002997, -0.002994, -0.003, -0.002995, -0.002993" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00337, 0.003249, 0.003182, 0.003153, 0.003137" \
+            "0.003368, 0.003249, 0.003182, 0.003153, 0.003137" \
           );
         }
       }
@@ -498,11 +498,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.029551, 0.033407, 0.04342, 0.072183, 0.153796", \
-            "0.029447, 0.033271, 0.043256, 0.072084, 0.153895", \
-            "0.02989, 0.033663, 0.043686, 0.072666, 0.154851", \
-            "0.032699, 0.03649, 0.04658, 0.075665, 0.158089", \
-            "0.038772, 0.04251, 0.052568, 0.081669, 0.164089" \
+            "0.02955, 0.033408, 0.043421, 0.072191, 0.153796", \
+            "0.029447, 0.03327, 0.043257, 0.072087, 0.153895", \
+            "0.029889, 0.033667, 0.043682, 0.072671, 0.154851", \
+            "0.0327, 0.036488, 0.046578, 0.075665, 0.158089", \
+            "0.038771, 0.042511, 0.052568, 0.081669, 0.164089" \
           );
         }
         fall_power ("energy_5x5") {
@@ -513,9 +513,9 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "-0.001258, -0.005109, -0.015313, -0.044615, -0.127216", \
-            "-0.00124, -0.005099, -0.015303, -0.044608, -0.127212", \
-            "-0.001214, -0.005075, -0.015282, -0.044592, -0.127201", \
+            "-0.001251, -0.00511, -0.015311, -0.044615, -0.127216", \
+            "-0.001244, -0.005099, -0.015303, -0.044608, -0.127212", \
+            "-0.001217, -0.005076, -0.015282, -0.044592, -0.127201", \
             "-0.00118, -0.00504, -0.01525, -0.044569, -0.127185", \
             "-0.001144, -0.005006, -0.015217, -0.044541, -0.127165" \
           );
@@ -531,10 +531,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031483, 0.035418, 0.045783, 0.075101, 0.156725", \
+            "0.031483, 0.035418, 0.045783, 0.075105, 0.156727", \
             "0.031945, 0.035872, 0.046226, 0.075612, 0.157436", \
-            "0.034748, 0.038627, 0.048939, 0.07837, 0.160622", \
-            "0.041815, 0.045594, 0.055779, 0.085159, 0.167762", \
+            "0.034747, 0.038626, 0.04894, 0.078382, 0.160624", \
+            "0.041814, 0.045594, 0.055779, 0.085159, 0.167762", \
             "0.052417, 0.056098, 0.066125, 0.095366, 0.178009" \
           );
         }
@@ -549,10 +549,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031742, 0.035679, 0.046042, 0.07536, 0.156984", \
-            "0.032166, 0.036093, 0.04645, 0.075834, 0.157657", \
-            "0.034931, 0.038809, 0.049123, 0.078555, 0.160805", \
-            "0.041977, 0.045757, 0.055943, 0.085322, 0.167928", \
+            "0.031742, 0.035677, 0.046042, 0.075365, 0.156986", \
+            "0.032167, 0.036093, 0.04645, 0.075825, 0.157657", \
+            "0.03493, 0.038809, 0.049124, 0.078567, 0.160805", \
+            "0.041977, 0.045757, 0.055943, 0.08531, 0.167928", \
             "0.052571, 0.056256, 0.06628, 0.095499, 0.178164" \
           );
         }
@@ -567,11 +567,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.03179, 0.035725, 0.046089, 0.075406, 0.157027", \
-            "0.032063, 0.035992, 0.04635, 0.075734, 0.157555", \
-            "0.03396, 0.037851, 0.048177, 0.077619, 0.159851", \
-            "0.039232, 0.043041, 0.053268, 0.082679, 0.165282", \
-            "0.047641, 0.051361, 0.061449, 0.09076, 0.173433" \
+            "0.03179, 0.035726, 0.046089, 0.075412, 0.157029", \
+            "0.032063, 0.035991, 0.046348, 0.075723, 0.157555", \
+            "0.03396, 0.037851, 0.048178, 0.07762, 0.159851", \
+            "0.039231, 0.04304, 0.053268, 0.08268, 0.165282", \
+            "0.04764, 0.051361, 0.061449, 0.09076, 0.173433" \
           );
         }
       }
@@ -585,10 +585,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.031519, 0.035454, 0.045818, 0.075136, 0.156756", \
-            "0.031774, 0.035702, 0.04606, 0.075445, 0.157267", \
-            "0.033653, 0.037544, 0.047871, 0.077303, 0.159545", \
-            "0.038906, 0.042715, 0.052942, 0.082355, 0.164958", \
+            "0.031519, 0.035454, 0.045818, 0.075141, 0.156756", \
+            "0.031774, 0.035702, 0.04606, 0.075435, 0.157265", \
+            "0.033653, 0.037544, 0.047871, 0.077302, 0.159544", \
+            "0.038906, 0.042717, 0.052942, 0.082344, 0.164958", \
             "0.047311, 0.051031, 0.061118, 0.090431, 0.173102" \
           );
         }
@@ -605,11 +605,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.114583, 0.130403, 0.164741, 0.251048, 0.490958", \
-            "0.122076, 0.137814, 0.172109, 0.258496, 0.49849", \
-            "0.137192, 0.15303, 0.187636, 0.274397, 0.51462", \
-            "0.16536, 0.182829, 0.219066, 0.306655, 0.547079", \
-            "0.201837, 0.220946, 0.258874, 0.347663, 0.58842" \
+            "0.114593, 0.130403, 0.16474, 0.251043, 0.490956", \
+            "0.12208, 0.137813, 0.172109, 0.258495, 0.498491", \
+            "0.1372, 0.153033, 0.187637, 0.274398, 0.514617", \
+            "0.165357, 0.182829, 0.219066, 0.306651, 0.547079", \
+            "0.201828, 0.220945, 0.258874, 0.347663, 0.58842" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -620,8 +620,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.021048, 0.03418, 0.068924, 0.167841, 0.445973", \
-            "0.031889, 0.0451, 0.079924, 0.178928, 0.457053", \
+            "0.021048, 0.03418, 0.068916, 0.167855, 0.445973", \
+            "0.031889, 0.045101, 0.079927, 0.178889, 0.457053", \
             "0.04818, 0.069698, 0.108991, 0.207816, 0.485897", \
             "0.060779, 0.09647, 0.159215, 0.272707, 0.550167", \
             "0.058597, 0.112167, 0.204207, 0.365217, 0.657777" \
@@ -635,11 +635,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035916, 0.052072, 0.092699, 0.21285, 0.567295", \
-            "0.035999, 0.05217, 0.092751, 0.212979, 0.567443", \
-            "0.037574, 0.053287, 0.093255, 0.212977, 0.567444", \
-            "0.037134, 0.053418, 0.093515, 0.213204, 0.567423", \
-            "0.040075, 0.055699, 0.094342, 0.2121, 0.566346" \
+            "0.035959, 0.052068, 0.092648, 0.212996, 0.56722", \
+            "0.035992, 0.05221, 0.092781, 0.212903, 0.567436", \
+            "0.037563, 0.053308, 0.093291, 0.213088, 0.567445", \
+            "0.037126, 0.053418, 0.093563, 0.213253, 0.567423", \
+            "0.040077, 0.055775, 0.094342, 0.2121, 0.566346" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -650,9 +650,9 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.018092, 0.035242, 0.081331, 0.213904, 0.586676", \
-            "0.020704, 0.035846, 0.081451, 0.214129, 0.586714", \
-            "0.034603, 0.050652, 0.086976, 0.214058, 0.58657", \
+            "0.018095, 0.035242, 0.081339, 0.213908, 0.586676", \
+            "0.020706, 0.035847, 0.081507, 0.21419, 0.586714", \
+            "0.034616, 0.05065, 0.086985, 0.214058, 0.58657", \
             "0.058817, 0.081643, 0.124518, 0.228763, 0.58663", \
             "0.09206, 0.12366, 0.18038, 0.29188, 0.60029" \
           );
@@ -670,10 +670,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.098444, 0.114495, 0.149728, 0.237347, 0.477267", \
-            "0.108253, 0.124295, 0.159521, 0.247199, 0.487252", \
-            "0.138794, 0.154717, 0.189878, 0.277666, 0.5181", \
-            "0.199197, 0.215387, 0.250837, 0.33871, 0.57951", \
+            "0.098449, 0.114495, 0.149728, 0.237346, 0.477269", \
+            "0.108268, 0.124299, 0.159521, 0.247197, 0.487246", \
+            "0.138802, 0.154721, 0.189878, 0.277664, 0.5181", \
+            "0.199197, 0.215388, 0.250833, 0.33872, 0.57951", \
             "0.27705, 0.29374, 0.32949, 0.41744, 0.65869" \
           );
         }
@@ -685,10 +685,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035942, 0.051883, 0.092285, 0.212737, 0.567427", \
-            "0.035926, 0.051955, 0.09227, 0.212863, 0.567434", \
-            "0.036113, 0.052125, 0.092388, 0.212706, 0.567319", \
-            "0.039308, 0.054626, 0.094007, 0.213352, 0.56745", \
+            "0.035946, 0.051887, 0.092261, 0.212732, 0.567379", \
+            "0.035961, 0.051905, 0.092251, 0.212935, 0.567415", \
+            "0.036142, 0.052144, 0.092427, 0.212879, 0.567285", \
+            "0.039304, 0.054634, 0.094009, 0.213338, 0.56745", \
             "0.04423, 0.05842, 0.09615, 0.2144, 0.56767" \
           );
         }
@@ -705,10 +705,10 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.099227, 0.115286, 0.150517, 0.238134, 0.478058", \
-            "0.10895, 0.12499, 0.160216, 0.247891, 0.487957", \
-            "0.139411, 0.155323, 0.190485, 0.278272, 0.51871", \
-            "0.199751, 0.215953, 0.251438, 0.33933, 0.58014", \
+            "0.099226, 0.115283, 0.150516, 0.238135, 0.478043", \
+            "0.10895, 0.12499, 0.160217, 0.247892, 0.487949", \
+            "0.139405, 0.155324, 0.190486, 0.27827, 0.51871", \
+            "0.199749, 0.215954, 0.251438, 0.33934, 0.58014", \
             "0.27756, 0.29426, 0.33002, 0.41802, 0.65933" \
           );
         }
@@ -720,11 +720,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035909, 0.051887, 0.092232, 0.212862, 0.567435", \
-            "0.035926, 0.051955, 0.092212, 0.212867, 0.567149", \
-            "0.036147, 0.052166, 0.092354, 0.212634, 0.567438", \
-            "0.039336, 0.054669, 0.094069, 0.213357, 0.5673", \
-            "0.04416, 0.05843, 0.09618, 0.21453, 0.56777" \
+            "0.035891, 0.051924, 0.092198, 0.212666, 0.567389", \
+            "0.035891, 0.051954, 0.092242, 0.212714, 0.567326", \
+            "0.036163, 0.05215, 0.092366, 0.212749, 0.567157", \
+            "0.039333, 0.054726, 0.094069, 0.213156, 0.5673", \
+            "0.04413, 0.05843, 0.09618, 0.21453, 0.56777" \
           );
         }
       }
@@ -740,11 +740,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.105587, 0.121627, 0.156855, 0.244476, 0.484405", \
-            "0.114047, 0.130075, 0.165304, 0.252982, 0.493056", \
-            "0.137856, 0.153818, 0.18901, 0.276787, 0.51719", \
-            "0.185245, 0.201665, 0.237326, 0.32538, 0.56619", \
-            "0.24597, 0.26308, 0.29939, 0.38769, 0.62899" \
+            "0.105586, 0.121628, 0.156855, 0.244478, 0.484403", \
+            "0.11403, 0.130072, 0.165302, 0.252981, 0.49305", \
+            "0.137857, 0.153815, 0.189009, 0.276787, 0.51719", \
+            "0.185248, 0.201665, 0.237326, 0.32538, 0.56619", \
+            "0.24596, 0.26308, 0.29939, 0.38769, 0.62899" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -755,11 +755,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035968, 0.051897, 0.092211, 0.212829, 0.567372", \
-            "0.035935, 0.051944, 0.092275, 0.21281, 0.567288", \
-            "0.0362, 0.05212, 0.09238, 0.212863, 0.567439", \
-            "0.039472, 0.054876, 0.094096, 0.213402, 0.56745", \
-            "0.0442, 0.05886, 0.09668, 0.21436, 0.56779" \
+            "0.035942, 0.051887, 0.092205, 0.212663, 0.567361", \
+            "0.035905, 0.051945, 0.092233, 0.212907, 0.567351", \
+            "0.036204, 0.052164, 0.092393, 0.212868, 0.567435", \
+            "0.039468, 0.054838, 0.094151, 0.213381, 0.56745", \
+            "0.04435, 0.05886, 0.09668, 0.21436, 0.56779" \
           );
         }
       }
@@ -775,11 +775,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.10601, 0.122051, 0.157273, 0.244895, 0.484826", \
-            "0.114417, 0.130461, 0.165687, 0.253361, 0.493447", \
-            "0.138211, 0.154175, 0.189366, 0.277145, 0.51755", \
-            "0.185526, 0.201956, 0.237634, 0.32571, 0.56651", \
-            "0.24621, 0.26333, 0.29965, 0.38798, 0.62933" \
+            "0.106011, 0.122049, 0.157276, 0.244899, 0.484824", \
+            "0.114432, 0.130462, 0.165689, 0.253364, 0.493432", \
+            "0.138217, 0.154174, 0.189365, 0.277144, 0.51756", \
+            "0.185526, 0.201952, 0.237632, 0.32571, 0.56651", \
+            "0.24622, 0.26333, 0.29965, 0.38798, 0.62933" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -790,11 +790,11 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
           );
           values ( \
-            "0.035939, 0.05193, 0.092217, 0.212841, 0.567372", \
-            "0.035921, 0.051937, 0.092225, 0.212754, 0.567433", \
-            "0.036184, 0.052117, 0.092316, 0.21271, 0.567389", \
-            "0.039467, 0.054879, 0.094157, 0.213447, 0.56745", \
-            "0.0442, 0.05884, 0.09673, 0.21444, 0.56791" \
+            "0.035938, 0.051931, 0.092211, 0.212581, 0.567371", \
+            "0.035938, 0.051947, 0.092264, 0.212761, 0.567365", \
+            "0.03619, 0.052162, 0.092315, 0.21267, 0.56744", \
+            "0.039471, 0.054874, 0.094151, 0.213176, 0.56745", \
+            "0.04418, 0.05884, 0.09673, 0.21444, 0.56791" \
           );
         }
       }

@@ -133,8 +133,8 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005547;
-      rise_capacitance : 0.005547;
+      capacitance : 0.005548;
+      rise_capacitance : 0.005548;
       fall_capacitance : 0.005512;
       clock : "true";
       max_transition : 7.1;
@@ -147,7 +147,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007306, 0.006579, 0.005808, 0.00603, 0.007291" \
+            "0.007299, 0.006577, 0.005807, 0.006031, 0.007291" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -155,7 +155,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.020589, 0.020151, 0.020099, 0.020635, 0.021875" \
+            "0.020588, 0.020152, 0.020097, 0.020633, 0.021875" \
           );
         }
       }
@@ -166,7 +166,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.007656, -0.007813, -0.007843, -0.007852, -0.007855" \
+            "-0.007655, -0.007811, -0.007843, -0.007852, -0.007855" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -174,7 +174,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007853, 0.007856, 0.007859, 0.00786, 0.007856" \
+            "0.007854, 0.007856, 0.007859, 0.007861, 0.007856" \
           );
         }
       }
@@ -201,8 +201,8 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002106;
-      rise_capacitance : 0.002106;
+      capacitance : 0.002107;
+      rise_capacitance : 0.002107;
       fall_capacitance : 0.002106;
       clock : "false";
       related_ground_pin : "VGND";
@@ -213,7 +213,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.002155, 0.001947, 0.001756, 0.001816, 0.002349" \
+            "0.002155, 0.001946, 0.001757, 0.001816, 0.002349" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -221,7 +221,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008672, 0.008428, 0.008291, 0.008329, 0.008786" \
+            "0.008675, 0.008427, 0.008292, 0.008329, 0.008786" \
           );
         }
       }
@@ -236,7 +236,7 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.056, 0.076", \
+            "0.056, 0.079", \
             "0.047, 0.057" \
           );
         }
@@ -300,9 +300,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.014075, 0.017202, 0.025247, 0.04698, 0.105582", \
-            "0.013852, 0.016963, 0.025011, 0.04706, 0.106354", \
-            "0.01336, 0.016391, 0.024374, 0.046751, 0.107574", \
+            "0.014075, 0.017205, 0.025244, 0.046988, 0.105584", \
+            "0.013847, 0.016963, 0.025013, 0.047065, 0.10635", \
+            "0.013359, 0.01639, 0.024372, 0.046739, 0.107574", \
             "0.013378, 0.016279, 0.024074, 0.046384, 0.108821", \
             "0.029959, 0.032796, 0.040511, 0.062848, 0.125924" \
           );
@@ -315,9 +315,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.026685, 0.02418, 0.017057, -0.004315, -0.065717", \
-            "0.026572, 0.024005, 0.016839, -0.004539, -0.065951", \
-            "0.026927, 0.024339, 0.017171, -0.004224, -0.065643", \
+            "0.026686, 0.024176, 0.017057, -0.004311, -0.065715", \
+            "0.026571, 0.024004, 0.016841, -0.004544, -0.065954", \
+            "0.026918, 0.024328, 0.01717, -0.004225, -0.065643", \
             "0.035309, 0.032693, 0.025482, 0.004012, -0.05752", \
             "0.130996, 0.128079, 0.120915, 0.099453, 0.037972" \
           );
@@ -335,9 +335,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.100033, 0.113893, 0.147353, 0.236513, 0.482393", \
-            "0.110553, 0.124383, 0.157823, 0.247143, 0.493283", \
-            "0.138157, 0.151827, 0.185077, 0.274747, 0.521557", \
+            "0.100033, 0.113893, 0.147333, 0.236473, 0.482423", \
+            "0.110563, 0.124383, 0.157823, 0.247163, 0.493273", \
+            "0.138157, 0.151837, 0.185077, 0.274757, 0.521557", \
             "0.221257, 0.236247, 0.270567, 0.360397, 0.608297", \
             "0.1934, 0.22445, 0.28938, 0.41536, 0.67382" \
           );
@@ -350,9 +350,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.181233, 0.191023, 0.212283, 0.262093, 0.389213", \
-            "0.193073, 0.202973, 0.224443, 0.274533, 0.401953", \
-            "0.217917, 0.227847, 0.249447, 0.299737, 0.427417", \
+            "0.181223, 0.191013, 0.212283, 0.262083, 0.389213", \
+            "0.193073, 0.202973, 0.224453, 0.274533, 0.401953", \
+            "0.217917, 0.227847, 0.249437, 0.299727, 0.427417", \
             "0.324447, 0.334267, 0.355567, 0.405337, 0.532837", \
             "1.20744, 1.2174, 1.23902, 1.28947, 1.41727" \
           );
@@ -365,9 +365,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.04602, 0.06197, 0.10532, 0.23384, 0.59887", \
-            "0.0462, 0.06212, 0.10549, 0.23348, 0.59884", \
-            "0.04693, 0.06276, 0.1057, 0.23366, 0.59891", \
+            "0.046, 0.06198, 0.10548, 0.23335, 0.59888", \
+            "0.04613, 0.06212, 0.10546, 0.23387, 0.59886", \
+            "0.04696, 0.06272, 0.10578, 0.23339, 0.59891", \
             "0.05907, 0.07249, 0.11166, 0.23539, 0.59946", \
             "0.12868, 0.14954, 0.19365, 0.29647, 0.61745" \
           );
@@ -380,9 +380,9 @@ library ("npp_tspcdff_1__tt_025C_1v80") {
             "0.000588, 0.00235, 0.00706, 0.0206, 0.0588" \
           );
           values ( \
-            "0.0308, 0.03861, 0.05824, 0.11368, 0.27531", \
-            "0.03132, 0.03921, 0.05891, 0.11448, 0.27601", \
-            "0.03166, 0.03955, 0.05933, 0.115, 0.27658", \
+            "0.03079, 0.03862, 0.05825, 0.1137, 0.27532", \
+            "0.03134, 0.03918, 0.0589, 0.11447, 0.27604", \
+            "0.03168, 0.03954, 0.05934, 0.115, 0.27658", \
             "0.03087, 0.03874, 0.0584, 0.11414, 0.27658", \
             "0.03214, 0.03998, 0.05953, 0.11491, 0.27605" \
           );

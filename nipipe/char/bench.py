@@ -154,6 +154,10 @@ def main(argv=None):
         mine = [row for row in rows if row[0] == name]
         print(f"  {name:{width}s} {sum(row[2] for row in mine):7.0f} transients "
               f"{sum(row[3] for row in mine):7.1f} s")
+    for name, corner, count, seconds in rows:
+        if name == "npp_dor9_1" and corner == "ss_075C_1v80":
+            print(f"  npp_dor9_1 at ss_075C_1v80 alone: {count:.0f} transients, {seconds:.0f} s "
+                  f"(design review DR-4: about 1,100 in under 3 minutes)")
     wall = total / CORES
     verdict = "within" if wall <= BUDGET else "over"
     print(f"  all {len(names)} corners: {total_count:.0f} transients, {total:.0f} core-seconds, "

@@ -17,7 +17,8 @@ from nipipe.char.liberty import LibertyError
 # near zero.
 SHARE = 0.01
 TIME_FLOOR = 1e-3            # ns
-SIMULATION_NOISE = 1e-3      # ns, allowed between two brackets of one constraint
+RESOLUTION = 2e-3            # ns, the constraint search's, allowed between two brackets
+SLEW_SHARE = 0.01            # of the slew, the clock slew search's resolution
 
 DELAY = ("cell_rise", "cell_fall")
 TRANSITION = ("rise_transition", "fall_transition")
@@ -175,7 +176,7 @@ def model_findings(before, after):
 
 def constraint_findings(before, after, brackets_before, brackets_after):
     """Each constraint entry of the later model against the earlier one: their
-    brackets must overlap within SIMULATION_NOISE, and each stated value must
+    brackets must meet within the search resolution, and each stated value must
     follow from its own bracket. A finding's limit is the overlap allowed."""
     where = f"{before.name} {before.corner.name}"
     stated_after = {}
@@ -208,7 +209,7 @@ def constraint_findings(before, after, brackets_before, brackets_after):
                                                f"from its bracket ({fails}, {works})")
                     # the gap between the brackets, zero where they overlap
                     gap = max(new[1] - old[0], old[1] - new[0], 0.0)
-                    findings.append(Finding("constraint", label, 0.0, gap, SIMULATION_NOISE))
+                    findings.append(Finding("constraint", label, 0.0, gap, RESOLUTION))
     if count != len(stated_after):
         raise CompareError(f"{where}: {count} constraint entries against {len(stated_after)}")
     return findings
@@ -216,8 +217,9 @@ def constraint_findings(before, after, brackets_before, brackets_after):
 
 def slew_findings(before, after, brackets_before, brackets_after):
     """The clock slew limit of a flip-flop: the brackets of both searches must
-    overlap, and each stated max_transition must be its working slew rounded
-    down to two digits, which loses less than a tenth."""
+    meet within 1% of the slew, the slew search's resolution, and each stated
+    max_transition must be its working slew rounded down to two digits, which
+    loses less than a tenth."""
     if not before.ff:
         return []
     where = f"{before.name} {before.corner.name}"
@@ -234,7 +236,7 @@ def slew_findings(before, after, brackets_before, brackets_after):
             raise CompareError(f"{where}: {side} max_transition {stated} of {clock} does not follow "
                                f"from its bracket ({works}, {fails})")
     gap = max(new[0] - old[1], old[0] - new[1], 0.0)
-    return [Finding("slew limit", f"{where} {clock} max_transition", 0.0, gap, SIMULATION_NOISE)]
+    return [Finding("slew limit", f"{where} {clock} max_transition", 0.0, gap, SLEW_SHARE * old[0])]
 
 
 def compare(before_dir, after_dir, cells, corners, brackets_before, brackets_after):

@@ -55,6 +55,7 @@ class Flop:
         self.data = self.spec.data[0]
         self.out = self.spec.output.lower()
         self.lost = []
+        self.slew_runs = 0
 
     # -----------------------------------------------------------------------
     # Stimulus
@@ -300,6 +301,7 @@ class Flop:
 
             searches.append((probe, -math.log(low), -math.log(high)))
         found = search_larger(searches, runs=SLEW_RUNS, resolution=SLEW_RESOLUTION)
+        self.slew_runs = found.runs
         return math.exp(-found.works), math.exp(-found.fails)
 
 

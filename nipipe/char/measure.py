@@ -373,7 +373,7 @@ class Constraints:
     reference crossing pushed out by PUSH_OUT and ends at its rail; where it
     must hold, while it moves by at most GLITCH of the supply."""
 
-    def __init__(self, bench, pin, state, delays):
+    def __init__(self, bench, pin, state, delays, references=None):
         self.bench = bench
         self.pin = pin
         self.state = state
@@ -382,7 +382,8 @@ class Constraints:
         self.vdd = bench.vdd
         self.out = self.spec.output.lower()
         self.load = None
-        self.references = {}
+        # reference delays, which pins with the same levels share
+        self.references = {} if references is None else references
 
     def _waves(self, data_level, data_edges, clock_edges):
         waves = self.bench.levels(self.state)
@@ -394,9 +395,17 @@ class Constraints:
         waves[self.spec.clock] = (0, clock_edges)
         return waves
 
+    def _still(self, kind, clock_slew, level):
+        """Key of a reference run in which no data pin moves: the constraint,
+        the clock slew, the load and every data level with this pin at level."""
+        levels = self._waves(level, [], [])
+        return kind, clock_slew, self.load, tuple(sorted(
+            (pin, value) for pin, (value, _) in levels.items() if pin != self.spec.clock))
+
     def _reference(self, waves, y_start, trigger, after, rising, stop, key=None):
         """Delay of the output edge with the data edge far away. A run whose data
-        does not move depends on the clock slew alone and is kept under key."""
+        does not move depends on the clock slew, the load and the data levels
+        alone and is kept under key."""
         if key in self.references:
             return self.references[key]
         sense = "rise" if rising else "fall"
@@ -441,7 +450,7 @@ class Constraints:
         stop = clock_at + ramp_c + 4 * clock_delay + 0.2e-9
         clock = [Edge(clock_at, clock_slew, self.vdd)]
         reference = self._reference(self._waves(0, [], clock), 1, clock_at, clock_at - ramp_c / 2,
-                                    False, stop, key=("setup_rising", clock_slew))
+                                    False, stop, key=self._still("setup_rising", clock_slew, 0))
         deadline = clock_at + reference * (1 + PUSH_OUT)
         settle = clock_at + 3 * reference + ramp_c / 2
 
@@ -462,7 +471,7 @@ class Constraints:
         stop = clock_at + ramp_c + max(highest, 0) + ramp_d + 4 * clock_delay + 0.2e-9
         clock = [Edge(clock_at, clock_slew, self.vdd)]
         reference = self._reference(self._waves(1, [], clock), 0, clock_at, clock_at - ramp_c / 2,
-                                    True, stop, key=("hold_rising", clock_slew))
+                                    True, stop, key=self._still("hold_rising", clock_slew, 1))
         deadline = clock_at + reference * (1 + PUSH_OUT)
 
         def probe(offset):

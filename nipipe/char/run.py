@@ -264,7 +264,7 @@ def _domino(bench, spec, model, log):
     clock_tables = model.arcs[0].tables
     constraint_slews = [slews[i] for i in cellspec.CONSTRAINT_SLEWS]
     load = CONSTRAINT_LOAD
-    found = {}
+    found, references = {}, {}
     for pin in spec.data:
         begin = bench.transients
         delays = {
@@ -272,7 +272,7 @@ def _domino(bench, spec, model, log):
             "clock_fall": _lookup(clock_tables["cell_fall"], load * 1e12),
             "data_rise": _lookup(data_tables[pin], load * 1e12),
         }
-        races = Constraints(bench, pin, data_states[pin], delays)
+        races = Constraints(bench, pin, data_states[pin], delays, references)
         # A pin with a complement rail flips its partner too, which in the other
         # states discharges X at any time in evaluation, so no hold serves them:
         # its holds are stated for the state in which it controls.
@@ -378,7 +378,7 @@ def _flipflop(bench, spec, model, log):
     probe_load = 5e-15
     works, fails = flop.slew_limit(probe_load)
     # the working end is the lower slew here
-    bench.brackets.append((clock, "max_transition/slew", 0, 0, Bracket(works, fails)))
+    bench.brackets.append((clock, "max_transition/slew", 0, 0, Bracket(works, fails, flop.slew_runs)))
     limit = _round_down(works * 1e9)
     log(f"clock slew: stores at {works * 1e9:.3f} ns, fails at {fails * 1e9:.3f} ns, "
         f"max_transition {limit} ns")

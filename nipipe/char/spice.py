@@ -307,8 +307,8 @@ class Session:
         self._serial += 1
         lines = self._alter(params)
         step = step or max(MAX_STEP, stop / WINDOW_STEPS)
-        # run a little past stop, so no measure or source corner sits on the last point
-        lines.append(f"tran {step:.3g} {stop + 4 * step:.6g}")
+        # run a step past stop, so no measure or source corner sits on the last point
+        lines.append(f"tran {step:.3g} {stop + step:.6g}")
         names = {}
         for name, text in measures.items():
             variable = f"m{self._serial}_{name}".lower()

@@ -39,6 +39,7 @@ On a fresh machine two commands set up and run everything.
 | `make`      | Creates the venv, builds and characterises every cell, places and routes cla8 and signs off the library and cla8 |
 | `make test` | Builds and characterises every cell, places and routes cla8, runs the cla8 gate-level test and pytest, and signs off the library and cla8 (CI) |
 | `make views`| Copies the rebuilt LEF, Liberty and Verilog views over the committed ones        |
+| `make bench-char` | Times the characteriser on core 0 and projects the whole library         |
 | `make block`| Writes the cla8 gate netlist again from the generator and the committed Liberty |
 | `make cla8-flow` | Places and routes the committed cla8 netlist at 0.70 in build/cla8/ |
 | `make cla8-sim` | Runs the cla8 testbench on the gate netlist in Icarus at ff, tt and ss delays |
@@ -75,8 +76,23 @@ which reads only build/extracted/CELL.spice, runs one ngspice process with one
 thread per cell and corner, the slowest corner first, and writes
 DIR/CORNER/CELL.lib (DIR is lib/ unless given). An unknown cell or corner is a
 one-line error with exit code 2. A run that fails or does not converge leaves
-the earlier file in place and exits with 1. The specify block of each Verilog
-model is written from the three corners' Liberty by
+the earlier file in place and exits with 1. Each session also writes the last
+bracket of every constraint search to build/char/CELL/CORNER/brackets.csv.
+Two characterisations are compared entry by entry with
+
+    .venv/bin/python -m nipipe.char.compare --before DIR --after DIR \
+        --before-brackets CSV ... --after-brackets CSV ... --corners C1,C2 CELL ...
+
+which prints the largest difference of each kind and every entry past its
+limit (datasheet, section 3.6.1), and exits with 0 when all are within
+their limits, 1 when one is not and 2 when an input is missing or cannot be
+read. `make bench-char` characterises npp_dor4_1, npp_dp_1, npp_tspcdff_1
+and npp_clkinv_2 at the three corners one after the other on core 0, prints
+the transients and seconds of each session and projects the time of the
+planned library on 2 cores. It is a benchmark and not part of `make test`.
+
+The specify block of each Verilog model is written from the three corners'
+Liberty by
 
     .venv/bin/python -m nipipe.views.verilog [--lib DIR] [--models DIR] CELL ...
 
