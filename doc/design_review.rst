@@ -73,9 +73,12 @@ section 14), and its checks are not built yet.
        short transients from a saved precharged state. The longest sessions
        run first.
      - ``taskset -c 0 nipipe char npp_dor4_1 --corners ss_75``: 633
-       transients in 116.8 s on one core (*CI times*, section 4).
-       npp_dor9_1 is not drawn yet (step 6), so the plan's figure for it is
-       still to be shown.
+       transients in 116.8 s on one core, with the characteriser of that
+       time. ``make bench-char`` at commit 1113b03 ran 499 transients for
+       the same cell and corner in 29.7 s on core 0, and projects npp_dor9_1
+       at ss_075C_1v80 at 912 transients and 77 s (*CI times*, section 4.3).
+       npp_dor9_1 is not drawn yet (step 6), so review:dr4_rate stays on
+       signoff/pending.
    * - DR-5
      - The 8-core stage targets of the plan added up to 42 minutes before
        tests, path runs and the variant. On 2 cores the estimates ran from 70
@@ -347,9 +350,13 @@ is the one that will show the fix.
      - Breaks a requirement
      - The budget is per transient (about 35 ms) or the counts fall, and the
        method changes before npp_dorN_1 is characterised.
-     - Not shown yet. The issue "Characterisation four times faster"
-       measures it, and until then review:dr4_rate and budget:lib stay on
-       signoff/pending.
+     - ``make bench-char`` at commit 1113b03 on core 0: npp_dor4_1 at three
+       corners in 92.6 s (61.7 ms a transient), 3.69 times faster than 0.18 s
+       a transient, and 4.4 times faster than the characteriser of commit
+       7485c21 run on the same machine ten minutes later (410.0 s). The planned library is projected
+       at 1,408 s on 2 cores against 12 minutes (*CI times*, section 4.3).
+       Both shortfalls are rows of signoff/pending (budget:char_rate,
+       budget:lib).
    * - DR-13
      - gatesim, equivalence, structure and crossings read the final
        netlist, which exists only after routing, so a whole ``signoff run``

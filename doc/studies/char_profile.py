@@ -2,11 +2,14 @@
 # char_profile.py  Where one characterisation session spends its time
 # ---------------------------------------------------------------------------
 # Characterises one cell at one corner with every ngspice command timed by
-# kind, and counts the time points of every transient.
+# kind, and counts the time points of every transient. With --plain it only
+# times whole sessions, one corner after the other, with nothing wrapped.
 # With --commit the characteriser of that commit is exported and profiled
 # instead of the working tree's. Run it on one idle core:
 #
 #     taskset -c 0 .venv/bin/python doc/studies/char_profile.py npp_dor4_1 tt_025C_1v80 [--commit C]
+#     taskset -c 1 .venv/bin/python doc/studies/char_profile.py npp_dor4_1 \
+#         ss_075C_1v80,tt_025C_1v80,ff_000C_1v80 --commit 7485c21 --plain
 import argparse
 import collections
 import io
@@ -32,6 +35,7 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("--commit", help="profile the characteriser of this commit")
+    parser.add_argument("--plain", action="store_true", help="time whole sessions only")
     args = parser.parse_args()
     if args.commit:
         source = tempfile.mkdtemp(prefix="nipipe_profile_")
@@ -40,6 +44,19 @@ def main():
         tarfile.open(fileobj=io.BytesIO(archive)).extractall(source)
         sys.path.insert(0, source)
     from nipipe.char import run, spice
+
+    source = "working tree" if not args.commit else f"commit {args.commit}"
+    if args.plain:
+        count, total = 0, 0.0
+        for corner in args.corner.split(","):
+            began = time.perf_counter()
+            model = run.characterise(args.cell, corner, ROOT)
+            seconds = time.perf_counter() - began
+            count, total = count + model.transients, total + seconds
+            print(f"{args.cell} {corner} ({source}): {model.transients} transients, {seconds:.1f} s, "
+                  f"{seconds / model.transients * 1e3:.1f} ms a transient", flush=True)
+        print(f"all: {count} transients, {total:.1f} s, {total / count * 1e3:.1f} ms a transient")
+        return
 
     seconds = collections.Counter()
     points = []
@@ -74,7 +91,6 @@ def main():
     model = run.characterise(args.cell, args.corner, ROOT)
     wall = time.perf_counter() - began
     python = time.process_time() - cpu
-    source = "working tree" if not args.commit else f"commit {args.commit}"
     print(f"{args.cell} {args.corner} ({source}): {model.transients} transients, {wall:.1f} s wall, "
           f"{wall / model.transients * 1e3:.1f} ms a transient, Python {python:.1f} s of CPU")
     # the deck is sourced inside the start, so it is not counted twice

@@ -101,45 +101,91 @@ runs none of them.
 ## 4. Characterisation
 
 `nipipe char` runs one ngspice process per cell and corner with one thread,
-the slowest corner first, as many side by side as there are cores. The
-transients and seconds of each session in the 8-core run at commit e15f239
-are listed below, with fifteen sessions sharing eight cores. The
-characteriser has not changed since.
+the slowest corner first, as many side by side as there are cores. Each
+process reads its deck once and runs every transient of the cell at that
+corner through ngspice's pipe.
 
-| Cell          | Transients per corner (tt / ss / ff) | Seconds (tt / ss / ff) |
-|---------------|--------------------------------------|------------------------|
-| npp_clkinv_2  | 67 / 67 / 67                         | 5.5 / 5.8 / 5.9        |
-| npp_dor4_1    | 633 / 633 / 631                      | 116.5 / 129.7 / 128.9  |
-| npp_dp_1      | 621 / 621 / 619                      | 113.7 / 118.7 / 130.0  |
-| npp_dg_1      | 351 / 351 / 351                      | 56.2 / 54.8 / 69.7     |
-| npp_tspcdff_1 | 367 / 368 / 367                      | 98.3 / 94.1 / 111.6    |
+### 4.1 Profile
 
-The 633 transients of npp_dor4_1 at tt_025C_1v80 split as follows: 432 for
-the constraints (four pins, four constraints and four points, each a search of
-six transients, and a reference run for three of the four constraints), 150
-for the six 5 by 5 delay tables, 20 to find the slowest side states, 16 for
-max_capacitance and 15 for the pin capacitance and the energy of CLK. Leakage
-is taken from operating points, which are not counted.
+One corner of npp_dor4_1 was profiled on one core by
+doc/studies/char_profile.py, which times every ngspice command by kind and
+counts the time points of each transient. Both runs below were made on
+core 0 with nothing else running, `taskset -c 0 .venv/bin/python
+doc/studies/char_profile.py npp_dor4_1 tt_025C_1v80` at commit 1113b03 and
+the same with `--commit 7485c21`, the characteriser before this change. The
+profile sends each command alone, which adds about half a millisecond to
+each, so the small kinds weigh more than in a normal run.
 
-The 367 transients of npp_tspcdff_1 at tt_025C_1v80 split about as follows:
-208 for setup and hold (two constraints, two edges and four points, each two
-searches of six transients, one for each stored value of Q, and a reference
-run), 56 for the pulse widths, 50 for the two 5 by 5 clock to Q tables, 20
-for the clock slew limit (ten for each stored value), up to 16 for
-max_capacitance, 17 for the pins and 2 for the leakage of the two states that
-the DC operating point loses. Its transients are longer than those of the
-domino cells, because each passes a whole clock cycle before the edge it
-measures, the slew runs use clock ramps of up to 27 ns and the last table
-row ramps of up to 14 ns.
+| Kind                      | 7485c21 (s) | Share | 1113b03 (s) | Share |
+|---------------------------|------------:|------:|------------:|------:|
+| tran                      |      130.12 | 78.5% |       22.63 | 76.3% |
+| reset                     |       27.17 | 16.4% |        1.27 |  4.3% |
+| meas                      |        2.15 |  1.3% |        1.62 |  5.5% |
+| alterparam and alter      |        2.09 |  1.3% |        0.88 |  3.0% |
+| echo                      |        1.73 |  1.0% |        1.32 |  4.4% |
+| destroy                   |        0.52 |  0.3% |        0.35 |  1.2% |
+| Deck and models (source)  |        0.39 |  0.2% |        0.46 |  1.6% |
+| op (leakage)              |        0.08 |  0.0% |        0.07 |  0.2% |
+| Whole session             |       165.7 |       |        29.7 |       |
+| Transients                |         633 |       |         504 |       |
+| Time points a transient   |        1600 |       |         269 |       |
+| Python (CPU)              |         2.0 |       |         1.2 |       |
 
-The single-core run of DR-4 was made in the clean clone of that 8-core run,
-with nothing else running on the machine:
+Before the change, the transient itself took four fifths of the time. Its
+largest step was 1 ps (the larger of 1 ps and 1/2000 of the run), so a run
+of about 2 ns had 1,600 time points, while ngspice's step control, with the
+default chgtol of 1e-14 C, never asked for such steps. The other sixth went
+to `reset`, which reloads the deck, with its model library, before every
+transient because every edge was a parameter of the deck. Starting ngspice
+and reading the models took 0.4 s a session, and Python well under 2%.
 
-    taskset -c 0 .venv/bin/nipipe char npp_dor4_1 --corners ss_75 --out build/dr4
+### 4.2 Changes
 
-It ran 633 transients in 116.8 s (118.1 s wall time, 99% of one core), and
-its Liberty file equals the one of that 8-core run. npp_dor9_1, the cell that
-DR-4 names, is not drawn yet, so its figure (at most about 1,100 transients in
-under 3 minutes) is still to be shown. At this cell's 0.18 s per transient,
-1,100 transients would take about 200 s, over the 3 minutes, and that
-projection is a row of signoff/pending.
+The changes below follow the profile. The datasheet, section 3.6, gives the
+method and its reasons.
+
+| Change | Effect on npp_dor4_1, one corner |
+|---|---|
+| Input edges and the load are changed with `alter` in place, and the deck is reloaded only when a start level (.ic, .nodeset) changes; the leakage states are run with the guess of X changing once | 665 reloads become 33 |
+| ngspice takes its own steps, with chgtol 1e-17 C and trtol 2, up to 30 ps or 1/200 of a run longer than 6 ns; only the measured vectors are kept | 1,600 time points a run become 269, at the same figures within 1% or 1 ps |
+| Constraint searches bisect to a 2 ps bracket; later pins start from a 2 ps bracket about the earlier pin's crossing; a flip-flop's second starting value is tried once at the first's failing end; references without a data edge are shared | 432 constraint transients become about 300, with brackets of 2 ps against 16 ps in the median |
+| The slowest true state is sought among the least true states only | 15 candidates become 4 |
+
+### 4.3 Benchmark
+
+`make bench-char` characterises npp_dor4_1, npp_dp_1, npp_tspcdff_1 and
+npp_clkinv_2 at the three corners one after the other on core 0. npp_clkinv_2
+is included because the projection needs a static cell. The run at commit
+1113b03, on core 0 with nothing else running, gave the figures below.
+
+| Cell          | Transients, 3 corners | Seconds | ms a transient |
+|---------------|----------------------:|--------:|---------------:|
+| npp_dor4_1    |                 1,501 |    92.6 |           61.7 |
+| npp_dp_1      |                 1,619 |   115.8 |           71.5 |
+| npp_tspcdff_1 |                   921 |   133.2 |          144.7 |
+| npp_clkinv_2  |                   201 |     6.7 |           33.3 |
+
+Against the 0.18 s a transient of the earlier method (1,897 transients of
+npp_dor4_1 at three corners, 341 s), npp_dor4_1 is 3.69 times faster, short
+of the four times that the issue asks for (budget:char_rate on
+signoff/pending). The machine was slower that day than when the 0.18 s was
+measured, and its speed drifted. The earlier characteriser, run on core 1
+about ten minutes after the benchmark by `doc/studies/char_profile.py
+npp_dor4_1 ss_075C_1v80,tt_025C_1v80,ff_000C_1v80 --commit 7485c21 --plain`,
+took 410.0 s for the same three corners (216.1 ms a transient), 4.4 times
+the new time. A scratch run of the same code half an hour earlier, not kept,
+took 530.3 s. The session times of one code also moved by up to 20% between
+runs (89.4 s for npp_dor4_1 in a benchmark at commit be07442), so the
+factors above hold to about that much.
+
+The projection for the planned library of *nipipe architecture*, section 4,
+with every domino cell also as _svt, scales the measured sessions: an OR of n
+inputs costs the fixed part of npp_dor4_1, its first pin and n - 1 times the
+mean of its later pins, at npp_dor4_1's time a transient scaled by the device
+count (8 + n against 12), npp_dg_1 is taken as an OR of two, npp_dp_1 as
+measured, the static cells as npp_clkinv_2 and npp_tspcdff_2 as
+npp_tspcdff_1. At three corners this gives 37,721 transients and 2,816
+core-seconds, 1,408 s on 2 cores against the 12 minutes of section 13
+(budget:lib). npp_dor9_1 alone at ss_075C_1v80 is projected at 912
+transients and 77 s on one core, inside DR-4's 1,100 transients and 3
+minutes, but it is not drawn yet (review:dr4_rate).

@@ -87,12 +87,12 @@ The instance count of each cell is listed below.
 
 | Cell          | Instances | Use |
 |---------------|----------:|-----|
-| npp_clkinv_2  |       134 | 42 in the clock tree, 25 at the data ports, 67 for complement rails and between the planes |
+| npp_clkinv_2  |       142 | 50 in the clock tree, 25 at the data ports, 67 for complement rails and between the planes |
 | npp_dor4_1    |       113 | ORs of the two planes and pass stages |
 | npp_dp_1      |        15 | 8 inverted P, 7 sums |
 | npp_dg_1      |         8 | Inverted G |
 | npp_tspcdff_1 |        25 | 16 operand registers, 9 result registers |
-| Total         |       295 | |
+| Total         |       303 | |
 
 The specification plans 250 cells, and signoff's size item allows 1.5 times
 that in the synthesised netlist. The pass stages (68 of the 136 domino
@@ -109,16 +109,16 @@ generated tree.
 
 | Rule | Limit | Generated tree |
 |------|-------|----------------|
-| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 135.8 ps (the port's five root inverters), 134.4 ps at a leaf |
-| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.8 fF | 36.0 fF |
-| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 62.5 ps against 123.4 ps |
-| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 45.3 ps at most (ss_075C_1v80) |
+| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 136.1 ps (the port's five root inverters), 134.7 ps at a leaf |
+| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 35.8 fF |
+| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 50.7 ps against 118.2 ps |
+| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 38.6 ps at most (ss_075C_1v80) |
 
 delta is the shortest launch into a domino reader of the other phase, less
 the largest hold_falling constraint of the domino cells and the hold
 uncertainty of the specification (20 ps), all at ff_000C_1v80. The shortest
-launch is 107.4 ps, CLK to Y of dom_y3_15 into dom_y4_6, and the largest
-hold constraint is -36.0 ps. A launch through a complement inverter counts as
+launch is 99.2 ps, CLK to Y of dom_y4_9 into dom_y5_6, and the largest
+hold constraint is -39.0 ps. A launch through a complement inverter counts as
 the falling CLK to Y plus the inverter's rising delay, and the operand
 registers' CLK to Q counts as a launch too. The skew is the largest distance
 between any CLK leaf and any CLKB leaf for either edge of the port.
@@ -126,9 +126,12 @@ between any CLK leaf and any CLKB leaf for either edge of the port.
 The generator tries 24 shapes of tree and keeps the one with the most hold
 margin (delta less skew, in 5 ps steps), and among equals the one with the
 fewest inverters. In the kept shape the CLK leaves are one level nearer the
-port, and each CLKB leaf has an inverter of its own before it, so that the
-CLKB path is fast enough to meet the CLK leaves. A tree that breaks a rule is
-refused with the leaf or net named.
+port, and the CLKB leaves are sized to 60% of the leaf load with two of them
+on each inverter before them, so that the CLKB path is fast enough to meet
+the CLK leaves. A tree that breaks a rule is refused with the leaf or net
+named. The Liberty of the faster characteriser (commit be07442) moved the
+margins of the shapes by a few picoseconds, and the kept shape changed from
+42 inverters with 25 leaves to 50 inverters with 34 leaves.
 
 The tree is listed below by level. The arrival is the range over the level's
 inverters, in ps from the edge of the port, for the port's rising and
@@ -136,24 +139,26 @@ falling edges.
 
 | Level | Phase | Kind  | Inverters | Pins | Load (fF) | Slew at tt (ps) | Arrival at tt | Arrival at ss | Arrival at ff |
 |------:|-------|-------|----------:|-----:|----------:|----------------:|---------------|---------------|---------------|
-|     1 | CLKB  | inner |         5 |   25 |      36.0 |           135.8 | 116 / 127     | 140 / 145     | 97 / 117      |
-|     2 | CLK   | inner |        12 |   12 |       7.2 |            46.3 | 174 / 183     | 208 / 213     | 148 / 161     |
-|     2 | CLK   | leaf  |        13 |   85 |      35.4 |           134.4 | 229-246 / 230-243 | 268-287 / 269-284 | 200-217 / 203-213 |
-|     3 | CLKB  | leaf  |        12 |   76 |      35.2 |           130.8 | 248-258 / 279-293 | 300-312 / 319-334 | 209-217 / 252-265 |
+|     1 | CLKB  | inner |         5 |   24 |      36.0 |           136.1 | 103-116 / 111-128 | 124-140 / 127-146 | 86-97 / 100-117 |
+|     2 | CLK   | inner |        11 |   21 |      14.4 |            67.0 | 158-194 / 162-202 | 187-231 / 190-235 | 135-167 / 141-178 |
+|     2 | CLK   | leaf  |        13 |   85 |      35.4 |           134.7 | 229-246 / 231-243 | 269-287 / 269-285 | 201-217 / 203-214 |
+|     3 | CLKB  | leaf  |        21 |   76 |      21.1 |            83.0 | 206-262 / 221-283 | 247-314 / 257-327 | 175-223 / 197-254 |
 
 tests/test_cla_slew.py compares the slew of the leaf with the largest slew,
 clk_2_1 with seven P and G clock pins, with one ngspice transient of the
 extracted npp_clkinv_2 loaded by the extracted sink cells and the wire
 estimate at tt_025C_1v80. The test allows 10%, and the figures below are
-from its run at commit f46c377.
+from its run on the tree and Liberty of commit 1113b03.
 
 | Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
 |------------------|---------------------:|-------------------:|----------------------:|--------------------:|
-| Rising           |               134.40 |             135.41 |                130.01 |              126.13 |
-| Falling          |                91.23 |              88.89 |                115.28 |              118.66 |
+| Rising           |               134.69 |             135.43 |                130.23 |              126.25 |
+| Falling          |                91.54 |              88.95 |                115.42 |              118.79 |
 
-A sweep of the same deck over all 25 leaves, run once in a scratch folder
-and not kept, put the generator between 8.6% under and 4.0% over ngspice.
+A sweep of the same deck over all 25 leaves of the earlier tree (commit
+f46c377), run once in a scratch folder and not kept, put the generator
+between 8.6% under and 4.0% over ngspice. It was not run again on the tree of
+34 leaves.
 The largest difference was at the rising output of the register leaves,
 whose ngspice slew of about 143 ps leaves 7 ps to the limit where the
 generator shows 16 to 19 ps. The sinks' data state moves the figures by up to
@@ -173,7 +178,8 @@ high. Icarus does not support the models' timing checks ($setuphold, $width),
 so setup and hold are left to static timing. In the CI runs at commits
 97327ab and 06c9f0d each selection checked 65,536 pairs at a latency of three
 cycles with no failure, and the last output move came 0.478, 0.541 and 0.606
-ns after the clock edge at min, typ and max. These delays come from the
+ns after the clock edge at min, typ and max. `make cla8-sim` on the netlist
+of 303 cells at commit 1113b03 gave the same counts and times. These delays come from the
 middle entries of the models' tables with no wire, so they only point at the
 timing that the routed block will show.
 
@@ -235,16 +241,19 @@ check and Magic's well rules need the tap cell to be a CORE WELLTAP and a row
 end that keeps the nwell enclosure of p diffusion, so npp_tap_1 is a CORE
 WELLTAP that also closes every row, and the fill cells are CORE SPACER.
 
-The routed block of `nipipe block cla8 --util 0.70` at commit ec3662d is
-summarised in reports/cla8.md, from signoff's figures of that run. The request of 70% sizes
-the core from the netlist's cell area before the rows are snapped and the
-taps placed, and signoff's utilisation_pct, the reported figure, counts cells
-and taps over the core that was built. In that run it was 78.4%, with zero
-detailed-route violations, and every item of `signoff run signoff/cla8.toml`
-passed except setup at ss_075C_1v80 (cla8:slack on signoff/pending), which
-the next issue closes. The frozen netlist item passed with no cell added,
-removed or resized, and the same routed block passes the routed check of
-`signoff run signoff/npp.toml`, with DRC and LVS of every row cell in it.
+The routed block of `nipipe block cla8 --util 0.70` at commit 1113b03, on
+the netlist of 303 cells that the Liberty of the faster characteriser gave,
+is summarised in reports/cla8.md, from signoff's figures of that run. The
+request of 70% sizes the core from the netlist's cell area before the rows
+are snapped and the taps placed, and signoff's utilisation_pct, the reported
+figure, counts cells and taps over the core that was built. In that run it
+was 78.9%, with zero detailed-route violations, and every item of `signoff
+run signoff/cla8.toml` passed except setup at ss_075C_1v80, which misses by
+0.0073 ns on 2 of 553 endpoints (cla8:slack on signoff/pending). The frozen
+netlist item passed with no cell added, removed or resized. The block of 295
+cells before it (commit ec3662d) gave 78.4% and missed setup at ss by
+0.046 ns on 16 endpoints. runs/signoff.csv was recorded again, at commit
+be07442, from the same netlist and Liberty as far as its 2% allows.
 
 ## 8. Not in the first cla8
 

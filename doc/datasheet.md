@@ -468,10 +468,10 @@ fall).
 
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
-| npp_clkinv_2 | 164.3 / 149.8 / 170.4             | A 5.69                                        |
-| npp_dor4_1   | 78.5 / 58.9 / 87.5                | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 3.43  |
-| npp_dp_1     | 78.5 / 58.9 / 87.5                | A 0.91, A_N 0.89, B 0.77, B_N 0.94, CLK 3.43  |
-| npp_dg_1     | 110.2 / 83.8 / 136.3              | A_N 0.78, B_N 0.91, CLK 3.65                  |
+| npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
+| npp_dor4_1   | 78.4 / 58.8 / 87.5                | A1 0.80, A2 0.91, A3 0.84, A4 0.94, CLK 3.43  |
+| npp_dp_1     | 78.5 / 58.8 / 87.4                | A 0.91, A_N 0.89, B 0.76, B_N 0.94, CLK 3.43  |
+| npp_dg_1     | 110.1 / 83.7 / 136.3              | A_N 0.78, B_N 0.91, CLK 3.65                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -481,7 +481,11 @@ moved the data, so the foot and stack nodes stand as they do in use. Each data
 pin rises to Y during evaluation from the slowest side state in which it
 controls the output. The slowest states are found at 120 ps and 5 fF, and the
 pick of the larger of two delays is tested in both orders in
-tests/test_char.py.
+tests/test_char.py. Every domino cell is positive-unate, so raising one more
+input can only add a path from X to the foot. The slowest true state is
+therefore sought only among the least true states, those whose high inputs
+hold no smaller true state (the four one-hot states of npp_dor4_1, both true
+states of npp_dp_1).
 
 The constraints are 2 by 2 tables over clock and data slews of 40 and 300 ps,
 with 2 fF on Y, the load of signoff's logic check. A falling input must come
@@ -491,11 +495,44 @@ to raise Y on time (setup_falling) and may come after it only so late that Y
 does not move (hold_falling). Where Y must move, a point works while Y crosses
 50% no more than 1% later than with the data edge far away and stays within 5%
 of its rail once settled. Where Y must hold, a point works while Y moves by
-less than 5% of the supply. Each point is a bracketed search of at most six
-transients around an estimate made from the delay tables, and its working end
-is moved at least 0.5 ps further and rounded up to a whole picosecond. Without
-that guard a second simulation with other time steps put one setup of
-npp_tspcdff_1 0.003 ps on the failing side. In npp_dp_1 a pin
+less than 5% of the supply.
+
+Each point is found by bisection until its bracket is at most 2 ps wide,
+the search resolution, with at most twelve transients. The first data pin
+of a cell starts from a bracket about an estimate made from the delay
+tables. Each later pin starts from a bracket of 2 ps about the crossing of
+the pin before it at the same point, moved by the difference of the two pins
+at the first point of the table. A bracket that holds no crossing is moved
+toward it, doubling its width each time, but never more than the width of
+the estimate's bracket past either of its ends. The working end is then moved
+at least 0.5 ps further and rounded up to a whole picosecond, so a stated
+constraint lies 0.5 to 3.5 ps above the crossing that the search found.
+Without that guard a second simulation with other time steps put one setup
+of npp_tspcdff_1 0.003 ps on the failing side. The reference run of
+setup_rising and of hold_rising, with the data edge far away, depends on the
+clock slew alone and is made once for both data slews.
+
+Until commit 7485c21 each point was a search of six transients that
+alternated bisection with steps along the figure, and the working end of its
+last bracket was stated. Those brackets were 16 ps wide in the median and up
+to 45 ps. Of the 540 constraint entries of the five cells, 383 are now lower,
+by up to 34 ps, 73 are higher by 1 or 2 ps and 84 are unchanged, and every
+new bracket meets the earlier one within the search resolution (section
+3.6.1).
+
+A search finds one crossing of its bracket, not the highest. setup_rising
+of npp_dp_1 at tt_025C_1v80 with a 300 ps clock edge and a 40 ps data edge
+works with the data falling 100 to 145 ps after CLK, is pushed out by just
+over 1% from 50 to 95 ps and works again from 45 ps (a sweep of 5 ps steps
+in a scratch run, not kept). Both the earlier and the present search stop in
+the lower range, so the four entries of that point are about 100 ps more
+optimistic than the push-out criterion allows. npp_dor4_1 has the same
+lower range at that point. Both searches found its upper crossing, and a
+trial that seeded the first pin from the delay-table estimates found the
+lower one instead. The weakness is a listed miss
+(tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
+
+In npp_dp_1 a pin
 switches with its complement, so in the states where it does not control the
 output a flip during evaluation discharges X at any time. Its hold
 constraints therefore carry the `when` of the state in which it controls, and
@@ -517,12 +554,12 @@ clock rows.
 | Cell | Arc | Edge | nipipe | Kit cell | Kit arc | Kit |
 |---|---|---|---:|---|---|---:|
 | npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
-| npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
+| npp_clkinv_2 | A to Y | fall | 45.7 | clkinv_2 | A to output | 66.7 |
 | npp_dor4_1 | CLK to Y | rise | 143.9 | or4_1 | none | none |
 | npp_dor4_1 | CLK to Y | fall | 81.3 | or4_1 | none | none |
 | npp_dor4_1 | A1 to Y | rise | 145.2 | or4_1 | A to output | 139.5 |
 | npp_dp_1 | CLK to Y | rise | 163.3 | xnor2_1 | none | none |
-| npp_dp_1 | CLK to Y | fall | 81.4 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 81.3 | xnor2_1 | none | none |
 | npp_dp_1 | A to Y | rise | 165.1 | xnor2_1 | A to output | 143.1 |
 | npp_dg_1 | CLK to Y | rise | 127.0 | nand2_1 | none | none |
 | npp_dg_1 | CLK to Y | fall | 72.2 | nand2_1 | none | none |
@@ -562,9 +599,52 @@ each state is named by A and B. With CLK high and the function false, X is
 kept high and the lvt stack leaks across the whole supply, which is the
 leakiest state of each domino cell.
 
-The characterisation counts, per corner, are 67 transients for npp_clkinv_2,
-633 for npp_dor4_1 (631 at ff_000C_1v80), 621 for npp_dp_1 (619) and 351 for
-npp_dg_1. Their times are in *CI times*, section 4.
+The characterisation counts, per corner (tt / ss / ff), are 67 transients
+for npp_clkinv_2, 504 / 499 / 498 for npp_dor4_1, 542 / 539 / 538 for
+npp_dp_1 and 336 / 334 / 334 for npp_dg_1. Their times are in *CI times*,
+section 4.
+
+#### 3.6.1 Simulation
+
+Each cell and corner is one ngspice session on a deck that is read once.
+Between runs the input edges and the load are changed in place with `alter`,
+and only a change of the starting level of Y or of a node guess reloads the
+deck. ngspice chooses its own time steps, with the settings below. Only the
+output, the supply current, the input currents and the guessed inner nodes
+are kept.
+
+| Setting   | Value                           | Reason                                                                                          |
+|-----------|---------------------------------|-------------------------------------------------------------------------------------------------|
+| chgtol    | 1e-17 C                         | The default of 1e-14 C is some thousand times the charge of a cell's node and leaves the step control loose |
+| trtol     | 2                               | The default of 7 put the 20 to 80% points of npp_clkinv_2 at a 600 ps input slew 1.4 ps late     |
+| reltol    | 1e-4                            | As before                                                                                       |
+| Largest step | 30 ps, or 1/200 of a run longer than 6 ns | Quiet stretches need few points                                                  |
+
+Until commit 7485c21 every run reloaded the deck and took steps of at most
+1 ps, 1,600 time points a run on average against 269 now in the profiles of
+*CI times*, section 4.1. The Liberty of the five cells is compared with that
+characteriser's by tests/test_char_compare.py, whose reference
+(tests/cases/char_before) was
+made by doc/studies/char_before.py from commit 7485c21 on the same extracted
+netlists. Delays and transitions must agree within 1% or 1 ps, whichever is
+larger, and energies within 1% of the entry or of the largest entry of its
+table, since the falling edges carry energies near zero. A constraint must
+have its new bracket meet the earlier one within 2 ps, the search
+resolution, and each stated value must follow from its own bracket. The
+clock slew limit of npp_tspcdff_1 is compared in the same way, within 1% of
+the slew. A planted entry 2% off fails the comparison. On
+the Liberty of this section, measured against its limit, the largest
+difference in a delay was 1.24 ps in 216.8 ps (0.57%, CLK to Y fall of
+npp_dg_1 at ss_075C_1v80), in a transition 0.93 ps in 28.3 ps (Q fall of
+npp_tspcdff_1 at ff_000C_1v80, the 4.2 ns clock slew and the smallest load),
+and in an energy 0.51% (CLK of npp_tspcdff_1 at ss_075C_1v80). Every
+constraint bracket met the earlier one within 2 ps. The widest gap, 1.43 ps,
+is setup_rising of A3 of npp_dor4_1 at tt_025C_1v80 with a 300 ps clock
+edge, the point with the working range below a failing one (section 3.6),
+where the figure changes so slowly that a change of the time steps moves
+its crossing by more than a picosecond. The last rows of the clock tables of
+npp_tspcdff_1 at tt_025C_1v80 and ss_075C_1v80 are not compared, because
+their clock slew moved with max_transition (section 3.7).
 
 ### 3.7 npp_tspcdff_1 timing
 
@@ -583,16 +663,22 @@ QB stage still conducts, so QB falls and Q turns to 1. For each stored value
 the characteriser stores it at a rising edge of the slew under test, moves D
 to the other value 1 ns after that edge, and lets a falling edge of the same
 slew follow 2 ns after the rise. Q must stay on its side of half the supply
-until 2 ns after the fall. A search of ten transients on the logarithm of
-the slew gives the slowest edge at which both values are kept, and that slew,
-rounded down to two digits, is max_transition on CLK and the last clock slew
-of the tables. The results are listed below.
+until 2 ns after the fall. A bisection on the logarithm of the slew, to 1%
+of the slew and with at most twelve transients, gives the slowest edge at
+which both values are kept, and that slew, rounded down to two digits, is
+max_transition on CLK and the last clock slew of the tables. A stored 0 is
+lost at the lower slew, so it is searched first, and a stored 1 is then
+tried once at the slew where the 0 failed. The results are listed below.
 
 | Corner       | Stores at (ns) | Fails at (ns) | max_transition on CLK (ns) |
 |--------------|---------------:|--------------:|---------------------------:|
-| tt_025C_1v80 |          7.068 |         7.166 |                        7.0 |
-| ss_075C_1v80 |          8.395 |         8.536 |                        8.3 |
-| ff_000C_1v80 |          4.225 |         4.247 |                        4.2 |
+| tt_025C_1v80 |          7.140 |         7.179 |                        7.1 |
+| ss_075C_1v80 |          8.445 |         8.491 |                        8.4 |
+| ff_000C_1v80 |          4.223 |         4.246 |                        4.2 |
+
+Before commit be07442 the search alternated bisection with steps along the
+figure and stated 7.0, 8.3 and 4.2 ns from brackets of 7.068 to 7.166, 8.395
+to 8.536 and 4.225 to 4.247 ns. The new slews lie inside those brackets.
 
 These slews are far above the 1.5 ns that the kit states for its flip-flops
 and above any clock tree of cla8. A clock of 100 MHz cannot carry them, since
@@ -610,7 +696,10 @@ data slews of 40 and 300 ps, with 2 fF on Q. A point works while Q crosses
 5% of its rail once settled, from either stored value of Q. Where Q already
 holds the value, it must not leave its rail by more than 5%. The larger of the
 two starting values is stated, moved at least 0.5 ps to the working side and
-rounded up to a whole picosecond, as every constraint of the library is. The least high and low pulse widths of CLK
+rounded up to a whole picosecond, as every constraint of the library is. The
+search whose estimate is larger runs first to a 2 ps bracket, and the other
+starting value is tried once at that search's failing end and searched only
+where it fails there too. The least high and low pulse widths of CLK
 (min_pulse_width) are 1-D tables over clock slews of 40 and 600 ps. Near
 max_transition a slow falling edge already upsets the stored value, so the
 pulse widths are not taken there.
@@ -629,18 +718,18 @@ linearly in both tables, because the two grids differ.
 |----------------------|------|-------------------:|-------------:|
 | CLK to Q             | rise |              170.5 |        342.4 |
 | CLK to Q             | fall |              240.0 |        328.3 |
-| Setup of D           | rise |               63.6 |         60.4 |
-| Setup of D           | fall |              202.9 |        125.8 |
-| Hold of D            | rise |              102.5 |        -36.9 |
-| Hold of D            | fall |             -111.4 |        -67.9 |
-| Least pulse of CLK   | high |              204.1 |        317.9 |
-| Least pulse of CLK   | low  |              211.6 |        348.6 |
+| Setup of D           | rise |               60.4 |         60.4 |
+| Setup of D           | fall |              202.6 |        125.8 |
+| Hold of D            | rise |               99.7 |        -36.9 |
+| Hold of D            | fall |             -113.2 |        -67.9 |
+| Least pulse of CLK   | high |              205.0 |        317.9 |
+| Least pulse of CLK   | low  |              211.7 |        348.6 |
 
 The TSPC cell is faster from CLK to Q and needs shorter pulses, but its hold
-for a rising D is 102.5 ps, because a rise of D during the high phase pulls
+for a rising D is 99.7 ps, because a rise of D during the high phase pulls
 node a down and b must have discharged before that. This hold is the one that
 the CLK to CLKB race of cla8 must meet at the fast corner. Its setup for a
-falling D is 202.9 ps, because node a then rises through two series pfets.
+falling D is 202.6 ps, because node a then rises through two series pfets.
 The kit's constraint tables carry violation_delay_degrade_pct of 10, which
 points to a 10% push-out of clock to Q, against 1% here, so the two columns
 are not taken alike and the kit's setup and hold are shorter by that
@@ -668,7 +757,7 @@ tt_025C_1v80 are listed below.
 The mean is 0.458 nW against 0.008 nW for dfxtp_1. The kit's netlist of
 dfxtp_1 has twelve pfet_01v8_hvt, while every device of npp_tspcdff_1 is
 standard-threshold. The
-characterisation takes 365 to 368 transients per corner, and its time is in
+characterisation takes 305 to 310 transients per corner, and its time is in
 *CI times*, section 4.
 
 ## 4. Pictures

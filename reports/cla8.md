@@ -1,10 +1,10 @@
 # cla8 routed block
 
-cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it", and signoff's verdict on that run is SIGNOFF OPEN.
+cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at 1113b03", and signoff's verdict on that run is SIGNOFF OPEN.
 
 ## 1. Floorplan and utilisation
 
-Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Quantity | Source | Value |
 |---|---|---|
@@ -20,7 +20,7 @@ Table 1 sets the flow's floorplan request against the floorplan that signoff mea
 
 The reported utilisation is signoff's utilisation_pct, not the CORE_UTILIZATION request. The flow sizes the core from the netlist's cell area before the core is snapped to whole rows and sites and before the taps are placed, while utilisation_pct counts the cells and the taps over the core that was built.
 
-Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Check | State | Detail |
 |---|---|---|
@@ -29,7 +29,7 @@ Table 2 gives signoff's state of the floorplan checks in the run "nipipe block c
 
 ## 2. Routing
 
-Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" as signoff reports them.
+Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 1113b03" as signoff reports them.
 
 | Quantity | Figure | Value |
 |---|---|---|
@@ -44,7 +44,7 @@ Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at b
 | Vias | vias | 1858 |
 | DRC violations | drc_violations | 0 |
 
-Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Check | State | Detail |
 |---|---|---|
@@ -55,7 +55,7 @@ Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the
 
 ## 3. Cells
 
-Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
+Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at 1113b03" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
 
 | Cell | Kind | Routed | Netlist |
 |---|---|---|---|
@@ -71,7 +71,7 @@ Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --u
 
 The routed block holds the generated netlist's logic instances, master by master. The DEF holds 795 components in all, and signoff counts 303 placed cells (placed_cells).
 
-Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Check | State | Detail |
 |---|---|---|
@@ -79,7 +79,7 @@ Table 6 gives signoff's state of the frozen netlist check in the run "nipipe blo
 
 ## 4. Timing
 
-Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
+Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at 1113b03" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
 
 | Mode | Corner | Setup slack (ns) | Setup | Hold slack (ns) | Hold |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --uti
 | func | tt_025C_1v80 | 0.000 | passed | 0.061 | passed |
 | func | ff_000C_1v80 | 0.000 | passed | 0.048 | passed |
 
-Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Quantity | Figure | Value |
 |---|---|---|
@@ -96,16 +96,16 @@ Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0
 | Port clock skew | port_skew_ns | 0.040 ns |
 | Power | power_mw | 13.99 mW |
 
-Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it".
+Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at 1113b03".
 
 | Check | State | Detail |
 |---|---|---|
-| slack | open | setup/func/ss_075C_1v80: pending, setup at ss_075C_1v80 misses by 0.0075 ns on the routed block (B\[4\] through its port inverter to reg_b_4/D, half a cycle from the input delay to the CLKB edge; 2 of 553 endpoints miss, 0.0137 ns in all), as runs/signoff.csv records for nipipe block cla8 --util 0.70 at be07442 on the Liberty of the faster characteriser; tt and ff meet setup, and hold is met at all three corners |
+| slack | open | setup/func/ss_075C_1v80: pending, setup at ss_075C_1v80 misses by 0.0073 ns on the routed block (B\[4\] through its port inverter to reg_b_4/D, half a cycle from the input delay to the CLKB edge; 2 of 553 endpoints miss, 0.0133 ns in all) in nipipe block cla8 --util 0.70 at 1113b03, on the Liberty of the faster characteriser; tt and ff meet setup, and hold is met at all three corners |
 | clocks | passed | 5 items passed |
 | electrical | passed | 7 items passed |
 
 ## 5. Layout
 
-Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
+Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at 1113b03", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
 
-![Routed cla8, run "nipipe block cla8 --util 0.70 at be07442, with runs/signoff.csv recorded from it"](../doc/pictures/cla8.png)
+![Routed cla8, run "nipipe block cla8 --util 0.70 at 1113b03"](../doc/pictures/cla8.png)
