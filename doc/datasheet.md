@@ -289,9 +289,12 @@ of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
 | keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
 
-The largest Liberty loads are 87.5 fF for npp_dor4_1 and npp_dp_1 and 136 fF
-for npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
-0.589 and 0.838 fF. The share decks are written by benches/share.py, whose
+The largest Liberty loads are 87.5 fF for npp_dor4_1, 87.4 fF for npp_dp_1
+and 136 fF for npp_dg_1 (the last load index at ff_000C_1v80), and the
+smallest are 0.588 fF for npp_dor4_1 and npp_dp_1 and 0.837 fF for npp_dg_1,
+in the Liberty of commit 1113b03. Before it the largest load of npp_dp_1 was
+87.5 fF and the smallest loads 0.589 and 0.838 fF, and the margin figures
+below that name an earlier run were made at those loads. The share decks are written by benches/share.py, whose
 header in each deck gives the reason for its moves. npp_dp_1 can join X to a
 stack node that the last evaluation grounded through the upper device of a
 stack while the lower one is off, which keeps the evaluation false. In
