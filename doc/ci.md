@@ -12,29 +12,37 @@ netlist at 0.70 in build/cla8/. `make cla8-sim` runs the cla8 testbench on
 the committed gate netlist in Icarus at the min, typ and max delays of the
 cells' models, side by side. pytest runs next, `signoff run
 signoff/npp.toml` judges the library whole with the routed cla8 as its
-[routed] block, and `signoff run signoff/cla8.toml` judges cla8 whole. The
-stage times below come from the script's own stage table, on two clean
-clones of commit 31709cd made on 2026-12-20 under /work, each run as
-`HOME=$(mktemp -d) CI=true bash .ci/run`. The two runs went side by side, one
-under `taskset -c 0,1` and one under `taskset -c 2-7`, so neither had the
-machine to itself. Both exited 0 with the verdicts SIGNOFF OPEN for npp and
-for cla8, and pytest gave 834 passed, 0 failed and 4 listed misses.
+[routed] block, and `signoff run signoff/cla8.toml` judges cla8 whole.
 
-The stage times are listed below in seconds. The last row is the sum of the
-set-up and `make test`, since the script does not time itself as a whole.
+The newest run was made on 2026-12-21 in a clean clone of commit 00eded6
+beside the shared folder, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, with nothing else running on the machine. It exited with 0, with
+SIGNOFF OPEN for npp (13 passed, spec open) and for cla8 (29 passed, slack
+open), and pytest gave 886 passed, 0 failed and 6 listed misses. The column
+beside it is the 2-core run at commit 31709cd, before the faster
+characteriser, which shared the machine with another CI run. The stage times
+come from the script's own stage table and are listed below in seconds. The
+last row is the sum of the set-up and `make test`.
 
-| Stage                                          | 6 cores | 2 cores |
-|------------------------------------------------|--------:|--------:|
-| setup (venv and pinned packages)               |      46 |      45 |
-| cells (eight cells and the library LEF)        |      64 |     114 |
-| lib (`nipipe char` of five cells, specify)     |     411 |     998 |
-| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |    73 |      72 |
-| cla8-sim (Icarus, three delay selections)      |      32 |      41 |
-| pytest (838 tests)                             |     393 |     499 |
-| signoff run signoff/npp.toml                   |     177 |     446 |
-| signoff run signoff/cla8.toml                  |      34 |      93 |
-| make test as a whole                           |    1184 |    2262 |
-| setup and make test                            |    1230 |    2307 |
+| Stage                                            | 2 cores, 00eded6 | 2 cores, 31709cd |
+|--------------------------------------------------|-----------------:|-----------------:|
+| setup (venv and pinned packages)                 |               34 |               45 |
+| cells (eight cells and the library LEF)          |               86 |              114 |
+| lib (`nipipe char` of five cells, specify)       |              199 |              998 |
+| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |               82 |               72 |
+| cla8-sim (Icarus, three delay selections)        |               45 |               41 |
+| pytest                                           |              491 |              499 |
+| signoff run signoff/npp.toml                     |              456 |              446 |
+| signoff run signoff/cla8.toml                    |              107 |               93 |
+| make test as a whole                             |             1467 |             2262 |
+| setup and make test                              |             1501 |             2307 |
+
+The lib stage fell from 998 s to 199 s, five times. In it the 15 sessions
+took 1.6 to 43.4 s each, two at a time. A run of the same commit's parent,
+395048e, also under `taskset -c 0,1` and alone on the machine, took 225 s in
+the lib stage; it failed five pytest cases, because the extreme loads of
+three margin benches no longer matched the new Liberty, which 00eded6 set
+right.
 
 pytest rebuilds cells in copies of the project, runs OpenROAD's pin access
 twice, runs second simulations of the characterised figures and of the margin
@@ -42,7 +50,8 @@ benches, and runs the slow-clock bench six times through `signoff sim` with a
 50 ns period, at and past the clock slew limit of npp_tspcdff_1 at each
 corner. Those six runs take about 35 s each and run side by side on the cores
 there are. It also runs the 4-bit cla8 exhaustively in Icarus for two sets of
-OR widths and one ngspice run of a clock leaf. The signoff stage runs the
+OR widths, one ngspice run of a clock leaf, and the comparison of the new
+Liberty with the characteriser of commit 7485c21. The signoff stage runs the
 nine margin benches of the domino cells (the keeper benches at two
 temperatures per corner), the five planted faults, three of which rebuild
 npp_dor4_1 and rerun one margin row, the rebuilt check of the LEF, Liberty
@@ -50,11 +59,6 @@ and Verilog views, and DRC and LVS of the routed cla8. The cla8 run builds
 the testbench in Verilator, runs it on the RTL and on the generated and the
 routed netlist, draws the mutants, and judges the routed layout and its
 timing at three corners.
-
-The lib stage took 998 s on 2 cores here, against 768 s at commit 06c9f0d
-and 887 s at commit fd5b798, with the same characteriser and the same
-transient counts. Each 2-core run shared the machine with a whole CI run on
-the other six cores, so the differences are not a change of the method.
 
 ## 2. Flow and sign-off runs
 
@@ -78,25 +82,25 @@ steps run on one thread. Both sign-off runs ended with SIGNOFF OPEN, cla8 with
 ## 3. Budgets
 
 The targets of *nipipe architecture*, section 13, are for 2 cores. The table
-below sets the 2-core figures beside them. Stages that do not exist yet are
-marked as such, and they are on signoff/pending.
+below sets the figures of the 2-core run at commit 00eded6 (section 1)
+beside them. Stages that do not exist yet are on signoff/pending.
 
-| Work                                           | Target on 2 cores | Measured on 2 cores                 |
-|------------------------------------------------|------------------:|-------------------------------------|
-| Set-up and build of all cells                  |             4 min | 159 s (setup and cells)             |
-| Characterisation at three corners              |            12 min | 998 s, the five central cells       |
-| One cla8 flow run                              |             6 min | 72 s in CI, 63 s alone (section 2)  |
-| `make test` tests (pytest, the Icarus test)    |             4 min | 540 s (pytest 499, cla8-sim 41)     |
-| signoff run signoff/npp.toml                   |            16 min | 446 s                               |
-| signoff run signoff/cla8.toml                  |            10 min | 93 s                                |
+| Work                                           | Target on 2 cores | Measured on 2 cores                                   |
+|------------------------------------------------|------------------:|-------------------------------------------------------|
+| Set-up and build of all cells                  |             4 min | 120 s (setup and cells)                               |
+| Characterisation at three corners              |            12 min | 199 s for the five central cells; 1,408 s projected for the planned library (section 4.3) |
+| One cla8 flow run                              |             6 min | 82 s in CI, 63 s alone (section 2)                    |
+| `make test` tests (pytest, the Icarus test)    |             4 min | 536 s (pytest 491, cla8-sim 45)                       |
+| signoff run signoff/npp.toml                   |            16 min | 456 s                                                 |
+| signoff run signoff/cla8.toml                  |            10 min | 107 s                                                 |
 
-pytest and the Icarus test run 300 s over their 4-minute target on 2 cores,
-and the characterisation of five cells 278 s over its 12 minutes, which are
-meant for the whole library. Both overruns are rows of signoff/pending
-(budget:pytest, budget:lib) with their figures. The whole CI run took 38
-minutes on 2 cores, inside its 60. The sweep, the comparison with
+The characterisation of the five cells fits its 12 minutes, but the planned
+library with its _svt cells is projected at 1,408 s, 688 s over, so
+budget:lib stays on signoff/pending with that figure. pytest and the Icarus
+test run 296 s over their 4-minute target (budget:pytest). The whole CI run
+took 25 minutes on 2 cores, inside its 60. The sweep, the comparison with
 sky130_fd_sc_hd, the path runs and the all-SVT variant are not built, so CI
-runs none of them.
+runs none of them, and `make bench-char` is a benchmark that CI does not run.
 
 ## 4. Characterisation
 
@@ -148,7 +152,7 @@ method and its reasons.
 |---|---|
 | Input edges and the load are changed with `alter` in place, and the deck is reloaded only when a start level (.ic, .nodeset) changes; the leakage states are run with the guess of X changing once | 665 reloads become 33 |
 | ngspice takes its own steps, with chgtol 1e-17 C and trtol 2, up to 30 ps or 1/200 of a run longer than 6 ns; only the measured vectors are kept | 1,600 time points a run become 269, at the same figures within 1% or 1 ps |
-| Constraint searches bisect to a 2 ps bracket; later pins start from a 2 ps bracket about the earlier pin's crossing; a flip-flop's second starting value is tried once at the first's failing end; references without a data edge are shared | 432 constraint transients become about 300, with brackets of 2 ps against 16 ps in the median |
+| Constraint searches bisect to a 2 ps bracket; later pins start from a 2 ps bracket about the earlier pin's crossing; a flip-flop's second starting value is tried once at the first's failing end; references without a data edge are shared | 432 constraint transients become 314 at tt_025C_1v80 (288 search runs and 26 references), with brackets of 2 ps against 16 ps in the median |
 | The slowest true state is sought among the least true states only | 15 candidates become 4 |
 
 ### 4.3 Benchmark

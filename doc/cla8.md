@@ -252,8 +252,12 @@ run signoff/cla8.toml` passed except setup at ss_075C_1v80, which misses by
 0.0073 ns on 2 of 553 endpoints (cla8:slack on signoff/pending). The frozen
 netlist item passed with no cell added, removed or resized. The block of 295
 cells before it (commit ec3662d) gave 78.4% and missed setup at ss by
-0.046 ns on 16 endpoints. runs/signoff.csv was recorded again, at commit
-be07442, from the same netlist and Liberty as far as its 2% allows.
+0.046 ns on 16 endpoints. runs/signoff.csv was recorded again from the
+same netlist at commit be07442, and the run at 1113b03 matched it within the
+record check's 2%. In the
+CI run at commit 00eded6 the same netlist routed again to the same figures
+(setup slack -0.0073 ns at ss), and the routed check of `signoff run
+signoff/npp.toml` passed on it, 11 of 11 items.
 
 ## 8. Not in the first cla8
 

@@ -457,8 +457,9 @@ cell at each corner.
 npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
 char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 `signoff extract` wrote. The figures of this section are those of lib/ and
-cells/*.v as committed with the CI run of section 5, whose `make lib` stage
-rebuilt them and whose rebuilt check found them equal.
+cells/*.v as written by `nipipe char` at commit 1113b03. The CI run at
+commit 00eded6 (*CI times*, section 1) rebuilt them in its `make lib` stage,
+and its rebuilt check found them equal.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
@@ -656,8 +657,8 @@ extracted netlist, as an ff group clocked on CLK with next_state D. Every run
 starts with CLK low and Q holding a value, and one whole clock cycle (a rise,
 0.5 ns high, a fall) passes before the edge that is measured, so the inner
 nodes stand as they do in use. The figures of this section are those of lib/
-as committed with the CI run of section 5, whose `make lib` stage rebuilt them
-and whose rebuilt check found them equal.
+as written by `nipipe char` at commit 1113b03, which the CI run at commit
+00eded6 rebuilt and its rebuilt check found equal.
 
 A slow falling clock edge can lose a stored value. When the cell has stored
 a 0 and D rises while CLK is high, node a falls and node b is held low only as
@@ -808,6 +809,13 @@ labels.
 ![npp_fill_2](pictures/npp_fill_2.png)
 
 ## 5. Status
+
+In the CI run at commit 00eded6 (*CI times*, section 1), on the Liberty of
+the faster characteriser, `signoff run signoff/npp.toml` ended with SIGNOFF
+OPEN npp: 13 passed, open spec. liberty passed 92 of 92 items, arcs 394 of
+394, rebuilt 33 of 33, routed 11 of 11 and faults 5 of 5, and spec failed
+only the three locked hold rows already on signoff/pending. The rest of
+this section is the earlier run of section 3.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
 lef and original checks, and the logic, lock, rebuilt and faults checks passed
