@@ -3,8 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 
-from nipipe.char.measure import (PREPARE_SLEW, PUSH_OUT, SETTLE, Edge, late, search, search_larger,
-                                 wave_params)
+from nipipe.char.measure import PREPARE_SLEW, PUSH_OUT, SETTLE, Edge, late, search_larger, wave_params
 from nipipe.char.spice import CharError
 
 LOW_PHASE = 0.6e-9        # latch open and b precharged before the measured edge
@@ -291,8 +290,8 @@ class Flop:
     def slew_limit(self, load):
         """Largest clock slew (s) at which both levels are stored, and the least
         slew found to fail, by a search on log slew. A stored 0 is lost at the
-        lower slew (section 3.7 of the datasheet), so it is searched first and
-        a stored 1 is then tried once at the slew where the 0 failed."""
+        lower slew, so it is searched first and a stored 1 is then tried once
+        at the slew where the 0 failed."""
         low, high = SLEW_RANGE
         searches = []
         for value in (0, 1):
