@@ -139,6 +139,12 @@ def test_a_stated_constraint_that_does_not_follow_from_its_bracket_fails():
         findings_of(model, changed, brackets_of(model))
 
 
+@pytest.mark.parametrize("above, follows", [(0.00049, False), (0.00051, True), (0.00149, True), (0.00151, False)])
+def test_a_stated_constraint_just_inside_and_past_the_guard_and_rounding(above, follows):
+    # the stated value lies 0.5 to 1.5 ps above the working end of its bracket
+    assert compare._follows(-0.061 + above, -0.061) == follows
+
+
 def test_a_missing_bracket_fails():
     model = sample_model()
     brackets = brackets_of(model)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from nipipe.char import liberty
 from nipipe.char.liberty import LibertyError
+from nipipe.char.run import GUARD
 
 # Limits as (share of the earlier entry, floor). A delay or transition may move
 # by 1% or 1 ps, whichever is larger. An energy entry may move by 1% of itself
@@ -174,42 +175,49 @@ def model_findings(before, after):
     return findings
 
 
+def _constraint_entries(model):
+    """(pin, related, timing_type, table, row, column) of every constraint entry, with its value."""
+    for constraint in model.constraints:
+        for name, table in constraint.tables.items():
+            for i, row in enumerate(_rows(table)):
+                for j, value in enumerate(row):
+                    yield (constraint.pin, constraint.related, constraint.timing_type, name, i, j), value
+
+
+def _follows(stated, works):
+    """Whether a stated constraint (ns) is the working end moved by the
+    characteriser's guard and rounded up to a whole picosecond; the bracket
+    files hold the ends to 1 fs."""
+    low = works + GUARD * 1e9
+    return low - 1e-6 <= stated <= low + 1e-3 + 1e-6
+
+
 def constraint_findings(before, after, brackets_before, brackets_after):
     """Each constraint entry of the later model against the earlier one: their
     brackets must meet within the search resolution, and each stated value must
     follow from its own bracket. A finding's limit is the overlap allowed."""
     where = f"{before.name} {before.corner.name}"
-    stated_after = {}
-    for constraint in after.constraints:
-        for name, table in constraint.tables.items():
-            for i, row in enumerate(_rows(table)):
-                for j, value in enumerate(row):
-                    stated_after[constraint.pin, constraint.related, constraint.timing_type, name, i,
-                                 j] = value
+    stated_after = dict(_constraint_entries(after))
     findings = []
     count = 0
-    for constraint in before.constraints:
-        for name, table in constraint.tables.items():
-            for i, row in enumerate(_rows(table)):
-                for j, value in enumerate(row):
-                    count += 1
-                    entry = (constraint.pin, constraint.related, constraint.timing_type, name, i, j)
-                    key = (before.name, before.corner.name, *entry)
-                    label = f"{where} {constraint.pin} {constraint.timing_type} {name} [{i}][{j}]"
-                    if entry not in stated_after:
-                        raise CompareError(f"{label}: no such entry in the later library")
-                    for side, brackets in (("earlier", brackets_before), ("later", brackets_after)):
-                        if key not in brackets:
-                            raise CompareError(f"{label}: no bracket of the {side} search")
-                    old, new = brackets_before[key], brackets_after[key]
-                    for side, stated, (works, fails) in (("earlier", value, old),
-                                                         ("later", stated_after[entry], new)):
-                        if not works <= stated <= works + 0.0015 + 1e-9:
-                            raise CompareError(f"{label}: {side} value {stated} does not follow "
-                                               f"from its bracket ({fails}, {works})")
-                    # the gap between the brackets, zero where they overlap
-                    gap = max(new[1] - old[0], old[1] - new[0], 0.0)
-                    findings.append(Finding("constraint", label, 0.0, gap, RESOLUTION))
+    for entry, value in _constraint_entries(before):
+        count += 1
+        key = (before.name, before.corner.name, *entry)
+        pin, _, timing_type, name, i, j = entry
+        label = f"{where} {pin} {timing_type} {name} [{i}][{j}]"
+        if entry not in stated_after:
+            raise CompareError(f"{label}: no such entry in the later library")
+        for side, brackets in (("earlier", brackets_before), ("later", brackets_after)):
+            if key not in brackets:
+                raise CompareError(f"{label}: no bracket of the {side} search")
+        old, new = brackets_before[key], brackets_after[key]
+        for side, stated, (works, fails) in (("earlier", value, old), ("later", stated_after[entry], new)):
+            if not _follows(stated, works):
+                raise CompareError(f"{label}: {side} value {stated} does not follow "
+                                   f"from its bracket ({fails}, {works})")
+        # the gap between the brackets, zero where they overlap
+        gap = max(new[1] - old[0], old[1] - new[0], 0.0)
+        findings.append(Finding("constraint", label, 0.0, gap, RESOLUTION))
     if count != len(stated_after):
         raise CompareError(f"{where}: {count} constraint entries against {len(stated_after)}")
     return findings

@@ -152,7 +152,7 @@ method and its reasons.
 |---|---|
 | Input edges and the load are changed with `alter` in place, and the deck is reloaded only when a start level (.ic, .nodeset) changes; the leakage states are run with the guess of X changing once | 665 reloads become 33 |
 | ngspice takes its own steps, with chgtol 1e-17 C and trtol 2, up to 30 ps or 1/200 of a run longer than 6 ns; only the measured vectors are kept | 1,600 time points a run become 269, at the same figures within 1% or 1 ps |
-| Constraint searches bisect to a 2 ps bracket; later pins start from a 2 ps bracket about the earlier pin's crossing; a flip-flop's second starting value is tried once at the first's failing end; references without a data edge are shared | 432 constraint transients become 314 at tt_025C_1v80 (288 search runs and 26 references), with brackets of 2 ps against 16 ps in the median |
+| Constraint searches bisect to a 2 ps bracket; later pins start from a 2 ps bracket about the earlier pin's crossing; a flip-flop's second starting value is tried once at the first's failing end; references without a data edge are shared | 432 constraint transients become 314 at tt_025C_1v80 (288 search runs and 26 references, from the brackets of the CI run at 00eded6), with brackets of 2 ps against 16 ps in the median |
 | The slowest true state is sought among the least true states only | 15 candidates become 4 |
 
 ### 4.3 Benchmark
