@@ -83,10 +83,11 @@ def clkinv_2(table=None):
 LICONS = {"F": "low", "X": "high", "G": "low"}
 
 
-def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
-           vt_eval="lvt", vt_pre="hvt"):
+def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
+           cap=(0.84, 0.42, 0.5), vt_eval="lvt", vt_pre="hvt"):
     """nets: the evaluation strip's contact columns left to right, ending with the
-    foot source G; inputs: the gate between each pair of columns, the foot last."""
+    foot source G; inputs: the gate between each pair of columns, the foot last;
+    cap: W of the pfet and nfet capacitors on Y (0 for none) and their common L."""
     def draw(table=None):
         t = pcells.rules(str(table) if table else None)
         r = t.rules
@@ -98,8 +99,10 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
         # contact columns, the foot source last
         xs = [edge] + [track(k) for k in range(1, len(nets))]
         g = xs[-1]
-        out = [g + k * t.site.width for k in (2, 3, 4, 5)]
-        sites = math.ceil((out[-1] + edge - 1e-9) / t.site.width)
+        out = [g + k * t.site.width for k in (2, 3, 4)]
+        cap_gate, rail, x_pad2 = _cap_columns(t, out[2], cap)
+        k_col = rail + t.site.width
+        sites = math.ceil((k_col + edge - 1e-9) / t.site.width)
         b = Builder(name, sites, table=table)
 
         # evaluation network and foot, internal stack nodes without contacts
@@ -123,15 +126,19 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
             b.vline("li1", x, p_low + w_pre / 2, b.height)
         keeper = pre[1]
 
-        # output stage and keeper inverter: Y, clocked nfet, M, X nfet, VGND, X nfet, K;
-        # the pfets share the X gate lines, a second Y finger sits over the clocked nfet
+        # output stage, capacitors on Y and keeper inverter: Y, clocked nfet, M, X nfet,
+        # VGND, Y capacitor, VGND, X nfet, K; the pfets share the X gate lines, a second
+        # Y finger sits over the clocked nfet
         wp = t.bands.pdiff[1] - t.bands.pdiff[0]
-        stage = b.mos("n", "svt", w_out_n, out)
+        clocked, x_gate = b.mos("n", "svt", w_out_n, out)
         p_cols = out if fingers == 2 else out[1:]
         b.mos("p", "svt", wp, p_cols)
-        clocked, x_gate, k_gate = stage
-        b.vline("li1", out[2], 0.0, t.bands.ndiff[0] + w_out_n / 2)
-        b.vline("li1", out[2], p_top - wp / 2, b.height)
+        shared = "none" if rail == out[2] else "all"
+        k_gate = b.mos("n", "svt", w_out_n, [rail, k_col], licons=[shared, "all"])[0]
+        b.mos("p", "svt", wp, [rail, k_col], licons=[shared, "all"])
+        for x in {out[2], rail}:
+            b.vline("li1", x, 0.0, t.bands.ndiff[0] + w_out_n / 2)
+            b.vline("li1", x, p_top - wp / 2, b.height)
         if fingers == 2:
             # the extra VPWR column joins the precharge diffusion, too close to stand apart
             b.rect("diff", g + t.site.width, p_low, out[0], p_top)
@@ -170,7 +177,14 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
         b.pad(x_pad, x_pad_y)
         pad_half = r.licon / 2 + r.licon_poly_enc[1]
         first_x = clocked if fingers == 2 else x_gate
-        b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, k_gate + r.poly_width / 2, x_pad_y + pad_half)
+        if cap_gate is None:
+            b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, k_gate + r.poly_width / 2,
+                   x_pad_y + pad_half)
+        else:
+            # the capacitor gate splits the X line, so the keeper inverter has its own pad
+            b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, x_pad, x_pad_y + pad_half)
+            b.pad(x_pad2, x_pad_y, cover="y")
+            b.poly(x_pad2, x_pad_y - pad_half, k_gate + r.poly_width / 2, x_pad_y + pad_half)
         if fingers == 2:
             b.vline("poly", clocked, x_pad_y, t.bands.pdiff[0])
         b.label("X", g, (n_top + p_low) / 2)
@@ -182,9 +196,11 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
         b.vline("poly", keeper, keep_y, p_low)
         k_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
         k_high = t.bands.pdiff[1] - r.licon_diff_enc[1] + r.licon_li1_enc[1]
-        b.vline("li1", out[3], k_low, k_high)
-        for (x1, x2), y in (((g, x_pad), x_pad_y), ((keep_x, out[3]), keep_y)):
-            for x in (x1, x2):
+        b.vline("li1", k_col, k_low, k_high)
+        x_stops = (g, x_pad) if cap_gate is None else (g, x_pad, x_pad2)
+        for stops, y in ((x_stops, x_pad_y), ((keep_x, k_col), keep_y)):
+            x1, x2 = stops[0], stops[-1]
+            for x in stops:
                 b.rect("mcon", x - r.mcon / 2, y - r.mcon / 2, x + r.mcon / 2, y + r.mcon / 2)
             b.rect("met1", x1 - r.mcon / 2 - r.mcon_met1_enc[1], y - r.mcon / 2 - r.mcon_met1_enc[0],
                    x2 + r.mcon / 2 + r.mcon_met1_enc[1], y + r.mcon / 2 + r.mcon_met1_enc[0])
@@ -196,8 +212,35 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, fingers=1,
         b.li1(y_col - r.li1_width / 2, keep_y - r.licon / 2, out[1] + r.li1_width / 2, keep_y + r.licon / 2)
         b.vline("li1", out[1], keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
         b.port("Y", y_col - r.li1_width / 2, y_low, y_col + r.li1_width / 2, keep_y + r.licon / 2)
+
+        # capacitors between the rail columns, gate on Y
+        if cap_gate is not None:
+            w_p, w_n, length = cap
+            c_low = p_top - w_p
+            if w_n:
+                b.mos("n", "svt", w_n, [out[2], rail], l=length, licons=["none", "none"],
+                      poly_high=[c_low if w_p else keep_y])
+            if w_p:
+                b.mos("p", "svt", w_p, [out[2], rail], l=length, licons=["none", "none"],
+                      poly_low=[keep_y])
+            b.pad(cap_gate, keep_y)
+            b.li1(out[1], keep_y - r.licon / 2, cap_gate, keep_y + r.licon / 2)
         return b
     return draw
+
+
+def _cap_columns(t, rail, cap):
+    """Centre of the capacitor gate, the rail column after it and the keeper
+    inverter's X pad. The gate keeps the poly space from both X pads, and the
+    second pad the li1 space from K."""
+    w_p, w_n, length = cap or (0, 0, 0)
+    if not (w_p or w_n):
+        return None, rail, None
+    r = t.rules
+    pad_clear = r.licon / 2 + r.licon_poly_enc[0] + r.poly_space
+    gate = rail + pad_clear + length / 2
+    next_rail = 2 * gate - rail
+    return gate, next_rail, next_rail + t.site.width - r.li1_width - r.li1_space
 
 
 def domino_or(n, **sizes):
@@ -208,10 +251,19 @@ def domino_or(n, **sizes):
 
 # ---------------------------------------------------------------------------
 # Domino P and G on both rails: two stacks of two for P, an OR of the
-# complements for G with a two-finger output pull-up for the G fanout
+# complements for G with a wider clocked nfet for the G fanout
 # ---------------------------------------------------------------------------
-domino_p = domino("npp_dp_1", ["F", "P1", "X", "P2", "F", "G"], ["B", "A", "A_N", "B_N"])
-domino_g = domino("npp_dg_1", ["F", "X", "F", "G"], ["A_N", "B_N"], w_out_n=0.84, fingers=2)
+def domino_p(**sizes):
+    return domino("npp_dp_1", ["F", "P1", "X", "P2", "F", "G"], ["B", "A", "A_N", "B_N"], **sizes)
+
+
+def domino_g(w_out_n=0.84, cap=(1.0, 0.64, 0.5), **sizes):
+    return domino("npp_dg_1", ["F", "X", "F", "G"], ["A_N", "B_N"], w_out_n=w_out_n, cap=cap, **sizes)
+
+
+# output stages of the domino cells, one entry each for layout studies
+DOMINO = {"npp_dor4_1": lambda **sizes: domino_or(4, **sizes), "npp_dp_1": domino_p,
+          "npp_dg_1": domino_g}
 
 
 # ---------------------------------------------------------------------------
@@ -226,9 +278,9 @@ CELLS = {
     "npp_clkinv_2": Cell(clkinv_2, _pins([Pin("A", "input", "signal")], [Pin("Y", "output", "signal")])),
     "npp_dor4_1": Cell(domino_or(4), _pins([Pin(f"A{i}", "input", "signal") for i in range(1, 5)]
                                            + [Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
-    "npp_dp_1": Cell(domino_p, _pins([Pin(name, "input", "signal") for name in ("A", "A_N", "B", "B_N")]
+    "npp_dp_1": Cell(domino_p(), _pins([Pin(name, "input", "signal") for name in ("A", "A_N", "B", "B_N")]
                                      + [Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
-    "npp_dg_1": Cell(domino_g, _pins([Pin("A_N", "input", "signal"), Pin("B_N", "input", "signal"),
+    "npp_dg_1": Cell(domino_g(), _pins([Pin("A_N", "input", "signal"), Pin("B_N", "input", "signal"),
                                       Pin("CLK", "input", "clock")], [Pin("Y", "output", "signal")])),
     "npp_tspcdff_1": Cell(tspcdff_1, _pins([Pin("CLK", "input", "clock"), Pin("D", "input", "signal")],
                                            [Pin("Q", "output", "signal")])),

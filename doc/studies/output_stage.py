@@ -1,0 +1,401 @@
+# ---------------------------------------------------------------------------
+# output_stage.py  Output stage sweep of the domino cells
+# ---------------------------------------------------------------------------
+# Every variant is drawn by the domino PCell in a copy of the project,
+# extracted by signoff, run through the hold bench at every corner at 0 and
+# 75 C, and timed with its own arc deck. Prints markdown tables.
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+STUDIES = Path(__file__).resolve().parent
+sys.path.insert(0, str(STUDIES))
+
+from keeper_cost import ROOT, StudyError, heading, measured, run_decks  # noqa: E402
+from nipipe.char.model import Corner  # noqa: E402
+from nipipe.char.spice import model_lines  # noqa: E402
+from nipipe import template  # noqa: E402
+from nipipe.layout import cells  # noqa: E402
+from nipipe.views import lef  # noqa: E402
+
+CONFIG = "signoff/npp.toml"
+DRAWN = "drc,abutment,lvs,lef"
+CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
+TEMPS = ["0", "75"]
+OUT = ROOT / "build" / "studies" / "output_stage"
+JOBS = 4
+SIM_CORES = 2
+
+# hold margin asked of a chosen stage, points under the 10% of the hold row
+HOLD_LIMIT = 10.0
+HOLD_MARGIN = 2.0
+# a chosen stage's CLK to Y fall at ss and 40 fF, against the drawn stage
+FALL_GROWTH = 1.10
+
+# arcs: clock slew (20 to 80%), loads (fF) by corner
+SLEW_PS = 40
+LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40, 87.5]}
+DIP_CORNER = "ss_075C_1v80"
+
+# median Y load in the routed cla8 at ss_075C_1v80 (fF), from doc/studies/cla8_loads.py at
+# 40e4cc7; the fall must be no slower than the rise there
+MEDIAN_LOAD = {"npp_dor4_1": 6.0, "npp_dp_1": 5.8, "npp_dg_1": 10.1}
+
+# stimulus times (ns): CLK high 1 to 3, low 3 to 5, high from 5; data moves at 4
+CLK_RISE, CLK_FALL, CLK_AGAIN, DATA_MOVES, STOP = 1.0, 3.0, 5.0, 4.0, 7.0
+
+# the drawn stages before the hold repair, then the sweep
+BEFORE = {"npp_dor4_1": dict(fingers=1, cap=None, w_out_n=0.64),
+          "npp_dp_1":   dict(fingers=1, cap=None, w_out_n=0.64),
+          "npp_dg_1":   dict(fingers=2, cap=None, w_out_n=0.84)}
+SWEEP = {
+    "two fingers":                   dict(fingers=2, cap=None),
+    "pfet cap":                      dict(fingers=2, cap=(0.84, 0, 0.5)),
+    "caps":                          dict(fingers=2, cap=(0.84, 0.42, 0.5)),
+    "smaller pfet cap":              dict(fingers=2, cap=(0.64, 0.42, 0.5)),
+    "larger caps":                   dict(fingers=2, cap=(1.16, 0.64, 0.5)),
+    "shorter caps":                  dict(fingers=2, cap=(0.84, 0.42, 0.35)),
+    "short wide caps":               dict(fingers=2, cap=(1.16, 0.64, 0.2)),
+    "one finger, caps":              dict(fingers=1, cap=(0.84, 0.42, 0.5)),
+    "clocked 0.74, caps":            dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
+    "clocked 0.84, caps":            dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.84),
+    "clocked 0.74, shorter caps":    dict(fingers=2, cap=(0.84, 0.42, 0.35), w_out_n=0.74),
+    "clocked 0.84, larger caps":     dict(fingers=2, cap=(1.16, 0.64, 0.5), w_out_n=0.84),
+    "wider caps":                    dict(fingers=2, cap=(1.0, 0.64, 0.5)),
+    "longer caps":                   dict(fingers=2, cap=(0.84, 0.42, 0.65)),
+    "clocked 0.74, wider caps":      dict(fingers=2, cap=(1.0, 0.64, 0.5), w_out_n=0.74),
+    "clocked 0.74, longer caps":     dict(fingers=2, cap=(0.84, 0.42, 0.65), w_out_n=0.74),
+}
+CHOSEN = dict(fingers=2, cap=(0.84, 0.42, 0.5))
+
+# data pins: the driven one, its complement where both rails enter, the static ones
+DRIVE = {
+    "npp_dor4_1": dict(ports="A1 A2 A3 A4", data="A1", complement=None, high=[], low=["A2", "A3", "A4"]),
+    "npp_dp_1":   dict(ports="A A_N B B_N", data="A", complement="A_N", high=["B"], low=["B_N"]),
+    "npp_dg_1":   dict(ports="A_N B_N", data="A_N", complement=None, high=[], low=["B_N"]),
+}
+
+
+# ---------------------------------------------------------------------------
+# Variant in a copy of the project
+# ---------------------------------------------------------------------------
+def project_copy(target):
+    def skip(folder, names):
+        return [name for name in names if Path(folder) == ROOT and name in (".git", ".venv", "build")]
+
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(ROOT, target, ignore=skip)
+    return target
+
+
+def draw(cell, sizes, root):
+    # signoff judges a row cell beside the tap, and its drawn checks read the LEF
+    t = template.load()
+    lef.write_site(root / "build" / "lef" / f"{t.site.name}.lef", t)
+    builder = cells.DOMINO[cell](**sizes)()
+    builder.finish()
+    for name, gds in (("npp_tap_1", cells.draw("npp_tap_1", root / "build" / "gds" / "npp_tap_1.gds")),
+                      (cell, builder.write(root / "build" / "gds" / f"{cell}.gds"))):
+        lef.write_cell(name, gds, [tuple(pin) for pin in cells.CELLS[name].pins],
+                       root / "build" / "lef" / f"{name}.lef", t,
+                       cells.LEF_CLASSES.get(name, lef.CELL_CLASS))
+    return builder.sites
+
+
+def schematic(cell, sizes, root):
+    """The copy's schematic with the variant's output stage, so that the
+    extraction's own comparison holds."""
+    path = root / "cells" / f"{cell}.spice"
+    w_p, w_n, length = sizes["cap"] or (0, 0, 0)
+    widths = {"XMPO": (sizes["fingers"] * 1.16, 0.15), "XMNC": (sizes["w_out_n"], 0.15),
+              "XMNO": (sizes["w_out_n"], 0.15), "XMNI": (sizes["w_out_n"], 0.15),
+              "XMCP": (w_p, length), "XMCN": (w_n, length)}
+    lines, seen = [], set()
+    for line in path.read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        if name in widths:
+            seen.add(name)
+            w, l = widths[name]
+            if not w:
+                continue
+            line = re.sub(r"w=\S+ l=\S+$", f"w={w:g} l={l:g}", line)
+        lines.append(line)
+    if seen != set(widths):
+        raise StudyError(f"{path}: devices {sorted(set(widths) - seen)} not found")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def signoff(root, args, log):
+    done = subprocess.run(["signoff", *args], cwd=root, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    return done
+
+
+def extract(cell, root):
+    done = signoff(root, ["extract", CONFIG, cell, "--out", "build/signoff/extract"],
+                   root / "extract.log")
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise StudyError(f"signoff extract failed in {root}; see extract.log")
+    return netlist
+
+
+def drawn(cell, root):
+    done = signoff(root, ["run", "signoff/cell.toml", "-D", f"cell={cell}", "--only", DRAWN,
+                          "--out", "build/signoff/drawn"], root / "drawn.log")
+    verdicts = {check: verdict for verdict, check in re.findall(r"^(PASS|FAIL)\s+(\w+)\s", done.stdout, re.M)}
+    if set(verdicts) != set(DRAWN.split(",")):
+        raise StudyError(f"drawn checks {sorted(verdicts)} in {root}/drawn.log, not {DRAWN}")
+    failed = [check for check in DRAWN.split(",") if verdicts[check] != "PASS"]
+    return "PASS" if not failed else "FAIL " + " ".join(failed)
+
+
+# ---------------------------------------------------------------------------
+# Hold bench through signoff sim
+# ---------------------------------------------------------------------------
+HOLD_VALUES = ["supply", "big_high", "big_high_max", "big_high_min", "big_low", "big_low_max",
+               "big_low_min", "min_high", "min_high_max", "min_high_min", "min_low", "min_low_max",
+               "min_low_min", "droop_pct"]
+
+
+def hold(cell, root):
+    done = signoff(root, ["sim", CONFIG, f"hold_{cell}", "--corner", ",".join(CORNERS),
+                          "--at", "temp=" + ",".join(TEMPS), "-j", str(SIM_CORES),
+                          "--out", "build/signoff/hold"], root / "hold.log")
+    if done.returncode not in (0, 1):
+        raise StudyError(f"signoff sim exited {done.returncode} in {root}; see hold.log")
+    runs = {}
+    for corner in CORNERS:
+        for temp in TEMPS:
+            head = f"hold_{cell} {corner} temp={float(temp)}: "
+            lines = [line for line in done.stdout.splitlines() if line.startswith(head)]
+            if len(lines) != 1:
+                raise StudyError(f"{len(lines)} result lines for {head.strip()} in {root}/hold.log")
+            pairs = dict(item.split("=", 1) for item in lines[0][len(head):].split(", "))
+            try:
+                runs[corner, temp] = split(**{name: float(pairs[name]) for name in HOLD_VALUES})
+            except (KeyError, ValueError) as error:
+                raise StudyError(f"{head.strip()}: unreadable figures ({error})") from None
+    return runs
+
+
+def split(supply, droop_pct, **values):
+    """Largest move of a held high and of a held low Y over both loads, in % of
+    the supply, and the bench's own figure, which must be the larger."""
+    moves = {}
+    for state, level in (("high", 0), ("low", 0)):
+        worst = level
+        for load in ("big", "min"):
+            start = values[f"{load}_{state}"]
+            worst = max(worst, values[f"{load}_{state}_max"] - start, start - values[f"{load}_{state}_min"])
+        moves[state] = 100 * worst / supply
+    if abs(max(moves.values()) - droop_pct) > 0.01:
+        raise StudyError(f"held moves {moves} do not give the bench's droop_pct {droop_pct}")
+    return moves
+
+
+# ---------------------------------------------------------------------------
+# Arcs and the evaluation dip
+# ---------------------------------------------------------------------------
+def loads(cell, corner):
+    return LOADS.get(corner.name, []) + ([MEDIAN_LOAD[cell]] if corner.name == DIP_CORNER else [])
+
+
+def arc_deck(cell, netlist, corner):
+    vdd = corner.vdd
+    full = SLEW_PS / 0.6
+    drive = DRIVE[cell]
+    text = Path(netlist).read_text()
+    lines = [f"* {cell} output stage arcs at {corner.name}", *model_lines(corner.process),
+             f".temp {corner.temp}", ".options reltol=1e-4", text,
+             f"VP vdd 0 {vdd}",
+             f"VC clk 0 PWL(0 0 {CLK_RISE}n 0 {CLK_RISE * 1e3 + full:.3f}p {vdd} {CLK_FALL}n {vdd} "
+             f"{CLK_FALL * 1e3 + full:.3f}p 0 {CLK_AGAIN}n 0 {CLK_AGAIN * 1e3 + full:.3f}p {vdd})",
+             f"VRISE d_rise 0 PWL(0 0 {DATA_MOVES}n 0 {DATA_MOVES * 1e3 + full:.3f}p {vdd})",
+             f"VFALL d_fall 0 PWL(0 {vdd} {DATA_MOVES}n {vdd} {DATA_MOVES * 1e3 + full:.3f}p 0)",
+             f"VHIGH d_high 0 {vdd}",
+             "VLOW d_low 0 0",
+             f"VRISEN n_rise 0 PWL(0 {vdd} {DATA_MOVES}n {vdd} {DATA_MOVES * 1e3 + full:.3f}p 0)",
+             f"VFALLN n_fall 0 PWL(0 0 {DATA_MOVES}n 0 {DATA_MOVES * 1e3 + full:.3f}p {vdd})",
+             "VHIGHN n_high 0 0"]
+    measures = []
+
+    def instance(tag, kind, load):
+        pins = []
+        for port in drive["ports"].split():
+            if port == drive["data"]:
+                pins.append(f"d_{kind}")
+            elif port == drive["complement"]:
+                pins.append(f"n_{kind}")
+            else:
+                pins.append("vdd" if port in drive["high"] else "0")
+        lines.append(f"X{tag} {' '.join(pins)} clk 0 0 vdd vdd y_{tag} {cell}")
+        if load == "inverter":
+            lines.append(f"XN{tag} yb_{tag} y_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+            lines.append(f"XP{tag} yb_{tag} y_{tag} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+        else:
+            lines.append(f"C{tag} y_{tag} 0 {load}f")
+
+    for load in loads(cell, corner):
+        for kind, sense in (("rise", "rise"), ("fall", "fall")):
+            tag = f"{kind}_{str(load).replace('.', 'p')}"
+            instance(tag, kind, load)
+            measures += [f"meas tran t_{tag} trig v(clk) val={vdd / 2} rise=2 "
+                         f"targ v(y_{tag}) val={vdd / 2} {sense}=LAST",
+                         f"meas tran b_{tag} find v(y_{tag}) at={CLK_AGAIN - 0.01}n",
+                         f"meas tran e_{tag} find v(y_{tag}) at={STOP - 0.01}n"]
+    if corner.name == DIP_CORNER:
+        instance("dip", "high", "inverter")
+        measures += [f"meas tran b_dip find v(y_dip) at={CLK_AGAIN - 0.01}n",
+                     f"meas tran m_dip min v(y_dip) from={CLK_AGAIN}n to={STOP}n",
+                     f"meas tran e_dip find v(y_dip) at={STOP - 0.01}n"]
+    lines += [".control", "set num_threads=1", f"tran 1p {STOP}n", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arcs(cell, netlist, folder):
+    corners = [Corner.named(name) for name in CORNERS if name in LOADS or name == DIP_CORNER]
+    outputs = run_decks({c.name: arc_deck(cell, netlist, c) for c in corners}, folder)
+    found = {}
+    for corner in corners:
+        text, vdd = outputs[corner.name], corner.vdd
+        for load in loads(cell, corner):
+            for kind in ("rise", "fall"):
+                tag = f"{kind}_{str(load).replace('.', 'p')}"
+                start, end = measured(text, f"b_{tag}"), measured(text, f"e_{tag}")
+                wanted = (start < 0.1 * vdd and end > 0.9 * vdd) if kind == "rise" else \
+                         (start > 0.9 * vdd and end < 0.1 * vdd)
+                if not wanted:
+                    raise StudyError(f"{cell} {corner.name} {tag}: Y went from {start:.3f} V to "
+                                     f"{end:.3f} V")
+                delay = measured(text, f"t_{tag}") * 1e12
+                if delay <= 0:
+                    raise StudyError(f"{cell} {corner.name} {tag}: delay {delay:.1f} ps")
+                found[corner.name, kind, load] = delay
+        if corner.name == DIP_CORNER:
+            start, end = measured(text, "b_dip"), measured(text, "e_dip")
+            if start < 0.9 * vdd or end < 0.9 * vdd:
+                raise StudyError(f"{cell} dip: Y went from {start:.3f} V to {end:.3f} V, not held high")
+            found["dip"] = measured(text, "m_dip")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# One variant
+# ---------------------------------------------------------------------------
+def variant(cell, name, sizes):
+    folder = OUT / cell / re.sub(r"[^A-Za-z0-9.]+", "_", name)
+    root = project_copy(folder / "project")
+    sites = draw(cell, sizes, root)
+    schematic(cell, sizes, root)
+    netlist = extract(cell, root)
+    return dict(name=name, sizes=sizes, sites=sites, drc=drawn(cell, root), hold=hold(cell, root),
+                arcs=arcs(cell, netlist, folder / "arcs"))
+
+
+def worst_hold(result):
+    return max(max(moves.values()) for moves in result["hold"].values())
+
+
+def choose(cell, results):
+    """Least sites, then the fastest rise at tt and 5 fF, among the variants
+    that pass the drawn checks, whose worst hold keeps the margin and whose ss
+    fall at the median load is no slower than the rise. The ss fall at 40 fF
+    may grow by at most FALL_GROWTH over the drawn stage; where no variant
+    manages that, the choice is made without it and says so."""
+    before = results[0]["arcs"]["ss_075C_1v80", "fall", 40]
+    median = MEDIAN_LOAD[cell]
+    usable = [r for r in results[1:] if r["drc"] == "PASS"
+              and worst_hold(r) <= HOLD_LIMIT - HOLD_MARGIN
+              and r["arcs"]["ss_075C_1v80", "fall", median] <= r["arcs"]["ss_075C_1v80", "rise", median]]
+    kept = [r for r in usable if r["arcs"]["ss_075C_1v80", "fall", 40] <= FALL_GROWTH * before]
+    pool = kept or usable
+    if not pool:
+        return None, False
+    return min(pool, key=lambda r: (r["sites"], r["arcs"]["tt_025C_1v80", "rise", 5])), bool(kept)
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+def describe(sizes):
+    cap = sizes.get("cap")
+    caps = "none" if not cap else f"p {cap[0]}, n {cap[1]}, l {cap[2]}"
+    return f"{sizes['fingers']} x 1.16 | {sizes['w_out_n']} | {caps}"
+
+
+def table(cell, results):
+    print(f"\n{cell}: held Y moves (% of the supply, worst of both loads) and CLK to Y arcs "
+          f"({SLEW_PS} ps clock, 50% delays)\n")
+    print("| Variant | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks "
+          "| High / low, ss 75 C | Worst hold, any corner, 0 and 75 C "
+          "| Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) "
+          f"| Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median {MEDIAN_LOAD[cell]} fF (ps) "
+          "| Lowest level of the dip, ss (V) |")
+    print("|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|")
+    for r in results:
+        a = r["arcs"]
+        ss = r["hold"]["ss_075C_1v80", "75"]
+        print(f"| {r['name']} | {describe(r['sizes'])} | {r['sites']} | {r['drc']} "
+              f"| {ss['high']:.1f} / {ss['low']:.1f} | {worst_hold(r):.1f} "
+              f"| {a['tt_025C_1v80', 'rise', 5]:.0f} / {a['tt_025C_1v80', 'fall', 5]:.0f} "
+              f"| {a['ss_075C_1v80', 'rise', 40]:.0f} / {a['ss_075C_1v80', 'fall', 40]:.0f} "
+              f"| {a['ss_075C_1v80', 'rise', 87.5]:.0f} / {a['ss_075C_1v80', 'fall', 87.5]:.0f} "
+              f"| {a['ss_075C_1v80', 'rise', MEDIAN_LOAD[cell]]:.0f} / "
+              f"{a['ss_075C_1v80', 'fall', MEDIAN_LOAD[cell]]:.0f} "
+              f"| {a['dip']:.2f} |")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="output_stage")
+    parser.add_argument("--cells", default="npp_dor4_1,npp_dp_1,npp_dg_1")
+    parser.add_argument("--sweep", default="npp_dor4_1,npp_dp_1,npp_dg_1",
+                        help="cells that get the whole sweep; the others get the drawn and chosen stages")
+    options = parser.parse_args(argv)
+    heading("Output stage sweep of the domino cells, drawn and extracted in copies of the project",
+            CORNERS)
+    OUT.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for cell in options.cells.split(","):
+        if cell not in DRIVE:
+            raise StudyError(f"unknown cell {cell}")
+        base = BEFORE[cell]
+        stages = [("drawn before", base)]
+        if cell in options.sweep.split(","):
+            # npp_dg_1 keeps the clocked nfet that the fanout of G needs
+            stages += [(name, {**base, **sizes}) for name, sizes in SWEEP.items()
+                       if not (cell == "npp_dg_1" and "w_out_n" in sizes)]
+        else:
+            stages.append(("chosen", {**base, **CHOSEN}))
+        jobs += [(cell, name, sizes) for name, sizes in stages]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        done = list(pool.map(lambda job: variant(*job), jobs))
+    for cell in options.cells.split(","):
+        results = [r for (c, _, _), r in zip(jobs, done) if c == cell]
+        table(cell, results)
+        best, kept = choose(cell, results)
+        if best is None:
+            print(f"\n{cell}: no variant passes the drawn checks, keeps the hold margin and falls no "
+                  "slower than it rises at the median load")
+            continue
+        growth = 100 * (FALL_GROWTH - 1)
+        print(f"\n{cell}: least sites, then fastest rise at tt and 5 fF, among the variants that pass "
+              f"the drawn checks, move a held Y at most {HOLD_LIMIT - HOLD_MARGIN:.0f}% and fall no slower "
+              f"than they rise at the median load at ss: {best['name']}. "
+              + (f"Its ss fall at 40 fF is at most {growth:.0f}% over the drawn stage." if kept else
+                 f"No such variant keeps the ss fall at 40 fF within {growth:.0f}% of the drawn stage."))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StudyError as error:
+        print(f"output_stage: {error}", file=sys.stderr)
+        sys.exit(1)
