@@ -223,7 +223,7 @@ MACRO npp_dor4_1
   CLASS CORE ;
   FOREIGN npp_dor4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 4.080 ;
+  SIZE 6.440 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A1
@@ -269,7 +269,7 @@ MACRO npp_dor4_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.318000 ;
+    ANTENNAGATEAREA 0.333000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -282,7 +282,7 @@ MACRO npp_dor4_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -290,7 +290,7 @@ MACRO npp_dor4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.520 2.210 ;
+        RECT 0.000 0.000 6.440 2.210 ;
     END
   END VNB
   PIN VPB
@@ -298,7 +298,7 @@ MACRO npp_dor4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 5.520 4.270 ;
+        RECT 0.000 2.210 6.440 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -306,32 +306,35 @@ MACRO npp_dor4_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 5.520 4.320 ;
+        RECT 0.000 3.840 6.440 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.504000 ;
-    ANTENNAGATEAREA 0.000000 ;
+    ANTENNAGATEAREA 0.630000 ;
+    ANTENNADIFFAREA 0.566800 ;
     PORT
       LAYER li1 ;
         RECT 3.825 2.360 3.995 3.540 ;
-        RECT 3.365 2.190 3.995 2.360 ;
+        RECT 3.365 2.190 5.130 2.360 ;
         RECT 3.365 0.350 3.535 2.190 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 5.520 4.165 ;
+        RECT 0.000 3.995 6.440 4.165 ;
         RECT 1.985 3.050 2.155 3.995 ;
         RECT 0.605 1.150 0.775 1.230 ;
         RECT 1.525 1.150 1.695 1.230 ;
         RECT 2.445 1.150 2.615 3.720 ;
         RECT 2.905 3.050 3.075 3.995 ;
+        RECT 3.365 2.530 3.535 3.995 ;
         RECT 4.285 2.530 4.455 3.995 ;
+        RECT 5.475 2.530 5.645 3.995 ;
         RECT 2.825 2.190 3.155 2.360 ;
         RECT 4.205 1.785 4.535 1.955 ;
+        RECT 5.595 1.705 5.765 2.035 ;
         RECT 0.605 0.980 2.615 1.150 ;
         RECT 0.605 0.900 0.775 0.980 ;
         RECT 1.525 0.900 1.695 0.980 ;
@@ -342,11 +345,12 @@ MACRO npp_dor4_1
         RECT 2.445 0.085 2.615 0.680 ;
         RECT 3.825 0.350 3.995 1.020 ;
         RECT 4.285 0.085 4.455 1.020 ;
-        RECT 4.745 0.350 4.915 3.730 ;
-        RECT 0.000 -0.085 5.520 0.085 ;
+        RECT 5.475 0.085 5.645 1.020 ;
+        RECT 5.935 0.350 6.105 3.730 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
       LAYER met1 ;
-        RECT 2.845 2.160 4.975 2.390 ;
-        RECT 2.385 1.755 4.515 1.985 ;
+        RECT 2.845 2.160 6.165 2.390 ;
+        RECT 2.385 1.755 5.825 1.985 ;
   END
 END npp_dor4_1
 
@@ -354,7 +358,7 @@ MACRO npp_dp_1
   CLASS CORE ;
   FOREIGN npp_dp_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 4.080 ;
+  SIZE 6.440 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A
@@ -400,7 +404,7 @@ MACRO npp_dp_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.318000 ;
+    ANTENNAGATEAREA 0.333000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -413,7 +417,7 @@ MACRO npp_dp_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -421,7 +425,7 @@ MACRO npp_dp_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.520 2.210 ;
+        RECT 0.000 0.000 6.440 2.210 ;
     END
   END VNB
   PIN VPB
@@ -429,7 +433,7 @@ MACRO npp_dp_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 5.520 4.270 ;
+        RECT 0.000 2.210 6.440 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -437,31 +441,34 @@ MACRO npp_dp_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 5.520 4.320 ;
+        RECT 0.000 3.840 6.440 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.504000 ;
-    ANTENNAGATEAREA 0.000000 ;
+    ANTENNAGATEAREA 0.630000 ;
+    ANTENNADIFFAREA 0.566800 ;
     PORT
       LAYER li1 ;
         RECT 3.825 2.360 3.995 3.540 ;
-        RECT 3.365 2.190 3.995 2.360 ;
+        RECT 3.365 2.190 5.130 2.360 ;
         RECT 3.365 0.350 3.535 2.190 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 5.520 4.165 ;
+        RECT 0.000 3.995 6.440 4.165 ;
         RECT 1.985 3.050 2.155 3.995 ;
         RECT 1.065 1.150 1.235 1.230 ;
         RECT 2.445 1.150 2.615 3.720 ;
         RECT 2.905 3.050 3.075 3.995 ;
+        RECT 3.365 2.530 3.535 3.995 ;
         RECT 4.285 2.530 4.455 3.995 ;
+        RECT 5.475 2.530 5.645 3.995 ;
         RECT 2.825 2.190 3.155 2.360 ;
         RECT 4.205 1.785 4.535 1.955 ;
+        RECT 5.595 1.705 5.765 2.035 ;
         RECT 1.065 0.980 2.615 1.150 ;
         RECT 1.065 0.900 1.235 0.980 ;
         RECT 0.175 0.600 0.345 0.680 ;
@@ -470,11 +477,12 @@ MACRO npp_dp_1
         RECT 2.445 0.085 2.615 0.680 ;
         RECT 3.825 0.350 3.995 1.020 ;
         RECT 4.285 0.085 4.455 1.020 ;
-        RECT 4.745 0.350 4.915 3.730 ;
-        RECT 0.000 -0.085 5.520 0.085 ;
+        RECT 5.475 0.085 5.645 1.020 ;
+        RECT 5.935 0.350 6.105 3.730 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
       LAYER met1 ;
-        RECT 2.845 2.160 4.975 2.390 ;
-        RECT 2.385 1.755 4.515 1.985 ;
+        RECT 2.845 2.160 6.165 2.390 ;
+        RECT 2.385 1.755 5.825 1.985 ;
   END
 END npp_dp_1
 
@@ -482,7 +490,7 @@ MACRO npp_dg_1
   CLASS CORE ;
   FOREIGN npp_dg_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.600 BY 4.080 ;
+  SIZE 5.520 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A_N
@@ -521,7 +529,7 @@ MACRO npp_dg_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.600 0.240 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
     END
   END VGND
   PIN VNB
@@ -529,7 +537,7 @@ MACRO npp_dg_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.600 2.210 ;
+        RECT 0.000 0.000 5.520 2.210 ;
     END
   END VNB
   PIN VPB
@@ -537,7 +545,7 @@ MACRO npp_dg_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 4.600 4.270 ;
+        RECT 0.000 2.210 5.520 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -545,32 +553,34 @@ MACRO npp_dg_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 4.600 4.320 ;
+        RECT 0.000 3.840 5.520 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.820000 ;
     ANTENNADIFFAREA 0.594800 ;
-    ANTENNAGATEAREA 0.000000 ;
     PORT
       LAYER li1 ;
         RECT 2.905 2.360 3.075 3.540 ;
-        RECT 2.445 2.190 3.075 2.360 ;
+        RECT 2.445 2.190 4.210 2.360 ;
         RECT 2.445 0.350 2.615 2.190 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 4.600 4.165 ;
+        RECT 0.000 3.995 5.520 4.165 ;
         RECT 1.065 3.050 1.235 3.995 ;
         RECT 0.605 1.150 0.775 1.230 ;
         RECT 1.525 1.150 1.695 3.720 ;
         RECT 1.985 3.050 2.155 3.995 ;
         RECT 2.445 2.530 2.615 3.995 ;
         RECT 3.365 2.530 3.535 3.995 ;
+        RECT 4.555 2.530 4.725 3.995 ;
         RECT 1.905 2.190 2.235 2.360 ;
         RECT 3.285 1.785 3.615 1.955 ;
+        RECT 4.675 1.705 4.845 2.035 ;
         RECT 0.605 0.980 1.695 1.150 ;
         RECT 0.605 0.900 0.775 0.980 ;
         RECT 0.175 0.600 0.345 0.680 ;
@@ -579,11 +589,12 @@ MACRO npp_dg_1
         RECT 1.525 0.085 1.695 0.680 ;
         RECT 2.905 0.350 3.075 1.020 ;
         RECT 3.365 0.085 3.535 1.020 ;
-        RECT 3.825 0.350 3.995 3.730 ;
-        RECT 0.000 -0.085 4.600 0.085 ;
+        RECT 4.555 0.085 4.725 1.020 ;
+        RECT 5.015 0.350 5.185 3.730 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
-        RECT 1.925 2.160 4.055 2.390 ;
-        RECT 1.465 1.755 3.595 1.985 ;
+        RECT 1.925 2.160 5.245 2.390 ;
+        RECT 1.465 1.755 4.905 1.985 ;
   END
 END npp_dg_1
 

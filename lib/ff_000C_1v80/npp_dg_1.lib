@@ -67,7 +67,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 18.768;
+    area : 22.5216;
     cell_leakage_power : 1.17782;
     leakage_power () {
       value : 1.33236;
@@ -82,7 +82,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024252;
+      value : 0.024251;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
@@ -90,7 +90,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024252;
+      value : 0.024251;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
@@ -98,7 +98,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024252;
+      value : 0.024251;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -128,7 +128,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000783;
-      rise_capacitance : 0.000665;
+      rise_capacitance : 0.000666;
       fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.113", \
-            "-0.111, -0.171" \
+            "-0.016, -0.026", \
+            "-0.005, 0.006" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.287", \
-            "0.128, 0.309" \
+            "0.097, 0.289", \
+            "0.143, 0.314" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.077, 0.13", \
-            "0.257, 0.271" \
+            "0.091, 0.153", \
+            "0.268, 0.298" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.039, -0.073", \
-            "-0.062, -0.099" \
+            "-0.047, -0.087", \
+            "-0.073, -0.113" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000915;
-      rise_capacitance : 0.000803;
-      fall_capacitance : 0.000915;
+      capacitance : 0.000914;
+      rise_capacitance : 0.000814;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.059, -0.113", \
-            "-0.111, -0.171" \
+            "-0.015, -0.026", \
+            "-0.005, 0.006" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.09, 0.287", \
-            "0.128, 0.309" \
+            "0.098, 0.289", \
+            "0.143, 0.314" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.078, 0.13", \
-            "0.257, 0.271" \
+            "0.092, 0.153", \
+            "0.268, 0.298" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.039, -0.072", \
-            "-0.061, -0.098" \
+            "-0.047, -0.086", \
+            "-0.072, -0.112" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003708;
-      rise_capacitance : 0.003708;
-      fall_capacitance : 0.003645;
+      capacitance : 0.003707;
+      rise_capacitance : 0.003707;
+      fall_capacitance : 0.00366;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038438, 0.037974, 0.039249, 0.044771, 0.05407" \
+            "0.042562, 0.041445, 0.042611, 0.048431, 0.058402" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032562, 0.032118, 0.031895, 0.032238, 0.033732" \
+            "0.03431, 0.033865, 0.033632, 0.033918, 0.035339" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003023, -0.003023, -0.003023, -0.003025, -0.003019" \
+            "-0.003023, -0.003023, -0.003023, -0.003022, -0.00302" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003478, 0.003315, 0.003246, 0.003216, 0.003198" \
+            "0.004225, 0.003894, 0.003616, 0.00349, 0.00343" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.136305;
+      max_capacitance : 0.130467;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.035919, 0.042563, 0.059992, 0.110252, 0.252979", \
-            "0.035961, 0.042516, 0.059939, 0.110272, 0.253042", \
-            "0.037209, 0.043791, 0.061369, 0.111854, 0.2547", \
-            "0.042418, 0.048901, 0.066436, 0.116904, 0.259724", \
-            "0.051275, 0.057594, 0.074937, 0.125251, 0.267976" \
+            "0.046072, 0.052355, 0.069128, 0.117425, 0.253707", \
+            "0.046027, 0.052297, 0.069085, 0.117438, 0.253766", \
+            "0.047309, 0.053631, 0.070527, 0.118994, 0.255403", \
+            "0.05243, 0.058724, 0.075594, 0.12406, 0.260457", \
+            "0.061174, 0.067368, 0.084113, 0.132445, 0.268752" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "-0.001417, -0.008185, -0.026011, -0.076781, -0.21986", \
-            "-0.001412, -0.008185, -0.026011, -0.07678, -0.21986", \
-            "-0.001417, -0.008184, -0.02601, -0.076777, -0.219861", \
-            "-0.001412, -0.008182, -0.026009, -0.076779, -0.219857", \
-            "-0.001408, -0.00818, -0.026005, -0.076776, -0.219856" \
+            "0.008576, 0.002105, -0.015022, -0.063772, -0.200431", \
+            "0.008577, 0.002104, -0.015021, -0.063771, -0.200433", \
+            "0.008578, 0.002106, -0.015024, -0.063772, -0.200428", \
+            "0.008581, 0.002108, -0.015018, -0.063768, -0.200428", \
+            "0.008581, 0.00211, -0.015018, -0.063768, -0.200427" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.037813, 0.044693, 0.062759, 0.113661, 0.256216", \
-            "0.038478, 0.045329, 0.063385, 0.114322, 0.256959", \
-            "0.042188, 0.048868, 0.066797, 0.117761, 0.260582", \
-            "0.050119, 0.056544, 0.074145, 0.124914, 0.26788", \
-            "0.061968, 0.068139, 0.085338, 0.135687, 0.278564" \
+            "0.048276, 0.054799, 0.072038, 0.120824, 0.256956", \
+            "0.048879, 0.055393, 0.072633, 0.121461, 0.25767", \
+            "0.052351, 0.058797, 0.075979, 0.124859, 0.26125", \
+            "0.060046, 0.06634, 0.083306, 0.132047, 0.268595", \
+            "0.071715, 0.077831, 0.094491, 0.142875, 0.279347" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.037692, 0.044572, 0.062637, 0.113537, 0.256093", \
-            "0.038349, 0.045203, 0.063256, 0.114194, 0.256831", \
-            "0.042055, 0.048734, 0.066661, 0.117626, 0.260445", \
-            "0.049982, 0.056405, 0.074006, 0.124775, 0.267743", \
-            "0.061827, 0.067999, 0.085202, 0.13555, 0.278425" \
+            "0.048154, 0.054676, 0.071916, 0.120703, 0.256837", \
+            "0.048751, 0.055267, 0.072506, 0.121335, 0.257539", \
+            "0.052217, 0.058663, 0.075846, 0.124727, 0.26112", \
+            "0.05991, 0.066203, 0.083169, 0.131908, 0.268458", \
+            "0.071577, 0.077694, 0.094352, 0.142736, 0.279208" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.070803, 0.083658, 0.111393, 0.183167, 0.384249", \
-            "0.078058, 0.090815, 0.118569, 0.190428, 0.391574", \
-            "0.094898, 0.108412, 0.136712, 0.20883, 0.410047", \
-            "0.119692, 0.135568, 0.165568, 0.238297, 0.439528", \
-            "0.142518, 0.161465, 0.193692, 0.267089, 0.46843" \
+            "0.09212, 0.102389, 0.127787, 0.196418, 0.388447", \
+            "0.09928, 0.109537, 0.134978, 0.203674, 0.395751", \
+            "0.117194, 0.127649, 0.153331, 0.222208, 0.414392", \
+            "0.145793, 0.15692, 0.183411, 0.25255, 0.444747", \
+            "0.173695, 0.1857, 0.213139, 0.282734, 0.47498" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.017869, 0.031223, 0.066661, 0.16673, 0.447283", \
-            "0.027664, 0.041626, 0.077097, 0.177238, 0.457773", \
-            "0.039777, 0.063418, 0.104901, 0.204813, 0.485257", \
-            "0.045227, 0.084049, 0.150392, 0.266957, 0.546637", \
-            "0.033297, 0.091677, 0.188007, 0.352917, 0.649587" \
+            "0.033928, 0.046735, 0.080702, 0.176798, 0.444843", \
+            "0.044322, 0.057133, 0.091145, 0.187277, 0.455323", \
+            "0.067331, 0.083719, 0.118855, 0.21481, 0.482807", \
+            "0.090591, 0.1169, 0.170577, 0.276857, 0.544187", \
+            "0.101187, 0.139707, 0.217167, 0.365947, 0.647067" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.023415, 0.03664, 0.070624, 0.171558, 0.465928", \
-            "0.023543, 0.036798, 0.0707, 0.171716, 0.465775", \
-            "0.025093, 0.038029, 0.071351, 0.171627, 0.465809", \
-            "0.028445, 0.04069, 0.072141, 0.171482, 0.465762", \
-            "0.036053, 0.047491, 0.07573, 0.171291, 0.464731" \
+            "0.041766, 0.053979, 0.086629, 0.183659, 0.464535", \
+            "0.041917, 0.054121, 0.086674, 0.183653, 0.464301", \
+            "0.043092, 0.055104, 0.087096, 0.183728, 0.464283", \
+            "0.045526, 0.056746, 0.087702, 0.183545, 0.4643", \
+            "0.052114, 0.062129, 0.09056, 0.183553, 0.463583" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.014278, 0.031479, 0.077848, 0.210597, 0.583567", \
-            "0.017886, 0.03248, 0.078055, 0.210839, 0.583836", \
-            "0.03082, 0.048041, 0.084443, 0.210909, 0.583829", \
-            "0.053128, 0.078487, 0.123566, 0.226886, 0.58379", \
-            "0.08357, 0.11939, 0.1792, 0.29221, 0.59877" \
+            "0.037916, 0.054529, 0.099076, 0.226308, 0.58269", \
+            "0.038607, 0.054692, 0.099207, 0.226371, 0.582783", \
+            "0.05407, 0.066215, 0.103243, 0.226406, 0.58278", \
+            "0.087265, 0.103738, 0.140401, 0.240398, 0.58255", \
+            "0.13146, 0.15367, 0.20123, 0.304, 0.59799" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.064962, 0.078112, 0.106599, 0.179127, 0.380035", \
-            "0.07441, 0.087534, 0.116022, 0.188598, 0.389628", \
-            "0.100482, 0.113678, 0.14213, 0.214741, 0.415984", \
-            "0.138118, 0.152652, 0.181889, 0.254791, 0.45615", \
-            "0.17748, 0.19394, 0.22437, 0.297, 0.49855" \
+            "0.086655, 0.097214, 0.123142, 0.192351, 0.384216", \
+            "0.096025, 0.106579, 0.132517, 0.201782, 0.393743", \
+            "0.122394, 0.132907, 0.158816, 0.228128, 0.4203", \
+            "0.16306, 0.173851, 0.200014, 0.269487, 0.46172", \
+            "0.20641, 0.21769, 0.24419, 0.31325, 0.50567" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.023358, 0.036402, 0.070251, 0.171386, 0.465843", \
-            "0.023419, 0.036452, 0.070291, 0.17138, 0.465825", \
-            "0.025277, 0.037665, 0.07071, 0.171468, 0.465872", \
-            "0.032103, 0.043214, 0.073664, 0.172356, 0.466022", \
-            "0.04014, 0.05086, 0.07786, 0.17357, 0.4664" \
+            "0.041492, 0.053665, 0.086266, 0.18351, 0.464361", \
+            "0.04155, 0.053691, 0.086292, 0.183505, 0.464485", \
+            "0.042523, 0.054344, 0.086585, 0.183598, 0.464395", \
+            "0.04792, 0.05863, 0.08913, 0.184483, 0.464409", \
+            "0.0556, 0.06504, 0.09273, 0.18552, 0.46499" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.065023, 0.078172, 0.106656, 0.179177, 0.380114", \
-            "0.074465, 0.087591, 0.116074, 0.18865, 0.389672", \
-            "0.100535, 0.113731, 0.142179, 0.214787, 0.416028", \
-            "0.138166, 0.152697, 0.181932, 0.254839, 0.45621", \
-            "0.17752, 0.19398, 0.22442, 0.29706, 0.4986" \
+            "0.086718, 0.097275, 0.123199, 0.192402, 0.384254", \
+            "0.096077, 0.106632, 0.132569, 0.201835, 0.393774", \
+            "0.12245, 0.132957, 0.158863, 0.228181, 0.420356", \
+            "0.163099, 0.173897, 0.200059, 0.269535, 0.46178", \
+            "0.20646, 0.21774, 0.24424, 0.3133, 0.50572" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00136, 0.00545, 0.0164, 0.0477, 0.136" \
+            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
           );
           values ( \
-            "0.023374, 0.036396, 0.07027, 0.171349, 0.465702", \
-            "0.02342, 0.03642, 0.070287, 0.171482, 0.465816", \
-            "0.025266, 0.03766, 0.070734, 0.17149, 0.46587", \
-            "0.032122, 0.043335, 0.07366, 0.172489, 0.466043", \
-            "0.04013, 0.05084, 0.07791, 0.17347, 0.46663" \
+            "0.041503, 0.053661, 0.086296, 0.183473, 0.464338", \
+            "0.041535, 0.05368, 0.086289, 0.183473, 0.464333", \
+            "0.042513, 0.054361, 0.086576, 0.183553, 0.464314", \
+            "0.047926, 0.058629, 0.089117, 0.184408, 0.46447", \
+            "0.05561, 0.06505, 0.09272, 0.1856, 0.46517" \
           );
         }
       }

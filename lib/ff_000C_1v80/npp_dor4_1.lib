@@ -67,134 +67,134 @@ library ("npp_dor4_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.772617;
+    area : 26.2752;
+    cell_leakage_power : 0.814161;
     leakage_power () {
-      value : 1.33883;
+      value : 1.33912;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 2.68101;
+      value : 4.00253;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35682;
+      value : 1.35711;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000806;
-      rise_capacitance : 0.000689;
-      fall_capacitance : 0.000806;
+      capacitance : 0.000804;
+      rise_capacitance : 0.000675;
+      fall_capacitance : 0.000804;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.118", \
-            "-0.107, -0.165" \
+            "-0.023, -0.075", \
+            "-0.015, -0.035" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.09, 0.285", \
-            "0.131, 0.307" \
+            "0.102, 0.294", \
+            "0.149, 0.323" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.08, 0.134", \
-            "0.253, 0.269" \
+            "0.091, 0.153", \
+            "0.27, 0.298" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.04, -0.08", \
-            "-0.06, -0.102" \
+            "-0.045, -0.085", \
+            "-0.069, -0.108" \
           );
         }
       }
@@ -297,7 +297,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("A2") {
       direction : "input";
       capacitance : 0.000916;
-      rise_capacitance : 0.000795;
+      rise_capacitance : 0.000797;
       fall_capacitance : 0.000916;
       clock : "false";
       related_ground_pin : "VGND";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.118", \
-            "-0.107, -0.165" \
+            "-0.022, -0.073", \
+            "-0.015, -0.036" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.131, 0.307" \
+            "0.103, 0.294", \
+            "0.149, 0.323" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.079, 0.134", \
-            "0.253, 0.269" \
+            "0.092, 0.153", \
+            "0.27, 0.298" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.04, -0.079", \
-            "-0.061, -0.103" \
+            "-0.045, -0.084", \
+            "-0.068, -0.107" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000843;
-      rise_capacitance : 0.000719;
-      fall_capacitance : 0.000843;
+      capacitance : 0.000842;
+      rise_capacitance : 0.000725;
+      fall_capacitance : 0.000842;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.118", \
-            "-0.107, -0.165" \
+            "-0.023, -0.073", \
+            "-0.015, -0.035" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.09, 0.285", \
-            "0.131, 0.307" \
+            "0.102, 0.294", \
+            "0.149, 0.323" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.08, 0.134", \
-            "0.255, 0.269" \
+            "0.091, 0.153", \
+            "0.27, 0.298" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.04, -0.08", \
-            "-0.06, -0.102" \
+            "-0.045, -0.085", \
+            "-0.069, -0.108" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000936;
-      rise_capacitance : 0.000814;
-      fall_capacitance : 0.000936;
+      capacitance : 0.000935;
+      rise_capacitance : 0.000816;
+      fall_capacitance : 0.000935;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.118", \
-            "-0.107, -0.165" \
+            "-0.022, -0.073", \
+            "-0.015, -0.035" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.131, 0.307" \
+            "0.103, 0.294", \
+            "0.149, 0.323" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.081, 0.134", \
-            "0.253, 0.269" \
+            "0.092, 0.153", \
+            "0.27, 0.298" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.04, -0.079", \
-            "-0.061, -0.103" \
+            "-0.045, -0.084", \
+            "-0.068, -0.107" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003481;
-      rise_capacitance : 0.003481;
-      fall_capacitance : 0.003429;
+      capacitance : 0.003596;
+      rise_capacitance : 0.003596;
+      fall_capacitance : 0.003555;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030368, 0.029881, 0.031038, 0.036017, 0.044566" \
+            "0.041813, 0.040918, 0.041833, 0.047231, 0.056726" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034714, 0.034242, 0.034011, 0.034344, 0.03577" \
+            "0.038025, 0.03758, 0.037314, 0.037577, 0.038909" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003039, -0.003039, -0.003039, -0.003041, -0.00304" \
+            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003043" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003389, 0.003274, 0.003219, 0.003195, 0.003185" \
+            "0.004143, 0.003853, 0.003603, 0.003484, 0.003431" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087495;
+      max_capacitance : 0.112765;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.027959, 0.032198, 0.043263, 0.07536, 0.166929", \
-            "0.027967, 0.032145, 0.043211, 0.075375, 0.167085", \
-            "0.029124, 0.033347, 0.044548, 0.07687, 0.168798", \
-            "0.033789, 0.037973, 0.049187, 0.081537, 0.173563", \
-            "0.04183, 0.045934, 0.057057, 0.089348, 0.181332" \
+            "0.042845, 0.048281, 0.062679, 0.104523, 0.223311", \
+            "0.042793, 0.048214, 0.062624, 0.104509, 0.223331", \
+            "0.044005, 0.049465, 0.06396, 0.105963, 0.224855", \
+            "0.048948, 0.054377, 0.068855, 0.110855, 0.229745", \
+            "0.05751, 0.062845, 0.07719, 0.119062, 0.237873" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "-0.001579, -0.005885, -0.017268, -0.04987, -0.142067", \
-            "-0.001579, -0.005885, -0.017269, -0.04987, -0.142066", \
-            "-0.001579, -0.005884, -0.017269, -0.049867, -0.142065", \
-            "-0.001576, -0.005884, -0.017266, -0.049868, -0.142063", \
-            "-0.001578, -0.005882, -0.017262, -0.049865, -0.142064" \
+            "0.007747, 0.00214, -0.012568, -0.05483, -0.173996", \
+            "0.00775, 0.002142, -0.012568, -0.05483, -0.173996", \
+            "0.007753, 0.002142, -0.012567, -0.05483, -0.173998", \
+            "0.007754, 0.002144, -0.012565, -0.054827, -0.173995", \
+            "0.007756, 0.002147, -0.012563, -0.054826, -0.173989" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029885, 0.034304, 0.045848, 0.078475, 0.169967", \
-            "0.030571, 0.034969, 0.04651, 0.079186, 0.170831", \
-            "0.034005, 0.038315, 0.049789, 0.082506, 0.174449", \
-            "0.041137, 0.045314, 0.05662, 0.089236, 0.181418", \
-            "0.051785, 0.055836, 0.066935, 0.099354, 0.191504" \
+            "0.04496, 0.050598, 0.065408, 0.107713, 0.226382", \
+            "0.045534, 0.051165, 0.065976, 0.108318, 0.227052", \
+            "0.048969, 0.054534, 0.069287, 0.111672, 0.230572", \
+            "0.056638, 0.062056, 0.076601, 0.118845, 0.23788", \
+            "0.068206, 0.073454, 0.087709, 0.129605, 0.248555" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029759, 0.034177, 0.045723, 0.078352, 0.169843", \
-            "0.030444, 0.034842, 0.046382, 0.079059, 0.170703", \
-            "0.033877, 0.038184, 0.04966, 0.082377, 0.174321", \
-            "0.041007, 0.045185, 0.056489, 0.089106, 0.181288", \
-            "0.051655, 0.055706, 0.066805, 0.099225, 0.191373" \
+            "0.044836, 0.050473, 0.065283, 0.107588, 0.226254", \
+            "0.045408, 0.051039, 0.065848, 0.10819, 0.226926", \
+            "0.04884, 0.054404, 0.069159, 0.111546, 0.230446", \
+            "0.056508, 0.061927, 0.076473, 0.118715, 0.23775", \
+            "0.068077, 0.073325, 0.087578, 0.129475, 0.248427" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029889, 0.034307, 0.045852, 0.078482, 0.169972", \
-            "0.030562, 0.03496, 0.046502, 0.079173, 0.17082", \
-            "0.033986, 0.038293, 0.04977, 0.082487, 0.174429", \
-            "0.04111, 0.045287, 0.056594, 0.08921, 0.181391", \
-            "0.051758, 0.05581, 0.066907, 0.099326, 0.191474" \
+            "0.044966, 0.050604, 0.065415, 0.10772, 0.226386", \
+            "0.045529, 0.05116, 0.065971, 0.108314, 0.227044", \
+            "0.04895, 0.054513, 0.069269, 0.111655, 0.230556", \
+            "0.056612, 0.062032, 0.076576, 0.118818, 0.237856", \
+            "0.068179, 0.073426, 0.08768, 0.129578, 0.248529" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029765, 0.034183, 0.045728, 0.078355, 0.169846", \
-            "0.030443, 0.034841, 0.046383, 0.07906, 0.170701", \
-            "0.033869, 0.038177, 0.049652, 0.082369, 0.174312", \
-            "0.040996, 0.045174, 0.056477, 0.089097, 0.181276", \
-            "0.051643, 0.055694, 0.066794, 0.099212, 0.19136" \
+            "0.044842, 0.050479, 0.065289, 0.107598, 0.226261", \
+            "0.045408, 0.051039, 0.065848, 0.108193, 0.226927", \
+            "0.048834, 0.054398, 0.069152, 0.111539, 0.230439", \
+            "0.056498, 0.061917, 0.076461, 0.118705, 0.237743", \
+            "0.068066, 0.073313, 0.087566, 0.129464, 0.248418" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.076267, 0.090543, 0.123772, 0.214811, 0.473837", \
-            "0.083814, 0.097951, 0.131213, 0.222391, 0.481494", \
-            "0.099905, 0.114741, 0.148614, 0.240153, 0.499431", \
-            "0.124051, 0.140559, 0.175775, 0.267586, 0.527023", \
-            "0.146099, 0.164887, 0.201623, 0.29393, 0.55312" \
+            "0.092537, 0.101857, 0.124407, 0.184457, 0.351878", \
+            "0.100124, 0.10944, 0.132018, 0.19213, 0.359585", \
+            "0.118358, 0.127837, 0.150647, 0.210944, 0.378494", \
+            "0.147556, 0.157853, 0.181661, 0.242481, 0.410056", \
+            "0.175639, 0.187074, 0.212203, 0.273825, 0.441596" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.017351, 0.028939, 0.059494, 0.146228, 0.391419", \
-            "0.026803, 0.039162, 0.069734, 0.156499, 0.401713", \
-            "0.037679, 0.05897, 0.096914, 0.183428, 0.428457", \
-            "0.040713, 0.075705, 0.13658, 0.244367, 0.488517", \
-            "0.025107, 0.077657, 0.166527, 0.319747, 0.589557" \
+            "0.033355, 0.046098, 0.079767, 0.176042, 0.445603", \
+            "0.043602, 0.056341, 0.090056, 0.186406, 0.455993", \
+            "0.065937, 0.082424, 0.117427, 0.213574, 0.483057", \
+            "0.087704, 0.114171, 0.167867, 0.274887, 0.543667", \
+            "0.096097, 0.134857, 0.212337, 0.362277, 0.645437" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028216, 0.045051, 0.089406, 0.221482, 0.601465", \
-            "0.028367, 0.045197, 0.089488, 0.221564, 0.601609", \
-            "0.029661, 0.046215, 0.089995, 0.221611, 0.601618", \
-            "0.031293, 0.04696, 0.089227, 0.220335, 0.601493", \
-            "0.037345, 0.051854, 0.090943, 0.219506, 0.599861" \
+            "0.037838, 0.048472, 0.076274, 0.159317, 0.403244", \
+            "0.03794, 0.048573, 0.076342, 0.159375, 0.403382", \
+            "0.039268, 0.049615, 0.076796, 0.159499, 0.403376", \
+            "0.042317, 0.052088, 0.07819, 0.1597, 0.40335", \
+            "0.049745, 0.058521, 0.082228, 0.160452, 0.402703" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.014477, 0.029671, 0.070407, 0.187577, 0.518106", \
-            "0.01867, 0.031121, 0.070463, 0.187718, 0.517858", \
-            "0.032078, 0.047476, 0.0792, 0.187686, 0.518109", \
-            "0.055318, 0.077967, 0.119159, 0.209384, 0.51793", \
-            "0.08713, 0.11871, 0.17427, 0.27952, 0.54242" \
+            "0.037348, 0.053944, 0.098117, 0.225738, 0.585347", \
+            "0.038073, 0.054068, 0.098281, 0.225795, 0.585096", \
+            "0.053715, 0.065921, 0.102475, 0.225807, 0.585343", \
+            "0.086713, 0.103506, 0.140012, 0.240214, 0.58532", \
+            "0.13091, 0.15329, 0.20087, 0.30434, 0.60091" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068374, 0.083099, 0.117479, 0.209814, 0.468709", \
-            "0.077884, 0.092573, 0.126952, 0.21937, 0.478396", \
-            "0.103246, 0.117894, 0.152181, 0.244656, 0.50407", \
-            "0.139321, 0.154528, 0.189111, 0.281715, 0.54133", \
-            "0.1771, 0.19327, 0.22818, 0.32016, 0.58017" \
+            "0.084804, 0.094361, 0.11738, 0.177956, 0.345248", \
+            "0.094132, 0.10369, 0.126716, 0.187347, 0.354721", \
+            "0.120658, 0.130191, 0.153203, 0.213897, 0.381456", \
+            "0.161918, 0.171838, 0.195268, 0.256235, 0.42389", \
+            "0.20539, 0.21601, 0.2401, 0.30095, 0.46871" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028135, 0.044817, 0.089134, 0.221295, 0.601509", \
-            "0.028133, 0.044841, 0.08915, 0.221335, 0.601567", \
-            "0.029582, 0.045719, 0.089444, 0.221281, 0.601371", \
-            "0.034433, 0.049292, 0.091244, 0.221937, 0.601638", \
-            "0.04056, 0.05423, 0.09351, 0.22263, 0.6022" \
+            "0.037605, 0.048159, 0.075926, 0.159169, 0.403211", \
+            "0.037639, 0.048183, 0.075919, 0.159232, 0.403229", \
+            "0.038661, 0.048921, 0.076293, 0.159242, 0.403373", \
+            "0.044688, 0.053882, 0.079344, 0.160501, 0.403521", \
+            "0.05304, 0.0612, 0.084, 0.162, 0.40398" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068362, 0.083098, 0.117477, 0.209818, 0.468706", \
-            "0.07789, 0.092573, 0.126952, 0.219369, 0.478405", \
-            "0.103245, 0.117898, 0.152181, 0.244656, 0.50407", \
-            "0.139327, 0.154533, 0.189109, 0.281715, 0.54137", \
-            "0.17711, 0.19327, 0.22818, 0.32016, 0.58016" \
+            "0.084805, 0.094362, 0.117379, 0.177957, 0.345241", \
+            "0.09414, 0.103691, 0.126718, 0.187342, 0.35472", \
+            "0.120672, 0.130192, 0.153204, 0.213896, 0.381463", \
+            "0.161922, 0.17184, 0.19527, 0.256231, 0.42389", \
+            "0.20539, 0.21602, 0.2401, 0.30096, 0.46871" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028149, 0.044808, 0.089136, 0.221457, 0.601523", \
-            "0.028131, 0.044832, 0.089155, 0.221193, 0.60157", \
-            "0.029566, 0.045746, 0.089434, 0.221281, 0.601411", \
-            "0.034506, 0.049269, 0.091286, 0.222077, 0.601401", \
-            "0.04061, 0.05423, 0.09352, 0.22268, 0.602" \
+            "0.037607, 0.048143, 0.075909, 0.159158, 0.403375", \
+            "0.037643, 0.048203, 0.075938, 0.159179, 0.40322", \
+            "0.03867, 0.048948, 0.076318, 0.159228, 0.403212", \
+            "0.044685, 0.053883, 0.079344, 0.160471, 0.403415", \
+            "0.05306, 0.0612, 0.084, 0.16205, 0.40396" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068536, 0.083259, 0.117639, 0.209983, 0.468841", \
-            "0.078032, 0.09272, 0.127097, 0.219513, 0.47857", \
-            "0.103399, 0.118036, 0.152321, 0.244794, 0.5042", \
-            "0.139446, 0.154657, 0.189243, 0.281868, 0.54149", \
-            "0.17723, 0.19339, 0.22831, 0.3203, 0.58031" \
+            "0.084968, 0.094524, 0.117542, 0.178121, 0.345412", \
+            "0.094289, 0.103842, 0.126867, 0.187495, 0.354866", \
+            "0.1208, 0.130333, 0.153346, 0.214034, 0.381603", \
+            "0.16204, 0.171967, 0.195402, 0.256376, 0.42403", \
+            "0.20551, 0.21614, 0.24022, 0.30108, 0.46885" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028132, 0.044795, 0.08915, 0.221315, 0.601566", \
-            "0.028177, 0.044842, 0.089152, 0.221456, 0.601397", \
-            "0.029566, 0.04574, 0.089415, 0.221324, 0.601396", \
-            "0.034408, 0.0493, 0.09125, 0.222133, 0.601592", \
-            "0.0405, 0.05423, 0.09353, 0.22255, 0.60207" \
+            "0.037607, 0.048172, 0.07592, 0.159229, 0.403328", \
+            "0.037641, 0.048195, 0.075944, 0.159142, 0.40335", \
+            "0.038657, 0.048932, 0.076318, 0.159241, 0.403353", \
+            "0.044695, 0.05389, 0.079358, 0.16047, 0.403498", \
+            "0.05307, 0.06121, 0.08401, 0.16204, 0.40403" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068444, 0.083181, 0.117559, 0.209892, 0.46879", \
-            "0.077962, 0.092644, 0.127024, 0.219447, 0.478499", \
-            "0.103321, 0.117967, 0.15225, 0.244724, 0.50413", \
-            "0.139378, 0.154592, 0.189173, 0.281796, 0.54145", \
-            "0.17717, 0.19333, 0.22824, 0.32023, 0.58024" \
+            "0.08489, 0.094444, 0.117461, 0.17804, 0.34533", \
+            "0.094212, 0.103765, 0.126792, 0.187421, 0.354781", \
+            "0.120738, 0.130261, 0.153273, 0.213963, 0.381528", \
+            "0.161984, 0.171903, 0.195332, 0.256301, 0.42396", \
+            "0.20546, 0.21608, 0.24016, 0.30102, 0.46879" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.02815, 0.044811, 0.089153, 0.221256, 0.601478", \
-            "0.028142, 0.044847, 0.089152, 0.221299, 0.601373", \
-            "0.029547, 0.045742, 0.089437, 0.221335, 0.601512", \
-            "0.034454, 0.049283, 0.091305, 0.222072, 0.6015", \
-            "0.04059, 0.05423, 0.09346, 0.2227, 0.60204" \
+            "0.037602, 0.048151, 0.075911, 0.159162, 0.403312", \
+            "0.037648, 0.048189, 0.07595, 0.159213, 0.403274", \
+            "0.03866, 0.048947, 0.076302, 0.159259, 0.403364", \
+            "0.044686, 0.053886, 0.079333, 0.160507, 0.403472", \
+            "0.05307, 0.0612, 0.08401, 0.16203, 0.40421" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.34436;
+    area : 26.2752;
+    cell_leakage_power : 1.67494;
     leakage_power () {
-      value : 1.34971;
+      value : 1.34999;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33791;
+      value : 1.33819;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 2.66602;
+      value : 3.98754;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33791;
+      value : 1.33819;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 2.66602;
+      value : 3.98754;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34971;
+      value : 1.34999;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.073, -0.149", \
-            "-0.118, -0.194" \
+            "-0.035, -0.147", \
+            "-0.028, -0.091" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.295", \
-            "0.14, 0.322" \
+            "0.121, 0.308", \
+            "0.159, 0.339" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.085, 0.159", \
-            "0.229, 0.268" \
+            "0.101, 0.181", \
+            "0.26, 0.303" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.098", \
-            "-0.055, -0.114" \
+            "-0.048, -0.104", \
+            "-0.066, -0.12" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.00089;
-      rise_capacitance : 0.000767;
-      fall_capacitance : 0.00089;
+      capacitance : 0.000896;
+      rise_capacitance : 0.000769;
+      fall_capacitance : 0.000896;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.072, -0.147", \
-            "-0.118, -0.194" \
+            "-0.035, -0.146", \
+            "-0.027, -0.09" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.104, 0.295", \
-            "0.138, 0.322" \
+            "0.12, 0.306", \
+            "0.159, 0.339" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.086, 0.159", \
-            "0.229, 0.27" \
+            "0.102, 0.181", \
+            "0.26, 0.305" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.043, -0.098", \
-            "-0.058, -0.116" \
+            "-0.048, -0.103", \
+            "-0.067, -0.121" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000761;
+      capacitance : 0.000764;
       rise_capacitance : 0.00073;
-      fall_capacitance : 0.000761;
+      fall_capacitance : 0.000764;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.065, -0.125", \
-            "-0.11, -0.17" \
+            "-0.028, -0.114", \
+            "-0.015, -0.046" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.281", \
-            "0.134, 0.294" \
+            "0.117, 0.292", \
+            "0.155, 0.315" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.147", \
-            "0.239, 0.27" \
+            "0.105, 0.167", \
+            "0.264, 0.301" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.047, -0.089", \
-            "-0.069, -0.111" \
+            "-0.052, -0.096", \
+            "-0.078, -0.118" \
           );
         }
       }
@@ -359,7 +359,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("B_N") {
       direction : "input";
       capacitance : 0.000944;
-      rise_capacitance : 0.000872;
+      rise_capacitance : 0.000875;
       fall_capacitance : 0.000944;
       clock : "false";
       related_ground_pin : "VGND";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.066, -0.125", \
-            "-0.11, -0.17" \
+            "-0.028, -0.115", \
+            "-0.014, -0.047" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.1, 0.281", \
-            "0.134, 0.292" \
+            "0.118, 0.292", \
+            "0.153, 0.313" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.09, 0.147", \
-            "0.239, 0.27" \
+            "0.106, 0.167", \
+            "0.266, 0.301" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.047, -0.088", \
-            "-0.07, -0.112" \
+            "-0.052, -0.095", \
+            "-0.077, -0.119" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003477;
-      rise_capacitance : 0.003477;
-      fall_capacitance : 0.003429;
+      capacitance : 0.003592;
+      rise_capacitance : 0.003592;
+      fall_capacitance : 0.003556;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032376, 0.032003, 0.032203, 0.036422, 0.044753" \
+            "0.046861, 0.045331, 0.044229, 0.048332, 0.057533" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033678, 0.033258, 0.033025, 0.033334, 0.034734" \
+            "0.036974, 0.036586, 0.036327, 0.036563, 0.03786" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003039, -0.003039, -0.003039, -0.003039, -0.003036" \
+            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003044" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003393, 0.003274, 0.003216, 0.003192, 0.003178" \
+            "0.004151, 0.003854, 0.003599, 0.003482, 0.003427" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087432;
+      max_capacitance : 0.112687;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.029029, 0.033315, 0.044461, 0.076524, 0.167838", \
-            "0.028989, 0.033217, 0.044321, 0.07644, 0.167903", \
-            "0.029691, 0.033905, 0.045096, 0.077386, 0.169114", \
-            "0.033824, 0.038004, 0.04921, 0.081552, 0.173401", \
-            "0.041741, 0.045834, 0.05695, 0.089243, 0.181035" \
+            "0.04447, 0.049935, 0.064361, 0.106006, 0.224888", \
+            "0.044368, 0.049803, 0.064213, 0.105889, 0.224805", \
+            "0.045062, 0.050498, 0.06496, 0.106751, 0.225769", \
+            "0.049277, 0.054693, 0.069148, 0.110962, 0.229994", \
+            "0.057657, 0.062976, 0.077301, 0.118982, 0.237934" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "-0.001568, -0.00587, -0.017241, -0.049815, -0.141809", \
-            "-0.001557, -0.005859, -0.017233, -0.049809, -0.141806", \
-            "-0.001533, -0.005837, -0.017214, -0.049796, -0.141801", \
-            "-0.001502, -0.005807, -0.017188, -0.049775, -0.141786", \
-            "-0.001468, -0.005775, -0.017157, -0.049751, -0.141769" \
+            "0.007777, 0.002183, -0.01252, -0.054587, -0.173872", \
+            "0.00779, 0.002188, -0.012509, -0.054582, -0.173868", \
+            "0.007814, 0.00221, -0.012491, -0.05457, -0.173865", \
+            "0.00785, 0.002242, -0.012464, -0.05455, -0.173852", \
+            "0.00788, 0.002274, -0.012437, -0.054527, -0.173834" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.030993, 0.035373, 0.046908, 0.079552, 0.170882", \
-            "0.031687, 0.036053, 0.047577, 0.080265, 0.171748", \
-            "0.035459, 0.039738, 0.05118, 0.083872, 0.175669", \
-            "0.043819, 0.047959, 0.059205, 0.091768, 0.183774", \
-            "0.056336, 0.060349, 0.071369, 0.103694, 0.195624" \
+            "0.046499, 0.052107, 0.066899, 0.10906, 0.227922", \
+            "0.04707, 0.052668, 0.067452, 0.109639, 0.228563", \
+            "0.050665, 0.056193, 0.070905, 0.113109, 0.232188", \
+            "0.059706, 0.065071, 0.07953, 0.121523, 0.240697", \
+            "0.073391, 0.078571, 0.092702, 0.134271, 0.253274" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.03125, 0.035631, 0.047166, 0.07981, 0.171141", \
-            "0.031908, 0.036273, 0.0478, 0.080476, 0.171967", \
-            "0.035647, 0.039925, 0.051367, 0.084073, 0.175858", \
-            "0.043988, 0.048128, 0.059374, 0.091938, 0.183947", \
-            "0.056502, 0.060514, 0.071534, 0.10386, 0.195789" \
+            "0.04676, 0.052368, 0.067161, 0.109323, 0.228183", \
+            "0.0473, 0.052897, 0.067682, 0.109869, 0.228792", \
+            "0.050858, 0.056387, 0.0711, 0.113304, 0.232384", \
+            "0.059879, 0.065244, 0.079703, 0.121698, 0.240868", \
+            "0.073556, 0.078737, 0.092869, 0.134438, 0.253439" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.031281, 0.035661, 0.047197, 0.07984, 0.171175", \
-            "0.031728, 0.036095, 0.047624, 0.08031, 0.171791", \
-            "0.034378, 0.038679, 0.050148, 0.082861, 0.174638", \
-            "0.040864, 0.045043, 0.056349, 0.08897, 0.180991", \
-            "0.050917, 0.054974, 0.06608, 0.098512, 0.19051" \
+            "0.046779, 0.052387, 0.06718, 0.109347, 0.228218", \
+            "0.047154, 0.052754, 0.06754, 0.109727, 0.228653", \
+            "0.049694, 0.055241, 0.069978, 0.112187, 0.231254", \
+            "0.056591, 0.062006, 0.076548, 0.118629, 0.237826", \
+            "0.067507, 0.072759, 0.087021, 0.128774, 0.247897" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.031012, 0.035391, 0.046927, 0.079571, 0.170905", \
-            "0.031442, 0.03581, 0.047339, 0.080015, 0.171505", \
-            "0.034072, 0.038373, 0.049844, 0.082554, 0.174334", \
-            "0.040545, 0.044722, 0.056029, 0.088651, 0.180671", \
-            "0.050594, 0.05465, 0.065757, 0.09819, 0.190186" \
+            "0.046518, 0.052125, 0.066919, 0.109085, 0.227955", \
+            "0.046876, 0.052475, 0.067261, 0.109449, 0.228376", \
+            "0.049399, 0.054946, 0.069681, 0.111891, 0.230958", \
+            "0.056274, 0.061689, 0.076231, 0.11831, 0.237509", \
+            "0.067184, 0.072437, 0.086698, 0.12845, 0.247575" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.093278, 0.109051, 0.14401, 0.235483, 0.493825", \
-            "0.099489, 0.115113, 0.150001, 0.241577, 0.500078", \
-            "0.111133, 0.127212, 0.162635, 0.254642, 0.513391", \
-            "0.131468, 0.149143, 0.18603, 0.278562, 0.537469", \
-            "0.153767, 0.173142, 0.211374, 0.304565, 0.5634" \
+            "0.114381, 0.12475, 0.148982, 0.210165, 0.377849", \
+            "0.120529, 0.130876, 0.155105, 0.216339, 0.384093", \
+            "0.1337, 0.14414, 0.168561, 0.230013, 0.397893", \
+            "0.158026, 0.169198, 0.194611, 0.256704, 0.424735", \
+            "0.185439, 0.197452, 0.22398, 0.287089, 0.45543" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.017329, 0.028899, 0.059439, 0.146202, 0.391034", \
-            "0.026793, 0.039152, 0.069708, 0.156487, 0.401343", \
-            "0.037678, 0.058996, 0.096921, 0.183451, 0.428127", \
-            "0.040714, 0.075821, 0.136503, 0.244387, 0.488127", \
-            "0.025117, 0.077877, 0.166567, 0.319937, 0.589177" \
+            "0.033337, 0.046075, 0.079748, 0.1757, 0.445703", \
+            "0.043603, 0.056341, 0.090065, 0.186091, 0.456033", \
+            "0.065953, 0.082442, 0.117447, 0.213259, 0.483127", \
+            "0.087735, 0.114202, 0.167897, 0.274547, 0.543717", \
+            "0.096147, 0.134897, 0.212357, 0.361877, 0.645447" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.032246, 0.049068, 0.092405, 0.222463, 0.601191", \
-            "0.03236, 0.049188, 0.092476, 0.222516, 0.60098", \
-            "0.034137, 0.050901, 0.093105, 0.222309, 0.601024", \
-            "0.033579, 0.050195, 0.092402, 0.221932, 0.60109", \
-            "0.038252, 0.053781, 0.093702, 0.220564, 0.599736" \
+            "0.043421, 0.054085, 0.081304, 0.161857, 0.403977", \
+            "0.043532, 0.054204, 0.081369, 0.161872, 0.40409", \
+            "0.044839, 0.055167, 0.081853, 0.162084, 0.404071", \
+            "0.046392, 0.056712, 0.082981, 0.162538, 0.404284", \
+            "0.052048, 0.061544, 0.086134, 0.163276, 0.403759" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.014436, 0.029605, 0.070414, 0.187585, 0.517465", \
-            "0.018642, 0.03112, 0.070465, 0.187775, 0.517554", \
-            "0.032041, 0.047479, 0.079178, 0.187852, 0.517528", \
-            "0.055296, 0.07791, 0.118941, 0.209436, 0.51734", \
-            "0.08708, 0.11875, 0.17411, 0.27934, 0.54192" \
+            "0.037343, 0.053958, 0.098185, 0.225319, 0.5854", \
+            "0.03808, 0.054091, 0.098315, 0.225389, 0.585433", \
+            "0.053728, 0.06593, 0.102512, 0.225375, 0.585416", \
+            "0.086686, 0.103472, 0.139996, 0.239797, 0.58533", \
+            "0.13083, 0.15321, 0.20091, 0.30374, 0.60115" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.080485, 0.096507, 0.132404, 0.225271, 0.483723", \
-            "0.089867, 0.105862, 0.141746, 0.234661, 0.493232", \
-            "0.117885, 0.133712, 0.16945, 0.262387, 0.52131", \
-            "0.165526, 0.181661, 0.217552, 0.3105, 0.56964", \
-            "0.22343, 0.24009, 0.27608, 0.36847, 0.62776" \
+            "0.101607, 0.112143, 0.136798, 0.198538, 0.366218", \
+            "0.110698, 0.121249, 0.145902, 0.20768, 0.375441", \
+            "0.138889, 0.149374, 0.173978, 0.235819, 0.403771", \
+            "0.191693, 0.202361, 0.22719, 0.289183, 0.45715", \
+            "0.25574, 0.26682, 0.29201, 0.35392, 0.52198" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.032221, 0.048877, 0.092049, 0.222258, 0.601124", \
-            "0.032254, 0.048895, 0.092072, 0.22209, 0.601199", \
-            "0.03293, 0.049399, 0.092305, 0.22241, 0.601161", \
-            "0.036952, 0.052442, 0.094121, 0.222981, 0.60115", \
-            "0.04211, 0.05651, 0.09608, 0.22369, 0.60161" \
+            "0.043299, 0.053838, 0.080893, 0.161637, 0.403973", \
+            "0.043301, 0.05384, 0.08092, 0.161582, 0.404114", \
+            "0.043826, 0.054285, 0.081201, 0.161756, 0.404116", \
+            "0.048781, 0.058359, 0.083925, 0.162884, 0.404068", \
+            "0.05644, 0.06499, 0.08812, 0.16466, 0.40479" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.081119, 0.097136, 0.13303, 0.225896, 0.484351", \
-            "0.090433, 0.106415, 0.1423, 0.235213, 0.493834", \
-            "0.118407, 0.134221, 0.169961, 0.262892, 0.52182", \
-            "0.165972, 0.182116, 0.218035, 0.31103, 0.57013", \
-            "0.22386, 0.24052, 0.27653, 0.36895, 0.62833" \
+            "0.10224, 0.112783, 0.137435, 0.199174, 0.366858", \
+            "0.111278, 0.121817, 0.146471, 0.208246, 0.376023", \
+            "0.139396, 0.14988, 0.174491, 0.236327, 0.404282", \
+            "0.192154, 0.202827, 0.227673, 0.289698, 0.45767", \
+            "0.25617, 0.26725, 0.29246, 0.35438, 0.52251" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.032244, 0.048847, 0.092045, 0.22211, 0.601145", \
-            "0.032247, 0.048887, 0.092002, 0.222371, 0.601007", \
-            "0.032933, 0.049421, 0.092294, 0.222327, 0.601188", \
-            "0.036998, 0.052433, 0.094209, 0.222961, 0.60119", \
-            "0.04205, 0.05648, 0.09606, 0.22373, 0.60157" \
+            "0.043288, 0.053809, 0.08089, 0.161654, 0.404079", \
+            "0.043293, 0.053858, 0.080898, 0.161637, 0.404075", \
+            "0.043824, 0.05431, 0.081204, 0.161757, 0.404136", \
+            "0.048807, 0.058407, 0.083971, 0.162908, 0.404198", \
+            "0.05646, 0.065, 0.08811, 0.16471, 0.4049" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.085941, 0.101964, 0.137857, 0.23072, 0.489203", \
-            "0.093761, 0.109763, 0.145652, 0.238563, 0.49718", \
-            "0.115342, 0.131246, 0.167052, 0.260004, 0.51895", \
-            "0.152255, 0.168642, 0.204797, 0.297904, 0.55705", \
-            "0.19511, 0.21221, 0.24877, 0.34152, 0.60096" \
+            "0.107037, 0.117587, 0.142238, 0.203978, 0.371676", \
+            "0.114737, 0.125281, 0.149931, 0.211705, 0.379481", \
+            "0.136572, 0.147068, 0.171704, 0.233547, 0.401484", \
+            "0.177424, 0.18822, 0.213238, 0.275394, 0.44346", \
+            "0.22562, 0.2369, 0.26249, 0.32484, 0.49309" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.03223, 0.048871, 0.092008, 0.222345, 0.601006", \
-            "0.032198, 0.04888, 0.092072, 0.222113, 0.601077", \
-            "0.033023, 0.04943, 0.092267, 0.222214, 0.60106", \
-            "0.036801, 0.052552, 0.094098, 0.222939, 0.6012", \
-            "0.04197, 0.0568, 0.09646, 0.22366, 0.60143" \
+            "0.043276, 0.053832, 0.080897, 0.161646, 0.404059", \
+            "0.043308, 0.053832, 0.080893, 0.161598, 0.404023", \
+            "0.04382, 0.054265, 0.081148, 0.161729, 0.404098", \
+            "0.048245, 0.058092, 0.083783, 0.162809, 0.404066", \
+            "0.05511, 0.06413, 0.08801, 0.16465, 0.40484" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.086275, 0.102296, 0.138187, 0.231054, 0.489489", \
-            "0.094075, 0.110075, 0.145963, 0.238876, 0.497504", \
-            "0.115624, 0.13153, 0.167333, 0.260295, 0.51923", \
-            "0.152472, 0.168868, 0.205037, 0.298163, 0.55736", \
-            "0.1953, 0.2124, 0.24897, 0.34175, 0.60124" \
+            "0.107405, 0.11794, 0.142586, 0.204322, 0.37202", \
+            "0.115065, 0.125604, 0.150257, 0.212036, 0.379799", \
+            "0.13686, 0.14737, 0.172004, 0.233843, 0.401776", \
+            "0.177658, 0.188455, 0.21348, 0.275665, 0.44373", \
+            "0.22582, 0.23711, 0.2627, 0.32507, 0.49333" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000874, 0.0035, 0.0105, 0.0306, 0.0874" \
+            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
           );
           values ( \
-            "0.032221, 0.048877, 0.092033, 0.222123, 0.601178", \
-            "0.032213, 0.048885, 0.092049, 0.222349, 0.601025", \
-            "0.033021, 0.049428, 0.092266, 0.222257, 0.601017", \
-            "0.036867, 0.052571, 0.094137, 0.222896, 0.601168", \
-            "0.04193, 0.05679, 0.09647, 0.22363, 0.60144" \
+            "0.043287, 0.0538, 0.080876, 0.161641, 0.404094", \
+            "0.043311, 0.053831, 0.080894, 0.161651, 0.404086", \
+            "0.043805, 0.054244, 0.081141, 0.161731, 0.404051", \
+            "0.048275, 0.05811, 0.083813, 0.162828, 0.40421", \
+            "0.05512, 0.06415, 0.08798, 0.16473, 0.40475" \
           );
         }
       }

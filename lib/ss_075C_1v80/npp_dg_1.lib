@@ -67,7 +67,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 18.768;
+    area : 22.5216;
     cell_leakage_power : 1.07307;
     leakage_power () {
       value : 1.20954;
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.000682;
-      fall_capacitance : 0.000783;
+      capacitance : 0.000782;
+      rise_capacitance : 0.00069;
+      fall_capacitance : 0.000782;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.172", \
-            "-0.166, -0.256" \
+            "-0.029, -0.062", \
+            "-0.048, -0.071" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.317", \
-            "0.188, 0.371" \
+            "0.141, 0.325", \
+            "0.208, 0.382" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.193", \
-            "0.284, 0.342" \
+            "0.128, 0.22", \
+            "0.298, 0.37" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.134", \
-            "-0.114, -0.181" \
+            "-0.069, -0.148", \
+            "-0.127, -0.194" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000911;
-      rise_capacitance : 0.000823;
-      fall_capacitance : 0.000911;
+      capacitance : 0.000912;
+      rise_capacitance : 0.000817;
+      fall_capacitance : 0.000912;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.082, -0.172", \
-            "-0.166, -0.254" \
+            "-0.029, -0.063", \
+            "-0.047, -0.072" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.317", \
-            "0.188, 0.371" \
+            "0.142, 0.325", \
+            "0.208, 0.382" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.193", \
-            "0.284, 0.342" \
+            "0.127, 0.22", \
+            "0.298, 0.37" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.134", \
-            "-0.115, -0.181" \
+            "-0.07, -0.148", \
+            "-0.127, -0.194" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003618;
-      rise_capacitance : 0.003618;
-      fall_capacitance : 0.003553;
+      capacitance : 0.003617;
+      rise_capacitance : 0.003617;
+      fall_capacitance : 0.003569;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040047, 0.03965, 0.039832, 0.043397, 0.049952" \
+            "0.044048, 0.043321, 0.043109, 0.046987, 0.054528" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032898, 0.032554, 0.032226, 0.032119, 0.032433" \
+            "0.034602, 0.034262, 0.033933, 0.033816, 0.034069" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00297, -0.00297, -0.00297, -0.002969, -0.002968" \
+            "-0.002968, -0.00297, -0.00297, -0.002966, -0.002968" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00346, 0.003306, 0.003209, 0.003168, 0.003147" \
+            "0.004165, 0.003946, 0.00365, 0.003475, 0.003398" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.08373;
+      max_capacitance : 0.077859;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.036689, 0.040798, 0.051394, 0.082231, 0.16993", \
-            "0.036588, 0.040665, 0.051245, 0.082108, 0.169837", \
-            "0.03707, 0.041104, 0.051715, 0.082678, 0.170475", \
-            "0.039955, 0.043986, 0.054662, 0.085715, 0.173546", \
-            "0.045815, 0.049764, 0.060361, 0.091372, 0.179157" \
+            "0.046698, 0.050447, 0.060414, 0.089246, 0.170922", \
+            "0.046581, 0.050316, 0.060281, 0.089128, 0.17082", \
+            "0.047042, 0.050779, 0.060774, 0.089685, 0.171439", \
+            "0.049929, 0.053687, 0.063731, 0.092705, 0.174501", \
+            "0.055698, 0.059428, 0.069436, 0.098379, 0.18014" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "-0.000213, -0.004414, -0.015286, -0.046622, -0.134805", \
-            "-0.000208, -0.004412, -0.015284, -0.046621, -0.134803", \
-            "-0.000207, -0.004412, -0.015283, -0.046619, -0.1348", \
-            "-0.000208, -0.004412, -0.015281, -0.046618, -0.134798", \
-            "-0.000212, -0.004409, -0.01528, -0.046617, -0.134794" \
+            "0.010024, 0.006174, -0.004028, -0.033261, -0.11537", \
+            "0.010041, 0.006187, -0.00402, -0.033251, -0.115359", \
+            "0.010051, 0.006191, -0.004015, -0.033243, -0.115342", \
+            "0.010053, 0.006195, -0.004013, -0.033241, -0.11533", \
+            "0.010053, 0.006196, -0.004011, -0.033239, -0.115324" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.038551, 0.042784, 0.053824, 0.085306, 0.172989", \
-            "0.038811, 0.043031, 0.054057, 0.085558, 0.173307", \
-            "0.040806, 0.044969, 0.055941, 0.087476, 0.175386", \
-            "0.046608, 0.050636, 0.061424, 0.09285, 0.18094", \
-            "0.055315, 0.059201, 0.069753, 0.100923, 0.189005" \
+            "0.048867, 0.052759, 0.063055, 0.092341, 0.173997", \
+            "0.049115, 0.052996, 0.063284, 0.092589, 0.174295", \
+            "0.050958, 0.05482, 0.06509, 0.094446, 0.176313", \
+            "0.056554, 0.06035, 0.070523, 0.099825, 0.181871", \
+            "0.065093, 0.068805, 0.078823, 0.107936, 0.18998" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.038429, 0.042662, 0.053702, 0.085183, 0.172866", \
-            "0.038683, 0.042904, 0.05393, 0.085432, 0.173176", \
-            "0.040671, 0.044835, 0.055808, 0.087341, 0.17526", \
-            "0.046469, 0.050497, 0.061287, 0.092711, 0.180801", \
-            "0.055175, 0.05906, 0.069612, 0.100782, 0.188866" \
+            "0.048745, 0.052638, 0.062935, 0.092221, 0.173869", \
+            "0.048988, 0.052869, 0.063156, 0.092463, 0.174169", \
+            "0.050825, 0.054687, 0.064958, 0.094315, 0.176176", \
+            "0.056416, 0.060212, 0.070385, 0.099687, 0.181732", \
+            "0.064951, 0.068663, 0.078683, 0.107794, 0.189843" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.106554, 0.117897, 0.141099, 0.195684, 0.336666", \
-            "0.115385, 0.126701, 0.149903, 0.204559, 0.345597", \
-            "0.136833, 0.148278, 0.17171, 0.226629, 0.367788", \
-            "0.178877, 0.192071, 0.21739, 0.273534, 0.414919", \
-            "0.231454, 0.247005, 0.274986, 0.333438, 0.47572" \
+            "0.135911, 0.143832, 0.163229, 0.212832, 0.344004", \
+            "0.144713, 0.152643, 0.172063, 0.221714, 0.352939", \
+            "0.166433, 0.174407, 0.193946, 0.243764, 0.375095", \
+            "0.212063, 0.220521, 0.240784, 0.291271, 0.422758", \
+            "0.270014, 0.279205, 0.300771, 0.352788, 0.48504" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.024726, 0.037866, 0.072476, 0.172469, 0.451483", \
-            "0.035769, 0.048893, 0.083643, 0.183739, 0.462743", \
-            "0.055399, 0.07532, 0.113211, 0.213296, 0.492297", \
-            "0.072842, 0.10602, 0.166391, 0.279417, 0.557997", \
-            "0.076277, 0.126107, 0.215537, 0.375537, 0.667567" \
+            "0.051104, 0.063318, 0.095899, 0.18921, 0.449073", \
+            "0.06214, 0.074391, 0.107033, 0.20043, 0.460333", \
+            "0.091263, 0.103985, 0.13661, 0.229998, 0.489867", \
+            "0.132062, 0.152543, 0.197717, 0.296007, 0.555577", \
+            "0.165117, 0.195197, 0.260817, 0.396397, 0.665037" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030329, 0.040601, 0.065024, 0.133206, 0.336015", \
-            "0.030386, 0.040698, 0.065059, 0.133173, 0.336013", \
-            "0.03143, 0.041621, 0.065539, 0.13333, 0.336025", \
-            "0.033439, 0.043928, 0.067408, 0.134213, 0.336191", \
-            "0.038714, 0.049017, 0.071319, 0.135708, 0.336123" \
+            "0.053632, 0.062146, 0.084151, 0.147723, 0.335865", \
+            "0.053699, 0.062232, 0.084214, 0.147794, 0.33578", \
+            "0.054341, 0.062697, 0.084534, 0.14785, 0.335746", \
+            "0.056619, 0.064864, 0.086252, 0.148698, 0.336027", \
+            "0.061441, 0.069197, 0.089482, 0.150259, 0.336119" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.02098, 0.038079, 0.083618, 0.215988, 0.587949", \
-            "0.022327, 0.03826, 0.083743, 0.21615, 0.587727", \
-            "0.035635, 0.051434, 0.088089, 0.21644, 0.587946", \
-            "0.059545, 0.081771, 0.123933, 0.22865, 0.58794", \
-            "0.0927, 0.12345, 0.17898, 0.28856, 0.59933" \
+            "0.060197, 0.076196, 0.118977, 0.242393, 0.588193", \
+            "0.060344, 0.076391, 0.119205, 0.242554, 0.588424", \
+            "0.069498, 0.082515, 0.120898, 0.242658, 0.588344", \
+            "0.106262, 0.119863, 0.151742, 0.25236, 0.58835", \
+            "0.15675, 0.1742, 0.21434, 0.3087, 0.60002" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.09685, 0.108439, 0.132286, 0.187651, 0.328588", \
-            "0.107075, 0.118656, 0.142512, 0.197917, 0.33895", \
-            "0.137977, 0.149479, 0.173303, 0.228813, 0.370094", \
-            "0.200245, 0.212521, 0.237142, 0.293212, 0.43477", \
-            "0.27707, 0.29088, 0.3171, 0.37433, 0.5167" \
+            "0.126715, 0.13485, 0.154682, 0.204775, 0.335889", \
+            "0.136905, 0.145036, 0.164877, 0.215019, 0.346198", \
+            "0.167562, 0.175682, 0.195532, 0.245791, 0.377223", \
+            "0.232248, 0.240539, 0.260675, 0.31114, 0.44282", \
+            "0.31357, 0.32228, 0.34308, 0.39431, 0.52664" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030243, 0.040358, 0.064407, 0.132699, 0.335917", \
-            "0.03026, 0.040366, 0.064445, 0.132701, 0.335796", \
-            "0.030522, 0.040645, 0.064597, 0.132709, 0.335949", \
-            "0.035835, 0.045284, 0.06768, 0.133983, 0.335937", \
-            "0.04416, 0.05299, 0.07341, 0.13691, 0.33685" \
+            "0.053227, 0.061645, 0.083556, 0.147329, 0.335781", \
+            "0.053249, 0.061661, 0.083563, 0.147288, 0.335781", \
+            "0.053461, 0.061845, 0.083686, 0.14732, 0.335771", \
+            "0.057266, 0.065161, 0.086035, 0.148275, 0.335908", \
+            "0.06469, 0.07183, 0.09113, 0.15136, 0.33703" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.096938, 0.108524, 0.132376, 0.187739, 0.328679", \
-            "0.107182, 0.118743, 0.142599, 0.198001, 0.339017", \
-            "0.138056, 0.149555, 0.173375, 0.22888, 0.370157", \
-            "0.200315, 0.212591, 0.237207, 0.29328, 0.43485", \
-            "0.27714, 0.29094, 0.31716, 0.3744, 0.51676" \
+            "0.126806, 0.134944, 0.154771, 0.204867, 0.335972", \
+            "0.136986, 0.145122, 0.164961, 0.215102, 0.346279", \
+            "0.167629, 0.175756, 0.195605, 0.245862, 0.377283", \
+            "0.232306, 0.240609, 0.260745, 0.31121, 0.44287", \
+            "0.31364, 0.32235, 0.34314, 0.39437, 0.5267" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000837, 0.00335, 0.01, 0.0293, 0.0837" \
+            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030232, 0.04037, 0.064401, 0.132697, 0.335887", \
-            "0.030275, 0.040363, 0.064439, 0.132654, 0.335944", \
-            "0.030518, 0.040575, 0.064603, 0.132685, 0.335843", \
-            "0.035833, 0.04517, 0.067645, 0.133964, 0.335857", \
-            "0.04414, 0.05299, 0.07346, 0.1369, 0.33678" \
+            "0.053199, 0.061647, 0.083513, 0.147288, 0.335708", \
+            "0.05322, 0.061637, 0.08356, 0.147277, 0.335798", \
+            "0.053429, 0.061828, 0.083683, 0.147289, 0.335752", \
+            "0.057244, 0.065172, 0.086011, 0.148326, 0.335888", \
+            "0.06467, 0.07182, 0.0911, 0.15135, 0.33703" \
           );
         }
       }

@@ -67,134 +67,134 @@ library ("npp_dor4_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.70815;
+    area : 26.2752;
+    cell_leakage_power : 0.745387;
     leakage_power () {
-      value : 1.21724;
+      value : 1.21715;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 2.45331;
+      value : 3.64784;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23916;
+      value : 1.23907;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000801;
+      capacitance : 0.0008;
       rise_capacitance : 0.000693;
-      fall_capacitance : 0.000801;
+      fall_capacitance : 0.0008;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.084, -0.176", \
-            "-0.068, -0.252" \
+            "-0.037, -0.11", \
+            "-0.063, -0.119" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.129, 0.318", \
-            "0.194, 0.373" \
+            "0.148, 0.332", \
+            "0.216, 0.392" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.198", \
-            "0.284, 0.341" \
+            "0.128, 0.22", \
+            "0.301, 0.37" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.139", \
-            "-0.113, -0.182" \
+            "-0.067, -0.146", \
+            "-0.123, -0.19" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000913;
+      capacitance : 0.000912;
       rise_capacitance : 0.000811;
-      fall_capacitance : 0.000913;
+      fall_capacitance : 0.000912;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.085, -0.176", \
-            "-0.068, -0.252" \
+            "-0.037, -0.109", \
+            "-0.062, -0.118" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.318", \
-            "0.194, 0.373" \
+            "0.149, 0.332", \
+            "0.216, 0.392" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.198", \
-            "0.284, 0.341" \
+            "0.129, 0.22", \
+            "0.301, 0.37" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.139", \
-            "-0.113, -0.182" \
+            "-0.068, -0.146", \
+            "-0.123, -0.19" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.084, -0.176", \
-            "-0.068, -0.252" \
+            "-0.037, -0.108", \
+            "-0.061, -0.119" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.129, 0.318", \
-            "0.194, 0.373" \
+            "0.148, 0.332", \
+            "0.216, 0.392" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.112, 0.198", \
-            "0.284, 0.343" \
+            "0.128, 0.22", \
+            "0.301, 0.37" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.139", \
-            "-0.113, -0.182" \
+            "-0.067, -0.146", \
+            "-0.123, -0.19" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000931;
+      capacitance : 0.00093;
       rise_capacitance : 0.000829;
-      fall_capacitance : 0.000931;
+      fall_capacitance : 0.00093;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.085, -0.176", \
-            "-0.068, -0.252" \
+            "-0.037, -0.107", \
+            "-0.062, -0.118" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.318", \
-            "0.194, 0.373" \
+            "0.149, 0.332", \
+            "0.216, 0.392" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.198", \
-            "0.284, 0.343" \
+            "0.129, 0.22", \
+            "0.301, 0.37" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.139", \
-            "-0.113, -0.182" \
+            "-0.068, -0.146", \
+            "-0.123, -0.19" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003398;
-      rise_capacitance : 0.003398;
-      fall_capacitance : 0.003343;
+      capacitance : 0.003509;
+      rise_capacitance : 0.003509;
+      fall_capacitance : 0.003467;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.031606, 0.031242, 0.031312, 0.034463, 0.040465" \
+            "0.043256, 0.04275, 0.042403, 0.045752, 0.052675" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.035591, 0.035231, 0.034891, 0.034785, 0.035053" \
+            "0.038792, 0.038465, 0.038134, 0.038007, 0.038208" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002986, -0.002988, -0.002987, -0.002986, -0.002988" \
+            "-0.002993, -0.002994, -0.002994, -0.00299, -0.002993" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003362, 0.003259, 0.003183, 0.00315, 0.003133" \
+            "0.004076, 0.003889, 0.003627, 0.003467, 0.003395" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058755;
+      max_capacitance : 0.066529;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.028915, 0.031766, 0.03919, 0.060639, 0.121303", \
-            "0.028782, 0.031616, 0.03904, 0.060563, 0.121497", \
-            "0.029194, 0.03201, 0.039472, 0.061122, 0.122512", \
-            "0.031785, 0.034625, 0.042168, 0.063933, 0.125573", \
-            "0.037018, 0.039822, 0.047346, 0.069118, 0.130776" \
+            "0.043662, 0.046886, 0.055416, 0.080005, 0.149708", \
+            "0.043551, 0.046759, 0.05528, 0.079882, 0.149609", \
+            "0.04396, 0.047161, 0.055698, 0.080343, 0.150126", \
+            "0.046645, 0.049868, 0.058448, 0.083162, 0.152991", \
+            "0.052196, 0.055388, 0.063939, 0.088629, 0.158422" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "-0.000863, -0.00376, -0.011416, -0.033415, -0.095354", \
-            "-0.000859, -0.00376, -0.011412, -0.033408, -0.095345", \
-            "-0.000861, -0.003758, -0.01141, -0.033405, -0.095329", \
-            "-0.000857, -0.003757, -0.011411, -0.033402, -0.095316", \
-            "-0.000861, -0.003762, -0.011413, -0.033402, -0.095317" \
+            "0.009047, 0.00573, -0.003012, -0.027978, -0.098127", \
+            "0.009067, 0.005747, -0.002995, -0.027955, -0.098101", \
+            "0.009077, 0.005755, -0.002985, -0.027937, -0.09806", \
+            "0.009081, 0.005759, -0.002984, -0.027933, -0.098032", \
+            "0.009082, 0.00576, -0.002981, -0.027929, -0.098027" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.030798, 0.033764, 0.041549, 0.063506, 0.12417", \
-            "0.031054, 0.034014, 0.041793, 0.063844, 0.124766", \
-            "0.033024, 0.03595, 0.043705, 0.065823, 0.127262", \
-            "0.038327, 0.041185, 0.048845, 0.070927, 0.132764", \
-            "0.04624, 0.04902, 0.056558, 0.078516, 0.140432" \
+            "0.04575, 0.049091, 0.0579, 0.082905, 0.152621", \
+            "0.045983, 0.049311, 0.058111, 0.083132, 0.152894", \
+            "0.04775, 0.051062, 0.059845, 0.084908, 0.154811", \
+            "0.053318, 0.056571, 0.065262, 0.090271, 0.160331", \
+            "0.061807, 0.06498, 0.073525, 0.098353, 0.168403" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.030672, 0.033638, 0.041424, 0.06338, 0.124044", \
-            "0.030926, 0.033886, 0.041666, 0.063695, 0.124638", \
-            "0.032895, 0.035821, 0.043576, 0.065694, 0.127133", \
-            "0.038196, 0.041054, 0.048715, 0.070797, 0.132635", \
-            "0.046107, 0.048889, 0.056428, 0.078386, 0.1403" \
+            "0.045624, 0.048966, 0.057775, 0.08278, 0.152495", \
+            "0.045856, 0.049185, 0.057982, 0.083006, 0.152768", \
+            "0.047621, 0.050932, 0.059716, 0.084777, 0.154681", \
+            "0.053189, 0.05644, 0.06513, 0.090141, 0.160202", \
+            "0.061676, 0.064848, 0.073395, 0.098221, 0.168274" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.030803, 0.03377, 0.041555, 0.06351, 0.124174", \
-            "0.031047, 0.034006, 0.041786, 0.063816, 0.124757", \
-            "0.033002, 0.035928, 0.043682, 0.0658, 0.127239", \
-            "0.038295, 0.041153, 0.048813, 0.070896, 0.132732", \
-            "0.046204, 0.048986, 0.056523, 0.078483, 0.140397" \
+            "0.045757, 0.049099, 0.057908, 0.082912, 0.152628", \
+            "0.045978, 0.049307, 0.058107, 0.083129, 0.152889", \
+            "0.047731, 0.051041, 0.059825, 0.084888, 0.154791", \
+            "0.053288, 0.056539, 0.065231, 0.090241, 0.160301", \
+            "0.061772, 0.064945, 0.073492, 0.098317, 0.168373" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.030677, 0.033644, 0.041429, 0.063385, 0.124048", \
-            "0.030926, 0.033887, 0.041666, 0.063716, 0.124638", \
-            "0.032886, 0.035814, 0.043568, 0.065686, 0.127124", \
-            "0.038184, 0.041042, 0.048701, 0.070785, 0.132622", \
-            "0.046094, 0.048876, 0.056414, 0.078373, 0.140288" \
+            "0.045631, 0.048972, 0.057782, 0.082786, 0.1525", \
+            "0.045857, 0.049186, 0.057984, 0.083007, 0.152768", \
+            "0.047616, 0.050926, 0.059711, 0.084772, 0.154674", \
+            "0.053176, 0.056428, 0.065119, 0.090128, 0.160189", \
+            "0.061663, 0.064834, 0.073381, 0.098208, 0.168258" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.114993, 0.127783, 0.156362, 0.228157, 0.424927", \
-            "0.124384, 0.137128, 0.165728, 0.23763, 0.434474", \
-            "0.145882, 0.158725, 0.187611, 0.259853, 0.456881", \
-            "0.187546, 0.201887, 0.232415, 0.305625, 0.502851", \
-            "0.239409, 0.255662, 0.28848, 0.363539, 0.56124" \
+            "0.139059, 0.146373, 0.164032, 0.208174, 0.321165", \
+            "0.148475, 0.155801, 0.173472, 0.217657, 0.330685", \
+            "0.170654, 0.178009, 0.195768, 0.240091, 0.353217", \
+            "0.216725, 0.224576, 0.243099, 0.288196, 0.401552", \
+            "0.275312, 0.283995, 0.304005, 0.351023, 0.4655" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.025576, 0.038473, 0.072794, 0.170681, 0.444963", \
-            "0.036582, 0.049476, 0.08383, 0.181876, 0.456143", \
-            "0.056562, 0.075898, 0.113315, 0.211282, 0.485577", \
-            "0.07449, 0.106546, 0.166086, 0.277107, 0.550967", \
-            "0.078557, 0.126817, 0.214517, 0.372077, 0.660087" \
+            "0.050975, 0.063192, 0.0957, 0.18882, 0.448363", \
+            "0.061934, 0.074179, 0.106756, 0.199954, 0.459523", \
+            "0.090881, 0.103648, 0.13617, 0.229328, 0.488927", \
+            "0.131125, 0.151675, 0.196897, 0.295117, 0.554417", \
+            "0.163397, 0.193597, 0.259267, 0.394947, 0.663587" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.036204, 0.049867, 0.083741, 0.181917, 0.471262", \
-            "0.036299, 0.049938, 0.083821, 0.182131, 0.471281", \
-            "0.037387, 0.050725, 0.084244, 0.182211, 0.471411", \
-            "0.038445, 0.051962, 0.085334, 0.182592, 0.471429", \
-            "0.042139, 0.055417, 0.087191, 0.182253, 0.470596" \
+            "0.049501, 0.057041, 0.076153, 0.129938, 0.288335", \
+            "0.049539, 0.057066, 0.076145, 0.129932, 0.288364", \
+            "0.05007, 0.057487, 0.076468, 0.130017, 0.288262", \
+            "0.052636, 0.059921, 0.07847, 0.131128, 0.288588", \
+            "0.058013, 0.064929, 0.082565, 0.13362, 0.28933" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.022962, 0.039984, 0.085595, 0.217083, 0.587142", \
-            "0.024359, 0.040204, 0.085768, 0.21752, 0.587104", \
-            "0.038407, 0.053623, 0.090343, 0.21759, 0.587201", \
-            "0.063613, 0.084807, 0.126527, 0.230931, 0.58694", \
-            "0.09887, 0.12764, 0.18191, 0.29175, 0.59992" \
+            "0.060091, 0.076117, 0.11886, 0.242041, 0.58788", \
+            "0.060219, 0.076288, 0.119013, 0.242117, 0.587928", \
+            "0.069289, 0.082376, 0.120784, 0.24239, 0.588008", \
+            "0.105653, 0.119461, 0.151623, 0.25208, 0.58786", \
+            "0.15575, 0.17331, 0.21398, 0.30841, 0.59947" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.101662, 0.114838, 0.14446, 0.217545, 0.414236", \
-            "0.111938, 0.125106, 0.154725, 0.227886, 0.424707", \
-            "0.14286, 0.155931, 0.185523, 0.258831, 0.45607", \
-            "0.2037, 0.217219, 0.247334, 0.32097, 0.51867", \
-            "0.27891, 0.29327, 0.32426, 0.39845, 0.59687" \
+            "0.125964, 0.13347, 0.151505, 0.19609, 0.309014", \
+            "0.136133, 0.143626, 0.161674, 0.206298, 0.319285", \
+            "0.166632, 0.174127, 0.192186, 0.236916, 0.350128", \
+            "0.231983, 0.239658, 0.258045, 0.30308, 0.41657", \
+            "0.31406, 0.32225, 0.34147, 0.38756, 0.50186" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.036127, 0.04951, 0.083151, 0.181518, 0.471219", \
-            "0.036164, 0.049536, 0.083166, 0.181491, 0.471309", \
-            "0.036372, 0.049736, 0.083259, 0.181476, 0.471219", \
-            "0.040326, 0.052997, 0.085454, 0.182412, 0.47133", \
-            "0.04645, 0.05821, 0.08893, 0.18408, 0.47199" \
+            "0.049123, 0.05653, 0.07554, 0.129393, 0.28821", \
+            "0.049155, 0.05657, 0.07555, 0.12942, 0.288221", \
+            "0.049326, 0.056719, 0.075679, 0.129418, 0.288115", \
+            "0.053271, 0.060196, 0.07818, 0.130628, 0.288293", \
+            "0.06125, 0.06762, 0.08408, 0.13424, 0.28997" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.101661, 0.114838, 0.144455, 0.217533, 0.41424", \
-            "0.111943, 0.125106, 0.154725, 0.227882, 0.424718", \
-            "0.142854, 0.155932, 0.185518, 0.258824, 0.45607", \
-            "0.203702, 0.21722, 0.247332, 0.32096, 0.51865", \
-            "0.27891, 0.29327, 0.32425, 0.39845, 0.59687" \
+            "0.125962, 0.133461, 0.1515, 0.196086, 0.30901", \
+            "0.136131, 0.14363, 0.161672, 0.206299, 0.319297", \
+            "0.166635, 0.174127, 0.192184, 0.236912, 0.350112", \
+            "0.231975, 0.23966, 0.258046, 0.30308, 0.41657", \
+            "0.31407, 0.32226, 0.34147, 0.38756, 0.50185" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.036154, 0.04947, 0.08315, 0.181494, 0.471379", \
-            "0.036079, 0.049516, 0.083163, 0.181676, 0.471262", \
-            "0.036324, 0.049731, 0.083305, 0.181489, 0.471222", \
-            "0.040261, 0.05299, 0.085433, 0.18234, 0.47123", \
-            "0.04648, 0.05821, 0.08898, 0.18408, 0.47212" \
+            "0.04912, 0.056556, 0.075511, 0.12942, 0.2882", \
+            "0.049137, 0.056572, 0.07553, 0.129357, 0.28813", \
+            "0.049329, 0.056716, 0.075675, 0.129451, 0.288209", \
+            "0.053243, 0.060198, 0.078171, 0.130596, 0.288298", \
+            "0.06125, 0.06762, 0.0841, 0.13427, 0.28991" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.101936, 0.115103, 0.144721, 0.2178, 0.414498", \
-            "0.112192, 0.125343, 0.154964, 0.22812, 0.424956", \
-            "0.143058, 0.15614, 0.18573, 0.259035, 0.45629", \
-            "0.203893, 0.217421, 0.247539, 0.32118, 0.51887", \
-            "0.2791, 0.29347, 0.32445, 0.39865, 0.5971" \
+            "0.12623, 0.133733, 0.151775, 0.196353, 0.309281", \
+            "0.136378, 0.143879, 0.16192, 0.206542, 0.319533", \
+            "0.166846, 0.174338, 0.192396, 0.237127, 0.35033", \
+            "0.232175, 0.239862, 0.25825, 0.30329, 0.41678", \
+            "0.31425, 0.32244, 0.34166, 0.38775, 0.50207" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.036127, 0.049466, 0.083149, 0.181515, 0.471222", \
-            "0.03614, 0.049523, 0.083113, 0.181523, 0.471253", \
-            "0.036391, 0.049726, 0.083245, 0.181472, 0.471366", \
-            "0.040303, 0.05294, 0.08544, 0.182453, 0.47129", \
-            "0.04636, 0.05827, 0.08899, 0.18411, 0.47211" \
+            "0.049116, 0.056532, 0.075534, 0.129423, 0.288214", \
+            "0.049153, 0.056544, 0.075543, 0.129415, 0.288252", \
+            "0.049323, 0.056721, 0.075667, 0.129408, 0.288207", \
+            "0.053251, 0.060208, 0.078187, 0.130592, 0.288329", \
+            "0.06126, 0.0676, 0.08412, 0.13429, 0.28994" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.101794, 0.114969, 0.144588, 0.217668, 0.41435", \
-            "0.112057, 0.125225, 0.154844, 0.228001, 0.424843", \
-            "0.142949, 0.156035, 0.185622, 0.258927, 0.45615", \
-            "0.203802, 0.217321, 0.247434, 0.32107, 0.51877", \
-            "0.279, 0.29337, 0.32435, 0.39855, 0.59699" \
+            "0.126097, 0.133599, 0.151638, 0.19622, 0.30914", \
+            "0.136251, 0.143752, 0.161797, 0.206423, 0.319419", \
+            "0.166745, 0.174233, 0.192289, 0.237015, 0.350221", \
+            "0.232085, 0.239758, 0.258147, 0.30318, 0.41667", \
+            "0.31416, 0.32235, 0.34156, 0.38765, 0.50196" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.03615, 0.049507, 0.083147, 0.181566, 0.471186", \
-            "0.036114, 0.049523, 0.083161, 0.181468, 0.471331", \
-            "0.036327, 0.049735, 0.0833, 0.181609, 0.47123", \
-            "0.040259, 0.052983, 0.085437, 0.182295, 0.47141", \
-            "0.0465, 0.05823, 0.08898, 0.18409, 0.47211" \
+            "0.049131, 0.056556, 0.075534, 0.129424, 0.288255", \
+            "0.049147, 0.056571, 0.075537, 0.129378, 0.288216", \
+            "0.049345, 0.056724, 0.075656, 0.129448, 0.288245", \
+            "0.053247, 0.060192, 0.078183, 0.130623, 0.288385", \
+            "0.06125, 0.06762, 0.08412, 0.13429, 0.28997" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.22506;
+    area : 26.2752;
+    cell_leakage_power : 1.52362;
     leakage_power () {
-      value : 1.23172;
+      value : 1.23163;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21606;
+      value : 1.21596;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 2.4251;
+      value : 3.61964;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21605;
+      value : 1.21596;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 2.42509;
+      value : 3.61964;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23172;
+      value : 1.23162;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00091;
-      rise_capacitance : 0.000836;
-      fall_capacitance : 0.00091;
+      capacitance : 0.000906;
+      rise_capacitance : 0.000843;
+      fall_capacitance : 0.000906;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.108, -0.22", \
-            "-0.185, -0.29" \
+            "-0.049, -0.201", \
+            "-0.077, -0.176" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.341", \
-            "0.216, 0.391" \
+            "0.19, 0.364", \
+            "0.245, 0.416" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.231", \
-            "0.274, 0.346" \
+            "0.153, 0.259", \
+            "0.303, 0.385" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.163", \
-            "-0.113, -0.197" \
+            "-0.079, -0.172", \
+            "-0.125, -0.207" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000885;
+      capacitance : 0.000882;
       rise_capacitance : 0.00078;
-      fall_capacitance : 0.000885;
+      fall_capacitance : 0.000882;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.107, -0.22", \
-            "-0.183, -0.29" \
+            "-0.049, -0.194", \
+            "-0.076, -0.173" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.341", \
-            "0.216, 0.391" \
+            "0.189, 0.362", \
+            "0.243, 0.416" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.231", \
-            "0.276, 0.346" \
+            "0.154, 0.259", \
+            "0.303, 0.385" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.163", \
-            "-0.113, -0.197" \
+            "-0.08, -0.172", \
+            "-0.125, -0.207" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.186", \
-            "-0.175, -0.256" \
+            "-0.042, -0.17", \
+            "-0.062, -0.125" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.157, 0.327", \
-            "0.21, 0.371" \
+            "0.184, 0.348", \
+            "0.239, 0.396" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.137, 0.217", \
-            "0.282, 0.344" \
+            "0.163, 0.245", \
+            "0.311, 0.379" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.078, -0.151", \
-            "-0.127, -0.195" \
+            "-0.087, -0.16", \
+            "-0.139, -0.205" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.186", \
-            "-0.173, -0.256" \
+            "-0.042, -0.175", \
+            "-0.061, -0.124" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.156, 0.325", \
-            "0.21, 0.371" \
+            "0.183, 0.346", \
+            "0.237, 0.394" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.217", \
-            "0.282, 0.344" \
+            "0.162, 0.245", \
+            "0.311, 0.379" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.151", \
-            "-0.127, -0.195" \
+            "-0.088, -0.162", \
+            "-0.139, -0.205" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003393;
-      rise_capacitance : 0.003393;
-      fall_capacitance : 0.003343;
+      capacitance : 0.003505;
+      rise_capacitance : 0.003505;
+      fall_capacitance : 0.003467;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034459, 0.03418, 0.034002, 0.035885, 0.041072" \
+            "0.04965, 0.048942, 0.047278, 0.048615, 0.054392" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034033, 0.033706, 0.033398, 0.033292, 0.03356" \
+            "0.037223, 0.036924, 0.036632, 0.036506, 0.036708" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002985, -0.002986, -0.002988, -0.002984, -0.002986" \
+            "-0.002992, -0.002992, -0.002992, -0.002989, -0.002997" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003374, 0.003262, 0.003183, 0.003147, 0.003131" \
+            "0.00409, 0.003892, 0.003628, 0.003464, 0.003392" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058766;
+      max_capacitance : 0.066513;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.030477, 0.033371, 0.040889, 0.062299, 0.122737", \
-            "0.030374, 0.033244, 0.040743, 0.062246, 0.122985", \
-            "0.030745, 0.03355, 0.040999, 0.062605, 0.12387", \
-            "0.03263, 0.035449, 0.042972, 0.064715, 0.126317", \
-            "0.037335, 0.040123, 0.047629, 0.069387, 0.131025" \
+            "0.045756, 0.049117, 0.057775, 0.082383, 0.152024", \
+            "0.04584, 0.049085, 0.057648, 0.082245, 0.151901", \
+            "0.046148, 0.049341, 0.057851, 0.082446, 0.152145", \
+            "0.048128, 0.051328, 0.059873, 0.08454, 0.154308", \
+            "0.053021, 0.056196, 0.064713, 0.089363, 0.159116" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "-0.000819, -0.003692, -0.011335, -0.033305, -0.095196", \
-            "-0.000782, -0.003677, -0.011321, -0.03329, -0.095184", \
-            "-0.000748, -0.003647, -0.011296, -0.033268, -0.095156", \
-            "-0.000708, -0.003605, -0.011255, -0.033236, -0.095123", \
-            "-0.000666, -0.003563, -0.011212, -0.033199, -0.095094" \
+            "0.009111, 0.005794, -0.00293, -0.02787, -0.097972", \
+            "0.009139, 0.005824, -0.002905, -0.02784, -0.09794", \
+            "0.00918, 0.005862, -0.002871, -0.027804, -0.09789", \
+            "0.009226, 0.005908, -0.002829, -0.027768, -0.097842", \
+            "0.009269, 0.005949, -0.002789, -0.027733, -0.097809" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.032409, 0.035347, 0.043111, 0.065046, 0.125627", \
-            "0.032714, 0.035639, 0.043394, 0.065437, 0.126297", \
-            "0.034663, 0.037563, 0.045289, 0.067395, 0.128811", \
-            "0.040822, 0.04365, 0.051267, 0.073312, 0.135144", \
-            "0.050313, 0.053062, 0.060544, 0.08243, 0.14431" \
+            "0.047839, 0.051229, 0.060069, 0.085092, 0.154844", \
+            "0.048217, 0.051534, 0.060312, 0.085335, 0.155134", \
+            "0.049924, 0.053208, 0.061951, 0.08699, 0.15691", \
+            "0.056186, 0.059406, 0.068046, 0.092994, 0.163043", \
+            "0.066421, 0.069553, 0.078019, 0.102733, 0.172708" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.032672, 0.03561, 0.043374, 0.065308, 0.125888", \
-            "0.032939, 0.035865, 0.043621, 0.065663, 0.126522", \
-            "0.034843, 0.037745, 0.045471, 0.06758, 0.128993", \
-            "0.040982, 0.043809, 0.051427, 0.073472, 0.135303", \
-            "0.050462, 0.053213, 0.060691, 0.08258, 0.144462" \
+            "0.048102, 0.051492, 0.060334, 0.085358, 0.155114", \
+            "0.04845, 0.051766, 0.060548, 0.08557, 0.15537", \
+            "0.050115, 0.053398, 0.062141, 0.087182, 0.157097", \
+            "0.05635, 0.059571, 0.068209, 0.09316, 0.163209", \
+            "0.066573, 0.069705, 0.078172, 0.102885, 0.172863" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.032736, 0.035675, 0.04344, 0.065367, 0.125932", \
-            "0.032915, 0.035841, 0.043596, 0.06564, 0.126484", \
-            "0.03418, 0.037086, 0.044818, 0.066925, 0.128334", \
-            "0.038507, 0.041356, 0.049007, 0.071081, 0.132914", \
-            "0.045822, 0.0486, 0.056133, 0.078088, 0.140003" \
+            "0.048115, 0.051524, 0.06038, 0.085415, 0.155184", \
+            "0.048421, 0.051742, 0.060525, 0.085555, 0.155361", \
+            "0.049568, 0.052854, 0.061605, 0.086644, 0.156557", \
+            "0.053955, 0.057193, 0.065862, 0.09085, 0.1609", \
+            "0.061706, 0.064872, 0.073406, 0.098221, 0.168267" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.03246, 0.035401, 0.043165, 0.065094, 0.125653", \
-            "0.032621, 0.035548, 0.043304, 0.065326, 0.126191", \
-            "0.033871, 0.036776, 0.044508, 0.066617, 0.128026", \
-            "0.038182, 0.04103, 0.04868, 0.070754, 0.132588", \
-            "0.045487, 0.048264, 0.055797, 0.077754, 0.139668" \
+            "0.047846, 0.051256, 0.060114, 0.085151, 0.154918", \
+            "0.048137, 0.051458, 0.060241, 0.085271, 0.15508", \
+            "0.049266, 0.052551, 0.061301, 0.086342, 0.156257", \
+            "0.053635, 0.056873, 0.065543, 0.09053, 0.160579", \
+            "0.061373, 0.064538, 0.073073, 0.09789, 0.167932" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.147444, 0.162089, 0.193634, 0.267941, 0.465024", \
-            "0.155994, 0.170612, 0.202133, 0.276512, 0.473671", \
-            "0.174, 0.188468, 0.219985, 0.294594, 0.491946", \
-            "0.207795, 0.223587, 0.25654, 0.332222, 0.529883", \
-            "0.254579, 0.272084, 0.307234, 0.384915, 0.58327" \
+            "0.180474, 0.188934, 0.208868, 0.256406, 0.371655", \
+            "0.189038, 0.197494, 0.217423, 0.265005, 0.380288", \
+            "0.206995, 0.215436, 0.235381, 0.283045, 0.398428", \
+            "0.244448, 0.253255, 0.273793, 0.322058, 0.4377", \
+            "0.29673, 0.306262, 0.328109, 0.378282, 0.49516" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.025561, 0.038461, 0.072746, 0.170721, 0.445073", \
-            "0.036588, 0.049493, 0.083866, 0.181966, 0.456313", \
-            "0.056588, 0.075944, 0.11338, 0.211391, 0.485717", \
-            "0.074533, 0.106672, 0.166242, 0.277177, 0.551077", \
-            "0.078637, 0.126987, 0.214687, 0.372067, 0.660167" \
+            "0.050937, 0.063165, 0.095734, 0.188941, 0.448543", \
+            "0.061931, 0.0742, 0.106819, 0.200098, 0.459693", \
+            "0.090908, 0.103691, 0.136245, 0.229528, 0.489127", \
+            "0.131173, 0.151742, 0.196987, 0.295237, 0.554557", \
+            "0.163457, 0.193677, 0.259397, 0.395107, 0.663707" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.042684, 0.056519, 0.090072, 0.185892, 0.472382", \
-            "0.042707, 0.056596, 0.0901, 0.185871, 0.472298", \
-            "0.043402, 0.057224, 0.090595, 0.186049, 0.47239", \
-            "0.044612, 0.058714, 0.091938, 0.186975, 0.472353", \
-            "0.04587, 0.06009, 0.09266, 0.186643, 0.471775" \
+            "0.05873, 0.066353, 0.085414, 0.137928, 0.292333", \
+            "0.058749, 0.066386, 0.085442, 0.137932, 0.292322", \
+            "0.059176, 0.066776, 0.085764, 0.138094, 0.292368", \
+            "0.06169, 0.069155, 0.087601, 0.139161, 0.292716", \
+            "0.064831, 0.072184, 0.090395, 0.141099, 0.293697" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.022893, 0.039944, 0.085598, 0.21746, 0.587206", \
-            "0.02434, 0.040163, 0.085801, 0.217675, 0.587314", \
-            "0.038371, 0.053589, 0.090355, 0.21769, 0.58714", \
-            "0.063608, 0.084763, 0.126433, 0.230648, 0.58723", \
-            "0.09881, 0.12754, 0.18173, 0.29152, 0.59993" \
+            "0.060061, 0.076091, 0.118964, 0.242192, 0.58803", \
+            "0.060267, 0.076345, 0.119198, 0.242358, 0.588098", \
+            "0.069297, 0.082385, 0.120838, 0.242487, 0.587918", \
+            "0.105687, 0.119453, 0.151563, 0.25212, 0.58782", \
+            "0.15573, 0.17325, 0.21379, 0.30829, 0.59954" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.125561, 0.140391, 0.172707, 0.248304, 0.445578", \
-            "0.13556, 0.150382, 0.182696, 0.258352, 0.455741", \
-            "0.166978, 0.181741, 0.213997, 0.28975, 0.48754", \
-            "0.239033, 0.253875, 0.286147, 0.36191, 0.56012", \
-            "0.33782, 0.35309, 0.38591, 0.46219, 0.66084" \
+            "0.158614, 0.167197, 0.18745, 0.235453, 0.350731", \
+            "0.168426, 0.177012, 0.197264, 0.245302, 0.360659", \
+            "0.198874, 0.207443, 0.227687, 0.275804, 0.391347", \
+            "0.273249, 0.281807, 0.30202, 0.35019, 0.46597", \
+            "0.37926, 0.38813, 0.40888, 0.45773, 0.57406" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.042663, 0.056346, 0.089557, 0.185337, 0.472292", \
-            "0.042588, 0.056299, 0.08956, 0.185465, 0.472279", \
-            "0.042677, 0.056476, 0.089652, 0.18532, 0.472161", \
-            "0.04503, 0.058368, 0.090867, 0.185769, 0.4722", \
-            "0.04978, 0.06256, 0.09395, 0.18775, 0.47288" \
+            "0.058484, 0.066001, 0.084812, 0.137309, 0.292253", \
+            "0.058498, 0.066012, 0.084824, 0.13729, 0.292162", \
+            "0.058603, 0.066101, 0.084953, 0.137341, 0.292077", \
+            "0.060556, 0.067827, 0.086182, 0.137942, 0.29231", \
+            "0.06748, 0.07415, 0.09129, 0.1412, 0.29345" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.126629, 0.141456, 0.173766, 0.249368, 0.446653", \
-            "0.13651, 0.151322, 0.183635, 0.259293, 0.456698", \
-            "0.167788, 0.182534, 0.214786, 0.290552, 0.48834", \
-            "0.239771, 0.254626, 0.286915, 0.36269, 0.56089", \
-            "0.33848, 0.35376, 0.3866, 0.46293, 0.66163" \
+            "0.159696, 0.168272, 0.188523, 0.236525, 0.351809", \
+            "0.169405, 0.17798, 0.198232, 0.246273, 0.361624", \
+            "0.199694, 0.208263, 0.228513, 0.276627, 0.392161", \
+            "0.274006, 0.282561, 0.30278, 0.35095, 0.46675", \
+            "0.37995, 0.38882, 0.40958, 0.45846, 0.57484" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.042624, 0.056347, 0.089494, 0.185377, 0.472262", \
-            "0.042647, 0.056292, 0.089557, 0.185434, 0.472193", \
-            "0.042716, 0.056466, 0.08962, 0.185425, 0.472305", \
-            "0.04498, 0.058362, 0.090902, 0.185844, 0.47213", \
-            "0.04986, 0.06248, 0.09398, 0.18783, 0.4728" \
+            "0.058457, 0.065976, 0.084837, 0.137287, 0.29216", \
+            "0.058483, 0.066006, 0.084798, 0.137304, 0.292106", \
+            "0.058563, 0.066087, 0.084929, 0.137326, 0.292239", \
+            "0.060599, 0.067836, 0.086197, 0.137949, 0.29227", \
+            "0.0675, 0.07413, 0.09133, 0.14127, 0.29361" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.135555, 0.150377, 0.182676, 0.258276, 0.455552", \
-            "0.144511, 0.159332, 0.191638, 0.267298, 0.464749", \
-            "0.169084, 0.183861, 0.216133, 0.291883, 0.48965", \
-            "0.224432, 0.239458, 0.272038, 0.34796, 0.54618", \
-            "0.3013, 0.31699, 0.35043, 0.42718, 0.62604" \
+            "0.168531, 0.177118, 0.197359, 0.245362, 0.360648", \
+            "0.177423, 0.186011, 0.20626, 0.2543, 0.369652", \
+            "0.201536, 0.210119, 0.230371, 0.278479, 0.393999", \
+            "0.258789, 0.267441, 0.287776, 0.33604, 0.45184", \
+            "0.34103, 0.35008, 0.37119, 0.42052, 0.53717" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.042662, 0.056327, 0.089536, 0.185359, 0.472214", \
-            "0.042576, 0.056279, 0.089564, 0.185371, 0.472284", \
-            "0.042755, 0.056477, 0.089642, 0.1853, 0.472302", \
-            "0.045318, 0.058748, 0.091127, 0.185907, 0.47234", \
-            "0.05004, 0.06301, 0.09463, 0.18808, 0.47281" \
+            "0.058477, 0.065975, 0.08481, 0.13729, 0.292215", \
+            "0.058492, 0.066004, 0.084847, 0.137276, 0.292219", \
+            "0.058588, 0.066105, 0.084933, 0.13727, 0.292172", \
+            "0.060879, 0.068135, 0.086361, 0.137962, 0.29223", \
+            "0.06698, 0.07397, 0.0915, 0.1415, 0.29376" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.13612, 0.15093, 0.183233, 0.258828, 0.456119", \
-            "0.145041, 0.159855, 0.192158, 0.26781, 0.465264", \
-            "0.169572, 0.184339, 0.216608, 0.292358, 0.49013", \
-            "0.224834, 0.239867, 0.27246, 0.34839, 0.5466", \
-            "0.30163, 0.31733, 0.35077, 0.42756, 0.62647" \
+            "0.16912, 0.177697, 0.197947, 0.24595, 0.361223", \
+            "0.177973, 0.186553, 0.206804, 0.254845, 0.370204", \
+            "0.202046, 0.210612, 0.230876, 0.278975, 0.394497", \
+            "0.259228, 0.267876, 0.288221, 0.33648, 0.45227", \
+            "0.34138, 0.35042, 0.37155, 0.4209, 0.5376" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000588, 0.00235, 0.00705, 0.0206, 0.0588" \
+            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
           );
           values ( \
-            "0.042652, 0.056279, 0.089502, 0.185388, 0.472047", \
-            "0.042646, 0.056339, 0.089528, 0.185422, 0.472209", \
-            "0.04273, 0.056468, 0.089637, 0.185426, 0.472249", \
-            "0.045323, 0.058739, 0.091173, 0.185766, 0.47225", \
-            "0.04994, 0.06305, 0.09462, 0.18809, 0.47294" \
+            "0.058465, 0.065978, 0.084822, 0.137263, 0.292206", \
+            "0.058488, 0.065999, 0.084814, 0.137273, 0.292119", \
+            "0.058562, 0.066091, 0.084908, 0.137293, 0.292122", \
+            "0.060919, 0.068128, 0.086407, 0.137983, 0.2923", \
+            "0.06703, 0.07402, 0.09149, 0.14157, 0.29386" \
           );
         }
       }

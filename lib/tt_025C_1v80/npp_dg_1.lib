@@ -67,7 +67,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 18.768;
+    area : 22.5216;
     cell_leakage_power : 0.486439;
     leakage_power () {
       value : 0.543647;
@@ -78,7 +78,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554299;
+      value : 0.554297;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.554299;
+      value : 0.554297;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
+      capacitance : 0.000784;
       rise_capacitance : 0.00067;
-      fall_capacitance : 0.000783;
+      fall_capacitance : 0.000784;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.143", \
-            "-0.136, -0.211" \
+            "-0.021, -0.043", \
+            "-0.026, -0.033" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.3", \
-            "0.157, 0.339" \
+            "0.115, 0.303", \
+            "0.173, 0.347" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.161", \
-            "0.27, 0.307" \
+            "0.106, 0.185", \
+            "0.281, 0.332" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.106", \
-            "-0.092, -0.145" \
+            "-0.057, -0.12", \
+            "-0.102, -0.158" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000814;
-      fall_capacitance : 0.000913;
+      capacitance : 0.000915;
+      rise_capacitance : 0.00082;
+      fall_capacitance : 0.000915;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.143", \
-            "-0.136, -0.211" \
+            "-0.022, -0.043", \
+            "-0.026, -0.033" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.104, 0.3", \
-            "0.157, 0.339" \
+            "0.114, 0.303", \
+            "0.173, 0.347" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.09, 0.161", \
-            "0.27, 0.307" \
+            "0.107, 0.185", \
+            "0.281, 0.332" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.105", \
-            "-0.091, -0.146" \
+            "-0.058, -0.12", \
+            "-0.102, -0.158" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003652;
-      rise_capacitance : 0.003652;
-      fall_capacitance : 0.00359;
+      capacitance : 0.003651;
+      rise_capacitance : 0.003651;
+      fall_capacitance : 0.003605;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038883, 0.038371, 0.038996, 0.043443, 0.051036" \
+            "0.042746, 0.041752, 0.042193, 0.046966, 0.055382" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032435, 0.032034, 0.031723, 0.031712, 0.03225" \
+            "0.034153, 0.033757, 0.033437, 0.033408, 0.033865" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00298, -0.002979, -0.00298, -0.00298, -0.002979" \
+            "-0.00298, -0.002979, -0.002982, -0.002977, -0.002979" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003454, 0.003292, 0.003211, 0.003174, 0.003155" \
+            "0.004176, 0.0039, 0.003609, 0.003462, 0.003396" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.110104;
+      max_capacitance : 0.104317;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.036005, 0.041397, 0.05541, 0.095957, 0.211414", \
-            "0.035955, 0.041287, 0.055283, 0.095873, 0.211369", \
-            "0.036682, 0.042017, 0.056132, 0.096872, 0.212451", \
-            "0.040558, 0.045868, 0.060027, 0.100821, 0.216412", \
-            "0.047537, 0.052739, 0.066802, 0.10754, 0.223092" \
+            "0.04608, 0.051105, 0.06443, 0.103022, 0.212073", \
+            "0.04597, 0.050981, 0.064317, 0.102943, 0.212028", \
+            "0.046725, 0.051773, 0.065186, 0.10392, 0.213083", \
+            "0.050577, 0.055637, 0.069084, 0.107866, 0.217048", \
+            "0.057467, 0.062481, 0.075882, 0.114616, 0.223759" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "-0.000803, -0.006286, -0.020633, -0.061685, -0.177558", \
-            "-0.000804, -0.006285, -0.02063, -0.061683, -0.177558", \
-            "-0.000804, -0.006284, -0.02063, -0.061684, -0.177557", \
-            "-0.000805, -0.006283, -0.020628, -0.061686, -0.177555", \
-            "-0.000801, -0.006276, -0.020627, -0.06168, -0.177557" \
+            "0.009242, 0.004068, -0.009557, -0.048582, -0.158041", \
+            "0.009242, 0.004072, -0.009555, -0.048581, -0.15804", \
+            "0.009244, 0.004073, -0.009555, -0.048581, -0.158037", \
+            "0.009243, 0.004074, -0.009554, -0.048581, -0.15804", \
+            "0.009246, 0.004071, -0.009551, -0.048579, -0.158038" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.037874, 0.043444, 0.058009, 0.099205, 0.214564", \
-            "0.038303, 0.043854, 0.058411, 0.099636, 0.215061", \
-            "0.041073, 0.046532, 0.06102, 0.102291, 0.217905", \
-            "0.047645, 0.052934, 0.067215, 0.108384, 0.22419", \
-            "0.05742, 0.062534, 0.076547, 0.117457, 0.233271" \
+            "0.048254, 0.053474, 0.067206, 0.10628, 0.215239", \
+            "0.048647, 0.053856, 0.067588, 0.10669, 0.215711", \
+            "0.051232, 0.056412, 0.070119, 0.109288, 0.218492", \
+            "0.057619, 0.062709, 0.076295, 0.115409, 0.224811", \
+            "0.067242, 0.072223, 0.085621, 0.124526, 0.233947" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.037751, 0.043324, 0.057887, 0.099084, 0.214442", \
-            "0.038177, 0.043727, 0.058285, 0.099506, 0.214933", \
-            "0.040939, 0.046398, 0.060886, 0.102157, 0.217772", \
-            "0.047507, 0.052795, 0.067076, 0.108245, 0.224051", \
-            "0.057279, 0.062394, 0.076407, 0.117316, 0.23313" \
+            "0.048133, 0.053352, 0.067084, 0.106158, 0.215113", \
+            "0.04852, 0.053729, 0.067461, 0.106563, 0.215585", \
+            "0.051098, 0.056276, 0.069986, 0.109156, 0.218362", \
+            "0.05748, 0.062572, 0.076158, 0.115272, 0.224671", \
+            "0.067101, 0.072084, 0.085482, 0.124386, 0.233812" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.085003, 0.096893, 0.121781, 0.18331, 0.351743", \
-            "0.093119, 0.104942, 0.129837, 0.191449, 0.359925", \
-            "0.11303, 0.125234, 0.150525, 0.212413, 0.381017", \
-            "0.14783, 0.162104, 0.189283, 0.252135, 0.420877", \
-            "0.186871, 0.20389, 0.233426, 0.297701, 0.46688" \
+            "0.109049, 0.118041, 0.140005, 0.197859, 0.356927", \
+            "0.117094, 0.12609, 0.148079, 0.20599, 0.365112", \
+            "0.137604, 0.146714, 0.168889, 0.226994, 0.386217", \
+            "0.176134, 0.185861, 0.208908, 0.267575, 0.426887", \
+            "0.220325, 0.230819, 0.254974, 0.314589, 0.47435" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.020617, 0.033951, 0.069245, 0.169747, 0.451283", \
-            "0.031398, 0.044844, 0.080233, 0.180814, 0.462353", \
-            "0.047495, 0.069453, 0.109363, 0.20981, 0.491347", \
-            "0.059932, 0.096286, 0.16015, 0.274917, 0.555897", \
-            "0.057677, 0.112237, 0.205977, 0.368587, 0.663777" \
+            "0.040585, 0.053242, 0.086749, 0.182259, 0.448293", \
+            "0.051475, 0.064155, 0.09772, 0.193308, 0.459393", \
+            "0.078294, 0.093033, 0.126796, 0.222285, 0.488337", \
+            "0.11079, 0.13453, 0.184397, 0.287297, 0.552877", \
+            "0.133967, 0.168827, 0.241137, 0.384367, 0.660757" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.025557, 0.037158, 0.065902, 0.149541, 0.397215", \
-            "0.025616, 0.037274, 0.065985, 0.149491, 0.397226", \
-            "0.027365, 0.038515, 0.066475, 0.149618, 0.397075", \
-            "0.029219, 0.040485, 0.067764, 0.149956, 0.397333", \
-            "0.035573, 0.046254, 0.071299, 0.150407, 0.396351" \
+            "0.045428, 0.055741, 0.082709, 0.16238, 0.395806", \
+            "0.045536, 0.055855, 0.082765, 0.162391, 0.395795", \
+            "0.046434, 0.056523, 0.083085, 0.162461, 0.395802", \
+            "0.048458, 0.058252, 0.084201, 0.162793, 0.395894", \
+            "0.053804, 0.062815, 0.087069, 0.163277, 0.395258" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.016843, 0.034038, 0.080129, 0.213064, 0.586799", \
-            "0.019292, 0.034583, 0.080262, 0.212963, 0.58675", \
-            "0.032557, 0.048961, 0.085471, 0.213154, 0.5867", \
-            "0.055543, 0.079296, 0.122522, 0.22659, 0.58662", \
-            "0.0871, 0.12025, 0.17817, 0.28855, 0.59919" \
+            "0.046192, 0.062615, 0.106391, 0.232485, 0.585587", \
+            "0.046394, 0.062777, 0.106564, 0.232581, 0.585343", \
+            "0.059123, 0.071557, 0.109318, 0.232665, 0.585613", \
+            "0.093996, 0.109111, 0.143375, 0.244, 0.58557", \
+            "0.14062, 0.16061, 0.20467, 0.30304, 0.59818" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.077698, 0.089843, 0.115429, 0.177705, 0.346033", \
-            "0.087676, 0.099801, 0.125389, 0.187713, 0.356138", \
-            "0.117066, 0.129153, 0.154724, 0.217138, 0.385812", \
-            "0.16752, 0.180726, 0.207202, 0.27021, 0.43908", \
-            "0.2259, 0.24082, 0.2687, 0.3321, 0.50147" \
+            "0.102164, 0.111398, 0.133837, 0.192227, 0.351182", \
+            "0.112078, 0.121307, 0.143753, 0.20219, 0.361242", \
+            "0.141421, 0.150631, 0.173084, 0.231634, 0.390909", \
+            "0.194776, 0.204269, 0.227078, 0.28595, 0.44541", \
+            "0.2573, 0.26725, 0.2906, 0.34963, 0.50953" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.025485, 0.03692, 0.065476, 0.149316, 0.396969", \
-            "0.025499, 0.036954, 0.065482, 0.149221, 0.397188", \
-            "0.026227, 0.037473, 0.065743, 0.149325, 0.39721", \
-            "0.032412, 0.042519, 0.068739, 0.150423, 0.397247", \
-            "0.04048, 0.04979, 0.07332, 0.15217, 0.39806" \
+            "0.045121, 0.055368, 0.082261, 0.162091, 0.395787", \
+            "0.045152, 0.055389, 0.082296, 0.162121, 0.39578", \
+            "0.04554, 0.0557, 0.082459, 0.162165, 0.395798", \
+            "0.05009, 0.059477, 0.084979, 0.163191, 0.395823", \
+            "0.05716, 0.06548, 0.08893, 0.16492, 0.39666" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.077771, 0.089914, 0.115498, 0.177773, 0.346101", \
-            "0.087731, 0.099867, 0.125452, 0.187769, 0.3562", \
-            "0.117124, 0.129215, 0.154778, 0.217193, 0.385858", \
-            "0.167578, 0.180773, 0.207255, 0.270264, 0.43914", \
-            "0.22595, 0.24087, 0.26875, 0.33215, 0.50153" \
+            "0.102239, 0.111471, 0.133905, 0.192297, 0.351247", \
+            "0.112141, 0.121373, 0.143817, 0.202257, 0.361301", \
+            "0.141473, 0.150689, 0.173143, 0.231686, 0.390969", \
+            "0.194834, 0.204321, 0.227137, 0.286002, 0.44545", \
+            "0.25736, 0.2673, 0.29065, 0.34968, 0.50959" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.0044, 0.0132, 0.0385, 0.11" \
+            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
           );
           values ( \
-            "0.02548, 0.036922, 0.065453, 0.149235, 0.396941", \
-            "0.025527, 0.036937, 0.065497, 0.149288, 0.396877", \
-            "0.026224, 0.037451, 0.065708, 0.149317, 0.397176", \
-            "0.032413, 0.04246, 0.068734, 0.150419, 0.397241", \
-            "0.04047, 0.04977, 0.07331, 0.15217, 0.39807" \
+            "0.04512, 0.055371, 0.082268, 0.162129, 0.395796", \
+            "0.045151, 0.055376, 0.082291, 0.162071, 0.395798", \
+            "0.045544, 0.05568, 0.082456, 0.162169, 0.395724", \
+            "0.050092, 0.059474, 0.084998, 0.163189, 0.395861", \
+            "0.05717, 0.06548, 0.08892, 0.16494, 0.39661" \
           );
         }
       }

@@ -67,134 +67,134 @@ library ("npp_dor4_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.327903;
+    area : 26.2752;
+    cell_leakage_power : 0.344685;
     leakage_power () {
-      value : 0.55031;
+      value : 0.550449;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.09542;
+      value : 1.6283;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566597;
+      value : 0.566735;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000802;
-      rise_capacitance : 0.000688;
-      fall_capacitance : 0.000802;
+      capacitance : 0.000803;
+      rise_capacitance : 0.000689;
+      fall_capacitance : 0.000803;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.147", \
-            "-0.034, -0.208" \
+            "-0.029, -0.09", \
+            "-0.04, -0.073" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.298", \
-            "0.161, 0.338" \
+            "0.119, 0.309", \
+            "0.179, 0.356" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.164", \
-            "0.268, 0.305" \
+            "0.106, 0.185", \
+            "0.284, 0.334" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.111", \
-            "-0.09, -0.146" \
+            "-0.057, -0.118", \
+            "-0.098, -0.154" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000916;
-      rise_capacitance : 0.0008;
-      fall_capacitance : 0.000916;
+      capacitance : 0.000914;
+      rise_capacitance : 0.000806;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.147", \
-            "-0.034, -0.208" \
+            "-0.03, -0.09", \
+            "-0.04, -0.073" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.298", \
-            "0.161, 0.338" \
+            "0.12, 0.309", \
+            "0.179, 0.358" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.164", \
-            "0.268, 0.305" \
+            "0.107, 0.185", \
+            "0.284, 0.334" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.112", \
-            "-0.089, -0.147" \
+            "-0.056, -0.118", \
+            "-0.098, -0.154" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000841;
+      capacitance : 0.000837;
       rise_capacitance : 0.000731;
-      fall_capacitance : 0.000841;
+      fall_capacitance : 0.000837;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.147", \
-            "-0.033, -0.206" \
+            "-0.029, -0.088", \
+            "-0.039, -0.073" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.298", \
-            "0.161, 0.338" \
+            "0.119, 0.309", \
+            "0.179, 0.356" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.164", \
-            "0.268, 0.305" \
+            "0.106, 0.185", \
+            "0.284, 0.334" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.111", \
-            "-0.09, -0.146" \
+            "-0.057, -0.118", \
+            "-0.098, -0.154" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000933;
-      rise_capacitance : 0.000819;
-      fall_capacitance : 0.000933;
+      capacitance : 0.000934;
+      rise_capacitance : 0.000825;
+      fall_capacitance : 0.000934;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.147", \
-            "-0.034, -0.208" \
+            "-0.03, -0.088", \
+            "-0.04, -0.073" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.298", \
-            "0.161, 0.338" \
+            "0.12, 0.309", \
+            "0.179, 0.356" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.164", \
-            "0.268, 0.305" \
+            "0.107, 0.185", \
+            "0.284, 0.334" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.112", \
-            "-0.089, -0.147" \
+            "-0.056, -0.118", \
+            "-0.098, -0.154" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003429;
-      rise_capacitance : 0.003429;
-      fall_capacitance : 0.003377;
+      capacitance : 0.003542;
+      rise_capacitance : 0.003542;
+      fall_capacitance : 0.003502;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030673, 0.030167, 0.03067, 0.034664, 0.04169" \
+            "0.041974, 0.04122, 0.0414, 0.045711, 0.053593" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034886, 0.034465, 0.034141, 0.034128, 0.034594" \
+            "0.038083, 0.037694, 0.037357, 0.037316, 0.03772" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002996, -0.002998, -0.002996, -0.002996, -0.002994" \
+            "-0.003004, -0.003004, -0.003001, -0.003007, -0.003001" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003362, 0.003249, 0.003185, 0.003156, 0.003139" \
+            "0.004097, 0.003852, 0.003591, 0.003454, 0.003395" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.07849;
+      max_capacitance : 0.089651;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.028325, 0.032128, 0.042051, 0.070854, 0.152594", \
-            "0.028236, 0.032005, 0.041924, 0.070794, 0.152717", \
-            "0.028921, 0.032711, 0.042743, 0.07177, 0.154011", \
-            "0.032452, 0.036253, 0.046347, 0.07544, 0.157888", \
-            "0.038798, 0.042544, 0.05261, 0.081718, 0.16415" \
+            "0.042956, 0.047292, 0.058846, 0.091962, 0.186116", \
+            "0.042842, 0.04717, 0.058724, 0.091864, 0.186045", \
+            "0.043546, 0.047893, 0.059509, 0.092748, 0.186999", \
+            "0.047219, 0.051578, 0.063232, 0.096521, 0.19081", \
+            "0.053935, 0.058248, 0.069848, 0.103097, 0.197356" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "-0.00129, -0.005152, -0.015366, -0.044697, -0.127345", \
-            "-0.00129, -0.005152, -0.015367, -0.044696, -0.127343", \
-            "-0.00129, -0.005152, -0.015368, -0.044696, -0.12734", \
-            "-0.00129, -0.005151, -0.015365, -0.044695, -0.127338", \
-            "-0.001293, -0.005154, -0.015364, -0.044697, -0.127339" \
+            "0.008327, 0.00386, -0.007952, -0.041461, -0.136022", \
+            "0.008336, 0.003864, -0.00795, -0.04146, -0.136019", \
+            "0.008339, 0.003866, -0.007947, -0.041458, -0.136013", \
+            "0.00834, 0.003868, -0.007949, -0.041458, -0.13601", \
+            "0.008339, 0.003866, -0.00795, -0.041459, -0.136008" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.03022, 0.034186, 0.044555, 0.073868, 0.155507", \
-            "0.030655, 0.034608, 0.044977, 0.074339, 0.156185", \
-            "0.033326, 0.037227, 0.047563, 0.076996, 0.159249", \
-            "0.039349, 0.043164, 0.053389, 0.082801, 0.165401", \
-            "0.0483, 0.05202, 0.062104, 0.09141, 0.174075" \
+            "0.045041, 0.049543, 0.061449, 0.095012, 0.189104", \
+            "0.045411, 0.049906, 0.061809, 0.095395, 0.189555", \
+            "0.047939, 0.052403, 0.064283, 0.097933, 0.192252", \
+            "0.054326, 0.058706, 0.07047, 0.104057, 0.19855", \
+            "0.063897, 0.068174, 0.079758, 0.113145, 0.207652" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.030094, 0.034063, 0.044429, 0.073738, 0.155381", \
-            "0.030527, 0.034481, 0.044848, 0.074211, 0.156059", \
-            "0.033197, 0.037098, 0.047435, 0.076879, 0.159119", \
-            "0.039219, 0.043032, 0.053258, 0.08266, 0.165271", \
-            "0.04817, 0.051889, 0.061974, 0.09128, 0.173945" \
+            "0.044915, 0.049418, 0.061326, 0.094886, 0.188987", \
+            "0.045284, 0.049778, 0.061681, 0.095272, 0.189422", \
+            "0.047809, 0.052274, 0.064156, 0.097804, 0.192117", \
+            "0.054197, 0.058577, 0.07034, 0.103928, 0.198416", \
+            "0.063767, 0.068044, 0.079628, 0.113015, 0.207519" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.030224, 0.034191, 0.044559, 0.073873, 0.155514", \
-            "0.030647, 0.034601, 0.044967, 0.074341, 0.156178", \
-            "0.033303, 0.037205, 0.04754, 0.076985, 0.159227", \
-            "0.039318, 0.043132, 0.053358, 0.08276, 0.165376", \
-            "0.048268, 0.051987, 0.062071, 0.091378, 0.174044" \
+            "0.045048, 0.049549, 0.061456, 0.09502, 0.189111", \
+            "0.045405, 0.049899, 0.061804, 0.095393, 0.18955", \
+            "0.04792, 0.052383, 0.064266, 0.097912, 0.192232", \
+            "0.054297, 0.058677, 0.070442, 0.104028, 0.198521", \
+            "0.063866, 0.068142, 0.079725, 0.113114, 0.20762" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.0301, 0.034067, 0.044433, 0.073745, 0.155386", \
-            "0.030526, 0.034481, 0.044848, 0.07421, 0.156058", \
-            "0.033189, 0.037091, 0.047427, 0.076871, 0.15911", \
-            "0.039208, 0.04302, 0.053247, 0.082648, 0.165259", \
-            "0.048156, 0.051876, 0.061961, 0.091267, 0.173934" \
+            "0.044922, 0.049424, 0.061329, 0.094895, 0.188983", \
+            "0.045285, 0.049779, 0.061683, 0.095268, 0.189422", \
+            "0.047803, 0.052268, 0.06415, 0.097797, 0.192115", \
+            "0.054183, 0.058565, 0.070329, 0.103917, 0.198406", \
+            "0.063754, 0.068031, 0.079615, 0.113002, 0.20751" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.09181, 0.105891, 0.137953, 0.223182, 0.463233", \
-            "0.10037, 0.11437, 0.14646, 0.2318, 0.471934", \
-            "0.119887, 0.134228, 0.166794, 0.2525, 0.492796", \
-            "0.154182, 0.170233, 0.204411, 0.29076, 0.531192", \
-            "0.192499, 0.210649, 0.246674, 0.333953, 0.57457" \
+            "0.110691, 0.118926, 0.138848, 0.189607, 0.327188", \
+            "0.119284, 0.127518, 0.147465, 0.198267, 0.335901", \
+            "0.140073, 0.148398, 0.168506, 0.219488, 0.357212", \
+            "0.179285, 0.188298, 0.209384, 0.261107, 0.398998", \
+            "0.22403, 0.23399, 0.256484, 0.309563, 0.447988" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.021061, 0.034212, 0.068969, 0.167856, 0.445903", \
-            "0.031888, 0.045101, 0.079937, 0.178886, 0.456923", \
-            "0.048152, 0.069668, 0.108968, 0.207755, 0.485797", \
-            "0.0607, 0.096303, 0.15915, 0.272677, 0.550127", \
-            "0.058507, 0.112107, 0.204477, 0.365137, 0.657767" \
+            "0.040208, 0.052868, 0.086613, 0.182143, 0.449433", \
+            "0.051044, 0.063724, 0.097525, 0.193126, 0.460413", \
+            "0.077609, 0.092448, 0.126491, 0.222001, 0.489297", \
+            "0.109407, 0.133307, 0.183737, 0.286807, 0.553647", \
+            "0.131577, 0.166687, 0.239807, 0.383367, 0.661217" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031104, 0.04716, 0.088493, 0.211139, 0.567068", \
-            "0.031192, 0.047297, 0.088613, 0.211116, 0.567066", \
-            "0.032972, 0.048387, 0.089001, 0.211349, 0.567069", \
-            "0.033347, 0.04889, 0.088977, 0.211014, 0.567093", \
-            "0.038224, 0.052776, 0.090609, 0.210223, 0.565808" \
+            "0.041497, 0.050544, 0.073911, 0.141436, 0.341536", \
+            "0.041567, 0.050624, 0.073943, 0.141437, 0.341427", \
+            "0.042368, 0.051231, 0.074306, 0.141536, 0.341538", \
+            "0.044918, 0.053503, 0.075964, 0.142244, 0.341697", \
+            "0.051033, 0.058947, 0.079809, 0.143579, 0.341233" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.01812, 0.035274, 0.081284, 0.213813, 0.586604", \
-            "0.020731, 0.03588, 0.081427, 0.214103, 0.586602", \
-            "0.034645, 0.050682, 0.087012, 0.214167, 0.586356", \
-            "0.05887, 0.081684, 0.124603, 0.228699, 0.58642", \
-            "0.09211, 0.12371, 0.18062, 0.29154, 0.60005" \
+            "0.045805, 0.062272, 0.106413, 0.232342, 0.587533", \
+            "0.045998, 0.062425, 0.106589, 0.232527, 0.587569", \
+            "0.058778, 0.071249, 0.109343, 0.232581, 0.587397", \
+            "0.093353, 0.108674, 0.143354, 0.24398, 0.58739", \
+            "0.13963, 0.15975, 0.20433, 0.30285, 0.60009" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.081888, 0.096418, 0.129593, 0.216069, 0.455897", \
-            "0.091906, 0.106424, 0.139601, 0.226156, 0.466124", \
-            "0.120995, 0.135431, 0.168583, 0.255277, 0.49563", \
-            "0.169856, 0.184895, 0.218571, 0.3056, 0.54635", \
-            "0.22668, 0.24262, 0.2769, 0.36387, 0.60524" \
+            "0.100937, 0.10939, 0.129742, 0.180972, 0.318474", \
+            "0.110814, 0.119265, 0.139623, 0.190898, 0.328482", \
+            "0.140144, 0.148582, 0.168949, 0.220331, 0.358127", \
+            "0.194313, 0.203064, 0.223891, 0.275727, 0.41372", \
+            "0.25738, 0.26672, 0.28833, 0.34062, 0.47907" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031025, 0.04691, 0.088084, 0.21129, 0.567022", \
-            "0.031031, 0.046929, 0.088091, 0.211229, 0.567066", \
-            "0.031601, 0.047321, 0.088278, 0.211306, 0.566915", \
-            "0.036087, 0.050642, 0.090329, 0.211969, 0.56708", \
-            "0.04196, 0.05538, 0.09275, 0.21274, 0.56767" \
+            "0.04122, 0.050175, 0.073473, 0.141133, 0.341483", \
+            "0.041247, 0.050203, 0.073493, 0.141109, 0.341449", \
+            "0.041643, 0.050512, 0.073661, 0.141165, 0.341495", \
+            "0.046548, 0.054647, 0.076588, 0.142446, 0.341655", \
+            "0.05433, 0.06155, 0.08135, 0.1447, 0.34242" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.081877, 0.096417, 0.129589, 0.216066, 0.455888", \
-            "0.091917, 0.106428, 0.139601, 0.226156, 0.466109", \
-            "0.121, 0.135431, 0.16858, 0.255271, 0.49563", \
-            "0.169871, 0.184892, 0.218566, 0.3056, 0.54634", \
-            "0.22669, 0.24262, 0.2769, 0.36387, 0.60522" \
+            "0.100939, 0.109395, 0.129743, 0.180967, 0.318476", \
+            "0.110816, 0.119268, 0.139625, 0.190897, 0.328472", \
+            "0.140151, 0.148588, 0.168949, 0.220327, 0.358127", \
+            "0.194317, 0.203067, 0.223892, 0.275726, 0.41372", \
+            "0.25738, 0.26673, 0.28833, 0.34062, 0.47906" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031021, 0.046905, 0.088072, 0.211139, 0.567065", \
-            "0.031039, 0.046917, 0.088165, 0.211198, 0.567048", \
-            "0.031595, 0.047299, 0.088289, 0.21108, 0.567077", \
-            "0.036013, 0.050635, 0.090306, 0.211849, 0.56709", \
-            "0.04197, 0.05539, 0.09271, 0.21273, 0.56766" \
+            "0.041216, 0.050179, 0.073484, 0.141135, 0.341447", \
+            "0.041247, 0.050187, 0.073494, 0.141108, 0.341489", \
+            "0.04163, 0.050507, 0.073667, 0.141193, 0.341376", \
+            "0.046543, 0.054652, 0.076573, 0.142461, 0.341477", \
+            "0.05429, 0.06154, 0.08134, 0.1447, 0.34259" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.08208, 0.096616, 0.129788, 0.216268, 0.456094", \
-            "0.092096, 0.106605, 0.139779, 0.226332, 0.466303", \
-            "0.12117, 0.135597, 0.168744, 0.25544, 0.49579", \
-            "0.170009, 0.185051, 0.21873, 0.30578, 0.54652", \
-            "0.22683, 0.24276, 0.27705, 0.36403, 0.60541" \
+            "0.101142, 0.109594, 0.129942, 0.181173, 0.318669", \
+            "0.111001, 0.119455, 0.139806, 0.19108, 0.328662", \
+            "0.140317, 0.148749, 0.169118, 0.220495, 0.358289", \
+            "0.194463, 0.203222, 0.224055, 0.275895, 0.41389", \
+            "0.25753, 0.26687, 0.28848, 0.34078, 0.47923" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031003, 0.046908, 0.088095, 0.211322, 0.566942", \
-            "0.031037, 0.046905, 0.088119, 0.211323, 0.56684", \
-            "0.031599, 0.047319, 0.088313, 0.211237, 0.566953", \
-            "0.036082, 0.050645, 0.090312, 0.211854, 0.56709", \
-            "0.04196, 0.05539, 0.09278, 0.21276, 0.56769" \
+            "0.041222, 0.050171, 0.073452, 0.141119, 0.341503", \
+            "0.041241, 0.0502, 0.073458, 0.14111, 0.341395", \
+            "0.041625, 0.050508, 0.073689, 0.141153, 0.341501", \
+            "0.046531, 0.054662, 0.076589, 0.142475, 0.341646", \
+            "0.05429, 0.06157, 0.08134, 0.14477, 0.34249" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.081978, 0.096521, 0.12969, 0.216162, 0.455977", \
-            "0.091997, 0.106513, 0.139689, 0.226241, 0.466212", \
-            "0.121084, 0.135514, 0.168661, 0.255358, 0.49571", \
-            "0.169946, 0.184969, 0.218645, 0.30568, 0.54641", \
-            "0.22676, 0.24269, 0.27698, 0.36395, 0.60532" \
+            "0.101042, 0.109493, 0.129841, 0.181073, 0.318578", \
+            "0.110909, 0.119362, 0.139714, 0.190988, 0.328566", \
+            "0.140243, 0.148666, 0.169029, 0.220407, 0.358201", \
+            "0.194385, 0.203143, 0.22397, 0.275809, 0.4138", \
+            "0.25745, 0.2668, 0.2884, 0.3407, 0.47915" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031018, 0.046891, 0.088077, 0.211091, 0.567063", \
-            "0.031029, 0.046925, 0.08811, 0.211109, 0.567062", \
-            "0.031601, 0.047322, 0.088284, 0.211147, 0.567077", \
-            "0.036019, 0.050655, 0.090273, 0.21191, 0.56703", \
-            "0.04196, 0.05539, 0.09276, 0.21275, 0.56754" \
+            "0.041216, 0.050174, 0.073459, 0.141105, 0.341449", \
+            "0.041246, 0.050195, 0.073459, 0.141116, 0.341487", \
+            "0.04162, 0.05052, 0.073654, 0.141184, 0.341495", \
+            "0.046536, 0.054679, 0.076572, 0.142465, 0.341482", \
+            "0.05429, 0.06151, 0.08135, 0.14475, 0.34249" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.554391;
+    area : 26.2752;
+    cell_leakage_power : 0.687713;
     leakage_power () {
-      value : 0.559627;
+      value : 0.559766;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.549272;
+      value : 0.54941;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.08513;
+      value : 1.61802;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.549272;
+      value : 0.54941;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.08513;
+      value : 1.61802;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.559627;
+      value : 0.559766;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -128,7 +128,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("A") {
       direction : "input";
       capacitance : 0.00091;
-      rise_capacitance : 0.000839;
+      rise_capacitance : 0.000831;
       fall_capacitance : 0.00091;
       clock : "false";
       related_ground_pin : "VGND";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.087, -0.183", \
-            "-0.148, -0.238" \
+            "-0.042, -0.167", \
+            "-0.052, -0.123" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.313", \
-            "0.172, 0.352" \
+            "0.148, 0.329", \
+            "0.196, 0.373" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.191", \
-            "0.253, 0.306" \
+            "0.121, 0.217", \
+            "0.278, 0.343" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.055, -0.132", \
-            "-0.086, -0.159" \
+            "-0.062, -0.14", \
+            "-0.098, -0.169" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000885;
+      capacitance : 0.000887;
       rise_capacitance : 0.000775;
-      fall_capacitance : 0.000885;
+      fall_capacitance : 0.000887;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.086, -0.181", \
-            "-0.146, -0.238" \
+            "-0.041, -0.163", \
+            "-0.051, -0.121" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.311", \
-            "0.172, 0.352" \
+            "0.147, 0.329", \
+            "0.196, 0.371" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.193", \
-            "0.253, 0.308" \
+            "0.122, 0.217", \
+            "0.28, 0.343" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.132", \
-            "-0.088, -0.161" \
+            "-0.063, -0.14", \
+            "-0.1, -0.169" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000766;
+      capacitance : 0.000768;
       rise_capacitance : 0.000736;
-      fall_capacitance : 0.000766;
+      fall_capacitance : 0.000768;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.077, -0.155", \
-            "-0.138, -0.21" \
+            "-0.034, -0.137", \
+            "-0.039, -0.081" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.123, 0.299", \
-            "0.168, 0.33" \
+            "0.144, 0.315", \
+            "0.19, 0.353" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.108, 0.179", \
-            "0.261, 0.306" \
+            "0.127, 0.203", \
+            "0.284, 0.339" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.122", \
-            "-0.1, -0.155" \
+            "-0.068, -0.13", \
+            "-0.11, -0.165" \
           );
         }
       }
@@ -359,7 +359,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("B_N") {
       direction : "input";
       capacitance : 0.000941;
-      rise_capacitance : 0.000879;
+      rise_capacitance : 0.000881;
       fall_capacitance : 0.000941;
       clock : "false";
       related_ground_pin : "VGND";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.078, -0.155", \
-            "-0.138, -0.21" \
+            "-0.034, -0.136", \
+            "-0.038, -0.08" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.297", \
-            "0.168, 0.33" \
+            "0.143, 0.313", \
+            "0.19, 0.351" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.109, 0.179", \
-            "0.261, 0.306" \
+            "0.128, 0.203", \
+            "0.284, 0.339" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.122", \
-            "-0.1, -0.157" \
+            "-0.069, -0.13", \
+            "-0.11, -0.165" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003424;
-      rise_capacitance : 0.003424;
-      fall_capacitance : 0.003378;
+      capacitance : 0.003538;
+      rise_capacitance : 0.003538;
+      fall_capacitance : 0.003502;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033069, 0.032695, 0.032458, 0.035358, 0.041953" \
+            "0.04741, 0.046267, 0.044674, 0.047254, 0.054547" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033594, 0.033219, 0.032911, 0.032894, 0.033347" \
+            "0.036778, 0.036433, 0.036126, 0.036074, 0.036464" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002997, -0.002994, -0.003, -0.002995, -0.002993" \
+            "-0.003003, -0.003003, -0.003005, -0.003003, -0.003" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003368, 0.003249, 0.003182, 0.003153, 0.003137" \
+            "0.004103, 0.003853, 0.003589, 0.003451, 0.003391" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078479;
+      max_capacitance : 0.089684;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.02955, 0.033408, 0.043421, 0.072191, 0.153796", \
-            "0.029447, 0.03327, 0.043257, 0.072087, 0.153895", \
-            "0.029889, 0.033667, 0.043682, 0.072671, 0.154851", \
-            "0.0327, 0.036488, 0.046578, 0.075665, 0.158089", \
-            "0.038771, 0.042511, 0.052568, 0.081669, 0.164089" \
+            "0.044747, 0.049131, 0.060731, 0.093839, 0.187928", \
+            "0.044634, 0.048988, 0.060569, 0.093689, 0.187812", \
+            "0.045058, 0.04939, 0.060973, 0.094161, 0.188359", \
+            "0.047867, 0.052213, 0.063847, 0.09711, 0.191374", \
+            "0.054197, 0.058501, 0.070084, 0.103312, 0.197549" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "-0.001251, -0.00511, -0.015311, -0.044615, -0.127216", \
-            "-0.001244, -0.005099, -0.015303, -0.044608, -0.127212", \
-            "-0.001217, -0.005076, -0.015282, -0.044592, -0.127201", \
-            "-0.00118, -0.00504, -0.01525, -0.044569, -0.127185", \
-            "-0.001144, -0.005006, -0.015217, -0.044541, -0.127165" \
+            "0.008383, 0.003923, -0.007884, -0.041365, -0.135878", \
+            "0.0084, 0.003931, -0.007871, -0.041356, -0.135873", \
+            "0.008425, 0.003957, -0.007852, -0.04134, -0.135861", \
+            "0.008465, 0.003995, -0.00782, -0.041317, -0.135842", \
+            "0.008501, 0.004028, -0.007785, -0.04129, -0.135825" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031483, 0.035418, 0.045783, 0.075105, 0.156727", \
-            "0.031945, 0.035872, 0.046226, 0.075612, 0.157436", \
-            "0.034747, 0.038626, 0.04894, 0.078382, 0.160624", \
-            "0.041814, 0.045594, 0.055779, 0.085159, 0.167762", \
-            "0.052417, 0.056098, 0.066125, 0.095366, 0.178009" \
+            "0.046749, 0.051238, 0.063139, 0.096728, 0.190872", \
+            "0.047145, 0.051619, 0.063506, 0.097114, 0.191304", \
+            "0.04965, 0.054092, 0.065949, 0.099587, 0.193927", \
+            "0.057115, 0.061461, 0.07317, 0.106703, 0.201191", \
+            "0.068515, 0.072747, 0.084243, 0.117521, 0.21196" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031742, 0.035677, 0.046042, 0.075365, 0.156986", \
-            "0.032167, 0.036093, 0.04645, 0.075825, 0.157657", \
-            "0.03493, 0.038809, 0.049124, 0.078567, 0.160805", \
-            "0.041977, 0.045757, 0.055943, 0.08531, 0.167928", \
-            "0.052571, 0.056256, 0.06628, 0.095499, 0.178164" \
+            "0.047012, 0.0515, 0.063402, 0.096993, 0.191128", \
+            "0.047375, 0.051848, 0.063738, 0.097346, 0.19154", \
+            "0.04984, 0.054283, 0.066138, 0.09978, 0.194117", \
+            "0.057282, 0.061627, 0.073335, 0.10687, 0.201358", \
+            "0.068673, 0.072905, 0.084402, 0.11768, 0.21212" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.03179, 0.035726, 0.046089, 0.075412, 0.157029", \
-            "0.032063, 0.035991, 0.046348, 0.075723, 0.157555", \
-            "0.03396, 0.037851, 0.048178, 0.07762, 0.159851", \
-            "0.039231, 0.04304, 0.053268, 0.08268, 0.165282", \
-            "0.04764, 0.051361, 0.061449, 0.09076, 0.173433" \
+            "0.047042, 0.051532, 0.063436, 0.097032, 0.191178", \
+            "0.04729, 0.051764, 0.063656, 0.097266, 0.191463", \
+            "0.049023, 0.053471, 0.065335, 0.098974, 0.1933", \
+            "0.054484, 0.05886, 0.070616, 0.1042, 0.198696", \
+            "0.063448, 0.067723, 0.079308, 0.112699, 0.207202" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.031519, 0.035454, 0.045818, 0.075141, 0.156756", \
-            "0.031774, 0.035702, 0.04606, 0.075435, 0.157265", \
-            "0.033653, 0.037544, 0.047871, 0.077302, 0.159544", \
-            "0.038906, 0.042717, 0.052942, 0.082344, 0.164958", \
-            "0.047311, 0.051031, 0.061118, 0.090431, 0.173102" \
+            "0.046777, 0.051269, 0.063172, 0.096768, 0.190916", \
+            "0.047009, 0.051484, 0.063375, 0.096985, 0.19118", \
+            "0.048723, 0.053173, 0.065037, 0.098674, 0.193003", \
+            "0.054163, 0.058538, 0.070296, 0.103879, 0.19837", \
+            "0.063119, 0.067394, 0.078979, 0.11237, 0.206876" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.114593, 0.130403, 0.16474, 0.251043, 0.490956", \
-            "0.12208, 0.137813, 0.172109, 0.258495, 0.498491", \
-            "0.1372, 0.153033, 0.187637, 0.274398, 0.514617", \
-            "0.165357, 0.182829, 0.219066, 0.306651, 0.547079", \
-            "0.201828, 0.220945, 0.258874, 0.347663, 0.58842" \
+            "0.139831, 0.149155, 0.171059, 0.224082, 0.362346", \
+            "0.147275, 0.156606, 0.178517, 0.231568, 0.36988", \
+            "0.163171, 0.172521, 0.194519, 0.247736, 0.386168", \
+            "0.195199, 0.205143, 0.228016, 0.282013, 0.420662", \
+            "0.236803, 0.247519, 0.271626, 0.327073, 0.46652" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.021048, 0.03418, 0.068916, 0.167855, 0.445973", \
-            "0.031889, 0.045101, 0.079927, 0.178889, 0.457053", \
-            "0.04818, 0.069698, 0.108991, 0.207816, 0.485897", \
-            "0.060779, 0.09647, 0.159215, 0.272707, 0.550167", \
-            "0.058597, 0.112167, 0.204207, 0.365217, 0.657777" \
+            "0.040217, 0.052888, 0.086649, 0.182202, 0.449543", \
+            "0.051075, 0.063766, 0.097587, 0.193218, 0.460543", \
+            "0.077667, 0.09251, 0.126565, 0.222092, 0.489397", \
+            "0.109514, 0.133417, 0.183827, 0.286877, 0.553747", \
+            "0.131737, 0.166847, 0.239937, 0.383457, 0.661287" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.035959, 0.052068, 0.092648, 0.212996, 0.56722", \
-            "0.035992, 0.05221, 0.092781, 0.212903, 0.567436", \
-            "0.037563, 0.053308, 0.093291, 0.213088, 0.567445", \
-            "0.037126, 0.053418, 0.093563, 0.213253, 0.567423", \
-            "0.040077, 0.055775, 0.094342, 0.2121, 0.566346" \
+            "0.048275, 0.057393, 0.080506, 0.146192, 0.34318", \
+            "0.048342, 0.057473, 0.080571, 0.146195, 0.34312", \
+            "0.049088, 0.05811, 0.08094, 0.146343, 0.343172", \
+            "0.050847, 0.059785, 0.082403, 0.147129, 0.343423", \
+            "0.054817, 0.063414, 0.085022, 0.14835, 0.343319" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.018095, 0.035242, 0.081339, 0.213908, 0.586676", \
-            "0.020706, 0.035847, 0.081507, 0.21419, 0.586714", \
-            "0.034616, 0.05065, 0.086985, 0.214058, 0.58657", \
-            "0.058817, 0.081643, 0.124518, 0.228763, 0.58663", \
-            "0.09206, 0.12366, 0.18038, 0.29188, 0.60029" \
+            "0.045803, 0.062301, 0.106477, 0.232531, 0.587634", \
+            "0.045987, 0.062446, 0.106625, 0.232642, 0.587588", \
+            "0.058789, 0.071238, 0.109371, 0.232561, 0.587625", \
+            "0.093267, 0.108542, 0.143279, 0.24401, 0.58756", \
+            "0.13951, 0.15964, 0.20419, 0.30283, 0.59975" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.098449, 0.114495, 0.149728, 0.237346, 0.477269", \
-            "0.108268, 0.124299, 0.159521, 0.247197, 0.487246", \
-            "0.138802, 0.154721, 0.189878, 0.277664, 0.5181", \
-            "0.199197, 0.215388, 0.250833, 0.33872, 0.57951", \
-            "0.27705, 0.29374, 0.32949, 0.41744, 0.65869" \
+            "0.12367, 0.133155, 0.15544, 0.208956, 0.347252", \
+            "0.133275, 0.142745, 0.165026, 0.218581, 0.356946", \
+            "0.163188, 0.172635, 0.194911, 0.248543, 0.387114", \
+            "0.228134, 0.237714, 0.26019, 0.31396, 0.45269", \
+            "0.31265, 0.32258, 0.34552, 0.39977, 0.53897" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.035946, 0.051887, 0.092261, 0.212732, 0.567379", \
-            "0.035961, 0.051905, 0.092251, 0.212935, 0.567415", \
-            "0.036142, 0.052144, 0.092427, 0.212879, 0.567285", \
-            "0.039304, 0.054634, 0.094009, 0.213338, 0.56745", \
-            "0.04423, 0.05842, 0.09615, 0.2144, 0.56767" \
+            "0.048095, 0.057102, 0.080011, 0.145788, 0.343076", \
+            "0.048109, 0.05711, 0.080063, 0.145785, 0.343136", \
+            "0.048316, 0.05731, 0.080193, 0.145796, 0.343112", \
+            "0.051799, 0.06029, 0.08226, 0.146656, 0.34323", \
+            "0.0586, 0.06621, 0.08649, 0.14915, 0.3442" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.099226, 0.115283, 0.150516, 0.238135, 0.478043", \
-            "0.10895, 0.12499, 0.160217, 0.247892, 0.487949", \
-            "0.139405, 0.155324, 0.190486, 0.27827, 0.51871", \
-            "0.199749, 0.215954, 0.251438, 0.33934, 0.58014", \
-            "0.27756, 0.29426, 0.33002, 0.41802, 0.65933" \
+            "0.124484, 0.133964, 0.156243, 0.209751, 0.348042", \
+            "0.133983, 0.143466, 0.165748, 0.219296, 0.357661", \
+            "0.163793, 0.173257, 0.195528, 0.24916, 0.387731", \
+            "0.228709, 0.238295, 0.260785, 0.31457, 0.45331", \
+            "0.31316, 0.32311, 0.34604, 0.40033, 0.5396" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.035891, 0.051924, 0.092198, 0.212666, 0.567389", \
-            "0.035891, 0.051954, 0.092242, 0.212714, 0.567326", \
-            "0.036163, 0.05215, 0.092366, 0.212749, 0.567157", \
-            "0.039333, 0.054726, 0.094069, 0.213156, 0.5673", \
-            "0.04413, 0.05843, 0.09618, 0.21453, 0.56777" \
+            "0.048071, 0.057108, 0.080048, 0.145783, 0.343135", \
+            "0.048102, 0.057112, 0.080054, 0.145784, 0.343011", \
+            "0.048312, 0.057319, 0.080198, 0.145833, 0.343073", \
+            "0.05182, 0.060316, 0.082296, 0.146738, 0.34322", \
+            "0.05855, 0.06621, 0.08651, 0.14915, 0.34428" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.105586, 0.121628, 0.156855, 0.244478, 0.484403", \
-            "0.11403, 0.130072, 0.165302, 0.252981, 0.49305", \
-            "0.137857, 0.153815, 0.189009, 0.276787, 0.51719", \
-            "0.185248, 0.201665, 0.237326, 0.32538, 0.56619", \
-            "0.24596, 0.26308, 0.29939, 0.38769, 0.62899" \
+            "0.130781, 0.140261, 0.162543, 0.216057, 0.354358", \
+            "0.13914, 0.148614, 0.170897, 0.224449, 0.362816", \
+            "0.162745, 0.172218, 0.194499, 0.248124, 0.386665", \
+            "0.213396, 0.223074, 0.245694, 0.29965, 0.43843", \
+            "0.27961, 0.28973, 0.31304, 0.36772, 0.50706" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.035942, 0.051887, 0.092205, 0.212663, 0.567361", \
-            "0.035905, 0.051945, 0.092233, 0.212907, 0.567351", \
-            "0.036204, 0.052164, 0.092393, 0.212868, 0.567435", \
-            "0.039468, 0.054838, 0.094151, 0.213381, 0.56745", \
-            "0.04435, 0.05886, 0.09668, 0.21436, 0.56779" \
+            "0.048093, 0.057087, 0.080001, 0.145778, 0.343085", \
+            "0.048105, 0.057107, 0.080015, 0.145775, 0.343137", \
+            "0.048305, 0.057298, 0.080159, 0.145814, 0.343098", \
+            "0.051651, 0.06024, 0.08232, 0.146784, 0.343108", \
+            "0.05766, 0.06573, 0.08659, 0.14932, 0.34419" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.106011, 0.122049, 0.157276, 0.244899, 0.484824", \
-            "0.114432, 0.130462, 0.165689, 0.253364, 0.493432", \
-            "0.138217, 0.154174, 0.189365, 0.277144, 0.51756", \
-            "0.185526, 0.201952, 0.237632, 0.32571, 0.56651", \
-            "0.24622, 0.26333, 0.29965, 0.38798, 0.62933" \
+            "0.131234, 0.140709, 0.162989, 0.216497, 0.354791", \
+            "0.139553, 0.149023, 0.171307, 0.224851, 0.363216", \
+            "0.163135, 0.172596, 0.194875, 0.248497, 0.387043", \
+            "0.213698, 0.223382, 0.246014, 0.299981, 0.43876", \
+            "0.27987, 0.28999, 0.3133, 0.36799, 0.50738" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
           );
           values ( \
-            "0.035938, 0.051931, 0.092211, 0.212581, 0.567371", \
-            "0.035938, 0.051947, 0.092264, 0.212761, 0.567365", \
-            "0.03619, 0.052162, 0.092315, 0.21267, 0.56744", \
-            "0.039471, 0.054874, 0.094151, 0.213176, 0.56745", \
-            "0.04418, 0.05884, 0.09673, 0.21444, 0.56791" \
+            "0.048083, 0.057093, 0.080038, 0.145769, 0.343126", \
+            "0.048097, 0.057104, 0.080044, 0.145771, 0.343113", \
+            "0.048291, 0.057297, 0.08015, 0.145779, 0.343101", \
+            "0.051673, 0.060273, 0.082345, 0.146811, 0.343237", \
+            "0.05768, 0.06577, 0.0866, 0.14937, 0.34428" \
           );
         }
       }
