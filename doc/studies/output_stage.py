@@ -5,7 +5,7 @@
 # extracted by signoff, run through the hold bench at every corner at 0 and
 # 75 C, and timed with its own arc deck. Prints markdown tables.
 import argparse
-import math
+import json
 import re
 import shutil
 import subprocess
@@ -16,7 +16,7 @@ from pathlib import Path
 STUDIES = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDIES))
 
-from keeper_cost import ROOT, StudyError, heading, measured, run_decks  # noqa: E402
+from keeper_cost import ROOT, StudyError, commit, heading, measured, run_decks  # noqa: E402
 from nipipe.char.model import Corner  # noqa: E402
 from nipipe.char.spice import model_lines  # noqa: E402
 from nipipe import template  # noqa: E402
@@ -186,16 +186,16 @@ def hold(cell, root):
 
 
 def split(supply, droop_pct, **values):
-    """Largest move of a held high and of a held low Y over both loads, in % of
-    the supply, and the bench's own figure, which must be the larger."""
+    """Move of a held high and of a held low Y at each load and the larger of
+    both loads, in % of the supply. The largest must be the bench's own figure."""
     moves = {}
-    for state, level in (("high", 0), ("low", 0)):
-        worst = level
+    for state in ("high", "low"):
         for load in ("big", "min"):
             start = values[f"{load}_{state}"]
-            worst = max(worst, values[f"{load}_{state}_max"] - start, start - values[f"{load}_{state}_min"])
-        moves[state] = 100 * worst / supply
-    if abs(max(moves.values()) - droop_pct) > 0.01:
+            move = max(0.0, values[f"{load}_{state}_max"] - start, start - values[f"{load}_{state}_min"])
+            moves[f"{load}_{state}"] = 100 * move / supply
+        moves[state] = max(moves[f"big_{state}"], moves[f"min_{state}"])
+    if abs(max(moves["high"], moves["low"]) - droop_pct) > 0.01:
         raise StudyError(f"held moves {moves} do not give the bench's droop_pct {droop_pct}")
     return moves
 
@@ -300,7 +300,7 @@ def variant(cell, name, sizes):
 
 
 def worst_hold(result):
-    return max(max(moves.values()) for moves in result["hold"].values())
+    return max(max(moves["high"], moves["low"]) for moves in result["hold"].values())
 
 
 def choose(cell, results):
@@ -376,6 +376,12 @@ def main(argv=None):
         jobs += [(cell, name, sizes) for name, sizes in stages]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         done = list(pool.map(lambda job: variant(*job), jobs))
+    saved = [dict(cell=cell, name=r["name"], sizes=r["sizes"], sites=r["sites"], drawn=r["drc"],
+                  hold=[dict(corner=c, temp=t, **m) for (c, t), m in r["hold"].items()],
+                  arcs=[dict(corner=key[0], edge=key[1], load_ff=key[2], ps=v)
+                        for key, v in r["arcs"].items() if key != "dip"],
+                  dip_v=r["arcs"]["dip"]) for (cell, _, _), r in zip(jobs, done)]
+    (OUT / "results.json").write_text(json.dumps(dict(commit=commit(), results=saved), indent=1) + "\n")
     for cell in options.cells.split(","):
         results = [r for (c, _, _), r in zip(jobs, done) if c == cell]
         table(cell, results)
