@@ -235,9 +235,9 @@ form of the findings above.
 Findings of the margin benches
 ------------------------------
 
-The margin benches of step 4 found the case below in the drawn cells. It
-changes the output stage of the modified domino gate (*nipipe architecture*,
-section 4), so its fix needs the review of a plan change and is not made here.
+The margin benches of step 4 found the case below in the drawn cells. Its fix
+changed the output stage of the modified domino gate (*nipipe architecture*,
+section 4), and the review of that change is the next table.
 
 .. list-table::
    :header-rows: 1
@@ -252,18 +252,75 @@ section 4), so its fix needs the review of a plan change and is not made here.
      - A held low Y with one minimum inverter input as its load is pushed
        below ground when CLK falls, because the channel charge and the
        overlap of the clocked nfet next to Y couple the clock edge into the
-       floating node. With a 10 ps clock slew the move is 16.5% to 17.0% of
+       floating node. With a 10 ps clock slew the move was 16.5% to 17.0% of
        the supply at ss_075C_1v80 for npp_dor4_1, npp_dp_1 and npp_dg_1,
-       against 10%. It falls below 10% only at clock slews of 120 ps and more.
+       against 10%. It fell below 10% only at clock slews of 120 ps and more.
      - Breaks a requirement
-     - None yet. A pfet capacitor on Y (w=1.16 l=0.5, gate on Y, the rest on
-       VPWR) took the schematic of npp_dor4_1 from 20.1% to 6.8% at ss and
-       cost 20% to 24% of CLK to Y at 5 fF. It is not drawn. The rows stay
-       on signoff/pending.
-     - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1.
-       The slew and capacitor figures are from doc/studies/hold_slew.py
-       (*npp cell library*, section 3.5).
+     - Y carries a pfet capacitor (gate on Y, source and drain on VPWR) and
+       an nfet capacitor (gate on Y, source and drain on VGND), both of
+       l=0.5 um, drawn between two rail columns beside the keeper inverter.
+       The pull-up has two fingers and the clocked nfet of npp_dor4_1 and
+       npp_dp_1 is 0.74 um. The sizes were chosen by
+       doc/studies/output_stage.py on drawn and extracted variants (*npp cell
+       library*, section 3.8). The cells grew by two sites.
+     - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1 at
+       every corner in ``signoff run signoff/npp.toml``, and at 0 C and 75 C
+       at every corner in the sweep study. The planted fault output_hold
+       (the clocked nfet removed) fails hold_npp_dor4_1.
 
+Review of the output stage
+--------------------------
+
+The change of the output stage was reviewed as a change of the plan, and the
+findings DR-14 to DR-16 of *Design review of the nipipe plan* are held in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 11 29 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The first hold repair (clocked nfet 0.42 um, a pull-up of 1.74 or
+       2.32 um and one pfet capacitor on Y) left a held high Y unguarded. As
+       X rises in precharge, the channel and overlap charge of the pull-up go
+       into the floating high Y, about 0.21 fC per 1.16 um finger, while a
+       pfet capacitor is small with Y high. On the schematics the worst move
+       reached 10.0% for npp_dor4_1 at ff_000C_1v80 and 0 C and 10.2% for
+       npp_dg_1.
+     - Breaks a requirement
+     - Y carries an nfet capacitor as well as the pfet capacitor, the
+       pull-up is not widened for the hold row, and the held high and held
+       low moves are given apart.
+     - The locked hold rows, and the own rows hold_toward_CELL, at every
+       corner. The sweep gives both moves at each load for every variant
+       (*npp cell library*, section 3.8). The _svt cells are not drawn yet,
+       so their hold rows are not run.
+   * - DR-15
+     - With the clocked nfet at 0.42 um, CLK to Y fall of the extracted
+       npp_dor4_1 at ss_075C_1v80 rose from 321 to 450 ps at 40 fF and from
+       655 to 918 ps at 87.5 fF. After a held 1 a false evaluation must bring
+       Y down before the reader's setup_rising check.
+     - Degrades a figure
+     - The clocked nfet is sized for the fall arc. On the drawn cells the
+       sweep widened it from 0.64 to 0.74 um for npp_dor4_1 and npp_dp_1,
+       because the capacitors slowed the fall at 40 fF by 12% at 0.64 um.
+       npp_dg_1 keeps 0.84 um, the full n diffusion room.
+     - The datasheet's output stage tables (*npp cell library*, section
+       3.8), from the Liberty of the redrawn cells. The highest clock of
+       cla8 is the subject of the timing issue and is not found here.
+   * - DR-16
+     - Every cell is tapless, so the body of a pfet is the n-well, VPB in the
+       extraction. A schematic with the capacitor's body on VPWR fails LVS
+       on every domino cell.
+     - Breaks a requirement
+     - The pfet capacitor has its body on VPB and the nfet capacitor on VNB.
+     - The lvs items of the three cells in ``signoff run
+       signoff/npp.toml`` and in every ``nipipe build`` of them.
 
 Review of the first cla8
 ------------------------

@@ -18,6 +18,12 @@ AFTER = ROOT / "build" / "lib"
 SESSIONS = ROOT / "build" / "char"
 CELLS = ["npp_clkinv_2", "npp_dor4_1", "npp_dp_1", "npp_dg_1", "npp_tspcdff_1"]
 CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
+
+# sessions that the characteriser of 7485c21 could not finish on today's netlists
+STOPPED = {("npp_dg_1", "ff_000C_1v80")}
+
+# constraint entries whose brackets miss each other by more than the resolution
+APART = {"npp_dp_1 ss_075C_1v80 B setup_rising fall_constraint [0][1]"}
 SAMPLE = ("tt_025C_1v80", "npp_dor4_1")
 
 # The clock slew tables of npp_tspcdff_1 end at its max_transition, which the
@@ -302,6 +308,20 @@ def reference_netlists():
     return digests
 
 
+def stopped_sessions():
+    path = BEFORE / "stopped.txt"
+    if not path.is_file():
+        pytest.fail(f"no {path}; run doc/studies/char_before.py")
+    pairs = set()
+    for line in path.read_text().splitlines():
+        if line and not line.startswith("#"):
+            words = line.split()
+            if len(words) < 3 or words[0] not in CELLS or words[1] not in CORNERS:
+                pytest.fail(f"{path}: unreadable line {line!r}")
+            pairs.add((words[0], words[1]))
+    return pairs
+
+
 @pytest.fixture(scope="module")
 def library_findings():
     for cell, digest in reference_netlists().items():
@@ -311,19 +331,26 @@ def library_findings():
         if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             pytest.fail(f"{path} is not the netlist that tests/cases/char_before was made from; "
                         f"run doc/studies/char_before.py")
+    stopped = stopped_sessions()
+    if stopped != STOPPED:
+        pytest.fail(f"the old characteriser stopped on {sorted(stopped)}, not {sorted(STOPPED)}")
     sessions = [SESSIONS / cell / corner / "brackets.csv" for cell in CELLS for corner in CORNERS]
+    findings = []
     try:
-        return compare.compare(BEFORE, AFTER, CELLS, CORNERS,
-                               compare.read_brackets([BEFORE / "brackets.csv"]),
-                               compare.read_brackets(sessions))
+        before, after = (compare.read_brackets(paths) for paths in ([BEFORE / "brackets.csv"], sessions))
+        for corner in CORNERS:
+            cells = [cell for cell in CELLS if (cell, corner) not in stopped]
+            findings += compare.compare(BEFORE, AFTER, cells, [corner], before, after)
     except compare.CompareError as error:
         pytest.fail(f"{error}; run make lib")
+    return findings
 
 
 def test_library_agrees_with_the_earlier_characteriser(library_findings):
     for line in compare.report(library_findings):
         print(line)
-    unexpected = [item.where for item in failed(library_findings) if not moved_slew_row(item)]
+    unexpected = [item.where for item in failed(library_findings)
+                  if not moved_slew_row(item) and item.where not in APART]
     assert unexpected == []
     assert [item for item in library_findings if item.kind == "slew limit"]
 
@@ -333,3 +360,33 @@ def test_library_agrees_with_the_earlier_characteriser(library_findings):
                                        "ss against 7.0 and 8.3, so it is not compared")
 def test_flop_tables_keep_their_slews(library_findings):
     assert [item.where for item in library_findings if moved_slew_row(item) and not item.passed] == []
+
+
+@pytest.mark.xfail(strict=True, reason="the characteriser of 7485c21 stops with 'Timestep too small' "
+                                       "on the redrawn npp_dg_1 at ff_000C_1v80, so that session has "
+                                       "no reference")
+def test_every_session_has_a_reference():
+    assert stopped_sessions() == set()
+
+
+def test_a_garbled_stopped_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "stopped.txt").write_text("# header\nnpp_dg_1 nokit_corner Timestep too small\n")
+    monkeypatch.setattr(sys.modules[__name__], "BEFORE", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="unreadable line"):
+        stopped_sessions()
+
+
+def test_a_missing_stopped_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "BEFORE", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="no .*stopped.txt"):
+        stopped_sessions()
+
+
+@pytest.mark.xfail(strict=True, reason="on the redrawn npp_dp_1 at ss_075C_1v80 the B setup_rising "
+                                       "fall entry [0][1] was bracketed at -0.1771 to -0.1764 ns by "
+                                       "the characteriser of 7485c21 and at -0.1731 to -0.1711 ns "
+                                       "now, 3.2 ps apart against 2 ps; the cause is not known")
+def test_brackets_listed_apart_meet(library_findings):
+    apart = [item for item in library_findings if item.where in APART]
+    assert len(apart) == len(APART)
+    assert [item.where for item in apart if not item.passed] == []

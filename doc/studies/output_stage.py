@@ -71,7 +71,11 @@ SWEEP = {
     "clocked 0.74, wider caps":      dict(fingers=2, cap=(1.0, 0.64, 0.5), w_out_n=0.74),
     "clocked 0.74, longer caps":     dict(fingers=2, cap=(0.84, 0.42, 0.65), w_out_n=0.74),
 }
-CHOSEN = dict(fingers=2, cap=(0.84, 0.42, 0.5))
+
+# the stages drawn now by the product PCell, with their committed schematics
+NOW = {"npp_dor4_1": dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
+       "npp_dp_1":   dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
+       "npp_dg_1":   dict(fingers=2, cap=(1.0, 0.64, 0.5), w_out_n=0.84)}
 
 # data pins: the driven one, its complement where both rails enter, the static ones
 DRIVE = {
@@ -98,7 +102,7 @@ def draw(cell, sizes, root):
     # signoff judges a row cell beside the tap, and its drawn checks read the LEF
     t = template.load()
     lef.write_site(root / "build" / "lef" / f"{t.site.name}.lef", t)
-    builder = cells.DOMINO[cell](**sizes)()
+    builder = cells.CELLS[cell].draw() if sizes is None else cells.DOMINO[cell](**sizes)()
     builder.finish()
     for name, gds in (("npp_tap_1", cells.draw("npp_tap_1", root / "build" / "gds" / "npp_tap_1.gds")),
                       (cell, builder.write(root / "build" / "gds" / f"{cell}.gds"))):
@@ -292,8 +296,11 @@ def arcs(cell, netlist, folder):
 def variant(cell, name, sizes):
     folder = OUT / cell / re.sub(r"[^A-Za-z0-9.]+", "_", name)
     root = project_copy(folder / "project")
-    sites = draw(cell, sizes, root)
-    schematic(cell, sizes, root)
+    # the stage drawn now keeps its committed schematic, so the extraction compares the two
+    now = name == "drawn now"
+    sites = draw(cell, None if now else sizes, root)
+    if not now:
+        schematic(cell, sizes, root)
     netlist = extract(cell, root)
     return dict(name=name, sizes=sizes, sites=sites, drc=drawn(cell, root), hold=hold(cell, root),
                 arcs=arcs(cell, netlist, folder / "arcs"))
@@ -311,7 +318,7 @@ def choose(cell, results):
     manages that, the choice is made without it and says so."""
     before = results[0]["arcs"]["ss_075C_1v80", "fall", 40]
     median = MEDIAN_LOAD[cell]
-    usable = [r for r in results[1:] if r["drc"] == "PASS"
+    usable = [r for r in results[2:] if r["drc"] == "PASS"
               and worst_hold(r) <= HOLD_LIMIT - HOLD_MARGIN
               and r["arcs"]["ss_075C_1v80", "fall", median] <= r["arcs"]["ss_075C_1v80", "rise", median]]
     kept = [r for r in usable if r["arcs"]["ss_075C_1v80", "fall", 40] <= FALL_GROWTH * before]
@@ -366,13 +373,11 @@ def main(argv=None):
         if cell not in DRIVE:
             raise StudyError(f"unknown cell {cell}")
         base = BEFORE[cell]
-        stages = [("drawn before", base)]
+        stages = [("drawn before", base), ("drawn now", NOW[cell])]
         if cell in options.sweep.split(","):
             # npp_dg_1 keeps the clocked nfet that the fanout of G needs
             stages += [(name, {**base, **sizes}) for name, sizes in SWEEP.items()
                        if not (cell == "npp_dg_1" and "w_out_n" in sizes)]
-        else:
-            stages.append(("chosen", {**base, **CHOSEN}))
         jobs += [(cell, name, sizes) for name, sizes in stages]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         done = list(pool.map(lambda job: variant(*job), jobs))

@@ -75,7 +75,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="stage_table")
     parser.add_argument("--before", required=True, help="commit of the Liberty before the repair")
     parser.add_argument("--after", required=True, help="commit of the Liberty after it")
-    parser.add_argument("--chosen", default="chosen", help="variant name of the new stage in the results")
+    parser.add_argument("--chosen", default="drawn now", help="variant name of the new stage in the results")
     options = parser.parse_args(argv)
     if not RESULTS.is_file():
         raise StudyError(f"no {RESULTS}; run doc/studies/output_stage.py first")

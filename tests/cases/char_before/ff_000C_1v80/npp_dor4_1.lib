@@ -67,134 +67,134 @@ library ("npp_dor4_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.772617;
+    area : 26.2752;
+    cell_leakage_power : 0.814161;
     leakage_power () {
-      value : 1.33883;
+      value : 1.33912;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 2.68101;
+      value : 4.00253;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35612;
+      value : 1.3564;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35647;
+      value : 1.35675;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35667;
+      value : 1.35696;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35682;
+      value : 1.35711;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.02, -0.072", \
+            "-0.016, -0.035" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.101, 0.294", \
+            "0.148, 0.324" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.093, 0.159", \
+            "0.271, 0.301" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.041, -0.082", \
+            "-0.068, -0.107" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.02, -0.072", \
+            "-0.016, -0.035" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.101, 0.294", \
+            "0.148, 0.324" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.093, 0.159", \
+            "0.271, 0.3" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.041, -0.082", \
+            "-0.068, -0.107" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.02, -0.071", \
+            "-0.015, -0.034" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.101, 0.294", \
+            "0.147, 0.324" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.093, 0.16", \
+            "0.271, 0.301" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.102" \
+            "-0.041, -0.082", \
+            "-0.068, -0.107" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.116", \
-            "-0.099, -0.149" \
+            "-0.02, -0.071", \
+            "-0.016, -0.035" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.285", \
-            "0.13, 0.309" \
+            "0.101, 0.294", \
+            "0.148, 0.324" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.083, 0.139", \
-            "0.254, 0.272" \
+            "0.093, 0.159", \
+            "0.271, 0.301" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.036, -0.074", \
-            "-0.061, -0.101" \
+            "-0.041, -0.082", \
+            "-0.068, -0.107" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003481;
-      rise_capacitance : 0.003481;
-      fall_capacitance : 0.003425;
+      capacitance : 0.003596;
+      rise_capacitance : 0.003596;
+      fall_capacitance : 0.003551;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030364, 0.029878, 0.031037, 0.036016, 0.044566" \
+            "0.041809, 0.040915, 0.041829, 0.047232, 0.056725" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034699, 0.034233, 0.034005, 0.034336, 0.035762" \
+            "0.038009, 0.037572, 0.037309, 0.03757, 0.038898" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003039, -0.003039, -0.003039, -0.003038, -0.003038" \
+            "-0.003047, -0.003047, -0.003046, -0.003045, -0.003044" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003379, 0.003272, 0.003219, 0.003195, 0.003183" \
+            "0.004131, 0.003851, 0.003602, 0.003484, 0.003432" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087538;
+      max_capacitance : 0.112836;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.027956, 0.032195, 0.043262, 0.075401, 0.166959", \
-            "0.027962, 0.03214, 0.043208, 0.07542, 0.167109", \
-            "0.029119, 0.033343, 0.044546, 0.076901, 0.168818", \
-            "0.033782, 0.037972, 0.049185, 0.081562, 0.173591", \
-            "0.041828, 0.045932, 0.057058, 0.089366, 0.181361" \
+            "0.04284, 0.048278, 0.062678, 0.104525, 0.223398", \
+            "0.042788, 0.048212, 0.062621, 0.104509, 0.223419", \
+            "0.044001, 0.04946, 0.063959, 0.105962, 0.224949", \
+            "0.048943, 0.054371, 0.06885, 0.110852, 0.229835", \
+            "0.057503, 0.062838, 0.077189, 0.119062, 0.23796" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "-0.001579, -0.005885, -0.017269, -0.049869, -0.142065", \
-            "-0.001579, -0.005885, -0.017269, -0.04987, -0.142066", \
-            "-0.001578, -0.005885, -0.017269, -0.049869, -0.142065", \
-            "-0.001577, -0.005884, -0.017268, -0.049868, -0.142064", \
-            "-0.001576, -0.005882, -0.017266, -0.049867, -0.142063" \
+            "0.007747, 0.002141, -0.012568, -0.05483, -0.173996", \
+            "0.00775, 0.002143, -0.012568, -0.05483, -0.173998", \
+            "0.007752, 0.002144, -0.012567, -0.05483, -0.173997", \
+            "0.007754, 0.002146, -0.012566, -0.054828, -0.173996", \
+            "0.007757, 0.002148, -0.012563, -0.054825, -0.173993" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029879, 0.034297, 0.045844, 0.078503, 0.16999", \
-            "0.030564, 0.034962, 0.046504, 0.079209, 0.170851", \
-            "0.033999, 0.038306, 0.049782, 0.082525, 0.174468", \
-            "0.041128, 0.045305, 0.05661, 0.089254, 0.181436", \
-            "0.051775, 0.055828, 0.066925, 0.099346, 0.191522" \
+            "0.044953, 0.050592, 0.065403, 0.107711, 0.226465", \
+            "0.045529, 0.051159, 0.065969, 0.108314, 0.227138", \
+            "0.048957, 0.054521, 0.069276, 0.111666, 0.230657", \
+            "0.056625, 0.062043, 0.076589, 0.118838, 0.237961", \
+            "0.06819, 0.073441, 0.087692, 0.129594, 0.248632" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029753, 0.034171, 0.045718, 0.078377, 0.169864", \
-            "0.030437, 0.034835, 0.046377, 0.079081, 0.170723", \
-            "0.03387, 0.038177, 0.049653, 0.082396, 0.174339", \
-            "0.040998, 0.045176, 0.056481, 0.089125, 0.181306", \
-            "0.051645, 0.055698, 0.066795, 0.099216, 0.191391" \
+            "0.044828, 0.050466, 0.065278, 0.107586, 0.226341", \
+            "0.045402, 0.051032, 0.065842, 0.108187, 0.22701", \
+            "0.048829, 0.054392, 0.069148, 0.111538, 0.230527", \
+            "0.056495, 0.061913, 0.07646, 0.118708, 0.237833", \
+            "0.06806, 0.073311, 0.087562, 0.129464, 0.248502" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029884, 0.034301, 0.045848, 0.078508, 0.169994", \
-            "0.030556, 0.034954, 0.046496, 0.079201, 0.170844", \
-            "0.033978, 0.038285, 0.049762, 0.082505, 0.174449", \
-            "0.041101, 0.045278, 0.056583, 0.089228, 0.181409", \
-            "0.051746, 0.055799, 0.066897, 0.099317, 0.191493" \
+            "0.04496, 0.050599, 0.06541, 0.107718, 0.226472", \
+            "0.045523, 0.051153, 0.065964, 0.108309, 0.227133", \
+            "0.048939, 0.054503, 0.069259, 0.111649, 0.230639", \
+            "0.056599, 0.062017, 0.076563, 0.118813, 0.237935", \
+            "0.068161, 0.073412, 0.087664, 0.129565, 0.248605" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029759, 0.034176, 0.045723, 0.078382, 0.16987", \
-            "0.030436, 0.034834, 0.046376, 0.079081, 0.170723", \
-            "0.033862, 0.038169, 0.049645, 0.082389, 0.174332", \
-            "0.040988, 0.045165, 0.05647, 0.089114, 0.181295", \
-            "0.051633, 0.055687, 0.066784, 0.099204, 0.19138" \
+            "0.044834, 0.050473, 0.065284, 0.107592, 0.226346", \
+            "0.045402, 0.051033, 0.065843, 0.108188, 0.227012", \
+            "0.048823, 0.054386, 0.069142, 0.111532, 0.230522", \
+            "0.056485, 0.061903, 0.07645, 0.118699, 0.237822", \
+            "0.068048, 0.073299, 0.087551, 0.129453, 0.248492" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.076268, 0.09054, 0.123771, 0.214804, 0.473794", \
-            "0.083808, 0.09794, 0.131201, 0.222376, 0.481469", \
-            "0.0999, 0.11474, 0.148613, 0.240153, 0.499424", \
-            "0.124069, 0.140565, 0.175779, 0.267597, 0.52699", \
-            "0.146152, 0.164914, 0.20165, 0.293932, 0.55314" \
+            "0.092539, 0.101853, 0.1244, 0.184449, 0.351845", \
+            "0.100122, 0.109429, 0.132005, 0.192113, 0.359561", \
+            "0.118358, 0.127837, 0.150644, 0.210939, 0.378477", \
+            "0.147571, 0.157857, 0.18166, 0.242476, 0.41004", \
+            "0.17567, 0.187099, 0.212228, 0.273836, 0.441517" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.017349, 0.02893, 0.059458, 0.146177, 0.391376", \
-            "0.026809, 0.039168, 0.069686, 0.156453, 0.401663", \
-            "0.037706, 0.059023, 0.096943, 0.183396, 0.428457", \
-            "0.040773, 0.075918, 0.136583, 0.244417, 0.488487", \
-            "0.025197, 0.077927, 0.166537, 0.319907, 0.589517" \
+            "0.033348, 0.046086, 0.079754, 0.17603, 0.445573", \
+            "0.043607, 0.056347, 0.09005, 0.186381, 0.455953", \
+            "0.06596, 0.082446, 0.117429, 0.213559, 0.483057", \
+            "0.087752, 0.114214, 0.167897, 0.274887, 0.543657", \
+            "0.096167, 0.134917, 0.212377, 0.362347, 0.645387" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028161, 0.045007, 0.089346, 0.221159, 0.601342", \
-            "0.028312, 0.045171, 0.089415, 0.221165, 0.601341", \
-            "0.029587, 0.046179, 0.089905, 0.22121, 0.601342", \
-            "0.031239, 0.046878, 0.089127, 0.220212, 0.601357", \
-            "0.037235, 0.051724, 0.090916, 0.219038, 0.59968" \
+            "0.037808, 0.048454, 0.076233, 0.159297, 0.403161", \
+            "0.037931, 0.048554, 0.07629, 0.159309, 0.403161", \
+            "0.039227, 0.049594, 0.076747, 0.159408, 0.403163", \
+            "0.042275, 0.052017, 0.078128, 0.159635, 0.403143", \
+            "0.049692, 0.058446, 0.082157, 0.160343, 0.402432" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.014469, 0.029621, 0.07025, 0.187243, 0.517639", \
-            "0.018661, 0.031088, 0.070391, 0.187326, 0.517651", \
-            "0.032031, 0.047409, 0.079044, 0.187346, 0.517647", \
-            "0.055221, 0.077795, 0.118777, 0.209117, 0.51757", \
-            "0.08698, 0.11849, 0.17357, 0.27883, 0.54197" \
+            "0.037324, 0.053904, 0.098053, 0.225584, 0.58495", \
+            "0.038053, 0.054022, 0.098193, 0.225668, 0.584965", \
+            "0.053653, 0.065857, 0.102367, 0.225685, 0.584963", \
+            "0.08661, 0.103303, 0.139849, 0.239877, 0.5849", \
+            "0.13072, 0.15306, 0.20059, 0.30382, 0.60051" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068361, 0.083094, 0.117475, 0.209808, 0.468645", \
-            "0.077879, 0.092565, 0.126946, 0.219357, 0.478365", \
-            "0.103241, 0.117885, 0.152175, 0.244638, 0.504", \
-            "0.139342, 0.154541, 0.18912, 0.281729, 0.54134", \
-            "0.17718, 0.19332, 0.22823, 0.3202, 0.58018" \
+            "0.0848, 0.094356, 0.117376, 0.177948, 0.34521", \
+            "0.094126, 0.103681, 0.12671, 0.187333, 0.354688", \
+            "0.120665, 0.130186, 0.153198, 0.213885, 0.381434", \
+            "0.161927, 0.171845, 0.195275, 0.256244, 0.42389", \
+            "0.20544, 0.21606, 0.24014, 0.30099, 0.46873" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028099, 0.044772, 0.089047, 0.221082, 0.601342", \
-            "0.02812, 0.044812, 0.089062, 0.221082, 0.601342", \
-            "0.029524, 0.045699, 0.089345, 0.221106, 0.601339", \
-            "0.034351, 0.049214, 0.091212, 0.22175, 0.601355", \
-            "0.04035, 0.05412, 0.09343, 0.2223, 0.60191" \
+            "0.037578, 0.048136, 0.075887, 0.159129, 0.403156", \
+            "0.037622, 0.048167, 0.075906, 0.159129, 0.403157", \
+            "0.038643, 0.0489, 0.076267, 0.159213, 0.403156", \
+            "0.044635, 0.053796, 0.079288, 0.160405, 0.403297", \
+            "0.053, 0.06114, 0.08394, 0.16196, 0.40394" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068362, 0.083094, 0.117473, 0.209806, 0.468643", \
-            "0.077882, 0.092566, 0.126946, 0.219356, 0.478365", \
-            "0.103244, 0.117886, 0.152175, 0.244637, 0.504", \
-            "0.139347, 0.154544, 0.189121, 0.281728, 0.54134", \
-            "0.17719, 0.19332, 0.22823, 0.3202, 0.58018" \
+            "0.084802, 0.094357, 0.117375, 0.177947, 0.345208", \
+            "0.09413, 0.103684, 0.126711, 0.187333, 0.354688", \
+            "0.120667, 0.130188, 0.153198, 0.213884, 0.381433", \
+            "0.161931, 0.171849, 0.195277, 0.256243, 0.42388", \
+            "0.20545, 0.21606, 0.24014, 0.30099, 0.46873" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028095, 0.044768, 0.089044, 0.221081, 0.601345", \
-            "0.028116, 0.044808, 0.08906, 0.221081, 0.601343", \
-            "0.029521, 0.045694, 0.08934, 0.221105, 0.60134", \
-            "0.03435, 0.049211, 0.091207, 0.221749, 0.601356", \
-            "0.04035, 0.05412, 0.09342, 0.22229, 0.60191" \
+            "0.037574, 0.048133, 0.075883, 0.159127, 0.403158", \
+            "0.037619, 0.048163, 0.075902, 0.159128, 0.403157", \
+            "0.038639, 0.048896, 0.076262, 0.15921, 0.403157", \
+            "0.044634, 0.053792, 0.079283, 0.160392, 0.403297", \
+            "0.053, 0.06114, 0.08394, 0.16196, 0.40394" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068524, 0.083255, 0.117635, 0.209968, 0.468805", \
-            "0.078024, 0.092711, 0.127091, 0.219501, 0.478509", \
-            "0.103385, 0.118027, 0.152316, 0.244778, 0.50414", \
-            "0.139472, 0.154669, 0.189254, 0.281876, 0.54148", \
-            "0.1773, 0.19345, 0.22836, 0.32034, 0.58034" \
+            "0.084964, 0.094521, 0.117539, 0.17811, 0.345372", \
+            "0.094278, 0.103833, 0.126859, 0.187481, 0.354836", \
+            "0.120806, 0.130327, 0.153338, 0.214024, 0.381573", \
+            "0.162057, 0.171976, 0.195408, 0.256387, 0.42403", \
+            "0.20557, 0.21618, 0.24026, 0.30112, 0.46887" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028095, 0.044768, 0.089042, 0.221081, 0.601343", \
-            "0.028117, 0.044807, 0.089059, 0.221081, 0.601338", \
-            "0.029525, 0.0457, 0.089342, 0.221105, 0.601338", \
-            "0.034352, 0.049218, 0.091224, 0.221757, 0.601358", \
-            "0.04035, 0.05413, 0.09343, 0.22232, 0.60193" \
+            "0.037577, 0.048129, 0.075884, 0.159127, 0.403154", \
+            "0.037618, 0.048165, 0.075903, 0.159127, 0.403159", \
+            "0.038641, 0.048899, 0.076263, 0.159211, 0.403157", \
+            "0.044637, 0.053797, 0.079295, 0.160412, 0.403305", \
+            "0.053, 0.06115, 0.08394, 0.16197, 0.40396" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.068443, 0.083175, 0.117554, 0.209887, 0.468724", \
-            "0.077953, 0.092639, 0.127018, 0.219428, 0.478437", \
-            "0.103315, 0.117956, 0.152244, 0.244707, 0.50407", \
-            "0.139409, 0.154606, 0.189187, 0.281801, 0.54141", \
-            "0.17724, 0.19338, 0.22829, 0.32027, 0.58026" \
+            "0.084884, 0.094439, 0.117458, 0.178029, 0.34529", \
+            "0.094204, 0.103759, 0.126785, 0.187407, 0.354762", \
+            "0.120736, 0.130257, 0.153267, 0.213954, 0.381502", \
+            "0.161994, 0.171912, 0.195342, 0.256314, 0.42396", \
+            "0.20551, 0.21612, 0.2402, 0.30105, 0.4688" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.028095, 0.044767, 0.089043, 0.22108, 0.601344", \
-            "0.028116, 0.044808, 0.089059, 0.221082, 0.601341", \
-            "0.029521, 0.045696, 0.089341, 0.221105, 0.60134", \
-            "0.034349, 0.049214, 0.091216, 0.221754, 0.601353", \
-            "0.04035, 0.05412, 0.09343, 0.2223, 0.60192" \
+            "0.037575, 0.048131, 0.075883, 0.159127, 0.403155", \
+            "0.037618, 0.048164, 0.075903, 0.159127, 0.403153", \
+            "0.038639, 0.048897, 0.076262, 0.15921, 0.403158", \
+            "0.044634, 0.053795, 0.079289, 0.160408, 0.403296", \
+            "0.053, 0.06114, 0.08394, 0.16196, 0.40396" \
           );
         }
       }

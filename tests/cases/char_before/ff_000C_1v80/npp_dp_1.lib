@@ -67,38 +67,38 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.34436;
+    area : 26.2752;
+    cell_leakage_power : 1.67494;
     leakage_power () {
-      value : 1.34971;
+      value : 1.34999;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33791;
+      value : 1.33819;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 2.66602;
+      value : 3.98754;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33791;
+      value : 1.33819;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 2.66602;
+      value : 3.98754;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34971;
+      value : 1.34999;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023808;
+      value : 0.024032;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.14", \
-            "-0.109, -0.171" \
+            "-0.034, -0.128", \
+            "-0.027, -0.09" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.104, 0.296", \
-            "0.14, 0.321" \
+            "0.127, 0.308", \
+            "0.159, 0.338" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.165", \
-            "0.23, 0.27" \
+            "0.104, 0.184", \
+            "0.262, 0.306" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.09", \
-            "-0.053, -0.114" \
+            "-0.044, -0.099", \
+            "-0.065, -0.119" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.138", \
-            "-0.11, -0.171" \
+            "-0.034, -0.128", \
+            "-0.026, -0.088" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.294", \
-            "0.139, 0.32" \
+            "0.125, 0.308", \
+            "0.158, 0.337" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.165", \
-            "0.231, 0.27" \
+            "0.105, 0.185", \
+            "0.262, 0.307" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.038, -0.091", \
-            "-0.055, -0.115" \
+            "-0.045, -0.099", \
+            "-0.066, -0.122" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.126", \
-            "-0.089, -0.16" \
+            "-0.028, -0.115", \
+            "-0.015, -0.045" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.285", \
-            "0.134, 0.298" \
+            "0.117, 0.297", \
+            "0.154, 0.318" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.095, 0.154", \
-            "0.24, 0.271" \
+            "0.107, 0.173", \
+            "0.266, 0.304" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.081", \
-            "-0.07, -0.11" \
+            "-0.048, -0.09", \
+            "-0.076, -0.119" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.125", \
-            "-0.084, -0.16" \
+            "-0.027, -0.115", \
+            "-0.014, -0.045" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.284", \
-            "0.133, 0.297" \
+            "0.116, 0.296", \
+            "0.153, 0.317" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.095, 0.154", \
-            "0.241, 0.272" \
+            "0.107, 0.173", \
+            "0.266, 0.304" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.043, -0.082", \
-            "-0.07, -0.111" \
+            "-0.048, -0.091", \
+            "-0.076, -0.119" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003477;
-      rise_capacitance : 0.003477;
-      fall_capacitance : 0.003426;
+      capacitance : 0.003592;
+      rise_capacitance : 0.003592;
+      fall_capacitance : 0.003552;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032378, 0.032003, 0.032202, 0.036417, 0.044747" \
+            "0.046869, 0.045328, 0.044229, 0.048331, 0.057539" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033664, 0.033251, 0.033021, 0.033322, 0.034719" \
+            "0.036959, 0.036578, 0.036324, 0.036552, 0.037848" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003038, -0.003039, -0.003038, -0.003038, -0.003037" \
+            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003044" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003385, 0.003272, 0.003217, 0.003192, 0.003179" \
+            "0.004138, 0.003851, 0.0036, 0.003481, 0.003428" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.087474;
+      max_capacitance : 0.112828;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.029032, 0.033319, 0.044464, 0.076569, 0.168036", \
-            "0.028988, 0.033215, 0.044319, 0.076483, 0.16809", \
-            "0.02969, 0.033901, 0.045092, 0.077417, 0.169297", \
-            "0.033817, 0.037998, 0.049205, 0.081569, 0.173582", \
-            "0.041736, 0.04583, 0.056945, 0.089242, 0.181224" \
+            "0.044473, 0.04994, 0.064368, 0.106181, 0.22499", \
+            "0.044364, 0.049801, 0.064212, 0.106052, 0.224895", \
+            "0.045058, 0.050495, 0.064959, 0.106914, 0.225857", \
+            "0.049274, 0.054688, 0.069147, 0.111123, 0.230084", \
+            "0.057654, 0.062975, 0.077303, 0.119151, 0.238024" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "-0.001557, -0.005857, -0.017228, -0.049801, -0.141956", \
-            "-0.001545, -0.005847, -0.01722, -0.049796, -0.141954", \
-            "-0.001522, -0.005825, -0.017201, -0.049784, -0.141947", \
-            "-0.00149, -0.005794, -0.017174, -0.049763, -0.141935", \
-            "-0.001458, -0.005763, -0.017145, -0.049738, -0.141918" \
+            "0.007777, 0.002178, -0.012517, -0.054748, -0.173872", \
+            "0.00779, 0.002189, -0.012509, -0.054744, -0.173871", \
+            "0.007815, 0.00221, -0.012492, -0.054733, -0.173865", \
+            "0.007848, 0.002242, -0.012464, -0.054713, -0.173854", \
+            "0.00788, 0.002273, -0.012436, -0.05469, -0.173838" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.030991, 0.035368, 0.046904, 0.079578, 0.171066", \
-            "0.031683, 0.036046, 0.047571, 0.080283, 0.171928", \
-            "0.035452, 0.039728, 0.05117, 0.083901, 0.175849", \
-            "0.043814, 0.047953, 0.059197, 0.091787, 0.183958", \
-            "0.056329, 0.060341, 0.071364, 0.103687, 0.195807" \
+            "0.046492, 0.0521, 0.066894, 0.109221, 0.228009", \
+            "0.047064, 0.052661, 0.067446, 0.109798, 0.228648", \
+            "0.05065, 0.05618, 0.070893, 0.113263, 0.232269", \
+            "0.059695, 0.065061, 0.07952, 0.12168, 0.240776", \
+            "0.073377, 0.078562, 0.092691, 0.134424, 0.253351" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.031249, 0.035627, 0.047163, 0.079836, 0.171323", \
-            "0.031904, 0.036268, 0.047794, 0.080506, 0.172149", \
-            "0.035639, 0.039915, 0.051358, 0.08409, 0.176038", \
-            "0.043983, 0.048122, 0.059367, 0.091957, 0.184127", \
-            "0.056495, 0.060507, 0.071529, 0.103853, 0.195973" \
+            "0.046753, 0.052362, 0.067157, 0.109484, 0.228272", \
+            "0.047294, 0.052891, 0.067677, 0.110029, 0.228878", \
+            "0.050844, 0.056374, 0.071088, 0.113458, 0.232465", \
+            "0.059867, 0.065233, 0.079693, 0.121853, 0.240951", \
+            "0.073543, 0.078728, 0.092857, 0.134591, 0.253517" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.031281, 0.035658, 0.047194, 0.079869, 0.171354", \
-            "0.031727, 0.036093, 0.047621, 0.080332, 0.171976", \
-            "0.034375, 0.038673, 0.050142, 0.082881, 0.174822", \
-            "0.040862, 0.045038, 0.056345, 0.088991, 0.181175", \
-            "0.050915, 0.054972, 0.066078, 0.098511, 0.190697" \
+            "0.046774, 0.052383, 0.067178, 0.109509, 0.228308", \
+            "0.047151, 0.052749, 0.067536, 0.109889, 0.228745", \
+            "0.049686, 0.055233, 0.06997, 0.112346, 0.23134", \
+            "0.056583, 0.061998, 0.07654, 0.118786, 0.237911", \
+            "0.0675, 0.072754, 0.087014, 0.12893, 0.24798" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.031009, 0.035387, 0.046923, 0.079598, 0.171084", \
-            "0.031441, 0.035807, 0.047336, 0.080048, 0.17169", \
-            "0.03407, 0.038368, 0.049838, 0.082577, 0.174517", \
-            "0.040544, 0.04472, 0.056027, 0.088674, 0.180858", \
-            "0.050595, 0.054652, 0.065757, 0.098191, 0.190377" \
+            "0.04651, 0.05212, 0.066915, 0.109246, 0.228047", \
+            "0.046873, 0.052472, 0.06726, 0.109613, 0.228468", \
+            "0.049389, 0.054937, 0.069674, 0.11205, 0.231045", \
+            "0.056268, 0.061683, 0.076225, 0.118471, 0.237597", \
+            "0.06718, 0.072435, 0.086694, 0.12861, 0.247661" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.093277, 0.109045, 0.143999, 0.235476, 0.494269", \
-            "0.099491, 0.11511, 0.149994, 0.241571, 0.500478", \
-            "0.111156, 0.127213, 0.16263, 0.254634, 0.513793", \
-            "0.131495, 0.14914, 0.186027, 0.278555, 0.537879", \
-            "0.153798, 0.173155, 0.21138, 0.304576, 0.56383" \
+            "0.114392, 0.124753, 0.14898, 0.210392, 0.37785", \
+            "0.120539, 0.130875, 0.155101, 0.216561, 0.384073", \
+            "0.13369, 0.144134, 0.168558, 0.23023, 0.397862", \
+            "0.158029, 0.169201, 0.19461, 0.256935, 0.424717", \
+            "0.185468, 0.197477, 0.223999, 0.28733, 0.45536" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.017331, 0.028896, 0.059415, 0.146173, 0.391425", \
-            "0.026803, 0.039157, 0.069673, 0.156475, 0.401733", \
-            "0.037705, 0.059024, 0.096943, 0.183418, 0.428527", \
-            "0.040777, 0.075926, 0.136587, 0.244417, 0.488527", \
-            "0.025207, 0.077937, 0.166537, 0.319907, 0.589537" \
+            "0.033327, 0.046063, 0.079736, 0.176047, 0.445633", \
+            "0.043603, 0.056344, 0.090057, 0.186421, 0.456023", \
+            "0.065969, 0.082457, 0.117445, 0.213601, 0.483137", \
+            "0.08777, 0.114233, 0.167917, 0.274907, 0.543707", \
+            "0.096197, 0.134947, 0.212407, 0.362367, 0.645417" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.032191, 0.048998, 0.092315, 0.222113, 0.601582", \
-            "0.032271, 0.049151, 0.092414, 0.222127, 0.601582", \
-            "0.034091, 0.050872, 0.093006, 0.222208, 0.601584", \
-            "0.033517, 0.050102, 0.092314, 0.221543, 0.601601", \
-            "0.038165, 0.053657, 0.093628, 0.220419, 0.6001" \
+            "0.043407, 0.054048, 0.08124, 0.162142, 0.403916", \
+            "0.043511, 0.054159, 0.081314, 0.162162, 0.403918", \
+            "0.044816, 0.055124, 0.081809, 0.1623, 0.403926", \
+            "0.046358, 0.056638, 0.082928, 0.16274, 0.404089", \
+            "0.051984, 0.061463, 0.086062, 0.163474, 0.403501" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.014436, 0.029595, 0.070272, 0.187325, 0.517719", \
-            "0.018644, 0.031081, 0.070419, 0.187401, 0.517725", \
-            "0.032021, 0.04741, 0.079066, 0.187403, 0.517712", \
-            "0.055214, 0.077794, 0.118789, 0.209146, 0.51762", \
-            "0.08697, 0.11849, 0.17358, 0.27885, 0.54201" \
+            "0.037314, 0.053911, 0.0981, 0.225674, 0.585024", \
+            "0.038058, 0.054042, 0.098246, 0.225751, 0.585037", \
+            "0.053658, 0.06587, 0.102408, 0.225754, 0.585032", \
+            "0.086607, 0.103303, 0.139863, 0.239921, 0.58496", \
+            "0.13069, 0.15305, 0.20058, 0.30385, 0.60054" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.080487, 0.096503, 0.132398, 0.225252, 0.484115", \
-            "0.089872, 0.105853, 0.141733, 0.234644, 0.493668", \
-            "0.117894, 0.133708, 0.169445, 0.262379, 0.52175", \
-            "0.165566, 0.181677, 0.217564, 0.3105, 0.57006", \
-            "0.22352, 0.24016, 0.27615, 0.36852, 0.62826" \
+            "0.101604, 0.112144, 0.136795, 0.19876, 0.366197", \
+            "0.110705, 0.121236, 0.145889, 0.207893, 0.375415", \
+            "0.13889, 0.149365, 0.173976, 0.236037, 0.40375", \
+            "0.191716, 0.202375, 0.227201, 0.289416, 0.45715", \
+            "0.2558, 0.26688, 0.29206, 0.35419, 0.52202" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.032167, 0.048841, 0.091971, 0.221968, 0.601586", \
-            "0.032176, 0.048864, 0.091987, 0.221968, 0.601584", \
-            "0.032893, 0.049367, 0.092222, 0.222005, 0.601584", \
-            "0.036824, 0.052351, 0.094044, 0.222612, 0.60159", \
-            "0.04197, 0.0564, 0.09598, 0.22339, 0.60207" \
+            "0.043254, 0.053783, 0.080852, 0.161884, 0.403898", \
+            "0.043281, 0.053811, 0.080869, 0.161884, 0.403898", \
+            "0.043796, 0.054255, 0.081158, 0.161977, 0.4039", \
+            "0.048739, 0.058322, 0.083851, 0.163083, 0.403988", \
+            "0.05637, 0.06489, 0.08804, 0.1649, 0.40469" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.081117, 0.097132, 0.133025, 0.225879, 0.484744", \
-            "0.090423, 0.106407, 0.142287, 0.235197, 0.494222", \
-            "0.118408, 0.134218, 0.169955, 0.26289, 0.52226", \
-            "0.166011, 0.182134, 0.218049, 0.31103, 0.57059", \
-            "0.22394, 0.24059, 0.27659, 0.369, 0.6288" \
+            "0.102241, 0.112782, 0.137431, 0.199394, 0.366832", \
+            "0.111275, 0.121809, 0.146459, 0.208462, 0.375985", \
+            "0.139404, 0.149875, 0.174486, 0.236546, 0.40426", \
+            "0.192176, 0.202842, 0.227686, 0.289932, 0.45767", \
+            "0.25623, 0.26731, 0.29251, 0.35465, 0.52256" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.032164, 0.048834, 0.091963, 0.221966, 0.601577", \
-            "0.032178, 0.048864, 0.091982, 0.221967, 0.601579", \
-            "0.032897, 0.049369, 0.09222, 0.222005, 0.601583", \
-            "0.036846, 0.052379, 0.094111, 0.222661, 0.60159", \
-            "0.04197, 0.05641, 0.09601, 0.22347, 0.60214" \
+            "0.043244, 0.053773, 0.080848, 0.161881, 0.403902", \
+            "0.043272, 0.0538, 0.080865, 0.161881, 0.403898", \
+            "0.043792, 0.054254, 0.081154, 0.161974, 0.4039", \
+            "0.048765, 0.058351, 0.083905, 0.163127, 0.403993", \
+            "0.05638, 0.0649, 0.08806, 0.16496, 0.40477" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.085959, 0.101969, 0.137858, 0.230714, 0.489593", \
-            "0.093765, 0.109752, 0.145636, 0.238542, 0.497575", \
-            "0.115357, 0.131247, 0.167051, 0.260005, 0.51936", \
-            "0.152286, 0.168657, 0.20481, 0.297904, 0.55751", \
-            "0.19518, 0.21226, 0.24881, 0.34156, 0.60142" \
+            "0.107057, 0.117595, 0.142244, 0.204209, 0.37165", \
+            "0.114731, 0.125264, 0.149916, 0.211917, 0.379445", \
+            "0.13657, 0.147067, 0.171703, 0.233766, 0.401468", \
+            "0.17745, 0.188234, 0.213248, 0.275633, 0.44345", \
+            "0.22567, 0.23694, 0.26253, 0.32511, 0.49309" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.032161, 0.048831, 0.09196, 0.221956, 0.60156", \
-            "0.032175, 0.04886, 0.091978, 0.221963, 0.601576", \
-            "0.032945, 0.049372, 0.092191, 0.221996, 0.601576", \
-            "0.036726, 0.052471, 0.094074, 0.222598, 0.601593", \
-            "0.04176, 0.05669, 0.09639, 0.22336, 0.60201" \
+            "0.043245, 0.053775, 0.080843, 0.161871, 0.403886", \
+            "0.043275, 0.053804, 0.08086, 0.161877, 0.403897", \
+            "0.043769, 0.054211, 0.081105, 0.161952, 0.4039", \
+            "0.048198, 0.058015, 0.083734, 0.163066, 0.404011", \
+            "0.05506, 0.06407, 0.08791, 0.16494, 0.40465" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.086291, 0.102302, 0.138191, 0.231046, 0.489926", \
-            "0.094077, 0.110065, 0.145948, 0.238853, 0.497887", \
-            "0.115642, 0.131531, 0.167333, 0.260286, 0.51964", \
-            "0.152506, 0.168878, 0.205046, 0.298171, 0.55778", \
-            "0.19537, 0.21245, 0.24902, 0.34179, 0.6017" \
+            "0.107406, 0.117945, 0.142592, 0.204555, 0.371996", \
+            "0.115059, 0.125593, 0.150243, 0.212243, 0.37977", \
+            "0.136869, 0.147368, 0.172002, 0.234063, 0.401764", \
+            "0.177679, 0.188469, 0.213492, 0.2759, 0.44372", \
+            "0.22587, 0.23715, 0.26274, 0.32533, 0.49336" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000875, 0.0035, 0.0105, 0.0306, 0.0875" \
+            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
           );
           values ( \
-            "0.03216, 0.048829, 0.091955, 0.221955, 0.601568", \
-            "0.032175, 0.048853, 0.091971, 0.221962, 0.601584", \
-            "0.03296, 0.049366, 0.092188, 0.221994, 0.601584", \
-            "0.036732, 0.052485, 0.094113, 0.222633, 0.601595", \
-            "0.04176, 0.0567, 0.0964, 0.22341, 0.60205" \
+            "0.04324, 0.053768, 0.080838, 0.161868, 0.40389", \
+            "0.043264, 0.053793, 0.080854, 0.161872, 0.403891", \
+            "0.043768, 0.054203, 0.081102, 0.161948, 0.403903", \
+            "0.048206, 0.05803, 0.083764, 0.163097, 0.404015", \
+            "0.05505, 0.06408, 0.08793, 0.16498, 0.4047" \
           );
         }
       }

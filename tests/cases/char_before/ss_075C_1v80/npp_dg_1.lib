@@ -67,7 +67,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 18.768;
+    area : 22.5216;
     cell_leakage_power : 1.07307;
     leakage_power () {
       value : 1.20954;
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.168", \
-            "-0.155, -0.24" \
+            "-0.022, -0.055", \
+            "-0.044, -0.066" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.325", \
-            "0.193, 0.38" \
+            "0.148, 0.324", \
+            "0.21, 0.387" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.194", \
-            "0.286, 0.341" \
+            "0.127, 0.22", \
+            "0.298, 0.37" \
           );
         }
       }
@@ -192,8 +192,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.131", \
-            "-0.109, -0.172" \
+            "-0.069, -0.144", \
+            "-0.121, -0.186" \
           );
         }
       }
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.168", \
-            "-0.155, -0.24" \
+            "-0.022, -0.055", \
+            "-0.044, -0.066" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.325", \
-            "0.192, 0.38" \
+            "0.147, 0.324", \
+            "0.21, 0.387" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.194", \
-            "0.286, 0.341" \
+            "0.128, 0.22", \
+            "0.298, 0.37" \
           );
         }
       }
@@ -265,8 +265,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.131", \
-            "-0.11, -0.172" \
+            "-0.069, -0.144", \
+            "-0.121, -0.186" \
           );
         }
       }
@@ -275,7 +275,7 @@ library ("npp_dg_1__ss_075C_1v80") {
       direction : "input";
       capacitance : 0.003618;
       rise_capacitance : 0.003618;
-      fall_capacitance : 0.00355;
+      fall_capacitance : 0.003566;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040047, 0.039647, 0.039832, 0.043398, 0.049952" \
+            "0.044051, 0.04332, 0.043111, 0.046987, 0.054531" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032883, 0.032546, 0.032222, 0.032119, 0.032429" \
+            "0.034585, 0.034253, 0.033927, 0.033816, 0.034065" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00297, -0.00297, -0.00297, -0.002969, -0.002968" \
+            "-0.002971, -0.00297, -0.00297, -0.002969, -0.002968" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003449, 0.003303, 0.00321, 0.003168, 0.003148" \
+            "0.004153, 0.003941, 0.003651, 0.003474, 0.003396" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.083837;
+      max_capacitance : 0.077939;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.036694, 0.0408, 0.051556, 0.082237, 0.170199", \
-            "0.036589, 0.040663, 0.051403, 0.08211, 0.1701", \
-            "0.03707, 0.041102, 0.051871, 0.082674, 0.170736", \
-            "0.039951, 0.043983, 0.054821, 0.085712, 0.173805", \
-            "0.045815, 0.049761, 0.06052, 0.091372, 0.179421" \
+            "0.0467, 0.050464, 0.060433, 0.089249, 0.170969", \
+            "0.046579, 0.05033, 0.060296, 0.089129, 0.170875", \
+            "0.047036, 0.050791, 0.060785, 0.089682, 0.171491", \
+            "0.049924, 0.0537, 0.063742, 0.092703, 0.174546", \
+            "0.055693, 0.059442, 0.069449, 0.09838, 0.18019" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "-0.000211, -0.004413, -0.015447, -0.046621, -0.134967", \
-            "-0.000209, -0.004412, -0.015447, -0.04662, -0.134965", \
-            "-0.000208, -0.00441, -0.015445, -0.046619, -0.134962", \
-            "-0.000208, -0.004409, -0.015444, -0.046618, -0.134959", \
-            "-0.000207, -0.004408, -0.015443, -0.046616, -0.134957" \
+            "0.010029, 0.006158, -0.004044, -0.033261, -0.115372", \
+            "0.010043, 0.00617, -0.004036, -0.033251, -0.115359", \
+            "0.010052, 0.006177, -0.00403, -0.033243, -0.115342", \
+            "0.010053, 0.006179, -0.004029, -0.033241, -0.115331", \
+            "0.010055, 0.00618, -0.004027, -0.033239, -0.115327" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.03855, 0.042781, 0.053984, 0.085303, 0.173248", \
-            "0.03881, 0.043028, 0.054218, 0.085555, 0.173563", \
-            "0.040799, 0.04496, 0.056097, 0.087467, 0.175645", \
-            "0.046601, 0.050627, 0.061577, 0.092842, 0.181194", \
-            "0.055306, 0.05919, 0.069902, 0.100914, 0.189257" \
+            "0.048861, 0.052771, 0.063069, 0.092341, 0.17404", \
+            "0.049108, 0.053007, 0.063295, 0.092588, 0.174344", \
+            "0.050947, 0.054825, 0.065096, 0.094439, 0.176353", \
+            "0.056539, 0.060353, 0.070527, 0.099817, 0.181912", \
+            "0.065077, 0.068807, 0.078825, 0.107924, 0.190022" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.038429, 0.04266, 0.053863, 0.085182, 0.173127", \
-            "0.038682, 0.0429, 0.054091, 0.085429, 0.173435", \
-            "0.040664, 0.044826, 0.055962, 0.087333, 0.17551", \
-            "0.046462, 0.050488, 0.061438, 0.092703, 0.181055", \
-            "0.055166, 0.059049, 0.069762, 0.100773, 0.189116" \
+            "0.04874, 0.05265, 0.062948, 0.09222, 0.173919", \
+            "0.048982, 0.05288, 0.063169, 0.092462, 0.174216", \
+            "0.050813, 0.054691, 0.064962, 0.094305, 0.176219", \
+            "0.0564, 0.060214, 0.070388, 0.099678, 0.181772", \
+            "0.064936, 0.068667, 0.078684, 0.107784, 0.189881" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.106558, 0.117907, 0.141413, 0.195689, 0.336921", \
-            "0.115388, 0.126704, 0.150217, 0.204558, 0.345842", \
-            "0.136847, 0.148268, 0.172019, 0.226614, 0.368019", \
-            "0.178901, 0.192088, 0.21773, 0.273538, 0.415167", \
-            "0.231529, 0.247061, 0.275368, 0.333459, 0.476" \
+            "0.135921, 0.14387, 0.163263, 0.212833, 0.344003", \
+            "0.144718, 0.152672, 0.17209, 0.221709, 0.352924", \
+            "0.166421, 0.17443, 0.193965, 0.243746, 0.375065", \
+            "0.212073, 0.220562, 0.240821, 0.29127, 0.422744", \
+            "0.270053, 0.279268, 0.300823, 0.352801, 0.485" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.024726, 0.037849, 0.072979, 0.172449, 0.451933", \
-            "0.03578, 0.0489, 0.08411, 0.183691, 0.463213", \
-            "0.055451, 0.075353, 0.11374, 0.21328, 0.492797", \
-            "0.07293, 0.106082, 0.167307, 0.279407, 0.558517", \
-            "0.076457, 0.126507, 0.216777, 0.375747, 0.668077" \
+            "0.051082, 0.063358, 0.095945, 0.189165, 0.449023", \
+            "0.062136, 0.074441, 0.107087, 0.200389, 0.460283", \
+            "0.091283, 0.104054, 0.136647, 0.229949, 0.489847", \
+            "0.132122, 0.152679, 0.197837, 0.295947, 0.555537", \
+            "0.165227, 0.195427, 0.261017, 0.396507, 0.665047" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030283, 0.040534, 0.065295, 0.133085, 0.335882", \
-            "0.030332, 0.040616, 0.065354, 0.133094, 0.335882", \
-            "0.031394, 0.041483, 0.065826, 0.133224, 0.335894", \
-            "0.033385, 0.043757, 0.067695, 0.134098, 0.336063", \
-            "0.038615, 0.048915, 0.071515, 0.135643, 0.335999" \
+            "0.053597, 0.062147, 0.084154, 0.147698, 0.335697", \
+            "0.053667, 0.062209, 0.084192, 0.147704, 0.335696", \
+            "0.054273, 0.062713, 0.084505, 0.147817, 0.335709", \
+            "0.056567, 0.064832, 0.086206, 0.148626, 0.335872", \
+            "0.061349, 0.069145, 0.089442, 0.150165, 0.335935" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.020953, 0.038029, 0.084121, 0.215725, 0.588257", \
-            "0.022315, 0.038222, 0.084313, 0.215868, 0.588282", \
-            "0.035566, 0.051357, 0.088593, 0.215978, 0.588306", \
-            "0.059433, 0.081609, 0.124167, 0.22818, 0.58825", \
-            "0.09255, 0.12319, 0.17907, 0.28804, 0.59933" \
+            "0.060129, 0.076182, 0.118958, 0.242131, 0.588058", \
+            "0.060298, 0.076373, 0.119155, 0.242268, 0.588089", \
+            "0.069414, 0.082505, 0.120829, 0.242378, 0.588114", \
+            "0.106111, 0.119698, 0.151623, 0.25197, 0.58804", \
+            "0.15653, 0.17396, 0.21417, 0.30824, 0.59939" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.09687, 0.108441, 0.132615, 0.18765, 0.328824", \
-            "0.107095, 0.11866, 0.142832, 0.197911, 0.339181", \
-            "0.13798, 0.149482, 0.173624, 0.228804, 0.370332", \
-            "0.200276, 0.212535, 0.237471, 0.29321, 0.43502", \
-            "0.27713, 0.29093, 0.31749, 0.37437, 0.517" \
+            "0.126725, 0.134891, 0.154718, 0.20478, 0.335868", \
+            "0.136904, 0.145069, 0.164903, 0.215013, 0.346186", \
+            "0.167559, 0.175714, 0.195561, 0.245784, 0.377198", \
+            "0.232249, 0.240574, 0.260708, 0.31114, 0.4428", \
+            "0.31362, 0.32236, 0.34315, 0.39435, 0.52667" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030204, 0.040274, 0.064706, 0.132605, 0.33582", \
-            "0.030215, 0.040292, 0.064718, 0.132599, 0.335814", \
-            "0.030456, 0.040534, 0.064886, 0.132643, 0.335813", \
-            "0.035756, 0.045084, 0.067937, 0.133842, 0.335922", \
-            "0.04412, 0.05296, 0.07363, 0.13678, 0.33705" \
+            "0.053168, 0.061621, 0.083527, 0.147237, 0.335621", \
+            "0.053189, 0.061638, 0.083537, 0.147229, 0.335615", \
+            "0.053399, 0.061826, 0.083666, 0.147265, 0.335612", \
+            "0.057183, 0.06511, 0.085974, 0.148237, 0.335721", \
+            "0.06457, 0.07175, 0.09108, 0.15126, 0.33689" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.096962, 0.108534, 0.132705, 0.187738, 0.32891", \
-            "0.107182, 0.118748, 0.142917, 0.197992, 0.339262", \
-            "0.138055, 0.149556, 0.173695, 0.228872, 0.370398", \
-            "0.200347, 0.212604, 0.237541, 0.293277, 0.43509", \
-            "0.2772, 0.291, 0.31755, 0.37444, 0.51706" \
+            "0.126818, 0.134982, 0.154809, 0.204868, 0.335955", \
+            "0.136991, 0.145155, 0.164989, 0.215096, 0.346268", \
+            "0.167632, 0.175786, 0.195632, 0.245852, 0.377265", \
+            "0.23232, 0.240644, 0.260778, 0.31121, 0.44287", \
+            "0.31368, 0.32242, 0.34321, 0.39441, 0.52674" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000838, 0.00335, 0.0101, 0.0293, 0.0838" \
+            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
           );
           values ( \
-            "0.030199, 0.040271, 0.064701, 0.132599, 0.335818", \
-            "0.030215, 0.040291, 0.064712, 0.132594, 0.335812", \
-            "0.030453, 0.04053, 0.06488, 0.132638, 0.335815", \
-            "0.035753, 0.045082, 0.067936, 0.133843, 0.335914", \
-            "0.04412, 0.05295, 0.07363, 0.13678, 0.33705" \
+            "0.053165, 0.061616, 0.083521, 0.147231, 0.335619", \
+            "0.053186, 0.061632, 0.083532, 0.147224, 0.335611", \
+            "0.053393, 0.06182, 0.083661, 0.14726, 0.335613", \
+            "0.057181, 0.065109, 0.085973, 0.148227, 0.335713", \
+            "0.06457, 0.07174, 0.09108, 0.15126, 0.3369" \
           );
         }
       }

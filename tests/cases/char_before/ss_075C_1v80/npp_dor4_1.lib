@@ -67,134 +67,134 @@ library ("npp_dor4_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.70815;
+    area : 26.2752;
+    cell_leakage_power : 0.745387;
     leakage_power () {
-      value : 1.21724;
+      value : 1.21715;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 2.45331;
+      value : 3.64784;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23818;
+      value : 1.23808;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23867;
+      value : 1.23857;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23895;
+      value : 1.23886;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23916;
+      value : 1.23907;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.032, -0.105", \
+            "-0.053, -0.114" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.195, 0.38" \
+            "0.148, 0.331", \
+            "0.22, 0.401" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.2", \
-            "0.283, 0.343" \
+            "0.13, 0.221", \
+            "0.302, 0.371" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.068, -0.143", \
+            "-0.118, -0.183" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.031, -0.105", \
+            "-0.053, -0.114" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.196, 0.38" \
+            "0.148, 0.331", \
+            "0.22, 0.401" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.2", \
-            "0.283, 0.343" \
+            "0.13, 0.221", \
+            "0.3, 0.371" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.068, -0.143", \
+            "-0.118, -0.183" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.029, -0.105", \
+            "-0.053, -0.113" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.316", \
-            "0.195, 0.379" \
+            "0.147, 0.331", \
+            "0.219, 0.401" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.201", \
-            "0.284, 0.343" \
+            "0.13, 0.221", \
+            "0.302, 0.372" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.068, -0.143", \
+            "-0.118, -0.184" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.171", \
-            "-0.056, -0.248" \
+            "-0.03, -0.105", \
+            "-0.053, -0.113" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.316", \
-            "0.195, 0.38" \
+            "0.147, 0.331", \
+            "0.22, 0.401" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.201", \
-            "0.285, 0.343" \
+            "0.13, 0.221", \
+            "0.302, 0.371" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.135", \
-            "-0.107, -0.172" \
+            "-0.068, -0.143", \
+            "-0.118, -0.184" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003398;
-      rise_capacitance : 0.003398;
-      fall_capacitance : 0.003339;
+      capacitance : 0.00351;
+      rise_capacitance : 0.00351;
+      fall_capacitance : 0.003464;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.031608, 0.031241, 0.031314, 0.034464, 0.040466" \
+            "0.043259, 0.042748, 0.042402, 0.045752, 0.052678" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.035577, 0.035225, 0.034887, 0.034783, 0.035049" \
+            "0.038776, 0.038458, 0.038129, 0.038, 0.038205" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002987, -0.002987, -0.002987, -0.002986, -0.002986" \
+            "-0.002994, -0.002994, -0.002994, -0.002993, -0.002992" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003351, 0.003256, 0.003183, 0.003149, 0.003133" \
+            "0.004065, 0.003886, 0.003628, 0.003466, 0.003394" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058882;
+      max_capacitance : 0.0666;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.028919, 0.031784, 0.039225, 0.060668, 0.121492", \
-            "0.028781, 0.03163, 0.039069, 0.060595, 0.121686", \
-            "0.029193, 0.032023, 0.0395, 0.061143, 0.122703", \
-            "0.031784, 0.034638, 0.042196, 0.063931, 0.125768", \
-            "0.037016, 0.039834, 0.047375, 0.069118, 0.130973" \
+            "0.043665, 0.046888, 0.055435, 0.080009, 0.149917", \
+            "0.04355, 0.046757, 0.055296, 0.079883, 0.149811", \
+            "0.043955, 0.047157, 0.055709, 0.080341, 0.150322", \
+            "0.046639, 0.04986, 0.058459, 0.083161, 0.153187", \
+            "0.05219, 0.055384, 0.063949, 0.088625, 0.158624" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "-0.000862, -0.003776, -0.011447, -0.033412, -0.095514", \
-            "-0.000861, -0.003776, -0.011446, -0.033408, -0.095507", \
-            "-0.000861, -0.003775, -0.011445, -0.033404, -0.095491", \
-            "-0.00086, -0.003774, -0.011444, -0.033403, -0.095479", \
-            "-0.000859, -0.003773, -0.011443, -0.033402, -0.095476" \
+            "0.009048, 0.005731, -0.003025, -0.027978, -0.098291", \
+            "0.009066, 0.005748, -0.003009, -0.027956, -0.098265", \
+            "0.009078, 0.005757, -0.003001, -0.027937, -0.098225", \
+            "0.00908, 0.005759, -0.003, -0.027933, -0.098196", \
+            "0.009082, 0.005761, -0.002997, -0.02793, -0.098189" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.030796, 0.033777, 0.041579, 0.063524, 0.124354", \
-            "0.031053, 0.034027, 0.041823, 0.06384, 0.124951", \
-            "0.033018, 0.035959, 0.043729, 0.065815, 0.127448", \
-            "0.038321, 0.041191, 0.048868, 0.07092, 0.132953", \
-            "0.046231, 0.049027, 0.056581, 0.078507, 0.140619" \
+            "0.045746, 0.049086, 0.057914, 0.082903, 0.152821", \
+            "0.04598, 0.049306, 0.058123, 0.08313, 0.153092", \
+            "0.047741, 0.05105, 0.059851, 0.0849, 0.155005", \
+            "0.053308, 0.056557, 0.065266, 0.090262, 0.160524", \
+            "0.061793, 0.064965, 0.073527, 0.098341, 0.168598" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.03067, 0.033651, 0.041453, 0.063398, 0.124228", \
-            "0.030925, 0.0339, 0.041696, 0.063713, 0.124825", \
-            "0.032889, 0.03583, 0.0436, 0.065686, 0.127318", \
-            "0.038191, 0.04106, 0.048738, 0.07079, 0.132822", \
-            "0.0461, 0.048896, 0.05645, 0.078377, 0.140489" \
+            "0.04562, 0.04896, 0.057788, 0.082777, 0.152695", \
+            "0.045852, 0.049179, 0.057996, 0.083003, 0.152966", \
+            "0.047612, 0.050921, 0.059722, 0.084772, 0.154876", \
+            "0.053178, 0.056427, 0.065135, 0.090132, 0.160394", \
+            "0.061663, 0.064835, 0.073397, 0.09821, 0.168466" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.030803, 0.033784, 0.041585, 0.063531, 0.124359", \
-            "0.031045, 0.034019, 0.041816, 0.063833, 0.124944", \
-            "0.032995, 0.035936, 0.043707, 0.065793, 0.127424", \
-            "0.038289, 0.041159, 0.048836, 0.070888, 0.132921", \
-            "0.046196, 0.048992, 0.056546, 0.078473, 0.140585" \
+            "0.045754, 0.049094, 0.057922, 0.082911, 0.152826", \
+            "0.045975, 0.049302, 0.058119, 0.083126, 0.153089", \
+            "0.047721, 0.05103, 0.059831, 0.084881, 0.154986", \
+            "0.053278, 0.056527, 0.065235, 0.090232, 0.160495", \
+            "0.061759, 0.064931, 0.073493, 0.098307, 0.168564" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.030676, 0.033658, 0.041459, 0.063405, 0.124233", \
-            "0.030925, 0.0339, 0.041696, 0.063713, 0.124823", \
-            "0.032881, 0.035822, 0.043592, 0.065678, 0.127311", \
-            "0.038178, 0.041048, 0.048725, 0.070777, 0.132809", \
-            "0.046086, 0.048882, 0.056436, 0.078363, 0.140475" \
+            "0.045627, 0.048967, 0.057795, 0.082784, 0.1527", \
+            "0.045854, 0.049181, 0.057998, 0.083005, 0.152968", \
+            "0.047606, 0.050915, 0.059716, 0.084766, 0.15487", \
+            "0.053166, 0.056416, 0.065124, 0.090121, 0.160383", \
+            "0.061649, 0.064821, 0.073383, 0.098197, 0.168454" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.115009, 0.127849, 0.156475, 0.228167, 0.425434", \
-            "0.124395, 0.137199, 0.165849, 0.237635, 0.434977", \
-            "0.145884, 0.158786, 0.187722, 0.259842, 0.457367", \
-            "0.187589, 0.201977, 0.232547, 0.305637, 0.503356", \
-            "0.23949, 0.255778, 0.288634, 0.363567, 0.56178" \
+            "0.139069, 0.14638, 0.164063, 0.208173, 0.321413", \
+            "0.148492, 0.15581, 0.173512, 0.217662, 0.33094", \
+            "0.17065, 0.178001, 0.19579, 0.240078, 0.35345", \
+            "0.216765, 0.224603, 0.243142, 0.288204, 0.401811", \
+            "0.275371, 0.284038, 0.304071, 0.351045, 0.46576" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.025578, 0.038539, 0.072869, 0.170634, 0.445623", \
-            "0.036598, 0.049555, 0.083963, 0.181836, 0.456853", \
-            "0.05661, 0.07602, 0.113476, 0.211283, 0.486277", \
-            "0.074576, 0.106802, 0.166475, 0.277117, 0.551677", \
-            "0.078717, 0.127247, 0.215117, 0.372147, 0.660807" \
+            "0.050966, 0.06319, 0.095763, 0.188791, 0.448903", \
+            "0.061944, 0.074193, 0.106819, 0.199922, 0.460073", \
+            "0.090919, 0.103677, 0.136244, 0.229343, 0.489507", \
+            "0.131216, 0.151758, 0.197047, 0.295137, 0.554987", \
+            "0.163557, 0.193727, 0.259497, 0.395087, 0.664187" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.036177, 0.049836, 0.083844, 0.181867, 0.471792", \
-            "0.036239, 0.049912, 0.083888, 0.181869, 0.471791", \
-            "0.037288, 0.05073, 0.084295, 0.181965, 0.471795", \
-            "0.038365, 0.051932, 0.08537, 0.182335, 0.47184", \
-            "0.042065, 0.055273, 0.087221, 0.182192, 0.471007" \
+            "0.049458, 0.056975, 0.076127, 0.129861, 0.288581", \
+            "0.049507, 0.057016, 0.076147, 0.12986, 0.288577", \
+            "0.050002, 0.057443, 0.076436, 0.129974, 0.288596", \
+            "0.052581, 0.059873, 0.078445, 0.131049, 0.288853", \
+            "0.057899, 0.064838, 0.082527, 0.133525, 0.289515" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.022945, 0.040006, 0.085564, 0.216885, 0.587729", \
-            "0.024357, 0.040214, 0.085765, 0.217025, 0.587749", \
-            "0.03832, 0.053632, 0.090316, 0.217109, 0.587769", \
-            "0.06352, 0.08474, 0.126381, 0.230233, 0.5877", \
-            "0.09869, 0.1276, 0.18172, 0.29119, 0.60015" \
+            "0.060031, 0.076033, 0.118856, 0.2418, 0.588344", \
+            "0.060172, 0.076197, 0.119029, 0.241928, 0.58838", \
+            "0.0692, 0.082278, 0.120677, 0.242032, 0.588403", \
+            "0.105527, 0.119214, 0.151442, 0.25164, 0.58834", \
+            "0.15548, 0.17301, 0.21357, 0.30789, 0.59964" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.101683, 0.114914, 0.144583, 0.217546, 0.414725", \
-            "0.111953, 0.125171, 0.15484, 0.227876, 0.425205", \
-            "0.142857, 0.155997, 0.185637, 0.258823, 0.45656", \
-            "0.203721, 0.217293, 0.247452, 0.32096, 0.51916", \
-            "0.279, 0.2934, 0.32442, 0.39849, 0.59743" \
+            "0.12598, 0.133475, 0.151548, 0.196094, 0.309263", \
+            "0.136132, 0.143628, 0.161707, 0.206295, 0.319537", \
+            "0.166638, 0.174125, 0.192215, 0.23691, 0.350367", \
+            "0.23199, 0.239666, 0.258079, 0.30308, 0.41681", \
+            "0.31411, 0.3223, 0.34154, 0.3876, 0.50216" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.03606, 0.049508, 0.083229, 0.181445, 0.471774", \
-            "0.036066, 0.049525, 0.08324, 0.18144, 0.471773", \
-            "0.036282, 0.049725, 0.083362, 0.181459, 0.471771", \
-            "0.040113, 0.052922, 0.085488, 0.182187, 0.47179", \
-            "0.04619, 0.05818, 0.089, 0.18406, 0.47254" \
+            "0.049077, 0.056487, 0.0755, 0.129345, 0.288459", \
+            "0.049093, 0.056501, 0.075511, 0.129337, 0.288451", \
+            "0.049287, 0.056679, 0.075638, 0.129375, 0.288443", \
+            "0.053176, 0.060114, 0.078144, 0.130536, 0.288625", \
+            "0.06122, 0.06749, 0.08404, 0.1342, 0.29015" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.10168, 0.11491, 0.144576, 0.217537, 0.414716", \
-            "0.111956, 0.125173, 0.154839, 0.227872, 0.425201", \
-            "0.142859, 0.155998, 0.185635, 0.258818, 0.45655", \
-            "0.203724, 0.217295, 0.247451, 0.32096, 0.51915", \
-            "0.279, 0.2934, 0.32443, 0.39849, 0.59742" \
+            "0.125978, 0.133472, 0.151543, 0.196087, 0.309254", \
+            "0.136136, 0.143631, 0.161708, 0.206295, 0.319534", \
+            "0.16664, 0.174126, 0.192215, 0.236907, 0.350363", \
+            "0.231993, 0.239668, 0.258079, 0.30308, 0.41681", \
+            "0.31412, 0.3223, 0.34154, 0.3876, 0.50216" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.036057, 0.049504, 0.083224, 0.181443, 0.471773", \
-            "0.036063, 0.049519, 0.083235, 0.181436, 0.471767", \
-            "0.036278, 0.04972, 0.083358, 0.181455, 0.471766", \
-            "0.040109, 0.052917, 0.08548, 0.182177, 0.4718", \
-            "0.04618, 0.05819, 0.089, 0.18405, 0.47253" \
+            "0.049074, 0.056483, 0.075495, 0.12934, 0.288456", \
+            "0.049089, 0.056497, 0.075505, 0.129333, 0.288448", \
+            "0.049283, 0.056675, 0.075633, 0.12937, 0.288435", \
+            "0.053172, 0.060108, 0.078137, 0.130534, 0.288627", \
+            "0.06121, 0.06749, 0.08404, 0.13419, 0.29015" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.101947, 0.115175, 0.144842, 0.217803, 0.414983", \
-            "0.112191, 0.12541, 0.155076, 0.22811, 0.425439", \
-            "0.143066, 0.156206, 0.185843, 0.259027, 0.45676", \
-            "0.203917, 0.217493, 0.247657, 0.32117, 0.51936", \
-            "0.27919, 0.29359, 0.32462, 0.39869, 0.59764" \
+            "0.126247, 0.133743, 0.151814, 0.196356, 0.309524", \
+            "0.13638, 0.143877, 0.161953, 0.206539, 0.319779", \
+            "0.166852, 0.174339, 0.192427, 0.23712, 0.350575", \
+            "0.232193, 0.239869, 0.258286, 0.30329, 0.41702", \
+            "0.3143, 0.32249, 0.34173, 0.38779, 0.50237" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.036051, 0.049504, 0.083225, 0.181443, 0.471766", \
-            "0.036069, 0.04952, 0.083235, 0.181436, 0.471768", \
-            "0.03628, 0.049719, 0.083357, 0.181454, 0.471766", \
-            "0.040119, 0.05293, 0.085498, 0.182192, 0.47179", \
-            "0.04619, 0.05818, 0.08901, 0.18408, 0.47256" \
+            "0.049074, 0.056481, 0.075496, 0.12934, 0.288455", \
+            "0.049093, 0.056498, 0.075505, 0.129332, 0.288448", \
+            "0.049282, 0.056673, 0.075634, 0.129369, 0.288443", \
+            "0.053185, 0.060124, 0.078151, 0.130542, 0.288627", \
+            "0.06122, 0.06749, 0.08404, 0.13421, 0.29018" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.101816, 0.115043, 0.14471, 0.21767, 0.414849", \
-            "0.112074, 0.125292, 0.154958, 0.227991, 0.42532", \
-            "0.142962, 0.156101, 0.185737, 0.258921, 0.45666", \
-            "0.203819, 0.217393, 0.247553, 0.32106, 0.51926", \
-            "0.2791, 0.2935, 0.32452, 0.39859, 0.59753" \
+            "0.126113, 0.133608, 0.151679, 0.196222, 0.309389", \
+            "0.136259, 0.143755, 0.161831, 0.206417, 0.319657", \
+            "0.166745, 0.174232, 0.19232, 0.237013, 0.350468", \
+            "0.232092, 0.239768, 0.258182, 0.30318, 0.41691", \
+            "0.31421, 0.32239, 0.34164, 0.38769, 0.50227" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00236, 0.00707, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.036052, 0.049503, 0.083224, 0.181442, 0.471769", \
-            "0.036066, 0.04952, 0.083235, 0.181436, 0.471768", \
-            "0.036279, 0.04972, 0.083357, 0.181455, 0.471762", \
-            "0.040112, 0.052924, 0.085489, 0.182186, 0.47179", \
-            "0.04619, 0.05819, 0.08901, 0.18407, 0.47254" \
+            "0.049071, 0.056481, 0.075495, 0.129339, 0.288456", \
+            "0.049091, 0.056496, 0.075506, 0.129332, 0.288447", \
+            "0.04928, 0.056673, 0.075634, 0.129368, 0.28844", \
+            "0.053177, 0.060115, 0.078143, 0.130534, 0.288623", \
+            "0.06121, 0.06748, 0.08404, 0.1342, 0.29016" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.22506;
+    area : 26.2752;
+    cell_leakage_power : 1.52362;
     leakage_power () {
-      value : 1.23172;
+      value : 1.23163;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21606;
+      value : 1.21596;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 2.4251;
+      value : 3.61964;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21605;
+      value : 1.21596;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 2.42509;
+      value : 3.61964;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23172;
+      value : 1.23162;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027372;
+      value : 0.027275;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.212", \
-            "-0.185, -0.281" \
+            "-0.044, -0.188", \
+            "-0.07, -0.171" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.34", \
-            "0.222, 0.402" \
+            "0.189, 0.365", \
+            "0.251, 0.427" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.231", \
-            "0.278, 0.35" \
+            "0.156, 0.274", \
+            "0.306, 0.386" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.155", \
-            "-0.112, -0.188" \
+            "-0.08, -0.168", \
+            "-0.124, -0.201" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.209", \
-            "-0.184, -0.282" \
+            "-0.041, -0.189", \
+            "-0.069, -0.169" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.161, 0.339", \
-            "0.22, 0.4" \
+            "0.188, 0.362", \
+            "0.25, 0.425" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.232", \
-            "0.279, 0.351" \
+            "0.158, 0.274", \
+            "0.307, 0.387" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.155", \
-            "-0.113, -0.189" \
+            "-0.081, -0.168", \
+            "-0.124, -0.202" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.184", \
-            "-0.158, -0.222" \
+            "-0.026, -0.175", \
+            "-0.063, -0.124" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.33", \
-            "0.211, 0.373" \
+            "0.186, 0.35", \
+            "0.242, 0.396" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.217", \
-            "0.286, 0.347" \
+            "0.169, 0.254", \
+            "0.313, 0.378" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.146", \
-            "-0.121, -0.183" \
+            "-0.088, -0.158", \
+            "-0.133, -0.198" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.093, -0.18", \
-            "-0.158, -0.223" \
+            "-0.042, -0.175", \
+            "-0.061, -0.124" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.328", \
-            "0.209, 0.372" \
+            "0.186, 0.349", \
+            "0.241, 0.394" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.218", \
-            "0.287, 0.347" \
+            "0.169, 0.255", \
+            "0.314, 0.379" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.146", \
-            "-0.122, -0.184" \
+            "-0.088, -0.158", \
+            "-0.134, -0.198" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003393;
-      rise_capacitance : 0.003393;
-      fall_capacitance : 0.00334;
+      capacitance : 0.003505;
+      rise_capacitance : 0.003505;
+      fall_capacitance : 0.003464;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034459, 0.03418, 0.034003, 0.035888, 0.041075" \
+            "0.049657, 0.048946, 0.047281, 0.048619, 0.0544" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034019, 0.0337, 0.033394, 0.03329, 0.033553" \
+            "0.037207, 0.036917, 0.036628, 0.036502, 0.036704" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002984, -0.002985, -0.002985, -0.002984, -0.002984" \
+            "-0.002993, -0.002992, -0.002992, -0.002992, -0.002991" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003363, 0.00326, 0.003184, 0.003148, 0.003131" \
+            "0.004077, 0.003889, 0.003628, 0.003465, 0.003392" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.058874;
+      max_capacitance : 0.066592;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.03048, 0.033374, 0.040909, 0.062322, 0.122929", \
-            "0.030376, 0.033245, 0.04076, 0.062278, 0.123177", \
-            "0.030747, 0.033549, 0.041014, 0.062623, 0.124064", \
-            "0.032631, 0.035448, 0.042988, 0.064714, 0.126515", \
-            "0.037337, 0.040124, 0.047648, 0.069391, 0.131224" \
+            "0.045759, 0.049121, 0.057797, 0.082391, 0.152229", \
+            "0.045841, 0.049086, 0.057667, 0.082247, 0.152104", \
+            "0.046151, 0.049342, 0.057871, 0.082449, 0.152349", \
+            "0.048128, 0.051327, 0.059889, 0.084541, 0.154515", \
+            "0.053022, 0.056197, 0.06473, 0.089365, 0.159323" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "-0.0008, -0.003692, -0.01135, -0.033303, -0.095356", \
-            "-0.000784, -0.003676, -0.011337, -0.033291, -0.095345", \
-            "-0.000752, -0.003646, -0.011309, -0.033267, -0.095317", \
-            "-0.000707, -0.003603, -0.01127, -0.033234, -0.095285", \
-            "-0.000665, -0.003561, -0.01123, -0.033199, -0.095257" \
+            "0.009106, 0.005795, -0.002947, -0.02787, -0.098134", \
+            "0.009138, 0.005825, -0.00292, -0.02784, -0.098104", \
+            "0.009179, 0.005863, -0.002887, -0.027802, -0.098053", \
+            "0.009225, 0.005908, -0.002846, -0.027767, -0.098005", \
+            "0.009269, 0.00595, -0.002805, -0.027731, -0.097974" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.03241, 0.035345, 0.043126, 0.065066, 0.125815", \
-            "0.032714, 0.035636, 0.043407, 0.065434, 0.126484", \
-            "0.034656, 0.037555, 0.045296, 0.067389, 0.128996", \
-            "0.040817, 0.043642, 0.051276, 0.073307, 0.135335", \
-            "0.050311, 0.053059, 0.060554, 0.082426, 0.144503" \
+            "0.047837, 0.051224, 0.060082, 0.085091, 0.155046", \
+            "0.048214, 0.051529, 0.060326, 0.085334, 0.155332", \
+            "0.049917, 0.053199, 0.06196, 0.086984, 0.157104", \
+            "0.056178, 0.059397, 0.068051, 0.092988, 0.163238", \
+            "0.066416, 0.069548, 0.07803, 0.102729, 0.172906" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.032673, 0.035608, 0.043389, 0.065328, 0.126076", \
-            "0.032939, 0.035862, 0.043634, 0.065661, 0.126709", \
-            "0.034838, 0.037737, 0.045479, 0.067572, 0.12918", \
-            "0.040976, 0.043801, 0.051434, 0.073466, 0.135495", \
-            "0.050461, 0.053209, 0.060705, 0.082576, 0.144654" \
+            "0.048099, 0.051488, 0.060348, 0.085358, 0.155314", \
+            "0.048448, 0.051763, 0.060561, 0.08557, 0.155568", \
+            "0.050107, 0.053389, 0.062151, 0.087176, 0.157297", \
+            "0.056341, 0.059561, 0.068215, 0.093152, 0.163403", \
+            "0.066568, 0.0697, 0.078183, 0.102881, 0.173059" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.032741, 0.035678, 0.04346, 0.065392, 0.126121", \
-            "0.032917, 0.03584, 0.043613, 0.065639, 0.126673", \
-            "0.034179, 0.037081, 0.04483, 0.066923, 0.128523", \
-            "0.038507, 0.041352, 0.049019, 0.071079, 0.133109", \
-            "0.045822, 0.048598, 0.056147, 0.078086, 0.140199" \
+            "0.048117, 0.051525, 0.060399, 0.08542, 0.15539", \
+            "0.048422, 0.05174, 0.060542, 0.085557, 0.155566", \
+            "0.049565, 0.052849, 0.061615, 0.08664, 0.156757", \
+            "0.053952, 0.057188, 0.065875, 0.090847, 0.161098", \
+            "0.061701, 0.064866, 0.073417, 0.098217, 0.168465" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.032466, 0.035404, 0.043186, 0.065118, 0.125843", \
-            "0.032624, 0.035547, 0.043321, 0.065347, 0.12638", \
-            "0.033869, 0.036771, 0.04452, 0.066614, 0.128215", \
-            "0.038181, 0.041026, 0.048692, 0.070753, 0.132783", \
-            "0.045489, 0.048265, 0.055814, 0.077754, 0.139866" \
+            "0.047848, 0.051256, 0.060133, 0.085154, 0.155123", \
+            "0.048138, 0.051457, 0.060259, 0.085274, 0.155283", \
+            "0.049261, 0.052546, 0.061313, 0.086338, 0.156455", \
+            "0.053632, 0.056868, 0.065555, 0.090527, 0.160779", \
+            "0.06137, 0.064535, 0.073086, 0.097887, 0.168134" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.14747, 0.162101, 0.193708, 0.267961, 0.465539", \
-            "0.156031, 0.17063, 0.202218, 0.276536, 0.474194", \
-            "0.174015, 0.188472, 0.220051, 0.294592, 0.492443", \
-            "0.207825, 0.223603, 0.256621, 0.332226, 0.530385", \
-            "0.254664, 0.272123, 0.307334, 0.384952, 0.58383" \
+            "0.180508, 0.188959, 0.208919, 0.256425, 0.371921", \
+            "0.189067, 0.197516, 0.217486, 0.265024, 0.38056", \
+            "0.207015, 0.215448, 0.235424, 0.28305, 0.398678", \
+            "0.244472, 0.253264, 0.273841, 0.322061, 0.437953", \
+            "0.296777, 0.306301, 0.328183, 0.378307, 0.49544" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.02556, 0.038454, 0.072799, 0.17069, 0.445763", \
-            "0.036603, 0.049499, 0.083933, 0.181928, 0.457013", \
-            "0.056635, 0.075973, 0.113465, 0.211374, 0.486417", \
-            "0.074623, 0.106729, 0.166459, 0.277177, 0.551767", \
-            "0.078787, 0.127137, 0.215077, 0.372207, 0.660857" \
+            "0.050926, 0.063162, 0.095772, 0.188881, 0.449073", \
+            "0.061935, 0.074201, 0.106871, 0.200057, 0.460273", \
+            "0.090936, 0.10371, 0.136319, 0.229493, 0.489707", \
+            "0.131245, 0.151808, 0.197127, 0.295257, 0.555137", \
+            "0.163597, 0.193797, 0.259607, 0.395197, 0.664287" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.042587, 0.056392, 0.090063, 0.185819, 0.472769", \
-            "0.042606, 0.056446, 0.090116, 0.185824, 0.472768", \
-            "0.043267, 0.057126, 0.09059, 0.185978, 0.472778", \
-            "0.044516, 0.058608, 0.091902, 0.186788, 0.472842", \
-            "0.045827, 0.059875, 0.092646, 0.186476, 0.472392" \
+            "0.058648, 0.066267, 0.085358, 0.137839, 0.292647", \
+            "0.058685, 0.066309, 0.085389, 0.137844, 0.292642", \
+            "0.059108, 0.066719, 0.085719, 0.138001, 0.292676", \
+            "0.061643, 0.069047, 0.087548, 0.139069, 0.292901", \
+            "0.064703, 0.072054, 0.090311, 0.141056, 0.293874" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.022897, 0.039881, 0.085519, 0.217052, 0.587891", \
-            "0.024329, 0.040113, 0.085732, 0.217179, 0.587907", \
-            "0.038298, 0.053537, 0.090258, 0.217233, 0.587899", \
-            "0.063478, 0.08458, 0.126264, 0.230291, 0.58781", \
-            "0.09863, 0.12736, 0.18153, 0.29119, 0.60021" \
+            "0.060033, 0.076059, 0.118938, 0.24197, 0.588524", \
+            "0.060202, 0.076248, 0.119132, 0.242097, 0.588545", \
+            "0.069235, 0.082323, 0.120762, 0.242178, 0.58855", \
+            "0.105539, 0.119217, 0.151444, 0.25171, 0.58846", \
+            "0.15548, 0.173, 0.21352, 0.30786, 0.59971" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.12559, 0.1404, 0.172775, 0.248305, 0.446063", \
-            "0.135577, 0.150379, 0.182748, 0.258337, 0.456237", \
-            "0.166993, 0.181731, 0.214049, 0.289744, 0.48802", \
-            "0.239068, 0.253883, 0.286219, 0.36192, 0.56063", \
-            "0.33791, 0.35315, 0.38604, 0.46224, 0.66139" \
+            "0.158637, 0.167213, 0.187499, 0.23546, 0.350989", \
+            "0.168437, 0.177013, 0.197302, 0.245298, 0.360893", \
+            "0.198874, 0.207439, 0.227723, 0.275796, 0.391581", \
+            "0.273277, 0.281817, 0.30207, 0.3502, 0.46623", \
+            "0.37933, 0.38819, 0.40897, 0.45778, 0.57436" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.042548, 0.056214, 0.089521, 0.185265, 0.472709", \
-            "0.042553, 0.056223, 0.089532, 0.185256, 0.472712", \
-            "0.042621, 0.056327, 0.089629, 0.185275, 0.472704", \
-            "0.044863, 0.058237, 0.090841, 0.18567, 0.47272", \
-            "0.04963, 0.06233, 0.09389, 0.18759, 0.47327" \
+            "0.058408, 0.065913, 0.084785, 0.13723, 0.292448", \
+            "0.058418, 0.065924, 0.084796, 0.137219, 0.292432", \
+            "0.05853, 0.066035, 0.084896, 0.137246, 0.292418", \
+            "0.060471, 0.06774, 0.086128, 0.137865, 0.29255", \
+            "0.06734, 0.07401, 0.09119, 0.14112, 0.29377" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.126657, 0.141465, 0.17384, 0.249371, 0.447132", \
-            "0.13652, 0.151322, 0.183691, 0.25928, 0.457182", \
-            "0.167788, 0.182525, 0.214842, 0.290537, 0.48882", \
-            "0.239806, 0.254639, 0.286985, 0.36269, 0.5614", \
-            "0.33858, 0.35383, 0.38673, 0.46299, 0.66219" \
+            "0.159713, 0.168288, 0.188574, 0.236534, 0.352064", \
+            "0.169408, 0.177984, 0.198272, 0.246268, 0.361863", \
+            "0.199694, 0.208257, 0.228543, 0.276614, 0.392399", \
+            "0.274034, 0.282577, 0.30283, 0.35096, 0.467", \
+            "0.38002, 0.38888, 0.40967, 0.45852, 0.57515" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.042544, 0.05621, 0.089517, 0.185262, 0.47271", \
-            "0.042549, 0.056218, 0.089528, 0.185254, 0.472706", \
-            "0.042614, 0.056325, 0.089626, 0.185271, 0.472699", \
-            "0.044915, 0.058283, 0.090874, 0.185675, 0.47273", \
-            "0.04963, 0.06236, 0.09394, 0.1877, 0.47332" \
+            "0.058403, 0.065908, 0.084779, 0.137226, 0.292446", \
+            "0.058412, 0.065917, 0.08479, 0.137214, 0.29243", \
+            "0.058527, 0.066033, 0.084888, 0.137241, 0.292418", \
+            "0.060498, 0.067762, 0.086137, 0.137864, 0.29255", \
+            "0.06736, 0.07405, 0.09124, 0.1412, 0.29383" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.135587, 0.15039, 0.182755, 0.258286, 0.456062", \
-            "0.144544, 0.159345, 0.191713, 0.267302, 0.465228", \
-            "0.169093, 0.183844, 0.216179, 0.291862, 0.49012", \
-            "0.224472, 0.239481, 0.272118, 0.34797, 0.54668", \
-            "0.3014, 0.31704, 0.35054, 0.42723, 0.62659" \
+            "0.168565, 0.177138, 0.197421, 0.245382, 0.360908", \
+            "0.177449, 0.186025, 0.206313, 0.254311, 0.36991", \
+            "0.201528, 0.210094, 0.230384, 0.278449, 0.394217", \
+            "0.258822, 0.267458, 0.287838, 0.33606, 0.4521", \
+            "0.34109, 0.35012, 0.37127, 0.42056, 0.53748" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.04254, 0.056205, 0.089504, 0.185229, 0.472675", \
-            "0.042552, 0.056219, 0.08952, 0.185236, 0.472703", \
-            "0.04264, 0.056324, 0.089605, 0.185253, 0.472696", \
-            "0.045217, 0.058606, 0.091095, 0.185731, 0.47273", \
-            "0.04979, 0.0629, 0.09457, 0.18788, 0.47336" \
+            "0.0584, 0.065902, 0.08477, 0.137198, 0.292405", \
+            "0.058415, 0.065919, 0.084787, 0.137201, 0.292419", \
+            "0.058521, 0.066023, 0.084869, 0.137223, 0.292398", \
+            "0.060807, 0.068043, 0.086339, 0.137894, 0.29253", \
+            "0.0669, 0.07386, 0.09141, 0.14143, 0.29399" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.136147, 0.150951, 0.183315, 0.258845, 0.456622", \
-            "0.145062, 0.159864, 0.192229, 0.267818, 0.465745", \
-            "0.169576, 0.184324, 0.216658, 0.29234, 0.4906", \
-            "0.224868, 0.239887, 0.272543, 0.3484, 0.54711", \
-            "0.30172, 0.31738, 0.35089, 0.42761, 0.62701" \
+            "0.169153, 0.177727, 0.198009, 0.245968, 0.361492", \
+            "0.178001, 0.186575, 0.206863, 0.254859, 0.370457", \
+            "0.202028, 0.210596, 0.230884, 0.278948, 0.394716", \
+            "0.259263, 0.267899, 0.288282, 0.3365, 0.45254", \
+            "0.34144, 0.35047, 0.37163, 0.42094, 0.5379" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000589, 0.00235, 0.00706, 0.0206, 0.0589" \
+            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
           );
           values ( \
-            "0.042531, 0.056195, 0.089498, 0.185224, 0.472665", \
-            "0.04254, 0.056211, 0.089514, 0.185232, 0.472696", \
-            "0.04263, 0.05632, 0.0896, 0.185249, 0.472696", \
-            "0.045247, 0.05864, 0.091126, 0.185737, 0.47273", \
-            "0.04981, 0.06291, 0.09461, 0.18795, 0.47341" \
+            "0.058391, 0.06589, 0.084764, 0.137191, 0.292403", \
+            "0.05841, 0.06591, 0.084779, 0.137195, 0.29241", \
+            "0.058512, 0.066014, 0.084866, 0.137218, 0.292397", \
+            "0.060834, 0.068066, 0.08635, 0.137893, 0.29253", \
+            "0.06691, 0.07388, 0.09143, 0.14148, 0.29403" \
           );
         }
       }

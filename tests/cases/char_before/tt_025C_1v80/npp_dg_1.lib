@@ -67,7 +67,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 18.768;
+    area : 22.5216;
     cell_leakage_power : 0.486439;
     leakage_power () {
       value : 0.543647;
@@ -78,7 +78,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554299;
+      value : 0.554297;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.554299;
+      value : 0.554297;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.139", \
-            "-0.135, -0.209" \
+            "-0.017, -0.038", \
+            "-0.026, -0.028" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.307", \
-            "0.157, 0.343" \
+            "0.114, 0.304", \
+            "0.173, 0.347" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.165", \
-            "0.272, 0.308" \
+            "0.105, 0.188", \
+            "0.281, 0.332" \
           );
         }
       }
@@ -192,8 +192,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.104", \
-            "-0.09, -0.143" \
+            "-0.058, -0.12", \
+            "-0.1, -0.158" \
           );
         }
       }
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.139", \
-            "-0.135, -0.209" \
+            "-0.017, -0.038", \
+            "-0.026, -0.028" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.307", \
-            "0.157, 0.343" \
+            "0.114, 0.304", \
+            "0.173, 0.347" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.089, 0.165", \
-            "0.272, 0.309" \
+            "0.105, 0.188", \
+            "0.281, 0.332" \
           );
         }
       }
@@ -265,8 +265,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.104", \
-            "-0.09, -0.143" \
+            "-0.058, -0.12", \
+            "-0.1, -0.158" \
           );
         }
       }
@@ -275,7 +275,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       direction : "input";
       capacitance : 0.003652;
       rise_capacitance : 0.003652;
-      fall_capacitance : 0.003587;
+      fall_capacitance : 0.003602;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038876, 0.038362, 0.038996, 0.043444, 0.051037" \
+            "0.042744, 0.041746, 0.042188, 0.046963, 0.055386" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.032419, 0.032026, 0.031717, 0.031705, 0.032239" \
+            "0.03414, 0.033749, 0.033434, 0.033403, 0.033857" \
           );
         }
       }
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003441, 0.003289, 0.003211, 0.003175, 0.003157" \
+            "0.004164, 0.003895, 0.00361, 0.003461, 0.003395" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.110202;
+      max_capacitance : 0.104455;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.036003, 0.041409, 0.055408, 0.096118, 0.211504", \
-            "0.035953, 0.041299, 0.05528, 0.096036, 0.211465", \
-            "0.03668, 0.042031, 0.056131, 0.097033, 0.212541", \
-            "0.040555, 0.045881, 0.060025, 0.100984, 0.216508", \
-            "0.047537, 0.052754, 0.066802, 0.107703, 0.223176" \
+            "0.046075, 0.051116, 0.06443, 0.103185, 0.212152", \
+            "0.045966, 0.050995, 0.064314, 0.103104, 0.212107", \
+            "0.046721, 0.051784, 0.065184, 0.104082, 0.21316", \
+            "0.050572, 0.055648, 0.069084, 0.108029, 0.217131", \
+            "0.057465, 0.062497, 0.07588, 0.11478, 0.223842" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "-0.000805, -0.006302, -0.02063, -0.061846, -0.177557", \
-            "-0.000804, -0.006301, -0.020631, -0.061847, -0.177558", \
-            "-0.000803, -0.006301, -0.02063, -0.061846, -0.177558", \
-            "-0.000803, -0.0063, -0.02063, -0.061846, -0.177557", \
-            "-0.000802, -0.006299, -0.020629, -0.061845, -0.177556" \
+            "0.009237, 0.004051, -0.009556, -0.048744, -0.158042", \
+            "0.009242, 0.004055, -0.009555, -0.048744, -0.158042", \
+            "0.009245, 0.004056, -0.009554, -0.048743, -0.15804", \
+            "0.009246, 0.004057, -0.009554, -0.048742, -0.158039", \
+            "0.009246, 0.004058, -0.009553, -0.048741, -0.158038" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.037872, 0.043458, 0.05801, 0.099369, 0.214654", \
-            "0.038299, 0.043867, 0.058407, 0.099794, 0.215153", \
-            "0.041065, 0.046538, 0.061011, 0.102446, 0.217993", \
-            "0.047635, 0.052939, 0.067204, 0.10854, 0.224275", \
-            "0.057408, 0.062539, 0.076536, 0.11761, 0.233355" \
+            "0.04825, 0.053486, 0.067204, 0.106442, 0.215313", \
+            "0.048641, 0.053869, 0.067583, 0.106852, 0.215788", \
+            "0.05122, 0.056415, 0.070109, 0.109444, 0.218565", \
+            "0.057605, 0.062712, 0.076284, 0.115565, 0.224881", \
+            "0.067226, 0.072225, 0.085607, 0.124679, 0.234018" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.03775, 0.043336, 0.057888, 0.099246, 0.214534", \
-            "0.038171, 0.043739, 0.05828, 0.099667, 0.215025", \
-            "0.040931, 0.046404, 0.060876, 0.102312, 0.217858", \
-            "0.047496, 0.0528, 0.067065, 0.108401, 0.224136", \
-            "0.057268, 0.062399, 0.076396, 0.11747, 0.233215" \
+            "0.048128, 0.053364, 0.067082, 0.10632, 0.215191", \
+            "0.048514, 0.053743, 0.067456, 0.106725, 0.215662", \
+            "0.051085, 0.056281, 0.069975, 0.10931, 0.21843", \
+            "0.057466, 0.062574, 0.076145, 0.115427, 0.224745", \
+            "0.067087, 0.072085, 0.085468, 0.12454, 0.233877" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.085006, 0.096925, 0.12178, 0.183548, 0.351733", \
-            "0.093112, 0.104965, 0.129826, 0.19167, 0.359914", \
-            "0.113043, 0.125271, 0.150524, 0.212642, 0.380995", \
-            "0.147844, 0.162152, 0.189281, 0.252378, 0.420879", \
-            "0.186927, 0.203957, 0.233451, 0.29795, 0.46684" \
+            "0.109055, 0.118069, 0.140003, 0.198092, 0.356919", \
+            "0.117089, 0.126104, 0.148066, 0.206213, 0.365091", \
+            "0.137611, 0.146737, 0.168888, 0.227221, 0.386202", \
+            "0.176145, 0.18589, 0.208907, 0.267807, 0.426878", \
+            "0.220347, 0.23087, 0.254994, 0.314834, 0.47424" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.020612, 0.033972, 0.069221, 0.170099, 0.451223", \
-            "0.03141, 0.044888, 0.080197, 0.181164, 0.462323", \
-            "0.047557, 0.069564, 0.109369, 0.210194, 0.491307", \
-            "0.060024, 0.096546, 0.16023, 0.275307, 0.555867", \
-            "0.057817, 0.112807, 0.206247, 0.369187, 0.663777" \
+            "0.040576, 0.053275, 0.086736, 0.182622, 0.448263", \
+            "0.051475, 0.064198, 0.097717, 0.193676, 0.459353", \
+            "0.078312, 0.093091, 0.126793, 0.22268, 0.488327", \
+            "0.110843, 0.134641, 0.184427, 0.287667, 0.552867", \
+            "0.134037, 0.168997, 0.241177, 0.384897, 0.660717" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.025503, 0.037122, 0.065875, 0.14978, 0.396788", \
-            "0.025588, 0.037246, 0.065952, 0.149794, 0.396789", \
-            "0.027338, 0.038499, 0.06644, 0.149889, 0.396793", \
-            "0.029182, 0.040433, 0.067703, 0.150201, 0.396903", \
-            "0.035487, 0.046184, 0.071211, 0.150712, 0.396167" \
+            "0.045401, 0.055759, 0.08266, 0.162614, 0.395561", \
+            "0.045512, 0.055853, 0.082712, 0.162627, 0.395562", \
+            "0.046388, 0.056492, 0.083032, 0.16271, 0.395566", \
+            "0.048388, 0.058207, 0.084176, 0.163029, 0.39567", \
+            "0.053756, 0.062749, 0.086985, 0.163551, 0.395027" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.016832, 0.034034, 0.079992, 0.213165, 0.58641", \
-            "0.019293, 0.034571, 0.080163, 0.213275, 0.586427", \
-            "0.03248, 0.048909, 0.085394, 0.213329, 0.586443", \
-            "0.05542, 0.07918, 0.122251, 0.226746, 0.58638", \
-            "0.0869, 0.12005, 0.17732, 0.28847, 0.59862" \
+            "0.046159, 0.062632, 0.106336, 0.232797, 0.585176", \
+            "0.046351, 0.062799, 0.106511, 0.232907, 0.5852", \
+            "0.059062, 0.071509, 0.109204, 0.23296, 0.585216", \
+            "0.09386, 0.108975, 0.143188, 0.24416, 0.58515", \
+            "0.1405, 0.16042, 0.20427, 0.30303, 0.59759" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.077695, 0.089875, 0.115427, 0.177935, 0.346006", \
-            "0.087669, 0.099832, 0.125383, 0.187937, 0.356111", \
-            "0.117071, 0.129185, 0.15472, 0.217372, 0.385789", \
-            "0.167554, 0.180766, 0.207208, 0.270449, 0.43908", \
-            "0.22595, 0.24091, 0.26875, 0.33238, 0.50152" \
+            "0.102163, 0.111429, 0.133837, 0.19246, 0.35116", \
+            "0.11207, 0.121334, 0.143749, 0.202422, 0.361217", \
+            "0.141416, 0.15066, 0.173084, 0.231865, 0.390899", \
+            "0.194793, 0.204298, 0.227085, 0.286186, 0.4454", \
+            "0.25735, 0.26731, 0.29064, 0.3499, 0.50958" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.025441, 0.03689, 0.065429, 0.149527, 0.396782", \
-            "0.025457, 0.036915, 0.065446, 0.149526, 0.396777", \
-            "0.026209, 0.037433, 0.065694, 0.149577, 0.396782", \
-            "0.032373, 0.042445, 0.068682, 0.150705, 0.396847", \
-            "0.04039, 0.04975, 0.07322, 0.15235, 0.39763" \
+            "0.04509, 0.055361, 0.082229, 0.162367, 0.395544", \
+            "0.045116, 0.055383, 0.082241, 0.162366, 0.395547", \
+            "0.045511, 0.055692, 0.082414, 0.162408, 0.395548", \
+            "0.050008, 0.059421, 0.084929, 0.163416, 0.395618", \
+            "0.0571, 0.06544, 0.08883, 0.16517, 0.39642" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.077771, 0.089947, 0.115497, 0.178003, 0.346074", \
-            "0.087738, 0.099898, 0.125447, 0.187999, 0.356172", \
-            "0.117131, 0.129244, 0.154776, 0.217425, 0.385842", \
-            "0.167609, 0.180822, 0.207263, 0.270505, 0.43913", \
-            "0.22601, 0.24097, 0.2688, 0.33243, 0.50158" \
+            "0.102235, 0.111501, 0.133907, 0.192528, 0.351229", \
+            "0.112136, 0.121399, 0.143814, 0.202485, 0.361279", \
+            "0.141475, 0.150717, 0.17314, 0.231919, 0.390953", \
+            "0.194849, 0.204354, 0.227141, 0.286242, 0.44545", \
+            "0.25741, 0.26737, 0.29069, 0.34996, 0.50963" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0011, 0.00441, 0.0132, 0.0386, 0.11" \
+            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
           );
           values ( \
-            "0.025442, 0.036884, 0.065424, 0.149525, 0.396774", \
-            "0.025457, 0.036911, 0.06544, 0.149524, 0.396775", \
-            "0.026202, 0.037428, 0.065688, 0.149573, 0.396779", \
-            "0.032372, 0.042445, 0.068681, 0.15071, 0.396851", \
-            "0.04038, 0.04975, 0.07322, 0.15236, 0.39764" \
+            "0.045087, 0.055356, 0.082223, 0.162365, 0.395546", \
+            "0.045112, 0.055379, 0.082236, 0.162363, 0.395545", \
+            "0.045506, 0.055687, 0.082408, 0.162405, 0.395544", \
+            "0.050007, 0.05942, 0.084929, 0.16341, 0.395612", \
+            "0.0571, 0.06545, 0.08883, 0.16517, 0.39643" \
           );
         }
       }

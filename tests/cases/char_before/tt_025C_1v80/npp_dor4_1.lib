@@ -67,134 +67,134 @@ library ("npp_dor4_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.327903;
+    area : 26.2752;
+    cell_leakage_power : 0.344685;
     leakage_power () {
-      value : 0.55031;
+      value : 0.550449;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.09542;
+      value : 1.6283;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.565992;
+      value : 0.566131;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566293;
+      value : 0.566431;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566471;
+      value : 0.566609;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566597;
+      value : 0.566735;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.028, -0.085", \
+            "-0.034, -0.073" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.299", \
-            "0.16, 0.337" \
+            "0.125, 0.309", \
+            "0.18, 0.358" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.106, 0.188", \
+            "0.284, 0.335" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.09, -0.141" \
+            "-0.057, -0.117", \
+            "-0.099, -0.149" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.028, -0.085", \
+            "-0.034, -0.073" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.297", \
-            "0.16, 0.338" \
+            "0.125, 0.309", \
+            "0.18, 0.358" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.106, 0.188", \
+            "0.284, 0.335" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.09, -0.141" \
+            "-0.057, -0.117", \
+            "-0.099, -0.149" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.028, -0.084", \
+            "-0.034, -0.073" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.297", \
-            "0.16, 0.337" \
+            "0.124, 0.309", \
+            "0.18, 0.357" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.106, 0.188", \
+            "0.284, 0.335" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.091, -0.141" \
+            "-0.057, -0.117", \
+            "-0.099, -0.15" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.141", \
-            "-0.035, -0.175" \
+            "-0.028, -0.085", \
+            "-0.034, -0.073" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.299", \
-            "0.16, 0.337" \
+            "0.124, 0.309", \
+            "0.18, 0.357" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.094, 0.17", \
-            "0.268, 0.308" \
+            "0.106, 0.188", \
+            "0.284, 0.335" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.112", \
-            "-0.091, -0.141" \
+            "-0.057, -0.117", \
+            "-0.099, -0.15" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003429;
-      rise_capacitance : 0.003429;
-      fall_capacitance : 0.003374;
+      capacitance : 0.003542;
+      rise_capacitance : 0.003542;
+      fall_capacitance : 0.003498;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.030674, 0.030164, 0.03067, 0.034663, 0.04169" \
+            "0.041977, 0.041217, 0.0414, 0.04571, 0.053595" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034872, 0.034457, 0.034135, 0.034122, 0.03459" \
+            "0.038068, 0.037686, 0.037353, 0.037307, 0.037712" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002996, -0.002997, -0.002996, -0.002996, -0.002996" \
+            "-0.003004, -0.003004, -0.003004, -0.003004, -0.003003" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003352, 0.003246, 0.003184, 0.003155, 0.003141" \
+            "0.004084, 0.003849, 0.003592, 0.003455, 0.003394" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078482;
+      max_capacitance : 0.089764;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.028327, 0.032131, 0.042055, 0.070893, 0.152618", \
-            "0.028233, 0.032, 0.041923, 0.070834, 0.152738", \
-            "0.028917, 0.032708, 0.042738, 0.071793, 0.154032", \
-            "0.032447, 0.036248, 0.046343, 0.075463, 0.157913", \
-            "0.038791, 0.042541, 0.052607, 0.081717, 0.164178" \
+            "0.042959, 0.047297, 0.058849, 0.091967, 0.186364", \
+            "0.04284, 0.047168, 0.058722, 0.091866, 0.18629", \
+            "0.043541, 0.04789, 0.059506, 0.092744, 0.187241", \
+            "0.047214, 0.051572, 0.063227, 0.09652, 0.191047", \
+            "0.05393, 0.058244, 0.069844, 0.103095, 0.19759" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "-0.00129, -0.005152, -0.015366, -0.044697, -0.127346", \
-            "-0.00129, -0.005152, -0.015367, -0.044696, -0.127342", \
-            "-0.001289, -0.005151, -0.015366, -0.044696, -0.127339", \
-            "-0.001289, -0.005151, -0.015366, -0.044696, -0.127338", \
-            "-0.001288, -0.00515, -0.015365, -0.044695, -0.127337" \
+            "0.008328, 0.00386, -0.007952, -0.041462, -0.136184", \
+            "0.008336, 0.003865, -0.00795, -0.04146, -0.136182", \
+            "0.008339, 0.003868, -0.007948, -0.041458, -0.136177", \
+            "0.00834, 0.003869, -0.007948, -0.041457, -0.136174", \
+            "0.008341, 0.00387, -0.007947, -0.041456, -0.136172" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030218, 0.034184, 0.044554, 0.073892, 0.155527", \
-            "0.030651, 0.034606, 0.044971, 0.074368, 0.156207", \
-            "0.033317, 0.037218, 0.047554, 0.077024, 0.159269", \
-            "0.039341, 0.043152, 0.05338, 0.082818, 0.165423", \
-            "0.04829, 0.052009, 0.062094, 0.091402, 0.174098" \
+            "0.045039, 0.049539, 0.061447, 0.095012, 0.189343", \
+            "0.045407, 0.0499, 0.061804, 0.095395, 0.189786", \
+            "0.047929, 0.052391, 0.064275, 0.097924, 0.19248", \
+            "0.054314, 0.058693, 0.070458, 0.104051, 0.198782", \
+            "0.063883, 0.06816, 0.079744, 0.113136, 0.207877" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030092, 0.034058, 0.044428, 0.073766, 0.155402", \
-            "0.030523, 0.034478, 0.044844, 0.074241, 0.156081", \
-            "0.033188, 0.037089, 0.047425, 0.076895, 0.159139", \
-            "0.039211, 0.043022, 0.05325, 0.082689, 0.165293", \
-            "0.04816, 0.051879, 0.061964, 0.091272, 0.173969" \
+            "0.044913, 0.049413, 0.061322, 0.094886, 0.189217", \
+            "0.04528, 0.049773, 0.061677, 0.095268, 0.18966", \
+            "0.0478, 0.052262, 0.064146, 0.097795, 0.192353", \
+            "0.054184, 0.058563, 0.070329, 0.103921, 0.198652", \
+            "0.063753, 0.06803, 0.079614, 0.113006, 0.207747" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030222, 0.034188, 0.044558, 0.073896, 0.155532", \
-            "0.030642, 0.034597, 0.044963, 0.07436, 0.1562", \
-            "0.033295, 0.037196, 0.047532, 0.077002, 0.159245", \
-            "0.039311, 0.043122, 0.05335, 0.082789, 0.165394", \
-            "0.048258, 0.051977, 0.062062, 0.09137, 0.174066" \
+            "0.045044, 0.049544, 0.061453, 0.095017, 0.18935", \
+            "0.045402, 0.049895, 0.061799, 0.09539, 0.18978", \
+            "0.047909, 0.052372, 0.064256, 0.097905, 0.192462", \
+            "0.054285, 0.058664, 0.07043, 0.104023, 0.198755", \
+            "0.063852, 0.068128, 0.079713, 0.113104, 0.207846" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030097, 0.034064, 0.044433, 0.073772, 0.155408", \
-            "0.030523, 0.034478, 0.044844, 0.07424, 0.156079", \
-            "0.03318, 0.037081, 0.047417, 0.076887, 0.159132", \
-            "0.039199, 0.04301, 0.053238, 0.082677, 0.165282", \
-            "0.048146, 0.051866, 0.061951, 0.091259, 0.173954" \
+            "0.044919, 0.049419, 0.061328, 0.094892, 0.189224", \
+            "0.045281, 0.049774, 0.061679, 0.095269, 0.18966", \
+            "0.047793, 0.052256, 0.06414, 0.097789, 0.192345", \
+            "0.054173, 0.058552, 0.070317, 0.10391, 0.198641", \
+            "0.063741, 0.068017, 0.079602, 0.112993, 0.207735" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.091812, 0.105889, 0.137951, 0.223185, 0.463216", \
-            "0.100369, 0.114367, 0.146455, 0.231799, 0.47191", \
-            "0.119891, 0.13423, 0.166798, 0.2525, 0.492787", \
-            "0.154201, 0.170241, 0.204418, 0.290766, 0.531186", \
-            "0.192548, 0.210681, 0.2467, 0.333992, 0.5746" \
+            "0.110698, 0.118927, 0.138849, 0.189602, 0.327424", \
+            "0.119286, 0.127515, 0.14746, 0.19826, 0.336122", \
+            "0.140077, 0.148399, 0.168506, 0.219484, 0.357444", \
+            "0.179307, 0.188305, 0.20939, 0.261109, 0.399229", \
+            "0.224076, 0.234022, 0.256508, 0.30958, 0.4482" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.021059, 0.034203, 0.06893, 0.167797, 0.445863", \
-            "0.031896, 0.045107, 0.07989, 0.178837, 0.456923", \
-            "0.048188, 0.069716, 0.10898, 0.207753, 0.485777", \
-            "0.060795, 0.09647, 0.159311, 0.272677, 0.550107", \
-            "0.058647, 0.112287, 0.204497, 0.365307, 0.657737" \
+            "0.040212, 0.052866, 0.086601, 0.182104, 0.449823", \
+            "0.051058, 0.063734, 0.097525, 0.193101, 0.460853", \
+            "0.077644, 0.092473, 0.126496, 0.221998, 0.489727", \
+            "0.10949, 0.133375, 0.183787, 0.286807, 0.554077", \
+            "0.131707, 0.166797, 0.239897, 0.383457, 0.661657" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.031051, 0.04713, 0.088482, 0.211051, 0.56675", \
-            "0.031156, 0.047241, 0.088536, 0.211058, 0.56675", \
-            "0.032961, 0.04832, 0.088913, 0.211111, 0.56675", \
-            "0.033312, 0.048807, 0.088957, 0.21076, 0.566764", \
-            "0.038129, 0.052716, 0.090542, 0.209844, 0.565518" \
+            "0.041469, 0.05051, 0.073884, 0.14135, 0.341679", \
+            "0.041544, 0.050585, 0.073924, 0.141359, 0.341679", \
+            "0.042339, 0.051185, 0.074253, 0.141456, 0.341687", \
+            "0.044864, 0.053449, 0.075894, 0.142155, 0.341874", \
+            "0.050962, 0.058871, 0.079731, 0.143523, 0.341564" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.018125, 0.035236, 0.081119, 0.213559, 0.586196", \
-            "0.02071, 0.035836, 0.081291, 0.213663, 0.58621", \
-            "0.034591, 0.050593, 0.086847, 0.213692, 0.586217", \
-            "0.058755, 0.081531, 0.124273, 0.228168, 0.58617", \
-            "0.09195, 0.12348, 0.17996, 0.29117, 0.5996" \
+            "0.045781, 0.062222, 0.106311, 0.232169, 0.587764", \
+            "0.04596, 0.062377, 0.106479, 0.232281, 0.587778", \
+            "0.058729, 0.071164, 0.10917, 0.232341, 0.5878", \
+            "0.093185, 0.108429, 0.143158, 0.24359, 0.58773", \
+            "0.13947, 0.15955, 0.20399, 0.30249, 0.59999" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.081883, 0.096417, 0.129592, 0.216065, 0.455858", \
-            "0.091906, 0.106417, 0.139593, 0.226144, 0.466091", \
-            "0.120995, 0.135427, 0.168579, 0.255273, 0.49561", \
-            "0.169874, 0.184896, 0.218572, 0.30561, 0.54633", \
-            "0.22674, 0.24267, 0.27695, 0.36391, 0.60527" \
+            "0.100952, 0.109392, 0.129744, 0.180967, 0.318696", \
+            "0.110825, 0.119262, 0.139619, 0.190888, 0.328698", \
+            "0.140156, 0.148582, 0.16895, 0.220324, 0.358352", \
+            "0.194329, 0.203071, 0.223899, 0.275729, 0.41396", \
+            "0.25743, 0.26676, 0.28837, 0.34066, 0.47934" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030967, 0.046845, 0.088061, 0.210889, 0.566744", \
-            "0.030984, 0.046868, 0.088072, 0.210887, 0.566751", \
-            "0.031576, 0.047262, 0.088234, 0.210905, 0.566747", \
-            "0.035899, 0.050576, 0.090245, 0.211563, 0.56676", \
-            "0.04176, 0.05528, 0.09266, 0.21252, 0.56736" \
+            "0.041193, 0.05014, 0.073431, 0.141054, 0.341649", \
+            "0.041218, 0.050161, 0.073443, 0.141052, 0.341645", \
+            "0.041601, 0.050476, 0.073635, 0.141106, 0.341645", \
+            "0.046478, 0.054598, 0.0765, 0.14238, 0.341793", \
+            "0.05425, 0.06146, 0.08127, 0.14467, 0.34275" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.081884, 0.096416, 0.129589, 0.216061, 0.455853", \
-            "0.091909, 0.106418, 0.139593, 0.226142, 0.466089", \
-            "0.120998, 0.135428, 0.168578, 0.25527, 0.49561", \
-            "0.169879, 0.184899, 0.218572, 0.30561, 0.54633", \
-            "0.22674, 0.24267, 0.27695, 0.36391, 0.60527" \
+            "0.100953, 0.109393, 0.129743, 0.180964, 0.318692", \
+            "0.110828, 0.119265, 0.139621, 0.190887, 0.328697", \
+            "0.140159, 0.148584, 0.16895, 0.220322, 0.358349", \
+            "0.194333, 0.203075, 0.223901, 0.275728, 0.41395", \
+            "0.25743, 0.26677, 0.28837, 0.34066, 0.47934" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030963, 0.046841, 0.088057, 0.210887, 0.566749", \
-            "0.030981, 0.046863, 0.088069, 0.210885, 0.566743", \
-            "0.031572, 0.047258, 0.08823, 0.210904, 0.566749", \
-            "0.035897, 0.050572, 0.090239, 0.211563, 0.56676", \
-            "0.04175, 0.05528, 0.09266, 0.21252, 0.56735" \
+            "0.04119, 0.050136, 0.073426, 0.141051, 0.341649", \
+            "0.041214, 0.050157, 0.073439, 0.141049, 0.341646", \
+            "0.041597, 0.050472, 0.073631, 0.141102, 0.341647", \
+            "0.046475, 0.054595, 0.076494, 0.142367, 0.341794", \
+            "0.05426, 0.06146, 0.08126, 0.14467, 0.34274" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.082082, 0.096618, 0.12979, 0.216261, 0.456055", \
-            "0.092085, 0.106597, 0.139772, 0.226321, 0.466268", \
-            "0.121163, 0.135592, 0.168743, 0.255436, 0.49577", \
-            "0.170027, 0.185052, 0.218733, 0.30578, 0.54651", \
-            "0.22689, 0.24281, 0.2771, 0.36407, 0.60545" \
+            "0.101156, 0.109597, 0.129946, 0.181168, 0.318896", \
+            "0.111011, 0.119449, 0.139805, 0.191071, 0.32888", \
+            "0.140325, 0.148748, 0.169115, 0.220487, 0.358514", \
+            "0.194488, 0.20323, 0.224061, 0.275897, 0.41412", \
+            "0.25758, 0.26691, 0.28852, 0.34082, 0.47951" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030968, 0.046843, 0.088058, 0.210886, 0.566747", \
-            "0.030986, 0.046865, 0.08807, 0.210885, 0.566744", \
-            "0.031571, 0.047259, 0.08823, 0.210904, 0.566754", \
-            "0.035901, 0.050582, 0.090259, 0.211573, 0.56676", \
-            "0.04176, 0.05528, 0.09267, 0.21254, 0.56738" \
+            "0.041186, 0.050135, 0.073426, 0.141051, 0.341648", \
+            "0.041213, 0.050158, 0.073438, 0.141048, 0.341642", \
+            "0.041598, 0.050472, 0.07363, 0.141102, 0.341652", \
+            "0.046481, 0.054604, 0.076512, 0.142381, 0.341795", \
+            "0.05425, 0.06146, 0.08127, 0.14468, 0.34277" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.081983, 0.096517, 0.12969, 0.216161, 0.455954", \
-            "0.091997, 0.106508, 0.139682, 0.226231, 0.466178", \
-            "0.12108, 0.13551, 0.168659, 0.255352, 0.49569", \
-            "0.169952, 0.184975, 0.218652, 0.30569, 0.54642", \
-            "0.22682, 0.24274, 0.27703, 0.36399, 0.60536" \
+            "0.101055, 0.109495, 0.129845, 0.181067, 0.318794", \
+            "0.11092, 0.119357, 0.139713, 0.190979, 0.328789", \
+            "0.140241, 0.148665, 0.169032, 0.220404, 0.358431", \
+            "0.19441, 0.203152, 0.22398, 0.275812, 0.41404", \
+            "0.2575, 0.26684, 0.28845, 0.34074, 0.47943" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.030966, 0.046841, 0.088058, 0.210887, 0.566748", \
-            "0.030983, 0.046863, 0.088068, 0.210885, 0.566744", \
-            "0.031571, 0.047257, 0.088229, 0.210904, 0.566748", \
-            "0.035898, 0.050575, 0.090249, 0.211564, 0.56676", \
-            "0.04176, 0.05528, 0.09267, 0.21252, 0.56736" \
+            "0.041188, 0.050136, 0.073426, 0.14105, 0.341649", \
+            "0.041214, 0.050158, 0.073439, 0.141048, 0.341644", \
+            "0.041596, 0.050471, 0.073629, 0.141101, 0.341645", \
+            "0.046478, 0.054598, 0.076503, 0.14238, 0.34179", \
+            "0.05426, 0.06146, 0.08126, 0.14467, 0.34275" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.554391;
+    area : 26.2752;
+    cell_leakage_power : 0.687713;
     leakage_power () {
-      value : 0.559627;
+      value : 0.559766;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.549272;
+      value : 0.54941;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.08513;
+      value : 1.61802;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.549272;
+      value : 0.54941;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.08513;
+      value : 1.61802;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.559627;
+      value : 0.559766;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02353;
+      value : 0.02366;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.075, -0.173", \
-            "-0.125, -0.238" \
+            "-0.041, -0.155", \
+            "-0.047, -0.12" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.313", \
-            "0.173, 0.359" \
+            "0.148, 0.328", \
+            "0.196, 0.38" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.194", \
-            "0.255, 0.31" \
+            "0.122, 0.215", \
+            "0.281, 0.345" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.054, -0.129", \
-            "-0.082, -0.156" \
+            "-0.06, -0.139", \
+            "-0.096, -0.165" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.074, -0.17", \
-            "-0.126, -0.238" \
+            "-0.04, -0.155", \
+            "-0.046, -0.118" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.313", \
-            "0.171, 0.356" \
+            "0.146, 0.327", \
+            "0.195, 0.378" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.194", \
-            "0.256, 0.311" \
+            "0.122, 0.217", \
+            "0.282, 0.346" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.13", \
-            "-0.083, -0.158" \
+            "-0.061, -0.139", \
+            "-0.097, -0.166" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.154", \
-            "-0.13, -0.188" \
+            "-0.03, -0.138", \
+            "-0.039, -0.082" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.303", \
-            "0.167, 0.334" \
+            "0.149, 0.318", \
+            "0.192, 0.355" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.183", \
-            "0.263, 0.31" \
+            "0.126, 0.203", \
+            "0.286, 0.34" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.121", \
-            "-0.101, -0.157" \
+            "-0.069, -0.131", \
+            "-0.109, -0.166" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.076, -0.155", \
-            "-0.13, -0.188" \
+            "-0.029, -0.137", \
+            "-0.038, -0.08" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.123, 0.302", \
-            "0.167, 0.333" \
+            "0.148, 0.317", \
+            "0.192, 0.354" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.183", \
-            "0.263, 0.31" \
+            "0.127, 0.203", \
+            "0.287, 0.34" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.121", \
-            "-0.101, -0.157" \
+            "-0.069, -0.131", \
+            "-0.111, -0.166" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003425;
-      rise_capacitance : 0.003425;
-      fall_capacitance : 0.003374;
+      capacitance : 0.003538;
+      rise_capacitance : 0.003538;
+      fall_capacitance : 0.003499;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.033065, 0.032692, 0.032459, 0.035358, 0.041955" \
+            "0.047408, 0.046269, 0.044676, 0.047259, 0.054554" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03358, 0.033211, 0.032908, 0.032883, 0.033339" \
+            "0.036762, 0.036426, 0.036121, 0.036066, 0.036458" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002995, -0.002995, -0.002995, -0.002995, -0.002995" \
+            "-0.003004, -0.003004, -0.003003, -0.003003, -0.003003" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.003358, 0.003247, 0.003182, 0.003152, 0.003137" \
+            "0.004091, 0.003849, 0.00359, 0.003452, 0.00339" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.078475;
+      max_capacitance : 0.089754;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.029549, 0.033407, 0.043421, 0.072225, 0.153823", \
-            "0.029447, 0.033271, 0.043258, 0.072132, 0.153924", \
-            "0.029888, 0.033664, 0.043682, 0.072699, 0.154878", \
-            "0.032699, 0.03649, 0.04658, 0.075687, 0.158118", \
-            "0.03877, 0.042512, 0.05257, 0.081672, 0.164122" \
+            "0.044747, 0.04913, 0.060732, 0.093843, 0.188174", \
+            "0.044634, 0.048988, 0.060571, 0.093694, 0.188053", \
+            "0.045058, 0.049388, 0.060974, 0.094162, 0.188602", \
+            "0.047866, 0.052211, 0.063846, 0.097114, 0.191613", \
+            "0.054199, 0.058501, 0.070084, 0.103314, 0.197786" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "-0.001255, -0.005111, -0.015312, -0.044614, -0.127217", \
-            "-0.001242, -0.005099, -0.015302, -0.044607, -0.127211", \
-            "-0.001215, -0.005074, -0.015281, -0.044592, -0.127201", \
-            "-0.001179, -0.00504, -0.01525, -0.044568, -0.127184", \
-            "-0.001144, -0.005006, -0.015218, -0.044541, -0.127165" \
+            "0.008379, 0.003917, -0.007883, -0.041364, -0.13604", \
+            "0.008399, 0.003932, -0.007872, -0.041356, -0.136036", \
+            "0.008427, 0.003959, -0.00785, -0.04134, -0.136024", \
+            "0.008464, 0.003994, -0.007819, -0.041316, -0.136006", \
+            "0.0085, 0.004029, -0.007787, -0.04129, -0.135988" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.03148, 0.035416, 0.04578, 0.075128, 0.156748", \
-            "0.031941, 0.035867, 0.046223, 0.075632, 0.157459", \
-            "0.034739, 0.038617, 0.048931, 0.078399, 0.160642", \
-            "0.041807, 0.045587, 0.055771, 0.085178, 0.167784", \
-            "0.052409, 0.056093, 0.06612, 0.095361, 0.17803" \
+            "0.046746, 0.051233, 0.063136, 0.096727, 0.191103", \
+            "0.047142, 0.051613, 0.063503, 0.097112, 0.191542", \
+            "0.049641, 0.054082, 0.065939, 0.09958, 0.194162", \
+            "0.057105, 0.06145, 0.073159, 0.106697, 0.201425", \
+            "0.068506, 0.072737, 0.084236, 0.117516, 0.212194" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.03174, 0.035675, 0.04604, 0.075388, 0.157008", \
-            "0.032163, 0.03609, 0.046446, 0.075855, 0.157681", \
-            "0.034922, 0.0388, 0.049114, 0.078583, 0.160825", \
-            "0.041969, 0.045749, 0.055933, 0.08534, 0.167947", \
-            "0.052565, 0.05625, 0.066276, 0.095518, 0.178189" \
+            "0.047008, 0.051496, 0.063399, 0.096991, 0.191367", \
+            "0.047372, 0.051844, 0.063734, 0.097343, 0.191772", \
+            "0.049831, 0.054271, 0.066129, 0.099772, 0.194353", \
+            "0.057271, 0.061615, 0.073324, 0.106863, 0.201592", \
+            "0.068664, 0.072894, 0.084394, 0.117674, 0.212352" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.03179, 0.035725, 0.046089, 0.075438, 0.157051", \
-            "0.032062, 0.035989, 0.046348, 0.075756, 0.15758", \
-            "0.033956, 0.037846, 0.048173, 0.07764, 0.159875", \
-            "0.039228, 0.043036, 0.053263, 0.082702, 0.165307", \
-            "0.047639, 0.051359, 0.061446, 0.090759, 0.17346" \
+            "0.04704, 0.05153, 0.063435, 0.097033, 0.191425", \
+            "0.047289, 0.051762, 0.063654, 0.097266, 0.191704", \
+            "0.049018, 0.053465, 0.06533, 0.09897, 0.19354", \
+            "0.054478, 0.058852, 0.07061, 0.104196, 0.198928", \
+            "0.063443, 0.067718, 0.079302, 0.112696, 0.207442" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.031518, 0.035453, 0.045818, 0.075166, 0.156779", \
-            "0.031772, 0.0357, 0.046059, 0.075467, 0.15729", \
-            "0.033649, 0.037539, 0.047866, 0.077334, 0.159569", \
-            "0.038904, 0.042712, 0.052939, 0.082378, 0.164985", \
-            "0.047311, 0.051031, 0.061119, 0.090432, 0.173133" \
+            "0.046776, 0.051266, 0.063171, 0.09677, 0.191162", \
+            "0.047008, 0.051481, 0.063373, 0.096986, 0.191423", \
+            "0.048718, 0.053165, 0.065031, 0.098671, 0.193241", \
+            "0.054158, 0.058532, 0.07029, 0.103876, 0.19861", \
+            "0.063116, 0.067391, 0.078976, 0.11237, 0.207114" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.114599, 0.13041, 0.164745, 0.251055, 0.490948", \
-            "0.122094, 0.137824, 0.172116, 0.258505, 0.498487", \
-            "0.137201, 0.153025, 0.187629, 0.274384, 0.514596", \
-            "0.165378, 0.182836, 0.219074, 0.306662, 0.547075", \
-            "0.201875, 0.220972, 0.258897, 0.347687, 0.58844" \
+            "0.139846, 0.149166, 0.171071, 0.224084, 0.362589", \
+            "0.147303, 0.156615, 0.178523, 0.231573, 0.370121", \
+            "0.163174, 0.172512, 0.19451, 0.247721, 0.386382", \
+            "0.195216, 0.205151, 0.228028, 0.282016, 0.420899", \
+            "0.236856, 0.247545, 0.271655, 0.327088, 0.46674" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.021042, 0.034173, 0.068896, 0.167808, 0.445943", \
-            "0.031896, 0.045104, 0.07989, 0.178878, 0.457023", \
-            "0.048202, 0.069733, 0.108995, 0.207793, 0.485867", \
-            "0.060823, 0.096504, 0.159336, 0.272697, 0.550167", \
-            "0.058687, 0.112347, 0.204537, 0.365317, 0.657767" \
+            "0.040217, 0.052877, 0.086629, 0.182171, 0.449933", \
+            "0.051083, 0.063769, 0.097581, 0.193193, 0.460983", \
+            "0.077693, 0.092527, 0.126563, 0.222093, 0.489847", \
+            "0.109569, 0.133459, 0.183867, 0.286867, 0.554167", \
+            "0.131817, 0.166917, 0.240007, 0.383517, 0.661717" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.035883, 0.052038, 0.092625, 0.212824, 0.567121", \
-            "0.03593, 0.052131, 0.092699, 0.212837, 0.567121", \
-            "0.037481, 0.053256, 0.093204, 0.212935, 0.567123", \
-            "0.037045, 0.053298, 0.09347, 0.212936, 0.567155", \
-            "0.039992, 0.055643, 0.094232, 0.212046, 0.566135" \
+            "0.048239, 0.057349, 0.080442, 0.146099, 0.343345", \
+            "0.0483, 0.057423, 0.080497, 0.146114, 0.343345", \
+            "0.049036, 0.05804, 0.080891, 0.146259, 0.343362", \
+            "0.05078, 0.059714, 0.082355, 0.147036, 0.34356", \
+            "0.054775, 0.063311, 0.084972, 0.148253, 0.343612" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.018085, 0.035209, 0.081155, 0.213675, 0.586306", \
-            "0.020686, 0.035827, 0.081336, 0.213767, 0.586311", \
-            "0.03457, 0.050584, 0.086874, 0.213777, 0.5863", \
-            "0.058727, 0.081509, 0.124274, 0.22822, 0.58623", \
-            "0.09191, 0.12344, 0.17995, 0.29119, 0.59964" \
+            "0.045781, 0.062241, 0.106377, 0.232294, 0.587876", \
+            "0.045973, 0.062411, 0.106554, 0.232399, 0.587894", \
+            "0.058716, 0.071167, 0.109219, 0.23244, 0.587893", \
+            "0.093138, 0.108388, 0.143133, 0.24363, 0.58781", \
+            "0.13938, 0.15946, 0.20392, 0.30248, 0.60003" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.098443, 0.114495, 0.149727, 0.237337, 0.477231", \
-            "0.108253, 0.124287, 0.15951, 0.247182, 0.487222", \
-            "0.138795, 0.154714, 0.189873, 0.277654, 0.51807", \
-            "0.199221, 0.215398, 0.250844, 0.33872, 0.57951", \
-            "0.27713, 0.29381, 0.32955, 0.4175, 0.65873" \
+            "0.12369, 0.133165, 0.155447, 0.208954, 0.347472", \
+            "0.133268, 0.142743, 0.165025, 0.218567, 0.35716", \
+            "0.163187, 0.172636, 0.194909, 0.248535, 0.387332", \
+            "0.228159, 0.237726, 0.260199, 0.31396, 0.45294", \
+            "0.31271, 0.32263, 0.34557, 0.39982, 0.53925" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.035849, 0.051857, 0.092182, 0.212561, 0.56711", \
-            "0.035856, 0.051874, 0.092196, 0.212559, 0.567109", \
-            "0.036068, 0.052082, 0.092328, 0.212583, 0.567113", \
-            "0.039219, 0.054573, 0.093924, 0.213061, 0.56712", \
-            "0.04403, 0.05829, 0.09607, 0.21428, 0.56761" \
+            "0.048054, 0.057051, 0.079976, 0.145698, 0.343277", \
+            "0.048064, 0.057067, 0.079994, 0.145694, 0.343274", \
+            "0.048275, 0.057267, 0.080141, 0.145744, 0.343273", \
+            "0.051711, 0.060222, 0.082176, 0.146625, 0.34338", \
+            "0.0585, 0.06609, 0.0864, 0.14906, 0.34433" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.099236, 0.115286, 0.150517, 0.238127, 0.478024", \
-            "0.108952, 0.124984, 0.160206, 0.247876, 0.487918", \
-            "0.139406, 0.155321, 0.19048, 0.278261, 0.51868", \
-            "0.199773, 0.215962, 0.251446, 0.33934, 0.58013", \
-            "0.27765, 0.29433, 0.33008, 0.41809, 0.65938" \
+            "0.12449, 0.133967, 0.156247, 0.209753, 0.348271", \
+            "0.133988, 0.143459, 0.165742, 0.219282, 0.357875", \
+            "0.163805, 0.173253, 0.195527, 0.249151, 0.387948", \
+            "0.228732, 0.238307, 0.260799, 0.31457, 0.45355", \
+            "0.31324, 0.32316, 0.3461, 0.40038, 0.53988" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.035843, 0.051852, 0.092178, 0.212559, 0.567117", \
-            "0.035859, 0.051865, 0.092193, 0.212557, 0.567113", \
-            "0.036069, 0.052082, 0.092323, 0.212581, 0.567114", \
-            "0.039246, 0.054614, 0.093982, 0.213086, 0.56712", \
-            "0.04405, 0.0583, 0.09611, 0.21439, 0.56768" \
+            "0.048045, 0.057042, 0.079975, 0.145694, 0.343276", \
+            "0.048064, 0.057065, 0.079987, 0.14569, 0.343278", \
+            "0.048271, 0.057264, 0.080136, 0.145739, 0.343276", \
+            "0.051747, 0.060267, 0.08222, 0.146647, 0.34338", \
+            "0.05851, 0.06611, 0.08642, 0.14913, 0.34441" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.105592, 0.121638, 0.156864, 0.244479, 0.484391", \
-            "0.114032, 0.130067, 0.165291, 0.252963, 0.493021", \
-            "0.137856, 0.153815, 0.189005, 0.276777, 0.51717", \
-            "0.185276, 0.201682, 0.23734, 0.32539, 0.56618", \
-            "0.24602, 0.26313, 0.29944, 0.38774, 0.62904" \
+            "0.130806, 0.140279, 0.162558, 0.216066, 0.354588", \
+            "0.139138, 0.148612, 0.170895, 0.224437, 0.363036", \
+            "0.162755, 0.172212, 0.194494, 0.248109, 0.386888", \
+            "0.213421, 0.223088, 0.245712, 0.299659, 0.43867", \
+            "0.27967, 0.28977, 0.31308, 0.36776, 0.50734" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.035849, 0.05185, 0.092173, 0.212546, 0.5671", \
-            "0.03586, 0.051866, 0.092186, 0.212551, 0.567109", \
-            "0.036108, 0.052078, 0.092303, 0.21257, 0.567112", \
-            "0.039333, 0.05477, 0.094054, 0.213118, 0.56712", \
-            "0.04401, 0.05874, 0.0966, 0.21435, 0.56759" \
+            "0.048051, 0.057047, 0.079969, 0.145682, 0.343259", \
+            "0.048062, 0.057063, 0.079986, 0.145684, 0.343273", \
+            "0.048264, 0.057247, 0.080115, 0.145726, 0.343271", \
+            "0.051588, 0.060178, 0.082252, 0.146698, 0.343389", \
+            "0.05763, 0.06563, 0.08648, 0.14923, 0.34436" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.106016, 0.12206, 0.157284, 0.244898, 0.484812", \
-            "0.11442, 0.130456, 0.16568, 0.25335, 0.493409", \
-            "0.138218, 0.154174, 0.189362, 0.277134, 0.51753", \
-            "0.185557, 0.201968, 0.237647, 0.32572, 0.56651", \
-            "0.24627, 0.26338, 0.2997, 0.38803, 0.62937" \
+            "0.131246, 0.140722, 0.162999, 0.216505, 0.355026", \
+            "0.139551, 0.149025, 0.171306, 0.224846, 0.363444", \
+            "0.163133, 0.172591, 0.194871, 0.248485, 0.387264", \
+            "0.213721, 0.223396, 0.24603, 0.29999, 0.43901", \
+            "0.27992, 0.29003, 0.31334, 0.36804, 0.50766" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000785, 0.00314, 0.00942, 0.0275, 0.0785" \
+            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
           );
           values ( \
-            "0.035844, 0.051843, 0.092168, 0.212544, 0.5671", \
-            "0.035849, 0.051863, 0.092179, 0.21255, 0.567111", \
-            "0.036103, 0.052074, 0.092296, 0.212568, 0.567114", \
-            "0.039351, 0.054793, 0.094093, 0.213145, 0.56713", \
-            "0.04402, 0.05876, 0.09663, 0.21441, 0.56764" \
+            "0.048036, 0.057037, 0.079966, 0.145676, 0.343259", \
+            "0.048058, 0.057054, 0.079978, 0.14568, 0.343274", \
+            "0.048257, 0.057238, 0.080109, 0.145722, 0.343265", \
+            "0.051612, 0.060205, 0.082285, 0.146717, 0.343398", \
+            "0.05763, 0.06564, 0.0865, 0.14927, 0.34442" \
           );
         }
       }

@@ -6,3 +6,9 @@ files, the working and failing end of every constraint search it made, and
 the SHA-256 of each extracted netlist it read. tests/test_char_compare.py
 compares the current characteriser with them, and refuses to run on other
 netlists. After a change of a cell's drawing, run the study again.
+
+stopped.txt lists the sessions that the old characteriser could not finish,
+with its error. Such a session has no Liberty file here and is not compared.
+On the netlists of the redrawn output stage it stopped on npp_dg_1 at
+ff_000C_1v80 with "Timestep too small", which the comparison test keeps as a
+listed miss.
