@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,6 +97,10 @@ def project_copy(target):
         shutil.rmtree(target)
     shutil.copytree(ROOT, target, ignore=skip)
     return target
+
+
+# the PCell library of klayout.db is not safe for threads, so one variant is drawn at a time
+DRAWING = threading.Lock()
 
 
 def draw(cell, sizes, root):
@@ -298,7 +303,8 @@ def variant(cell, name, sizes):
     root = project_copy(folder / "project")
     # the stage drawn now keeps its committed schematic, so the extraction compares the two
     now = name == "drawn now"
-    sites = draw(cell, None if now else sizes, root)
+    with DRAWING:
+        sites = draw(cell, None if now else sizes, root)
     if not now:
         schematic(cell, sizes, root)
     netlist = extract(cell, root)
