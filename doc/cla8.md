@@ -83,16 +83,17 @@ pin.
 
 ## 4. Instance count
 
-The instance count of each cell is listed below.
+The instance count of each cell in the netlist of `make block` at d1ff93b is
+listed below.
 
 | Cell          | Instances | Use |
 |---------------|----------:|-----|
-| npp_clkinv_2  |       142 | 50 in the clock tree, 25 at the data ports, 67 for complement rails and between the planes |
+| npp_clkinv_2  |       148 | 56 in the clock tree, 25 at the data ports, 67 for complement rails and between the planes |
 | npp_dor4_1    |       113 | ORs of the two planes and pass stages |
 | npp_dp_1      |        15 | 8 inverted P, 7 sums |
 | npp_dg_1      |         8 | Inverted G |
 | npp_tspcdff_1 |        25 | 16 operand registers, 9 result registers |
-| Total         |       303 | |
+| Total         |       309 | |
 
 The specification plans 250 cells, and signoff's size item allows 1.5 times
 that in the synthesised netlist. The pass stages (68 of the 136 domino
@@ -104,34 +105,38 @@ The clock tree is built by the generator from npp_clkinv_2 and sized from
 the Liberty in lib/, before any flow runs (*nipipe architecture*, section
 7.2, and DR-10). Each leaf drives the clock pins of one phase. The wire of
 every net is estimated as 1.5 fF per pin, the figure of DR-10, until routed
-parasitics replace it. The rules are listed below with the figure of the
-generated tree.
+parasitics replace it. The rules are listed below with the generator's figure
+for the tree of `make block` at d1ff93b, which `nipipe block cla8 --out`
+wrote again unchanged at 9bc1faf.
 
 | Rule | Limit | Generated tree |
 |------|-------|----------------|
-| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 136.1 ps (the port's five root inverters), 134.7 ps at a leaf |
-| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 35.8 fF |
-| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 50.7 ps against 118.2 ps |
-| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 38.6 ps at most (ss_075C_1v80) |
+| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 140.8 ps at a CLKB leaf, 134.4 ps (the six CLK inverters of level 2) |
+| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 37.1 fF |
+| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 43.3 ps against 141.5 ps |
+| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 22.4 ps at most (ss_075C_1v80) |
 
 delta is the shortest launch into a domino reader of the other phase, less
 the largest hold_falling constraint of the domino cells and the hold
 uncertainty of the specification (20 ps), all at ff_000C_1v80. The shortest
-launch is 99.2 ps, CLK to Y of dom_y4_9 into dom_y5_6, and the largest
-hold constraint is -39.0 ps. A launch through a complement inverter counts as
-the falling CLK to Y plus the inverter's rising delay, and the operand
-registers' CLK to Q counts as a launch too. The skew is the largest distance
-between any CLK leaf and any CLKB leaf for either edge of the port.
+launch is 116.5 ps, CLK to Y of dom_y3_6 through its term inverter into
+dom_y4_3, and the largest hold constraint is -45.0 ps. A launch through a
+complement inverter counts as the falling CLK to Y plus the inverter's rising
+delay, and the operand registers' CLK to Q counts as a launch too. The skew
+is the largest distance between any CLK leaf and any CLKB leaf for either
+edge of the port.
 
 The generator tries 24 shapes of tree and keeps the one with the most hold
 margin (delta less skew, in 5 ps steps), and among equals the one with the
-fewest inverters. In the kept shape the CLK leaves are one level nearer the
-port, and the CLKB leaves are sized to 60% of the leaf load with two of them
-on each inverter before them, so that the CLKB path is fast enough to meet
-the CLK leaves. A tree that breaks a rule is refused with the leaf or net
+fewest inverters. In the kept shape the CLKB leaves are one level nearer the
+port, and the CLK leaves are sized to 80% of the leaf load with one of them
+on each inverter before them, so that the CLK path is fast enough to meet
+the CLKB leaves. A tree that breaks a rule is refused with the leaf or net
 named. The Liberty of the faster characteriser (commit be07442) moved the
 margins of the shapes by a few picoseconds, and the kept shape changed from
-42 inverters with 25 leaves to 50 inverters with 34 leaves.
+42 inverters with 25 leaves to 50 inverters with 34 leaves. The Liberty of
+the redrawn domino cells (commit 026eb2d) changed it again, to 56 inverters
+with 30 leaves in `make block` at d1ff93b.
 
 The tree is listed below by level. The arrival is the range over the level's
 inverters, in ps from the edge of the port, for the port's rising and
@@ -139,16 +144,19 @@ falling edges.
 
 | Level | Phase | Kind  | Inverters | Pins | Load (fF) | Slew at tt (ps) | Arrival at tt | Arrival at ss | Arrival at ff |
 |------:|-------|-------|----------:|-----:|----------:|----------------:|---------------|---------------|---------------|
-|     1 | CLKB  | inner |         5 |   24 |      36.0 |           136.1 | 103-116 / 111-128 | 124-140 / 127-146 | 86-97 / 100-117 |
-|     2 | CLK   | inner |        11 |   21 |      14.4 |            67.0 | 158-194 / 162-202 | 187-231 / 190-235 | 135-167 / 141-178 |
-|     2 | CLK   | leaf  |        13 |   85 |      35.4 |           134.7 | 229-246 / 231-243 | 269-287 / 269-285 | 201-217 / 203-214 |
-|     3 | CLKB  | leaf  |        21 |   76 |      21.1 |            83.0 | 206-262 / 221-283 | 247-314 / 257-327 | 175-223 / 197-254 |
+|     1 | CLKB  | inner |         2 |    6 |      21.6 |            83.2 | 65-65 / 75-75 | 80-80 / 85-85 | 54-54 / 70-70 |
+|     2 | CLK   | inner |         6 |   30 |      36.0 |           134.4 | 182-182 / 173-173 | 211-211 / 205-205 | 163-163 / 152-152 |
+|     3 | CLKB  | inner |        18 |   18 |       7.2 |            45.2 | 237-237 / 230-230 | 278-278 / 272-272 | 207-207 / 201-201 |
+|     3 | CLKB  | leaf  |        12 |   76 |      37.3 |           140.8 | 288-300 / 289-306 | 338-354 / 337-355 | 252-262 / 258-274 |
+|     4 | CLK   | leaf  |        18 |   85 |      28.2 |           106.4 | 311-330 / 289-302 | 360-381 / 345-362 | 276-295 / 249-260 |
 
-tests/test_cla_slew.py compares the slew of the leaf with the largest slew,
-clk_2_1 with seven P and G clock pins, with one ngspice transient of the
-extracted npp_clkinv_2 loaded by the extracted sink cells and the wire
-estimate at tt_025C_1v80. The test allows 10%, and the figures below are
-from its run on the tree and Liberty of commit 1113b03.
+tests/test_cla_slew.py compares the slew of the leaf with the largest slew
+with one ngspice transient of the extracted npp_clkinv_2 loaded by the
+extracted sink cells and the wire estimate at tt_025C_1v80. The test allows
+10%, and the figures below are from its run on the tree and Liberty of
+commit 1113b03, where that leaf was clk_2_1 with seven P and G clock pins.
+In the tree of d1ff93b the leaf is clk_3_3, a CLKB leaf with one register
+and six npp_dor4_1 clock pins, and the test has not been run on it.
 
 | Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
 |------------------|---------------------:|-------------------:|----------------------:|--------------------:|
@@ -157,8 +165,8 @@ from its run on the tree and Liberty of commit 1113b03.
 
 A sweep of the same deck over all 25 leaves of the earlier tree (commit
 f46c377), run once in a scratch folder and not kept, put the generator
-between 8.6% under and 4.0% over ngspice. It was not run again on the tree of
-34 leaves.
+between 8.6% under and 4.0% over ngspice. It was not run again on the later
+trees of 34 leaves (be07442) and 30 leaves (d1ff93b).
 The largest difference was at the rising output of the register leaves,
 whose ngspice slew of about 143 ps leaves 7 ps to the limit where the
 generator shows 16 to 19 ps. The sinks' data state moves the figures by up to
@@ -178,10 +186,14 @@ high. Icarus does not support the models' timing checks ($setuphold, $width),
 so setup and hold are left to static timing. In the CI runs at commits
 97327ab and 06c9f0d each selection checked 65,536 pairs at a latency of three
 cycles with no failure, and the last output move came 0.478, 0.541 and 0.606
-ns after the clock edge at min, typ and max. `make cla8-sim` on the netlist
-of 303 cells at commit 1113b03 gave the same counts and times. These delays come from the
-middle entries of the models' tables with no wire, so they only point at the
-timing that the routed block will show.
+ns after the clock edge at min, typ and max. On the netlist of 309 cells of
+commit d1ff93b and the cell models of commit 026eb2d, the command of `make
+cla8-sim`, run at 9bc1faf as `python -m nipipe.block.sim -T min,typ,max
+--jobs 1`, checked the same 65,536 pairs at each selection with no failure,
+and the last output move came 0.650, 0.729 and 0.805 ns after the clock
+edge at min, typ and max. These delays come from the middle entries of the
+models' tables with no wire, so they only point at the timing that the routed
+block will show.
 
 `signoff run signoff/cla8.toml` judges the block against the behavioural
 RTL. In the CI runs at commit 31709cd (*CI times*, section 1) it ended with
@@ -241,23 +253,25 @@ check and Magic's well rules need the tap cell to be a CORE WELLTAP and a row
 end that keeps the nwell enclosure of p diffusion, so npp_tap_1 is a CORE
 WELLTAP that also closes every row, and the fill cells are CORE SPACER.
 
-The routed block of `nipipe block cla8 --util 0.70` at commit 1113b03, on
-the netlist of 303 cells that the Liberty of the faster characteriser gave,
-is summarised in reports/cla8.md, from signoff's figures of that run. The
-request of 70% sizes the core from the netlist's cell area before the rows
-are snapped and the taps placed, and signoff's utilisation_pct, the reported
-figure, counts cells and taps over the core that was built. In that run it
-was 78.9%, with zero detailed-route violations, and every item of `signoff
-run signoff/cla8.toml` passed except setup at ss_075C_1v80, which misses by
-0.0073 ns on 2 of 553 endpoints (cla8:slack on signoff/pending). The frozen
-netlist item passed with no cell added, removed or resized. The block of 295
-cells before it (commit ec3662d) gave 78.4% and missed setup at ss by
-0.046 ns on 16 endpoints. runs/signoff.csv was recorded again from the
-same netlist at commit be07442, and the run at 1113b03 matched it within the
-record check's 2%. In the
-CI run at commit 00eded6 the same netlist routed again to the same figures
-(setup slack -0.0073 ns at ss), and the routed check of `signoff run
-signoff/npp.toml` passed on it, 11 of 11 items.
+The routed block of `nipipe block cla8 --util 0.70` at commit ba343ce, on the
+netlist of 309 cells that the Liberty of the redrawn domino cells gave (`make
+block` at d1ff93b), is summarised in reports/cla8.md, from signoff's figures
+of that run. The request of 70% sizes the core from the netlist's cell area
+before the rows are snapped and the taps placed, and signoff's
+utilisation_pct, the reported figure, counts cells and taps over the core
+that was built. In that run it was 76.2%, with zero detailed-route
+violations, and every item of `signoff run signoff/cla8.toml` passed except
+setup, which misses by 0.075 ns at ss_075C_1v80 and 0.031 ns at tt_025C_1v80,
+on 16 of 553 endpoints at each corner (cla8:slack on signoff/pending). The
+frozen netlist item passed with no cell added, removed or resized. The block
+of 303 cells before it (commit 1113b03) gave 78.9% and missed setup at ss
+alone, by 0.0073 ns on 2 endpoints, and the block of 295 cells at commit
+ec3662d gave 78.4% and missed setup at ss by 0.046 ns on 16 endpoints.
+runs/signoff.csv was recorded from the run at ba343ce. In the CI run at
+commit 00eded6 the netlist of 303 cells routed again to the figures of
+1113b03 (setup slack -0.0073 ns at ss), and the routed check of `signoff run
+signoff/npp.toml` passed on it, 11 of 11 items. *CI times*, section 1,
+records no CI run on the netlist of 309 cells.
 
 ## 8. Not in the first cla8
 
@@ -272,4 +286,4 @@ below with their rows on signoff/pending.
 | npp_tspcdff_2 as result registers | npp_tspcdff_1 | plan:cell:npp_tspcdff_2 |
 | npp_buf_2 at the ports and in the tree | npp_clkinv_2 | plan:cell:npp_buf_2 |
 | Utilisation sweep to the highest that routes | Only 0.70 | plan:block:sweep |
-| Timing closed at three corners and the coupling on held nets | Setup at ss misses | cla8:slack, review:coupling |
+| Timing closed at three corners and the coupling on held nets | Setup at ss and tt misses | cla8:slack, review:coupling |

@@ -65,16 +65,18 @@ which ended with the verdict line below. The CI run exited with 0.
     SIGNOFF OPEN npp (not signed off): 12 passed; open: routed, spec; not applicable: goals
 
 The drawn cells are listed below. The area is the figure CELL.area_um2 of that
-run. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
+run, except for npp_dor4_1, npp_dp_1 and npp_dg_1, whose output stage was
+redrawn for the hold rows (section 3.8). Their area is the figure of `nipipe
+build` at commit 2bad7f1, and each grew by two sites for the capacitors on Y. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
 SIZE of the kit's LEF, and the ratio is the npp area over the kit area. Pins
 are given in the order of the `.subckt` line.
 
 | Cell          | Function                                                          | Pins                                         | Sites | Width (um) | Area (um2) | Nearest kit cell          | Kit area (um2) | Ratio |
 |---------------|-------------------------------------------------------------------|----------------------------------------------|------:|-----------:|-----------:|---------------------------|---------------:|------:|
 | npp_clkinv_2  | Y = NOT A, clock inverter                                         | A, VGND, VNB, VPB, VPWR, Y                   |     4 |       1.84 |     7.5072 | sky130_fd_sc_hd__clkinv_2 |         5.0048 |  1.50 |
-| npp_dor4_1    | Y = A1 OR A2 OR A3 OR A4 while CLK is high, held while CLK is low | A1, A2, A3, A4, CLK, VGND, VNB, VPB, VPWR, Y |    12 |       5.52 |    22.5216 | sky130_fd_sc_hd__or4_1    |         7.5072 |  3.00 |
-| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    12 |       5.52 |    22.5216 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  2.57 |
-| npp_dg_1      | Y = A_N + B_N while CLK is high, held while CLK is low            | A_N, B_N, CLK, VGND, VNB, VPB, VPWR, Y       |    10 |       4.60 |     18.768 | sky130_fd_sc_hd__nand2_1  |         3.7536 |  5.00 |
+| npp_dor4_1    | Y = A1 OR A2 OR A3 OR A4 while CLK is high, held while CLK is low | A1, A2, A3, A4, CLK, VGND, VNB, VPB, VPWR, Y |    14 |       6.44 |     26.275 | sky130_fd_sc_hd__or4_1    |         7.5072 |  3.50 |
+| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    14 |       6.44 |     26.275 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  3.00 |
+| npp_dg_1      | Y = A_N + B_N while CLK is high, held while CLK is low            | A_N, B_N, CLK, VGND, VNB, VPB, VPWR, Y       |    12 |       5.52 |     22.522 | sky130_fd_sc_hd__nand2_1  |         3.7536 |  6.00 |
 | npp_tspcdff_1 | Q = D at the rising edge of CLK                                   | CLK, D, VGND, VNB, VPB, VPWR, Q              |    11 |       5.06 |    20.6448 | sky130_fd_sc_hd__dfxtp_1  |        20.0192 |  1.03 |
 | npp_tap_1     | Ties VPB to VPWR and VNB to VGND                                  | VGND, VNB, VPB, VPWR                         |     2 |       0.92 |     3.7536 |                           |                |       |
 | npp_fill_1    | Row fill, no devices                                              | VGND, VNB, VPB, VPWR                         |     1 |       0.46 |     1.8768 |                           |                |       |
@@ -98,31 +100,35 @@ schematic, cells/npp_dor4_1.spice.
 | XMPK         | sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | Keeper of X, gated by K                               |
 | XMN1 to XMN4 | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A1 to A4, X to F           |
 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, F to VGND                               |
-| XMPO         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Output pull-up, gated by X                            |
-| XMNC         | sky130_fd_pr__nfet_01v8     | 0.64/0.15 | Clocked output nfet, Y to M, holds Y while CLK is low |
-| XMNO         | sky130_fd_pr__nfet_01v8     | 0.64/0.15 | Output pull-down, gated by X, M to VGND               |
+| XMPO         | sky130_fd_pr__pfet_01v8     | 2.32/0.15 | Output pull-up, gated by X, two fingers of 1.16       |
+| XMNC         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Clocked output nfet, Y to M, holds Y while CLK is low |
+| XMNO         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Output pull-down, gated by X, M to VGND               |
+| XMCP         | sky130_fd_pr__pfet_01v8     | 0.84/0.5  | Capacitor on Y, source and drain on VPWR, body VPB    |
+| XMCN         | sky130_fd_pr__nfet_01v8     | 0.42/0.5  | Capacitor on Y, source and drain on VGND, body VNB    |
 | XMPI         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Keeper inverter pull-up, gated by X, K to VPWR        |
-| XMNI         | sky130_fd_pr__nfet_01v8     | 0.64/0.15 | Keeper inverter pull-down, gated by X, K to VGND      |
+| XMNI         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Keeper inverter pull-down, gated by X, K to VGND      |
 
-npp_dor4_1 is 3.00 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
-um high against the kit's 2.72 um, and it is 12 sites wide against the kit
+npp_dor4_1 is 3.50 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
+um high against the kit's 2.72 um, and it is 14 sites wide against the kit
 cell's 6 sites (2.76 um). Beside the evaluation stack the cell holds a
 clocked foot, a precharge pfet and a keeper pfet on X, an output stage with a
-clocked nfet in series with its pull-down, and the keeper inverter. The
-inverter is drawn as extra contacts of the output stage's diffusions, so the
-output n diffusion carries four contacts (Y, M, VGND and K) and the output p
-diffusion three (Y, VPWR and K). The inverter's gates are joined in poly to
-the X gates of the output stage, and K returns to the keeper gate on met1. The
-devices of three thresholds stand in separate Vt regions. In the drawn cell
-the lvtn piece over the evaluation stack and foot runs from the left side edge
-to x = 2.555 um, and the hvtp piece over the precharge and keeper spans x =
-2.045 to 3.015 um. The output stage and the keeper inverter are
-standard-threshold and lie under no Vt layer. Their n diffusion spans x =
-3.325 to 4.955 um, with the Y contact two sites past the VGND contact of the
-foot. With the 0.135 um diffusion clearance of the side edge the cell needs
-5.09 um, so it is 12 sites wide. The rule table asks for 0.18 um of Vt
-enclosure around a gate and 0.415 um from a gate edge to a gate of another Vt
-across diffusion.
+clocked nfet in series with its pull-down, two MOS capacitors on Y, and the
+keeper inverter. The output n diffusion reads Y, M and VGND, with the clocked
+nfet and the pull-down between them, and the output p diffusion reads VPWR, Y
+and VPWR under the two pull-up fingers. The capacitors stand between that
+VGND or VPWR column and a second rail column, which the keeper inverter
+shares with its drain K. One poly gate of l = 0.5 um crosses both
+diffusions, so the nfet capacitor and the pfet capacitor have the same gate,
+contacted in the npc band and joined to Y in li1. Because the capacitor gate
+cuts the poly line that joined the X gates, the keeper inverter's X gate has
+its own poly contact on the X strap in met1, and K returns to the keeper gate
+on met1 as before. The devices of three thresholds stand in separate Vt
+regions. The lvtn piece covers the evaluation stack and foot, the hvtp piece
+the precharge and keeper, and the output stage, the capacitors and the keeper
+inverter are standard-threshold and lie under no Vt layer. The two sites that
+the cell grew hold the capacitor gate and the poly space it keeps from both X
+contacts. The rule table asks for 0.18 um of Vt enclosure around a gate and
+0.415 um from a gate edge to a gate of another Vt across diffusion.
 
 ### 3.2 npp_dp_1 and npp_dg_1
 
@@ -134,38 +140,40 @@ therefore take the complement rails from static inverters outside the cell,
 and npp_dp_1 declares the legal input pairs (A ^ A_N) & (B ^ B_N) in
 signoff/npp.toml. The devices that differ from npp_dor4_1 are listed below
 from the schematics cells/npp_dp_1.spice and cells/npp_dg_1.spice. The
-precharge, keeper, foot and keeper inverter are those of npp_dor4_1.
+precharge, keeper, foot, two-finger pull-up and keeper inverter pull-up are
+those of npp_dor4_1, and the output stage of npp_dp_1 is that of npp_dor4_1.
 
 | Cell     | Device       | Type                        | W/L (um)  | Role                                             |
 |----------|--------------|-----------------------------|-----------|--------------------------------------------------|
 | npp_dp_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A.B, X to P1 to F                          |
 | npp_dp_1 | XMN3, XMN4   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A_N.B_N, X to P2 to F                      |
-| npp_dp_1 | XMPO         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Output pull-up, one finger                       |
-| npp_dp_1 | XMNC, XMNO   | sky130_fd_pr__nfet_01v8     | 0.64/0.15 | Clocked output nfet and output pull-down         |
 | npp_dg_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A_N and B_N, X to F   |
-| npp_dg_1 | XMPO         | sky130_fd_pr__pfet_01v8     | 2.32/0.15 | Output pull-up, two fingers of 1.16              |
 | npp_dg_1 | XMNC, XMNO   | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Clocked output nfet and output pull-down         |
-| npp_dg_1 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Keeper inverter pull-down, in the same diffusion |
+| npp_dg_1 | XMCP         | sky130_fd_pr__pfet_01v8     | 1.0/0.5   | Capacitor on Y, source and drain on VPWR         |
+| npp_dg_1 | XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/0.5  | Capacitor on Y, source and drain on VGND         |
+| npp_dg_1 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Keeper inverter pull-down                        |
 
 The evaluation strip of npp_dp_1 reads F, P1, X, P2, F and VGND from left to
 right, with the gates B, A, A_N, B_N and CLK between the columns. The stack
 nodes P1 and P2 have no contact, the two F columns are joined in li1 under the
 strip, and X sits in the middle, so both stacks share one X contact. The
-strip has as many gates as that of npp_dor4_1, so npp_dp_1 has the same 12
+strip has as many gates as that of npp_dor4_1, so npp_dp_1 has the same 14
 sites.
 
 The inverted G of bit i drives one input of every product term that holds
 it, up to 8 inputs of the first OR plane for bit 0. One input of npp_dor4_1
 takes 0.68 fF, so the G net carries about 5.4 fF of gates, plus its wire,
-which is not known before cla8 is routed. npp_dg_1 therefore has a second
-pull-up finger, drawn over the clocked nfet in the column next to the
-precharge pfets, so the cell keeps its 10 sites. Its clocked nfet and output
-pull-down are 0.84 um, the full height of the n diffusion room. The table
-below gives the CLK to Y rise of the extracted npp_dg_1 with both fingers and
-with one finger removed from the netlist. It was made by doc/studies/dg_drive.py
-on 2026-12-20 from the build of the run in this section, with a 50 ps clock
-edge, A_N rising during precharge after a low Y, and 50% delay and 20 to 80%
-slew.
+which is not known before cla8 is routed. npp_dg_1 was therefore the first
+cell with a second pull-up finger, drawn over the clocked nfet in the column
+next to the precharge pfets, and every domino cell has it since the output
+stage was redrawn. Its clocked nfet and output pull-down are 0.84 um, the full
+height of the n diffusion room, and its capacitors are larger than those of
+the other two cells (section 3.8), so it is 12 sites wide. The table below
+gives the CLK to Y rise of the extracted npp_dg_1 of the earlier drawing,
+without capacitors, with both fingers and with one finger removed from the
+netlist. It was made by doc/studies/dg_drive.py on 2026-12-20 from the build
+of the run in this section, with a 50 ps clock edge, A_N rising during
+precharge after a low Y, and 50% delay and 20 to 80% slew.
 
 | Corner       | Load (fF) | Two fingers, delay (ps) | Two fingers, slew (ps) | One finger, delay (ps) | One finger, slew (ps) |
 |--------------|----------:|------------------------:|-----------------------:|-----------------------:|----------------------:|
@@ -289,12 +297,13 @@ of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
 | keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
 
-The largest Liberty loads are 87.5 fF for npp_dor4_1, 87.4 fF for npp_dp_1
-and 136 fF for npp_dg_1 (the last load index at ff_000C_1v80), and the
-smallest are 0.588 fF for npp_dor4_1 and npp_dp_1 and 0.837 fF for npp_dg_1,
-in the Liberty of commit 1113b03. Before it the largest load of npp_dp_1 was
-87.5 fF and the smallest loads 0.589 and 0.838 fF, and the margin figures
-below that name an earlier run were made at those loads. The share decks are written by benches/share.py, whose
+The largest Liberty loads are 113 fF for npp_dor4_1 and npp_dp_1 and 130 fF
+for npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
+0.665 fF for npp_dor4_1 and npp_dp_1 and 0.779 fF for npp_dg_1, in the
+Liberty of the redrawn cells (commit 026eb2d). Before the output stage was
+redrawn they were 87.5, 87.4 and 136 fF and 0.588 and 0.837 fF (commit
+1113b03), and the margin figures below that name an earlier run were made
+on the earlier drawing at those loads. The share decks are written by benches/share.py, whose
 header in each deck gives the reason for its moves. npp_dp_1 can join X to a
 stack node that the last evaluation grounded through the upper device of a
 stack while the lower one is off, which keeps the evaluation false. In
@@ -302,53 +311,50 @@ npp_dor4_1 and npp_dg_1 the inputs join X to the foot node in parallel, so a
 false evaluation sees no charge sharing, only the coupling of inputs that fall
 just before CLK rises.
 
-The figures of every domino margin row are listed below, from the `signoff
-run signoff/npp.toml` of the CI run of section 3. Each is the
-value at the corner named, with the keeper rows at 0 C and 75 C. The hold and
-share figures are percentages of the supply.
+The figures of every domino margin row are listed below, from `signoff run
+signoff/npp.toml` at commit 9bc1faf on the redrawn cells, which ended with
+SIGNOFF PASS npp (14 passed). Each is the value at the corner named, with the
+keeper rows at 0 C and 75 C. The hold and share figures are percentages of
+the supply.
 
 | Row               | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
 |-------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
-| hold_npp_dor4_1   | of the corner   | at most 10 %   |        16.20 |        16.47 |        15.99 | missed |
-| hold_npp_dp_1     | of the corner   | at most 10 %   |        16.34 |        16.53 |        16.15 | missed |
-| hold_npp_dg_1     | of the corner   | at most 10 %   |        16.65 |        17.00 |        16.44 | missed |
-| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.670 |        0.726 |        0.606 | met    |
-| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.640 |        0.698 |        0.575 | met    |
-| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.735 |        0.788 |        0.673 | met    |
-| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.712 |        0.768 |        0.649 | met    |
-| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.712 |        0.766 |        0.650 | met    |
-| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.689 |        0.745 |        0.626 | met    |
-| share_npp_dor4_1  | of the corner   | at most 10 %   |         9.37 |         9.50 |         9.24 | met    |
-| share_npp_dp_1    | of the corner   | at most 10 %   |         7.51 |         7.29 |         7.49 | met    |
-| share_npp_dg_1    | of the corner   | at most 10 %   |         4.25 |         4.33 |         4.18 | met    |
+| hold_npp_dor4_1   | of the corner   | at most 10 %   |         7.57 |         7.59 |         7.57 | met    |
+| hold_npp_dp_1     | of the corner   | at most 10 %   |         7.86 |         7.86 |         7.89 | met    |
+| hold_npp_dg_1     | of the corner   | at most 10 %   |         7.33 |         7.36 |         7.36 | met    |
+| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.668 |        0.724 |        0.606 | met    |
+| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.638 |        0.696 |        0.575 | met    |
+| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.733 |        0.786 |        0.671 | met    |
+| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.710 |        0.766 |        0.647 | met    |
+| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.710 |        0.765 |        0.649 | met    |
+| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.689 |        0.745 |        0.624 | met    |
+| share_npp_dor4_1  | of the corner   | at most 10 %   |         8.09 |         8.17 |         8.01 | met    |
+| share_npp_dp_1    | of the corner   | at most 10 %   |         6.31 |         6.10 |         6.33 | met    |
+| share_npp_dg_1    | of the corner   | at most 10 %   |         4.11 |         4.18 |         4.05 | met    |
 
-The keeper rows and the charge-sharing rows pass at every corner and
-temperature. The least keeper margin is 0.575 V, npp_dor4_1 at ff_000C_1v80
-and 75 C, where the lvt stack leaks most. The worst false sequences at
-ss_075C_1v80 were all four inputs of npp_dor4_1 falling together (X at
-1.629 V), A and B of npp_dp_1 moving from 0, 1 to 1, 0 (1.669 V), and both
-inputs of npp_dg_1 falling (1.722 V). npp_dor4_1 comes within 0.5% of the
-supply of its limit, from the coupling of four inputs that fall in 17 ps just
-before the clock rises. The dip of X before a true evaluation, which the deck
-prints as true_dip_pct and no row judges, was at most 9.95% (npp_dp_1,
-ff_000C_1v80).
+Every margin row passes at every corner and temperature. The least keeper
+margin is 0.575 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
+leaks most. The keeper figures stay within 3 mV of those of the earlier
+drawing. The charge-sharing figures fell (npp_dor4_1 from 9.50% to 8.17% at
+ss_075C_1v80), which fits the larger gate load on X of the second pull-up
+finger and the wider output nfet, though no run separated the causes.
 
-The hold rows fail for all three cells, and they are on signoff/pending. The
-move that fails is a held low Y at one minimum inverter input, pushed below
-ground when CLK falls (to -0.30 V for npp_dor4_1 at ss_075C_1v80). The
-clocked nfet next to Y gives up its channel charge and couples the clock edge
-through its overlap into the floating node, whose capacitance is only the
-inverter input and the cell's own drains. At the largest load the same edge
-moves Y by under 1%. The move towards the other rail, the one that could turn
-a held value, is judged by the own rows hold_toward_CELL and stays at 4.74% or
-less, and the states the benches start from are checked by the own rows
-hold_high_start_CELL, hold_low_start_CELL, keeper_held_high_CELL and
-keeper_held_low_CELL, which all pass.
+The largest hold move is now a held low Y at one minimum inverter input,
+pushed to -0.137 V when CLK falls (npp_dor4_1 at ss_075C_1v80), against
+-0.30 V before the repair. The move of a held high Y at the same load is an
+overshoot to 1.899 V when X precharges. The move towards the other rail, the
+one that could turn a held value, is judged by the own rows hold_toward_CELL
+and stays at 2.63% or less, and the states the benches start from are
+checked by the own rows hold_high_start_CELL, hold_low_start_CELL,
+keeper_held_high_CELL and keeper_held_low_CELL, which all pass. Section 3.8
+gives the output stage, the sweep that chose it and both moves at each load.
 
-The move depends on the clock edge, as the table below shows. It was made by
-doc/studies/hold_slew.py at commit fd5b798 through `signoff sim` on the
-extracted netlists, with the slew of every edge of the hold decks set as
-given (20% to 80%).
+On the earlier drawing the hold rows failed for all three cells, with a held
+low Y pushed to -0.30 V by the clocked nfet's channel charge and overlap. The
+move depends on the clock edge, as the table below shows for that drawing.
+It was made by doc/studies/hold_slew.py at commit fd5b798 through `signoff
+sim` on the extracted netlists, with the slew of every edge of the hold decks
+set as given (20% to 80%), and it was not run again on the redrawn cells.
 
 | Cell       | Corner       | 10 ps | 40 ps | 120 ps | 300 ps | 600 ps |
 |------------|--------------|------:|------:|-------:|-------:|-------:|
@@ -362,17 +368,18 @@ given (20% to 80%).
 | npp_dg_1   | ss_075C_1v80 | 17.00 | 11.28 |   8.10 |   8.04 |   7.50 |
 | npp_dg_1   | ff_000C_1v80 | 16.44 | 10.31 |   8.99 |   8.83 |   7.24 |
 
-The rows pass from a clock slew of 120 ps, but the Liberty tables reach down
-to 10 ps and the bench is run there. From 120 ps on, the largest move is a
+On that drawing the rows passed from a clock slew of 120 ps, but the Liberty
+tables reach down to 10 ps and the bench is run there. From 120 ps on, the largest move is a
 held high Y pushed above the supply when X precharges, through the gate
 overlap of the output pull-up, which is why npp_dg_1 with its two pull-up
 fingers reads highest there. A repair was tried on the schematic only, in a
 copy of the project by the same study: a pfet capacitor on Y (gate on Y,
 source, drain and body on VPWR, w=1.16 l=0.5) took hold_npp_dor4_1 at 10 ps
 from 18.91%, 20.09% and 18.01% to 6.66%, 6.76% and 6.61% at tt, ss and ff,
-and slowed CLK to Y rise at 5 fF by 20.8, 23.4 and 19.8 ps (20% to 24%). The
-capacitor is not drawn, and the change of the output stage is recorded in
-*Design review*, section "Findings of the margin benches".
+and slowed CLK to Y rise at 5 fF by 20.8, 23.4 and 19.8 ps (20% to 24%). That
+trial led to the drawn capacitors of section 3.8, and the change of the
+output stage is recorded in *Design review*, sections "Findings of the margin
+benches" and "Review of the output stage".
 
 The hold bench also shows a dip of Y that no row measures. A Y held high
 that enters a true evaluation falls while X is still high, because the
@@ -397,9 +404,11 @@ supply, and at 50 mV above it, where X settles at 83.7%.
 
 The keeper costs delay, because it fights the evaluation until X falls past
 the keeper inverter's threshold. The table below gives CLK to Y and A1 to Y
-(rising Y, 50% points, 40 ps input slew) of the extracted npp_dor4_1 with
-the keeper and with the keeper pfet removed from a copy of the netlist, from
-doc/studies/keeper_cost.py at commit fd5b798. The removal also takes away the
+(rising Y, 50% points, 40 ps input slew) of the extracted npp_dor4_1 of the
+earlier drawing, before the output stage was redrawn, with the keeper and
+with the keeper pfet removed from a copy of the netlist, from
+doc/studies/keeper_cost.py at commit fd5b798. It was not run again on the
+redrawn cell. The removal also takes away the
 keeper's drain capacitance on X and its gate on K.
 
 | Corner       | Load (fF) | Arc      | With keeper (ps) | Without (ps) | Cost (ps) | Cost (%) |
@@ -419,13 +428,15 @@ keeper's drain capacitance on X and its gate on K.
 
 The evaluation wins at every corner with the keeper as drawn. At
 ss_075C_1v80 the keeper adds 19 to 20 ps, and the CLK to Y delay with it
-matches the committed Liberty within 1.5 ps at 5 fF, whose arcs signoff's
-arcs check passed. The keeper of npp_dor4_1 is sized for this margin and not
-for the planted faults. The fault weak_keeper (w=0.42 l=0.5, 0.29 of the
-drawn keeper's current at a gate drive of 1.8 V and 0.18 V across it, tt)
-took keeper_npp_dor4_1 to 0.475 V at ff_000C_1v80 and 75 C, so the row falls
-by only 0.10 V for a keeper about a third as strong, because the lvt stack
-current rises steeply with the input level.
+matched the Liberty of that drawing within 1.5 ps at 5 fF. The keeper of
+npp_dor4_1 is sized for this margin and not for the planted faults. The
+fault weak_keeper (w=0.42 l=0.5, 7.57 uA against 28.7 uA for the drawn
+keeper at a gate drive of 1.8 V and 0.18 V across it, tt) took
+keeper_npp_dor4_1 on the redrawn cell to 0.473 V at ff_000C_1v80 and 75 C,
+against 0.575 V for the drawn keeper, and it met the row at the other five
+points, so the row falls by only 0.10 V for a keeper about a quarter as
+strong, because the lvt stack current rises steeply with the input level.
+The catch rests on that one point, 27 mV under the limit.
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
@@ -457,9 +468,10 @@ cell at each corner.
 npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
 char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 `signoff extract` wrote. The figures of this section are those of lib/ and
-cells/*.v as written by `nipipe char` at commit 1113b03. The CI run at
-commit 00eded6 (*CI times*, section 1) rebuilt them in its `make lib` stage,
-and its rebuilt check found them equal.
+cells/*.v as written by `nipipe char` at commit 026eb2d, on the netlists of
+the redrawn output stage. The Liberty was written by `make lib` at that
+commit, and the rebuilt check of a later CI run is given in *CI times*,
+section 1.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
@@ -473,9 +485,9 @@ fall).
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
 | npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
-| npp_dor4_1   | 78.4 / 58.8 / 87.5                | A1 0.80, A2 0.91, A3 0.84, A4 0.94, CLK 3.43  |
-| npp_dp_1     | 78.5 / 58.8 / 87.4                | A 0.91, A_N 0.89, B 0.76, B_N 0.94, CLK 3.43  |
-| npp_dg_1     | 110.1 / 83.7 / 136.3              | A_N 0.78, B_N 0.91, CLK 3.65                  |
+| npp_dor4_1   | 89.7 / 66.5 / 112.8               | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 3.54  |
+| npp_dp_1     | 89.7 / 66.5 / 112.7               | A 0.91, A_N 0.89, B 0.77, B_N 0.94, CLK 3.54  |
+| npp_dg_1     | 104.3 / 77.9 / 130.5              | A_N 0.78, B_N 0.92, CLK 3.65                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -518,22 +530,32 @@ clock slew alone and is made once for both data slews.
 
 Until commit 7485c21 each point was a search of six transients that
 alternated bisection with steps along the figure, and the working end of its
-last bracket was stated. Those brackets were 16 ps wide in the median and up
-to 45 ps. Of the 540 constraint entries of the five cells, 383 are now lower,
-by up to 34 ps, 73 are higher by 1 or 2 ps and 84 are unchanged, and every
-new bracket meets the earlier one within the search resolution (section
-3.6.1).
+last bracket was stated. In that characteriser's run on the netlists of the
+redrawn output stage (tests/cases/char_before) those brackets were 9.3 ps
+wide in the median and up to 47 ps. That run has no npp_dg_1 at
+ff_000C_1v80 (section 3.6.1), so 508 of the 540 constraint entries of the
+five cells can be set beside it. Counted from its Liberty and from lib/, 334
+are now lower, by up to 19 ps, 71 are higher by 1 or 2 ps, one is higher by
+5 ps and 102 are unchanged. Every new bracket meets the earlier one within
+the search resolution except that of the entry 5 ps higher, which is a
+listed miss (section 3.6.1).
 
-A search finds one crossing of its bracket, not the highest. setup_rising
-of npp_dp_1 at tt_025C_1v80 with a 300 ps clock edge and a 40 ps data edge
-works with the data falling 100 to 145 ps after CLK, is pushed out by just
-over 1% from 50 to 95 ps and works again from 45 ps (a sweep of 5 ps steps
-in a scratch run, not kept). Both the earlier and the present search stop in
-the lower range, so the four entries of that point are about 100 ps more
-optimistic than the push-out criterion allows. npp_dor4_1 has the same
-lower range at that point. Both searches found its upper crossing, and a
-trial that seeded the first pin from the delay-table estimates found the
-lower one instead. The weakness is a listed miss
+A search finds one crossing of its bracket, not the highest. On the earlier
+drawing of the output stage, setup_rising of npp_dp_1 at tt_025C_1v80 with a
+300 ps clock edge and a 40 ps data edge worked with the data falling 100 to
+145 ps after CLK, was pushed out by just over 1% from 50 to 95 ps and worked
+again from 45 ps (a sweep of 5 ps steps in a scratch run, not kept). Both
+the search of 7485c21 and the present one stopped in the lower range there,
+so the four entries of that point were about 100 ps more optimistic than the
+push-out criterion allows. npp_dor4_1 had the same lower range at that
+point. Both searches found its upper crossing, and a trial that seeded the
+first pin from the delay-table estimates found the lower one instead. The
+sweep was not repeated on the redrawn cells. At that point their Liberty
+states -52, -51, -39 and -38 ps for A, A_N, B and B_N of npp_dp_1 and -39
+to -40 ps for npp_dor4_1, and the characteriser of 7485c21 states -47 to
+-38 ps and -34 ps, so neither search stops as far down as before. Whether
+the redrawn cells still have a working range below a failing one is not
+known. The weakness is a listed miss
 (tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
 
 In npp_dp_1 a pin
@@ -550,29 +572,35 @@ value, so the precharge of a discharged X is charged to CLK. Leakage is the
 supply power at the DC operating point of each state, with X held high except
 where CLK is high and the function is true.
 
-The delays at one middle point are set beside the kit's nearest cell below,
-from doc/studies/kit_compare.py on the committed files. The kit's
+The delays in picoseconds at one middle point, an input slew of 120 ps and a
+load of 5 fF, are set beside the kit's nearest cell below, from
+doc/studies/kit_compare.py run on the Liberty of commit 026eb2d. The kit's
 sequential-free cells have no clock arc, so that column is empty for the
 clock rows.
 
 | Cell | Arc | Edge | nipipe | Kit cell | Kit arc | Kit |
 |---|---|---|---:|---|---|---:|
 | npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
-| npp_clkinv_2 | A to Y | fall | 45.7 | clkinv_2 | A to output | 66.7 |
-| npp_dor4_1 | CLK to Y | rise | 143.9 | or4_1 | none | none |
-| npp_dor4_1 | CLK to Y | fall | 81.3 | or4_1 | none | none |
-| npp_dor4_1 | A1 to Y | rise | 145.2 | or4_1 | A to output | 139.5 |
-| npp_dp_1 | CLK to Y | rise | 163.3 | xnor2_1 | none | none |
-| npp_dp_1 | CLK to Y | fall | 81.3 | xnor2_1 | none | none |
-| npp_dp_1 | A to Y | rise | 165.1 | xnor2_1 | A to output | 143.1 |
-| npp_dg_1 | CLK to Y | rise | 127.0 | nand2_1 | none | none |
-| npp_dg_1 | CLK to Y | fall | 72.2 | nand2_1 | none | none |
-| npp_dg_1 | A_N to Y | rise | 130.9 | nand2_1 | A to output | 100.2 |
+| npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
+| npp_dor4_1 | CLK to Y | rise | 152.3 | or4_1 | none | none |
+| npp_dor4_1 | CLK to Y | fall | 99.1 | or4_1 | none | none |
+| npp_dor4_1 | A1 to Y | rise | 152.6 | or4_1 | A to output | 139.5 |
+| npp_dp_1 | CLK to Y | rise | 176.8 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 99.2 | xnor2_1 | none | none |
+| npp_dp_1 | A to Y | rise | 177.0 | xnor2_1 | A to output | 143.1 |
+| npp_dg_1 | CLK to Y | rise | 148.9 | nand2_1 | none | none |
+| npp_dg_1 | CLK to Y | fall | 96.4 | nand2_1 | none | none |
+| npp_dg_1 | A_N to Y | rise | 152.9 | nand2_1 | A to output | 100.2 |
 
-npp_dor4_1 and npp_dp_1 are slower than or4_1 and xnor2_1 at this point. The
-domino path is the clocked foot, the lvt stack, X and an output stage whose
-pull-up is a standard-threshold pfet of 1.16 um, about a third of the kit's
-drive, and npp_dg_1 drives its larger fanout through two fingers. The kit's
+npp_dor4_1, npp_dp_1 and npp_dg_1 are slower than or4_1, xnor2_1 and
+nand2_1 at this point. The domino path is the clocked foot, the lvt stack, X
+and an output stage whose pull-up is two standard-threshold pfet fingers of
+1.16 um in every domino cell, and Y also carries the two MOS capacitors of
+the output stage (sections 3.1 and 3.2). The pull-up of or4_1 is one
+pfet_01v8_hvt of 1.0 um in the kit's SPICE netlist. npp_dg_1, which drives
+the larger fanout, has the same two fingers with a clocked nfet and
+pull-down of 0.84 um and larger capacitors, and its max_capacitance at
+tt_025C_1v80 is 104.3 fF against 89.7 fF for the other two. The kit's
 clkinv_2 pulls up through three pfet_01v8_hvt fingers, so it leaks about a
 hundredth of npp_clkinv_2, whose pull-up is pfet_01v8.
 
@@ -584,29 +612,30 @@ The leakage of each state at tt_025C_1v80 is listed below.
 | npp_clkinv_2 | A                                        |        1.066 |
 | npp_dor4_1   | !CLK, every input low                    |        0.550 |
 | npp_dor4_1   | !CLK, any input high (15 states)         | 0.566 to 0.567 |
-| npp_dor4_1   | CLK, every input low                     |        1.095 |
+| npp_dor4_1   | CLK, every input low                     |        1.628 |
 | npp_dor4_1   | CLK, any input high (15 states)          |        0.024 |
 | npp_dp_1     | !CLK, A = B                              |        0.560 |
 | npp_dp_1     | !CLK, A != B                             |        0.549 |
 | npp_dp_1     | CLK, A = B                               |        0.024 |
-| npp_dp_1     | CLK, A != B                              |        1.085 |
+| npp_dp_1     | CLK, A != B                              |        1.618 |
 | npp_dg_1     | !CLK, A_N and B_N low                    |        0.544 |
 | npp_dg_1     | !CLK, A_N or B_N high (3 states)         | 0.554 to 0.555 |
 | npp_dg_1     | CLK, A_N and B_N low                     |        1.613 |
 | npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.024 |
 
-The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.328 nW for
-npp_dor4_1, 0.554 nW for npp_dp_1 and 0.486 nW for npp_dg_1, against 0.004,
+The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.345 nW for
+npp_dor4_1, 0.688 nW for npp_dp_1 and 0.486 nW for npp_dg_1, against 0.004,
 0.001, 0.002 and 0.002 nW in the kit's Liberty of clkinv_2, or4_1, xnor2_1 and
 nand2_1. A complement rail of npp_dp_1 is always the inverse of its rail, so
 each state is named by A and B. With CLK high and the function false, X is
-kept high and the lvt stack leaks across the whole supply, which is the
-leakiest state of each domino cell.
+kept high, so the lvt stack and the two pull-up fingers, off with Y low, leak
+across the whole supply. That is the leakiest state of each domino cell, at
+1.613 to 1.628 nW in all three.
 
-The characterisation counts, per corner (tt / ss / ff), are 67 transients
-for npp_clkinv_2, 504 / 499 / 498 for npp_dor4_1, 542 / 539 / 538 for
-npp_dp_1 and 336 / 334 / 334 for npp_dg_1. Their times are in *CI times*,
-section 4.
+The characterisation counts, per corner (tt / ss / ff), of the `make lib`
+run committed at 026eb2d are 67 transients for npp_clkinv_2, 504 / 499 / 505
+for npp_dor4_1, 549 / 563 / 542 for npp_dp_1 and 334 / 338 / 339 for
+npp_dg_1. Characterisation times are given in *CI times*, section 4.
 
 #### 3.6.1 Simulation
 
@@ -630,23 +659,43 @@ Until commit 7485c21 every run reloaded the deck and took steps of at most
 characteriser's by tests/test_char_compare.py, whose reference
 (tests/cases/char_before) was
 made by doc/studies/char_before.py from commit 7485c21 on the same extracted
-netlists. Delays and transitions must agree within 1% or 1 ps, whichever is
-larger, and energies within 1% of the entry or of the largest entry of its
-table, since the falling edges carry energies near zero. A constraint must
-have its new bracket meet the earlier one within 2 ps, the search
-resolution, and each stated value must follow from its own bracket. The
-clock slew limit of npp_tspcdff_1 is compared in the same way, within 1% of
-the slew. A planted entry 2% off fails the comparison. On
-the Liberty of this section, measured against its limit, the largest
-difference in a delay was 1.24 ps in 216.8 ps (0.57%, CLK to Y fall of
-npp_dg_1 at ss_075C_1v80), in a transition 0.93 ps in 28.3 ps (Q fall of
-npp_tspcdff_1 at ff_000C_1v80, the 4.2 ns clock slew and the smallest load),
-and in an energy 0.51% (CLK of npp_tspcdff_1 at ss_075C_1v80). Every
-constraint bracket met the earlier one within 2 ps. The widest gap, 1.43 ps,
-is setup_rising of A3 of npp_dor4_1 at tt_025C_1v80 with a 300 ps clock
-edge, the point with the working range below a failing one (section 3.6),
-where the figure changes so slowly that a change of the time steps moves
-its crossing by more than a picosecond. The last rows of the clock tables of
+netlists, those of the redrawn output stage. Delays and transitions must
+agree within 1% or 1 ps, whichever is larger, and energies within 1% of the
+entry or of the largest entry of its table, since the falling edges carry
+energies near zero. A constraint must have its new bracket meet the earlier
+one within 2 ps, the search resolution, and each stated value must follow
+from its own bracket. The clock slew limit of npp_tspcdff_1 is compared in
+the same way, within 1% of the slew. A planted entry 2% off fails the
+comparison.
+
+On these netlists the characteriser of 7485c21 stopped on npp_dg_1 at
+ff_000C_1v80 with "Timestep too small" (tests/cases/char_before/stopped.txt).
+That session has no reference and is not compared, and the missing
+reference is a listed miss
+(tests/test_char_compare.py::test_every_session_has_a_reference).
+
+The comparison was run as `.venv/bin/python -m pytest -q -s
+tests/test_char_compare.py -k agrees` on build/lib and build/char of the
+`make lib` run whose Liberty was committed at 026eb2d. It compared 1,380
+delay, 1,380 transition, 1,630 energy and 508 constraint entries. Measured
+against its limit, the largest difference in a delay was 0.43 ps in 140.6 ps
+(0.30%, A to Y fall of npp_clkinv_2 at ss_075C_1v80), in a transition 0.93
+ps in 28.3 ps (Q fall of npp_tspcdff_1 at ff_000C_1v80, the 4.2 ns clock
+slew and the smallest load), and in an energy 0.51% (CLK of npp_tspcdff_1 at
+ss_075C_1v80). Among the domino cells the largest were 0.36 ps in 182.6 ps
+in a delay (0.20%, CLK to Y fall of npp_dg_1 at tt_025C_1v80), 0.25 ps in
+108.4 ps in a transition (0.23%, CLK to Y fall of npp_dor4_1 at
+tt_025C_1v80) and 0.32% in an energy (CLK of npp_dp_1 at ss_075C_1v80).
+
+Every constraint bracket but one met the earlier one within 2 ps.
+setup_rising of B of npp_dp_1 at ss_075C_1v80, with a 40 ps clock edge and a 300 ps data
+edge, was bracketed at -0.1771 to -0.1764 ns by the characteriser of 7485c21
+and at -0.1731 to -0.1711 ns now, 3.2 ps apart against the 2 ps resolution.
+Its stated value moved from -175 to -170 ps, to the safe side. The cause is
+not known, and the entry is a listed miss
+(tests/test_char_compare.py::test_brackets_listed_apart_meet). The widest
+gap among the others, 0.42 ps, is B_N at the same point, and every other
+pair of brackets overlaps. The last rows of the clock tables of
 npp_tspcdff_1 at tt_025C_1v80 and ss_075C_1v80 are not compared, because
 their clock slew moved with max_transition (section 3.7).
 
@@ -764,6 +813,167 @@ standard-threshold. The
 characterisation takes 305 to 310 transients per corner, and its time is in
 *CI times*, section 4.
 
+### 3.8 Output stage of the domino cells
+
+The output stage of every domino cell holds Y while CLK is low, so Y floats
+through the precharge. The falling clock edge pushes the clocked nfet's
+channel and overlap charge into a held low Y, and the rising X pushes the
+pull-up's charge into a held high Y. The redrawn stage has two pull-up
+fingers and two MOS capacitors on Y with one gate of l = 0.5 um: a pfet
+capacitor (source and drain on VPWR, body on VPB), which is large while Y is
+low, and an nfet capacitor (source and drain on VGND, body on VNB), which is
+large while Y is high. The clocked nfet is sized for the CLK to Y fall arc,
+which a false evaluation after a held 1 needs before the reader's setup
+check. The sizes are listed below.
+
+| Cell       | Pull-up (um)   | Clocked nfet and pull-down (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Sites |
+|------------|----------------|---------------------------------|-------------------------|-------------------------|------:|
+| npp_dor4_1 | 2 x 1.16       | 0.74                            | 0.84/0.5                | 0.42/0.5                |    14 |
+| npp_dp_1   | 2 x 1.16       | 0.74                            | 0.84/0.5                | 0.42/0.5                |    14 |
+| npp_dg_1   | 2 x 1.16       | 0.84                            | 1.0/0.5                 | 0.64/0.5                |    12 |
+
+The sizes were chosen by doc/studies/output_stage.py at commit f3abebd. It
+draws each variant with the domino PCell in a copy of the project, runs the
+drawn checks (drc, abutment, lvs and lef of `signoff run signoff/cell.toml`)
+and `signoff extract`, runs the hold bench through `signoff sim` at every
+corner at 0 C and 75 C, and times CLK to Y with a 40 ps clock edge in its own
+ngspice deck. The rule of the choice is the least width in sites, then the
+fastest rise at tt_025C_1v80 and 5 fF, among the variants that pass the drawn
+checks, move a held Y by at most 8% of the supply (2 points under the row),
+and fall no slower than they rise at ss_075C_1v80 at the cell's median load
+in cla8. The median loads (6.0, 5.8 and 10.1 fF) are the net capacitances
+that OpenSTA gave at ss_075C_1v80 on the routed block of 303 cells that
+signoff had judged before the redraw, read at commit 40e4cc7 by
+doc/studies/cla8_loads.py. A fall at ss_075C_1v80 and 40 fF at most 10%
+slower than the earlier drawing is asked as well where a variant can meet it.
+The variants of npp_dor4_1 are listed below. A capacitor pair fits the two
+added sites up to l = 0.65 um, and a pfet capacitor of W = 1.16 um fails DRC
+because its diffusion then comes within 0.235 um of the capacitor's poly
+contact. The 87.5 fF column is the largest load of the earlier Liberty, kept
+for comparison with *nipipe architecture*, Table 4.1.
+
+| Stage | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median 6.0 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| drawn before | 1 x 1.16 | 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.8 | 123 / 56 | 338 / 321 | 569 / 662 | 158 / 76 | 0.38 |
+| drawn now | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 381 / 585 | 165 / 95 | 0.90 |
+| two fingers | 2 x 1.16 | 0.64 | none | 12 | PASS | 7.8 / 15.7 | 16.3 | 108 / 59 | 238 / 329 | 354 / 671 | 139 / 80 | 0.41 |
+| pfet cap | 2 x 1.16 | 0.64 | p 0.84, n 0, l 0.5 | 14 | PASS | 6.0 / 7.9 | 8.2 | 122 / 68 | 252 / 342 | 366 / 685 | 156 / 94 | 0.79 |
+| caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.6 / 7.0 | 7.3 | 128 / 81 | 258 / 359 | 371 / 702 | 162 / 110 | 1.03 |
+| smaller pfet cap | 2 x 1.16 | 0.64 | p 0.64, n 0.42, l 0.5 | 14 | PASS | 5.7 / 7.7 | 8.0 | 126 / 79 | 256 / 357 | 369 / 700 | 160 / 108 | 1.01 |
+| larger caps | 2 x 1.16 | 0.64 | p 1.16, n 0.64, l 0.5 | 14 | FAIL drc abutment | 5.0 / 6.0 | 6.2 | 132 / 88 | 262 / 368 | 374 / 711 | 167 / 120 | 1.14 |
+| shorter caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.35 | 14 | PASS | 6.2 / 8.2 | 8.5 | 124 / 76 | 254 / 353 | 368 / 695 | 158 / 104 | 0.94 |
+| short wide caps | 2 x 1.16 | 0.64 | p 1.16, n 0.64, l 0.2 | 13 | FAIL drc abutment | 6.5 / 8.8 | 9.0 | 122 / 75 | 252 / 351 | 366 / 693 | 155 / 102 | 0.92 |
+| one finger, caps | 1 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 4.1 / 7.1 | 7.4 | 154 / 78 | 372 / 352 | 597 / 693 | 194 / 106 | 1.04 |
+| clocked 0.74, caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 381 / 585 | 165 / 95 | 0.90 |
+| clocked 0.84, caps | 2 x 1.16 | 0.84 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.4 / 8.1 | 8.5 | 133 / 63 | 264 / 260 | 387 / 504 | 168 / 84 | 0.78 |
+| clocked 0.74, shorter caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.35 | 14 | PASS | 6.1 / 8.8 | 9.1 | 126 / 66 | 257 / 295 | 378 / 580 | 161 / 89 | 0.80 |
+| clocked 0.84, larger caps | 2 x 1.16 | 0.84 | p 1.16, n 0.64, l 0.5 | 14 | FAIL drc abutment | 4.9 / 7.0 | 7.2 | 137 / 68 | 268 / 267 | 390 / 510 | 173 / 91 | 0.90 |
+| wider caps | 2 x 1.16 | 0.64 | p 1.0, n 0.64, l 0.5 | 14 | PASS | 5.1 / 6.4 | 6.6 | 131 / 87 | 260 / 367 | 373 / 709 | 165 / 118 | 1.13 |
+| longer caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.65 | 14 | PASS | 5.1 / 6.1 | 6.4 | 132 / 86 | 262 / 365 | 374 / 708 | 167 / 117 | 1.11 |
+| clocked 0.74, wider caps | 2 x 1.16 | 0.74 | p 1.0, n 0.64, l 0.5 | 14 | PASS | 5.0 / 6.9 | 7.2 | 133 / 75 | 264 / 307 | 383 / 592 | 168 / 101 | 1.00 |
+| clocked 0.74, longer caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.65 | 14 | PASS | 5.0 / 6.7 | 7.0 | 134 / 75 | 265 / 306 | 385 / 590 | 170 / 100 | 0.98 |
+
+The same rule chose the same stage for npp_dp_1 (clocked nfet 0.74 um,
+capacitors 0.84 and 0.42 um) among the same variants. For npp_dg_1, which
+keeps its 0.84 um clocked nfet for the fanout of G, the capacitors of
+npp_dor4_1 left a worst hold of 8.5%, so its capacitors are 1.0 and 0.64 um.
+No variant of npp_dg_1 kept the fall at 40 fF within 10% of the earlier
+drawing, and the chosen one is 11% slower there (266 against 239 ps), because
+its clocked nfet already fills the n diffusion room. The drawn stages of both
+cells are listed below with the earlier drawing.
+
+| Cell | Stage | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median load (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| npp_dp_1 | drawn before | 1 x 1.16 | 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.9 | 146 / 56 | 376 / 321 | 608 / 662 | 191 / 75 | 0.18 |
+| npp_dp_1 | drawn now | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.9 | 7.9 | 159 / 70 | 308 / 301 | 430 / 585 | 206 / 93 | 0.69 |
+| npp_dg_1 | drawn before | 2 x 1.16 | 0.84 | none | 10 | PASS | 7.9 / 17.0 | 17.4 | 106 / 47 | 233 / 239 | 355 / 482 | 149 / 84 | 0.27 |
+| npp_dg_1 | drawn now | 2 x 1.16 | 0.84 | p 1.0, n 0.64, l 0.5 | 12 | PASS | 5.1 / 7.4 | 7.7 | 128 / 68 | 255 / 266 | 377 / 510 | 174 / 111 | 0.98 |
+
+The tables below set each cell's earlier output stage against the drawn one.
+The hold moves are from the same sweep, the largest move over every corner at
+0 C and 75 C with the corner and temperature where it occurs, at the hold
+bench's largest load (113 fF, 130 fF for npp_dg_1) and at one minimum
+inverter input. Both columns ran the present hold benches. The arcs, the CLK
+capacitance, the area and the leakage are from the Liberty of commit 40e4cc7
+(before) and of commit 026eb2d (after), read by doc/studies/stage_table.py,
+with a 40 ps clock slew, and the largest load is the last load index of the
+ss_075C_1v80 table. The lowest level of the dip is the least Y of a held 1
+through the next true evaluation with one minimum inverter input at
+ss_075C_1v80, from the sweep.
+
+npp_dor4_1:
+
+| Figure | Before | After |
+|---|---:|---:|
+| Held high, largest load | 0.3% (ff_000C_1v80, 75 C) | 0.8% (ff_000C_1v80, 75 C) |
+| Held low, largest load | 0.5% (ff_000C_1v80, 75 C) | 0.6% (ff_000C_1v80, 75 C) |
+| Held high, one inverter input | 5.9% (ff_000C_1v80, 75 C) | 6.2% (ff_000C_1v80, 75 C) |
+| Held low, one inverter input | 16.8% (ff_000C_1v80, 75 C) | 7.9% (ff_000C_1v80, 75 C) |
+| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 124 / 55 ps | 131 / 70 ps |
+| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 338 / 321 ps | 261 / 300 ps |
+| CLK to Y rise / fall, ss_075C_1v80, largest load | 434 / 456 ps at 58.8 fF | 331 / 460 ps at 66.5 fF |
+| CLK capacitance, tt_025C_1v80 | 3.43 fF | 3.54 fF |
+| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.38 V | 0.90 V |
+| Area | 22.52 um2 | 26.28 um2 |
+| Leakage, mean of the states, tt_025C_1v80 | 0.328 nW | 0.345 nW |
+
+npp_dp_1:
+
+| Figure | Before | After |
+|---|---:|---:|
+| Held high, largest load | 0.3% (ff_000C_1v80, 75 C) | 0.8% (ff_000C_1v80, 75 C) |
+| Held low, largest load | 0.5% (ff_000C_1v80, 75 C) | 0.6% (ff_000C_1v80, 0 C) |
+| Held high, one inverter input | 5.9% (ff_000C_1v80, 75 C) | 6.3% (ff_000C_1v80, 75 C) |
+| Held low, one inverter input | 16.9% (ff_000C_1v80, 75 C) | 7.9% (ff_000C_1v80, 75 C) |
+| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 148 / 55 ps | 161 / 70 ps |
+| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 377 / 321 ps | 310 / 300 ps |
+| CLK to Y rise / fall, ss_075C_1v80, largest load | 474 / 456 ps at 58.8 fF | 380 / 460 ps at 66.5 fF |
+| CLK capacitance, tt_025C_1v80 | 3.42 fF | 3.54 fF |
+| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.18 V | 0.69 V |
+| Area | 22.52 um2 | 26.28 um2 |
+| Leakage, mean of the states, tt_025C_1v80 | 0.554 nW | 0.688 nW |
+
+npp_dg_1:
+
+| Figure | Before | After |
+|---|---:|---:|
+| Held high, largest load | 0.6% (ff_000C_1v80, 75 C) | 0.7% (ff_000C_1v80, 75 C) |
+| Held low, largest load | 0.6% (ff_000C_1v80, 75 C) | 0.5% (ff_000C_1v80, 75 C) |
+| Held high, one inverter input | 9.2% (ff_000C_1v80, 75 C) | 5.8% (ff_000C_1v80, 75 C) |
+| Held low, one inverter input | 17.4% (ff_000C_1v80, 75 C) | 7.7% (ff_000C_1v80, 75 C) |
+| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 107 / 47 ps | 128 / 67 ps |
+| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 232 / 239 ps | 255 / 266 ps |
+| CLK to Y rise / fall, ss_075C_1v80, largest load | 346 / 463 ps at 83.7 fF | 353 / 460 ps at 77.9 fF |
+| CLK capacitance, tt_025C_1v80 | 3.65 fF | 3.65 fF |
+| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.27 V | 0.98 V |
+| Area | 18.77 um2 | 22.52 um2 |
+| Leakage, mean of the states, tt_025C_1v80 | 0.486 nW | 0.486 nW |
+
+Every hold move is now under 8% of the supply, and the signoff rows of
+section 3.5 give 7.59%, 7.89% and 7.36% at their three corners. The
+capacitors cost rise time at small loads and save it at large ones. CLK to Y
+rise of npp_dor4_1 at tt_025C_1v80 and 5 fF is 131 ps in the Liberty against
+124 ps before, 7 ps slower. In the sweep the second pull-up finger alone
+brought it to 108 ps, and the capacitor pair with the wider clocked nfet
+added 22 ps, because the pfet capacitor is inverted through the whole rise
+of Y from 0 V to half the supply. No variant of the sweep with a worst hold
+of 8% or less rose in 124 ps or less. The fastest variants with both
+capacitors or the pfet capacitor alone rose in 122 to 124 ps and moved a
+held Y by 8.2% to 9.0%, and the fastest within 8%, a smaller pfet capacitor,
+rose in 126 ps and fell 11% slower at 40 fF. At ss_075C_1v80 the drawn
+stage rises 77 ps faster at 40 fF and 103 ps faster at the largest load of
+each Liberty, and its fall at 40 fF is 300 ps against 321 ps before. The
+CLK pin of npp_dor4_1 and npp_dp_1 carries 0.11 and 0.12 fF more for the
+wider clocked nfet. The mean leakage rose by
+0.017 nW for npp_dor4_1 and 0.134 nW for npp_dp_1, from the second pull-up
+finger in the states with Y low.
+
+The dip of a held 1 at the next true evaluation now stays above half the
+supply for every cell (0.90, 0.69 and 0.98 V at its lowest), against 0.38,
+0.18 and 0.27 V before. Whether a reader in cla8 can take the dip for a value
+is still not checked, and review:evaluation_dip stays on signoff/pending with
+these figures.
+
 ## 4. Pictures
 
 The pictures below are drawn by `make pictures` (nipipe/views/picture.py)
@@ -810,12 +1020,21 @@ labels.
 
 ## 5. Status
 
-In the CI run at commit 00eded6 (*CI times*, section 1), on the Liberty of
-the faster characteriser, `signoff run signoff/npp.toml` ended with SIGNOFF
-OPEN npp: 13 passed, open spec. liberty passed 92 of 92 items, arcs 394 of
-394, rebuilt 33 of 33, routed 11 of 11 and faults 5 of 5, and spec failed
-only the three locked hold rows already on signoff/pending. The rest of
-this section is the earlier run of section 3.
+On the redrawn output stage, `signoff run signoff/npp.toml` at commit
+9bc1faf, with the routed cla8 of the run at ba343ce as its [routed] block,
+ended with SIGNOFF PASS npp: 14 passed, goals not applicable. liberty passed
+92 of 92 items, arcs 382 of 382, rebuilt 33 of 33, routed 11 of 11, spec 25
+of 25 and faults 5 of 5. The five faults were caught as below.
+
+    tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
+    pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
+    output_hold: caught by spec:hold_npp_dor4_1: 100.0394 % (at most 10) at tt_025C_1v80; 3 values from 100.01 to 100.04, 3 outside
+    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.472851 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.47285 to 0.65742, 1 outside
+    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.435937 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.43594 to 0.59941, 3 outside
+
+output_hold now fails the locked row hold_npp_dor4_1, which the drawn cell
+meets with 7.59%. The rest of this section is the earlier run of section 3,
+on the earlier drawing.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
 lef and original checks, and the logic, lock, rebuilt and faults checks passed
@@ -859,9 +1078,9 @@ the locked hold row of npp_dor4_1 already fails on the drawn cell. The spec
 check also noted that the two load devices of each hold bench, one minimum
 inverter, are kit devices in no layout.
 
-The locked hold rows of the three domino cells and the routed cla8 block are
-not met yet. Each has its rows in signoff/pending, and the library is not
-released while that file holds a row. The data pins of the domino cells
+The routed cla8 block does not meet setup yet, and its row and the rows of
+the cells and steps of the plan not built yet are in signoff/pending. The
+library is not released while that file holds a row. The data pins of the domino cells
 carry no energy of their own in the Liberty, and that row is on
 signoff/pending too. The foot of npp_dor4_1 is
 low-Vt and its output stage is standard-threshold as drawn. Section 3.6 gives
