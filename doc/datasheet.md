@@ -384,19 +384,22 @@ benches" and "Review of the output stage".
 The hold bench also shows a dip of Y that no row measures. A Y held high
 that enters a true evaluation falls while X is still high, because the
 clocked nfet conducts at once and X needs the foot and the stack to
-discharge. With one minimum inverter input Y fell to 0.26 V and stayed
-below half the supply for 78 ps at ss_075C_1v80 in the run of the picture
-below (at 1 ns), and fell to 1.73 V at the largest load. Whether a reader of
-such a Y in cla8 can take the dip for a value depends on its phase and its
-clock skew, and that is not checked yet.
+discharge. On the redrawn cell, with one minimum inverter input, Y fell to
+0.76 V and stayed below half the supply for 46 ps at ss_075C_1v80 in the run
+of the picture below (at 1 ns, with the bench's 10 ps clock edge), and fell
+to 1.72 V at the largest load, read from the waveforms of that run. On the
+earlier drawing it fell to 0.26 V and stayed below half the supply for 78
+ps. With the 40 ps clock edge of the sweep the lowest level is 0.90 V
+(section 3.8). Whether a reader of such a Y in cla8 can take the dip for a
+value depends on its phase and its clock skew, and that is not checked yet.
 
 The hold and keeper benches of npp_dor4_1 at ss_075C_1v80 are drawn below by
-`make margin-plots` (doc/studies/margin_plots.py) at commit fd5b798. The
-generator reruns the deck that `signoff sim` wrote, with probes added, and
-checks that its figures equal those of signoff. The hold picture shades the
-two held phases. The keeper picture shows the 75 C run at the level the
-search found, 0.698 V, where X of both copies stays above 90.0% of the
-supply, and at 50 mV above it, where X settles at 83.7%.
+`make margin-plots` (doc/studies/margin_plots.py) at commit e8416ed on the
+redrawn cell. The generator reruns the deck that `signoff sim` wrote, with
+probes added, and checks that its figures equal those of signoff. The hold
+picture shades the two held phases. The keeper picture shows the 75 C run at
+the level the search found, 0.696 V, where X of both copies stays above
+90.1% of the supply, and at 50 mV above it, where X settles at 83.8%.
 
 ![hold_npp_dor4_1](pictures/hold_npp_dor4_1.png)
 
@@ -441,15 +444,17 @@ The catch rests on that one point, 27 mV under the limit.
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
 figure fails the comparison. The values below are from a run of the test's
-comparison at commit fd5b798. The keeper level of npp_dor4_1 (0.670 V at
-0 C, 0.640 V at 75 C) is set against the DC balance of the keeper and the
-stack with X held at 90% of the supply (0.672 V and 0.643 V). The hold move
-of npp_dor4_1 (16.20%) is set against a held state from an operating point
-and one clock fall (16.39%). At 5 ns the move is the charge injected at the
-clock edge, and in the second simulation leakage moved Y back by only about
-17 mV over the phase, so an estimate of leakage current over capacitance
-would not test it. The worst false move of npp_dp_1 (7.51%) is set against a
-second deck that reaches the same state after a 1 ns precharge (7.56%).
+comparison at commit e8416ed on the redrawn cells. The keeper level of
+npp_dor4_1 (0.668 V at 0 C, 0.638 V at 75 C) is set against the DC balance
+of the keeper and the stack with X held at 90% of the supply (0.672 V and
+0.643 V). The hold move of npp_dor4_1 (7.57%) is set against a held state
+from an operating point and one clock fall (7.60%), whose largest move is a
+held low Y at one minimum inverter input (137 mV). On the earlier drawing the
+same pair was 16.20% and 16.39%. At 5 ns the move is the charge injected at
+the clock edge, and leakage moved Y back by only about 17 mV over the phase
+on the earlier drawing, so an estimate of leakage current over capacitance
+would not test it. The worst false move of npp_dp_1 (6.31%) is set against a
+second deck that reaches the same state after a 1 ns precharge (6.34%).
 
 The locked row slowclock_npp_tspcdff_1 stores 32 random bits (seed 1) in
 npp_tspcdff_1 at a 100 MHz clock with a slew of 600 ps and 5 fF on Q, and
