@@ -16,11 +16,11 @@ from nipipe.char.spice import CharError, model_lines, read_netlist
 EXTRACTED = ROOT / "build" / "extracted"
 SUPPLIES  = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 
-# On the picked leaf (clk_2_1, seven dg and dp clock pins) the generator read
-# 0.7% under ngspice on the rise and 2.6% over it on the fall. Over all 25
-# leaves of the tree it read up to 8.6% under (register leaves, rise) and 4.0%
-# over, and a register leaf lies within 1 ps of the pick, so the limit holds
-# whichever leaf is picked. A doubled figure is 100% off and a halved one 50%.
+# On the picked leaf of the tree of d1ff93b (clk_3_3, one register and six
+# npp_dor4_1 clock pins) the generator read 1.8% under ngspice on the rise and
+# 2.9% over it on the fall. On the 25 leaves of an earlier tree it read up to
+# 8.6% under (register leaves, rise) and 4.0% over, so the limit held whichever
+# leaf was picked there. A doubled figure is 100% off and a halved one 50%.
 AGREEMENT = 0.10
 RAMP_FIT  = 0.01                   # input 20 to 80% against the slew asked for
 

@@ -136,7 +136,7 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
         shared = "none" if rail == out[2] else "all"
         k_gate = b.mos("n", "svt", w_out_n, [rail, k_col], licons=[shared, "all"])[0]
         b.mos("p", "svt", wp, [rail, k_col], licons=[shared, "all"])
-        for x in {out[2], rail}:
+        for x in dict.fromkeys((out[2], rail)):
             b.vline("li1", x, 0.0, t.bands.ndiff[0] + w_out_n / 2)
             b.vline("li1", x, p_top - wp / 2, b.height)
         if fingers == 2:
@@ -251,7 +251,8 @@ def domino_or(n, **sizes):
 
 # ---------------------------------------------------------------------------
 # Domino P and G on both rails: two stacks of two for P, an OR of the
-# complements for G with a wider clocked nfet for the G fanout
+# complements for G with a wider clocked nfet and larger capacitors for the
+# G fanout
 # ---------------------------------------------------------------------------
 def domino_p(**sizes):
     return domino("npp_dp_1", ["F", "P1", "X", "P2", "F", "G"], ["B", "A", "A_N", "B_N"], **sizes)

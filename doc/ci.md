@@ -14,31 +14,35 @@ cells' models, side by side. pytest runs next, `signoff run
 signoff/npp.toml` judges the library whole with the routed cla8 as its
 [routed] block, and `signoff run signoff/cla8.toml` judges cla8 whole.
 
-The newest run was made on 2026-12-21 in a clean clone of commit 00eded6
+The newest run was made on 2026-12-21 in a clean clone of commit f98f822
 beside the shared folder, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`, with nothing else running on the machine. It exited with 0, with
-SIGNOFF OPEN for npp (13 passed, spec open) and for cla8 (29 passed, slack
-open), and pytest gave 886 passed, 0 failed and 6 listed misses. The column
-beside it is the 2-core run at commit 31709cd, before the faster
-characteriser, which shared the machine with another CI run. The stage times
-come from the script's own stage table and are listed below in seconds. The
-last row is the sum of the set-up and `make test`.
+.ci/run`, on the redrawn output stage of the domino cells. Nothing else ran
+on cores 0 and 1, and the other cores held only one short pytest case, a
+comparison of three cell drawings and file edits. It exited with 0, with SIGNOFF PASS for npp (14 passed) and SIGNOFF
+OPEN for cla8 (29 passed, slack open), and pytest gave 908 passed, 0 failed
+and 8 listed misses. The columns beside it are the 2-core run at commit
+00eded6, on the earlier drawing, and the one at commit 31709cd, before the
+faster characteriser, which shared the machine with another CI run. The
+stage times come from the script's own stage table and are listed below in
+seconds. The last row is the sum of the set-up and `make test`.
 
-| Stage                                            | 2 cores, 00eded6 | 2 cores, 31709cd |
-|--------------------------------------------------|-----------------:|-----------------:|
-| setup (venv and pinned packages)                 |               34 |               45 |
-| cells (eight cells and the library LEF)          |               86 |              114 |
-| lib (`nipipe char` of five cells, specify)       |              199 |              998 |
-| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |               82 |               72 |
-| cla8-sim (Icarus, three delay selections)        |               45 |               41 |
-| pytest                                           |              491 |              499 |
-| signoff run signoff/npp.toml                     |              456 |              446 |
-| signoff run signoff/cla8.toml                    |              107 |               93 |
-| make test as a whole                             |             1467 |             2262 |
-| setup and make test                              |             1501 |             2307 |
+| Stage                                            | 2 cores, f98f822 | 2 cores, 00eded6 | 2 cores, 31709cd |
+|--------------------------------------------------|-----------------:|-----------------:|-----------------:|
+| setup (venv and pinned packages)                 |               43 |               34 |               45 |
+| cells (eight cells and the library LEF)          |              109 |               86 |              114 |
+| lib (`nipipe char` of five cells, specify)       |              216 |              199 |              998 |
+| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |               69 |               82 |               72 |
+| cla8-sim (Icarus, three delay selections)        |               34 |               45 |               41 |
+| pytest                                           |              532 |              491 |              499 |
+| signoff run signoff/npp.toml                     |              466 |              456 |              446 |
+| signoff run signoff/cla8.toml                    |               98 |              107 |               93 |
+| make test as a whole                             |             1524 |             1467 |             2262 |
+| setup and make test                              |             1567 |             1501 |             2307 |
 
-The lib stage fell from 998 s to 199 s, five times. In it the 15 sessions
-took 1.6 to 43.4 s each, two at a time. A run of the same commit's parent,
+In the run at f98f822 the 15 sessions of the lib stage took 1.5 to 42.9 s
+each, two at a time, and the redrawn domino cells took 499 to 563 transients
+a corner (334 to 339 for npp_dg_1). The lib stage fell from 998 s to 199 s
+with the faster characteriser at 00eded6. A run of that commit's parent,
 395048e, also under `taskset -c 0,1` and alone on the machine, took 225 s in
 the lib stage; it failed five pytest cases, because the extreme loads of
 three margin benches no longer matched the new Liberty, which 00eded6 set
@@ -82,23 +86,25 @@ steps run on one thread. Both sign-off runs ended with SIGNOFF OPEN, cla8 with
 ## 3. Budgets
 
 The targets of *nipipe architecture*, section 13, are for 2 cores. The table
-below sets the figures of the 2-core run at commit 00eded6 (section 1)
+below sets the figures of the 2-core run at commit f98f822 (section 1)
 beside them. Stages that do not exist yet are on signoff/pending.
 
 | Work                                           | Target on 2 cores | Measured on 2 cores                                   |
 |------------------------------------------------|------------------:|-------------------------------------------------------|
-| Set-up and build of all cells                  |             4 min | 120 s (setup and cells)                               |
-| Characterisation at three corners              |            12 min | 199 s for the five central cells; 1,408 s projected for the planned library (section 4.3) |
-| One cla8 flow run                              |             6 min | 82 s in CI, 63 s alone (section 2)                    |
-| `make test` tests (pytest, the Icarus test)    |             4 min | 536 s (pytest 491, cla8-sim 45)                       |
-| signoff run signoff/npp.toml                   |            16 min | 456 s                                                 |
-| signoff run signoff/cla8.toml                  |            10 min | 107 s                                                 |
+| Set-up and build of all cells                  |             4 min | 152 s (setup and cells)                               |
+| Characterisation at three corners              |            12 min | 216 s for the five central cells; 1,408 s projected for the planned library at 1113b03 (section 4.3) |
+| One cla8 flow run                              |             6 min | 69 s in CI, 63 s alone at ec3662d (section 2)         |
+| `make test` tests (pytest, the Icarus test)    |             4 min | 566 s (pytest 532, cla8-sim 34)                       |
+| signoff run signoff/npp.toml                   |            16 min | 466 s                                                 |
+| signoff run signoff/cla8.toml                  |            10 min | 98 s                                                  |
 
 The characterisation of the five cells fits its 12 minutes, but the planned
-library with its _svt cells is projected at 1,408 s, 688 s over, so
-budget:lib stays on signoff/pending with that figure. pytest and the Icarus
-test run 296 s over their 4-minute target (budget:pytest). The whole CI run
-took 25 minutes on 2 cores, inside its 60. The sweep, the comparison with
+library with its _svt cells was projected at 1,408 s, 688 s over, so
+budget:lib stays on signoff/pending with that figure. The projection was made
+on the earlier drawing and was not made again on the redrawn cells, whose
+transient counts moved by under 5%. pytest and the Icarus test run 326 s over
+their 4-minute target (budget:pytest). The whole CI run took 26 minutes on 2
+cores, inside its 60. The sweep, the comparison with
 sky130_fd_sc_hd, the path runs and the all-SVT variant are not built, so CI
 runs none of them, and `make bench-char` is a benchmark that CI does not run.
 

@@ -153,15 +153,15 @@ falling edges.
 tests/test_cla_slew.py compares the slew of the leaf with the largest slew
 with one ngspice transient of the extracted npp_clkinv_2 loaded by the
 extracted sink cells and the wire estimate at tt_025C_1v80. The test allows
-10%, and the figures below are from its run on the tree and Liberty of
-commit 1113b03, where that leaf was clk_2_1 with seven P and G clock pins.
-In the tree of d1ff93b the leaf is clk_3_3, a CLKB leaf with one register
-and six npp_dor4_1 clock pins, and the test has not been run on it.
+10%, and the figures below are from its run at commit f98f822 on the tree of
+d1ff93b and the Liberty of the redrawn cells. That leaf is clk_3_3, a CLKB
+leaf with one register and six npp_dor4_1 clock pins (37.3 fF at
+tt_025C_1v80).
 
 | Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
 |------------------|---------------------:|-------------------:|----------------------:|--------------------:|
-| Rising           |               134.69 |             135.43 |                130.23 |              126.25 |
-| Falling          |                91.54 |              88.95 |                115.42 |              118.79 |
+| Rising           |               140.81 |             143.34 |                132.41 |              129.36 |
+| Falling          |                94.74 |              92.08 |                118.29 |              120.05 |
 
 A sweep of the same deck over all 25 leaves of the earlier tree (commit
 f46c377), run once in a scratch folder and not kept, put the generator
