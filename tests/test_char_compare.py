@@ -385,7 +385,9 @@ def test_a_missing_stopped_list_fails(tmp_path, monkeypatch):
 @pytest.mark.xfail(strict=True, reason="on the redrawn npp_dp_1 at ss_075C_1v80 the B setup_rising "
                                        "fall entry [0][1] was bracketed at -0.1771 to -0.1764 ns by "
                                        "the characteriser of 7485c21 and at -0.1731 to -0.1711 ns "
-                                       "now, 3.2 ps apart against 2 ps; the cause is not known")
+                                       "now, 3.2 ps apart against 2 ps; there Y at the push-out "
+                                       "deadline moves about 0.2 mV per ps, so step noise places "
+                                       "the crossing")
 def test_brackets_listed_apart_meet(library_findings):
     apart = [item for item in library_findings if item.where in APART]
     assert len(apart) == len(APART)

@@ -696,8 +696,15 @@ Every constraint bracket but one met the earlier one within 2 ps.
 setup_rising of B of npp_dp_1 at ss_075C_1v80, with a 40 ps clock edge and a 300 ps data
 edge, was bracketed at -0.1771 to -0.1764 ns by the characteriser of 7485c21
 and at -0.1731 to -0.1711 ns now, 3.2 ps apart against the 2 ps resolution.
-Its stated value moved from -175 to -170 ps, to the safe side. The cause is
-not known, and the entry is a listed miss
+Its stated value moved from -175 to -170 ps, to the safe side. A scratch
+probe at commit 82f300e, not kept, ran the present characteriser's test of
+that point at offsets 0.25 ps apart from -0.180 to -0.168 ns. Over those 12
+ps the level of Y at the push-out deadline stays within 1.3 mV of half the
+supply and changes by only about 0.2 mV per ps, working and failing offsets
+alternate from -0.1745 to -0.1730 ns, and the old working end of -0.1764 ns
+fails by 0.6 mV. The crossing is therefore decided by the simulators' step
+noise, which differs between the two characterisers, and no search of 2 ps
+can place it more tightly at this point. The entry is a listed miss
 (tests/test_char_compare.py::test_brackets_listed_apart_meet). The widest
 gap among the others, 0.42 ps, is B_N at the same point, and every other
 pair of brackets overlaps. The last rows of the clock tables of
