@@ -179,19 +179,21 @@ def hold(cell, root):
                           "--out", "build/signoff/hold"], root / "hold.log")
     if done.returncode not in (0, 1):
         raise StudyError(f"signoff sim exited {done.returncode} in {root}; see hold.log")
-    runs = {}
-    for corner in CORNERS:
-        for temp in TEMPS:
-            head = f"hold_{cell} {corner} temp={float(temp)}: "
-            lines = [line for line in done.stdout.splitlines() if line.startswith(head)]
-            if len(lines) != 1:
-                raise StudyError(f"{len(lines)} result lines for {head.strip()} in {root}/hold.log")
-            pairs = dict(item.split("=", 1) for item in lines[0][len(head):].split(", "))
-            try:
-                runs[corner, temp] = split(**{name: float(pairs[name]) for name in HOLD_VALUES})
-            except (KeyError, ValueError) as error:
-                raise StudyError(f"{head.strip()}: unreadable figures ({error})") from None
-    return runs
+    return {(corner, temp): held_moves(done.stdout, cell, corner, temp)
+            for corner in CORNERS for temp in TEMPS}
+
+
+def held_moves(printed, cell, corner, temp):
+    """The moves of one run, from the line that signoff sim printed for it."""
+    head = f"hold_{cell} {corner} temp={float(temp)}: "
+    lines = [line for line in printed.splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise StudyError(f"{len(lines)} result lines for {head.strip()}")
+    try:
+        pairs = dict(item.split("=", 1) for item in lines[0][len(head):].split(", "))
+        return split(**{name: float(pairs[name]) for name in HOLD_VALUES})
+    except (KeyError, ValueError) as error:
+        raise StudyError(f"{head.strip()}: unreadable figures ({error})") from None
 
 
 def split(supply, droop_pct, **values):
