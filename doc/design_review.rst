@@ -261,19 +261,21 @@ section 4), and the review of that change is the next table.
        l=0.5 um, drawn between two rail columns beside the keeper inverter.
        The pull-up has two fingers and the clocked nfet of npp_dor4_1 and
        npp_dp_1 is 0.74 um. The sizes were chosen by
-       doc/studies/output_stage.py on drawn and extracted variants (*npp cell
-       library*, section 3.8). The cells grew by two sites.
+       doc/studies/output_stage.py at commit f3abebd on drawn and extracted
+       variants (*npp cell library*, section 3.8). The cells grew by two
+       sites.
      - The locked rows hold_npp_dor4_1, hold_npp_dp_1 and hold_npp_dg_1 at
-       every corner in ``signoff run signoff/npp.toml``, and at 0 C and 75 C
-       at every corner in the sweep study. The planted fault output_hold
+       every corner in ``signoff run signoff/npp.toml`` (7.59%, 7.89% and
+       7.36% at worst at commit 9bc1faf), and at 0 C and 75 C at every
+       corner in the sweep study. The planted fault output_hold
        (the clocked nfet removed) fails hold_npp_dor4_1.
 
 Review of the output stage
 --------------------------
 
-The change of the output stage was reviewed as a change of the plan, and the
-findings DR-14 to DR-16 of *Design review of the nipipe plan* are held in the
-table below.
+The plan's change of the output stage (*nipipe architecture*, section 4) was
+reviewed, and the table below holds its findings DR-14 to DR-16 from *Design
+review of the nipipe plan*, with the fix as drawn here.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +309,7 @@ table below.
        Y down before the reader's setup_rising check.
      - Degrades a figure
      - The clocked nfet is sized for the fall arc. On the drawn cells the
-       sweep widened it from 0.64 to 0.74 um for npp_dor4_1 and npp_dp_1,
+       sweep at commit f3abebd widened it from 0.64 to 0.74 um for npp_dor4_1 and npp_dp_1,
        because the capacitors slowed the fall at 40 fF by 12% at 0.64 um.
        npp_dg_1 keeps 0.84 um, the full n diffusion room.
      - The datasheet's output stage tables (*npp cell library*, section
