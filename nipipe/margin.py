@@ -50,7 +50,9 @@ def benches(config, cell, root):
         path = root / entry["deck"]
         if not path.is_file():
             raise MarginError(f"bench {entry['name']}: no deck {entry['deck']}")
-        if cell in instances(path.read_text()):
+        # a deck may instantiate other cells as drivers and loads, so the
+        # bench's name says which cell it measures
+        if entry["name"].endswith(f"_{cell}") and cell in instances(path.read_text()):
             found.append(entry["name"])
     return found
 
