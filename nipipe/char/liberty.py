@@ -319,6 +319,8 @@ def _pin(model, pin, templates):
             Attribute("fall_capacitance", _number(pin.fall_capacitance, where)),
             Attribute("clock", _quoted("true" if pin.clock else "false")),
         ]
+        if pin.min_pulse_width_high is not None:
+            attributes.append(Attribute("min_pulse_width_high", _number(pin.min_pulse_width_high, where)))
         if set(pin.power) - set(POWER_TABLES):
             raise LibertyError(f"{where}: power tables other than {', '.join(POWER_TABLES)}")
         if pin.power:
@@ -562,7 +564,8 @@ class _Reader:
                   clock=self.string(group, "clock", "false") == "true",
                   function=self.string(group, "function", None),
                   max_capacitance=self.number(group, "max_capacitance", None),
-                  max_transition=self.number(group, "max_transition", None))
+                  max_transition=self.number(group, "max_transition", None),
+                  min_pulse_width_high=self.number(group, "min_pulse_width_high", None))
 
         powers = []
         for power in group.get_groups("internal_power"):

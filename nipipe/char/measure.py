@@ -17,6 +17,7 @@ NEAR = 1e-12              # half width of a bracket about a crossing of another 
 PREPARE_SLEW = 0.04e-9    # edges that set up a state before the measured edge
 CAP_RUNS = 8              # transients per max_capacitance search
 CAP_RANGE = (1e-15, 2e-12)
+CAP_RESOLUTION = 0.01     # of the log load, in the search for the load a pulse settles
 
 
 # ---------------------------------------------------------------------------
@@ -228,6 +229,55 @@ class Bench:
                 break
         # the side that meets the limit
         return low
+
+    # -----------------------------------------------------------------------
+    # False evaluation after a held 1 in one CLK pulse
+    # -----------------------------------------------------------------------
+    def false_evaluation(self, state, before, slew, width, load):
+        """Highest level of Y, as a share of the supply, after one CLK pulse of
+        width (50% to 50%) in which the function at state is false. Y was raised
+        by an evaluation of before and held through a precharge in which the
+        data moved to state, as in clock_point."""
+        ramp = slew / 0.6
+        if width < ramp:
+            raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
+                            f"its {ramp * 1e12:.4g} ps ramp")
+        clock = self.spec.clock
+        precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
+        moves = precharge.end + 0.2e-9
+        rise = Edge(moves + 0.3e-9 + ramp / 2, slew, self.vdd)
+        fall = Edge(rise.at + width, slew, 0.0)
+        waves = {}
+        for pin in self.spec.data:
+            if before[pin] == state[pin]:
+                waves[pin] = (state[pin], [])
+            else:
+                waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
+        waves[clock] = (1, [precharge, rise, fall])
+        stop = fall.end + 0.2e-9
+        out = self.spec.output.lower()
+        values = self.run(waves, load, 1, stop, {
+            "level": f"max v({out}) from={fall.end:.6g} to={stop * 0.9999:.6g}"})
+        if values["level"] is None:
+            raise CharError(f"{self.spec.name}: false evaluation gave no level")
+        return values["level"] / self.vdd
+
+    def settle_capacitance(self, level_at, high, share):
+        """Largest load up to high at which level_at(load) is at most share, by
+        bisection of the log load. high itself is returned where it settles."""
+        at_high = level_at(high)
+        if at_high <= share:
+            return high
+        lowest, highest = -math.log(high), -math.log(CAP_RANGE[0])
+        works = min(-math.log(high / 8), highest)
+
+        def probe(offset):
+            if offset == lowest:
+                return at_high - share
+            return level_at(math.exp(-offset)) - share
+
+        found = search(probe, works, lowest, resolution=CAP_RESOLUTION, limits=(lowest, highest))
+        return math.exp(-found.works)
 
     # -----------------------------------------------------------------------
     # Leakage

@@ -68,6 +68,7 @@ class Pin:
     function: str | None = None
     max_capacitance: float | None = None
     max_transition: float | None = None
+    min_pulse_width_high: float | None = None
     power: dict = field(default_factory=dict)   # input pin energy: rise_power, fall_power, 1-D over slew
     power_index: list = field(default_factory=list)
     power_when: dict = field(default_factory=dict)   # when -> {rise_power, fall_power} over power_index

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from nipipe.char import cells as cellspec
 from nipipe.char.flop import Flop
-from nipipe.char.measure import NEAR, Bracket, CharError, Bench, Constraints, pick_worst, table
+from nipipe.char.measure import NEAR, Bracket, CharError, Bench, Constraints, pick_worst, search, table
 from nipipe.char.model import SHORT, CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin, Table
 from nipipe.char.spice import Session
 from nipipe.views import macro as lefmacro
@@ -60,7 +60,8 @@ def characterise(cell, corner_name, root=ROOT, log=None):
     internal = {"domino": ["X"], "ff": ["A", "B", "QB"]}.get(spec.kind, [])
     flop = spec.kind == "ff"
     session = Session(cell, netlist, corner, spec.inputs, [spec.output], folder, internal=internal,
-                      output_guess=flop, slots=4 if flop else 2, hold_internal=flop)
+                      output_guess=flop, slots={"ff": 4, "domino": 3}.get(spec.kind, 2),
+                      hold_internal=flop)
     with session:
         bench = Bench(session, spec, corner)
         model = CellModel(cell, corner, area, [], SUPPLY_PINS)
@@ -230,8 +231,20 @@ def _domino(bench, spec, model, log):
                                           before=rise_state)])
 
     max_cap = bench.max_capacitance(worst_transition, limit)
+
+    # a false evaluation after a held 1 must settle in the shortest CLK phase,
+    # which may lower max_capacitance, and the least pulse is stated there
+    def level(slew, width, load):
+        return bench.false_evaluation(fall_state, rise_state, slew, width, load)
+
+    slowest = cellspec.CLOCK_SLEW_LIMIT * 1e-9
+    max_cap = bench.settle_capacitance(lambda load: level(slowest, cellspec.EVAL_PHASE, load),
+                                       max_cap, cellspec.SETTLE_SHARE)
+    pulse = _least_pulse(level, [slews[0] * 1e-9, slowest], max_cap)
+    bench.brackets.append((clock, "min_pulse_width_high/pin", 0, 0, pulse))
     loads = _loads(max_cap * 1e12)
-    log(f"max_capacitance {max_cap * 1e15:.1f} fF")
+    log(f"max_capacitance {max_cap * 1e15:.1f} fF, min_pulse_width_high "
+        f"{pulse.works * 1e9:.4f} ns")
 
     # clock arc
     tables, power = {}, {}
@@ -310,6 +323,8 @@ def _domino(bench, spec, model, log):
     for pin in spec.inputs:
         if pin == clock:
             model.pins.append(_clock_pin(bench, spec, rise_state, fall_state, slews))
+            model.pins[-1].min_pulse_width_high = _limit(pulse.works)
+            model.pins[-1].max_transition = cellspec.CLOCK_SLEW_LIMIT
             continue
         side = {name: value for name, value in resting.items()
                 if name not in (pin, spec.partner(pin))}
@@ -322,6 +337,21 @@ def _domino(bench, spec, model, log):
     model.latch = {"enable": clock, "data_in": spec.function}
     model.pin_transients = spent
     model.rise_candidates = len(high)
+
+
+def _least_pulse(level, slews, load):
+    """Least CLK high pulse after which Y stands within SETTLE_SHARE of ground,
+    the larger over the clock slews; level(slew, width, load) gives Y's share.
+    Each search runs from the phase down to the pulse's own ramp."""
+    found = []
+    for slew in slews:
+        ramp = slew / 0.6
+        longest = 2 * cellspec.EVAL_PHASE
+        found.append(search(lambda width, slew=slew: level(slew, width, load) - cellspec.SETTLE_SHARE,
+                            cellspec.EVAL_PHASE, max(0.6 * cellspec.EVAL_PHASE, ramp),
+                            limits=(ramp, longest)))
+    worst = max(found, key=lambda bracket: bracket.works)
+    return Bracket(worst.works, worst.fails, sum(bracket.runs for bracket in found))
 
 
 def _predict(found, pin, point):

@@ -292,12 +292,40 @@ def _width_statements(cell, models):
     return statements
 
 
+def _pin_width_statements(cell, models):
+    """$width of a clock pin's high pulse from its min_pulse_width_high."""
+    statements = []
+    for pin in models[CORNERS[1]].pins:
+        if pin.min_pulse_width_high is None:
+            continue
+        text = f"$width(posedge {pin.name}"
+        slot = []
+        for corner in CORNERS:
+            other = next((item for item in models[corner].pins if item.name == pin.name), None)
+            if other is None or other.min_pulse_width_high is None:
+                raise VerilogError(f"verilog {cell}: min_pulse_width_high of {pin.name} is missing "
+                                   f"at {corner}")
+            if other.min_pulse_width_high <= 0:
+                raise VerilogError(f"verilog {cell}: min_pulse_width_high of {pin.name} is not "
+                                   f"positive at {corner}")
+            slot.append(Entry(text, 0, corner, pin.name, pin.name, "min_pulse_width_high", None,
+                              "min_pulse_width_high", 0, None, other.min_pulse_width_high))
+        statements.append(_Statement(text, True, [slot]))
+    for corner in CORNERS:
+        extra = {item.name for item in models[corner].pins if item.min_pulse_width_high is not None}
+        extra -= {item.name for item in models[CORNERS[1]].pins if item.min_pulse_width_high is not None}
+        if extra:
+            raise VerilogError(f"verilog {cell}: min_pulse_width_high of {sorted(extra)[0]} is only "
+                               f"at {corner}")
+    return statements
+
+
 def _statements(cell, lib):
     if not NAME.match(cell):
         raise VerilogError(f"verilog: {cell!r} is not a usable cell name")
     models = _models(cell, lib)
     statements = (_arc_statements(cell, models) + _check_statements(cell, models)
-                  + _width_statements(cell, models))
+                  + _width_statements(cell, models) + _pin_width_statements(cell, models))
     if not statements:
         raise VerilogError(f"verilog {cell}: the Liberty holds no timing arc or constraint")
     return statements
