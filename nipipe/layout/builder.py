@@ -38,7 +38,8 @@ class Builder:
             raise RuntimeError(f"PCell {pcell} is not in library npp")
         self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
 
-    def mos(self, polarity, vt, w, contacts, y0=None, l=None, licons=None, poly_low=None, poly_high=None):
+    def mos(self, polarity, vt, w, contacts, y0=None, l=None, licons=None, poly_low=None, poly_high=None,
+            gates=None):
         r = self.t.rules
         if y0 is None:
             y0 = self.t.bands.ndiff[0] if polarity == "n" else self.t.bands.pdiff[1] - w
@@ -46,12 +47,14 @@ class Builder:
                       contacts=_join(contacts))
         if licons:
             params["licons"] = ",".join(licons)
+        if gates:
+            params["gates"] = _join(gates)
         if poly_low:
             params["poly_low"] = _join(poly_low)
         if poly_high:
             params["poly_high"] = _join(poly_high)
         self.place("Mos", **params)
-        return [(a + b) / 2 for a, b in zip(contacts, contacts[1:])]
+        return list(gates) if gates else [(a + b) / 2 for a, b in zip(contacts, contacts[1:])]
 
     def pad(self, x, y, wide=False, cover="x"):
         self.place("PolyContact", x=x, y=y, wide=wide, cover=cover)

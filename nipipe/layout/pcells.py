@@ -90,6 +90,7 @@ class Mos(db.PCellDeclarationHelper):
         self.param("y0", self.TypeDouble, "Diffusion bottom um", default=0.37)
         self.param("contacts", self.TypeString, "Contact x list um", default="0.26,0.72")
         self.param("licons", self.TypeString, "Per contact: all, low, high, none", default="")
+        self.param("gates", self.TypeString, "Gate x list um, midway between contacts if empty", default="")
         self.param("poly_low", self.TypeString, "Per gate bottom y of poly", default="")
         self.param("poly_high", self.TypeString, "Per gate top y of poly", default="")
         self.param("table", self.TypeString, "Rule table", default="")
@@ -103,7 +104,7 @@ class Mos(db.PCellDeclarationHelper):
         cell = self.cell
         xs = _floats(self.contacts)
         kinds = _words(self.licons) or ["all"] * len(xs)
-        gates = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+        gates = _floats(self.gates) or [(a + b) / 2 for a, b in zip(xs, xs[1:])]
         y0, y1 = self.y0, self.y0 + self.w
         lows = _floats(self.poly_low) or [y0 - r.poly_endcap] * len(gates)
         highs = _floats(self.poly_high) or [y1 + r.poly_endcap] * len(gates)
