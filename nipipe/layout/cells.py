@@ -83,11 +83,22 @@ def clkinv_2(table=None):
 LICONS = {"F": "low", "X": "high", "G": "low"}
 
 
-def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
-           cap=(0.84, 0.42, 0.5), vt_eval="lvt", vt_pre="hvt"):
+def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, pull_down=2, fingers=2,
+           cap=(1.0, 0.64, 0.8), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
     """nets: the evaluation strip's contact columns left to right, ending with the
     foot source G; inputs: the gate between each pair of columns, the foot last;
-    cap: W of the pfet and nfet capacitors on Y (0 for none) and their common L."""
+    w_out_n: W of each output pull-down stack; pull_down: how many stacks (1 or 2);
+    fingers: output pull-up pfets across the p band (1 or 2); cap: W of the pfet and
+    nfet capacitors on Y (0 for none) and their common L; w_inv_n: W of the keeper
+    inverter nfet."""
+    if pull_down not in (1, 2) or fingers not in (1, 2):
+        raise ValueError(f"{name}: pull_down and fingers take 1 or 2, not {pull_down} and {fingers}")
+    # without capacitors the keeper inverter shares the output VGND column, where the gates
+    # on both sides leave no room for a step in the n diffusion
+    if not (cap and (cap[0] or cap[1])) and w_inv_n != w_out_n:
+        raise ValueError(f"{name}: without capacitors w_inv_n must equal w_out_n, "
+                         f"not {w_inv_n} and {w_out_n}")
+
     def draw(table=None):
         t = pcells.rules(str(table) if table else None)
         r = t.rules
@@ -96,11 +107,16 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
         low_level, high_level = level(4), level(6)
         edge = t.edges.diff_clear + r.licon_diff_enc[0] + r.licon / 2
 
-        # contact columns, the foot source last
+        # contact columns: evaluation strip with the foot source last, output stage, capacitors
         xs = [edge] + [track(k) for k in range(1, len(nets))]
         g = xs[-1]
-        out = [g + k * t.site.width for k in (2, 3, 4)]
-        cap_gate, rail, x_pad2 = _cap_columns(t, out[2], cap)
+        clk_x = keep_x = g + t.site.width
+        if pull_down == 1:
+            out = [g + k * t.site.width for k in (2, 3, 4)]
+            cap_gate, rail, x_pad2 = _cap_columns(t, out[2], cap)
+        else:
+            out, stack_gates = _stack_columns(t, clk_x)
+            cap_gate, rail, x_pad2 = _cap_after(t, out[-1], cap, w_out_n)
         k_col = rail + t.site.width
         sites = math.ceil((k_col + edge - 1e-9) / t.site.width)
         b = Builder(name, sites, table=table)
@@ -125,32 +141,109 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
         for x in (g - t.site.width, g + t.site.width):
             b.vline("li1", x, p_low + w_pre / 2, b.height)
         keeper = pre[1]
-
-        # output stage, capacitors on Y and keeper inverter: Y, clocked nfet, M, X nfet,
-        # VGND, Y capacitor, VGND, X nfet, K; the pfets share the X gate lines, a second
-        # Y finger sits over the clocked nfet
-        wp = t.bands.pdiff[1] - t.bands.pdiff[0]
-        clocked, x_gate = b.mos("n", "svt", w_out_n, out)
-        p_cols = out if fingers == 2 else out[1:]
-        b.mos("p", "svt", wp, p_cols)
-        shared = "none" if rail == out[2] else "all"
-        k_gate = b.mos("n", "svt", w_out_n, [rail, k_col], licons=[shared, "all"])[0]
-        b.mos("p", "svt", wp, [rail, k_col], licons=[shared, "all"])
-        for x in dict.fromkeys((out[2], rail)):
-            b.vline("li1", x, 0.0, t.bands.ndiff[0] + w_out_n / 2)
-            b.vline("li1", x, p_top - wp / 2, b.height)
-        if fingers == 2:
-            # the extra VPWR column joins the precharge diffusion, too close to stand apart
-            b.rect("diff", g + t.site.width, p_low, out[0], p_top)
-            b.vline("li1", out[0], p_top - wp / 2, b.height)
-
-        # poly: clock line from foot to precharge, clock run to the clocked nfet, X lines
         b.vline("poly", foot, n_top, p_low)
+
+        # levels of the band between the strips
+        keep_y = t.bands.npc[1] - r.npc_enc - r.licon / 2
+        x_pad_y = level(5)
         run_y = t.bands.ndiff[1] + r.poly_width
-        b.hline("poly", run_y, foot - r.poly_width / 2, clocked + r.poly_width / 2)
-        b.vline("poly", clocked, t.bands.ndiff[0] + w_out_n, run_y)
-        for x in (x_gate, k_gate):
-            b.vline("poly", x, t.bands.ndiff[0] + w_out_n, t.bands.pdiff[0])
+        pad_half = r.licon / 2 + r.licon_poly_enc[1]
+        out_top = t.bands.ndiff[0] + w_out_n
+        y_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
+        wp = t.bands.pdiff[1] - t.bands.pdiff[0]
+
+        # keeper inverter on the capacitors' rail column, or else on the output stage's, whose
+        # contacts it then shares (the two-stack pull-up has none there)
+        shared = rail == out[-1]
+        n_licon = "none" if shared else "all"
+        p_licon = "none" if shared and pull_down == 1 else "all"
+        k_gate = b.mos("n", "svt", w_inv_n, [rail, k_col], licons=[n_licon, "all"])[0]
+        b.mos("p", "svt", wp, [rail, k_col], licons=[p_licon, "all"])
+        b.vline("poly", k_gate, t.bands.ndiff[0] + w_inv_n, t.bands.pdiff[0])
+        for x, width in {out[-1]: w_out_n, rail: w_inv_n}.items():
+            b.vline("li1", x, 0.0, t.bands.ndiff[0] + width / 2)
+            b.vline("li1", x, p_top - wp / 2, b.height)
+
+        if pull_down == 1:
+            # one stack Y, CLK, M, X, VGND; the pfets share the X gate lines, a second Y
+            # finger sits over the clocked nfet
+            clocked, x_gate = b.mos("n", "svt", w_out_n, out)
+            b.mos("p", "svt", wp, out if fingers == 2 else out[1:])
+            p_right = out[2]
+            if fingers == 2:
+                # the extra VPWR column joins the precharge diffusion, too close to stand apart
+                b.rect("diff", g + t.site.width, p_low, out[0], p_top)
+                b.vline("li1", out[0], p_top - wp / 2, b.height)
+
+            # clock run to the clocked nfet, X lines joined at a pad over VGND
+            b.hline("poly", run_y, foot - r.poly_width / 2, clocked + r.poly_width / 2)
+            b.vline("poly", clocked, out_top, run_y)
+            b.vline("poly", x_gate, out_top, t.bands.pdiff[0])
+            x_pad = out[2]
+            b.pad(x_pad, x_pad_y)
+            first_x = clocked if fingers == 2 else x_gate
+            x_end = x_pad if cap_gate is not None else k_gate + r.poly_width / 2
+            b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, x_end, x_pad_y + pad_half)
+            if fingers == 2:
+                b.vline("poly", clocked, x_pad_y, t.bands.pdiff[0])
+
+            # Y from the clocked nfet drain up to the pfet drain
+            y_up = out[1]
+            b.vline("li1", out[0], y_low, keep_y + r.licon / 2)
+            b.li1(out[0] - r.li1_width / 2, keep_y - r.licon / 2, y_up + r.li1_width / 2,
+                  keep_y + r.licon / 2)
+            b.vline("li1", y_up, keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
+            b.port("Y", out[0] - r.li1_width / 2, y_low, out[0] + r.li1_width / 2, keep_y + r.licon / 2)
+        else:
+            # Two stacks VGND, X, M, CLK, Y, CLK, M2, X, VGND, each clocked gate next to Y. The
+            # pfets VPWR, X, Y, X, VPWR sit over the clocked gates, whose lines carry X above.
+            first, centre, last = out
+            x_left, clk_left, clk_right, x_right = stack_gates
+            near = centre - clk_left
+            b.mos("n", "svt", w_out_n, out, gates=stack_gates)
+            p_left, p_right = clk_left - near, clk_right + near
+            b.mos("p", "svt", wp, [p_left, centre, p_right] if fingers == 2 else [centre, p_right])
+            b.vline("li1", first, 0.0, t.bands.ndiff[0] + w_out_n / 2)
+            for x in (p_left, p_right) if fingers == 2 else (p_right,):
+                b.vline("li1", x, p_top - wp / 2, b.height)
+            if cap_gate is None:
+                # the pull-up diffusion runs on to the keeper inverter's VPWR column
+                b.rect("diff", p_right, t.bands.pdiff[0], last, p_top)
+
+            # The clock run ends at the CLK pad, and li1 takes CLK over the left X gate to a
+            # bar across the clocked gates.
+            b.hline("poly", run_y, foot - r.poly_width / 2, clk_x + r.poly_width / 2)
+            bar_half = r.licon / 2 + r.licon_poly_enc[0]
+            b.poly(clk_left - r.poly_width / 2, low_level - bar_half, clk_right + r.poly_width / 2,
+                   low_level + bar_half)
+            b.pad(centre, low_level, wide=True)
+            for x in (clk_left, clk_right):
+                b.vline("poly", x, out_top, low_level)
+            b.li1(clk_x, low_level - r.licon / 2, centre, low_level + r.licon / 2)
+
+            # X run over the clock bar, its pad flush with the left X gate
+            x_run = low_level + bar_half + r.poly_space + r.poly_width / 2
+            x_pad = x_left + r.poly_width / 2 - r.licon / 2 - r.licon_poly_enc[0]
+            b.pad(x_pad, x_pad_y)
+            x_end = x_right if cap_gate is not None else k_gate
+            b.hline("poly", x_run, x_pad, x_end + r.poly_width / 2)
+            for x in (x_left, x_right):
+                b.vline("poly", x, out_top, x_run + r.poly_width / 2)
+            for x in (clk_left, clk_right) if fingers == 2 else (clk_right,):
+                b.vline("poly", x, x_run - r.poly_width / 2, t.bands.pdiff[0])
+
+            # Y climbs over M2 past the clock pad and comes back to the pfet drain above
+            # the strap. Below the clock pad the li1 spans both columns, so the router
+            # reaches Y on the track between them.
+            y_up = centre
+            climb = last - r.li1_width - r.li1_space
+            b.li1(centre - r.li1_width / 2, y_low, climb + r.li1_width / 2,
+                  low_level - r.licon / 2 - r.li1_space)
+            b.vline("li1", climb, y_low, keep_y + r.licon / 2)
+            b.li1(centre - r.li1_width / 2, keep_y - r.licon / 2, climb + r.li1_width / 2,
+                  keep_y + r.licon / 2)
+            b.vline("li1", centre, keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
+            b.port("Y", climb - r.li1_width / 2, y_low, climb + r.li1_width / 2, keep_y + r.licon / 2)
 
         # input pads, alternating levels, each pin along one met1 track
         for i, (pin, x) in enumerate(zip(inputs, gates[:-1])):
@@ -163,41 +256,30 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
             b.port(pin, x1, y - r.licon / 2, x2, y + r.licon / 2)
 
         # clock pin on the clock run, down to track 1 because the X strap blocks track 4
-        clk_x = g + t.site.width
         b.pad(clk_x, low_level)
         clk_low = level(1) - r.mcon / 2
         b.li1(clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
         b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
 
-        # X wall from the evaluation drains to the precharge drain, met1 over to the X gates
-        keep_y = t.bands.npc[1] - r.npc_enc - r.licon / 2
-        x_pad_y = level(5)
-        x_pad = out[2]
+        # X wall from the evaluation drains to the precharge drain; with capacitors the keeper
+        # inverter has its own X pad, because the capacitor gate splits the X run
         b.vline("li1", g, high_licon, p_low + r.licon_diff_enc[1] + r.licon)
-        b.pad(x_pad, x_pad_y)
-        pad_half = r.licon / 2 + r.licon_poly_enc[1]
-        first_x = clocked if fingers == 2 else x_gate
-        if cap_gate is None:
-            b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, k_gate + r.poly_width / 2,
-                   x_pad_y + pad_half)
-        else:
-            # the capacitor gate splits the X line, so the keeper inverter has its own pad
-            b.poly(first_x - r.poly_width / 2, x_pad_y - pad_half, x_pad, x_pad_y + pad_half)
+        b.label("X", g, (n_top + p_low) / 2)
+        x_stops = (g, x_pad)
+        if cap_gate is not None:
             b.pad(x_pad2, x_pad_y, cover="y")
             b.poly(x_pad2, x_pad_y - pad_half, k_gate + r.poly_width / 2, x_pad_y + pad_half)
-        if fingers == 2:
-            b.vline("poly", clocked, x_pad_y, t.bands.pdiff[0])
-        b.label("X", g, (n_top + p_low) / 2)
+            x_stops += (x_pad2,)
 
         # keeper gate from the keeper inverter output K, which the held Y can't keep off
-        keep_x = g + t.site.width
         b.pad(keep_x, keep_y)
         b.poly(keeper - r.poly_width / 2, keep_y - pad_half, keep_x, keep_y + pad_half)
         b.vline("poly", keeper, keep_y, p_low)
         k_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
         k_high = t.bands.pdiff[1] - r.licon_diff_enc[1] + r.licon_li1_enc[1]
         b.vline("li1", k_col, k_low, k_high)
-        x_stops = (g, x_pad) if cap_gate is None else (g, x_pad, x_pad2)
+
+        # met1 straps for X and K
         for stops, y in ((x_stops, x_pad_y), ((keep_x, k_col), keep_y)):
             x1, x2 = stops[0], stops[-1]
             for x in stops:
@@ -205,34 +287,26 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.74, fingers=2,
             b.rect("met1", x1 - r.mcon / 2 - r.mcon_met1_enc[1], y - r.mcon / 2 - r.mcon_met1_enc[0],
                    x2 + r.mcon / 2 + r.mcon_met1_enc[1], y + r.mcon / 2 + r.mcon_met1_enc[0])
 
-        # Y from the clocked nfet drain up to the pfet drain
-        y_col = out[0]
-        y_low = t.bands.ndiff[0] + r.licon_diff_enc[1] - r.licon_li1_enc[1]
-        b.vline("li1", y_col, y_low, keep_y + r.licon / 2)
-        b.li1(y_col - r.li1_width / 2, keep_y - r.licon / 2, out[1] + r.li1_width / 2, keep_y + r.licon / 2)
-        b.vline("li1", out[1], keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
-        b.port("Y", y_col - r.li1_width / 2, y_low, y_col + r.li1_width / 2, keep_y + r.licon / 2)
-
         # capacitors between the rail columns, gate on Y
         if cap_gate is not None:
             w_p, w_n, length = cap
             c_low = p_top - w_p
             if w_n:
-                b.mos("n", "svt", w_n, [out[2], rail], l=length, licons=["none", "none"],
-                      poly_high=[c_low if w_p else keep_y])
+                b.mos("n", "svt", w_n, [out[-1], rail], l=length, licons=["none", "none"],
+                      gates=[cap_gate], poly_high=[c_low if w_p else keep_y])
             if w_p:
-                b.mos("p", "svt", w_p, [out[2], rail], l=length, licons=["none", "none"],
-                      poly_low=[keep_y])
+                b.mos("p", "svt", w_p, [p_right, rail], l=length, licons=["none", "none"],
+                      gates=[cap_gate], poly_low=[keep_y])
             b.pad(cap_gate, keep_y)
-            b.li1(out[1], keep_y - r.licon / 2, cap_gate, keep_y + r.licon / 2)
+            b.li1(y_up, keep_y - r.licon / 2, cap_gate, keep_y + r.licon / 2)
         return b
     return draw
 
 
 def _cap_columns(t, rail, cap):
     """Centre of the capacitor gate, the rail column after it and the keeper
-    inverter's X pad. The gate keeps the poly space from both X pads, and the
-    second pad the li1 space from K."""
+    inverter's X pad, for one output stack. The gate keeps the poly space from both
+    X pads, and the second pad the li1 space from K."""
     w_p, w_n, length = cap or (0, 0, 0)
     if not (w_p or w_n):
         return None, rail, None
@@ -243,6 +317,40 @@ def _cap_columns(t, rail, cap):
     return gate, next_rail, next_rail + t.site.width - r.li1_width - r.li1_space
 
 
+def _stack_columns(t, clk_x):
+    """Contact columns VGND, Y, VGND of two output stacks and their gates X, CLK,
+    CLK, X. M and M2 have no contacts, so their gates stand at the poly space, and
+    the first VGND column keeps the li1 space from the CLK pin."""
+    r = t.rules
+    near = r.licon / 2 + r.licon_gate + r.poly_width / 2
+    apart = r.poly_width + r.poly_space
+    left = clk_x + r.li1_width + r.li1_space
+    centre = left + 2 * near + apart
+    gates = [left + near, centre - near, centre + near, centre + near + apart]
+    return [left, centre, centre + 2 * near + apart], gates
+
+
+def _cap_after(t, column, cap, w_stack):
+    """Centre of the capacitor gate after the VGND contacts of two output stacks,
+    the rail column after it and the keeper inverter's X pad. The gate keeps
+    licon_gate from both contact columns and the poly space from the X pad, which
+    keeps the li1 space from K."""
+    w_p, w_n, length = cap or (0, 0, 0)
+    if not (w_p or w_n):
+        return None, column, None
+    r = t.rules
+    # an nfet capacitor of another width than the stacks steps the diffusion next to
+    # its gate, so it keeps the clearance of the one-stack layout
+    if w_n in (0, w_stack):
+        clear = r.licon / 2 + r.licon_gate
+    else:
+        clear = r.licon / 2 + r.licon_poly_enc[0] + r.poly_space
+    gate = column + clear + length / 2
+    pad_left = r.poly_space + r.licon / 2 + r.licon_poly_enc[0] + r.li1_width + r.li1_space
+    rail = gate + length / 2 + max(r.licon_gate + r.licon / 2, pad_left - t.site.width)
+    return gate, rail, rail + t.site.width - r.li1_width - r.li1_space
+
+
 def domino_or(n, **sizes):
     # F and X alternate so each input gate has an F and an X column
     nets = ["X" if (n - i) % 2 else "F" for i in range(n + 1)] + ["G"]
@@ -251,15 +359,14 @@ def domino_or(n, **sizes):
 
 # ---------------------------------------------------------------------------
 # Domino P and G on both rails: two stacks of two for P, an OR of the
-# complements for G with a wider clocked nfet and larger capacitors for the
-# G fanout
+# complements for G with a wider keeper inverter nfet
 # ---------------------------------------------------------------------------
 def domino_p(**sizes):
     return domino("npp_dp_1", ["F", "P1", "X", "P2", "F", "G"], ["B", "A", "A_N", "B_N"], **sizes)
 
 
-def domino_g(w_out_n=0.84, cap=(1.0, 0.64, 0.5), **sizes):
-    return domino("npp_dg_1", ["F", "X", "F", "G"], ["A_N", "B_N"], w_out_n=w_out_n, cap=cap, **sizes)
+def domino_g(w_inv_n=0.84, **sizes):
+    return domino("npp_dg_1", ["F", "X", "F", "G"], ["A_N", "B_N"], w_inv_n=w_inv_n, **sizes)
 
 
 # output stages of the domino cells, one entry each for layout studies
