@@ -223,7 +223,7 @@ MACRO npp_dor4_1
   CLASS CORE ;
   FOREIGN npp_dor4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.900 BY 4.080 ;
+  SIZE 7.820 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A1
@@ -269,7 +269,7 @@ MACRO npp_dor4_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.414000 ;
+    ANTENNAGATEAREA 0.474000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -282,7 +282,7 @@ MACRO npp_dor4_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 6.900 0.240 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
     END
   END VGND
   PIN VNB
@@ -290,7 +290,7 @@ MACRO npp_dor4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 6.900 2.210 ;
+        RECT 0.000 0.000 7.820 2.210 ;
     END
   END VNB
   PIN VPB
@@ -298,7 +298,7 @@ MACRO npp_dor4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 6.900 4.270 ;
+        RECT 0.000 2.210 7.820 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -306,25 +306,25 @@ MACRO npp_dor4_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 6.900 4.320 ;
+        RECT 0.000 3.840 7.820 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.312000 ;
-    ANTENNADIFFAREA 0.504000 ;
+    ANTENNAGATEAREA 1.968000 ;
+    ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;
         RECT 4.035 2.360 4.205 3.540 ;
-        RECT 4.035 2.190 5.615 2.360 ;
+        RECT 4.035 2.190 6.020 2.360 ;
         RECT 4.485 1.275 4.655 2.190 ;
         RECT 4.035 0.350 4.655 1.275 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 6.900 4.165 ;
+        RECT 0.000 3.995 7.820 4.165 ;
         RECT 1.985 3.050 2.155 3.995 ;
         RECT 0.605 1.150 0.775 1.230 ;
         RECT 1.525 1.150 1.695 1.230 ;
@@ -333,10 +333,10 @@ MACRO npp_dor4_1
         RECT 3.605 2.530 3.775 3.995 ;
         RECT 4.465 2.530 4.635 3.995 ;
         RECT 4.825 3.130 4.995 3.995 ;
-        RECT 5.990 2.530 6.160 3.995 ;
+        RECT 6.595 2.530 6.765 3.995 ;
         RECT 2.825 2.190 3.155 2.360 ;
         RECT 3.320 1.785 3.650 1.955 ;
-        RECT 6.110 1.705 6.280 2.035 ;
+        RECT 6.715 1.705 6.885 2.035 ;
         RECT 0.605 0.980 2.615 1.150 ;
         RECT 0.605 0.900 0.775 0.980 ;
         RECT 1.525 0.900 1.695 0.980 ;
@@ -347,12 +347,12 @@ MACRO npp_dor4_1
         RECT 2.445 0.085 2.615 0.680 ;
         RECT 3.245 0.085 3.415 1.020 ;
         RECT 4.825 0.085 4.995 1.020 ;
-        RECT 5.990 0.085 6.160 1.020 ;
-        RECT 6.450 0.350 6.620 3.730 ;
-        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 6.595 0.085 6.765 1.020 ;
+        RECT 7.055 0.350 7.225 3.730 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 2.845 2.160 6.680 2.390 ;
-        RECT 2.385 1.755 6.340 1.985 ;
+        RECT 2.845 2.160 7.285 2.390 ;
+        RECT 2.385 1.755 6.945 1.985 ;
   END
 END npp_dor4_1
 
@@ -360,7 +360,7 @@ MACRO npp_dp_1
   CLASS CORE ;
   FOREIGN npp_dp_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.900 BY 4.080 ;
+  SIZE 7.820 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A
@@ -406,12 +406,126 @@ MACRO npp_dp_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.414000 ;
+    ANTENNAGATEAREA 0.474000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
         RECT 2.825 1.445 4.285 1.615 ;
         RECT 2.905 0.425 3.075 1.445 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.820 2.210 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.210 7.820 4.270 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 7.820 4.320 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.968000 ;
+    ANTENNADIFFAREA 0.560000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.035 2.360 4.205 3.540 ;
+        RECT 4.035 2.190 6.020 2.360 ;
+        RECT 4.485 1.275 4.655 2.190 ;
+        RECT 4.035 0.350 4.655 1.275 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.995 7.820 4.165 ;
+        RECT 1.985 3.050 2.155 3.995 ;
+        RECT 1.065 1.150 1.235 1.230 ;
+        RECT 2.445 1.150 2.615 3.720 ;
+        RECT 2.905 3.050 3.075 3.995 ;
+        RECT 3.605 2.530 3.775 3.995 ;
+        RECT 4.465 2.530 4.635 3.995 ;
+        RECT 4.825 3.130 4.995 3.995 ;
+        RECT 6.595 2.530 6.765 3.995 ;
+        RECT 2.825 2.190 3.155 2.360 ;
+        RECT 3.320 1.785 3.650 1.955 ;
+        RECT 6.715 1.705 6.885 2.035 ;
+        RECT 1.065 0.980 2.615 1.150 ;
+        RECT 1.065 0.900 1.235 0.980 ;
+        RECT 0.175 0.600 0.345 0.680 ;
+        RECT 1.985 0.600 2.155 0.680 ;
+        RECT 0.175 0.350 2.155 0.600 ;
+        RECT 2.445 0.085 2.615 0.680 ;
+        RECT 3.245 0.085 3.415 1.020 ;
+        RECT 4.825 0.085 4.995 1.020 ;
+        RECT 6.595 0.085 6.765 1.020 ;
+        RECT 7.055 0.350 7.225 3.730 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
+      LAYER met1 ;
+        RECT 2.845 2.160 7.285 2.390 ;
+        RECT 2.385 1.755 6.945 1.985 ;
+  END
+END npp_dp_1
+
+MACRO npp_dg_1
+  CLASS CORE ;
+  FOREIGN npp_dg_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.900 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE npp_site ;
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.000000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.445 0.775 1.615 ;
+    END
+  END A_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.000000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 2.125 1.235 2.295 ;
+    END
+  END B_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.474000 ;
+    ANTENNADIFFAREA 0.000000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.905 1.445 3.365 1.615 ;
+        RECT 1.985 0.425 2.155 1.445 ;
     END
   END CLK
   PIN VGND
@@ -449,133 +563,19 @@ MACRO npp_dp_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.312000 ;
-    ANTENNADIFFAREA 0.504000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.035 2.360 4.205 3.540 ;
-        RECT 4.035 2.190 5.615 2.360 ;
-        RECT 4.485 1.275 4.655 2.190 ;
-        RECT 4.035 0.350 4.655 1.275 ;
-    END
-  END Y
-  OBS
-      LAYER li1 ;
-        RECT 0.000 3.995 6.900 4.165 ;
-        RECT 1.985 3.050 2.155 3.995 ;
-        RECT 1.065 1.150 1.235 1.230 ;
-        RECT 2.445 1.150 2.615 3.720 ;
-        RECT 2.905 3.050 3.075 3.995 ;
-        RECT 3.605 2.530 3.775 3.995 ;
-        RECT 4.465 2.530 4.635 3.995 ;
-        RECT 4.825 3.130 4.995 3.995 ;
-        RECT 5.990 2.530 6.160 3.995 ;
-        RECT 2.825 2.190 3.155 2.360 ;
-        RECT 3.320 1.785 3.650 1.955 ;
-        RECT 6.110 1.705 6.280 2.035 ;
-        RECT 1.065 0.980 2.615 1.150 ;
-        RECT 1.065 0.900 1.235 0.980 ;
-        RECT 0.175 0.600 0.345 0.680 ;
-        RECT 1.985 0.600 2.155 0.680 ;
-        RECT 0.175 0.350 2.155 0.600 ;
-        RECT 2.445 0.085 2.615 0.680 ;
-        RECT 3.245 0.085 3.415 1.020 ;
-        RECT 4.825 0.085 4.995 1.020 ;
-        RECT 5.990 0.085 6.160 1.020 ;
-        RECT 6.450 0.350 6.620 3.730 ;
-        RECT 0.000 -0.085 6.900 0.085 ;
-      LAYER met1 ;
-        RECT 2.845 2.160 6.680 2.390 ;
-        RECT 2.385 1.755 6.340 1.985 ;
-  END
-END npp_dp_1
-
-MACRO npp_dg_1
-  CLASS CORE ;
-  FOREIGN npp_dg_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 5.980 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE npp_site ;
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.000000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.145 1.445 0.775 1.615 ;
-    END
-  END A_N
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.000000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 2.125 1.235 2.295 ;
-    END
-  END B_N
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAGATEAREA 0.414000 ;
-    ANTENNADIFFAREA 0.000000 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.905 1.445 3.365 1.615 ;
-        RECT 1.985 0.425 2.155 1.445 ;
-    END
-  END CLK
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 5.980 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 5.980 2.210 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.210 5.980 4.270 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 5.980 4.320 ;
-    END
-  END VPWR
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 1.312000 ;
-    ANTENNADIFFAREA 0.504000 ;
+    ANTENNAGATEAREA 1.968000 ;
+    ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;
         RECT 3.115 2.360 3.285 3.540 ;
-        RECT 3.115 2.190 4.695 2.360 ;
+        RECT 3.115 2.190 5.100 2.360 ;
         RECT 3.565 1.275 3.735 2.190 ;
         RECT 3.115 0.350 3.735 1.275 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 5.980 4.165 ;
+        RECT 0.000 3.995 6.900 4.165 ;
         RECT 1.065 3.050 1.235 3.995 ;
         RECT 0.605 1.150 0.775 1.230 ;
         RECT 1.525 1.150 1.695 3.720 ;
@@ -583,10 +583,10 @@ MACRO npp_dg_1
         RECT 2.685 2.530 2.855 3.995 ;
         RECT 3.545 2.530 3.715 3.995 ;
         RECT 3.905 3.130 4.075 3.995 ;
-        RECT 5.070 2.530 5.240 3.995 ;
+        RECT 5.675 2.530 5.845 3.995 ;
         RECT 1.905 2.190 2.235 2.360 ;
         RECT 2.400 1.785 2.730 1.955 ;
-        RECT 5.190 1.705 5.360 2.035 ;
+        RECT 5.795 1.705 5.965 2.035 ;
         RECT 0.605 0.980 1.695 1.150 ;
         RECT 0.605 0.900 0.775 0.980 ;
         RECT 0.175 0.600 0.345 0.680 ;
@@ -595,12 +595,12 @@ MACRO npp_dg_1
         RECT 1.525 0.085 1.695 0.680 ;
         RECT 2.325 0.085 2.495 1.020 ;
         RECT 3.905 0.085 4.075 1.020 ;
-        RECT 5.070 0.085 5.240 1.020 ;
-        RECT 5.530 0.350 5.700 3.730 ;
-        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 5.675 0.085 5.845 1.020 ;
+        RECT 6.135 0.350 6.305 3.730 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
       LAYER met1 ;
-        RECT 1.925 2.160 5.760 2.390 ;
-        RECT 1.465 1.755 5.420 1.985 ;
+        RECT 1.925 2.160 6.365 2.390 ;
+        RECT 1.465 1.755 6.025 1.985 ;
   END
 END npp_dg_1
 

@@ -83,8 +83,8 @@ def clkinv_2(table=None):
 LICONS = {"F": "low", "X": "high", "G": "low"}
 
 
-def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.64, pull_down=2, fingers=2,
-           cap=(1.0, 0.64, 0.8), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
+def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.84, pull_down=2, fingers=2,
+           cap=(1.0, 0.64, 1.2), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
     """nets: the evaluation strip's contact columns left to right, ending with the
     foot source G; inputs: the gate between each pair of columns, the foot last;
     w_out_n: W of each output pull-down stack; pull_down: how many stacks (1 or 2);
