@@ -67,10 +67,10 @@ library ("npp_dg_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.17782;
+    area : 28.152;
+    cell_leakage_power : 1.18265;
     leakage_power () {
-      value : 1.33236;
+      value : 1.33549;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -78,27 +78,27 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34454;
+      value : 1.34767;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024251;
+      value : 0.032949;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34454;
+      value : 1.34767;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024251;
+      value : 0.032949;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34481;
+      value : 1.34794;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024251;
+      value : 0.032949;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -128,7 +128,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("A_N") {
       direction : "input";
       capacitance : 0.000783;
-      rise_capacitance : 0.000666;
+      rise_capacitance : 0.00068;
       fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.016, -0.026", \
-            "-0.005, 0.006" \
+            "-0.02, -0.061", \
+            "-0.005, -0.002" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.097, 0.289", \
-            "0.143, 0.314" \
+            "0.116, 0.298", \
+            "0.167, 0.33" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.153", \
-            "0.268, 0.298" \
+            "0.11, 0.186", \
+            "0.27, 0.303" \
           );
         }
       }
@@ -192,8 +192,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.047, -0.087", \
-            "-0.073, -0.113" \
+            "-0.057, -0.109", \
+            "-0.091, -0.136" \
           );
         }
       }
@@ -201,7 +201,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("B_N") {
       direction : "input";
       capacitance : 0.000914;
-      rise_capacitance : 0.000814;
+      rise_capacitance : 0.000809;
       fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.026", \
-            "-0.005, 0.006" \
+            "-0.019, -0.061", \
+            "-0.005, -0.002" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.098, 0.289", \
-            "0.143, 0.314" \
+            "0.117, 0.298", \
+            "0.167, 0.33" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.153", \
-            "0.268, 0.298" \
+            "0.111, 0.186", \
+            "0.27, 0.303" \
           );
         }
       }
@@ -265,18 +265,20 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.047, -0.086", \
-            "-0.072, -0.112" \
+            "-0.056, -0.109", \
+            "-0.091, -0.136" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003707;
-      rise_capacitance : 0.003707;
-      fall_capacitance : 0.00366;
+      capacitance : 0.005082;
+      rise_capacitance : 0.005082;
+      fall_capacitance : 0.005026;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -286,7 +288,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.042562, 0.041445, 0.042611, 0.048431, 0.058402" \
+            "0.062629, 0.060014, 0.059479, 0.065371, 0.076667" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +296,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03431, 0.033865, 0.033632, 0.033918, 0.035339" \
+            "0.041617, 0.041016, 0.040622, 0.040783, 0.042066" \
           );
         }
       }
@@ -305,7 +307,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003023, -0.003023, -0.003023, -0.003022, -0.00302" \
+            "-0.003678, -0.003677, -0.003675, -0.003677, -0.003675" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +315,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004225, 0.003894, 0.003616, 0.00349, 0.00343" \
+            "0.006071, 0.005374, 0.004818, 0.004565, 0.004449" \
           );
         }
       }
@@ -321,7 +323,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.130467;
+      max_capacitance : 0.073687;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +335,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.046072, 0.052355, 0.069128, 0.117425, 0.253707", \
-            "0.046027, 0.052297, 0.069085, 0.117438, 0.253766", \
-            "0.047309, 0.053631, 0.070527, 0.118994, 0.255403", \
-            "0.05243, 0.058724, 0.075594, 0.12406, 0.260457", \
-            "0.061174, 0.067368, 0.084113, 0.132445, 0.268752" \
+            "0.061723, 0.065298, 0.074751, 0.10186, 0.178718", \
+            "0.061584, 0.065127, 0.074533, 0.101621, 0.178545", \
+            "0.062164, 0.065712, 0.075163, 0.1024, 0.179553", \
+            "0.066837, 0.070376, 0.079822, 0.107087, 0.184291", \
+            "0.075619, 0.079115, 0.088475, 0.115608, 0.192685" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +350,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.008576, 0.002105, -0.015022, -0.063772, -0.200431", \
-            "0.008577, 0.002104, -0.015021, -0.063771, -0.200433", \
-            "0.008578, 0.002106, -0.015024, -0.063772, -0.200428", \
-            "0.008581, 0.002108, -0.015018, -0.063768, -0.200428", \
-            "0.008581, 0.00211, -0.015018, -0.063768, -0.200427" \
+            "0.019444, 0.015805, 0.006154, -0.021497, -0.099272", \
+            "0.019447, 0.015806, 0.006156, -0.021496, -0.099272", \
+            "0.01945, 0.015808, 0.006155, -0.021495, -0.099272", \
+            "0.019452, 0.015809, 0.006157, -0.021494, -0.099272", \
+            "0.019455, 0.015813, 0.006159, -0.021492, -0.099267" \
           );
         }
       }
@@ -366,14 +368,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.048276, 0.054799, 0.072038, 0.120824, 0.256956", \
-            "0.048879, 0.055393, 0.072633, 0.121461, 0.25767", \
-            "0.052351, 0.058797, 0.075979, 0.124859, 0.26125", \
-            "0.060046, 0.06634, 0.083306, 0.132047, 0.268595", \
-            "0.071715, 0.077831, 0.094491, 0.142875, 0.279347" \
+            "0.064055, 0.067739, 0.07749, 0.105337, 0.183232", \
+            "0.064614, 0.068278, 0.078013, 0.105845, 0.183778", \
+            "0.068038, 0.071667, 0.08132, 0.109066, 0.18703", \
+            "0.076067, 0.079621, 0.089118, 0.116599, 0.194355", \
+            "0.088211, 0.091685, 0.101011, 0.12814, 0.20546" \
           );
         }
       }
@@ -384,14 +386,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.048154, 0.054676, 0.071916, 0.120703, 0.256837", \
-            "0.048751, 0.055267, 0.072506, 0.121335, 0.257539", \
-            "0.052217, 0.058663, 0.075846, 0.124727, 0.26112", \
-            "0.05991, 0.066203, 0.083169, 0.131908, 0.268458", \
-            "0.071577, 0.077694, 0.094352, 0.142736, 0.279208" \
+            "0.063936, 0.067619, 0.077368, 0.105217, 0.18311", \
+            "0.064489, 0.068157, 0.077886, 0.10572, 0.183652", \
+            "0.067907, 0.071537, 0.081188, 0.108933, 0.186899", \
+            "0.075931, 0.079486, 0.088981, 0.116462, 0.194218", \
+            "0.088072, 0.091547, 0.100874, 0.128003, 0.20532" \
           );
         }
       }
@@ -404,14 +406,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.09212, 0.102389, 0.127787, 0.196418, 0.388447", \
-            "0.09928, 0.109537, 0.134978, 0.203674, 0.395751", \
-            "0.117194, 0.127649, 0.153331, 0.222208, 0.414392", \
-            "0.145793, 0.15692, 0.183411, 0.25255, 0.444747", \
-            "0.173695, 0.1857, 0.213139, 0.282734, 0.47498" \
+            "0.124423, 0.129871, 0.143901, 0.182737, 0.291219", \
+            "0.131419, 0.136843, 0.150856, 0.18968, 0.29825", \
+            "0.148983, 0.154447, 0.168572, 0.207635, 0.316481", \
+            "0.180304, 0.185986, 0.200478, 0.239803, 0.348791", \
+            "0.212531, 0.218399, 0.233253, 0.273096, 0.382334" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +421,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.033928, 0.046735, 0.080702, 0.176798, 0.444843", \
-            "0.044322, 0.057133, 0.091145, 0.187277, 0.455323", \
-            "0.067331, 0.083719, 0.118855, 0.21481, 0.482807", \
-            "0.090591, 0.1169, 0.170577, 0.276857, 0.544187", \
-            "0.101187, 0.139707, 0.217167, 0.365947, 0.647067" \
+            "0.027741, 0.031307, 0.04074, 0.067682, 0.143459", \
+            "0.038208, 0.041776, 0.051215, 0.078175, 0.15403", \
+            "0.05848, 0.063931, 0.076762, 0.106151, 0.181807", \
+            "0.07654, 0.085395, 0.106088, 0.152655, 0.244297", \
+            "0.080637, 0.093757, 0.124167, 0.191697, 0.322057" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +436,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.041766, 0.053979, 0.086629, 0.183659, 0.464535", \
-            "0.041917, 0.054121, 0.086674, 0.183653, 0.464301", \
-            "0.043092, 0.055104, 0.087096, 0.183728, 0.464283", \
-            "0.045526, 0.056746, 0.087702, 0.183545, 0.4643", \
-            "0.052114, 0.062129, 0.09056, 0.183553, 0.463583" \
+            "0.064463, 0.07136, 0.089801, 0.14409, 0.30205", \
+            "0.064588, 0.071465, 0.089917, 0.144162, 0.302058", \
+            "0.065629, 0.072359, 0.090485, 0.144421, 0.302068", \
+            "0.065418, 0.072088, 0.090079, 0.143826, 0.301549", \
+            "0.068563, 0.074781, 0.091663, 0.143395, 0.299918" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +451,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037916, 0.054529, 0.099076, 0.226308, 0.58269", \
-            "0.038607, 0.054692, 0.099207, 0.226371, 0.582783", \
-            "0.05407, 0.066215, 0.103243, 0.226406, 0.58278", \
-            "0.087265, 0.103738, 0.140401, 0.240398, 0.58255", \
-            "0.13146, 0.15367, 0.20123, 0.304, 0.59799" \
+            "0.032282, 0.036958, 0.049406, 0.085326, 0.187061", \
+            "0.033834, 0.038036, 0.049742, 0.085494, 0.18723", \
+            "0.050977, 0.054718, 0.063763, 0.092088, 0.187324", \
+            "0.083743, 0.088909, 0.10149, 0.132252, 0.208961", \
+            "0.12757, 0.1345, 0.1513, 0.19171, 0.27848" \
           );
         }
       }
@@ -469,14 +471,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.086655, 0.097214, 0.123142, 0.192351, 0.384216", \
-            "0.096025, 0.106579, 0.132517, 0.201782, 0.393743", \
-            "0.122394, 0.132907, 0.158816, 0.228128, 0.4203", \
-            "0.16306, 0.173851, 0.200014, 0.269487, 0.46172", \
-            "0.20641, 0.21769, 0.24419, 0.31325, 0.50567" \
+            "0.118106, 0.123699, 0.138081, 0.177789, 0.287549", \
+            "0.127353, 0.132906, 0.147288, 0.187002, 0.296823", \
+            "0.15423, 0.15977, 0.174087, 0.213706, 0.32356", \
+            "0.199352, 0.2049, 0.219192, 0.258704, 0.36822", \
+            "0.24802, 0.25361, 0.2679, 0.30707, 0.41614" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +486,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.041492, 0.053665, 0.086266, 0.18351, 0.464361", \
-            "0.04155, 0.053691, 0.086292, 0.183505, 0.464485", \
-            "0.042523, 0.054344, 0.086585, 0.183598, 0.464395", \
-            "0.04792, 0.05863, 0.08913, 0.184483, 0.464409", \
-            "0.0556, 0.06504, 0.09273, 0.18552, 0.46499" \
+            "0.064292, 0.071153, 0.089581, 0.143833, 0.301959", \
+            "0.064313, 0.071157, 0.089571, 0.143849, 0.301872", \
+            "0.064631, 0.07147, 0.089822, 0.144006, 0.301992", \
+            "0.067834, 0.074396, 0.092137, 0.14524, 0.302251", \
+            "0.07277, 0.07883, 0.09552, 0.14712, 0.30309" \
           );
         }
       }
@@ -504,14 +506,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.086718, 0.097275, 0.123199, 0.192402, 0.384254", \
-            "0.096077, 0.106632, 0.132569, 0.201835, 0.393774", \
-            "0.12245, 0.132957, 0.158863, 0.228181, 0.420356", \
-            "0.163099, 0.173897, 0.200059, 0.269535, 0.46178", \
-            "0.20646, 0.21774, 0.24424, 0.3133, 0.50572" \
+            "0.118161, 0.123745, 0.138131, 0.177843, 0.287606", \
+            "0.127384, 0.132974, 0.147348, 0.187051, 0.296874", \
+            "0.154292, 0.159818, 0.174129, 0.213753, 0.323611", \
+            "0.199399, 0.204948, 0.219229, 0.258748, 0.36827", \
+            "0.24807, 0.25367, 0.26795, 0.30712, 0.41619" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +521,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0013, 0.00522, 0.0157, 0.0457, 0.13" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.041503, 0.053661, 0.086296, 0.183473, 0.464338", \
-            "0.041535, 0.05368, 0.086289, 0.183473, 0.464333", \
-            "0.042513, 0.054361, 0.086576, 0.183553, 0.464314", \
-            "0.047926, 0.058629, 0.089117, 0.184408, 0.46447", \
-            "0.05561, 0.06505, 0.09272, 0.1856, 0.46517" \
+            "0.064274, 0.071146, 0.089574, 0.143883, 0.301969", \
+            "0.064299, 0.07117, 0.089598, 0.143877, 0.30196", \
+            "0.064634, 0.071465, 0.089814, 0.143975, 0.301992", \
+            "0.067833, 0.074397, 0.092126, 0.145267, 0.302245", \
+            "0.07279, 0.07886, 0.09551, 0.14709, 0.30314" \
           );
         }
       }

@@ -67,10 +67,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.814161;
+    area : 31.9056;
+    cell_leakage_power : 0.819904;
     leakage_power () {
-      value : 1.33912;
+      value : 1.34235;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__ff_000C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35711;
+      value : 1.36034;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000804;
-      rise_capacitance : 0.000675;
-      fall_capacitance : 0.000804;
+      capacitance : 0.000808;
+      rise_capacitance : 0.000682;
+      fall_capacitance : 0.000808;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.023, -0.075", \
-            "-0.015, -0.035" \
+            "-0.029, -0.114", \
+            "-0.016, -0.038" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.294", \
-            "0.149, 0.323" \
+            "0.123, 0.303", \
+            "0.174, 0.339" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.153", \
-            "0.27, 0.298" \
+            "0.114, 0.187", \
+            "0.273, 0.307" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.085", \
-            "-0.069, -0.108" \
+            "-0.057, -0.11", \
+            "-0.09, -0.135" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.073", \
-            "-0.015, -0.036" \
+            "-0.029, -0.113", \
+            "-0.015, -0.038" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.294", \
-            "0.149, 0.323" \
+            "0.124, 0.303", \
+            "0.174, 0.339" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.153", \
-            "0.27, 0.298" \
+            "0.113, 0.187", \
+            "0.273, 0.307" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.084", \
-            "-0.068, -0.107" \
+            "-0.056, -0.11", \
+            "-0.09, -0.135" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000842;
+      capacitance : 0.000841;
       rise_capacitance : 0.000725;
-      fall_capacitance : 0.000842;
+      fall_capacitance : 0.000841;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.023, -0.073", \
-            "-0.015, -0.035" \
+            "-0.028, -0.113", \
+            "-0.015, -0.038" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.294", \
-            "0.149, 0.323" \
+            "0.123, 0.303", \
+            "0.174, 0.339" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.091, 0.153", \
-            "0.27, 0.298" \
+            "0.114, 0.187", \
+            "0.273, 0.307" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.085", \
-            "-0.069, -0.108" \
+            "-0.057, -0.11", \
+            "-0.09, -0.135" \
           );
         }
       }
@@ -443,7 +443,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("A4") {
       direction : "input";
       capacitance : 0.000935;
-      rise_capacitance : 0.000816;
+      rise_capacitance : 0.000815;
       fall_capacitance : 0.000935;
       clock : "false";
       related_ground_pin : "VGND";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.073", \
-            "-0.015, -0.035" \
+            "-0.029, -0.115", \
+            "-0.015, -0.038" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.103, 0.294", \
-            "0.149, 0.323" \
+            "0.122, 0.303", \
+            "0.174, 0.339" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.092, 0.153", \
-            "0.27, 0.298" \
+            "0.113, 0.187", \
+            "0.273, 0.307" \
           );
         }
       }
@@ -507,18 +507,20 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.084", \
-            "-0.068, -0.107" \
+            "-0.056, -0.11", \
+            "-0.09, -0.135" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003596;
-      rise_capacitance : 0.003596;
-      fall_capacitance : 0.003555;
+      capacitance : 0.005084;
+      rise_capacitance : 0.005084;
+      fall_capacitance : 0.005032;
       clock : "true";
+      min_pulse_width_high : 0.42;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -528,7 +530,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041813, 0.040918, 0.041833, 0.047231, 0.056726" \
+            "0.065469, 0.063076, 0.061846, 0.066984, 0.077698" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +538,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038025, 0.03758, 0.037314, 0.037577, 0.038909" \
+            "0.045926, 0.045334, 0.044903, 0.045042, 0.046203" \
           );
         }
       }
@@ -547,7 +549,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003043" \
+            "-0.003683, -0.003684, -0.003683, -0.003682, -0.003681" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +557,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004143, 0.003853, 0.003603, 0.003484, 0.003431" \
+            "0.006088, 0.005395, 0.004837, 0.004582, 0.004469" \
           );
         }
       }
@@ -563,7 +565,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.112765;
+      max_capacitance : 0.073667;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +577,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.042845, 0.048281, 0.062679, 0.104523, 0.223311", \
-            "0.042793, 0.048214, 0.062624, 0.104509, 0.223331", \
-            "0.044005, 0.049465, 0.06396, 0.105963, 0.224855", \
-            "0.048948, 0.054377, 0.068855, 0.110855, 0.229745", \
-            "0.05751, 0.062845, 0.07719, 0.119062, 0.237873" \
+            "0.061759, 0.065348, 0.074827, 0.101962, 0.178807", \
+            "0.061633, 0.06519, 0.074621, 0.101728, 0.17862", \
+            "0.062137, 0.065686, 0.07514, 0.102367, 0.179485", \
+            "0.066538, 0.070076, 0.079522, 0.106788, 0.183983", \
+            "0.075113, 0.07861, 0.087971, 0.115102, 0.192174" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +592,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.007747, 0.00214, -0.012568, -0.05483, -0.173996", \
-            "0.00775, 0.002142, -0.012568, -0.05483, -0.173996", \
-            "0.007753, 0.002142, -0.012567, -0.05483, -0.173998", \
-            "0.007754, 0.002144, -0.012565, -0.054827, -0.173995", \
-            "0.007756, 0.002147, -0.012563, -0.054826, -0.173989" \
+            "0.019518, 0.015881, 0.006239, -0.021405, -0.099176", \
+            "0.019522, 0.015883, 0.006237, -0.021405, -0.099175", \
+            "0.019525, 0.015884, 0.006238, -0.021404, -0.099172", \
+            "0.019528, 0.015888, 0.006241, -0.021402, -0.099171", \
+            "0.019528, 0.015889, 0.006242, -0.021399, -0.099168" \
           );
         }
       }
@@ -608,14 +610,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.04496, 0.050598, 0.065408, 0.107713, 0.226382", \
-            "0.045534, 0.051165, 0.065976, 0.108318, 0.227052", \
-            "0.048969, 0.054534, 0.069287, 0.111672, 0.230572", \
-            "0.056638, 0.062056, 0.076601, 0.118845, 0.23788", \
-            "0.068206, 0.073454, 0.087709, 0.129605, 0.248555" \
+            "0.064018, 0.067699, 0.077448, 0.105297, 0.183215", \
+            "0.064552, 0.068219, 0.077945, 0.105776, 0.183719", \
+            "0.067917, 0.071541, 0.081193, 0.108933, 0.186912", \
+            "0.075943, 0.079494, 0.088989, 0.116461, 0.194219", \
+            "0.088022, 0.091496, 0.100819, 0.127946, 0.205244" \
           );
         }
       }
@@ -626,14 +628,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044836, 0.050473, 0.065283, 0.107588, 0.226254", \
-            "0.045408, 0.051039, 0.065848, 0.10819, 0.226926", \
-            "0.04884, 0.054404, 0.069159, 0.111546, 0.230446", \
-            "0.056508, 0.061927, 0.076473, 0.118715, 0.23775", \
-            "0.068077, 0.073325, 0.087578, 0.129475, 0.248427" \
+            "0.063894, 0.067575, 0.07732, 0.10517, 0.183075", \
+            "0.064425, 0.068092, 0.077821, 0.10565, 0.1836", \
+            "0.067788, 0.071415, 0.081065, 0.108805, 0.186784", \
+            "0.075814, 0.079364, 0.088859, 0.116332, 0.194081", \
+            "0.087893, 0.091368, 0.100689, 0.127816, 0.205123" \
           );
         }
       }
@@ -644,14 +646,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044966, 0.050604, 0.065415, 0.10772, 0.226386", \
-            "0.045529, 0.05116, 0.065971, 0.108314, 0.227044", \
-            "0.04895, 0.054513, 0.069269, 0.111655, 0.230556", \
-            "0.056612, 0.062032, 0.076576, 0.118818, 0.237856", \
-            "0.068179, 0.073426, 0.08768, 0.129578, 0.248529" \
+            "0.064025, 0.067707, 0.077455, 0.105304, 0.183208", \
+            "0.064547, 0.068215, 0.077942, 0.105775, 0.183714", \
+            "0.0679, 0.071525, 0.081177, 0.108918, 0.186889", \
+            "0.075921, 0.079469, 0.088964, 0.116436, 0.194187", \
+            "0.087995, 0.091469, 0.100791, 0.127915, 0.205217" \
           );
         }
       }
@@ -662,14 +664,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044842, 0.050479, 0.065289, 0.107598, 0.226261", \
-            "0.045408, 0.051039, 0.065848, 0.108193, 0.226927", \
-            "0.048834, 0.054398, 0.069152, 0.111539, 0.230439", \
-            "0.056498, 0.061917, 0.076461, 0.118705, 0.237743", \
-            "0.068066, 0.073313, 0.087566, 0.129464, 0.248418" \
+            "0.063898, 0.067581, 0.07733, 0.105179, 0.183084", \
+            "0.064425, 0.068093, 0.077821, 0.105652, 0.183589", \
+            "0.067782, 0.071409, 0.08106, 0.1088, 0.186766", \
+            "0.075804, 0.079355, 0.088849, 0.116322, 0.194072", \
+            "0.087881, 0.091356, 0.100678, 0.127804, 0.205103" \
           );
         }
       }
@@ -682,14 +684,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.092537, 0.101857, 0.124407, 0.184457, 0.351878", \
-            "0.100124, 0.10944, 0.132018, 0.19213, 0.359585", \
-            "0.118358, 0.127837, 0.150647, 0.210944, 0.378494", \
-            "0.147556, 0.157853, 0.181661, 0.242481, 0.410056", \
-            "0.175639, 0.187074, 0.212203, 0.273825, 0.441596" \
+            "0.129997, 0.135506, 0.149657, 0.188624, 0.29712", \
+            "0.137461, 0.142933, 0.157055, 0.196013, 0.304569", \
+            "0.155262, 0.160778, 0.174991, 0.214151, 0.322983", \
+            "0.187552, 0.193276, 0.207862, 0.247236, 0.35634", \
+            "0.220869, 0.226824, 0.24185, 0.281945, 0.391251" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +699,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.033355, 0.046098, 0.079767, 0.176042, 0.445603", \
-            "0.043602, 0.056341, 0.090056, 0.186406, 0.455993", \
-            "0.065937, 0.082424, 0.117427, 0.213574, 0.483057", \
-            "0.087704, 0.114171, 0.167867, 0.274887, 0.543667", \
-            "0.096097, 0.134857, 0.212337, 0.362277, 0.645437" \
+            "0.027724, 0.031297, 0.040749, 0.067722, 0.143548", \
+            "0.038185, 0.041749, 0.051195, 0.078186, 0.15409", \
+            "0.058424, 0.063872, 0.076712, 0.106136, 0.181829", \
+            "0.076423, 0.085284, 0.10599, 0.152608, 0.244297", \
+            "0.080477, 0.093587, 0.124017, 0.191617, 0.322057" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +714,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037838, 0.048472, 0.076274, 0.159317, 0.403244", \
-            "0.03794, 0.048573, 0.076342, 0.159375, 0.403382", \
-            "0.039268, 0.049615, 0.076796, 0.159499, 0.403376", \
-            "0.042317, 0.052088, 0.07819, 0.1597, 0.40335", \
-            "0.049745, 0.058521, 0.082228, 0.160452, 0.402703" \
+            "0.065136, 0.072019, 0.090401, 0.144439, 0.30212", \
+            "0.065234, 0.072086, 0.090481, 0.144503, 0.302034", \
+            "0.066199, 0.072939, 0.091069, 0.144765, 0.302158", \
+            "0.066417, 0.073076, 0.091001, 0.144443, 0.301869", \
+            "0.069751, 0.075967, 0.092842, 0.144253, 0.300315" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +729,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037348, 0.053944, 0.098117, 0.225738, 0.585347", \
-            "0.038073, 0.054068, 0.098281, 0.225795, 0.585096", \
-            "0.053715, 0.065921, 0.102475, 0.225807, 0.585343", \
-            "0.086713, 0.103506, 0.140012, 0.240214, 0.58532", \
-            "0.13091, 0.15329, 0.20087, 0.30434, 0.60091" \
+            "0.032345, 0.037012, 0.049456, 0.085367, 0.187082", \
+            "0.03389, 0.038092, 0.049796, 0.085534, 0.187219", \
+            "0.051042, 0.054781, 0.063832, 0.092151, 0.187348", \
+            "0.083826, 0.088983, 0.101595, 0.132355, 0.208907", \
+            "0.12774, 0.13471, 0.15147, 0.1918, 0.27848" \
           );
         }
       }
@@ -747,14 +749,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084804, 0.094361, 0.11738, 0.177956, 0.345248", \
-            "0.094132, 0.10369, 0.126716, 0.187347, 0.354721", \
-            "0.120658, 0.130191, 0.153203, 0.213897, 0.381456", \
-            "0.161918, 0.171838, 0.195268, 0.256235, 0.42389", \
-            "0.20539, 0.21601, 0.2401, 0.30095, 0.46871" \
+            "0.121455, 0.127079, 0.141544, 0.181362, 0.291164", \
+            "0.13064, 0.136264, 0.150722, 0.190538, 0.300396", \
+            "0.157637, 0.163223, 0.177607, 0.217335, 0.32723", \
+            "0.203845, 0.209451, 0.223828, 0.263457, 0.37301", \
+            "0.25352, 0.25917, 0.2736, 0.31295, 0.42207" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +764,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037605, 0.048159, 0.075926, 0.159169, 0.403211", \
-            "0.037639, 0.048183, 0.075919, 0.159232, 0.403229", \
-            "0.038661, 0.048921, 0.076293, 0.159242, 0.403373", \
-            "0.044688, 0.053882, 0.079344, 0.160501, 0.403521", \
-            "0.05304, 0.0612, 0.084, 0.162, 0.40398" \
+            "0.064988, 0.071846, 0.09018, 0.144256, 0.302083", \
+            "0.065003, 0.071869, 0.090195, 0.144263, 0.302116", \
+            "0.065323, 0.072129, 0.090418, 0.144382, 0.302099", \
+            "0.068545, 0.075099, 0.092793, 0.145688, 0.302427", \
+            "0.07365, 0.07971, 0.09636, 0.14773, 0.30331" \
           );
         }
       }
@@ -782,14 +784,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084805, 0.094362, 0.117379, 0.177957, 0.345241", \
-            "0.09414, 0.103691, 0.126718, 0.187342, 0.35472", \
-            "0.120672, 0.130192, 0.153204, 0.213896, 0.381463", \
-            "0.161922, 0.17184, 0.19527, 0.256231, 0.42389", \
-            "0.20539, 0.21602, 0.2401, 0.30096, 0.46871" \
+            "0.12147, 0.127075, 0.141539, 0.181364, 0.291165", \
+            "0.130652, 0.13627, 0.150722, 0.19054, 0.300399", \
+            "0.157643, 0.163211, 0.177602, 0.217339, 0.327224", \
+            "0.203852, 0.209449, 0.223829, 0.263456, 0.37301", \
+            "0.25353, 0.25918, 0.2736, 0.31295, 0.42207" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +799,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037607, 0.048143, 0.075909, 0.159158, 0.403375", \
-            "0.037643, 0.048203, 0.075938, 0.159179, 0.40322", \
-            "0.03867, 0.048948, 0.076318, 0.159228, 0.403212", \
-            "0.044685, 0.053883, 0.079344, 0.160471, 0.403415", \
-            "0.05306, 0.0612, 0.084, 0.16205, 0.40396" \
+            "0.064998, 0.071848, 0.090175, 0.144199, 0.302074", \
+            "0.064998, 0.071854, 0.090175, 0.144216, 0.30211", \
+            "0.065319, 0.072128, 0.090394, 0.144331, 0.302088", \
+            "0.068547, 0.075095, 0.092772, 0.145665, 0.302319", \
+            "0.07365, 0.07971, 0.09636, 0.14773, 0.30331" \
           );
         }
       }
@@ -817,14 +819,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084968, 0.094524, 0.117542, 0.178121, 0.345412", \
-            "0.094289, 0.103842, 0.126867, 0.187495, 0.354866", \
-            "0.1208, 0.130333, 0.153346, 0.214034, 0.381603", \
-            "0.16204, 0.171967, 0.195402, 0.256376, 0.42403", \
-            "0.20551, 0.21614, 0.24022, 0.30108, 0.46885" \
+            "0.121628, 0.127249, 0.141711, 0.18153, 0.291331", \
+            "0.130793, 0.136418, 0.150873, 0.190693, 0.300547", \
+            "0.157772, 0.163367, 0.177741, 0.217475, 0.327373", \
+            "0.203991, 0.209573, 0.223959, 0.263597, 0.37315", \
+            "0.25365, 0.2593, 0.27372, 0.31308, 0.42222" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +834,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037607, 0.048172, 0.07592, 0.159229, 0.403328", \
-            "0.037641, 0.048195, 0.075944, 0.159142, 0.40335", \
-            "0.038657, 0.048932, 0.076318, 0.159241, 0.403353", \
-            "0.044695, 0.05389, 0.079358, 0.16047, 0.403498", \
-            "0.05307, 0.06121, 0.08401, 0.16204, 0.40403" \
+            "0.064992, 0.071843, 0.090187, 0.14423, 0.302076", \
+            "0.065012, 0.071863, 0.090181, 0.144216, 0.302008", \
+            "0.065322, 0.072133, 0.090407, 0.144351, 0.302138", \
+            "0.068563, 0.075111, 0.092794, 0.145694, 0.302389", \
+            "0.07366, 0.07971, 0.09636, 0.1477, 0.30334" \
           );
         }
       }
@@ -852,14 +854,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.08489, 0.094444, 0.117461, 0.17804, 0.34533", \
-            "0.094212, 0.103765, 0.126792, 0.187421, 0.354781", \
-            "0.120738, 0.130261, 0.153273, 0.213963, 0.381528", \
-            "0.161984, 0.171903, 0.195332, 0.256301, 0.42396", \
-            "0.20546, 0.21608, 0.24016, 0.30102, 0.46879" \
+            "0.121541, 0.127162, 0.141625, 0.181446, 0.291248", \
+            "0.130725, 0.136335, 0.150795, 0.190615, 0.300467", \
+            "0.157719, 0.163295, 0.177672, 0.217408, 0.32729", \
+            "0.20391, 0.209505, 0.223896, 0.263526, 0.37307", \
+            "0.25358, 0.25924, 0.27366, 0.31302, 0.42214" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +869,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037602, 0.048151, 0.075911, 0.159162, 0.403312", \
-            "0.037648, 0.048189, 0.07595, 0.159213, 0.403274", \
-            "0.03866, 0.048947, 0.076302, 0.159259, 0.403364", \
-            "0.044686, 0.053886, 0.079333, 0.160507, 0.403472", \
-            "0.05307, 0.0612, 0.08401, 0.16203, 0.40421" \
+            "0.064999, 0.071842, 0.090166, 0.144219, 0.302014", \
+            "0.065002, 0.071852, 0.090197, 0.144257, 0.30208", \
+            "0.065318, 0.072128, 0.090379, 0.144331, 0.302099", \
+            "0.068556, 0.075105, 0.092771, 0.14566, 0.30237", \
+            "0.07362, 0.07972, 0.09636, 0.14774, 0.30331" \
           );
         }
       }

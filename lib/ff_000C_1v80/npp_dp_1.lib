@@ -67,18 +67,18 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 1.67494;
+    area : 31.9056;
+    cell_leakage_power : 1.67876;
     leakage_power () {
-      value : 1.34999;
+      value : 1.35323;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33819;
+      value : 1.34143;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dp_1__ff_000C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33819;
+      value : 1.34143;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -94,11 +94,11 @@ library ("npp_dp_1__ff_000C_1v80") {
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34999;
+      value : 1.35323;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.147", \
-            "-0.028, -0.091" \
+            "-0.044, -0.179", \
+            "-0.028, -0.09" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.121, 0.308", \
-            "0.159, 0.339" \
+            "0.153, 0.32", \
+            "0.192, 0.354" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.181", \
-            "0.26, 0.303" \
+            "0.136, 0.222", \
+            "0.26, 0.31" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.048, -0.104", \
-            "-0.066, -0.12" \
+            "-0.063, -0.133", \
+            "-0.092, -0.15" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000896;
+      capacitance : 0.000887;
       rise_capacitance : 0.000769;
-      fall_capacitance : 0.000896;
+      fall_capacitance : 0.000887;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.146", \
-            "-0.027, -0.09" \
+            "-0.043, -0.177", \
+            "-0.027, -0.086" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.12, 0.306", \
-            "0.159, 0.339" \
+            "0.152, 0.32", \
+            "0.19, 0.354" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.102, 0.181", \
-            "0.26, 0.305" \
+            "0.137, 0.224", \
+            "0.262, 0.312" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.048, -0.103", \
-            "-0.067, -0.121" \
+            "-0.064, -0.133", \
+            "-0.092, -0.15" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000764;
+      capacitance : 0.000766;
       rise_capacitance : 0.00073;
-      fall_capacitance : 0.000764;
+      fall_capacitance : 0.000766;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.114", \
-            "-0.015, -0.046" \
+            "-0.035, -0.152", \
+            "-0.016, -0.049" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.117, 0.292", \
-            "0.155, 0.315" \
+            "0.149, 0.306", \
+            "0.188, 0.336" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.167", \
-            "0.264, 0.301" \
+            "0.14, 0.208", \
+            "0.264, 0.308" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.096", \
-            "-0.078, -0.118" \
+            "-0.067, -0.123", \
+            "-0.1, -0.146" \
           );
         }
       }
@@ -359,7 +359,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("B_N") {
       direction : "input";
       capacitance : 0.000944;
-      rise_capacitance : 0.000875;
+      rise_capacitance : 0.000872;
       fall_capacitance : 0.000944;
       clock : "false";
       related_ground_pin : "VGND";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.115", \
-            "-0.014, -0.047" \
+            "-0.035, -0.151", \
+            "-0.015, -0.049" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.118, 0.292", \
-            "0.153, 0.313" \
+            "0.148, 0.306", \
+            "0.188, 0.334" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.167", \
-            "0.266, 0.301" \
+            "0.141, 0.208", \
+            "0.264, 0.308" \
           );
         }
       }
@@ -427,18 +427,20 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.095", \
-            "-0.077, -0.119" \
+            "-0.068, -0.123", \
+            "-0.1, -0.146" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003592;
-      rise_capacitance : 0.003592;
-      fall_capacitance : 0.003556;
+      capacitance : 0.005079;
+      rise_capacitance : 0.005079;
+      fall_capacitance : 0.005032;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -448,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046861, 0.045331, 0.044229, 0.048332, 0.057533" \
+            "0.076318, 0.072999, 0.06778, 0.069986, 0.079972" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036974, 0.036586, 0.036327, 0.036563, 0.03786" \
+            "0.044889, 0.044372, 0.043942, 0.044031, 0.045152" \
           );
         }
       }
@@ -467,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003044" \
+            "-0.003683, -0.003682, -0.003683, -0.003683, -0.003681" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004151, 0.003854, 0.003599, 0.003482, 0.003427" \
+            "0.006095, 0.005397, 0.004835, 0.00458, 0.004464" \
           );
         }
       }
@@ -483,7 +485,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.112687;
+      max_capacitance : 0.073936;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +497,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.04447, 0.049935, 0.064361, 0.106006, 0.224888", \
-            "0.044368, 0.049803, 0.064213, 0.105889, 0.224805", \
-            "0.045062, 0.050498, 0.06496, 0.106751, 0.225769", \
-            "0.049277, 0.054693, 0.069148, 0.110962, 0.229994", \
-            "0.057657, 0.062976, 0.077301, 0.118982, 0.237934" \
+            "0.063752, 0.067391, 0.076979, 0.10434, 0.181342", \
+            "0.063666, 0.06726, 0.076778, 0.104068, 0.181079", \
+            "0.063918, 0.067467, 0.076917, 0.104198, 0.18137", \
+            "0.067227, 0.07077, 0.080232, 0.107584, 0.184897", \
+            "0.075511, 0.07901, 0.088385, 0.115603, 0.192809" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +512,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.007777, 0.002183, -0.01252, -0.054587, -0.173872", \
-            "0.00779, 0.002188, -0.012509, -0.054582, -0.173868", \
-            "0.007814, 0.00221, -0.012491, -0.05457, -0.173865", \
-            "0.00785, 0.002242, -0.012464, -0.05455, -0.173852", \
-            "0.00788, 0.002274, -0.012437, -0.054527, -0.173834" \
+            "0.019552, 0.015906, 0.00624, -0.021492, -0.099384", \
+            "0.019567, 0.01592, 0.006249, -0.021485, -0.09938", \
+            "0.019592, 0.015943, 0.006269, -0.021471, -0.099371", \
+            "0.019628, 0.015974, 0.006296, -0.021448, -0.09936", \
+            "0.019658, 0.016006, 0.006328, -0.021422, -0.09934" \
           );
         }
       }
@@ -528,14 +530,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046499, 0.052107, 0.066899, 0.10906, 0.227922", \
-            "0.04707, 0.052668, 0.067452, 0.109639, 0.228563", \
-            "0.050665, 0.056193, 0.070905, 0.113109, 0.232188", \
-            "0.059706, 0.065071, 0.07953, 0.121523, 0.240697", \
-            "0.073391, 0.078571, 0.092702, 0.134271, 0.253274" \
+            "0.065903, 0.069584, 0.079331, 0.107254, 0.185339", \
+            "0.066448, 0.070107, 0.079824, 0.107724, 0.185831", \
+            "0.069812, 0.073433, 0.083077, 0.110874, 0.188967", \
+            "0.079255, 0.082795, 0.092268, 0.119749, 0.197549", \
+            "0.093553, 0.097012, 0.106302, 0.133399, 0.210656" \
           );
         }
       }
@@ -546,14 +548,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.04676, 0.052368, 0.067161, 0.109323, 0.228183", \
-            "0.0473, 0.052897, 0.067682, 0.109869, 0.228792", \
-            "0.050858, 0.056387, 0.0711, 0.113304, 0.232384", \
-            "0.059879, 0.065244, 0.079703, 0.121698, 0.240868", \
-            "0.073556, 0.078737, 0.092869, 0.134438, 0.253439" \
+            "0.066165, 0.069847, 0.079595, 0.107519, 0.185604", \
+            "0.066683, 0.070342, 0.08006, 0.10796, 0.186065", \
+            "0.07001, 0.073631, 0.083277, 0.111076, 0.189176", \
+            "0.07943, 0.082971, 0.092442, 0.119926, 0.197718", \
+            "0.09372, 0.09718, 0.10647, 0.133565, 0.210818" \
           );
         }
       }
@@ -564,14 +566,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046779, 0.052387, 0.06718, 0.109347, 0.228218", \
-            "0.047154, 0.052754, 0.06754, 0.109727, 0.228653", \
-            "0.049694, 0.055241, 0.069978, 0.112187, 0.231254", \
-            "0.056591, 0.062006, 0.076548, 0.118629, 0.237826", \
-            "0.067507, 0.072759, 0.087021, 0.128774, 0.247897" \
+            "0.066171, 0.069855, 0.079604, 0.107529, 0.185618", \
+            "0.066556, 0.070216, 0.079937, 0.107839, 0.185942", \
+            "0.068984, 0.072611, 0.08227, 0.110089, 0.188199", \
+            "0.076108, 0.079668, 0.089188, 0.116763, 0.194665", \
+            "0.087491, 0.090978, 0.100334, 0.127577, 0.205049" \
           );
         }
       }
@@ -582,14 +584,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046518, 0.052125, 0.066919, 0.109085, 0.227955", \
-            "0.046876, 0.052475, 0.067261, 0.109449, 0.228376", \
-            "0.049399, 0.054946, 0.069681, 0.111891, 0.230958", \
-            "0.056274, 0.061689, 0.076231, 0.11831, 0.237509", \
-            "0.067184, 0.072437, 0.086698, 0.12845, 0.247575" \
+            "0.065912, 0.069598, 0.079348, 0.107273, 0.185365", \
+            "0.066284, 0.069943, 0.079665, 0.107567, 0.185672", \
+            "0.068694, 0.072321, 0.08198, 0.1098, 0.187904", \
+            "0.075792, 0.079353, 0.088873, 0.116449, 0.194356", \
+            "0.08717, 0.090656, 0.100013, 0.127257, 0.204727" \
           );
         }
       }
@@ -602,14 +604,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.114381, 0.12475, 0.148982, 0.210165, 0.377849", \
-            "0.120529, 0.130876, 0.155105, 0.216339, 0.384093", \
-            "0.1337, 0.14414, 0.168561, 0.230013, 0.397893", \
-            "0.158026, 0.169198, 0.194611, 0.256704, 0.424735", \
-            "0.185439, 0.197452, 0.22398, 0.287089, 0.45543" \
+            "0.158432, 0.164327, 0.179314, 0.219553, 0.32864", \
+            "0.164482, 0.170359, 0.185306, 0.22549, 0.334593", \
+            "0.177251, 0.183124, 0.198065, 0.23832, 0.347627", \
+            "0.203025, 0.209118, 0.224471, 0.265138, 0.374896", \
+            "0.234368, 0.240682, 0.256522, 0.298036, 0.408251" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +619,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.033337, 0.046075, 0.079748, 0.1757, 0.445703", \
-            "0.043603, 0.056341, 0.090065, 0.186091, 0.456033", \
-            "0.065953, 0.082442, 0.117447, 0.213259, 0.483127", \
-            "0.087735, 0.114202, 0.167897, 0.274547, 0.543717", \
-            "0.096147, 0.134897, 0.212357, 0.361877, 0.645447" \
+            "0.027715, 0.031292, 0.040761, 0.067851, 0.14385", \
+            "0.038187, 0.041756, 0.051235, 0.078346, 0.154423", \
+            "0.058437, 0.063905, 0.076779, 0.106301, 0.182177", \
+            "0.076458, 0.085344, 0.106109, 0.152857, 0.244637", \
+            "0.080537, 0.093677, 0.124187, 0.191987, 0.322527" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +634,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043421, 0.054085, 0.081304, 0.161857, 0.403977", \
-            "0.043532, 0.054204, 0.081369, 0.161872, 0.40409", \
-            "0.044839, 0.055167, 0.081853, 0.162084, 0.404071", \
-            "0.046392, 0.056712, 0.082981, 0.162538, 0.404284", \
-            "0.052048, 0.061544, 0.086134, 0.163276, 0.403759" \
+            "0.071116, 0.077845, 0.095796, 0.148645, 0.3044", \
+            "0.071185, 0.077923, 0.095876, 0.148708, 0.304463", \
+            "0.072139, 0.078839, 0.096576, 0.1491, 0.304392", \
+            "0.072303, 0.079012, 0.096943, 0.149302, 0.304697", \
+            "0.073946, 0.080462, 0.097625, 0.148786, 0.303224" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +649,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.037343, 0.053958, 0.098185, 0.225319, 0.5854", \
-            "0.03808, 0.054091, 0.098315, 0.225389, 0.585433", \
-            "0.053728, 0.06593, 0.102512, 0.225375, 0.585416", \
-            "0.086686, 0.103472, 0.139996, 0.239797, 0.58533", \
-            "0.13083, 0.15321, 0.20091, 0.30374, 0.60115" \
+            "0.032322, 0.037016, 0.049512, 0.085624, 0.187584", \
+            "0.03388, 0.038103, 0.049845, 0.08579, 0.187715", \
+            "0.051025, 0.054763, 0.063851, 0.092379, 0.187825", \
+            "0.083818, 0.08901, 0.101589, 0.13255, 0.209344", \
+            "0.12771, 0.13468, 0.15152, 0.192, 0.27881" \
           );
         }
       }
@@ -667,14 +669,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.101607, 0.112143, 0.136798, 0.198538, 0.366218", \
-            "0.110698, 0.121249, 0.145902, 0.20768, 0.375441", \
-            "0.138889, 0.149374, 0.173978, 0.235819, 0.403771", \
-            "0.191693, 0.202361, 0.22719, 0.289183, 0.45715", \
-            "0.25574, 0.26682, 0.29201, 0.35392, 0.52198" \
+            "0.144515, 0.150489, 0.165661, 0.206557, 0.316943", \
+            "0.153428, 0.159389, 0.174563, 0.21545, 0.325885", \
+            "0.181352, 0.187289, 0.202406, 0.243212, 0.353638", \
+            "0.23854, 0.244478, 0.259534, 0.30007, 0.41008", \
+            "0.30861, 0.31456, 0.32962, 0.36999, 0.47956" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +684,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043299, 0.053838, 0.080893, 0.161637, 0.403973", \
-            "0.043301, 0.05384, 0.08092, 0.161582, 0.404114", \
-            "0.043826, 0.054285, 0.081201, 0.161756, 0.404116", \
-            "0.048781, 0.058359, 0.083925, 0.162884, 0.404068", \
-            "0.05644, 0.06499, 0.08812, 0.16466, 0.40479" \
+            "0.071029, 0.077756, 0.095636, 0.14844, 0.304289", \
+            "0.071043, 0.077741, 0.095641, 0.148429, 0.304326", \
+            "0.071209, 0.07792, 0.095803, 0.148515, 0.304303", \
+            "0.073683, 0.080205, 0.097686, 0.149612, 0.304579", \
+            "0.0779, 0.08414, 0.10093, 0.15179, 0.30562" \
           );
         }
       }
@@ -702,14 +704,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.10224, 0.112783, 0.137435, 0.199174, 0.366858", \
-            "0.111278, 0.121817, 0.146471, 0.208246, 0.376023", \
-            "0.139396, 0.14988, 0.174491, 0.236327, 0.404282", \
-            "0.192154, 0.202827, 0.227673, 0.289698, 0.45767", \
-            "0.25617, 0.26725, 0.29246, 0.35438, 0.52251" \
+            "0.14515, 0.151118, 0.166303, 0.207201, 0.317585", \
+            "0.154008, 0.159967, 0.175151, 0.216039, 0.326459", \
+            "0.181868, 0.187803, 0.20292, 0.243721, 0.354155", \
+            "0.239051, 0.244965, 0.260037, 0.30058, 0.41058", \
+            "0.30905, 0.31501, 0.33007, 0.37045, 0.48008" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +719,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043288, 0.053809, 0.08089, 0.161654, 0.404079", \
-            "0.043293, 0.053858, 0.080898, 0.161637, 0.404075", \
-            "0.043824, 0.05431, 0.081204, 0.161757, 0.404136", \
-            "0.048807, 0.058407, 0.083971, 0.162908, 0.404198", \
-            "0.05646, 0.065, 0.08811, 0.16471, 0.4049" \
+            "0.071022, 0.077739, 0.095628, 0.148394, 0.304269", \
+            "0.071034, 0.07775, 0.095659, 0.148402, 0.304329", \
+            "0.071207, 0.077914, 0.095795, 0.148513, 0.304357", \
+            "0.073715, 0.080234, 0.097728, 0.149692, 0.304531", \
+            "0.07792, 0.08412, 0.10096, 0.15184, 0.3056" \
           );
         }
       }
@@ -737,14 +739,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.107037, 0.117587, 0.142238, 0.203978, 0.371676", \
-            "0.114737, 0.125281, 0.149931, 0.211705, 0.379481", \
-            "0.136572, 0.147068, 0.171704, 0.233547, 0.401484", \
-            "0.177424, 0.18822, 0.213238, 0.275394, 0.44346", \
-            "0.22562, 0.2369, 0.26249, 0.32484, 0.49309" \
+            "0.149958, 0.155907, 0.171089, 0.211978, 0.322376", \
+            "0.15754, 0.1635, 0.17868, 0.219571, 0.329986", \
+            "0.17938, 0.185334, 0.200464, 0.241286, 0.351736", \
+            "0.22379, 0.229765, 0.24489, 0.285627, 0.39581", \
+            "0.27754, 0.28358, 0.2988, 0.3395, 0.44939" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +754,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043276, 0.053832, 0.080897, 0.161646, 0.404059", \
-            "0.043308, 0.053832, 0.080893, 0.161598, 0.404023", \
-            "0.04382, 0.054265, 0.081148, 0.161729, 0.404098", \
-            "0.048245, 0.058092, 0.083783, 0.162809, 0.404066", \
-            "0.05511, 0.06413, 0.08801, 0.16465, 0.40484" \
+            "0.071036, 0.077734, 0.095621, 0.148415, 0.304286", \
+            "0.071037, 0.077752, 0.095642, 0.148396, 0.304289", \
+            "0.071195, 0.07789, 0.095773, 0.148501, 0.30433", \
+            "0.073625, 0.080197, 0.097695, 0.149634, 0.304561", \
+            "0.07779, 0.0841, 0.10098, 0.15185, 0.30551" \
           );
         }
       }
@@ -772,14 +774,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.107405, 0.11794, 0.142586, 0.204322, 0.37202", \
-            "0.115065, 0.125604, 0.150257, 0.212036, 0.379799", \
-            "0.13686, 0.14737, 0.172004, 0.233843, 0.401776", \
-            "0.177658, 0.188455, 0.21348, 0.275665, 0.44373", \
-            "0.22582, 0.23711, 0.2627, 0.32507, 0.49333" \
+            "0.150303, 0.156265, 0.171447, 0.212339, 0.32273", \
+            "0.157891, 0.163841, 0.179017, 0.219905, 0.330328", \
+            "0.179693, 0.18564, 0.200775, 0.241599, 0.352038", \
+            "0.224043, 0.230018, 0.245164, 0.285908, 0.39609", \
+            "0.27778, 0.28379, 0.29902, 0.33973, 0.44965" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +789,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0394, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043287, 0.0538, 0.080876, 0.161641, 0.404094", \
-            "0.043311, 0.053831, 0.080894, 0.161651, 0.404086", \
-            "0.043805, 0.054244, 0.081141, 0.161731, 0.404051", \
-            "0.048275, 0.05811, 0.083813, 0.162828, 0.40421", \
-            "0.05512, 0.06415, 0.08798, 0.16473, 0.40475" \
+            "0.071019, 0.077727, 0.095635, 0.148383, 0.304225", \
+            "0.071042, 0.077753, 0.095628, 0.148442, 0.304227", \
+            "0.071191, 0.077895, 0.095768, 0.148515, 0.304297", \
+            "0.07365, 0.080212, 0.097691, 0.149644, 0.304593", \
+            "0.0778, 0.08409, 0.101, 0.15191, 0.30566" \
           );
         }
       }

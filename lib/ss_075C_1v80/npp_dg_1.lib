@@ -67,10 +67,10 @@ library ("npp_dg_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.07307;
+    area : 28.152;
+    cell_leakage_power : 1.07889;
     leakage_power () {
-      value : 1.20954;
+      value : 1.21409;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -78,27 +78,27 @@ library ("npp_dg_1__ss_075C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22561;
+      value : 1.23015;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22561;
+      value : 1.23015;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.226;
+      value : 1.23055;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000782;
-      rise_capacitance : 0.00069;
-      fall_capacitance : 0.000782;
+      capacitance : 0.000783;
+      rise_capacitance : 0.000673;
+      fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.062", \
-            "-0.048, -0.071" \
+            "-0.032, -0.098", \
+            "-0.049, -0.087" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.141, 0.325", \
-            "0.208, 0.382" \
+            "0.172, 0.34", \
+            "0.242, 0.404" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.22", \
-            "0.298, 0.37" \
+            "0.158, 0.257", \
+            "0.309, 0.386" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.148", \
-            "-0.127, -0.194" \
+            "-0.086, -0.174", \
+            "-0.149, -0.221" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000912;
+      capacitance : 0.000913;
       rise_capacitance : 0.000817;
-      fall_capacitance : 0.000912;
+      fall_capacitance : 0.000913;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.063", \
-            "-0.047, -0.072" \
+            "-0.032, -0.097", \
+            "-0.049, -0.086" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.142, 0.325", \
-            "0.208, 0.382" \
+            "0.173, 0.34", \
+            "0.242, 0.404" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.22", \
-            "0.298, 0.37" \
+            "0.159, 0.257", \
+            "0.309, 0.386" \
           );
         }
       }
@@ -265,18 +265,20 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.148", \
-            "-0.127, -0.194" \
+            "-0.085, -0.174", \
+            "-0.149, -0.221" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003617;
-      rise_capacitance : 0.003617;
-      fall_capacitance : 0.003569;
+      capacitance : 0.004957;
+      rise_capacitance : 0.004957;
+      fall_capacitance : 0.004899;
       clock : "true";
+      min_pulse_width_high : 0.42;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -286,7 +288,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044048, 0.043321, 0.043109, 0.046987, 0.054528" \
+            "0.064587, 0.06315, 0.061162, 0.064866, 0.073988" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +296,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034602, 0.034262, 0.033933, 0.033816, 0.034069" \
+            "0.041693, 0.041265, 0.040806, 0.040595, 0.040725" \
           );
         }
       }
@@ -305,7 +307,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002968, -0.00297, -0.00297, -0.002966, -0.002968" \
+            "-0.003624, -0.003623, -0.003625, -0.003623, -0.003621" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +315,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004165, 0.003946, 0.00365, 0.003475, 0.003398" \
+            "0.006035, 0.005541, 0.004933, 0.004584, 0.004431" \
           );
         }
       }
@@ -321,7 +323,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.077859;
+      max_capacitance : 0.038552;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +335,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.046698, 0.050447, 0.060414, 0.089246, 0.170922", \
-            "0.046581, 0.050316, 0.060281, 0.089128, 0.17082", \
-            "0.047042, 0.050779, 0.060774, 0.089685, 0.171439", \
-            "0.049929, 0.053687, 0.063731, 0.092705, 0.174501", \
-            "0.055698, 0.059428, 0.069436, 0.098379, 0.18014" \
+            "0.062694, 0.064617, 0.069677, 0.08395, 0.124156", \
+            "0.06274, 0.064605, 0.069577, 0.083777, 0.12397", \
+            "0.062985, 0.064826, 0.069761, 0.083933, 0.124179", \
+            "0.06521, 0.067063, 0.072031, 0.086291, 0.126687", \
+            "0.070812, 0.072657, 0.077606, 0.091852, 0.132255" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +350,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.010024, 0.006174, -0.004028, -0.033261, -0.11537", \
-            "0.010041, 0.006187, -0.00402, -0.033251, -0.115359", \
-            "0.010051, 0.006191, -0.004015, -0.033243, -0.115342", \
-            "0.010053, 0.006195, -0.004013, -0.033241, -0.11533", \
-            "0.010053, 0.006196, -0.004011, -0.033239, -0.115324" \
+            "0.021172, 0.019283, 0.014208, -0.000242, -0.04105", \
+            "0.021193, 0.019297, 0.014238, -0.000234, -0.041047", \
+            "0.021211, 0.019312, 0.014248, -0.000231, -0.041047", \
+            "0.021211, 0.019315, 0.014249, -0.000231, -0.041046", \
+            "0.02121, 0.019316, 0.01425, -0.000229, -0.041045" \
           );
         }
       }
@@ -366,14 +368,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.048867, 0.052759, 0.063055, 0.092341, 0.173997", \
-            "0.049115, 0.052996, 0.063284, 0.092589, 0.174295", \
-            "0.050958, 0.05482, 0.06509, 0.094446, 0.176313", \
-            "0.056554, 0.06035, 0.070523, 0.099825, 0.181871", \
-            "0.065093, 0.068805, 0.078823, 0.107936, 0.18998" \
+            "0.065081, 0.067048, 0.072244, 0.086941, 0.127995", \
+            "0.065469, 0.067393, 0.072525, 0.087162, 0.128207", \
+            "0.067207, 0.069112, 0.074207, 0.088793, 0.129841", \
+            "0.072924, 0.074799, 0.079831, 0.094296, 0.135228", \
+            "0.081776, 0.083617, 0.088574, 0.102871, 0.143555" \
           );
         }
       }
@@ -384,14 +386,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.048745, 0.052638, 0.062935, 0.092221, 0.173869", \
-            "0.048988, 0.052869, 0.063156, 0.092463, 0.174169", \
-            "0.050825, 0.054687, 0.064958, 0.094315, 0.176176", \
-            "0.056416, 0.060212, 0.070385, 0.099687, 0.181732", \
-            "0.064951, 0.068663, 0.078683, 0.107794, 0.189843" \
+            "0.064961, 0.066926, 0.072121, 0.086819, 0.127873", \
+            "0.065344, 0.067267, 0.0724, 0.087036, 0.128081", \
+            "0.067076, 0.068981, 0.074076, 0.088662, 0.12971", \
+            "0.072783, 0.07466, 0.079693, 0.094158, 0.135088", \
+            "0.081633, 0.083477, 0.088433, 0.102731, 0.143415" \
           );
         }
       }
@@ -404,14 +406,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.135911, 0.143832, 0.163229, 0.212832, 0.344004", \
-            "0.144713, 0.152643, 0.172063, 0.221714, 0.352939", \
-            "0.166433, 0.174407, 0.193946, 0.243764, 0.375095", \
-            "0.212063, 0.220521, 0.240784, 0.291271, 0.422758", \
-            "0.270014, 0.279205, 0.300771, 0.352788, 0.48504" \
+            "0.181275, 0.184768, 0.19384, 0.218525, 0.284253", \
+            "0.189936, 0.193439, 0.202505, 0.227194, 0.292971", \
+            "0.211229, 0.214716, 0.223807, 0.248552, 0.314473", \
+            "0.25804, 0.261638, 0.270987, 0.296183, 0.362539", \
+            "0.320811, 0.324603, 0.334402, 0.360479, 0.427878" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +421,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.051104, 0.063318, 0.095899, 0.18921, 0.449073", \
-            "0.06214, 0.074391, 0.107033, 0.20043, 0.460333", \
-            "0.091263, 0.103985, 0.13661, 0.229998, 0.489867", \
-            "0.132062, 0.152543, 0.197717, 0.296007, 0.555577", \
-            "0.165117, 0.195197, 0.260817, 0.396397, 0.665037" \
+            "0.042758, 0.045754, 0.053758, 0.0766, 0.140803", \
+            "0.053848, 0.056844, 0.064832, 0.087718, 0.152006", \
+            "0.081846, 0.085428, 0.094385, 0.117437, 0.181721", \
+            "0.117221, 0.123059, 0.137563, 0.172947, 0.248247", \
+            "0.143537, 0.152177, 0.173567, 0.225317, 0.333577" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +436,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053632, 0.062146, 0.084151, 0.147723, 0.335865", \
-            "0.053699, 0.062232, 0.084214, 0.147794, 0.33578", \
-            "0.054341, 0.062697, 0.084534, 0.14785, 0.335746", \
-            "0.056619, 0.064864, 0.086252, 0.148698, 0.336027", \
-            "0.061441, 0.069197, 0.089482, 0.150259, 0.336119" \
+            "0.081786, 0.085878, 0.096766, 0.128153, 0.219156", \
+            "0.081855, 0.085924, 0.09683, 0.128236, 0.219157", \
+            "0.082389, 0.086448, 0.097292, 0.128556, 0.219271", \
+            "0.084112, 0.088111, 0.098785, 0.129698, 0.219924", \
+            "0.085595, 0.089567, 0.100009, 0.130271, 0.219845" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +451,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.060197, 0.076196, 0.118977, 0.242393, 0.588193", \
-            "0.060344, 0.076391, 0.119205, 0.242554, 0.588424", \
-            "0.069498, 0.082515, 0.120898, 0.242658, 0.588344", \
-            "0.106262, 0.119863, 0.151742, 0.25236, 0.58835", \
-            "0.15675, 0.1742, 0.21434, 0.3087, 0.60002" \
+            "0.053563, 0.057495, 0.068013, 0.098429, 0.184541", \
+            "0.053658, 0.057601, 0.068208, 0.098625, 0.184731", \
+            "0.066198, 0.0691, 0.077225, 0.102863, 0.18493", \
+            "0.103895, 0.10742, 0.116429, 0.140106, 0.204737", \
+            "0.15492, 0.15948, 0.17098, 0.20077, 0.27133" \
           );
         }
       }
@@ -469,14 +471,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.126715, 0.13485, 0.154682, 0.204775, 0.335889", \
-            "0.136905, 0.145036, 0.164877, 0.215019, 0.346198", \
-            "0.167562, 0.175682, 0.195532, 0.245791, 0.377223", \
-            "0.232248, 0.240539, 0.260675, 0.31114, 0.44282", \
-            "0.31357, 0.32228, 0.34308, 0.39431, 0.52664" \
+            "0.170779, 0.174352, 0.183659, 0.208907, 0.275753", \
+            "0.180849, 0.184426, 0.193726, 0.218983, 0.285863", \
+            "0.211067, 0.214648, 0.223926, 0.249169, 0.316104", \
+            "0.278833, 0.282382, 0.291644, 0.3168, 0.38363", \
+            "0.3666, 0.37023, 0.37965, 0.40507, 0.47209" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +486,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053227, 0.061645, 0.083556, 0.147329, 0.335781", \
-            "0.053249, 0.061661, 0.083563, 0.147288, 0.335781", \
-            "0.053461, 0.061845, 0.083686, 0.14732, 0.335771", \
-            "0.057266, 0.065161, 0.086035, 0.148275, 0.335908", \
-            "0.06469, 0.07183, 0.09113, 0.15136, 0.33703" \
+            "0.081498, 0.085547, 0.096375, 0.127696, 0.218731", \
+            "0.081477, 0.085552, 0.096399, 0.1277, 0.218795", \
+            "0.081594, 0.08566, 0.096482, 0.127782, 0.218812", \
+            "0.083377, 0.087314, 0.097923, 0.128727, 0.219152", \
+            "0.08849, 0.0923, 0.10249, 0.1324, 0.22131" \
           );
         }
       }
@@ -504,14 +506,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.126806, 0.134944, 0.154771, 0.204867, 0.335972", \
-            "0.136986, 0.145122, 0.164961, 0.215102, 0.346279", \
-            "0.167629, 0.175756, 0.195605, 0.245862, 0.377283", \
-            "0.232306, 0.240609, 0.260745, 0.31121, 0.44287", \
-            "0.31364, 0.32235, 0.34314, 0.39437, 0.5267" \
+            "0.170864, 0.174442, 0.183742, 0.209001, 0.275843", \
+            "0.180941, 0.184519, 0.193814, 0.219074, 0.285947", \
+            "0.211139, 0.214719, 0.224, 0.249242, 0.316177", \
+            "0.2789, 0.282465, 0.291708, 0.31687, 0.3837", \
+            "0.36668, 0.3703, 0.37971, 0.40514, 0.47216" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +521,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00311, 0.00934, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053199, 0.061647, 0.083513, 0.147288, 0.335708", \
-            "0.05322, 0.061637, 0.08356, 0.147277, 0.335798", \
-            "0.053429, 0.061828, 0.083683, 0.147289, 0.335752", \
-            "0.057244, 0.065172, 0.086011, 0.148326, 0.335888", \
-            "0.06467, 0.07182, 0.0911, 0.15135, 0.33703" \
+            "0.081464, 0.085536, 0.096381, 0.127659, 0.218779", \
+            "0.081501, 0.085543, 0.096394, 0.127676, 0.218759", \
+            "0.081564, 0.08564, 0.096467, 0.127767, 0.218819", \
+            "0.08334, 0.087322, 0.097888, 0.128715, 0.219085", \
+            "0.08852, 0.09231, 0.10248, 0.13238, 0.22129" \
           );
         }
       }

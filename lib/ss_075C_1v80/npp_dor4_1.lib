@@ -67,10 +67,10 @@ library ("npp_dor4_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.745387;
+    area : 31.9056;
+    cell_leakage_power : 0.752045;
     leakage_power () {
-      value : 1.21715;
+      value : 1.2216;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__ss_075C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23907;
+      value : 1.24352;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.0008;
+      capacitance : 0.000801;
       rise_capacitance : 0.000693;
-      fall_capacitance : 0.0008;
+      fall_capacitance : 0.000801;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.11", \
-            "-0.063, -0.119" \
+            "-0.042, -0.152", \
+            "-0.064, -0.139" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.332", \
-            "0.216, 0.392" \
+            "0.183, 0.35", \
+            "0.253, 0.415" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.22", \
-            "0.301, 0.37" \
+            "0.162, 0.26", \
+            "0.313, 0.393" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.067, -0.146", \
-            "-0.123, -0.19" \
+            "-0.087, -0.175", \
+            "-0.148, -0.221" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.109", \
-            "-0.062, -0.118" \
+            "-0.042, -0.151", \
+            "-0.065, -0.14" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.149, 0.332", \
-            "0.216, 0.392" \
+            "0.184, 0.35", \
+            "0.253, 0.415" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.129, 0.22", \
-            "0.301, 0.37" \
+            "0.163, 0.26", \
+            "0.313, 0.393" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.146", \
-            "-0.123, -0.19" \
+            "-0.086, -0.175", \
+            "-0.148, -0.221" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000836;
+      capacitance : 0.000835;
       rise_capacitance : 0.000735;
-      fall_capacitance : 0.000836;
+      fall_capacitance : 0.000835;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.108", \
-            "-0.061, -0.119" \
+            "-0.041, -0.149", \
+            "-0.063, -0.138" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.332", \
-            "0.216, 0.392" \
+            "0.183, 0.35", \
+            "0.253, 0.415" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.22", \
-            "0.301, 0.37" \
+            "0.162, 0.26", \
+            "0.315, 0.393" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.067, -0.146", \
-            "-0.123, -0.19" \
+            "-0.087, -0.175", \
+            "-0.148, -0.221" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.037, -0.107", \
-            "-0.062, -0.118" \
+            "-0.042, -0.151", \
+            "-0.063, -0.138" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.149, 0.332", \
-            "0.216, 0.392" \
+            "0.184, 0.35", \
+            "0.253, 0.415" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.129, 0.22", \
-            "0.301, 0.37" \
+            "0.163, 0.26", \
+            "0.313, 0.393" \
           );
         }
       }
@@ -507,18 +507,20 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.146", \
-            "-0.123, -0.19" \
+            "-0.088, -0.175", \
+            "-0.148, -0.221" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003509;
-      rise_capacitance : 0.003509;
-      fall_capacitance : 0.003467;
+      capacitance : 0.004958;
+      rise_capacitance : 0.004958;
+      fall_capacitance : 0.004905;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -528,7 +530,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.043256, 0.04275, 0.042403, 0.045752, 0.052675" \
+            "0.067784, 0.066676, 0.064333, 0.067214, 0.075699" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +538,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038792, 0.038465, 0.038134, 0.038007, 0.038208" \
+            "0.046393, 0.045999, 0.045556, 0.045333, 0.04544" \
           );
         }
       }
@@ -547,7 +549,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002993, -0.002994, -0.002994, -0.00299, -0.002993" \
+            "-0.00363, -0.003628, -0.003632, -0.003628, -0.003628" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +557,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004076, 0.003889, 0.003627, 0.003467, 0.003395" \
+            "0.00605, 0.005559, 0.004952, 0.004599, 0.004449" \
           );
         }
       }
@@ -563,7 +565,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.066529;
+      max_capacitance : 0.038868;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +577,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.043662, 0.046886, 0.055416, 0.080005, 0.149708", \
-            "0.043551, 0.046759, 0.05528, 0.079882, 0.149609", \
-            "0.04396, 0.047161, 0.055698, 0.080343, 0.150126", \
-            "0.046645, 0.049868, 0.058448, 0.083162, 0.152991", \
-            "0.052196, 0.055388, 0.063939, 0.088629, 0.158422" \
+            "0.062691, 0.064663, 0.069814, 0.084261, 0.124804", \
+            "0.062839, 0.064726, 0.069756, 0.084103, 0.124631", \
+            "0.063082, 0.06494, 0.069915, 0.084208, 0.124753", \
+            "0.065045, 0.066911, 0.071912, 0.086288, 0.126999", \
+            "0.070385, 0.072241, 0.077223, 0.091585, 0.13231" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +592,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.009047, 0.00573, -0.003012, -0.027978, -0.098127", \
-            "0.009067, 0.005747, -0.002995, -0.027955, -0.098101", \
-            "0.009077, 0.005755, -0.002985, -0.027937, -0.09806", \
-            "0.009081, 0.005759, -0.002984, -0.027933, -0.098032", \
-            "0.009082, 0.00576, -0.002981, -0.027929, -0.098027" \
+            "0.021421, 0.019536, 0.014444, -0.000136, -0.041251", \
+            "0.021452, 0.019548, 0.014458, -0.000123, -0.041252", \
+            "0.021473, 0.019565, 0.01447, -0.00012, -0.041252", \
+            "0.021477, 0.019569, 0.014471, -0.000117, -0.04125", \
+            "0.021478, 0.019569, 0.014473, -0.000117, -0.041248" \
           );
         }
       }
@@ -608,14 +610,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.04575, 0.049091, 0.0579, 0.082905, 0.152621", \
-            "0.045983, 0.049311, 0.058111, 0.083132, 0.152894", \
-            "0.04775, 0.051062, 0.059845, 0.084908, 0.154811", \
-            "0.053318, 0.056571, 0.065262, 0.090271, 0.160331", \
-            "0.061807, 0.06498, 0.073525, 0.098353, 0.168403" \
+            "0.065049, 0.067041, 0.07229, 0.087117, 0.128503", \
+            "0.065467, 0.067405, 0.072572, 0.087326, 0.128701", \
+            "0.067142, 0.069056, 0.074183, 0.088881, 0.130256", \
+            "0.072821, 0.074709, 0.079771, 0.094344, 0.135598", \
+            "0.081652, 0.083506, 0.088493, 0.102899, 0.143902" \
           );
         }
       }
@@ -626,14 +628,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045624, 0.048966, 0.057775, 0.08278, 0.152495", \
-            "0.045856, 0.049185, 0.057982, 0.083006, 0.152768", \
-            "0.047621, 0.050932, 0.059716, 0.084777, 0.154681", \
-            "0.053189, 0.05644, 0.06513, 0.090141, 0.160202", \
-            "0.061676, 0.064848, 0.073395, 0.098221, 0.168274" \
+            "0.064925, 0.066916, 0.072164, 0.086991, 0.128377", \
+            "0.065341, 0.067277, 0.072446, 0.087198, 0.128575", \
+            "0.067013, 0.068928, 0.074054, 0.088754, 0.130126", \
+            "0.072693, 0.074578, 0.079641, 0.094215, 0.135468", \
+            "0.081521, 0.083376, 0.088362, 0.102769, 0.143771" \
           );
         }
       }
@@ -644,14 +646,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045757, 0.049099, 0.057908, 0.082912, 0.152628", \
-            "0.045978, 0.049307, 0.058107, 0.083129, 0.152889", \
-            "0.047731, 0.051041, 0.059825, 0.084888, 0.154791", \
-            "0.053288, 0.056539, 0.065231, 0.090241, 0.160301", \
-            "0.061772, 0.064945, 0.073492, 0.098317, 0.168373" \
+            "0.065056, 0.067047, 0.072296, 0.087124, 0.128512", \
+            "0.065465, 0.067402, 0.07257, 0.087323, 0.128699", \
+            "0.067124, 0.069038, 0.074167, 0.088867, 0.130238", \
+            "0.072792, 0.074679, 0.079744, 0.094314, 0.135567", \
+            "0.081618, 0.083473, 0.08846, 0.102866, 0.143868" \
           );
         }
       }
@@ -662,14 +664,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045631, 0.048972, 0.057782, 0.082786, 0.1525", \
-            "0.045857, 0.049186, 0.057984, 0.083007, 0.152768", \
-            "0.047616, 0.050926, 0.059711, 0.084772, 0.154674", \
-            "0.053176, 0.056428, 0.065119, 0.090128, 0.160189", \
-            "0.061663, 0.064834, 0.073381, 0.098208, 0.168258" \
+            "0.06493, 0.066922, 0.072171, 0.086999, 0.128386", \
+            "0.065343, 0.067281, 0.072449, 0.087202, 0.128578", \
+            "0.06701, 0.068924, 0.07405, 0.088749, 0.130123", \
+            "0.072681, 0.074567, 0.079631, 0.094203, 0.135457", \
+            "0.081508, 0.083362, 0.088349, 0.102756, 0.143758" \
           );
         }
       }
@@ -682,14 +684,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.139059, 0.146373, 0.164032, 0.208174, 0.321165", \
-            "0.148475, 0.155801, 0.173472, 0.217657, 0.330685", \
-            "0.170654, 0.178009, 0.195768, 0.240091, 0.353217", \
-            "0.216725, 0.224576, 0.243099, 0.288196, 0.401552", \
-            "0.275312, 0.283995, 0.304005, 0.351023, 0.4655" \
+            "0.19136, 0.194931, 0.204231, 0.229429, 0.29605", \
+            "0.200659, 0.204235, 0.213536, 0.238732, 0.305391", \
+            "0.222444, 0.226, 0.235283, 0.2605, 0.327268", \
+            "0.269661, 0.273323, 0.282846, 0.308478, 0.375709", \
+            "0.333844, 0.337721, 0.347729, 0.374357, 0.442724" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +699,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.050975, 0.063192, 0.0957, 0.18882, 0.448363", \
-            "0.061934, 0.074179, 0.106756, 0.199954, 0.459523", \
-            "0.090881, 0.103648, 0.13617, 0.229328, 0.488927", \
-            "0.131125, 0.151675, 0.196897, 0.295117, 0.554417", \
-            "0.163397, 0.193597, 0.259267, 0.394947, 0.663587" \
+            "0.04291, 0.045928, 0.053992, 0.077064, 0.141923", \
+            "0.053906, 0.056937, 0.064992, 0.088087, 0.152977", \
+            "0.081851, 0.085453, 0.094458, 0.117689, 0.182509", \
+            "0.117191, 0.123056, 0.137632, 0.173247, 0.248997", \
+            "0.143487, 0.152157, 0.173657, 0.225727, 0.334647" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +714,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049501, 0.057041, 0.076153, 0.129938, 0.288335", \
-            "0.049539, 0.057066, 0.076145, 0.129932, 0.288364", \
-            "0.05007, 0.057487, 0.076468, 0.130017, 0.288262", \
-            "0.052636, 0.059921, 0.07847, 0.131128, 0.288588", \
-            "0.058013, 0.064929, 0.082565, 0.13362, 0.28933" \
+            "0.083206, 0.087301, 0.098265, 0.129801, 0.221188", \
+            "0.083257, 0.087352, 0.098316, 0.129872, 0.221201", \
+            "0.08369, 0.087771, 0.098691, 0.130143, 0.22126", \
+            "0.085674, 0.089697, 0.100429, 0.131555, 0.221915", \
+            "0.087338, 0.091321, 0.101887, 0.132394, 0.222243" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +729,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.060091, 0.076117, 0.11886, 0.242041, 0.58788", \
-            "0.060219, 0.076288, 0.119013, 0.242117, 0.587928", \
-            "0.069289, 0.082376, 0.120784, 0.24239, 0.588008", \
-            "0.105653, 0.119461, 0.151623, 0.25208, 0.58786", \
-            "0.15575, 0.17331, 0.21398, 0.30841, 0.59947" \
+            "0.053772, 0.057739, 0.068339, 0.098962, 0.185786", \
+            "0.053815, 0.05778, 0.068462, 0.099092, 0.185937", \
+            "0.066282, 0.069216, 0.077365, 0.103268, 0.185958", \
+            "0.104008, 0.107515, 0.11658, 0.140428, 0.205551", \
+            "0.15504, 0.15959, 0.17122, 0.20127, 0.27216" \
           );
         }
       }
@@ -747,14 +749,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.125964, 0.13347, 0.151505, 0.19609, 0.309014", \
-            "0.136133, 0.143626, 0.161674, 0.206298, 0.319285", \
-            "0.166632, 0.174127, 0.192186, 0.236916, 0.350128", \
-            "0.231983, 0.239658, 0.258045, 0.30308, 0.41657", \
-            "0.31406, 0.32225, 0.34147, 0.38756, 0.50186" \
+            "0.17703, 0.180673, 0.190173, 0.215911, 0.283648", \
+            "0.187082, 0.190726, 0.200223, 0.225958, 0.293729", \
+            "0.217114, 0.220756, 0.230235, 0.255961, 0.323782", \
+            "0.285556, 0.289175, 0.298618, 0.32427, 0.39198", \
+            "0.37497, 0.37867, 0.3883, 0.41423, 0.48219" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +764,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049123, 0.05653, 0.07554, 0.129393, 0.28821", \
-            "0.049155, 0.05657, 0.07555, 0.12942, 0.288221", \
-            "0.049326, 0.056719, 0.075679, 0.129418, 0.288115", \
-            "0.053271, 0.060196, 0.07818, 0.130628, 0.288293", \
-            "0.06125, 0.06762, 0.08408, 0.13424, 0.28997" \
+            "0.082967, 0.087031, 0.097918, 0.12939, 0.220759", \
+            "0.082976, 0.087039, 0.097948, 0.129396, 0.220759", \
+            "0.083035, 0.087134, 0.098015, 0.129438, 0.220786", \
+            "0.0846, 0.088614, 0.099293, 0.130277, 0.221063", \
+            "0.08988, 0.09369, 0.10399, 0.13412, 0.22334" \
           );
         }
       }
@@ -782,14 +784,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.125962, 0.133461, 0.1515, 0.196086, 0.30901", \
-            "0.136131, 0.14363, 0.161672, 0.206299, 0.319297", \
-            "0.166635, 0.174127, 0.192184, 0.236912, 0.350112", \
-            "0.231975, 0.23966, 0.258046, 0.30308, 0.41657", \
-            "0.31407, 0.32226, 0.34147, 0.38756, 0.50185" \
+            "0.177025, 0.180673, 0.190166, 0.215906, 0.28364", \
+            "0.187082, 0.190725, 0.200223, 0.225962, 0.293726", \
+            "0.21712, 0.220756, 0.230235, 0.255956, 0.323778", \
+            "0.285569, 0.289182, 0.298623, 0.32426, 0.39198", \
+            "0.37497, 0.37867, 0.3883, 0.41423, 0.48219" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +799,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.04912, 0.056556, 0.075511, 0.12942, 0.2882", \
-            "0.049137, 0.056572, 0.07553, 0.129357, 0.28813", \
-            "0.049329, 0.056716, 0.075675, 0.129451, 0.288209", \
-            "0.053243, 0.060198, 0.078171, 0.130596, 0.288298", \
-            "0.06125, 0.06762, 0.0841, 0.13427, 0.28991" \
+            "0.08294, 0.087026, 0.097923, 0.12934, 0.220726", \
+            "0.082939, 0.087032, 0.097932, 0.12939, 0.22076", \
+            "0.083044, 0.087128, 0.09802, 0.129459, 0.220779", \
+            "0.08462, 0.088597, 0.099295, 0.130267, 0.221111", \
+            "0.08987, 0.09367, 0.10399, 0.13412, 0.2233" \
           );
         }
       }
@@ -817,14 +819,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.12623, 0.133733, 0.151775, 0.196353, 0.309281", \
-            "0.136378, 0.143879, 0.16192, 0.206542, 0.319533", \
-            "0.166846, 0.174338, 0.192396, 0.237127, 0.35033", \
-            "0.232175, 0.239862, 0.25825, 0.30329, 0.41678", \
-            "0.31425, 0.32244, 0.34166, 0.38775, 0.50207" \
+            "0.177309, 0.180949, 0.19044, 0.216175, 0.283913", \
+            "0.18733, 0.190979, 0.200469, 0.226211, 0.293978", \
+            "0.217335, 0.220973, 0.230457, 0.256179, 0.323996", \
+            "0.285761, 0.289394, 0.298834, 0.32447, 0.39219", \
+            "0.37516, 0.37887, 0.38849, 0.41443, 0.4824" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +834,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049116, 0.056532, 0.075534, 0.129423, 0.288214", \
-            "0.049153, 0.056544, 0.075543, 0.129415, 0.288252", \
-            "0.049323, 0.056721, 0.075667, 0.129408, 0.288207", \
-            "0.053251, 0.060208, 0.078187, 0.130592, 0.288329", \
-            "0.06126, 0.0676, 0.08412, 0.13429, 0.28994" \
+            "0.082956, 0.087029, 0.097913, 0.129384, 0.220765", \
+            "0.082938, 0.087031, 0.097922, 0.129358, 0.220774", \
+            "0.083035, 0.087136, 0.09803, 0.129418, 0.220781", \
+            "0.084612, 0.088613, 0.099304, 0.13031, 0.221092", \
+            "0.08989, 0.0937, 0.104, 0.13414, 0.22338" \
           );
         }
       }
@@ -852,14 +854,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.126097, 0.133599, 0.151638, 0.19622, 0.30914", \
-            "0.136251, 0.143752, 0.161797, 0.206423, 0.319419", \
-            "0.166745, 0.174233, 0.192289, 0.237015, 0.350221", \
-            "0.232085, 0.239758, 0.258147, 0.30318, 0.41667", \
-            "0.31416, 0.32235, 0.34156, 0.38765, 0.50196" \
+            "0.177164, 0.180817, 0.190304, 0.216039, 0.283777", \
+            "0.187212, 0.190856, 0.200346, 0.226084, 0.29385", \
+            "0.217225, 0.220865, 0.230342, 0.25607, 0.323888", \
+            "0.28566, 0.289298, 0.298726, 0.32436, 0.39208", \
+            "0.37506, 0.37877, 0.38839, 0.41433, 0.48229" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +869,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049131, 0.056556, 0.075534, 0.129424, 0.288255", \
-            "0.049147, 0.056571, 0.075537, 0.129378, 0.288216", \
-            "0.049345, 0.056724, 0.075656, 0.129448, 0.288245", \
-            "0.053247, 0.060192, 0.078183, 0.130623, 0.288385", \
-            "0.06125, 0.06762, 0.08412, 0.13429, 0.28997" \
+            "0.082961, 0.087029, 0.097922, 0.129382, 0.220781", \
+            "0.082968, 0.087038, 0.097928, 0.129387, 0.220755", \
+            "0.08305, 0.087129, 0.09801, 0.129459, 0.220795", \
+            "0.084622, 0.088601, 0.099305, 0.130306, 0.221058", \
+            "0.08988, 0.09368, 0.10399, 0.13412, 0.22336" \
           );
         }
       }

@@ -67,18 +67,18 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 1.52362;
+    area : 31.9056;
+    cell_leakage_power : 1.52821;
     leakage_power () {
-      value : 1.23163;
+      value : 1.23608;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21596;
+      value : 1.22042;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,19 +86,19 @@ library ("npp_dp_1__ss_075C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21596;
+      value : 1.22041;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61964;
+      value : 3.61962;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23162;
+      value : 1.23608;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000906;
-      rise_capacitance : 0.000843;
-      fall_capacitance : 0.000906;
+      capacitance : 0.00091;
+      rise_capacitance : 0.000844;
+      fall_capacitance : 0.00091;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.201", \
-            "-0.077, -0.176" \
+            "-0.089, -0.244", \
+            "-0.082, -0.206" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.19, 0.364", \
-            "0.245, 0.416" \
+            "0.241, 0.391", \
+            "0.295, 0.444" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.153, 0.259", \
-            "0.303, 0.385" \
+            "0.208, 0.312", \
+            "0.318, 0.407" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.079, -0.172", \
-            "-0.125, -0.207" \
+            "-0.106, -0.206", \
+            "-0.156, -0.243" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000882;
+      capacitance : 0.000884;
       rise_capacitance : 0.00078;
-      fall_capacitance : 0.000882;
+      fall_capacitance : 0.000884;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.194", \
-            "-0.076, -0.173" \
+            "-0.122, -0.244", \
+            "-0.081, -0.204" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.189, 0.362", \
-            "0.243, 0.416" \
+            "0.238, 0.389", \
+            "0.293, 0.442" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.154, 0.259", \
-            "0.303, 0.385" \
+            "0.209, 0.312", \
+            "0.318, 0.407" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.172", \
-            "-0.125, -0.207" \
+            "-0.107, -0.206", \
+            "-0.156, -0.245" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.17", \
-            "-0.062, -0.125" \
+            "-0.051, -0.207", \
+            "-0.065, -0.151" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.184, 0.348", \
-            "0.239, 0.396" \
+            "0.235, 0.377", \
+            "0.289, 0.43" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.245", \
-            "0.311, 0.379" \
+            "0.216, 0.298", \
+            "0.326, 0.397" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.087, -0.16", \
-            "-0.139, -0.205" \
+            "-0.116, -0.194", \
+            "-0.168, -0.239" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.175", \
-            "-0.061, -0.124" \
+            "-0.051, -0.206", \
+            "-0.064, -0.15" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.183, 0.346", \
-            "0.237, 0.394" \
+            "0.232, 0.377", \
+            "0.287, 0.428" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.245", \
-            "0.311, 0.379" \
+            "0.217, 0.298", \
+            "0.326, 0.397" \
           );
         }
       }
@@ -427,18 +427,20 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.088, -0.162", \
-            "-0.139, -0.205" \
+            "-0.117, -0.194", \
+            "-0.168, -0.241" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003505;
-      rise_capacitance : 0.003505;
-      fall_capacitance : 0.003467;
+      capacitance : 0.004954;
+      rise_capacitance : 0.004954;
+      fall_capacitance : 0.004906;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -448,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.04965, 0.048942, 0.047278, 0.048615, 0.054392" \
+            "0.080991, 0.079691, 0.075243, 0.073926, 0.079922" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037223, 0.036924, 0.036632, 0.036506, 0.036708" \
+            "0.044849, 0.044496, 0.04409, 0.043851, 0.043943" \
           );
         }
       }
@@ -467,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002992, -0.002992, -0.002992, -0.002989, -0.002997" \
+            "-0.003628, -0.003627, -0.003629, -0.003629, -0.003631" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00409, 0.003892, 0.003628, 0.003464, 0.003392" \
+            "0.006064, 0.005568, 0.004953, 0.004596, 0.004447" \
           );
         }
       }
@@ -483,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.066513;
+      max_capacitance : 0.038682;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.045756, 0.049117, 0.057775, 0.082383, 0.152024", \
-            "0.04584, 0.049085, 0.057648, 0.082245, 0.151901", \
-            "0.046148, 0.049341, 0.057851, 0.082446, 0.152145", \
-            "0.048128, 0.051328, 0.059873, 0.08454, 0.154308", \
-            "0.053021, 0.056196, 0.064713, 0.089363, 0.159116" \
+            "0.063686, 0.06619, 0.072065, 0.086969, 0.127564", \
+            "0.06539, 0.067374, 0.072527, 0.086922, 0.127393", \
+            "0.065974, 0.067841, 0.072797, 0.086983, 0.127339", \
+            "0.067317, 0.069175, 0.074118, 0.08831, 0.128781", \
+            "0.071768, 0.073618, 0.078546, 0.092731, 0.133235" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.009111, 0.005794, -0.00293, -0.02787, -0.097972", \
-            "0.009139, 0.005824, -0.002905, -0.02784, -0.09794", \
-            "0.00918, 0.005862, -0.002871, -0.027804, -0.09789", \
-            "0.009226, 0.005908, -0.002829, -0.027768, -0.097842", \
-            "0.009269, 0.005949, -0.002789, -0.027733, -0.097809" \
+            "0.021403, 0.019497, 0.014455, 2.6e-05, -0.040886", \
+            "0.021443, 0.019538, 0.014488, 5.3e-05, -0.040875", \
+            "0.021493, 0.019586, 0.014528, 8.2e-05, -0.04086", \
+            "0.021545, 0.019636, 0.014574, 0.000118, -0.040834", \
+            "0.021589, 0.019678, 0.014616, 0.000159, -0.040801" \
           );
         }
       }
@@ -528,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.047839, 0.051229, 0.060069, 0.085092, 0.154844", \
-            "0.048217, 0.051534, 0.060312, 0.085335, 0.155134", \
-            "0.049924, 0.053208, 0.061951, 0.08699, 0.15691", \
-            "0.056186, 0.059406, 0.068046, 0.092994, 0.163043", \
-            "0.066421, 0.069553, 0.078019, 0.102733, 0.172708" \
+            "0.066788, 0.06903, 0.074589, 0.089507, 0.130785", \
+            "0.068026, 0.070001, 0.075173, 0.089799, 0.131002", \
+            "0.069798, 0.071702, 0.076767, 0.091276, 0.132433", \
+            "0.07594, 0.077818, 0.082818, 0.097201, 0.138208", \
+            "0.086581, 0.088424, 0.093341, 0.107531, 0.14823" \
           );
         }
       }
@@ -546,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.048102, 0.051492, 0.060334, 0.085358, 0.155114", \
-            "0.04845, 0.051766, 0.060548, 0.08557, 0.15537", \
-            "0.050115, 0.053398, 0.062141, 0.087182, 0.157097", \
-            "0.05635, 0.059571, 0.068209, 0.09316, 0.163209", \
-            "0.066573, 0.069705, 0.078172, 0.102885, 0.172863" \
+            "0.067021, 0.069272, 0.074845, 0.089771, 0.131051", \
+            "0.06826, 0.070236, 0.075411, 0.09004, 0.131245", \
+            "0.069994, 0.0719, 0.076963, 0.091475, 0.132631", \
+            "0.076109, 0.077987, 0.082987, 0.09737, 0.138375", \
+            "0.086736, 0.088577, 0.093494, 0.107686, 0.148385" \
           );
         }
       }
@@ -564,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.048115, 0.051524, 0.06038, 0.085415, 0.155184", \
-            "0.048421, 0.051742, 0.060525, 0.085555, 0.155361", \
-            "0.049568, 0.052854, 0.061605, 0.086644, 0.156557", \
-            "0.053955, 0.057193, 0.065862, 0.09085, 0.1609", \
-            "0.061706, 0.064872, 0.073406, 0.098221, 0.168267" \
+            "0.06675, 0.069088, 0.074779, 0.089783, 0.131089", \
+            "0.06819, 0.070175, 0.075368, 0.090009, 0.131224", \
+            "0.06952, 0.071428, 0.076492, 0.091008, 0.132173", \
+            "0.073882, 0.075764, 0.080779, 0.095186, 0.136233", \
+            "0.081841, 0.083695, 0.08864, 0.102899, 0.143711" \
           );
         }
       }
@@ -582,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.047846, 0.051256, 0.060114, 0.085151, 0.154918", \
-            "0.048137, 0.051458, 0.060241, 0.085271, 0.15508", \
-            "0.049266, 0.052551, 0.061301, 0.086342, 0.156257", \
-            "0.053635, 0.056873, 0.065543, 0.09053, 0.160579", \
-            "0.061373, 0.064538, 0.073073, 0.09789, 0.167932" \
+            "0.066464, 0.068809, 0.074508, 0.08952, 0.130822", \
+            "0.067908, 0.069897, 0.07509, 0.089733, 0.130946", \
+            "0.069222, 0.071132, 0.076197, 0.090713, 0.131875", \
+            "0.073568, 0.075451, 0.080462, 0.094872, 0.13592", \
+            "0.08151, 0.083366, 0.088309, 0.102567, 0.143383" \
           );
         }
       }
@@ -602,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.180474, 0.188934, 0.208868, 0.256406, 0.371655", \
-            "0.189038, 0.197494, 0.217423, 0.265005, 0.380288", \
-            "0.206995, 0.215436, 0.235381, 0.283045, 0.398428", \
-            "0.244448, 0.253255, 0.273793, 0.322058, 0.4377", \
-            "0.29673, 0.306262, 0.328109, 0.378282, 0.49516" \
+            "0.245068, 0.249032, 0.259173, 0.286001, 0.354772", \
+            "0.25352, 0.257459, 0.267602, 0.294419, 0.36321", \
+            "0.271162, 0.275104, 0.28517, 0.311923, 0.38069", \
+            "0.308754, 0.312737, 0.322961, 0.35001, 0.419164", \
+            "0.364763, 0.368965, 0.379676, 0.407721, 0.47803" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.050937, 0.063165, 0.095734, 0.188941, 0.448543", \
-            "0.061931, 0.0742, 0.106819, 0.200098, 0.459693", \
-            "0.090908, 0.103691, 0.136245, 0.229528, 0.489127", \
-            "0.131173, 0.151742, 0.196987, 0.295237, 0.554557", \
-            "0.163457, 0.193677, 0.259397, 0.395107, 0.663707" \
+            "0.042808, 0.045829, 0.053842, 0.076698, 0.141263", \
+            "0.053858, 0.056889, 0.064905, 0.087772, 0.152421", \
+            "0.081851, 0.085463, 0.094417, 0.117447, 0.182064", \
+            "0.117215, 0.123086, 0.137579, 0.172927, 0.248517", \
+            "0.143517, 0.152207, 0.173577, 0.225267, 0.333977" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.05873, 0.066353, 0.085414, 0.137928, 0.292333", \
-            "0.058749, 0.066386, 0.085442, 0.137932, 0.292322", \
-            "0.059176, 0.066776, 0.085764, 0.138094, 0.292368", \
-            "0.06169, 0.069155, 0.087601, 0.139161, 0.292716", \
-            "0.064831, 0.072184, 0.090395, 0.141099, 0.293697" \
+            "0.093347, 0.097451, 0.108145, 0.138664, 0.227077", \
+            "0.093395, 0.097477, 0.108175, 0.138714, 0.227075", \
+            "0.093653, 0.097778, 0.108471, 0.138994, 0.227265", \
+            "0.096491, 0.1004, 0.11076, 0.14052, 0.227911", \
+            "0.096559, 0.100573, 0.11119, 0.141246, 0.228708" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.060061, 0.076091, 0.118964, 0.242192, 0.58803", \
-            "0.060267, 0.076345, 0.119198, 0.242358, 0.588098", \
-            "0.069297, 0.082385, 0.120838, 0.242487, 0.587918", \
-            "0.105687, 0.119453, 0.151563, 0.25212, 0.58782", \
-            "0.15573, 0.17325, 0.21379, 0.30829, 0.59954" \
+            "0.053667, 0.057685, 0.068247, 0.098567, 0.185285", \
+            "0.053776, 0.05773, 0.068345, 0.098764, 0.185294", \
+            "0.066278, 0.06922, 0.07732, 0.102966, 0.185385", \
+            "0.103981, 0.107515, 0.116518, 0.140149, 0.205138", \
+            "0.15504, 0.15955, 0.17108, 0.20096, 0.27169" \
           );
         }
       }
@@ -667,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.158614, 0.167197, 0.18745, 0.235453, 0.350731", \
-            "0.168426, 0.177012, 0.197264, 0.245302, 0.360659", \
-            "0.198874, 0.207443, 0.227687, 0.275804, 0.391347", \
-            "0.273249, 0.281807, 0.30202, 0.35019, 0.46597", \
-            "0.37926, 0.38813, 0.40888, 0.45773, 0.57406" \
+            "0.221507, 0.225476, 0.235713, 0.262893, 0.332602", \
+            "0.231139, 0.235154, 0.245375, 0.272548, 0.342275", \
+            "0.260781, 0.264769, 0.274972, 0.302135, 0.371894", \
+            "0.33574, 0.33969, 0.34984, 0.3769, 0.44652", \
+            "0.44845, 0.45244, 0.46266, 0.48979, 0.55936" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058484, 0.066001, 0.084812, 0.137309, 0.292253", \
-            "0.058498, 0.066012, 0.084824, 0.13729, 0.292162", \
-            "0.058603, 0.066101, 0.084953, 0.137341, 0.292077", \
-            "0.060556, 0.067827, 0.086182, 0.137942, 0.29231", \
-            "0.06748, 0.07415, 0.09129, 0.1412, 0.29345" \
+            "0.093265, 0.097316, 0.107966, 0.138294, 0.226607", \
+            "0.09324, 0.097291, 0.107967, 0.138338, 0.226597", \
+            "0.093312, 0.097366, 0.108023, 0.138385, 0.226627", \
+            "0.093851, 0.097912, 0.108522, 0.13882, 0.22688", \
+            "0.0977, 0.10162, 0.11201, 0.14166, 0.22855" \
           );
         }
       }
@@ -702,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.159696, 0.168272, 0.188523, 0.236525, 0.351809", \
-            "0.169405, 0.17798, 0.198232, 0.246273, 0.361624", \
-            "0.199694, 0.208263, 0.228513, 0.276627, 0.392161", \
-            "0.274006, 0.282561, 0.30278, 0.35095, 0.46675", \
-            "0.37995, 0.38882, 0.40958, 0.45846, 0.57484" \
+            "0.222582, 0.226562, 0.236793, 0.263979, 0.333677", \
+            "0.232145, 0.236127, 0.246355, 0.273534, 0.343273", \
+            "0.261624, 0.265603, 0.275811, 0.302983, 0.372734", \
+            "0.33651, 0.34046, 0.35061, 0.37766, 0.44729", \
+            "0.44918, 0.45318, 0.46338, 0.49054, 0.56013" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058457, 0.065976, 0.084837, 0.137287, 0.29216", \
-            "0.058483, 0.066006, 0.084798, 0.137304, 0.292106", \
-            "0.058563, 0.066087, 0.084929, 0.137326, 0.292239", \
-            "0.060599, 0.067836, 0.086197, 0.137949, 0.29227", \
-            "0.0675, 0.07413, 0.09133, 0.14127, 0.29361" \
+            "0.093273, 0.097319, 0.107961, 0.138332, 0.226614", \
+            "0.093245, 0.09732, 0.107966, 0.138331, 0.226597", \
+            "0.093306, 0.097363, 0.108019, 0.138384, 0.226615", \
+            "0.09385, 0.097898, 0.10852, 0.13882, 0.22691", \
+            "0.09774, 0.10172, 0.11208, 0.14174, 0.2286" \
           );
         }
       }
@@ -737,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.168531, 0.177118, 0.197359, 0.245362, 0.360648", \
-            "0.177423, 0.186011, 0.20626, 0.2543, 0.369652", \
-            "0.201536, 0.210119, 0.230371, 0.278479, 0.393999", \
-            "0.258789, 0.267441, 0.287776, 0.33604, 0.45184", \
-            "0.34103, 0.35008, 0.37119, 0.42052, 0.53717" \
+            "0.231355, 0.235323, 0.245571, 0.272733, 0.342436", \
+            "0.240176, 0.244163, 0.254396, 0.28156, 0.351284", \
+            "0.263859, 0.267854, 0.278046, 0.305219, 0.374981", \
+            "0.32191, 0.32588, 0.33606, 0.36315, 0.43284", \
+            "0.40977, 0.41382, 0.42414, 0.45151, 0.52145" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058477, 0.065975, 0.08481, 0.13729, 0.292215", \
-            "0.058492, 0.066004, 0.084847, 0.137276, 0.292219", \
-            "0.058588, 0.066105, 0.084933, 0.13727, 0.292172", \
-            "0.060879, 0.068135, 0.086361, 0.137962, 0.29223", \
-            "0.06698, 0.07397, 0.0915, 0.1415, 0.29376" \
+            "0.09325, 0.097284, 0.10794, 0.138304, 0.226548", \
+            "0.093247, 0.097302, 0.107951, 0.138328, 0.226634", \
+            "0.093297, 0.097336, 0.107989, 0.138337, 0.226619", \
+            "0.093969, 0.097996, 0.108564, 0.138817, 0.22686", \
+            "0.09813, 0.10212, 0.11244, 0.1421, 0.22878" \
           );
         }
       }
@@ -772,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.16912, 0.177697, 0.197947, 0.24595, 0.361223", \
-            "0.177973, 0.186553, 0.206804, 0.254845, 0.370204", \
-            "0.202046, 0.210612, 0.230876, 0.278975, 0.394497", \
-            "0.259228, 0.267876, 0.288221, 0.33648, 0.45227", \
-            "0.34138, 0.35042, 0.37155, 0.4209, 0.5376" \
+            "0.231946, 0.235936, 0.246171, 0.27334, 0.343035", \
+            "0.240739, 0.244739, 0.25496, 0.282137, 0.351863", \
+            "0.26438, 0.268357, 0.278566, 0.305744, 0.375494", \
+            "0.32237, 0.32635, 0.33653, 0.36362, 0.4333", \
+            "0.41015, 0.4142, 0.42453, 0.45191, 0.52188" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000665, 0.00266, 0.00798, 0.0233, 0.0665" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058465, 0.065978, 0.084822, 0.137263, 0.292206", \
-            "0.058488, 0.065999, 0.084814, 0.137273, 0.292119", \
-            "0.058562, 0.066091, 0.084908, 0.137293, 0.292122", \
-            "0.060919, 0.068128, 0.086407, 0.137983, 0.2923", \
-            "0.06703, 0.07402, 0.09149, 0.14157, 0.29386" \
+            "0.093243, 0.097281, 0.10793, 0.138273, 0.226571", \
+            "0.093266, 0.097287, 0.107948, 0.138324, 0.226544", \
+            "0.093293, 0.097356, 0.107985, 0.13836, 0.226578", \
+            "0.093969, 0.097955, 0.108565, 0.138813, 0.22682", \
+            "0.09815, 0.10216, 0.11246, 0.14215, 0.22883" \
           );
         }
       }

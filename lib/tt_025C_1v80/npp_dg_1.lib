@@ -67,10 +67,10 @@ library ("npp_dg_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.486439;
+    area : 28.152;
+    cell_leakage_power : 0.491312;
     leakage_power () {
-      value : 0.543647;
+      value : 0.546968;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -78,27 +78,27 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554297;
+      value : 0.55762;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.554297;
+      value : 0.55762;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554515;
+      value : 0.557836;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000784;
-      rise_capacitance : 0.00067;
-      fall_capacitance : 0.000784;
+      capacitance : 0.000783;
+      rise_capacitance : 0.000671;
+      fall_capacitance : 0.000783;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.021, -0.043", \
-            "-0.026, -0.033" \
+            "-0.025, -0.078", \
+            "-0.027, -0.044" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.115, 0.303", \
-            "0.173, 0.347" \
+            "0.139, 0.314", \
+            "0.201, 0.365" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.185", \
-            "0.281, 0.332" \
+            "0.128, 0.218", \
+            "0.285, 0.343" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.12", \
-            "-0.102, -0.158" \
+            "-0.07, -0.143", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000915;
-      rise_capacitance : 0.00082;
-      fall_capacitance : 0.000915;
+      capacitance : 0.000914;
+      rise_capacitance : 0.000814;
+      fall_capacitance : 0.000914;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.043", \
-            "-0.026, -0.033" \
+            "-0.026, -0.078", \
+            "-0.027, -0.044" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.114, 0.303", \
-            "0.173, 0.347" \
+            "0.14, 0.314", \
+            "0.201, 0.365" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.185", \
-            "0.281, 0.332" \
+            "0.129, 0.218", \
+            "0.285, 0.345" \
           );
         }
       }
@@ -265,18 +265,20 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.058, -0.12", \
-            "-0.102, -0.158" \
+            "-0.069, -0.143", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003651;
-      rise_capacitance : 0.003651;
-      fall_capacitance : 0.003605;
+      capacitance : 0.005007;
+      rise_capacitance : 0.005007;
+      fall_capacitance : 0.004951;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -286,7 +288,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.042746, 0.041752, 0.042193, 0.046966, 0.055382" \
+            "0.062688, 0.060569, 0.059213, 0.064, 0.073851" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +296,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034153, 0.033757, 0.033437, 0.033408, 0.033865" \
+            "0.041305, 0.040784, 0.040317, 0.04018, 0.040513" \
           );
         }
       }
@@ -305,7 +307,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00298, -0.002979, -0.002982, -0.002977, -0.002979" \
+            "-0.003632, -0.003633, -0.003634, -0.003635, -0.003634" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +315,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004176, 0.0039, 0.003609, 0.003462, 0.003396" \
+            "0.006032, 0.00543, 0.004843, 0.004549, 0.004417" \
           );
         }
       }
@@ -321,7 +323,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.104317;
+      max_capacitance : 0.055682;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +335,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04608, 0.051105, 0.06443, 0.103022, 0.212073", \
-            "0.04597, 0.050981, 0.064317, 0.102943, 0.212028", \
-            "0.046725, 0.051773, 0.065186, 0.10392, 0.213083", \
-            "0.050577, 0.055637, 0.069084, 0.107866, 0.217048", \
-            "0.057467, 0.062481, 0.075882, 0.114616, 0.223759" \
+            "0.061889, 0.064605, 0.071777, 0.092294, 0.150337", \
+            "0.061749, 0.064438, 0.071568, 0.092054, 0.15013", \
+            "0.062015, 0.064698, 0.071831, 0.092391, 0.150636", \
+            "0.065268, 0.067962, 0.075129, 0.09578, 0.154156", \
+            "0.072073, 0.07475, 0.081888, 0.102501, 0.160857" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +350,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.009242, 0.004068, -0.009557, -0.048582, -0.158041", \
-            "0.009242, 0.004072, -0.009555, -0.048581, -0.15804", \
-            "0.009244, 0.004073, -0.009555, -0.048581, -0.158037", \
-            "0.009243, 0.004074, -0.009554, -0.048581, -0.15804", \
-            "0.009246, 0.004071, -0.009551, -0.048579, -0.158038" \
+            "0.020098, 0.017349, 0.010058, -0.010849, -0.069669", \
+            "0.020107, 0.017355, 0.010063, -0.010851, -0.069669", \
+            "0.020111, 0.01736, 0.010067, -0.01085, -0.069669", \
+            "0.020115, 0.017361, 0.010066, -0.010848, -0.06967", \
+            "0.020111, 0.01736, 0.010069, -0.010847, -0.069668" \
           );
         }
       }
@@ -366,14 +368,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.048254, 0.053474, 0.067206, 0.10628, 0.215239", \
-            "0.048647, 0.053856, 0.067588, 0.10669, 0.215711", \
-            "0.051232, 0.056412, 0.070119, 0.109288, 0.218492", \
-            "0.057619, 0.062709, 0.076295, 0.115409, 0.224811", \
-            "0.067242, 0.072223, 0.085621, 0.124526, 0.233947" \
+            "0.064216, 0.067013, 0.074411, 0.095524, 0.154544", \
+            "0.064605, 0.067388, 0.074759, 0.095854, 0.154889", \
+            "0.067065, 0.069824, 0.077152, 0.098194, 0.157269", \
+            "0.073675, 0.076391, 0.083629, 0.104514, 0.163473", \
+            "0.083634, 0.086304, 0.093437, 0.114108, 0.172793" \
           );
         }
       }
@@ -384,14 +386,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.048133, 0.053352, 0.067084, 0.106158, 0.215113", \
-            "0.04852, 0.053729, 0.067461, 0.106563, 0.215585", \
-            "0.051098, 0.056276, 0.069986, 0.109156, 0.218362", \
-            "0.05748, 0.062572, 0.076158, 0.115272, 0.224671", \
-            "0.067101, 0.072084, 0.085482, 0.124386, 0.233812" \
+            "0.064094, 0.066892, 0.074288, 0.095402, 0.154423", \
+            "0.06448, 0.067262, 0.074634, 0.095729, 0.154763", \
+            "0.066933, 0.069692, 0.077019, 0.098062, 0.157135", \
+            "0.07354, 0.076253, 0.083492, 0.104379, 0.163334", \
+            "0.083495, 0.086164, 0.093296, 0.113968, 0.172652" \
           );
         }
       }
@@ -404,14 +406,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.109049, 0.118041, 0.140005, 0.197859, 0.356927", \
-            "0.117094, 0.12609, 0.148079, 0.20599, 0.365112", \
-            "0.137604, 0.146714, 0.168889, 0.226994, 0.386217", \
-            "0.176134, 0.185861, 0.208908, 0.267575, 0.426887", \
-            "0.220325, 0.230819, 0.254974, 0.314589, 0.47435" \
+            "0.14601, 0.150427, 0.161805, 0.192934, 0.278034", \
+            "0.15393, 0.15833, 0.169692, 0.20081, 0.285973", \
+            "0.173954, 0.178383, 0.189811, 0.221096, 0.306499", \
+            "0.214649, 0.21924, 0.230999, 0.262716, 0.348511", \
+            "0.263254, 0.268065, 0.280284, 0.312788, 0.399176" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +421,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.040585, 0.053242, 0.086749, 0.182259, 0.448293", \
-            "0.051475, 0.064155, 0.09772, 0.193308, 0.459393", \
-            "0.078294, 0.093033, 0.126796, 0.222285, 0.488337", \
-            "0.11079, 0.13453, 0.184397, 0.287297, 0.552877", \
-            "0.133967, 0.168827, 0.241137, 0.384367, 0.660757" \
+            "0.033506, 0.036836, 0.045683, 0.070978, 0.141972", \
+            "0.044453, 0.047796, 0.056649, 0.081978, 0.153075", \
+            "0.069225, 0.073793, 0.084812, 0.111291, 0.182297", \
+            "0.096398, 0.103856, 0.121714, 0.163406, 0.247817", \
+            "0.112947, 0.123987, 0.150327, 0.211117, 0.331937" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +436,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045428, 0.055741, 0.082709, 0.16238, 0.395806", \
-            "0.045536, 0.055855, 0.082765, 0.162391, 0.395795", \
-            "0.046434, 0.056523, 0.083085, 0.162461, 0.395802", \
-            "0.048458, 0.058252, 0.084201, 0.162793, 0.395894", \
-            "0.053804, 0.062815, 0.087069, 0.163277, 0.395258" \
+            "0.069858, 0.075304, 0.089783, 0.131965, 0.254969", \
+            "0.069959, 0.075398, 0.089849, 0.132018, 0.254961", \
+            "0.070683, 0.076054, 0.090373, 0.132315, 0.255036", \
+            "0.071269, 0.076676, 0.090971, 0.132565, 0.255142", \
+            "0.073357, 0.078474, 0.09206, 0.132522, 0.254026" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +451,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.046192, 0.062615, 0.106391, 0.232485, 0.585587", \
-            "0.046394, 0.062777, 0.106564, 0.232581, 0.585343", \
-            "0.059123, 0.071557, 0.109318, 0.232665, 0.585613", \
-            "0.093996, 0.109111, 0.143375, 0.244, 0.58557", \
-            "0.14062, 0.16061, 0.20467, 0.30304, 0.59818" \
+            "0.040072, 0.044421, 0.056056, 0.089659, 0.184798", \
+            "0.040782, 0.044883, 0.056195, 0.089853, 0.184928", \
+            "0.05643, 0.059459, 0.0678, 0.095212, 0.185096", \
+            "0.09095, 0.095294, 0.106118, 0.133635, 0.2052", \
+            "0.1375, 0.14326, 0.15757, 0.19308, 0.27244" \
           );
         }
       }
@@ -469,14 +471,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.102164, 0.111398, 0.133837, 0.192227, 0.351182", \
-            "0.112078, 0.121307, 0.143753, 0.20219, 0.361242", \
-            "0.141421, 0.150631, 0.173084, 0.231634, 0.390909", \
-            "0.194776, 0.204269, 0.227078, 0.28595, 0.44541", \
-            "0.2573, 0.26725, 0.2906, 0.34963, 0.50953" \
+            "0.138109, 0.14263, 0.154273, 0.186127, 0.272443", \
+            "0.147892, 0.152405, 0.164052, 0.195901, 0.282264", \
+            "0.177131, 0.181631, 0.193253, 0.225073, 0.311503", \
+            "0.234659, 0.239185, 0.250848, 0.282638, 0.3689", \
+            "0.30284, 0.30744, 0.31919, 0.35103, 0.43723" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +486,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045121, 0.055368, 0.082261, 0.162091, 0.395787", \
-            "0.045152, 0.055389, 0.082296, 0.162121, 0.39578", \
-            "0.04554, 0.0557, 0.082459, 0.162165, 0.395798", \
-            "0.05009, 0.059477, 0.084979, 0.163191, 0.395823", \
-            "0.05716, 0.06548, 0.08893, 0.16492, 0.39666" \
+            "0.069633, 0.07505, 0.089481, 0.131674, 0.254742", \
+            "0.069652, 0.075076, 0.089495, 0.13165, 0.254722", \
+            "0.069827, 0.075212, 0.089604, 0.131714, 0.254759", \
+            "0.072453, 0.077665, 0.091649, 0.132969, 0.25505", \
+            "0.07706, 0.082, 0.09532, 0.13553, 0.25647" \
           );
         }
       }
@@ -504,14 +506,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.102239, 0.111471, 0.133905, 0.192297, 0.351247", \
-            "0.112141, 0.121373, 0.143817, 0.202257, 0.361301", \
-            "0.141473, 0.150689, 0.173143, 0.231686, 0.390969", \
-            "0.194834, 0.204321, 0.227137, 0.286002, 0.44545", \
-            "0.25736, 0.2673, 0.29065, 0.34968, 0.50959" \
+            "0.138174, 0.142694, 0.154344, 0.186195, 0.272509", \
+            "0.147957, 0.152471, 0.164116, 0.195967, 0.282327", \
+            "0.177189, 0.181683, 0.19331, 0.22513, 0.31156", \
+            "0.234719, 0.239238, 0.250906, 0.282695, 0.36895", \
+            "0.3029, 0.30749, 0.31924, 0.35109, 0.43729" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +521,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00417, 0.0125, 0.0365, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04512, 0.055371, 0.082268, 0.162129, 0.395796", \
-            "0.045151, 0.055376, 0.082291, 0.162071, 0.395798", \
-            "0.045544, 0.05568, 0.082456, 0.162169, 0.395724", \
-            "0.050092, 0.059474, 0.084998, 0.163189, 0.395861", \
-            "0.05717, 0.06548, 0.08892, 0.16494, 0.39661" \
+            "0.069639, 0.075051, 0.089478, 0.13163, 0.254737", \
+            "0.069658, 0.075072, 0.089476, 0.131629, 0.254792", \
+            "0.069822, 0.07523, 0.089596, 0.131743, 0.254731", \
+            "0.072454, 0.077672, 0.091661, 0.132961, 0.255086", \
+            "0.07706, 0.08197, 0.09535, 0.13553, 0.25648" \
           );
         }
       }

@@ -67,10 +67,10 @@ library ("npp_dor4_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.344685;
+    area : 31.9056;
+    cell_leakage_power : 0.350408;
     leakage_power () {
-      value : 0.550449;
+      value : 0.553817;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__tt_025C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566735;
+      value : 0.570103;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000803;
-      rise_capacitance : 0.000689;
-      fall_capacitance : 0.000803;
+      capacitance : 0.000802;
+      rise_capacitance : 0.000688;
+      fall_capacitance : 0.000802;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.09", \
-            "-0.04, -0.073" \
+            "-0.035, -0.132", \
+            "-0.041, -0.087" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.119, 0.309", \
-            "0.179, 0.356" \
+            "0.147, 0.321", \
+            "0.21, 0.375" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.185", \
-            "0.284, 0.334" \
+            "0.131, 0.22", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.118", \
-            "-0.098, -0.154" \
+            "-0.071, -0.144", \
+            "-0.122, -0.181" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.09", \
-            "-0.04, -0.073" \
+            "-0.035, -0.131", \
+            "-0.041, -0.086" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.12, 0.309", \
-            "0.179, 0.358" \
+            "0.148, 0.321", \
+            "0.21, 0.375" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.185", \
-            "0.284, 0.334" \
+            "0.132, 0.22", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.118", \
-            "-0.098, -0.154" \
+            "-0.07, -0.144", \
+            "-0.122, -0.181" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000837;
+      capacitance : 0.000839;
       rise_capacitance : 0.000731;
-      fall_capacitance : 0.000837;
+      fall_capacitance : 0.000839;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.088", \
-            "-0.039, -0.073" \
+            "-0.034, -0.133", \
+            "-0.041, -0.086" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.119, 0.309", \
-            "0.179, 0.356" \
+            "0.147, 0.321", \
+            "0.21, 0.375" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.185", \
-            "0.284, 0.334" \
+            "0.131, 0.22", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.118", \
-            "-0.098, -0.154" \
+            "-0.071, -0.144", \
+            "-0.122, -0.181" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000934;
+      capacitance : 0.000933;
       rise_capacitance : 0.000825;
-      fall_capacitance : 0.000934;
+      fall_capacitance : 0.000933;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.088", \
-            "-0.04, -0.073" \
+            "-0.034, -0.132", \
+            "-0.041, -0.087" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.12, 0.309", \
-            "0.179, 0.356" \
+            "0.146, 0.321", \
+            "0.21, 0.375" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.185", \
-            "0.284, 0.334" \
+            "0.132, 0.22", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -507,18 +507,20 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.118", \
-            "-0.098, -0.154" \
+            "-0.07, -0.144", \
+            "-0.122, -0.181" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003542;
-      rise_capacitance : 0.003542;
-      fall_capacitance : 0.003502;
+      capacitance : 0.005008;
+      rise_capacitance : 0.005008;
+      fall_capacitance : 0.004957;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -528,7 +530,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041974, 0.04122, 0.0414, 0.045711, 0.053593" \
+            "0.065672, 0.063895, 0.061917, 0.065958, 0.075236" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +538,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038083, 0.037694, 0.037357, 0.037316, 0.03772" \
+            "0.045801, 0.045296, 0.044811, 0.044658, 0.044927" \
           );
         }
       }
@@ -547,7 +549,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003004, -0.003004, -0.003001, -0.003007, -0.003001" \
+            "-0.00364, -0.003642, -0.00364, -0.003641, -0.003638" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +557,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004097, 0.003852, 0.003591, 0.003454, 0.003395" \
+            "0.006053, 0.005451, 0.004862, 0.004567, 0.004438" \
           );
         }
       }
@@ -563,7 +565,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.089651;
+      max_capacitance : 0.055667;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +577,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.042956, 0.047292, 0.058846, 0.091962, 0.186116", \
-            "0.042842, 0.04717, 0.058724, 0.091864, 0.186045", \
-            "0.043546, 0.047893, 0.059509, 0.092748, 0.186999", \
-            "0.047219, 0.051578, 0.063232, 0.096521, 0.19081", \
-            "0.053935, 0.058248, 0.069848, 0.103097, 0.197356" \
+            "0.061945, 0.064678, 0.071876, 0.09243, 0.150474", \
+            "0.061827, 0.064529, 0.071683, 0.092203, 0.150269", \
+            "0.062088, 0.064772, 0.071907, 0.092462, 0.150668", \
+            "0.065046, 0.067739, 0.074911, 0.095562, 0.153933", \
+            "0.071647, 0.074319, 0.081458, 0.102074, 0.160429" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +592,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.008327, 0.00386, -0.007952, -0.041461, -0.136022", \
-            "0.008336, 0.003864, -0.00795, -0.04146, -0.136019", \
-            "0.008339, 0.003866, -0.007947, -0.041458, -0.136013", \
-            "0.00834, 0.003868, -0.007949, -0.041458, -0.13601", \
-            "0.008339, 0.003866, -0.00795, -0.041459, -0.136008" \
+            "0.020181, 0.017433, 0.010155, -0.010751, -0.069562", \
+            "0.020191, 0.017442, 0.010154, -0.010752, -0.069563", \
+            "0.020197, 0.017446, 0.010156, -0.010751, -0.069563", \
+            "0.020199, 0.017449, 0.010158, -0.010748, -0.069563", \
+            "0.020199, 0.017448, 0.010158, -0.010752, -0.069559" \
           );
         }
       }
@@ -608,14 +610,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045041, 0.049543, 0.061449, 0.095012, 0.189104", \
-            "0.045411, 0.049906, 0.061809, 0.095395, 0.189555", \
-            "0.047939, 0.052403, 0.064283, 0.097933, 0.192252", \
-            "0.054326, 0.058706, 0.07047, 0.104057, 0.19855", \
-            "0.063897, 0.068174, 0.079758, 0.113145, 0.207652" \
+            "0.064199, 0.066998, 0.074393, 0.095513, 0.154544", \
+            "0.064575, 0.067356, 0.074727, 0.09582, 0.15487", \
+            "0.066963, 0.069721, 0.077047, 0.098087, 0.157163", \
+            "0.073582, 0.076295, 0.083532, 0.104412, 0.163367", \
+            "0.083518, 0.086184, 0.093316, 0.113981, 0.172658" \
           );
         }
       }
@@ -626,14 +628,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.044915, 0.049418, 0.061326, 0.094886, 0.188987", \
-            "0.045284, 0.049778, 0.061681, 0.095272, 0.189422", \
-            "0.047809, 0.052274, 0.064156, 0.097804, 0.192117", \
-            "0.054197, 0.058577, 0.07034, 0.103928, 0.198416", \
-            "0.063767, 0.068044, 0.079628, 0.113015, 0.207519" \
+            "0.064073, 0.066872, 0.074269, 0.095388, 0.15442", \
+            "0.06445, 0.067229, 0.0746, 0.095694, 0.154742", \
+            "0.066834, 0.069593, 0.07692, 0.097958, 0.157035", \
+            "0.07345, 0.076165, 0.083403, 0.104285, 0.163236", \
+            "0.083387, 0.086055, 0.093187, 0.113852, 0.172527" \
           );
         }
       }
@@ -644,14 +646,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045048, 0.049549, 0.061456, 0.09502, 0.189111", \
-            "0.045405, 0.049899, 0.061804, 0.095393, 0.18955", \
-            "0.04792, 0.052383, 0.064266, 0.097912, 0.192232", \
-            "0.054297, 0.058677, 0.070442, 0.104028, 0.198521", \
-            "0.063866, 0.068142, 0.079725, 0.113114, 0.20762" \
+            "0.064206, 0.067005, 0.074403, 0.095521, 0.154553", \
+            "0.064572, 0.067352, 0.074725, 0.095818, 0.154866", \
+            "0.066946, 0.069703, 0.077031, 0.09807, 0.157148", \
+            "0.073554, 0.076269, 0.083505, 0.104386, 0.163338", \
+            "0.083486, 0.086153, 0.093285, 0.113952, 0.17263" \
           );
         }
       }
@@ -662,14 +664,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.044922, 0.049424, 0.061329, 0.094895, 0.188983", \
-            "0.045285, 0.049779, 0.061683, 0.095268, 0.189422", \
-            "0.047803, 0.052268, 0.06415, 0.097797, 0.192115", \
-            "0.054183, 0.058565, 0.070329, 0.103917, 0.198406", \
-            "0.063754, 0.068031, 0.079615, 0.113002, 0.20751" \
+            "0.06408, 0.066879, 0.074277, 0.095395, 0.154427", \
+            "0.06445, 0.067232, 0.074604, 0.095696, 0.154742", \
+            "0.066829, 0.069587, 0.076914, 0.097952, 0.157031", \
+            "0.07344, 0.076155, 0.083393, 0.104274, 0.163225", \
+            "0.083375, 0.086042, 0.093174, 0.113839, 0.172518" \
           );
         }
       }
@@ -682,14 +684,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.110691, 0.118926, 0.138848, 0.189607, 0.327188", \
-            "0.119284, 0.127518, 0.147465, 0.198267, 0.335901", \
-            "0.140073, 0.148398, 0.168506, 0.219488, 0.357212", \
-            "0.179285, 0.188298, 0.209384, 0.261107, 0.398998", \
-            "0.22403, 0.23399, 0.256484, 0.309563, 0.447988" \
+            "0.153398, 0.157871, 0.169388, 0.200746, 0.285977", \
+            "0.161871, 0.166345, 0.177834, 0.209189, 0.294467", \
+            "0.182197, 0.186678, 0.198201, 0.229667, 0.315159", \
+            "0.223664, 0.228311, 0.240133, 0.272108, 0.358018", \
+            "0.273671, 0.278559, 0.290945, 0.323763, 0.410391" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +699,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.040208, 0.052868, 0.086613, 0.182143, 0.449433", \
-            "0.051044, 0.063724, 0.097525, 0.193126, 0.460413", \
-            "0.077609, 0.092448, 0.126491, 0.222001, 0.489297", \
-            "0.109407, 0.133307, 0.183737, 0.286807, 0.553647", \
-            "0.131577, 0.166687, 0.239807, 0.383367, 0.661217" \
+            "0.033505, 0.036845, 0.045691, 0.071007, 0.142073", \
+            "0.044427, 0.047777, 0.056634, 0.081986, 0.15314", \
+            "0.069171, 0.073736, 0.08476, 0.111257, 0.182319", \
+            "0.096303, 0.103741, 0.1216, 0.163331, 0.247817", \
+            "0.112767, 0.123817, 0.150157, 0.211007, 0.331907" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +714,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041497, 0.050544, 0.073911, 0.141436, 0.341536", \
-            "0.041567, 0.050624, 0.073943, 0.141437, 0.341427", \
-            "0.042368, 0.051231, 0.074306, 0.141536, 0.341538", \
-            "0.044918, 0.053503, 0.075964, 0.142244, 0.341697", \
-            "0.051033, 0.058947, 0.079809, 0.143579, 0.341233" \
+            "0.070792, 0.076227, 0.090635, 0.132683, 0.255222", \
+            "0.070864, 0.076283, 0.090724, 0.132713, 0.255297", \
+            "0.071522, 0.076865, 0.091209, 0.132993, 0.255362", \
+            "0.072576, 0.077945, 0.092098, 0.13354, 0.25562", \
+            "0.074725, 0.079861, 0.093442, 0.133761, 0.254628" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +729,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045805, 0.062272, 0.106413, 0.232342, 0.587533", \
-            "0.045998, 0.062425, 0.106589, 0.232527, 0.587569", \
-            "0.058778, 0.071249, 0.109343, 0.232581, 0.587397", \
-            "0.093353, 0.108674, 0.143354, 0.24398, 0.58739", \
-            "0.13963, 0.15975, 0.20433, 0.30285, 0.60009" \
+            "0.040148, 0.044512, 0.056152, 0.089719, 0.184798", \
+            "0.040832, 0.044962, 0.056262, 0.089899, 0.184933", \
+            "0.056493, 0.059526, 0.067871, 0.095253, 0.185067", \
+            "0.091065, 0.095407, 0.106206, 0.133698, 0.205107", \
+            "0.13769, 0.14346, 0.1577, 0.19315, 0.27245" \
           );
         }
       }
@@ -747,14 +749,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.100937, 0.10939, 0.129742, 0.180972, 0.318474", \
-            "0.110814, 0.119265, 0.139623, 0.190898, 0.328482", \
-            "0.140144, 0.148582, 0.168949, 0.220331, 0.358127", \
-            "0.194313, 0.203064, 0.223891, 0.275727, 0.41372", \
-            "0.25738, 0.26672, 0.28833, 0.34062, 0.47907" \
+            "0.142684, 0.14725, 0.15901, 0.191056, 0.277518", \
+            "0.15243, 0.156995, 0.168755, 0.200797, 0.287297", \
+            "0.181591, 0.186135, 0.197863, 0.229883, 0.31645", \
+            "0.240215, 0.244794, 0.256551, 0.288527, 0.37494", \
+            "0.30976, 0.31441, 0.3263, 0.3584, 0.4448" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +764,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04122, 0.050175, 0.073473, 0.141133, 0.341483", \
-            "0.041247, 0.050203, 0.073493, 0.141109, 0.341449", \
-            "0.041643, 0.050512, 0.073661, 0.141165, 0.341495", \
-            "0.046548, 0.054647, 0.076588, 0.142446, 0.341655", \
-            "0.05433, 0.06155, 0.08135, 0.1447, 0.34242" \
+            "0.070609, 0.076032, 0.090386, 0.132349, 0.255032", \
+            "0.070641, 0.07603, 0.090385, 0.132357, 0.255139", \
+            "0.070788, 0.076183, 0.090521, 0.132431, 0.255064", \
+            "0.073345, 0.078552, 0.092499, 0.133699, 0.255459", \
+            "0.07811, 0.08308, 0.09638, 0.13639, 0.25684" \
           );
         }
       }
@@ -782,14 +784,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.100939, 0.109395, 0.129743, 0.180967, 0.318476", \
-            "0.110816, 0.119268, 0.139625, 0.190897, 0.328472", \
-            "0.140151, 0.148588, 0.168949, 0.220327, 0.358127", \
-            "0.194317, 0.203067, 0.223892, 0.275726, 0.41372", \
-            "0.25738, 0.26673, 0.28833, 0.34062, 0.47906" \
+            "0.142679, 0.147247, 0.159007, 0.19105, 0.277516", \
+            "0.152436, 0.157003, 0.168753, 0.2008, 0.287299", \
+            "0.181588, 0.186144, 0.197864, 0.229883, 0.316441", \
+            "0.240222, 0.244795, 0.256552, 0.288522, 0.37493", \
+            "0.30976, 0.31441, 0.32631, 0.3584, 0.4448" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +799,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041216, 0.050179, 0.073484, 0.141135, 0.341447", \
-            "0.041247, 0.050187, 0.073494, 0.141108, 0.341489", \
-            "0.04163, 0.050507, 0.073667, 0.141193, 0.341376", \
-            "0.046543, 0.054652, 0.076573, 0.142461, 0.341477", \
-            "0.05429, 0.06154, 0.08134, 0.1447, 0.34259" \
+            "0.070618, 0.076019, 0.090376, 0.13235, 0.255025", \
+            "0.070623, 0.076007, 0.09038, 0.132381, 0.255103", \
+            "0.070764, 0.076171, 0.090522, 0.132459, 0.255144", \
+            "0.07333, 0.078552, 0.0925, 0.133645, 0.25539", \
+            "0.07811, 0.08308, 0.09639, 0.13638, 0.25689" \
           );
         }
       }
@@ -817,14 +819,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.101142, 0.109594, 0.129942, 0.181173, 0.318669", \
-            "0.111001, 0.119455, 0.139806, 0.19108, 0.328662", \
-            "0.140317, 0.148749, 0.169118, 0.220495, 0.358289", \
-            "0.194463, 0.203222, 0.224055, 0.275895, 0.41389", \
-            "0.25753, 0.26687, 0.28848, 0.34078, 0.47923" \
+            "0.142883, 0.147453, 0.15921, 0.191259, 0.277723", \
+            "0.15262, 0.157184, 0.168944, 0.200987, 0.287485", \
+            "0.181752, 0.186302, 0.198028, 0.230048, 0.316611", \
+            "0.24038, 0.244956, 0.256723, 0.288693, 0.3751", \
+            "0.30991, 0.31456, 0.32646, 0.35855, 0.44497" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +834,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041222, 0.050171, 0.073452, 0.141119, 0.341503", \
-            "0.041241, 0.0502, 0.073458, 0.14111, 0.341395", \
-            "0.041625, 0.050508, 0.073689, 0.141153, 0.341501", \
-            "0.046531, 0.054662, 0.076589, 0.142475, 0.341646", \
-            "0.05429, 0.06157, 0.08134, 0.14477, 0.34249" \
+            "0.070614, 0.076026, 0.090391, 0.132387, 0.255064", \
+            "0.070617, 0.076029, 0.090401, 0.132358, 0.255137", \
+            "0.070781, 0.07618, 0.090516, 0.132439, 0.255156", \
+            "0.073338, 0.078529, 0.092494, 0.133665, 0.255411", \
+            "0.07812, 0.08309, 0.09639, 0.1364, 0.25688" \
           );
         }
       }
@@ -852,14 +854,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.101042, 0.109493, 0.129841, 0.181073, 0.318578", \
-            "0.110909, 0.119362, 0.139714, 0.190988, 0.328566", \
-            "0.140243, 0.148666, 0.169029, 0.220407, 0.358201", \
-            "0.194385, 0.203143, 0.22397, 0.275809, 0.4138", \
-            "0.25745, 0.2668, 0.2884, 0.3407, 0.47915" \
+            "0.142782, 0.14735, 0.159112, 0.191154, 0.27762", \
+            "0.152529, 0.157091, 0.168845, 0.200894, 0.287394", \
+            "0.181666, 0.186217, 0.197946, 0.229965, 0.316525", \
+            "0.240301, 0.244877, 0.256639, 0.288609, 0.37501", \
+            "0.30984, 0.31448, 0.32638, 0.35848, 0.44488" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +869,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041216, 0.050174, 0.073459, 0.141105, 0.341449", \
-            "0.041246, 0.050195, 0.073459, 0.141116, 0.341487", \
-            "0.04162, 0.05052, 0.073654, 0.141184, 0.341495", \
-            "0.046536, 0.054679, 0.076572, 0.142465, 0.341482", \
-            "0.05429, 0.06151, 0.08135, 0.14475, 0.34249" \
+            "0.070621, 0.076027, 0.090383, 0.132348, 0.255134", \
+            "0.070618, 0.076041, 0.090404, 0.132378, 0.25504", \
+            "0.070775, 0.076178, 0.090513, 0.132427, 0.25514", \
+            "0.073344, 0.078553, 0.092513, 0.133687, 0.255418", \
+            "0.07811, 0.08309, 0.0964, 0.13639, 0.25689" \
           );
         }
       }

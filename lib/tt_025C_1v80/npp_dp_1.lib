@@ -67,18 +67,18 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.687713;
+    area : 31.9056;
+    cell_leakage_power : 0.691552;
     leakage_power () {
-      value : 0.559766;
+      value : 0.563134;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.54941;
+      value : 0.552778;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dp_1__tt_025C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.54941;
+      value : 0.552778;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -94,11 +94,11 @@ library ("npp_dp_1__tt_025C_1v80") {
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.559766;
+      value : 0.563134;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00091;
-      rise_capacitance : 0.000831;
-      fall_capacitance : 0.00091;
+      capacitance : 0.000911;
+      rise_capacitance : 0.000839;
+      fall_capacitance : 0.000911;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.167", \
-            "-0.052, -0.123" \
+            "-0.05, -0.21", \
+            "-0.054, -0.142" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.329", \
-            "0.196, 0.373" \
+            "0.186, 0.347", \
+            "0.235, 0.392" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.121, 0.217", \
-            "0.278, 0.343" \
+            "0.163, 0.261", \
+            "0.284, 0.356" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.062, -0.14", \
-            "-0.098, -0.169" \
+            "-0.083, -0.17", \
+            "-0.125, -0.2" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000887;
+      capacitance : 0.000883;
       rise_capacitance : 0.000775;
-      fall_capacitance : 0.000887;
+      fall_capacitance : 0.000883;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.163", \
-            "-0.051, -0.121" \
+            "-0.049, -0.21", \
+            "-0.053, -0.14" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.329", \
-            "0.196, 0.371" \
+            "0.185, 0.345", \
+            "0.235, 0.392" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.217", \
-            "0.28, 0.343" \
+            "0.164, 0.261", \
+            "0.286, 0.356" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.063, -0.14", \
-            "-0.1, -0.169" \
+            "-0.082, -0.17", \
+            "-0.125, -0.2" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.137", \
-            "-0.039, -0.081" \
+            "-0.042, -0.178", \
+            "-0.041, -0.094" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.144, 0.315", \
-            "0.19, 0.353" \
+            "0.182, 0.335", \
+            "0.231, 0.378" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.203", \
-            "0.284, 0.339" \
+            "0.169, 0.247", \
+            "0.29, 0.35" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.13", \
-            "-0.11, -0.165" \
+            "-0.089, -0.158", \
+            "-0.133, -0.196" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.136", \
-            "-0.038, -0.08" \
+            "-0.041, -0.178", \
+            "-0.04, -0.094" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.143, 0.313", \
-            "0.19, 0.351" \
+            "0.181, 0.333", \
+            "0.231, 0.376" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.203", \
-            "0.284, 0.339" \
+            "0.17, 0.247", \
+            "0.29, 0.35" \
           );
         }
       }
@@ -427,18 +427,20 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.13", \
-            "-0.11, -0.165" \
+            "-0.088, -0.158", \
+            "-0.133, -0.196" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003538;
-      rise_capacitance : 0.003538;
-      fall_capacitance : 0.003502;
+      capacitance : 0.005004;
+      rise_capacitance : 0.005004;
+      fall_capacitance : 0.004957;
       clock : "true";
+      min_pulse_width_high : 0.421;
+      max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -448,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.04741, 0.046267, 0.044674, 0.047254, 0.054547" \
+            "0.077284, 0.074981, 0.069632, 0.069952, 0.077867" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036778, 0.036433, 0.036126, 0.036074, 0.036464" \
+            "0.044503, 0.044063, 0.043607, 0.043426, 0.043679" \
           );
         }
       }
@@ -467,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003003, -0.003003, -0.003005, -0.003003, -0.003" \
+            "-0.00364, -0.00364, -0.00364, -0.00364, -0.003638" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004103, 0.003853, 0.003589, 0.003451, 0.003391" \
+            "0.006062, 0.005451, 0.004859, 0.004564, 0.004435" \
           );
         }
       }
@@ -483,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.089684;
+      max_capacitance : 0.055511;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.044747, 0.049131, 0.060731, 0.093839, 0.187928", \
-            "0.044634, 0.048988, 0.060569, 0.093689, 0.187812", \
-            "0.045058, 0.04939, 0.060973, 0.094161, 0.188359", \
-            "0.047867, 0.052213, 0.063847, 0.09711, 0.191374", \
-            "0.054197, 0.058501, 0.070084, 0.103312, 0.197549" \
+            "0.063947, 0.066769, 0.074095, 0.094685, 0.152641", \
+            "0.06403, 0.066752, 0.073958, 0.094461, 0.152398", \
+            "0.064308, 0.066972, 0.074081, 0.094473, 0.15243", \
+            "0.066186, 0.068857, 0.075994, 0.09649, 0.154656", \
+            "0.072213, 0.07487, 0.081976, 0.102439, 0.160604" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.008383, 0.003923, -0.007884, -0.041365, -0.135878", \
-            "0.0084, 0.003931, -0.007871, -0.041356, -0.135873", \
-            "0.008425, 0.003957, -0.007852, -0.04134, -0.135861", \
-            "0.008465, 0.003995, -0.00782, -0.041317, -0.135842", \
-            "0.008501, 0.004028, -0.007785, -0.04129, -0.135825" \
+            "0.020229, 0.017505, 0.010242, -0.01051, -0.069114", \
+            "0.020254, 0.017521, 0.010258, -0.010501, -0.069113", \
+            "0.020288, 0.017553, 0.010283, -0.010482, -0.069102", \
+            "0.020327, 0.01759, 0.01032, -0.010453, -0.069085", \
+            "0.020363, 0.017625, 0.010352, -0.010425, -0.069063" \
           );
         }
       }
@@ -528,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.046749, 0.051238, 0.063139, 0.096728, 0.190872", \
-            "0.047145, 0.051619, 0.063506, 0.097114, 0.191304", \
-            "0.04965, 0.054092, 0.065949, 0.099587, 0.193927", \
-            "0.057115, 0.061461, 0.07317, 0.106703, 0.201191", \
-            "0.068515, 0.072747, 0.084243, 0.117521, 0.21196" \
+            "0.066161, 0.068981, 0.076384, 0.097367, 0.156266", \
+            "0.066658, 0.069418, 0.076752, 0.097687, 0.156585", \
+            "0.068968, 0.0717, 0.078985, 0.099852, 0.158744", \
+            "0.076579, 0.079268, 0.08645, 0.107134, 0.16585", \
+            "0.08842, 0.091056, 0.098128, 0.118568, 0.176943" \
           );
         }
       }
@@ -546,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.047012, 0.0515, 0.063402, 0.096993, 0.191128", \
-            "0.047375, 0.051848, 0.063738, 0.097346, 0.19154", \
-            "0.04984, 0.054283, 0.066138, 0.09978, 0.194117", \
-            "0.057282, 0.061627, 0.073335, 0.10687, 0.201358", \
-            "0.068673, 0.072905, 0.084402, 0.11768, 0.21212" \
+            "0.066421, 0.069243, 0.076647, 0.097633, 0.156531", \
+            "0.066893, 0.069654, 0.076986, 0.097925, 0.156824", \
+            "0.069164, 0.071895, 0.07918, 0.100049, 0.158942", \
+            "0.076749, 0.079436, 0.08662, 0.107304, 0.166021", \
+            "0.08858, 0.091216, 0.098287, 0.118728, 0.177103" \
           );
         }
       }
@@ -564,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.047042, 0.051532, 0.063436, 0.097032, 0.191178", \
-            "0.04729, 0.051764, 0.063656, 0.097266, 0.191463", \
-            "0.049023, 0.053471, 0.065335, 0.098974, 0.1933", \
-            "0.054484, 0.05886, 0.070616, 0.1042, 0.198696", \
-            "0.063448, 0.067723, 0.079308, 0.112699, 0.207202" \
+            "0.066411, 0.069244, 0.076661, 0.097652, 0.156558", \
+            "0.066814, 0.069576, 0.076912, 0.097851, 0.156756", \
+            "0.068461, 0.071195, 0.078484, 0.099362, 0.158258", \
+            "0.073997, 0.076696, 0.083905, 0.10464, 0.16342", \
+            "0.083256, 0.085909, 0.093022, 0.113555, 0.17207" \
           );
         }
       }
@@ -582,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.046777, 0.051269, 0.063172, 0.096768, 0.190916", \
-            "0.047009, 0.051484, 0.063375, 0.096985, 0.19118", \
-            "0.048723, 0.053173, 0.065037, 0.098674, 0.193003", \
-            "0.054163, 0.058538, 0.070296, 0.103879, 0.19837", \
-            "0.063119, 0.067394, 0.078979, 0.11237, 0.206876" \
+            "0.066149, 0.068984, 0.076402, 0.097393, 0.1563", \
+            "0.066539, 0.069301, 0.076638, 0.097578, 0.156484", \
+            "0.068167, 0.0709, 0.07819, 0.09907, 0.157967", \
+            "0.07368, 0.076379, 0.083588, 0.104324, 0.163102", \
+            "0.082928, 0.085582, 0.092694, 0.113227, 0.171741" \
           );
         }
       }
@@ -602,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.139831, 0.149155, 0.171059, 0.224082, 0.362346", \
-            "0.147275, 0.156606, 0.178517, 0.231568, 0.36988", \
-            "0.163171, 0.172521, 0.194519, 0.247736, 0.386168", \
-            "0.195199, 0.205143, 0.228016, 0.282013, 0.420662", \
-            "0.236803, 0.247519, 0.271626, 0.327073, 0.46652" \
+            "0.191172, 0.196016, 0.208366, 0.241072, 0.327246", \
+            "0.198531, 0.203373, 0.215692, 0.24837, 0.334551", \
+            "0.214127, 0.218931, 0.23121, 0.263829, 0.350096", \
+            "0.246742, 0.251707, 0.26436, 0.297583, 0.384351", \
+            "0.292069, 0.297282, 0.31043, 0.344564, 0.432365" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.040217, 0.052888, 0.086649, 0.182202, 0.449543", \
-            "0.051075, 0.063766, 0.097587, 0.193218, 0.460543", \
-            "0.077667, 0.09251, 0.126565, 0.222092, 0.489397", \
-            "0.109514, 0.133417, 0.183827, 0.286877, 0.553747", \
-            "0.131737, 0.166847, 0.239937, 0.383457, 0.661287" \
+            "0.033484, 0.036805, 0.045632, 0.070783, 0.14167", \
+            "0.044433, 0.047757, 0.056596, 0.081798, 0.152761", \
+            "0.069192, 0.073736, 0.084739, 0.111081, 0.181963", \
+            "0.096345, 0.103759, 0.12158, 0.163086, 0.247447", \
+            "0.112847, 0.123837, 0.150117, 0.210637, 0.331397" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048275, 0.057393, 0.080506, 0.146192, 0.34318", \
-            "0.048342, 0.057473, 0.080571, 0.146195, 0.34312", \
-            "0.049088, 0.05811, 0.08094, 0.146343, 0.343172", \
-            "0.050847, 0.059785, 0.082403, 0.147129, 0.343423", \
-            "0.054817, 0.063414, 0.085022, 0.14835, 0.343319" \
+            "0.078217, 0.083522, 0.097632, 0.138293, 0.257797", \
+            "0.078239, 0.083566, 0.097675, 0.138309, 0.257922", \
+            "0.078805, 0.08413, 0.09815, 0.138657, 0.257944", \
+            "0.080403, 0.08564, 0.099539, 0.139777, 0.258471", \
+            "0.080803, 0.085989, 0.099725, 0.139476, 0.257984" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.045803, 0.062301, 0.106477, 0.232531, 0.587634", \
-            "0.045987, 0.062446, 0.106625, 0.232642, 0.587588", \
-            "0.058789, 0.071238, 0.109371, 0.232561, 0.587625", \
-            "0.093267, 0.108542, 0.143279, 0.24401, 0.58756", \
-            "0.13951, 0.15964, 0.20419, 0.30283, 0.59975" \
+            "0.040118, 0.044452, 0.056072, 0.089482, 0.184382", \
+            "0.040825, 0.04492, 0.056221, 0.089656, 0.184559", \
+            "0.056489, 0.059499, 0.067825, 0.095049, 0.184632", \
+            "0.091013, 0.095344, 0.106144, 0.133472, 0.20477", \
+            "0.13762, 0.14336, 0.15756, 0.19287, 0.27203" \
           );
         }
       }
@@ -667,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.12367, 0.133155, 0.15544, 0.208956, 0.347252", \
-            "0.133275, 0.142745, 0.165026, 0.218581, 0.356946", \
-            "0.163188, 0.172635, 0.194911, 0.248543, 0.387114", \
-            "0.228134, 0.237714, 0.26019, 0.31396, 0.45269", \
-            "0.31265, 0.32258, 0.34552, 0.39977, 0.53897" \
+            "0.173671, 0.178555, 0.191046, 0.224241, 0.311559", \
+            "0.183076, 0.187973, 0.20046, 0.233642, 0.320989", \
+            "0.212303, 0.217177, 0.229647, 0.2628, 0.350175", \
+            "0.280253, 0.285089, 0.297485, 0.33048, 0.41765", \
+            "0.37108, 0.37598, 0.38847, 0.42156, 0.50873" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048095, 0.057102, 0.080011, 0.145788, 0.343076", \
-            "0.048109, 0.05711, 0.080063, 0.145785, 0.343136", \
-            "0.048316, 0.05731, 0.080193, 0.145796, 0.343112", \
-            "0.051799, 0.06029, 0.08226, 0.146656, 0.34323", \
-            "0.0586, 0.06621, 0.08649, 0.14915, 0.3442" \
+            "0.07812, 0.083416, 0.097454, 0.137958, 0.257645", \
+            "0.078121, 0.083402, 0.097432, 0.137963, 0.257603", \
+            "0.078194, 0.083498, 0.097515, 0.138068, 0.257556", \
+            "0.079625, 0.084837, 0.098647, 0.138756, 0.25779", \
+            "0.08364, 0.08871, 0.10212, 0.14146, 0.25925" \
           );
         }
       }
@@ -702,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.124484, 0.133964, 0.156243, 0.209751, 0.348042", \
-            "0.133983, 0.143466, 0.165748, 0.219296, 0.357661", \
-            "0.163793, 0.173257, 0.195528, 0.24916, 0.387731", \
-            "0.228709, 0.238295, 0.260785, 0.31457, 0.45331", \
-            "0.31316, 0.32311, 0.34604, 0.40033, 0.5396" \
+            "0.174472, 0.179361, 0.191858, 0.225047, 0.312361", \
+            "0.183806, 0.188702, 0.201189, 0.234378, 0.321722", \
+            "0.212939, 0.217809, 0.23028, 0.263429, 0.350803", \
+            "0.280842, 0.285701, 0.298089, 0.33109, 0.41825", \
+            "0.37162, 0.37652, 0.38903, 0.42214, 0.50935" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048071, 0.057108, 0.080048, 0.145783, 0.343135", \
-            "0.048102, 0.057112, 0.080054, 0.145784, 0.343011", \
-            "0.048312, 0.057319, 0.080198, 0.145833, 0.343073", \
-            "0.05182, 0.060316, 0.082296, 0.146738, 0.34322", \
-            "0.05855, 0.06621, 0.08651, 0.14915, 0.34428" \
+            "0.078102, 0.083384, 0.097428, 0.137989, 0.257638", \
+            "0.078127, 0.083395, 0.09746, 0.137962, 0.257565", \
+            "0.078216, 0.083515, 0.097529, 0.138037, 0.257555", \
+            "0.079656, 0.084848, 0.09865, 0.138757, 0.25789", \
+            "0.08368, 0.08874, 0.10215, 0.1415, 0.25935" \
           );
         }
       }
@@ -737,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.130781, 0.140261, 0.162543, 0.216057, 0.354358", \
-            "0.13914, 0.148614, 0.170897, 0.224449, 0.362816", \
-            "0.162745, 0.172218, 0.194499, 0.248124, 0.386665", \
-            "0.213396, 0.223074, 0.245694, 0.29965, 0.43843", \
-            "0.27961, 0.28973, 0.31304, 0.36772, 0.50706" \
+            "0.180739, 0.185631, 0.198124, 0.231307, 0.318628", \
+            "0.189018, 0.193894, 0.206387, 0.239572, 0.326922", \
+            "0.212329, 0.217209, 0.229682, 0.262852, 0.350228", \
+            "0.265421, 0.270303, 0.282758, 0.31585, 0.40313", \
+            "0.33719, 0.34215, 0.35479, 0.38815, 0.47557" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048093, 0.057087, 0.080001, 0.145778, 0.343085", \
-            "0.048105, 0.057107, 0.080015, 0.145775, 0.343137", \
-            "0.048305, 0.057298, 0.080159, 0.145814, 0.343098", \
-            "0.051651, 0.06024, 0.08232, 0.146784, 0.343108", \
-            "0.05766, 0.06573, 0.08659, 0.14932, 0.34419" \
+            "0.078096, 0.083391, 0.09744, 0.137946, 0.257515", \
+            "0.07813, 0.083423, 0.097432, 0.137956, 0.257554", \
+            "0.078182, 0.083501, 0.097532, 0.138051, 0.257562", \
+            "0.079804, 0.084997, 0.098773, 0.138824, 0.257894", \
+            "0.08378, 0.08889, 0.10234, 0.14165, 0.2594" \
           );
         }
       }
@@ -772,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.131234, 0.140709, 0.162989, 0.216497, 0.354791", \
-            "0.139553, 0.149023, 0.171307, 0.224851, 0.363216", \
-            "0.163135, 0.172596, 0.194875, 0.248497, 0.387043", \
-            "0.213698, 0.223382, 0.246014, 0.299981, 0.43876", \
-            "0.27987, 0.28999, 0.3133, 0.36799, 0.50738" \
+            "0.181192, 0.186082, 0.198572, 0.231763, 0.319072", \
+            "0.189447, 0.194326, 0.20682, 0.24, 0.327343", \
+            "0.212729, 0.217597, 0.230072, 0.263236, 0.350615", \
+            "0.265762, 0.270638, 0.283098, 0.31619, 0.40347", \
+            "0.33746, 0.34243, 0.35508, 0.38844, 0.47588" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000897, 0.00359, 0.0108, 0.0314, 0.0897" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048083, 0.057093, 0.080038, 0.145769, 0.343126", \
-            "0.048097, 0.057104, 0.080044, 0.145771, 0.343113", \
-            "0.048291, 0.057297, 0.08015, 0.145779, 0.343101", \
-            "0.051673, 0.060273, 0.082345, 0.146811, 0.343237", \
-            "0.05768, 0.06577, 0.0866, 0.14937, 0.34428" \
+            "0.078101, 0.083389, 0.097441, 0.137943, 0.257611", \
+            "0.078125, 0.083413, 0.097448, 0.137968, 0.257614", \
+            "0.078194, 0.083495, 0.097527, 0.138015, 0.257539", \
+            "0.079823, 0.085021, 0.098794, 0.138835, 0.257791", \
+            "0.0838, 0.0889, 0.10236, 0.14168, 0.2594" \
           );
         }
       }
