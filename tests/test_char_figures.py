@@ -633,8 +633,18 @@ def test_domino_max_capacitance(tmp_path):
                           f"fall_{name}": (f"y_{name}", False, clock[3][0], stop)}
     found = transitions(tmp_path, model.corner, cell, body,
                         {**measured["full"], **measured["half"]}, vdd, stop)
-    check_max_capacitance(model, {name: {key: found[key] for key in edges}
-                                  for name, edges in measured.items()})
+    found = {name: {key: found[key] for key in edges} for name, edges in measured.items()}
+
+    # A domino Y's max_capacitance is the smaller of the transition load and the load at which a
+    # false evaluation settles in the shortest CLK phase. Where the transition stays under its
+    # limit, the second sets it, and tests/test_char_pulse.py compares that one.
+    name, value = worst(found["full"])
+    limit = output_pin(model).max_transition * 1e-9
+    if value < (1 - TRANSITION_SHARE) * limit:
+        print(f"{cell} {model.corner.name}: worst edge {name} {value * 1e9:.4g} ns at max_capacitance, "
+              f"under {limit * 1e9:.3g} ns, so the settling load sets it")
+        return
+    check_max_capacitance(model, found)
 
 
 def test_flop_max_capacitance(tmp_path):

@@ -41,7 +41,8 @@ def latch_model(corner="tt_025C_1v80", scale=1.0):
                    "fall_power": [0.0041, 0.0042, 0.0044, 0.0047, 0.0051]},
             power_index=list(SLEWS)),
         Pin("B_N", "input", 0.00172, 0.00179, 0.00165),
-        Pin("CLK", "input", 0.00312, 0.00325, 0.00299, clock=True, max_transition=1.5),
+        Pin("CLK", "input", 0.00312, 0.00325, 0.00299, clock=True, max_transition=1.5,
+            min_pulse_width_high=round(0.42 * scale, 6)),
         Pin("Y", "output", function="A_N|B_N", max_capacitance=0.12, max_transition=1.49),
     ]
     arcs = [

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import ROOT
 from nipipe.char import liberty
+from nipipe.char.model import Table
 from nipipe.views import verilog
 from test_liberty import flip_flop_model, inverter_model, latch_model, table
 
@@ -69,7 +70,8 @@ def test_every_arc_and_constraint(folders):
              for cell in MAKERS}
     assert heads == {
         "npp_dg_1": ["(A_N +=> Y)", "(B_N +=> Y)", "(posedge CLK => (Y : CLK))",
-                     "$setuphold(negedge CLK, posedge A_N", "$setuphold(negedge CLK, posedge B_N"],
+                     "$setuphold(negedge CLK, posedge A_N", "$setuphold(negedge CLK, posedge B_N",
+                     "$width(posedge CLK"],
         "npp_clkinv_2": ["(A -=> Y)"],
         "npp_tspcdff_1": ["(posedge CLK => (Q : CLK))",
                           "$setuphold(posedge CLK, posedge D", "$setuphold(posedge CLK, negedge D",
@@ -78,6 +80,11 @@ def test_every_arc_and_constraint(folders):
 
 
 def source_table(model, entry):
+    if entry.table == "min_pulse_width_high":
+        # a pin attribute, read as a table of one entry
+        pins = [pin for pin in model.pins if pin.name == entry.pin]
+        assert len(pins) == 1 and pins[0].min_pulse_width_high is not None
+        return Table([0.0], [], [pins[0].min_pulse_width_high])
     if entry.timing_type in liberty.CONSTRAINT_TYPES:
         items = [item for item in model.constraints
                  if (item.pin, item.related, item.timing_type, item.when)
@@ -102,7 +109,9 @@ def test_triples_are_named_entries(folders, cell):
         model = liberty.read(lib / entry.corner / f"{cell}.lib")
         source = source_table(model, entry)
         assert entry.value == source.value(entry.i, entry.j)
-        if entry.timing_type in liberty.CONSTRAINT_TYPES:
+        if entry.table == "min_pulse_width_high":
+            assert (entry.i, entry.j) == (0, None)
+        elif entry.timing_type in liberty.CONSTRAINT_TYPES:
             # a check states the most demanding entry of its table
             flat = source.values if not source.index_2 else [v for row in source.values for v in row]
             assert entry.value == max(flat)
