@@ -106,21 +106,21 @@ the Liberty in lib/, before any flow runs (*nipipe architecture*, section
 7.2, and DR-10). Each leaf drives the clock pins of one phase. The wire of
 every net is estimated as 1.5 fF per pin, the figure of DR-10, until routed
 parasitics replace it. The rules are listed below with the generator's figure
-for the tree of `make block` at d1ff93b, which `nipipe block cla8 --out`
-wrote again unchanged at 9bc1faf.
+for the tree of `nipipe block cla8` at 7360812, on the Liberty of the domino
+cells with two pull-down stacks.
 
 | Rule | Limit | Generated tree |
 |------|-------|----------------|
-| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 140.8 ps at a CLKB leaf, 134.4 ps (the six CLK inverters of level 2) |
-| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 37.1 fF |
-| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 43.3 ps against 141.5 ps |
-| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 22.4 ps at most (ss_075C_1v80) |
+| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 135.3 ps (the seven CLK inverters of level 2), 134.0 ps at a CLKB leaf |
+| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 36.0 fF at level 2 |
+| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 59.7 ps against 131.4 ps |
+| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 64.6 ps at most (ss_075C_1v80), from signoff's clocks item on the routed block of section 7 |
 
 delta is the shortest launch into a domino reader of the other phase, less
 the largest hold_falling constraint of the domino cells and the hold
 uncertainty of the specification (20 ps), all at ff_000C_1v80. The shortest
-launch is 116.5 ps, CLK to Y of dom_y3_6 through its term inverter into
-dom_y4_3, and the largest hold constraint is -45.0 ps. A launch through a
+launch is 95.4 ps, CLK to Y of dom_y3_6 into dom_y4_3/A1, and the largest
+hold constraint is -56.0 ps. A launch through a
 complement inverter counts as the falling CLK to Y plus the inverter's rising
 delay, and the operand registers' CLK to Q counts as a launch too. The skew
 is the largest distance between any CLK leaf and any CLKB leaf for either
@@ -135,8 +135,10 @@ the CLKB leaves. A tree that breaks a rule is refused with the leaf or net
 named. The Liberty of the faster characteriser (commit be07442) moved the
 margins of the shapes by a few picoseconds, and the kept shape changed from
 42 inverters with 25 leaves to 50 inverters with 34 leaves. The Liberty of
-the redrawn domino cells (commit 026eb2d) changed it again, to 56 inverters
-with 30 leaves in `make block` at d1ff93b.
+the domino cells with capacitors on Y (commit 026eb2d) changed it to 56
+inverters with 30 leaves, and that of the two pull-down stacks (commit
+e7e05cc) to 61 inverters with 34 leaves, in which the CLK leaves take the
+whole leaf load.
 
 The tree is listed below by level. The arrival is the range over the level's
 inverters, in ps from the edge of the port, for the port's rising and
@@ -144,29 +146,28 @@ falling edges.
 
 | Level | Phase | Kind  | Inverters | Pins | Load (fF) | Slew at tt (ps) | Arrival at tt | Arrival at ss | Arrival at ff |
 |------:|-------|-------|----------:|-----:|----------:|----------------:|---------------|---------------|---------------|
-|     1 | CLKB  | inner |         2 |    6 |      21.6 |            83.2 | 65-65 / 75-75 | 80-80 / 85-85 | 54-54 / 70-70 |
-|     2 | CLK   | inner |         6 |   30 |      36.0 |           134.4 | 182-182 / 173-173 | 211-211 / 205-205 | 163-163 / 152-152 |
-|     3 | CLKB  | inner |        18 |   18 |       7.2 |            45.2 | 237-237 / 230-230 | 278-278 / 272-272 | 207-207 / 201-201 |
-|     3 | CLKB  | leaf  |        12 |   76 |      37.3 |           140.8 | 288-300 / 289-306 | 338-354 / 337-355 | 252-262 / 258-274 |
-|     4 | CLK   | leaf  |        18 |   85 |      28.2 |           106.4 | 311-330 / 289-302 | 360-381 / 345-362 | 276-295 / 249-260 |
+|     1 | CLKB  | inner |         2 |    7 |      28.8 |           108.4 | 65-77 / 75-92 | 80-95 / 85-104 | 54-64 / 70-87 |
+|     2 | CLK   | inner |         7 |   34 |      36.0 |           135.3 | 165-200 / 161-200 | 192-233 / 190-235 | 147-178 / 142-176 |
+|     3 | CLKB  | inner |        18 |   18 |       7.2 |            45.7 | 216-255 / 214-258 | 255-301 / 251-302 | 187-221 / 188-227 |
+|     3 | CLKB  | leaf  |        16 |   76 |      35.2 |           134.0 | 298-314 / 306-328 | 352-372 / 356-380 | 260-274 / 274-295 |
+|     4 | CLK   | leaf  |        18 |   85 |      33.1 |           123.4 | 307-358 / 284-336 | 356-415 / 339-400 | 274-320 / 245-291 |
 
 tests/test_cla_slew.py compares the slew of the leaf with the largest slew
 with one ngspice transient of the extracted npp_clkinv_2 loaded by the
 extracted sink cells and the wire estimate at tt_025C_1v80. The test allows
-10%, and the figures below are from its run at commit f98f822 on the tree of
-d1ff93b and the Liberty of the redrawn cells. That leaf is clk_3_3, a CLKB
-leaf with one register and six npp_dor4_1 clock pins (37.3 fF at
+10%, and the figures below are from its run at commit ae79a29 on the tree of
+7360812. That leaf is clk_3_0, a CLKB leaf of operand registers (35.2 fF at
 tt_025C_1v80).
 
 | Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
 |------------------|---------------------:|-------------------:|----------------------:|--------------------:|
-| Rising           |               140.81 |             143.34 |                132.41 |              129.36 |
-| Falling          |                94.74 |              92.08 |                118.29 |              120.05 |
+| Rising           |               133.99 |             143.16 |                128.44 |              127.83 |
+| Falling          |                91.13 |              87.47 |                114.95 |              111.58 |
 
 A sweep of the same deck over all 25 leaves of the earlier tree (commit
 f46c377), run once in a scratch folder and not kept, put the generator
 between 8.6% under and 4.0% over ngspice. It was not run again on the later
-trees of 34 leaves (be07442) and 30 leaves (d1ff93b).
+trees (be07442, d1ff93b and 7360812).
 The largest difference was at the rising output of the register leaves,
 whose ngspice slew of about 143 ps leaves 7 ps to the limit where the
 generator shows 16 to 19 ps. The sinks' data state moves the figures by up to
@@ -183,15 +184,12 @@ at most once a cycle, and prints every failing vector. The hold monitor
 designs/cla8/cla8_hold.v, written by the generator, watches the D pin of every
 result register and fails the run if it moves while that register's CLK is
 high. Icarus does not support the models' timing checks ($setuphold, $width),
-so setup and hold are left to static timing. In the CI runs at commits
-97327ab and 06c9f0d each selection checked 65,536 pairs at a latency of three
-cycles with no failure, and the last output move came 0.478, 0.541 and 0.606
-ns after the clock edge at min, typ and max. On the netlist of 309 cells of
-commit d1ff93b and the cell models of commit 026eb2d, the command of `make
-cla8-sim`, run at 9bc1faf as `python -m nipipe.block.sim -T min,typ,max
---jobs 1`, checked the same 65,536 pairs at each selection with no failure,
-and the last output move came 0.650, 0.729 and 0.805 ns after the clock
-edge at min, typ and max. These delays come from the middle entries of the
+so setup and hold are left to static timing. On the netlist of 314 cells of
+commit 7360812 and the cell models of commit e7e05cc, the command of `make
+cla8-sim`, run at ae79a29 as `python -m nipipe.block.sim -T min,typ,max --out
+build/cla8-sim`, checked 65,536 pairs at each selection at a latency of three
+cycles with no failure, and the last output move came 0.650, 0.729 and
+0.805 ns after the clock edge at min, typ and max. These delays come from the middle entries of the
 models' tables with no wire, so they only point at the timing that the routed
 block will show.
 
@@ -253,25 +251,30 @@ check and Magic's well rules need the tap cell to be a CORE WELLTAP and a row
 end that keeps the nwell enclosure of p diffusion, so npp_tap_1 is a CORE
 WELLTAP that also closes every row, and the fill cells are CORE SPACER.
 
-The routed block of `nipipe block cla8 --util 0.70` at commit ba343ce, on the
-netlist of 309 cells that the Liberty of the redrawn domino cells gave (`make
-block` at d1ff93b), is summarised in reports/cla8.md, from signoff's figures
-of that run. The request of 70% sizes the core from the netlist's cell area
-before the rows are snapped and the taps placed, and signoff's
-utilisation_pct, the reported figure, counts cells and taps over the core
-that was built. In that run it was 76.2%, with zero detailed-route
-violations, and every item of `signoff run signoff/cla8.toml` passed except
-setup, which misses by 0.075 ns at ss_075C_1v80 and 0.031 ns at tt_025C_1v80,
-on 16 of 553 endpoints at each corner (cla8:slack on signoff/pending). The
-frozen netlist item passed with no cell added, removed or resized. The block
-of 303 cells before it (commit 1113b03) gave 78.9% and missed setup at ss
-alone, by 0.0073 ns on 2 endpoints, and the block of 295 cells at commit
-ec3662d gave 78.4% and missed setup at ss by 0.046 ns on 16 endpoints.
-runs/signoff.csv was recorded from the run at ba343ce. In the CI run at
-commit 00eded6 the netlist of 303 cells routed again to the figures of
-1113b03 (setup slack -0.0073 ns at ss), and the routed check of `signoff run
-signoff/npp.toml` passed on it, 11 of 11 items. *CI times*, section 1,
-records no CI run on the netlist of 309 cells.
+The routed block of `nipipe block cla8 --util 0.70` at commit 7360812, on the
+netlist of 314 cells that the Liberty of the domino cells with two pull-down
+stacks gave, is summarised in reports/cla8.md, from signoff's figures of that
+run. The request of 70% sizes the core from the netlist's cell area before
+the rows are snapped and the taps placed, and signoff's utilisation_pct, the
+reported figure, counts cells and taps over the core that was built. In that
+run it was 77.6%, with zero detailed-route violations, and every item of
+`signoff run signoff/cla8.toml` passed except setup, which misses by 0.056 ns
+at ss_075C_1v80 and 0.013 ns at tt_025C_1v80, on 23 and 11 of 553 endpoints
+(B[0] through its port inverter to reg_b_0/D, cla8:slack on
+signoff/pending). The frozen netlist item passed with no cell added, removed
+or resized, and runs/signoff.csv was recorded from that run.
+
+Each domino Y stays within the max_capacitance of its Liberty, and each
+domino CLK pin within its max_transition and min_pulse_width_high
+(*npp cell library*, section 3.6.2), which signoff's electrical and slack
+items check at every corner. Their worst figures in that run are listed
+below.
+
+| Check | ss_075C_1v80 | tt_025C_1v80 | ff_000C_1v80 |
+|---|---|---|---|
+| Largest domino Y load, against max_capacitance | 32.44 fF (dom_y2_8) against 38.87 fF | 30.88 fF (dom_y2_8) against 55.67 fF | 29.36 fF (dom_y2_7) against 73.67 fF |
+| Largest domino CLK slew, against 200 ps | 148.6 ps (dom_y2_11) | 132.3 ps (dom_y2_11) | 124.4 ps (dom_y2_11) |
+| Least CLK pulse slack (dom_y3_37) | 0.046 ns | 0.031 ns | 0.020 ns |
 
 ## 8. Not in the first cla8
 

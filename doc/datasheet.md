@@ -473,26 +473,29 @@ cell at each corner.
 npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
 char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 `signoff extract` wrote. The figures of this section are those of lib/ and
-cells/*.v as written by `nipipe char` at commit 026eb2d, on the netlists of
-the redrawn output stage. The Liberty was written by `make lib` at that
-commit, and the rebuilt check of a later CI run is given in *CI times*,
-section 1.
+cells/*.v as written by `nipipe char` at commit e7e05cc, on the netlists of
+the output stage with two pull-down stacks (section 3.8). The Liberty was
+written by `make lib` on the cells of commit f4342c2, and the rebuilt check
+of a later CI run is given in *CI times*, section 1.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
 input slews of 10, 40, 120, 300 and 600 ps and loads of 1, 4, 12, 35 and 100%
-of the output's max_capacitance. max_capacitance is the load at which the
-slower output edge reaches a transition of 600 ps at an input slew of 600 ps,
-and 600 ps is also the max_transition of Y. The table below gives it with the
+of the output's max_capacitance. For npp_clkinv_2, max_capacitance is the
+load at which the slower output edge reaches a transition of 600 ps at an
+input slew of 600 ps, and 600 ps is also the max_transition of Y. A domino Y
+takes the smaller of that load and the load at which a false evaluation
+still settles in the shortest CLK phase (section 3.6.2), and at every corner
+the second is the smaller. The table below gives max_capacitance with the
 input capacitance at tt_025C_1v80 (charge over swing, the larger of rise and
 fall).
 
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
 | npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
-| npp_dor4_1   | 89.7 / 66.5 / 112.8               | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 3.54  |
-| npp_dp_1     | 89.7 / 66.5 / 112.7               | A 0.91, A_N 0.89, B 0.77, B_N 0.94, CLK 3.54  |
-| npp_dg_1     | 104.3 / 77.9 / 130.5              | A_N 0.78, B_N 0.92, CLK 3.65                  |
+| npp_dor4_1   | 55.7 / 38.9 / 73.7                | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 5.01  |
+| npp_dp_1     | 55.5 / 38.7 / 73.9                | A 0.91, A_N 0.88, B 0.77, B_N 0.94, CLK 5.00  |
+| npp_dg_1     | 55.7 / 38.6 / 73.7                | A_N 0.78, B_N 0.91, CLK 5.01                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -579,7 +582,7 @@ where CLK is high and the function is true.
 
 The delays in picoseconds at one middle point, an input slew of 120 ps and a
 load of 5 fF, are set beside the kit's nearest cell below, from
-doc/studies/kit_compare.py run on the Liberty of commit 026eb2d. The kit's
+doc/studies/kit_compare.py run on the Liberty of commit e7e05cc. The kit's
 sequential-free cells have no clock arc, so that column is empty for the
 clock rows.
 
@@ -587,25 +590,24 @@ clock rows.
 |---|---|---|---:|---|---|---:|
 | npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
 | npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
-| npp_dor4_1 | CLK to Y | rise | 152.3 | or4_1 | none | none |
-| npp_dor4_1 | CLK to Y | fall | 99.1 | or4_1 | none | none |
-| npp_dor4_1 | A1 to Y | rise | 152.6 | or4_1 | A to output | 139.5 |
-| npp_dp_1 | CLK to Y | rise | 176.8 | xnor2_1 | none | none |
-| npp_dp_1 | CLK to Y | fall | 99.2 | xnor2_1 | none | none |
-| npp_dp_1 | A to Y | rise | 177.0 | xnor2_1 | A to output | 143.1 |
-| npp_dg_1 | CLK to Y | rise | 148.9 | nand2_1 | none | none |
-| npp_dg_1 | CLK to Y | fall | 96.4 | nand2_1 | none | none |
-| npp_dg_1 | A_N to Y | rise | 152.9 | nand2_1 | A to output | 100.2 |
+| npp_dor4_1 | CLK to Y | rise | 193.9 | or4_1 | none | none |
+| npp_dor4_1 | CLK to Y | fall | 80.6 | or4_1 | none | none |
+| npp_dor4_1 | A1 to Y | rise | 193.4 | or4_1 | A to output | 139.5 |
+| npp_dp_1 | CLK to Y | rise | 226.6 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 80.6 | xnor2_1 | none | none |
+| npp_dp_1 | A to Y | rise | 225.0 | xnor2_1 | A to output | 143.1 |
+| npp_dg_1 | CLK to Y | rise | 185.5 | nand2_1 | none | none |
+| npp_dg_1 | CLK to Y | fall | 80.7 | nand2_1 | none | none |
+| npp_dg_1 | A_N to Y | rise | 188.9 | nand2_1 | A to output | 100.2 |
 
 npp_dor4_1, npp_dp_1 and npp_dg_1 are slower than or4_1, xnor2_1 and
 nand2_1 at this point. The domino path is the clocked foot, the lvt stack, X
 and an output stage whose pull-up is two standard-threshold pfet fingers of
 1.16 um in every domino cell, and Y also carries the two MOS capacitors of
-the output stage (sections 3.1 and 3.2). The pull-up of or4_1 is one
-pfet_01v8_hvt of 1.0 um in the kit's SPICE netlist. npp_dg_1, which drives
-the larger fanout, has the same two fingers with a clocked nfet and
-pull-down of 0.84 um and larger capacitors, and its max_capacitance at
-tt_025C_1v80 is 104.3 fF against 89.7 fF for the other two. The kit's
+the output stage (section 3.8), whose pfet capacitor is inverted through the
+rise of Y. The pull-up of or4_1 is one pfet_01v8_hvt of 1.0 um in the kit's
+SPICE netlist. The three domino cells share one output stage, so their fall
+is the same and their max_capacitance differs by under 1%. The kit's
 clkinv_2 pulls up through three pfet_01v8_hvt fingers, so it leaks about a
 hundredth of npp_clkinv_2, whose pull-up is pfet_01v8.
 
@@ -615,21 +617,21 @@ The leakage of each state at tt_025C_1v80 is listed below.
 |--------------|------------------------------------------|-------------:|
 | npp_clkinv_2 | !A                                       |        0.007 |
 | npp_clkinv_2 | A                                        |        1.066 |
-| npp_dor4_1   | !CLK, every input low                    |        0.550 |
-| npp_dor4_1   | !CLK, any input high (15 states)         | 0.566 to 0.567 |
+| npp_dor4_1   | !CLK, every input low                    |        0.554 |
+| npp_dor4_1   | !CLK, any input high (15 states)         | 0.569 to 0.570 |
 | npp_dor4_1   | CLK, every input low                     |        1.628 |
-| npp_dor4_1   | CLK, any input high (15 states)          |        0.024 |
-| npp_dp_1     | !CLK, A = B                              |        0.560 |
-| npp_dp_1     | !CLK, A != B                             |        0.549 |
-| npp_dp_1     | CLK, A = B                               |        0.024 |
+| npp_dor4_1   | CLK, any input high (15 states)          |        0.032 |
+| npp_dp_1     | !CLK, A = B                              |        0.563 |
+| npp_dp_1     | !CLK, A != B                             |        0.553 |
+| npp_dp_1     | CLK, A = B                               |        0.032 |
 | npp_dp_1     | CLK, A != B                              |        1.618 |
-| npp_dg_1     | !CLK, A_N and B_N low                    |        0.544 |
-| npp_dg_1     | !CLK, A_N or B_N high (3 states)         | 0.554 to 0.555 |
+| npp_dg_1     | !CLK, A_N and B_N low                    |        0.547 |
+| npp_dg_1     | !CLK, A_N or B_N high (3 states)         |        0.558 |
 | npp_dg_1     | CLK, A_N and B_N low                     |        1.613 |
-| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.024 |
+| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.032 |
 
-The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.345 nW for
-npp_dor4_1, 0.688 nW for npp_dp_1 and 0.486 nW for npp_dg_1, against 0.004,
+The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.350 nW for
+npp_dor4_1, 0.692 nW for npp_dp_1 and 0.491 nW for npp_dg_1, against 0.004,
 0.001, 0.002 and 0.002 nW in the kit's Liberty of clkinv_2, or4_1, xnor2_1 and
 nand2_1. A complement rail of npp_dp_1 is always the inverse of its rail, so
 each state is named by A and B. With CLK high and the function false, X is
@@ -638,9 +640,10 @@ across the whole supply. That is the leakiest state of each domino cell, at
 1.613 to 1.628 nW in all three.
 
 The characterisation counts, per corner (tt / ss / ff), of the `make lib`
-run committed at 026eb2d are 67 transients for npp_clkinv_2, 504 / 499 / 505
-for npp_dor4_1, 549 / 563 / 542 for npp_dp_1 and 334 / 338 / 339 for
-npp_dg_1. Characterisation times are given in *CI times*, section 4.
+run committed at e7e05cc are 67 transients for npp_clkinv_2, 533 / 533 / 529
+for npp_dor4_1, 584 / 619 / 558 for npp_dp_1 and 369 / 370 / 372 for
+npp_dg_1. Each domino session spends 17 of them on the least pulse of
+section 3.6.2, as brackets.csv records. Characterisation times are given in *CI times*, section 4.
 
 #### 3.6.1 Simulation
 
@@ -710,6 +713,55 @@ gap among the others, 0.42 ps, is B_N at the same point, and every other
 pair of brackets overlaps. The last rows of the clock tables of
 npp_tspcdff_1 at tt_025C_1v80 and ss_075C_1v80 are not compared, because
 their clock slew moved with max_transition (section 3.7).
+
+#### 3.6.2 CLK pulse and output load of the domino cells
+
+A domino Y falls only while CLK is high, through the two clocked nfets and
+the X nfets in series. After a held 1, a false evaluation must bring Y within
+10% of ground before CLK falls, because the falling CLK turns the clocked
+nfets off and Y then floats through the precharge at the level it reached,
+while the readers of the other phase evaluate on it. The Liberty of each
+domino cell states the condition for a block's timing as three limits, which
+OpenSTA checks: max_capacitance of Y, min_pulse_width_high of CLK and a
+max_transition of 200 ps on CLK.
+
+The condition is run on the clock arc's slowest false state, after an
+evaluation of its slowest true state has raised Y and a precharge has moved
+the data, and Y is judged by its highest level in the 200 ps after the
+falling CLK edge. With CLK edges of 200 ps (20 to 80%), the largest load at
+which a CLK high pulse of 0.42 ns leaves Y within 10% of ground is found by
+bisection of the log load to 1%, and max_capacitance is the smaller of that
+load and the transition load of section 3.6. At max_capacitance the least
+pulse is then found at CLK edges of 10 ps and of 200 ps, by bisection to 2
+ps, and the larger, moved to the working side and rounded up to a whole
+picosecond, is min_pulse_width_high. A slower clock edge needs the longer
+pulse. The phase of 0.42 ns is set by cla8, whose 1.0 ns clock reaches the
+domino CLK pins of the routed block as a high phase of at least 0.466 ns at
+ss_075C_1v80 (*cla8 block*, section 7). The figures of the Liberty of commit e7e05cc are
+listed below.
+
+| Cell       | max_capacitance tt / ss / ff (fF) | min_pulse_width_high tt / ss / ff (ns) |
+|------------|-----------------------------------|----------------------------------------|
+| npp_dor4_1 | 55.7 / 38.9 / 73.7                | 0.421 / 0.421 / 0.420                  |
+| npp_dp_1   | 55.5 / 38.7 / 73.9                | 0.421 / 0.421 / 0.421                  |
+| npp_dg_1   | 55.7 / 38.6 / 73.7                | 0.421 / 0.420 / 0.421                  |
+
+`signoff`'s arcs check does not simulate a pin's min_pulse_width_high, which
+it lists as not simulated. A min_pulse_width timing group, which it does
+simulate, was tried on npp_dor4_1 in a scratch copy and failed there as too
+long: signoff ran it as a true evaluation from a low Y (A2 high), which
+worked at 280 ps against the 400 ps tried, so a pulse stated for a false
+evaluation at max_capacitance reads as padded there. tests/test_char_pulse.py compares the stated pair
+of npp_dor4_1 at ss_075C_1v80 with an ngspice deck of its own. In its run on
+the Liberty of e7e05cc, the stated 421 ps at 38.9 fF left Y at 0.3% and 9.8%
+of the supply with 10 ps and 200 ps edges, 70% of it left Y at 10.0% and
+44.9%, and 0.42 ns at 1.3 times max_capacitance left Y at 21.9%.
+tests/test_domino_sta.py times one npp_dor4_1 behind npp_clkinv_2
+(tests/cases/domino_stage.v and domino_stage.sdc) with OpenSTA at
+ss_075C_1v80. It passes at a 1.0 ns clock and 95% of max_capacitance, and
+OpenSTA reports a violation at 105% of max_capacitance (40.8 fF against 38.9
+fF) and at a high phase of 95% of min_pulse_width_high (a 0.8 ns clock gave
+403 ps at the CLK pin against 421 ps).
 
 ### 3.7 npp_tspcdff_1 timing
 
