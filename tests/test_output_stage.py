@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_output_stage.py  Picks of the output stage sweep and its table
 # ---------------------------------------------------------------------------
+import math
 import sys
 
 import pytest
@@ -59,47 +60,155 @@ def test_a_missing_or_garbled_line_fails(line):
 
 
 # ---------------------------------------------------------------------------
+# Schematic of a variant
+# ---------------------------------------------------------------------------
+def stage(name, sizes):
+    return output_stage.stage_netlist((ROOT / "cells" / f"{name}.spice").read_text(), sizes, name)
+
+
+def devices(text):
+    return {line.split()[0]: line.split()[-2:] for line in text.splitlines() if line.startswith("XM")}
+
+
+@pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
+def test_the_stage_drawn_now_gives_the_committed_schematic(name):
+    assert stage(name, output_stage.NOW[name]) == (ROOT / "cells" / f"{name}.spice").read_text()
+
+
+def test_one_stack_without_capacitors_drops_their_devices():
+    found = devices(stage("npp_dor4_1", output_stage.BEFORE["npp_dor4_1"]))
+    assert not {"XMNC2", "XMNO2", "XMCP", "XMCN"} & set(found)
+    assert found["XMPO"] == ["w=1.16", "l=0.15"]
+    assert found["XMNC"] == found["XMNO"] == found["XMNI"] == ["w=0.64", "l=0.15"]
+
+
+def test_two_stacks_take_their_width_and_the_capacitors_their_length():
+    sizes = dict(output_stage.SWEEP["stacks 0.64, caps l 0.8"], w_inv_n=0.84)
+    found = devices(stage("npp_dg_1", sizes))
+    assert found["XMNC2"] == found["XMNO2"] == found["XMNC"] == ["w=0.64", "l=0.15"]
+    assert (found["XMCP"], found["XMCN"]) == (["w=1", "l=0.8"], ["w=0.64", "l=0.8"])
+    assert found["XMNI"] == ["w=0.84", "l=0.15"]
+
+
+def test_a_schematic_without_the_second_stack_fails():
+    text = (ROOT / "cells" / "npp_dp_1.spice").read_text().replace("XMNO2", "XMNP2")
+    with pytest.raises(StudyError, match="XMNO2"):
+        output_stage.stage_netlist(text, output_stage.NOW["npp_dp_1"], "npp_dp_1")
+
+
+# ---------------------------------------------------------------------------
+# Search of the least pulse
+# ---------------------------------------------------------------------------
+def settling(least, asked=None):
+    def settled(widths):
+        if asked is not None:
+            asked.append(list(widths))
+        return [width for width in widths if width >= least]
+    return settled
+
+
+@pytest.mark.parametrize("least", [334, 418, 419.5, 1000, 1600])
+def test_the_search_finds_the_least_pulse_on_the_grid(least):
+    asked = []
+    found = output_stage.pulse_search(settling(least, asked))
+    assert found == output_stage.PULSE_STEP_PS * math.ceil(least / output_stage.PULSE_STEP_PS)
+    assert all(len(widths) <= output_stage.PULSE_POINTS for widths in asked)
+    assert all(width % output_stage.PULSE_STEP_PS == 0 for widths in asked for width in widths)
+
+
+def test_a_pulse_longer_than_the_longest_is_none():
+    assert output_stage.pulse_search(settling(output_stage.PULSE_LONGEST_PS + 2)) is None
+
+
+def test_a_level_that_does_not_fall_with_the_width_fails():
+    def settled(widths):
+        return [width for width in widths if width >= 400 and width != 650]
+    with pytest.raises(StudyError, match="not after 650"):
+        output_stage.pulse_search(settled)
+
+
+# ---------------------------------------------------------------------------
 # Choice of the stage
 # ---------------------------------------------------------------------------
-def result(name, sites=14, hold=7.0, rise=130.0, fall_40=300.0, fall_median=90.0, rise_median=160.0,
-           drawn="PASS"):
-    return dict(name=name, sites=sites, drc=drawn, hold={(SS, "75"): {"high": 1.0, "low": hold}},
-                arcs={(TT, "rise", 5): rise, (SS, "fall", 40): fall_40,
-                      (SS, "fall", 6.0): fall_median, (SS, "rise", 6.0): rise_median})
+RUNS = [(corner, temp) for corner in output_stage.CORNERS for temp in output_stage.TEMPS]
+
+
+def result(name, sites=16, hold=7.0, rise=130.0, pulse=400, drawn="PASS", state="low", run=(SS, "75")):
+    moves = {at: {"high": 1.0, "low": 1.0} for at in RUNS}
+    moves[run] = {**moves[run], state: hold}
+    return dict(name=name, sites=sites, drc=drawn, hold=moves, pulse=pulse, arcs={(TT, "rise", 5): rise})
 
 
 def pick(*variants):
-    return output_stage.choose("npp_dor4_1", [result("before", fall_40=300.0), result("now"), *variants])
+    references = [result("drawn before", sites=12, hold=12.0, rise=90, pulse=None),
+                  result("drawn now", sites=12, rise=90), result("former", sites=12, rise=90)]
+    return output_stage.choose("npp_dor4_1", [*references, *variants])
 
 
-def test_a_hold_just_past_the_margin_is_not_chosen():
-    best, kept = pick(result("past", hold=8.01, rise=100), result("inside", hold=8.0, rise=120))
-    assert (best["name"], kept) == ("inside", True)
+@pytest.mark.parametrize("state, run", [("low", (SS, "75")), ("high", ("ff_000C_1v80", "0")),
+                                        ("low", (TT, "0"))])
+def test_a_hold_just_past_the_margin_at_any_run_is_not_chosen(state, run):
+    best = pick(result("past", hold=8.01, rise=100, state=state, run=run),
+                result("inside", hold=8.0, rise=120, state=state, run=run))
+    assert best["name"] == "inside"
 
 
-def test_a_fall_slower_than_the_rise_at_the_median_is_not_chosen():
-    best, _ = pick(result("slow fall", rise=100, fall_median=161), result("even", rise=120, fall_median=160))
-    assert best["name"] == "even"
+@pytest.mark.parametrize("past", [420.01, 422])
+def test_a_pulse_just_past_the_phase_is_not_chosen(past):
+    assert output_stage.SETTLE_PS == 420
+    best = pick(result("past", pulse=past, rise=100), result("inside", pulse=420, rise=120))
+    assert best["name"] == "inside"
 
 
-def test_a_fall_just_past_the_growth_is_chosen_only_without_it():
-    best, kept = pick(result("grown", fall_40=330.1))
-    assert (best["name"], kept) == ("grown", False)
-    best, kept = pick(result("grown", fall_40=330.1), result("kept", fall_40=330.0, rise=150))
-    assert (best["name"], kept) == ("kept", True)
+def test_a_pulse_that_never_settles_is_not_chosen():
+    assert pick(result("never", pulse=None)) is None
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_fewer_sites_then_the_faster_rise_win_in_either_order(order):
-    variants = [result("narrow", sites=13, rise=140), result("wide", sites=14, rise=110)]
-    assert pick(*variants[::1 - 2 * order])[0]["name"] == "narrow"
+    variants = [result("narrow", sites=15, rise=140), result("wide", sites=16, rise=110)]
+    assert pick(*variants[::1 - 2 * order])["name"] == "narrow"
     variants = [result("slow", rise=131), result("fast", rise=129)]
-    assert pick(*variants[::1 - 2 * order])[0]["name"] == "fast"
+    assert pick(*variants[::1 - 2 * order])["name"] == "fast"
 
 
 def test_failed_drawn_checks_are_not_chosen():
-    best, _ = pick(result("dirty", drawn="FAIL drc", rise=100))
-    assert best is None
+    assert pick(result("dirty", drawn="FAIL drc", rise=100)) is None
+
+
+def test_the_reference_stages_are_never_chosen():
+    assert pick() is None
+
+
+def without(key, *inner):
+    def change(variant):
+        target = variant
+        for step in inner:
+            target = target[step]
+        del target[key]
+    return change
+
+
+def setting(value, *path):
+    def change(variant):
+        target = variant
+        for step in path[:-1]:
+            target = target[step]
+        target[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    without("pulse"), without((TT, "rise", 5), "arcs"), without(("ff_000C_1v80", "0"), "hold"),
+    without("high", "hold", (TT, "75")), setting(float("nan"), "hold", (SS, "0"), "low"),
+    setting("7.0", "hold", (SS, "75"), "low"), setting("400", "pulse"), setting(float("inf"), "pulse"),
+    setting("pass", "drc"), setting(None, "drc"), setting(None, "sites"),
+    setting(float("nan"), "arcs", (TT, "rise", 5))])
+def test_a_missing_or_garbled_figure_fails(change):
+    garbled = result("garbled", drawn="FAIL lvs")
+    change(garbled)
+    with pytest.raises(StudyError):
+        pick(result("clean"), garbled)
 
 
 # ---------------------------------------------------------------------------

@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 # Every variant is drawn by the domino PCell in a copy of the project,
 # extracted by signoff, run through the hold bench at every corner at 0 and
-# 75 C, and timed with its own arc deck. Prints markdown tables.
+# 75 C, and timed with its own arc and pulse decks. Prints markdown tables.
 import argparse
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -18,6 +19,7 @@ STUDIES = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDIES))
 
 from keeper_cost import ROOT, StudyError, commit, heading, measured, run_decks  # noqa: E402
+from nipipe.char.cells import CLOCK_SLEW_LIMIT, EVAL_PHASE, SETTLE_SHARE  # noqa: E402
 from nipipe.char.model import Corner  # noqa: E402
 from nipipe.char.spice import model_lines  # noqa: E402
 from nipipe import template  # noqa: E402
@@ -27,6 +29,7 @@ from nipipe.views import lef  # noqa: E402
 CONFIG = "signoff/npp.toml"
 DRAWN = "drc,abutment,lvs,lef"
 CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
+TT, SS = CORNERS[:2]
 TEMPS = ["0", "75"]
 OUT = ROOT / "build" / "studies" / "output_stage"
 JOBS = 4
@@ -35,48 +38,47 @@ SIM_CORES = 2
 # hold margin asked of a chosen stage, points under the 10% of the hold row
 HOLD_LIMIT = 10.0
 HOLD_MARGIN = 2.0
-# a chosen stage's CLK to Y fall at ss and 40 fF, against the drawn stage
-FALL_GROWTH = 1.10
 
 # arcs: clock slew (20 to 80%), loads (fF) by corner
 SLEW_PS = 40
-LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40, 87.5]}
+LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40]}
 DIP_CORNER = "ss_075C_1v80"
 
-# median Y load in the routed cla8 at ss_075C_1v80 (fF), from doc/studies/cla8_loads.py at
-# 40e4cc7; the fall must be no slower than the rise there
-MEDIAN_LOAD = {"npp_dor4_1": 6.0, "npp_dp_1": 5.8, "npp_dg_1": 10.1}
+# least CLK high pulse after a held 1, at the generator's pre-route load of the
+# heaviest domino Y of cla8 (16 pins of npp_dor4_1 at 0.9 fF and 1.5 fF of wire
+# each, DR-10) and the characteriser's slowest clock edges
+PULSE_CORNER = "ss_075C_1v80"
+PULSE_LOAD_FF = 38.4
+PULSE_SLEW_PS = round(CLOCK_SLEW_LIMIT * 1e3, 6)
+PULSE_STEP_PS = 2
+PULSE_LONGEST_PS = 1600
+PULSE_POINTS = 12
+PULSE_WATCH_PS = 200
+SETTLE_PS = round(EVAL_PHASE * 1e12, 6)
 
 # stimulus times (ns): CLK high 1 to 3, low 3 to 5, high from 5; data moves at 4
 CLK_RISE, CLK_FALL, CLK_AGAIN, DATA_MOVES, STOP = 1.0, 3.0, 5.0, 4.0, 7.0
 
-# the drawn stages before the hold repair, then the sweep
-BEFORE = {"npp_dor4_1": dict(fingers=1, cap=None, w_out_n=0.64),
-          "npp_dp_1":   dict(fingers=1, cap=None, w_out_n=0.64),
-          "npp_dg_1":   dict(fingers=2, cap=None, w_out_n=0.84)}
-SWEEP = {
-    "two fingers":                   dict(fingers=2, cap=None),
-    "pfet cap":                      dict(fingers=2, cap=(0.84, 0, 0.5)),
-    "caps":                          dict(fingers=2, cap=(0.84, 0.42, 0.5)),
-    "smaller pfet cap":              dict(fingers=2, cap=(0.64, 0.42, 0.5)),
-    "larger caps":                   dict(fingers=2, cap=(1.16, 0.64, 0.5)),
-    "shorter caps":                  dict(fingers=2, cap=(0.84, 0.42, 0.35)),
-    "short wide caps":               dict(fingers=2, cap=(1.16, 0.64, 0.2)),
-    "one finger, caps":              dict(fingers=1, cap=(0.84, 0.42, 0.5)),
-    "clocked 0.74, caps":            dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
-    "clocked 0.84, caps":            dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.84),
-    "clocked 0.74, shorter caps":    dict(fingers=2, cap=(0.84, 0.42, 0.35), w_out_n=0.74),
-    "clocked 0.84, larger caps":     dict(fingers=2, cap=(1.16, 0.64, 0.5), w_out_n=0.84),
-    "wider caps":                    dict(fingers=2, cap=(1.0, 0.64, 0.5)),
-    "longer caps":                   dict(fingers=2, cap=(0.84, 0.42, 0.65)),
-    "clocked 0.74, wider caps":      dict(fingers=2, cap=(1.0, 0.64, 0.5), w_out_n=0.74),
-    "clocked 0.74, longer caps":     dict(fingers=2, cap=(0.84, 0.42, 0.65), w_out_n=0.74),
-}
+# the first drawn stages, then the one-stack stage that the two stacks replaced
+BEFORE = {"npp_dor4_1": dict(fingers=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
+          "npp_dp_1":   dict(fingers=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
+          "npp_dg_1":   dict(fingers=2, pull_down=1, cap=None, w_out_n=0.84, w_inv_n=0.84)}
+FORMER = {"npp_dor4_1": dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
+          "npp_dp_1":   dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
+          "npp_dg_1":   dict(fingers=2, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
 
 # the stages drawn now by the product PCell, with their committed schematics
-NOW = {"npp_dor4_1": dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
-       "npp_dp_1":   dict(fingers=2, cap=(0.84, 0.42, 0.5), w_out_n=0.74),
-       "npp_dg_1":   dict(fingers=2, cap=(1.0, 0.64, 0.5), w_out_n=0.84)}
+NOW = {"npp_dor4_1": dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dg_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.84)}
+REFERENCES = ("drawn before", "drawn now", "former")
+
+# sweep: two stacks of each width, capacitors of each length
+STACKS = [0.64, 0.74, 0.84]
+CAP_LENGTHS = [0.8, 1.0, 1.2]
+SWEEP = {f"stacks {w}, caps l {l}": dict(fingers=2, pull_down=2, cap=(1.0, 0.64, l), w_out_n=w)
+         for w in STACKS for l in CAP_LENGTHS}
+INVERTER_N = {"npp_dor4_1": 0.74, "npp_dp_1": 0.74, "npp_dg_1": 0.84}
 
 # data pins: the driven one, its complement where both rails enter, the static ones
 DRIVE = {
@@ -117,27 +119,37 @@ def draw(cell, sizes, root):
     return builder.sites
 
 
-def schematic(cell, sizes, root):
-    """The copy's schematic with the variant's output stage, so that the
-    extraction's own comparison holds."""
-    path = root / "cells" / f"{cell}.spice"
+def stage_netlist(text, sizes, where):
+    """The schematic text with the variant's output stage. The second stack is
+    dropped for one stack, and a capacitor of width 0 or no capacitors at all."""
     w_p, w_n, length = sizes["cap"] or (0, 0, 0)
-    widths = {"XMPO": (sizes["fingers"] * 1.16, 0.15), "XMNC": (sizes["w_out_n"], 0.15),
-              "XMNO": (sizes["w_out_n"], 0.15), "XMNI": (sizes["w_out_n"], 0.15),
-              "XMCP": (w_p, length), "XMCN": (w_n, length)}
+    stack = (sizes["w_out_n"], 0.15) if sizes["pull_down"] == 2 else (0, 0)
+    widths = {"XMPO": (sizes["fingers"] * 1.16, 0.15),
+              "XMNC": (sizes["w_out_n"], 0.15), "XMNO": (sizes["w_out_n"], 0.15),
+              "XMNC2": stack, "XMNO2": stack,
+              "XMCP": (w_p, length), "XMCN": (w_n, length),
+              "XMNI": (sizes["w_inv_n"], 0.15)}
     lines, seen = [], set()
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         name = line.split()[0] if line.split() else ""
         if name in widths:
             seen.add(name)
             w, l = widths[name]
             if not w:
                 continue
-            line = re.sub(r"w=\S+ l=\S+$", f"w={w:g} l={l:g}", line)
+            line, count = re.subn(r"w=\S+ l=\S+$", f"w={w:g} l={l:g}", line)
+            if count != 1:
+                raise StudyError(f"{where}: {name} has no w and l to set")
         lines.append(line)
     if seen != set(widths):
-        raise StudyError(f"{path}: devices {sorted(set(widths) - seen)} not found")
-    path.write_text("\n".join(lines) + "\n")
+        raise StudyError(f"{where}: devices {sorted(set(widths) - seen)} not found")
+    return "\n".join(lines) + "\n"
+
+
+def schematic(cell, sizes, root):
+    # the extraction compares the layout against this schematic
+    path = root / "cells" / f"{cell}.spice"
+    path.write_text(stage_netlist(path.read_text(), sizes, path))
 
 
 def signoff(root, args, log):
@@ -214,10 +226,6 @@ def split(supply, droop_pct, **values):
 # ---------------------------------------------------------------------------
 # Arcs and the evaluation dip
 # ---------------------------------------------------------------------------
-def loads(cell, corner):
-    return LOADS.get(corner.name, []) + ([MEDIAN_LOAD[cell]] if corner.name == DIP_CORNER else [])
-
-
 def arc_deck(cell, netlist, corner):
     vdd = corner.vdd
     full = SLEW_PS / 0.6
@@ -253,7 +261,7 @@ def arc_deck(cell, netlist, corner):
         else:
             lines.append(f"C{tag} y_{tag} 0 {load}f")
 
-    for load in loads(cell, corner):
+    for load in LOADS.get(corner.name, []):
         for kind, sense in (("rise", "rise"), ("fall", "fall")):
             tag = f"{kind}_{str(load).replace('.', 'p')}"
             instance(tag, kind, load)
@@ -276,7 +284,7 @@ def arcs(cell, netlist, folder):
     found = {}
     for corner in corners:
         text, vdd = outputs[corner.name], corner.vdd
-        for load in loads(cell, corner):
+        for load in LOADS.get(corner.name, []):
             for kind in ("rise", "fall"):
                 tag = f"{kind}_{str(load).replace('.', 'p')}"
                 start, end = measured(text, f"b_{tag}"), measured(text, f"e_{tag}")
@@ -298,42 +306,161 @@ def arcs(cell, netlist, folder):
 
 
 # ---------------------------------------------------------------------------
+# Least CLK pulse after a held 1
+# ---------------------------------------------------------------------------
+def pulse_deck(cell, netlist, corner, widths):
+    """One instance for each CLK high pulse width (ps, 50% to 50%). Y rises in
+    the first evaluation and is held through the precharge, in which the data
+    turns the function false; the pulse from 5 ns then discharges it."""
+    vdd = corner.vdd
+    ramp = PULSE_SLEW_PS / 0.6
+    full = SLEW_PS / 0.6
+    drive = DRIVE[cell]
+    last_fall = CLK_AGAIN * 1e3 + max(widths) + ramp
+    lines = [f"* {cell} least CLK pulse after a held 1 at {corner.name}", *model_lines(corner.process),
+             f".temp {corner.temp}", ".options reltol=1e-4", Path(netlist).read_text(),
+             f"VP vdd 0 {vdd}",
+             f"VFALL d_fall 0 PWL(0 {vdd} {DATA_MOVES}n {vdd} {DATA_MOVES * 1e3 + full:.3f}p 0)",
+             f"VFALLN n_fall 0 PWL(0 0 {DATA_MOVES}n 0 {DATA_MOVES * 1e3 + full:.3f}p {vdd})"]
+    pins = ["d_fall" if port == drive["data"] else "n_fall" if port == drive["complement"]
+            else "vdd" if port in drive["high"] else "0" for port in drive["ports"].split()]
+    measures = []
+    for width in widths:
+        tag = f"w{width}"
+        fall = CLK_AGAIN * 1e3 + width
+        lines += [f"VC{tag} clk_{tag} 0 PWL(0 0 {CLK_RISE}n 0 {CLK_RISE * 1e3 + ramp:.3f}p {vdd} "
+                  f"{CLK_FALL}n {vdd} {CLK_FALL * 1e3 + ramp:.3f}p 0 {CLK_AGAIN}n 0 "
+                  f"{CLK_AGAIN * 1e3 + ramp:.3f}p {vdd} {fall:.3f}p {vdd} {fall + ramp:.3f}p 0)",
+                  f"X{tag} {' '.join(pins)} clk_{tag} 0 0 vdd vdd y_{tag} {cell}",
+                  f"C{tag} y_{tag} 0 {PULSE_LOAD_FF}f"]
+        measures += [f"meas tran b_{tag} find v(y_{tag}) at={CLK_AGAIN - 0.01}n",
+                     f"meas tran m_{tag} max v(y_{tag}) from={fall + ramp:.3f}p "
+                     f"to={fall + ramp + PULSE_WATCH_PS:.3f}p"]
+    stop = (last_fall + PULSE_WATCH_PS) / 1e3 + 0.01
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.3f}n", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_widths(fails, works, points):
+    """Up to points widths on the grid above fails and up to works, spread
+    evenly, works last."""
+    count = round((works - fails) / PULSE_STEP_PS)
+    picks = sorted({math.ceil(k * count / points) for k in range(1, points + 1)})
+    return [fails + PULSE_STEP_PS * k for k in picks]
+
+
+def pulse_search(settled):
+    """Least width on the grid after which Y settles, by passes of up to
+    PULSE_POINTS widths; settled(widths) gives those of the widths after which
+    it does. None where the longest pulse does not settle."""
+    # a pulse is no shorter than its own ramp
+    fails = math.floor(PULSE_SLEW_PS / 0.6 / PULSE_STEP_PS) * PULSE_STEP_PS
+    works, tried = PULSE_LONGEST_PS, False
+    while works - fails > PULSE_STEP_PS or not tried:
+        widths = pulse_widths(fails, works, PULSE_POINTS)
+        if tried:
+            widths = widths[:-1]
+        found = set(settled(widths))
+        if not tried and works not in found:
+            return None
+        tried = True
+        first = min(found, default=works)
+        stray = [width for width in widths if width > first and width not in found]
+        if stray:
+            raise StudyError(f"Y settles after a pulse of {first} ps but not after {stray[0]} ps")
+        fails = max([width for width in widths if width < first], default=fails)
+        works = first
+    return works
+
+
+def least_pulse(cell, netlist, folder):
+    corner = Corner.named(PULSE_CORNER)
+    passes = []
+
+    def settled(widths):
+        passes.append(f"pass_{len(passes) + 1}")
+        text = run_decks({passes[-1]: pulse_deck(cell, netlist, corner, widths)}, folder)[passes[-1]]
+        found = []
+        for width in widths:
+            held = measured(text, f"b_w{width}")
+            if held < 0.9 * corner.vdd:
+                raise StudyError(f"pulse of {width} ps, Y held at {held:.3f} V, not high")
+            if measured(text, f"m_w{width}") <= SETTLE_SHARE * corner.vdd:
+                found.append(width)
+        return found
+
+    try:
+        return pulse_search(settled)
+    except StudyError as error:
+        raise StudyError(f"{cell}: {error}; see {folder}") from None
+
+
+# ---------------------------------------------------------------------------
 # One variant
 # ---------------------------------------------------------------------------
 def variant(cell, name, sizes):
     folder = OUT / cell / re.sub(r"[^A-Za-z0-9.]+", "_", name)
     root = project_copy(folder / "project")
-    # the stage drawn now keeps its committed schematic, so the extraction compares the two
+
+    # the stage drawn now keeps its committed schematic, which NOW must describe
     now = name == "drawn now"
+    if now:
+        path = root / "cells" / f"{cell}.spice"
+        if stage_netlist(path.read_text(), sizes, path) != path.read_text():
+            raise StudyError(f"NOW of {cell} does not describe the output stage of {path}")
     with DRAWING:
         sites = draw(cell, None if now else sizes, root)
     if not now:
         schematic(cell, sizes, root)
+
     netlist = extract(cell, root)
     return dict(name=name, sizes=sizes, sites=sites, drc=drawn(cell, root), hold=hold(cell, root),
-                arcs=arcs(cell, netlist, folder / "arcs"))
+                arcs=arcs(cell, netlist, folder / "arcs"), pulse=least_pulse(cell, netlist, folder / "pulse"))
+
+
+# ---------------------------------------------------------------------------
+# Choice of the stage
+# ---------------------------------------------------------------------------
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{what}: {value!r} is no figure")
+    return value
 
 
 def worst_hold(result):
-    return max(max(moves["high"], moves["low"]) for moves in result["hold"].values())
+    """Largest move of a held Y, high or low, over every corner at 0 and 75 C."""
+    moves = result["hold"]
+    missing = [f"{corner} {temp} C" for corner in CORNERS for temp in TEMPS if (corner, temp) not in moves]
+    if missing:
+        raise StudyError(f"{result['name']}: no held moves at {', '.join(missing)}")
+    return max(number(moves[corner, temp].get(state), f"{result['name']} {corner} {temp} C held {state}")
+               for corner in CORNERS for temp in TEMPS for state in ("high", "low"))
+
+
+def usable(result):
+    """Whether a variant passes the drawn checks, keeps the hold margin and
+    settles within the phase; a garbled or missing figure stops the study."""
+    name = result["name"]
+    if not isinstance(result["drc"], str) or not re.fullmatch(r"PASS|FAIL( \w+)+", result["drc"]):
+        raise StudyError(f"{name}: drawn checks {result['drc']!r}")
+    number(result["sites"], f"{name} sites")
+    number(result["arcs"][TT, "rise", 5], f"{name} rise at tt and 5 fF")
+    held = worst_hold(result)
+    pulse = result["pulse"]
+    settles = pulse is not None and number(pulse, f"{name} least pulse") <= SETTLE_PS
+    return result["drc"] == "PASS" and held <= HOLD_LIMIT - HOLD_MARGIN and settles
 
 
 def choose(cell, results):
-    """Least sites, then the fastest rise at tt and 5 fF, among the variants
-    that pass the drawn checks, whose worst hold keeps the margin and whose ss
-    fall at the median load is no slower than the rise. The ss fall at 40 fF
-    may grow by at most FALL_GROWTH over the drawn stage; where no variant
-    manages that, the choice is made without it and says so."""
-    before = results[0]["arcs"]["ss_075C_1v80", "fall", 40]
-    median = MEDIAN_LOAD[cell]
-    usable = [r for r in results[2:] if r["drc"] == "PASS"
-              and worst_hold(r) <= HOLD_LIMIT - HOLD_MARGIN
-              and r["arcs"]["ss_075C_1v80", "fall", median] <= r["arcs"]["ss_075C_1v80", "rise", median]]
-    kept = [r for r in usable if r["arcs"]["ss_075C_1v80", "fall", 40] <= FALL_GROWTH * before]
-    pool = kept or usable
+    """Least sites, then the fastest rise at tt and 5 fF, among the swept
+    variants that are usable; None where none is."""
+    try:
+        pool = [r for r in results if r["name"] not in REFERENCES and usable(r)]
+    except KeyError as error:
+        raise StudyError(f"{cell}: a result has no {error}") from None
     if not pool:
-        return None, False
-    return min(pool, key=lambda r: (r["sites"], r["arcs"]["tt_025C_1v80", "rise", 5])), bool(kept)
+        return None
+    return min(pool, key=lambda r: (r["sites"], r["arcs"][TT, "rise", 5]))
 
 
 # ---------------------------------------------------------------------------
@@ -342,73 +469,71 @@ def choose(cell, results):
 def describe(sizes):
     cap = sizes.get("cap")
     caps = "none" if not cap else f"p {cap[0]}, n {cap[1]}, l {cap[2]}"
-    return f"{sizes['fingers']} x 1.16 | {sizes['w_out_n']} | {caps}"
+    return (f"{sizes['fingers']} x 1.16 | {sizes['pull_down']} x {sizes['w_out_n']} | {caps} "
+            f"| {sizes['w_inv_n']}")
 
 
 def table(cell, results):
-    print(f"\n{cell}: held Y moves (% of the supply, worst of both loads) and CLK to Y arcs "
-          f"({SLEW_PS} ps clock, 50% delays)\n")
-    print("| Variant | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks "
-          "| High / low, ss 75 C | Worst hold, any corner, 0 and 75 C "
+    print(f"\n{cell}: held Y moves (% of the supply, worst of both loads), CLK to Y arcs "
+          f"({SLEW_PS} ps clock, 50% delays) and the least CLK pulse after a held 1 "
+          f"({PULSE_SLEW_PS:.0f} ps clock, Y within {100 * SETTLE_SHARE:.0f}% of ground)\n")
+    print("| Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) "
+          "| Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C "
           "| Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) "
-          f"| Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median {MEDIAN_LOAD[cell]} fF (ps) "
-          "| Lowest level of the dip, ss (V) |")
-    print("|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|")
+          f"| Least CLK pulse, ss 75 C, {PULSE_LOAD_FF} fF (ps) | Lowest level of the dip, ss (V) |")
+    print("|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|")
     for r in results:
         a = r["arcs"]
-        ss = r["hold"]["ss_075C_1v80", "75"]
+        ss = r["hold"][SS, "75"]
+        pulse = f"over {PULSE_LONGEST_PS}" if r["pulse"] is None else f"{r['pulse']:.0f}"
         print(f"| {r['name']} | {describe(r['sizes'])} | {r['sites']} | {r['drc']} "
               f"| {ss['high']:.1f} / {ss['low']:.1f} | {worst_hold(r):.1f} "
-              f"| {a['tt_025C_1v80', 'rise', 5]:.0f} / {a['tt_025C_1v80', 'fall', 5]:.0f} "
-              f"| {a['ss_075C_1v80', 'rise', 40]:.0f} / {a['ss_075C_1v80', 'fall', 40]:.0f} "
-              f"| {a['ss_075C_1v80', 'rise', 87.5]:.0f} / {a['ss_075C_1v80', 'fall', 87.5]:.0f} "
-              f"| {a['ss_075C_1v80', 'rise', MEDIAN_LOAD[cell]]:.0f} / "
-              f"{a['ss_075C_1v80', 'fall', MEDIAN_LOAD[cell]]:.0f} "
-              f"| {a['dip']:.2f} |")
+              f"| {a[TT, 'rise', 5]:.0f} / {a[TT, 'fall', 5]:.0f} "
+              f"| {a[SS, 'rise', 40]:.0f} / {a[SS, 'fall', 40]:.0f} "
+              f"| {pulse} | {a['dip']:.2f} |")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="output_stage")
     parser.add_argument("--cells", default="npp_dor4_1,npp_dp_1,npp_dg_1")
     parser.add_argument("--sweep", default="npp_dor4_1,npp_dp_1,npp_dg_1",
-                        help="cells that get the whole sweep; the others get the drawn and chosen stages")
+                        help="cells that get the whole sweep; the others get the reference stages only")
     options = parser.parse_args(argv)
     heading("Output stage sweep of the domino cells, drawn and extracted in copies of the project",
             CORNERS)
     OUT.mkdir(parents=True, exist_ok=True)
+
+    # reference stages first, then the sweep
     jobs = []
     for cell in options.cells.split(","):
         if cell not in DRIVE:
             raise StudyError(f"unknown cell {cell}")
-        base = BEFORE[cell]
-        stages = [("drawn before", base), ("drawn now", NOW[cell])]
+        stages = [("drawn before", BEFORE[cell]), ("drawn now", NOW[cell]), ("former", FORMER[cell])]
         if cell in options.sweep.split(","):
-            # npp_dg_1 keeps the clocked nfet that the fanout of G needs
-            stages += [(name, {**base, **sizes}) for name, sizes in SWEEP.items()
-                       if not (cell == "npp_dg_1" and "w_out_n" in sizes)]
+            stages += [(name, {**sizes, "w_inv_n": INVERTER_N[cell]}) for name, sizes in SWEEP.items()]
         jobs += [(cell, name, sizes) for name, sizes in stages]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         done = list(pool.map(lambda job: variant(*job), jobs))
+
     saved = [dict(cell=cell, name=r["name"], sizes=r["sizes"], sites=r["sites"], drawn=r["drc"],
                   hold=[dict(corner=c, temp=t, **m) for (c, t), m in r["hold"].items()],
                   arcs=[dict(corner=key[0], edge=key[1], load_ff=key[2], ps=v)
                         for key, v in r["arcs"].items() if key != "dip"],
-                  dip_v=r["arcs"]["dip"]) for (cell, _, _), r in zip(jobs, done)]
+                  dip_v=r["arcs"]["dip"], pulse_ps=r["pulse"]) for (cell, _, _), r in zip(jobs, done)]
     (OUT / "results.json").write_text(json.dumps(dict(commit=commit(), results=saved), indent=1) + "\n")
+
     for cell in options.cells.split(","):
         results = [r for (c, _, _), r in zip(jobs, done) if c == cell]
         table(cell, results)
-        best, kept = choose(cell, results)
+        rule = (f"least sites, then the fastest rise at tt and 5 fF, among the swept variants that pass "
+                f"the drawn checks, move a held Y by at most {HOLD_LIMIT - HOLD_MARGIN:.0f}% at every "
+                f"corner at 0 and 75 C and settle after a CLK pulse of {SETTLE_PS:.0f} ps")
+        best = choose(cell, results)
         if best is None:
-            print(f"\n{cell}: no variant passes the drawn checks, keeps the hold margin and falls no "
-                  "slower than it rises at the median load")
+            print(f"\n{cell}: no variant meets the rule ({rule})")
             continue
-        growth = 100 * (FALL_GROWTH - 1)
-        print(f"\n{cell}: least sites, then fastest rise at tt and 5 fF, among the variants that pass "
-              f"the drawn checks, move a held Y at most {HOLD_LIMIT - HOLD_MARGIN:.0f}% and fall no slower "
-              f"than they rise at the median load at ss: {best['name']}. "
-              + (f"Its ss fall at 40 fF is at most {growth:.0f}% over the drawn stage." if kept else
-                 f"No such variant keeps the ss fall at 40 fF within {growth:.0f}% of the drawn stage."))
+        same = "the stage drawn now" if best["sizes"] == NOW[cell] else "not the stage drawn now"
+        print(f"\n{cell}: {rule}: {best['name']}, {same}.")
     return 0
 
 
