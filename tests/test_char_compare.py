@@ -20,10 +20,25 @@ CELLS = ["npp_clkinv_2", "npp_dor4_1", "npp_dp_1", "npp_dg_1", "npp_tspcdff_1"]
 CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
 
 # sessions that the characteriser of 7485c21 could not finish on today's netlists
-STOPPED = {("npp_dg_1", "ff_000C_1v80")}
+STOPPED = set()
 
-# constraint entries whose brackets miss each other by more than the resolution
-APART = {"npp_dp_1 ss_075C_1v80 B setup_rising fall_constraint [0][1]"}
+# Constraint entries whose brackets miss each other by more than the resolution,
+# with the brackets of 7485c21 and of the present characteriser (ns, failing end
+# first). On npp_dp_1 at ss_075C_1v80 with 40 ps clock and data edges, data
+# falling 60 to 110 ps after CLK leaves Y within 3.4 mV of half the supply at
+# the push-out deadline in both characterisers' tests, and the present test
+# reads Y 1.3 to 3.4 mV higher (a sweep of 5 ps steps with each test). The
+# present search therefore fails inside that stretch and stops near its top,
+# while the old one works down to its bottom, so the time step decides where
+# each search crosses.
+APART = {
+    "npp_dp_1 ss_075C_1v80 A setup_rising fall_constraint [0][0]":   ((-0.1540, -0.1228),
+                                                                      (-0.0914, -0.0904)),
+    "npp_dp_1 ss_075C_1v80 B setup_rising fall_constraint [0][0]":   ((-0.1283, -0.0962),
+                                                                      (-0.0531, -0.0520)),
+    "npp_dp_1 ss_075C_1v80 B_N setup_rising fall_constraint [0][0]": ((-0.1286, -0.0965),
+                                                                      (-0.0530, -0.0520)),
+}
 SAMPLE = ("tt_025C_1v80", "npp_dor4_1")
 
 # The clock slew tables of npp_tspcdff_1 end at its max_transition, which the
@@ -352,6 +367,7 @@ def test_library_agrees_with_the_earlier_characteriser(library_findings):
     unexpected = [item.where for item in failed(library_findings)
                   if not moved_slew_row(item) and item.where not in APART]
     assert unexpected == []
+    assert set(APART) <= {item.where for item in library_findings}
     assert [item for item in library_findings if item.kind == "slew limit"]
 
 
@@ -362,9 +378,6 @@ def test_flop_tables_keep_their_slews(library_findings):
     assert [item.where for item in library_findings if moved_slew_row(item) and not item.passed] == []
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser of 7485c21 stops with 'Timestep too small' "
-                                       "on the redrawn npp_dg_1 at ff_000C_1v80, so that session has "
-                                       "no reference")
 def test_every_session_has_a_reference():
     assert stopped_sessions() == set()
 
@@ -382,13 +395,15 @@ def test_a_missing_stopped_list_fails(tmp_path, monkeypatch):
         stopped_sessions()
 
 
-@pytest.mark.xfail(strict=True, reason="on the redrawn npp_dp_1 at ss_075C_1v80 the B setup_rising "
-                                       "fall entry [0][1] was bracketed at -0.1771 to -0.1764 ns by "
-                                       "the characteriser of 7485c21 and at -0.1731 to -0.1711 ns "
-                                       "now, 3.2 ps apart against 2 ps; there Y at the push-out "
-                                       "deadline moves about 0.2 mV per ps, so step noise places "
-                                       "the crossing")
-def test_brackets_listed_apart_meet(library_findings):
-    apart = [item for item in library_findings if item.where in APART]
-    assert len(apart) == len(APART)
-    assert [item.where for item in apart if not item.passed] == []
+def apart_reason(where):
+    (old_fails, old_works), (new_fails, new_works) = APART[where]
+    return (f"{where} was bracketed at {old_fails:.4f} to {old_works:.4f} ns by the characteriser "
+            f"of 7485c21 and at {new_fails:.4f} to {new_works:.4f} ns now, "
+            f"{(new_fails - old_works) * 1e3:.1f} ps apart against 2 ps")
+
+
+@pytest.mark.parametrize("where", [
+    pytest.param(where, marks=pytest.mark.xfail(strict=True, reason=apart_reason(where)))
+    for where in sorted(APART)])
+def test_brackets_listed_apart_meet(library_findings, where):
+    assert [item.passed for item in library_findings if item.where == where] == [True]

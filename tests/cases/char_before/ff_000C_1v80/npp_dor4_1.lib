@@ -67,10 +67,10 @@ library ("npp_dor4_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.814161;
+    area : 31.9056;
+    cell_leakage_power : 0.819904;
     leakage_power () {
-      value : 1.33912;
+      value : 1.34235;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__ff_000C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.3564;
+      value : 1.35963;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35675;
+      value : 1.35998;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35696;
+      value : 1.36019;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35711;
+      value : 1.36034;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.072", \
-            "-0.016, -0.035" \
+            "-0.026, -0.113", \
+            "0.002, -0.036" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.294", \
-            "0.148, 0.324" \
+            "0.125, 0.309", \
+            "0.174, 0.343" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.159", \
-            "0.271, 0.301" \
+            "0.118, 0.194", \
+            "0.277, 0.311" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.082", \
-            "-0.068, -0.107" \
+            "-0.052, -0.103", \
+            "-0.086, -0.135" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.072", \
-            "-0.016, -0.035" \
+            "-0.026, -0.113", \
+            "0.002, -0.036" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.294", \
-            "0.148, 0.324" \
+            "0.125, 0.309", \
+            "0.174, 0.343" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.159", \
-            "0.271, 0.3" \
+            "0.118, 0.194", \
+            "0.277, 0.311" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.082", \
-            "-0.068, -0.107" \
+            "-0.052, -0.103", \
+            "-0.086, -0.135" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.071", \
-            "-0.015, -0.034" \
+            "-0.026, -0.112", \
+            "0.003, -0.035" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.294", \
-            "0.147, 0.324" \
+            "0.125, 0.309", \
+            "0.173, 0.343" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.16", \
-            "0.271, 0.301" \
+            "0.118, 0.194", \
+            "0.277, 0.311" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.082", \
-            "-0.068, -0.107" \
+            "-0.052, -0.103", \
+            "-0.087, -0.135" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.071", \
-            "-0.016, -0.035" \
+            "-0.026, -0.113", \
+            "0.002, -0.036" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.101, 0.294", \
-            "0.148, 0.324" \
+            "0.125, 0.309", \
+            "0.173, 0.343" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.093, 0.159", \
-            "0.271, 0.301" \
+            "0.118, 0.194", \
+            "0.277, 0.311" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.082", \
-            "-0.068, -0.107" \
+            "-0.052, -0.103", \
+            "-0.087, -0.135" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003596;
-      rise_capacitance : 0.003596;
-      fall_capacitance : 0.003551;
+      capacitance : 0.005084;
+      rise_capacitance : 0.005084;
+      fall_capacitance : 0.005027;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041809, 0.040915, 0.041829, 0.047232, 0.056725" \
+            "0.065464, 0.063068, 0.061842, 0.066983, 0.077699" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038009, 0.037572, 0.037309, 0.03757, 0.038898" \
+            "0.045909, 0.045324, 0.044899, 0.045031, 0.04619" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003047, -0.003047, -0.003046, -0.003045, -0.003044" \
+            "-0.003685, -0.003684, -0.003684, -0.003683, -0.003681" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004131, 0.003851, 0.003602, 0.003484, 0.003432" \
+            "0.006071, 0.00539, 0.004837, 0.004583, 0.004469" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.112836;
+      max_capacitance : 0.073667;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.04284, 0.048278, 0.062678, 0.104525, 0.223398", \
-            "0.042788, 0.048212, 0.062621, 0.104509, 0.223419", \
-            "0.044001, 0.04946, 0.063959, 0.105962, 0.224949", \
-            "0.048943, 0.054371, 0.06885, 0.110852, 0.229835", \
-            "0.057503, 0.062838, 0.077189, 0.119062, 0.23796" \
+            "0.061753, 0.065341, 0.074824, 0.101963, 0.178866", \
+            "0.061627, 0.065184, 0.074616, 0.101724, 0.178677", \
+            "0.062127, 0.065679, 0.075131, 0.10236, 0.179541", \
+            "0.066525, 0.070069, 0.079517, 0.106783, 0.184042", \
+            "0.075102, 0.078602, 0.087963, 0.115099, 0.192231" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.007747, 0.002141, -0.012568, -0.05483, -0.173996", \
-            "0.00775, 0.002143, -0.012568, -0.05483, -0.173998", \
-            "0.007752, 0.002144, -0.012567, -0.05483, -0.173997", \
-            "0.007754, 0.002146, -0.012566, -0.054828, -0.173996", \
-            "0.007757, 0.002148, -0.012563, -0.054825, -0.173993" \
+            "0.019516, 0.015879, 0.006235, -0.021405, -0.099173", \
+            "0.019523, 0.015884, 0.006238, -0.021404, -0.099173", \
+            "0.019527, 0.015887, 0.006239, -0.021403, -0.099172", \
+            "0.019529, 0.015888, 0.006241, -0.021402, -0.099171", \
+            "0.019532, 0.015891, 0.006244, -0.021399, -0.099168" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044953, 0.050592, 0.065403, 0.107711, 0.226465", \
-            "0.045529, 0.051159, 0.065969, 0.108314, 0.227138", \
-            "0.048957, 0.054521, 0.069276, 0.111666, 0.230657", \
-            "0.056625, 0.062043, 0.076589, 0.118838, 0.237961", \
-            "0.06819, 0.073441, 0.087692, 0.129594, 0.248632" \
+            "0.06401, 0.06769, 0.077439, 0.105289, 0.183258", \
+            "0.064543, 0.06821, 0.077938, 0.10577, 0.183771", \
+            "0.067901, 0.071527, 0.081177, 0.10892, 0.186952", \
+            "0.075924, 0.079479, 0.088973, 0.116447, 0.194263", \
+            "0.087997, 0.091478, 0.100802, 0.127927, 0.20529" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044828, 0.050466, 0.065278, 0.107586, 0.226341", \
-            "0.045402, 0.051032, 0.065842, 0.108187, 0.22701", \
-            "0.048829, 0.054392, 0.069148, 0.111538, 0.230527", \
-            "0.056495, 0.061913, 0.07646, 0.118708, 0.237833", \
-            "0.06806, 0.073311, 0.087562, 0.129464, 0.248502" \
+            "0.063884, 0.067564, 0.077314, 0.105164, 0.183132", \
+            "0.064416, 0.068083, 0.077811, 0.105643, 0.183645", \
+            "0.067773, 0.071399, 0.081049, 0.108792, 0.186822", \
+            "0.075795, 0.079349, 0.088844, 0.116318, 0.194133", \
+            "0.087867, 0.091348, 0.100672, 0.127797, 0.205161" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.04496, 0.050599, 0.06541, 0.107718, 0.226472", \
-            "0.045523, 0.051153, 0.065964, 0.108309, 0.227133", \
-            "0.048939, 0.054503, 0.069259, 0.111649, 0.230639", \
-            "0.056599, 0.062017, 0.076563, 0.118813, 0.237935", \
-            "0.068161, 0.073412, 0.087664, 0.129565, 0.248605" \
+            "0.064017, 0.067698, 0.077447, 0.105298, 0.183266", \
+            "0.06454, 0.068207, 0.077935, 0.105767, 0.183769", \
+            "0.067885, 0.071511, 0.081161, 0.108905, 0.186935", \
+            "0.075899, 0.079454, 0.088948, 0.116423, 0.194239", \
+            "0.087969, 0.09145, 0.100774, 0.127899, 0.205263" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.044834, 0.050473, 0.065284, 0.107592, 0.226346", \
-            "0.045402, 0.051033, 0.065843, 0.108188, 0.227012", \
-            "0.048823, 0.054386, 0.069142, 0.111532, 0.230522", \
-            "0.056485, 0.061903, 0.07645, 0.118699, 0.237822", \
-            "0.068048, 0.073299, 0.087551, 0.129453, 0.248492" \
+            "0.063891, 0.067571, 0.077321, 0.105171, 0.18314", \
+            "0.064418, 0.068085, 0.077813, 0.105646, 0.183647", \
+            "0.067768, 0.071393, 0.081044, 0.108787, 0.186818", \
+            "0.075785, 0.07934, 0.088834, 0.116309, 0.194124", \
+            "0.087856, 0.091337, 0.100661, 0.127786, 0.20515" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.092539, 0.101853, 0.1244, 0.184449, 0.351845", \
-            "0.100122, 0.109429, 0.132005, 0.192113, 0.359561", \
-            "0.118358, 0.127837, 0.150644, 0.210939, 0.378477", \
-            "0.147571, 0.157857, 0.18166, 0.242476, 0.41004", \
-            "0.17567, 0.187099, 0.212228, 0.273836, 0.441517" \
+            "0.130004, 0.135505, 0.14965, 0.188627, 0.297108", \
+            "0.137455, 0.142936, 0.157043, 0.196004, 0.30455", \
+            "0.155275, 0.160787, 0.174986, 0.214149, 0.322978", \
+            "0.187565, 0.193284, 0.207864, 0.247237, 0.35633", \
+            "0.22091, 0.226861, 0.241871, 0.281964, 0.391265" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.033348, 0.046086, 0.079754, 0.17603, 0.445573", \
-            "0.043607, 0.056347, 0.09005, 0.186381, 0.455953", \
-            "0.06596, 0.082446, 0.117429, 0.213559, 0.483057", \
-            "0.087752, 0.114214, 0.167897, 0.274887, 0.543657", \
-            "0.096167, 0.134917, 0.212377, 0.362347, 0.645387" \
+            "0.02772, 0.031292, 0.040737, 0.067709, 0.143525", \
+            "0.038191, 0.04175, 0.051194, 0.078194, 0.154081", \
+            "0.058441, 0.063889, 0.076726, 0.106146, 0.18183", \
+            "0.076462, 0.085318, 0.106023, 0.152633, 0.244307", \
+            "0.080537, 0.093637, 0.124067, 0.191657, 0.322097" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037808, 0.048454, 0.076233, 0.159297, 0.403161", \
-            "0.037931, 0.048554, 0.07629, 0.159309, 0.403161", \
-            "0.039227, 0.049594, 0.076747, 0.159408, 0.403163", \
-            "0.042275, 0.052017, 0.078128, 0.159635, 0.403143", \
-            "0.049692, 0.058446, 0.082157, 0.160343, 0.402432" \
+            "0.065114, 0.071975, 0.090358, 0.144424, 0.30201", \
+            "0.065203, 0.072068, 0.090439, 0.14447, 0.302015", \
+            "0.066158, 0.072896, 0.091023, 0.144729, 0.302046", \
+            "0.066361, 0.073019, 0.090985, 0.144401, 0.301762", \
+            "0.069674, 0.075901, 0.092787, 0.144233, 0.300209" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037324, 0.053904, 0.098053, 0.225584, 0.58495", \
-            "0.038053, 0.054022, 0.098193, 0.225668, 0.584965", \
-            "0.053653, 0.065857, 0.102367, 0.225685, 0.584963", \
-            "0.08661, 0.103303, 0.139849, 0.239877, 0.5849", \
-            "0.13072, 0.15306, 0.20059, 0.30382, 0.60051" \
+            "0.032325, 0.036989, 0.049421, 0.085325, 0.186954", \
+            "0.033867, 0.038062, 0.049758, 0.085478, 0.187088", \
+            "0.050991, 0.054715, 0.063753, 0.092062, 0.187172", \
+            "0.083752, 0.088902, 0.101457, 0.132183, 0.208689", \
+            "0.12764, 0.13455, 0.15129, 0.19152, 0.2781" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.0848, 0.094356, 0.117376, 0.177948, 0.34521", \
-            "0.094126, 0.103681, 0.12671, 0.187333, 0.354688", \
-            "0.120665, 0.130186, 0.153198, 0.213885, 0.381434", \
-            "0.161927, 0.171845, 0.195275, 0.256244, 0.42389", \
-            "0.20544, 0.21606, 0.24014, 0.30099, 0.46873" \
+            "0.121465, 0.127079, 0.141539, 0.181361, 0.291155", \
+            "0.130651, 0.136258, 0.150711, 0.19053, 0.300374", \
+            "0.157647, 0.163218, 0.1776, 0.217332, 0.327213", \
+            "0.203868, 0.209453, 0.223823, 0.263459, 0.37301", \
+            "0.25357, 0.25922, 0.27363, 0.31299, 0.4221" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037578, 0.048136, 0.075887, 0.159129, 0.403156", \
-            "0.037622, 0.048167, 0.075906, 0.159129, 0.403157", \
-            "0.038643, 0.0489, 0.076267, 0.159213, 0.403156", \
-            "0.044635, 0.053796, 0.079288, 0.160405, 0.403297", \
-            "0.053, 0.06114, 0.08394, 0.16196, 0.40394" \
+            "0.064968, 0.071808, 0.090144, 0.144191, 0.301949", \
+            "0.064988, 0.071824, 0.090159, 0.144198, 0.30195", \
+            "0.06529, 0.072098, 0.090373, 0.144307, 0.30196", \
+            "0.068505, 0.07503, 0.092734, 0.14562, 0.302271", \
+            "0.07358, 0.07966, 0.09633, 0.14765, 0.30315" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084802, 0.094357, 0.117375, 0.177947, 0.345208", \
-            "0.09413, 0.103684, 0.126711, 0.187333, 0.354688", \
-            "0.120667, 0.130188, 0.153198, 0.213884, 0.381433", \
-            "0.161931, 0.171849, 0.195277, 0.256243, 0.42388", \
-            "0.20545, 0.21606, 0.24014, 0.30099, 0.46873" \
+            "0.121466, 0.127079, 0.141539, 0.18136, 0.291153", \
+            "0.130653, 0.13626, 0.150713, 0.190531, 0.300374", \
+            "0.157648, 0.163219, 0.1776, 0.217332, 0.327213", \
+            "0.203871, 0.209455, 0.223824, 0.263458, 0.373", \
+            "0.25358, 0.25922, 0.27364, 0.31299, 0.4221" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037574, 0.048133, 0.075883, 0.159127, 0.403158", \
-            "0.037619, 0.048163, 0.075902, 0.159128, 0.403157", \
-            "0.038639, 0.048896, 0.076262, 0.15921, 0.403157", \
-            "0.044634, 0.053792, 0.079283, 0.160392, 0.403297", \
-            "0.053, 0.06114, 0.08394, 0.16196, 0.40394" \
+            "0.064964, 0.071804, 0.09014, 0.144188, 0.301948", \
+            "0.064984, 0.07182, 0.090156, 0.144197, 0.301949", \
+            "0.065286, 0.072094, 0.090369, 0.144304, 0.30196", \
+            "0.068501, 0.075025, 0.09273, 0.145617, 0.30227", \
+            "0.07358, 0.07965, 0.09632, 0.14764, 0.30315" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084964, 0.094521, 0.117539, 0.17811, 0.345372", \
-            "0.094278, 0.103833, 0.126859, 0.187481, 0.354836", \
-            "0.120806, 0.130327, 0.153338, 0.214024, 0.381573", \
-            "0.162057, 0.171976, 0.195408, 0.256387, 0.42403", \
-            "0.20557, 0.21618, 0.24026, 0.30112, 0.46887" \
+            "0.121632, 0.127244, 0.141705, 0.181526, 0.291319", \
+            "0.130805, 0.136412, 0.150864, 0.190682, 0.300526", \
+            "0.157787, 0.163359, 0.177739, 0.217472, 0.327353", \
+            "0.204003, 0.209588, 0.22396, 0.263602, 0.37315", \
+            "0.2537, 0.25935, 0.27376, 0.31312, 0.42224" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037577, 0.048129, 0.075884, 0.159127, 0.403154", \
-            "0.037618, 0.048165, 0.075903, 0.159127, 0.403159", \
-            "0.038641, 0.048899, 0.076263, 0.159211, 0.403157", \
-            "0.044637, 0.053797, 0.079295, 0.160412, 0.403305", \
-            "0.053, 0.06115, 0.08394, 0.16197, 0.40396" \
+            "0.064966, 0.071802, 0.09014, 0.144188, 0.301948", \
+            "0.064985, 0.071819, 0.090157, 0.144195, 0.301949", \
+            "0.065285, 0.072095, 0.090369, 0.144304, 0.30196", \
+            "0.06851, 0.075036, 0.092744, 0.145636, 0.302271", \
+            "0.07358, 0.07966, 0.09633, 0.14766, 0.30317" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.084884, 0.094439, 0.117458, 0.178029, 0.34529", \
-            "0.094204, 0.103759, 0.126785, 0.187407, 0.354762", \
-            "0.120736, 0.130257, 0.153267, 0.213954, 0.381502", \
-            "0.161994, 0.171912, 0.195342, 0.256314, 0.42396", \
-            "0.20551, 0.21612, 0.2402, 0.30105, 0.4688" \
+            "0.121549, 0.127162, 0.141622, 0.181443, 0.291236", \
+            "0.130729, 0.136336, 0.150789, 0.190607, 0.30045", \
+            "0.157717, 0.163288, 0.177669, 0.217401, 0.327282", \
+            "0.203936, 0.209521, 0.223892, 0.263529, 0.37308", \
+            "0.25364, 0.25928, 0.2737, 0.31306, 0.42217" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
           );
           values ( \
-            "0.037575, 0.048131, 0.075883, 0.159127, 0.403155", \
-            "0.037618, 0.048164, 0.075903, 0.159127, 0.403153", \
-            "0.038639, 0.048897, 0.076262, 0.15921, 0.403158", \
-            "0.044634, 0.053795, 0.079289, 0.160408, 0.403296", \
-            "0.053, 0.06114, 0.08394, 0.16196, 0.40396" \
+            "0.064965, 0.071802, 0.090139, 0.144187, 0.301949", \
+            "0.064985, 0.071818, 0.090156, 0.144195, 0.301949", \
+            "0.065284, 0.072094, 0.090369, 0.144304, 0.301961", \
+            "0.068505, 0.075029, 0.092736, 0.145632, 0.302271", \
+            "0.07358, 0.07965, 0.09632, 0.14765, 0.30316" \
           );
         }
       }

@@ -67,18 +67,18 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 1.67494;
+    area : 31.9056;
+    cell_leakage_power : 1.67876;
     leakage_power () {
-      value : 1.34999;
+      value : 1.35323;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33819;
+      value : 1.34143;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dp_1__ff_000C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33819;
+      value : 1.34143;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -94,11 +94,11 @@ library ("npp_dp_1__ff_000C_1v80") {
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34999;
+      value : 1.35323;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.024032;
+      value : 0.032832;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.128", \
-            "-0.027, -0.09" \
+            "-0.043, -0.162", \
+            "-0.028, -0.09" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.308", \
-            "0.159, 0.338" \
+            "0.156, 0.327", \
+            "0.196, 0.359" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.104, 0.184", \
-            "0.262, 0.306" \
+            "0.135, 0.225", \
+            "0.261, 0.311" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.044, -0.099", \
-            "-0.065, -0.119" \
+            "-0.06, -0.13", \
+            "-0.089, -0.143" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.128", \
-            "-0.026, -0.088" \
+            "-0.042, -0.162", \
+            "-0.027, -0.088" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.308", \
-            "0.158, 0.337" \
+            "0.154, 0.327", \
+            "0.195, 0.358" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.185", \
-            "0.262, 0.307" \
+            "0.136, 0.225", \
+            "0.262, 0.312" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.099", \
-            "-0.066, -0.122" \
+            "-0.061, -0.13", \
+            "-0.09, -0.144" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.115", \
-            "-0.015, -0.045" \
+            "-0.031, -0.151", \
+            "-0.002, -0.048" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.117, 0.297", \
-            "0.154, 0.318" \
+            "0.148, 0.311", \
+            "0.193, 0.34" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.173", \
-            "0.266, 0.304" \
+            "0.139, 0.21", \
+            "0.266, 0.31" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.048, -0.09", \
-            "-0.076, -0.119" \
+            "-0.064, -0.116", \
+            "-0.096, -0.138" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.027, -0.115", \
-            "-0.014, -0.045" \
+            "-0.03, -0.151", \
+            "-0.001, -0.048" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.116, 0.296", \
-            "0.153, 0.317" \
+            "0.147, 0.31", \
+            "0.193, 0.339" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.107, 0.173", \
-            "0.266, 0.304" \
+            "0.139, 0.21", \
+            "0.266, 0.31" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.048, -0.091", \
-            "-0.076, -0.119" \
+            "-0.064, -0.116", \
+            "-0.096, -0.138" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003592;
-      rise_capacitance : 0.003592;
-      fall_capacitance : 0.003552;
+      capacitance : 0.00508;
+      rise_capacitance : 0.00508;
+      fall_capacitance : 0.005028;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046869, 0.045328, 0.044229, 0.048331, 0.057539" \
+            "0.076318, 0.072988, 0.067783, 0.069986, 0.079975" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036959, 0.036578, 0.036324, 0.036552, 0.037848" \
+            "0.044871, 0.044362, 0.043938, 0.044022, 0.045142" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003046, -0.003046, -0.003046, -0.003045, -0.003044" \
+            "-0.003685, -0.003684, -0.003684, -0.003683, -0.003682" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004138, 0.003851, 0.0036, 0.003481, 0.003428" \
+            "0.006078, 0.00539, 0.004835, 0.00458, 0.004465" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.112828;
+      max_capacitance : 0.073936;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.044473, 0.04994, 0.064368, 0.106181, 0.22499", \
-            "0.044364, 0.049801, 0.064212, 0.106052, 0.224895", \
-            "0.045058, 0.050495, 0.064959, 0.106914, 0.225857", \
-            "0.049274, 0.054688, 0.069147, 0.111123, 0.230084", \
-            "0.057654, 0.062975, 0.077303, 0.119151, 0.238024" \
+            "0.063751, 0.067392, 0.076981, 0.104348, 0.18141", \
+            "0.063663, 0.067257, 0.076775, 0.104066, 0.181136", \
+            "0.063912, 0.067461, 0.076911, 0.104192, 0.181427", \
+            "0.067219, 0.070767, 0.080229, 0.107579, 0.184956", \
+            "0.0755, 0.079005, 0.088381, 0.115602, 0.19286" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.007777, 0.002178, -0.012517, -0.054748, -0.173872", \
-            "0.00779, 0.002189, -0.012509, -0.054744, -0.173871", \
-            "0.007815, 0.00221, -0.012492, -0.054733, -0.173865", \
-            "0.007848, 0.002242, -0.012464, -0.054713, -0.173854", \
-            "0.00788, 0.002273, -0.012436, -0.05469, -0.173838" \
+            "0.01955, 0.015903, 0.006238, -0.021492, -0.099383", \
+            "0.019568, 0.015919, 0.006249, -0.021486, -0.099381", \
+            "0.019595, 0.015944, 0.006269, -0.021471, -0.099373", \
+            "0.019629, 0.015976, 0.006299, -0.021448, -0.099358", \
+            "0.019661, 0.016008, 0.006329, -0.021422, -0.099339" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046492, 0.0521, 0.066894, 0.109221, 0.228009", \
-            "0.047064, 0.052661, 0.067446, 0.109798, 0.228648", \
-            "0.05065, 0.05618, 0.070893, 0.113263, 0.232269", \
-            "0.059695, 0.065061, 0.07952, 0.12168, 0.240776", \
-            "0.073377, 0.078562, 0.092691, 0.134424, 0.253351" \
+            "0.065895, 0.069576, 0.079324, 0.107251, 0.185399", \
+            "0.066442, 0.0701, 0.079818, 0.107718, 0.185883", \
+            "0.069795, 0.073416, 0.083061, 0.110861, 0.18902", \
+            "0.079237, 0.082781, 0.092253, 0.119737, 0.197596", \
+            "0.09353, 0.096997, 0.106288, 0.133385, 0.210703" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046753, 0.052362, 0.067157, 0.109484, 0.228272", \
-            "0.047294, 0.052891, 0.067677, 0.110029, 0.228878", \
-            "0.050844, 0.056374, 0.071088, 0.113458, 0.232465", \
-            "0.059867, 0.065233, 0.079693, 0.121853, 0.240951", \
-            "0.073543, 0.078728, 0.092857, 0.134591, 0.253517" \
+            "0.066159, 0.06984, 0.079588, 0.107516, 0.185665", \
+            "0.066677, 0.070335, 0.080054, 0.107955, 0.18612", \
+            "0.069994, 0.073615, 0.083261, 0.111061, 0.189221", \
+            "0.079412, 0.082956, 0.092428, 0.119913, 0.197772", \
+            "0.093697, 0.097164, 0.106455, 0.133552, 0.210871" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.046774, 0.052383, 0.067178, 0.109509, 0.228308", \
-            "0.047151, 0.052749, 0.067536, 0.109889, 0.228745", \
-            "0.049686, 0.055233, 0.06997, 0.112346, 0.23134", \
-            "0.056583, 0.061998, 0.07654, 0.118786, 0.237911", \
-            "0.0675, 0.072754, 0.087014, 0.12893, 0.24798" \
+            "0.066164, 0.069848, 0.079599, 0.107527, 0.185683", \
+            "0.066552, 0.070211, 0.079932, 0.107835, 0.186003", \
+            "0.068973, 0.0726, 0.082259, 0.110081, 0.188249", \
+            "0.076093, 0.079657, 0.089176, 0.116753, 0.194721", \
+            "0.087472, 0.090966, 0.100324, 0.127567, 0.205105" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.04651, 0.05212, 0.066915, 0.109246, 0.228047", \
-            "0.046873, 0.052472, 0.06726, 0.109613, 0.228468", \
-            "0.049389, 0.054937, 0.069674, 0.11205, 0.231045", \
-            "0.056268, 0.061683, 0.076225, 0.118471, 0.237597", \
-            "0.06718, 0.072435, 0.086694, 0.12861, 0.247661" \
+            "0.065905, 0.069589, 0.07934, 0.107269, 0.185428", \
+            "0.06628, 0.069939, 0.07966, 0.107565, 0.185733", \
+            "0.068683, 0.07231, 0.081969, 0.109792, 0.187959", \
+            "0.07578, 0.079344, 0.088864, 0.116441, 0.19441", \
+            "0.087154, 0.090648, 0.100005, 0.127248, 0.204787" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.114392, 0.124753, 0.14898, 0.210392, 0.37785", \
-            "0.120539, 0.130875, 0.155101, 0.216561, 0.384073", \
-            "0.13369, 0.144134, 0.168558, 0.23023, 0.397862", \
-            "0.158029, 0.169201, 0.19461, 0.256935, 0.424717", \
-            "0.185468, 0.197477, 0.223999, 0.28733, 0.45536" \
+            "0.158437, 0.164341, 0.179322, 0.21956, 0.328636", \
+            "0.164492, 0.170375, 0.18531, 0.225492, 0.334584", \
+            "0.177249, 0.183119, 0.198052, 0.238299, 0.3476", \
+            "0.20303, 0.209129, 0.224473, 0.26514, 0.374885", \
+            "0.234394, 0.240715, 0.256541, 0.298046, 0.408253" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.033327, 0.046063, 0.079736, 0.176047, 0.445633", \
-            "0.043603, 0.056344, 0.090057, 0.186421, 0.456023", \
-            "0.065969, 0.082457, 0.117445, 0.213601, 0.483137", \
-            "0.08777, 0.114233, 0.167917, 0.274907, 0.543707", \
-            "0.096197, 0.134947, 0.212407, 0.362367, 0.645417" \
+            "0.027704, 0.031285, 0.040756, 0.067832, 0.143836", \
+            "0.03819, 0.041759, 0.051232, 0.07834, 0.154417", \
+            "0.058454, 0.06392, 0.076793, 0.106308, 0.182174", \
+            "0.076488, 0.085374, 0.106135, 0.152883, 0.244647", \
+            "0.080577, 0.093727, 0.124227, 0.192017, 0.322567" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043407, 0.054048, 0.08124, 0.162142, 0.403916", \
-            "0.043511, 0.054159, 0.081314, 0.162162, 0.403918", \
-            "0.044816, 0.055124, 0.081809, 0.1623, 0.403926", \
-            "0.046358, 0.056638, 0.082928, 0.16274, 0.404089", \
-            "0.051984, 0.061463, 0.086062, 0.163474, 0.403501" \
+            "0.071075, 0.077816, 0.09578, 0.148622, 0.304281", \
+            "0.07114, 0.077888, 0.095858, 0.148683, 0.304293", \
+            "0.072102, 0.078772, 0.096558, 0.149065, 0.304362", \
+            "0.072241, 0.078953, 0.096891, 0.149219, 0.304569", \
+            "0.073915, 0.080374, 0.097565, 0.148746, 0.303123" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.037314, 0.053911, 0.0981, 0.225674, 0.585024", \
-            "0.038058, 0.054042, 0.098246, 0.225751, 0.585037", \
-            "0.053658, 0.06587, 0.102408, 0.225754, 0.585032", \
-            "0.086607, 0.103303, 0.139863, 0.239921, 0.58496", \
-            "0.13069, 0.15305, 0.20058, 0.30385, 0.60054" \
+            "0.032308, 0.036992, 0.049475, 0.085561, 0.18747", \
+            "0.033862, 0.038075, 0.049822, 0.085724, 0.187603", \
+            "0.050992, 0.054731, 0.063804, 0.092272, 0.187667", \
+            "0.08375, 0.08892, 0.101517, 0.132366, 0.20907", \
+            "0.12764, 0.13456, 0.15136, 0.19174, 0.27844" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.101604, 0.112144, 0.136795, 0.19876, 0.366197", \
-            "0.110705, 0.121236, 0.145889, 0.207893, 0.375415", \
-            "0.13889, 0.149365, 0.173976, 0.236037, 0.40375", \
-            "0.191716, 0.202375, 0.227201, 0.289416, 0.45715", \
-            "0.2558, 0.26688, 0.29206, 0.35419, 0.52202" \
+            "0.144531, 0.150493, 0.165668, 0.206558, 0.316934", \
+            "0.153429, 0.159388, 0.174556, 0.215439, 0.325849", \
+            "0.181361, 0.187291, 0.2024, 0.243198, 0.353615", \
+            "0.238572, 0.244482, 0.259533, 0.30007, 0.41007", \
+            "0.30869, 0.31462, 0.32966, 0.37003, 0.4796" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043254, 0.053783, 0.080852, 0.161884, 0.403898", \
-            "0.043281, 0.053811, 0.080869, 0.161884, 0.403898", \
-            "0.043796, 0.054255, 0.081158, 0.161977, 0.4039", \
-            "0.048739, 0.058322, 0.083851, 0.163083, 0.403988", \
-            "0.05637, 0.06489, 0.08804, 0.1649, 0.40469" \
+            "0.070999, 0.077715, 0.095617, 0.148362, 0.304162", \
+            "0.07101, 0.077726, 0.095629, 0.148371, 0.304163", \
+            "0.071179, 0.077895, 0.095785, 0.148479, 0.304179", \
+            "0.073611, 0.080145, 0.097622, 0.149573, 0.304412", \
+            "0.07783, 0.08406, 0.10088, 0.15175, 0.30546" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.102241, 0.112782, 0.137431, 0.199394, 0.366832", \
-            "0.111275, 0.121809, 0.146459, 0.208462, 0.375985", \
-            "0.139404, 0.149875, 0.174486, 0.236546, 0.40426", \
-            "0.192176, 0.202842, 0.227686, 0.289932, 0.45767", \
-            "0.25623, 0.26731, 0.29251, 0.35465, 0.52256" \
+            "0.145172, 0.151134, 0.166308, 0.207198, 0.317574", \
+            "0.154012, 0.159972, 0.175138, 0.216021, 0.326431", \
+            "0.181875, 0.187805, 0.202914, 0.243712, 0.35413", \
+            "0.239061, 0.244976, 0.260037, 0.30059, 0.41058", \
+            "0.30913, 0.31507, 0.33011, 0.37049, 0.48012" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043244, 0.053773, 0.080848, 0.161881, 0.403902", \
-            "0.043272, 0.0538, 0.080865, 0.161881, 0.403898", \
-            "0.043792, 0.054254, 0.081154, 0.161974, 0.4039", \
-            "0.048765, 0.058351, 0.083905, 0.163127, 0.403993", \
-            "0.05638, 0.0649, 0.08806, 0.16496, 0.40477" \
+            "0.070994, 0.077709, 0.09561, 0.148359, 0.30416", \
+            "0.071003, 0.077719, 0.095623, 0.148366, 0.304161", \
+            "0.071176, 0.077891, 0.095778, 0.148475, 0.304183", \
+            "0.073652, 0.080188, 0.097671, 0.149601, 0.304413", \
+            "0.07785, 0.08407, 0.10091, 0.15181, 0.30555" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.107057, 0.117595, 0.142244, 0.204209, 0.37165", \
-            "0.114731, 0.125264, 0.149916, 0.211917, 0.379445", \
-            "0.13657, 0.147067, 0.171703, 0.233766, 0.401468", \
-            "0.17745, 0.188234, 0.213248, 0.275633, 0.44345", \
-            "0.22567, 0.23694, 0.26253, 0.32511, 0.49309" \
+            "0.149968, 0.155929, 0.171101, 0.211987, 0.322364", \
+            "0.157542, 0.163502, 0.17867, 0.219554, 0.329966", \
+            "0.179399, 0.185336, 0.200459, 0.241281, 0.351711", \
+            "0.22382, 0.22977, 0.2449, 0.285635, 0.39581", \
+            "0.27761, 0.28362, 0.29884, 0.33953, 0.44941" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.043245, 0.053775, 0.080843, 0.161871, 0.403886", \
-            "0.043275, 0.053804, 0.08086, 0.161877, 0.403897", \
-            "0.043769, 0.054211, 0.081105, 0.161952, 0.4039", \
-            "0.048198, 0.058015, 0.083734, 0.163066, 0.404011", \
-            "0.05506, 0.06407, 0.08791, 0.16494, 0.40465" \
+            "0.07099, 0.077705, 0.095606, 0.14835, 0.304149", \
+            "0.071004, 0.07772, 0.095622, 0.148363, 0.304159", \
+            "0.071158, 0.077871, 0.095757, 0.148453, 0.304175", \
+            "0.073567, 0.080127, 0.097632, 0.149581, 0.304429", \
+            "0.07772, 0.08401, 0.10095, 0.15183, 0.30545" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.107406, 0.117945, 0.142592, 0.204555, 0.371996", \
-            "0.115059, 0.125593, 0.150243, 0.212243, 0.37977", \
-            "0.136869, 0.147368, 0.172002, 0.234063, 0.401764", \
-            "0.177679, 0.188469, 0.213492, 0.2759, 0.44372", \
-            "0.22587, 0.23715, 0.26274, 0.32533, 0.49336" \
+            "0.150325, 0.156286, 0.171458, 0.212344, 0.322721", \
+            "0.157883, 0.163842, 0.179009, 0.219892, 0.330304", \
+            "0.179711, 0.185647, 0.200769, 0.241591, 0.352021", \
+            "0.224073, 0.230025, 0.245162, 0.285906, 0.39608", \
+            "0.27782, 0.28384, 0.29905, 0.33975, 0.44967" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00113, 0.00451, 0.0135, 0.0395, 0.113" \
+            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
           );
           values ( \
-            "0.04324, 0.053768, 0.080838, 0.161868, 0.40389", \
-            "0.043264, 0.053793, 0.080854, 0.161872, 0.403891", \
-            "0.043768, 0.054203, 0.081102, 0.161948, 0.403903", \
-            "0.048206, 0.05803, 0.083764, 0.163097, 0.404015", \
-            "0.05505, 0.06408, 0.08793, 0.16498, 0.4047" \
+            "0.070986, 0.077702, 0.095601, 0.148347, 0.304149", \
+            "0.070995, 0.077712, 0.095615, 0.148357, 0.304157", \
+            "0.071154, 0.077866, 0.095751, 0.148448, 0.304174", \
+            "0.073592, 0.080154, 0.097663, 0.149603, 0.304432", \
+            "0.07772, 0.08402, 0.10096, 0.15186, 0.30551" \
           );
         }
       }

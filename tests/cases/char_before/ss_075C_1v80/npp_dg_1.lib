@@ -67,10 +67,10 @@ library ("npp_dg_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 22.5216;
-    cell_leakage_power : 1.07307;
+    area : 28.152;
+    cell_leakage_power : 1.07889;
     leakage_power () {
-      value : 1.20954;
+      value : 1.21409;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -78,27 +78,27 @@ library ("npp_dg_1__ss_075C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22561;
+      value : 1.23015;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22561;
+      value : 1.23015;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.226;
+      value : 1.23055;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027174;
+      value : 0.036637;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.055", \
-            "-0.044, -0.066" \
+            "-0.015, -0.095", \
+            "-0.047, -0.082" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.324", \
-            "0.21, 0.387" \
+            "0.178, 0.348", \
+            "0.242, 0.405" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.22", \
-            "0.298, 0.37" \
+            "0.157, 0.257", \
+            "0.314, 0.389" \
           );
         }
       }
@@ -192,8 +192,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.121, -0.186" \
+            "-0.086, -0.168", \
+            "-0.141, -0.206" \
           );
         }
       }
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.055", \
-            "-0.044, -0.066" \
+            "-0.014, -0.094", \
+            "-0.047, -0.082" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.324", \
-            "0.21, 0.387" \
+            "0.178, 0.348", \
+            "0.242, 0.405" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.22", \
-            "0.298, 0.37" \
+            "0.157, 0.257", \
+            "0.314, 0.389" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.121, -0.186" \
+            "-0.087, -0.168", \
+            "-0.141, -0.206" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003618;
-      rise_capacitance : 0.003618;
-      fall_capacitance : 0.003566;
+      capacitance : 0.004958;
+      rise_capacitance : 0.004958;
+      fall_capacitance : 0.004894;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044051, 0.04332, 0.043111, 0.046987, 0.054531" \
+            "0.064587, 0.063144, 0.061164, 0.06487, 0.073992" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.034585, 0.034253, 0.033927, 0.033816, 0.034065" \
+            "0.041675, 0.041256, 0.0408, 0.040589, 0.040721" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002971, -0.00297, -0.00297, -0.002969, -0.002968" \
+            "-0.003626, -0.003625, -0.003625, -0.003624, -0.003623" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004153, 0.003941, 0.003651, 0.003474, 0.003396" \
+            "0.00602, 0.005537, 0.004934, 0.004584, 0.004429" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.077939;
+      max_capacitance : 0.038552;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.0467, 0.050464, 0.060433, 0.089249, 0.170969", \
-            "0.046579, 0.05033, 0.060296, 0.089129, 0.170875", \
-            "0.047036, 0.050791, 0.060785, 0.089682, 0.171491", \
-            "0.049924, 0.0537, 0.063742, 0.092703, 0.174546", \
-            "0.055693, 0.059442, 0.069449, 0.09838, 0.18019" \
+            "0.06269, 0.064615, 0.069678, 0.083955, 0.124161", \
+            "0.062735, 0.0646, 0.069574, 0.083775, 0.123972", \
+            "0.062975, 0.064819, 0.069755, 0.083928, 0.124177", \
+            "0.065202, 0.067057, 0.072025, 0.086286, 0.126687", \
+            "0.070803, 0.07265, 0.077603, 0.091848, 0.132255" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.010029, 0.006158, -0.004044, -0.033261, -0.115372", \
-            "0.010043, 0.00617, -0.004036, -0.033251, -0.115359", \
-            "0.010052, 0.006177, -0.00403, -0.033243, -0.115342", \
-            "0.010053, 0.006179, -0.004029, -0.033241, -0.115331", \
-            "0.010055, 0.00618, -0.004027, -0.033239, -0.115327" \
+            "0.021172, 0.019281, 0.014228, -0.000236, -0.041046", \
+            "0.021195, 0.0193, 0.01424, -0.000232, -0.041046", \
+            "0.021211, 0.019314, 0.014249, -0.00023, -0.041045", \
+            "0.021214, 0.019317, 0.014252, -0.000228, -0.041044", \
+            "0.021216, 0.019319, 0.014254, -0.000226, -0.041042" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.048861, 0.052771, 0.063069, 0.092341, 0.17404", \
-            "0.049108, 0.053007, 0.063295, 0.092588, 0.174344", \
-            "0.050947, 0.054825, 0.065096, 0.094439, 0.176353", \
-            "0.056539, 0.060353, 0.070527, 0.099817, 0.181912", \
-            "0.065077, 0.068807, 0.078825, 0.107924, 0.190022" \
+            "0.065074, 0.067039, 0.072236, 0.086935, 0.127993", \
+            "0.06546, 0.067384, 0.072516, 0.087155, 0.128205", \
+            "0.067192, 0.069098, 0.074194, 0.088782, 0.129834", \
+            "0.072905, 0.074783, 0.079815, 0.094281, 0.135219", \
+            "0.081753, 0.083599, 0.088556, 0.102854, 0.143545" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.04874, 0.05265, 0.062948, 0.09222, 0.173919", \
-            "0.048982, 0.05288, 0.063169, 0.092462, 0.174216", \
-            "0.050813, 0.054691, 0.064962, 0.094305, 0.176219", \
-            "0.0564, 0.060214, 0.070388, 0.099678, 0.181772", \
-            "0.064936, 0.068667, 0.078684, 0.107784, 0.189881" \
+            "0.064953, 0.066919, 0.072115, 0.086814, 0.127873", \
+            "0.065334, 0.067258, 0.072391, 0.08703, 0.128079", \
+            "0.06706, 0.068965, 0.074061, 0.088649, 0.129703", \
+            "0.072767, 0.074645, 0.079677, 0.094142, 0.13508", \
+            "0.081613, 0.083459, 0.088416, 0.102713, 0.143404" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.135921, 0.14387, 0.163263, 0.212833, 0.344003", \
-            "0.144718, 0.152672, 0.17209, 0.221709, 0.352924", \
-            "0.166421, 0.17443, 0.193965, 0.243746, 0.375065", \
-            "0.212073, 0.220562, 0.240821, 0.29127, 0.422744", \
-            "0.270053, 0.279268, 0.300823, 0.352801, 0.485" \
+            "0.181279, 0.18477, 0.193856, 0.21853, 0.284257", \
+            "0.18995, 0.193436, 0.202517, 0.227197, 0.29297", \
+            "0.21122, 0.214706, 0.223795, 0.24853, 0.314442", \
+            "0.258041, 0.261646, 0.270994, 0.296183, 0.362534", \
+            "0.320836, 0.324627, 0.334415, 0.360489, 0.427888" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.051082, 0.063358, 0.095945, 0.189165, 0.449023", \
-            "0.062136, 0.074441, 0.107087, 0.200389, 0.460283", \
-            "0.091283, 0.104054, 0.136647, 0.229949, 0.489847", \
-            "0.132122, 0.152679, 0.197837, 0.295947, 0.555537", \
-            "0.165227, 0.195427, 0.261017, 0.396507, 0.665047" \
+            "0.042754, 0.045746, 0.053739, 0.076577, 0.140795", \
+            "0.053838, 0.056834, 0.064839, 0.087714, 0.152006", \
+            "0.081864, 0.085445, 0.0944, 0.117448, 0.181719", \
+            "0.117269, 0.123098, 0.137598, 0.172987, 0.248267", \
+            "0.143617, 0.152247, 0.173637, 0.225397, 0.333667" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053597, 0.062147, 0.084154, 0.147698, 0.335697", \
-            "0.053667, 0.062209, 0.084192, 0.147704, 0.335696", \
-            "0.054273, 0.062713, 0.084505, 0.147817, 0.335709", \
-            "0.056567, 0.064832, 0.086206, 0.148626, 0.335872", \
-            "0.061349, 0.069145, 0.089442, 0.150165, 0.335935" \
+            "0.081737, 0.085826, 0.096737, 0.128134, 0.219104", \
+            "0.081796, 0.085885, 0.096797, 0.128177, 0.219116", \
+            "0.082327, 0.086394, 0.097243, 0.128491, 0.21924", \
+            "0.084038, 0.088035, 0.098716, 0.129626, 0.219868", \
+            "0.085538, 0.089454, 0.099911, 0.130204, 0.219749" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.060129, 0.076182, 0.118958, 0.242131, 0.588058", \
-            "0.060298, 0.076373, 0.119155, 0.242268, 0.588089", \
-            "0.069414, 0.082505, 0.120829, 0.242378, 0.588114", \
-            "0.106111, 0.119698, 0.151623, 0.25197, 0.58804", \
-            "0.15653, 0.17396, 0.21417, 0.30824, 0.59939" \
+            "0.053508, 0.05744, 0.067985, 0.098332, 0.184474", \
+            "0.053642, 0.057562, 0.068131, 0.098503, 0.18464", \
+            "0.066143, 0.069033, 0.077151, 0.102773, 0.184779", \
+            "0.10378, 0.107277, 0.116259, 0.139864, 0.204528", \
+            "0.15476, 0.15926, 0.17076, 0.20053, 0.27096" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.126725, 0.134891, 0.154718, 0.20478, 0.335868", \
-            "0.136904, 0.145069, 0.164903, 0.215013, 0.346186", \
-            "0.167559, 0.175714, 0.195561, 0.245784, 0.377198", \
-            "0.232249, 0.240574, 0.260708, 0.31114, 0.4428", \
-            "0.31362, 0.32236, 0.34315, 0.39435, 0.52667" \
+            "0.170795, 0.174364, 0.183665, 0.208917, 0.275752", \
+            "0.180862, 0.18443, 0.19373, 0.218982, 0.285854", \
+            "0.211073, 0.214636, 0.223921, 0.249161, 0.316092", \
+            "0.278843, 0.282393, 0.291644, 0.3168, 0.38362", \
+            "0.36665, 0.37027, 0.37968, 0.4051, 0.47211" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053168, 0.061621, 0.083527, 0.147237, 0.335621", \
-            "0.053189, 0.061638, 0.083537, 0.147229, 0.335615", \
-            "0.053399, 0.061826, 0.083666, 0.147265, 0.335612", \
-            "0.057183, 0.06511, 0.085974, 0.148237, 0.335721", \
-            "0.06457, 0.07175, 0.09108, 0.15126, 0.33689" \
+            "0.081434, 0.085495, 0.096345, 0.127645, 0.218699", \
+            "0.081443, 0.085505, 0.096356, 0.127652, 0.218697", \
+            "0.08155, 0.085611, 0.096453, 0.127726, 0.218724", \
+            "0.08329, 0.087258, 0.097863, 0.128654, 0.219057", \
+            "0.08841, 0.09221, 0.10241, 0.13232, 0.22121" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.126818, 0.134982, 0.154809, 0.204868, 0.335955", \
-            "0.136991, 0.145155, 0.164989, 0.215096, 0.346268", \
-            "0.167632, 0.175786, 0.195632, 0.245852, 0.377265", \
-            "0.23232, 0.240644, 0.260778, 0.31121, 0.44287", \
-            "0.31368, 0.32242, 0.34321, 0.39441, 0.52674" \
+            "0.170887, 0.174456, 0.183757, 0.209007, 0.275841", \
+            "0.18095, 0.184518, 0.193818, 0.219069, 0.28594", \
+            "0.211147, 0.214709, 0.223994, 0.249233, 0.316163", \
+            "0.278913, 0.282463, 0.291713, 0.31687, 0.38369", \
+            "0.36671, 0.37033, 0.37975, 0.40516, 0.47218" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000779, 0.00312, 0.00935, 0.0273, 0.0779" \
+            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
           );
           values ( \
-            "0.053165, 0.061616, 0.083521, 0.147231, 0.335619", \
-            "0.053186, 0.061632, 0.083532, 0.147224, 0.335611", \
-            "0.053393, 0.06182, 0.083661, 0.14726, 0.335613", \
-            "0.057181, 0.065109, 0.085973, 0.148227, 0.335713", \
-            "0.06457, 0.07174, 0.09108, 0.15126, 0.3369" \
+            "0.081428, 0.085489, 0.09634, 0.12764, 0.218696", \
+            "0.081437, 0.085499, 0.096351, 0.127647, 0.218693", \
+            "0.081544, 0.085605, 0.096446, 0.127721, 0.21872", \
+            "0.083288, 0.087246, 0.097861, 0.128652, 0.219047", \
+            "0.08841, 0.0922, 0.10241, 0.13231, 0.22121" \
           );
         }
       }

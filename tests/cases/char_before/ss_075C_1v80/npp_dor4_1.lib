@@ -67,10 +67,10 @@ library ("npp_dor4_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.745387;
+    area : 31.9056;
+    cell_leakage_power : 0.752045;
     leakage_power () {
-      value : 1.21715;
+      value : 1.2216;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__ss_075C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23808;
+      value : 1.24254;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23857;
+      value : 1.24302;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.23886;
+      value : 1.24331;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.23907;
+      value : 1.24352;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.032, -0.105", \
-            "-0.053, -0.114" \
+            "-0.022, -0.151", \
+            "-0.063, -0.139" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.331", \
-            "0.22, 0.401" \
+            "0.19, 0.357", \
+            "0.256, 0.414" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.221", \
-            "0.302, 0.371" \
+            "0.161, 0.26", \
+            "0.318, 0.395" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.143", \
-            "-0.118, -0.183" \
+            "-0.087, -0.169", \
+            "-0.14, -0.207" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.105", \
-            "-0.053, -0.114" \
+            "-0.022, -0.151", \
+            "-0.063, -0.139" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.331", \
-            "0.22, 0.401" \
+            "0.19, 0.357", \
+            "0.256, 0.414" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.221", \
-            "0.3, 0.371" \
+            "0.161, 0.26", \
+            "0.318, 0.395" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.143", \
-            "-0.118, -0.183" \
+            "-0.087, -0.169", \
+            "-0.14, -0.207" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.105", \
-            "-0.053, -0.113" \
+            "-0.021, -0.15", \
+            "-0.063, -0.138" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.331", \
-            "0.219, 0.401" \
+            "0.189, 0.357", \
+            "0.255, 0.414" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.221", \
-            "0.302, 0.372" \
+            "0.161, 0.261", \
+            "0.319, 0.395" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.143", \
-            "-0.118, -0.184" \
+            "-0.087, -0.17", \
+            "-0.14, -0.207" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.105", \
-            "-0.053, -0.113" \
+            "-0.021, -0.15", \
+            "-0.063, -0.139" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.331", \
-            "0.22, 0.401" \
+            "0.189, 0.357", \
+            "0.255, 0.414" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.13, 0.221", \
-            "0.302, 0.371" \
+            "0.161, 0.261", \
+            "0.319, 0.395" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.143", \
-            "-0.118, -0.184" \
+            "-0.087, -0.169", \
+            "-0.14, -0.207" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.00351;
-      rise_capacitance : 0.00351;
-      fall_capacitance : 0.003464;
+      capacitance : 0.004959;
+      rise_capacitance : 0.004959;
+      fall_capacitance : 0.0049;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.043259, 0.042748, 0.042402, 0.045752, 0.052678" \
+            "0.067775, 0.066672, 0.064332, 0.06722, 0.075702" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038776, 0.038458, 0.038129, 0.038, 0.038205" \
+            "0.046373, 0.04599, 0.04555, 0.045331, 0.045437" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002994, -0.002994, -0.002994, -0.002993, -0.002992" \
+            "-0.003632, -0.003631, -0.003631, -0.003631, -0.003629" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004065, 0.003886, 0.003628, 0.003466, 0.003394" \
+            "0.006036, 0.005556, 0.004952, 0.004601, 0.004447" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.0666;
+      max_capacitance : 0.038868;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.043665, 0.046888, 0.055435, 0.080009, 0.149917", \
-            "0.04355, 0.046757, 0.055296, 0.079883, 0.149811", \
-            "0.043955, 0.047157, 0.055709, 0.080341, 0.150322", \
-            "0.046639, 0.04986, 0.058459, 0.083161, 0.153187", \
-            "0.05219, 0.055384, 0.063949, 0.088625, 0.158624" \
+            "0.062687, 0.06466, 0.069812, 0.084261, 0.124811", \
+            "0.062832, 0.064721, 0.069752, 0.084102, 0.124635", \
+            "0.063075, 0.064934, 0.069908, 0.084201, 0.124751", \
+            "0.065034, 0.066902, 0.071904, 0.08628, 0.126999", \
+            "0.070375, 0.072233, 0.077218, 0.091579, 0.13231" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.009048, 0.005731, -0.003025, -0.027978, -0.098291", \
-            "0.009066, 0.005748, -0.003009, -0.027956, -0.098265", \
-            "0.009078, 0.005757, -0.003001, -0.027937, -0.098225", \
-            "0.00908, 0.005759, -0.003, -0.027933, -0.098196", \
-            "0.009082, 0.005761, -0.002997, -0.02793, -0.098189" \
+            "0.021423, 0.019523, 0.014441, -0.000128, -0.041252", \
+            "0.021452, 0.019547, 0.014456, -0.000123, -0.041253", \
+            "0.021474, 0.019566, 0.014469, -0.00012, -0.041252", \
+            "0.021478, 0.019569, 0.014472, -0.000118, -0.04125", \
+            "0.02148, 0.019572, 0.014475, -0.000116, -0.041248" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045746, 0.049086, 0.057914, 0.082903, 0.152821", \
-            "0.04598, 0.049306, 0.058123, 0.08313, 0.153092", \
-            "0.047741, 0.05105, 0.059851, 0.0849, 0.155005", \
-            "0.053308, 0.056557, 0.065266, 0.090262, 0.160524", \
-            "0.061793, 0.064965, 0.073527, 0.098341, 0.168598" \
+            "0.065041, 0.067032, 0.072282, 0.08711, 0.128505", \
+            "0.065459, 0.067396, 0.072564, 0.087319, 0.128699", \
+            "0.067127, 0.069043, 0.074171, 0.08887, 0.130249", \
+            "0.072804, 0.074692, 0.079755, 0.09433, 0.135591", \
+            "0.081632, 0.083488, 0.088476, 0.102883, 0.143891" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.04562, 0.04896, 0.057788, 0.082777, 0.152695", \
-            "0.045852, 0.049179, 0.057996, 0.083003, 0.152966", \
-            "0.047612, 0.050921, 0.059722, 0.084772, 0.154876", \
-            "0.053178, 0.056427, 0.065135, 0.090132, 0.160394", \
-            "0.061663, 0.064835, 0.073397, 0.09821, 0.168466" \
+            "0.064915, 0.066907, 0.072156, 0.086985, 0.128379", \
+            "0.065332, 0.067269, 0.072437, 0.087193, 0.128573", \
+            "0.066998, 0.068915, 0.074042, 0.088742, 0.130119", \
+            "0.072674, 0.074562, 0.079625, 0.0942, 0.135461", \
+            "0.081501, 0.083358, 0.088345, 0.102752, 0.143762" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045754, 0.049094, 0.057922, 0.082911, 0.152826", \
-            "0.045975, 0.049302, 0.058119, 0.083126, 0.153089", \
-            "0.047721, 0.05103, 0.059831, 0.084881, 0.154986", \
-            "0.053278, 0.056527, 0.065235, 0.090232, 0.160495", \
-            "0.061759, 0.064931, 0.073493, 0.098307, 0.168564" \
+            "0.065048, 0.06704, 0.07229, 0.087119, 0.128514", \
+            "0.065456, 0.067394, 0.072562, 0.087317, 0.128697", \
+            "0.06711, 0.069026, 0.074154, 0.088854, 0.130232", \
+            "0.072775, 0.074663, 0.079726, 0.094302, 0.135562", \
+            "0.081598, 0.083455, 0.088442, 0.102849, 0.143859" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.045627, 0.048967, 0.057795, 0.082784, 0.1527", \
-            "0.045854, 0.049181, 0.057998, 0.083005, 0.152968", \
-            "0.047606, 0.050915, 0.059716, 0.084766, 0.15487", \
-            "0.053166, 0.056416, 0.065124, 0.090121, 0.160383", \
-            "0.061649, 0.064821, 0.073383, 0.098197, 0.168454" \
+            "0.064922, 0.066914, 0.072163, 0.086992, 0.128386", \
+            "0.065335, 0.067272, 0.07244, 0.087195, 0.128575", \
+            "0.066994, 0.06891, 0.074038, 0.088737, 0.130115", \
+            "0.072663, 0.074551, 0.079614, 0.09419, 0.13545", \
+            "0.081488, 0.083345, 0.088332, 0.102739, 0.143747" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.139069, 0.14638, 0.164063, 0.208173, 0.321413", \
-            "0.148492, 0.15581, 0.173512, 0.217662, 0.33094", \
-            "0.17065, 0.178001, 0.19579, 0.240078, 0.35345", \
-            "0.216765, 0.224603, 0.243142, 0.288204, 0.401811", \
-            "0.275371, 0.284038, 0.304071, 0.351045, 0.46576" \
+            "0.191372, 0.194949, 0.204246, 0.229429, 0.296051", \
+            "0.200681, 0.204255, 0.213549, 0.238737, 0.305401", \
+            "0.222429, 0.225992, 0.235274, 0.260478, 0.327243", \
+            "0.26968, 0.273348, 0.28286, 0.308488, 0.375712", \
+            "0.33388, 0.337758, 0.347762, 0.374373, 0.442733" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.050966, 0.06319, 0.095763, 0.188791, 0.448903", \
-            "0.061944, 0.074193, 0.106819, 0.199922, 0.460073", \
-            "0.090919, 0.103677, 0.136244, 0.229343, 0.489507", \
-            "0.131216, 0.151758, 0.197047, 0.295137, 0.554987", \
-            "0.163557, 0.193727, 0.259497, 0.395087, 0.664187" \
+            "0.04289, 0.045908, 0.053974, 0.077047, 0.141895", \
+            "0.053911, 0.056929, 0.064996, 0.088081, 0.15296", \
+            "0.081871, 0.085471, 0.094478, 0.117705, 0.182521", \
+            "0.117241, 0.123101, 0.137677, 0.173297, 0.249027", \
+            "0.143567, 0.152247, 0.173747, 0.225817, 0.334727" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049458, 0.056975, 0.076127, 0.129861, 0.288581", \
-            "0.049507, 0.057016, 0.076147, 0.12986, 0.288577", \
-            "0.050002, 0.057443, 0.076436, 0.129974, 0.288596", \
-            "0.052581, 0.059873, 0.078445, 0.131049, 0.288853", \
-            "0.057899, 0.064838, 0.082527, 0.133525, 0.289515" \
+            "0.08315, 0.087264, 0.098235, 0.129784, 0.221097", \
+            "0.08319, 0.087304, 0.098272, 0.129811, 0.221104", \
+            "0.08362, 0.087721, 0.098652, 0.130093, 0.221221", \
+            "0.085587, 0.089619, 0.100382, 0.131498, 0.221815", \
+            "0.087247, 0.09122, 0.10179, 0.132313, 0.222136" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.060031, 0.076033, 0.118856, 0.2418, 0.588344", \
-            "0.060172, 0.076197, 0.119029, 0.241928, 0.58838", \
-            "0.0692, 0.082278, 0.120677, 0.242032, 0.588403", \
-            "0.105527, 0.119214, 0.151442, 0.25164, 0.58834", \
-            "0.15548, 0.17301, 0.21357, 0.30789, 0.59964" \
+            "0.053733, 0.057692, 0.068314, 0.098905, 0.185672", \
+            "0.053789, 0.057734, 0.068375, 0.098982, 0.185749", \
+            "0.066216, 0.069126, 0.077296, 0.103127, 0.185808", \
+            "0.103865, 0.107376, 0.116414, 0.140183, 0.205369", \
+            "0.15489, 0.15941, 0.17098, 0.20095, 0.27177" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.12598, 0.133475, 0.151548, 0.196094, 0.309263", \
-            "0.136132, 0.143628, 0.161707, 0.206295, 0.319537", \
-            "0.166638, 0.174125, 0.192215, 0.23691, 0.350367", \
-            "0.23199, 0.239666, 0.258079, 0.30308, 0.41681", \
-            "0.31411, 0.3223, 0.34154, 0.3876, 0.50216" \
+            "0.177051, 0.180698, 0.190189, 0.215918, 0.283645", \
+            "0.187093, 0.19074, 0.200229, 0.225958, 0.29372", \
+            "0.217122, 0.220762, 0.230238, 0.255952, 0.323767", \
+            "0.285565, 0.289188, 0.298627, 0.32426, 0.39197", \
+            "0.37501, 0.37872, 0.38833, 0.41425, 0.48221" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049077, 0.056487, 0.0755, 0.129345, 0.288459", \
-            "0.049093, 0.056501, 0.075511, 0.129337, 0.288451", \
-            "0.049287, 0.056679, 0.075638, 0.129375, 0.288443", \
-            "0.053176, 0.060114, 0.078144, 0.130536, 0.288625", \
-            "0.06122, 0.06749, 0.08404, 0.1342, 0.29015" \
+            "0.082903, 0.086988, 0.097893, 0.129323, 0.220685", \
+            "0.082911, 0.086996, 0.097901, 0.12933, 0.220683", \
+            "0.082998, 0.087083, 0.097985, 0.129399, 0.220706", \
+            "0.08455, 0.088545, 0.099255, 0.130244, 0.221034", \
+            "0.08978, 0.09362, 0.10393, 0.13405, 0.22326" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.125978, 0.133472, 0.151543, 0.196087, 0.309254", \
-            "0.136136, 0.143631, 0.161708, 0.206295, 0.319534", \
-            "0.16664, 0.174126, 0.192215, 0.236907, 0.350363", \
-            "0.231993, 0.239668, 0.258079, 0.30308, 0.41681", \
-            "0.31412, 0.3223, 0.34154, 0.3876, 0.50216" \
+            "0.177047, 0.180694, 0.190184, 0.215912, 0.283637", \
+            "0.187096, 0.190742, 0.200231, 0.225959, 0.293719", \
+            "0.217123, 0.220762, 0.230237, 0.25595, 0.323764", \
+            "0.285565, 0.289188, 0.298625, 0.32425, 0.39197", \
+            "0.37502, 0.37872, 0.38833, 0.41425, 0.48221" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049074, 0.056483, 0.075495, 0.12934, 0.288456", \
-            "0.049089, 0.056497, 0.075505, 0.129333, 0.288448", \
-            "0.049283, 0.056675, 0.075633, 0.12937, 0.288435", \
-            "0.053172, 0.060108, 0.078137, 0.130534, 0.288627", \
-            "0.06121, 0.06749, 0.08404, 0.13419, 0.29015" \
+            "0.082898, 0.086982, 0.097888, 0.129318, 0.220681", \
+            "0.082907, 0.086992, 0.097896, 0.129324, 0.220679", \
+            "0.082993, 0.087078, 0.09798, 0.129394, 0.220702", \
+            "0.084546, 0.088541, 0.099241, 0.130242, 0.221035", \
+            "0.08977, 0.09362, 0.10393, 0.13405, 0.22326" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.126247, 0.133743, 0.151814, 0.196356, 0.309524", \
-            "0.13638, 0.143877, 0.161953, 0.206539, 0.319779", \
-            "0.166852, 0.174339, 0.192427, 0.23712, 0.350575", \
-            "0.232193, 0.239869, 0.258286, 0.30329, 0.41702", \
-            "0.3143, 0.32249, 0.34173, 0.38779, 0.50237" \
+            "0.177319, 0.180966, 0.190457, 0.216184, 0.28391", \
+            "0.187345, 0.190991, 0.20048, 0.226208, 0.293969", \
+            "0.21734, 0.220978, 0.230455, 0.256167, 0.323981", \
+            "0.285772, 0.289396, 0.298833, 0.32446, 0.39218", \
+            "0.37521, 0.37891, 0.38853, 0.41445, 0.48242" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049074, 0.056481, 0.075496, 0.12934, 0.288455", \
-            "0.049093, 0.056498, 0.075505, 0.129332, 0.288448", \
-            "0.049282, 0.056673, 0.075634, 0.129369, 0.288443", \
-            "0.053185, 0.060124, 0.078151, 0.130542, 0.288627", \
-            "0.06122, 0.06749, 0.08404, 0.13421, 0.29018" \
+            "0.082896, 0.086981, 0.097886, 0.129317, 0.220681", \
+            "0.082904, 0.086989, 0.097894, 0.129324, 0.220678", \
+            "0.082993, 0.087078, 0.097979, 0.129394, 0.220702", \
+            "0.084545, 0.08855, 0.099249, 0.130246, 0.221037", \
+            "0.08978, 0.09363, 0.10394, 0.13407, 0.22328" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.126113, 0.133608, 0.151679, 0.196222, 0.309389", \
-            "0.136259, 0.143755, 0.161831, 0.206417, 0.319657", \
-            "0.166745, 0.174232, 0.19232, 0.237013, 0.350468", \
-            "0.232092, 0.239768, 0.258182, 0.30318, 0.41691", \
-            "0.31421, 0.32239, 0.34164, 0.38769, 0.50227" \
+            "0.177184, 0.180831, 0.190321, 0.216048, 0.283774", \
+            "0.187221, 0.190868, 0.200356, 0.226084, 0.293844", \
+            "0.217231, 0.22087, 0.230346, 0.256058, 0.323872", \
+            "0.285667, 0.289291, 0.298728, 0.32436, 0.39207", \
+            "0.37511, 0.37882, 0.38843, 0.41435, 0.48231" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
           );
           values ( \
-            "0.049071, 0.056481, 0.075495, 0.129339, 0.288456", \
-            "0.049091, 0.056496, 0.075506, 0.129332, 0.288447", \
-            "0.04928, 0.056673, 0.075634, 0.129368, 0.28844", \
-            "0.053177, 0.060115, 0.078143, 0.130534, 0.288623", \
-            "0.06121, 0.06748, 0.08404, 0.1342, 0.29016" \
+            "0.082897, 0.086982, 0.097887, 0.129317, 0.220681", \
+            "0.082906, 0.08699, 0.097895, 0.129324, 0.220679", \
+            "0.082991, 0.087077, 0.097979, 0.129394, 0.220701", \
+            "0.084546, 0.088542, 0.099251, 0.130239, 0.221032", \
+            "0.08978, 0.09362, 0.10392, 0.13405, 0.22326" \
           );
         }
       }

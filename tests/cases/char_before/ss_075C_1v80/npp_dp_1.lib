@@ -67,18 +67,18 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 1.52362;
+    area : 31.9056;
+    cell_leakage_power : 1.52821;
     leakage_power () {
-      value : 1.23163;
+      value : 1.23608;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21596;
+      value : 1.22042;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,19 +86,19 @@ library ("npp_dp_1__ss_075C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21596;
+      value : 1.22041;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61964;
+      value : 3.61962;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23162;
+      value : 1.23608;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.027275;
+      value : 0.036729;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.044, -0.188", \
-            "-0.07, -0.171" \
+            "-0.122, -0.233", \
+            "-0.079, -0.204" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.189, 0.365", \
-            "0.251, 0.427" \
+            "0.241, 0.396", \
+            "0.3, 0.444" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.156, 0.274", \
-            "0.306, 0.386" \
+            "0.213, 0.328", \
+            "0.321, 0.413" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.168", \
-            "-0.124, -0.201" \
+            "-0.107, -0.201", \
+            "-0.15, -0.23" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.189", \
-            "-0.069, -0.169" \
+            "-0.122, -0.233", \
+            "-0.077, -0.202" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.188, 0.362", \
-            "0.25, 0.425" \
+            "0.238, 0.395", \
+            "0.298, 0.442" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.158, 0.274", \
-            "0.307, 0.387" \
+            "0.213, 0.329", \
+            "0.322, 0.414" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.081, -0.168", \
-            "-0.124, -0.202" \
+            "-0.108, -0.201", \
+            "-0.151, -0.231" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.175", \
-            "-0.063, -0.124" \
+            "-0.095, -0.183", \
+            "-0.048, -0.144" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.186, 0.35", \
-            "0.242, 0.396" \
+            "0.235, 0.383", \
+            "0.293, 0.433" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.254", \
-            "0.313, 0.378" \
+            "0.221, 0.314", \
+            "0.33, 0.404" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.088, -0.158", \
-            "-0.133, -0.198" \
+            "-0.115, -0.189", \
+            "-0.159, -0.225" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.175", \
-            "-0.061, -0.124" \
+            "-0.096, -0.182", \
+            "-0.046, -0.143" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.186, 0.349", \
-            "0.241, 0.394" \
+            "0.234, 0.382", \
+            "0.291, 0.433" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.255", \
-            "0.314, 0.379" \
+            "0.221, 0.314", \
+            "0.331, 0.404" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.088, -0.158", \
-            "-0.134, -0.198" \
+            "-0.116, -0.189", \
+            "-0.16, -0.225" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003505;
-      rise_capacitance : 0.003505;
-      fall_capacitance : 0.003464;
+      capacitance : 0.004955;
+      rise_capacitance : 0.004955;
+      fall_capacitance : 0.0049;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.049657, 0.048946, 0.047281, 0.048619, 0.0544" \
+            "0.080988, 0.079685, 0.075242, 0.073935, 0.079926" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037207, 0.036917, 0.036628, 0.036502, 0.036704" \
+            "0.04483, 0.044486, 0.044085, 0.043851, 0.04394" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002993, -0.002992, -0.002992, -0.002992, -0.002991" \
+            "-0.003631, -0.00363, -0.00363, -0.003629, -0.003628" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004077, 0.003889, 0.003628, 0.003465, 0.003392" \
+            "0.00605, 0.00556, 0.004953, 0.004601, 0.004445" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.066592;
+      max_capacitance : 0.038682;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.045759, 0.049121, 0.057797, 0.082391, 0.152229", \
-            "0.045841, 0.049086, 0.057667, 0.082247, 0.152104", \
-            "0.046151, 0.049342, 0.057871, 0.082449, 0.152349", \
-            "0.048128, 0.051327, 0.059889, 0.084541, 0.154515", \
-            "0.053022, 0.056197, 0.06473, 0.089365, 0.159323" \
+            "0.063681, 0.066186, 0.072061, 0.08697, 0.127575", \
+            "0.065386, 0.067371, 0.072523, 0.086924, 0.1274", \
+            "0.065973, 0.067842, 0.072799, 0.086984, 0.127344", \
+            "0.067317, 0.069175, 0.074117, 0.088312, 0.128788", \
+            "0.071764, 0.073616, 0.078545, 0.092732, 0.133238" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.009106, 0.005795, -0.002947, -0.02787, -0.098134", \
-            "0.009138, 0.005825, -0.00292, -0.02784, -0.098104", \
-            "0.009179, 0.005863, -0.002887, -0.027802, -0.098053", \
-            "0.009225, 0.005908, -0.002846, -0.027767, -0.098005", \
-            "0.009269, 0.00595, -0.002805, -0.027731, -0.097974" \
+            "0.021402, 0.019501, 0.01446, 4e-05, -0.040882", \
+            "0.021445, 0.019539, 0.014488, 5.6e-05, -0.040875", \
+            "0.021498, 0.019589, 0.01453, 8.4e-05, -0.040859", \
+            "0.021548, 0.019637, 0.014576, 0.000123, -0.040831", \
+            "0.021593, 0.019682, 0.014619, 0.000162, -0.040799" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.047837, 0.051224, 0.060082, 0.085091, 0.155046", \
-            "0.048214, 0.051529, 0.060326, 0.085334, 0.155332", \
-            "0.049917, 0.053199, 0.06196, 0.086984, 0.157104", \
-            "0.056178, 0.059397, 0.068051, 0.092988, 0.163238", \
-            "0.066416, 0.069548, 0.07803, 0.102729, 0.172906" \
+            "0.06678, 0.069022, 0.074583, 0.089502, 0.130786", \
+            "0.068019, 0.069992, 0.075167, 0.089794, 0.131004", \
+            "0.069786, 0.071692, 0.076756, 0.091267, 0.132431", \
+            "0.075925, 0.077804, 0.082805, 0.097187, 0.138199", \
+            "0.086568, 0.088413, 0.093331, 0.107524, 0.148229" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.048099, 0.051488, 0.060348, 0.085358, 0.155314", \
-            "0.048448, 0.051763, 0.060561, 0.08557, 0.155568", \
-            "0.050107, 0.053389, 0.062151, 0.087176, 0.157297", \
-            "0.056341, 0.059561, 0.068215, 0.093152, 0.163403", \
-            "0.066568, 0.0697, 0.078183, 0.102881, 0.173059" \
+            "0.067015, 0.069266, 0.07484, 0.089767, 0.131055", \
+            "0.068253, 0.070228, 0.075404, 0.090033, 0.131245", \
+            "0.069983, 0.071889, 0.076953, 0.091465, 0.132629", \
+            "0.076092, 0.077971, 0.082972, 0.097355, 0.138368", \
+            "0.086722, 0.088567, 0.093485, 0.107678, 0.148382" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.048117, 0.051525, 0.060399, 0.08542, 0.15539", \
-            "0.048422, 0.05174, 0.060542, 0.085557, 0.155566", \
-            "0.049565, 0.052849, 0.061615, 0.08664, 0.156757", \
-            "0.053952, 0.057188, 0.065875, 0.090847, 0.161098", \
-            "0.061701, 0.064866, 0.073417, 0.098217, 0.168465" \
+            "0.066747, 0.069084, 0.074775, 0.089781, 0.131094", \
+            "0.068186, 0.070172, 0.075365, 0.090007, 0.131227", \
+            "0.069513, 0.07142, 0.076487, 0.091004, 0.132173", \
+            "0.073874, 0.075758, 0.080771, 0.095181, 0.136233", \
+            "0.081829, 0.083686, 0.088632, 0.102891, 0.143709" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.047848, 0.051256, 0.060133, 0.085154, 0.155123", \
-            "0.048138, 0.051457, 0.060259, 0.085274, 0.155283", \
-            "0.049261, 0.052546, 0.061313, 0.086338, 0.156455", \
-            "0.053632, 0.056868, 0.065555, 0.090527, 0.160779", \
-            "0.06137, 0.064535, 0.073086, 0.097887, 0.168134" \
+            "0.066462, 0.068806, 0.074506, 0.089518, 0.130833", \
+            "0.067905, 0.069892, 0.075086, 0.089731, 0.130952", \
+            "0.069216, 0.071123, 0.076189, 0.090707, 0.131876", \
+            "0.07356, 0.075443, 0.080456, 0.094866, 0.135918", \
+            "0.081501, 0.083357, 0.088303, 0.102562, 0.143381" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.180508, 0.188959, 0.208919, 0.256425, 0.371921", \
-            "0.189067, 0.197516, 0.217486, 0.265024, 0.38056", \
-            "0.207015, 0.215448, 0.235424, 0.28305, 0.398678", \
-            "0.244472, 0.253264, 0.273841, 0.322061, 0.437953", \
-            "0.296777, 0.306301, 0.328183, 0.378307, 0.49544" \
+            "0.245117, 0.249071, 0.259193, 0.286025, 0.354799", \
+            "0.253556, 0.257508, 0.267624, 0.294449, 0.363238", \
+            "0.271196, 0.275125, 0.285192, 0.311934, 0.380687", \
+            "0.308778, 0.312765, 0.322968, 0.350002, 0.41916", \
+            "0.364803, 0.369007, 0.379711, 0.407741, 0.47804" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.050926, 0.063162, 0.095772, 0.188881, 0.449073", \
-            "0.061935, 0.074201, 0.106871, 0.200057, 0.460273", \
-            "0.090936, 0.10371, 0.136319, 0.229493, 0.489707", \
-            "0.131245, 0.151808, 0.197127, 0.295257, 0.555137", \
-            "0.163597, 0.193797, 0.259607, 0.395197, 0.664287" \
+            "0.042803, 0.045822, 0.053826, 0.076675, 0.141257", \
+            "0.053866, 0.056888, 0.0649, 0.087774, 0.152411", \
+            "0.08187, 0.085478, 0.094432, 0.117462, 0.18205", \
+            "0.117258, 0.123131, 0.137624, 0.172977, 0.248557", \
+            "0.143587, 0.152287, 0.173657, 0.225347, 0.334037" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058648, 0.066267, 0.085358, 0.137839, 0.292647", \
-            "0.058685, 0.066309, 0.085389, 0.137844, 0.292642", \
-            "0.059108, 0.066719, 0.085719, 0.138001, 0.292676", \
-            "0.061643, 0.069047, 0.087548, 0.139069, 0.292901", \
-            "0.064703, 0.072054, 0.090311, 0.141056, 0.293874" \
+            "0.09329, 0.097364, 0.108087, 0.138607, 0.226999", \
+            "0.093315, 0.09739, 0.108118, 0.138637, 0.227012", \
+            "0.093599, 0.097681, 0.108419, 0.138923, 0.227177", \
+            "0.096454, 0.100357, 0.110689, 0.140455, 0.227833", \
+            "0.096432, 0.100483, 0.111096, 0.141191, 0.228621" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.060033, 0.076059, 0.118938, 0.24197, 0.588524", \
-            "0.060202, 0.076248, 0.119132, 0.242097, 0.588545", \
-            "0.069235, 0.082323, 0.120762, 0.242178, 0.58855", \
-            "0.105539, 0.119217, 0.151444, 0.25171, 0.58846", \
-            "0.15548, 0.173, 0.21352, 0.30786, 0.59971" \
+            "0.053641, 0.057609, 0.06817, 0.098516, 0.185042", \
+            "0.053744, 0.057698, 0.06828, 0.098647, 0.185162", \
+            "0.066217, 0.069134, 0.077258, 0.102868, 0.185241", \
+            "0.103862, 0.107382, 0.116362, 0.139941, 0.204872", \
+            "0.15486, 0.15939, 0.17088, 0.20063, 0.27127" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.158637, 0.167213, 0.187499, 0.23546, 0.350989", \
-            "0.168437, 0.177013, 0.197302, 0.245298, 0.360893", \
-            "0.198874, 0.207439, 0.227723, 0.275796, 0.391581", \
-            "0.273277, 0.281817, 0.30207, 0.3502, 0.46623", \
-            "0.37933, 0.38819, 0.40897, 0.45778, 0.57436" \
+            "0.221526, 0.225513, 0.235735, 0.262912, 0.332608", \
+            "0.231163, 0.23515, 0.24537, 0.272547, 0.342268", \
+            "0.260775, 0.264757, 0.274967, 0.302126, 0.371869", \
+            "0.33575, 0.33971, 0.34986, 0.3769, 0.44652", \
+            "0.44853, 0.45251, 0.46271, 0.48983, 0.55939" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058408, 0.065913, 0.084785, 0.13723, 0.292448", \
-            "0.058418, 0.065924, 0.084796, 0.137219, 0.292432", \
-            "0.05853, 0.066035, 0.084896, 0.137246, 0.292418", \
-            "0.060471, 0.06774, 0.086128, 0.137865, 0.29255", \
-            "0.06734, 0.07401, 0.09119, 0.14112, 0.29377" \
+            "0.09318, 0.09723, 0.107895, 0.138257, 0.226534", \
+            "0.093183, 0.097235, 0.1079, 0.138264, 0.226531", \
+            "0.093228, 0.097282, 0.107949, 0.138314, 0.226551", \
+            "0.093764, 0.097812, 0.10845, 0.13875, 0.22681", \
+            "0.0976, 0.10155, 0.11193, 0.14158, 0.22842" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.159713, 0.168288, 0.188574, 0.236534, 0.352064", \
-            "0.169408, 0.177984, 0.198272, 0.246268, 0.361863", \
-            "0.199694, 0.208257, 0.228543, 0.276614, 0.392399", \
-            "0.274034, 0.282577, 0.30283, 0.35096, 0.467", \
-            "0.38002, 0.38888, 0.40967, 0.45852, 0.57515" \
+            "0.222605, 0.226592, 0.236814, 0.263991, 0.333687", \
+            "0.232152, 0.236139, 0.246359, 0.273536, 0.343257", \
+            "0.261618, 0.2656, 0.275809, 0.302968, 0.372712", \
+            "0.33652, 0.34047, 0.35062, 0.37767, 0.44728", \
+            "0.44925, 0.45323, 0.46344, 0.49058, 0.56016" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058403, 0.065908, 0.084779, 0.137226, 0.292446", \
-            "0.058412, 0.065917, 0.08479, 0.137214, 0.29243", \
-            "0.058527, 0.066033, 0.084888, 0.137241, 0.292418", \
-            "0.060498, 0.067762, 0.086137, 0.137864, 0.29255", \
-            "0.06736, 0.07405, 0.09124, 0.1412, 0.29383" \
+            "0.093175, 0.097225, 0.10789, 0.138253, 0.226532", \
+            "0.09318, 0.097231, 0.107895, 0.13826, 0.226528", \
+            "0.093222, 0.097278, 0.107943, 0.13831, 0.226546", \
+            "0.093762, 0.09781, 0.108448, 0.13874, 0.2268", \
+            "0.09766, 0.10159, 0.11199, 0.14165, 0.22848" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.168565, 0.177138, 0.197421, 0.245382, 0.360908", \
-            "0.177449, 0.186025, 0.206313, 0.254311, 0.36991", \
-            "0.201528, 0.210094, 0.230384, 0.278449, 0.394217", \
-            "0.258822, 0.267458, 0.287838, 0.33606, 0.4521", \
-            "0.34109, 0.35012, 0.37127, 0.42056, 0.53748" \
+            "0.231384, 0.23537, 0.245589, 0.272761, 0.34245", \
+            "0.240197, 0.244183, 0.254403, 0.281578, 0.351296", \
+            "0.263833, 0.267816, 0.278029, 0.305192, 0.374936", \
+            "0.32194, 0.32591, 0.33608, 0.36317, 0.43284", \
+            "0.40984, 0.41388, 0.42419, 0.45155, 0.52149" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.0584, 0.065902, 0.08477, 0.137198, 0.292405", \
-            "0.058415, 0.065919, 0.084787, 0.137201, 0.292419", \
-            "0.058521, 0.066023, 0.084869, 0.137223, 0.292398", \
-            "0.060807, 0.068043, 0.086339, 0.137894, 0.29253", \
-            "0.0669, 0.07386, 0.09141, 0.14143, 0.29399" \
+            "0.093163, 0.097211, 0.107875, 0.138233, 0.226497", \
+            "0.093177, 0.097228, 0.107891, 0.13825, 0.226512", \
+            "0.093217, 0.097269, 0.107934, 0.138292, 0.226526", \
+            "0.093873, 0.097895, 0.1085, 0.138742, 0.22676", \
+            "0.09805, 0.10199, 0.11237, 0.14202, 0.22872" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.169153, 0.177727, 0.198009, 0.245968, 0.361492", \
-            "0.178001, 0.186575, 0.206863, 0.254859, 0.370457", \
-            "0.202028, 0.210596, 0.230884, 0.278948, 0.394716", \
-            "0.259263, 0.267899, 0.288282, 0.3365, 0.45254", \
-            "0.34144, 0.35047, 0.37163, 0.42094, 0.5379" \
+            "0.231989, 0.235975, 0.246193, 0.273365, 0.343054", \
+            "0.240771, 0.244757, 0.254976, 0.28215, 0.351869", \
+            "0.264352, 0.268335, 0.278547, 0.30571, 0.375454", \
+            "0.32241, 0.32637, 0.33654, 0.36363, 0.4333", \
+            "0.41022, 0.41426, 0.42458, 0.45194, 0.52191" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000666, 0.00266, 0.00799, 0.0233, 0.0666" \
+            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
           );
           values ( \
-            "0.058391, 0.06589, 0.084764, 0.137191, 0.292403", \
-            "0.05841, 0.06591, 0.084779, 0.137195, 0.29241", \
-            "0.058512, 0.066014, 0.084866, 0.137218, 0.292397", \
-            "0.060834, 0.068066, 0.08635, 0.137893, 0.29253", \
-            "0.06691, 0.07388, 0.09143, 0.14148, 0.29403" \
+            "0.093154, 0.097207, 0.107868, 0.138228, 0.226493", \
+            "0.093169, 0.097222, 0.107883, 0.138245, 0.226509", \
+            "0.09321, 0.097263, 0.107927, 0.138286, 0.226525", \
+            "0.09387, 0.097894, 0.108508, 0.138739, 0.22677", \
+            "0.09809, 0.10203, 0.11241, 0.14206, 0.22878" \
           );
         }
       }

@@ -67,10 +67,10 @@ library ("npp_dg_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dg_1") {
-    area : 22.5216;
-    cell_leakage_power : 0.486439;
+    area : 28.152;
+    cell_leakage_power : 0.491312;
     leakage_power () {
-      value : 0.543647;
+      value : 0.546968;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -78,27 +78,27 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554297;
+      value : 0.55762;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.554297;
+      value : 0.55762;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.554515;
+      value : 0.557836;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.023759;
+      value : 0.032325;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.017, -0.038", \
-            "-0.026, -0.028" \
+            "-0.026, -0.077", \
+            "-0.028, -0.041" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.114, 0.304", \
-            "0.173, 0.347" \
+            "0.138, 0.321", \
+            "0.205, 0.368" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.188", \
-            "0.281, 0.332" \
+            "0.131, 0.219", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -192,8 +192,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.058, -0.12", \
-            "-0.1, -0.158" \
+            "-0.07, -0.141", \
+            "-0.115, -0.182" \
           );
         }
       }
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.017, -0.038", \
-            "-0.026, -0.028" \
+            "-0.026, -0.076", \
+            "-0.027, -0.041" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.114, 0.304", \
-            "0.173, 0.347" \
+            "0.138, 0.321", \
+            "0.205, 0.368" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.105, 0.188", \
-            "0.281, 0.332" \
+            "0.131, 0.219", \
+            "0.29, 0.348" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.058, -0.12", \
-            "-0.1, -0.158" \
+            "-0.07, -0.141", \
+            "-0.115, -0.182" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003652;
-      rise_capacitance : 0.003652;
-      fall_capacitance : 0.003602;
+      capacitance : 0.005008;
+      rise_capacitance : 0.005008;
+      fall_capacitance : 0.004946;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.042744, 0.041746, 0.042188, 0.046963, 0.055386" \
+            "0.062685, 0.060565, 0.059216, 0.064006, 0.073856" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03414, 0.033749, 0.033434, 0.033403, 0.033857" \
+            "0.041288, 0.040775, 0.040313, 0.040177, 0.040504" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00298, -0.00298, -0.00298, -0.00298, -0.002979" \
+            "-0.003636, -0.003635, -0.003635, -0.003635, -0.003634" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004164, 0.003895, 0.00361, 0.003461, 0.003395" \
+            "0.006017, 0.005426, 0.004843, 0.00455, 0.004419" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.104455;
+      max_capacitance : 0.055682;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.046075, 0.051116, 0.06443, 0.103185, 0.212152", \
-            "0.045966, 0.050995, 0.064314, 0.103104, 0.212107", \
-            "0.046721, 0.051784, 0.065184, 0.104082, 0.21316", \
-            "0.050572, 0.055648, 0.069084, 0.108029, 0.217131", \
-            "0.057465, 0.062497, 0.07588, 0.11478, 0.223842" \
+            "0.061883, 0.064601, 0.071774, 0.092295, 0.150346", \
+            "0.061743, 0.064433, 0.071564, 0.092053, 0.150135", \
+            "0.062007, 0.064691, 0.071827, 0.092387, 0.150637", \
+            "0.06526, 0.067956, 0.075125, 0.095776, 0.15416", \
+            "0.072068, 0.074746, 0.081884, 0.1025, 0.160864" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.009237, 0.004051, -0.009556, -0.048744, -0.158042", \
-            "0.009242, 0.004055, -0.009555, -0.048744, -0.158042", \
-            "0.009245, 0.004056, -0.009554, -0.048743, -0.15804", \
-            "0.009246, 0.004057, -0.009554, -0.048742, -0.158039", \
-            "0.009246, 0.004058, -0.009553, -0.048741, -0.158038" \
+            "0.020097, 0.01735, 0.010063, -0.010848, -0.069665", \
+            "0.020108, 0.017358, 0.010067, -0.010847, -0.069667", \
+            "0.020114, 0.017362, 0.010069, -0.010847, -0.069667", \
+            "0.020115, 0.017363, 0.01007, -0.010846, -0.069667", \
+            "0.020116, 0.017364, 0.010071, -0.010845, -0.069666" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04825, 0.053486, 0.067204, 0.106442, 0.215313", \
-            "0.048641, 0.053869, 0.067583, 0.106852, 0.215788", \
-            "0.05122, 0.056415, 0.070109, 0.109444, 0.218565", \
-            "0.057605, 0.062712, 0.076284, 0.115565, 0.224881", \
-            "0.067226, 0.072225, 0.085607, 0.124679, 0.234018" \
+            "0.064209, 0.067006, 0.074402, 0.09552, 0.154547", \
+            "0.064598, 0.06738, 0.074752, 0.095846, 0.154893", \
+            "0.067051, 0.06981, 0.077138, 0.098182, 0.157265", \
+            "0.073658, 0.076376, 0.083614, 0.1045, 0.163471", \
+            "0.083614, 0.086287, 0.093421, 0.114093, 0.172787" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.048128, 0.053364, 0.067082, 0.10632, 0.215191", \
-            "0.048514, 0.053743, 0.067456, 0.106725, 0.215662", \
-            "0.051085, 0.056281, 0.069975, 0.10931, 0.21843", \
-            "0.057466, 0.062574, 0.076145, 0.115427, 0.224745", \
-            "0.067087, 0.072085, 0.085468, 0.12454, 0.233877" \
+            "0.064087, 0.066884, 0.074281, 0.095398, 0.154425", \
+            "0.064472, 0.067254, 0.074626, 0.09572, 0.154767", \
+            "0.066918, 0.069677, 0.077005, 0.098049, 0.157132", \
+            "0.07352, 0.076238, 0.083476, 0.104363, 0.163333", \
+            "0.083474, 0.086147, 0.093282, 0.113953, 0.172649" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.109055, 0.118069, 0.140003, 0.198092, 0.356919", \
-            "0.117089, 0.126104, 0.148066, 0.206213, 0.365091", \
-            "0.137611, 0.146737, 0.168888, 0.227221, 0.386202", \
-            "0.176145, 0.18589, 0.208907, 0.267807, 0.426878", \
-            "0.220347, 0.23087, 0.254994, 0.314834, 0.47424" \
+            "0.146012, 0.150427, 0.161802, 0.192929, 0.278028", \
+            "0.153916, 0.158319, 0.169675, 0.200799, 0.285953", \
+            "0.173949, 0.178377, 0.189798, 0.221085, 0.306478", \
+            "0.214668, 0.219262, 0.231006, 0.262715, 0.348502", \
+            "0.263296, 0.268097, 0.280299, 0.3128, 0.399187" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.040576, 0.053275, 0.086736, 0.182622, 0.448263", \
-            "0.051475, 0.064198, 0.097717, 0.193676, 0.459353", \
-            "0.078312, 0.093091, 0.126793, 0.22268, 0.488327", \
-            "0.110843, 0.134641, 0.184427, 0.287667, 0.552867", \
-            "0.134037, 0.168997, 0.241177, 0.384897, 0.660717" \
+            "0.033493, 0.036829, 0.045672, 0.070959, 0.141953", \
+            "0.044455, 0.047793, 0.056649, 0.081982, 0.153066", \
+            "0.069242, 0.073806, 0.084828, 0.111298, 0.182296", \
+            "0.096441, 0.103887, 0.121746, 0.163436, 0.247837", \
+            "0.112997, 0.124037, 0.150367, 0.211167, 0.331987" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045401, 0.055759, 0.08266, 0.162614, 0.395561", \
-            "0.045512, 0.055853, 0.082712, 0.162627, 0.395562", \
-            "0.046388, 0.056492, 0.083032, 0.16271, 0.395566", \
-            "0.048388, 0.058207, 0.084176, 0.163029, 0.39567", \
-            "0.053756, 0.062749, 0.086985, 0.163551, 0.395027" \
+            "0.069815, 0.075258, 0.089732, 0.131951, 0.254857", \
+            "0.069907, 0.075345, 0.089813, 0.132004, 0.254868", \
+            "0.070635, 0.076007, 0.090332, 0.132287, 0.254932", \
+            "0.07122, 0.07663, 0.090907, 0.132518, 0.25505", \
+            "0.07331, 0.078399, 0.092006, 0.132484, 0.253928" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.046159, 0.062632, 0.106336, 0.232797, 0.585176", \
-            "0.046351, 0.062799, 0.106511, 0.232907, 0.5852", \
-            "0.059062, 0.071509, 0.109204, 0.23296, 0.585216", \
-            "0.09386, 0.108975, 0.143188, 0.24416, 0.58515", \
-            "0.1405, 0.16042, 0.20427, 0.30303, 0.59759" \
+            "0.040042, 0.044404, 0.056019, 0.089592, 0.184663", \
+            "0.040742, 0.044859, 0.056173, 0.089783, 0.184836", \
+            "0.056362, 0.059405, 0.06775, 0.095117, 0.184946", \
+            "0.090814, 0.095156, 0.105983, 0.133432, 0.204951", \
+            "0.13739, 0.14313, 0.15737, 0.19282, 0.27208" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.102163, 0.111429, 0.133837, 0.19246, 0.35116", \
-            "0.11207, 0.121334, 0.143749, 0.202422, 0.361217", \
-            "0.141416, 0.15066, 0.173084, 0.231865, 0.390899", \
-            "0.194793, 0.204298, 0.227085, 0.286186, 0.4454", \
-            "0.25735, 0.26731, 0.29064, 0.3499, 0.50958" \
+            "0.138107, 0.142626, 0.154275, 0.186126, 0.272437", \
+            "0.147886, 0.152401, 0.164048, 0.195897, 0.28225", \
+            "0.177125, 0.181627, 0.193244, 0.225068, 0.311492", \
+            "0.234668, 0.239187, 0.250842, 0.282637, 0.36889", \
+            "0.30289, 0.30747, 0.31921, 0.35106, 0.43727" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04509, 0.055361, 0.082229, 0.162367, 0.395544", \
-            "0.045116, 0.055383, 0.082241, 0.162366, 0.395547", \
-            "0.045511, 0.055692, 0.082414, 0.162408, 0.395548", \
-            "0.050008, 0.059421, 0.084929, 0.163416, 0.395618", \
-            "0.0571, 0.06544, 0.08883, 0.16517, 0.39642" \
+            "0.069601, 0.075016, 0.089438, 0.13161, 0.254693", \
+            "0.069618, 0.07503, 0.089452, 0.131619, 0.254693", \
+            "0.069782, 0.075183, 0.089585, 0.131703, 0.254711", \
+            "0.072392, 0.077616, 0.091602, 0.132932, 0.255012", \
+            "0.077, 0.08193, 0.09528, 0.13546, 0.25636" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.102235, 0.111501, 0.133907, 0.192528, 0.351229", \
-            "0.112136, 0.121399, 0.143814, 0.202485, 0.361279", \
-            "0.141475, 0.150717, 0.17314, 0.231919, 0.390953", \
-            "0.194849, 0.204354, 0.227141, 0.286242, 0.44545", \
-            "0.25741, 0.26737, 0.29069, 0.34996, 0.50963" \
+            "0.138179, 0.142698, 0.154346, 0.186196, 0.272506", \
+            "0.147953, 0.152468, 0.164114, 0.195963, 0.282315", \
+            "0.177183, 0.181683, 0.1933, 0.225123, 0.311547", \
+            "0.234724, 0.239244, 0.250898, 0.282693, 0.36895", \
+            "0.30294, 0.30752, 0.31926, 0.35112, 0.43732" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00104, 0.00418, 0.0125, 0.0366, 0.104" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045087, 0.055356, 0.082223, 0.162365, 0.395546", \
-            "0.045112, 0.055379, 0.082236, 0.162363, 0.395545", \
-            "0.045506, 0.055687, 0.082408, 0.162405, 0.395544", \
-            "0.050007, 0.05942, 0.084929, 0.16341, 0.395612", \
-            "0.0571, 0.06545, 0.08883, 0.16517, 0.39643" \
+            "0.069596, 0.075011, 0.089433, 0.131607, 0.254691", \
+            "0.069612, 0.075026, 0.089447, 0.131615, 0.254691", \
+            "0.069777, 0.075179, 0.08958, 0.131699, 0.254704", \
+            "0.072392, 0.077614, 0.091601, 0.132935, 0.255015", \
+            "0.07699, 0.08193, 0.09528, 0.13546, 0.25636" \
           );
         }
       }

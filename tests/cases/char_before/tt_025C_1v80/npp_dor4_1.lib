@@ -67,10 +67,10 @@ library ("npp_dor4_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dor4_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.344685;
+    area : 31.9056;
+    cell_leakage_power : 0.350408;
     leakage_power () {
-      value : 0.550449;
+      value : 0.553817;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
@@ -78,123 +78,123 @@ library ("npp_dor4_1__tt_025C_1v80") {
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566131;
+      value : 0.569498;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566431;
+      value : 0.569799;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.566609;
+      value : 0.569977;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.566735;
+      value : 0.570103;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.085", \
-            "-0.034, -0.073" \
+            "-0.031, -0.13", \
+            "-0.038, -0.086" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.18, 0.358" \
+            "0.146, 0.328", \
+            "0.213, 0.377" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.188", \
-            "0.284, 0.335" \
+            "0.134, 0.224", \
+            "0.294, 0.353" \
           );
         }
       }
@@ -288,8 +288,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.117", \
-            "-0.099, -0.149" \
+            "-0.069, -0.144", \
+            "-0.116, -0.182" \
           );
         }
       }
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.085", \
-            "-0.034, -0.073" \
+            "-0.031, -0.13", \
+            "-0.038, -0.087" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.18, 0.358" \
+            "0.146, 0.328", \
+            "0.213, 0.377" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.188", \
-            "0.284, 0.335" \
+            "0.134, 0.224", \
+            "0.294, 0.353" \
           );
         }
       }
@@ -361,8 +361,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.117", \
-            "-0.099, -0.149" \
+            "-0.069, -0.144", \
+            "-0.116, -0.182" \
           );
         }
       }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.084", \
-            "-0.034, -0.073" \
+            "-0.031, -0.129", \
+            "-0.037, -0.086" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.309", \
-            "0.18, 0.357" \
+            "0.146, 0.328", \
+            "0.213, 0.376" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.188", \
-            "0.284, 0.335" \
+            "0.134, 0.224", \
+            "0.294, 0.353" \
           );
         }
       }
@@ -434,8 +434,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.117", \
-            "-0.099, -0.15" \
+            "-0.069, -0.144", \
+            "-0.117, -0.182" \
           );
         }
       }
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.085", \
-            "-0.034, -0.073" \
+            "-0.031, -0.129", \
+            "-0.038, -0.086" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.309", \
-            "0.18, 0.357" \
+            "0.146, 0.328", \
+            "0.213, 0.377" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.106, 0.188", \
-            "0.284, 0.335" \
+            "0.134, 0.224", \
+            "0.294, 0.353" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.117", \
-            "-0.099, -0.15" \
+            "-0.069, -0.144", \
+            "-0.116, -0.182" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003542;
-      rise_capacitance : 0.003542;
-      fall_capacitance : 0.003498;
+      capacitance : 0.005008;
+      rise_capacitance : 0.005008;
+      fall_capacitance : 0.004952;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041977, 0.041217, 0.0414, 0.04571, 0.053595" \
+            "0.06567, 0.063885, 0.061923, 0.065962, 0.075242" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.038068, 0.037686, 0.037353, 0.037307, 0.037712" \
+            "0.045781, 0.045287, 0.044806, 0.044654, 0.044924" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003004, -0.003004, -0.003004, -0.003004, -0.003003" \
+            "-0.003643, -0.003642, -0.003642, -0.003641, -0.003641" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004084, 0.003849, 0.003592, 0.003455, 0.003394" \
+            "0.006037, 0.005446, 0.004862, 0.004568, 0.004437" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.089764;
+      max_capacitance : 0.055667;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.042959, 0.047297, 0.058849, 0.091967, 0.186364", \
-            "0.04284, 0.047168, 0.058722, 0.091866, 0.18629", \
-            "0.043541, 0.04789, 0.059506, 0.092744, 0.187241", \
-            "0.047214, 0.051572, 0.063227, 0.09652, 0.191047", \
-            "0.05393, 0.058244, 0.069844, 0.103095, 0.19759" \
+            "0.061942, 0.064675, 0.071875, 0.092433, 0.150483", \
+            "0.061822, 0.064525, 0.071681, 0.092201, 0.150271", \
+            "0.062079, 0.064765, 0.071902, 0.092455, 0.15067", \
+            "0.065036, 0.067732, 0.074904, 0.095559, 0.153937", \
+            "0.071635, 0.074313, 0.081451, 0.102069, 0.160435" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.008328, 0.00386, -0.007952, -0.041462, -0.136184", \
-            "0.008336, 0.003865, -0.00795, -0.04146, -0.136182", \
-            "0.008339, 0.003868, -0.007948, -0.041458, -0.136177", \
-            "0.00834, 0.003869, -0.007948, -0.041457, -0.136174", \
-            "0.008341, 0.00387, -0.007947, -0.041456, -0.136172" \
+            "0.020179, 0.017433, 0.010151, -0.010751, -0.069559", \
+            "0.020192, 0.017443, 0.010155, -0.010751, -0.069563", \
+            "0.0202, 0.017449, 0.010158, -0.01075, -0.069562", \
+            "0.020202, 0.01745, 0.01016, -0.010749, -0.069562", \
+            "0.020203, 0.017452, 0.01016, -0.010748, -0.069561" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045039, 0.049539, 0.061447, 0.095012, 0.189343", \
-            "0.045407, 0.0499, 0.061804, 0.095395, 0.189786", \
-            "0.047929, 0.052391, 0.064275, 0.097924, 0.19248", \
-            "0.054314, 0.058693, 0.070458, 0.104051, 0.198782", \
-            "0.063883, 0.06816, 0.079744, 0.113136, 0.207877" \
+            "0.064191, 0.06699, 0.074388, 0.09551, 0.154549", \
+            "0.064567, 0.067348, 0.07472, 0.095816, 0.15487", \
+            "0.066948, 0.069706, 0.077033, 0.098075, 0.157159", \
+            "0.073564, 0.07628, 0.083516, 0.104398, 0.163364", \
+            "0.083496, 0.086168, 0.0933, 0.113967, 0.172655" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.044913, 0.049413, 0.061322, 0.094886, 0.189217", \
-            "0.04528, 0.049773, 0.061677, 0.095268, 0.18966", \
-            "0.0478, 0.052262, 0.064146, 0.097795, 0.192353", \
-            "0.054184, 0.058563, 0.070329, 0.103921, 0.198652", \
-            "0.063753, 0.06803, 0.079614, 0.113006, 0.207747" \
+            "0.064066, 0.066865, 0.074263, 0.095384, 0.154423", \
+            "0.064441, 0.067222, 0.074593, 0.095689, 0.154744", \
+            "0.06682, 0.069577, 0.076904, 0.097946, 0.157031", \
+            "0.073434, 0.076151, 0.083386, 0.104268, 0.163234", \
+            "0.083366, 0.086038, 0.09317, 0.113837, 0.172525" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045044, 0.049544, 0.061453, 0.095017, 0.18935", \
-            "0.045402, 0.049895, 0.061799, 0.09539, 0.18978", \
-            "0.047909, 0.052372, 0.064256, 0.097905, 0.192462", \
-            "0.054285, 0.058664, 0.07043, 0.104023, 0.198755", \
-            "0.063852, 0.068128, 0.079713, 0.113104, 0.207846" \
+            "0.064198, 0.066997, 0.074395, 0.095517, 0.154556", \
+            "0.064564, 0.067345, 0.074717, 0.095813, 0.154868", \
+            "0.066931, 0.069689, 0.077016, 0.098058, 0.157143", \
+            "0.073537, 0.076253, 0.083489, 0.104371, 0.163337", \
+            "0.083465, 0.086137, 0.093269, 0.113936, 0.172624" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.044919, 0.049419, 0.061328, 0.094892, 0.189224", \
-            "0.045281, 0.049774, 0.061679, 0.095269, 0.18966", \
-            "0.047793, 0.052256, 0.06414, 0.097789, 0.192345", \
-            "0.054173, 0.058552, 0.070317, 0.10391, 0.198641", \
-            "0.063741, 0.068017, 0.079602, 0.112993, 0.207735" \
+            "0.064072, 0.066871, 0.074269, 0.095391, 0.15443", \
+            "0.064443, 0.067224, 0.074595, 0.095691, 0.154745", \
+            "0.066814, 0.069572, 0.076899, 0.097941, 0.157026", \
+            "0.073424, 0.07614, 0.083376, 0.104258, 0.163223", \
+            "0.083353, 0.086025, 0.093158, 0.113825, 0.172513" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.110698, 0.118927, 0.138849, 0.189602, 0.327424", \
-            "0.119286, 0.127515, 0.14746, 0.19826, 0.336122", \
-            "0.140077, 0.148399, 0.168506, 0.219484, 0.357444", \
-            "0.179307, 0.188305, 0.20939, 0.261109, 0.399229", \
-            "0.224076, 0.234022, 0.256508, 0.30958, 0.4482" \
+            "0.153399, 0.157878, 0.169386, 0.200744, 0.285977", \
+            "0.161872, 0.166338, 0.177831, 0.209182, 0.29446", \
+            "0.182196, 0.186671, 0.198195, 0.229661, 0.31515", \
+            "0.223689, 0.228322, 0.24014, 0.272109, 0.358017", \
+            "0.273722, 0.278596, 0.290966, 0.323782, 0.410407" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.040212, 0.052866, 0.086601, 0.182104, 0.449823", \
-            "0.051058, 0.063734, 0.097525, 0.193101, 0.460853", \
-            "0.077644, 0.092473, 0.126496, 0.221998, 0.489727", \
-            "0.10949, 0.133375, 0.183787, 0.286807, 0.554077", \
-            "0.131707, 0.166797, 0.239897, 0.383457, 0.661657" \
+            "0.033497, 0.036834, 0.045684, 0.071002, 0.142055", \
+            "0.044439, 0.047778, 0.056636, 0.081993, 0.153127", \
+            "0.069192, 0.073756, 0.08478, 0.111272, 0.182314", \
+            "0.096349, 0.103792, 0.121651, 0.163371, 0.247837", \
+            "0.112857, 0.123897, 0.150227, 0.211067, 0.331977" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041469, 0.05051, 0.073884, 0.14135, 0.341679", \
-            "0.041544, 0.050585, 0.073924, 0.141359, 0.341679", \
-            "0.042339, 0.051185, 0.074253, 0.141456, 0.341687", \
-            "0.044864, 0.053449, 0.075894, 0.142155, 0.341874", \
-            "0.050962, 0.058871, 0.079731, 0.143523, 0.341564" \
+            "0.070763, 0.076187, 0.090617, 0.132656, 0.255186", \
+            "0.070826, 0.076255, 0.090679, 0.132697, 0.255195", \
+            "0.071471, 0.07685, 0.091161, 0.132977, 0.255261", \
+            "0.072517, 0.077886, 0.092045, 0.13347, 0.255596", \
+            "0.074685, 0.079785, 0.093402, 0.133711, 0.254596" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.045781, 0.062222, 0.106311, 0.232169, 0.587764", \
-            "0.04596, 0.062377, 0.106479, 0.232281, 0.587778", \
-            "0.058729, 0.071164, 0.10917, 0.232341, 0.5878", \
-            "0.093185, 0.108429, 0.143158, 0.24359, 0.58773", \
-            "0.13947, 0.15955, 0.20399, 0.30249, 0.59999" \
+            "0.040116, 0.044478, 0.056093, 0.089649, 0.184664", \
+            "0.040803, 0.04492, 0.056225, 0.089818, 0.184824", \
+            "0.056436, 0.059481, 0.067821, 0.095152, 0.184928", \
+            "0.090928, 0.09527, 0.10609, 0.133503, 0.204948", \
+            "0.13756, 0.14331, 0.15754, 0.19292, 0.2721" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.100952, 0.109392, 0.129744, 0.180967, 0.318696", \
-            "0.110825, 0.119262, 0.139619, 0.190888, 0.328698", \
-            "0.140156, 0.148582, 0.16895, 0.220324, 0.358352", \
-            "0.194329, 0.203071, 0.223899, 0.275729, 0.41396", \
-            "0.25743, 0.26676, 0.28837, 0.34066, 0.47934" \
+            "0.142685, 0.147252, 0.159011, 0.191057, 0.277514", \
+            "0.152429, 0.156995, 0.168749, 0.200793, 0.287289", \
+            "0.181585, 0.186134, 0.19786, 0.229877, 0.316437", \
+            "0.24022, 0.244789, 0.256553, 0.288524, 0.37493", \
+            "0.3098, 0.31444, 0.32633, 0.35843, 0.44484" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041193, 0.05014, 0.073431, 0.141054, 0.341649", \
-            "0.041218, 0.050161, 0.073443, 0.141052, 0.341645", \
-            "0.041601, 0.050476, 0.073635, 0.141106, 0.341645", \
-            "0.046478, 0.054598, 0.0765, 0.14238, 0.341793", \
-            "0.05425, 0.06146, 0.08127, 0.14467, 0.34275" \
+            "0.070584, 0.075984, 0.090355, 0.132325, 0.255009", \
+            "0.070598, 0.075996, 0.090368, 0.132334, 0.255009", \
+            "0.07074, 0.076136, 0.090489, 0.132414, 0.255025", \
+            "0.073272, 0.078497, 0.092457, 0.133632, 0.255337", \
+            "0.07804, 0.083, 0.09634, 0.13637, 0.25678" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.100953, 0.109393, 0.129743, 0.180964, 0.318692", \
-            "0.110828, 0.119265, 0.139621, 0.190887, 0.328697", \
-            "0.140159, 0.148584, 0.16895, 0.220322, 0.358349", \
-            "0.194333, 0.203075, 0.223901, 0.275728, 0.41395", \
-            "0.25743, 0.26677, 0.28837, 0.34066, 0.47934" \
+            "0.142685, 0.147251, 0.159009, 0.191054, 0.27751", \
+            "0.152431, 0.156997, 0.168751, 0.200794, 0.287289", \
+            "0.181586, 0.186135, 0.19786, 0.229876, 0.316436", \
+            "0.240221, 0.244791, 0.256553, 0.288523, 0.37492", \
+            "0.3098, 0.31444, 0.32633, 0.35843, 0.44484" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.04119, 0.050136, 0.073426, 0.141051, 0.341649", \
-            "0.041214, 0.050157, 0.073439, 0.141049, 0.341646", \
-            "0.041597, 0.050472, 0.073631, 0.141102, 0.341647", \
-            "0.046475, 0.054595, 0.076494, 0.142367, 0.341794", \
-            "0.05426, 0.06146, 0.08126, 0.14467, 0.34274" \
+            "0.07058, 0.075979, 0.09035, 0.132322, 0.255007", \
+            "0.070594, 0.075991, 0.090363, 0.13233, 0.255008", \
+            "0.070735, 0.076131, 0.090485, 0.132411, 0.255026", \
+            "0.073267, 0.078492, 0.092453, 0.133619, 0.255327", \
+            "0.07804, 0.08299, 0.09634, 0.13636, 0.25676" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.101156, 0.109597, 0.129946, 0.181168, 0.318896", \
-            "0.111011, 0.119449, 0.139805, 0.191071, 0.32888", \
-            "0.140325, 0.148748, 0.169115, 0.220487, 0.358514", \
-            "0.194488, 0.20323, 0.224061, 0.275897, 0.41412", \
-            "0.25758, 0.26691, 0.28852, 0.34082, 0.47951" \
+            "0.142891, 0.147457, 0.159215, 0.19126, 0.277716", \
+            "0.152619, 0.157184, 0.168939, 0.200982, 0.287477", \
+            "0.181752, 0.186302, 0.198027, 0.230042, 0.316602", \
+            "0.240385, 0.244954, 0.256719, 0.288692, 0.37509", \
+            "0.30995, 0.31459, 0.32648, 0.35859, 0.445" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041186, 0.050135, 0.073426, 0.141051, 0.341648", \
-            "0.041213, 0.050158, 0.073438, 0.141048, 0.341642", \
-            "0.041598, 0.050472, 0.07363, 0.141102, 0.341652", \
-            "0.046481, 0.054604, 0.076512, 0.142381, 0.341795", \
-            "0.05425, 0.06146, 0.08127, 0.14468, 0.34277" \
+            "0.070577, 0.075979, 0.090349, 0.13232, 0.255007", \
+            "0.070592, 0.075991, 0.090363, 0.132329, 0.255007", \
+            "0.070736, 0.076129, 0.090485, 0.132409, 0.255028", \
+            "0.073281, 0.078504, 0.092467, 0.13364, 0.255329", \
+            "0.07805, 0.083, 0.09635, 0.13637, 0.25679" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.101055, 0.109495, 0.129845, 0.181067, 0.318794", \
-            "0.11092, 0.119357, 0.139713, 0.190979, 0.328789", \
-            "0.140241, 0.148665, 0.169032, 0.220404, 0.358431", \
-            "0.19441, 0.203152, 0.22398, 0.275812, 0.41404", \
-            "0.2575, 0.26684, 0.28845, 0.34074, 0.47943" \
+            "0.142789, 0.147354, 0.159112, 0.191158, 0.277614", \
+            "0.152525, 0.157091, 0.168845, 0.200888, 0.287383", \
+            "0.181668, 0.186217, 0.197943, 0.229958, 0.316518", \
+            "0.240302, 0.244871, 0.256635, 0.288607, 0.37501", \
+            "0.30987, 0.31452, 0.3264, 0.35851, 0.44492" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
           );
           values ( \
-            "0.041188, 0.050136, 0.073426, 0.14105, 0.341649", \
-            "0.041214, 0.050158, 0.073439, 0.141048, 0.341644", \
-            "0.041596, 0.050471, 0.073629, 0.141101, 0.341645", \
-            "0.046478, 0.054598, 0.076503, 0.14238, 0.34179", \
-            "0.05426, 0.06146, 0.08126, 0.14467, 0.34275" \
+            "0.070578, 0.075979, 0.090349, 0.132321, 0.255006", \
+            "0.070592, 0.075991, 0.090362, 0.13233, 0.255007", \
+            "0.070735, 0.07613, 0.090483, 0.132409, 0.255023", \
+            "0.073274, 0.078497, 0.092456, 0.13363, 0.255334", \
+            "0.07805, 0.083, 0.09635, 0.13636, 0.25678" \
           );
         }
       }

@@ -67,18 +67,18 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 26.2752;
-    cell_leakage_power : 0.687713;
+    area : 31.9056;
+    cell_leakage_power : 0.691552;
     leakage_power () {
-      value : 0.559766;
+      value : 0.563134;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.54941;
+      value : 0.552778;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dp_1__tt_025C_1v80") {
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.54941;
+      value : 0.552778;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -94,11 +94,11 @@ library ("npp_dp_1__tt_025C_1v80") {
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.559766;
+      value : 0.563134;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.02366;
+      value : 0.032276;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.155", \
-            "-0.047, -0.12" \
+            "-0.046, -0.192", \
+            "-0.052, -0.142" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.328", \
-            "0.196, 0.38" \
+            "0.191, 0.354", \
+            "0.237, 0.394" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.215", \
-            "0.281, 0.345" \
+            "0.166, 0.273", \
+            "0.288, 0.361" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.139", \
-            "-0.096, -0.165" \
+            "-0.081, -0.165", \
+            "-0.125, -0.198" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.04, -0.155", \
-            "-0.046, -0.118" \
+            "-0.045, -0.192", \
+            "-0.05, -0.14" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.327", \
-            "0.195, 0.378" \
+            "0.191, 0.353", \
+            "0.235, 0.394" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.217", \
-            "0.282, 0.346" \
+            "0.167, 0.274", \
+            "0.288, 0.362" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.139", \
-            "-0.097, -0.166" \
+            "-0.083, -0.166", \
+            "-0.126, -0.198" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.138", \
-            "-0.039, -0.082" \
+            "-0.03, -0.179", \
+            "-0.023, -0.095" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.149, 0.318", \
-            "0.192, 0.355" \
+            "0.187, 0.34", \
+            "0.23, 0.382" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.203", \
-            "0.286, 0.34" \
+            "0.174, 0.246", \
+            "0.293, 0.356" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.131", \
-            "-0.109, -0.166" \
+            "-0.089, -0.156", \
+            "-0.131, -0.195" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.137", \
-            "-0.038, -0.08" \
+            "-0.029, -0.178", \
+            "-0.022, -0.094" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.317", \
-            "0.192, 0.354" \
+            "0.186, 0.338", \
+            "0.23, 0.381" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.127, 0.203", \
-            "0.287, 0.34" \
+            "0.174, 0.246", \
+            "0.294, 0.356" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.131", \
-            "-0.111, -0.166" \
+            "-0.09, -0.156", \
+            "-0.131, -0.195" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.003538;
-      rise_capacitance : 0.003538;
-      fall_capacitance : 0.003499;
+      capacitance : 0.005004;
+      rise_capacitance : 0.005004;
+      fall_capacitance : 0.004953;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.047408, 0.046269, 0.044676, 0.047259, 0.054554" \
+            "0.077278, 0.074975, 0.069632, 0.069953, 0.077872" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036762, 0.036426, 0.036121, 0.036066, 0.036458" \
+            "0.044485, 0.044053, 0.043601, 0.043424, 0.043674" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003004, -0.003004, -0.003003, -0.003003, -0.003003" \
+            "-0.003642, -0.003641, -0.003641, -0.003641, -0.00364" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.004091, 0.003849, 0.00359, 0.003452, 0.00339" \
+            "0.006045, 0.005446, 0.00486, 0.004565, 0.004434" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.089754;
+      max_capacitance : 0.055511;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.044747, 0.04913, 0.060732, 0.093843, 0.188174", \
-            "0.044634, 0.048988, 0.060571, 0.093694, 0.188053", \
-            "0.045058, 0.049388, 0.060974, 0.094162, 0.188602", \
-            "0.047866, 0.052211, 0.063846, 0.097114, 0.191613", \
-            "0.054199, 0.058501, 0.070084, 0.103314, 0.197786" \
+            "0.063941, 0.066766, 0.074095, 0.094689, 0.15265", \
+            "0.064027, 0.06675, 0.073958, 0.094462, 0.152405", \
+            "0.064301, 0.066968, 0.074077, 0.094473, 0.152439", \
+            "0.066178, 0.068853, 0.075992, 0.09649, 0.154663", \
+            "0.072207, 0.074866, 0.081974, 0.10244, 0.160615" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.008379, 0.003917, -0.007883, -0.041364, -0.13604", \
-            "0.008399, 0.003932, -0.007872, -0.041356, -0.136036", \
-            "0.008427, 0.003959, -0.00785, -0.04134, -0.136024", \
-            "0.008464, 0.003994, -0.007819, -0.041316, -0.136006", \
-            "0.0085, 0.004029, -0.007787, -0.04129, -0.135988" \
+            "0.02023, 0.0175, 0.010243, -0.010508, -0.069111", \
+            "0.020255, 0.017522, 0.010258, -0.010499, -0.069114", \
+            "0.020289, 0.017554, 0.010284, -0.010481, -0.069103", \
+            "0.020328, 0.017591, 0.010319, -0.010453, -0.069085", \
+            "0.020364, 0.017627, 0.010353, -0.010423, -0.069062" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.046746, 0.051233, 0.063136, 0.096727, 0.191103", \
-            "0.047142, 0.051613, 0.063503, 0.097112, 0.191542", \
-            "0.049641, 0.054082, 0.065939, 0.09958, 0.194162", \
-            "0.057105, 0.06145, 0.073159, 0.106697, 0.201425", \
-            "0.068506, 0.072737, 0.084236, 0.117516, 0.212194" \
+            "0.066153, 0.068973, 0.076377, 0.097362, 0.156271", \
+            "0.06665, 0.069411, 0.076745, 0.097682, 0.15659", \
+            "0.068955, 0.071687, 0.078971, 0.099841, 0.158743", \
+            "0.076564, 0.079252, 0.086437, 0.107121, 0.165847", \
+            "0.088402, 0.091043, 0.098115, 0.118558, 0.176943" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.047008, 0.051496, 0.063399, 0.096991, 0.191367", \
-            "0.047372, 0.051844, 0.063734, 0.097343, 0.191772", \
-            "0.049831, 0.054271, 0.066129, 0.099772, 0.194353", \
-            "0.057271, 0.061615, 0.073324, 0.106863, 0.201592", \
-            "0.068664, 0.072894, 0.084394, 0.117674, 0.212352" \
+            "0.066414, 0.069235, 0.076641, 0.097627, 0.156536", \
+            "0.066886, 0.069646, 0.076981, 0.097919, 0.156829", \
+            "0.06915, 0.071883, 0.079167, 0.100037, 0.158941", \
+            "0.076733, 0.079421, 0.086606, 0.10729, 0.166018", \
+            "0.088561, 0.091202, 0.098274, 0.118717, 0.177101" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.04704, 0.05153, 0.063435, 0.097033, 0.191425", \
-            "0.047289, 0.051762, 0.063654, 0.097266, 0.191704", \
-            "0.049018, 0.053465, 0.06533, 0.09897, 0.19354", \
-            "0.054478, 0.058852, 0.07061, 0.104196, 0.198928", \
-            "0.063443, 0.067718, 0.079302, 0.112696, 0.207442" \
+            "0.066405, 0.069238, 0.076656, 0.097649, 0.156565", \
+            "0.066808, 0.06957, 0.076908, 0.097849, 0.156763", \
+            "0.068452, 0.071186, 0.078475, 0.099355, 0.158262", \
+            "0.073987, 0.076686, 0.083896, 0.104633, 0.16342", \
+            "0.083242, 0.0859, 0.093014, 0.113548, 0.17207" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.046776, 0.051266, 0.063171, 0.09677, 0.191162", \
-            "0.047008, 0.051481, 0.063373, 0.096986, 0.191423", \
-            "0.048718, 0.053165, 0.065031, 0.098671, 0.193241", \
-            "0.054158, 0.058532, 0.07029, 0.103876, 0.19861", \
-            "0.063116, 0.067391, 0.078976, 0.11237, 0.207114" \
+            "0.066144, 0.068978, 0.076397, 0.097391, 0.156307", \
+            "0.066533, 0.069295, 0.076633, 0.097575, 0.156489", \
+            "0.068157, 0.070891, 0.078181, 0.099061, 0.157969", \
+            "0.07367, 0.076369, 0.08358, 0.104316, 0.163105", \
+            "0.082917, 0.085575, 0.092689, 0.113223, 0.171745" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.139846, 0.149166, 0.171071, 0.224084, 0.362589", \
-            "0.147303, 0.156615, 0.178523, 0.231573, 0.370121", \
-            "0.163174, 0.172512, 0.19451, 0.247721, 0.386382", \
-            "0.195216, 0.205151, 0.228028, 0.282016, 0.420899", \
-            "0.236856, 0.247545, 0.271655, 0.327088, 0.46674" \
+            "0.191188, 0.196031, 0.208377, 0.241075, 0.327255", \
+            "0.198548, 0.20338, 0.215707, 0.248375, 0.334565", \
+            "0.214118, 0.218919, 0.231189, 0.263811, 0.350072", \
+            "0.246758, 0.251705, 0.264366, 0.297582, 0.384344", \
+            "0.292115, 0.297316, 0.310452, 0.344582, 0.432372" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.040217, 0.052877, 0.086629, 0.182171, 0.449933", \
-            "0.051083, 0.063769, 0.097581, 0.193193, 0.460983", \
-            "0.077693, 0.092527, 0.126563, 0.222093, 0.489847", \
-            "0.109569, 0.133459, 0.183867, 0.286867, 0.554167", \
-            "0.131817, 0.166917, 0.240007, 0.383517, 0.661717" \
+            "0.033473, 0.036793, 0.045618, 0.070771, 0.141652", \
+            "0.044435, 0.047757, 0.056593, 0.081791, 0.152756", \
+            "0.069209, 0.073751, 0.084755, 0.111094, 0.181961", \
+            "0.096381, 0.10379, 0.121616, 0.163117, 0.247467", \
+            "0.112907, 0.123887, 0.150167, 0.210687, 0.331447" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048239, 0.057349, 0.080442, 0.146099, 0.343345", \
-            "0.0483, 0.057423, 0.080497, 0.146114, 0.343345", \
-            "0.049036, 0.05804, 0.080891, 0.146259, 0.343362", \
-            "0.05078, 0.059714, 0.082355, 0.147036, 0.34356", \
-            "0.054775, 0.063311, 0.084972, 0.148253, 0.343612" \
+            "0.078163, 0.08348, 0.097574, 0.138229, 0.257772", \
+            "0.078208, 0.083527, 0.097628, 0.138278, 0.257788", \
+            "0.078752, 0.084062, 0.098116, 0.138636, 0.257905", \
+            "0.080325, 0.085583, 0.099493, 0.139716, 0.258436", \
+            "0.080717, 0.085923, 0.099681, 0.139422, 0.257853" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.045781, 0.062241, 0.106377, 0.232294, 0.587876", \
-            "0.045973, 0.062411, 0.106554, 0.232399, 0.587894", \
-            "0.058716, 0.071167, 0.109219, 0.23244, 0.587893", \
-            "0.093138, 0.108388, 0.143133, 0.24363, 0.58781", \
-            "0.13938, 0.15946, 0.20392, 0.30248, 0.60003" \
+            "0.040084, 0.044429, 0.056029, 0.089411, 0.184249", \
+            "0.040787, 0.044887, 0.056176, 0.089596, 0.184412", \
+            "0.056425, 0.059456, 0.067784, 0.094956, 0.184498", \
+            "0.0909, 0.095224, 0.106032, 0.133306, 0.204558", \
+            "0.13752, 0.14323, 0.15743, 0.19265, 0.27172" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.12369, 0.133165, 0.155447, 0.208954, 0.347472", \
-            "0.133268, 0.142743, 0.165025, 0.218567, 0.35716", \
-            "0.163187, 0.172636, 0.194909, 0.248535, 0.387332", \
-            "0.228159, 0.237726, 0.260199, 0.31396, 0.45294", \
-            "0.31271, 0.32263, 0.34557, 0.39982, 0.53925" \
+            "0.173676, 0.178563, 0.191054, 0.224242, 0.311557", \
+            "0.183077, 0.187963, 0.20045, 0.233635, 0.320976", \
+            "0.212296, 0.21717, 0.229635, 0.262785, 0.350155", \
+            "0.280256, 0.285098, 0.297488, 0.33048, 0.41765", \
+            "0.37113, 0.37603, 0.38851, 0.42161, 0.50877" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048054, 0.057051, 0.079976, 0.145698, 0.343277", \
-            "0.048064, 0.057067, 0.079994, 0.145694, 0.343274", \
-            "0.048275, 0.057267, 0.080141, 0.145744, 0.343273", \
-            "0.051711, 0.060222, 0.082176, 0.146625, 0.34338", \
-            "0.0585, 0.06609, 0.0864, 0.14906, 0.34433" \
+            "0.078077, 0.083367, 0.097399, 0.137917, 0.257511", \
+            "0.07808, 0.083374, 0.097406, 0.137927, 0.257511", \
+            "0.078163, 0.083457, 0.097489, 0.137995, 0.257532", \
+            "0.07956, 0.084756, 0.09859, 0.138696, 0.25776", \
+            "0.08359, 0.08862, 0.10205, 0.1414, 0.25919" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.12449, 0.133967, 0.156247, 0.209753, 0.348271", \
-            "0.133988, 0.143459, 0.165742, 0.219282, 0.357875", \
-            "0.163805, 0.173253, 0.195527, 0.249151, 0.387948", \
-            "0.228732, 0.238307, 0.260799, 0.31457, 0.45355", \
-            "0.31324, 0.32316, 0.3461, 0.40038, 0.53988" \
+            "0.174481, 0.179368, 0.191859, 0.225047, 0.312361", \
+            "0.183811, 0.188695, 0.201182, 0.234366, 0.321707", \
+            "0.212926, 0.217801, 0.230264, 0.263415, 0.350784", \
+            "0.280857, 0.285702, 0.29809, 0.33108, 0.41825", \
+            "0.37167, 0.37657, 0.38907, 0.42217, 0.50939" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048045, 0.057042, 0.079975, 0.145694, 0.343276", \
-            "0.048064, 0.057065, 0.079987, 0.14569, 0.343278", \
-            "0.048271, 0.057264, 0.080136, 0.145739, 0.343276", \
-            "0.051747, 0.060267, 0.08222, 0.146647, 0.34338", \
-            "0.05851, 0.06611, 0.08642, 0.14913, 0.34441" \
+            "0.078071, 0.083363, 0.097393, 0.137914, 0.257509", \
+            "0.078077, 0.083369, 0.097402, 0.137921, 0.257507", \
+            "0.078158, 0.083451, 0.097484, 0.137992, 0.25753", \
+            "0.079581, 0.084787, 0.098605, 0.138699, 0.25776", \
+            "0.08362, 0.08865, 0.10209, 0.14146, 0.25926" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.130806, 0.140279, 0.162558, 0.216066, 0.354588", \
-            "0.139138, 0.148612, 0.170895, 0.224437, 0.363036", \
-            "0.162755, 0.172212, 0.194494, 0.248109, 0.386888", \
-            "0.213421, 0.223088, 0.245712, 0.299659, 0.43867", \
-            "0.27967, 0.28977, 0.31308, 0.36776, 0.50734" \
+            "0.180761, 0.185646, 0.198135, 0.231319, 0.318632", \
+            "0.189008, 0.193894, 0.20638, 0.239565, 0.326907", \
+            "0.21232, 0.217196, 0.229666, 0.262826, 0.350198", \
+            "0.265442, 0.270316, 0.282768, 0.31586, 0.40313", \
+            "0.33724, 0.3422, 0.35483, 0.38818, 0.4756" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048051, 0.057047, 0.079969, 0.145682, 0.343259", \
-            "0.048062, 0.057063, 0.079986, 0.145684, 0.343273", \
-            "0.048264, 0.057247, 0.080115, 0.145726, 0.343271", \
-            "0.051588, 0.060178, 0.082252, 0.146698, 0.343389", \
-            "0.05763, 0.06563, 0.08648, 0.14923, 0.34436" \
+            "0.078068, 0.083358, 0.097389, 0.137904, 0.257493", \
+            "0.078074, 0.083368, 0.097399, 0.137917, 0.257502", \
+            "0.078152, 0.083445, 0.097473, 0.137976, 0.257518", \
+            "0.079726, 0.084919, 0.098731, 0.138787, 0.257768", \
+            "0.08373, 0.0888, 0.10229, 0.1416, 0.25928" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.131246, 0.140722, 0.162999, 0.216505, 0.355026", \
-            "0.139551, 0.149025, 0.171306, 0.224846, 0.363444", \
-            "0.163133, 0.172591, 0.194871, 0.248485, 0.387264", \
-            "0.213721, 0.223396, 0.24603, 0.29999, 0.43901", \
-            "0.27992, 0.29003, 0.31334, 0.36804, 0.50766" \
+            "0.181214, 0.1861, 0.198589, 0.231773, 0.319085", \
+            "0.189435, 0.19432, 0.206809, 0.239992, 0.327333", \
+            "0.212709, 0.217587, 0.230054, 0.263214, 0.350586", \
+            "0.265776, 0.270652, 0.283105, 0.3162, 0.40347", \
+            "0.3375, 0.34247, 0.3551, 0.38847, 0.47591" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000898, 0.00359, 0.0108, 0.0314, 0.0898" \
+            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
           );
           values ( \
-            "0.048036, 0.057037, 0.079966, 0.145676, 0.343259", \
-            "0.048058, 0.057054, 0.079978, 0.14568, 0.343274", \
-            "0.048257, 0.057238, 0.080109, 0.145722, 0.343265", \
-            "0.051612, 0.060205, 0.082285, 0.146717, 0.343398", \
-            "0.05763, 0.06564, 0.0865, 0.14927, 0.34442" \
+            "0.078062, 0.083352, 0.097382, 0.137901, 0.257492", \
+            "0.078072, 0.083363, 0.097394, 0.137912, 0.257499", \
+            "0.078144, 0.083437, 0.097468, 0.137972, 0.257517", \
+            "0.079753, 0.084944, 0.098743, 0.13879, 0.25776", \
+            "0.08375, 0.08882, 0.10231, 0.14163, 0.25934" \
           );
         }
       }

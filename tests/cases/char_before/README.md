@@ -7,8 +7,15 @@ the SHA-256 of each extracted netlist it read. tests/test_char_compare.py
 compares the current characteriser with them, and refuses to run on other
 netlists. After a change of a cell's drawing, run the study again.
 
+The domino cells (npp_dor4_1, npp_dp_1 and npp_dg_1) take the max_capacitance
+of Y from the present Liberty in lib/ in place of the old search. The present
+characteriser lowers it to the largest load at which a false evaluation
+settles in the shortest CLK pulse, and the load index of every table is a
+share of it, so the old search would tabulate other loads and no entry could
+be compared. Every other figure is the old characteriser's own. The study must
+therefore also be run again when the max_capacitance of a domino cell in lib/
+changes.
+
 stopped.txt lists the sessions that the old characteriser could not finish,
 with its error. Such a session has no Liberty file here and is not compared.
-On the netlists of the redrawn output stage it stopped on npp_dg_1 at
-ff_000C_1v80 with "Timestep too small", which the comparison test keeps as a
-listed miss.
+On the present netlists every session finished.
