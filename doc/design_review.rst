@@ -42,11 +42,11 @@ section 14), and its checks are not built yet.
      - The locked rows keeper_npp_dor4_1, keeper_npp_dp_1 and keeper_npp_dg_1
        (benches/keeper_CELL.sp, a ten-step search of the input level from both
        held Y states at the largest Liberty load) at every corner at 0 C and
-       75 C. The least margin is 0.575 V, npp_dor4_1 at ff_000C_1v80 and
+       75 C. The least margin is 0.570 V, npp_dor4_1 at ff_000C_1v80 and
        75 C. The fault weak_keeper, a keeper of w=0.42 l=0.5 in a copy of
        npp_dor4_1 (0.29 of the drawn keeper's current), fails
-       keeper_npp_dor4_1 with 0.475 V. Both figures are from the CI run of
-       *CI times*, section 1. tests/test_margins.py::
+       keeper_npp_dor4_1 with 0.476 V. Both figures are from ``signoff run
+       signoff/npp.toml`` at commit ebac437. tests/test_margins.py::
        test_keeper_noise_level_against_a_dc_balance compares the searched
        level with the DC balance of keeper and stack at tt_025C_1v80.
    * - DR-3
@@ -147,8 +147,10 @@ through it. The table below gives each case and its state.
        output of a small static inverter on X, so it is on whenever X is
        high. The locked keeper row keeper_npp_dor4_1 starts one copy of the
        cell from a held high Y and one from a held low Y, at every corner
-       at 0 C and 75 C, and the fault keeper_from_y, the keeper gated by Y
-       again in a copy, fails it. The own row keeper_held_one_npp_dor4_1,
+       at 0 C and 75 C. The fault keeper_from_y, the keeper gated by Y
+       again in a copy, failed it until the output stage got two pull-down
+       stacks, and now gives 0.508 V against 0.5 V
+       (npp:faults:keeper_from_y on signoff/pending). The own row keeper_held_one_npp_dor4_1,
        which ran the case at a fixed 0.5 V, is replaced by that row.
    * - 3
      - The output hold row is measured only at the largest load.
@@ -163,8 +165,8 @@ through it. The table below gives each case and its state.
        directions of the move. They fail on a new case, *Held low output
        below ground* below. The own rows hold_toward_CELL take the move
        towards the other rail alone, which this case threatens, and pass
-       at 4.7% or less. The fault output_hold, the clocked nfet deleted in a
-       copy of npp_dor4_1, fails hold_toward_npp_dor4_1 with 100%.
+       at 4.7% or less. The fault output_hold, the clocked nfets deleted in a
+       copy of npp_dor4_1, fails hold_npp_dor4_1 with 100%.
    * - 4
      - The keeper row of npp_dp_1 with every input at the noise level tests
        an easier state than a legal one, in which one rail of each pair is
@@ -212,8 +214,10 @@ form of the findings above.
        inverter on X (pfet_01v8 1.16/0.15, nfet_01v8 0.64/0.15), drawn in
        the output stage's diffusions. npp_dor4_1 grows from 11 to 12 sites.
      - The locked row keeper_npp_dor4_1, whose bench starts one copy from a
-       held high Y, and the fault keeper_from_y in signoff/npp.toml (0.443 V
-       at ff_000C_1v80 and 75 C against at least 0.5 V).
+       held high Y. The fault keeper_from_y in signoff/npp.toml gave 0.443 V
+       at ff_000C_1v80 and 75 C against at least 0.5 V on the first drawing
+       and 0.508 V on the output stage with two pull-down stacks, where it is
+       no longer caught (npp:faults:keeper_from_y on signoff/pending).
    * - Pair holds
      - In npp_dp_1 a pin flips with its complement. With A = 1 and B = 0 at
        the rising CLK, a later fall of A raises A_N and discharges X at any
@@ -235,7 +239,8 @@ form of the findings above.
 Findings of the margin benches
 ------------------------------
 
-The margin benches of step 4 found the case below in the drawn cells. Its fix
+The margin benches of step 4 found the first case below in the drawn cells,
+and a transistor-level run of the routed cla8 the second. The first fix
 changed the output stage of the modified domino gate (*nipipe architecture*,
 section 4), and the review of that change is the next table.
 
@@ -268,7 +273,14 @@ section 4), and the review of that change is the next table.
        every corner in ``signoff run signoff/npp.toml`` (7.59%, 7.89% and
        7.36% at worst at commit 9bc1faf), and at 0 C and 75 C at every
        corner in the sweep study. The planted fault output_hold
-       (the clocked nfet removed) fails hold_npp_dor4_1.
+       (the clocked nfets removed) fails hold_npp_dor4_1.
+   * - False evaluation ends mid-rail
+     - cla8 at ss_075C_1v80, 1.0 ns: dom_y2_6 to dom_y2_9 held Y at up to
+       29% after a false evaluation.
+     - Breaks a requirement
+     - Two 0.84 um pull-down stacks; max_capacitance and
+       min_pulse_width_high.
+     - settle_npp_dor4_1; OpenSTA.
 
 Review of the output stage
 --------------------------

@@ -66,17 +66,17 @@ which ended with the verdict line below. The CI run exited with 0.
 
 The drawn cells are listed below. The area is the figure CELL.area_um2 of that
 run, except for npp_dor4_1, npp_dp_1 and npp_dg_1, whose output stage was
-redrawn for the hold rows (section 3.8). Their area is the figure of `nipipe
-build` at commit 2bad7f1, and each grew by two sites for the capacitors on Y. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
+redrawn (section 3.8). Their area is the figure of `nipipe build` at commit
+f4342c2. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
 SIZE of the kit's LEF, and the ratio is the npp area over the kit area. Pins
 are given in the order of the `.subckt` line.
 
 | Cell          | Function                                                          | Pins                                         | Sites | Width (um) | Area (um2) | Nearest kit cell          | Kit area (um2) | Ratio |
 |---------------|-------------------------------------------------------------------|----------------------------------------------|------:|-----------:|-----------:|---------------------------|---------------:|------:|
 | npp_clkinv_2  | Y = NOT A, clock inverter                                         | A, VGND, VNB, VPB, VPWR, Y                   |     4 |       1.84 |     7.5072 | sky130_fd_sc_hd__clkinv_2 |         5.0048 |  1.50 |
-| npp_dor4_1    | Y = A1 OR A2 OR A3 OR A4 while CLK is high, held while CLK is low | A1, A2, A3, A4, CLK, VGND, VNB, VPB, VPWR, Y |    14 |       6.44 |     26.275 | sky130_fd_sc_hd__or4_1    |         7.5072 |  3.50 |
-| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    14 |       6.44 |     26.275 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  3.00 |
-| npp_dg_1      | Y = A_N + B_N while CLK is high, held while CLK is low            | A_N, B_N, CLK, VGND, VNB, VPB, VPWR, Y       |    12 |       5.52 |     22.522 | sky130_fd_sc_hd__nand2_1  |         3.7536 |  6.00 |
+| npp_dor4_1    | Y = A1 OR A2 OR A3 OR A4 while CLK is high, held while CLK is low | A1, A2, A3, A4, CLK, VGND, VNB, VPB, VPWR, Y |    17 |       7.82 |     31.906 | sky130_fd_sc_hd__or4_1    |         7.5072 |  4.25 |
+| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    17 |       7.82 |     31.906 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  3.64 |
+| npp_dg_1      | Y = A_N + B_N while CLK is high, held while CLK is low            | A_N, B_N, CLK, VGND, VNB, VPB, VPWR, Y       |    15 |       6.90 |     28.152 | sky130_fd_sc_hd__nand2_1  |         3.7536 |  7.50 |
 | npp_tspcdff_1 | Q = D at the rising edge of CLK                                   | CLK, D, VGND, VNB, VPB, VPWR, Q              |    11 |       5.06 |    20.6448 | sky130_fd_sc_hd__dfxtp_1  |        20.0192 |  1.03 |
 | npp_tap_1     | Ties VPB to VPWR and VNB to VGND                                  | VGND, VNB, VPB, VPWR                         |     2 |       0.92 |     3.7536 |                           |                |       |
 | npp_fill_1    | Row fill, no devices                                              | VGND, VNB, VPB, VPWR                         |     1 |       0.46 |     1.8768 |                           |                |       |
@@ -101,63 +101,61 @@ schematic, cells/npp_dor4_1.spice.
 | XMN1 to XMN4 | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A1 to A4, X to F           |
 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, F to VGND                               |
 | XMPO         | sky130_fd_pr__pfet_01v8     | 2.32/0.15 | Output pull-up, gated by X, two fingers of 1.16       |
-| XMNC         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Clocked output nfet, Y to M, holds Y while CLK is low |
-| XMNO         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Output pull-down, gated by X, M to VGND               |
-| XMCP         | sky130_fd_pr__pfet_01v8     | 0.84/0.5  | Capacitor on Y, source and drain on VPWR, body VPB    |
-| XMCN         | sky130_fd_pr__nfet_01v8     | 0.42/0.5  | Capacitor on Y, source and drain on VGND, body VNB    |
+| XMNC, XMNC2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Clocked output nfets, Y to M and to M2, hold Y while CLK is low |
+| XMNO, XMNO2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Output pull-downs, gated by X, M and M2 to VGND       |
+| XMCP         | sky130_fd_pr__pfet_01v8     | 1.0/1.2   | Capacitor on Y, source and drain on VPWR, body VPB    |
+| XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/1.2  | Capacitor on Y, source and drain on VGND, body VNB    |
 | XMPI         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Keeper inverter pull-up, gated by X, K to VPWR        |
 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Keeper inverter pull-down, gated by X, K to VGND      |
 
-npp_dor4_1 is 3.50 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
-um high against the kit's 2.72 um, and it is 14 sites wide against the kit
+npp_dor4_1 is 4.25 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
+um high against the kit's 2.72 um, and it is 17 sites wide against the kit
 cell's 6 sites (2.76 um). Beside the evaluation stack the cell holds a
-clocked foot, a precharge pfet and a keeper pfet on X, an output stage with a
-clocked nfet in series with its pull-down, two MOS capacitors on Y, and the
-keeper inverter. The output n diffusion reads Y, M and VGND, with the clocked
-nfet and the pull-down between them, and the output p diffusion reads VPWR, Y
-and VPWR under the two pull-up fingers. The capacitors stand between that
-VGND or VPWR column and a second rail column, which the keeper inverter
-shares with its drain K. One poly gate of l = 0.5 um crosses both
-diffusions, so the nfet capacitor and the pfet capacitor have the same gate,
-contacted in the npc band and joined to Y in li1. Because the capacitor gate
-cuts the poly line that joined the X gates, the keeper inverter's X gate has
-its own poly contact on the X strap in met1, and K returns to the keeper gate
-on met1 as before. The devices of three thresholds stand in separate Vt
+clocked foot, a precharge pfet and a keeper pfet on X, an output stage with
+two pull-down stacks, each a clocked nfet in series with an X nfet, two MOS
+capacitors on Y, and the keeper inverter. The output n diffusion reads VGND,
+M, Y, M2 and VGND, with the X nfets next to VGND and the clocked nfets next
+to Y. M and M2 have no contact, so their gates stand at the poly space. The
+output p diffusion reads VPWR, Y and VPWR under the two pull-up fingers,
+which stand over the clocked nfets. Each clocked line carries CLK below a
+poly bar, fed in li1 from the CLK pad, and X above it. The capacitors stand
+between the last VGND or VPWR column and a second rail column, which the
+keeper inverter shares with its drain K. One poly gate of l = 1.2 um crosses
+both diffusions, so the nfet capacitor and the pfet capacitor have the same
+gate, contacted in the npc band and joined to Y in li1. Because the
+capacitor gate cuts the poly line that joined the X gates, the keeper
+inverter's X gate has its own poly contact on the X strap in met1, and K
+returns to the keeper gate on met1. The devices of three thresholds stand in separate Vt
 regions. The lvtn piece covers the evaluation stack and foot, the hvtp piece
 the precharge and keeper, and the output stage, the capacitors and the keeper
-inverter are standard-threshold and lie under no Vt layer. The two sites that
-the cell grew hold the capacitor gate and the poly space it keeps from both X
-contacts. The rule table asks for 0.18 um of Vt enclosure around a gate and
+inverter are standard-threshold and lie under no Vt layer. The rule table asks for 0.18 um of Vt enclosure around a gate and
 0.415 um from a gate edge to a gate of another Vt across diffusion.
 
 ### 3.2 npp_dp_1 and npp_dg_1
 
 npp_dp_1 and npp_dg_1 make the inverted P and G of each bit. They are drawn
-by the same PCell as npp_dor4_1 and differ only in the evaluation strip and in
-the output stage of npp_dg_1. Both are positive-unate in every pin and hold no
+by the same PCell as npp_dor4_1 and differ only in the evaluation strip and,
+in npp_dg_1, the keeper inverter nfet. Both are positive-unate in every pin and hold no
 inverter, because a domino gate can only raise Y while CLK is high. They
 therefore take the complement rails from static inverters outside the cell,
 and npp_dp_1 declares the legal input pairs (A ^ A_N) & (B ^ B_N) in
 signoff/npp.toml. The devices that differ from npp_dor4_1 are listed below
 from the schematics cells/npp_dp_1.spice and cells/npp_dg_1.spice. The
 precharge, keeper, foot, two-finger pull-up and keeper inverter pull-up are
-those of npp_dor4_1, and the output stage of npp_dp_1 is that of npp_dor4_1.
+those of npp_dor4_1, and so is the output stage of both cells.
 
 | Cell     | Device       | Type                        | W/L (um)  | Role                                             |
 |----------|--------------|-----------------------------|-----------|--------------------------------------------------|
 | npp_dp_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A.B, X to P1 to F                          |
 | npp_dp_1 | XMN3, XMN4   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A_N.B_N, X to P2 to F                      |
 | npp_dg_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A_N and B_N, X to F   |
-| npp_dg_1 | XMNC, XMNO   | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Clocked output nfet and output pull-down         |
-| npp_dg_1 | XMCP         | sky130_fd_pr__pfet_01v8     | 1.0/0.5   | Capacitor on Y, source and drain on VPWR         |
-| npp_dg_1 | XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/0.5  | Capacitor on Y, source and drain on VGND         |
 | npp_dg_1 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Keeper inverter pull-down                        |
 
 The evaluation strip of npp_dp_1 reads F, P1, X, P2, F and VGND from left to
 right, with the gates B, A, A_N, B_N and CLK between the columns. The stack
 nodes P1 and P2 have no contact, the two F columns are joined in li1 under the
 strip, and X sits in the middle, so both stacks share one X contact. The
-strip has as many gates as that of npp_dor4_1, so npp_dp_1 has the same 14
+strip has as many gates as that of npp_dor4_1, so npp_dp_1 has the same 17
 sites.
 
 The inverted G of bit i drives one input of every product term that holds
@@ -166,9 +164,8 @@ takes 0.68 fF, so the G net carries about 5.4 fF of gates, plus its wire,
 which is not known before cla8 is routed. npp_dg_1 was therefore the first
 cell with a second pull-up finger, drawn over the clocked nfet in the column
 next to the precharge pfets, and every domino cell has it since the output
-stage was redrawn. Its clocked nfet and output pull-down are 0.84 um, the full
-height of the n diffusion room, and its capacitors are larger than those of
-the other two cells (section 3.8), so it is 12 sites wide. The table below
+stage was redrawn. Its keeper inverter nfet is 0.84 um, and with its
+shorter evaluation strip it is 15 sites wide. The table below
 gives the CLK to Y rise of the extracted npp_dg_1 of the earlier drawing,
 without capacitors, with both fingers and with one finger removed from the
 netlist. It was made by doc/studies/dg_drive.py on 2026-12-20 from the build
@@ -296,14 +293,16 @@ of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
 | hold_CELL      | Two, one at the largest Liberty load of any corner and one at one minimum inverter input | Largest move of a held Y, up or down from its level at the falling CLK edge, over one 5 ns precharge, held high and then held low |
 | keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
+| settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 |
 
-The largest Liberty loads are 113 fF for npp_dor4_1 and npp_dp_1 and 130 fF
-for npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
-0.665 fF for npp_dor4_1 and npp_dp_1 and 0.779 fF for npp_dg_1, in the
-Liberty of the redrawn cells (commit 026eb2d). Before the output stage was
-redrawn they were 87.5, 87.4 and 136 fF and 0.588 and 0.837 fF (commit
-1113b03), and the margin figures below that name an earlier run were made
-on the earlier drawing at those loads. The share decks are written by benches/share.py, whose
+The largest Liberty loads are 73.7 fF for npp_dor4_1 and npp_dg_1 and 73.9
+fF for npp_dp_1 (the last load index at ff_000C_1v80), and the smallest are
+0.389, 0.387 and 0.386 fF for npp_dor4_1, npp_dp_1 and npp_dg_1 (the first
+at ss_075C_1v80), in the Liberty of commit e7e05cc. The margin figures below
+that name an earlier run were made on an earlier drawing at the loads of its
+own Liberty. The settle bench loads Y with four pass stages of the other
+phase (16 input pins) and 17.4 fF of wire, as dom_y2_8 is loaded in the
+routed cla8 of `nipipe block cla8 --util 0.70` at 7360812. The share decks are written by benches/share.py, whose
 header in each deck gives the reason for its moves. npp_dp_1 can join X to a
 stack node that the last evaluation grounded through the upper device of a
 stack while the lower one is off, which keeps the evaluation false. In
@@ -312,39 +311,40 @@ false evaluation sees no charge sharing, only the coupling of inputs that fall
 just before CLK rises.
 
 The figures of every domino margin row are listed below, from `signoff run
-signoff/npp.toml` at commit 9bc1faf on the redrawn cells, which ended with
-SIGNOFF PASS npp (14 passed). Each is the value at the corner named, with the
-keeper rows at 0 C and 75 C. The hold and share figures are percentages of
-the supply.
+signoff/npp.toml` at commit ebac437 on the output stage with two pull-down
+stacks, in which every spec row passed (26 of 26). Each is the value at the
+corner named, with the keeper rows at 0 C and 75 C. The hold, share and
+settle figures are percentages of the supply.
 
 | Row               | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
 |-------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
-| hold_npp_dor4_1   | of the corner   | at most 10 %   |         7.57 |         7.59 |         7.57 | met    |
-| hold_npp_dp_1     | of the corner   | at most 10 %   |         7.86 |         7.86 |         7.89 | met    |
-| hold_npp_dg_1     | of the corner   | at most 10 %   |         7.33 |         7.36 |         7.36 | met    |
-| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.668 |        0.724 |        0.606 | met    |
-| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.638 |        0.696 |        0.575 | met    |
-| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.733 |        0.786 |        0.671 | met    |
-| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.710 |        0.766 |        0.647 | met    |
-| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.710 |        0.765 |        0.649 | met    |
-| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.689 |        0.745 |        0.624 | met    |
-| share_npp_dor4_1  | of the corner   | at most 10 %   |         8.09 |         8.17 |         8.01 | met    |
-| share_npp_dp_1    | of the corner   | at most 10 %   |         6.31 |         6.10 |         6.33 | met    |
-| share_npp_dg_1    | of the corner   | at most 10 %   |         4.11 |         4.18 |         4.05 | met    |
+| hold_npp_dor4_1   | of the corner   | at most 10 %   |         7.26 |         7.33 |         7.24 | met    |
+| hold_npp_dp_1     | of the corner   | at most 10 %   |         7.28 |         7.35 |         7.26 | met    |
+| hold_npp_dg_1     | of the corner   | at most 10 %   |         7.27 |         7.34 |         7.25 | met    |
+| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.664 |        0.719 |        0.601 | met    |
+| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.633 |        0.691 |        0.570 | met    |
+| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.726 |        0.780 |        0.664 | met    |
+| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.705 |        0.759 |        0.642 | met    |
+| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.705 |        0.759 |        0.643 | met    |
+| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.682 |        0.738 |        0.619 | met    |
+| share_npp_dor4_1  | of the corner   | at most 10 %   |         7.04 |         7.09 |         7.00 | met    |
+| share_npp_dp_1    | of the corner   | at most 10 %   |         5.36 |         5.12 |         5.42 | met    |
+| share_npp_dg_1    | of the corner   | at most 10 %   |         3.60 |         3.64 |         3.56 | met    |
+| settle_npp_dor4_1 | of the corner   | at most 10 %   |         2.68 |         5.32 |         1.23 | met    |
 
 Every margin row passes at every corner and temperature. The least keeper
-margin is 0.575 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
-leaks most. The keeper figures stay within 3 mV of those of the earlier
-drawing. The charge-sharing figures fell (npp_dor4_1 from 9.50% to 8.17% at
-ss_075C_1v80), which fits the larger gate load on X of the second pull-up
-finger and the wider output nfet, though no run separated the causes.
+margin is 0.570 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
+leaks most. The charge-sharing figures fell from those of the one-stack
+stage (npp_dor4_1 from 8.17% to 7.09% at ss_075C_1v80), which fits the
+larger gate load on X of the wider X nfets. In the settle bench at
+ss_075C_1v80, Y stands at 0.99% of the supply when CLK falls and rises to
+5.32% in the precharge that follows, as the readers' phase starts.
 
-The largest hold move is now a held low Y at one minimum inverter input,
-pushed to -0.137 V when CLK falls (npp_dor4_1 at ss_075C_1v80), against
--0.30 V before the repair. The move of a held high Y at the same load is an
-overshoot to 1.899 V when X precharges. The move towards the other rail, the
-one that could turn a held value, is judged by the own rows hold_toward_CELL
-and stays at 2.63% or less, and the states the benches start from are
+The largest hold move is a held low Y at one minimum inverter input, pushed
+below ground when CLK falls, 7.3% of the supply for every cell at
+ss_075C_1v80 in the sweep of section 3.8. The move towards the other rail,
+the one that could turn a held value, is judged by the own rows
+hold_toward_CELL and stays at 2.99% or less, and the states the benches start from are
 checked by the own rows hold_high_start_CELL, hold_low_start_CELL,
 keeper_held_high_CELL and keeper_held_low_CELL, which all pass. Section 3.8
 gives the output stage, the sweep that chose it and both moves at each load.
@@ -383,23 +383,22 @@ benches" and "Review of the output stage".
 
 The hold bench also shows a dip of Y that no row measures. A Y held high
 that enters a true evaluation falls while X is still high, because the
-clocked nfet conducts at once and X needs the foot and the stack to
-discharge. On the redrawn cell, with one minimum inverter input, Y fell to
-0.76 V and stayed below half the supply for 46 ps at ss_075C_1v80 in the run
-of the picture below (at 1 ns, with the bench's 10 ps clock edge), and fell
-to 1.72 V at the largest load, read from the waveforms of that run. On the
-earlier drawing it fell to 0.26 V and stayed below half the supply for 78
-ps. With the 40 ps clock edge of the sweep the lowest level is 0.90 V
-(section 3.8). Whether a reader of such a Y in cla8 can take the dip for a
-value depends on its phase and its clock skew, and that is not checked yet.
+clocked nfets conduct at once and X needs the foot and the stack to
+discharge. With one minimum inverter input, Y fell to 0.57 V and stayed
+below half the supply for 104 ps at ss_075C_1v80 in the run of the picture
+below (at 1 ns, with the bench's 10 ps clock edge), and fell to 1.55 V at the
+largest load, read from the waveforms of that run. With the 40 ps clock edge
+of the sweep the lowest level is 0.67 V (section 3.8). Whether a reader of
+such a Y in cla8 can take the dip for a value depends on its phase and its
+clock skew, and that is not checked yet.
 
 The hold and keeper benches of npp_dor4_1 at ss_075C_1v80 are drawn below by
-`make margin-plots` (doc/studies/margin_plots.py) at commit e8416ed on the
-redrawn cell. The generator reruns the deck that `signoff sim` wrote, with
-probes added, and checks that its figures equal those of signoff. The hold
-picture shades the two held phases. The keeper picture shows the 75 C run at
-the level the search found, 0.696 V, where X of both copies stays above
-90.1% of the supply, and at 50 mV above it, where X settles at 83.8%.
+`make margin-plots` (doc/studies/margin_plots.py) at commit ae31858. The
+generator reruns the deck that `signoff sim` wrote, with probes added, and
+checks that its figures equal those of signoff. The hold picture shades the
+two held phases. The keeper picture shows the 75 C run at the level the
+search found, 0.691 V, where X of both copies stays above 90.1% of the
+supply, and at 50 mV above it, where X settles at 84.1%.
 
 ![hold_npp_dor4_1](pictures/hold_npp_dor4_1.png)
 
@@ -435,26 +434,27 @@ matched the Liberty of that drawing within 1.5 ps at 5 fF. The keeper of
 npp_dor4_1 is sized for this margin and not for the planted faults. The
 fault weak_keeper (w=0.42 l=0.5, 7.57 uA against 28.7 uA for the drawn
 keeper at a gate drive of 1.8 V and 0.18 V across it, tt) took
-keeper_npp_dor4_1 on the redrawn cell to 0.473 V at ff_000C_1v80 and 75 C,
-against 0.575 V for the drawn keeper, and it met the row at the other five
-points, so the row falls by only 0.10 V for a keeper about a quarter as
-strong, because the lvt stack current rises steeply with the input level.
-The catch rests on that one point, 27 mV under the limit.
+keeper_npp_dor4_1 to 0.476 V at ff_000C_1v80 and 75 C, against 0.570 V for
+the drawn keeper, in the run of the table above, and it met the row at the
+other five points, so the row falls by only 0.09 V for a keeper about a
+quarter as strong, because the lvt stack current rises steeply with the
+input level. The catch rests on that one point, 24 mV under the limit. The
+fault keeper_from_y, a keeper gated by Y, gave 0.508 V at the same point and
+is no longer caught (section 5).
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
 figure fails the comparison. The values below are from a run of the test's
-comparison at commit e8416ed on the redrawn cells. The keeper level of
-npp_dor4_1 (0.668 V at 0 C, 0.638 V at 75 C) is set against the DC balance
-of the keeper and the stack with X held at 90% of the supply (0.672 V and
-0.643 V). The hold move of npp_dor4_1 (7.57%) is set against a held state
-from an operating point and one clock fall (7.60%), whose largest move is a
-held low Y at one minimum inverter input (137 mV). On the earlier drawing the
-same pair was 16.20% and 16.39%. At 5 ns the move is the charge injected at
+comparison at commit ae31858. The keeper level of npp_dor4_1 (0.664 V at 0
+C, 0.633 V at 75 C) is set against the DC balance of the keeper and the
+stack with X held at 90% of the supply (0.672 V and 0.643 V). The hold move
+of npp_dor4_1 (7.26%) is set against a held state from an operating point
+and one clock fall (7.27%), whose largest move is a held low Y at one
+minimum inverter input (131 mV). At 5 ns the move is the charge injected at
 the clock edge, and leakage moved Y back by only about 17 mV over the phase
-on the earlier drawing, so an estimate of leakage current over capacitance
-would not test it. The worst false move of npp_dp_1 (6.31%) is set against a
-second deck that reaches the same state after a 1 ns precharge (6.34%).
+on an earlier drawing, so an estimate of leakage current over capacitance
+would not test it. The worst false move of npp_dp_1 (5.36%) is set against a
+second deck that reaches the same state after a 1 ns precharge (5.50%).
 
 The locked row slowclock_npp_tspcdff_1 stores 32 random bits (seed 1) in
 npp_tspcdff_1 at a 100 MHz clock with a slew of 600 ps and 5 fF on Q, and
@@ -558,12 +558,12 @@ so the four entries of that point were about 100 ps more optimistic than the
 push-out criterion allows. npp_dor4_1 had the same lower range at that
 point. Both searches found its upper crossing, and a trial that seeded the
 first pin from the delay-table estimates found the lower one instead. The
-sweep was not repeated on the redrawn cells. At that point their Liberty
-states -52, -51, -39 and -38 ps for A, A_N, B and B_N of npp_dp_1 and -39
-to -40 ps for npp_dor4_1, and the characteriser of 7485c21 states -47 to
--38 ps and -34 ps, so neither search stops as far down as before. Whether
-the redrawn cells still have a working range below a failing one is not
-known. The weakness is a listed miss
+sweep was not repeated at that point on the cells with two pull-down stacks,
+whose Liberty states -54, -53, -41 and -40 ps there for A, A_N, B and B_N of
+npp_dp_1 and -41 ps for every pin of npp_dor4_1. They do have such a range
+elsewhere: setup_rising of A_N of npp_dp_1 at ss_075C_1v80 with 40 ps edges
+is stated at -123 ps below a failing stretch from -80 to -65 ps (section
+3.6.1). The weakness is a listed miss
 (tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
 
 In npp_dp_1 a pin
@@ -667,7 +667,10 @@ Until commit 7485c21 every run reloaded the deck and took steps of at most
 characteriser's by tests/test_char_compare.py, whose reference
 (tests/cases/char_before) was
 made by doc/studies/char_before.py from commit 7485c21 on the same extracted
-netlists, those of the redrawn output stage. Delays and transitions must
+netlists, those of the output stage with two pull-down stacks. For the
+domino cells it takes max_capacitance from lib/ in place of the old
+characteriser's own search, which knows no settling load (section 3.6.2),
+so that both libraries have the same load index. Delays and transitions must
 agree within 1% or 1 ps, whichever is larger, and energies within 1% of the
 entry or of the largest entry of its table, since the falling edges carry
 energies near zero. A constraint must have its new bracket meet the earlier
@@ -676,43 +679,36 @@ from its own bracket. The clock slew limit of npp_tspcdff_1 is compared in
 the same way, within 1% of the slew. A planted entry 2% off fails the
 comparison.
 
-On these netlists the characteriser of 7485c21 stopped on npp_dg_1 at
-ff_000C_1v80 with "Timestep too small" (tests/cases/char_before/stopped.txt).
-That session has no reference and is not compared, and the missing
-reference is a listed miss
-(tests/test_char_compare.py::test_every_session_has_a_reference).
-
 The comparison was run as `.venv/bin/python -m pytest -q -s
-tests/test_char_compare.py -k agrees` on build/lib and build/char of the
-`make lib` run whose Liberty was committed at 026eb2d. It compared 1,380
-delay, 1,380 transition, 1,630 energy and 508 constraint entries. Measured
-against its limit, the largest difference in a delay was 0.43 ps in 140.6 ps
-(0.30%, A to Y fall of npp_clkinv_2 at ss_075C_1v80), in a transition 0.93
-ps in 28.3 ps (Q fall of npp_tspcdff_1 at ff_000C_1v80, the 4.2 ns clock
-slew and the smallest load), and in an energy 0.51% (CLK of npp_tspcdff_1 at
-ss_075C_1v80). Among the domino cells the largest were 0.36 ps in 182.6 ps
-in a delay (0.20%, CLK to Y fall of npp_dg_1 at tt_025C_1v80), 0.25 ps in
-108.4 ps in a transition (0.23%, CLK to Y fall of npp_dor4_1 at
-tt_025C_1v80) and 0.32% in an energy (CLK of npp_dp_1 at ss_075C_1v80).
+tests/test_char_compare.py` on build/lib and build/char of the `make lib`
+run whose Liberty was committed at e7e05cc. It compared 1,480 delay, 1,480
+transition, 1,750 energy and 540 constraint entries. Measured against its
+limit, the largest difference in a delay was 0.43 ps in 140.6 ps (0.30%, A to
+Y fall of npp_clkinv_2 at ss_075C_1v80), in a transition 0.93 ps in 28.3 ps
+(Q fall of npp_tspcdff_1 at ff_000C_1v80), and in an energy 0.51% (CLK of
+npp_tspcdff_1 at ss_075C_1v80). Among the domino cells the largest were
+0.08% in a delay (CLK to Y fall of npp_dor4_1 at tt_025C_1v80), 0.17% in a
+transition (npp_dor4_1 at ss_075C_1v80) and 0.28% of the limit in an energy
+(CLK of npp_dp_1 at tt_025C_1v80).
 
-Every constraint bracket but one met the earlier one within 2 ps.
-setup_rising of B of npp_dp_1 at ss_075C_1v80, with a 40 ps clock edge and a 300 ps data
-edge, was bracketed at -0.1771 to -0.1764 ns by the characteriser of 7485c21
-and at -0.1731 to -0.1711 ns now, 3.2 ps apart against the 2 ps resolution.
-Its stated value moved from -175 to -170 ps, to the safe side. A scratch
-probe at commit 82f300e, not kept, ran the present characteriser's test of
-that point at offsets 0.25 ps apart from -0.180 to -0.168 ns. Over those 12
-ps the level of Y at the push-out deadline stays within 1.3 mV of half the
-supply and changes by only about 0.2 mV per ps, working and failing offsets
-alternate from -0.1745 to -0.1730 ns, and the old working end of -0.1764 ns
-fails by 0.6 mV. The crossing is therefore decided by the simulators' step
-noise, which differs between the two characterisers, and no search of 2 ps
-can place it more tightly at this point. The entry is a listed miss
-(tests/test_char_compare.py::test_brackets_listed_apart_meet). The widest
-gap among the others, 0.42 ps, is B_N at the same point, and every other
-pair of brackets overlaps. The last rows of the clock tables of
-npp_tspcdff_1 at tt_025C_1v80 and ss_075C_1v80 are not compared, because
-their clock slew moved with max_transition (section 3.7).
+Every constraint bracket but three met the earlier one within 2 ps. The three
+are setup_rising of A, B and B_N of npp_dp_1 at ss_075C_1v80 with 40 ps clock
+and data edges, 31.4, 43.1 and 43.5 ps apart, each a listed miss
+(tests/test_char_compare.py::test_brackets_listed_apart_meet). The present
+search states -89, -51 and -51 ps against -122, -95 and -96 ps from the
+characteriser of 7485c21, the more cautious values. A sweep of that point in
+5 ps steps with the tests of both characterisers, in scratch scripts not
+kept, put Y at the push-out deadline within 3.4 mV of half the supply for
+data falling 60 to 110 ps after CLK. The present test reads Y 1.3 to 3.4 mV
+higher there, so it fails on parts of that stretch and stops near its top,
+while the old test works all the way down, and the time steps of the two
+characterisers decide where each search crosses. The same sweep found the
+stated -123 ps of A_N at that point below a failing stretch from -80 to -65
+ps, the weakness of a search that finds one crossing and not the highest,
+listed as tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket.
+The last rows of the clock tables of npp_tspcdff_1 at tt_025C_1v80 and
+ss_075C_1v80 are not compared, because their clock slew moved with
+max_transition (section 3.7).
 
 #### 3.6.2 CLK pulse and output load of the domino cells
 
@@ -880,163 +876,88 @@ characterisation takes 305 to 310 transients per corner, and its time is in
 ### 3.8 Output stage of the domino cells
 
 The output stage of every domino cell holds Y while CLK is low, so Y floats
-through the precharge. The falling clock edge pushes the clocked nfet's
-channel and overlap charge into a held low Y, and the rising X pushes the
-pull-up's charge into a held high Y. The redrawn stage has two pull-up
-fingers and two MOS capacitors on Y with one gate of l = 0.5 um: a pfet
-capacitor (source and drain on VPWR, body on VPB), which is large while Y is
-low, and an nfet capacitor (source and drain on VGND, body on VNB), which is
-large while Y is high. The clocked nfet is sized for the CLK to Y fall arc,
-which a false evaluation after a held 1 needs before the reader's setup
-check. The sizes are listed below.
+through the precharge. It must do two things that pull apart. A held Y must
+stay within 10% of its rail, although the falling clock edge pushes the
+clocked nfets' channel and overlap charge into a held low Y and the rising
+X pushes the pull-up's charge into a held high Y. And after a held 1, a
+false evaluation must bring Y within 10% of ground before CLK falls (section
+3.6.2), through a clocked nfet and an X nfet in series. A wider clocked nfet
+speeds the second and injects more charge into the first, so Y carries two
+MOS capacitors on one gate: a pfet capacitor (source and drain on VPWR, body
+on VPB), which is large while Y is low, and an nfet capacitor (source and
+drain on VGND, body on VNB), which is large while Y is high.
 
-| Cell       | Pull-up (um)   | Clocked nfet and pull-down (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Sites |
-|------------|----------------|---------------------------------|-------------------------|-------------------------|------:|
-| npp_dor4_1 | 2 x 1.16       | 0.74                            | 0.84/0.5                | 0.42/0.5                |    14 |
-| npp_dp_1   | 2 x 1.16       | 0.74                            | 0.84/0.5                | 0.42/0.5                |    14 |
-| npp_dg_1   | 2 x 1.16       | 0.84                            | 1.0/0.5                 | 0.64/0.5                |    12 |
+All three domino cells have the same stage: two pull-up fingers of 1.16 um,
+two pull-down stacks drawn as VGND, X, M, CLK, Y, CLK, M2, X, VGND, so that
+each clocked nfet sits next to Y, and the capacitors on one gate of l = 1.2
+um. The keeper inverter is unchanged. The sizes are listed below.
 
-The sizes were chosen by doc/studies/output_stage.py at commit f3abebd. It
+| Cell       | Pull-up (um) | Pull-down stacks, clocked and X nfet (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Keeper inverter nfet (um) | Sites |
+|------------|--------------|-------------------------------------------|-------------------------|-------------------------|--------------------------:|------:|
+| npp_dor4_1 | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    17 |
+| npp_dp_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    17 |
+| npp_dg_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.84 |    15 |
+
+The sizes were chosen by doc/studies/output_stage.py at commit ada3fec. It
 draws each variant with the domino PCell in a copy of the project, runs the
-drawn checks (drc, abutment, lvs and lef of `signoff run signoff/cell.toml`)
-and `signoff extract`, runs the hold bench through `signoff sim` at every
-corner at 0 C and 75 C, and times CLK to Y with a 40 ps clock edge in its own
-ngspice deck. The rule of the choice is the least width in sites, then the
-fastest rise at tt_025C_1v80 and 5 fF, among the variants that pass the drawn
-checks, move a held Y by at most 8% of the supply (2 points under the row),
-and fall no slower than they rise at ss_075C_1v80 at the cell's median load
-in cla8. The median loads (6.0, 5.8 and 10.1 fF) are the net capacitances
-that OpenSTA gave at ss_075C_1v80 on the routed block of 303 cells that
-signoff had judged before the redraw, read at commit 40e4cc7 by
-doc/studies/cla8_loads.py. A fall at ss_075C_1v80 and 40 fF at most 10%
-slower than the earlier drawing is asked as well where a variant can meet it.
-The variants of npp_dor4_1 are listed below. A capacitor pair fits the two
-added sites up to l = 0.65 um, and a pfet capacitor of W = 1.16 um fails DRC
-because its diffusion then comes within 0.235 um of the capacitor's poly
-contact. The 87.5 fF column is the largest load of the earlier Liberty, kept
-for comparison with *nipipe architecture*, Table 4.1.
+drawn checks (drc, abutment, lvs and lef of `signoff run
+signoff/cell.toml`) and `signoff extract`, runs the hold bench through
+`signoff sim` at every corner at 0 C and 75 C, and times CLK to Y with a 40
+ps clock edge in its own ngspice deck. It also finds, in a deck of its own,
+the least CLK high pulse after which a false evaluation after a held 1
+leaves Y within 10% of ground, at ss_075C_1v80 and 75 C with 200 ps clock
+edges and 38.4 fF on Y. That load is the generator's estimate of the
+heaviest domino output of cla8, 16 input pins of npp_dor4_1 of about 0.9 fF
+and 1.5 fF of wire each (*Design review*, DR-10). The rule of the choice is
+the least width in sites, then the fastest rise at tt_025C_1v80 and 5 fF,
+among the variants that pass the drawn checks, move a held Y by at most 8%
+of the supply at every corner at 0 C and 75 C (2 points under the row), and
+settle after a pulse of 0.42 ns (section 3.6.2). The variants of npp_dor4_1
+are listed below, with the first drawn stage and the former one-stack stage
+for reference.
 
-| Stage | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median 6.0 fF (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| drawn before | 1 x 1.16 | 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.8 | 123 / 56 | 338 / 321 | 569 / 662 | 158 / 76 | 0.38 |
-| drawn now | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 381 / 585 | 165 / 95 | 0.90 |
-| two fingers | 2 x 1.16 | 0.64 | none | 12 | PASS | 7.8 / 15.7 | 16.3 | 108 / 59 | 238 / 329 | 354 / 671 | 139 / 80 | 0.41 |
-| pfet cap | 2 x 1.16 | 0.64 | p 0.84, n 0, l 0.5 | 14 | PASS | 6.0 / 7.9 | 8.2 | 122 / 68 | 252 / 342 | 366 / 685 | 156 / 94 | 0.79 |
-| caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.6 / 7.0 | 7.3 | 128 / 81 | 258 / 359 | 371 / 702 | 162 / 110 | 1.03 |
-| smaller pfet cap | 2 x 1.16 | 0.64 | p 0.64, n 0.42, l 0.5 | 14 | PASS | 5.7 / 7.7 | 8.0 | 126 / 79 | 256 / 357 | 369 / 700 | 160 / 108 | 1.01 |
-| larger caps | 2 x 1.16 | 0.64 | p 1.16, n 0.64, l 0.5 | 14 | FAIL drc abutment | 5.0 / 6.0 | 6.2 | 132 / 88 | 262 / 368 | 374 / 711 | 167 / 120 | 1.14 |
-| shorter caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.35 | 14 | PASS | 6.2 / 8.2 | 8.5 | 124 / 76 | 254 / 353 | 368 / 695 | 158 / 104 | 0.94 |
-| short wide caps | 2 x 1.16 | 0.64 | p 1.16, n 0.64, l 0.2 | 13 | FAIL drc abutment | 6.5 / 8.8 | 9.0 | 122 / 75 | 252 / 351 | 366 / 693 | 155 / 102 | 0.92 |
-| one finger, caps | 1 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 4.1 / 7.1 | 7.4 | 154 / 78 | 372 / 352 | 597 / 693 | 194 / 106 | 1.04 |
-| clocked 0.74, caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 381 / 585 | 165 / 95 | 0.90 |
-| clocked 0.84, caps | 2 x 1.16 | 0.84 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.4 / 8.1 | 8.5 | 133 / 63 | 264 / 260 | 387 / 504 | 168 / 84 | 0.78 |
-| clocked 0.74, shorter caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.35 | 14 | PASS | 6.1 / 8.8 | 9.1 | 126 / 66 | 257 / 295 | 378 / 580 | 161 / 89 | 0.80 |
-| clocked 0.84, larger caps | 2 x 1.16 | 0.84 | p 1.16, n 0.64, l 0.5 | 14 | FAIL drc abutment | 4.9 / 7.0 | 7.2 | 137 / 68 | 268 / 267 | 390 / 510 | 173 / 91 | 0.90 |
-| wider caps | 2 x 1.16 | 0.64 | p 1.0, n 0.64, l 0.5 | 14 | PASS | 5.1 / 6.4 | 6.6 | 131 / 87 | 260 / 367 | 373 / 709 | 165 / 118 | 1.13 |
-| longer caps | 2 x 1.16 | 0.64 | p 0.84, n 0.42, l 0.65 | 14 | PASS | 5.1 / 6.1 | 6.4 | 132 / 86 | 262 / 365 | 374 / 708 | 167 / 117 | 1.11 |
-| clocked 0.74, wider caps | 2 x 1.16 | 0.74 | p 1.0, n 0.64, l 0.5 | 14 | PASS | 5.0 / 6.9 | 7.2 | 133 / 75 | 264 / 307 | 383 / 592 | 168 / 101 | 1.00 |
-| clocked 0.74, longer caps | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.65 | 14 | PASS | 5.0 / 6.7 | 7.0 | 134 / 75 | 265 / 306 | 385 / 590 | 170 / 100 | 0.98 |
+| Stage | Pull-down stacks (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|
+| first drawn | 1 x 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.8 | 123 / 56 | 338 / 321 | 742 | 0.38 |
+| former | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 704 | 0.90 |
+| stacks 0.64, caps l 0.8 | 2 x 0.64 | p 1.0, n 0.64, l 0.8 | 15 | PASS | 4.3 / 7.8 | 8.1 | 154 / 59 | 288 / 201 | 506 | 0.75 |
+| stacks 0.64, caps l 1.0 | 2 x 0.64 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.9 / 6.9 | 7.2 | 160 / 63 | 294 / 206 | 522 | 0.85 |
+| stacks 0.64, caps l 1.2 | 2 x 0.64 | p 1.0, n 0.64, l 1.2 | 16 | PASS | 3.6 / 6.1 | 6.4 | 166 / 67 | 300 / 212 | 536 | 0.93 |
+| stacks 0.74, caps l 0.8 | 2 x 0.74 | p 1.0, n 0.64, l 0.8 | 16 | PASS | 4.1 / 8.6 | 8.9 | 157 / 52 | 292 / 169 | 442 | 0.60 |
+| stacks 0.74, caps l 1.0 | 2 x 0.74 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.7 / 7.5 | 7.8 | 163 / 55 | 298 / 174 | 454 | 0.70 |
+| stacks 0.74, caps l 1.2 | 2 x 0.74 | p 1.0, n 0.64, l 1.2 | 17 | PASS | 3.4 / 6.7 | 7.0 | 169 / 59 | 304 / 179 | 466 | 0.79 |
+| stacks 0.84, caps l 0.8 | 2 x 0.84 | p 1.0, n 0.64, l 0.8 | 16 | PASS | 4.0 / 9.3 | 9.5 | 160 / 47 | 295 / 147 | 398 | 0.47 |
+| stacks 0.84, caps l 1.0 | 2 x 0.84 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.7 / 8.2 | 8.5 | 166 / 50 | 301 / 151 | 408 | 0.58 |
+| stacks 0.84, caps l 1.2 (drawn) | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 17 | PASS | 3.4 / 7.3 | 7.6 | 172 / 53 | 308 / 156 | 418 | 0.67 |
 
-The same rule chose the same stage for npp_dp_1 (clocked nfet 0.74 um,
-capacitors 0.84 and 0.42 um) among the same variants. For npp_dg_1, which
-keeps its 0.84 um clocked nfet for the fanout of G, the capacitors of
-npp_dor4_1 left a worst hold of 8.5%, so its capacitors are 1.0 and 0.64 um.
-No variant of npp_dg_1 kept the fall at 40 fF within 10% of the earlier
-drawing, and the chosen one is 11% slower there (266 against 239 ps), because
-its clocked nfet already fills the n diffusion room. The drawn stages of both
-cells are listed below with the earlier drawing.
+The rule picks stacks of 0.84 um with capacitors of l = 1.2 um for all three
+cells, the stage drawn. It passes the pulse limit by 2 ps, the search's
+step, and no variant of fewer sites meets both limits: the stacks of 0.64 um
+hold within 8% but need 506 to 536 ps, and those of 0.84 um with shorter
+capacitors settle in 398 and 408 ps but move a held Y by 9.5% and 8.5%. The
+pulse figure depends on the output stage alone, because X stays high in a
+false evaluation, so it is the same in all three cells. The drawn stages of
+npp_dp_1 and npp_dg_1 are listed below with their former stages.
 
-| Cell | Stage | Pull-up (um) | Clocked nfet (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Rise / fall, ss, 87.5 fF (ps) | Rise / fall, ss, median load (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| npp_dp_1 | drawn before | 1 x 1.16 | 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.9 | 146 / 56 | 376 / 321 | 608 / 662 | 191 / 75 | 0.18 |
-| npp_dp_1 | drawn now | 2 x 1.16 | 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.9 | 7.9 | 159 / 70 | 308 / 301 | 430 / 585 | 206 / 93 | 0.69 |
-| npp_dg_1 | drawn before | 2 x 1.16 | 0.84 | none | 10 | PASS | 7.9 / 17.0 | 17.4 | 106 / 47 | 233 / 239 | 355 / 482 | 149 / 84 | 0.27 |
-| npp_dg_1 | drawn now | 2 x 1.16 | 0.84 | p 1.0, n 0.64, l 0.5 | 12 | PASS | 5.1 / 7.4 | 7.7 | 128 / 68 | 255 / 266 | 377 / 510 | 174 / 111 | 0.98 |
+| Cell | Stage | Pull-down stacks (um) | Capacitors (um) | Sites | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
+| npp_dp_1 | former | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 14 | 5.5 / 7.9 | 7.9 | 159 / 70 | 308 / 301 | 704 | 0.69 |
+| npp_dp_1 | drawn | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 17 | 3.4 / 7.3 | 7.6 | 209 / 53 | 364 / 156 | 418 | 0.42 |
+| npp_dg_1 | former | 1 x 0.84 | p 1.0, n 0.64, l 0.5 | 12 | 5.1 / 7.4 | 7.7 | 128 / 68 | 255 / 266 | 632 | 0.98 |
+| npp_dg_1 | drawn | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 15 | 3.5 / 7.3 | 7.6 | 165 / 53 | 297 / 156 | 418 | 0.75 |
 
-The tables below set each cell's earlier output stage against the drawn one.
-The hold moves are from the same sweep, the largest move over every corner at
-0 C and 75 C with the corner and temperature where it occurs, at the hold
-bench's largest load (113 fF, 130 fF for npp_dg_1) and at one minimum
-inverter input. Both columns ran the present hold benches. The arcs, the CLK
-capacitance, the area and the leakage are from the Liberty of commit 40e4cc7
-(before) and of commit 026eb2d (after), read by doc/studies/stage_table.py,
-with a 40 ps clock slew, and the largest load is the last load index of the
-ss_075C_1v80 table. The lowest level of the dip is the least Y of a held 1
-through the next true evaluation with one minimum inverter input at
-ss_075C_1v80, from the sweep.
-
-npp_dor4_1:
-
-| Figure | Before | After |
-|---|---:|---:|
-| Held high, largest load | 0.3% (ff_000C_1v80, 75 C) | 0.8% (ff_000C_1v80, 75 C) |
-| Held low, largest load | 0.5% (ff_000C_1v80, 75 C) | 0.6% (ff_000C_1v80, 75 C) |
-| Held high, one inverter input | 5.9% (ff_000C_1v80, 75 C) | 6.2% (ff_000C_1v80, 75 C) |
-| Held low, one inverter input | 16.8% (ff_000C_1v80, 75 C) | 7.9% (ff_000C_1v80, 75 C) |
-| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 124 / 55 ps | 131 / 70 ps |
-| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 338 / 321 ps | 261 / 300 ps |
-| CLK to Y rise / fall, ss_075C_1v80, largest load | 434 / 456 ps at 58.8 fF | 331 / 460 ps at 66.5 fF |
-| CLK capacitance, tt_025C_1v80 | 3.43 fF | 3.54 fF |
-| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.38 V | 0.90 V |
-| Area | 22.52 um2 | 26.28 um2 |
-| Leakage, mean of the states, tt_025C_1v80 | 0.328 nW | 0.345 nW |
-
-npp_dp_1:
-
-| Figure | Before | After |
-|---|---:|---:|
-| Held high, largest load | 0.3% (ff_000C_1v80, 75 C) | 0.8% (ff_000C_1v80, 75 C) |
-| Held low, largest load | 0.5% (ff_000C_1v80, 75 C) | 0.6% (ff_000C_1v80, 0 C) |
-| Held high, one inverter input | 5.9% (ff_000C_1v80, 75 C) | 6.3% (ff_000C_1v80, 75 C) |
-| Held low, one inverter input | 16.9% (ff_000C_1v80, 75 C) | 7.9% (ff_000C_1v80, 75 C) |
-| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 148 / 55 ps | 161 / 70 ps |
-| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 377 / 321 ps | 310 / 300 ps |
-| CLK to Y rise / fall, ss_075C_1v80, largest load | 474 / 456 ps at 58.8 fF | 380 / 460 ps at 66.5 fF |
-| CLK capacitance, tt_025C_1v80 | 3.42 fF | 3.54 fF |
-| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.18 V | 0.69 V |
-| Area | 22.52 um2 | 26.28 um2 |
-| Leakage, mean of the states, tt_025C_1v80 | 0.554 nW | 0.688 nW |
-
-npp_dg_1:
-
-| Figure | Before | After |
-|---|---:|---:|
-| Held high, largest load | 0.6% (ff_000C_1v80, 75 C) | 0.7% (ff_000C_1v80, 75 C) |
-| Held low, largest load | 0.6% (ff_000C_1v80, 75 C) | 0.5% (ff_000C_1v80, 75 C) |
-| Held high, one inverter input | 9.2% (ff_000C_1v80, 75 C) | 5.8% (ff_000C_1v80, 75 C) |
-| Held low, one inverter input | 17.4% (ff_000C_1v80, 75 C) | 7.7% (ff_000C_1v80, 75 C) |
-| CLK to Y rise / fall, tt_025C_1v80, 5 fF | 107 / 47 ps | 128 / 67 ps |
-| CLK to Y rise / fall, ss_075C_1v80, 40 fF | 232 / 239 ps | 255 / 266 ps |
-| CLK to Y rise / fall, ss_075C_1v80, largest load | 346 / 463 ps at 83.7 fF | 353 / 460 ps at 77.9 fF |
-| CLK capacitance, tt_025C_1v80 | 3.65 fF | 3.65 fF |
-| Lowest level of the dip, ss_075C_1v80, one inverter input | 0.27 V | 0.98 V |
-| Area | 18.77 um2 | 22.52 um2 |
-| Leakage, mean of the states, tt_025C_1v80 | 0.486 nW | 0.486 nW |
-
-Every hold move is now under 8% of the supply, and the signoff rows of
-section 3.5 give 7.59%, 7.89% and 7.36% at their three corners. The
-capacitors cost rise time at small loads and save it at large ones. CLK to Y
-rise of npp_dor4_1 at tt_025C_1v80 and 5 fF is 131 ps in the Liberty against
-124 ps before, 7 ps slower. In the sweep the second pull-up finger alone
-brought it to 108 ps, and the capacitor pair with the wider clocked nfet
-added 22 ps, because the pfet capacitor is inverted through the whole rise
-of Y from 0 V to half the supply. No variant of the sweep with a worst hold
-of 8% or less rose in 124 ps or less. The fastest variants with both
-capacitors or the pfet capacitor alone rose in 122 to 124 ps and moved a
-held Y by 8.2% to 9.0%, and the fastest within 8%, a smaller pfet capacitor,
-rose in 126 ps and fell 11% slower at 40 fF. At ss_075C_1v80 the drawn
-stage rises 77 ps faster at 40 fF and 103 ps faster at the largest load of
-each Liberty, and its fall at 40 fF is 300 ps against 321 ps before. The
-CLK pin of npp_dor4_1 and npp_dp_1 carries 0.11 and 0.12 fF more for the
-wider clocked nfet. The mean leakage rose by
-0.017 nW for npp_dor4_1 and 0.134 nW for npp_dp_1, from the second pull-up
-finger in the states with Y low.
-
-The dip of a held 1 at the next true evaluation now stays above half the
-supply for every cell (0.90, 0.69 and 0.98 V at its lowest), against 0.38,
-0.18 and 0.27 V before. Whether a reader in cla8 can take the dip for a value
-is still not checked, and review:evaluation_dip stays on signoff/pending with
-these figures.
+The stage costs rise time, area and clock load. CLK to Y rise of npp_dor4_1
+at tt_025C_1v80, a 40 ps clock and 5 fF is 172 ps in the sweep, against 130
+ps for the former stage and 124 ps for the first drawn one, because the
+pfet capacitor of l = 1.2 um is inverted through the rise of Y from 0 V to
+half the supply. npp_dor4_1 and npp_dp_1 grew from 14 to 17 sites and
+npp_dg_1 from 12 to 15, and the CLK pin carries 5.0 fF against 3.5 fF
+(section 3.6). The fall at ss_075C_1v80 and 40 fF is 156 ps against 301 ps.
+The held 1 dips further at the next true evaluation, to 0.67, 0.42 and 0.75
+V with one minimum inverter input at ss_075C_1v80, because the wider
+clocked nfets pull Y down before X has fallen. Whether a reader in cla8 can
+take the dip for a value is not checked, and review:evaluation_dip stays on
+signoff/pending with these figures.
 
 ## 4. Pictures
 
