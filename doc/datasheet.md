@@ -1005,21 +1005,25 @@ labels.
 
 ## 5. Status
 
-On the redrawn output stage, `signoff run signoff/npp.toml` at commit
-9bc1faf, with the routed cla8 of the run at ba343ce as its [routed] block,
-ended with SIGNOFF PASS npp: 14 passed, goals not applicable. liberty passed
-92 of 92 items, arcs 382 of 382, rebuilt 33 of 33, routed 11 of 11, spec 25
-of 25 and faults 5 of 5. The five faults were caught as below.
+On the output stage with two pull-down stacks, `signoff run
+signoff/npp.toml` at commit 4cbad34, with the routed cla8 of the run at
+7360812 as its [routed] block, ended with SIGNOFF OPEN npp: 13 passed, faults
+open, goals not applicable. liberty passed 92 of 92 items, arcs 382 of 382,
+rebuilt 33 of 33, routed 11 of 11, spec 26 of 26 and faults 4 of 5. The
+faults were reported as below.
 
     tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
-    output_hold: caught by spec:hold_npp_dor4_1: 100.0394 % (at most 10) at tt_025C_1v80; 3 values from 100.01 to 100.04, 3 outside
-    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.472851 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.47285 to 0.65742, 1 outside
-    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.435937 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.43594 to 0.59941, 3 outside
+    output_hold: caught by spec:hold_npp_dor4_1: 100.0221 % (at most 10) at ff_000C_1v80; 3 values from 100 to 100.02, 3 outside
+    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.476367 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.47637 to 0.66094, 1 outside
+    keeper_from_y: no item of spec:keeper_npp_dor4_1 went from pass to fail
 
-output_hold now fails the locked row hold_npp_dor4_1, which the drawn cell
-meets with 7.59%. The rest of this section is the earlier run of section 3,
-on the earlier drawing.
+keeper_from_y, the keeper gated by Y, is no longer caught: with the Y of the
+keeper bench loaded by 73.7 fF, the largest Liberty load since
+max_capacitance is set by the settling load, the keeper row gives 0.508 V at
+ff_000C_1v80 and 75 C against 0.5 V. It stands on signoff/pending as
+npp:faults:keeper_from_y. The rest of this section is the earlier run of
+section 3, on the first drawing.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
 lef and original checks, and the logic, lock, rebuilt and faults checks passed
