@@ -171,19 +171,26 @@ class Bench:
             waves = self.levels(state)
             waves[clock] = (0, [edge])
         else:
-            precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
-            moves = precharge.end + 0.2e-9
-            edge = Edge(moves + 0.3e-9 + slew / 0.6 / 2, slew, self.vdd)
-            waves = {}
-            for pin in self.spec.data:
-                if before[pin] == state[pin]:
-                    waves[pin] = (state[pin], [])
-                else:
-                    waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
+            waves, precharge, edge = self._after_held_one(state, before, slew)
             waves[clock] = (1, [precharge, edge])
         stop = edge.end + guess
         return self.output_edge(waves, load, 0 if rising_out else 1, edge.at, rising_out, stop,
                                 edge.start)
+
+    def _after_held_one(self, state, before, slew):
+        """Data waves, precharge edge and next rising CLK edge of a run that
+        starts in an evaluation of before, with Y high, and moves the data to
+        state in the precharge."""
+        precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
+        moves = precharge.end + 0.2e-9
+        rise = Edge(moves + 0.3e-9 + slew / 0.6 / 2, slew, self.vdd)
+        waves = {}
+        for pin in self.spec.data:
+            if before[pin] == state[pin]:
+                waves[pin] = (state[pin], [])
+            else:
+                waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
+        return waves, precharge, rise
 
     def data_point(self, pin, state, slew, load, guess, clock_slew):
         clock = self.spec.clock
@@ -242,18 +249,9 @@ class Bench:
         if width < ramp:
             raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
                             f"its {ramp * 1e12:.4g} ps ramp")
-        clock = self.spec.clock
-        precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
-        moves = precharge.end + 0.2e-9
-        rise = Edge(moves + 0.3e-9 + ramp / 2, slew, self.vdd)
+        waves, precharge, rise = self._after_held_one(state, before, slew)
         fall = Edge(rise.at + width, slew, 0.0)
-        waves = {}
-        for pin in self.spec.data:
-            if before[pin] == state[pin]:
-                waves[pin] = (state[pin], [])
-            else:
-                waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
-        waves[clock] = (1, [precharge, rise, fall])
+        waves[self.spec.clock] = (1, [precharge, rise, fall])
         stop = fall.end + 0.2e-9
         out = self.spec.output.lower()
         values = self.run(waves, load, 1, stop, {
