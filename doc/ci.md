@@ -14,39 +14,39 @@ cells' models, side by side. pytest runs next, `signoff run
 signoff/npp.toml` judges the library whole with the routed cla8 as its
 [routed] block, and `signoff run signoff/cla8.toml` judges cla8 whole.
 
-The newest run was made on 2026-12-21 in a clean clone of commit f98f822
+The newest run was made on 2026-12-21 in a clean clone of commit a34a071
 beside the shared folder, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`, on the redrawn output stage of the domino cells. Nothing else ran
-on cores 0 and 1, and the other cores held only one short pytest case, a
-comparison of three cell drawings and file edits. It exited with 0, with SIGNOFF PASS for npp (14 passed) and SIGNOFF
-OPEN for cla8 (29 passed, slack open), and pytest gave 908 passed, 0 failed
-and 8 listed misses. The columns beside it are the 2-core run at commit
-00eded6, on the earlier drawing, and the one at commit 31709cd, before the
-faster characteriser, which shared the machine with another CI run. The
-stage times come from the script's own stage table and are listed below in
-seconds. The last row is the sum of the set-up and `make test`.
+.ci/run`, on the domino cells with two pull-down stacks. Nothing else ran on
+the machine. It exited with 0, with SIGNOFF OPEN for npp (13 passed, faults
+open on the pending row npp:faults:keeper_from_y) and SIGNOFF OPEN for cla8
+(29 passed, slack open), and pytest gave 975 passed, 0 failed and 9 listed
+misses. The columns beside it are the 2-core run at commit f98f822, on the
+one-stack output stage, and the one at commit 00eded6, on the first drawing.
+The stage times come from the script's own stage table and are listed below
+in seconds. The last row is the sum of the set-up and `make test`.
 
-| Stage                                            | 2 cores, f98f822 | 2 cores, 00eded6 | 2 cores, 31709cd |
+| Stage                                            | 2 cores, a34a071 | 2 cores, f98f822 | 2 cores, 00eded6 |
 |--------------------------------------------------|-----------------:|-----------------:|-----------------:|
-| setup (venv and pinned packages)                 |               43 |               34 |               45 |
-| cells (eight cells and the library LEF)          |              109 |               86 |              114 |
-| lib (`nipipe char` of five cells, specify)       |              216 |              199 |              998 |
-| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |               69 |               82 |               72 |
-| cla8-sim (Icarus, three delay selections)        |               34 |               45 |               41 |
-| pytest                                           |              532 |              491 |              499 |
-| signoff run signoff/npp.toml                     |              466 |              456 |              446 |
-| signoff run signoff/cla8.toml                    |               98 |              107 |               93 |
-| make test as a whole                             |             1524 |             1467 |             2262 |
-| setup and make test                              |             1567 |             1501 |             2307 |
+| setup (venv and pinned packages)                 |               25 |               43 |               34 |
+| cells (eight cells and the library LEF)          |               92 |              109 |               86 |
+| lib (`nipipe char` of five cells, specify)       |              199 |              216 |              199 |
+| cla8-flow (`nipipe.block.flow cla8 --util 0.70`) |               48 |               69 |               82 |
+| cla8-sim (Icarus, three delay selections)        |               28 |               34 |               45 |
+| pytest                                           |              475 |              532 |              491 |
+| signoff run signoff/npp.toml                     |              458 |              466 |              456 |
+| signoff run signoff/cla8.toml                    |               83 |               98 |              107 |
+| make test as a whole                             |             1383 |             1524 |             1467 |
+| setup and make test                              |             1408 |             1567 |             1501 |
 
-In the run at f98f822 the 15 sessions of the lib stage took 1.5 to 42.9 s
-each, two at a time, and the redrawn domino cells took 499 to 563 transients
-a corner (334 to 339 for npp_dg_1). The lib stage fell from 998 s to 199 s
-with the faster characteriser at 00eded6. A run of that commit's parent,
-395048e, also under `taskset -c 0,1` and alone on the machine, took 225 s in
-the lib stage; it failed five pytest cases, because the extreme loads of
-three margin benches no longer matched the new Liberty, which 00eded6 set
-right.
+In the run at a34a071 the 15 sessions of the lib stage took 1.5 to 38.1 s
+each, two at a time, and the domino cells took 529 to 619 transients a
+corner (369 to 372 for npp_dg_1), of which 17 in each are the least CLK
+pulse. The same commit ran in a clean clone on all 8 cores as `HOME=$(mktemp
+-d) CI=true bash .ci/run` just before, alone on the machine, and exited with
+0 in 755 s (setup 29 s, make test 726 s: cells 32, lib 69, cla8-flow 48,
+cla8-sim 23, pytest 345, signoff 184 and signoff-cla8 25 s), with the same
+verdicts and pytest counts. The lib stage fell from 998 s to 199 s with the
+faster characteriser at 00eded6.
 
 pytest rebuilds cells in copies of the project, runs OpenROAD's pin access
 twice, runs second simulations of the characterised figures and of the margin
@@ -86,27 +86,28 @@ steps run on one thread. Both sign-off runs ended with SIGNOFF OPEN, cla8 with
 ## 3. Budgets
 
 The targets of *nipipe architecture*, section 13, are for 2 cores. The table
-below sets the figures of the 2-core run at commit f98f822 (section 1)
+below sets the figures of the 2-core run at commit a34a071 (section 1)
 beside them. Stages that do not exist yet are on signoff/pending.
 
 | Work                                           | Target on 2 cores | Measured on 2 cores                                   |
 |------------------------------------------------|------------------:|-------------------------------------------------------|
-| Set-up and build of all cells                  |             4 min | 152 s (setup and cells)                               |
-| Characterisation at three corners              |            12 min | 216 s for the five central cells; 1,408 s projected for the planned library at 1113b03 (section 4.3) |
-| One cla8 flow run                              |             6 min | 69 s in CI, 63 s alone at ec3662d (section 2)         |
-| `make test` tests (pytest, the Icarus test)    |             4 min | 566 s (pytest 532, cla8-sim 34)                       |
-| signoff run signoff/npp.toml                   |            16 min | 466 s                                                 |
-| signoff run signoff/cla8.toml                  |            10 min | 98 s                                                  |
+| Set-up and build of all cells                  |             4 min | 117 s (setup and cells)                               |
+| Characterisation at three corners              |            12 min | 199 s for the five central cells; 1,408 s projected for the planned library at 1113b03 (section 4.3) |
+| One cla8 flow run                              |             6 min | 48 s in CI, 63 s alone at ec3662d (section 2)         |
+| `make test` tests (pytest, the Icarus test)    |             4 min | 503 s (pytest 475, cla8-sim 28)                       |
+| signoff run signoff/npp.toml                   |            16 min | 458 s                                                 |
+| signoff run signoff/cla8.toml                  |            10 min | 83 s                                                  |
 
 The characterisation of the five cells fits its 12 minutes, but the planned
 library with its _svt cells was projected at 1,408 s, 688 s over, so
 budget:lib stays on signoff/pending with that figure. The projection was made
-on the earlier drawing and was not made again on the redrawn cells, whose
-transient counts moved by under 5%. pytest and the Icarus test run 326 s over
-their 4-minute target (budget:pytest). The whole CI run took 26 minutes on 2
-cores, inside its 60. The sweep, the comparison with
-sky130_fd_sc_hd, the path runs and the all-SVT variant are not built, so CI
-runs none of them, and `make bench-char` is a benchmark that CI does not run.
+on the first drawing and was not made again on the later output stages.
+On the two-stack stage a domino session takes up to 10% more transients than
+on the one-stack stage (npp_dp_1 at ss_075C_1v80, 563 to 619). pytest and the Icarus test run 263 s over their 4-minute target
+(budget:pytest). The whole CI run took 24 minutes on 2 cores, inside its 60.
+The sweep, the comparison with sky130_fd_sc_hd, the path runs and the
+all-SVT variant are not built, so CI runs none of them, and `make
+bench-char` is a benchmark that CI does not run.
 
 ## 4. Characterisation
 
