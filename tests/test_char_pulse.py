@@ -234,3 +234,17 @@ def test_stated_pulse_and_load_agree_with_a_second_simulation(tmp_path):
     over = second_level(tmp_path, "over", limit, PHASE, 1.3 * load)
     print(f"Y at {over:.3f} of the supply after {PHASE * 1e12:.0f} ps at {1.3 * load * 1e15:.1f} fF")
     assert over > SHARE
+
+
+def test_verilog_width_that_is_not_positive_fails(tmp_path):
+    for corner, pulse in (("ff_000C_1v80", 0.0), ("tt_025C_1v80", 0.3), ("ss_075C_1v80", 0.417)):
+        written(tmp_path, corner, pulse)
+    with pytest.raises(verilog.VerilogError, match="not positive at ff_000C_1v80"):
+        verilog.block("npp_dor4_1", tmp_path)
+
+
+def test_verilog_width_only_away_from_the_typical_corner_fails(tmp_path):
+    for corner, pulse in (("ff_000C_1v80", 0.2), ("tt_025C_1v80", None), ("ss_075C_1v80", 0.417)):
+        written(tmp_path, corner, pulse)
+    with pytest.raises(verilog.VerilogError, match="only at ff_000C_1v80"):
+        verilog.block("npp_dor4_1", tmp_path)
