@@ -9,9 +9,9 @@ BENCHES = Path(__file__).resolve().parent
 
 # smallest load of the Liberty tables at any corner, for the fastest Y
 CELLS = {
-    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.387f"),
-    "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.389f"),
-    "npp_dg_1": dict(pins=["A_N", "B_N"], load="0.386f"),
+    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.394f"),
+    "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.396f"),
+    "npp_dg_1": dict(pins=["A_N", "B_N"], load="0.399f"),
 }
 
 LATE = 11.0        # ns, start of the second rising CLK edge
@@ -20,29 +20,28 @@ STOP = 16.0        # ns, end of the second evaluation
 
 REASONS = {
     "npp_dp_1": """\
-* The stack nodes P1 and P2 and the foot node F keep the charge of the last
-* evaluation that reached them. A pair move in the precharge can join X to
-* such a node through the upper device of a stack while the lower device is
-* off, so the next evaluation is false and only the keeper restores X. A, B
-* from 0, 1 to 1, 0 is such a move, which joins X to P1 after B has held P1
-* at the foot's 0 V. Every move between the four legal states runs here, one
-* copy of the cell each.""",
+* The foot joins X to F at the start of every evaluation. F and the stack
+* nodes P1 and P2 keep the charge of the last state that reached them, and a
+* stack whose lower device is on grounds its middle node, and F too when its
+* upper device is on as well. A false evaluation then shares the charge of X
+* with F and with the middle node of every stack whose upper device is on.
+* Every move between the four legal states runs here, one copy of the cell
+* each.""",
     "npp_dor4_1": """\
-* The four evaluation devices join X to the foot node F in parallel, so X can
-* reach F only through an input that is on, which makes the evaluation true.
-* F is grounded in every evaluation and is charged only through an input high
-* during the precharge. The false evaluations therefore see no charge sharing
-* but the coupling of inputs that fall before CLK rises, worst when all four
-* fall together after F has been charged. Every first state falls to all low
-* here, and all low rises to every other state, one copy of the cell each.""",
+* The foot joins X to F at the start of every evaluation, and the four
+* evaluation devices join F to ground in parallel. An input high in the
+* precharge grounds F, so a false evaluation after it shares the charge of X
+* with F, and the inputs that fall before CLK rises pull F below ground. The
+* share is worst when all four fall together after F has been grounded. Every
+* first state falls to all low here, and all low rises to every other state,
+* one copy of the cell each.""",
     "npp_dg_1": """\
-* The two evaluation devices join X to the foot node F in parallel, so X can
-* reach F only through an input that is on, which makes the evaluation true.
-* F is grounded in every evaluation and is charged only through an input high
-* during the precharge. The false evaluations therefore see no charge sharing
-* but the coupling of inputs that fall before CLK rises, worst when both fall
-* together after F has been charged. Every move between the four states runs
-* here, one copy of the cell each.""",
+* The foot joins X to F at the start of every evaluation, and the two
+* evaluation devices join F to ground in parallel. An input high in the
+* precharge grounds F, so a false evaluation after it shares the charge of X
+* with F, and the inputs that fall before CLK rises pull F below ground. The
+* share is worst when both fall together after F has been grounded. Every
+* move between the four states runs here, one copy of the cell each.""",
 }
 
 

@@ -229,7 +229,7 @@ MACRO npp_dor4_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -239,7 +239,7 @@ MACRO npp_dor4_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -249,7 +249,7 @@ MACRO npp_dor4_1
   PIN A3
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -259,7 +259,7 @@ MACRO npp_dor4_1
   PIN A4
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -269,7 +269,7 @@ MACRO npp_dor4_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.474000 ;
+    ANTENNAGATEAREA 0.513000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -312,7 +312,7 @@ MACRO npp_dor4_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.968000 ;
+    ANTENNAGATEAREA 1.704000 ;
     ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;
@@ -325,11 +325,16 @@ MACRO npp_dor4_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.995 7.820 4.165 ;
-        RECT 1.985 3.050 2.155 3.995 ;
-        RECT 0.605 1.150 0.775 1.230 ;
-        RECT 1.525 1.150 1.695 1.230 ;
-        RECT 2.445 1.150 2.615 3.720 ;
-        RECT 2.905 3.050 3.075 3.995 ;
+        RECT 1.985 2.690 2.155 3.995 ;
+        RECT 0.175 1.050 0.345 1.130 ;
+        RECT 1.065 1.050 1.235 1.130 ;
+        RECT 1.985 1.050 2.155 1.130 ;
+        RECT 0.175 0.880 2.155 1.050 ;
+        RECT 0.175 0.800 0.345 0.880 ;
+        RECT 1.065 0.800 1.235 0.880 ;
+        RECT 1.985 0.800 2.155 0.880 ;
+        RECT 2.445 0.800 2.615 3.700 ;
+        RECT 2.905 2.690 3.075 3.995 ;
         RECT 3.605 2.530 3.775 3.995 ;
         RECT 4.465 2.530 4.635 3.995 ;
         RECT 4.825 3.130 4.995 3.995 ;
@@ -337,14 +342,8 @@ MACRO npp_dor4_1
         RECT 2.825 2.190 3.155 2.360 ;
         RECT 3.320 1.785 3.650 1.955 ;
         RECT 6.715 1.705 6.885 2.035 ;
-        RECT 0.605 0.980 2.615 1.150 ;
-        RECT 0.605 0.900 0.775 0.980 ;
-        RECT 1.525 0.900 1.695 0.980 ;
-        RECT 0.175 0.600 0.345 0.680 ;
-        RECT 1.065 0.600 1.235 0.680 ;
-        RECT 1.985 0.600 2.155 0.680 ;
-        RECT 0.175 0.350 2.155 0.600 ;
-        RECT 2.445 0.085 2.615 0.680 ;
+        RECT 0.605 0.085 0.775 0.680 ;
+        RECT 1.525 0.085 1.695 0.680 ;
         RECT 3.245 0.085 3.415 1.020 ;
         RECT 4.825 0.085 4.995 1.020 ;
         RECT 6.595 0.085 6.765 1.020 ;
@@ -366,47 +365,47 @@ MACRO npp_dp_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.000000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 2.125 1.235 2.295 ;
-    END
-  END A
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.000000 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.065 1.445 1.695 1.615 ;
-    END
-  END A_N
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.445 0.775 1.615 ;
     END
-  END B
-  PIN B_N
+  END A
+  PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 2.125 2.155 2.295 ;
     END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.111000 ;
+    ANTENNADIFFAREA 0.000000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 2.125 1.235 2.295 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.111000 ;
+    ANTENNADIFFAREA 0.000000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.445 1.695 1.615 ;
+    END
   END B_N
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.474000 ;
+    ANTENNAGATEAREA 0.513000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -449,7 +448,7 @@ MACRO npp_dp_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.968000 ;
+    ANTENNAGATEAREA 1.704000 ;
     ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;
@@ -462,10 +461,14 @@ MACRO npp_dp_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.995 7.820 4.165 ;
-        RECT 1.985 3.050 2.155 3.995 ;
-        RECT 1.065 1.150 1.235 1.230 ;
-        RECT 2.445 1.150 2.615 3.720 ;
-        RECT 2.905 3.050 3.075 3.995 ;
+        RECT 1.985 2.690 2.155 3.995 ;
+        RECT 0.175 1.050 0.345 1.130 ;
+        RECT 1.985 1.050 2.155 1.130 ;
+        RECT 0.175 0.880 2.155 1.050 ;
+        RECT 0.175 0.800 0.345 0.880 ;
+        RECT 1.985 0.800 2.155 0.880 ;
+        RECT 2.445 0.800 2.615 3.700 ;
+        RECT 2.905 2.690 3.075 3.995 ;
         RECT 3.605 2.530 3.775 3.995 ;
         RECT 4.465 2.530 4.635 3.995 ;
         RECT 4.825 3.130 4.995 3.995 ;
@@ -473,12 +476,7 @@ MACRO npp_dp_1
         RECT 2.825 2.190 3.155 2.360 ;
         RECT 3.320 1.785 3.650 1.955 ;
         RECT 6.715 1.705 6.885 2.035 ;
-        RECT 1.065 0.980 2.615 1.150 ;
-        RECT 1.065 0.900 1.235 0.980 ;
-        RECT 0.175 0.600 0.345 0.680 ;
-        RECT 1.985 0.600 2.155 0.680 ;
-        RECT 0.175 0.350 2.155 0.600 ;
-        RECT 2.445 0.085 2.615 0.680 ;
+        RECT 1.065 0.085 1.235 0.680 ;
         RECT 3.245 0.085 3.415 1.020 ;
         RECT 4.825 0.085 4.995 1.020 ;
         RECT 6.595 0.085 6.765 1.020 ;
@@ -500,7 +498,7 @@ MACRO npp_dg_1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -510,7 +508,7 @@ MACRO npp_dg_1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.111000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -520,7 +518,7 @@ MACRO npp_dg_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.474000 ;
+    ANTENNAGATEAREA 0.513000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -563,7 +561,7 @@ MACRO npp_dg_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.968000 ;
+    ANTENNAGATEAREA 1.704000 ;
     ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;
@@ -576,10 +574,14 @@ MACRO npp_dg_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.995 6.900 4.165 ;
-        RECT 1.065 3.050 1.235 3.995 ;
-        RECT 0.605 1.150 0.775 1.230 ;
-        RECT 1.525 1.150 1.695 3.720 ;
-        RECT 1.985 3.050 2.155 3.995 ;
+        RECT 1.065 2.690 1.235 3.995 ;
+        RECT 0.175 1.050 0.345 1.130 ;
+        RECT 1.065 1.050 1.235 1.130 ;
+        RECT 0.175 0.880 1.235 1.050 ;
+        RECT 0.175 0.800 0.345 0.880 ;
+        RECT 1.065 0.800 1.235 0.880 ;
+        RECT 1.525 0.800 1.695 3.700 ;
+        RECT 1.985 2.690 2.155 3.995 ;
         RECT 2.685 2.530 2.855 3.995 ;
         RECT 3.545 2.530 3.715 3.995 ;
         RECT 3.905 3.130 4.075 3.995 ;
@@ -587,12 +589,7 @@ MACRO npp_dg_1
         RECT 1.905 2.190 2.235 2.360 ;
         RECT 2.400 1.785 2.730 1.955 ;
         RECT 5.795 1.705 5.965 2.035 ;
-        RECT 0.605 0.980 1.695 1.150 ;
-        RECT 0.605 0.900 0.775 0.980 ;
-        RECT 0.175 0.600 0.345 0.680 ;
-        RECT 1.065 0.600 1.235 0.680 ;
-        RECT 0.175 0.350 1.235 0.600 ;
-        RECT 1.525 0.085 1.695 0.680 ;
+        RECT 0.605 0.085 0.775 0.680 ;
         RECT 2.325 0.085 2.495 1.020 ;
         RECT 3.905 0.085 4.075 1.020 ;
         RECT 5.675 0.085 5.845 1.020 ;

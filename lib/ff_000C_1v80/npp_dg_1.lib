@@ -68,37 +68,37 @@ library ("npp_dg_1__ff_000C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.18265;
+    cell_leakage_power : 1.17863;
     leakage_power () {
-      value : 1.33549;
+      value : 1.33233;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98356;
+      value : 3.98363;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34767;
+      value : 1.33653;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34767;
+      value : 1.33653;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34794;
+      value : 1.33653;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.00068;
-      fall_capacitance : 0.000783;
+      capacitance : 0.00116;
+      rise_capacitance : 0.00116;
+      fall_capacitance : 0.001128;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.061", \
-            "-0.005, -0.002" \
+            "-0.005, -0.012", \
+            "0.01, 0.014" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.116, 0.298", \
-            "0.167, 0.33" \
+            "0.133, 0.301", \
+            "0.226, 0.378" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.11, 0.186", \
-            "0.27, 0.303" \
+            "0.138, 0.209", \
+            "0.311, 0.364" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.109", \
-            "-0.091, -0.136" \
+            "-0.081, -0.143", \
+            "-0.175, -0.232" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000914;
-      rise_capacitance : 0.000809;
-      fall_capacitance : 0.000914;
+      capacitance : 0.001279;
+      rise_capacitance : 0.001279;
+      fall_capacitance : 0.001251;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.019, -0.061", \
-            "-0.005, -0.002" \
+            "-0.006, -0.012", \
+            "0.01, 0.016" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.117, 0.298", \
-            "0.167, 0.33" \
+            "0.134, 0.301", \
+            "0.226, 0.378" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.111, 0.186", \
-            "0.27, 0.303" \
+            "0.139, 0.209", \
+            "0.311, 0.364" \
           );
         }
       }
@@ -265,19 +265,19 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.109", \
-            "-0.091, -0.136" \
+            "-0.08, -0.143", \
+            "-0.175, -0.232" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005082;
-      rise_capacitance : 0.005082;
-      fall_capacitance : 0.005026;
+      capacitance : 0.004807;
+      rise_capacitance : 0.004739;
+      fall_capacitance : 0.004807;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -288,7 +288,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.062629, 0.060014, 0.059479, 0.065371, 0.076667" \
+            "0.069905, 0.069265, 0.077233, 0.096893, 0.121265" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041617, 0.041016, 0.040622, 0.040783, 0.042066" \
+            "0.037335, 0.036613, 0.036097, 0.03634, 0.038047" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003678, -0.003677, -0.003675, -0.003677, -0.003675" \
+            "-0.003179, -0.003179, -0.003177, -0.003171, -0.003168" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006071, 0.005374, 0.004818, 0.004565, 0.004449" \
+            "0.007814, 0.007077, 0.006506, 0.006251, 0.006138" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073687;
+      max_capacitance : 0.074917;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.061723, 0.065298, 0.074751, 0.10186, 0.178718", \
-            "0.061584, 0.065127, 0.074533, 0.101621, 0.178545", \
-            "0.062164, 0.065712, 0.075163, 0.1024, 0.179553", \
-            "0.066837, 0.070376, 0.079822, 0.107087, 0.184291", \
-            "0.075619, 0.079115, 0.088475, 0.115608, 0.192685" \
+            "0.062665, 0.066307, 0.075936, 0.10347, 0.181616", \
+            "0.062893, 0.066506, 0.076088, 0.10358, 0.181738", \
+            "0.066913, 0.070504, 0.080067, 0.107605, 0.18586", \
+            "0.079179, 0.082734, 0.092247, 0.119747, 0.198009", \
+            "0.098739, 0.102226, 0.1116, 0.138866, 0.216857" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.019444, 0.015805, 0.006154, -0.021497, -0.099272", \
-            "0.019447, 0.015806, 0.006156, -0.021496, -0.099272", \
-            "0.01945, 0.015808, 0.006155, -0.021495, -0.099272", \
-            "0.019452, 0.015809, 0.006157, -0.021494, -0.099272", \
-            "0.019455, 0.015813, 0.006159, -0.021492, -0.099267" \
+            "0.020695, 0.016975, 0.007129, -0.020956, -0.099998", \
+            "0.020717, 0.016993, 0.007142, -0.020947, -0.099996", \
+            "0.020756, 0.017027, 0.00717, -0.020932, -0.099985", \
+            "0.020808, 0.017076, 0.007213, -0.020903, -0.09997", \
+            "0.020854, 0.017124, 0.007251, -0.02087, -0.099947" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064055, 0.067739, 0.07749, 0.105337, 0.183232", \
-            "0.064614, 0.068278, 0.078013, 0.105845, 0.183778", \
-            "0.068038, 0.071667, 0.08132, 0.109066, 0.18703", \
-            "0.076067, 0.079621, 0.089118, 0.116599, 0.194355", \
-            "0.088211, 0.091685, 0.101011, 0.12814, 0.20546" \
+            "0.065688, 0.069417, 0.079308, 0.107543, 0.186768", \
+            "0.066259, 0.069973, 0.079842, 0.10806, 0.187309", \
+            "0.069847, 0.073532, 0.083337, 0.111476, 0.190736", \
+            "0.079688, 0.083305, 0.092972, 0.120873, 0.19996", \
+            "0.095087, 0.09863, 0.108136, 0.13572, 0.214404" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.063936, 0.067619, 0.077368, 0.105217, 0.18311", \
-            "0.064489, 0.068157, 0.077886, 0.10572, 0.183652", \
-            "0.067907, 0.071537, 0.081188, 0.108933, 0.186899", \
-            "0.075931, 0.079486, 0.088981, 0.116462, 0.194218", \
-            "0.088072, 0.091547, 0.100874, 0.128003, 0.20532" \
+            "0.06556, 0.069288, 0.079177, 0.107414, 0.186638", \
+            "0.066129, 0.069845, 0.079714, 0.10793, 0.18718", \
+            "0.069719, 0.073406, 0.083211, 0.11135, 0.190612", \
+            "0.079564, 0.083181, 0.092848, 0.120751, 0.199831", \
+            "0.094965, 0.098511, 0.108015, 0.1356, 0.214305" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.124423, 0.129871, 0.143901, 0.182737, 0.291219", \
-            "0.131419, 0.136843, 0.150856, 0.18968, 0.29825", \
-            "0.148983, 0.154447, 0.168572, 0.207635, 0.316481", \
-            "0.180304, 0.185986, 0.200478, 0.239803, 0.348791", \
-            "0.212531, 0.218399, 0.233253, 0.273096, 0.382334" \
+            "0.135556, 0.141309, 0.156004, 0.195824, 0.306161", \
+            "0.144389, 0.150124, 0.164774, 0.20457, 0.314928", \
+            "0.174273, 0.180015, 0.194672, 0.234561, 0.345037", \
+            "0.238938, 0.244695, 0.25952, 0.299601, 0.410039", \
+            "0.324423, 0.330368, 0.345393, 0.385566, 0.49569" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.027741, 0.031307, 0.04074, 0.067682, 0.143459", \
-            "0.038208, 0.041776, 0.051215, 0.078175, 0.15403", \
-            "0.05848, 0.063931, 0.076762, 0.106151, 0.181807", \
-            "0.07654, 0.085395, 0.106088, 0.152655, 0.244297", \
-            "0.080637, 0.093757, 0.124167, 0.191697, 0.322057" \
+            "0.02491, 0.028644, 0.038456, 0.066153, 0.143674", \
+            "0.035347, 0.039052, 0.048849, 0.076589, 0.154185", \
+            "0.053642, 0.059631, 0.073437, 0.104145, 0.181499", \
+            "0.06848, 0.078242, 0.100511, 0.149167, 0.243367", \
+            "0.068557, 0.083067, 0.115877, 0.186477, 0.320387" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064463, 0.07136, 0.089801, 0.14409, 0.30205", \
-            "0.064588, 0.071465, 0.089917, 0.144162, 0.302058", \
-            "0.065629, 0.072359, 0.090485, 0.144421, 0.302068", \
-            "0.065418, 0.072088, 0.090079, 0.143826, 0.301549", \
-            "0.068563, 0.074781, 0.091663, 0.143395, 0.299918" \
+            "0.061084, 0.067965, 0.086376, 0.140643, 0.300297", \
+            "0.061174, 0.068052, 0.08644, 0.140722, 0.300268", \
+            "0.061813, 0.068641, 0.086845, 0.140883, 0.30036", \
+            "0.063547, 0.070176, 0.088001, 0.141442, 0.30049", \
+            "0.06527, 0.071541, 0.088567, 0.140931, 0.299649" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.032282, 0.036958, 0.049406, 0.085326, 0.187061", \
-            "0.033834, 0.038036, 0.049742, 0.085494, 0.18723", \
-            "0.050977, 0.054718, 0.063763, 0.092088, 0.187324", \
-            "0.083743, 0.088909, 0.10149, 0.132252, 0.208961", \
-            "0.12757, 0.1345, 0.1513, 0.19171, 0.27848" \
+            "0.029228, 0.034066, 0.046852, 0.083559, 0.186735", \
+            "0.031133, 0.035384, 0.047288, 0.083722, 0.186875", \
+            "0.048043, 0.052013, 0.061601, 0.090394, 0.186965", \
+            "0.079407, 0.084864, 0.098162, 0.130266, 0.208479", \
+            "0.1217, 0.12902, 0.14674, 0.18891, 0.27788" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.118106, 0.123699, 0.138081, 0.177789, 0.287549", \
-            "0.127353, 0.132906, 0.147288, 0.187002, 0.296823", \
-            "0.15423, 0.15977, 0.174087, 0.213706, 0.32356", \
-            "0.199352, 0.2049, 0.219192, 0.258704, 0.36822", \
-            "0.24802, 0.25361, 0.2679, 0.30707, 0.41614" \
+            "0.13602, 0.141878, 0.156866, 0.197503, 0.309167", \
+            "0.144023, 0.149859, 0.164838, 0.205475, 0.317167", \
+            "0.167035, 0.172852, 0.187777, 0.228351, 0.340073", \
+            "0.214521, 0.220347, 0.235252, 0.275659, 0.38709", \
+            "0.27525, 0.28117, 0.29616, 0.33649, 0.44751" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064292, 0.071153, 0.089581, 0.143833, 0.301959", \
-            "0.064313, 0.071157, 0.089571, 0.143849, 0.301872", \
-            "0.064631, 0.07147, 0.089822, 0.144006, 0.301992", \
-            "0.067834, 0.074396, 0.092137, 0.14524, 0.302251", \
-            "0.07277, 0.07883, 0.09552, 0.14712, 0.30309" \
+            "0.060886, 0.067768, 0.086093, 0.140399, 0.300299", \
+            "0.060925, 0.067771, 0.086095, 0.14036, 0.300164", \
+            "0.061064, 0.067916, 0.086223, 0.140446, 0.300228", \
+            "0.063327, 0.069936, 0.087815, 0.141284, 0.30035", \
+            "0.06716, 0.07353, 0.09074, 0.14306, 0.30087" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.118161, 0.123745, 0.138131, 0.177843, 0.287606", \
-            "0.127384, 0.132974, 0.147348, 0.187051, 0.296874", \
-            "0.154292, 0.159818, 0.174129, 0.213753, 0.323611", \
-            "0.199399, 0.204948, 0.219229, 0.258748, 0.36827", \
-            "0.24807, 0.25367, 0.26795, 0.30712, 0.41619" \
+            "0.135997, 0.141852, 0.156834, 0.197476, 0.309129", \
+            "0.14399, 0.149823, 0.164801, 0.205443, 0.317136", \
+            "0.166982, 0.172835, 0.18775, 0.228318, 0.340041", \
+            "0.21449, 0.220318, 0.235221, 0.275636, 0.38707", \
+            "0.27522, 0.28114, 0.29614, 0.33646, 0.44747" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064274, 0.071146, 0.089574, 0.143883, 0.301969", \
-            "0.064299, 0.07117, 0.089598, 0.143877, 0.30196", \
-            "0.064634, 0.071465, 0.089814, 0.143975, 0.301992", \
-            "0.067833, 0.074397, 0.092126, 0.145267, 0.302245", \
-            "0.07279, 0.07886, 0.09551, 0.14709, 0.30314" \
+            "0.06091, 0.067745, 0.086098, 0.140374, 0.300145", \
+            "0.060931, 0.067778, 0.086095, 0.14036, 0.300149", \
+            "0.061079, 0.067938, 0.086243, 0.140451, 0.30016", \
+            "0.063319, 0.069942, 0.087836, 0.141253, 0.30029", \
+            "0.06715, 0.07354, 0.09076, 0.14306, 0.30098" \
           );
         }
       }

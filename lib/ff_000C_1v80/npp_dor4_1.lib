@@ -68,133 +68,133 @@ library ("npp_dor4_1__ff_000C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.819904;
+    cell_leakage_power : 0.809135;
     leakage_power () {
-      value : 1.34235;
+      value : 1.33284;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 4.00253;
+      value : 3.99605;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36034;
+      value : 1.33653;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000808;
-      rise_capacitance : 0.000682;
-      fall_capacitance : 0.000808;
+      capacitance : 0.001161;
+      rise_capacitance : 0.001161;
+      fall_capacitance : 0.001139;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.114", \
-            "-0.016, -0.038" \
+            "-0.006, -0.012", \
+            "0.011, 0.013" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.123, 0.303", \
-            "0.174, 0.339" \
+            "0.132, 0.3", \
+            "0.225, 0.377" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.114, 0.187", \
-            "0.273, 0.307" \
+            "0.14, 0.212", \
+            "0.312, 0.367" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.11", \
-            "-0.09, -0.135" \
+            "-0.083, -0.145", \
+            "-0.177, -0.234" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000916;
-      rise_capacitance : 0.000797;
-      fall_capacitance : 0.000916;
+      capacitance : 0.001262;
+      rise_capacitance : 0.001262;
+      fall_capacitance : 0.001243;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.113", \
-            "-0.015, -0.038" \
+            "-0.007, -0.01", \
+            "0.011, 0.015" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.303", \
-            "0.174, 0.339" \
+            "0.133, 0.3", \
+            "0.225, 0.377" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.113, 0.187", \
-            "0.273, 0.307" \
+            "0.139, 0.212", \
+            "0.312, 0.367" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.11", \
-            "-0.09, -0.135" \
+            "-0.082, -0.145", \
+            "-0.177, -0.234" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000841;
-      rise_capacitance : 0.000725;
-      fall_capacitance : 0.000841;
+      capacitance : 0.001181;
+      rise_capacitance : 0.001181;
+      fall_capacitance : 0.001159;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.028, -0.113", \
-            "-0.015, -0.038" \
+            "-0.006, -0.01", \
+            "0.011, 0.015" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.123, 0.303", \
-            "0.174, 0.339" \
+            "0.132, 0.3", \
+            "0.225, 0.377" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.114, 0.187", \
-            "0.273, 0.307" \
+            "0.14, 0.212", \
+            "0.312, 0.367" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.057, -0.11", \
-            "-0.09, -0.135" \
+            "-0.083, -0.145", \
+            "-0.177, -0.234" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000935;
-      rise_capacitance : 0.000815;
-      fall_capacitance : 0.000935;
+      capacitance : 0.001282;
+      rise_capacitance : 0.001282;
+      fall_capacitance : 0.001262;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.115", \
-            "-0.015, -0.038" \
+            "-0.005, -0.01", \
+            "0.011, 0.013" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.303", \
-            "0.174, 0.339" \
+            "0.131, 0.3", \
+            "0.225, 0.377" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.113, 0.187", \
-            "0.273, 0.307" \
+            "0.139, 0.212", \
+            "0.312, 0.367" \
           );
         }
       }
@@ -507,19 +507,19 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.056, -0.11", \
-            "-0.09, -0.135" \
+            "-0.082, -0.145", \
+            "-0.177, -0.234" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005084;
-      rise_capacitance : 0.005084;
-      fall_capacitance : 0.005032;
+      capacitance : 0.00482;
+      rise_capacitance : 0.004741;
+      fall_capacitance : 0.00482;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -530,7 +530,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.065469, 0.063076, 0.061846, 0.066984, 0.077698" \
+            "0.068957, 0.068334, 0.076387, 0.096007, 0.120248" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.045926, 0.045334, 0.044903, 0.045042, 0.046203" \
+            "0.036829, 0.036123, 0.035616, 0.035854, 0.037524" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003683, -0.003684, -0.003683, -0.003682, -0.003681" \
+            "-0.001413, -0.001414, -0.001411, -0.001406, -0.0014" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006088, 0.005395, 0.004837, 0.004582, 0.004469" \
+            "0.007823, 0.007086, 0.006516, 0.006261, 0.006146" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073667;
+      max_capacitance : 0.074941;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.061759, 0.065348, 0.074827, 0.101962, 0.178807", \
-            "0.061633, 0.06519, 0.074621, 0.101728, 0.17862", \
-            "0.062137, 0.065686, 0.07514, 0.102367, 0.179485", \
-            "0.066538, 0.070076, 0.079522, 0.106788, 0.183983", \
-            "0.075113, 0.07861, 0.087971, 0.115102, 0.192174" \
+            "0.06222, 0.06586, 0.075486, 0.103015, 0.181174", \
+            "0.062431, 0.066042, 0.075621, 0.10311, 0.181276", \
+            "0.066405, 0.069997, 0.079561, 0.107099, 0.185371", \
+            "0.078521, 0.082076, 0.09159, 0.119092, 0.197348", \
+            "0.097797, 0.101293, 0.110667, 0.137948, 0.215959" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.019518, 0.015881, 0.006239, -0.021405, -0.099176", \
-            "0.019522, 0.015883, 0.006237, -0.021405, -0.099175", \
-            "0.019525, 0.015884, 0.006238, -0.021404, -0.099172", \
-            "0.019528, 0.015888, 0.006241, -0.021402, -0.099171", \
-            "0.019528, 0.015889, 0.006242, -0.021399, -0.099168" \
+            "0.022538, 0.018827, 0.008995, -0.019061, -0.098065", \
+            "0.022576, 0.018856, 0.009018, -0.019048, -0.098054", \
+            "0.022638, 0.018913, 0.009064, -0.019024, -0.098041", \
+            "0.022718, 0.018988, 0.009127, -0.018973, -0.098015", \
+            "0.022795, 0.019066, 0.009197, -0.018924, -0.097982" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064018, 0.067699, 0.077448, 0.105297, 0.183215", \
-            "0.064552, 0.068219, 0.077945, 0.105776, 0.183719", \
-            "0.067917, 0.071541, 0.081193, 0.108933, 0.186912", \
-            "0.075943, 0.079494, 0.088989, 0.116461, 0.194219", \
-            "0.088022, 0.091496, 0.100819, 0.127946, 0.205244" \
+            "0.065296, 0.069026, 0.078916, 0.107156, 0.186372", \
+            "0.065847, 0.069564, 0.079435, 0.107655, 0.186903", \
+            "0.06935, 0.073035, 0.082846, 0.110989, 0.190253", \
+            "0.079064, 0.082683, 0.092352, 0.120258, 0.199346", \
+            "0.094281, 0.097829, 0.107339, 0.134928, 0.213639" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.063894, 0.067575, 0.07732, 0.10517, 0.183075", \
-            "0.064425, 0.068092, 0.077821, 0.10565, 0.1836", \
-            "0.067788, 0.071415, 0.081065, 0.108805, 0.186784", \
-            "0.075814, 0.079364, 0.088859, 0.116332, 0.194081", \
-            "0.087893, 0.091368, 0.100689, 0.127816, 0.205123" \
+            "0.065172, 0.068903, 0.078792, 0.107032, 0.186255", \
+            "0.065727, 0.069442, 0.079313, 0.107535, 0.186774", \
+            "0.069235, 0.072924, 0.082732, 0.110874, 0.190143", \
+            "0.078957, 0.082576, 0.092245, 0.120152, 0.199236", \
+            "0.094178, 0.097726, 0.107236, 0.134823, 0.213534" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064025, 0.067707, 0.077455, 0.105304, 0.183208", \
-            "0.064547, 0.068215, 0.077942, 0.105775, 0.183714", \
-            "0.0679, 0.071525, 0.081177, 0.108918, 0.186889", \
-            "0.075921, 0.079469, 0.088964, 0.116436, 0.194187", \
-            "0.087995, 0.091469, 0.100791, 0.127915, 0.205217" \
+            "0.065307, 0.069038, 0.078928, 0.107167, 0.18639", \
+            "0.065857, 0.069574, 0.079445, 0.107666, 0.186905", \
+            "0.06936, 0.073045, 0.082855, 0.110999, 0.190267", \
+            "0.079072, 0.082691, 0.092358, 0.120266, 0.199358", \
+            "0.094288, 0.097836, 0.107346, 0.134935, 0.21365" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.063898, 0.067581, 0.07733, 0.105179, 0.183084", \
-            "0.064425, 0.068093, 0.077821, 0.105652, 0.183589", \
-            "0.067782, 0.071409, 0.08106, 0.1088, 0.186766", \
-            "0.075804, 0.079355, 0.088849, 0.116322, 0.194072", \
-            "0.087881, 0.091356, 0.100678, 0.127804, 0.205103" \
+            "0.065165, 0.068894, 0.078785, 0.107024, 0.186248", \
+            "0.065716, 0.069433, 0.079303, 0.107523, 0.186768", \
+            "0.069221, 0.072907, 0.082716, 0.11086, 0.190121", \
+            "0.078939, 0.082556, 0.092225, 0.120132, 0.199216", \
+            "0.094158, 0.097705, 0.107216, 0.134803, 0.213515" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.129997, 0.135506, 0.149657, 0.188624, 0.29712", \
-            "0.137461, 0.142933, 0.157055, 0.196013, 0.304569", \
-            "0.155262, 0.160778, 0.174991, 0.214151, 0.322983", \
-            "0.187552, 0.193276, 0.207862, 0.247236, 0.35634", \
-            "0.220869, 0.226824, 0.24185, 0.281945, 0.391251" \
+            "0.134632, 0.140372, 0.155052, 0.194866, 0.305212", \
+            "0.143432, 0.149176, 0.163808, 0.203603, 0.313975", \
+            "0.173288, 0.179013, 0.193676, 0.233562, 0.344047", \
+            "0.237504, 0.243294, 0.258096, 0.298179, 0.408636", \
+            "0.32217, 0.328128, 0.34313, 0.383302, 0.49349" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.027724, 0.031297, 0.040749, 0.067722, 0.143548", \
-            "0.038185, 0.041749, 0.051195, 0.078186, 0.15409", \
-            "0.058424, 0.063872, 0.076712, 0.106136, 0.181829", \
-            "0.076423, 0.085284, 0.10599, 0.152608, 0.244297", \
-            "0.080477, 0.093587, 0.124017, 0.191617, 0.322057" \
+            "0.025114, 0.028922, 0.038904, 0.066973, 0.14489", \
+            "0.035464, 0.039225, 0.049188, 0.077299, 0.15528", \
+            "0.053741, 0.059756, 0.073614, 0.104472, 0.182231", \
+            "0.068572, 0.078346, 0.100642, 0.14936, 0.243697", \
+            "0.068647, 0.083157, 0.115987, 0.186617, 0.320587" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.065136, 0.072019, 0.090401, 0.144439, 0.30212", \
-            "0.065234, 0.072086, 0.090481, 0.144503, 0.302034", \
-            "0.066199, 0.072939, 0.091069, 0.144765, 0.302158", \
-            "0.066417, 0.073076, 0.091001, 0.144443, 0.301869", \
-            "0.069751, 0.075967, 0.092842, 0.144253, 0.300315" \
+            "0.061037, 0.067925, 0.086325, 0.140671, 0.30035", \
+            "0.061125, 0.068038, 0.086419, 0.140705, 0.300337", \
+            "0.061763, 0.068578, 0.086822, 0.140871, 0.300376", \
+            "0.063318, 0.070047, 0.087893, 0.141438, 0.300489", \
+            "0.064878, 0.071192, 0.088326, 0.140814, 0.299707" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.032345, 0.037012, 0.049456, 0.085367, 0.187082", \
-            "0.03389, 0.038092, 0.049796, 0.085534, 0.187219", \
-            "0.051042, 0.054781, 0.063832, 0.092151, 0.187348", \
-            "0.083826, 0.088983, 0.101595, 0.132355, 0.208907", \
-            "0.12774, 0.13471, 0.15147, 0.1918, 0.27848" \
+            "0.029826, 0.034722, 0.047662, 0.084393, 0.18732", \
+            "0.031589, 0.035898, 0.047982, 0.084528, 0.187424", \
+            "0.048211, 0.052214, 0.061907, 0.090913, 0.187464", \
+            "0.079453, 0.084961, 0.098229, 0.130425, 0.208885", \
+            "0.12168, 0.12906, 0.14678, 0.18898, 0.27815" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121455, 0.127079, 0.141544, 0.181362, 0.291164", \
-            "0.13064, 0.136264, 0.150722, 0.190538, 0.300396", \
-            "0.157637, 0.163223, 0.177607, 0.217335, 0.32723", \
-            "0.203845, 0.209451, 0.223828, 0.263457, 0.37301", \
-            "0.25352, 0.25917, 0.2736, 0.31295, 0.42207" \
+            "0.136837, 0.14269, 0.15767, 0.198306, 0.30996", \
+            "0.145135, 0.150985, 0.16595, 0.206578, 0.318279", \
+            "0.168185, 0.174015, 0.188935, 0.229512, 0.341242", \
+            "0.215741, 0.221578, 0.23648, 0.276889, 0.38834", \
+            "0.27637, 0.28231, 0.29732, 0.33766, 0.4487" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064988, 0.071846, 0.09018, 0.144256, 0.302083", \
-            "0.065003, 0.071869, 0.090195, 0.144263, 0.302116", \
-            "0.065323, 0.072129, 0.090418, 0.144382, 0.302099", \
-            "0.068545, 0.075099, 0.092793, 0.145688, 0.302427", \
-            "0.07365, 0.07971, 0.09636, 0.14773, 0.30331" \
+            "0.060865, 0.067714, 0.086087, 0.140348, 0.300237", \
+            "0.06086, 0.067748, 0.086099, 0.140341, 0.300178", \
+            "0.061008, 0.067861, 0.08619, 0.140413, 0.300171", \
+            "0.063263, 0.069903, 0.087805, 0.141252, 0.300298", \
+            "0.06715, 0.0736, 0.09085, 0.14309, 0.30099" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.12147, 0.127075, 0.141539, 0.181364, 0.291165", \
-            "0.130652, 0.13627, 0.150722, 0.19054, 0.300399", \
-            "0.157643, 0.163211, 0.177602, 0.217339, 0.327224", \
-            "0.203852, 0.209449, 0.223829, 0.263456, 0.37301", \
-            "0.25353, 0.25918, 0.2736, 0.31295, 0.42207" \
+            "0.136752, 0.142623, 0.157587, 0.198226, 0.309883", \
+            "0.145028, 0.15089, 0.165853, 0.206488, 0.318183", \
+            "0.168102, 0.173938, 0.188858, 0.229428, 0.341165", \
+            "0.21567, 0.221512, 0.236412, 0.276817, 0.38827", \
+            "0.27631, 0.28223, 0.29725, 0.33759, 0.44862" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064998, 0.071848, 0.090175, 0.144199, 0.302074", \
-            "0.064998, 0.071854, 0.090175, 0.144216, 0.30211", \
-            "0.065319, 0.072128, 0.090394, 0.144331, 0.302088", \
-            "0.068547, 0.075095, 0.092772, 0.145665, 0.302319", \
-            "0.07365, 0.07971, 0.09636, 0.14773, 0.30331" \
+            "0.060857, 0.067735, 0.086092, 0.14035, 0.300195", \
+            "0.060881, 0.067732, 0.086071, 0.140404, 0.300229", \
+            "0.061008, 0.067881, 0.086212, 0.140423, 0.300306", \
+            "0.063265, 0.069906, 0.087802, 0.141252, 0.300359", \
+            "0.06718, 0.07356, 0.09083, 0.1431, 0.301" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121628, 0.127249, 0.141711, 0.18153, 0.291331", \
-            "0.130793, 0.136418, 0.150873, 0.190693, 0.300547", \
-            "0.157772, 0.163367, 0.177741, 0.217475, 0.327373", \
-            "0.203991, 0.209573, 0.223959, 0.263597, 0.37315", \
-            "0.25365, 0.2593, 0.27372, 0.31308, 0.42222" \
+            "0.136868, 0.14274, 0.157702, 0.198342, 0.310009", \
+            "0.145147, 0.151018, 0.165971, 0.20661, 0.318305", \
+            "0.16821, 0.17404, 0.188962, 0.229538, 0.341278", \
+            "0.215755, 0.221601, 0.236503, 0.276909, 0.38836", \
+            "0.27638, 0.28232, 0.29733, 0.33768, 0.44872" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064992, 0.071843, 0.090187, 0.14423, 0.302076", \
-            "0.065012, 0.071863, 0.090181, 0.144216, 0.302008", \
-            "0.065322, 0.072133, 0.090407, 0.144351, 0.302138", \
-            "0.068563, 0.075111, 0.092794, 0.145694, 0.302389", \
-            "0.07366, 0.07971, 0.09636, 0.1477, 0.30334" \
+            "0.060871, 0.067735, 0.086088, 0.140345, 0.300272", \
+            "0.060866, 0.067751, 0.086079, 0.140384, 0.300231", \
+            "0.060998, 0.067865, 0.086193, 0.140417, 0.300284", \
+            "0.063235, 0.069906, 0.087834, 0.141263, 0.300384", \
+            "0.06717, 0.0736, 0.09083, 0.14309, 0.30094" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121541, 0.127162, 0.141625, 0.181446, 0.291248", \
-            "0.130725, 0.136335, 0.150795, 0.190615, 0.300467", \
-            "0.157719, 0.163295, 0.177672, 0.217408, 0.32729", \
-            "0.20391, 0.209505, 0.223896, 0.263526, 0.37307", \
-            "0.25358, 0.25924, 0.27366, 0.31302, 0.42214" \
+            "0.136829, 0.142695, 0.157661, 0.198306, 0.309959", \
+            "0.145106, 0.150955, 0.165929, 0.206568, 0.318262", \
+            "0.168179, 0.174002, 0.188925, 0.2295, 0.341238", \
+            "0.215724, 0.221571, 0.236476, 0.276885, 0.38834", \
+            "0.27636, 0.2823, 0.29731, 0.33764, 0.44869" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064999, 0.071842, 0.090166, 0.144219, 0.302014", \
-            "0.065002, 0.071852, 0.090197, 0.144257, 0.30208", \
-            "0.065318, 0.072128, 0.090379, 0.144331, 0.302099", \
-            "0.068556, 0.075105, 0.092771, 0.14566, 0.30237", \
-            "0.07362, 0.07972, 0.09636, 0.14774, 0.30331" \
+            "0.060867, 0.067741, 0.086071, 0.140367, 0.300214", \
+            "0.060873, 0.067735, 0.08608, 0.140353, 0.300212", \
+            "0.061022, 0.067866, 0.086193, 0.140407, 0.300232", \
+            "0.063264, 0.069906, 0.087824, 0.141261, 0.300383", \
+            "0.06716, 0.0736, 0.09085, 0.14308, 0.30102" \
           );
         }
       }

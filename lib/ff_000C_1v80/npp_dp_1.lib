@@ -68,37 +68,37 @@ library ("npp_dp_1__ff_000C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.67876;
+    cell_leakage_power : 1.67307;
     leakage_power () {
-      value : 1.35323;
+      value : 1.33653;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34143;
+      value : 1.33246;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98754;
+      value : 3.98893;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34143;
+      value : 1.33246;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98754;
+      value : 3.98893;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.35323;
+      value : 1.33653;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000907;
-      rise_capacitance : 0.000834;
-      fall_capacitance : 0.000907;
+      capacitance : 0.001019;
+      rise_capacitance : 0.001019;
+      fall_capacitance : 0.000991;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.044, -0.179", \
-            "-0.028, -0.09" \
+            "-0.016, -0.076", \
+            "-0.008, -0.036" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.153, 0.32", \
-            "0.192, 0.354" \
+            "0.173, 0.331", \
+            "0.281, 0.427" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.222", \
-            "0.26, 0.31" \
+            "0.184, 0.275", \
+            "0.337, 0.416" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.063, -0.133", \
-            "-0.092, -0.15" \
+            "-0.111, -0.194", \
+            "-0.234, -0.311" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000887;
-      rise_capacitance : 0.000769;
-      fall_capacitance : 0.000887;
+      capacitance : 0.001297;
+      rise_capacitance : 0.00128;
+      fall_capacitance : 0.001297;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.043, -0.177", \
-            "-0.027, -0.086" \
+            "-0.015, -0.074", \
+            "-0.006, -0.037" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.152, 0.32", \
-            "0.19, 0.354" \
+            "0.174, 0.331", \
+            "0.281, 0.427" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.137, 0.224", \
-            "0.262, 0.312" \
+            "0.185, 0.275", \
+            "0.339, 0.416" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.064, -0.133", \
-            "-0.092, -0.15" \
+            "-0.11, -0.194", \
+            "-0.234, -0.311" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000766;
-      rise_capacitance : 0.00073;
-      fall_capacitance : 0.000766;
+      capacitance : 0.001306;
+      rise_capacitance : 0.001306;
+      fall_capacitance : 0.001276;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.152", \
-            "-0.016, -0.049" \
+            "-0.01, -0.034", \
+            "0.002, -0.008" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.149, 0.306", \
-            "0.188, 0.336" \
+            "0.171, 0.321", \
+            "0.277, 0.417" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.14, 0.208", \
-            "0.264, 0.308" \
+            "0.186, 0.245", \
+            "0.339, 0.392" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.067, -0.123", \
-            "-0.1, -0.146" \
+            "-0.111, -0.166", \
+            "-0.236, -0.289" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000944;
-      rise_capacitance : 0.000872;
-      fall_capacitance : 0.000944;
+      capacitance : 0.001229;
+      rise_capacitance : 0.001229;
+      fall_capacitance : 0.001209;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.151", \
-            "-0.015, -0.049" \
+            "-0.009, -0.033", \
+            "0.004, -0.01" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.306", \
-            "0.188, 0.334" \
+            "0.17, 0.321", \
+            "0.277, 0.415" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.141, 0.208", \
-            "0.264, 0.308" \
+            "0.185, 0.247", \
+            "0.339, 0.392" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.068, -0.123", \
-            "-0.1, -0.146" \
+            "-0.112, -0.166", \
+            "-0.236, -0.289" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005079;
-      rise_capacitance : 0.005079;
-      fall_capacitance : 0.005032;
+      capacitance : 0.004823;
+      rise_capacitance : 0.004743;
+      fall_capacitance : 0.004823;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.076318, 0.072999, 0.06778, 0.069986, 0.079972" \
+            "0.084731, 0.083731, 0.09037, 0.108916, 0.133975" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044889, 0.044372, 0.043942, 0.044031, 0.045152" \
+            "0.036988, 0.03638, 0.035791, 0.035872, 0.037407" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003683, -0.003682, -0.003683, -0.003683, -0.003681" \
+            "-0.000133, -0.000131, -0.000128, -0.000121, -0.000111" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006095, 0.005397, 0.004835, 0.00458, 0.004464" \
+            "0.007824, 0.007089, 0.006517, 0.006263, 0.006147" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073936;
+      max_capacitance : 0.074716;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.063752, 0.067391, 0.076979, 0.10434, 0.181342", \
-            "0.063666, 0.06726, 0.076778, 0.104068, 0.181079", \
-            "0.063918, 0.067467, 0.076917, 0.104198, 0.18137", \
-            "0.067227, 0.07077, 0.080232, 0.107584, 0.184897", \
-            "0.075511, 0.07901, 0.088385, 0.115603, 0.192809" \
+            "0.067886, 0.071552, 0.08121, 0.108837, 0.186605", \
+            "0.068067, 0.071675, 0.081264, 0.108824, 0.18656", \
+            "0.071846, 0.075407, 0.084918, 0.112408, 0.190148", \
+            "0.085971, 0.089479, 0.098901, 0.126296, 0.204025", \
+            "0.109513, 0.112957, 0.122227, 0.149339, 0.226736" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.019552, 0.015906, 0.00624, -0.021492, -0.099384", \
-            "0.019567, 0.01592, 0.006249, -0.021485, -0.09938", \
-            "0.019592, 0.015943, 0.006269, -0.021471, -0.099371", \
-            "0.019628, 0.015974, 0.006296, -0.021448, -0.09936", \
-            "0.019658, 0.016006, 0.006328, -0.021422, -0.09934" \
+            "0.023831, 0.020138, 0.010339, -0.017733, -0.096386", \
+            "0.023876, 0.020178, 0.010365, -0.017718, -0.096382", \
+            "0.023955, 0.020239, 0.01042, -0.017688, -0.096367", \
+            "0.024052, 0.020337, 0.010497, -0.01763, -0.096339", \
+            "0.024143, 0.020423, 0.010577, -0.01757, -0.096299" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.065903, 0.069584, 0.079331, 0.107254, 0.185339", \
-            "0.066448, 0.070107, 0.079824, 0.107724, 0.185831", \
-            "0.069812, 0.073433, 0.083077, 0.110874, 0.188967", \
-            "0.079255, 0.082795, 0.092268, 0.119749, 0.197549", \
-            "0.093553, 0.097012, 0.106302, 0.133399, 0.210656" \
+            "0.071007, 0.074707, 0.08449, 0.112602, 0.191429", \
+            "0.071652, 0.075301, 0.085038, 0.113125, 0.19196", \
+            "0.075183, 0.078805, 0.088492, 0.116499, 0.195312", \
+            "0.086976, 0.090536, 0.100086, 0.127828, 0.206371", \
+            "0.106371, 0.109866, 0.119255, 0.146648, 0.224678" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.066165, 0.069847, 0.079595, 0.107519, 0.185604", \
-            "0.066683, 0.070342, 0.08006, 0.10796, 0.186065", \
-            "0.07001, 0.073631, 0.083277, 0.111076, 0.189176", \
-            "0.07943, 0.082971, 0.092442, 0.119926, 0.197718", \
-            "0.09372, 0.09718, 0.10647, 0.133565, 0.210818" \
+            "0.070748, 0.07445, 0.08423, 0.112344, 0.191168", \
+            "0.071391, 0.075044, 0.08478, 0.112866, 0.191699", \
+            "0.074934, 0.078556, 0.088241, 0.11625, 0.19506", \
+            "0.086731, 0.09029, 0.09984, 0.127582, 0.206128", \
+            "0.106131, 0.109619, 0.119007, 0.146396, 0.224437" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.066171, 0.069855, 0.079604, 0.107529, 0.185618", \
-            "0.066556, 0.070216, 0.079937, 0.107839, 0.185942", \
-            "0.068984, 0.072611, 0.08227, 0.110089, 0.188199", \
-            "0.076108, 0.079668, 0.089188, 0.116763, 0.194665", \
-            "0.087491, 0.090978, 0.100334, 0.127577, 0.205049" \
+            "0.070724, 0.074428, 0.084214, 0.112329, 0.191155", \
+            "0.071179, 0.074829, 0.084569, 0.112657, 0.191492", \
+            "0.07376, 0.077383, 0.087074, 0.115092, 0.19391", \
+            "0.082637, 0.086206, 0.095782, 0.123581, 0.202195", \
+            "0.097779, 0.101289, 0.110724, 0.138228, 0.216443" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.065912, 0.069598, 0.079348, 0.107273, 0.185365", \
-            "0.066284, 0.069943, 0.079665, 0.107567, 0.185672", \
-            "0.068694, 0.072321, 0.08198, 0.1098, 0.187904", \
-            "0.075792, 0.079353, 0.088873, 0.116449, 0.194356", \
-            "0.08717, 0.090656, 0.100013, 0.127257, 0.204727" \
+            "0.070992, 0.074698, 0.084484, 0.112599, 0.191432", \
+            "0.071445, 0.075095, 0.084835, 0.112924, 0.191758", \
+            "0.074022, 0.077643, 0.087335, 0.115352, 0.194175", \
+            "0.082873, 0.086442, 0.096018, 0.123818, 0.202434", \
+            "0.098003, 0.101514, 0.110949, 0.138453, 0.216668" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.158432, 0.164327, 0.179314, 0.219553, 0.32864", \
-            "0.164482, 0.170359, 0.185306, 0.22549, 0.334593", \
-            "0.177251, 0.183124, 0.198065, 0.23832, 0.347627", \
-            "0.203025, 0.209118, 0.224471, 0.265138, 0.374896", \
-            "0.234368, 0.240682, 0.256522, 0.298036, 0.408251" \
+            "0.178037, 0.18433, 0.200134, 0.241677, 0.352203", \
+            "0.18615, 0.192441, 0.208197, 0.249706, 0.360194", \
+            "0.21683, 0.223051, 0.238765, 0.28022, 0.390725", \
+            "0.296212, 0.302449, 0.318168, 0.359639, 0.47012", \
+            "0.414971, 0.421321, 0.437153, 0.47862, 0.58889" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.027715, 0.031292, 0.040761, 0.067851, 0.14385", \
-            "0.038187, 0.041756, 0.051235, 0.078346, 0.154423", \
-            "0.058437, 0.063905, 0.076779, 0.106301, 0.182177", \
-            "0.076458, 0.085344, 0.106109, 0.152857, 0.244637", \
-            "0.080537, 0.093677, 0.124187, 0.191987, 0.322527" \
+            "0.025202, 0.029045, 0.039181, 0.067605, 0.145524", \
+            "0.035524, 0.039317, 0.049399, 0.077855, 0.155852", \
+            "0.053785, 0.059796, 0.073696, 0.104739, 0.18253", \
+            "0.068611, 0.078362, 0.100667, 0.149508, 0.243657", \
+            "0.068667, 0.083147, 0.115957, 0.186727, 0.320327" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.071116, 0.077845, 0.095796, 0.148645, 0.3044", \
-            "0.071185, 0.077923, 0.095876, 0.148708, 0.304463", \
-            "0.072139, 0.078839, 0.096576, 0.1491, 0.304392", \
-            "0.072303, 0.079012, 0.096943, 0.149302, 0.304697", \
-            "0.073946, 0.080462, 0.097625, 0.148786, 0.303224" \
+            "0.069525, 0.076241, 0.094028, 0.146427, 0.301973", \
+            "0.069583, 0.076315, 0.094072, 0.146484, 0.301988", \
+            "0.069875, 0.076582, 0.094334, 0.146639, 0.302121", \
+            "0.072036, 0.078491, 0.095771, 0.147353, 0.302315", \
+            "0.072649, 0.079205, 0.096489, 0.148153, 0.30257" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.032322, 0.037016, 0.049512, 0.085624, 0.187584", \
-            "0.03388, 0.038103, 0.049845, 0.08579, 0.187715", \
-            "0.051025, 0.054763, 0.063851, 0.092379, 0.187825", \
-            "0.083818, 0.08901, 0.101589, 0.13255, 0.209344", \
-            "0.12771, 0.13468, 0.15152, 0.192, 0.27881" \
+            "0.03023, 0.035184, 0.048213, 0.085103, 0.18734", \
+            "0.031919, 0.036302, 0.048484, 0.085225, 0.187398", \
+            "0.048348, 0.052368, 0.062131, 0.091304, 0.18753", \
+            "0.079534, 0.085002, 0.09828, 0.130642, 0.208768", \
+            "0.12173, 0.12903, 0.14672, 0.189, 0.27797" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.144515, 0.150489, 0.165661, 0.206557, 0.316943", \
-            "0.153428, 0.159389, 0.174563, 0.21545, 0.325885", \
-            "0.181352, 0.187289, 0.202406, 0.243212, 0.353638", \
-            "0.23854, 0.244478, 0.259534, 0.30007, 0.41008", \
-            "0.30861, 0.31456, 0.32962, 0.36999, 0.47956" \
+            "0.178451, 0.184769, 0.200705, 0.242787, 0.354546", \
+            "0.18673, 0.19304, 0.208962, 0.25105, 0.362831", \
+            "0.212446, 0.218729, 0.234644, 0.276682, 0.388455", \
+            "0.27547, 0.281722, 0.297503, 0.33926, 0.45069", \
+            "0.36859, 0.3749, 0.39077, 0.43247, 0.54347" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.071029, 0.077756, 0.095636, 0.14844, 0.304289", \
-            "0.071043, 0.077741, 0.095641, 0.148429, 0.304326", \
-            "0.071209, 0.07792, 0.095803, 0.148515, 0.304303", \
-            "0.073683, 0.080205, 0.097686, 0.149612, 0.304579", \
-            "0.0779, 0.08414, 0.10093, 0.15179, 0.30562" \
+            "0.069474, 0.076171, 0.093852, 0.146163, 0.301817", \
+            "0.069499, 0.076182, 0.093867, 0.146158, 0.301819", \
+            "0.069557, 0.076222, 0.093928, 0.146163, 0.301946", \
+            "0.07063, 0.07726, 0.094757, 0.146641, 0.30196", \
+            "0.07384, 0.08032, 0.09748, 0.14855, 0.30266" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.14515, 0.151118, 0.166303, 0.207201, 0.317585", \
-            "0.154008, 0.159967, 0.175151, 0.216039, 0.326459", \
-            "0.181868, 0.187803, 0.20292, 0.243721, 0.354155", \
-            "0.239051, 0.244965, 0.260037, 0.30058, 0.41058", \
-            "0.30905, 0.31501, 0.33007, 0.37045, 0.48008" \
+            "0.178429, 0.184729, 0.20067, 0.242758, 0.354523", \
+            "0.186655, 0.192965, 0.208925, 0.250995, 0.362773", \
+            "0.212396, 0.21872, 0.234617, 0.276649, 0.388417", \
+            "0.275453, 0.281693, 0.297484, 0.33925, 0.45068", \
+            "0.36855, 0.37487, 0.39074, 0.43245, 0.54345" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.071022, 0.077739, 0.095628, 0.148394, 0.304269", \
-            "0.071034, 0.07775, 0.095659, 0.148402, 0.304329", \
-            "0.071207, 0.077914, 0.095795, 0.148513, 0.304357", \
-            "0.073715, 0.080234, 0.097728, 0.149692, 0.304531", \
-            "0.07792, 0.08412, 0.10096, 0.15184, 0.3056" \
+            "0.069498, 0.076164, 0.09387, 0.146158, 0.301861", \
+            "0.069482, 0.076171, 0.093902, 0.146121, 0.301941", \
+            "0.069547, 0.076244, 0.09394, 0.146228, 0.301833", \
+            "0.070642, 0.077248, 0.094739, 0.14664, 0.30203", \
+            "0.07384, 0.08031, 0.09748, 0.14856, 0.3028" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.149958, 0.155907, 0.171089, 0.211978, 0.322376", \
-            "0.15754, 0.1635, 0.17868, 0.219571, 0.329986", \
-            "0.17938, 0.185334, 0.200464, 0.241286, 0.351736", \
-            "0.22379, 0.229765, 0.24489, 0.285627, 0.39581", \
-            "0.27754, 0.28358, 0.2988, 0.3395, 0.44939" \
+            "0.181203, 0.187511, 0.203438, 0.245523, 0.357281", \
+            "0.187279, 0.193583, 0.209527, 0.25161, 0.363387", \
+            "0.204507, 0.210802, 0.22672, 0.268765, 0.380544", \
+            "0.246672, 0.252964, 0.26881, 0.31068, 0.42222", \
+            "0.3074, 0.31377, 0.3298, 0.37179, 0.48304" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.071036, 0.077734, 0.095621, 0.148415, 0.304286", \
-            "0.071037, 0.077752, 0.095642, 0.148396, 0.304289", \
-            "0.071195, 0.07789, 0.095773, 0.148501, 0.30433", \
-            "0.073625, 0.080197, 0.097695, 0.149634, 0.304561", \
-            "0.07779, 0.0841, 0.10098, 0.15185, 0.30551" \
+            "0.069491, 0.076178, 0.09386, 0.146139, 0.301852", \
+            "0.069494, 0.076149, 0.093865, 0.146145, 0.301933", \
+            "0.069536, 0.076214, 0.093923, 0.146154, 0.3018", \
+            "0.070932, 0.077522, 0.094954, 0.146752, 0.302071", \
+            "0.07408, 0.08058, 0.09778, 0.14885, 0.30288" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.150303, 0.156265, 0.171447, 0.212339, 0.32273", \
-            "0.157891, 0.163841, 0.179017, 0.219905, 0.330328", \
-            "0.179693, 0.18564, 0.200775, 0.241599, 0.352038", \
-            "0.224043, 0.230018, 0.245164, 0.285908, 0.39609", \
-            "0.27778, 0.28379, 0.29902, 0.33973, 0.44965" \
+            "0.181526, 0.187853, 0.203784, 0.245874, 0.357632", \
+            "0.187636, 0.193955, 0.20988, 0.25196, 0.363742", \
+            "0.204849, 0.211154, 0.227075, 0.269122, 0.380897", \
+            "0.246956, 0.25325, 0.269103, 0.31098, 0.42251", \
+            "0.30763, 0.314, 0.33004, 0.37203, 0.48331" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
           );
           values ( \
-            "0.071019, 0.077727, 0.095635, 0.148383, 0.304225", \
-            "0.071042, 0.077753, 0.095628, 0.148442, 0.304227", \
-            "0.071191, 0.077895, 0.095768, 0.148515, 0.304297", \
-            "0.07365, 0.080212, 0.097691, 0.149644, 0.304593", \
-            "0.0778, 0.08409, 0.101, 0.15191, 0.30566" \
+            "0.069472, 0.076168, 0.093866, 0.14615, 0.301923", \
+            "0.069495, 0.076186, 0.09387, 0.146169, 0.301856", \
+            "0.069541, 0.076224, 0.093948, 0.146159, 0.301907", \
+            "0.07095, 0.077537, 0.095011, 0.146774, 0.30199", \
+            "0.0741, 0.08059, 0.09785, 0.14888, 0.3029" \
           );
         }
       }

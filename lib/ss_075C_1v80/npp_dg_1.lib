@@ -68,37 +68,37 @@ library ("npp_dg_1__ss_075C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.07889;
+    cell_leakage_power : 1.07303;
     leakage_power () {
-      value : 1.21409;
+      value : 1.21111;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61627;
+      value : 3.61282;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.23015;
+      value : 1.21826;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23015;
+      value : 1.21826;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.23055;
+      value : 1.21826;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.000673;
-      fall_capacitance : 0.000783;
+      capacitance : 0.001123;
+      rise_capacitance : 0.001123;
+      fall_capacitance : 0.001092;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.032, -0.098", \
-            "-0.049, -0.087" \
+            "-0.009, -0.02", \
+            "-0.03, -0.062" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.172, 0.34", \
-            "0.242, 0.404" \
+            "0.216, 0.374", \
+            "0.334, 0.484" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.158, 0.257", \
-            "0.309, 0.386" \
+            "0.231, 0.323", \
+            "0.379, 0.465" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.086, -0.174", \
-            "-0.149, -0.221" \
+            "-0.144, -0.235", \
+            "-0.279, -0.368" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000817;
-      fall_capacitance : 0.000913;
+      capacitance : 0.001242;
+      rise_capacitance : 0.001242;
+      fall_capacitance : 0.001215;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.032, -0.097", \
-            "-0.049, -0.086" \
+            "-0.008, -0.018", \
+            "-0.031, -0.062" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.173, 0.34", \
-            "0.242, 0.404" \
+            "0.217, 0.374", \
+            "0.334, 0.484" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.159, 0.257", \
-            "0.309, 0.386" \
+            "0.23, 0.323", \
+            "0.379, 0.465" \
           );
         }
       }
@@ -265,19 +265,19 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.085, -0.174", \
-            "-0.149, -0.221" \
+            "-0.145, -0.235", \
+            "-0.279, -0.368" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004957;
-      rise_capacitance : 0.004957;
-      fall_capacitance : 0.004899;
+      capacitance : 0.004728;
+      rise_capacitance : 0.004671;
+      fall_capacitance : 0.004728;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -288,7 +288,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.064587, 0.06315, 0.061162, 0.064866, 0.073988" \
+            "0.081248, 0.080252, 0.084502, 0.103243, 0.127021" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041693, 0.041265, 0.040806, 0.040595, 0.040725" \
+            "0.037292, 0.036819, 0.036208, 0.035766, 0.03594" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003624, -0.003623, -0.003625, -0.003623, -0.003621" \
+            "-0.002867, -0.002866, -0.002864, -0.002859, -0.002856" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006035, 0.005541, 0.004933, 0.004584, 0.004431" \
+            "0.007807, 0.007277, 0.006644, 0.006291, 0.006136" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038552;
+      max_capacitance : 0.039938;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.062694, 0.064617, 0.069677, 0.08395, 0.124156", \
-            "0.06274, 0.064605, 0.069577, 0.083777, 0.12397", \
-            "0.062985, 0.064826, 0.069761, 0.083933, 0.124179", \
-            "0.06521, 0.067063, 0.072031, 0.086291, 0.126687", \
-            "0.070812, 0.072657, 0.077606, 0.091852, 0.132255" \
+            "0.069526, 0.071663, 0.077054, 0.091987, 0.133508", \
+            "0.069955, 0.071913, 0.07708, 0.091857, 0.133332", \
+            "0.072208, 0.074131, 0.079223, 0.093927, 0.135362", \
+            "0.082426, 0.084329, 0.089396, 0.104086, 0.145564", \
+            "0.101775, 0.103658, 0.10867, 0.123255, 0.164637" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.021172, 0.019283, 0.014208, -0.000242, -0.04105", \
-            "0.021193, 0.019297, 0.014238, -0.000234, -0.041047", \
-            "0.021211, 0.019312, 0.014248, -0.000231, -0.041047", \
-            "0.021211, 0.019315, 0.014249, -0.000231, -0.041046", \
-            "0.02121, 0.019316, 0.01425, -0.000229, -0.041045" \
+            "0.022708, 0.02071, 0.015475, 0.000423, -0.041692", \
+            "0.022741, 0.020761, 0.015512, 0.000441, -0.041687", \
+            "0.022801, 0.020814, 0.01556, 0.000474, -0.041669", \
+            "0.022873, 0.020884, 0.015623, 0.000524, -0.041637", \
+            "0.022942, 0.02095, 0.015686, 0.000579, -0.041594" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.065081, 0.067048, 0.072244, 0.086941, 0.127995", \
-            "0.065469, 0.067393, 0.072525, 0.087162, 0.128207", \
-            "0.067207, 0.069112, 0.074207, 0.088793, 0.129841", \
-            "0.072924, 0.074799, 0.079831, 0.094296, 0.135228", \
-            "0.081776, 0.083617, 0.088574, 0.102871, 0.143555" \
+            "0.072523, 0.074694, 0.080191, 0.095477, 0.137814", \
+            "0.073352, 0.075351, 0.08063, 0.095763, 0.138071", \
+            "0.075362, 0.077326, 0.082543, 0.097609, 0.139887", \
+            "0.083249, 0.085188, 0.09035, 0.105298, 0.147446", \
+            "0.097499, 0.099405, 0.104492, 0.119277, 0.161167" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.064961, 0.066926, 0.072121, 0.086819, 0.127873", \
-            "0.065344, 0.067267, 0.0724, 0.087036, 0.128081", \
-            "0.067076, 0.068981, 0.074076, 0.088662, 0.12971", \
-            "0.072783, 0.07466, 0.079693, 0.094158, 0.135088", \
-            "0.081633, 0.083477, 0.088433, 0.102731, 0.143415" \
+            "0.072393, 0.074563, 0.08006, 0.095346, 0.137688", \
+            "0.073222, 0.075221, 0.080498, 0.095637, 0.137942", \
+            "0.075236, 0.077201, 0.082419, 0.097485, 0.139761", \
+            "0.08313, 0.085068, 0.09023, 0.10518, 0.147329", \
+            "0.097381, 0.099287, 0.104375, 0.11916, 0.161046" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.181275, 0.184768, 0.19384, 0.218525, 0.284253", \
-            "0.189936, 0.193439, 0.202505, 0.227194, 0.292971", \
-            "0.211229, 0.214716, 0.223807, 0.248552, 0.314473", \
-            "0.25804, 0.261638, 0.270987, 0.296183, 0.362539", \
-            "0.320811, 0.324603, 0.334402, 0.360479, 0.427878" \
+            "0.221926, 0.225814, 0.235766, 0.26238, 0.331057", \
+            "0.231079, 0.234953, 0.244901, 0.271513, 0.340205", \
+            "0.263483, 0.267346, 0.277242, 0.303864, 0.372551", \
+            "0.35226, 0.356127, 0.366049, 0.392733, 0.461549", \
+            "0.50045, 0.50438, 0.51439, 0.54118, 0.60999" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.042758, 0.045754, 0.053758, 0.0766, 0.140803", \
-            "0.053848, 0.056844, 0.064832, 0.087718, 0.152006", \
-            "0.081846, 0.085428, 0.094385, 0.117437, 0.181721", \
-            "0.117221, 0.123059, 0.137563, 0.172947, 0.248247", \
-            "0.143537, 0.152177, 0.173567, 0.225317, 0.333577" \
+            "0.03859, 0.041833, 0.050369, 0.074603, 0.141446", \
+            "0.049654, 0.052902, 0.06145, 0.085757, 0.152746", \
+            "0.076348, 0.080417, 0.090339, 0.115012, 0.181931", \
+            "0.107978, 0.114594, 0.130623, 0.168847, 0.247517", \
+            "0.129597, 0.139417, 0.163087, 0.218977, 0.331937" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.081786, 0.085878, 0.096766, 0.128153, 0.219156", \
-            "0.081855, 0.085924, 0.09683, 0.128236, 0.219157", \
-            "0.082389, 0.086448, 0.097292, 0.128556, 0.219271", \
-            "0.084112, 0.088111, 0.098785, 0.129698, 0.219924", \
-            "0.085595, 0.089567, 0.100009, 0.130271, 0.219845" \
+            "0.080542, 0.084677, 0.095588, 0.127327, 0.219566", \
+            "0.080577, 0.084713, 0.095643, 0.127374, 0.21956", \
+            "0.080752, 0.08491, 0.095841, 0.127498, 0.219629", \
+            "0.08174, 0.085811, 0.096625, 0.127998, 0.21984", \
+            "0.0841, 0.0881, 0.09862, 0.12947, 0.22061" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.053563, 0.057495, 0.068013, 0.098429, 0.184541", \
-            "0.053658, 0.057601, 0.068208, 0.098625, 0.184731", \
-            "0.066198, 0.0691, 0.077225, 0.102863, 0.18493", \
-            "0.103895, 0.10742, 0.116429, 0.140106, 0.204737", \
-            "0.15492, 0.15948, 0.17098, 0.20077, 0.27133" \
+            "0.048933, 0.053114, 0.06417, 0.095884, 0.184855", \
+            "0.049205, 0.05328, 0.064338, 0.096216, 0.185073", \
+            "0.062412, 0.065383, 0.073669, 0.100384, 0.185078", \
+            "0.098237, 0.102, 0.111599, 0.13695, 0.204383", \
+            "0.14718, 0.15202, 0.16426, 0.1963, 0.27054" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.170779, 0.174352, 0.183659, 0.208907, 0.275753", \
-            "0.180849, 0.184426, 0.193726, 0.218983, 0.285863", \
-            "0.211067, 0.214648, 0.223926, 0.249169, 0.316104", \
-            "0.278833, 0.282382, 0.291644, 0.3168, 0.38363", \
-            "0.3666, 0.37023, 0.37965, 0.40507, 0.47209" \
+            "0.222433, 0.226355, 0.236437, 0.263494, 0.333174", \
+            "0.231832, 0.235756, 0.245851, 0.272889, 0.34261", \
+            "0.257656, 0.261568, 0.271656, 0.298697, 0.368446", \
+            "0.32413, 0.32803, 0.33805, 0.365, 0.43463", \
+            "0.4313, 0.43525, 0.44533, 0.47239, 0.54192" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.081498, 0.085547, 0.096375, 0.127696, 0.218731", \
-            "0.081477, 0.085552, 0.096399, 0.1277, 0.218795", \
-            "0.081594, 0.08566, 0.096482, 0.127782, 0.218812", \
-            "0.083377, 0.087314, 0.097923, 0.128727, 0.219152", \
-            "0.08849, 0.0923, 0.10249, 0.1324, 0.22131" \
+            "0.080322, 0.084427, 0.095263, 0.126895, 0.219089", \
+            "0.080328, 0.084432, 0.095272, 0.126881, 0.219089", \
+            "0.080346, 0.08448, 0.095327, 0.126933, 0.219153", \
+            "0.08078, 0.084836, 0.095708, 0.127214, 0.2193", \
+            "0.08399, 0.08802, 0.09855, 0.12943, 0.22034" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.170864, 0.174442, 0.183742, 0.209001, 0.275843", \
-            "0.180941, 0.184519, 0.193814, 0.219074, 0.285947", \
-            "0.211139, 0.214719, 0.224, 0.249242, 0.316177", \
-            "0.2789, 0.282465, 0.291708, 0.31687, 0.3837", \
-            "0.36668, 0.3703, 0.37971, 0.40514, 0.47216" \
+            "0.222392, 0.226313, 0.236397, 0.263449, 0.333151", \
+            "0.23177, 0.235689, 0.245782, 0.272847, 0.342558", \
+            "0.257591, 0.261515, 0.271583, 0.298643, 0.368398", \
+            "0.3241, 0.32801, 0.33801, 0.36497, 0.4346", \
+            "0.43126, 0.43521, 0.44529, 0.47235, 0.54189" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
           );
           values ( \
-            "0.081464, 0.085536, 0.096381, 0.127659, 0.218779", \
-            "0.081501, 0.085543, 0.096394, 0.127676, 0.218759", \
-            "0.081564, 0.08564, 0.096467, 0.127767, 0.218819", \
-            "0.08334, 0.087322, 0.097888, 0.128715, 0.219085", \
-            "0.08852, 0.09231, 0.10248, 0.13238, 0.22129" \
+            "0.080328, 0.084396, 0.095268, 0.126876, 0.219165", \
+            "0.080333, 0.084401, 0.095277, 0.12686, 0.219089", \
+            "0.080373, 0.084467, 0.095346, 0.126924, 0.219179", \
+            "0.080766, 0.084858, 0.095714, 0.12722, 0.2193", \
+            "0.084, 0.08802, 0.09856, 0.12945, 0.22038" \
           );
         }
       }

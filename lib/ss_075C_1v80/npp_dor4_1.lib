@@ -68,133 +68,133 @@ library ("npp_dor4_1__ss_075C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.752045;
+    cell_leakage_power : 0.739033;
     leakage_power () {
-      value : 1.2216;
+      value : 1.21254;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 3.64784;
+      value : 3.63341;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24254;
+      value : 1.21826;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24254;
+      value : 1.21826;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24254;
+      value : 1.21826;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24331;
+      value : 1.21826;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24254;
+      value : 1.21826;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24331;
+      value : 1.21826;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24302;
+      value : 1.21826;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24331;
+      value : 1.21826;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.24331;
+      value : 1.21826;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.24352;
+      value : 1.21826;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000801;
-      rise_capacitance : 0.000693;
-      fall_capacitance : 0.000801;
+      capacitance : 0.001125;
+      rise_capacitance : 0.001125;
+      fall_capacitance : 0.001103;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.152", \
-            "-0.064, -0.139" \
+            "-0.008, -0.019", \
+            "-0.03, -0.067" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.183, 0.35", \
-            "0.253, 0.415" \
+            "0.215, 0.371", \
+            "0.331, 0.482" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.26", \
-            "0.313, 0.393" \
+            "0.232, 0.324", \
+            "0.382, 0.468" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.087, -0.175", \
-            "-0.148, -0.221" \
+            "-0.146, -0.238", \
+            "-0.281, -0.369" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000912;
-      rise_capacitance : 0.000811;
-      fall_capacitance : 0.000912;
+      capacitance : 0.001226;
+      rise_capacitance : 0.001226;
+      fall_capacitance : 0.001207;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.151", \
-            "-0.065, -0.14" \
+            "-0.007, -0.021", \
+            "-0.031, -0.067" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.184, 0.35", \
-            "0.253, 0.415" \
+            "0.214, 0.371", \
+            "0.331, 0.482" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.26", \
-            "0.313, 0.393" \
+            "0.231, 0.324", \
+            "0.382, 0.468" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.086, -0.175", \
-            "-0.148, -0.221" \
+            "-0.147, -0.238", \
+            "-0.281, -0.369" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000835;
-      rise_capacitance : 0.000735;
-      fall_capacitance : 0.000835;
+      capacitance : 0.001143;
+      rise_capacitance : 0.001143;
+      fall_capacitance : 0.001122;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.149", \
-            "-0.063, -0.138" \
+            "-0.006, -0.019", \
+            "-0.03, -0.067" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.183, 0.35", \
-            "0.253, 0.415" \
+            "0.215, 0.371", \
+            "0.331, 0.482" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.162, 0.26", \
-            "0.315, 0.393" \
+            "0.232, 0.324", \
+            "0.382, 0.468" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.087, -0.175", \
-            "-0.148, -0.221" \
+            "-0.146, -0.238", \
+            "-0.281, -0.369" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.00093;
-      rise_capacitance : 0.000829;
-      fall_capacitance : 0.00093;
+      capacitance : 0.001245;
+      rise_capacitance : 0.001245;
+      fall_capacitance : 0.001226;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.151", \
-            "-0.063, -0.138" \
+            "-0.007, -0.019", \
+            "-0.03, -0.067" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.184, 0.35", \
-            "0.253, 0.415" \
+            "0.214, 0.371", \
+            "0.331, 0.482" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.26", \
-            "0.313, 0.393" \
+            "0.233, 0.324", \
+            "0.382, 0.468" \
           );
         }
       }
@@ -507,19 +507,19 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.088, -0.175", \
-            "-0.148, -0.221" \
+            "-0.147, -0.238", \
+            "-0.281, -0.369" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004958;
-      rise_capacitance : 0.004958;
-      fall_capacitance : 0.004905;
+      capacitance : 0.004739;
+      rise_capacitance : 0.004674;
+      fall_capacitance : 0.004739;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -530,7 +530,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.067784, 0.066676, 0.064333, 0.067214, 0.075699" \
+            "0.080102, 0.079088, 0.083421, 0.102335, 0.125975" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046393, 0.045999, 0.045556, 0.045333, 0.04544" \
+            "0.036783, 0.036336, 0.035738, 0.035301, 0.035442" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00363, -0.003628, -0.003632, -0.003628, -0.003628" \
+            "-0.000993, -0.000991, -0.000986, -0.000975, -0.000974" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00605, 0.005559, 0.004952, 0.004599, 0.004449" \
+            "0.007819, 0.00729, 0.006658, 0.006303, 0.006152" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038868;
+      max_capacitance : 0.039617;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.062691, 0.064663, 0.069814, 0.084261, 0.124804", \
-            "0.062839, 0.064726, 0.069756, 0.084103, 0.124631", \
-            "0.063082, 0.06494, 0.069915, 0.084208, 0.124753", \
-            "0.065045, 0.066911, 0.071912, 0.086288, 0.126999", \
-            "0.070385, 0.072241, 0.077223, 0.091585, 0.13231" \
+            "0.068944, 0.07104, 0.076394, 0.091223, 0.132422", \
+            "0.069328, 0.071258, 0.076389, 0.09107, 0.13222", \
+            "0.071557, 0.07345, 0.078512, 0.093118, 0.134232", \
+            "0.081696, 0.083572, 0.088612, 0.103205, 0.144369", \
+            "0.100768, 0.102626, 0.107611, 0.122107, 0.16318" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.021421, 0.019536, 0.014444, -0.000136, -0.041251", \
-            "0.021452, 0.019548, 0.014458, -0.000123, -0.041252", \
-            "0.021473, 0.019565, 0.01447, -0.00012, -0.041252", \
-            "0.021477, 0.019569, 0.014471, -0.000117, -0.04125", \
-            "0.021478, 0.019569, 0.014473, -0.000117, -0.041248" \
+            "0.024683, 0.022734, 0.017548, 0.002609, -0.039127", \
+            "0.02474, 0.022791, 0.017589, 0.002642, -0.039119", \
+            "0.024835, 0.022881, 0.017666, 0.002694, -0.03909", \
+            "0.024953, 0.022994, 0.017766, 0.002776, -0.039035", \
+            "0.025056, 0.023095, 0.017867, 0.002861, -0.038977" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.065049, 0.067041, 0.07229, 0.087117, 0.128503", \
-            "0.065467, 0.067405, 0.072572, 0.087326, 0.128701", \
-            "0.067142, 0.069056, 0.074183, 0.088881, 0.130256", \
-            "0.072821, 0.074709, 0.079771, 0.094344, 0.135598", \
-            "0.081652, 0.083506, 0.088493, 0.102899, 0.143902" \
+            "0.071949, 0.074097, 0.079571, 0.094771, 0.136788", \
+            "0.072804, 0.074779, 0.080024, 0.095068, 0.137053", \
+            "0.074766, 0.076702, 0.081891, 0.096862, 0.138818", \
+            "0.082498, 0.084413, 0.089544, 0.104399, 0.146232", \
+            "0.09655, 0.09843, 0.103491, 0.118185, 0.15976" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.064925, 0.066916, 0.072164, 0.086991, 0.128377", \
-            "0.065341, 0.067277, 0.072446, 0.087198, 0.128575", \
-            "0.067013, 0.068928, 0.074054, 0.088754, 0.130126", \
-            "0.072693, 0.074578, 0.079641, 0.094215, 0.135468", \
-            "0.081521, 0.083376, 0.088362, 0.102769, 0.143771" \
+            "0.071827, 0.073975, 0.079448, 0.094645, 0.136666", \
+            "0.072681, 0.074656, 0.079901, 0.094947, 0.136932", \
+            "0.074653, 0.076587, 0.081775, 0.096747, 0.138703", \
+            "0.082393, 0.084306, 0.089437, 0.104295, 0.146128", \
+            "0.09645, 0.098332, 0.103392, 0.118084, 0.159659" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.065056, 0.067047, 0.072296, 0.087124, 0.128512", \
-            "0.065465, 0.067402, 0.07257, 0.087323, 0.128699", \
-            "0.067124, 0.069038, 0.074167, 0.088867, 0.130238", \
-            "0.072792, 0.074679, 0.079744, 0.094314, 0.135567", \
-            "0.081618, 0.083473, 0.08846, 0.102866, 0.143868" \
+            "0.071959, 0.074109, 0.079584, 0.094783, 0.136803", \
+            "0.072811, 0.074787, 0.080033, 0.095077, 0.137062", \
+            "0.074775, 0.076712, 0.081899, 0.096871, 0.138826", \
+            "0.082507, 0.084422, 0.089551, 0.104408, 0.146241", \
+            "0.096557, 0.098439, 0.103497, 0.118193, 0.159767" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.06493, 0.066922, 0.072171, 0.086999, 0.128386", \
-            "0.065343, 0.067281, 0.072449, 0.087202, 0.128578", \
-            "0.06701, 0.068924, 0.07405, 0.088749, 0.130123", \
-            "0.072681, 0.074567, 0.079631, 0.094203, 0.135457", \
-            "0.081508, 0.083362, 0.088349, 0.102756, 0.143758" \
+            "0.071817, 0.073966, 0.07944, 0.094639, 0.136657", \
+            "0.072669, 0.074644, 0.079889, 0.094937, 0.136918", \
+            "0.07464, 0.076573, 0.081761, 0.096732, 0.138691", \
+            "0.082375, 0.084289, 0.089419, 0.104276, 0.146108", \
+            "0.096428, 0.09831, 0.103369, 0.118064, 0.159638" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.19136, 0.194931, 0.204231, 0.229429, 0.29605", \
-            "0.200659, 0.204235, 0.213536, 0.238732, 0.305391", \
-            "0.222444, 0.226, 0.235283, 0.2605, 0.327268", \
-            "0.269661, 0.273323, 0.282846, 0.308478, 0.375709", \
-            "0.333844, 0.337721, 0.347729, 0.374357, 0.442724" \
+            "0.220036, 0.223852, 0.233735, 0.2602, 0.328408", \
+            "0.229135, 0.232971, 0.242826, 0.269291, 0.337509", \
+            "0.261483, 0.265288, 0.275151, 0.301593, 0.36982", \
+            "0.35012, 0.35394, 0.363804, 0.390313, 0.458676", \
+            "0.49737, 0.50125, 0.5112, 0.53785, 0.60622" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.04291, 0.045928, 0.053992, 0.077064, 0.141923", \
-            "0.053906, 0.056937, 0.064992, 0.088087, 0.152977", \
-            "0.081851, 0.085453, 0.094458, 0.117689, 0.182509", \
-            "0.117191, 0.123056, 0.137632, 0.173247, 0.248997", \
-            "0.143487, 0.152157, 0.173657, 0.225727, 0.334647" \
+            "0.038979, 0.042237, 0.050901, 0.075408, 0.142336", \
+            "0.049982, 0.053254, 0.061933, 0.086513, 0.153544", \
+            "0.076537, 0.080579, 0.090521, 0.115317, 0.182335", \
+            "0.10814, 0.114673, 0.130658, 0.168787, 0.247267", \
+            "0.129737, 0.139427, 0.163007, 0.218677, 0.331177" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.083206, 0.087301, 0.098265, 0.129801, 0.221188", \
-            "0.083257, 0.087352, 0.098316, 0.129872, 0.221201", \
-            "0.08369, 0.087771, 0.098691, 0.130143, 0.22126", \
-            "0.085674, 0.089697, 0.100429, 0.131555, 0.221915", \
-            "0.087338, 0.091321, 0.101887, 0.132394, 0.222243" \
+            "0.080418, 0.084482, 0.095414, 0.126986, 0.218538", \
+            "0.080446, 0.084543, 0.095459, 0.12704, 0.218533", \
+            "0.080633, 0.084703, 0.095633, 0.127116, 0.2186", \
+            "0.081568, 0.08562, 0.096395, 0.127608, 0.218799", \
+            "0.083735, 0.0877, 0.09821, 0.129, 0.21957" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.053772, 0.057739, 0.068339, 0.098962, 0.185786", \
-            "0.053815, 0.05778, 0.068462, 0.099092, 0.185937", \
-            "0.066282, 0.069216, 0.077365, 0.103268, 0.185958", \
-            "0.104008, 0.107515, 0.11658, 0.140428, 0.205551", \
-            "0.15504, 0.15959, 0.17122, 0.20127, 0.27216" \
+            "0.05003, 0.054146, 0.065307, 0.096978, 0.184927", \
+            "0.050189, 0.054273, 0.065432, 0.097193, 0.185155", \
+            "0.062901, 0.065891, 0.074292, 0.101017, 0.185146", \
+            "0.098391, 0.102119, 0.111732, 0.137063, 0.204279", \
+            "0.14725, 0.15202, 0.16428, 0.19619, 0.27001" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.17703, 0.180673, 0.190173, 0.215911, 0.283648", \
-            "0.187082, 0.190726, 0.200223, 0.225958, 0.293729", \
-            "0.217114, 0.220756, 0.230235, 0.255961, 0.323782", \
-            "0.285556, 0.289175, 0.298618, 0.32427, 0.39198", \
-            "0.37497, 0.37867, 0.3883, 0.41423, 0.48219" \
+            "0.22327, 0.227146, 0.237155, 0.264065, 0.333282", \
+            "0.23317, 0.237044, 0.247066, 0.273971, 0.343213", \
+            "0.259249, 0.263108, 0.273127, 0.300004, 0.369289", \
+            "0.32553, 0.32939, 0.33935, 0.36613, 0.4353", \
+            "0.4324, 0.43629, 0.44633, 0.47325, 0.54233" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.082967, 0.087031, 0.097918, 0.12939, 0.220759", \
-            "0.082976, 0.087039, 0.097948, 0.129396, 0.220759", \
-            "0.083035, 0.087134, 0.098015, 0.129438, 0.220786", \
-            "0.0846, 0.088614, 0.099293, 0.130277, 0.221063", \
-            "0.08988, 0.09369, 0.10399, 0.13412, 0.22334" \
+            "0.080165, 0.084255, 0.095087, 0.126544, 0.218099", \
+            "0.080167, 0.084242, 0.095087, 0.126514, 0.218101", \
+            "0.080202, 0.084293, 0.095107, 0.126582, 0.218105", \
+            "0.080591, 0.084648, 0.09545, 0.12685, 0.21819", \
+            "0.0838, 0.08779, 0.09835, 0.12908, 0.21932" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.177025, 0.180673, 0.190166, 0.215906, 0.28364", \
-            "0.187082, 0.190725, 0.200223, 0.225962, 0.293726", \
-            "0.21712, 0.220756, 0.230235, 0.255956, 0.323778", \
-            "0.285569, 0.289182, 0.298623, 0.32426, 0.39198", \
-            "0.37497, 0.37867, 0.3883, 0.41423, 0.48219" \
+            "0.223142, 0.227009, 0.237029, 0.263927, 0.333157", \
+            "0.233006, 0.236901, 0.246915, 0.273816, 0.34307", \
+            "0.259113, 0.262977, 0.27297, 0.299872, 0.369156", \
+            "0.32542, 0.32926, 0.33922, 0.36602, 0.43518", \
+            "0.4323, 0.43619, 0.44625, 0.47315, 0.54223" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.08294, 0.087026, 0.097923, 0.12934, 0.220726", \
-            "0.082939, 0.087032, 0.097932, 0.12939, 0.22076", \
-            "0.083044, 0.087128, 0.09802, 0.129459, 0.220779", \
-            "0.08462, 0.088597, 0.099295, 0.130267, 0.221111", \
-            "0.08987, 0.09367, 0.10399, 0.13412, 0.2233" \
+            "0.080169, 0.084241, 0.095067, 0.126521, 0.218089", \
+            "0.080183, 0.08427, 0.095092, 0.126558, 0.21805", \
+            "0.080217, 0.084299, 0.095132, 0.12659, 0.218103", \
+            "0.080596, 0.084626, 0.095478, 0.12684, 0.21821", \
+            "0.08379, 0.0878, 0.09833, 0.12905, 0.21935" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.177309, 0.180949, 0.19044, 0.216175, 0.283913", \
-            "0.18733, 0.190979, 0.200469, 0.226211, 0.293978", \
-            "0.217335, 0.220973, 0.230457, 0.256179, 0.323996", \
-            "0.285761, 0.289394, 0.298834, 0.32447, 0.39219", \
-            "0.37516, 0.37887, 0.38849, 0.41443, 0.4824" \
+            "0.223321, 0.227192, 0.237208, 0.264118, 0.333346", \
+            "0.233208, 0.237106, 0.247112, 0.274019, 0.34326", \
+            "0.259286, 0.263151, 0.273168, 0.300049, 0.369336", \
+            "0.32557, 0.32942, 0.33938, 0.36618, 0.43534", \
+            "0.43243, 0.43632, 0.44636, 0.47328, 0.54237" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.082956, 0.087029, 0.097913, 0.129384, 0.220765", \
-            "0.082938, 0.087031, 0.097922, 0.129358, 0.220774", \
-            "0.083035, 0.087136, 0.09803, 0.129418, 0.220781", \
-            "0.084612, 0.088613, 0.099304, 0.13031, 0.221092", \
-            "0.08989, 0.0937, 0.104, 0.13414, 0.22338" \
+            "0.080169, 0.084244, 0.09508, 0.126545, 0.218065", \
+            "0.080174, 0.084256, 0.095092, 0.126525, 0.218055", \
+            "0.08019, 0.084296, 0.095106, 0.126589, 0.218104", \
+            "0.080602, 0.084624, 0.095487, 0.12685, 0.2182", \
+            "0.08381, 0.08777, 0.09835, 0.12906, 0.21934" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.177164, 0.180817, 0.190304, 0.216039, 0.283777", \
-            "0.187212, 0.190856, 0.200346, 0.226084, 0.29385", \
-            "0.217225, 0.220865, 0.230342, 0.25607, 0.323888", \
-            "0.28566, 0.289298, 0.298726, 0.32436, 0.39208", \
-            "0.37506, 0.37877, 0.38839, 0.41433, 0.48229" \
+            "0.223286, 0.227141, 0.237147, 0.264066, 0.333288", \
+            "0.233159, 0.237034, 0.247033, 0.273945, 0.343179", \
+            "0.259214, 0.263076, 0.273093, 0.29999, 0.369269", \
+            "0.32553, 0.32938, 0.33935, 0.36613, 0.43529", \
+            "0.43239, 0.43629, 0.44634, 0.47325, 0.54233" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000389, 0.00155, 0.00466, 0.0136, 0.0389" \
+            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
           );
           values ( \
-            "0.082961, 0.087029, 0.097922, 0.129382, 0.220781", \
-            "0.082968, 0.087038, 0.097928, 0.129387, 0.220755", \
-            "0.08305, 0.087129, 0.09801, 0.129459, 0.220795", \
-            "0.084622, 0.088601, 0.099305, 0.130306, 0.221058", \
-            "0.08988, 0.09368, 0.10399, 0.13412, 0.22336" \
+            "0.080185, 0.08425, 0.095084, 0.126546, 0.218108", \
+            "0.080174, 0.084273, 0.095094, 0.126556, 0.218067", \
+            "0.080208, 0.084288, 0.095133, 0.126586, 0.218077", \
+            "0.080602, 0.084677, 0.09546, 0.12687, 0.21822", \
+            "0.0838, 0.08781, 0.09834, 0.12908, 0.21934" \
           );
         }
       }

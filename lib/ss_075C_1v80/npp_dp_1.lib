@@ -68,37 +68,37 @@ library ("npp_dp_1__ss_075C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.52821;
+    cell_leakage_power : 1.52075;
     leakage_power () {
-      value : 1.23608;
+      value : 1.21826;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22042;
+      value : 1.21132;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61964;
+      value : 3.61816;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22041;
+      value : 1.21131;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61962;
+      value : 3.61814;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23608;
+      value : 1.21826;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00091;
-      rise_capacitance : 0.000844;
-      fall_capacitance : 0.00091;
+      capacitance : 0.000995;
+      rise_capacitance : 0.000995;
+      fall_capacitance : 0.000971;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.089, -0.244", \
-            "-0.082, -0.206" \
+            "-0.026, -0.105", \
+            "-0.375, -0.48" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.241, 0.391", \
-            "0.295, 0.444" \
+            "0.336, 0.476", \
+            "0.456, 0.59" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.208, 0.312", \
-            "0.318, 0.407" \
+            "0.362, 0.466", \
+            "0.482, 0.582" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.106, -0.206", \
-            "-0.156, -0.243" \
+            "-0.244, -0.347", \
+            "-0.395, -0.5" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000884;
-      rise_capacitance : 0.00078;
-      fall_capacitance : 0.000884;
+      capacitance : 0.001256;
+      rise_capacitance : 0.001244;
+      fall_capacitance : 0.001256;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.244", \
-            "-0.081, -0.204" \
+            "-0.025, -0.103", \
+            "-0.375, -0.48" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.238, 0.389", \
-            "0.293, 0.442" \
+            "0.335, 0.476", \
+            "0.456, 0.59" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.209, 0.312", \
-            "0.318, 0.407" \
+            "0.363, 0.466", \
+            "0.482, 0.582" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.107, -0.206", \
-            "-0.156, -0.245" \
+            "-0.243, -0.347", \
+            "-0.395, -0.5" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000765;
-      rise_capacitance : 0.000738;
-      fall_capacitance : 0.000765;
+      capacitance : 0.00127;
+      rise_capacitance : 0.00127;
+      fall_capacitance : 0.001241;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.207", \
-            "-0.065, -0.151" \
+            "-0.012, -0.041", \
+            "-0.367, -0.448" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.235, 0.377", \
-            "0.289, 0.43" \
+            "0.33, 0.466", \
+            "0.452, 0.578" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.216, 0.298", \
-            "0.326, 0.397" \
+            "0.366, 0.444", \
+            "0.486, 0.56" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.116, -0.194", \
-            "-0.168, -0.239" \
+            "-0.248, -0.325", \
+            "-0.399, -0.476" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.00094;
-      rise_capacitance : 0.000892;
-      fall_capacitance : 0.00094;
+      capacitance : 0.001193;
+      rise_capacitance : 0.001193;
+      fall_capacitance : 0.001173;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.051, -0.206", \
-            "-0.064, -0.15" \
+            "-0.011, -0.037", \
+            "-0.365, -0.448" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.232, 0.377", \
-            "0.287, 0.428" \
+            "0.329, 0.464", \
+            "0.45, 0.576" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.217, 0.298", \
-            "0.326, 0.397" \
+            "0.367, 0.444", \
+            "0.486, 0.562" \
           );
         }
       }
@@ -427,19 +427,19 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.117, -0.194", \
-            "-0.168, -0.241" \
+            "-0.247, -0.325", \
+            "-0.399, -0.476" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004954;
-      rise_capacitance : 0.004954;
-      fall_capacitance : 0.004906;
+      capacitance : 0.004742;
+      rise_capacitance : 0.004678;
+      fall_capacitance : 0.004742;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -450,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.080991, 0.079691, 0.075243, 0.073926, 0.079922" \
+            "0.108114, 0.107516, 0.109662, 0.121265, 0.144405" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044849, 0.044496, 0.04409, 0.043851, 0.043943" \
+            "0.036861, 0.036545, 0.035968, 0.035426, 0.035481" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003628, -0.003627, -0.003629, -0.003629, -0.003631" \
+            "0.000156, 0.000159, 0.000168, 0.000177, 0.000182" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006064, 0.005568, 0.004953, 0.004596, 0.004447" \
+            "0.007828, 0.007289, 0.006661, 0.006309, 0.006157" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038682;
+      max_capacitance : 0.039417;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.063686, 0.06619, 0.072065, 0.086969, 0.127564", \
-            "0.06539, 0.067374, 0.072527, 0.086922, 0.127393", \
-            "0.065974, 0.067841, 0.072797, 0.086983, 0.127339", \
-            "0.067317, 0.069175, 0.074118, 0.08831, 0.128781", \
-            "0.071768, 0.073618, 0.078546, 0.092731, 0.133235" \
+            "0.086589, 0.088463, 0.093434, 0.106527, 0.148239", \
+            "0.086353, 0.085136, 0.091593, 0.106978, 0.148007", \
+            "0.087489, 0.089382, 0.09438, 0.108756, 0.149529", \
+            "0.096649, 0.098496, 0.103421, 0.117704, 0.158407", \
+            "0.118004, 0.119836, 0.124713, 0.138894, 0.179502" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.021403, 0.019497, 0.014455, 2.6e-05, -0.040886", \
-            "0.021443, 0.019538, 0.014488, 5.3e-05, -0.040875", \
-            "0.021493, 0.019586, 0.014528, 8.2e-05, -0.04086", \
-            "0.021545, 0.019636, 0.014574, 0.000118, -0.040834", \
-            "0.021589, 0.019678, 0.014616, 0.000159, -0.040801" \
+            "0.025804, 0.023862, 0.018729, 0.003942, -0.037606", \
+            "0.025887, 0.023941, 0.018779, 0.003978, -0.037596", \
+            "0.026005, 0.02405, 0.018874, 0.004043, -0.037559", \
+            "0.026145, 0.024185, 0.018994, 0.004141, -0.037504", \
+            "0.026271, 0.024307, 0.019112, 0.004242, -0.037429" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.066788, 0.06903, 0.074589, 0.089507, 0.130785", \
-            "0.068026, 0.070001, 0.075173, 0.089799, 0.131002", \
-            "0.069798, 0.071702, 0.076767, 0.091276, 0.132433", \
-            "0.07594, 0.077818, 0.082818, 0.097201, 0.138208", \
-            "0.086581, 0.088424, 0.093341, 0.107531, 0.14823" \
+            "0.089744, 0.091618, 0.096614, 0.10979, 0.152006", \
+            "0.090059, 0.088677, 0.095252, 0.110809, 0.152352", \
+            "0.091378, 0.093268, 0.098296, 0.112805, 0.154103", \
+            "0.099299, 0.101157, 0.106112, 0.120524, 0.161705", \
+            "0.117514, 0.119348, 0.124262, 0.138535, 0.179455" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.067021, 0.069272, 0.074845, 0.089771, 0.131051", \
-            "0.06826, 0.070236, 0.075411, 0.09004, 0.131245", \
-            "0.069994, 0.0719, 0.076963, 0.091475, 0.132631", \
-            "0.076109, 0.077987, 0.082987, 0.09737, 0.138375", \
-            "0.086736, 0.088577, 0.093494, 0.107686, 0.148385" \
+            "0.089477, 0.091355, 0.096352, 0.10953, 0.151744", \
+            "0.089798, 0.088418, 0.094992, 0.110548, 0.152089", \
+            "0.091117, 0.093016, 0.09804, 0.112548, 0.153847", \
+            "0.099057, 0.100914, 0.105868, 0.120284, 0.161464", \
+            "0.117278, 0.119112, 0.124018, 0.138297, 0.179217" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.06675, 0.069088, 0.074779, 0.089783, 0.131089", \
-            "0.06819, 0.070175, 0.075368, 0.090009, 0.131224", \
-            "0.06952, 0.071428, 0.076492, 0.091008, 0.132173", \
-            "0.073882, 0.075764, 0.080779, 0.095186, 0.136233", \
-            "0.081841, 0.083695, 0.08864, 0.102899, 0.143711" \
+            "0.089477, 0.091359, 0.096354, 0.109444, 0.151736", \
+            "0.089714, 0.091581, 0.09481, 0.110442, 0.152003", \
+            "0.090526, 0.092423, 0.097441, 0.111951, 0.153251", \
+            "0.097141, 0.098999, 0.103957, 0.118363, 0.159541", \
+            "0.112598, 0.114434, 0.119328, 0.133588, 0.174471" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.066464, 0.068809, 0.074508, 0.08952, 0.130822", \
-            "0.067908, 0.069897, 0.07509, 0.089733, 0.130946", \
-            "0.069222, 0.071132, 0.076197, 0.090713, 0.131875", \
-            "0.073568, 0.075451, 0.080462, 0.094872, 0.13592", \
-            "0.08151, 0.083366, 0.088309, 0.102567, 0.143383" \
+            "0.089752, 0.091632, 0.096624, 0.109704, 0.152012", \
+            "0.089979, 0.091844, 0.095059, 0.110705, 0.152264", \
+            "0.090783, 0.092677, 0.097699, 0.112214, 0.153511", \
+            "0.097406, 0.099264, 0.104219, 0.118625, 0.159804", \
+            "0.112855, 0.11469, 0.11959, 0.133846, 0.174726" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.245068, 0.249032, 0.259173, 0.286001, 0.354772", \
-            "0.25352, 0.257459, 0.267602, 0.294419, 0.36321", \
-            "0.271162, 0.275104, 0.28517, 0.311923, 0.38069", \
-            "0.308754, 0.312737, 0.322961, 0.35001, 0.419164", \
-            "0.364763, 0.368965, 0.379676, 0.407721, 0.47803" \
+            "0.345745, 0.350096, 0.361082, 0.38986, 0.461308", \
+            "0.353627, 0.357957, 0.368964, 0.397749, 0.469177", \
+            "0.384512, 0.388859, 0.399845, 0.428587, 0.500021", \
+            "0.47757, 0.481864, 0.492811, 0.521558, 0.592929", \
+            "0.65745, 0.66174, 0.67264, 0.70127, 0.77255" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.042808, 0.045829, 0.053842, 0.076698, 0.141263", \
-            "0.053858, 0.056889, 0.064905, 0.087772, 0.152421", \
-            "0.081851, 0.085463, 0.094417, 0.117447, 0.182064", \
-            "0.117215, 0.123086, 0.137579, 0.172927, 0.248517", \
-            "0.143517, 0.152207, 0.173577, 0.225267, 0.333977" \
+            "0.039085, 0.04241, 0.051135, 0.075709, 0.142813", \
+            "0.050095, 0.053415, 0.062141, 0.086804, 0.154043", \
+            "0.076605, 0.080671, 0.090614, 0.115396, 0.182583", \
+            "0.108182, 0.11475, 0.13067, 0.168607, 0.247127", \
+            "0.129777, 0.139477, 0.162947, 0.218277, 0.330687" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.093347, 0.097451, 0.108145, 0.138664, 0.227077", \
-            "0.093395, 0.097477, 0.108175, 0.138714, 0.227075", \
-            "0.093653, 0.097778, 0.108471, 0.138994, 0.227265", \
-            "0.096491, 0.1004, 0.11076, 0.14052, 0.227911", \
-            "0.096559, 0.100573, 0.11119, 0.141246, 0.228708" \
+            "0.09619, 0.100227, 0.110839, 0.140986, 0.228348", \
+            "0.096205, 0.100203, 0.110791, 0.141005, 0.228394", \
+            "0.096227, 0.100283, 0.110841, 0.141038, 0.228419", \
+            "0.09635, 0.100368, 0.110988, 0.141211, 0.228519", \
+            "0.09699, 0.10098, 0.11162, 0.14171, 0.22879" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.053667, 0.057685, 0.068247, 0.098567, 0.185285", \
-            "0.053776, 0.05773, 0.068345, 0.098764, 0.185294", \
-            "0.066278, 0.06922, 0.07732, 0.102966, 0.185385", \
-            "0.103981, 0.107515, 0.116518, 0.140149, 0.205138", \
-            "0.15504, 0.15955, 0.17108, 0.20096, 0.27169" \
+            "0.050615, 0.054836, 0.065983, 0.097477, 0.185035", \
+            "0.050767, 0.054902, 0.066096, 0.097732, 0.185211", \
+            "0.063238, 0.066289, 0.074702, 0.101365, 0.185202", \
+            "0.098598, 0.102335, 0.111888, 0.137059, 0.20409", \
+            "0.14735, 0.15217, 0.16427, 0.19597, 0.26975" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.221507, 0.225476, 0.235713, 0.262893, 0.332602", \
-            "0.231139, 0.235154, 0.245375, 0.272548, 0.342275", \
-            "0.260781, 0.264769, 0.274972, 0.302135, 0.371894", \
-            "0.33574, 0.33969, 0.34984, 0.3769, 0.44652", \
-            "0.44845, 0.45244, 0.46266, 0.48979, 0.55936" \
+            "0.346801, 0.351103, 0.362115, 0.391011, 0.462974", \
+            "0.356252, 0.360597, 0.371596, 0.400503, 0.472482", \
+            "0.384029, 0.38833, 0.399309, 0.428231, 0.50022", \
+            "0.46132, 0.46559, 0.47658, 0.50547, 0.57741", \
+            "0.60865, 0.61293, 0.62387, 0.65259, 0.72421" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.093265, 0.097316, 0.107966, 0.138294, 0.226607", \
-            "0.09324, 0.097291, 0.107967, 0.138338, 0.226597", \
-            "0.093312, 0.097366, 0.108023, 0.138385, 0.226627", \
-            "0.093851, 0.097912, 0.108522, 0.13882, 0.22688", \
-            "0.0977, 0.10162, 0.11201, 0.14166, 0.22855" \
+            "0.096169, 0.100226, 0.110723, 0.140836, 0.228033", \
+            "0.096173, 0.100202, 0.110755, 0.140836, 0.228046", \
+            "0.096182, 0.100213, 0.110719, 0.14082, 0.228047", \
+            "0.0962, 0.10026, 0.11083, 0.14093, 0.22811", \
+            "0.09653, 0.1006, 0.11124, 0.14132, 0.22841" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.222582, 0.226562, 0.236793, 0.263979, 0.333677", \
-            "0.232145, 0.236127, 0.246355, 0.273534, 0.343273", \
-            "0.261624, 0.265603, 0.275811, 0.302983, 0.372734", \
-            "0.33651, 0.34046, 0.35061, 0.37766, 0.44729", \
-            "0.44918, 0.45318, 0.46338, 0.49054, 0.56013" \
+            "0.34673, 0.351051, 0.362053, 0.390959, 0.462927", \
+            "0.356184, 0.360508, 0.371506, 0.400409, 0.472387", \
+            "0.383908, 0.388215, 0.399219, 0.428124, 0.50011", \
+            "0.46129, 0.46557, 0.47655, 0.50546, 0.5774", \
+            "0.60863, 0.61295, 0.62388, 0.65259, 0.72421" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.093273, 0.097319, 0.107961, 0.138332, 0.226614", \
-            "0.093245, 0.09732, 0.107966, 0.138331, 0.226597", \
-            "0.093306, 0.097363, 0.108019, 0.138384, 0.226615", \
-            "0.09385, 0.097898, 0.10852, 0.13882, 0.22691", \
-            "0.09774, 0.10172, 0.11208, 0.14174, 0.2286" \
+            "0.096165, 0.10023, 0.110762, 0.140839, 0.228063", \
+            "0.096158, 0.100209, 0.110751, 0.140818, 0.228035", \
+            "0.096163, 0.100244, 0.110757, 0.140826, 0.22806", \
+            "0.09618, 0.10026, 0.11085, 0.14093, 0.22813", \
+            "0.09662, 0.10066, 0.1112, 0.14131, 0.22843" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.231355, 0.235323, 0.245571, 0.272733, 0.342436", \
-            "0.240176, 0.244163, 0.254396, 0.28156, 0.351284", \
-            "0.263859, 0.267854, 0.278046, 0.305219, 0.374981", \
-            "0.32191, 0.32588, 0.33606, 0.36315, 0.43284", \
-            "0.40977, 0.41382, 0.42414, 0.45151, 0.52145" \
+            "0.35127, 0.355624, 0.366604, 0.395508, 0.467455", \
+            "0.359474, 0.363787, 0.374784, 0.403686, 0.475676", \
+            "0.379864, 0.384193, 0.395172, 0.424099, 0.49609", \
+            "0.43801, 0.44231, 0.45329, 0.48218, 0.55409", \
+            "0.54996, 0.55425, 0.56515, 0.59386, 0.66543" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.09325, 0.097284, 0.10794, 0.138304, 0.226548", \
-            "0.093247, 0.097302, 0.107951, 0.138328, 0.226634", \
-            "0.093297, 0.097336, 0.107989, 0.138337, 0.226619", \
-            "0.093969, 0.097996, 0.108564, 0.138817, 0.22686", \
-            "0.09813, 0.10212, 0.11244, 0.1421, 0.22878" \
+            "0.096133, 0.100217, 0.110708, 0.140798, 0.228038", \
+            "0.096167, 0.100219, 0.110746, 0.140821, 0.228034", \
+            "0.096169, 0.100202, 0.110713, 0.140837, 0.228041", \
+            "0.09624, 0.1003, 0.11085, 0.14094, 0.22809", \
+            "0.09704, 0.10108, 0.11154, 0.14157, 0.22851" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.231946, 0.235936, 0.246171, 0.27334, 0.343035", \
-            "0.240739, 0.244739, 0.25496, 0.282137, 0.351863", \
-            "0.26438, 0.268357, 0.278566, 0.305744, 0.375494", \
-            "0.32237, 0.32635, 0.33653, 0.36362, 0.4333", \
-            "0.41015, 0.4142, 0.42453, 0.45191, 0.52188" \
+            "0.351878, 0.356219, 0.367194, 0.396089, 0.468051", \
+            "0.360042, 0.364365, 0.375374, 0.404265, 0.476259", \
+            "0.380482, 0.384786, 0.395775, 0.424715, 0.49669", \
+            "0.43862, 0.44294, 0.45391, 0.48281, 0.55472", \
+            "0.55053, 0.55481, 0.56573, 0.59446, 0.66601" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
           );
           values ( \
-            "0.093243, 0.097281, 0.10793, 0.138273, 0.226571", \
-            "0.093266, 0.097287, 0.107948, 0.138324, 0.226544", \
-            "0.093293, 0.097356, 0.107985, 0.13836, 0.226578", \
-            "0.093969, 0.097955, 0.108565, 0.138813, 0.22682", \
-            "0.09815, 0.10216, 0.11246, 0.14215, 0.22883" \
+            "0.096174, 0.100181, 0.110745, 0.140811, 0.228026", \
+            "0.096197, 0.100233, 0.110754, 0.140841, 0.228052", \
+            "0.096184, 0.100227, 0.110722, 0.140828, 0.228057", \
+            "0.09621, 0.10031, 0.11086, 0.14095, 0.22812", \
+            "0.09708, 0.10112, 0.11156, 0.14157, 0.22851" \
           );
         }
       }

@@ -68,37 +68,37 @@ library ("npp_dg_1__tt_025C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 0.491312;
+    cell_leakage_power : 0.487035;
     leakage_power () {
-      value : 0.546968;
+      value : 0.543758;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61348;
+      value : 1.61536;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.55762;
+      value : 0.546478;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.55762;
+      value : 0.546478;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.557836;
+      value : 0.546478;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.000671;
-      fall_capacitance : 0.000783;
+      capacitance : 0.001139;
+      rise_capacitance : 0.001139;
+      fall_capacitance : 0.001108;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.025, -0.078", \
-            "-0.027, -0.044" \
+            "-0.007, -0.013", \
+            "-0.012, -0.025" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.314", \
-            "0.201, 0.365" \
+            "0.166, 0.33", \
+            "0.276, 0.428" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.128, 0.218", \
-            "0.285, 0.343" \
+            "0.175, 0.261", \
+            "0.337, 0.412" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.143", \
-            "-0.122, -0.182" \
+            "-0.108, -0.19", \
+            "-0.229, -0.304" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000914;
-      rise_capacitance : 0.000814;
-      fall_capacitance : 0.000914;
+      capacitance : 0.001258;
+      rise_capacitance : 0.001258;
+      fall_capacitance : 0.00123;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.078", \
-            "-0.027, -0.044" \
+            "-0.008, -0.013", \
+            "-0.012, -0.025" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.14, 0.314", \
-            "0.201, 0.365" \
+            "0.167, 0.33", \
+            "0.276, 0.428" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.129, 0.218", \
-            "0.285, 0.345" \
+            "0.174, 0.261", \
+            "0.337, 0.412" \
           );
         }
       }
@@ -265,19 +265,19 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.143", \
-            "-0.122, -0.182" \
+            "-0.107, -0.19", \
+            "-0.229, -0.304" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005007;
-      rise_capacitance : 0.005007;
-      fall_capacitance : 0.004951;
+      capacitance : 0.004756;
+      rise_capacitance : 0.004694;
+      fall_capacitance : 0.004756;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -288,7 +288,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.062688, 0.060569, 0.059213, 0.064, 0.073851" \
+            "0.074222, 0.073306, 0.079774, 0.100457, 0.124886" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041305, 0.040784, 0.040317, 0.04018, 0.040513" \
+            "0.037144, 0.03653, 0.035908, 0.035558, 0.035983" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003632, -0.003633, -0.003634, -0.003635, -0.003634" \
+            "-0.003004, -0.003004, -0.003001, -0.002999, -0.002996" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006032, 0.00543, 0.004843, 0.004549, 0.004417" \
+            "0.007775, 0.007134, 0.006527, 0.006232, 0.006106" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055682;
+      max_capacitance : 0.056649;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.061889, 0.064605, 0.071777, 0.092294, 0.150337", \
-            "0.061749, 0.064438, 0.071568, 0.092054, 0.15013", \
-            "0.062015, 0.064698, 0.071831, 0.092391, 0.150636", \
-            "0.065268, 0.067962, 0.075129, 0.09578, 0.154156", \
-            "0.072073, 0.07475, 0.081888, 0.102501, 0.160857" \
+            "0.065832, 0.068615, 0.075949, 0.096808, 0.155834", \
+            "0.065909, 0.06866, 0.075943, 0.096754, 0.155775", \
+            "0.069103, 0.071827, 0.079074, 0.099862, 0.158921", \
+            "0.081029, 0.083737, 0.090965, 0.111787, 0.170934", \
+            "0.100883, 0.103555, 0.110703, 0.131394, 0.190427" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.020098, 0.017349, 0.010058, -0.010849, -0.069669", \
-            "0.020107, 0.017355, 0.010063, -0.010851, -0.069669", \
-            "0.020111, 0.01736, 0.010067, -0.01085, -0.069669", \
-            "0.020115, 0.017361, 0.010066, -0.010848, -0.06967", \
-            "0.020111, 0.01736, 0.010069, -0.010847, -0.069668" \
+            "0.021541, 0.018731, 0.011276, -0.009974, -0.069759", \
+            "0.02158, 0.01876, 0.011298, -0.009964, -0.069753", \
+            "0.021623, 0.0188, 0.01133, -0.009942, -0.069744", \
+            "0.021684, 0.018857, 0.01138, -0.009905, -0.069722", \
+            "0.021739, 0.01891, 0.01143, -0.009864, -0.069694" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.064216, 0.067013, 0.074411, 0.095524, 0.154544", \
-            "0.064605, 0.067388, 0.074759, 0.095854, 0.154889", \
-            "0.067065, 0.069824, 0.077152, 0.098194, 0.157269", \
-            "0.073675, 0.076391, 0.083629, 0.104514, 0.163473", \
-            "0.083634, 0.086304, 0.093437, 0.114108, 0.172793" \
+            "0.068837, 0.071681, 0.079191, 0.100582, 0.160606", \
+            "0.069285, 0.072105, 0.079581, 0.100944, 0.160973", \
+            "0.072065, 0.074863, 0.0823, 0.103603, 0.163639", \
+            "0.081282, 0.084041, 0.091396, 0.112546, 0.172455", \
+            "0.096499, 0.099212, 0.106461, 0.127402, 0.187036" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.064094, 0.066892, 0.074288, 0.095402, 0.154423", \
-            "0.06448, 0.067262, 0.074634, 0.095729, 0.154763", \
-            "0.066933, 0.069692, 0.077019, 0.098062, 0.157135", \
-            "0.07354, 0.076253, 0.083492, 0.104379, 0.163334", \
-            "0.083495, 0.086164, 0.093296, 0.113968, 0.172652" \
+            "0.068705, 0.071551, 0.079063, 0.100452, 0.160475", \
+            "0.069156, 0.071975, 0.079451, 0.100813, 0.160844", \
+            "0.07194, 0.074738, 0.082175, 0.103479, 0.163513", \
+            "0.081161, 0.083921, 0.091273, 0.112424, 0.172333", \
+            "0.096379, 0.099092, 0.106341, 0.127283, 0.186917" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.14601, 0.150427, 0.161805, 0.192934, 0.278034", \
-            "0.15393, 0.15833, 0.169692, 0.20081, 0.285973", \
-            "0.173954, 0.178383, 0.189811, 0.221096, 0.306499", \
-            "0.214649, 0.21924, 0.230999, 0.262716, 0.348511", \
-            "0.263254, 0.268065, 0.280284, 0.312788, 0.399176" \
+            "0.168331, 0.173058, 0.185132, 0.217406, 0.304236", \
+            "0.177502, 0.182223, 0.194274, 0.226534, 0.313376", \
+            "0.20957, 0.214274, 0.226319, 0.258595, 0.345495", \
+            "0.290113, 0.294851, 0.306965, 0.339395, 0.426435", \
+            "0.408978, 0.413836, 0.426173, 0.45886, 0.54596" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.033506, 0.036836, 0.045683, 0.070978, 0.141972", \
-            "0.044453, 0.047796, 0.056649, 0.081978, 0.153075", \
-            "0.069225, 0.073793, 0.084812, 0.111291, 0.182297", \
-            "0.096398, 0.103856, 0.121714, 0.163406, 0.247817", \
-            "0.112947, 0.123987, 0.150327, 0.211117, 0.331937" \
+            "0.030218, 0.03373, 0.042975, 0.06902, 0.141724", \
+            "0.041121, 0.044635, 0.053889, 0.080012, 0.152787", \
+            "0.0642, 0.069234, 0.081174, 0.108839, 0.181491", \
+            "0.087958, 0.09619, 0.115515, 0.159243, 0.246247", \
+            "0.100227, 0.112457, 0.141017, 0.204817, 0.329227" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.069858, 0.075304, 0.089783, 0.131965, 0.254969", \
-            "0.069959, 0.075398, 0.089849, 0.132018, 0.254961", \
-            "0.070683, 0.076054, 0.090373, 0.132315, 0.255036", \
-            "0.071269, 0.076676, 0.090971, 0.132565, 0.255142", \
-            "0.073357, 0.078474, 0.09206, 0.132522, 0.254026" \
+            "0.067161, 0.072601, 0.087011, 0.128987, 0.252734", \
+            "0.067225, 0.072641, 0.087073, 0.129043, 0.252674", \
+            "0.067549, 0.072984, 0.087323, 0.129182, 0.2528", \
+            "0.069497, 0.074715, 0.088587, 0.129808, 0.25285", \
+            "0.070509, 0.075637, 0.089421, 0.130468, 0.252985" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.040072, 0.044421, 0.056056, 0.089659, 0.184798", \
-            "0.040782, 0.044883, 0.056195, 0.089853, 0.184928", \
-            "0.05643, 0.059459, 0.0678, 0.095212, 0.185096", \
-            "0.09095, 0.095294, 0.106118, 0.133635, 0.2052", \
-            "0.1375, 0.14326, 0.15757, 0.19308, 0.27244" \
+            "0.03646, 0.040976, 0.052993, 0.087283, 0.183779", \
+            "0.037381, 0.041575, 0.05315, 0.087462, 0.183957", \
+            "0.053084, 0.056547, 0.065047, 0.092796, 0.183978", \
+            "0.085892, 0.090552, 0.102025, 0.130797, 0.204033", \
+            "0.13064, 0.13676, 0.15189, 0.18922, 0.27117" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.138109, 0.14263, 0.154273, 0.186127, 0.272443", \
-            "0.147892, 0.152405, 0.164052, 0.195901, 0.282264", \
-            "0.177131, 0.181631, 0.193253, 0.225073, 0.311503", \
-            "0.234659, 0.239185, 0.250848, 0.282638, 0.3689", \
-            "0.30284, 0.30744, 0.31919, 0.35103, 0.43723" \
+            "0.168897, 0.173699, 0.185977, 0.218881, 0.3069", \
+            "0.177672, 0.182473, 0.194745, 0.22765, 0.315707", \
+            "0.202895, 0.207685, 0.219942, 0.252814, 0.340912", \
+            "0.262731, 0.26751, 0.279715, 0.31245, 0.4004", \
+            "0.34953, 0.3544, 0.36675, 0.39964, 0.48746" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.069633, 0.07505, 0.089481, 0.131674, 0.254742", \
-            "0.069652, 0.075076, 0.089495, 0.13165, 0.254722", \
-            "0.069827, 0.075212, 0.089604, 0.131714, 0.254759", \
-            "0.072453, 0.077665, 0.091649, 0.132969, 0.25505", \
-            "0.07706, 0.082, 0.09532, 0.13553, 0.25647" \
+            "0.066961, 0.072367, 0.086718, 0.12864, 0.25252", \
+            "0.066954, 0.072369, 0.086718, 0.128641, 0.252536", \
+            "0.067053, 0.072454, 0.086784, 0.12868, 0.252555", \
+            "0.068258, 0.073561, 0.087685, 0.129188, 0.25259", \
+            "0.0717, 0.07685, 0.09064, 0.13132, 0.25354" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.138174, 0.142694, 0.154344, 0.186195, 0.272509", \
-            "0.147957, 0.152471, 0.164116, 0.195967, 0.282327", \
-            "0.177189, 0.181683, 0.19331, 0.22513, 0.31156", \
-            "0.234719, 0.239238, 0.250906, 0.282695, 0.36895", \
-            "0.3029, 0.30749, 0.31924, 0.35109, 0.43729" \
+            "0.168854, 0.173669, 0.185949, 0.218845, 0.306869", \
+            "0.177621, 0.182427, 0.194702, 0.227602, 0.315658", \
+            "0.202848, 0.207644, 0.219909, 0.252775, 0.340874", \
+            "0.262707, 0.267487, 0.279687, 0.31242, 0.40036", \
+            "0.3495, 0.35436, 0.36672, 0.39962, 0.48743" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
           );
           values ( \
-            "0.069639, 0.075051, 0.089478, 0.13163, 0.254737", \
-            "0.069658, 0.075072, 0.089476, 0.131629, 0.254792", \
-            "0.069822, 0.07523, 0.089596, 0.131743, 0.254731", \
-            "0.072454, 0.077672, 0.091661, 0.132961, 0.255086", \
-            "0.07706, 0.08197, 0.09535, 0.13553, 0.25648" \
+            "0.066976, 0.072374, 0.086707, 0.128643, 0.252534", \
+            "0.06696, 0.072372, 0.086723, 0.128628, 0.25254", \
+            "0.067053, 0.07246, 0.086781, 0.128644, 0.252527", \
+            "0.068253, 0.07357, 0.087671, 0.129182, 0.252671", \
+            "0.0717, 0.07684, 0.09064, 0.13134, 0.25351" \
           );
         }
       }

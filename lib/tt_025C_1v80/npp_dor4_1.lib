@@ -68,133 +68,133 @@ library ("npp_dor4_1__tt_025C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.350408;
+    cell_leakage_power : 0.339215;
     leakage_power () {
-      value : 0.553817;
+      value : 0.544178;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.6283;
+      value : 1.62565;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.570103;
+      value : 0.546478;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000802;
-      rise_capacitance : 0.000688;
-      fall_capacitance : 0.000802;
+      capacitance : 0.001141;
+      rise_capacitance : 0.001141;
+      fall_capacitance : 0.001119;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.132", \
-            "-0.041, -0.087" \
+            "-0.007, -0.012", \
+            "-0.011, -0.026" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.321", \
-            "0.21, 0.375" \
+            "0.165, 0.329", \
+            "0.274, 0.427" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.22", \
-            "0.29, 0.348" \
+            "0.176, 0.262", \
+            "0.338, 0.413" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.144", \
-            "-0.122, -0.181" \
+            "-0.11, -0.192", \
+            "-0.231, -0.306" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000914;
-      rise_capacitance : 0.000806;
-      fall_capacitance : 0.000914;
+      capacitance : 0.001241;
+      rise_capacitance : 0.001241;
+      fall_capacitance : 0.001223;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.035, -0.131", \
-            "-0.041, -0.086" \
+            "-0.006, -0.012", \
+            "-0.011, -0.028" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.321", \
-            "0.21, 0.375" \
+            "0.164, 0.329", \
+            "0.274, 0.427" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.22", \
-            "0.29, 0.348" \
+            "0.175, 0.262", \
+            "0.338, 0.413" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.144", \
-            "-0.122, -0.181" \
+            "-0.109, -0.192", \
+            "-0.229, -0.306" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000839;
-      rise_capacitance : 0.000731;
-      fall_capacitance : 0.000839;
+      capacitance : 0.00116;
+      rise_capacitance : 0.00116;
+      fall_capacitance : 0.001138;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.133", \
-            "-0.041, -0.086" \
+            "-0.007, -0.012", \
+            "-0.011, -0.027" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.321", \
-            "0.21, 0.375" \
+            "0.165, 0.329", \
+            "0.274, 0.427" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.22", \
-            "0.29, 0.348" \
+            "0.176, 0.262", \
+            "0.338, 0.413" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.144", \
-            "-0.122, -0.181" \
+            "-0.11, -0.192", \
+            "-0.231, -0.306" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000933;
-      rise_capacitance : 0.000825;
-      fall_capacitance : 0.000933;
+      capacitance : 0.001261;
+      rise_capacitance : 0.001261;
+      fall_capacitance : 0.001241;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.034, -0.132", \
-            "-0.041, -0.087" \
+            "-0.006, -0.012", \
+            "-0.011, -0.027" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.321", \
-            "0.21, 0.375" \
+            "0.164, 0.329", \
+            "0.274, 0.427" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.22", \
-            "0.29, 0.348" \
+            "0.175, 0.262", \
+            "0.338, 0.413" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.144", \
-            "-0.122, -0.181" \
+            "-0.109, -0.192", \
+            "-0.231, -0.306" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005008;
-      rise_capacitance : 0.005008;
-      fall_capacitance : 0.004957;
+      capacitance : 0.004768;
+      rise_capacitance : 0.004696;
+      fall_capacitance : 0.004768;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -530,7 +530,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.065672, 0.063895, 0.061917, 0.065958, 0.075236" \
+            "0.073219, 0.072302, 0.078872, 0.099613, 0.123934" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.045801, 0.045296, 0.044811, 0.044658, 0.044927" \
+            "0.036652, 0.036063, 0.035437, 0.035093, 0.035485" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00364, -0.003642, -0.00364, -0.003641, -0.003638" \
+            "-0.001195, -0.00119, -0.001187, -0.001182, -0.001174" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006053, 0.005451, 0.004862, 0.004567, 0.004438" \
+            "0.007789, 0.007141, 0.006538, 0.006243, 0.006118" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055667;
+      max_capacitance : 0.056659;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.061945, 0.064678, 0.071876, 0.09243, 0.150474", \
-            "0.061827, 0.064529, 0.071683, 0.092203, 0.150269", \
-            "0.062088, 0.064772, 0.071907, 0.092462, 0.150668", \
-            "0.065046, 0.067739, 0.074911, 0.095562, 0.153933", \
-            "0.071647, 0.074319, 0.081458, 0.102074, 0.160429" \
+            "0.06535, 0.068131, 0.07546, 0.096317, 0.155503", \
+            "0.065408, 0.068157, 0.075438, 0.096243, 0.155426", \
+            "0.068577, 0.071303, 0.078545, 0.099333, 0.158554", \
+            "0.080374, 0.083089, 0.09032, 0.111143, 0.170452", \
+            "0.099976, 0.102646, 0.109803, 0.130498, 0.189704" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.020181, 0.017433, 0.010155, -0.010751, -0.069562", \
-            "0.020191, 0.017442, 0.010154, -0.010752, -0.069563", \
-            "0.020197, 0.017446, 0.010156, -0.010751, -0.069563", \
-            "0.020199, 0.017449, 0.010158, -0.010748, -0.069563", \
-            "0.020199, 0.017448, 0.010158, -0.010752, -0.069559" \
+            "0.023467, 0.020658, 0.013218, -0.008009, -0.067909", \
+            "0.023511, 0.020697, 0.013248, -0.00799, -0.067904", \
+            "0.023586, 0.020767, 0.013305, -0.007953, -0.067886", \
+            "0.023678, 0.020852, 0.013379, -0.007893, -0.067853", \
+            "0.023762, 0.020937, 0.013457, -0.007834, -0.06781" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064199, 0.066998, 0.074393, 0.095513, 0.154544", \
-            "0.064575, 0.067356, 0.074727, 0.09582, 0.15487", \
-            "0.066963, 0.069721, 0.077047, 0.098087, 0.157163", \
-            "0.073582, 0.076295, 0.083532, 0.104412, 0.163367", \
-            "0.083518, 0.086184, 0.093316, 0.113981, 0.172658" \
+            "0.068407, 0.071252, 0.078766, 0.100156, 0.160345", \
+            "0.068853, 0.07167, 0.079149, 0.100513, 0.160705", \
+            "0.071556, 0.074354, 0.081792, 0.103101, 0.163299", \
+            "0.080646, 0.083406, 0.09076, 0.111916, 0.171995", \
+            "0.095694, 0.098405, 0.105661, 0.126606, 0.186409" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064073, 0.066872, 0.074269, 0.095388, 0.15442", \
-            "0.06445, 0.067229, 0.0746, 0.095694, 0.154742", \
-            "0.066834, 0.069593, 0.07692, 0.097958, 0.157035", \
-            "0.07345, 0.076165, 0.083403, 0.104285, 0.163236", \
-            "0.083387, 0.086055, 0.093187, 0.113852, 0.172527" \
+            "0.068283, 0.071128, 0.078639, 0.100032, 0.160219", \
+            "0.06873, 0.071548, 0.079028, 0.100392, 0.160588", \
+            "0.071441, 0.074241, 0.081678, 0.102987, 0.163186", \
+            "0.08054, 0.0833, 0.090656, 0.111811, 0.171887", \
+            "0.095593, 0.098305, 0.105559, 0.126506, 0.186308" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064206, 0.067005, 0.074403, 0.095521, 0.154553", \
-            "0.064572, 0.067352, 0.074725, 0.095818, 0.154866", \
-            "0.066946, 0.069703, 0.077031, 0.09807, 0.157148", \
-            "0.073554, 0.076269, 0.083505, 0.104386, 0.163338", \
-            "0.083486, 0.086153, 0.093285, 0.113952, 0.17263" \
+            "0.06842, 0.071263, 0.078777, 0.100168, 0.160353", \
+            "0.068863, 0.07168, 0.079159, 0.100523, 0.16072", \
+            "0.071566, 0.074363, 0.0818, 0.10311, 0.163312", \
+            "0.080654, 0.083414, 0.09077, 0.111924, 0.172002", \
+            "0.095701, 0.098413, 0.105668, 0.126614, 0.186414" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.06408, 0.066879, 0.074277, 0.095395, 0.154427", \
-            "0.06445, 0.067232, 0.074604, 0.095696, 0.154742", \
-            "0.066829, 0.069587, 0.076914, 0.097952, 0.157031", \
-            "0.07344, 0.076155, 0.083393, 0.104274, 0.163225", \
-            "0.083375, 0.086042, 0.093174, 0.113839, 0.172518" \
+            "0.068275, 0.07112, 0.078633, 0.100024, 0.16021", \
+            "0.068719, 0.071538, 0.079018, 0.100378, 0.160576", \
+            "0.071427, 0.074225, 0.081665, 0.102972, 0.163173", \
+            "0.080521, 0.083281, 0.090635, 0.111789, 0.171867", \
+            "0.095571, 0.098283, 0.105536, 0.126484, 0.186284" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.153398, 0.157871, 0.169388, 0.200746, 0.285977", \
-            "0.161871, 0.166345, 0.177834, 0.209189, 0.294467", \
-            "0.182197, 0.186678, 0.198201, 0.229667, 0.315159", \
-            "0.223664, 0.228311, 0.240133, 0.272108, 0.358018", \
-            "0.273671, 0.278559, 0.290945, 0.323763, 0.410391" \
+            "0.167097, 0.171823, 0.183894, 0.216159, 0.303232", \
+            "0.176241, 0.180964, 0.193011, 0.225258, 0.312346", \
+            "0.208289, 0.212991, 0.22502, 0.257301, 0.344458", \
+            "0.288546, 0.293289, 0.305394, 0.337824, 0.425125", \
+            "0.406516, 0.411382, 0.423709, 0.4564, 0.54377" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.033505, 0.036845, 0.045691, 0.071007, 0.142073", \
-            "0.044427, 0.047777, 0.056634, 0.081986, 0.15314", \
-            "0.069171, 0.073736, 0.08476, 0.111257, 0.182319", \
-            "0.096303, 0.103741, 0.1216, 0.163331, 0.247817", \
-            "0.112767, 0.123817, 0.150157, 0.211007, 0.331907" \
+            "0.030498, 0.034085, 0.043517, 0.06997, 0.143337", \
+            "0.041325, 0.044903, 0.05433, 0.08085, 0.15431", \
+            "0.064341, 0.069408, 0.081407, 0.109271, 0.182631", \
+            "0.088097, 0.096337, 0.115692, 0.159492, 0.246867", \
+            "0.100357, 0.112597, 0.141167, 0.204997, 0.329797" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070792, 0.076227, 0.090635, 0.132683, 0.255222", \
-            "0.070864, 0.076283, 0.090724, 0.132713, 0.255297", \
-            "0.071522, 0.076865, 0.091209, 0.132993, 0.255362", \
-            "0.072576, 0.077945, 0.092098, 0.13354, 0.25562", \
-            "0.074725, 0.079861, 0.093442, 0.133761, 0.254628" \
+            "0.067121, 0.072557, 0.086971, 0.128999, 0.253042", \
+            "0.067148, 0.072611, 0.087033, 0.129061, 0.253059", \
+            "0.067519, 0.072939, 0.087303, 0.129198, 0.253097", \
+            "0.069363, 0.074638, 0.088569, 0.129818, 0.25323", \
+            "0.070161, 0.075361, 0.089211, 0.13036, 0.253316" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.040148, 0.044512, 0.056152, 0.089719, 0.184798", \
-            "0.040832, 0.044962, 0.056262, 0.089899, 0.184933", \
-            "0.056493, 0.059526, 0.067871, 0.095253, 0.185067", \
-            "0.091065, 0.095407, 0.106206, 0.133698, 0.205107", \
-            "0.13769, 0.14346, 0.1577, 0.19315, 0.27245" \
+            "0.037258, 0.041831, 0.053956, 0.088317, 0.184793", \
+            "0.038065, 0.042322, 0.054016, 0.088528, 0.184989", \
+            "0.053393, 0.056867, 0.065475, 0.093503, 0.184966", \
+            "0.086011, 0.090625, 0.102193, 0.131083, 0.204727", \
+            "0.13064, 0.13678, 0.15192, 0.18934, 0.2716" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142684, 0.14725, 0.15901, 0.191056, 0.277518", \
-            "0.15243, 0.156995, 0.168755, 0.200797, 0.287297", \
-            "0.181591, 0.186135, 0.197863, 0.229883, 0.31645", \
-            "0.240215, 0.244794, 0.256551, 0.288527, 0.37494", \
-            "0.30976, 0.31441, 0.3263, 0.3584, 0.4448" \
+            "0.169787, 0.174585, 0.18687, 0.21976, 0.308041", \
+            "0.178959, 0.183765, 0.196031, 0.228929, 0.317238", \
+            "0.20427, 0.209062, 0.221321, 0.254185, 0.342542", \
+            "0.264089, 0.268861, 0.281056, 0.3138, 0.402", \
+            "0.35077, 0.35563, 0.368, 0.40091, 0.48901" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070609, 0.076032, 0.090386, 0.132349, 0.255032", \
-            "0.070641, 0.07603, 0.090385, 0.132357, 0.255139", \
-            "0.070788, 0.076183, 0.090521, 0.132431, 0.255064", \
-            "0.073345, 0.078552, 0.092499, 0.133699, 0.255459", \
-            "0.07811, 0.08308, 0.09638, 0.13639, 0.25684" \
+            "0.066896, 0.072317, 0.086672, 0.128637, 0.252901", \
+            "0.066932, 0.07233, 0.086702, 0.128643, 0.252833", \
+            "0.066967, 0.072387, 0.086742, 0.128683, 0.252853", \
+            "0.068173, 0.073476, 0.087632, 0.129171, 0.253022", \
+            "0.07166, 0.07681, 0.09064, 0.13137, 0.25391" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142679, 0.147247, 0.159007, 0.19105, 0.277516", \
-            "0.152436, 0.157003, 0.168753, 0.2008, 0.287299", \
-            "0.181588, 0.186144, 0.197864, 0.229883, 0.316441", \
-            "0.240222, 0.244795, 0.256552, 0.288522, 0.37493", \
-            "0.30976, 0.31441, 0.32631, 0.3584, 0.4448" \
+            "0.169683, 0.174483, 0.186759, 0.219658, 0.307941", \
+            "0.178842, 0.183648, 0.195915, 0.228813, 0.317134", \
+            "0.204164, 0.208962, 0.221213, 0.25408, 0.342441", \
+            "0.263998, 0.268772, 0.280976, 0.31371, 0.40192", \
+            "0.3507, 0.35556, 0.36793, 0.40084, 0.48893" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070618, 0.076019, 0.090376, 0.13235, 0.255025", \
-            "0.070623, 0.076007, 0.09038, 0.132381, 0.255103", \
-            "0.070764, 0.076171, 0.090522, 0.132459, 0.255144", \
-            "0.07333, 0.078552, 0.0925, 0.133645, 0.25539", \
-            "0.07811, 0.08308, 0.09639, 0.13638, 0.25689" \
+            "0.066901, 0.072326, 0.08669, 0.128641, 0.252911", \
+            "0.066932, 0.072331, 0.086704, 0.128641, 0.252891", \
+            "0.067, 0.072399, 0.086759, 0.128684, 0.252827", \
+            "0.068163, 0.073475, 0.087608, 0.12917, 0.25295", \
+            "0.07166, 0.07683, 0.09065, 0.13138, 0.25391" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142883, 0.147453, 0.15921, 0.191259, 0.277723", \
-            "0.15262, 0.157184, 0.168944, 0.200987, 0.287485", \
-            "0.181752, 0.186302, 0.198028, 0.230048, 0.316611", \
-            "0.24038, 0.244956, 0.256723, 0.288693, 0.3751", \
-            "0.30991, 0.31456, 0.32646, 0.35855, 0.44497" \
+            "0.169831, 0.174631, 0.186912, 0.219804, 0.308084", \
+            "0.178994, 0.183795, 0.196067, 0.228965, 0.317282", \
+            "0.204305, 0.209091, 0.221353, 0.254224, 0.342582", \
+            "0.26412, 0.268891, 0.281084, 0.31383, 0.40203", \
+            "0.35079, 0.35566, 0.36802, 0.40094, 0.48904" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070614, 0.076026, 0.090391, 0.132387, 0.255064", \
-            "0.070617, 0.076029, 0.090401, 0.132358, 0.255137", \
-            "0.070781, 0.07618, 0.090516, 0.132439, 0.255156", \
-            "0.073338, 0.078529, 0.092494, 0.133665, 0.255411", \
-            "0.07812, 0.08309, 0.09639, 0.1364, 0.25688" \
+            "0.066924, 0.072328, 0.086671, 0.128652, 0.252824", \
+            "0.066935, 0.072327, 0.086691, 0.128642, 0.252848", \
+            "0.066974, 0.072402, 0.086739, 0.128704, 0.252814", \
+            "0.068184, 0.073476, 0.087644, 0.129144, 0.253022", \
+            "0.07166, 0.07685, 0.09066, 0.13138, 0.25386" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142782, 0.14735, 0.159112, 0.191154, 0.27762", \
-            "0.152529, 0.157091, 0.168845, 0.200894, 0.287394", \
-            "0.181666, 0.186217, 0.197946, 0.229965, 0.316525", \
-            "0.240301, 0.244877, 0.256639, 0.288609, 0.37501", \
-            "0.30984, 0.31448, 0.32638, 0.35848, 0.44488" \
+            "0.169786, 0.17458, 0.186859, 0.219758, 0.308045", \
+            "0.178935, 0.183739, 0.196018, 0.228904, 0.317222", \
+            "0.204256, 0.209039, 0.221302, 0.254171, 0.342531", \
+            "0.26407, 0.26885, 0.281049, 0.31379, 0.402", \
+            "0.35076, 0.35563, 0.36799, 0.40091, 0.489" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070621, 0.076027, 0.090383, 0.132348, 0.255134", \
-            "0.070618, 0.076041, 0.090404, 0.132378, 0.25504", \
-            "0.070775, 0.076178, 0.090513, 0.132427, 0.25514", \
-            "0.073344, 0.078553, 0.092513, 0.133687, 0.255418", \
-            "0.07811, 0.08309, 0.0964, 0.13639, 0.25689" \
+            "0.066923, 0.072333, 0.086692, 0.128639, 0.252813", \
+            "0.066923, 0.072329, 0.086706, 0.128655, 0.252843", \
+            "0.066999, 0.072406, 0.08676, 0.128689, 0.252865", \
+            "0.068178, 0.073494, 0.08764, 0.129172, 0.25301", \
+            "0.07167, 0.07684, 0.09066, 0.13138, 0.25389" \
           );
         }
       }

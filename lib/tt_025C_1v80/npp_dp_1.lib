@@ -68,37 +68,37 @@ library ("npp_dp_1__tt_025C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 0.691552;
+    cell_leakage_power : 0.685868;
     leakage_power () {
-      value : 0.563134;
+      value : 0.546478;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.552778;
+      value : 0.543866;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61802;
+      value : 1.6206;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.552778;
+      value : 0.543866;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61802;
+      value : 1.6206;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.563134;
+      value : 0.546478;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000911;
-      rise_capacitance : 0.000839;
-      fall_capacitance : 0.000911;
+      capacitance : 0.001001;
+      rise_capacitance : 0.001001;
+      fall_capacitance : 0.000975;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.05, -0.21", \
-            "-0.054, -0.142" \
+            "-0.02, -0.081", \
+            "-0.032, -0.108" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.186, 0.347", \
-            "0.235, 0.392" \
+            "0.231, 0.381", \
+            "0.35, 0.494" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.261", \
-            "0.284, 0.356" \
+            "0.248, 0.348", \
+            "0.388, 0.482" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.17", \
-            "-0.125, -0.2" \
+            "-0.16, -0.26", \
+            "-0.301, -0.398" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000883;
-      rise_capacitance : 0.000775;
-      fall_capacitance : 0.000883;
+      capacitance : 0.001274;
+      rise_capacitance : 0.001259;
+      fall_capacitance : 0.001274;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.049, -0.21", \
-            "-0.053, -0.14" \
+            "-0.019, -0.079", \
+            "-0.031, -0.102" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.185, 0.345", \
-            "0.235, 0.392" \
+            "0.23, 0.381", \
+            "0.35, 0.494" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.261", \
-            "0.286, 0.356" \
+            "0.249, 0.348", \
+            "0.388, 0.482" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.082, -0.17", \
-            "-0.125, -0.2" \
+            "-0.159, -0.26", \
+            "-0.301, -0.398" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000768;
-      rise_capacitance : 0.000736;
-      fall_capacitance : 0.000768;
+      capacitance : 0.001285;
+      rise_capacitance : 0.001285;
+      fall_capacitance : 0.001256;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.178", \
-            "-0.041, -0.094" \
+            "-0.01, -0.027", \
+            "-0.023, -0.114" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.182, 0.335", \
-            "0.231, 0.378" \
+            "0.227, 0.371", \
+            "0.346, 0.482" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.247", \
-            "0.29, 0.35" \
+            "0.25, 0.322", \
+            "0.39, 0.456" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.089, -0.158", \
-            "-0.133, -0.196" \
+            "-0.162, -0.232", \
+            "-0.303, -0.372" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000941;
-      rise_capacitance : 0.000881;
-      fall_capacitance : 0.000941;
+      capacitance : 0.001208;
+      rise_capacitance : 0.001208;
+      fall_capacitance : 0.001189;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.041, -0.178", \
-            "-0.04, -0.094" \
+            "-0.009, -0.027", \
+            "-0.021, -0.118" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.181, 0.333", \
-            "0.231, 0.376" \
+            "0.226, 0.371", \
+            "0.346, 0.482" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.17, 0.247", \
-            "0.29, 0.35" \
+            "0.251, 0.322", \
+            "0.39, 0.458" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.088, -0.158", \
-            "-0.133, -0.196" \
+            "-0.161, -0.232", \
+            "-0.303, -0.374" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005004;
-      rise_capacitance : 0.005004;
-      fall_capacitance : 0.004957;
+      capacitance : 0.004771;
+      rise_capacitance : 0.004698;
+      fall_capacitance : 0.004771;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.077284, 0.074981, 0.069632, 0.069952, 0.077867" \
+            "0.093688, 0.092735, 0.097058, 0.11347, 0.139239" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044503, 0.044063, 0.043607, 0.043426, 0.043679" \
+            "0.036779, 0.03629, 0.035631, 0.035174, 0.035483" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00364, -0.00364, -0.00364, -0.00364, -0.003638" \
+            "5e-05, 5.3e-05, 6.2e-05, 6.5e-05, 7.4e-05" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006062, 0.005451, 0.004859, 0.004564, 0.004435" \
+            "0.007793, 0.007144, 0.006539, 0.006248, 0.006119" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055511;
+      max_capacitance : 0.056486;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.063947, 0.066769, 0.074095, 0.094685, 0.152641", \
-            "0.06403, 0.066752, 0.073958, 0.094461, 0.152398", \
-            "0.064308, 0.066972, 0.074081, 0.094473, 0.15243", \
-            "0.066186, 0.068857, 0.075994, 0.09649, 0.154656", \
-            "0.072213, 0.07487, 0.081976, 0.102439, 0.160604" \
+            "0.07362, 0.076734, 0.084382, 0.105439, 0.16433", \
+            "0.074283, 0.077068, 0.084388, 0.105295, 0.164134", \
+            "0.077149, 0.079854, 0.087068, 0.107869, 0.166657", \
+            "0.089576, 0.092244, 0.099392, 0.12012, 0.178922", \
+            "0.11389, 0.11652, 0.123585, 0.144161, 0.202813" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.020229, 0.017505, 0.010242, -0.01051, -0.069114", \
-            "0.020254, 0.017521, 0.010258, -0.010501, -0.069113", \
-            "0.020288, 0.017553, 0.010283, -0.010482, -0.069102", \
-            "0.020327, 0.01759, 0.01032, -0.010453, -0.069085", \
-            "0.020363, 0.017625, 0.010352, -0.010425, -0.069063" \
+            "0.02478, 0.021983, 0.014584, -0.006655, -0.066213", \
+            "0.024839, 0.022043, 0.01462, -0.006633, -0.066201", \
+            "0.024928, 0.022127, 0.014687, -0.006587, -0.066182", \
+            "0.02504, 0.022235, 0.01478, -0.00652, -0.066139", \
+            "0.025146, 0.022335, 0.014874, -0.006444, -0.066088" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.066161, 0.068981, 0.076384, 0.097367, 0.156266", \
-            "0.066658, 0.069418, 0.076752, 0.097687, 0.156585", \
-            "0.068968, 0.0717, 0.078985, 0.099852, 0.158744", \
-            "0.076579, 0.079268, 0.08645, 0.107134, 0.16585", \
-            "0.08842, 0.091056, 0.098128, 0.118568, 0.176943" \
+            "0.076724, 0.079864, 0.08758, 0.108918, 0.16865", \
+            "0.077912, 0.080718, 0.088115, 0.109323, 0.169035", \
+            "0.080697, 0.083428, 0.090734, 0.111867, 0.171544", \
+            "0.091124, 0.093827, 0.101065, 0.122054, 0.181564", \
+            "0.11055, 0.113209, 0.120349, 0.141117, 0.200276" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.066421, 0.069243, 0.076647, 0.097633, 0.156531", \
-            "0.066893, 0.069654, 0.076986, 0.097925, 0.156824", \
-            "0.069164, 0.071895, 0.07918, 0.100049, 0.158942", \
-            "0.076749, 0.079436, 0.08662, 0.107304, 0.166021", \
-            "0.08858, 0.091216, 0.098287, 0.118728, 0.177103" \
+            "0.076465, 0.079601, 0.087318, 0.108659, 0.168391", \
+            "0.077652, 0.080453, 0.087854, 0.109061, 0.168776", \
+            "0.080441, 0.083177, 0.090482, 0.111614, 0.171292", \
+            "0.09088, 0.093584, 0.100822, 0.12181, 0.181321", \
+            "0.110305, 0.112964, 0.120106, 0.140872, 0.200033" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.066411, 0.069244, 0.076661, 0.097652, 0.156558", \
-            "0.066814, 0.069576, 0.076912, 0.097851, 0.156756", \
-            "0.068461, 0.071195, 0.078484, 0.099362, 0.158258", \
-            "0.073997, 0.076696, 0.083905, 0.10464, 0.16342", \
-            "0.083256, 0.085909, 0.093022, 0.113555, 0.17207" \
+            "0.076371, 0.079544, 0.087299, 0.108648, 0.168384", \
+            "0.077498, 0.080305, 0.087706, 0.108918, 0.168634", \
+            "0.079558, 0.082294, 0.089599, 0.110733, 0.170419", \
+            "0.087779, 0.090484, 0.097723, 0.118718, 0.178245", \
+            "0.102782, 0.105447, 0.1126, 0.133402, 0.192628" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.066149, 0.068984, 0.076402, 0.097393, 0.1563", \
-            "0.066539, 0.069301, 0.076638, 0.097578, 0.156484", \
-            "0.068167, 0.0709, 0.07819, 0.09907, 0.157967", \
-            "0.07368, 0.076379, 0.083588, 0.104324, 0.163102", \
-            "0.082928, 0.085582, 0.092694, 0.113227, 0.171741" \
+            "0.076628, 0.079808, 0.087568, 0.108922, 0.168654", \
+            "0.077761, 0.080572, 0.087971, 0.109183, 0.168897", \
+            "0.079815, 0.082551, 0.08986, 0.110991, 0.170678", \
+            "0.08803, 0.090732, 0.097973, 0.118966, 0.178493", \
+            "0.103014, 0.105676, 0.112831, 0.133631, 0.19286" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.191172, 0.196016, 0.208366, 0.241072, 0.327246", \
-            "0.198531, 0.203373, 0.215692, 0.24837, 0.334551", \
-            "0.214127, 0.218931, 0.23121, 0.263829, 0.350096", \
-            "0.246742, 0.251707, 0.26436, 0.297583, 0.384351", \
-            "0.292069, 0.297282, 0.31043, 0.344564, 0.432365" \
+            "0.23664, 0.241891, 0.255163, 0.289762, 0.378257", \
+            "0.244829, 0.250089, 0.263348, 0.297913, 0.386399", \
+            "0.276402, 0.281633, 0.294854, 0.329372, 0.41782", \
+            "0.367146, 0.372367, 0.385526, 0.420009, 0.508493", \
+            "0.5246, 0.52983, 0.54302, 0.57745, 0.66578" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.033484, 0.036805, 0.045632, 0.070783, 0.14167", \
-            "0.044433, 0.047757, 0.056596, 0.081798, 0.152761", \
-            "0.069192, 0.073736, 0.084739, 0.111081, 0.181963", \
-            "0.096345, 0.103759, 0.12158, 0.163086, 0.247447", \
-            "0.112847, 0.123837, 0.150117, 0.210637, 0.331397" \
+            "0.03062, 0.03425, 0.043814, 0.070648, 0.144017", \
+            "0.041429, 0.045038, 0.054588, 0.081486, 0.15495", \
+            "0.064405, 0.069474, 0.08151, 0.1096, 0.182948", \
+            "0.088131, 0.096361, 0.115716, 0.159675, 0.246797", \
+            "0.100387, 0.112597, 0.141137, 0.205137, 0.329427" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.078217, 0.083522, 0.097632, 0.138293, 0.257797", \
-            "0.078239, 0.083566, 0.097675, 0.138309, 0.257922", \
-            "0.078805, 0.08413, 0.09815, 0.138657, 0.257944", \
-            "0.080403, 0.08564, 0.099539, 0.139777, 0.258471", \
-            "0.080803, 0.085989, 0.099725, 0.139476, 0.257984" \
+            "0.078059, 0.083354, 0.09735, 0.137869, 0.257412", \
+            "0.078078, 0.083367, 0.097357, 0.137906, 0.257412", \
+            "0.078197, 0.083477, 0.097509, 0.137981, 0.257473", \
+            "0.078894, 0.084166, 0.098082, 0.138394, 0.257595", \
+            "0.08077, 0.08599, 0.09971, 0.13958, 0.25789" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.040118, 0.044452, 0.056072, 0.089482, 0.184382", \
-            "0.040825, 0.04492, 0.056221, 0.089656, 0.184559", \
-            "0.056489, 0.059499, 0.067825, 0.095049, 0.184632", \
-            "0.091013, 0.095344, 0.106144, 0.133472, 0.20477", \
-            "0.13762, 0.14336, 0.15756, 0.19287, 0.27203" \
+            "0.037773, 0.042417, 0.054624, 0.089212, 0.184918", \
+            "0.038528, 0.042846, 0.054649, 0.089328, 0.185072", \
+            "0.053642, 0.057125, 0.065806, 0.094029, 0.185091", \
+            "0.086142, 0.090771, 0.102296, 0.131269, 0.204696", \
+            "0.13073, 0.1368, 0.15193, 0.1894, 0.27135" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.173671, 0.178555, 0.191046, 0.224241, 0.311559", \
-            "0.183076, 0.187973, 0.20046, 0.233642, 0.320989", \
-            "0.212303, 0.217177, 0.229647, 0.2628, 0.350175", \
-            "0.280253, 0.285089, 0.297485, 0.33048, 0.41765", \
-            "0.37108, 0.37598, 0.38847, 0.42156, 0.50873" \
+            "0.237346, 0.242617, 0.255947, 0.290844, 0.380284", \
+            "0.246319, 0.251588, 0.264921, 0.299818, 0.389264", \
+            "0.273679, 0.278928, 0.292264, 0.327146, 0.416598", \
+            "0.34735, 0.35259, 0.36585, 0.4006, 0.48989", \
+            "0.47149, 0.47674, 0.49, 0.52466, 0.61358" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.07812, 0.083416, 0.097454, 0.137958, 0.257645", \
-            "0.078121, 0.083402, 0.097432, 0.137963, 0.257603", \
-            "0.078194, 0.083498, 0.097515, 0.138068, 0.257556", \
-            "0.079625, 0.084837, 0.098647, 0.138756, 0.25779", \
-            "0.08364, 0.08871, 0.10212, 0.14146, 0.25925" \
+            "0.078026, 0.083274, 0.097231, 0.137613, 0.257073", \
+            "0.078005, 0.083274, 0.097235, 0.13758, 0.257021", \
+            "0.078032, 0.083297, 0.097251, 0.13761, 0.257089", \
+            "0.07825, 0.08355, 0.0975, 0.13786, 0.25713", \
+            "0.08031, 0.08551, 0.09924, 0.13911, 0.25764" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.174472, 0.179361, 0.191858, 0.225047, 0.312361", \
-            "0.183806, 0.188702, 0.201189, 0.234378, 0.321722", \
-            "0.212939, 0.217809, 0.23028, 0.263429, 0.350803", \
-            "0.280842, 0.285701, 0.298089, 0.33109, 0.41825", \
-            "0.37162, 0.37652, 0.38903, 0.42214, 0.50935" \
+            "0.237309, 0.242567, 0.255913, 0.290809, 0.380238", \
+            "0.246255, 0.251501, 0.264842, 0.299745, 0.3892", \
+            "0.273614, 0.27888, 0.29222, 0.327099, 0.416551", \
+            "0.34734, 0.35257, 0.36584, 0.40059, 0.48988", \
+            "0.47146, 0.47672, 0.48998, 0.52465, 0.61357" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.078102, 0.083384, 0.097428, 0.137989, 0.257638", \
-            "0.078127, 0.083395, 0.09746, 0.137962, 0.257565", \
-            "0.078216, 0.083515, 0.097529, 0.138037, 0.257555", \
-            "0.079656, 0.084848, 0.09865, 0.138757, 0.25789", \
-            "0.08368, 0.08874, 0.10215, 0.1415, 0.25935" \
+            "0.078003, 0.083276, 0.097206, 0.137588, 0.257102", \
+            "0.077991, 0.08327, 0.097241, 0.137607, 0.25711", \
+            "0.078019, 0.083293, 0.097228, 0.137657, 0.257052", \
+            "0.07824, 0.08355, 0.09747, 0.13783, 0.25713", \
+            "0.0803, 0.08552, 0.09925, 0.13912, 0.25766" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.180739, 0.185631, 0.198124, 0.231307, 0.318628", \
-            "0.189018, 0.193894, 0.206387, 0.239572, 0.326922", \
-            "0.212329, 0.217209, 0.229682, 0.262852, 0.350228", \
-            "0.265421, 0.270303, 0.282758, 0.31585, 0.40313", \
-            "0.33719, 0.34215, 0.35479, 0.38815, 0.47557" \
+            "0.240785, 0.246043, 0.259391, 0.294271, 0.383712", \
+            "0.247967, 0.253226, 0.266565, 0.301465, 0.390911", \
+            "0.267298, 0.27256, 0.28589, 0.320765, 0.410225", \
+            "0.32019, 0.32543, 0.33869, 0.37346, 0.46275", \
+            "0.40677, 0.41206, 0.42541, 0.46026, 0.54942" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.078096, 0.083391, 0.09744, 0.137946, 0.257515", \
-            "0.07813, 0.083423, 0.097432, 0.137956, 0.257554", \
-            "0.078182, 0.083501, 0.097532, 0.138051, 0.257562", \
-            "0.079804, 0.084997, 0.098773, 0.138824, 0.257894", \
-            "0.08378, 0.08889, 0.10234, 0.14165, 0.2594" \
+            "0.078009, 0.083273, 0.097207, 0.137612, 0.257064", \
+            "0.078005, 0.083275, 0.097212, 0.137613, 0.257079", \
+            "0.078001, 0.083292, 0.097239, 0.137621, 0.257032", \
+            "0.078344, 0.083616, 0.097525, 0.13787, 0.25714", \
+            "0.08101, 0.08618, 0.09987, 0.13967, 0.25794" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.181192, 0.186082, 0.198572, 0.231763, 0.319072", \
-            "0.189447, 0.194326, 0.20682, 0.24, 0.327343", \
-            "0.212729, 0.217597, 0.230072, 0.263236, 0.350615", \
-            "0.265762, 0.270638, 0.283098, 0.31619, 0.40347", \
-            "0.33746, 0.34243, 0.35508, 0.38844, 0.47588" \
+            "0.241217, 0.246483, 0.259827, 0.294722, 0.384145", \
+            "0.248413, 0.253676, 0.267013, 0.301904, 0.391357", \
+            "0.267732, 0.273002, 0.286329, 0.321212, 0.410678", \
+            "0.3206, 0.32583, 0.33911, 0.37386, 0.46317", \
+            "0.40709, 0.41238, 0.42575, 0.4606, 0.54979" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
           );
           values ( \
-            "0.078101, 0.083389, 0.097441, 0.137943, 0.257611", \
-            "0.078125, 0.083413, 0.097448, 0.137968, 0.257614", \
-            "0.078194, 0.083495, 0.097527, 0.138015, 0.257539", \
-            "0.079823, 0.085021, 0.098794, 0.138835, 0.257791", \
-            "0.0838, 0.0889, 0.10236, 0.14168, 0.2594" \
+            "0.077999, 0.083279, 0.097225, 0.137609, 0.257045", \
+            "0.077997, 0.083272, 0.097246, 0.137583, 0.257089", \
+            "0.078028, 0.083296, 0.097252, 0.137645, 0.257025", \
+            "0.078354, 0.083622, 0.097551, 0.13788, 0.25723", \
+            "0.081, 0.0862, 0.09991, 0.13968, 0.25804" \
           );
         }
       }

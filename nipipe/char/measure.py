@@ -475,7 +475,9 @@ class Constraints:
         clock_delay = self.delays["clock_rise"](clock_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6
         if kind == "setup_rising":
-            return _bracket(-(0.9 * data_delay + 0.1 * ramp_c),
+            # the inputs stand below the foot, so X begins to fall as soon as CLK rises
+            # over an input still high: the data must be down by about the clock edge
+            return _bracket(-(0.1 * data_delay + 0.1 * ramp_c),
                             0.2 * data_delay + 0.05 * ramp_c + 15e-12)
         if kind == "hold_rising":
             return _bracket(0.7 * clock_delay + 0.45 * ramp_d,

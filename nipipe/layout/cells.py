@@ -80,13 +80,14 @@ def clkinv_2(table=None):
 # ---------------------------------------------------------------------------
 # Dual-Vt domino gate with a clocked output stage and an X-driven keeper
 # ---------------------------------------------------------------------------
-LICONS = {"F": "low", "X": "high", "G": "low"}
+LICONS = {"F": "high", "X": "high", "G": "low"}
 
 
-def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.84, pull_down=2, fingers=2,
-           cap=(1.0, 0.64, 1.2), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
-    """nets: the evaluation strip's contact columns left to right, ending with the
-    foot source G; inputs: the gate between each pair of columns, the foot last;
+def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2, fingers=2,
+           cap=(1.0, 0.42, 1.2), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
+    """nets: the evaluation strip's contact columns left to right, the inputs between
+    F and the ground columns G, ending with the foot from F to X; inputs: the gate
+    between each pair of columns, the foot last;
     w_out_n: W of each output pull-down stack; pull_down: how many stacks (1 or 2);
     fingers: output pull-up pfets across the p band (1 or 2); cap: W of the pfet and
     nfet capacitors on Y (0 for none) and their common L; w_inv_n: W of the keeper
@@ -107,7 +108,7 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.84, pull_down=
         low_level, high_level = level(4), level(6)
         edge = t.edges.diff_clear + r.licon_diff_enc[0] + r.licon / 2
 
-        # contact columns: evaluation strip with the foot source last, output stage, capacitors
+        # contact columns: evaluation strip with the foot drain X last, output stage, capacitors
         xs = [edge] + [track(k) for k in range(1, len(nets))]
         g = xs[-1]
         clk_x = keep_x = g + t.site.width
@@ -121,18 +122,20 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.84, pull_down=
         sites = math.ceil((k_col + edge - 1e-9) / t.site.width)
         b = Builder(name, sites, table=table)
 
-        # evaluation network and foot, internal stack nodes without contacts
+        # Evaluation network and foot, internal stack nodes without contacts. The inputs
+        # stand between F and ground and the foot between X and F, so an input that is on
+        # keeps its channel at ground in both phases: the evaluation of X neither draws
+        # channel charge from the held Y that drives it nor couples its fall into that Y.
         gates = b.mos("n", vt_eval, w_eval, xs, licons=[LICONS.get(v, "none") for v in nets])
         foot = gates[-1]
         n_top = t.bands.ndiff[0] + w_eval
         f_li = [x for x, v in zip(xs, nets) if v == "F"]
-        x_li = [x for x, v in zip(xs, nets) if v == "X"]
+        g_li = [x for x, v in zip(xs, nets) if v == "G"]
         low_licon = t.bands.ndiff[0] + r.licon_diff_enc[1]
         high_licon = n_top - r.licon_diff_enc[1] - r.licon
-        b.li1(f_li[0] - r.li1_width / 2, low_licon - r.licon_li1_enc[1],
-              f_li[-1] + r.li1_width / 2, low_licon + r.licon)
-        b.li1(x_li[0] - r.li1_width / 2, high_licon, g + r.li1_width / 2, high_licon + r.licon)
-        b.vline("li1", g, 0.0, low_licon + r.licon)
+        b.li1(f_li[0] - r.li1_width / 2, high_licon, f_li[-1] + r.li1_width / 2, high_licon + r.licon)
+        for x in g_li:
+            b.vline("li1", x, 0.0, low_licon + r.licon)
 
         # precharge and keeper over the foot
         p_top = t.bands.pdiff[1]
@@ -261,7 +264,7 @@ def domino(name, nets, inputs, w_eval=0.84, w_pre=0.64, w_out_n=0.84, pull_down=
         b.li1(clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
         b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
 
-        # X wall from the evaluation drains to the precharge drain; with capacitors the keeper
+        # X wall from the foot drain to the precharge drain; with capacitors the keeper
         # inverter has its own X pad, because the capacitor gate splits the X run
         b.vline("li1", g, high_licon, p_low + r.licon_diff_enc[1] + r.licon)
         b.label("X", g, (n_top + p_low) / 2)
@@ -352,8 +355,9 @@ def _cap_after(t, column, cap, w_stack):
 
 
 def domino_or(n, **sizes):
-    # F and X alternate so each input gate has an F and an X column
-    nets = ["X" if (n - i) % 2 else "F" for i in range(n + 1)] + ["G"]
+    # F and G alternate so each input gate has an F and a ground column; the last is F,
+    # where the foot to X starts
+    nets = ["G" if (n - i) % 2 else "F" for i in range(n + 1)] + ["X"]
     return domino(f"npp_dor{n}_1", nets, [f"A{i + 1}" for i in range(n)], **sizes)
 
 
@@ -362,11 +366,11 @@ def domino_or(n, **sizes):
 # complements for G with a wider keeper inverter nfet
 # ---------------------------------------------------------------------------
 def domino_p(**sizes):
-    return domino("npp_dp_1", ["F", "P1", "X", "P2", "F", "G"], ["B", "A", "A_N", "B_N"], **sizes)
+    return domino("npp_dp_1", ["F", "P1", "G", "P2", "F", "X"], ["A", "B", "B_N", "A_N"], **sizes)
 
 
 def domino_g(w_inv_n=0.84, **sizes):
-    return domino("npp_dg_1", ["F", "X", "F", "G"], ["A_N", "B_N"], w_inv_n=w_inv_n, **sizes)
+    return domino("npp_dg_1", ["F", "G", "F", "X"], ["A_N", "B_N"], w_inv_n=w_inv_n, **sizes)
 
 
 # output stages of the domino cells, one entry each for layout studies
