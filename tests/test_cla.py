@@ -309,7 +309,7 @@ def test_capacity_is_the_slew_boundary():
                    for rising in (True, False))
 
     assert load < LIB.max_capacitance(clock.INVERTER, "Y", timing.SLOW)
-    assert slew(load) <= clock.SLEW_LIMIT < slew(load * 1.001)
+    assert slew(load) <= clock.TREE_SLEW < slew(load * 1.001)
 
 
 def test_skew_just_past_delta_is_refused():

@@ -13,6 +13,12 @@ INVERTER = "npp_clkinv_2"
 WIRE_PER_PIN = 0.0015
 
 SLEW_LIMIT = 0.150                 # ns, every clock pin at the typical corner
+
+# The tree loads each inverter only up to a lower slew, because a leaf's routed
+# wire can run well past the estimate a pin: in the route of cla8 at 53acbcc a
+# leaf of six domino clock pins carried 14.8 fF of wire and gave 156.5 ps
+# where the estimate gave 142 ps.
+TREE_SLEW = 0.135                  # ns
 PORT_SPREAD = (0.02, 0.300)        # share of the period, ns
 
 
@@ -98,8 +104,8 @@ def propagate(tree, library, corner, port_rising):
 
 def capacity(library, cell=INVERTER):
     """Largest load (pF) that one clock inverter may drive: its slew at the
-    typical corner stays within the limit at a limit-slew input, and the
-    load within max_capacitance at the slow corner."""
+    typical corner stays within the tree's target at a limit-slew input, and
+    the load within max_capacitance at the slow corner."""
     limit = library.max_capacitance(cell, "Y", SLOW)
     table = library.table(cell, "A", "Y", TYPICAL, "cell_rise")
     low, high = table.index_2[0], min(limit, table.index_2[-1])
@@ -108,13 +114,13 @@ def capacity(library, cell=INVERTER):
         return max(library.edge(cell, "A", "Y", TYPICAL, rising, SLEW_LIMIT, load)[1]
                    for rising in (True, False))
 
-    if slew(low) > SLEW_LIMIT:
-        raise TreeError(f"{cell} exceeds {SLEW_LIMIT * 1000:.0f} ps even at its smallest load")
-    if slew(high) <= SLEW_LIMIT:
+    if slew(low) > TREE_SLEW:
+        raise TreeError(f"{cell} exceeds {TREE_SLEW * 1000:.0f} ps even at its smallest load")
+    if slew(high) <= TREE_SLEW:
         return high
     for _ in range(40):
         middle = (low + high) / 2
-        low, high = (middle, high) if slew(middle) <= SLEW_LIMIT else (low, middle)
+        low, high = (middle, high) if slew(middle) <= TREE_SLEW else (low, middle)
     return low
 
 
