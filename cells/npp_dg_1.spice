@@ -5,9 +5,9 @@ XMPC X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMPK X K VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 * evaluation network between F and ground, clocked foot between X and F, low Vt;
 * an input that is on keeps its channel at ground in both phases
-XMN1 F A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMN2 F B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMNF X CLK F VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+XMN1 F A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMN2 F B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMNF X CLK F VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 * output stage for the G fanout, two pull-up fingers, two pull-down stacks
 XMPO Y X VPWR VPB sky130_fd_pr__pfet_01v8 w=2.32 l=0.15
 XMNC Y CLK M VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -365,7 +365,7 @@ MACRO npp_dp_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -375,7 +375,7 @@ MACRO npp_dp_1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -385,7 +385,7 @@ MACRO npp_dp_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -395,7 +395,7 @@ MACRO npp_dp_1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -405,7 +405,7 @@ MACRO npp_dp_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.513000 ;
+    ANTENNAGATEAREA 0.528000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -462,12 +462,12 @@ MACRO npp_dp_1
       LAYER li1 ;
         RECT 0.000 3.995 7.820 4.165 ;
         RECT 1.985 2.690 2.155 3.995 ;
-        RECT 0.175 1.050 0.345 1.130 ;
-        RECT 1.985 1.050 2.155 1.130 ;
-        RECT 0.175 0.880 2.155 1.050 ;
-        RECT 0.175 0.800 0.345 0.880 ;
-        RECT 1.985 0.800 2.155 0.880 ;
-        RECT 2.445 0.800 2.615 3.700 ;
+        RECT 0.175 1.150 0.345 1.230 ;
+        RECT 1.985 1.150 2.155 1.230 ;
+        RECT 0.175 0.980 2.155 1.150 ;
+        RECT 0.175 0.900 0.345 0.980 ;
+        RECT 1.985 0.900 2.155 0.980 ;
+        RECT 2.445 0.900 2.615 3.700 ;
         RECT 2.905 2.690 3.075 3.995 ;
         RECT 3.605 2.530 3.775 3.995 ;
         RECT 4.465 2.530 4.635 3.995 ;
@@ -498,7 +498,7 @@ MACRO npp_dg_1
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -508,7 +508,7 @@ MACRO npp_dg_1
   PIN B_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.111000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -518,7 +518,7 @@ MACRO npp_dg_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.513000 ;
+    ANTENNAGATEAREA 0.528000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
@@ -575,12 +575,12 @@ MACRO npp_dg_1
       LAYER li1 ;
         RECT 0.000 3.995 6.900 4.165 ;
         RECT 1.065 2.690 1.235 3.995 ;
-        RECT 0.175 1.050 0.345 1.130 ;
-        RECT 1.065 1.050 1.235 1.130 ;
-        RECT 0.175 0.880 1.235 1.050 ;
-        RECT 0.175 0.800 0.345 0.880 ;
-        RECT 1.065 0.800 1.235 0.880 ;
-        RECT 1.525 0.800 1.695 3.700 ;
+        RECT 0.175 1.150 0.345 1.230 ;
+        RECT 1.065 1.150 1.235 1.230 ;
+        RECT 0.175 0.980 1.235 1.150 ;
+        RECT 0.175 0.900 0.345 0.980 ;
+        RECT 1.065 0.900 1.235 0.980 ;
+        RECT 1.525 0.900 1.695 3.700 ;
         RECT 1.985 2.690 2.155 3.995 ;
         RECT 2.685 2.530 2.855 3.995 ;
         RECT 3.545 2.530 3.715 3.995 ;

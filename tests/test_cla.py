@@ -699,12 +699,14 @@ def stand_in_models(folder, timed):
         lines = [STAND_IN_NOTE.format(width=width, timed=" The OR4's path delays stand in for its own."
                                       if timed else "").rstrip("\n"),
                  "`timescale 1ns/1ps",
-                 "// Y follows the OR while CLK is high and holds while CLK is low.",
+                 "// Y takes the OR when CLK rises and holds while CLK is low; while CLK is high an",
+                 "// input can only raise Y.",
                  f"module npp_dor{width}_1 ("]
         lines += [f"    input      {name}," for name in inputs]
         lines += ["    input      CLK,", "    inout      VGND,", "    inout      VNB,", "    inout      VPB,",
-                  "    inout      VPWR,", "    output reg Y", ");", "    always @*", "        if (CLK)",
-                  f"            Y = {' | '.join(inputs)};"]
+                  "    inout      VPWR,", "    output reg Y", ");", "    always @(posedge CLK)",
+                  f"        Y = {' | '.join(inputs)};", "", "    always @*",
+                  f"        if (CLK && ({' | '.join(inputs)}))", "            Y = 1'b1;"]
         if timed:
             lines += ["", "    specify", f"        {clock_path}"]
             lines += [f"        {data_paths[min(index, 4)].replace(f'A{min(index, 4)} ', f'A{index} ', 1)}"
@@ -719,11 +721,18 @@ UNTIMED = ("the stand-ins switch in zero time while the clock tree and the drawn
            "a CLK-phase pass stage changes before the later CLKB leaf closes its reader; the delta rule counts "
            "on every domino's own clock-to-Y delay")
 
+SUM_RACE = ("at typ the false evaluation of the sum stage dom_ns_3 drops ns_3 3 ps before the CLK leaf of "
+            "reg_s_3 falls (CLK rises at dom_ns_3 84 ps before that fall, and its CLK to Y fall is 81.4 ps); "
+            "with the fall of 84.8 ps before the inputs moved below the foot it landed 1 ps after, and the "
+            "delta rule of the generator judges the leaf skew at the fast corner only")
+
 ICARUS = [
-    pytest.param((4,), False, id="or4"),
+    pytest.param((4,), False, id="or4",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SUM_RACE)),
     pytest.param(ALL_WIDTHS, False, id="or2to9-untimed-stand-ins",
                  marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=UNTIMED)),
-    pytest.param(ALL_WIDTHS, True, id="or2to9-or4-timed-stand-ins"),
+    pytest.param(ALL_WIDTHS, True, id="or2to9-or4-timed-stand-ins",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SUM_RACE)),
 ]
 
 

@@ -68,17 +68,17 @@ library ("npp_dg_1__ff_000C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.17863;
+    cell_leakage_power : 1.17925;
     leakage_power () {
-      value : 1.33233;
+      value : 1.33239;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98363;
+      value : 3.98511;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.3377;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.3377;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library ("npp_dg_1__ff_000C_1v80") {
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.3377;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.00116;
-      rise_capacitance : 0.00116;
-      fall_capacitance : 0.001128;
+      capacitance : 0.001282;
+      rise_capacitance : 0.001282;
+      fall_capacitance : 0.001244;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.005, -0.012", \
-            "0.01, 0.014" \
+            "-0.004, 0", \
+            "0.016, 0.026" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.133, 0.301", \
-            "0.226, 0.378" \
+            "0.121, 0.29", \
+            "0.206, 0.358" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.138, 0.209", \
-            "0.311, 0.364" \
+            "0.125, 0.19", \
+            "0.3, 0.343" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.081, -0.143", \
-            "-0.175, -0.232" \
+            "-0.073, -0.127", \
+            "-0.153, -0.202" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001279;
-      rise_capacitance : 0.001279;
-      fall_capacitance : 0.001251;
+      capacitance : 0.001393;
+      rise_capacitance : 0.001393;
+      fall_capacitance : 0.001361;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.01, 0.016" \
+            "-0.003, 0", \
+            "0.016, 0.026" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.134, 0.301", \
-            "0.226, 0.378" \
+            "0.122, 0.29", \
+            "0.206, 0.358" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.209", \
-            "0.311, 0.364" \
+            "0.124, 0.19", \
+            "0.3, 0.343" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.143", \
-            "-0.175, -0.232" \
+            "-0.072, -0.127", \
+            "-0.153, -0.202" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004807;
-      rise_capacitance : 0.004739;
-      fall_capacitance : 0.004807;
+      capacitance : 0.004857;
+      rise_capacitance : 0.004777;
+      fall_capacitance : 0.004857;
       clock : "true";
       min_pulse_width_high : 0.42;
       max_transition : 0.2;
@@ -288,7 +288,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.069905, 0.069265, 0.077233, 0.096893, 0.121265" \
+            "0.064816, 0.064275, 0.071838, 0.089663, 0.11443" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037335, 0.036613, 0.036097, 0.03634, 0.038047" \
+            "0.037608, 0.036795, 0.036284, 0.036587, 0.038381" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003179, -0.003179, -0.003177, -0.003171, -0.003168" \
+            "-0.003, -0.002997, -0.002998, -0.002995, -0.002986" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007814, 0.007077, 0.006506, 0.006251, 0.006138" \
+            "0.007878, 0.00714, 0.00657, 0.006317, 0.0062" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074917;
+      max_capacitance : 0.07499;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.062665, 0.066307, 0.075936, 0.10347, 0.181616", \
-            "0.062893, 0.066506, 0.076088, 0.10358, 0.181738", \
-            "0.066913, 0.070504, 0.080067, 0.107605, 0.18586", \
-            "0.079179, 0.082734, 0.092247, 0.119747, 0.198009", \
-            "0.098739, 0.102226, 0.1116, 0.138866, 0.216857" \
+            "0.061199, 0.064825, 0.074442, 0.101927, 0.180271", \
+            "0.061438, 0.065038, 0.074609, 0.102071, 0.180448", \
+            "0.065348, 0.068942, 0.078534, 0.106089, 0.184586", \
+            "0.076743, 0.080312, 0.08986, 0.117381, 0.19586", \
+            "0.094867, 0.098368, 0.107786, 0.1351, 0.213344" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.020695, 0.016975, 0.007129, -0.020956, -0.099998", \
-            "0.020717, 0.016993, 0.007142, -0.020947, -0.099996", \
-            "0.020756, 0.017027, 0.00717, -0.020932, -0.099985", \
-            "0.020808, 0.017076, 0.007213, -0.020903, -0.09997", \
-            "0.020854, 0.017124, 0.007251, -0.02087, -0.099947" \
+            "0.020931, 0.017215, 0.007359, -0.020701, -0.099898", \
+            "0.020956, 0.017235, 0.007372, -0.020694, -0.099895", \
+            "0.021001, 0.017275, 0.007402, -0.020676, -0.099885", \
+            "0.021058, 0.017329, 0.007449, -0.020642, -0.099866", \
+            "0.021114, 0.017383, 0.0075, -0.020603, -0.099842" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.065688, 0.069417, 0.079308, 0.107543, 0.186768", \
-            "0.066259, 0.069973, 0.079842, 0.10806, 0.187309", \
-            "0.069847, 0.073532, 0.083337, 0.111476, 0.190736", \
-            "0.079688, 0.083305, 0.092972, 0.120873, 0.19996", \
-            "0.095087, 0.09863, 0.108136, 0.13572, 0.214404" \
+            "0.06434, 0.068079, 0.078006, 0.106245, 0.185619", \
+            "0.064946, 0.068674, 0.07858, 0.106804, 0.186215", \
+            "0.068541, 0.072236, 0.082081, 0.110238, 0.189676", \
+            "0.077745, 0.081373, 0.091083, 0.119016, 0.198315", \
+            "0.09201, 0.095567, 0.105122, 0.132755, 0.211704" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.06556, 0.069288, 0.079177, 0.107414, 0.186638", \
-            "0.066129, 0.069845, 0.079714, 0.10793, 0.18718", \
-            "0.069719, 0.073406, 0.083211, 0.11135, 0.190612", \
-            "0.079564, 0.083181, 0.092848, 0.120751, 0.199831", \
-            "0.094965, 0.098511, 0.108015, 0.1356, 0.214305" \
+            "0.064211, 0.067949, 0.077875, 0.106114, 0.18549", \
+            "0.064819, 0.068545, 0.078454, 0.106676, 0.186087", \
+            "0.068416, 0.072112, 0.081957, 0.11011, 0.189554", \
+            "0.077625, 0.081254, 0.090965, 0.1189, 0.198186", \
+            "0.091894, 0.095452, 0.105006, 0.13264, 0.211564" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.135556, 0.141309, 0.156004, 0.195824, 0.306161", \
-            "0.144389, 0.150124, 0.164774, 0.20457, 0.314928", \
-            "0.174273, 0.180015, 0.194672, 0.234561, 0.345037", \
-            "0.238938, 0.244695, 0.25952, 0.299601, 0.410039", \
-            "0.324423, 0.330368, 0.345393, 0.385566, 0.49569" \
+            "0.12362, 0.12923, 0.143697, 0.183213, 0.293773", \
+            "0.132385, 0.137992, 0.152425, 0.191932, 0.302524", \
+            "0.16091, 0.166532, 0.181027, 0.220686, 0.331441", \
+            "0.217531, 0.22327, 0.237896, 0.277729, 0.388477", \
+            "0.288693, 0.294569, 0.309453, 0.349417, 0.46008" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.02491, 0.028644, 0.038456, 0.066153, 0.143674", \
-            "0.035347, 0.039052, 0.048849, 0.076589, 0.154185", \
-            "0.053642, 0.059631, 0.073437, 0.104145, 0.181499", \
-            "0.06848, 0.078242, 0.100511, 0.149167, 0.243367", \
-            "0.068557, 0.083067, 0.115877, 0.186477, 0.320387" \
+            "0.024937, 0.028676, 0.038521, 0.066243, 0.143973", \
+            "0.035356, 0.039071, 0.048899, 0.076664, 0.154468", \
+            "0.053644, 0.059637, 0.073473, 0.104179, 0.181745", \
+            "0.068475, 0.078239, 0.100554, 0.149184, 0.243557", \
+            "0.068567, 0.083057, 0.115917, 0.186497, 0.320637" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.061084, 0.067965, 0.086376, 0.140643, 0.300297", \
-            "0.061174, 0.068052, 0.08644, 0.140722, 0.300268", \
-            "0.061813, 0.068641, 0.086845, 0.140883, 0.30036", \
-            "0.063547, 0.070176, 0.088001, 0.141442, 0.30049", \
-            "0.06527, 0.071541, 0.088567, 0.140931, 0.299649" \
+            "0.059215, 0.066155, 0.084804, 0.139637, 0.300316", \
+            "0.059325, 0.066282, 0.08491, 0.139687, 0.300296", \
+            "0.060104, 0.06695, 0.085366, 0.139865, 0.300367", \
+            "0.061145, 0.067928, 0.086095, 0.140026, 0.300498", \
+            "0.063223, 0.06952, 0.08661, 0.139253, 0.299127" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.029228, 0.034066, 0.046852, 0.083559, 0.186735", \
-            "0.031133, 0.035384, 0.047288, 0.083722, 0.186875", \
-            "0.048043, 0.052013, 0.061601, 0.090394, 0.186965", \
-            "0.079407, 0.084864, 0.098162, 0.130266, 0.208479", \
-            "0.1217, 0.12902, 0.14674, 0.18891, 0.27788" \
+            "0.029296, 0.034122, 0.046966, 0.083643, 0.186984", \
+            "0.031198, 0.035439, 0.047371, 0.083816, 0.187111", \
+            "0.048056, 0.052027, 0.061671, 0.090385, 0.1872", \
+            "0.079436, 0.084896, 0.098182, 0.130295, 0.208695", \
+            "0.12176, 0.12906, 0.14679, 0.18891, 0.27817" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.13602, 0.141878, 0.156866, 0.197503, 0.309167", \
-            "0.144023, 0.149859, 0.164838, 0.205475, 0.317167", \
-            "0.167035, 0.172852, 0.187777, 0.228351, 0.340073", \
-            "0.214521, 0.220347, 0.235252, 0.275659, 0.38709", \
-            "0.27525, 0.28117, 0.29616, 0.33649, 0.44751" \
+            "0.124689, 0.130436, 0.14525, 0.185656, 0.297488", \
+            "0.132646, 0.138423, 0.153216, 0.193622, 0.305491", \
+            "0.15478, 0.160508, 0.175272, 0.215608, 0.327542", \
+            "0.196912, 0.202671, 0.217408, 0.25764, 0.36933", \
+            "0.24746, 0.25328, 0.26814, 0.30822, 0.4195" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.060886, 0.067768, 0.086093, 0.140399, 0.300299", \
-            "0.060925, 0.067771, 0.086095, 0.14036, 0.300164", \
-            "0.061064, 0.067916, 0.086223, 0.140446, 0.300228", \
-            "0.063327, 0.069936, 0.087815, 0.141284, 0.30035", \
-            "0.06716, 0.07353, 0.09074, 0.14306, 0.30087" \
+            "0.058994, 0.065936, 0.084515, 0.139345, 0.300154", \
+            "0.058996, 0.065945, 0.084535, 0.139349, 0.300223", \
+            "0.059189, 0.066128, 0.08469, 0.139417, 0.300275", \
+            "0.061688, 0.068378, 0.086438, 0.140278, 0.300394", \
+            "0.0656, 0.07196, 0.08934, 0.14194, 0.3009" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.135997, 0.141852, 0.156834, 0.197476, 0.309129", \
-            "0.14399, 0.149823, 0.164801, 0.205443, 0.317136", \
-            "0.166982, 0.172835, 0.18775, 0.228318, 0.340041", \
-            "0.21449, 0.220318, 0.235221, 0.275636, 0.38707", \
-            "0.27522, 0.28114, 0.29614, 0.33646, 0.44747" \
+            "0.124627, 0.13039, 0.145204, 0.185608, 0.297445", \
+            "0.132597, 0.138365, 0.153165, 0.193562, 0.305433", \
+            "0.154724, 0.160463, 0.175215, 0.21556, 0.327481", \
+            "0.196869, 0.202624, 0.217369, 0.257589, 0.36928", \
+            "0.24741, 0.25324, 0.2681, 0.30819, 0.41946" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.06091, 0.067745, 0.086098, 0.140374, 0.300145", \
-            "0.060931, 0.067778, 0.086095, 0.14036, 0.300149", \
-            "0.061079, 0.067938, 0.086243, 0.140451, 0.30016", \
-            "0.063319, 0.069942, 0.087836, 0.141253, 0.30029", \
-            "0.06715, 0.07354, 0.09076, 0.14306, 0.30098" \
+            "0.058985, 0.06592, 0.084524, 0.139325, 0.300128", \
+            "0.059007, 0.065948, 0.084529, 0.139327, 0.300229", \
+            "0.0592, 0.066132, 0.084667, 0.139414, 0.300247", \
+            "0.061692, 0.068381, 0.086439, 0.140339, 0.300371", \
+            "0.06558, 0.07196, 0.08934, 0.14194, 0.30094" \
           );
         }
       }

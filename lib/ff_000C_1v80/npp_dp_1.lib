@@ -68,9 +68,9 @@ library ("npp_dp_1__ff_000C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.67307;
+    cell_leakage_power : 1.67374;
     leakage_power () {
-      value : 1.33653;
+      value : 1.3377;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -78,23 +78,23 @@ library ("npp_dp_1__ff_000C_1v80") {
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33246;
+      value : 1.33253;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98893;
+      value : 3.99038;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33246;
+      value : 1.33253;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98893;
+      value : 3.99038;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.3377;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001019;
-      rise_capacitance : 0.001019;
-      fall_capacitance : 0.000991;
+      capacitance : 0.001117;
+      rise_capacitance : 0.001117;
+      fall_capacitance : 0.001084;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.016, -0.076", \
-            "-0.008, -0.036" \
+            "-0.013, -0.053", \
+            "-0.002, -0.002" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.173, 0.331", \
-            "0.281, 0.427" \
+            "0.154, 0.314", \
+            "0.254, 0.399" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.184, 0.275", \
-            "0.337, 0.416" \
+            "0.164, 0.246", \
+            "0.321, 0.388" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.111, -0.194", \
-            "-0.234, -0.311" \
+            "-0.096, -0.172", \
+            "-0.204, -0.272" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001297;
-      rise_capacitance : 0.00128;
-      fall_capacitance : 0.001297;
+      capacitance : 0.001414;
+      rise_capacitance : 0.001394;
+      fall_capacitance : 0.001414;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.074", \
-            "-0.006, -0.037" \
+            "-0.012, -0.051", \
+            "-0.001, 0" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.174, 0.331", \
-            "0.281, 0.427" \
+            "0.155, 0.314", \
+            "0.254, 0.399" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.185, 0.275", \
-            "0.339, 0.416" \
+            "0.163, 0.246", \
+            "0.321, 0.388" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.11, -0.194", \
-            "-0.234, -0.311" \
+            "-0.097, -0.172", \
+            "-0.204, -0.272" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.001306;
-      rise_capacitance : 0.001306;
-      fall_capacitance : 0.001276;
+      capacitance : 0.001413;
+      rise_capacitance : 0.001413;
+      fall_capacitance : 0.001379;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.01, -0.034", \
-            "0.002, -0.008" \
+            "-0.005, -0.008", \
+            "0.009, 0.018" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.171, 0.321", \
-            "0.277, 0.417" \
+            "0.152, 0.306", \
+            "0.25, 0.389" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.186, 0.245", \
-            "0.339, 0.392" \
+            "0.164, 0.22", \
+            "0.321, 0.368" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.111, -0.166", \
-            "-0.236, -0.289" \
+            "-0.096, -0.146", \
+            "-0.206, -0.254" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001229;
-      rise_capacitance : 0.001229;
-      fall_capacitance : 0.001209;
+      capacitance : 0.001344;
+      rise_capacitance : 0.001344;
+      fall_capacitance : 0.001321;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.033", \
-            "0.004, -0.01" \
+            "-0.004, -0.006", \
+            "0.011, 0.018" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.17, 0.321", \
-            "0.277, 0.415" \
+            "0.151, 0.304", \
+            "0.25, 0.389" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.185, 0.247", \
-            "0.339, 0.392" \
+            "0.165, 0.22", \
+            "0.323, 0.368" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.112, -0.166", \
-            "-0.236, -0.289" \
+            "-0.097, -0.148", \
+            "-0.206, -0.254" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004823;
-      rise_capacitance : 0.004743;
-      fall_capacitance : 0.004823;
+      capacitance : 0.004877;
+      rise_capacitance : 0.004782;
+      fall_capacitance : 0.004877;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.084731, 0.083731, 0.09037, 0.108916, 0.133975" \
+            "0.077457, 0.076308, 0.083762, 0.103671, 0.127889" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036988, 0.03638, 0.035791, 0.035872, 0.037407" \
+            "0.037276, 0.036585, 0.035977, 0.036113, 0.037746" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000133, -0.000131, -0.000128, -0.000121, -0.000111" \
+            "0.000438, 0.000444, 0.000444, 0.000452, 0.000463" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007824, 0.007089, 0.006517, 0.006263, 0.006147" \
+            "0.007891, 0.007154, 0.006583, 0.006329, 0.006216" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074716;
+      max_capacitance : 0.074774;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.067886, 0.071552, 0.08121, 0.108837, 0.186605", \
-            "0.068067, 0.071675, 0.081264, 0.108824, 0.18656", \
-            "0.071846, 0.075407, 0.084918, 0.112408, 0.190148", \
-            "0.085971, 0.089479, 0.098901, 0.126296, 0.204025", \
-            "0.109513, 0.112957, 0.122227, 0.149339, 0.226736" \
+            "0.065145, 0.068789, 0.078431, 0.106038, 0.183988", \
+            "0.06531, 0.068915, 0.0785, 0.106043, 0.183982", \
+            "0.069233, 0.072799, 0.082319, 0.109835, 0.187828", \
+            "0.082517, 0.086044, 0.095495, 0.122957, 0.200945", \
+            "0.10411, 0.107569, 0.116883, 0.144076, 0.22177" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.023831, 0.020138, 0.010339, -0.017733, -0.096386", \
-            "0.023876, 0.020178, 0.010365, -0.017718, -0.096382", \
-            "0.023955, 0.020239, 0.01042, -0.017688, -0.096367", \
-            "0.024052, 0.020337, 0.010497, -0.01763, -0.096339", \
-            "0.024143, 0.020423, 0.010577, -0.01757, -0.096299" \
+            "0.024509, 0.020824, 0.011031, -0.017026, -0.095826", \
+            "0.02456, 0.020865, 0.011061, -0.017009, -0.095819", \
+            "0.024643, 0.020947, 0.011121, -0.016972, -0.095803", \
+            "0.02476, 0.021048, 0.011209, -0.01691, -0.09577", \
+            "0.024862, 0.021144, 0.0113, -0.016843, -0.095726" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.071007, 0.074707, 0.08449, 0.112602, 0.191429", \
-            "0.071652, 0.075301, 0.085038, 0.113125, 0.19196", \
-            "0.075183, 0.078805, 0.088492, 0.116499, 0.195312", \
-            "0.086976, 0.090536, 0.100086, 0.127828, 0.206371", \
-            "0.106371, 0.109866, 0.119255, 0.146648, 0.224678" \
+            "0.068325, 0.072025, 0.081851, 0.11005, 0.189091", \
+            "0.068968, 0.072644, 0.08244, 0.110619, 0.189672", \
+            "0.072696, 0.07634, 0.086079, 0.11417, 0.193223", \
+            "0.083915, 0.087492, 0.097087, 0.124915, 0.203717", \
+            "0.101824, 0.105329, 0.114757, 0.142242, 0.220576" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070748, 0.07445, 0.08423, 0.112344, 0.191168", \
-            "0.071391, 0.075044, 0.08478, 0.112866, 0.191699", \
-            "0.074934, 0.078556, 0.088241, 0.11625, 0.19506", \
-            "0.086731, 0.09029, 0.09984, 0.127582, 0.206128", \
-            "0.106131, 0.109619, 0.119007, 0.146396, 0.224437" \
+            "0.068065, 0.071766, 0.081593, 0.109795, 0.188837", \
+            "0.068715, 0.072391, 0.082185, 0.110362, 0.189418", \
+            "0.072452, 0.076096, 0.085835, 0.113927, 0.192978", \
+            "0.083679, 0.087255, 0.096851, 0.124678, 0.20348", \
+            "0.101591, 0.105096, 0.114525, 0.14201, 0.220348" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070724, 0.074428, 0.084214, 0.112329, 0.191155", \
-            "0.071179, 0.074829, 0.084569, 0.112657, 0.191492", \
-            "0.07376, 0.077383, 0.087074, 0.115092, 0.19391", \
-            "0.082637, 0.086206, 0.095782, 0.123581, 0.202195", \
-            "0.097779, 0.101289, 0.110724, 0.138228, 0.216443" \
+            "0.068044, 0.071747, 0.081574, 0.109778, 0.188819", \
+            "0.068481, 0.072155, 0.081955, 0.110136, 0.189191", \
+            "0.071164, 0.074813, 0.084559, 0.112669, 0.191721", \
+            "0.079539, 0.083132, 0.092762, 0.120662, 0.199545", \
+            "0.09367, 0.097199, 0.106683, 0.13429, 0.212829" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070992, 0.074698, 0.084484, 0.112599, 0.191432", \
-            "0.071445, 0.075095, 0.084835, 0.112924, 0.191758", \
-            "0.074022, 0.077643, 0.087335, 0.115352, 0.194175", \
-            "0.082873, 0.086442, 0.096018, 0.123818, 0.202434", \
-            "0.098003, 0.101514, 0.110949, 0.138453, 0.216668" \
+            "0.068314, 0.072019, 0.081846, 0.110049, 0.189087", \
+            "0.068744, 0.072419, 0.082219, 0.110399, 0.189474", \
+            "0.071418, 0.075066, 0.084813, 0.112922, 0.191972", \
+            "0.079764, 0.083356, 0.092985, 0.120885, 0.199774", \
+            "0.093879, 0.097408, 0.106893, 0.1345, 0.213031" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.178037, 0.18433, 0.200134, 0.241677, 0.352203", \
-            "0.18615, 0.192441, 0.208197, 0.249706, 0.360194", \
-            "0.21683, 0.223051, 0.238765, 0.28022, 0.390725", \
-            "0.296212, 0.302449, 0.318168, 0.359639, 0.47012", \
-            "0.414971, 0.421321, 0.437153, 0.47862, 0.58889" \
+            "0.158373, 0.164482, 0.179914, 0.220877, 0.331374", \
+            "0.166501, 0.172604, 0.187995, 0.228923, 0.339406", \
+            "0.196333, 0.202396, 0.217749, 0.258681, 0.369231", \
+            "0.267532, 0.273669, 0.289126, 0.330184, 0.440724", \
+            "0.367682, 0.373901, 0.38953, 0.430755, 0.54115" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.025202, 0.029045, 0.039181, 0.067605, 0.145524", \
-            "0.035524, 0.039317, 0.049399, 0.077855, 0.155852", \
-            "0.053785, 0.059796, 0.073696, 0.104739, 0.18253", \
-            "0.068611, 0.078362, 0.100667, 0.149508, 0.243657", \
-            "0.068667, 0.083147, 0.115957, 0.186727, 0.320327" \
+            "0.025283, 0.029167, 0.039373, 0.067974, 0.146223", \
+            "0.035564, 0.039384, 0.049535, 0.078161, 0.15649", \
+            "0.053815, 0.059833, 0.073754, 0.104867, 0.182997", \
+            "0.068623, 0.078369, 0.100699, 0.14957, 0.243937", \
+            "0.068677, 0.083147, 0.115977, 0.186767, 0.320637" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.069525, 0.076241, 0.094028, 0.146427, 0.301973", \
-            "0.069583, 0.076315, 0.094072, 0.146484, 0.301988", \
-            "0.069875, 0.076582, 0.094334, 0.146639, 0.302121", \
-            "0.072036, 0.078491, 0.095771, 0.147353, 0.302315", \
-            "0.072649, 0.079205, 0.096489, 0.148153, 0.30257" \
+            "0.066472, 0.073284, 0.091281, 0.144303, 0.301472", \
+            "0.06654, 0.073357, 0.091362, 0.144397, 0.301397", \
+            "0.067055, 0.073819, 0.091736, 0.144587, 0.301555", \
+            "0.069087, 0.075727, 0.093365, 0.145547, 0.301612", \
+            "0.069568, 0.076102, 0.093404, 0.145453, 0.301566" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.03023, 0.035184, 0.048213, 0.085103, 0.18734", \
-            "0.031919, 0.036302, 0.048484, 0.085225, 0.187398", \
-            "0.048348, 0.052368, 0.062131, 0.091304, 0.18753", \
-            "0.079534, 0.085002, 0.09828, 0.130642, 0.208768", \
-            "0.12173, 0.12903, 0.14672, 0.189, 0.27797" \
+            "0.030473, 0.035456, 0.048567, 0.085476, 0.187787", \
+            "0.032119, 0.036535, 0.048781, 0.085583, 0.18785", \
+            "0.048452, 0.052458, 0.062246, 0.091528, 0.188038", \
+            "0.079582, 0.085025, 0.098369, 0.130684, 0.20911", \
+            "0.12176, 0.12906, 0.14675, 0.18905, 0.27829" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.178451, 0.184769, 0.200705, 0.242787, 0.354546", \
-            "0.18673, 0.19304, 0.208962, 0.25105, 0.362831", \
-            "0.212446, 0.218729, 0.234644, 0.276682, 0.388455", \
-            "0.27547, 0.281722, 0.297503, 0.33926, 0.45069", \
-            "0.36859, 0.3749, 0.39077, 0.43247, 0.54347" \
+            "0.159408, 0.165582, 0.181222, 0.222869, 0.334657", \
+            "0.167666, 0.173853, 0.189468, 0.231107, 0.342926", \
+            "0.192735, 0.198892, 0.214472, 0.256052, 0.367881", \
+            "0.24981, 0.255933, 0.27144, 0.31279, 0.42429", \
+            "0.32909, 0.33526, 0.35086, 0.39216, 0.50329" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.069474, 0.076171, 0.093852, 0.146163, 0.301817", \
-            "0.069499, 0.076182, 0.093867, 0.146158, 0.301819", \
-            "0.069557, 0.076222, 0.093928, 0.146163, 0.301946", \
-            "0.07063, 0.07726, 0.094757, 0.146641, 0.30196", \
-            "0.07384, 0.08032, 0.09748, 0.14855, 0.30266" \
+            "0.066366, 0.073136, 0.091055, 0.143999, 0.301314", \
+            "0.066387, 0.07315, 0.091063, 0.144012, 0.301273", \
+            "0.066495, 0.073256, 0.091166, 0.144073, 0.30139", \
+            "0.068154, 0.074779, 0.09242, 0.144774, 0.301456", \
+            "0.07154, 0.07797, 0.0952, 0.14669, 0.30229" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.178429, 0.184729, 0.20067, 0.242758, 0.354523", \
-            "0.186655, 0.192965, 0.208925, 0.250995, 0.362773", \
-            "0.212396, 0.21872, 0.234617, 0.276649, 0.388417", \
-            "0.275453, 0.281693, 0.297484, 0.33925, 0.45068", \
-            "0.36855, 0.37487, 0.39074, 0.43245, 0.54345" \
+            "0.1593, 0.165477, 0.181133, 0.222767, 0.334552", \
+            "0.167534, 0.173706, 0.189346, 0.230989, 0.342816", \
+            "0.192638, 0.198795, 0.214389, 0.255955, 0.36779", \
+            "0.249733, 0.255857, 0.271367, 0.31271, 0.42422", \
+            "0.32902, 0.33519, 0.3508, 0.39209, 0.50322" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.069498, 0.076164, 0.09387, 0.146158, 0.301861", \
-            "0.069482, 0.076171, 0.093902, 0.146121, 0.301941", \
-            "0.069547, 0.076244, 0.09394, 0.146228, 0.301833", \
-            "0.070642, 0.077248, 0.094739, 0.14664, 0.30203", \
-            "0.07384, 0.08031, 0.09748, 0.14856, 0.3028" \
+            "0.066388, 0.073135, 0.091075, 0.144028, 0.301294", \
+            "0.066381, 0.073129, 0.091071, 0.14399, 0.301316", \
+            "0.066472, 0.073255, 0.091185, 0.144103, 0.301389", \
+            "0.068181, 0.074776, 0.092413, 0.144753, 0.301473", \
+            "0.07155, 0.07797, 0.09522, 0.14669, 0.30224" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.181203, 0.187511, 0.203438, 0.245523, 0.357281", \
-            "0.187279, 0.193583, 0.209527, 0.25161, 0.363387", \
-            "0.204507, 0.210802, 0.22672, 0.268765, 0.380544", \
-            "0.246672, 0.252964, 0.26881, 0.31068, 0.42222", \
-            "0.3074, 0.31377, 0.3298, 0.37179, 0.48304" \
+            "0.162135, 0.168302, 0.183936, 0.225581, 0.337372", \
+            "0.168238, 0.174414, 0.190049, 0.231686, 0.343511", \
+            "0.185039, 0.191209, 0.20679, 0.248384, 0.360207", \
+            "0.222838, 0.228997, 0.244584, 0.286075, 0.39771", \
+            "0.27391, 0.28015, 0.29592, 0.33751, 0.44888" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.069491, 0.076178, 0.09386, 0.146139, 0.301852", \
-            "0.069494, 0.076149, 0.093865, 0.146145, 0.301933", \
-            "0.069536, 0.076214, 0.093923, 0.146154, 0.3018", \
-            "0.070932, 0.077522, 0.094954, 0.146752, 0.302071", \
-            "0.07408, 0.08058, 0.09778, 0.14885, 0.30288" \
+            "0.066374, 0.073138, 0.09103, 0.144035, 0.301274", \
+            "0.066362, 0.073127, 0.091067, 0.144042, 0.301366", \
+            "0.066478, 0.073241, 0.091133, 0.144093, 0.301259", \
+            "0.068282, 0.074932, 0.092524, 0.144859, 0.301443", \
+            "0.07159, 0.0781, 0.09542, 0.14687, 0.30222" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.181526, 0.187853, 0.203784, 0.245874, 0.357632", \
-            "0.187636, 0.193955, 0.20988, 0.25196, 0.363742", \
-            "0.204849, 0.211154, 0.227075, 0.269122, 0.380897", \
-            "0.246956, 0.25325, 0.269103, 0.31098, 0.42251", \
-            "0.30763, 0.314, 0.33004, 0.37203, 0.48331" \
+            "0.162502, 0.168681, 0.184315, 0.225959, 0.337746", \
+            "0.168638, 0.174786, 0.19043, 0.232081, 0.343885", \
+            "0.185408, 0.191556, 0.207169, 0.248757, 0.360594", \
+            "0.2231, 0.229277, 0.244889, 0.286389, 0.39803", \
+            "0.27415, 0.2804, 0.29616, 0.33777, 0.44916" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000747, 0.00299, 0.00897, 0.0262, 0.0747" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.069472, 0.076168, 0.093866, 0.14615, 0.301923", \
-            "0.069495, 0.076186, 0.09387, 0.146169, 0.301856", \
-            "0.069541, 0.076224, 0.093948, 0.146159, 0.301907", \
-            "0.07095, 0.077537, 0.095011, 0.146774, 0.30199", \
-            "0.0741, 0.08059, 0.09785, 0.14888, 0.3029" \
+            "0.066371, 0.073118, 0.091037, 0.144035, 0.30129", \
+            "0.0664, 0.07314, 0.091044, 0.144004, 0.301267", \
+            "0.06646, 0.073237, 0.091165, 0.144099, 0.301297", \
+            "0.068295, 0.074951, 0.092573, 0.144916, 0.301535", \
+            "0.0716, 0.07814, 0.09543, 0.1469, 0.30232" \
           );
         }
       }

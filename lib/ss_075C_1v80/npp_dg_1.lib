@@ -68,17 +68,17 @@ library ("npp_dg_1__ss_075C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.07303;
+    cell_leakage_power : 1.07446;
     leakage_power () {
-      value : 1.21111;
+      value : 1.21174;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61282;
+      value : 3.61656;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.22062;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dg_1__ss_075C_1v80") {
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.22062;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library ("npp_dg_1__ss_075C_1v80") {
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.22062;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001123;
-      rise_capacitance : 0.001123;
-      fall_capacitance : 0.001092;
+      capacitance : 0.001243;
+      rise_capacitance : 0.001243;
+      fall_capacitance : 0.001207;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.02", \
-            "-0.03, -0.062" \
+            "-0.004, -0.006", \
+            "-0.021, -0.041" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.216, 0.374", \
-            "0.334, 0.484" \
+            "0.187, 0.348", \
+            "0.299, 0.451" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.231, 0.323", \
-            "0.379, 0.465" \
+            "0.198, 0.286", \
+            "0.353, 0.433" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.144, -0.235", \
-            "-0.279, -0.368" \
+            "-0.123, -0.207", \
+            "-0.247, -0.327" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001242;
-      rise_capacitance : 0.001242;
-      fall_capacitance : 0.001215;
+      capacitance : 0.001354;
+      rise_capacitance : 0.001354;
+      fall_capacitance : 0.001323;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.008, -0.018", \
-            "-0.031, -0.062" \
+            "-0.003, -0.004", \
+            "-0.021, -0.041" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.217, 0.374", \
-            "0.334, 0.484" \
+            "0.188, 0.348", \
+            "0.301, 0.451" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.23, 0.323", \
-            "0.379, 0.465" \
+            "0.199, 0.286", \
+            "0.353, 0.433" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.145, -0.235", \
-            "-0.279, -0.368" \
+            "-0.122, -0.207", \
+            "-0.247, -0.327" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004728;
-      rise_capacitance : 0.004671;
-      fall_capacitance : 0.004728;
+      capacitance : 0.00478;
+      rise_capacitance : 0.004711;
+      fall_capacitance : 0.00478;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -288,7 +288,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.081248, 0.080252, 0.084502, 0.103243, 0.127021" \
+            "0.072763, 0.07181, 0.076432, 0.09527, 0.119994" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037292, 0.036819, 0.036208, 0.035766, 0.03594" \
+            "0.037624, 0.037064, 0.03641, 0.035997, 0.036222" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002867, -0.002866, -0.002864, -0.002859, -0.002856" \
+            "-0.002639, -0.002636, -0.002635, -0.002628, -0.002624" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007807, 0.007277, 0.006644, 0.006291, 0.006136" \
+            "0.007869, 0.007339, 0.006706, 0.006352, 0.006202" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039938;
+      max_capacitance : 0.039984;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.069526, 0.071663, 0.077054, 0.091987, 0.133508", \
-            "0.069955, 0.071913, 0.07708, 0.091857, 0.133332", \
-            "0.072208, 0.074131, 0.079223, 0.093927, 0.135362", \
-            "0.082426, 0.084329, 0.089396, 0.104086, 0.145564", \
-            "0.101775, 0.103658, 0.10867, 0.123255, 0.164637" \
+            "0.066613, 0.068615, 0.073846, 0.08864, 0.130288", \
+            "0.066696, 0.068633, 0.073778, 0.0885, 0.130128", \
+            "0.069033, 0.070952, 0.076059, 0.090738, 0.132365", \
+            "0.079042, 0.080951, 0.08605, 0.100758, 0.142464", \
+            "0.096487, 0.098373, 0.103421, 0.11804, 0.159665" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.022708, 0.02071, 0.015475, 0.000423, -0.041692", \
-            "0.022741, 0.020761, 0.015512, 0.000441, -0.041687", \
-            "0.022801, 0.020814, 0.01556, 0.000474, -0.041669", \
-            "0.022873, 0.020884, 0.015623, 0.000524, -0.041637", \
-            "0.022942, 0.02095, 0.015686, 0.000579, -0.041594" \
+            "0.023008, 0.021045, 0.015786, 0.000745, -0.041513", \
+            "0.023062, 0.021083, 0.015823, 0.000775, -0.041505", \
+            "0.023128, 0.021144, 0.015876, 0.000812, -0.041484", \
+            "0.02321, 0.021222, 0.015947, 0.000869, -0.041448", \
+            "0.023287, 0.021296, 0.016017, 0.000927, -0.041406" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.072523, 0.074694, 0.080191, 0.095477, 0.137814", \
-            "0.073352, 0.075351, 0.08063, 0.095763, 0.138071", \
-            "0.075362, 0.077326, 0.082543, 0.097609, 0.139887", \
-            "0.083249, 0.085188, 0.09035, 0.105298, 0.147446", \
-            "0.097499, 0.099405, 0.104492, 0.119277, 0.161167" \
+            "0.069728, 0.071785, 0.077169, 0.092394, 0.134905", \
+            "0.07023, 0.072224, 0.077526, 0.092684, 0.135186", \
+            "0.072319, 0.074291, 0.079554, 0.09466, 0.137149", \
+            "0.07987, 0.081821, 0.087024, 0.102017, 0.144401", \
+            "0.092835, 0.094753, 0.099884, 0.114719, 0.156875" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.072393, 0.074563, 0.08006, 0.095346, 0.137688", \
-            "0.073222, 0.075221, 0.080498, 0.095637, 0.137942", \
-            "0.075236, 0.077201, 0.082419, 0.097485, 0.139761", \
-            "0.08313, 0.085068, 0.09023, 0.10518, 0.147329", \
-            "0.097381, 0.099287, 0.104375, 0.11916, 0.161046" \
+            "0.069598, 0.071655, 0.07704, 0.092263, 0.134776", \
+            "0.070102, 0.072095, 0.077397, 0.092556, 0.135056", \
+            "0.072193, 0.074169, 0.079429, 0.094533, 0.137025", \
+            "0.079753, 0.081704, 0.086908, 0.1019, 0.144284", \
+            "0.092722, 0.094641, 0.099773, 0.114607, 0.156762" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.221926, 0.225814, 0.235766, 0.26238, 0.331057", \
-            "0.231079, 0.234953, 0.244901, 0.271513, 0.340205", \
-            "0.263483, 0.267346, 0.277242, 0.303864, 0.372551", \
-            "0.35226, 0.356127, 0.366049, 0.392733, 0.461549", \
-            "0.50045, 0.50438, 0.51439, 0.54118, 0.60999" \
+            "0.192509, 0.196256, 0.205868, 0.231809, 0.300061", \
+            "0.201765, 0.205483, 0.215116, 0.24104, 0.309323", \
+            "0.233758, 0.237467, 0.247082, 0.273035, 0.341362", \
+            "0.316988, 0.320736, 0.330426, 0.356519, 0.425035", \
+            "0.445266, 0.449109, 0.45894, 0.4853, 0.55406" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.03859, 0.041833, 0.050369, 0.074603, 0.141446", \
-            "0.049654, 0.052902, 0.06145, 0.085757, 0.152746", \
-            "0.076348, 0.080417, 0.090339, 0.115012, 0.181931", \
-            "0.107978, 0.114594, 0.130623, 0.168847, 0.247517", \
-            "0.129597, 0.139417, 0.163087, 0.218977, 0.331937" \
+            "0.038648, 0.041894, 0.05048, 0.074763, 0.141957", \
+            "0.0497, 0.05296, 0.061569, 0.085916, 0.153231", \
+            "0.076375, 0.080435, 0.090403, 0.115093, 0.182371", \
+            "0.107988, 0.114592, 0.130681, 0.168877, 0.247847", \
+            "0.129607, 0.139407, 0.163167, 0.218997, 0.332367" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.080542, 0.084677, 0.095588, 0.127327, 0.219566", \
-            "0.080577, 0.084713, 0.095643, 0.127374, 0.21956", \
-            "0.080752, 0.08491, 0.095841, 0.127498, 0.219629", \
-            "0.08174, 0.085811, 0.096625, 0.127998, 0.21984", \
-            "0.0841, 0.0881, 0.09862, 0.12947, 0.22061" \
+            "0.076598, 0.080808, 0.091951, 0.124097, 0.217889", \
+            "0.07666, 0.080872, 0.091991, 0.124173, 0.217944", \
+            "0.076952, 0.081116, 0.09224, 0.124295, 0.217979", \
+            "0.078392, 0.082452, 0.09332, 0.124935, 0.218198", \
+            "0.080177, 0.084168, 0.094936, 0.126264, 0.21883" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.048933, 0.053114, 0.06417, 0.095884, 0.184855", \
-            "0.049205, 0.05328, 0.064338, 0.096216, 0.185073", \
-            "0.062412, 0.065383, 0.073669, 0.100384, 0.185078", \
-            "0.098237, 0.102, 0.111599, 0.13695, 0.204383", \
-            "0.14718, 0.15202, 0.16426, 0.1963, 0.27054" \
+            "0.049097, 0.053247, 0.064378, 0.096091, 0.185382", \
+            "0.049327, 0.053431, 0.064537, 0.096348, 0.185548", \
+            "0.062477, 0.065472, 0.073823, 0.100501, 0.185471", \
+            "0.098285, 0.102056, 0.111646, 0.136981, 0.204711", \
+            "0.14718, 0.15204, 0.1644, 0.19641, 0.27074" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.222433, 0.226355, 0.236437, 0.263494, 0.333174", \
-            "0.231832, 0.235756, 0.245851, 0.272889, 0.34261", \
-            "0.257656, 0.261568, 0.271656, 0.298697, 0.368446", \
-            "0.32413, 0.32803, 0.33805, 0.365, 0.43463", \
-            "0.4313, 0.43525, 0.44533, 0.47239, 0.54192" \
+            "0.193848, 0.197643, 0.20747, 0.23396, 0.3033", \
+            "0.203165, 0.206967, 0.216811, 0.243283, 0.312667", \
+            "0.228499, 0.232308, 0.242112, 0.26858, 0.338008", \
+            "0.29015, 0.293924, 0.30368, 0.33006, 0.39939", \
+            "0.38305, 0.38691, 0.39681, 0.42342, 0.49283" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.080322, 0.084427, 0.095263, 0.126895, 0.219089", \
-            "0.080328, 0.084432, 0.095272, 0.126881, 0.219089", \
-            "0.080346, 0.08448, 0.095327, 0.126933, 0.219153", \
-            "0.08078, 0.084836, 0.095708, 0.127214, 0.2193", \
-            "0.08399, 0.08802, 0.09855, 0.12943, 0.22034" \
+            "0.076264, 0.080422, 0.091505, 0.123571, 0.217474", \
+            "0.07628, 0.080442, 0.091494, 0.123569, 0.217488", \
+            "0.076325, 0.0805, 0.091576, 0.123619, 0.217468", \
+            "0.077185, 0.08127, 0.09221, 0.124047, 0.217664", \
+            "0.08092, 0.08497, 0.09565, 0.12675, 0.21903" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.222392, 0.226313, 0.236397, 0.263449, 0.333151", \
-            "0.23177, 0.235689, 0.245782, 0.272847, 0.342558", \
-            "0.257591, 0.261515, 0.271583, 0.298643, 0.368398", \
-            "0.3241, 0.32801, 0.33801, 0.36497, 0.4346", \
-            "0.43126, 0.43521, 0.44529, 0.47235, 0.54189" \
+            "0.193776, 0.197573, 0.207404, 0.233893, 0.303237", \
+            "0.203077, 0.206876, 0.216701, 0.243199, 0.312574", \
+            "0.228407, 0.232216, 0.24202, 0.268495, 0.33792", \
+            "0.290081, 0.293845, 0.30361, 0.32999, 0.39933", \
+            "0.38298, 0.38683, 0.39675, 0.42336, 0.49277" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000399, 0.0016, 0.00479, 0.014, 0.0399" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.080328, 0.084396, 0.095268, 0.126876, 0.219165", \
-            "0.080333, 0.084401, 0.095277, 0.12686, 0.219089", \
-            "0.080373, 0.084467, 0.095346, 0.126924, 0.219179", \
-            "0.080766, 0.084858, 0.095714, 0.12722, 0.2193", \
-            "0.084, 0.08802, 0.09856, 0.12945, 0.22038" \
+            "0.076268, 0.08043, 0.091504, 0.12357, 0.217429", \
+            "0.076289, 0.080445, 0.091515, 0.123569, 0.217483", \
+            "0.076333, 0.080501, 0.091564, 0.12364, 0.217488", \
+            "0.077171, 0.081305, 0.092216, 0.124057, 0.21767", \
+            "0.08092, 0.08492, 0.09567, 0.12676, 0.21906" \
           );
         }
       }

@@ -68,9 +68,9 @@ library ("npp_dp_1__ss_075C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.52075;
+    cell_leakage_power : 1.52243;
     leakage_power () {
-      value : 1.21826;
+      value : 1.22062;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -78,23 +78,23 @@ library ("npp_dp_1__ss_075C_1v80") {
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21132;
+      value : 1.21196;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61816;
+      value : 3.62189;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21131;
+      value : 1.21195;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61814;
+      value : 3.62189;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.22062;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000995;
-      rise_capacitance : 0.000995;
-      fall_capacitance : 0.000971;
+      capacitance : 0.001093;
+      rise_capacitance : 0.001093;
+      fall_capacitance : 0.001066;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.105", \
-            "-0.375, -0.48" \
+            "-0.022, -0.077", \
+            "-0.046, -0.1" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.336, 0.476", \
-            "0.456, 0.59" \
+            "0.269, 0.413", \
+            "0.388, 0.525" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.362, 0.466", \
-            "0.482, 0.582" \
+            "0.292, 0.392", \
+            "0.419, 0.515" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.244, -0.347", \
-            "-0.395, -0.5" \
+            "-0.188, -0.288", \
+            "-0.331, -0.43" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001256;
-      rise_capacitance : 0.001244;
-      fall_capacitance : 0.001256;
+      capacitance : 0.00137;
+      rise_capacitance : 0.001356;
+      fall_capacitance : 0.00137;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.025, -0.103", \
-            "-0.375, -0.48" \
+            "-0.021, -0.077", \
+            "-0.046, -0.098" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.335, 0.476", \
-            "0.456, 0.59" \
+            "0.27, 0.413", \
+            "0.388, 0.525" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.363, 0.466", \
-            "0.482, 0.582" \
+            "0.291, 0.392", \
+            "0.419, 0.515" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.243, -0.347", \
-            "-0.395, -0.5" \
+            "-0.187, -0.288", \
+            "-0.329, -0.43" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00127;
-      rise_capacitance : 0.00127;
-      fall_capacitance : 0.001241;
+      capacitance : 0.001376;
+      rise_capacitance : 0.001376;
+      fall_capacitance : 0.001342;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.012, -0.041", \
-            "-0.367, -0.448" \
+            "-0.006, -0.011", \
+            "-0.035, -0.082" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.33, 0.466", \
-            "0.452, 0.578" \
+            "0.265, 0.405", \
+            "0.382, 0.515" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.366, 0.444", \
-            "0.486, 0.56" \
+            "0.296, 0.368", \
+            "0.423, 0.493" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.248, -0.325", \
-            "-0.399, -0.476" \
+            "-0.19, -0.264", \
+            "-0.333, -0.406" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001193;
-      rise_capacitance : 0.001193;
-      fall_capacitance : 0.001173;
+      capacitance : 0.001305;
+      rise_capacitance : 0.001305;
+      fall_capacitance : 0.001283;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.011, -0.037", \
-            "-0.365, -0.448" \
+            "-0.003, -0.013", \
+            "-0.032, -0.078" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.329, 0.464", \
-            "0.45, 0.576" \
+            "0.264, 0.403", \
+            "0.382, 0.513" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.367, 0.444", \
-            "0.486, 0.562" \
+            "0.295, 0.37", \
+            "0.423, 0.493" \
           );
         }
       }
@@ -427,19 +427,19 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.247, -0.325", \
-            "-0.399, -0.476" \
+            "-0.191, -0.266", \
+            "-0.333, -0.408" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004742;
-      rise_capacitance : 0.004678;
-      fall_capacitance : 0.004742;
+      capacitance : 0.004797;
+      rise_capacitance : 0.004718;
+      fall_capacitance : 0.004797;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -450,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.108114, 0.107516, 0.109662, 0.121265, 0.144405" \
+            "0.094535, 0.093342, 0.09635, 0.111482, 0.135123" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036861, 0.036545, 0.035968, 0.035426, 0.035481" \
+            "0.037216, 0.036808, 0.036167, 0.035641, 0.035753" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000156, 0.000159, 0.000168, 0.000177, 0.000182" \
+            "0.000796, 0.0008, 0.000808, 0.000821, 0.000825" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007828, 0.007289, 0.006661, 0.006309, 0.006157" \
+            "0.007888, 0.007358, 0.006725, 0.006373, 0.006221" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039417;
+      max_capacitance : 0.039478;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.086589, 0.088463, 0.093434, 0.106527, 0.148239", \
-            "0.086353, 0.085136, 0.091593, 0.106978, 0.148007", \
-            "0.087489, 0.089382, 0.09438, 0.108756, 0.149529", \
-            "0.096649, 0.098496, 0.103421, 0.117704, 0.158407", \
-            "0.118004, 0.119836, 0.124713, 0.138894, 0.179502" \
+            "0.076993, 0.0789, 0.082375, 0.097877, 0.139214", \
+            "0.075725, 0.077802, 0.083124, 0.097795, 0.138953", \
+            "0.078231, 0.08012, 0.085156, 0.099596, 0.140644", \
+            "0.088014, 0.089875, 0.094862, 0.109234, 0.150266", \
+            "0.109155, 0.110995, 0.11593, 0.130198, 0.171125" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.025804, 0.023862, 0.018729, 0.003942, -0.037606", \
-            "0.025887, 0.023941, 0.018779, 0.003978, -0.037596", \
-            "0.026005, 0.02405, 0.018874, 0.004043, -0.037559", \
-            "0.026145, 0.024185, 0.018994, 0.004141, -0.037504", \
-            "0.026271, 0.024307, 0.019112, 0.004242, -0.037429" \
+            "0.026541, 0.024612, 0.019444, 0.00471, -0.036986", \
+            "0.026631, 0.024686, 0.019519, 0.00475, -0.036968", \
+            "0.026772, 0.024812, 0.019624, 0.004822, -0.036936", \
+            "0.026923, 0.024964, 0.019758, 0.004931, -0.036865", \
+            "0.027065, 0.025104, 0.019893, 0.005043, -0.036777" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.089744, 0.091618, 0.096614, 0.10979, 0.152006", \
-            "0.090059, 0.088677, 0.095252, 0.110809, 0.152352", \
-            "0.091378, 0.093268, 0.098296, 0.112805, 0.154103", \
-            "0.099299, 0.101157, 0.106112, 0.120524, 0.161705", \
-            "0.117514, 0.119348, 0.124262, 0.138535, 0.179455" \
+            "0.080175, 0.08209, 0.085568, 0.101341, 0.143356", \
+            "0.079428, 0.081539, 0.086936, 0.101849, 0.143703", \
+            "0.082142, 0.084054, 0.089158, 0.103839, 0.145614", \
+            "0.090465, 0.092351, 0.097406, 0.111985, 0.153625", \
+            "0.107295, 0.109153, 0.114138, 0.128555, 0.169901" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.089477, 0.091355, 0.096352, 0.10953, 0.151744", \
-            "0.089798, 0.088418, 0.094992, 0.110548, 0.152089", \
-            "0.091117, 0.093016, 0.09804, 0.112548, 0.153847", \
-            "0.099057, 0.100914, 0.105868, 0.120284, 0.161464", \
-            "0.117278, 0.119112, 0.124018, 0.138297, 0.179217" \
+            "0.079915, 0.081828, 0.085311, 0.101082, 0.143095", \
+            "0.079173, 0.081281, 0.086677, 0.101591, 0.143444", \
+            "0.081893, 0.083802, 0.088909, 0.103594, 0.145364", \
+            "0.09023, 0.092117, 0.097172, 0.111753, 0.153391", \
+            "0.107061, 0.108923, 0.113909, 0.12832, 0.16967" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.089477, 0.091359, 0.096354, 0.109444, 0.151736", \
-            "0.089714, 0.091581, 0.09481, 0.110442, 0.152003", \
-            "0.090526, 0.092423, 0.097441, 0.111951, 0.153251", \
-            "0.097141, 0.098999, 0.103957, 0.118363, 0.159541", \
-            "0.112598, 0.114434, 0.119328, 0.133588, 0.174471" \
+            "0.079918, 0.081831, 0.08517, 0.101059, 0.143096", \
+            "0.079022, 0.081145, 0.086561, 0.101489, 0.143343", \
+            "0.081217, 0.083126, 0.088235, 0.102919, 0.144696", \
+            "0.087879, 0.089765, 0.094822, 0.109403, 0.151051", \
+            "0.101003, 0.102862, 0.107852, 0.122277, 0.163651" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.089752, 0.091632, 0.096624, 0.109704, 0.152012", \
-            "0.089979, 0.091844, 0.095059, 0.110705, 0.152264", \
-            "0.090783, 0.092677, 0.097699, 0.112214, 0.153511", \
-            "0.097406, 0.099264, 0.104219, 0.118625, 0.159804", \
-            "0.112855, 0.11469, 0.11959, 0.133846, 0.174726" \
+            "0.08019, 0.082105, 0.085419, 0.101326, 0.14337", \
+            "0.079275, 0.081401, 0.08682, 0.101749, 0.143609", \
+            "0.081474, 0.083384, 0.088489, 0.103176, 0.144952", \
+            "0.088133, 0.09002, 0.095074, 0.109652, 0.151294", \
+            "0.101226, 0.103088, 0.108075, 0.122498, 0.163872" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.345745, 0.350096, 0.361082, 0.38986, 0.461308", \
-            "0.353627, 0.357957, 0.368964, 0.397749, 0.469177", \
-            "0.384512, 0.388859, 0.399845, 0.428587, 0.500021", \
-            "0.47757, 0.481864, 0.492811, 0.521558, 0.592929", \
-            "0.65745, 0.66174, 0.67264, 0.70127, 0.77255" \
+            "0.277773, 0.281962, 0.292629, 0.32055, 0.391107", \
+            "0.285874, 0.290041, 0.300694, 0.328627, 0.399176", \
+            "0.316725, 0.320864, 0.331485, 0.359417, 0.429929", \
+            "0.407054, 0.411185, 0.421765, 0.44966, 0.520198", \
+            "0.57165, 0.57579, 0.58637, 0.61421, 0.68469" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.039085, 0.04241, 0.051135, 0.075709, 0.142813", \
-            "0.050095, 0.053415, 0.062141, 0.086804, 0.154043", \
-            "0.076605, 0.080671, 0.090614, 0.115396, 0.182583", \
-            "0.108182, 0.11475, 0.13067, 0.168607, 0.247127", \
-            "0.129777, 0.139477, 0.162947, 0.218277, 0.330687" \
+            "0.039269, 0.042613, 0.051443, 0.076177, 0.143804", \
+            "0.050226, 0.053577, 0.062427, 0.087232, 0.154979", \
+            "0.076673, 0.080745, 0.090748, 0.115625, 0.183331", \
+            "0.108227, 0.114786, 0.130778, 0.168717, 0.247587", \
+            "0.129777, 0.139497, 0.163037, 0.218347, 0.331197" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.09619, 0.100227, 0.110839, 0.140986, 0.228348", \
-            "0.096205, 0.100203, 0.110791, 0.141005, 0.228394", \
-            "0.096227, 0.100283, 0.110841, 0.141038, 0.228419", \
-            "0.09635, 0.100368, 0.110988, 0.141211, 0.228519", \
-            "0.09699, 0.10098, 0.11162, 0.14171, 0.22879" \
+            "0.089727, 0.093837, 0.104592, 0.135269, 0.224464", \
+            "0.089755, 0.093847, 0.104638, 0.135295, 0.224491", \
+            "0.089861, 0.093979, 0.10474, 0.135408, 0.224546", \
+            "0.090378, 0.094438, 0.105204, 0.13573, 0.224681", \
+            "0.09214, 0.09613, 0.10665, 0.13678, 0.22523" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.050615, 0.054836, 0.065983, 0.097477, 0.185035", \
-            "0.050767, 0.054902, 0.066096, 0.097732, 0.185211", \
-            "0.063238, 0.066289, 0.074702, 0.101365, 0.185202", \
-            "0.098598, 0.102335, 0.111888, 0.137059, 0.20409", \
-            "0.14735, 0.15217, 0.16427, 0.19597, 0.26975" \
+            "0.051085, 0.055344, 0.066562, 0.098073, 0.185818", \
+            "0.051185, 0.055373, 0.066676, 0.098332, 0.186046", \
+            "0.063487, 0.066548, 0.075039, 0.101833, 0.185987", \
+            "0.098702, 0.102453, 0.112041, 0.137247, 0.204748", \
+            "0.14744, 0.15219, 0.16436, 0.19604, 0.27011" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.346801, 0.351103, 0.362115, 0.391011, 0.462974", \
-            "0.356252, 0.360597, 0.371596, 0.400503, 0.472482", \
-            "0.384029, 0.38833, 0.399309, 0.428231, 0.50022", \
-            "0.46132, 0.46559, 0.47658, 0.50547, 0.57741", \
-            "0.60865, 0.61293, 0.62387, 0.65259, 0.72421" \
+            "0.279662, 0.283845, 0.294562, 0.322787, 0.394121", \
+            "0.289093, 0.293283, 0.303977, 0.33221, 0.403561", \
+            "0.316437, 0.32061, 0.331342, 0.359531, 0.430904", \
+            "0.39026, 0.39442, 0.4051, 0.43324, 0.5045", \
+            "0.5203, 0.52445, 0.53509, 0.56306, 0.634" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.096169, 0.100226, 0.110723, 0.140836, 0.228033", \
-            "0.096173, 0.100202, 0.110755, 0.140836, 0.228046", \
-            "0.096182, 0.100213, 0.110719, 0.14082, 0.228047", \
-            "0.0962, 0.10026, 0.11083, 0.14093, 0.22811", \
-            "0.09653, 0.1006, 0.11124, 0.14132, 0.22841" \
+            "0.089658, 0.093713, 0.104456, 0.134948, 0.224001", \
+            "0.089661, 0.093711, 0.104441, 0.134941, 0.223997", \
+            "0.089677, 0.093721, 0.104431, 0.134954, 0.224005", \
+            "0.08985, 0.09394, 0.10466, 0.13516, 0.22416", \
+            "0.09135, 0.09542, 0.106, 0.13617, 0.22467" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.34673, 0.351051, 0.362053, 0.390959, 0.462927", \
-            "0.356184, 0.360508, 0.371506, 0.400409, 0.472387", \
-            "0.383908, 0.388215, 0.399219, 0.428124, 0.50011", \
-            "0.46129, 0.46557, 0.47655, 0.50546, 0.5774", \
-            "0.60863, 0.61295, 0.62388, 0.65259, 0.72421" \
+            "0.279506, 0.283704, 0.294394, 0.322634, 0.393964", \
+            "0.288891, 0.293073, 0.303774, 0.332009, 0.403358", \
+            "0.316226, 0.320406, 0.331121, 0.359355, 0.430702", \
+            "0.39014, 0.39431, 0.40497, 0.43311, 0.50438", \
+            "0.52018, 0.52434, 0.53498, 0.56297, 0.6339" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.096165, 0.10023, 0.110762, 0.140839, 0.228063", \
-            "0.096158, 0.100209, 0.110751, 0.140818, 0.228035", \
-            "0.096163, 0.100244, 0.110757, 0.140826, 0.22806", \
-            "0.09618, 0.10026, 0.11085, 0.14093, 0.22813", \
-            "0.09662, 0.10066, 0.1112, 0.14131, 0.22843" \
+            "0.089668, 0.093722, 0.104449, 0.134964, 0.223995", \
+            "0.08966, 0.093718, 0.104451, 0.134957, 0.224007", \
+            "0.089691, 0.093767, 0.104464, 0.134983, 0.224035", \
+            "0.08983, 0.09392, 0.10466, 0.13518, 0.22416", \
+            "0.09141, 0.09543, 0.10599, 0.13619, 0.22469" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.35127, 0.355624, 0.366604, 0.395508, 0.467455", \
-            "0.359474, 0.363787, 0.374784, 0.403686, 0.475676", \
-            "0.379864, 0.384193, 0.395172, 0.424099, 0.49609", \
-            "0.43801, 0.44231, 0.45329, 0.48218, 0.55409", \
-            "0.54996, 0.55425, 0.56515, 0.59386, 0.66543" \
+            "0.284055, 0.288239, 0.298943, 0.327175, 0.398503", \
+            "0.292157, 0.296334, 0.307047, 0.335293, 0.406615", \
+            "0.312269, 0.316427, 0.327142, 0.355365, 0.426719", \
+            "0.36652, 0.37066, 0.38134, 0.40948, 0.48074", \
+            "0.45964, 0.46382, 0.47452, 0.50269, 0.57377" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.096133, 0.100217, 0.110708, 0.140798, 0.228038", \
-            "0.096167, 0.100219, 0.110746, 0.140821, 0.228034", \
-            "0.096169, 0.100202, 0.110713, 0.140837, 0.228041", \
-            "0.09624, 0.1003, 0.11085, 0.14094, 0.22809", \
-            "0.09704, 0.10108, 0.11154, 0.14157, 0.22851" \
+            "0.089633, 0.093687, 0.104422, 0.134925, 0.224002", \
+            "0.089659, 0.093689, 0.10443, 0.134933, 0.223994", \
+            "0.089661, 0.093744, 0.10446, 0.134952, 0.224008", \
+            "0.08989, 0.0939, 0.10469, 0.13518, 0.22414", \
+            "0.09223, 0.09621, 0.10676, 0.13686, 0.22509" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.351878, 0.356219, 0.367194, 0.396089, 0.468051", \
-            "0.360042, 0.364365, 0.375374, 0.404265, 0.476259", \
-            "0.380482, 0.384786, 0.395775, 0.424715, 0.49669", \
-            "0.43862, 0.44294, 0.45391, 0.48281, 0.55472", \
-            "0.55053, 0.55481, 0.56573, 0.59446, 0.66601" \
+            "0.284667, 0.288848, 0.299563, 0.327777, 0.399122", \
+            "0.292772, 0.296966, 0.307661, 0.335893, 0.407251", \
+            "0.312877, 0.317055, 0.327767, 0.356, 0.427363", \
+            "0.36711, 0.37128, 0.38194, 0.41009, 0.48135", \
+            "0.46014, 0.46434, 0.47503, 0.50319, 0.5743" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000394, 0.00158, 0.00473, 0.0138, 0.0394" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.096174, 0.100181, 0.110745, 0.140811, 0.228026", \
-            "0.096197, 0.100233, 0.110754, 0.140841, 0.228052", \
-            "0.096184, 0.100227, 0.110722, 0.140828, 0.228057", \
-            "0.09621, 0.10031, 0.11086, 0.14095, 0.22812", \
-            "0.09708, 0.10112, 0.11156, 0.14157, 0.22851" \
+            "0.089648, 0.093743, 0.10442, 0.134943, 0.224011", \
+            "0.089668, 0.093714, 0.104443, 0.134946, 0.223983", \
+            "0.089704, 0.093711, 0.104464, 0.134964, 0.223992", \
+            "0.08991, 0.09395, 0.10468, 0.1352, 0.22415", \
+            "0.09227, 0.09625, 0.10684, 0.13692, 0.22513" \
           );
         }
       }

@@ -68,17 +68,17 @@ library ("npp_dg_1__tt_025C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 0.487035;
+    cell_leakage_power : 0.487405;
     leakage_power () {
-      value : 0.543758;
+      value : 0.543847;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61536;
+      value : 1.61629;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.547124;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -86,7 +86,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.547124;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.547124;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001139;
-      rise_capacitance : 0.001139;
-      fall_capacitance : 0.001108;
+      capacitance : 0.001259;
+      rise_capacitance : 0.001259;
+      fall_capacitance : 0.001224;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.013", \
-            "-0.012, -0.025" \
+            "-0.004, -0.003", \
+            "-0.005, -0.011" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.166, 0.33", \
-            "0.276, 0.428" \
+            "0.148, 0.314", \
+            "0.251, 0.404" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.175, 0.261", \
-            "0.337, 0.412" \
+            "0.154, 0.234", \
+            "0.32, 0.387" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.108, -0.19", \
-            "-0.229, -0.304" \
+            "-0.094, -0.168", \
+            "-0.204, -0.27" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001258;
-      rise_capacitance : 0.001258;
-      fall_capacitance : 0.00123;
+      capacitance : 0.001371;
+      rise_capacitance : 0.001371;
+      fall_capacitance : 0.001339;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.008, -0.013", \
-            "-0.012, -0.025" \
+            "-0.003, -0.001", \
+            "-0.005, -0.011" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.167, 0.33", \
-            "0.276, 0.428" \
+            "0.147, 0.314", \
+            "0.251, 0.404" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.174, 0.261", \
-            "0.337, 0.412" \
+            "0.155, 0.234", \
+            "0.32, 0.387" \
           );
         }
       }
@@ -265,19 +265,19 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.107, -0.19", \
-            "-0.229, -0.304" \
+            "-0.095, -0.168", \
+            "-0.204, -0.27" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004756;
-      rise_capacitance : 0.004694;
-      fall_capacitance : 0.004756;
+      capacitance : 0.004808;
+      rise_capacitance : 0.004733;
+      fall_capacitance : 0.004808;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -288,7 +288,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.074222, 0.073306, 0.079774, 0.100457, 0.124886" \
+            "0.067918, 0.067086, 0.073642, 0.092885, 0.118281" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037144, 0.03653, 0.035908, 0.035558, 0.035983" \
+            "0.037445, 0.036747, 0.036091, 0.035783, 0.036265" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003004, -0.003004, -0.003001, -0.002999, -0.002996" \
+            "-0.002802, -0.002801, -0.002799, -0.002796, -0.002793" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007775, 0.007134, 0.006527, 0.006232, 0.006106" \
+            "0.00784, 0.007197, 0.00659, 0.006295, 0.00617" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056649;
+      max_capacitance : 0.056705;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.065832, 0.068615, 0.075949, 0.096808, 0.155834", \
-            "0.065909, 0.06866, 0.075943, 0.096754, 0.155775", \
-            "0.069103, 0.071827, 0.079074, 0.099862, 0.158921", \
-            "0.081029, 0.083737, 0.090965, 0.111787, 0.170934", \
-            "0.100883, 0.103555, 0.110703, 0.131394, 0.190427" \
+            "0.063722, 0.066483, 0.073778, 0.094587, 0.153779", \
+            "0.063789, 0.066527, 0.073782, 0.094555, 0.153753", \
+            "0.067038, 0.069761, 0.077006, 0.097805, 0.157078", \
+            "0.078163, 0.080879, 0.088124, 0.108977, 0.168338", \
+            "0.096266, 0.098948, 0.106126, 0.126863, 0.186129" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.021541, 0.018731, 0.011276, -0.009974, -0.069759", \
-            "0.02158, 0.01876, 0.011298, -0.009964, -0.069753", \
-            "0.021623, 0.0188, 0.01133, -0.009942, -0.069744", \
-            "0.021684, 0.018857, 0.01138, -0.009905, -0.069722", \
-            "0.021739, 0.01891, 0.01143, -0.009864, -0.069694" \
+            "0.02188, 0.019073, 0.011618, -0.009636, -0.069576", \
+            "0.021906, 0.019088, 0.01163, -0.009623, -0.06957", \
+            "0.02196, 0.019136, 0.011668, -0.0096, -0.069557", \
+            "0.02202, 0.019196, 0.011722, -0.009559, -0.069532", \
+            "0.022084, 0.019258, 0.011777, -0.009513, -0.069501" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.068837, 0.071681, 0.079191, 0.100582, 0.160606", \
-            "0.069285, 0.072105, 0.079581, 0.100944, 0.160973", \
-            "0.072065, 0.074863, 0.0823, 0.103603, 0.163639", \
-            "0.081282, 0.084041, 0.091396, 0.112546, 0.172455", \
-            "0.096499, 0.099212, 0.106461, 0.127402, 0.187036" \
+            "0.066849, 0.069692, 0.077212, 0.098622, 0.158797", \
+            "0.067304, 0.070132, 0.077629, 0.099015, 0.159202", \
+            "0.070178, 0.072988, 0.080445, 0.10178, 0.161992", \
+            "0.078837, 0.081606, 0.088981, 0.110177, 0.170293", \
+            "0.092812, 0.095536, 0.102812, 0.123807, 0.183677" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.068705, 0.071551, 0.079063, 0.100452, 0.160475", \
-            "0.069156, 0.071975, 0.079451, 0.100813, 0.160844", \
-            "0.07194, 0.074738, 0.082175, 0.103479, 0.163513", \
-            "0.081161, 0.083921, 0.091273, 0.112424, 0.172333", \
-            "0.096379, 0.099092, 0.106341, 0.127283, 0.186917" \
+            "0.06672, 0.069564, 0.077084, 0.098492, 0.158669", \
+            "0.067176, 0.070002, 0.077502, 0.098885, 0.159072", \
+            "0.070057, 0.072862, 0.080322, 0.101657, 0.161868", \
+            "0.07872, 0.081488, 0.088865, 0.110059, 0.170176", \
+            "0.0927, 0.095423, 0.102698, 0.123696, 0.183566" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.168331, 0.173058, 0.185132, 0.217406, 0.304236", \
-            "0.177502, 0.182223, 0.194274, 0.226534, 0.313376", \
-            "0.20957, 0.214274, 0.226319, 0.258595, 0.345495", \
-            "0.290113, 0.294851, 0.306965, 0.339395, 0.426435", \
-            "0.408978, 0.413836, 0.426173, 0.45886, 0.54596" \
+            "0.150239, 0.154827, 0.166608, 0.198407, 0.285238", \
+            "0.159442, 0.164025, 0.175778, 0.207573, 0.294434", \
+            "0.190727, 0.195314, 0.207093, 0.238973, 0.325939", \
+            "0.263769, 0.268437, 0.280358, 0.312455, 0.399564", \
+            "0.365223, 0.369999, 0.382166, 0.414622, 0.50184" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.030218, 0.03373, 0.042975, 0.06902, 0.141724", \
-            "0.041121, 0.044635, 0.053889, 0.080012, 0.152787", \
-            "0.0642, 0.069234, 0.081174, 0.108839, 0.181491", \
-            "0.087958, 0.09619, 0.115515, 0.159243, 0.246247", \
-            "0.100227, 0.112457, 0.141017, 0.204817, 0.329227" \
+            "0.030264, 0.033788, 0.043061, 0.069165, 0.142143", \
+            "0.041151, 0.044663, 0.053954, 0.080124, 0.153195", \
+            "0.064215, 0.06925, 0.081201, 0.108903, 0.181822", \
+            "0.087968, 0.096189, 0.115533, 0.159273, 0.246507", \
+            "0.100217, 0.112447, 0.141017, 0.204847, 0.329547" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.067161, 0.072601, 0.087011, 0.128987, 0.252734", \
-            "0.067225, 0.072641, 0.087073, 0.129043, 0.252674", \
-            "0.067549, 0.072984, 0.087323, 0.129182, 0.2528", \
-            "0.069497, 0.074715, 0.088587, 0.129808, 0.25285", \
-            "0.070509, 0.075637, 0.089421, 0.130468, 0.252985" \
+            "0.064592, 0.070109, 0.084686, 0.127201, 0.252178", \
+            "0.064688, 0.070186, 0.084779, 0.127252, 0.252183", \
+            "0.065132, 0.070605, 0.085107, 0.127431, 0.252293", \
+            "0.066818, 0.072161, 0.086364, 0.1283, 0.252375", \
+            "0.067795, 0.072906, 0.08672, 0.127987, 0.252136" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.03646, 0.040976, 0.052993, 0.087283, 0.183779", \
-            "0.037381, 0.041575, 0.05315, 0.087462, 0.183957", \
-            "0.053084, 0.056547, 0.065047, 0.092796, 0.183978", \
-            "0.085892, 0.090552, 0.102025, 0.130797, 0.204033", \
-            "0.13064, 0.13676, 0.15189, 0.18922, 0.27117" \
+            "0.036578, 0.041115, 0.053128, 0.087439, 0.184151", \
+            "0.037489, 0.041683, 0.053267, 0.087639, 0.184273", \
+            "0.053122, 0.056586, 0.065106, 0.092924, 0.18434", \
+            "0.08593, 0.090588, 0.102063, 0.130828, 0.204311", \
+            "0.13065, 0.13678, 0.15188, 0.18909, 0.27136" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.168897, 0.173699, 0.185977, 0.218881, 0.3069", \
-            "0.177672, 0.182473, 0.194745, 0.22765, 0.315707", \
-            "0.202895, 0.207685, 0.219942, 0.252814, 0.340912", \
-            "0.262731, 0.26751, 0.279715, 0.31245, 0.4004", \
-            "0.34953, 0.3544, 0.36675, 0.39964, 0.48746" \
+            "0.151482, 0.156168, 0.168205, 0.200724, 0.288766", \
+            "0.160222, 0.164907, 0.17695, 0.209463, 0.297541", \
+            "0.184818, 0.189498, 0.201507, 0.233998, 0.322138", \
+            "0.239352, 0.244032, 0.256043, 0.288464, 0.37648", \
+            "0.31403, 0.3188, 0.33096, 0.36353, 0.45145" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.066961, 0.072367, 0.086718, 0.12864, 0.25252", \
-            "0.066954, 0.072369, 0.086718, 0.128641, 0.252536", \
-            "0.067053, 0.072454, 0.086784, 0.12868, 0.252555", \
-            "0.068258, 0.073561, 0.087685, 0.129188, 0.25259", \
-            "0.0717, 0.07685, 0.09064, 0.13132, 0.25354" \
+            "0.064345, 0.069805, 0.084354, 0.126824, 0.252034", \
+            "0.064371, 0.06983, 0.084364, 0.12683, 0.251974", \
+            "0.064463, 0.069912, 0.08445, 0.126888, 0.252035", \
+            "0.066152, 0.071495, 0.085722, 0.127627, 0.252143", \
+            "0.06965, 0.07479, 0.08865, 0.1297, 0.25309" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.168854, 0.173669, 0.185949, 0.218845, 0.306869", \
-            "0.177621, 0.182427, 0.194702, 0.227602, 0.315658", \
-            "0.202848, 0.207644, 0.219909, 0.252775, 0.340874", \
-            "0.262707, 0.267487, 0.279687, 0.31242, 0.40036", \
-            "0.3495, 0.35436, 0.36672, 0.39962, 0.48743" \
+            "0.151418, 0.156114, 0.16815, 0.200672, 0.288711", \
+            "0.160145, 0.164841, 0.176877, 0.209392, 0.297475", \
+            "0.184751, 0.189434, 0.201442, 0.233934, 0.32207", \
+            "0.239293, 0.243971, 0.255992, 0.288407, 0.37643", \
+            "0.31398, 0.31876, 0.33091, 0.36349, 0.4514" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000566, 0.00227, 0.0068, 0.0198, 0.0566" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.066976, 0.072374, 0.086707, 0.128643, 0.252534", \
-            "0.06696, 0.072372, 0.086723, 0.128628, 0.25254", \
-            "0.067053, 0.07246, 0.086781, 0.128644, 0.252527", \
-            "0.068253, 0.07357, 0.087671, 0.129182, 0.252671", \
-            "0.0717, 0.07684, 0.09064, 0.13134, 0.25351" \
+            "0.064361, 0.069811, 0.084359, 0.126847, 0.252069", \
+            "0.064372, 0.069828, 0.084372, 0.126838, 0.252003", \
+            "0.06447, 0.069925, 0.084453, 0.126887, 0.252082", \
+            "0.066148, 0.071501, 0.085737, 0.127615, 0.252177", \
+            "0.06962, 0.0748, 0.08866, 0.1297, 0.25305" \
           );
         }
       }

@@ -68,9 +68,9 @@ library ("npp_dp_1__tt_025C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 0.685868;
+    cell_leakage_power : 0.686284;
     leakage_power () {
-      value : 0.546478;
+      value : 0.547124;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
@@ -78,23 +78,23 @@ library ("npp_dp_1__tt_025C_1v80") {
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.543866;
+      value : 0.543962;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.6206;
+      value : 1.62153;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.543866;
+      value : 0.543962;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.6206;
+      value : 1.62153;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.547124;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001001;
-      rise_capacitance : 0.001001;
-      fall_capacitance : 0.000975;
+      capacitance : 0.001098;
+      rise_capacitance : 0.001098;
+      fall_capacitance : 0.001069;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.081", \
-            "-0.032, -0.108" \
+            "-0.016, -0.062", \
+            "-0.025, -0.05" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.231, 0.381", \
-            "0.35, 0.494" \
+            "0.197, 0.351", \
+            "0.311, 0.457" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.248, 0.348", \
-            "0.388, 0.482" \
+            "0.212, 0.307", \
+            "0.356, 0.445" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.16, -0.26", \
-            "-0.301, -0.398" \
+            "-0.134, -0.227", \
+            "-0.265, -0.353" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001274;
-      rise_capacitance : 0.001259;
-      fall_capacitance : 0.001274;
+      capacitance : 0.001389;
+      rise_capacitance : 0.001372;
+      fall_capacitance : 0.001389;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.019, -0.079", \
-            "-0.031, -0.102" \
+            "-0.017, -0.06", \
+            "-0.025, -0.052" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.23, 0.381", \
-            "0.35, 0.494" \
+            "0.198, 0.351", \
+            "0.311, 0.457" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.249, 0.348", \
-            "0.388, 0.482" \
+            "0.211, 0.307", \
+            "0.356, 0.445" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.159, -0.26", \
-            "-0.301, -0.398" \
+            "-0.133, -0.227", \
+            "-0.265, -0.353" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.001285;
-      rise_capacitance : 0.001285;
-      fall_capacitance : 0.001256;
+      capacitance : 0.001392;
+      rise_capacitance : 0.001392;
+      fall_capacitance : 0.001359;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.01, -0.027", \
-            "-0.023, -0.114" \
+            "-0.006, -0.008", \
+            "-0.013, -0.029" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.227, 0.371", \
-            "0.346, 0.482" \
+            "0.195, 0.343", \
+            "0.307, 0.447" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.25, 0.322", \
-            "0.39, 0.456" \
+            "0.214, 0.281", \
+            "0.358, 0.421" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.162, -0.232", \
-            "-0.303, -0.372" \
+            "-0.134, -0.199", \
+            "-0.267, -0.331" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001208;
-      rise_capacitance : 0.001208;
-      fall_capacitance : 0.001189;
+      capacitance : 0.001321;
+      rise_capacitance : 0.001321;
+      fall_capacitance : 0.001299;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.027", \
-            "-0.021, -0.118" \
+            "-0.005, -0.008", \
+            "-0.011, -0.029" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.226, 0.371", \
-            "0.346, 0.482" \
+            "0.194, 0.343", \
+            "0.307, 0.445" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.251, 0.322", \
-            "0.39, 0.458" \
+            "0.215, 0.281", \
+            "0.358, 0.421" \
           );
         }
       }
@@ -427,19 +427,19 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.161, -0.232", \
-            "-0.303, -0.374" \
+            "-0.135, -0.201", \
+            "-0.267, -0.331" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004771;
-      rise_capacitance : 0.004698;
-      fall_capacitance : 0.004771;
+      capacitance : 0.004825;
+      rise_capacitance : 0.004739;
+      fall_capacitance : 0.004825;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -450,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.093688, 0.092735, 0.097058, 0.11347, 0.139239" \
+            "0.083996, 0.082644, 0.08809, 0.107503, 0.131981" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036779, 0.03629, 0.035631, 0.035174, 0.035483" \
+            "0.037086, 0.036523, 0.035823, 0.035391, 0.03576" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "5e-05, 5.3e-05, 6.2e-05, 6.5e-05, 7.4e-05" \
+            "0.000632, 0.000633, 0.000641, 0.000648, 0.000655" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007793, 0.007144, 0.006539, 0.006248, 0.006119" \
+            "0.007856, 0.007208, 0.006605, 0.006311, 0.006185" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056486;
+      max_capacitance : 0.056111;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.07362, 0.076734, 0.084382, 0.105439, 0.16433", \
-            "0.074283, 0.077068, 0.084388, 0.105295, 0.164134", \
-            "0.077149, 0.079854, 0.087068, 0.107869, 0.166657", \
-            "0.089576, 0.092244, 0.099392, 0.12012, 0.178922", \
-            "0.11389, 0.11652, 0.123585, 0.144161, 0.202813" \
+            "0.069473, 0.072315, 0.079688, 0.100417, 0.158982", \
+            "0.069653, 0.072383, 0.07963, 0.100275, 0.158802", \
+            "0.072628, 0.075311, 0.082485, 0.103058, 0.161565", \
+            "0.085068, 0.087723, 0.094859, 0.115412, 0.173984", \
+            "0.107122, 0.109746, 0.116799, 0.137203, 0.195652" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.02478, 0.021983, 0.014584, -0.006655, -0.066213", \
-            "0.024839, 0.022043, 0.01462, -0.006633, -0.066201", \
-            "0.024928, 0.022127, 0.014687, -0.006587, -0.066182", \
-            "0.02504, 0.022235, 0.01478, -0.00652, -0.066139", \
-            "0.025146, 0.022335, 0.014874, -0.006444, -0.066088" \
+            "0.025385, 0.022634, 0.015278, -0.005703, -0.064918", \
+            "0.025452, 0.022684, 0.015316, -0.00568, -0.064911", \
+            "0.025556, 0.022781, 0.015385, -0.005632, -0.064884", \
+            "0.025682, 0.0229, 0.015497, -0.005553, -0.06484", \
+            "0.025797, 0.023009, 0.015601, -0.005468, -0.064785" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.076724, 0.079864, 0.08758, 0.108918, 0.16865", \
-            "0.077912, 0.080718, 0.088115, 0.109323, 0.169035", \
-            "0.080697, 0.083428, 0.090734, 0.111867, 0.171544", \
-            "0.091124, 0.093827, 0.101065, 0.122054, 0.181564", \
-            "0.11055, 0.113209, 0.120349, 0.141117, 0.200276" \
+            "0.072634, 0.075512, 0.082998, 0.104129, 0.163632", \
+            "0.073354, 0.076121, 0.083494, 0.104563, 0.164062", \
+            "0.076237, 0.07897, 0.086291, 0.107295, 0.166776", \
+            "0.086518, 0.089213, 0.096452, 0.117298, 0.176609", \
+            "0.104289, 0.106943, 0.114084, 0.134705, 0.19369" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.076465, 0.079601, 0.087318, 0.108659, 0.168391", \
-            "0.077652, 0.080453, 0.087854, 0.109061, 0.168776", \
-            "0.080441, 0.083177, 0.090482, 0.111614, 0.171292", \
-            "0.09088, 0.093584, 0.100822, 0.12181, 0.181321", \
-            "0.110305, 0.112964, 0.120106, 0.140872, 0.200033" \
+            "0.072375, 0.075255, 0.08274, 0.103872, 0.163372", \
+            "0.073095, 0.075862, 0.083234, 0.104305, 0.163803", \
+            "0.075992, 0.078726, 0.086047, 0.10705, 0.166529", \
+            "0.086281, 0.088977, 0.096218, 0.11706, 0.176375", \
+            "0.104056, 0.106713, 0.11385, 0.134479, 0.193456" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.076371, 0.079544, 0.087299, 0.108648, 0.168384", \
-            "0.077498, 0.080305, 0.087706, 0.108918, 0.168634", \
-            "0.079558, 0.082294, 0.089599, 0.110733, 0.170419", \
-            "0.087779, 0.090484, 0.097723, 0.118718, 0.178245", \
-            "0.102782, 0.105447, 0.1126, 0.133402, 0.192628" \
+            "0.072339, 0.075229, 0.082727, 0.103862, 0.163367", \
+            "0.07293, 0.075697, 0.083071, 0.104147, 0.163644", \
+            "0.075016, 0.077751, 0.085076, 0.106084, 0.165566", \
+            "0.082772, 0.085473, 0.092722, 0.113593, 0.17294", \
+            "0.096354, 0.099016, 0.106179, 0.126864, 0.185954" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.076628, 0.079808, 0.087568, 0.108922, 0.168654", \
-            "0.077761, 0.080572, 0.087971, 0.109183, 0.168897", \
-            "0.079815, 0.082551, 0.08986, 0.110991, 0.170678", \
-            "0.08803, 0.090732, 0.097973, 0.118966, 0.178493", \
-            "0.103014, 0.105676, 0.112831, 0.133631, 0.19286" \
+            "0.072604, 0.075498, 0.082997, 0.104132, 0.163639", \
+            "0.073193, 0.075961, 0.083334, 0.104408, 0.163909", \
+            "0.075268, 0.078004, 0.085327, 0.106338, 0.165824", \
+            "0.082999, 0.085705, 0.092952, 0.113823, 0.173171", \
+            "0.096563, 0.099227, 0.106391, 0.127076, 0.186161" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.23664, 0.241891, 0.255163, 0.289762, 0.378257", \
-            "0.244829, 0.250089, 0.263348, 0.297913, 0.386399", \
-            "0.276402, 0.281633, 0.294854, 0.329372, 0.41782", \
-            "0.367146, 0.372367, 0.385526, 0.420009, 0.508493", \
-            "0.5246, 0.52983, 0.54302, 0.57745, 0.66578" \
+            "0.202797, 0.207829, 0.220613, 0.254073, 0.341423", \
+            "0.211109, 0.216138, 0.228914, 0.262341, 0.349685", \
+            "0.242314, 0.247324, 0.260055, 0.293451, 0.380795", \
+            "0.327653, 0.332665, 0.345405, 0.378889, 0.466351", \
+            "0.46392, 0.46899, 0.48186, 0.5155, 0.60301" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.03062, 0.03425, 0.043814, 0.070648, 0.144017", \
-            "0.041429, 0.045038, 0.054588, 0.081486, 0.15495", \
-            "0.064405, 0.069474, 0.08151, 0.1096, 0.182948", \
-            "0.088131, 0.096361, 0.115716, 0.159675, 0.246797", \
-            "0.100387, 0.112597, 0.141137, 0.205137, 0.329427" \
+            "0.030701, 0.034329, 0.043901, 0.070579, 0.143753", \
+            "0.041474, 0.045078, 0.05464, 0.081389, 0.154652", \
+            "0.064424, 0.069452, 0.08145, 0.109352, 0.182512", \
+            "0.088145, 0.09629, 0.115561, 0.159158, 0.246157", \
+            "0.100347, 0.112457, 0.140867, 0.204327, 0.328387" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078059, 0.083354, 0.09735, 0.137869, 0.257412", \
-            "0.078078, 0.083367, 0.097357, 0.137906, 0.257412", \
-            "0.078197, 0.083477, 0.097509, 0.137981, 0.257473", \
-            "0.078894, 0.084166, 0.098082, 0.138394, 0.257595", \
-            "0.08077, 0.08599, 0.09971, 0.13958, 0.25789" \
+            "0.073914, 0.079236, 0.093317, 0.133937, 0.254106", \
+            "0.073956, 0.079262, 0.093343, 0.133994, 0.254118", \
+            "0.074175, 0.079492, 0.093551, 0.134131, 0.254181", \
+            "0.075448, 0.080657, 0.094527, 0.134681, 0.254287", \
+            "0.076773, 0.082011, 0.095881, 0.135795, 0.25496" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.037773, 0.042417, 0.054624, 0.089212, 0.184918", \
-            "0.038528, 0.042846, 0.054649, 0.089328, 0.185072", \
-            "0.053642, 0.057125, 0.065806, 0.094029, 0.185091", \
-            "0.086142, 0.090771, 0.102296, 0.131269, 0.204696", \
-            "0.13073, 0.1368, 0.15193, 0.1894, 0.27135" \
+            "0.038052, 0.042677, 0.054864, 0.089055, 0.184141", \
+            "0.038774, 0.043074, 0.054881, 0.089215, 0.18432", \
+            "0.053715, 0.057206, 0.065867, 0.093884, 0.184374", \
+            "0.086191, 0.09075, 0.102238, 0.130983, 0.203981", \
+            "0.13078, 0.13675, 0.15181, 0.18894, 0.27065" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.237346, 0.242617, 0.255947, 0.290844, 0.380284", \
-            "0.246319, 0.251588, 0.264921, 0.299818, 0.389264", \
-            "0.273679, 0.278928, 0.292264, 0.327146, 0.416598", \
-            "0.34735, 0.35259, 0.36585, 0.4006, 0.48989", \
-            "0.47149, 0.47674, 0.49, 0.52466, 0.61358" \
+            "0.204212, 0.209276, 0.222189, 0.256111, 0.344548", \
+            "0.213151, 0.218221, 0.231139, 0.265044, 0.353508", \
+            "0.240039, 0.245103, 0.257997, 0.291892, 0.380363", \
+            "0.30862, 0.31367, 0.32648, 0.36022, 0.44853", \
+            "0.41651, 0.42159, 0.4345, 0.46829, 0.55643" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078026, 0.083274, 0.097231, 0.137613, 0.257073", \
-            "0.078005, 0.083274, 0.097235, 0.13758, 0.257021", \
-            "0.078032, 0.083297, 0.097251, 0.13761, 0.257089", \
-            "0.07825, 0.08355, 0.0975, 0.13786, 0.25713", \
-            "0.08031, 0.08551, 0.09924, 0.13911, 0.25764" \
+            "0.073793, 0.079088, 0.093097, 0.133594, 0.253839", \
+            "0.073804, 0.079097, 0.093111, 0.1336, 0.253835", \
+            "0.073852, 0.079146, 0.093146, 0.133623, 0.253835", \
+            "0.074338, 0.079623, 0.093561, 0.133951, 0.25397", \
+            "0.07715, 0.08234, 0.09606, 0.13582, 0.25476" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.237309, 0.242567, 0.255913, 0.290809, 0.380238", \
-            "0.246255, 0.251501, 0.264842, 0.299745, 0.3892", \
-            "0.273614, 0.27888, 0.29222, 0.327099, 0.416551", \
-            "0.34734, 0.35257, 0.36584, 0.40059, 0.48988", \
-            "0.47146, 0.47672, 0.48998, 0.52465, 0.61357" \
+            "0.20408, 0.209145, 0.222065, 0.255991, 0.344427", \
+            "0.212998, 0.218063, 0.230976, 0.264895, 0.353357", \
+            "0.239911, 0.244977, 0.257882, 0.291773, 0.380251", \
+            "0.30854, 0.31357, 0.3264, 0.36014, 0.44844", \
+            "0.41643, 0.42151, 0.43441, 0.4682, 0.55634" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078003, 0.083276, 0.097206, 0.137588, 0.257102", \
-            "0.077991, 0.08327, 0.097241, 0.137607, 0.25711", \
-            "0.078019, 0.083293, 0.097228, 0.137657, 0.257052", \
-            "0.07824, 0.08355, 0.09747, 0.13783, 0.25713", \
-            "0.0803, 0.08552, 0.09925, 0.13912, 0.25766" \
+            "0.073789, 0.079081, 0.093102, 0.133604, 0.253838", \
+            "0.073799, 0.079112, 0.093113, 0.133587, 0.253772", \
+            "0.073849, 0.079151, 0.093143, 0.133656, 0.253832", \
+            "0.074361, 0.079628, 0.093576, 0.133937, 0.25397", \
+            "0.07722, 0.08234, 0.09606, 0.13582, 0.25471" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.240785, 0.246043, 0.259391, 0.294271, 0.383712", \
-            "0.247967, 0.253226, 0.266565, 0.301465, 0.390911", \
-            "0.267298, 0.27256, 0.28589, 0.320765, 0.410225", \
-            "0.32019, 0.32543, 0.33869, 0.37346, 0.46275", \
-            "0.40677, 0.41206, 0.42541, 0.46026, 0.54942" \
+            "0.207592, 0.212652, 0.225572, 0.259485, 0.347929", \
+            "0.21476, 0.219821, 0.232736, 0.26666, 0.355107", \
+            "0.233768, 0.238833, 0.251732, 0.285632, 0.37411", \
+            "0.28197, 0.287008, 0.299862, 0.33364, 0.422", \
+            "0.35565, 0.36078, 0.3738, 0.40781, 0.49618" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078009, 0.083273, 0.097207, 0.137612, 0.257064", \
-            "0.078005, 0.083275, 0.097212, 0.137613, 0.257079", \
-            "0.078001, 0.083292, 0.097239, 0.137621, 0.257032", \
-            "0.078344, 0.083616, 0.097525, 0.13787, 0.25714", \
-            "0.08101, 0.08618, 0.09987, 0.13967, 0.25794" \
+            "0.073806, 0.079087, 0.093079, 0.13359, 0.25376", \
+            "0.073799, 0.079083, 0.093097, 0.133595, 0.253827", \
+            "0.073842, 0.079141, 0.093146, 0.133622, 0.253841", \
+            "0.074609, 0.079849, 0.093736, 0.133983, 0.25391", \
+            "0.07769, 0.08282, 0.09655, 0.13622, 0.25491" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.241217, 0.246483, 0.259827, 0.294722, 0.384145", \
-            "0.248413, 0.253676, 0.267013, 0.301904, 0.391357", \
-            "0.267732, 0.273002, 0.286329, 0.321212, 0.410678", \
-            "0.3206, 0.32583, 0.33911, 0.37386, 0.46317", \
-            "0.40709, 0.41238, 0.42575, 0.4606, 0.54979" \
+            "0.208056, 0.213127, 0.226032, 0.259953, 0.348398", \
+            "0.215236, 0.220289, 0.233206, 0.267124, 0.355595", \
+            "0.234224, 0.239297, 0.252201, 0.286106, 0.374583", \
+            "0.282367, 0.287413, 0.30026, 0.33405, 0.4224", \
+            "0.35597, 0.36109, 0.37412, 0.40815, 0.49654" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000565, 0.00226, 0.00678, 0.0198, 0.0565" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.077999, 0.083279, 0.097225, 0.137609, 0.257045", \
-            "0.077997, 0.083272, 0.097246, 0.137583, 0.257089", \
-            "0.078028, 0.083296, 0.097252, 0.137645, 0.257025", \
-            "0.078354, 0.083622, 0.097551, 0.13788, 0.25723", \
-            "0.081, 0.0862, 0.09991, 0.13968, 0.25804" \
+            "0.073795, 0.079104, 0.093102, 0.133606, 0.253827", \
+            "0.07379, 0.079093, 0.093113, 0.133601, 0.253826", \
+            "0.073841, 0.079133, 0.093159, 0.13363, 0.253824", \
+            "0.074605, 0.079869, 0.093764, 0.134023, 0.25399", \
+            "0.07772, 0.08285, 0.09658, 0.13625, 0.25498" \
           );
         }
       }

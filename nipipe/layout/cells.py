@@ -365,12 +365,17 @@ def domino_or(n, **sizes):
 # Domino P and G on both rails: two stacks of two for P, an OR of the
 # complements for G with a wider keeper inverter nfet
 # ---------------------------------------------------------------------------
-def domino_p(**sizes):
-    return domino("npp_dp_1", ["F", "P1", "G", "P2", "F", "X"], ["A", "B", "B_N", "A_N"], **sizes)
+# The P and G blocks read the operand registers and a few domino pins, so their
+# evaluation devices keep 0.84 um for speed. Only the OR, whose outputs carry up
+# to 16 of its own input pins, takes the narrower default.
+def domino_p(w_eval=0.84, **sizes):
+    return domino("npp_dp_1", ["F", "P1", "G", "P2", "F", "X"], ["A", "B", "B_N", "A_N"],
+                  w_eval=w_eval, **sizes)
 
 
-def domino_g(w_inv_n=0.84, **sizes):
-    return domino("npp_dg_1", ["F", "G", "F", "X"], ["A_N", "B_N"], w_inv_n=w_inv_n, **sizes)
+def domino_g(w_eval=0.84, w_inv_n=0.84, **sizes):
+    return domino("npp_dg_1", ["F", "G", "F", "X"], ["A_N", "B_N"], w_eval=w_eval, w_inv_n=w_inv_n,
+                  **sizes)
 
 
 # output stages of the domino cells, one entry each for layout studies
