@@ -82,12 +82,19 @@ def test_one_stack_without_capacitors_drops_their_devices():
     assert found["XMNC"] == found["XMNO"] == found["XMNI"] == ["w=0.64", "l=0.15"]
 
 
-def test_two_stacks_take_their_width_and_the_capacitors_their_length():
-    sizes = dict(output_stage.SWEEP["stacks 0.64, caps l 0.8"], w_inv_n=0.84)
+def test_two_stacks_take_their_width_and_the_capacitors_their_sizes():
+    sizes = dict(output_stage.SWEEP["stacks 0.64, caps n 0.64, l 1.0"], w_inv_n=0.84)
     found = devices(stage("npp_dg_1", sizes))
     assert found["XMNC2"] == found["XMNO2"] == found["XMNC"] == ["w=0.64", "l=0.15"]
-    assert (found["XMCP"], found["XMCN"]) == (["w=1", "l=0.8"], ["w=0.64", "l=0.8"])
+    assert (found["XMCP"], found["XMCN"]) == (["w=1", "l=1"], ["w=0.64", "l=1"])
     assert found["XMNI"] == ["w=0.84", "l=0.15"]
+
+
+@pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
+def test_the_sweep_holds_the_stage_drawn_now(name):
+    swept = [dict(sizes, w_inv_n=output_stage.INVERTER_N[name]) for sizes in output_stage.SWEEP.values()]
+    assert len(swept) == 12
+    assert swept.count(output_stage.NOW[name]) == 1
 
 
 def test_a_schematic_without_the_second_stack_fails():

@@ -44,11 +44,12 @@ SLEW_PS = 40
 LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40]}
 DIP_CORNER = "ss_075C_1v80"
 
-# least CLK high pulse after a held 1, at the generator's pre-route load of the
-# heaviest domino Y of cla8 (16 pins of npp_dor4_1 at 0.9 fF and 1.5 fF of wire
-# each, DR-10) and the characteriser's slowest clock edges
+# least CLK high pulse after a held 1, at the routed load of the heaviest domino Y
+# of cla8 and the characteriser's slowest clock edges. That Y is y2_8 of dom_y2_8,
+# with 16 npp_dor4_1 pins (18.8 fF at ss_075C_1v80 on the present Liberty) and
+# 17.4 fF of wire from 6_final.spef of nipipe block cla8 --util 0.70 at 7360812.
 PULSE_CORNER = "ss_075C_1v80"
-PULSE_LOAD_FF = 38.4
+PULSE_LOAD_FF = 36.2
 PULSE_SLEW_PS = round(CLOCK_SLEW_LIMIT * 1e3, 6)
 PULSE_STEP_PS = 2
 PULSE_LONGEST_PS = 1600
@@ -68,16 +69,17 @@ FORMER = {"npp_dor4_1": dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_ou
           "npp_dg_1":   dict(fingers=2, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
 
 # the stages drawn now by the product PCell, with their committed schematics
-NOW = {"npp_dor4_1": dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dg_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.84)}
+NOW = {"npp_dor4_1": dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dg_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
 REFERENCES = ("drawn before", "drawn now", "former")
 
-# sweep: two stacks of each width, capacitors of each length
+# sweep: two stacks of each width, nfet capacitor of each width and length
 STACKS = [0.64, 0.74, 0.84]
-CAP_LENGTHS = [0.8, 1.0, 1.2]
-SWEEP = {f"stacks {w}, caps l {l}": dict(fingers=2, pull_down=2, cap=(1.0, 0.64, l), w_out_n=w)
-         for w in STACKS for l in CAP_LENGTHS}
+CAP_NFETS = [0.42, 0.64]
+CAP_LENGTHS = [1.0, 1.2]
+SWEEP = {f"stacks {w}, caps n {n}, l {l}": dict(fingers=2, pull_down=2, cap=(1.0, n, l), w_out_n=w)
+         for w in STACKS for n in CAP_NFETS for l in CAP_LENGTHS}
 INVERTER_N = {"npp_dor4_1": 0.74, "npp_dp_1": 0.74, "npp_dg_1": 0.84}
 
 # data pins: the driven one, its complement where both rails enter, the static ones
