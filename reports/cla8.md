@@ -1,10 +1,10 @@
 # cla8 routed block
 
-cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at 65bf84e", and signoff's verdict on that run is SIGNOFF OPEN.
+cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at 4d1cbd7", and signoff's verdict on that run is SIGNOFF OPEN.
 
 ## 1. Floorplan and utilisation
 
-Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Quantity | Source | Value |
 |---|---|---|
@@ -20,7 +20,7 @@ Table 1 sets the flow's floorplan request against the floorplan that signoff mea
 
 The reported utilisation is signoff's utilisation_pct, not the CORE_UTILIZATION request. The flow sizes the core from the netlist's cell area before the core is snapped to whole rows and sites and before the taps are placed, while utilisation_pct counts the cells and the taps over the core that was built.
 
-Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Check | State | Detail |
 |---|---|---|
@@ -29,22 +29,22 @@ Table 2 gives signoff's state of the floorplan checks in the run "nipipe block c
 
 ## 2. Routing
 
-Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 65bf84e" as signoff reports them.
+Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" as signoff reports them.
 
 | Quantity | Figure | Value |
 |---|---|---|
 | Detailed-route violations | router_violations | 0 |
-| Wire length, all layers | wire_length_um | 5785.3 um |
+| Wire length, all layers | wire_length_um | 5442.7 um |
 | Wire length, li1 | wire_length_li1_um | 0.0 um |
-| Wire length, met1 | wire_length_met1_um | 3023.1 um |
-| Wire length, met2 | wire_length_met2_um | 2646.0 um |
-| Wire length, met3 | wire_length_met3_um | 116.2 um |
+| Wire length, met1 | wire_length_met1_um | 2858.6 um |
+| Wire length, met2 | wire_length_met2_um | 2349.0 um |
+| Wire length, met3 | wire_length_met3_um | 235.1 um |
 | Wire length, met4 | wire_length_met4_um | 0.0 um |
 | Wire length, met5 | wire_length_met5_um | 0.0 um |
-| Vias | vias | 2083 |
+| Vias | vias | 2035 |
 | DRC violations | drc_violations | 0 |
 
-Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Check | State | Detail |
 |---|---|---|
@@ -55,7 +55,7 @@ Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the
 
 ## 3. Cells
 
-Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at 65bf84e" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
+Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
 
 | Cell | Kind | Routed | Netlist |
 |---|---|---|---|
@@ -66,12 +66,12 @@ Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --u
 | npp_tspcdff_1 | logic | 25 | 25 |
 | All logic | logic | 337 | 337 |
 | npp_tap_1 | tap | 116 | added by the flow |
-| npp_fill_1 | fill | 117 | added by the flow |
-| npp_fill_2 | fill | 421 | added by the flow |
+| npp_fill_1 | fill | 103 | added by the flow |
+| npp_fill_2 | fill | 428 | added by the flow |
 
-The routed block holds the generated netlist's logic instances, master by master. The DEF holds 991 components in all, and signoff counts 337 placed cells (placed_cells).
+The routed block holds the generated netlist's logic instances, master by master. The DEF holds 984 components in all, and signoff counts 337 placed cells (placed_cells).
 
-Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Check | State | Detail |
 |---|---|---|
@@ -79,33 +79,33 @@ Table 6 gives signoff's state of the frozen netlist check in the run "nipipe blo
 
 ## 4. Timing
 
-Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at 65bf84e" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
+Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
 
 | Mode | Corner | Setup slack (ns) | Setup | Hold slack (ns) | Hold |
 |---|---|---|---|---|---|
-| func | ss_075C_1v80 | -0.066 | open | 0.119 | passed |
+| func | ss_075C_1v80 | -0.038 | open | 0.143 | passed |
 | func | tt_025C_1v80 | 0.000 | passed | 0.102 | passed |
-| func | ff_000C_1v80 | 0.000 | passed | 0.074 | passed |
+| func | ff_000C_1v80 | 0.000 | passed | 0.075 | passed |
 
-Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Quantity | Figure | Value |
 |---|---|---|
-| Clock slew | clock_slew_ps | 135.8 ps |
-| Clock skew | clock_skew_ns | 0.104 ns |
-| Port clock skew | port_skew_ns | 0.056 ns |
-| Power | power_mw | 23.03 mW |
+| Clock slew | clock_slew_ps | 130.9 ps |
+| Clock skew | clock_skew_ns | 0.095 ns |
+| Port clock skew | port_skew_ns | 0.045 ns |
+| Power | power_mw | 22.87 mW |
 
-Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at 65bf84e".
+Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
 
 | Check | State | Detail |
 |---|---|---|
-| slack | open | setup/func/ss_075C_1v80: pending, setup misses on the routed block by 0.056 ns at ss_075C_1v80 and 0.013 ns at tt_025C_1v80 (B\[0\] through its port inverter to reg_b_0/D, half a cycle from the input delay to the CLKB edge; 23 and 11 of 553 endpoints miss, 0.891 and 0.061 ns in all) in nipipe block cla8 --util 0.70 at 7360812, on the domino cells with two pull-down stacks (314 cells, core 8258 um2, wire 5610 um); ff meets setup, hold is met at all three corners, and the CLK pulse slack of the domino cells is 0.046, 0.031 and 0.020 ns at ss, tt and ff |
+| slack | open | setup/func/ss_075C_1v80: pending, setup misses on the routed block by 0.066 ns at ss_075C_1v80 (dom_ns_1/Y to reg_s_1/D: the CLK to Y rise of npp_dp_1, 0.390 ns, from a CLK leaf of the early phase into a flip-flop whose clock comes one level later; 13 of 553 endpoints miss, 0.460 ns in all) in nipipe block cla8 --util 0.70 at 65bf84e, on the domino cells with the inputs below the foot (337 cells, core 8382 um2, wire 5785 um); tt and ff meet setup, hold is met at all three corners, and the CLK pulse slack of the domino cells is 0.058, 0.049 and 0.042 ns at ss, tt and ff |
 | clocks | passed | 5 items passed |
 | electrical | passed | 7 items passed |
 
 ## 5. Layout
 
-Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at 65bf84e", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
+Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at 4d1cbd7", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
 
-![Routed cla8, run "nipipe block cla8 --util 0.70 at 65bf84e"](../doc/pictures/cla8.png)
+![Routed cla8, run "nipipe block cla8 --util 0.70 at 4d1cbd7"](../doc/pictures/cla8.png)
