@@ -3,8 +3,8 @@
 * The writer is loaded as dom_y2_8 is in the routed cla8, the domino output
 * with the most reader pins and, among those, the least wire: five pass
 * stages of the other phase, one with all four inputs on Y and four with
-* three (16 pins), and its routed wire, 9.7 fF (6_final.spef of nipipe
-* block cla8 --util 0.70 at 65bf84e). A sixth reader takes one pin more, so
+* three (16 pins), and its routed wire, 9.9 fF (6_final.spef of nipipe
+* block cla8 --util 0.70 at 4d1cbd7). A sixth reader takes one pin more, so
 * the set has 17 pins. CLK comes from an npp_clkinv_2 that drives 22 fF, and
 * the readers' phase from a second npp_clkinv_2 after it, as in the
 * generated tree, at the 1.0 ns clock of cla8.
@@ -34,7 +34,7 @@ CCKB  clkb 0 8f
 
 * writer, wire and readers
 XW    a1 a2 a2 a2 clk 0 0 vdd vdd y npp_dor4_1
-CW    y 0 9.7f
+CW    y 0 9.9f
 XR1   y y y y clkb 0 0 vdd vdd r1 npp_dor4_1
 XR2   y d y y clkb 0 0 vdd vdd r2 npp_dor4_1
 XR3   y d y y clkb 0 0 vdd vdd r3 npp_dor4_1

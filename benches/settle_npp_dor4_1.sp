@@ -2,8 +2,8 @@
 *
 * The writer is loaded as the heaviest domino output of the routed cla8,
 * dom_y2_6: four pass stages of the other phase with all four inputs on Y
-* (16 pins) and its wire, 12.7 fF (6_final.spef of nipipe block cla8 --util
-* 0.70 at 65bf84e). CLK comes from an npp_clkinv_2 that drives 22 fF, and the
+* (16 pins) and its wire, 13.2 fF (6_final.spef of nipipe block cla8 --util
+* 0.70 at 4d1cbd7). CLK comes from an npp_clkinv_2 that drives 22 fF, and the
 * readers' phase from a second npp_clkinv_2 after it, as in the generated
 * tree, at the 1.0 ns clock of cla8.
 *
@@ -28,7 +28,7 @@ CCKB  clkb 0 8f
 
 * writer, wire and readers
 XW    a1 a2 a2 a2 clk 0 0 vdd vdd y npp_dor4_1
-CW    y 0 12.7f
+CW    y 0 13.2f
 XR1   y y y y clkb 0 0 vdd vdd r1 npp_dor4_1
 XR2   y y y y clkb 0 0 vdd vdd r2 npp_dor4_1
 XR3   y y y y clkb 0 0 vdd vdd r3 npp_dor4_1
