@@ -707,9 +707,9 @@ def _held_phase(folder):
 
 
 def _shared(folder):
-    """Least X of npp_dp_1 when A, B move from 0, 1 to 1, 0 at the end of a
-    1 ns precharge, the state before taken from the operating point of a
-    false evaluation."""
+    """Least X of npp_dp_1 when B, B_N move from 0, 1 to 1, 0 with A low and
+    A_N high at the end of a 1 ns precharge, after a true evaluation through
+    A_N and B_N has grounded F and P2."""
     cell = "npp_dp_1"
     corner = Corner.named(CORNER)
     ramp = _param(f"share_{cell}.sp", "slew") / 0.6
@@ -725,12 +725,13 @@ def _shared(folder):
              f"vdd vdd 0 {SUPPLY}",
              f"vclk clk 0 PWL(0 {SUPPLY} {fall:.9g} {SUPPLY} {fall + ramp:.9g} 0 {rise:.9g} 0 "
              f"{rise + ramp:.9g} {SUPPLY})",
-             f"va a 0 {move(0, SUPPLY)}", f"van an 0 {move(SUPPLY, 0)}",
-             f"vb b 0 {move(SUPPLY, 0)}", f"vbn bn 0 {move(0, SUPPLY)}",
+             "va a 0 0", f"van an 0 {SUPPLY}",
+             f"vb b 0 {move(0, SUPPLY)}", f"vbn bn 0 {move(SUPPLY, 0)}",
              _instance("dut", cell, nets), f"cy y 0 {load:.6g}",
              f".ic v(xdut.x)={SUPPLY} v(y)=0", f".temp {corner.temp:g}",
              ".control", "set num_threads=1", f"tran {STEP} {rise + phase:.9g}",
-             f"meas tran least MIN v(xdut.x) from={fall:.9g} to={rise + phase:.9g}", ".endc", ".end"]
+             f"meas tran least MIN v(xdut.x) from={rise - 2 * ramp:.9g} to={rise + phase:.9g}", ".endc",
+             ".end"]
     return _ngspice(folder, "\n".join(lines) + "\n", ["least"])["least"]
 
 
@@ -765,7 +766,7 @@ def _hold_pair(compared):
 
 def _share_pair(compared):
     (figures,) = compared["share"].values()
-    assert figures["droop_pct"] == pytest.approx(100 * (figures["supply"] - figures["x_0110_1001"])
+    assert figures["droop_pct"] == pytest.approx(100 * (figures["supply"] - figures["x_0101_0110"])
                                                  / figures["supply"])
     return figures["droop_pct"], 100 * (SUPPLY - compared["least"]) / SUPPLY
 
