@@ -9,7 +9,7 @@ BENCHES = Path(__file__).resolve().parent
 
 # smallest load of the Liberty tables at any corner, for the fastest Y
 CELLS = {
-    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.395f"),
+    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.378f"),
     "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.396f"),
     "npp_dg_1": dict(pins=["A_N", "B_N"], load="0.4f"),
 }

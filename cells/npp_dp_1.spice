@@ -18,7 +18,7 @@ XMNC2 Y CLK M2 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMNO2 M2 X VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * capacitors on Y, so the clock edges move a held Y less
 XMCP VPWR Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=1.2
-XMCN VGND Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.2
+XMCN VGND Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=1.2
 * keeper inverter
 XMPI K X VPWR VPB sky130_fd_pr__pfet_01v8 w=1.16 l=0.15
 XMNI K X VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15

@@ -448,7 +448,7 @@ MACRO npp_dp_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.704000 ;
+    ANTENNAGATEAREA 1.968000 ;
     ANTENNADIFFAREA 0.560000 ;
     PORT
       LAYER li1 ;

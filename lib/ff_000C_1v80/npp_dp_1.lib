@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.013, -0.053", \
-            "-0.002, -0.002" \
+            "-0.011, -0.017", \
+            "-0.006, 0.005" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.154, 0.314", \
-            "0.254, 0.399" \
+            "0.157, 0.313", \
+            "0.256, 0.4" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.246", \
-            "0.321, 0.388" \
+            "0.171, 0.254", \
+            "0.32, 0.389" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.172", \
-            "-0.204, -0.272" \
+            "-0.097, -0.173", \
+            "-0.205, -0.272" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.012, -0.051", \
-            "-0.001, 0" \
+            "-0.01, -0.017", \
+            "-0.006, 0.005" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.155, 0.314", \
-            "0.254, 0.399" \
+            "0.156, 0.313", \
+            "0.256, 0.4" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.163, 0.246", \
-            "0.321, 0.388" \
+            "0.17, 0.254", \
+            "0.32, 0.389" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.172", \
-            "-0.204, -0.272" \
+            "-0.096, -0.173", \
+            "-0.203, -0.272" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.005, -0.008", \
-            "0.009, 0.018" \
+            "-0.001, 0.017", \
+            "0.008, 0.021" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.152, 0.306", \
-            "0.25, 0.389" \
+            "0.153, 0.305", \
+            "0.252, 0.39" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.22", \
-            "0.321, 0.368" \
+            "0.171, 0.226", \
+            "0.322, 0.369" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.146", \
-            "-0.206, -0.254" \
+            "-0.097, -0.147", \
+            "-0.205, -0.254" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.006", \
-            "0.011, 0.018" \
+            "0, 0.017", \
+            "0.008, 0.021" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.151, 0.304", \
-            "0.25, 0.389" \
+            "0.154, 0.305", \
+            "0.252, 0.39" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.165, 0.22", \
-            "0.323, 0.368" \
+            "0.172, 0.226", \
+            "0.322, 0.369" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.148", \
-            "-0.206, -0.254" \
+            "-0.098, -0.147", \
+            "-0.207, -0.254" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004877;
+      capacitance : 0.004878;
       rise_capacitance : 0.004782;
-      fall_capacitance : 0.004877;
+      fall_capacitance : 0.004878;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.077457, 0.076308, 0.083762, 0.103671, 0.127889" \
+            "0.078523, 0.077281, 0.085018, 0.106898, 0.132472" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037276, 0.036585, 0.035977, 0.036113, 0.037746" \
+            "0.037488, 0.036799, 0.03617, 0.03627, 0.037868" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000438, 0.000444, 0.000444, 0.000452, 0.000463" \
+            "0.000438, 0.000441, 0.000445, 0.000452, 0.000461" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007891, 0.007154, 0.006583, 0.006329, 0.006216" \
+            "0.007817, 0.007114, 0.006555, 0.006304, 0.006193" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074774;
+      max_capacitance : 0.073357;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.065145, 0.068789, 0.078431, 0.106038, 0.183988", \
-            "0.06531, 0.068915, 0.0785, 0.106043, 0.183982", \
-            "0.069233, 0.072799, 0.082319, 0.109835, 0.187828", \
-            "0.082517, 0.086044, 0.095495, 0.122957, 0.200945", \
-            "0.10411, 0.107569, 0.116883, 0.144076, 0.22177" \
+            "0.070257, 0.073834, 0.083306, 0.110388, 0.186896", \
+            "0.070435, 0.073969, 0.083377, 0.110394, 0.186885", \
+            "0.074356, 0.077849, 0.087199, 0.114187, 0.190739", \
+            "0.08763, 0.091089, 0.100374, 0.127312, 0.203852", \
+            "0.109211, 0.112603, 0.121753, 0.14843, 0.224671" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.024509, 0.020824, 0.011031, -0.017026, -0.095826", \
-            "0.02456, 0.020865, 0.011061, -0.017009, -0.095819", \
-            "0.024643, 0.020947, 0.011121, -0.016972, -0.095803", \
-            "0.02476, 0.021048, 0.011209, -0.01691, -0.09577", \
-            "0.024862, 0.021144, 0.0113, -0.016843, -0.095726" \
+            "0.024449, 0.020851, 0.011263, -0.016232, -0.093562", \
+            "0.024501, 0.020895, 0.011293, -0.016217, -0.093555", \
+            "0.024586, 0.020974, 0.011351, -0.016179, -0.093543", \
+            "0.024702, 0.021076, 0.011443, -0.016117, -0.093506", \
+            "0.024801, 0.021172, 0.011533, -0.016049, -0.093461" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068325, 0.072025, 0.081851, 0.11005, 0.189091", \
-            "0.068968, 0.072644, 0.08244, 0.110619, 0.189672", \
-            "0.072696, 0.07634, 0.086079, 0.11417, 0.193223", \
-            "0.083915, 0.087492, 0.097087, 0.124915, 0.203717", \
-            "0.101824, 0.105329, 0.114757, 0.142242, 0.220576" \
+            "0.073448, 0.077084, 0.086738, 0.114405, 0.191983", \
+            "0.074111, 0.077713, 0.087333, 0.114974, 0.192563", \
+            "0.077837, 0.081409, 0.09097, 0.118528, 0.196114", \
+            "0.089044, 0.092551, 0.101972, 0.12927, 0.206615", \
+            "0.106939, 0.110373, 0.119634, 0.146598, 0.22348" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068065, 0.071766, 0.081593, 0.109795, 0.188837", \
-            "0.068715, 0.072391, 0.082185, 0.110362, 0.189418", \
-            "0.072452, 0.076096, 0.085835, 0.113927, 0.192978", \
-            "0.083679, 0.087255, 0.096851, 0.124678, 0.20348", \
-            "0.101591, 0.105096, 0.114525, 0.14201, 0.220348" \
+            "0.073191, 0.076826, 0.086479, 0.114148, 0.191724", \
+            "0.073854, 0.077457, 0.087075, 0.114717, 0.192307", \
+            "0.077593, 0.081165, 0.090727, 0.118282, 0.195869", \
+            "0.088808, 0.092313, 0.101735, 0.129032, 0.206381", \
+            "0.106702, 0.110139, 0.1194, 0.146366, 0.223235" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068044, 0.071747, 0.081574, 0.109778, 0.188819", \
-            "0.068481, 0.072155, 0.081955, 0.110136, 0.189191", \
-            "0.071164, 0.074813, 0.084559, 0.112669, 0.191721", \
-            "0.079539, 0.083132, 0.092762, 0.120662, 0.199545", \
-            "0.09367, 0.097199, 0.106683, 0.13429, 0.212829" \
+            "0.073168, 0.076805, 0.086463, 0.114129, 0.191719", \
+            "0.073623, 0.077225, 0.086846, 0.114488, 0.192077", \
+            "0.076307, 0.079882, 0.089452, 0.117024, 0.194611", \
+            "0.084672, 0.088192, 0.097651, 0.125019, 0.202443", \
+            "0.098788, 0.102248, 0.111563, 0.138645, 0.215723" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068314, 0.072019, 0.081846, 0.110049, 0.189087", \
-            "0.068744, 0.072419, 0.082219, 0.110399, 0.189474", \
-            "0.071418, 0.075066, 0.084813, 0.112922, 0.191972", \
-            "0.079764, 0.083356, 0.092985, 0.120885, 0.199774", \
-            "0.093879, 0.097408, 0.106893, 0.1345, 0.213031" \
+            "0.073439, 0.077075, 0.086732, 0.114401, 0.191981", \
+            "0.073888, 0.07749, 0.08711, 0.114753, 0.192345", \
+            "0.07656, 0.080135, 0.089706, 0.117277, 0.194872", \
+            "0.084894, 0.088417, 0.097872, 0.12524, 0.202664", \
+            "0.098998, 0.102459, 0.111773, 0.138854, 0.215934" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.158373, 0.164482, 0.179914, 0.220877, 0.331374", \
-            "0.166501, 0.172604, 0.187995, 0.228923, 0.339406", \
-            "0.196333, 0.202396, 0.217749, 0.258681, 0.369231", \
-            "0.267532, 0.273669, 0.289126, 0.330184, 0.440724", \
-            "0.367682, 0.373901, 0.38953, 0.430755, 0.54115" \
+            "0.16163, 0.167518, 0.182473, 0.222469, 0.330886", \
+            "0.169763, 0.175636, 0.190544, 0.230512, 0.338919", \
+            "0.199586, 0.205411, 0.220296, 0.260277, 0.368738", \
+            "0.270844, 0.276725, 0.291705, 0.331781, 0.440238", \
+            "0.371081, 0.377044, 0.392159, 0.432366, 0.54066" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.025283, 0.029167, 0.039373, 0.067974, 0.146223", \
-            "0.035564, 0.039384, 0.049535, 0.078161, 0.15649", \
-            "0.053815, 0.059833, 0.073754, 0.104867, 0.182997", \
-            "0.068623, 0.078369, 0.100699, 0.14957, 0.243937", \
-            "0.068677, 0.083147, 0.115977, 0.186767, 0.320637" \
+            "0.028773, 0.032559, 0.042526, 0.070498, 0.147243", \
+            "0.039002, 0.042745, 0.05268, 0.080686, 0.157533", \
+            "0.059269, 0.064732, 0.077642, 0.107359, 0.184023", \
+            "0.077488, 0.086281, 0.106899, 0.153298, 0.244977", \
+            "0.081847, 0.094827, 0.125037, 0.192127, 0.322077" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066472, 0.073284, 0.091281, 0.144303, 0.301472", \
-            "0.06654, 0.073357, 0.091362, 0.144397, 0.301397", \
-            "0.067055, 0.073819, 0.091736, 0.144587, 0.301555", \
-            "0.069087, 0.075727, 0.093365, 0.145547, 0.301612", \
-            "0.069568, 0.076102, 0.093404, 0.145453, 0.301566" \
+            "0.072807, 0.07934, 0.096855, 0.148767, 0.302963", \
+            "0.072869, 0.079409, 0.096891, 0.148869, 0.302968", \
+            "0.073363, 0.079857, 0.097253, 0.149013, 0.303021", \
+            "0.075409, 0.081769, 0.098911, 0.149993, 0.303211", \
+            "0.075952, 0.082167, 0.098974, 0.149949, 0.303041" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.030473, 0.035456, 0.048567, 0.085476, 0.187787", \
-            "0.032119, 0.036535, 0.048781, 0.085583, 0.18785", \
-            "0.048452, 0.052458, 0.062246, 0.091528, 0.188038", \
-            "0.079582, 0.085025, 0.098369, 0.130684, 0.20911", \
-            "0.12176, 0.12906, 0.14675, 0.18905, 0.27829" \
+            "0.034343, 0.039178, 0.051971, 0.088062, 0.188436", \
+            "0.03542, 0.039859, 0.052058, 0.088206, 0.188606", \
+            "0.051297, 0.055144, 0.064468, 0.093681, 0.188706", \
+            "0.08335, 0.088543, 0.101305, 0.1325, 0.209611", \
+            "0.12656, 0.13357, 0.15055, 0.19134, 0.27835" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.159408, 0.165582, 0.181222, 0.222869, 0.334657", \
-            "0.167666, 0.173853, 0.189468, 0.231107, 0.342926", \
-            "0.192735, 0.198892, 0.214472, 0.256052, 0.367881", \
-            "0.24981, 0.255933, 0.27144, 0.31279, 0.42429", \
-            "0.32909, 0.33526, 0.35086, 0.39216, 0.50329" \
+            "0.162691, 0.168635, 0.183787, 0.224461, 0.334159", \
+            "0.170957, 0.176882, 0.192039, 0.232704, 0.342423", \
+            "0.196016, 0.201918, 0.217042, 0.25764, 0.367371", \
+            "0.253098, 0.258977, 0.274013, 0.31438, 0.42379", \
+            "0.33244, 0.33837, 0.35346, 0.39376, 0.50279" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066366, 0.073136, 0.091055, 0.143999, 0.301314", \
-            "0.066387, 0.07315, 0.091063, 0.144012, 0.301273", \
-            "0.066495, 0.073256, 0.091166, 0.144073, 0.30139", \
-            "0.068154, 0.074779, 0.09242, 0.144774, 0.301456", \
-            "0.07154, 0.07797, 0.0952, 0.14669, 0.30229" \
+            "0.072688, 0.079176, 0.096584, 0.148438, 0.302732", \
+            "0.07269, 0.07918, 0.096583, 0.148457, 0.302791", \
+            "0.072802, 0.079287, 0.096712, 0.148549, 0.302843", \
+            "0.074449, 0.080786, 0.097922, 0.14921, 0.302983", \
+            "0.07787, 0.08403, 0.10072, 0.15113, 0.30375" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.1593, 0.165477, 0.181133, 0.222767, 0.334552", \
-            "0.167534, 0.173706, 0.189346, 0.230989, 0.342816", \
-            "0.192638, 0.198795, 0.214389, 0.255955, 0.36779", \
-            "0.249733, 0.255857, 0.271367, 0.31271, 0.42422", \
-            "0.32902, 0.33519, 0.3508, 0.39209, 0.50322" \
+            "0.162586, 0.168525, 0.183689, 0.22437, 0.334043", \
+            "0.170812, 0.176758, 0.191908, 0.232584, 0.34231", \
+            "0.195918, 0.201828, 0.216947, 0.257551, 0.367283", \
+            "0.253021, 0.258898, 0.273936, 0.3143, 0.42371", \
+            "0.33238, 0.33829, 0.35339, 0.39369, 0.50272" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066388, 0.073135, 0.091075, 0.144028, 0.301294", \
-            "0.066381, 0.073129, 0.091071, 0.14399, 0.301316", \
-            "0.066472, 0.073255, 0.091185, 0.144103, 0.301389", \
-            "0.068181, 0.074776, 0.092413, 0.144753, 0.301473", \
-            "0.07155, 0.07797, 0.09522, 0.14669, 0.30224" \
+            "0.072672, 0.079179, 0.09659, 0.148445, 0.302738", \
+            "0.072681, 0.079178, 0.096601, 0.14845, 0.302788", \
+            "0.072808, 0.079295, 0.096701, 0.148539, 0.302832", \
+            "0.074448, 0.080794, 0.097932, 0.149229, 0.302951", \
+            "0.07787, 0.08404, 0.10073, 0.15114, 0.30373" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.162135, 0.168302, 0.183936, 0.225581, 0.337372", \
-            "0.168238, 0.174414, 0.190049, 0.231686, 0.343511", \
-            "0.185039, 0.191209, 0.20679, 0.248384, 0.360207", \
-            "0.222838, 0.228997, 0.244584, 0.286075, 0.39771", \
-            "0.27391, 0.28015, 0.29592, 0.33751, 0.44888" \
+            "0.165402, 0.171345, 0.186514, 0.227172, 0.336873", \
+            "0.171513, 0.177458, 0.192612, 0.233278, 0.343006", \
+            "0.188319, 0.19423, 0.209361, 0.249973, 0.359701", \
+            "0.226111, 0.232038, 0.247163, 0.287678, 0.39721", \
+            "0.27727, 0.28328, 0.29853, 0.33911, 0.44838" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066374, 0.073138, 0.09103, 0.144035, 0.301274", \
-            "0.066362, 0.073127, 0.091067, 0.144042, 0.301366", \
-            "0.066478, 0.073241, 0.091133, 0.144093, 0.301259", \
-            "0.068282, 0.074932, 0.092524, 0.144859, 0.301443", \
-            "0.07159, 0.0781, 0.09542, 0.14687, 0.30222" \
+            "0.072667, 0.07917, 0.09661, 0.148439, 0.302824", \
+            "0.072671, 0.079176, 0.096578, 0.148494, 0.302782", \
+            "0.072789, 0.079264, 0.096677, 0.14854, 0.302733", \
+            "0.074604, 0.080938, 0.098088, 0.149303, 0.30301", \
+            "0.07794, 0.08417, 0.10093, 0.15132, 0.30378" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.162502, 0.168681, 0.184315, 0.225959, 0.337746", \
-            "0.168638, 0.174786, 0.19043, 0.232081, 0.343885", \
-            "0.185408, 0.191556, 0.207169, 0.248757, 0.360594", \
-            "0.2231, 0.229277, 0.244889, 0.286389, 0.39803", \
-            "0.27415, 0.2804, 0.29616, 0.33777, 0.44916" \
+            "0.165787, 0.171722, 0.186886, 0.227556, 0.337242", \
+            "0.171896, 0.177832, 0.193002, 0.233664, 0.34339", \
+            "0.188676, 0.194597, 0.209728, 0.250347, 0.360094", \
+            "0.226402, 0.23233, 0.247463, 0.287989, 0.39752", \
+            "0.27752, 0.28355, 0.29878, 0.33936, 0.44866" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066371, 0.073118, 0.091037, 0.144035, 0.30129", \
-            "0.0664, 0.07314, 0.091044, 0.144004, 0.301267", \
-            "0.06646, 0.073237, 0.091165, 0.144099, 0.301297", \
-            "0.068295, 0.074951, 0.092573, 0.144916, 0.301535", \
-            "0.0716, 0.07814, 0.09543, 0.1469, 0.30232" \
+            "0.072687, 0.079171, 0.096616, 0.148453, 0.302721", \
+            "0.072677, 0.079156, 0.096604, 0.148498, 0.302798", \
+            "0.072777, 0.079254, 0.096679, 0.148536, 0.302841", \
+            "0.07463, 0.08099, 0.098126, 0.14933, 0.303005", \
+            "0.07796, 0.08418, 0.10098, 0.15138, 0.3038" \
           );
         }
       }

@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.077", \
-            "-0.046, -0.1" \
+            "-0.022, -0.064", \
+            "-0.048, -0.072" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.269, 0.413", \
-            "0.388, 0.525" \
+            "0.272, 0.414", \
+            "0.39, 0.526" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.292, 0.392", \
-            "0.419, 0.515" \
+            "0.3, 0.401", \
+            "0.419, 0.514" \
           );
         }
       }
@@ -196,7 +196,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.188, -0.288", \
+            "-0.189, -0.289", \
             "-0.331, -0.43" \
           );
         }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.021, -0.077", \
-            "-0.046, -0.098" \
+            "-0.021, -0.064", \
+            "-0.048, -0.072" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.27, 0.413", \
-            "0.388, 0.525" \
+            "0.273, 0.414", \
+            "0.39, 0.526" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.291, 0.392", \
-            "0.419, 0.515" \
+            "0.301, 0.401", \
+            "0.419, 0.514" \
           );
         }
       }
@@ -273,7 +273,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.187, -0.288", \
+            "-0.188, -0.289", \
             "-0.329, -0.43" \
           );
         }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.011", \
-            "-0.035, -0.082" \
+            "0, 0.001", \
+            "-0.034, -0.052" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.265, 0.405", \
-            "0.382, 0.515" \
+            "0.268, 0.406", \
+            "0.386, 0.516" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.296, 0.368", \
-            "0.423, 0.493" \
+            "0.304, 0.379", \
+            "0.423, 0.492" \
           );
         }
       }
@@ -350,7 +350,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.19, -0.264", \
+            "-0.191, -0.265", \
             "-0.333, -0.406" \
           );
         }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.003, -0.013", \
-            "-0.032, -0.078" \
+            "0.005, 0.003", \
+            "-0.032, -0.051" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.264, 0.403", \
-            "0.382, 0.513" \
+            "0.267, 0.404", \
+            "0.384, 0.514" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.295, 0.37", \
-            "0.423, 0.493" \
+            "0.305, 0.379", \
+            "0.423, 0.494" \
           );
         }
       }
@@ -427,8 +427,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.191, -0.266", \
-            "-0.333, -0.408" \
+            "-0.192, -0.267", \
+            "-0.335, -0.406" \
           );
         }
       }
@@ -439,7 +439,7 @@ library ("npp_dp_1__ss_075C_1v80") {
       rise_capacitance : 0.004718;
       fall_capacitance : 0.004797;
       clock : "true";
-      min_pulse_width_high : 0.421;
+      min_pulse_width_high : 0.42;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -450,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.094535, 0.093342, 0.09635, 0.111482, 0.135123" \
+            "0.096281, 0.09487, 0.098078, 0.115277, 0.139911" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037216, 0.036808, 0.036167, 0.035641, 0.035753" \
+            "0.037433, 0.03703, 0.036382, 0.035823, 0.035898" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000796, 0.0008, 0.000808, 0.000821, 0.000825" \
+            "0.000795, 0.000801, 0.000808, 0.000819, 0.00083" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007888, 0.007358, 0.006725, 0.006373, 0.006221" \
+            "0.007814, 0.007311, 0.006696, 0.006349, 0.006199" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039478;
+      max_capacitance : 0.037753;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.076993, 0.0789, 0.082375, 0.097877, 0.139214", \
-            "0.075725, 0.077802, 0.083124, 0.097795, 0.138953", \
-            "0.078231, 0.08012, 0.085156, 0.099596, 0.140644", \
-            "0.088014, 0.089875, 0.094862, 0.109234, 0.150266", \
-            "0.109155, 0.110995, 0.11593, 0.130198, 0.171125" \
+            "0.082091, 0.083915, 0.086461, 0.101895, 0.141608", \
+            "0.080572, 0.082615, 0.087793, 0.10192, 0.141349", \
+            "0.083322, 0.085129, 0.089945, 0.103765, 0.143056", \
+            "0.093104, 0.094887, 0.099652, 0.113407, 0.152678", \
+            "0.114238, 0.115999, 0.120718, 0.134372, 0.173537" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.026541, 0.024612, 0.019444, 0.00471, -0.036986", \
-            "0.026631, 0.024686, 0.019519, 0.00475, -0.036968", \
-            "0.026772, 0.024812, 0.019624, 0.004822, -0.036936", \
-            "0.026923, 0.024964, 0.019758, 0.004931, -0.036865", \
-            "0.027065, 0.025104, 0.019893, 0.005043, -0.036777" \
+            "0.026477, 0.024629, 0.019736, 0.005652, -0.034242", \
+            "0.026581, 0.024734, 0.019804, 0.005692, -0.034225", \
+            "0.026709, 0.024857, 0.019914, 0.005762, -0.034184", \
+            "0.026873, 0.025011, 0.02005, 0.005871, -0.034113", \
+            "0.027015, 0.025149, 0.020182, 0.00599, -0.034033" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.080175, 0.08209, 0.085568, 0.101341, 0.143356", \
-            "0.079428, 0.081539, 0.086936, 0.101849, 0.143703", \
-            "0.082142, 0.084054, 0.089158, 0.103839, 0.145614", \
-            "0.090465, 0.092351, 0.097406, 0.111985, 0.153625", \
-            "0.107295, 0.109153, 0.114138, 0.128555, 0.169901" \
+            "0.085284, 0.087114, 0.089629, 0.105344, 0.14571", \
+            "0.084266, 0.086343, 0.091605, 0.10597, 0.146075", \
+            "0.087242, 0.089069, 0.09395, 0.108009, 0.147999", \
+            "0.095565, 0.097369, 0.102202, 0.116159, 0.156012", \
+            "0.112385, 0.114164, 0.118932, 0.132727, 0.172296" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.079915, 0.081828, 0.085311, 0.101082, 0.143095", \
-            "0.079173, 0.081281, 0.086677, 0.101591, 0.143444", \
-            "0.081893, 0.083802, 0.088909, 0.103594, 0.145364", \
-            "0.09023, 0.092117, 0.097172, 0.111753, 0.153391", \
-            "0.107061, 0.108923, 0.113909, 0.12832, 0.16967" \
+            "0.085024, 0.086851, 0.089376, 0.105081, 0.145451", \
+            "0.084011, 0.086086, 0.091346, 0.105713, 0.145816", \
+            "0.086992, 0.088823, 0.093705, 0.10776, 0.147745", \
+            "0.095331, 0.097137, 0.10197, 0.115925, 0.15578", \
+            "0.112153, 0.113933, 0.1187, 0.132495, 0.172064" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.079918, 0.081831, 0.08517, 0.101059, 0.143096", \
-            "0.079022, 0.081145, 0.086561, 0.101489, 0.143343", \
-            "0.081217, 0.083126, 0.088235, 0.102919, 0.144696", \
-            "0.087879, 0.089765, 0.094822, 0.109403, 0.151051", \
-            "0.101003, 0.102862, 0.107852, 0.122277, 0.163651" \
+            "0.085026, 0.086855, 0.089156, 0.105049, 0.145451", \
+            "0.083836, 0.085931, 0.091219, 0.105608, 0.145715", \
+            "0.086318, 0.088146, 0.09303, 0.107086, 0.147078", \
+            "0.09298, 0.094784, 0.09962, 0.113575, 0.153432", \
+            "0.106096, 0.107874, 0.112643, 0.126448, 0.166047" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.08019, 0.082105, 0.085419, 0.101326, 0.14337", \
-            "0.079275, 0.081401, 0.08682, 0.101749, 0.143609", \
-            "0.081474, 0.083384, 0.088489, 0.103176, 0.144952", \
-            "0.088133, 0.09002, 0.095074, 0.109652, 0.151294", \
-            "0.101226, 0.103088, 0.108075, 0.122498, 0.163872" \
+            "0.085297, 0.087125, 0.089395, 0.105313, 0.145725", \
+            "0.084084, 0.086184, 0.091477, 0.105873, 0.145978", \
+            "0.086571, 0.088403, 0.093285, 0.107342, 0.147331", \
+            "0.093231, 0.095039, 0.09987, 0.113825, 0.153683", \
+            "0.106319, 0.108098, 0.11287, 0.126674, 0.16627" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.277773, 0.281962, 0.292629, 0.32055, 0.391107", \
-            "0.285874, 0.290041, 0.300694, 0.328627, 0.399176", \
-            "0.316725, 0.320864, 0.331485, 0.359417, 0.429929", \
-            "0.407054, 0.411185, 0.421765, 0.44966, 0.520198", \
-            "0.57165, 0.57579, 0.58637, 0.61421, 0.68469" \
+            "0.282012, 0.2859, 0.295878, 0.322345, 0.3898", \
+            "0.290095, 0.293984, 0.30395, 0.330408, 0.397859", \
+            "0.320949, 0.324813, 0.33477, 0.361209, 0.428619", \
+            "0.411275, 0.41514, 0.425042, 0.451447, 0.518883", \
+            "0.57589, 0.57974, 0.58965, 0.61601, 0.68337" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.039269, 0.042613, 0.051443, 0.076177, 0.143804", \
-            "0.050226, 0.053577, 0.062427, 0.087232, 0.154979", \
-            "0.076673, 0.080745, 0.090748, 0.115625, 0.183331", \
-            "0.108227, 0.114786, 0.130778, 0.168717, 0.247587", \
-            "0.129777, 0.139497, 0.163037, 0.218347, 0.331197" \
+            "0.044867, 0.048047, 0.05643, 0.079972, 0.144628", \
+            "0.055848, 0.059024, 0.06743, 0.091035, 0.155812", \
+            "0.083412, 0.087016, 0.096005, 0.119402, 0.18416", \
+            "0.119083, 0.124853, 0.13912, 0.173907, 0.248417", \
+            "0.145857, 0.154347, 0.175277, 0.225877, 0.332337" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089727, 0.093837, 0.104592, 0.135269, 0.224464", \
-            "0.089755, 0.093847, 0.104638, 0.135295, 0.224491", \
-            "0.089861, 0.093979, 0.10474, 0.135408, 0.224546", \
-            "0.090378, 0.094438, 0.105204, 0.13573, 0.224681", \
-            "0.09214, 0.09613, 0.10665, 0.13678, 0.22523" \
+            "0.097154, 0.100982, 0.111057, 0.140078, 0.225151", \
+            "0.097191, 0.101009, 0.111081, 0.140094, 0.225184", \
+            "0.09728, 0.101102, 0.111193, 0.140237, 0.225248", \
+            "0.097823, 0.101612, 0.111624, 0.140556, 0.225423", \
+            "0.09955, 0.10321, 0.11308, 0.1416, 0.22598" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.051085, 0.055344, 0.066562, 0.098073, 0.185818", \
-            "0.051185, 0.055373, 0.066676, 0.098332, 0.186046", \
-            "0.063487, 0.066548, 0.075039, 0.101833, 0.185987", \
-            "0.098702, 0.102453, 0.112041, 0.137247, 0.204748", \
-            "0.14744, 0.15219, 0.16436, 0.19604, 0.27011" \
+            "0.057163, 0.061196, 0.07185, 0.101963, 0.18573", \
+            "0.057175, 0.061271, 0.071998, 0.102154, 0.185993", \
+            "0.067593, 0.070598, 0.079056, 0.105137, 0.18599", \
+            "0.1035, 0.106987, 0.115984, 0.139803, 0.204479", \
+            "0.1533, 0.1578, 0.16924, 0.19903, 0.26972" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.279662, 0.283845, 0.294562, 0.322787, 0.394121", \
-            "0.289093, 0.293283, 0.303977, 0.33221, 0.403561", \
-            "0.316437, 0.32061, 0.331342, 0.359531, 0.430904", \
-            "0.39026, 0.39442, 0.4051, 0.43324, 0.5045", \
-            "0.5203, 0.52445, 0.53509, 0.56306, 0.634" \
+            "0.283905, 0.2878, 0.297851, 0.324577, 0.392769", \
+            "0.293326, 0.297237, 0.307277, 0.333988, 0.402216", \
+            "0.320675, 0.324559, 0.334592, 0.361323, 0.429565", \
+            "0.39449, 0.39837, 0.40838, 0.43502, 0.50315", \
+            "0.52455, 0.52842, 0.53836, 0.56487, 0.63267" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089658, 0.093713, 0.104456, 0.134948, 0.224001", \
-            "0.089661, 0.093711, 0.104441, 0.134941, 0.223997", \
-            "0.089677, 0.093721, 0.104431, 0.134954, 0.224005", \
-            "0.08985, 0.09394, 0.10466, 0.13516, 0.22416", \
-            "0.09135, 0.09542, 0.106, 0.13617, 0.22467" \
+            "0.097093, 0.100852, 0.110881, 0.139758, 0.224711", \
+            "0.097082, 0.100866, 0.110883, 0.139775, 0.224702", \
+            "0.097088, 0.100866, 0.110893, 0.139768, 0.224751", \
+            "0.0973, 0.10106, 0.1111, 0.13999, 0.22483", \
+            "0.0988, 0.10253, 0.11236, 0.14102, 0.22543" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.279506, 0.283704, 0.294394, 0.322634, 0.393964", \
-            "0.288891, 0.293073, 0.303774, 0.332009, 0.403358", \
-            "0.316226, 0.320406, 0.331121, 0.359355, 0.430702", \
-            "0.39014, 0.39431, 0.40497, 0.43311, 0.50438", \
-            "0.52018, 0.52434, 0.53498, 0.56297, 0.6339" \
+            "0.283739, 0.287648, 0.297696, 0.324414, 0.392621", \
+            "0.293108, 0.29703, 0.30706, 0.333782, 0.402018", \
+            "0.320462, 0.324373, 0.334414, 0.361149, 0.429353", \
+            "0.39437, 0.39825, 0.40825, 0.4349, 0.50304", \
+            "0.52444, 0.52832, 0.53826, 0.56475, 0.63256" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089668, 0.093722, 0.104449, 0.134964, 0.223995", \
-            "0.08966, 0.093718, 0.104451, 0.134957, 0.224007", \
-            "0.089691, 0.093767, 0.104464, 0.134983, 0.224035", \
-            "0.08983, 0.09392, 0.10466, 0.13518, 0.22416", \
-            "0.09141, 0.09543, 0.10599, 0.13619, 0.22469" \
+            "0.097115, 0.100873, 0.110889, 0.139785, 0.224718", \
+            "0.097091, 0.100874, 0.110872, 0.139746, 0.224752", \
+            "0.097093, 0.100885, 0.11091, 0.139818, 0.224739", \
+            "0.0973, 0.10107, 0.11108, 0.13995, 0.2249", \
+            "0.09881, 0.10254, 0.11238, 0.141, 0.22543" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.284055, 0.288239, 0.298943, 0.327175, 0.398503", \
-            "0.292157, 0.296334, 0.307047, 0.335293, 0.406615", \
-            "0.312269, 0.316427, 0.327142, 0.355365, 0.426719", \
-            "0.36652, 0.37066, 0.38134, 0.40948, 0.48074", \
-            "0.45964, 0.46382, 0.47452, 0.50269, 0.57377" \
+            "0.288298, 0.292203, 0.302238, 0.328956, 0.397155", \
+            "0.296396, 0.300283, 0.310332, 0.337057, 0.405271", \
+            "0.316488, 0.320381, 0.33042, 0.357149, 0.42537", \
+            "0.37074, 0.37462, 0.38463, 0.41126, 0.47939", \
+            "0.46392, 0.4678, 0.47783, 0.50448, 0.57243" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089633, 0.093687, 0.104422, 0.134925, 0.224002", \
-            "0.089659, 0.093689, 0.10443, 0.134933, 0.223994", \
-            "0.089661, 0.093744, 0.10446, 0.134952, 0.224008", \
-            "0.08989, 0.0939, 0.10469, 0.13518, 0.22414", \
-            "0.09223, 0.09621, 0.10676, 0.13686, 0.22509" \
+            "0.09708, 0.100858, 0.110875, 0.139762, 0.224701", \
+            "0.097094, 0.100829, 0.110847, 0.139731, 0.224734", \
+            "0.097091, 0.100847, 0.110876, 0.139795, 0.224733", \
+            "0.0973, 0.1011, 0.11112, 0.13998, 0.22483", \
+            "0.09962, 0.10336, 0.11321, 0.14169, 0.22581" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.284667, 0.288848, 0.299563, 0.327777, 0.399122", \
-            "0.292772, 0.296966, 0.307661, 0.335893, 0.407251", \
-            "0.312877, 0.317055, 0.327767, 0.356, 0.427363", \
-            "0.36711, 0.37128, 0.38194, 0.41009, 0.48135", \
-            "0.46014, 0.46434, 0.47503, 0.50319, 0.5743" \
+            "0.288903, 0.292804, 0.302851, 0.329553, 0.397775", \
+            "0.297014, 0.300918, 0.310946, 0.337687, 0.405893", \
+            "0.317106, 0.321024, 0.331054, 0.357776, 0.426008", \
+            "0.37134, 0.37522, 0.38522, 0.41189, 0.48", \
+            "0.46443, 0.4683, 0.47835, 0.505, 0.57296" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089648, 0.093743, 0.10442, 0.134943, 0.224011", \
-            "0.089668, 0.093714, 0.104443, 0.134946, 0.223983", \
-            "0.089704, 0.093711, 0.104464, 0.134964, 0.223992", \
-            "0.08991, 0.09395, 0.10468, 0.1352, 0.22415", \
-            "0.09227, 0.09625, 0.10684, 0.13692, 0.22513" \
+            "0.097077, 0.10086, 0.110883, 0.139781, 0.224717", \
+            "0.097087, 0.100868, 0.110832, 0.139738, 0.224739", \
+            "0.097118, 0.100882, 0.11089, 0.139765, 0.224754", \
+            "0.09734, 0.10108, 0.11111, 0.14002, 0.22487", \
+            "0.09964, 0.10339, 0.11328, 0.14174, 0.22586" \
           );
         }
       }

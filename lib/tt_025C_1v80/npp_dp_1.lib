@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.016, -0.062", \
-            "-0.025, -0.05" \
+            "-0.016, -0.044", \
+            "-0.028, -0.037" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.197, 0.351", \
-            "0.311, 0.457" \
+            "0.2, 0.352", \
+            "0.314, 0.457" \
           );
         }
       }
@@ -178,7 +178,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.212, 0.307", \
+            "0.22, 0.315", \
             "0.356, 0.445" \
           );
         }
@@ -196,7 +196,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.134, -0.227", \
+            "-0.134, -0.228", \
             "-0.265, -0.353" \
           );
         }
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.017, -0.06", \
-            "-0.025, -0.052" \
+            "-0.015, -0.044", \
+            "-0.028, -0.037" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.198, 0.351", \
-            "0.311, 0.457" \
+            "0.201, 0.352", \
+            "0.314, 0.457" \
           );
         }
       }
@@ -255,7 +255,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.211, 0.307", \
+            "0.219, 0.315", \
             "0.356, 0.445" \
           );
         }
@@ -273,7 +273,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.227", \
+            "-0.133, -0.228", \
             "-0.265, -0.353" \
           );
         }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.008", \
-            "-0.013, -0.029" \
+            "-0.002, 0.008", \
+            "-0.014, -0.017" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.195, 0.343", \
-            "0.307, 0.447" \
+            "0.198, 0.344", \
+            "0.31, 0.447" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.214, 0.281", \
-            "0.358, 0.421" \
+            "0.222, 0.289", \
+            "0.358, 0.419" \
           );
         }
       }
@@ -350,7 +350,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.134, -0.199", \
+            "-0.136, -0.2", \
             "-0.267, -0.331" \
           );
         }
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.005, -0.008", \
-            "-0.011, -0.029" \
+            "0.001, 0.01", \
+            "-0.012, -0.017" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.194, 0.343", \
-            "0.307, 0.445" \
+            "0.197, 0.344", \
+            "0.31, 0.445" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.215, 0.281", \
-            "0.358, 0.421" \
+            "0.223, 0.289", \
+            "0.36, 0.421" \
           );
         }
       }
@@ -427,7 +427,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.135, -0.201", \
+            "-0.135, -0.202", \
             "-0.267, -0.331" \
           );
         }
@@ -436,7 +436,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("CLK") {
       direction : "input";
       capacitance : 0.004825;
-      rise_capacitance : 0.004739;
+      rise_capacitance : 0.004738;
       fall_capacitance : 0.004825;
       clock : "true";
       min_pulse_width_high : 0.42;
@@ -450,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.083996, 0.082644, 0.08809, 0.107503, 0.131981" \
+            "0.085169, 0.083699, 0.089364, 0.11109, 0.136732" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037086, 0.036523, 0.035823, 0.035391, 0.03576" \
+            "0.037303, 0.036743, 0.036028, 0.035561, 0.035897" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000632, 0.000633, 0.000641, 0.000648, 0.000655" \
+            "0.000655, 0.000658, 0.000664, 0.000671, 0.000682" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007856, 0.007208, 0.006605, 0.006311, 0.006185" \
+            "0.007781, 0.007165, 0.006577, 0.006287, 0.006162" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056111;
+      max_capacitance : 0.054543;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.069473, 0.072315, 0.079688, 0.100417, 0.158982", \
-            "0.069653, 0.072383, 0.07963, 0.100275, 0.158802", \
-            "0.072628, 0.075311, 0.082485, 0.103058, 0.161565", \
-            "0.085068, 0.087723, 0.094859, 0.115412, 0.173984", \
-            "0.107122, 0.109746, 0.116799, 0.137203, 0.195652" \
+            "0.074443, 0.077259, 0.084486, 0.104734, 0.161542", \
+            "0.074741, 0.077401, 0.08446, 0.104599, 0.161365", \
+            "0.077724, 0.080338, 0.087324, 0.107384, 0.164123", \
+            "0.090162, 0.092752, 0.099697, 0.119738, 0.176544", \
+            "0.112207, 0.114762, 0.121633, 0.141533, 0.198215" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.025385, 0.022634, 0.015278, -0.005703, -0.064918", \
-            "0.025452, 0.022684, 0.015316, -0.00568, -0.064911", \
-            "0.025556, 0.022781, 0.015385, -0.005632, -0.064884", \
-            "0.025682, 0.0229, 0.015497, -0.005553, -0.06484", \
-            "0.025797, 0.023009, 0.015601, -0.005468, -0.064785" \
+            "0.025453, 0.02277, 0.015644, -0.004787, -0.062207", \
+            "0.025521, 0.022836, 0.015684, -0.004765, -0.062191", \
+            "0.025622, 0.022929, 0.015766, -0.004711, -0.062169", \
+            "0.025752, 0.02305, 0.015864, -0.004636, -0.062123", \
+            "0.025868, 0.023164, 0.015972, -0.00455, -0.062065" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072634, 0.075512, 0.082998, 0.104129, 0.163632", \
-            "0.073354, 0.076121, 0.083494, 0.104563, 0.164062", \
-            "0.076237, 0.07897, 0.086291, 0.107295, 0.166776", \
-            "0.086518, 0.089213, 0.096452, 0.117298, 0.176609", \
-            "0.104289, 0.106943, 0.114084, 0.134705, 0.19369" \
+            "0.077606, 0.080461, 0.087807, 0.108448, 0.16617", \
+            "0.078447, 0.081151, 0.088334, 0.108887, 0.1666", \
+            "0.08135, 0.084013, 0.09114, 0.111624, 0.169312", \
+            "0.091622, 0.094252, 0.101302, 0.121625, 0.17915", \
+            "0.109384, 0.111971, 0.118922, 0.139036, 0.196241" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072375, 0.075255, 0.08274, 0.103872, 0.163372", \
-            "0.073095, 0.075862, 0.083234, 0.104305, 0.163803", \
-            "0.075992, 0.078726, 0.086047, 0.10705, 0.166529", \
-            "0.086281, 0.088977, 0.096218, 0.11706, 0.176375", \
-            "0.104056, 0.106713, 0.11385, 0.134479, 0.193456" \
+            "0.07735, 0.080203, 0.087549, 0.108188, 0.16591", \
+            "0.078189, 0.080894, 0.088076, 0.108631, 0.166341", \
+            "0.081103, 0.083768, 0.090894, 0.11138, 0.169069", \
+            "0.091389, 0.094016, 0.101063, 0.121392, 0.178915", \
+            "0.109152, 0.111737, 0.11869, 0.138803, 0.196009" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072339, 0.075229, 0.082727, 0.103862, 0.163367", \
-            "0.07293, 0.075697, 0.083071, 0.104147, 0.163644", \
-            "0.075016, 0.077751, 0.085076, 0.106084, 0.165566", \
-            "0.082772, 0.085473, 0.092722, 0.113593, 0.17294", \
-            "0.096354, 0.099016, 0.106179, 0.126864, 0.185954" \
+            "0.077297, 0.080167, 0.087533, 0.108182, 0.165907", \
+            "0.078024, 0.080728, 0.087912, 0.108468, 0.166184", \
+            "0.080129, 0.082794, 0.089921, 0.110412, 0.168108", \
+            "0.087879, 0.090511, 0.097569, 0.117925, 0.17548", \
+            "0.10145, 0.104047, 0.111022, 0.131195, 0.188499" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072604, 0.075498, 0.082997, 0.104132, 0.163639", \
-            "0.073193, 0.075961, 0.083334, 0.104408, 0.163909", \
-            "0.075268, 0.078004, 0.085327, 0.106338, 0.165824", \
-            "0.082999, 0.085705, 0.092952, 0.113823, 0.173171", \
-            "0.096563, 0.099227, 0.106391, 0.127076, 0.186161" \
+            "0.077558, 0.080434, 0.087801, 0.108449, 0.166179", \
+            "0.078287, 0.080989, 0.088176, 0.108736, 0.166447", \
+            "0.080382, 0.083046, 0.09018, 0.110668, 0.168362", \
+            "0.088108, 0.09074, 0.097799, 0.118154, 0.175711", \
+            "0.101662, 0.104258, 0.111232, 0.131406, 0.188708" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.202797, 0.207829, 0.220613, 0.254073, 0.341423", \
-            "0.211109, 0.216138, 0.228914, 0.262341, 0.349685", \
-            "0.242314, 0.247324, 0.260055, 0.293451, 0.380795", \
-            "0.327653, 0.332665, 0.345405, 0.378889, 0.466351", \
-            "0.46392, 0.46899, 0.48186, 0.5155, 0.60301" \
+            "0.206344, 0.211133, 0.22338, 0.25579, 0.340454", \
+            "0.214658, 0.219446, 0.231677, 0.264056, 0.348696", \
+            "0.24586, 0.250621, 0.262819, 0.295162, 0.379805", \
+            "0.331207, 0.335984, 0.348181, 0.380597, 0.465364", \
+            "0.46755, 0.47237, 0.48466, 0.51723, 0.60203" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.030701, 0.034329, 0.043901, 0.070579, 0.143753", \
-            "0.041474, 0.045078, 0.05464, 0.081389, 0.154652", \
-            "0.064424, 0.069452, 0.08145, 0.109352, 0.182512", \
-            "0.088145, 0.09629, 0.115561, 0.159158, 0.246157", \
-            "0.100347, 0.112457, 0.140867, 0.204327, 0.328387" \
+            "0.035072, 0.038575, 0.047843, 0.073801, 0.144723", \
+            "0.045802, 0.049306, 0.058578, 0.084579, 0.155605", \
+            "0.070417, 0.074948, 0.08594, 0.112473, 0.183414", \
+            "0.097841, 0.105146, 0.122704, 0.163637, 0.247027", \
+            "0.114777, 0.125547, 0.151347, 0.210797, 0.329617" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073914, 0.079236, 0.093317, 0.133937, 0.254106", \
-            "0.073956, 0.079262, 0.093343, 0.133994, 0.254118", \
-            "0.074175, 0.079492, 0.093551, 0.134131, 0.254181", \
-            "0.075448, 0.080657, 0.094527, 0.134681, 0.254287", \
-            "0.076773, 0.082011, 0.095881, 0.135795, 0.25496" \
+            "0.080592, 0.085655, 0.099148, 0.138606, 0.254902", \
+            "0.080622, 0.08571, 0.099219, 0.138629, 0.255009", \
+            "0.08086, 0.085923, 0.099411, 0.138764, 0.254994", \
+            "0.082142, 0.087088, 0.100375, 0.139339, 0.255175", \
+            "0.083533, 0.088537, 0.101772, 0.140456, 0.25591" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.038052, 0.042677, 0.054864, 0.089055, 0.184141", \
-            "0.038774, 0.043074, 0.054881, 0.089215, 0.18432", \
-            "0.053715, 0.057206, 0.065867, 0.093884, 0.184374", \
-            "0.086191, 0.09075, 0.102238, 0.130983, 0.203981", \
-            "0.13078, 0.13675, 0.15181, 0.18894, 0.27065" \
+            "0.042841, 0.0473, 0.059098, 0.092322, 0.184502", \
+            "0.043165, 0.047426, 0.059092, 0.092484, 0.18464", \
+            "0.057013, 0.060082, 0.068801, 0.096586, 0.184652", \
+            "0.090326, 0.094683, 0.105554, 0.133225, 0.204072", \
+            "0.13605, 0.14175, 0.15601, 0.19161, 0.27062" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.204212, 0.209276, 0.222189, 0.256111, 0.344548", \
-            "0.213151, 0.218221, 0.231139, 0.265044, 0.353508", \
-            "0.240039, 0.245103, 0.257997, 0.291892, 0.380363", \
-            "0.30862, 0.31367, 0.32648, 0.36022, 0.44853", \
-            "0.41651, 0.42159, 0.4345, 0.46829, 0.55643" \
+            "0.207774, 0.212607, 0.224971, 0.257822, 0.343537", \
+            "0.21671, 0.221542, 0.233922, 0.266747, 0.352501", \
+            "0.24359, 0.24842, 0.260776, 0.293601, 0.379353", \
+            "0.31218, 0.31698, 0.32926, 0.36193, 0.44752", \
+            "0.42014, 0.42497, 0.43731, 0.47001, 0.55542" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073793, 0.079088, 0.093097, 0.133594, 0.253839", \
-            "0.073804, 0.079097, 0.093111, 0.1336, 0.253835", \
-            "0.073852, 0.079146, 0.093146, 0.133623, 0.253835", \
-            "0.074338, 0.079623, 0.093561, 0.133951, 0.25397", \
-            "0.07715, 0.08234, 0.09606, 0.13582, 0.25476" \
+            "0.080475, 0.085488, 0.098932, 0.138253, 0.254649", \
+            "0.080478, 0.085511, 0.098948, 0.13823, 0.254627", \
+            "0.080531, 0.085558, 0.098986, 0.138245, 0.254628", \
+            "0.081025, 0.08603, 0.099415, 0.138576, 0.25478", \
+            "0.08389, 0.08876, 0.1019, 0.14047, 0.25569" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.20408, 0.209145, 0.222065, 0.255991, 0.344427", \
-            "0.212998, 0.218063, 0.230976, 0.264895, 0.353357", \
-            "0.239911, 0.244977, 0.257882, 0.291773, 0.380251", \
-            "0.30854, 0.31357, 0.3264, 0.36014, 0.44844", \
-            "0.41643, 0.42151, 0.43441, 0.4682, 0.55634" \
+            "0.207642, 0.212472, 0.224851, 0.257697, 0.343422", \
+            "0.216548, 0.221384, 0.233759, 0.266602, 0.352342", \
+            "0.243475, 0.248291, 0.260654, 0.293472, 0.379232", \
+            "0.31209, 0.31688, 0.32917, 0.36185, 0.44743", \
+            "0.42004, 0.42488, 0.43722, 0.46992, 0.55534" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073789, 0.079081, 0.093102, 0.133604, 0.253838", \
-            "0.073799, 0.079112, 0.093113, 0.133587, 0.253772", \
-            "0.073849, 0.079151, 0.093143, 0.133656, 0.253832", \
-            "0.074361, 0.079628, 0.093576, 0.133937, 0.25397", \
-            "0.07722, 0.08234, 0.09606, 0.13582, 0.25471" \
+            "0.080477, 0.085508, 0.098922, 0.138252, 0.254642", \
+            "0.08049, 0.085532, 0.09893, 0.13824, 0.254644", \
+            "0.080527, 0.085575, 0.099007, 0.138273, 0.254731", \
+            "0.081029, 0.086035, 0.099421, 0.13859, 0.25477", \
+            "0.08386, 0.08877, 0.10191, 0.14045, 0.25566" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.207592, 0.212652, 0.225572, 0.259485, 0.347929", \
-            "0.21476, 0.219821, 0.232736, 0.26666, 0.355107", \
-            "0.233768, 0.238833, 0.251732, 0.285632, 0.37411", \
-            "0.28197, 0.287008, 0.299862, 0.33364, 0.422", \
-            "0.35565, 0.36078, 0.3738, 0.40781, 0.49618" \
+            "0.211147, 0.215985, 0.228352, 0.261201, 0.346919", \
+            "0.21832, 0.223141, 0.235519, 0.268358, 0.354103", \
+            "0.237323, 0.242157, 0.254521, 0.287339, 0.373094", \
+            "0.285538, 0.290332, 0.30264, 0.33535, 0.42098", \
+            "0.3593, 0.36418, 0.37663, 0.40954, 0.49518" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073806, 0.079087, 0.093079, 0.13359, 0.25376", \
-            "0.073799, 0.079083, 0.093097, 0.133595, 0.253827", \
-            "0.073842, 0.079141, 0.093146, 0.133622, 0.253841", \
-            "0.074609, 0.079849, 0.093736, 0.133983, 0.25391", \
-            "0.07769, 0.08282, 0.09655, 0.13622, 0.25491" \
+            "0.080457, 0.085483, 0.098937, 0.138221, 0.254637", \
+            "0.080471, 0.085509, 0.098916, 0.138224, 0.254624", \
+            "0.080499, 0.085558, 0.098981, 0.138245, 0.254706", \
+            "0.081284, 0.086251, 0.099577, 0.138646, 0.25474", \
+            "0.08439, 0.0893, 0.10241, 0.14086, 0.25591" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.208056, 0.213127, 0.226032, 0.259953, 0.348398", \
-            "0.215236, 0.220289, 0.233206, 0.267124, 0.355595", \
-            "0.234224, 0.239297, 0.252201, 0.286106, 0.374583", \
-            "0.282367, 0.287413, 0.30026, 0.33405, 0.4224", \
-            "0.35597, 0.36109, 0.37412, 0.40815, 0.49654" \
+            "0.21162, 0.21644, 0.228824, 0.261664, 0.347388", \
+            "0.218793, 0.223618, 0.235996, 0.268839, 0.35458", \
+            "0.237793, 0.242621, 0.254983, 0.287808, 0.373568", \
+            "0.285937, 0.29073, 0.30305, 0.33576, 0.42139", \
+            "0.35962, 0.3645, 0.37696, 0.40988, 0.49554" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073795, 0.079104, 0.093102, 0.133606, 0.253827", \
-            "0.07379, 0.079093, 0.093113, 0.133601, 0.253826", \
-            "0.073841, 0.079133, 0.093159, 0.13363, 0.253824", \
-            "0.074605, 0.079869, 0.093764, 0.134023, 0.25399", \
-            "0.07772, 0.08285, 0.09658, 0.13625, 0.25498" \
+            "0.080479, 0.085508, 0.098946, 0.138258, 0.254712", \
+            "0.080474, 0.085501, 0.098919, 0.138228, 0.254694", \
+            "0.080512, 0.085568, 0.098989, 0.138274, 0.254621", \
+            "0.081297, 0.086276, 0.099568, 0.13868, 0.25486", \
+            "0.08442, 0.08931, 0.10244, 0.14091, 0.25594" \
           );
         }
       }
