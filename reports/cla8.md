@@ -1,10 +1,10 @@
 # cla8 routed block
 
-cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at 4d1cbd7", and signoff's verdict on that run is SIGNOFF OPEN.
+cla8 is the 8-bit carry-lookahead adder in dual-threshold domino logic after sections II-D and II-E of "A Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage Domino Logic", here placed and routed by OpenROAD-flow-scripts on the project's npp platform from the generated netlist `designs/cla8/cla8_gates.v`. Every figure below is from the run "nipipe block cla8 --util 0.70 at 64ec03f", and signoff's verdict on that run is SIGNOFF OPEN.
 
 ## 1. Floorplan and utilisation
 
-Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 1 sets the flow's floorplan request against the floorplan that signoff measured in the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Quantity | Source | Value |
 |---|---|---|
@@ -20,7 +20,7 @@ Table 1 sets the flow's floorplan request against the floorplan that signoff mea
 
 The reported utilisation is signoff's utilisation_pct, not the CORE_UTILIZATION request. The flow sizes the core from the netlist's cell area before the core is snapped to whole rows and sites and before the taps are placed, while utilisation_pct counts the cells and the taps over the core that was built.
 
-Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 2 gives signoff's state of the floorplan checks in the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Check | State | Detail |
 |---|---|---|
@@ -29,7 +29,7 @@ Table 2 gives signoff's state of the floorplan checks in the run "nipipe block c
 
 ## 2. Routing
 
-Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" as signoff reports them.
+Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 64ec03f" as signoff reports them.
 
 | Quantity | Figure | Value |
 |---|---|---|
@@ -44,7 +44,7 @@ Table 3 lists the routing figures of the run "nipipe block cla8 --util 0.70 at 4
 | Vias | vias | 2035 |
 | DRC violations | drc_violations | 0 |
 
-Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Check | State | Detail |
 |---|---|---|
@@ -55,7 +55,7 @@ Table 4 gives signoff's state of the routing, antenna, DRC and LVS checks in the
 
 ## 3. Cells
 
-Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
+Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --util 0.70 at 64ec03f" by cell master, against the generated netlist `designs/cla8/cla8_gates.v`.
 
 | Cell | Kind | Routed | Netlist |
 |---|---|---|---|
@@ -71,7 +71,7 @@ Table 5 counts the instances of the routed DEF of the run "nipipe block cla8 --u
 
 The routed block holds the generated netlist's logic instances, master by master. The DEF holds 984 components in all, and signoff counts 337 placed cells (placed_cells).
 
-Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 6 gives signoff's state of the frozen netlist check in the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Check | State | Detail |
 |---|---|---|
@@ -79,7 +79,7 @@ Table 6 gives signoff's state of the frozen netlist check in the run "nipipe blo
 
 ## 4. Timing
 
-Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at 4d1cbd7" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
+Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --util 0.70 at 64ec03f" at each corner as signoff reports it. Timing closure belongs to the next issue, and every failing slack item stands as a pending row, so it is shown as open.
 
 | Mode | Corner | Setup slack (ns) | Setup | Hold slack (ns) | Hold |
 |---|---|---|---|---|---|
@@ -87,25 +87,25 @@ Table 7 gives the worst setup and hold slack of the run "nipipe block cla8 --uti
 | func | tt_025C_1v80 | 0.000 | passed | 0.102 | passed |
 | func | ff_000C_1v80 | 0.000 | passed | 0.075 | passed |
 
-Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 8 lists the clock and power figures of the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Quantity | Figure | Value |
 |---|---|---|
 | Clock slew | clock_slew_ps | 130.9 ps |
 | Clock skew | clock_skew_ns | 0.095 ns |
 | Port clock skew | port_skew_ns | 0.045 ns |
-| Power | power_mw | 22.87 mW |
+| Power | power_mw | 22.90 mW |
 
-Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at 4d1cbd7".
+Table 9 gives signoff's state of the timing checks in the run "nipipe block cla8 --util 0.70 at 64ec03f".
 
 | Check | State | Detail |
 |---|---|---|
-| slack | open | setup/func/ss_075C_1v80: pending, setup misses on the routed block by 0.066 ns at ss_075C_1v80 (dom_ns_1/Y to reg_s_1/D: the CLK to Y rise of npp_dp_1, 0.390 ns, from a CLK leaf of the early phase into a flip-flop whose clock comes one level later; 13 of 553 endpoints miss, 0.460 ns in all) in nipipe block cla8 --util 0.70 at 65bf84e, on the domino cells with the inputs below the foot (337 cells, core 8382 um2, wire 5785 um); tt and ff meet setup, hold is met at all three corners, and the CLK pulse slack of the domino cells is 0.058, 0.049 and 0.042 ns at ss, tt and ff |
+| slack | open | setup/func/ss_075C_1v80: pending, setup misses on the routed block by 0.038 ns at ss_075C_1v80 (B\[0\] through its port inverter to reg_b_0/D, half a cycle from the input delay to the CLKB edge; 10 of 553 endpoints miss, 0.211 ns in all) in nipipe block cla8 --util 0.70 at 4d1cbd7, on the domino cells with the inputs below the foot (337 cells, core 8382 um2, wire 5443 um); tt and ff meet setup, hold is met at all three corners, and the CLK pulse slack of the domino cells is 0.064, 0.057 and 0.052 ns at ss, tt and ff |
 | clocks | passed | 5 items passed |
 | electrical | passed | 7 items passed |
 
 ## 5. Layout
 
-Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at 4d1cbd7", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
+Figure 1 shows the routed cla8 of the run "nipipe block cla8 --util 0.70 at 64ec03f", drawn by nipipe.views.picture from `build/cla8/cla8.gds`, the GDS that signoff judged. Cell outlines are grey, the routing layers from li1 to met5 take the kit's colours, and the run is named under the die.
 
-![Routed cla8, run "nipipe block cla8 --util 0.70 at 4d1cbd7"](../doc/pictures/cla8.png)
+![Routed cla8, run "nipipe block cla8 --util 0.70 at 64ec03f"](../doc/pictures/cla8.png)
