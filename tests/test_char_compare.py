@@ -20,25 +20,12 @@ CELLS = ["npp_clkinv_2", "npp_dor4_1", "npp_dp_1", "npp_dg_1", "npp_tspcdff_1"]
 CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
 
 # sessions that the characteriser of 7485c21 could not finish on today's netlists
-STOPPED = set()
+STOPPED = {("npp_dor4_1", "ss_075C_1v80")}
 
 # Constraint entries whose brackets miss each other by more than the resolution,
 # with the brackets of 7485c21 and of the present characteriser (ns, failing end
-# first). On npp_dp_1 at ss_075C_1v80 with 40 ps clock and data edges, data
-# falling 60 to 110 ps after CLK leaves Y within 3.4 mV of half the supply at
-# the push-out deadline in both characterisers' tests, and the present test
-# reads Y 1.3 to 3.4 mV higher (a sweep of 5 ps steps with each test). The
-# present search therefore fails inside that stretch and stops near its top,
-# while the old one works down to its bottom, so the time step decides where
-# each search crosses.
-APART = {
-    "npp_dp_1 ss_075C_1v80 A setup_rising fall_constraint [0][0]":   ((-0.1540, -0.1228),
-                                                                      (-0.0914, -0.0904)),
-    "npp_dp_1 ss_075C_1v80 B setup_rising fall_constraint [0][0]":   ((-0.1283, -0.0962),
-                                                                      (-0.0531, -0.0520)),
-    "npp_dp_1 ss_075C_1v80 B_N setup_rising fall_constraint [0][0]": ((-0.1286, -0.0965),
-                                                                      (-0.0530, -0.0520)),
-}
+# first). On the present netlists every pair meets.
+APART = {}
 SAMPLE = ("tt_025C_1v80", "npp_dor4_1")
 
 # The clock slew tables of npp_tspcdff_1 end at its max_transition, which the
@@ -378,6 +365,9 @@ def test_flop_tables_keep_their_slews(library_findings):
     assert [item.where for item in library_findings if moved_slew_row(item) and not item.passed] == []
 
 
+@pytest.mark.xfail(strict=True, reason="the characteriser of 7485c21 stops with 'Timestep too small' "
+                                       "in the hold_rising search of A1 with 300 ps edges on "
+                                       "npp_dor4_1 at ss_075C_1v80, so that session has no reference")
 def test_every_session_has_a_reference():
     assert stopped_sessions() == set()
 

@@ -68,37 +68,37 @@ library ("npp_dg_1__ff_000C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.18265;
+    cell_leakage_power : 1.17925;
     leakage_power () {
-      value : 1.33549;
+      value : 1.33239;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98356;
+      value : 3.98511;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34767;
+      value : 1.3377;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34767;
+      value : 1.3377;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34794;
+      value : 1.3377;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032949;
+      value : 0.034484;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.000673;
-      fall_capacitance : 0.000783;
+      capacitance : 0.001282;
+      rise_capacitance : 0.001282;
+      fall_capacitance : 0.001243;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.019, -0.061", \
-            "0.01, -0.001" \
+            "-0.004, -0.001", \
+            "0.024, 0.029" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.119, 0.304", \
-            "0.174, 0.335" \
+            "0.122, 0.295", \
+            "0.207, 0.36" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.116, 0.19", \
-            "0.274, 0.307" \
+            "0.126, 0.192", \
+            "0.305, 0.343" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.102", \
-            "-0.087, -0.136" \
+            "-0.071, -0.125", \
+            "-0.148, -0.195" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000809;
-      fall_capacitance : 0.000913;
+      capacitance : 0.001393;
+      rise_capacitance : 0.001393;
+      fall_capacitance : 0.001359;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.019, -0.061", \
-            "0.01, -0.001" \
+            "-0.004, -0.001", \
+            "0.024, 0.029" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.119, 0.304", \
-            "0.174, 0.335" \
+            "0.122, 0.295", \
+            "0.207, 0.36" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.116, 0.19", \
-            "0.274, 0.307" \
+            "0.126, 0.192", \
+            "0.305, 0.343" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.102", \
-            "-0.087, -0.136" \
+            "-0.071, -0.125", \
+            "-0.148, -0.195" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005083;
-      rise_capacitance : 0.005083;
-      fall_capacitance : 0.005021;
+      capacitance : 0.004853;
+      rise_capacitance : 0.004777;
+      fall_capacitance : 0.004853;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.062628, 0.060013, 0.059487, 0.065372, 0.076669" \
+            "0.064815, 0.064272, 0.071846, 0.089672, 0.114434" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.0416, 0.041007, 0.040617, 0.040772, 0.042053" \
+            "0.037586, 0.036781, 0.036277, 0.036576, 0.038372" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003679, -0.003679, -0.003678, -0.003677, -0.003676" \
+            "-0.003003, -0.003, -0.002998, -0.002995, -0.00299" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006054, 0.00537, 0.004818, 0.004565, 0.004451" \
+            "0.007857, 0.007135, 0.006571, 0.006318, 0.006204" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073687;
+      max_capacitance : 0.07499;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.061718, 0.065293, 0.07475, 0.101861, 0.178783", \
-            "0.061579, 0.065123, 0.07453, 0.10162, 0.178605", \
-            "0.062155, 0.065707, 0.075158, 0.102395, 0.17961", \
-            "0.066827, 0.070371, 0.079818, 0.107083, 0.184353", \
-            "0.075604, 0.079106, 0.088468, 0.115606, 0.192747" \
+            "0.061193, 0.06482, 0.074439, 0.101927, 0.180327", \
+            "0.061432, 0.065032, 0.074607, 0.102068, 0.180498", \
+            "0.065337, 0.068933, 0.078527, 0.106082, 0.18464", \
+            "0.076731, 0.080299, 0.089851, 0.11738, 0.195921", \
+            "0.094851, 0.098358, 0.107779, 0.135091, 0.213392" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.019443, 0.015804, 0.006155, -0.021495, -0.09927", \
-            "0.019449, 0.015808, 0.006157, -0.021495, -0.09927", \
-            "0.019453, 0.01581, 0.006158, -0.021494, -0.09927", \
-            "0.019454, 0.015812, 0.00616, -0.021493, -0.099269", \
-            "0.019456, 0.015814, 0.006162, -0.02149, -0.099266" \
+            "0.020963, 0.017246, 0.007389, -0.020671, -0.099864", \
+            "0.020989, 0.01727, 0.007406, -0.020661, -0.09986", \
+            "0.021035, 0.01731, 0.007438, -0.020642, -0.099851", \
+            "0.021094, 0.017365, 0.007485, -0.020609, -0.099833", \
+            "0.021149, 0.017418, 0.007534, -0.02057, -0.099808" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.064047, 0.067729, 0.077481, 0.10533, 0.183288", \
-            "0.064604, 0.068273, 0.078004, 0.105838, 0.183832", \
-            "0.068024, 0.071652, 0.081305, 0.109053, 0.187082", \
-            "0.076049, 0.079605, 0.089103, 0.116584, 0.194406", \
-            "0.088185, 0.091667, 0.100993, 0.128123, 0.205494" \
+            "0.064335, 0.068074, 0.078002, 0.106244, 0.185677", \
+            "0.06494, 0.068668, 0.078576, 0.106801, 0.186262", \
+            "0.068532, 0.072226, 0.082072, 0.110229, 0.189725", \
+            "0.077736, 0.081367, 0.091078, 0.119016, 0.198367", \
+            "0.092, 0.095563, 0.105118, 0.132752, 0.211744" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.063926, 0.067608, 0.07736, 0.105209, 0.183168", \
-            "0.064478, 0.068147, 0.077879, 0.105712, 0.183706", \
-            "0.067892, 0.071519, 0.081172, 0.10892, 0.186951", \
-            "0.075912, 0.079468, 0.088966, 0.116448, 0.194271", \
-            "0.088047, 0.091529, 0.100855, 0.127985, 0.205357" \
+            "0.064206, 0.067945, 0.077873, 0.106115, 0.185547", \
+            "0.064812, 0.06854, 0.078448, 0.106673, 0.186134", \
+            "0.068407, 0.072101, 0.081947, 0.110104, 0.189599", \
+            "0.077617, 0.081248, 0.090959, 0.118897, 0.198249", \
+            "0.091884, 0.095447, 0.105003, 0.132636, 0.211628" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.124418, 0.129866, 0.143899, 0.182731, 0.291203", \
-            "0.13142, 0.136844, 0.150841, 0.189666, 0.298217", \
-            "0.148979, 0.154453, 0.168573, 0.207634, 0.316473", \
-            "0.180315, 0.185985, 0.200476, 0.239799, 0.348777", \
-            "0.212564, 0.218431, 0.233268, 0.273111, 0.382338" \
+            "0.123622, 0.129247, 0.143702, 0.183219, 0.293763", \
+            "0.132396, 0.138002, 0.152424, 0.191927, 0.30251", \
+            "0.160909, 0.16654, 0.181035, 0.220693, 0.331431", \
+            "0.217558, 0.223288, 0.237916, 0.277743, 0.388485", \
+            "0.288762, 0.294622, 0.309499, 0.349464, 0.46012" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.027731, 0.031301, 0.040736, 0.067669, 0.143439", \
-            "0.038216, 0.041773, 0.05121, 0.078177, 0.154024", \
-            "0.058496, 0.063944, 0.076772, 0.106158, 0.181804", \
-            "0.07656, 0.085416, 0.10611, 0.152673, 0.244297", \
-            "0.080687, 0.093787, 0.124197, 0.191727, 0.322097" \
+            "0.024931, 0.02867, 0.038517, 0.066247, 0.14398", \
+            "0.035364, 0.03907, 0.048897, 0.076669, 0.15448", \
+            "0.053656, 0.059648, 0.073482, 0.104185, 0.181741", \
+            "0.068501, 0.078259, 0.100576, 0.149208, 0.243577", \
+            "0.068597, 0.083087, 0.115957, 0.186537, 0.320697" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.064427, 0.071315, 0.089772, 0.144045, 0.3019", \
-            "0.064546, 0.071431, 0.089868, 0.144097, 0.301905", \
-            "0.065576, 0.072317, 0.09047, 0.144351, 0.301933", \
-            "0.065386, 0.07205, 0.09003, 0.143755, 0.301467", \
-            "0.068487, 0.074702, 0.091616, 0.14336, 0.299861" \
+            "0.059168, 0.066136, 0.084789, 0.139567, 0.300171", \
+            "0.059278, 0.066245, 0.084879, 0.139611, 0.300176", \
+            "0.060053, 0.066921, 0.085338, 0.139798, 0.300198", \
+            "0.061095, 0.067876, 0.086043, 0.139997, 0.300409", \
+            "0.063155, 0.069423, 0.086534, 0.139228, 0.299107" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.032272, 0.036935, 0.049368, 0.085287, 0.186964", \
-            "0.033812, 0.038009, 0.049714, 0.085453, 0.187103", \
-            "0.050914, 0.054641, 0.063688, 0.092037, 0.187187", \
-            "0.083635, 0.088787, 0.101359, 0.132137, 0.208695", \
-            "0.12746, 0.13438, 0.15114, 0.19145, 0.27811" \
+            "0.029298, 0.034121, 0.046963, 0.083589, 0.186894", \
+            "0.031165, 0.035412, 0.047356, 0.08375, 0.187016", \
+            "0.048018, 0.051971, 0.061609, 0.090325, 0.187052", \
+            "0.079337, 0.084791, 0.098078, 0.130109, 0.2085", \
+            "0.12162, 0.12892, 0.14664, 0.18864, 0.27776" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.118119, 0.123693, 0.138073, 0.177785, 0.28754", \
-            "0.12734, 0.13291, 0.147282, 0.186993, 0.296802", \
-            "0.154247, 0.159778, 0.174077, 0.213701, 0.323552", \
-            "0.19937, 0.204905, 0.219184, 0.2587, 0.36822", \
-            "0.24807, 0.25366, 0.26794, 0.30711, 0.41616" \
+            "0.124694, 0.13045, 0.145259, 0.18566, 0.29748", \
+            "0.132639, 0.138391, 0.153195, 0.193594, 0.30546", \
+            "0.154789, 0.160516, 0.175264, 0.215604, 0.327521", \
+            "0.196931, 0.202674, 0.21742, 0.257642, 0.36933", \
+            "0.24751, 0.25333, 0.26816, 0.30826, 0.41953" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.064259, 0.071119, 0.089538, 0.143809, 0.301846", \
-            "0.064278, 0.071141, 0.089554, 0.143818, 0.301848", \
-            "0.064605, 0.071434, 0.089775, 0.143926, 0.301863", \
-            "0.067798, 0.07433, 0.092089, 0.145208, 0.302165", \
-            "0.07273, 0.07878, 0.09548, 0.14703, 0.30298" \
+            "0.058951, 0.065889, 0.084496, 0.139298, 0.300112", \
+            "0.058964, 0.065902, 0.084507, 0.139303, 0.300112", \
+            "0.059159, 0.066082, 0.084646, 0.13937, 0.30012", \
+            "0.061628, 0.068321, 0.086392, 0.140259, 0.300274", \
+            "0.06554, 0.07192, 0.08927, 0.1419, 0.30079" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.118177, 0.123752, 0.138131, 0.177843, 0.287597", \
-            "0.127394, 0.132964, 0.147335, 0.187045, 0.296854", \
-            "0.154296, 0.159826, 0.174125, 0.213749, 0.323599", \
-            "0.199418, 0.204952, 0.219231, 0.258749, 0.36827", \
-            "0.24812, 0.2537, 0.26798, 0.30715, 0.41621" \
+            "0.124644, 0.130401, 0.145211, 0.185613, 0.297432", \
+            "0.132581, 0.138335, 0.153139, 0.193539, 0.305405", \
+            "0.154737, 0.160463, 0.175212, 0.215553, 0.32747", \
+            "0.196883, 0.202627, 0.217374, 0.257595, 0.36928", \
+            "0.24747, 0.25328, 0.26812, 0.30822, 0.41949" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
           );
           values ( \
-            "0.064254, 0.071116, 0.089535, 0.143806, 0.301846", \
-            "0.064274, 0.071137, 0.089551, 0.143816, 0.301846", \
-            "0.064601, 0.07143, 0.08977, 0.143924, 0.301855", \
-            "0.067797, 0.074329, 0.09209, 0.145211, 0.302158", \
-            "0.07272, 0.07878, 0.09547, 0.14704, 0.30298" \
+            "0.058954, 0.065892, 0.084499, 0.139301, 0.300112", \
+            "0.058967, 0.065904, 0.08451, 0.139305, 0.300112", \
+            "0.059163, 0.066086, 0.08465, 0.139372, 0.300122", \
+            "0.061631, 0.068324, 0.086395, 0.140258, 0.300271", \
+            "0.06554, 0.07193, 0.08926, 0.1419, 0.30079" \
           );
         }
       }

@@ -68,133 +68,133 @@ library ("npp_dor4_1__ff_000C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.819904;
+    cell_leakage_power : 0.809135;
     leakage_power () {
-      value : 1.34235;
+      value : 1.33284;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 4.00253;
+      value : 3.99605;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35963;
+      value : 1.33653;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.35998;
+      value : 1.33653;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.36019;
+      value : 1.33653;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.36034;
+      value : 1.33653;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000804;
-      rise_capacitance : 0.000682;
-      fall_capacitance : 0.000804;
+      capacitance : 0.001162;
+      rise_capacitance : 0.001162;
+      fall_capacitance : 0.001138;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.113", \
-            "0.002, -0.036" \
+            "-0.006, -0.012", \
+            "0.013, 0.013" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.174, 0.343" \
+            "0.131, 0.305", \
+            "0.225, 0.379" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.118, 0.194", \
-            "0.277, 0.311" \
+            "0.145, 0.223", \
+            "0.32, 0.375" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.103", \
-            "-0.086, -0.135" \
+            "-0.08, -0.138", \
+            "-0.177, -0.223" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000915;
-      rise_capacitance : 0.000801;
-      fall_capacitance : 0.000915;
+      capacitance : 0.001262;
+      rise_capacitance : 0.001262;
+      fall_capacitance : 0.001241;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.113", \
-            "0.002, -0.036" \
+            "-0.006, -0.012", \
+            "0.013, 0.013" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.174, 0.343" \
+            "0.131, 0.305", \
+            "0.225, 0.379" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.118, 0.194", \
-            "0.277, 0.311" \
+            "0.145, 0.223", \
+            "0.32, 0.375" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.103", \
-            "-0.086, -0.135" \
+            "-0.08, -0.138", \
+            "-0.177, -0.223" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.00084;
-      rise_capacitance : 0.000725;
-      fall_capacitance : 0.00084;
+      capacitance : 0.001181;
+      rise_capacitance : 0.001181;
+      fall_capacitance : 0.001157;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.112", \
-            "0.003, -0.035" \
+            "-0.006, -0.012", \
+            "0.014, 0.015" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.173, 0.343" \
+            "0.131, 0.305", \
+            "0.225, 0.379" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.118, 0.194", \
-            "0.277, 0.311" \
+            "0.145, 0.223", \
+            "0.32, 0.375" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.103", \
-            "-0.087, -0.135" \
+            "-0.08, -0.138", \
+            "-0.177, -0.223" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000934;
-      rise_capacitance : 0.000819;
-      fall_capacitance : 0.000934;
+      capacitance : 0.001282;
+      rise_capacitance : 0.001282;
+      fall_capacitance : 0.001261;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.113", \
-            "0.002, -0.036" \
+            "-0.006, -0.012", \
+            "0.014, 0.015" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.309", \
-            "0.173, 0.343" \
+            "0.131, 0.305", \
+            "0.225, 0.379" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.118, 0.194", \
-            "0.277, 0.311" \
+            "0.145, 0.223", \
+            "0.32, 0.375" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.052, -0.103", \
-            "-0.087, -0.135" \
+            "-0.08, -0.138", \
+            "-0.177, -0.223" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005084;
-      rise_capacitance : 0.005084;
-      fall_capacitance : 0.005027;
+      capacitance : 0.004815;
+      rise_capacitance : 0.004741;
+      fall_capacitance : 0.004815;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.065464, 0.063068, 0.061842, 0.066983, 0.077699" \
+            "0.068951, 0.068326, 0.076389, 0.096011, 0.120251" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.045909, 0.045324, 0.044899, 0.045031, 0.04619" \
+            "0.036805, 0.036112, 0.035613, 0.035845, 0.037519" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003685, -0.003684, -0.003684, -0.003683, -0.003681" \
+            "-0.001418, -0.001414, -0.001411, -0.001406, -0.0014" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006071, 0.00539, 0.004837, 0.004583, 0.004469" \
+            "0.007802, 0.007079, 0.006516, 0.006263, 0.006149" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073667;
+      max_capacitance : 0.074941;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.061753, 0.065341, 0.074824, 0.101963, 0.178866", \
-            "0.061627, 0.065184, 0.074616, 0.101724, 0.178677", \
-            "0.062127, 0.065679, 0.075131, 0.10236, 0.179541", \
-            "0.066525, 0.070069, 0.079517, 0.106783, 0.184042", \
-            "0.075102, 0.078602, 0.087963, 0.115099, 0.192231" \
+            "0.062217, 0.065858, 0.075486, 0.10302, 0.181232", \
+            "0.062428, 0.066039, 0.075619, 0.10311, 0.181334", \
+            "0.066396, 0.069987, 0.079553, 0.107094, 0.18542", \
+            "0.078507, 0.082067, 0.091583, 0.119092, 0.197411", \
+            "0.097791, 0.101288, 0.110666, 0.137941, 0.216004" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.019516, 0.015879, 0.006235, -0.021405, -0.099173", \
-            "0.019523, 0.015884, 0.006238, -0.021404, -0.099173", \
-            "0.019527, 0.015887, 0.006239, -0.021403, -0.099172", \
-            "0.019529, 0.015888, 0.006241, -0.021402, -0.099171", \
-            "0.019532, 0.015891, 0.006244, -0.021399, -0.099168" \
+            "0.022535, 0.018823, 0.008993, -0.019062, -0.098062", \
+            "0.022574, 0.018857, 0.009018, -0.019048, -0.098055", \
+            "0.022637, 0.018913, 0.009062, -0.01902, -0.098042", \
+            "0.02272, 0.01899, 0.009128, -0.018974, -0.098016", \
+            "0.022797, 0.019065, 0.009196, -0.01892, -0.097982" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.06401, 0.06769, 0.077439, 0.105289, 0.183258", \
-            "0.064543, 0.06821, 0.077938, 0.10577, 0.183771", \
-            "0.067901, 0.071527, 0.081177, 0.10892, 0.186952", \
-            "0.075924, 0.079479, 0.088973, 0.116447, 0.194263", \
-            "0.087997, 0.091478, 0.100802, 0.127927, 0.20529" \
+            "0.065295, 0.069025, 0.078917, 0.107159, 0.186441", \
+            "0.065843, 0.06956, 0.079432, 0.107654, 0.186959", \
+            "0.069342, 0.073028, 0.082837, 0.110985, 0.190309", \
+            "0.079058, 0.082679, 0.092349, 0.120258, 0.199405", \
+            "0.094276, 0.097828, 0.10734, 0.13493, 0.21368" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.063884, 0.067564, 0.077314, 0.105164, 0.183132", \
-            "0.064416, 0.068083, 0.077811, 0.105643, 0.183645", \
-            "0.067773, 0.071399, 0.081049, 0.108792, 0.186822", \
-            "0.075795, 0.079349, 0.088844, 0.116318, 0.194133", \
-            "0.087867, 0.091348, 0.100672, 0.127797, 0.205161" \
+            "0.06517, 0.068901, 0.078792, 0.107034, 0.186317", \
+            "0.065721, 0.069439, 0.07931, 0.107533, 0.186837", \
+            "0.069228, 0.072913, 0.082723, 0.11087, 0.190193", \
+            "0.078952, 0.082573, 0.092242, 0.120151, 0.199299", \
+            "0.094173, 0.097725, 0.107236, 0.134826, 0.213578" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064017, 0.067698, 0.077447, 0.105298, 0.183266", \
-            "0.06454, 0.068207, 0.077935, 0.105767, 0.183769", \
-            "0.067885, 0.071511, 0.081161, 0.108905, 0.186935", \
-            "0.075899, 0.079454, 0.088948, 0.116423, 0.194239", \
-            "0.087969, 0.09145, 0.100774, 0.127899, 0.205263" \
+            "0.065306, 0.069037, 0.078929, 0.10717, 0.186453", \
+            "0.065853, 0.06957, 0.079442, 0.107664, 0.186968", \
+            "0.069352, 0.073037, 0.082847, 0.110994, 0.190318", \
+            "0.079066, 0.082687, 0.092356, 0.120266, 0.199412", \
+            "0.094283, 0.097835, 0.107347, 0.134937, 0.213687" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.063891, 0.067571, 0.077321, 0.105171, 0.18314", \
-            "0.064418, 0.068085, 0.077813, 0.105646, 0.183647", \
-            "0.067768, 0.071393, 0.081044, 0.108787, 0.186818", \
-            "0.075785, 0.07934, 0.088834, 0.116309, 0.194124", \
-            "0.087856, 0.091337, 0.100661, 0.127786, 0.20515" \
+            "0.065164, 0.068895, 0.078786, 0.107028, 0.186311", \
+            "0.065711, 0.069428, 0.0793, 0.107523, 0.186826", \
+            "0.069213, 0.072899, 0.082708, 0.110855, 0.190179", \
+            "0.078932, 0.082553, 0.092222, 0.120132, 0.199279", \
+            "0.094152, 0.097704, 0.107215, 0.134805, 0.213556" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.130004, 0.135505, 0.14965, 0.188627, 0.297108", \
-            "0.137455, 0.142936, 0.157043, 0.196004, 0.30455", \
-            "0.155275, 0.160787, 0.174986, 0.214149, 0.322978", \
-            "0.187565, 0.193284, 0.207864, 0.247237, 0.35633", \
-            "0.22091, 0.226861, 0.241871, 0.281964, 0.391265" \
+            "0.134641, 0.140392, 0.155061, 0.19488, 0.305219", \
+            "0.143444, 0.149177, 0.16381, 0.203597, 0.313955", \
+            "0.173286, 0.179017, 0.193678, 0.233564, 0.344043", \
+            "0.237553, 0.243324, 0.258115, 0.298197, 0.408657", \
+            "0.322253, 0.328185, 0.343185, 0.383357, 0.49352" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.02772, 0.031292, 0.040737, 0.067709, 0.143525", \
-            "0.038191, 0.04175, 0.051194, 0.078194, 0.154081", \
-            "0.058441, 0.063889, 0.076726, 0.106146, 0.18183", \
-            "0.076462, 0.085318, 0.106023, 0.152633, 0.244307", \
-            "0.080537, 0.093637, 0.124067, 0.191657, 0.322097" \
+            "0.025105, 0.028907, 0.038897, 0.066963, 0.144863", \
+            "0.035469, 0.039228, 0.049184, 0.077287, 0.155268", \
+            "0.053748, 0.059761, 0.073619, 0.104474, 0.18223", \
+            "0.068595, 0.078364, 0.100666, 0.149376, 0.243707", \
+            "0.068697, 0.083197, 0.116027, 0.186657, 0.320647" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.065114, 0.071975, 0.090358, 0.144424, 0.30201", \
-            "0.065203, 0.072068, 0.090439, 0.14447, 0.302015", \
-            "0.066158, 0.072896, 0.091023, 0.144729, 0.302046", \
-            "0.066361, 0.073019, 0.090985, 0.144401, 0.301762", \
-            "0.069674, 0.075901, 0.092787, 0.144233, 0.300209" \
+            "0.060996, 0.067899, 0.086311, 0.140602, 0.300223", \
+            "0.061088, 0.06799, 0.086391, 0.140648, 0.300229", \
+            "0.061714, 0.06855, 0.086794, 0.140823, 0.300252", \
+            "0.063292, 0.06997, 0.087836, 0.141376, 0.300396", \
+            "0.064789, 0.071111, 0.088261, 0.140776, 0.299553" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.032325, 0.036989, 0.049421, 0.085325, 0.186954", \
-            "0.033867, 0.038062, 0.049758, 0.085478, 0.187088", \
-            "0.050991, 0.054715, 0.063753, 0.092062, 0.187172", \
-            "0.083752, 0.088902, 0.101457, 0.132183, 0.208689", \
-            "0.12764, 0.13455, 0.15129, 0.19152, 0.2781" \
+            "0.029798, 0.034694, 0.04762, 0.084318, 0.187149", \
+            "0.031559, 0.035872, 0.047933, 0.084465, 0.187274", \
+            "0.048166, 0.052151, 0.061846, 0.090788, 0.187341", \
+            "0.079377, 0.084845, 0.098142, 0.13027, 0.208658", \
+            "0.1216, 0.1289, 0.14662, 0.1887, 0.27777" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121465, 0.127079, 0.141539, 0.181361, 0.291155", \
-            "0.130651, 0.136258, 0.150711, 0.19053, 0.300374", \
-            "0.157647, 0.163218, 0.1776, 0.217332, 0.327213", \
-            "0.203868, 0.209453, 0.223823, 0.263459, 0.37301", \
-            "0.25357, 0.25922, 0.27363, 0.31299, 0.4221" \
+            "0.136855, 0.142709, 0.157675, 0.198312, 0.309956", \
+            "0.145107, 0.150961, 0.165923, 0.206555, 0.31824", \
+            "0.168191, 0.174017, 0.188929, 0.2295, 0.34122", \
+            "0.21577, 0.221604, 0.236491, 0.276899, 0.38835", \
+            "0.27644, 0.28235, 0.29735, 0.3377, 0.44873" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064968, 0.071808, 0.090144, 0.144191, 0.301949", \
-            "0.064988, 0.071824, 0.090159, 0.144198, 0.30195", \
-            "0.06529, 0.072098, 0.090373, 0.144307, 0.30196", \
-            "0.068505, 0.07503, 0.092734, 0.14562, 0.302271", \
-            "0.07358, 0.07966, 0.09633, 0.14765, 0.30315" \
+            "0.060817, 0.067685, 0.086045, 0.140321, 0.300147", \
+            "0.06083, 0.067696, 0.086051, 0.140325, 0.300146", \
+            "0.06097, 0.067831, 0.086167, 0.140387, 0.300154", \
+            "0.063206, 0.069872, 0.087761, 0.141206, 0.300278", \
+            "0.06713, 0.07352, 0.09078, 0.14304, 0.30087" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121466, 0.127079, 0.141539, 0.18136, 0.291153", \
-            "0.130653, 0.13626, 0.150713, 0.190531, 0.300374", \
-            "0.157648, 0.163219, 0.1776, 0.217332, 0.327213", \
-            "0.203871, 0.209455, 0.223824, 0.263458, 0.373", \
-            "0.25358, 0.25922, 0.27364, 0.31299, 0.4221" \
+            "0.136769, 0.142624, 0.157591, 0.198228, 0.309873", \
+            "0.145016, 0.15087, 0.165832, 0.206465, 0.31815", \
+            "0.168107, 0.173934, 0.188846, 0.229418, 0.341138", \
+            "0.215698, 0.221532, 0.236419, 0.276825, 0.38827", \
+            "0.27638, 0.28229, 0.29729, 0.33763, 0.44866" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064964, 0.071804, 0.09014, 0.144188, 0.301948", \
-            "0.064984, 0.07182, 0.090156, 0.144197, 0.301949", \
-            "0.065286, 0.072094, 0.090369, 0.144304, 0.30196", \
-            "0.068501, 0.075025, 0.09273, 0.145617, 0.30227", \
-            "0.07358, 0.07965, 0.09632, 0.14764, 0.30315" \
+            "0.060821, 0.067689, 0.086049, 0.140323, 0.300148", \
+            "0.060832, 0.067699, 0.086055, 0.140328, 0.300147", \
+            "0.060975, 0.067836, 0.086169, 0.14039, 0.300156", \
+            "0.063207, 0.069873, 0.087762, 0.141209, 0.300282", \
+            "0.06712, 0.07353, 0.09078, 0.14304, 0.30086" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121632, 0.127244, 0.141705, 0.181526, 0.291319", \
-            "0.130805, 0.136412, 0.150864, 0.190682, 0.300526", \
-            "0.157787, 0.163359, 0.177739, 0.217472, 0.327353", \
-            "0.204003, 0.209588, 0.22396, 0.263602, 0.37315", \
-            "0.2537, 0.25935, 0.27376, 0.31312, 0.42224" \
+            "0.136886, 0.142741, 0.157708, 0.198345, 0.30999", \
+            "0.145135, 0.150989, 0.165952, 0.206585, 0.318271", \
+            "0.168218, 0.174044, 0.188957, 0.229529, 0.341249", \
+            "0.21579, 0.221625, 0.236514, 0.276924, 0.38837", \
+            "0.27646, 0.28237, 0.29737, 0.33772, 0.44875" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064966, 0.071802, 0.09014, 0.144188, 0.301948", \
-            "0.064985, 0.071819, 0.090157, 0.144195, 0.301949", \
-            "0.065285, 0.072095, 0.090369, 0.144304, 0.30196", \
-            "0.06851, 0.075036, 0.092744, 0.145636, 0.302271", \
-            "0.07358, 0.07966, 0.09633, 0.14766, 0.30317" \
+            "0.06082, 0.067688, 0.086048, 0.140323, 0.300147", \
+            "0.060833, 0.0677, 0.086056, 0.140327, 0.300147", \
+            "0.060973, 0.067835, 0.08617, 0.14039, 0.300156", \
+            "0.063213, 0.069879, 0.087768, 0.141206, 0.300284", \
+            "0.06713, 0.07353, 0.09079, 0.14305, 0.30088" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.121549, 0.127162, 0.141622, 0.181443, 0.291236", \
-            "0.130729, 0.136336, 0.150789, 0.190607, 0.30045", \
-            "0.157717, 0.163288, 0.177669, 0.217401, 0.327282", \
-            "0.203936, 0.209521, 0.223892, 0.263529, 0.37308", \
-            "0.25364, 0.25928, 0.2737, 0.31306, 0.42217" \
+            "0.136852, 0.142706, 0.157673, 0.19831, 0.309955", \
+            "0.145093, 0.150947, 0.165909, 0.206543, 0.318228", \
+            "0.168181, 0.174007, 0.18892, 0.229491, 0.341212", \
+            "0.215759, 0.221593, 0.236482, 0.276892, 0.38834", \
+            "0.27643, 0.28234, 0.29734, 0.33769, 0.44872" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000737, 0.00295, 0.00884, 0.0258, 0.0737" \
+            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
           );
           values ( \
-            "0.064965, 0.071802, 0.090139, 0.144187, 0.301949", \
-            "0.064985, 0.071818, 0.090156, 0.144195, 0.301949", \
-            "0.065284, 0.072094, 0.090369, 0.144304, 0.301961", \
-            "0.068505, 0.075029, 0.092736, 0.145632, 0.302271", \
-            "0.07358, 0.07965, 0.09632, 0.14765, 0.30316" \
+            "0.06082, 0.067689, 0.086048, 0.140323, 0.300148", \
+            "0.060833, 0.0677, 0.086055, 0.140327, 0.300148", \
+            "0.060974, 0.067835, 0.08617, 0.14039, 0.300153", \
+            "0.063212, 0.069879, 0.087768, 0.141208, 0.300276", \
+            "0.06713, 0.07352, 0.09079, 0.14304, 0.30088" \
           );
         }
       }

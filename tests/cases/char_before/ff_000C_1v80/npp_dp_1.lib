@@ -68,37 +68,37 @@ library ("npp_dp_1__ff_000C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.67876;
+    cell_leakage_power : 1.67374;
     leakage_power () {
-      value : 1.35323;
+      value : 1.3377;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.34143;
+      value : 1.33253;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98754;
+      value : 3.99038;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.34143;
+      value : 1.33253;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98754;
+      value : 3.99038;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.35323;
+      value : 1.3377;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032832;
+      value : 0.034367;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000906;
-      rise_capacitance : 0.000834;
-      fall_capacitance : 0.000906;
+      capacitance : 0.001117;
+      rise_capacitance : 0.001117;
+      fall_capacitance : 0.001083;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.043, -0.162", \
-            "-0.028, -0.09" \
+            "-0.014, -0.051", \
+            "-0.001, 0.001" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.156, 0.327", \
-            "0.196, 0.359" \
+            "0.158, 0.319", \
+            "0.258, 0.402" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.135, 0.225", \
-            "0.261, 0.311" \
+            "0.166, 0.257", \
+            "0.32, 0.399" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.06, -0.13", \
-            "-0.089, -0.143" \
+            "-0.094, -0.164", \
+            "-0.19, -0.256" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000888;
-      rise_capacitance : 0.000769;
-      fall_capacitance : 0.000888;
+      capacitance : 0.001413;
+      rise_capacitance : 0.001395;
+      fall_capacitance : 0.001413;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.042, -0.162", \
-            "-0.027, -0.088" \
+            "-0.014, -0.051", \
+            "-0.001, 0.002" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.154, 0.327", \
-            "0.195, 0.358" \
+            "0.158, 0.319", \
+            "0.258, 0.402" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.136, 0.225", \
-            "0.262, 0.312" \
+            "0.165, 0.257", \
+            "0.32, 0.399" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.061, -0.13", \
-            "-0.09, -0.144" \
+            "-0.094, -0.164", \
+            "-0.189, -0.256" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000764;
-      rise_capacitance : 0.00073;
-      fall_capacitance : 0.000764;
+      capacitance : 0.001414;
+      rise_capacitance : 0.001414;
+      fall_capacitance : 0.001378;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.151", \
-            "-0.002, -0.048" \
+            "-0.005, -0.008", \
+            "0.01, 0.016" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.311", \
-            "0.193, 0.34" \
+            "0.152, 0.308", \
+            "0.253, 0.392" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.21", \
-            "0.266, 0.31" \
+            "0.166, 0.233", \
+            "0.321, 0.378" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.064, -0.116", \
-            "-0.096, -0.138" \
+            "-0.095, -0.141", \
+            "-0.19, -0.246" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000942;
-      rise_capacitance : 0.000872;
-      fall_capacitance : 0.000942;
+      capacitance : 0.001344;
+      rise_capacitance : 0.001344;
+      fall_capacitance : 0.001319;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.151", \
-            "-0.001, -0.048" \
+            "-0.004, -0.007", \
+            "0.01, 0.016" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.31", \
-            "0.193, 0.339" \
+            "0.15, 0.307", \
+            "0.252, 0.391" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.21", \
-            "0.266, 0.31" \
+            "0.166, 0.233", \
+            "0.321, 0.379" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.064, -0.116", \
-            "-0.096, -0.138" \
+            "-0.095, -0.141", \
+            "-0.19, -0.248" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.00508;
-      rise_capacitance : 0.00508;
-      fall_capacitance : 0.005028;
+      capacitance : 0.004872;
+      rise_capacitance : 0.004783;
+      fall_capacitance : 0.004872;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.076318, 0.072988, 0.067783, 0.069986, 0.079975" \
+            "0.077451, 0.076298, 0.083763, 0.103669, 0.127891" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044871, 0.044362, 0.043938, 0.044022, 0.045142" \
+            "0.037253, 0.036575, 0.03597, 0.036106, 0.037737" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003685, -0.003684, -0.003684, -0.003683, -0.003682" \
+            "0.000436, 0.00044, 0.000446, 0.000453, 0.000461" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006078, 0.00539, 0.004835, 0.00458, 0.004465" \
+            "0.007869, 0.007146, 0.006583, 0.00633, 0.006217" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073936;
+      max_capacitance : 0.074774;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.063751, 0.067392, 0.076981, 0.104348, 0.18141", \
-            "0.063663, 0.067257, 0.076775, 0.104066, 0.181136", \
-            "0.063912, 0.067461, 0.076911, 0.104192, 0.181427", \
-            "0.067219, 0.070767, 0.080229, 0.107579, 0.184956", \
-            "0.0755, 0.079005, 0.088381, 0.115602, 0.19286" \
+            "0.065144, 0.06879, 0.078435, 0.106046, 0.18406", \
+            "0.06531, 0.068915, 0.078501, 0.106046, 0.184045", \
+            "0.069226, 0.072791, 0.082315, 0.109833, 0.187882", \
+            "0.08251, 0.086036, 0.095493, 0.122955, 0.200998", \
+            "0.104106, 0.107567, 0.116878, 0.144074, 0.221822" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.01955, 0.015903, 0.006238, -0.021492, -0.099383", \
-            "0.019568, 0.015919, 0.006249, -0.021486, -0.099381", \
-            "0.019595, 0.015944, 0.006269, -0.021471, -0.099373", \
-            "0.019629, 0.015976, 0.006299, -0.021448, -0.099358", \
-            "0.019661, 0.016008, 0.006329, -0.021422, -0.099339" \
+            "0.024505, 0.020819, 0.011028, -0.017027, -0.095828", \
+            "0.02456, 0.020866, 0.011061, -0.01701, -0.09582", \
+            "0.024649, 0.020945, 0.011123, -0.016972, -0.095802", \
+            "0.024761, 0.021049, 0.011211, -0.016911, -0.09577", \
+            "0.024863, 0.021147, 0.0113, -0.016841, -0.095727" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.065895, 0.069576, 0.079324, 0.107251, 0.185399", \
-            "0.066442, 0.0701, 0.079818, 0.107718, 0.185883", \
-            "0.069795, 0.073416, 0.083061, 0.110861, 0.18902", \
-            "0.079237, 0.082781, 0.092253, 0.119737, 0.197596", \
-            "0.09353, 0.096997, 0.106288, 0.133385, 0.210703" \
+            "0.068325, 0.072026, 0.081854, 0.110059, 0.189157", \
+            "0.068967, 0.072641, 0.082439, 0.110619, 0.189733", \
+            "0.072685, 0.07633, 0.086069, 0.114165, 0.193271", \
+            "0.083904, 0.087484, 0.097079, 0.12491, 0.203773", \
+            "0.10181, 0.105321, 0.114752, 0.142238, 0.220632" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.066159, 0.06984, 0.079588, 0.107516, 0.185665", \
-            "0.066677, 0.070335, 0.080054, 0.107955, 0.18612", \
-            "0.069994, 0.073615, 0.083261, 0.111061, 0.189221", \
-            "0.079412, 0.082956, 0.092428, 0.119913, 0.197772", \
-            "0.093697, 0.097164, 0.106455, 0.133552, 0.210871" \
+            "0.068068, 0.071769, 0.081596, 0.109801, 0.1889", \
+            "0.068711, 0.072386, 0.082184, 0.110364, 0.189477", \
+            "0.072442, 0.076087, 0.085825, 0.113921, 0.193028", \
+            "0.083668, 0.087249, 0.096844, 0.124675, 0.203537", \
+            "0.101578, 0.105089, 0.11452, 0.142006, 0.2204" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.066164, 0.069848, 0.079599, 0.107527, 0.185683", \
-            "0.066552, 0.070211, 0.079932, 0.107835, 0.186003", \
-            "0.068973, 0.0726, 0.082259, 0.110081, 0.188249", \
-            "0.076093, 0.079657, 0.089176, 0.116753, 0.194721", \
-            "0.087472, 0.090966, 0.100324, 0.127567, 0.205105" \
+            "0.068048, 0.071751, 0.08158, 0.109786, 0.188887", \
+            "0.06848, 0.072155, 0.081955, 0.110138, 0.189252", \
+            "0.071157, 0.074805, 0.084553, 0.112665, 0.191777", \
+            "0.079535, 0.083131, 0.092761, 0.120663, 0.199606", \
+            "0.093666, 0.0972, 0.106686, 0.134293, 0.212867" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.065905, 0.069589, 0.07934, 0.107269, 0.185428", \
-            "0.06628, 0.069939, 0.07966, 0.107565, 0.185733", \
-            "0.068683, 0.07231, 0.081969, 0.109792, 0.187959", \
-            "0.07578, 0.079344, 0.088864, 0.116441, 0.19441", \
-            "0.087154, 0.090648, 0.100005, 0.127248, 0.204787" \
+            "0.068318, 0.072021, 0.081851, 0.110058, 0.189159", \
+            "0.068745, 0.07242, 0.08222, 0.110403, 0.189517", \
+            "0.07141, 0.075058, 0.084805, 0.112917, 0.192029", \
+            "0.079756, 0.083351, 0.092981, 0.120883, 0.199828", \
+            "0.093873, 0.097407, 0.106892, 0.134499, 0.213074" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.158437, 0.164341, 0.179322, 0.21956, 0.328636", \
-            "0.164492, 0.170375, 0.18531, 0.225492, 0.334584", \
-            "0.177249, 0.183119, 0.198052, 0.238299, 0.3476", \
-            "0.20303, 0.209129, 0.224473, 0.26514, 0.374885", \
-            "0.234394, 0.240715, 0.256541, 0.298046, 0.408253" \
+            "0.158403, 0.164508, 0.179934, 0.220909, 0.331393", \
+            "0.166528, 0.172616, 0.188004, 0.228927, 0.339401", \
+            "0.196343, 0.202402, 0.217756, 0.258689, 0.369228", \
+            "0.267573, 0.273693, 0.289158, 0.330204, 0.440739", \
+            "0.367764, 0.373973, 0.389599, 0.430817, 0.54121" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.027704, 0.031285, 0.040756, 0.067832, 0.143836", \
-            "0.03819, 0.041759, 0.051232, 0.07834, 0.154417", \
-            "0.058454, 0.06392, 0.076793, 0.106308, 0.182174", \
-            "0.076488, 0.085374, 0.106135, 0.152883, 0.244647", \
-            "0.080577, 0.093727, 0.124227, 0.192017, 0.322567" \
+            "0.025274, 0.029154, 0.039363, 0.067955, 0.146197", \
+            "0.035567, 0.039382, 0.04953, 0.078153, 0.156483", \
+            "0.053816, 0.059837, 0.073754, 0.104867, 0.18298", \
+            "0.068641, 0.078394, 0.100716, 0.149591, 0.243947", \
+            "0.068727, 0.083187, 0.116007, 0.186807, 0.320677" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.071075, 0.077816, 0.09578, 0.148622, 0.304281", \
-            "0.07114, 0.077888, 0.095858, 0.148683, 0.304293", \
-            "0.072102, 0.078772, 0.096558, 0.149065, 0.304362", \
-            "0.072241, 0.078953, 0.096891, 0.149219, 0.304569", \
-            "0.073915, 0.080374, 0.097565, 0.148746, 0.303123" \
+            "0.066447, 0.073232, 0.091242, 0.144285, 0.301345", \
+            "0.066514, 0.073304, 0.091318, 0.144341, 0.301357", \
+            "0.06699, 0.073754, 0.091681, 0.144532, 0.301393", \
+            "0.069006, 0.075661, 0.093305, 0.145503, 0.30157", \
+            "0.069511, 0.076015, 0.093342, 0.145419, 0.301515" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.032308, 0.036992, 0.049475, 0.085561, 0.18747", \
-            "0.033862, 0.038075, 0.049822, 0.085724, 0.187603", \
-            "0.050992, 0.054731, 0.063804, 0.092272, 0.187667", \
-            "0.08375, 0.08892, 0.101517, 0.132366, 0.20907", \
-            "0.12764, 0.13456, 0.15136, 0.19174, 0.27844" \
+            "0.030465, 0.03544, 0.048533, 0.085391, 0.187627", \
+            "0.032092, 0.036494, 0.04874, 0.085513, 0.187763", \
+            "0.048397, 0.052409, 0.062186, 0.091444, 0.18784", \
+            "0.079494, 0.084949, 0.098249, 0.130496, 0.208921", \
+            "0.12167, 0.12895, 0.14664, 0.18879, 0.27782" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.144531, 0.150493, 0.165668, 0.206558, 0.316934", \
-            "0.153429, 0.159388, 0.174556, 0.215439, 0.325849", \
-            "0.181361, 0.187291, 0.2024, 0.243198, 0.353615", \
-            "0.238572, 0.244482, 0.259533, 0.30007, 0.41007", \
-            "0.30869, 0.31462, 0.32966, 0.37003, 0.4796" \
+            "0.159449, 0.165616, 0.181244, 0.222885, 0.334656", \
+            "0.167668, 0.173834, 0.189456, 0.231091, 0.342895", \
+            "0.192739, 0.198883, 0.214467, 0.256037, 0.36785", \
+            "0.24983, 0.255955, 0.271465, 0.3128, 0.4243", \
+            "0.32916, 0.33533, 0.35091, 0.39221, 0.50334" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070999, 0.077715, 0.095617, 0.148362, 0.304162", \
-            "0.07101, 0.077726, 0.095629, 0.148371, 0.304163", \
-            "0.071179, 0.077895, 0.095785, 0.148479, 0.304179", \
-            "0.073611, 0.080145, 0.097622, 0.149573, 0.304412", \
-            "0.07783, 0.08406, 0.10088, 0.15175, 0.30546" \
+            "0.066329, 0.073081, 0.091014, 0.143964, 0.301204", \
+            "0.066338, 0.07309, 0.091022, 0.143968, 0.301203", \
+            "0.066441, 0.073192, 0.091121, 0.144041, 0.301217", \
+            "0.068105, 0.07473, 0.092357, 0.144732, 0.301352", \
+            "0.07148, 0.07792, 0.09513, 0.14665, 0.30214" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.145172, 0.151134, 0.166308, 0.207198, 0.317574", \
-            "0.154012, 0.159972, 0.175138, 0.216021, 0.326431", \
-            "0.181875, 0.187805, 0.202914, 0.243712, 0.35413", \
-            "0.239061, 0.244976, 0.260037, 0.30059, 0.41058", \
-            "0.30913, 0.31507, 0.33011, 0.37049, 0.48012" \
+            "0.159347, 0.165514, 0.181144, 0.222787, 0.334559", \
+            "0.167552, 0.173717, 0.189342, 0.23098, 0.342785", \
+            "0.192647, 0.198791, 0.214375, 0.255947, 0.367762", \
+            "0.249751, 0.255877, 0.271388, 0.31273, 0.42423", \
+            "0.32909, 0.33526, 0.35084, 0.39214, 0.50327" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070994, 0.077709, 0.09561, 0.148359, 0.30416", \
-            "0.071003, 0.077719, 0.095623, 0.148366, 0.304161", \
-            "0.071176, 0.077891, 0.095778, 0.148475, 0.304183", \
-            "0.073652, 0.080188, 0.097671, 0.149601, 0.304413", \
-            "0.07785, 0.08407, 0.10091, 0.15181, 0.30555" \
+            "0.066337, 0.073086, 0.091021, 0.14397, 0.301206", \
+            "0.066343, 0.073095, 0.091029, 0.143975, 0.301205", \
+            "0.066447, 0.073199, 0.091126, 0.144047, 0.301218", \
+            "0.068112, 0.074734, 0.092367, 0.144741, 0.301359", \
+            "0.07148, 0.07793, 0.09513, 0.14665, 0.30214" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.149968, 0.155929, 0.171101, 0.211987, 0.322364", \
-            "0.157542, 0.163502, 0.17867, 0.219554, 0.329966", \
-            "0.179399, 0.185336, 0.200459, 0.241281, 0.351711", \
-            "0.22382, 0.22977, 0.2449, 0.285635, 0.39581", \
-            "0.27761, 0.28362, 0.29884, 0.33953, 0.44941" \
+            "0.162174, 0.16834, 0.183969, 0.225607, 0.337379", \
+            "0.168254, 0.174419, 0.190046, 0.231683, 0.343486", \
+            "0.185033, 0.191182, 0.206774, 0.248362, 0.360183", \
+            "0.222841, 0.229002, 0.244597, 0.286087, 0.3977", \
+            "0.27395, 0.2802, 0.29595, 0.33754, 0.4489" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.07099, 0.077705, 0.095606, 0.14835, 0.304149", \
-            "0.071004, 0.07772, 0.095622, 0.148363, 0.304159", \
-            "0.071158, 0.077871, 0.095757, 0.148453, 0.304175", \
-            "0.073567, 0.080127, 0.097632, 0.149581, 0.304429", \
-            "0.07772, 0.08401, 0.10095, 0.15183, 0.30545" \
+            "0.06633, 0.073076, 0.091009, 0.143959, 0.301197", \
+            "0.066335, 0.07308, 0.091017, 0.143964, 0.301201", \
+            "0.066425, 0.073175, 0.091104, 0.144025, 0.301209", \
+            "0.068228, 0.074864, 0.092491, 0.144827, 0.30138", \
+            "0.07154, 0.07805, 0.09534, 0.14683, 0.30215" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.150325, 0.156286, 0.171458, 0.212344, 0.322721", \
-            "0.157883, 0.163842, 0.179009, 0.219892, 0.330304", \
-            "0.179711, 0.185647, 0.200769, 0.241591, 0.352021", \
-            "0.224073, 0.230025, 0.245162, 0.285906, 0.39608", \
-            "0.27782, 0.28384, 0.29905, 0.33975, 0.44967" \
+            "0.162551, 0.168718, 0.184347, 0.225988, 0.337762", \
+            "0.168646, 0.174813, 0.190438, 0.232078, 0.343883", \
+            "0.185408, 0.191557, 0.207149, 0.248739, 0.360561", \
+            "0.223132, 0.229297, 0.244897, 0.2864, 0.39802", \
+            "0.27419, 0.28044, 0.29619, 0.3378, 0.44919" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000739, 0.00296, 0.00887, 0.0259, 0.0739" \
+            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
           );
           values ( \
-            "0.070986, 0.077702, 0.095601, 0.148347, 0.304149", \
-            "0.070995, 0.077712, 0.095615, 0.148357, 0.304157", \
-            "0.071154, 0.077866, 0.095751, 0.148448, 0.304174", \
-            "0.073592, 0.080154, 0.097663, 0.149603, 0.304432", \
-            "0.07772, 0.08402, 0.10096, 0.15186, 0.30551" \
+            "0.066333, 0.073084, 0.091017, 0.143963, 0.301199", \
+            "0.066339, 0.073091, 0.091023, 0.143968, 0.301202", \
+            "0.066434, 0.073186, 0.091111, 0.14403, 0.301214", \
+            "0.068259, 0.074899, 0.092527, 0.144851, 0.301383", \
+            "0.07155, 0.07807, 0.09536, 0.14687, 0.3022" \
           );
         }
       }

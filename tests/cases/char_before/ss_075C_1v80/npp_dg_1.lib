@@ -68,37 +68,37 @@ library ("npp_dg_1__ss_075C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.07889;
+    cell_leakage_power : 1.07446;
     leakage_power () {
-      value : 1.21409;
+      value : 1.21174;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61627;
+      value : 3.61656;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.23015;
+      value : 1.22062;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23015;
+      value : 1.22062;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.23055;
+      value : 1.22062;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036637;
+      value : 0.035188;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000782;
-      rise_capacitance : 0.000682;
-      fall_capacitance : 0.000782;
+      capacitance : 0.001243;
+      rise_capacitance : 0.001243;
+      fall_capacitance : 0.001206;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.095", \
-            "-0.047, -0.082" \
+            "-0.004, -0.007", \
+            "-0.021, -0.041" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.178, 0.348", \
-            "0.242, 0.405" \
+            "0.192, 0.352", \
+            "0.306, 0.451" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.157, 0.257", \
-            "0.314, 0.389" \
+            "0.199, 0.294", \
+            "0.36, 0.432" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.086, -0.168", \
-            "-0.141, -0.206" \
+            "-0.122, -0.207", \
+            "-0.246, -0.312" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000911;
-      rise_capacitance : 0.000817;
-      fall_capacitance : 0.000911;
+      capacitance : 0.001355;
+      rise_capacitance : 0.001355;
+      fall_capacitance : 0.001322;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.014, -0.094", \
-            "-0.047, -0.082" \
+            "-0.004, -0.007", \
+            "-0.022, -0.041" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.178, 0.348", \
-            "0.242, 0.405" \
+            "0.192, 0.352", \
+            "0.306, 0.451" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.157, 0.257", \
-            "0.314, 0.389" \
+            "0.198, 0.294", \
+            "0.36, 0.432" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.087, -0.168", \
-            "-0.141, -0.206" \
+            "-0.122, -0.207", \
+            "-0.246, -0.312" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004958;
-      rise_capacitance : 0.004958;
-      fall_capacitance : 0.004894;
+      capacitance : 0.004776;
+      rise_capacitance : 0.004711;
+      fall_capacitance : 0.004776;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.064587, 0.063144, 0.061164, 0.06487, 0.073992" \
+            "0.07277, 0.071815, 0.076435, 0.095283, 0.120007" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041675, 0.041256, 0.0408, 0.040589, 0.040721" \
+            "0.037602, 0.037054, 0.036406, 0.035988, 0.036214" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003626, -0.003625, -0.003625, -0.003624, -0.003623" \
+            "-0.002639, -0.002636, -0.002633, -0.002628, -0.002621" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00602, 0.005537, 0.004934, 0.004584, 0.004429" \
+            "0.007851, 0.007331, 0.006705, 0.006353, 0.006199" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038552;
+      max_capacitance : 0.039984;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.06269, 0.064615, 0.069678, 0.083955, 0.124161", \
-            "0.062735, 0.0646, 0.069574, 0.083775, 0.123972", \
-            "0.062975, 0.064819, 0.069755, 0.083928, 0.124177", \
-            "0.065202, 0.067057, 0.072025, 0.086286, 0.126687", \
-            "0.070803, 0.07265, 0.077603, 0.091848, 0.132255" \
+            "0.066615, 0.068617, 0.073853, 0.088651, 0.130308", \
+            "0.066695, 0.068634, 0.07378, 0.088503, 0.130139", \
+            "0.06903, 0.070946, 0.076054, 0.090736, 0.132369", \
+            "0.079036, 0.080947, 0.08605, 0.100756, 0.142464", \
+            "0.096485, 0.098373, 0.103425, 0.118043, 0.159671" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.021172, 0.019281, 0.014228, -0.000236, -0.041046", \
-            "0.021195, 0.0193, 0.01424, -0.000232, -0.041046", \
-            "0.021211, 0.019314, 0.014249, -0.00023, -0.041045", \
-            "0.021214, 0.019317, 0.014252, -0.000228, -0.041044", \
-            "0.021216, 0.019319, 0.014254, -0.000226, -0.041042" \
+            "0.023056, 0.021083, 0.015832, 0.000797, -0.041474", \
+            "0.023103, 0.021125, 0.015865, 0.000816, -0.041463", \
+            "0.023171, 0.021187, 0.015917, 0.000853, -0.041443", \
+            "0.023253, 0.021267, 0.015989, 0.000911, -0.041407", \
+            "0.02333, 0.021341, 0.01606, 0.000972, -0.041362" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.065074, 0.067039, 0.072236, 0.086935, 0.127993", \
-            "0.06546, 0.067384, 0.072516, 0.087155, 0.128205", \
-            "0.067192, 0.069098, 0.074194, 0.088782, 0.129834", \
-            "0.072905, 0.074783, 0.079815, 0.094281, 0.135219", \
-            "0.081753, 0.083599, 0.088556, 0.102854, 0.143545" \
+            "0.069732, 0.071789, 0.077175, 0.092401, 0.13492", \
+            "0.070232, 0.072227, 0.077529, 0.092688, 0.135195", \
+            "0.072309, 0.074284, 0.079547, 0.094652, 0.137149", \
+            "0.079867, 0.081817, 0.087022, 0.102014, 0.144406", \
+            "0.09283, 0.094749, 0.099883, 0.114717, 0.156879" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.064953, 0.066919, 0.072115, 0.086814, 0.127873", \
-            "0.065334, 0.067258, 0.072391, 0.08703, 0.128079", \
-            "0.06706, 0.068965, 0.074061, 0.088649, 0.129703", \
-            "0.072767, 0.074645, 0.079677, 0.094142, 0.13508", \
-            "0.081613, 0.083459, 0.088416, 0.102713, 0.143404" \
+            "0.069602, 0.071659, 0.077045, 0.092271, 0.134788", \
+            "0.070102, 0.072097, 0.077399, 0.092558, 0.135063", \
+            "0.072185, 0.074159, 0.079422, 0.094528, 0.137025", \
+            "0.07975, 0.081699, 0.086904, 0.101897, 0.144289", \
+            "0.092717, 0.094637, 0.099771, 0.114605, 0.156767" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.181279, 0.18477, 0.193856, 0.21853, 0.284257", \
-            "0.18995, 0.193436, 0.202517, 0.227197, 0.29297", \
-            "0.21122, 0.214706, 0.223795, 0.24853, 0.314442", \
-            "0.258041, 0.261646, 0.270994, 0.296183, 0.362534", \
-            "0.320836, 0.324627, 0.334415, 0.360489, 0.427888" \
+            "0.192547, 0.196278, 0.205907, 0.231841, 0.300104", \
+            "0.201791, 0.205516, 0.215135, 0.241064, 0.309345", \
+            "0.233766, 0.237488, 0.247098, 0.27304, 0.341365", \
+            "0.317034, 0.320778, 0.330453, 0.356544, 0.425051", \
+            "0.445369, 0.44919, 0.45903, 0.48537, 0.55412" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.042754, 0.045746, 0.053739, 0.076577, 0.140795", \
-            "0.053838, 0.056834, 0.064839, 0.087714, 0.152006", \
-            "0.081864, 0.085445, 0.0944, 0.117448, 0.181719", \
-            "0.117269, 0.123098, 0.137598, 0.172987, 0.248267", \
-            "0.143617, 0.152247, 0.173637, 0.225397, 0.333667" \
+            "0.038649, 0.041895, 0.050484, 0.074759, 0.141966", \
+            "0.049703, 0.052957, 0.06157, 0.085917, 0.153239", \
+            "0.076385, 0.08045, 0.090413, 0.115097, 0.182362", \
+            "0.108015, 0.114622, 0.130708, 0.168907, 0.247867", \
+            "0.129647, 0.139447, 0.163207, 0.219057, 0.332427" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.081737, 0.085826, 0.096737, 0.128134, 0.219104", \
-            "0.081796, 0.085885, 0.096797, 0.128177, 0.219116", \
-            "0.082327, 0.086394, 0.097243, 0.128491, 0.21924", \
-            "0.084038, 0.088035, 0.098716, 0.129626, 0.219868", \
-            "0.085538, 0.089454, 0.099911, 0.130204, 0.219749" \
+            "0.076527, 0.080727, 0.091872, 0.124051, 0.217821", \
+            "0.076591, 0.08079, 0.091937, 0.124099, 0.217838", \
+            "0.076873, 0.081065, 0.092173, 0.124254, 0.217897", \
+            "0.078311, 0.082391, 0.093254, 0.124896, 0.218121", \
+            "0.080043, 0.08408, 0.094851, 0.126209, 0.21873" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.053508, 0.05744, 0.067985, 0.098332, 0.184474", \
-            "0.053642, 0.057562, 0.068131, 0.098503, 0.18464", \
-            "0.066143, 0.069033, 0.077151, 0.102773, 0.184779", \
-            "0.10378, 0.107277, 0.116259, 0.139864, 0.204528", \
-            "0.15476, 0.15926, 0.17076, 0.20053, 0.27096" \
+            "0.049083, 0.053246, 0.064333, 0.096056, 0.18513", \
+            "0.04932, 0.053383, 0.064503, 0.096302, 0.185334", \
+            "0.062438, 0.0654, 0.07374, 0.100368, 0.185364", \
+            "0.098159, 0.101914, 0.111523, 0.136791, 0.204533", \
+            "0.14707, 0.15189, 0.16417, 0.19605, 0.27038" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.170795, 0.174364, 0.183665, 0.208917, 0.275752", \
-            "0.180862, 0.18443, 0.19373, 0.218982, 0.285854", \
-            "0.211073, 0.214636, 0.223921, 0.249161, 0.316092", \
-            "0.278843, 0.282393, 0.291644, 0.3168, 0.38362", \
-            "0.36665, 0.37027, 0.37968, 0.4051, 0.47211" \
+            "0.19389, 0.197691, 0.207513, 0.233989, 0.303331", \
+            "0.203194, 0.206997, 0.216819, 0.243295, 0.312671", \
+            "0.228471, 0.232266, 0.242077, 0.268542, 0.337961", \
+            "0.290157, 0.293933, 0.3037, 0.33007, 0.3994", \
+            "0.3831, 0.38695, 0.39686, 0.42346, 0.49286" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.081434, 0.085495, 0.096345, 0.127645, 0.218699", \
-            "0.081443, 0.085505, 0.096356, 0.127652, 0.218697", \
-            "0.08155, 0.085611, 0.096453, 0.127726, 0.218724", \
-            "0.08329, 0.087258, 0.097863, 0.128654, 0.219057", \
-            "0.08841, 0.09221, 0.10241, 0.13232, 0.22121" \
+            "0.076199, 0.080367, 0.091445, 0.123532, 0.217402", \
+            "0.076201, 0.080373, 0.091449, 0.123534, 0.217399", \
+            "0.076265, 0.080431, 0.091508, 0.12358, 0.217411", \
+            "0.077107, 0.081228, 0.092169, 0.12401, 0.217583", \
+            "0.08086, 0.08487, 0.09557, 0.12672, 0.21896" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.170887, 0.174456, 0.183757, 0.209007, 0.275841", \
-            "0.18095, 0.184518, 0.193818, 0.219069, 0.28594", \
-            "0.211147, 0.214709, 0.223994, 0.249233, 0.316163", \
-            "0.278913, 0.282463, 0.291713, 0.31687, 0.38369", \
-            "0.36671, 0.37033, 0.37975, 0.40516, 0.47218" \
+            "0.193821, 0.197622, 0.207445, 0.233922, 0.303266", \
+            "0.2031, 0.206903, 0.216725, 0.243203, 0.31258", \
+            "0.228383, 0.232179, 0.241991, 0.268457, 0.337878", \
+            "0.290086, 0.293863, 0.30363, 0.33, 0.39933", \
+            "0.38304, 0.38689, 0.3968, 0.4234, 0.4928" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000386, 0.00154, 0.00463, 0.0135, 0.0386" \
+            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
           );
           values ( \
-            "0.081428, 0.085489, 0.09634, 0.12764, 0.218696", \
-            "0.081437, 0.085499, 0.096351, 0.127647, 0.218693", \
-            "0.081544, 0.085605, 0.096446, 0.127721, 0.21872", \
-            "0.083288, 0.087246, 0.097861, 0.128652, 0.219047", \
-            "0.08841, 0.0922, 0.10241, 0.13231, 0.22121" \
+            "0.076205, 0.080371, 0.09145, 0.123537, 0.217406", \
+            "0.076206, 0.080378, 0.091454, 0.12354, 0.217402", \
+            "0.07627, 0.080437, 0.091513, 0.123585, 0.217417", \
+            "0.07711, 0.081232, 0.092173, 0.124023, 0.217584", \
+            "0.08087, 0.08488, 0.09558, 0.12672, 0.21896" \
           );
         }
       }

@@ -68,37 +68,37 @@ library ("npp_dp_1__ss_075C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 1.52821;
+    cell_leakage_power : 1.52243;
     leakage_power () {
-      value : 1.23608;
+      value : 1.22062;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22042;
+      value : 1.21196;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61964;
+      value : 3.62189;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22041;
+      value : 1.21195;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61962;
+      value : 3.62189;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.23608;
+      value : 1.22062;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.036729;
+      value : 0.03528;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000909;
-      rise_capacitance : 0.000843;
-      fall_capacitance : 0.000909;
+      capacitance : 0.001093;
+      rise_capacitance : 0.001093;
+      fall_capacitance : 0.001064;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.233", \
-            "-0.079, -0.204" \
+            "-0.022, -0.065", \
+            "-0.043, -0.099" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.241, 0.396", \
-            "0.3, 0.444" \
+            "0.273, 0.418", \
+            "0.392, 0.531" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.213, 0.328", \
-            "0.321, 0.413" \
+            "0.294, 0.41", \
+            "0.433, 0.516" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.107, -0.201", \
-            "-0.15, -0.23" \
+            "-0.186, -0.277", \
+            "-0.303, -0.427" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000883;
-      rise_capacitance : 0.00078;
-      fall_capacitance : 0.000883;
+      capacitance : 0.001368;
+      rise_capacitance : 0.001356;
+      fall_capacitance : 0.001368;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.233", \
-            "-0.077, -0.202" \
+            "-0.022, -0.064", \
+            "-0.043, -0.098" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.238, 0.395", \
-            "0.298, 0.442" \
+            "0.273, 0.418", \
+            "0.392, 0.531" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.213, 0.329", \
-            "0.322, 0.414" \
+            "0.294, 0.41", \
+            "0.433, 0.516" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.108, -0.201", \
-            "-0.151, -0.231" \
+            "-0.186, -0.277", \
+            "-0.303, -0.427" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000764;
-      rise_capacitance : 0.000738;
-      fall_capacitance : 0.000764;
+      capacitance : 0.001376;
+      rise_capacitance : 0.001376;
+      fall_capacitance : 0.001341;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.183", \
-            "-0.048, -0.144" \
+            "-0.006, -0.01", \
+            "-0.035, -0.083" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.235, 0.383", \
-            "0.293, 0.433" \
+            "0.266, 0.409", \
+            "0.388, 0.514" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.221, 0.314", \
-            "0.33, 0.404" \
+            "0.296, 0.38", \
+            "0.437, 0.494" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.115, -0.189", \
-            "-0.159, -0.225" \
+            "-0.19, -0.255", \
+            "-0.306, -0.355" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000938;
-      rise_capacitance : 0.000892;
-      fall_capacitance : 0.000938;
+      capacitance : 0.001305;
+      rise_capacitance : 0.001305;
+      fall_capacitance : 0.001281;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.182", \
-            "-0.046, -0.143" \
+            "-0.002, -0.009", \
+            "-0.033, -0.081" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.234, 0.382", \
-            "0.291, 0.433" \
+            "0.265, 0.408", \
+            "0.387, 0.512" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.221, 0.314", \
-            "0.331, 0.404" \
+            "0.297, 0.381", \
+            "0.438, 0.495" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.116, -0.189", \
-            "-0.16, -0.225" \
+            "-0.191, -0.255", \
+            "-0.307, -0.355" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004955;
-      rise_capacitance : 0.004955;
-      fall_capacitance : 0.0049;
+      capacitance : 0.004792;
+      rise_capacitance : 0.004718;
+      fall_capacitance : 0.004792;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.080988, 0.079685, 0.075242, 0.073935, 0.079926" \
+            "0.09455, 0.093357, 0.096362, 0.111484, 0.135144" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.04483, 0.044486, 0.044085, 0.043851, 0.04394" \
+            "0.037191, 0.036799, 0.03616, 0.035633, 0.035747" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003631, -0.00363, -0.00363, -0.003629, -0.003628" \
+            "0.000794, 0.0008, 0.000809, 0.000819, 0.000832" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00605, 0.00556, 0.004953, 0.004601, 0.004445" \
+            "0.00787, 0.007349, 0.006724, 0.006373, 0.006222" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038682;
+      max_capacitance : 0.039478;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.063681, 0.066186, 0.072061, 0.08697, 0.127575", \
-            "0.065386, 0.067371, 0.072523, 0.086924, 0.1274", \
-            "0.065973, 0.067842, 0.072799, 0.086984, 0.127344", \
-            "0.067317, 0.069175, 0.074117, 0.088312, 0.128788", \
-            "0.071764, 0.073616, 0.078545, 0.092732, 0.133238" \
+            "0.07702, 0.078916, 0.082392, 0.097913, 0.139259", \
+            "0.075743, 0.077822, 0.083143, 0.097822, 0.138985", \
+            "0.07825, 0.080139, 0.085175, 0.099615, 0.140669", \
+            "0.088019, 0.089884, 0.09487, 0.109242, 0.150282", \
+            "0.109167, 0.111009, 0.115941, 0.130206, 0.171137" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.021402, 0.019501, 0.01446, 4e-05, -0.040882", \
-            "0.021445, 0.019539, 0.014488, 5.6e-05, -0.040875", \
-            "0.021498, 0.019589, 0.01453, 8.4e-05, -0.040859", \
-            "0.021548, 0.019637, 0.014576, 0.000123, -0.040831", \
-            "0.021593, 0.019682, 0.014619, 0.000162, -0.040799" \
+            "0.026535, 0.024603, 0.019454, 0.004708, -0.036989", \
+            "0.02663, 0.024688, 0.019518, 0.004747, -0.036969", \
+            "0.026766, 0.024814, 0.019623, 0.004821, -0.03693", \
+            "0.026925, 0.024966, 0.019762, 0.00493, -0.036862", \
+            "0.027067, 0.025105, 0.019893, 0.005044, -0.03678" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.06678, 0.069022, 0.074583, 0.089502, 0.130786", \
-            "0.068019, 0.069992, 0.075167, 0.089794, 0.131004", \
-            "0.069786, 0.071692, 0.076756, 0.091267, 0.132431", \
-            "0.075925, 0.077804, 0.082805, 0.097187, 0.138199", \
-            "0.086568, 0.088413, 0.093331, 0.107524, 0.148229" \
+            "0.080212, 0.082124, 0.085593, 0.101369, 0.143392", \
+            "0.079457, 0.081567, 0.086962, 0.101876, 0.143737", \
+            "0.082158, 0.084069, 0.089173, 0.103856, 0.145637", \
+            "0.090462, 0.092352, 0.097407, 0.111988, 0.153636", \
+            "0.107302, 0.109164, 0.114149, 0.128565, 0.169919" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.067015, 0.069266, 0.07484, 0.089767, 0.131055", \
-            "0.068253, 0.070228, 0.075404, 0.090033, 0.131245", \
-            "0.069983, 0.071889, 0.076953, 0.091465, 0.132629", \
-            "0.076092, 0.077971, 0.082972, 0.097355, 0.138368", \
-            "0.086722, 0.088567, 0.093485, 0.107678, 0.148382" \
+            "0.079951, 0.081863, 0.085336, 0.10111, 0.143131", \
+            "0.0792, 0.081309, 0.086703, 0.101616, 0.143476", \
+            "0.081911, 0.083821, 0.088925, 0.103609, 0.145391", \
+            "0.09023, 0.09212, 0.097174, 0.111756, 0.153403", \
+            "0.107074, 0.108935, 0.113921, 0.128336, 0.16969" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.066747, 0.069084, 0.074775, 0.089781, 0.131094", \
-            "0.068186, 0.070172, 0.075365, 0.090007, 0.131227", \
-            "0.069513, 0.07142, 0.076487, 0.091004, 0.132173", \
-            "0.073874, 0.075758, 0.080771, 0.095181, 0.136233", \
-            "0.081829, 0.083686, 0.088632, 0.102891, 0.143709" \
+            "0.079954, 0.081866, 0.085196, 0.10109, 0.143134", \
+            "0.079051, 0.081175, 0.086589, 0.101517, 0.143384", \
+            "0.081243, 0.083154, 0.088258, 0.102944, 0.144728", \
+            "0.087893, 0.089782, 0.094835, 0.109415, 0.151067", \
+            "0.101024, 0.102885, 0.107873, 0.122297, 0.16368" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.066462, 0.068806, 0.074506, 0.089518, 0.130833", \
-            "0.067905, 0.069892, 0.075086, 0.089731, 0.130952", \
-            "0.069216, 0.071123, 0.076189, 0.090707, 0.131876", \
-            "0.07356, 0.075443, 0.080456, 0.094866, 0.135918", \
-            "0.081501, 0.083357, 0.088303, 0.102562, 0.143381" \
+            "0.080226, 0.082138, 0.085446, 0.101358, 0.143406", \
+            "0.079304, 0.08143, 0.08685, 0.10178, 0.143647", \
+            "0.081497, 0.083408, 0.088512, 0.103198, 0.144984", \
+            "0.088141, 0.090029, 0.095082, 0.109662, 0.151312", \
+            "0.101243, 0.103105, 0.108092, 0.122516, 0.163898" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.245117, 0.249071, 0.259193, 0.286025, 0.354799", \
-            "0.253556, 0.257508, 0.267624, 0.294449, 0.363238", \
-            "0.271196, 0.275125, 0.285192, 0.311934, 0.380687", \
-            "0.308778, 0.312765, 0.322968, 0.350002, 0.41916", \
-            "0.364803, 0.369007, 0.379711, 0.407741, 0.47804" \
+            "0.277915, 0.282077, 0.292728, 0.320698, 0.391253", \
+            "0.285986, 0.290146, 0.300793, 0.328751, 0.399296", \
+            "0.316803, 0.320954, 0.331578, 0.359492, 0.429994", \
+            "0.407131, 0.411264, 0.421852, 0.449732, 0.52026", \
+            "0.5718, 0.57592, 0.5865, 0.61433, 0.6848" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.042803, 0.045822, 0.053826, 0.076675, 0.141257", \
-            "0.053866, 0.056888, 0.0649, 0.087774, 0.152411", \
-            "0.08187, 0.085478, 0.094432, 0.117462, 0.18205", \
-            "0.117258, 0.123131, 0.137624, 0.172977, 0.248557", \
-            "0.143587, 0.152287, 0.173657, 0.225347, 0.334037" \
+            "0.039242, 0.042586, 0.051421, 0.076157, 0.143776", \
+            "0.050218, 0.053563, 0.062416, 0.087228, 0.154974", \
+            "0.076673, 0.080747, 0.090749, 0.115619, 0.183318", \
+            "0.108239, 0.114801, 0.130792, 0.168727, 0.247597", \
+            "0.129827, 0.139537, 0.163087, 0.218387, 0.331227" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.09329, 0.097364, 0.108087, 0.138607, 0.226999", \
-            "0.093315, 0.09739, 0.108118, 0.138637, 0.227012", \
-            "0.093599, 0.097681, 0.108419, 0.138923, 0.227177", \
-            "0.096454, 0.100357, 0.110689, 0.140455, 0.227833", \
-            "0.096432, 0.100483, 0.111096, 0.141191, 0.228621" \
+            "0.089657, 0.093741, 0.104507, 0.135182, 0.224379", \
+            "0.089681, 0.093767, 0.104539, 0.135219, 0.224403", \
+            "0.089775, 0.093864, 0.104643, 0.135317, 0.224462", \
+            "0.090277, 0.094358, 0.105098, 0.13565, 0.224603", \
+            "0.09205, 0.09604, 0.10657, 0.1367, 0.22512" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.053641, 0.057609, 0.06817, 0.098516, 0.185042", \
-            "0.053744, 0.057698, 0.06828, 0.098647, 0.185162", \
-            "0.066217, 0.069134, 0.077258, 0.102868, 0.185241", \
-            "0.103862, 0.107382, 0.116362, 0.139941, 0.204872", \
-            "0.15486, 0.15939, 0.17088, 0.20063, 0.27127" \
+            "0.051032, 0.055275, 0.066486, 0.098011, 0.185592", \
+            "0.051153, 0.0553, 0.066574, 0.098241, 0.185816", \
+            "0.063424, 0.06647, 0.074991, 0.101702, 0.185807", \
+            "0.098586, 0.102326, 0.111914, 0.137062, 0.20447", \
+            "0.14726, 0.15202, 0.16421, 0.19576, 0.26972" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.221526, 0.225513, 0.235735, 0.262912, 0.332608", \
-            "0.231163, 0.23515, 0.24537, 0.272547, 0.342268", \
-            "0.260775, 0.264757, 0.274967, 0.302126, 0.371869", \
-            "0.33575, 0.33971, 0.34986, 0.3769, 0.44652", \
-            "0.44853, 0.45251, 0.46271, 0.48983, 0.55939" \
+            "0.279827, 0.284005, 0.294715, 0.322924, 0.394244", \
+            "0.289221, 0.293401, 0.304111, 0.332321, 0.403664", \
+            "0.316453, 0.320631, 0.331336, 0.359539, 0.430899", \
+            "0.39029, 0.39446, 0.40513, 0.43325, 0.50451", \
+            "0.52042, 0.52457, 0.53519, 0.56316, 0.63408" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.09318, 0.09723, 0.107895, 0.138257, 0.226534", \
-            "0.093183, 0.097235, 0.1079, 0.138264, 0.226531", \
-            "0.093228, 0.097282, 0.107949, 0.138314, 0.226551", \
-            "0.093764, 0.097812, 0.10845, 0.13875, 0.22681", \
-            "0.0976, 0.10155, 0.11193, 0.14158, 0.22842" \
+            "0.089562, 0.093627, 0.104334, 0.134864, 0.223925", \
+            "0.089564, 0.093629, 0.104337, 0.134864, 0.223916", \
+            "0.089578, 0.093645, 0.104358, 0.13489, 0.223933", \
+            "0.08975, 0.09383, 0.10454, 0.13507, 0.22407", \
+            "0.09127, 0.09529, 0.10588, 0.13611, 0.2246" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.222605, 0.226592, 0.236814, 0.263991, 0.333687", \
-            "0.232152, 0.236139, 0.246359, 0.273536, 0.343257", \
-            "0.261618, 0.2656, 0.275809, 0.302968, 0.372712", \
-            "0.33652, 0.34047, 0.35062, 0.37767, 0.44728", \
-            "0.44925, 0.45323, 0.46344, 0.49058, 0.56016" \
+            "0.279665, 0.283846, 0.294555, 0.322767, 0.394092", \
+            "0.28901, 0.29319, 0.303901, 0.332114, 0.403461", \
+            "0.316273, 0.320452, 0.331158, 0.359364, 0.430728", \
+            "0.39017, 0.39433, 0.405, 0.43313, 0.50439", \
+            "0.52031, 0.52446, 0.53508, 0.56305, 0.63398" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.093175, 0.097225, 0.10789, 0.138253, 0.226532", \
-            "0.09318, 0.097231, 0.107895, 0.13826, 0.226528", \
-            "0.093222, 0.097278, 0.107943, 0.13831, 0.226546", \
-            "0.093762, 0.09781, 0.108448, 0.13874, 0.2268", \
-            "0.09766, 0.10159, 0.11199, 0.14165, 0.22848" \
+            "0.089569, 0.093635, 0.104346, 0.134875, 0.223934", \
+            "0.089573, 0.093636, 0.104346, 0.134874, 0.223927", \
+            "0.089587, 0.093655, 0.104368, 0.1349, 0.223942", \
+            "0.08976, 0.09384, 0.10455, 0.13509, 0.22407", \
+            "0.09129, 0.0953, 0.10589, 0.13611, 0.22461" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.231384, 0.23537, 0.245589, 0.272761, 0.34245", \
-            "0.240197, 0.244183, 0.254403, 0.281578, 0.351296", \
-            "0.263833, 0.267816, 0.278029, 0.305192, 0.374936", \
-            "0.32194, 0.32591, 0.33608, 0.36317, 0.43284", \
-            "0.40984, 0.41388, 0.42419, 0.45155, 0.52149" \
+            "0.284217, 0.288396, 0.299105, 0.327313, 0.398631", \
+            "0.292308, 0.296488, 0.307198, 0.335408, 0.406749", \
+            "0.312322, 0.316502, 0.327207, 0.355412, 0.426773", \
+            "0.36652, 0.37068, 0.38135, 0.40947, 0.48073", \
+            "0.45973, 0.46391, 0.47461, 0.50274, 0.57383" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.093163, 0.097211, 0.107875, 0.138233, 0.226497", \
-            "0.093177, 0.097228, 0.107891, 0.13825, 0.226512", \
-            "0.093217, 0.097269, 0.107934, 0.138292, 0.226526", \
-            "0.093873, 0.097895, 0.1085, 0.138742, 0.22676", \
-            "0.09805, 0.10199, 0.11237, 0.14202, 0.22872" \
+            "0.089556, 0.09362, 0.104328, 0.134853, 0.22391", \
+            "0.089559, 0.093624, 0.104332, 0.134858, 0.223914", \
+            "0.089572, 0.093638, 0.104349, 0.134876, 0.223918", \
+            "0.08979, 0.09386, 0.10458, 0.13509, 0.22406", \
+            "0.0921, 0.09611, 0.10668, 0.13678, 0.22497" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.231989, 0.235975, 0.246193, 0.273365, 0.343054", \
-            "0.240771, 0.244757, 0.254976, 0.28215, 0.351869", \
-            "0.264352, 0.268335, 0.278547, 0.30571, 0.375454", \
-            "0.32241, 0.32637, 0.33654, 0.36363, 0.4333", \
-            "0.41022, 0.41426, 0.42458, 0.45194, 0.52191" \
+            "0.284826, 0.289005, 0.299715, 0.327925, 0.399248", \
+            "0.292936, 0.297115, 0.307827, 0.336039, 0.407385", \
+            "0.312964, 0.317143, 0.327851, 0.356059, 0.427425", \
+            "0.36714, 0.3713, 0.38197, 0.41009, 0.48135", \
+            "0.46023, 0.46441, 0.47512, 0.50326, 0.57436" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000387, 0.00155, 0.00464, 0.0135, 0.0387" \
+            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
           );
           values ( \
-            "0.093154, 0.097207, 0.107868, 0.138228, 0.226493", \
-            "0.093169, 0.097222, 0.107883, 0.138245, 0.226509", \
-            "0.09321, 0.097263, 0.107927, 0.138286, 0.226525", \
-            "0.09387, 0.097894, 0.108508, 0.138739, 0.22677", \
-            "0.09809, 0.10203, 0.11241, 0.14206, 0.22878" \
+            "0.089563, 0.093628, 0.104336, 0.134864, 0.223919", \
+            "0.089568, 0.093631, 0.104341, 0.134868, 0.223916", \
+            "0.089581, 0.093648, 0.104359, 0.134887, 0.223924", \
+            "0.0898, 0.09387, 0.10459, 0.13511, 0.22407", \
+            "0.09214, 0.09616, 0.10672, 0.13682, 0.22501" \
           );
         }
       }

@@ -68,37 +68,37 @@ library ("npp_dg_1__tt_025C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 0.491312;
+    cell_leakage_power : 0.487405;
     leakage_power () {
-      value : 0.546968;
+      value : 0.543847;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61348;
+      value : 1.61629;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.55762;
+      value : 0.547124;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.55762;
+      value : 0.547124;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.557836;
+      value : 0.547124;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032325;
+      value : 0.032575;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000783;
-      rise_capacitance : 0.000678;
-      fall_capacitance : 0.000783;
+      capacitance : 0.001259;
+      rise_capacitance : 0.001259;
+      fall_capacitance : 0.001222;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.077", \
-            "-0.028, -0.041" \
+            "-0.004, -0.003", \
+            "-0.005, 0" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.138, 0.321", \
-            "0.205, 0.368" \
+            "0.149, 0.319", \
+            "0.255, 0.405" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.219", \
-            "0.29, 0.348" \
+            "0.159, 0.247", \
+            "0.327, 0.399" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.141", \
-            "-0.115, -0.182" \
+            "-0.091, -0.157", \
+            "-0.186, -0.271" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000912;
-      rise_capacitance : 0.000814;
-      fall_capacitance : 0.000912;
+      capacitance : 0.001371;
+      rise_capacitance : 0.001371;
+      fall_capacitance : 0.001338;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.026, -0.076", \
-            "-0.027, -0.041" \
+            "-0.004, -0.003", \
+            "-0.005, -0.011" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.138, 0.321", \
-            "0.205, 0.368" \
+            "0.15, 0.319", \
+            "0.255, 0.405" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.219", \
-            "0.29, 0.348" \
+            "0.159, 0.247", \
+            "0.327, 0.399" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.07, -0.141", \
-            "-0.115, -0.182" \
+            "-0.091, -0.157", \
+            "-0.186, -0.271" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005008;
-      rise_capacitance : 0.005008;
-      fall_capacitance : 0.004946;
+      capacitance : 0.004803;
+      rise_capacitance : 0.004733;
+      fall_capacitance : 0.004803;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.062685, 0.060565, 0.059216, 0.064006, 0.073856" \
+            "0.067919, 0.067082, 0.073642, 0.092901, 0.118293" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.041288, 0.040775, 0.040313, 0.040177, 0.040504" \
+            "0.037425, 0.03673, 0.036086, 0.035772, 0.036256" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003636, -0.003635, -0.003635, -0.003635, -0.003634" \
+            "-0.002804, -0.002801, -0.002799, -0.002795, -0.002791" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006017, 0.005426, 0.004843, 0.00455, 0.004419" \
+            "0.007821, 0.007189, 0.00659, 0.006296, 0.006166" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055682;
+      max_capacitance : 0.056705;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.061883, 0.064601, 0.071774, 0.092295, 0.150346", \
-            "0.061743, 0.064433, 0.071564, 0.092053, 0.150135", \
-            "0.062007, 0.064691, 0.071827, 0.092387, 0.150637", \
-            "0.06526, 0.067956, 0.075125, 0.095776, 0.15416", \
-            "0.072068, 0.074746, 0.081884, 0.1025, 0.160864" \
+            "0.063722, 0.066484, 0.073781, 0.094593, 0.153795", \
+            "0.063785, 0.066523, 0.07378, 0.094555, 0.153762", \
+            "0.067029, 0.069754, 0.076998, 0.097799, 0.15708", \
+            "0.078156, 0.080876, 0.088124, 0.108975, 0.168346", \
+            "0.096263, 0.098949, 0.106125, 0.126864, 0.18614" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.020097, 0.01735, 0.010063, -0.010848, -0.069665", \
-            "0.020108, 0.017358, 0.010067, -0.010847, -0.069667", \
-            "0.020114, 0.017362, 0.010069, -0.010847, -0.069667", \
-            "0.020115, 0.017363, 0.01007, -0.010846, -0.069667", \
-            "0.020116, 0.017364, 0.010071, -0.010845, -0.069666" \
+            "0.021872, 0.019059, 0.011609, -0.009638, -0.06957", \
+            "0.021906, 0.019088, 0.01163, -0.009625, -0.069569", \
+            "0.021958, 0.019136, 0.011668, -0.009599, -0.069556", \
+            "0.022024, 0.019199, 0.011724, -0.009558, -0.069532", \
+            "0.022086, 0.019259, 0.01178, -0.009512, -0.069501" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064209, 0.067006, 0.074402, 0.09552, 0.154547", \
-            "0.064598, 0.06738, 0.074752, 0.095846, 0.154893", \
-            "0.067051, 0.06981, 0.077138, 0.098182, 0.157265", \
-            "0.073658, 0.076376, 0.083614, 0.1045, 0.163471", \
-            "0.083614, 0.086287, 0.093421, 0.114093, 0.172787" \
+            "0.06685, 0.069693, 0.077214, 0.098625, 0.15881", \
+            "0.067301, 0.070129, 0.077627, 0.099014, 0.159213", \
+            "0.070171, 0.072978, 0.080436, 0.101773, 0.161992", \
+            "0.078832, 0.081602, 0.088978, 0.110174, 0.170302", \
+            "0.092808, 0.095535, 0.102813, 0.123809, 0.183688" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064087, 0.066884, 0.074281, 0.095398, 0.154425", \
-            "0.064472, 0.067254, 0.074626, 0.09572, 0.154767", \
-            "0.066918, 0.069677, 0.077005, 0.098049, 0.157132", \
-            "0.07352, 0.076238, 0.083476, 0.104363, 0.163333", \
-            "0.083474, 0.086147, 0.093282, 0.113953, 0.172649" \
+            "0.06672, 0.069563, 0.077085, 0.098495, 0.15868", \
+            "0.067173, 0.07, 0.077498, 0.098885, 0.159083", \
+            "0.070047, 0.072854, 0.080312, 0.101649, 0.161868", \
+            "0.078714, 0.081484, 0.08886, 0.110056, 0.170183", \
+            "0.092694, 0.095421, 0.102699, 0.123695, 0.183575" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.146012, 0.150427, 0.161802, 0.192929, 0.278028", \
-            "0.153916, 0.158319, 0.169675, 0.200799, 0.285953", \
-            "0.173949, 0.178377, 0.189798, 0.221085, 0.306478", \
-            "0.214668, 0.219262, 0.231006, 0.262715, 0.348502", \
-            "0.263296, 0.268097, 0.280299, 0.3128, 0.399187" \
+            "0.150246, 0.15484, 0.166611, 0.198423, 0.285255", \
+            "0.159445, 0.164027, 0.17578, 0.207577, 0.294431", \
+            "0.190733, 0.195317, 0.207093, 0.238974, 0.32594", \
+            "0.263793, 0.268453, 0.280375, 0.312469, 0.399575", \
+            "0.3653, 0.370069, 0.382222, 0.414675, 0.50189" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.033493, 0.036829, 0.045672, 0.070959, 0.141953", \
-            "0.044455, 0.047793, 0.056649, 0.081982, 0.153066", \
-            "0.069242, 0.073806, 0.084828, 0.111298, 0.182296", \
-            "0.096441, 0.103887, 0.121746, 0.163436, 0.247837", \
-            "0.112997, 0.124037, 0.150367, 0.211167, 0.331987" \
+            "0.030253, 0.033773, 0.043044, 0.069159, 0.142118", \
+            "0.041146, 0.044664, 0.053944, 0.080123, 0.153178", \
+            "0.064218, 0.069261, 0.081209, 0.108903, 0.181818", \
+            "0.087989, 0.096218, 0.115556, 0.159299, 0.246517", \
+            "0.100257, 0.112497, 0.141067, 0.204887, 0.329617" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.069815, 0.075258, 0.089732, 0.131951, 0.254857", \
-            "0.069907, 0.075345, 0.089813, 0.132004, 0.254868", \
-            "0.070635, 0.076007, 0.090332, 0.132287, 0.254932", \
-            "0.07122, 0.07663, 0.090907, 0.132518, 0.25505", \
-            "0.07331, 0.078399, 0.092006, 0.132484, 0.253928" \
+            "0.064566, 0.070059, 0.084656, 0.127158, 0.252118", \
+            "0.064652, 0.070146, 0.084732, 0.127207, 0.25213", \
+            "0.065101, 0.07056, 0.085054, 0.127371, 0.252166", \
+            "0.066773, 0.072098, 0.086308, 0.128238, 0.252334", \
+            "0.067702, 0.072841, 0.086659, 0.127939, 0.252032" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.040042, 0.044404, 0.056019, 0.089592, 0.184663", \
-            "0.040742, 0.044859, 0.056173, 0.089783, 0.184836", \
-            "0.056362, 0.059405, 0.06775, 0.095117, 0.184946", \
-            "0.090814, 0.095156, 0.105983, 0.133432, 0.204951", \
-            "0.13739, 0.14313, 0.15737, 0.19282, 0.27208" \
+            "0.036553, 0.041075, 0.053075, 0.087347, 0.184007", \
+            "0.037447, 0.041644, 0.053215, 0.087544, 0.184162", \
+            "0.053076, 0.05654, 0.065037, 0.0928, 0.184176", \
+            "0.085849, 0.090457, 0.101928, 0.130691, 0.204108", \
+            "0.13056, 0.13664, 0.15174, 0.18894, 0.27102" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.138107, 0.142626, 0.154275, 0.186126, 0.272437", \
-            "0.147886, 0.152401, 0.164048, 0.195897, 0.28225", \
-            "0.177125, 0.181627, 0.193244, 0.225068, 0.311492", \
-            "0.234668, 0.239187, 0.250842, 0.282637, 0.36889", \
-            "0.30289, 0.30747, 0.31921, 0.35106, 0.43727" \
+            "0.151491, 0.156181, 0.168221, 0.200737, 0.288774", \
+            "0.160206, 0.164896, 0.176932, 0.209447, 0.29752", \
+            "0.184799, 0.189477, 0.201489, 0.233979, 0.322107", \
+            "0.239355, 0.244037, 0.256052, 0.288469, 0.37648", \
+            "0.31408, 0.31884, 0.331, 0.36357, 0.45148" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.069601, 0.075016, 0.089438, 0.13161, 0.254693", \
-            "0.069618, 0.07503, 0.089452, 0.131619, 0.254693", \
-            "0.069782, 0.075183, 0.089585, 0.131703, 0.254711", \
-            "0.072392, 0.077616, 0.091602, 0.132932, 0.255012", \
-            "0.077, 0.08193, 0.09528, 0.13546, 0.25636" \
+            "0.06431, 0.069776, 0.084311, 0.126782, 0.251938", \
+            "0.064316, 0.069781, 0.08432, 0.126788, 0.251938", \
+            "0.064412, 0.069873, 0.084403, 0.126841, 0.251947", \
+            "0.066101, 0.071438, 0.085671, 0.127565, 0.2521", \
+            "0.06955, 0.07475, 0.0886, 0.12964, 0.25299" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.138179, 0.142698, 0.154346, 0.186196, 0.272506", \
-            "0.147953, 0.152468, 0.164114, 0.195963, 0.282315", \
-            "0.177183, 0.181683, 0.1933, 0.225123, 0.311547", \
-            "0.234724, 0.239244, 0.250898, 0.282693, 0.36895", \
-            "0.30294, 0.30752, 0.31926, 0.35112, 0.43732" \
+            "0.151433, 0.156124, 0.168164, 0.200681, 0.28872", \
+            "0.160134, 0.164825, 0.176862, 0.209377, 0.297451", \
+            "0.184734, 0.189412, 0.201425, 0.233916, 0.322045", \
+            "0.239299, 0.243981, 0.255997, 0.288414, 0.37643", \
+            "0.31403, 0.31879, 0.33095, 0.36352, 0.45144" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.069596, 0.075011, 0.089433, 0.131607, 0.254691", \
-            "0.069612, 0.075026, 0.089447, 0.131615, 0.254691", \
-            "0.069777, 0.075179, 0.08958, 0.131699, 0.254704", \
-            "0.072392, 0.077614, 0.091601, 0.132935, 0.255015", \
-            "0.07699, 0.08193, 0.09528, 0.13546, 0.25636" \
+            "0.064314, 0.06978, 0.084315, 0.126787, 0.25194", \
+            "0.064319, 0.069784, 0.084325, 0.126793, 0.251939", \
+            "0.064415, 0.069878, 0.084407, 0.126845, 0.25195", \
+            "0.066107, 0.071443, 0.085675, 0.127562, 0.252096", \
+            "0.06957, 0.07475, 0.0886, 0.12964, 0.25298" \
           );
         }
       }

@@ -68,133 +68,133 @@ library ("npp_dor4_1__tt_025C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.350408;
+    cell_leakage_power : 0.339215;
     leakage_power () {
-      value : 0.553817;
+      value : 0.544178;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.6283;
+      value : 1.62565;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569498;
+      value : 0.546478;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569799;
+      value : 0.546478;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.569977;
+      value : 0.546478;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.570103;
+      value : 0.546478;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.000803;
-      rise_capacitance : 0.000688;
-      fall_capacitance : 0.000803;
+      capacitance : 0.001141;
+      rise_capacitance : 0.001141;
+      fall_capacitance : 0.001118;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.13", \
-            "-0.038, -0.086" \
+            "-0.006, -0.013", \
+            "-0.011, -0.01" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.328", \
-            "0.213, 0.377" \
+            "0.169, 0.333", \
+            "0.28, 0.426" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.134, 0.224", \
-            "0.294, 0.353" \
+            "0.176, 0.271", \
+            "0.349, 0.425" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.116, -0.182" \
+            "-0.109, -0.189", \
+            "-0.23, -0.297" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.000913;
-      rise_capacitance : 0.000806;
-      fall_capacitance : 0.000913;
+      capacitance : 0.001242;
+      rise_capacitance : 0.001242;
+      fall_capacitance : 0.001222;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.13", \
-            "-0.038, -0.087" \
+            "-0.006, -0.013", \
+            "-0.013, -0.01" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.328", \
-            "0.213, 0.377" \
+            "0.169, 0.333", \
+            "0.28, 0.427" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.134, 0.224", \
-            "0.294, 0.353" \
+            "0.175, 0.271", \
+            "0.349, 0.425" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.116, -0.182" \
+            "-0.109, -0.189", \
+            "-0.23, -0.297" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.000838;
-      rise_capacitance : 0.000731;
-      fall_capacitance : 0.000838;
+      capacitance : 0.001161;
+      rise_capacitance : 0.001161;
+      fall_capacitance : 0.001138;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.129", \
-            "-0.037, -0.086" \
+            "-0.006, -0.013", \
+            "-0.011, -0.01" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.328", \
-            "0.213, 0.376" \
+            "0.169, 0.333", \
+            "0.28, 0.426" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.134, 0.224", \
-            "0.294, 0.353" \
+            "0.176, 0.271", \
+            "0.349, 0.425" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.117, -0.182" \
+            "-0.109, -0.189", \
+            "-0.23, -0.297" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.000932;
-      rise_capacitance : 0.000825;
-      fall_capacitance : 0.000932;
+      capacitance : 0.001261;
+      rise_capacitance : 0.001261;
+      fall_capacitance : 0.001241;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.031, -0.129", \
-            "-0.038, -0.086" \
+            "-0.006, -0.013", \
+            "-0.011, -0.01" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.146, 0.328", \
-            "0.213, 0.377" \
+            "0.169, 0.333", \
+            "0.28, 0.426" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.134, 0.224", \
-            "0.294, 0.353" \
+            "0.175, 0.271", \
+            "0.349, 0.425" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.069, -0.144", \
-            "-0.116, -0.182" \
+            "-0.109, -0.189", \
+            "-0.23, -0.297" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005008;
-      rise_capacitance : 0.005008;
-      fall_capacitance : 0.004952;
+      capacitance : 0.004763;
+      rise_capacitance : 0.004697;
+      fall_capacitance : 0.004763;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.06567, 0.063885, 0.061923, 0.065962, 0.075242" \
+            "0.073217, 0.072295, 0.078873, 0.099621, 0.123946" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.045781, 0.045287, 0.044806, 0.044654, 0.044924" \
+            "0.036627, 0.036049, 0.035436, 0.035084, 0.035479" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003643, -0.003642, -0.003642, -0.003641, -0.003641" \
+            "-0.001195, -0.001191, -0.001187, -0.001182, -0.001176" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006037, 0.005446, 0.004862, 0.004568, 0.004437" \
+            "0.007769, 0.007137, 0.006538, 0.006244, 0.006115" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055667;
+      max_capacitance : 0.056659;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.061942, 0.064675, 0.071875, 0.092433, 0.150483", \
-            "0.061822, 0.064525, 0.071681, 0.092201, 0.150271", \
-            "0.062079, 0.064765, 0.071902, 0.092455, 0.15067", \
-            "0.065036, 0.067732, 0.074904, 0.095559, 0.153937", \
-            "0.071635, 0.074313, 0.081451, 0.102069, 0.160435" \
+            "0.065352, 0.068134, 0.075466, 0.096325, 0.155527", \
+            "0.065408, 0.068157, 0.075438, 0.096248, 0.15544", \
+            "0.068573, 0.071297, 0.078542, 0.099334, 0.158563", \
+            "0.080376, 0.083088, 0.09032, 0.111145, 0.170468", \
+            "0.099975, 0.102652, 0.109806, 0.130502, 0.189721" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.020179, 0.017433, 0.010151, -0.010751, -0.069559", \
-            "0.020192, 0.017443, 0.010155, -0.010751, -0.069563", \
-            "0.0202, 0.017449, 0.010158, -0.01075, -0.069562", \
-            "0.020202, 0.01745, 0.01016, -0.010749, -0.069562", \
-            "0.020203, 0.017452, 0.01016, -0.010748, -0.069561" \
+            "0.023463, 0.020656, 0.013216, -0.008008, -0.067907", \
+            "0.023511, 0.020697, 0.013248, -0.00799, -0.067903", \
+            "0.023585, 0.020765, 0.013302, -0.007954, -0.067885", \
+            "0.023678, 0.020853, 0.01338, -0.007896, -0.067851", \
+            "0.023765, 0.020937, 0.013458, -0.007832, -0.067809" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064191, 0.06699, 0.074388, 0.09551, 0.154549", \
-            "0.064567, 0.067348, 0.07472, 0.095816, 0.15487", \
-            "0.066948, 0.069706, 0.077033, 0.098075, 0.157159", \
-            "0.073564, 0.07628, 0.083516, 0.104398, 0.163364", \
-            "0.083496, 0.086168, 0.0933, 0.113967, 0.172655" \
+            "0.068411, 0.071257, 0.07877, 0.100165, 0.16036", \
+            "0.068851, 0.07167, 0.07915, 0.100515, 0.16072", \
+            "0.071548, 0.074345, 0.081785, 0.103095, 0.163304", \
+            "0.080642, 0.083402, 0.090757, 0.111914, 0.172004", \
+            "0.095693, 0.09841, 0.105664, 0.126611, 0.186423" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064066, 0.066865, 0.074263, 0.095384, 0.154423", \
-            "0.064441, 0.067222, 0.074593, 0.095689, 0.154744", \
-            "0.06682, 0.069577, 0.076904, 0.097946, 0.157031", \
-            "0.073434, 0.076151, 0.083386, 0.104268, 0.163234", \
-            "0.083366, 0.086038, 0.09317, 0.113837, 0.172525" \
+            "0.068287, 0.071132, 0.078646, 0.100041, 0.160236", \
+            "0.06873, 0.071548, 0.079028, 0.100394, 0.160597", \
+            "0.071433, 0.074231, 0.081671, 0.102981, 0.163191", \
+            "0.080537, 0.083296, 0.090651, 0.111808, 0.171897", \
+            "0.095591, 0.098308, 0.105562, 0.126509, 0.18632" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064198, 0.066997, 0.074395, 0.095517, 0.154556", \
-            "0.064564, 0.067345, 0.074717, 0.095813, 0.154868", \
-            "0.066931, 0.069689, 0.077016, 0.098058, 0.157143", \
-            "0.073537, 0.076253, 0.083489, 0.104371, 0.163337", \
-            "0.083465, 0.086137, 0.093269, 0.113936, 0.172624" \
+            "0.068423, 0.071268, 0.078782, 0.100177, 0.160372", \
+            "0.068861, 0.07168, 0.07916, 0.100525, 0.160729", \
+            "0.071557, 0.074354, 0.081794, 0.103105, 0.163313", \
+            "0.08065, 0.08341, 0.090764, 0.111921, 0.172011", \
+            "0.095699, 0.098416, 0.105671, 0.126617, 0.186428" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.064072, 0.066871, 0.074269, 0.095391, 0.15443", \
-            "0.064443, 0.067224, 0.074595, 0.095691, 0.154745", \
-            "0.066814, 0.069572, 0.076899, 0.097941, 0.157026", \
-            "0.073424, 0.07614, 0.083376, 0.104258, 0.163223", \
-            "0.083353, 0.086025, 0.093158, 0.113825, 0.172513" \
+            "0.06828, 0.071125, 0.078639, 0.100034, 0.160228", \
+            "0.068718, 0.071537, 0.079017, 0.100382, 0.160586", \
+            "0.071418, 0.074216, 0.081656, 0.102966, 0.163175", \
+            "0.080516, 0.083276, 0.090631, 0.111788, 0.171876", \
+            "0.095569, 0.098286, 0.10554, 0.126487, 0.186299" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.153399, 0.157878, 0.169386, 0.200744, 0.285977", \
-            "0.161872, 0.166338, 0.177831, 0.209182, 0.29446", \
-            "0.182196, 0.186671, 0.198195, 0.229661, 0.31515", \
-            "0.223689, 0.228322, 0.24014, 0.272109, 0.358017", \
-            "0.273722, 0.278596, 0.290966, 0.323782, 0.410407" \
+            "0.167115, 0.171846, 0.183909, 0.216185, 0.303268", \
+            "0.176252, 0.180972, 0.193015, 0.225268, 0.312356", \
+            "0.20829, 0.212995, 0.225028, 0.257306, 0.344459", \
+            "0.288584, 0.29332, 0.305427, 0.337854, 0.425148", \
+            "0.406624, 0.411465, 0.423778, 0.45647, 0.54384" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.033497, 0.036834, 0.045684, 0.071002, 0.142055", \
-            "0.044439, 0.047778, 0.056636, 0.081993, 0.153127", \
-            "0.069192, 0.073756, 0.08478, 0.111272, 0.182314", \
-            "0.096349, 0.103792, 0.121651, 0.163371, 0.247837", \
-            "0.112857, 0.123897, 0.150227, 0.211067, 0.331977" \
+            "0.030486, 0.034074, 0.043503, 0.069955, 0.143311", \
+            "0.041322, 0.044896, 0.054331, 0.080844, 0.154299", \
+            "0.064348, 0.069412, 0.081411, 0.109276, 0.182614", \
+            "0.088119, 0.096357, 0.115716, 0.159513, 0.246887", \
+            "0.100397, 0.112637, 0.141207, 0.205047, 0.329837" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070763, 0.076187, 0.090617, 0.132656, 0.255186", \
-            "0.070826, 0.076255, 0.090679, 0.132697, 0.255195", \
-            "0.071471, 0.07685, 0.091161, 0.132977, 0.255261", \
-            "0.072517, 0.077886, 0.092045, 0.13347, 0.255596", \
-            "0.074685, 0.079785, 0.093402, 0.133711, 0.254596" \
+            "0.067065, 0.072504, 0.086936, 0.128949, 0.252987", \
+            "0.067127, 0.072569, 0.087001, 0.128996, 0.253", \
+            "0.067463, 0.072885, 0.087256, 0.129139, 0.253034", \
+            "0.069317, 0.074607, 0.088515, 0.129757, 0.253177", \
+            "0.070087, 0.07527, 0.089118, 0.130292, 0.253253" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.040116, 0.044478, 0.056093, 0.089649, 0.184664", \
-            "0.040803, 0.04492, 0.056225, 0.089818, 0.184824", \
-            "0.056436, 0.059481, 0.067821, 0.095152, 0.184928", \
-            "0.090928, 0.09527, 0.10609, 0.133503, 0.204948", \
-            "0.13756, 0.14331, 0.15754, 0.19292, 0.2721" \
+            "0.037215, 0.041798, 0.053906, 0.088249, 0.184647", \
+            "0.038016, 0.042279, 0.053983, 0.088432, 0.184803", \
+            "0.053321, 0.056823, 0.065423, 0.093413, 0.184839", \
+            "0.085929, 0.090551, 0.102058, 0.130909, 0.204536", \
+            "0.13056, 0.13665, 0.15178, 0.18904, 0.27124" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142685, 0.147252, 0.159011, 0.191057, 0.277514", \
-            "0.152429, 0.156995, 0.168749, 0.200793, 0.287289", \
-            "0.181585, 0.186134, 0.19786, 0.229877, 0.316437", \
-            "0.24022, 0.244789, 0.256553, 0.288524, 0.37493", \
-            "0.3098, 0.31444, 0.32633, 0.35843, 0.44484" \
+            "0.16981, 0.174609, 0.186886, 0.21978, 0.308058", \
+            "0.178955, 0.183755, 0.196028, 0.228922, 0.317232", \
+            "0.204248, 0.209037, 0.221291, 0.254158, 0.342506", \
+            "0.2641, 0.268871, 0.28107, 0.31381, 0.40201", \
+            "0.35083, 0.35569, 0.36805, 0.40096, 0.48905" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070584, 0.075984, 0.090355, 0.132325, 0.255009", \
-            "0.070598, 0.075996, 0.090368, 0.132334, 0.255009", \
-            "0.07074, 0.076136, 0.090489, 0.132414, 0.255025", \
-            "0.073272, 0.078497, 0.092457, 0.133632, 0.255337", \
-            "0.07804, 0.083, 0.09634, 0.13637, 0.25678" \
+            "0.06687, 0.072277, 0.086644, 0.128583, 0.252781", \
+            "0.066875, 0.072283, 0.08665, 0.128587, 0.252779", \
+            "0.066936, 0.072347, 0.086708, 0.128629, 0.252789", \
+            "0.068111, 0.073425, 0.087577, 0.129115, 0.252905", \
+            "0.07158, 0.07677, 0.09058, 0.13132, 0.2538" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142685, 0.147251, 0.159009, 0.191054, 0.27751", \
-            "0.152431, 0.156997, 0.168751, 0.200794, 0.287289", \
-            "0.181586, 0.186135, 0.19786, 0.229876, 0.316436", \
-            "0.240221, 0.244791, 0.256553, 0.288523, 0.37492", \
-            "0.3098, 0.31444, 0.32633, 0.35843, 0.44484" \
+            "0.169707, 0.174507, 0.186784, 0.21968, 0.307959", \
+            "0.178842, 0.183641, 0.195916, 0.228811, 0.317121", \
+            "0.204144, 0.208934, 0.221189, 0.254057, 0.342406", \
+            "0.264012, 0.268783, 0.280982, 0.31372, 0.40193", \
+            "0.35075, 0.35561, 0.36797, 0.40088, 0.48897" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.07058, 0.075979, 0.09035, 0.132322, 0.255007", \
-            "0.070594, 0.075991, 0.090363, 0.13233, 0.255008", \
-            "0.070735, 0.076131, 0.090485, 0.132411, 0.255026", \
-            "0.073267, 0.078492, 0.092453, 0.133619, 0.255327", \
-            "0.07804, 0.08299, 0.09634, 0.13636, 0.25676" \
+            "0.066873, 0.072281, 0.086647, 0.128588, 0.252782", \
+            "0.066879, 0.072287, 0.086654, 0.128591, 0.25278", \
+            "0.066938, 0.07235, 0.086714, 0.128635, 0.252791", \
+            "0.068113, 0.073434, 0.087586, 0.129124, 0.252902", \
+            "0.07158, 0.07677, 0.09059, 0.13131, 0.25379" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142891, 0.147457, 0.159215, 0.19126, 0.277716", \
-            "0.152619, 0.157184, 0.168939, 0.200982, 0.287477", \
-            "0.181752, 0.186302, 0.198027, 0.230042, 0.316602", \
-            "0.240385, 0.244954, 0.256719, 0.288692, 0.37509", \
-            "0.30995, 0.31459, 0.32648, 0.35859, 0.445" \
+            "0.169849, 0.174649, 0.186925, 0.219822, 0.308101", \
+            "0.178989, 0.18379, 0.196064, 0.228959, 0.31727", \
+            "0.204281, 0.209071, 0.221325, 0.254194, 0.342543", \
+            "0.264129, 0.2689, 0.2811, 0.31384, 0.40205", \
+            "0.35085, 0.35571, 0.36807, 0.40099, 0.48908" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070577, 0.075979, 0.090349, 0.13232, 0.255007", \
-            "0.070592, 0.075991, 0.090363, 0.132329, 0.255007", \
-            "0.070736, 0.076129, 0.090485, 0.132409, 0.255028", \
-            "0.073281, 0.078504, 0.092467, 0.13364, 0.255329", \
-            "0.07805, 0.083, 0.09635, 0.13637, 0.25679" \
+            "0.066874, 0.072282, 0.086649, 0.128588, 0.252782", \
+            "0.066879, 0.072288, 0.086654, 0.128591, 0.252781", \
+            "0.066941, 0.072351, 0.086714, 0.128635, 0.252794", \
+            "0.068119, 0.073431, 0.087583, 0.129128, 0.252904", \
+            "0.07158, 0.07677, 0.09059, 0.13133, 0.2538" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.142789, 0.147354, 0.159112, 0.191158, 0.277614", \
-            "0.152525, 0.157091, 0.168845, 0.200888, 0.287383", \
-            "0.181668, 0.186217, 0.197943, 0.229958, 0.316518", \
-            "0.240302, 0.244871, 0.256635, 0.288607, 0.37501", \
-            "0.30987, 0.31452, 0.3264, 0.35851, 0.44492" \
+            "0.169808, 0.174608, 0.186885, 0.219781, 0.30806", \
+            "0.178935, 0.183736, 0.196009, 0.228905, 0.317216", \
+            "0.204234, 0.209024, 0.221278, 0.254147, 0.342496", \
+            "0.264092, 0.268863, 0.281063, 0.3138, 0.40201", \
+            "0.35082, 0.35568, 0.36804, 0.40095, 0.48905" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000557, 0.00223, 0.00668, 0.0195, 0.0557" \
+            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
           );
           values ( \
-            "0.070578, 0.075979, 0.090349, 0.132321, 0.255006", \
-            "0.070592, 0.075991, 0.090362, 0.13233, 0.255007", \
-            "0.070735, 0.07613, 0.090483, 0.132409, 0.255023", \
-            "0.073274, 0.078497, 0.092456, 0.13363, 0.255334", \
-            "0.07805, 0.083, 0.09635, 0.13636, 0.25678" \
+            "0.066874, 0.072282, 0.086649, 0.128588, 0.252782", \
+            "0.066879, 0.072288, 0.086654, 0.128591, 0.252781", \
+            "0.06694, 0.072351, 0.086713, 0.128635, 0.252791", \
+            "0.068118, 0.073438, 0.08759, 0.129125, 0.252902", \
+            "0.07159, 0.07678, 0.09059, 0.13133, 0.2538" \
           );
         }
       }

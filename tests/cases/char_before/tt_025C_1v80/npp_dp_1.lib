@@ -68,37 +68,37 @@ library ("npp_dp_1__tt_025C_1v80") {
   }
   cell ("npp_dp_1") {
     area : 31.9056;
-    cell_leakage_power : 0.691552;
+    cell_leakage_power : 0.686284;
     leakage_power () {
-      value : 0.563134;
+      value : 0.547124;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.552778;
+      value : 0.543962;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61802;
+      value : 1.62153;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.552778;
+      value : 0.543962;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61802;
+      value : 1.62153;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.563134;
+      value : 0.547124;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032276;
+      value : 0.032526;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.000908;
-      rise_capacitance : 0.000839;
-      fall_capacitance : 0.000908;
+      capacitance : 0.001098;
+      rise_capacitance : 0.001098;
+      fall_capacitance : 0.001068;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.046, -0.192", \
-            "-0.052, -0.142" \
+            "-0.017, -0.05", \
+            "-0.025, -0.019" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.191, 0.354", \
-            "0.237, 0.394" \
+            "0.201, 0.357", \
+            "0.319, 0.457" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.166, 0.273", \
-            "0.288, 0.361" \
+            "0.224, 0.309", \
+            "0.362, 0.445" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.081, -0.165", \
-            "-0.125, -0.198" \
+            "-0.132, -0.218", \
+            "-0.252, -0.322" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.000886;
-      rise_capacitance : 0.000775;
-      fall_capacitance : 0.000886;
+      capacitance : 0.001388;
+      rise_capacitance : 0.001372;
+      fall_capacitance : 0.001388;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.045, -0.192", \
-            "-0.05, -0.14" \
+            "-0.017, -0.05", \
+            "-0.025, -0.018" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.191, 0.353", \
-            "0.235, 0.394" \
+            "0.201, 0.357", \
+            "0.319, 0.457" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.167, 0.274", \
-            "0.288, 0.362" \
+            "0.224, 0.309", \
+            "0.362, 0.445" \
           );
         }
       }
@@ -273,17 +273,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.166", \
-            "-0.126, -0.198" \
+            "-0.132, -0.218", \
+            "-0.251, -0.322" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.000766;
-      rise_capacitance : 0.000736;
-      fall_capacitance : 0.000766;
+      capacitance : 0.001392;
+      rise_capacitance : 0.001392;
+      fall_capacitance : 0.001357;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.03, -0.179", \
-            "-0.023, -0.095" \
+            "-0.007, -0.007", \
+            "-0.015, -0.015" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.187, 0.34", \
-            "0.23, 0.382" \
+            "0.199, 0.347", \
+            "0.314, 0.448" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.174, 0.246", \
-            "0.293, 0.356" \
+            "0.226, 0.286", \
+            "0.365, 0.42" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.089, -0.156", \
-            "-0.131, -0.195" \
+            "-0.133, -0.198", \
+            "-0.253, -0.307" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.000939;
-      rise_capacitance : 0.000881;
-      fall_capacitance : 0.000939;
+      capacitance : 0.001321;
+      rise_capacitance : 0.001321;
+      fall_capacitance : 0.001298;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.029, -0.178", \
-            "-0.022, -0.094" \
+            "-0.004, -0.006", \
+            "-0.013, -0.015" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.186, 0.338", \
-            "0.23, 0.381" \
+            "0.198, 0.346", \
+            "0.313, 0.447" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.174, 0.246", \
-            "0.294, 0.356" \
+            "0.226, 0.287", \
+            "0.366, 0.42" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.09, -0.156", \
-            "-0.131, -0.195" \
+            "-0.133, -0.198", \
+            "-0.253, -0.307" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.005004;
-      rise_capacitance : 0.005004;
-      fall_capacitance : 0.004953;
+      capacitance : 0.00482;
+      rise_capacitance : 0.004739;
+      fall_capacitance : 0.00482;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.077278, 0.074975, 0.069632, 0.069953, 0.077872" \
+            "0.083995, 0.082644, 0.088097, 0.107504, 0.131994" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.044485, 0.044053, 0.043601, 0.043424, 0.043674" \
+            "0.037064, 0.036513, 0.03582, 0.035383, 0.035754" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003642, -0.003641, -0.003641, -0.003641, -0.00364" \
+            "0.000628, 0.000634, 0.000641, 0.000649, 0.000658" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.006045, 0.005446, 0.00486, 0.004565, 0.004434" \
+            "0.007836, 0.007203, 0.006605, 0.006312, 0.006183" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.055511;
+      max_capacitance : 0.056111;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.063941, 0.066766, 0.074095, 0.094689, 0.15265", \
-            "0.064027, 0.06675, 0.073958, 0.094462, 0.152405", \
-            "0.064301, 0.066968, 0.074077, 0.094473, 0.152439", \
-            "0.066178, 0.068853, 0.075992, 0.09649, 0.154663", \
-            "0.072207, 0.074866, 0.081974, 0.10244, 0.160615" \
+            "0.069482, 0.072324, 0.0797, 0.100438, 0.159009", \
+            "0.06966, 0.072388, 0.079637, 0.100286, 0.158822", \
+            "0.07263, 0.075315, 0.082492, 0.103065, 0.161581", \
+            "0.085065, 0.087725, 0.094859, 0.115412, 0.173995", \
+            "0.107131, 0.109754, 0.116805, 0.137209, 0.195661" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.02023, 0.0175, 0.010243, -0.010508, -0.069111", \
-            "0.020255, 0.017522, 0.010258, -0.010499, -0.069114", \
-            "0.020289, 0.017554, 0.010284, -0.010481, -0.069103", \
-            "0.020328, 0.017591, 0.010319, -0.010453, -0.069085", \
-            "0.020364, 0.017627, 0.010353, -0.010423, -0.069062" \
+            "0.025383, 0.022626, 0.015273, -0.005706, -0.064915", \
+            "0.02545, 0.022683, 0.015315, -0.005681, -0.06491", \
+            "0.025554, 0.022778, 0.015392, -0.005632, -0.064885", \
+            "0.025682, 0.022899, 0.015498, -0.005554, -0.064841", \
+            "0.025797, 0.023011, 0.015601, -0.005469, -0.064784" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.066153, 0.068973, 0.076377, 0.097362, 0.156271", \
-            "0.06665, 0.069411, 0.076745, 0.097682, 0.15659", \
-            "0.068955, 0.071687, 0.078971, 0.099841, 0.158743", \
-            "0.076564, 0.079252, 0.086437, 0.107121, 0.165847", \
-            "0.088402, 0.091043, 0.098115, 0.118558, 0.176943" \
+            "0.072647, 0.075526, 0.083014, 0.104147, 0.163657", \
+            "0.07336, 0.076127, 0.083501, 0.104574, 0.164082", \
+            "0.076235, 0.078969, 0.086289, 0.107296, 0.166785", \
+            "0.086511, 0.08921, 0.09645, 0.117296, 0.176618", \
+            "0.104291, 0.106948, 0.114087, 0.134712, 0.193708" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.066414, 0.069235, 0.076641, 0.097627, 0.156536", \
-            "0.066886, 0.069646, 0.076981, 0.097919, 0.156829", \
-            "0.06915, 0.071883, 0.079167, 0.100037, 0.158941", \
-            "0.076733, 0.079421, 0.086606, 0.10729, 0.166018", \
-            "0.088561, 0.091202, 0.098274, 0.118717, 0.177101" \
+            "0.072388, 0.075267, 0.082755, 0.103888, 0.163398", \
+            "0.073103, 0.07587, 0.083243, 0.104316, 0.163824", \
+            "0.075991, 0.078725, 0.086045, 0.107052, 0.16654", \
+            "0.086278, 0.088977, 0.096216, 0.117063, 0.176384", \
+            "0.104061, 0.106718, 0.113856, 0.134482, 0.193478" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.066405, 0.069238, 0.076656, 0.097649, 0.156565", \
-            "0.066808, 0.06957, 0.076908, 0.097849, 0.156763", \
-            "0.068452, 0.071186, 0.078475, 0.099355, 0.158262", \
-            "0.073987, 0.076686, 0.083896, 0.104633, 0.16342", \
-            "0.083242, 0.0859, 0.093014, 0.113548, 0.17207" \
+            "0.072353, 0.075244, 0.082743, 0.103882, 0.163396", \
+            "0.07294, 0.075708, 0.083083, 0.104159, 0.163668", \
+            "0.075019, 0.077754, 0.085077, 0.106091, 0.165584", \
+            "0.082775, 0.085478, 0.092728, 0.113599, 0.172957", \
+            "0.096359, 0.099027, 0.10619, 0.126876, 0.185972" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.066144, 0.068978, 0.076397, 0.097391, 0.156307", \
-            "0.066533, 0.069295, 0.076633, 0.097575, 0.156489", \
-            "0.068157, 0.070891, 0.078181, 0.099061, 0.157969", \
-            "0.07367, 0.076369, 0.08358, 0.104316, 0.163105", \
-            "0.082917, 0.085575, 0.092689, 0.113223, 0.171745" \
+            "0.07262, 0.075513, 0.083014, 0.104153, 0.163668", \
+            "0.073203, 0.075971, 0.083347, 0.104423, 0.163932", \
+            "0.075272, 0.078007, 0.08533, 0.106344, 0.165838", \
+            "0.083001, 0.085704, 0.092954, 0.113826, 0.173182", \
+            "0.096566, 0.099234, 0.106397, 0.127082, 0.186177" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.191188, 0.196031, 0.208377, 0.241075, 0.327255", \
-            "0.198548, 0.20338, 0.215707, 0.248375, 0.334565", \
-            "0.214118, 0.218919, 0.231189, 0.263811, 0.350072", \
-            "0.246758, 0.251705, 0.264366, 0.297582, 0.384344", \
-            "0.292115, 0.297316, 0.310452, 0.344582, 0.432372" \
+            "0.202839, 0.207867, 0.220658, 0.254133, 0.341486", \
+            "0.211147, 0.216168, 0.228943, 0.262384, 0.349719", \
+            "0.24234, 0.24734, 0.260074, 0.293475, 0.38081", \
+            "0.327693, 0.332693, 0.345442, 0.378919, 0.46638", \
+            "0.46403, 0.46909, 0.48193, 0.51558, 0.60309" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.033473, 0.036793, 0.045618, 0.070771, 0.141652", \
-            "0.044435, 0.047757, 0.056593, 0.081791, 0.152756", \
-            "0.069209, 0.073751, 0.084755, 0.111094, 0.181961", \
-            "0.096381, 0.10379, 0.121616, 0.163117, 0.247467", \
-            "0.112907, 0.123887, 0.150167, 0.210687, 0.331447" \
+            "0.030691, 0.034316, 0.043883, 0.07057, 0.143725", \
+            "0.041472, 0.045072, 0.054631, 0.081376, 0.154639", \
+            "0.064426, 0.069454, 0.081451, 0.109349, 0.182497", \
+            "0.088158, 0.096307, 0.11558, 0.159178, 0.246167", \
+            "0.100397, 0.112487, 0.140897, 0.204377, 0.328447" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078163, 0.08348, 0.097574, 0.138229, 0.257772", \
-            "0.078208, 0.083527, 0.097628, 0.138278, 0.257788", \
-            "0.078752, 0.084062, 0.098116, 0.138636, 0.257905", \
-            "0.080325, 0.085583, 0.099493, 0.139716, 0.258436", \
-            "0.080717, 0.085923, 0.099681, 0.139422, 0.257853" \
+            "0.073844, 0.079162, 0.093247, 0.133874, 0.253998", \
+            "0.073889, 0.079209, 0.093298, 0.133924, 0.25402", \
+            "0.074099, 0.079422, 0.093498, 0.134065, 0.254067", \
+            "0.075388, 0.080606, 0.094452, 0.134623, 0.254234", \
+            "0.076678, 0.081932, 0.09582, 0.135727, 0.25488" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.040084, 0.044429, 0.056029, 0.089411, 0.184249", \
-            "0.040787, 0.044887, 0.056176, 0.089596, 0.184412", \
-            "0.056425, 0.059456, 0.067784, 0.094956, 0.184498", \
-            "0.0909, 0.095224, 0.106032, 0.133306, 0.204558", \
-            "0.13752, 0.14323, 0.15743, 0.19265, 0.27172" \
+            "0.038034, 0.042642, 0.05482, 0.088969, 0.183988", \
+            "0.038744, 0.04304, 0.054826, 0.089136, 0.184156", \
+            "0.053671, 0.05717, 0.065823, 0.093789, 0.184185", \
+            "0.086091, 0.090661, 0.102107, 0.130812, 0.203807", \
+            "0.13064, 0.13665, 0.15166, 0.18866, 0.27031" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.173676, 0.178563, 0.191054, 0.224242, 0.311557", \
-            "0.183077, 0.187963, 0.20045, 0.233635, 0.320976", \
-            "0.212296, 0.21717, 0.229635, 0.262785, 0.350155", \
-            "0.280256, 0.285098, 0.297488, 0.33048, 0.41765", \
-            "0.37113, 0.37603, 0.38851, 0.42161, 0.50877" \
+            "0.204263, 0.209329, 0.222244, 0.256161, 0.344594", \
+            "0.213167, 0.218231, 0.231145, 0.265061, 0.353518", \
+            "0.240016, 0.245074, 0.257973, 0.291862, 0.380336", \
+            "0.30866, 0.31368, 0.32651, 0.36025, 0.44855", \
+            "0.4166, 0.42167, 0.43456, 0.46835, 0.55649" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078077, 0.083367, 0.097399, 0.137917, 0.257511", \
-            "0.07808, 0.083374, 0.097406, 0.137927, 0.257511", \
-            "0.078163, 0.083457, 0.097489, 0.137995, 0.257532", \
-            "0.07956, 0.084756, 0.09859, 0.138696, 0.25776", \
-            "0.08359, 0.08862, 0.10205, 0.1414, 0.25919" \
+            "0.073739, 0.079026, 0.093039, 0.133531, 0.25371", \
+            "0.073742, 0.07903, 0.093042, 0.133536, 0.253709", \
+            "0.073781, 0.07907, 0.093089, 0.133577, 0.253721", \
+            "0.074281, 0.079543, 0.093507, 0.133889, 0.25385", \
+            "0.07711, 0.08227, 0.09597, 0.13575, 0.25468" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.174481, 0.179368, 0.191859, 0.225047, 0.312361", \
-            "0.183811, 0.188695, 0.201182, 0.234366, 0.321707", \
-            "0.212926, 0.217801, 0.230264, 0.263415, 0.350784", \
-            "0.280857, 0.285702, 0.29809, 0.33108, 0.41825", \
-            "0.37167, 0.37657, 0.38907, 0.42217, 0.50939" \
+            "0.204138, 0.209203, 0.22212, 0.25604, 0.344476", \
+            "0.213015, 0.21808, 0.230995, 0.264913, 0.353373", \
+            "0.239893, 0.244952, 0.257852, 0.291744, 0.380221", \
+            "0.30857, 0.31359, 0.32642, 0.36016, 0.44846", \
+            "0.41651, 0.42158, 0.43447, 0.46827, 0.55641" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078071, 0.083363, 0.097393, 0.137914, 0.257509", \
-            "0.078077, 0.083369, 0.097402, 0.137921, 0.257507", \
-            "0.078158, 0.083451, 0.097484, 0.137992, 0.25753", \
-            "0.079581, 0.084787, 0.098605, 0.138699, 0.25776", \
-            "0.08362, 0.08865, 0.10209, 0.14146, 0.25926" \
+            "0.073746, 0.079034, 0.093045, 0.13354, 0.253715", \
+            "0.073748, 0.079039, 0.093051, 0.133543, 0.253715", \
+            "0.073788, 0.079079, 0.093096, 0.133586, 0.253732", \
+            "0.074288, 0.07955, 0.093513, 0.133894, 0.25385", \
+            "0.07712, 0.08228, 0.09597, 0.13576, 0.25468" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.180761, 0.185646, 0.198135, 0.231319, 0.318632", \
-            "0.189008, 0.193894, 0.20638, 0.239565, 0.326907", \
-            "0.21232, 0.217196, 0.229666, 0.262826, 0.350198", \
-            "0.265442, 0.270316, 0.282768, 0.31586, 0.40313", \
-            "0.33724, 0.3422, 0.35483, 0.38818, 0.4756" \
+            "0.207648, 0.212713, 0.225627, 0.259542, 0.347975", \
+            "0.214793, 0.219858, 0.232771, 0.266686, 0.355144", \
+            "0.233751, 0.238811, 0.251713, 0.285609, 0.374087", \
+            "0.281977, 0.287014, 0.299863, 0.33364, 0.42199", \
+            "0.35571, 0.36083, 0.37385, 0.40786, 0.49622" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078068, 0.083358, 0.097389, 0.137904, 0.257493", \
-            "0.078074, 0.083368, 0.097399, 0.137917, 0.257502", \
-            "0.078152, 0.083445, 0.097473, 0.137976, 0.257518", \
-            "0.079726, 0.084919, 0.098731, 0.138787, 0.257768", \
-            "0.08373, 0.0888, 0.10229, 0.1416, 0.25928" \
+            "0.073733, 0.079021, 0.093037, 0.133526, 0.253704", \
+            "0.073735, 0.079026, 0.09304, 0.133529, 0.253704", \
+            "0.073774, 0.079064, 0.093077, 0.133564, 0.253713", \
+            "0.074536, 0.079771, 0.093675, 0.133949, 0.25385", \
+            "0.0776, 0.08277, 0.09646, 0.13615, 0.25488" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.181214, 0.1861, 0.198589, 0.231773, 0.319085", \
-            "0.189435, 0.19432, 0.206809, 0.239992, 0.327333", \
-            "0.212709, 0.217587, 0.230054, 0.263214, 0.350586", \
-            "0.265776, 0.270652, 0.283105, 0.3162, 0.40347", \
-            "0.3375, 0.34247, 0.3551, 0.38847, 0.47591" \
+            "0.208113, 0.213179, 0.226095, 0.260013, 0.348449", \
+            "0.215274, 0.220339, 0.233254, 0.267173, 0.355634", \
+            "0.23423, 0.23929, 0.252193, 0.286092, 0.374574", \
+            "0.282386, 0.287425, 0.30027, 0.33406, 0.42241", \
+            "0.35603, 0.36115, 0.37417, 0.40819, 0.49659" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000555, 0.00222, 0.00666, 0.0194, 0.0555" \
+            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
           );
           values ( \
-            "0.078062, 0.083352, 0.097382, 0.137901, 0.257492", \
-            "0.078072, 0.083363, 0.097394, 0.137912, 0.257499", \
-            "0.078144, 0.083437, 0.097468, 0.137972, 0.257517", \
-            "0.079753, 0.084944, 0.098743, 0.13879, 0.25776", \
-            "0.08375, 0.08882, 0.10231, 0.14163, 0.25934" \
+            "0.073743, 0.07903, 0.09304, 0.133534, 0.253709", \
+            "0.073746, 0.079033, 0.093047, 0.133538, 0.25371", \
+            "0.073779, 0.079069, 0.093088, 0.133572, 0.253722", \
+            "0.07456, 0.079803, 0.093701, 0.133966, 0.25385", \
+            "0.07763, 0.0828, 0.0965, 0.1362, 0.25493" \
           );
         }
       }

@@ -12,10 +12,20 @@ of Y from the present Liberty in lib/ in place of the old search. The present
 characteriser lowers it to the largest load at which a false evaluation
 settles in the shortest CLK pulse, and the load index of every table is a
 share of it, so the old search would tabulate other loads and no entry could
-be compared. Every other figure is the old characteriser's own. The study must
-therefore also be run again when the max_capacitance of a domino cell in lib/
-changes.
+be compared.
+
+The domino cells also start every setup_rising search from the first bracket
+of the present characteriser (Constraints.table_bracket in
+nipipe/char/measure.py). The old start began the CLK edge of npp_dp_1 before
+time zero with 40 ps data edges at ss and tt (its middle at -45 ps at ss with
+40 ps clock edges), and because the inputs stand below the foot the crossing
+now lies near the clock edge. The old bisection and its criterion are kept.
+Every other figure is the old characteriser's own. The study must therefore
+also be run again when the max_capacitance of a domino cell in lib/ or the
+present setup_rising bracket changes.
 
 stopped.txt lists the sessions that the old characteriser could not finish,
 with its error. Such a session has no Liberty file here and is not compared.
-On the present netlists every session finished.
+On the present netlists it stops on npp_dor4_1 at ss_075C_1v80 with "Timestep
+too small" in the hold_rising search of A1 with 300 ps edges, which the
+comparison test keeps as a listed miss.
