@@ -70,7 +70,7 @@ FORMER = {"npp_dor4_1": dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_ou
 
 # the stages drawn now by the product PCell, with their committed schematics
 NOW = {"npp_dor4_1": dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
        "npp_dg_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
 REFERENCES = ("drawn before", "drawn now", "former")
 
