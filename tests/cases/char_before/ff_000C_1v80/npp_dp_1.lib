@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.014, -0.051", \
-            "-0.001, 0.001" \
+            "-0.012, -0.017", \
+            "-0.006, 0.009" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.158, 0.319", \
-            "0.258, 0.402" \
+            "0.16, 0.319", \
+            "0.26, 0.403" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.166, 0.257", \
-            "0.32, 0.399" \
+            "0.172, 0.261", \
+            "0.32, 0.398" \
           );
         }
       }
@@ -197,7 +197,7 @@ library ("npp_dp_1__ff_000C_1v80") {
           );
           values ( \
             "-0.094, -0.164", \
-            "-0.19, -0.256" \
+            "-0.191, -0.273" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.014, -0.051", \
-            "-0.001, 0.002" \
+            "-0.011, -0.017", \
+            "-0.006, 0.009" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.158, 0.319", \
-            "0.258, 0.402" \
+            "0.16, 0.319", \
+            "0.26, 0.403" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.165, 0.257", \
-            "0.32, 0.399" \
+            "0.172, 0.261", \
+            "0.32, 0.398" \
           );
         }
       }
@@ -274,7 +274,7 @@ library ("npp_dp_1__ff_000C_1v80") {
           );
           values ( \
             "-0.094, -0.164", \
-            "-0.189, -0.256" \
+            "-0.191, -0.273" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.005, -0.008", \
-            "0.01, 0.016" \
+            "-0.001, 0.016", \
+            "0.006, 0.02" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.152, 0.308", \
-            "0.253, 0.392" \
+            "0.153, 0.308", \
+            "0.255, 0.393" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.166, 0.233", \
-            "0.321, 0.378" \
+            "0.173, 0.237", \
+            "0.321, 0.376" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.141", \
-            "-0.19, -0.246" \
+            "-0.095, -0.142", \
+            "-0.192, -0.241" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.007", \
-            "0.01, 0.016" \
+            "0.001, 0.016", \
+            "0.008, 0.021" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.15, 0.307", \
-            "0.252, 0.391" \
+            "0.152, 0.307", \
+            "0.254, 0.392" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.166, 0.233", \
-            "0.321, 0.379" \
+            "0.173, 0.238", \
+            "0.321, 0.377" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.141", \
-            "-0.19, -0.248" \
+            "-0.095, -0.142", \
+            "-0.192, -0.242" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004872;
-      rise_capacitance : 0.004783;
-      fall_capacitance : 0.004872;
+      capacitance : 0.004873;
+      rise_capacitance : 0.004782;
+      fall_capacitance : 0.004873;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.077451, 0.076298, 0.083763, 0.103669, 0.127891" \
+            "0.078516, 0.077274, 0.085017, 0.106898, 0.13248" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037253, 0.036575, 0.03597, 0.036106, 0.037737" \
+            "0.037466, 0.036788, 0.036165, 0.036261, 0.037861" \
           );
         }
       }
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007869, 0.007146, 0.006583, 0.00633, 0.006217" \
+            "0.007796, 0.007107, 0.006555, 0.006305, 0.006194" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074774;
+      max_capacitance : 0.073357;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.065144, 0.06879, 0.078435, 0.106046, 0.18406", \
-            "0.06531, 0.068915, 0.078501, 0.106046, 0.184045", \
-            "0.069226, 0.072791, 0.082315, 0.109833, 0.187882", \
-            "0.08251, 0.086036, 0.095493, 0.122955, 0.200998", \
-            "0.104106, 0.107567, 0.116878, 0.144074, 0.221822" \
+            "0.070258, 0.073836, 0.083309, 0.110397, 0.186965", \
+            "0.070435, 0.073967, 0.083377, 0.110397, 0.18695", \
+            "0.074349, 0.077842, 0.087192, 0.114186, 0.190787", \
+            "0.087626, 0.091082, 0.100369, 0.127309, 0.203903", \
+            "0.109207, 0.112601, 0.121747, 0.148428, 0.224732" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.024505, 0.020819, 0.011028, -0.017027, -0.095828", \
-            "0.02456, 0.020866, 0.011061, -0.01701, -0.09582", \
-            "0.024649, 0.020945, 0.011123, -0.016972, -0.095802", \
-            "0.024761, 0.021049, 0.011211, -0.016911, -0.09577", \
-            "0.024863, 0.021147, 0.0113, -0.016841, -0.095727" \
+            "0.024444, 0.020849, 0.01126, -0.016235, -0.093565", \
+            "0.0245, 0.020895, 0.011292, -0.016217, -0.093556", \
+            "0.024588, 0.020974, 0.011354, -0.016179, -0.093538", \
+            "0.0247, 0.021078, 0.011443, -0.016117, -0.093506", \
+            "0.024802, 0.021177, 0.011532, -0.016047, -0.093462" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068325, 0.072026, 0.081854, 0.110059, 0.189157", \
-            "0.068967, 0.072641, 0.082439, 0.110619, 0.189733", \
-            "0.072685, 0.07633, 0.086069, 0.114165, 0.193271", \
-            "0.083904, 0.087484, 0.097079, 0.12491, 0.203773", \
-            "0.10181, 0.105321, 0.114752, 0.142238, 0.220632" \
+            "0.073451, 0.077085, 0.086741, 0.114411, 0.192052", \
+            "0.074108, 0.077709, 0.08733, 0.114973, 0.192627", \
+            "0.077827, 0.081398, 0.09096, 0.11852, 0.196164", \
+            "0.089032, 0.092542, 0.101964, 0.129265, 0.206668", \
+            "0.106923, 0.110365, 0.119628, 0.146592, 0.223532" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068068, 0.071769, 0.081596, 0.109801, 0.1889", \
-            "0.068711, 0.072386, 0.082184, 0.110364, 0.189477", \
-            "0.072442, 0.076087, 0.085825, 0.113921, 0.193028", \
-            "0.083668, 0.087249, 0.096844, 0.124675, 0.203537", \
-            "0.101578, 0.105089, 0.11452, 0.142006, 0.2204" \
+            "0.073193, 0.076827, 0.086483, 0.114154, 0.191794", \
+            "0.073853, 0.077454, 0.087075, 0.114718, 0.192372", \
+            "0.077584, 0.081155, 0.090717, 0.118276, 0.195921", \
+            "0.088797, 0.092307, 0.101729, 0.12903, 0.206432", \
+            "0.106691, 0.110133, 0.119397, 0.14636, 0.2233" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068048, 0.071751, 0.08158, 0.109786, 0.188887", \
-            "0.06848, 0.072155, 0.081955, 0.110138, 0.189252", \
-            "0.071157, 0.074805, 0.084553, 0.112665, 0.191777", \
-            "0.079535, 0.083131, 0.092761, 0.120663, 0.199606", \
-            "0.093666, 0.0972, 0.106686, 0.134293, 0.212867" \
+            "0.073172, 0.076808, 0.086467, 0.114139, 0.191782", \
+            "0.073622, 0.077224, 0.086846, 0.114492, 0.192147", \
+            "0.0763, 0.079875, 0.089445, 0.11702, 0.19467", \
+            "0.084668, 0.088192, 0.097648, 0.125019, 0.202502", \
+            "0.098784, 0.102249, 0.111566, 0.138649, 0.215765" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.068318, 0.072021, 0.081851, 0.110058, 0.189159", \
-            "0.068745, 0.07242, 0.08222, 0.110403, 0.189517", \
-            "0.07141, 0.075058, 0.084805, 0.112917, 0.192029", \
-            "0.079756, 0.083351, 0.092981, 0.120883, 0.199828", \
-            "0.093873, 0.097407, 0.106892, 0.134499, 0.213074" \
+            "0.073442, 0.077079, 0.086738, 0.11441, 0.192053", \
+            "0.073887, 0.077489, 0.087111, 0.114757, 0.192411", \
+            "0.076553, 0.080127, 0.089697, 0.117272, 0.194922", \
+            "0.084888, 0.088412, 0.097868, 0.125239, 0.202722", \
+            "0.098991, 0.102456, 0.111772, 0.138854, 0.215972" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.158403, 0.164508, 0.179934, 0.220909, 0.331393", \
-            "0.166528, 0.172616, 0.188004, 0.228927, 0.339401", \
-            "0.196343, 0.202402, 0.217756, 0.258689, 0.369228", \
-            "0.267573, 0.273693, 0.289158, 0.330204, 0.440739", \
-            "0.367764, 0.373973, 0.389599, 0.430817, 0.54121" \
+            "0.16166, 0.16753, 0.182483, 0.2225, 0.330901", \
+            "0.169782, 0.175635, 0.190551, 0.230518, 0.338909", \
+            "0.199594, 0.205423, 0.220307, 0.260281, 0.368735", \
+            "0.270879, 0.276757, 0.291732, 0.3318, 0.440247", \
+            "0.371167, 0.377115, 0.392222, 0.432429, 0.54072" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.025274, 0.029154, 0.039363, 0.067955, 0.146197", \
-            "0.035567, 0.039382, 0.04953, 0.078153, 0.156483", \
-            "0.053816, 0.059837, 0.073754, 0.104867, 0.18298", \
-            "0.068641, 0.078394, 0.100716, 0.149591, 0.243947", \
-            "0.068727, 0.083187, 0.116007, 0.186807, 0.320677" \
+            "0.028763, 0.032544, 0.042512, 0.070476, 0.147228", \
+            "0.038996, 0.042737, 0.052675, 0.080677, 0.157515", \
+            "0.059272, 0.064734, 0.077644, 0.107357, 0.184012", \
+            "0.077502, 0.086299, 0.106918, 0.153319, 0.244997", \
+            "0.081887, 0.094867, 0.125077, 0.192167, 0.322137" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066447, 0.073232, 0.091242, 0.144285, 0.301345", \
-            "0.066514, 0.073304, 0.091318, 0.144341, 0.301357", \
-            "0.06699, 0.073754, 0.091681, 0.144532, 0.301393", \
-            "0.069006, 0.075661, 0.093305, 0.145503, 0.30157", \
-            "0.069511, 0.076015, 0.093342, 0.145419, 0.301515" \
+            "0.072756, 0.079275, 0.096795, 0.148729, 0.302809", \
+            "0.072826, 0.079348, 0.096872, 0.148787, 0.302822", \
+            "0.073302, 0.079797, 0.097229, 0.148977, 0.302858", \
+            "0.075332, 0.081704, 0.098849, 0.149945, 0.303041", \
+            "0.075897, 0.082109, 0.098922, 0.149923, 0.302989" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.030465, 0.03544, 0.048533, 0.085391, 0.187627", \
-            "0.032092, 0.036494, 0.04874, 0.085513, 0.187763", \
-            "0.048397, 0.052409, 0.062186, 0.091444, 0.18784", \
-            "0.079494, 0.084949, 0.098249, 0.130496, 0.208921", \
-            "0.12167, 0.12895, 0.14664, 0.18879, 0.27782" \
+            "0.034312, 0.039155, 0.051937, 0.088011, 0.188334", \
+            "0.035401, 0.039825, 0.052019, 0.088142, 0.188468", \
+            "0.051252, 0.055074, 0.064439, 0.093609, 0.188542", \
+            "0.083247, 0.088428, 0.101165, 0.13235, 0.209375", \
+            "0.12649, 0.13342, 0.15038, 0.19111, 0.27812" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.159449, 0.165616, 0.181244, 0.222885, 0.334656", \
-            "0.167668, 0.173834, 0.189456, 0.231091, 0.342895", \
-            "0.192739, 0.198883, 0.214467, 0.256037, 0.36785", \
-            "0.24983, 0.255955, 0.271465, 0.3128, 0.4243", \
-            "0.32916, 0.33533, 0.35091, 0.39221, 0.50334" \
+            "0.162719, 0.168652, 0.183807, 0.224477, 0.33415", \
+            "0.170936, 0.176868, 0.192017, 0.232684, 0.342389", \
+            "0.196003, 0.201915, 0.217025, 0.257629, 0.367343", \
+            "0.253113, 0.259003, 0.27403, 0.3144, 0.42379", \
+            "0.33252, 0.33843, 0.35351, 0.39381, 0.50284" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066329, 0.073081, 0.091014, 0.143964, 0.301204", \
-            "0.066338, 0.07309, 0.091022, 0.143968, 0.301203", \
-            "0.066441, 0.073192, 0.091121, 0.144041, 0.301217", \
-            "0.068105, 0.07473, 0.092357, 0.144732, 0.301352", \
-            "0.07148, 0.07792, 0.09513, 0.14665, 0.30214" \
+            "0.07263, 0.079113, 0.096559, 0.148408, 0.302665", \
+            "0.072638, 0.079121, 0.096568, 0.148414, 0.302664", \
+            "0.07274, 0.079229, 0.096668, 0.148486, 0.302681", \
+            "0.074397, 0.080751, 0.09789, 0.149177, 0.302818", \
+            "0.07779, 0.08397, 0.10066, 0.1511, 0.30362" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.159347, 0.165514, 0.181144, 0.222787, 0.334559", \
-            "0.167552, 0.173717, 0.189342, 0.23098, 0.342785", \
-            "0.192647, 0.198791, 0.214375, 0.255947, 0.367762", \
-            "0.249751, 0.255877, 0.271388, 0.31273, 0.42423", \
-            "0.32909, 0.33526, 0.35084, 0.39214, 0.50327" \
+            "0.162616, 0.168549, 0.183706, 0.224379, 0.334053", \
+            "0.170822, 0.176753, 0.191904, 0.232572, 0.342278", \
+            "0.19591, 0.201823, 0.216934, 0.25754, 0.367254", \
+            "0.253035, 0.258925, 0.273954, 0.31432, 0.42372", \
+            "0.33244, 0.33836, 0.35344, 0.39374, 0.50277" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066337, 0.073086, 0.091021, 0.14397, 0.301206", \
-            "0.066343, 0.073095, 0.091029, 0.143975, 0.301205", \
-            "0.066447, 0.073199, 0.091126, 0.144047, 0.301218", \
-            "0.068112, 0.074734, 0.092367, 0.144741, 0.301359", \
-            "0.07148, 0.07793, 0.09513, 0.14665, 0.30214" \
+            "0.072634, 0.07912, 0.096567, 0.148414, 0.302667", \
+            "0.072644, 0.079126, 0.096575, 0.14842, 0.302666", \
+            "0.072746, 0.079235, 0.096674, 0.148491, 0.302682", \
+            "0.074401, 0.080756, 0.097901, 0.149186, 0.302825", \
+            "0.07779, 0.08397, 0.10067, 0.15111, 0.30362" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.162174, 0.16834, 0.183969, 0.225607, 0.337379", \
-            "0.168254, 0.174419, 0.190046, 0.231683, 0.343486", \
-            "0.185033, 0.191182, 0.206774, 0.248362, 0.360183", \
-            "0.222841, 0.229002, 0.244597, 0.286087, 0.3977", \
-            "0.27395, 0.2802, 0.29595, 0.33754, 0.4489" \
+            "0.165442, 0.171375, 0.186529, 0.227199, 0.336873", \
+            "0.171522, 0.177454, 0.192606, 0.233275, 0.34298", \
+            "0.188298, 0.194215, 0.209334, 0.249955, 0.359675", \
+            "0.226139, 0.23206, 0.24717, 0.287682, 0.3972", \
+            "0.27734, 0.28333, 0.29856, 0.33915, 0.4484" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.06633, 0.073076, 0.091009, 0.143959, 0.301197", \
-            "0.066335, 0.07308, 0.091017, 0.143964, 0.301201", \
-            "0.066425, 0.073175, 0.091104, 0.144025, 0.301209", \
-            "0.068228, 0.074864, 0.092491, 0.144827, 0.30138", \
-            "0.07154, 0.07805, 0.09534, 0.14683, 0.30215" \
+            "0.072625, 0.079111, 0.096556, 0.148402, 0.302659", \
+            "0.07263, 0.079117, 0.096562, 0.148408, 0.302662", \
+            "0.072725, 0.079211, 0.09665, 0.148468, 0.302673", \
+            "0.074534, 0.080891, 0.098025, 0.149272, 0.302838", \
+            "0.07788, 0.0841, 0.10089, 0.15129, 0.30362" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.162551, 0.168718, 0.184347, 0.225988, 0.337762", \
-            "0.168646, 0.174813, 0.190438, 0.232078, 0.343883", \
-            "0.185408, 0.191557, 0.207149, 0.248739, 0.360561", \
-            "0.223132, 0.229297, 0.244897, 0.2864, 0.39802", \
-            "0.27419, 0.28044, 0.29619, 0.3378, 0.44919" \
+            "0.165821, 0.171754, 0.186909, 0.22758, 0.337256", \
+            "0.171915, 0.177848, 0.192999, 0.23367, 0.343376", \
+            "0.188672, 0.19459, 0.209709, 0.250332, 0.360053", \
+            "0.226433, 0.232357, 0.247473, 0.287995, 0.39751", \
+            "0.27758, 0.28357, 0.29881, 0.3394, 0.44868" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000748, 0.00299, 0.00897, 0.0262, 0.0748" \
+            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
           );
           values ( \
-            "0.066333, 0.073084, 0.091017, 0.143963, 0.301199", \
-            "0.066339, 0.073091, 0.091023, 0.143968, 0.301202", \
-            "0.066434, 0.073186, 0.091111, 0.14403, 0.301214", \
-            "0.068259, 0.074899, 0.092527, 0.144851, 0.301383", \
-            "0.07155, 0.07807, 0.09536, 0.14687, 0.3022" \
+            "0.072633, 0.079115, 0.096561, 0.148409, 0.302661", \
+            "0.072639, 0.079122, 0.096569, 0.148414, 0.302663", \
+            "0.072735, 0.079219, 0.096656, 0.148475, 0.302678", \
+            "0.074567, 0.08093, 0.098064, 0.149295, 0.302851", \
+            "0.0779, 0.08413, 0.10091, 0.15132, 0.30367" \
           );
         }
       }

@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.065", \
-            "-0.043, -0.099" \
+            "-0.02, -0.065", \
+            "-0.048, -0.073" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.273, 0.418", \
-            "0.392, 0.531" \
+            "0.275, 0.42", \
+            "0.395, 0.531" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.294, 0.41", \
-            "0.433, 0.516" \
+            "0.3, 0.42", \
+            "0.432, 0.517" \
           );
         }
       }
@@ -197,7 +197,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "-0.186, -0.277", \
-            "-0.303, -0.427" \
+            "-0.304, -0.43" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.064", \
-            "-0.043, -0.098" \
+            "-0.02, -0.064", \
+            "-0.048, -0.073" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.273, 0.418", \
-            "0.392, 0.531" \
+            "0.276, 0.42", \
+            "0.395, 0.531" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.294, 0.41", \
-            "0.433, 0.516" \
+            "0.3, 0.419", \
+            "0.431, 0.516" \
           );
         }
       }
@@ -274,7 +274,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "-0.186, -0.277", \
-            "-0.303, -0.427" \
+            "-0.304, -0.43" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.01", \
-            "-0.035, -0.083" \
+            "0, 0.001", \
+            "-0.034, -0.014" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.266, 0.409", \
-            "0.388, 0.514" \
+            "0.269, 0.411", \
+            "0.39, 0.515" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.296, 0.38", \
-            "0.437, 0.494" \
+            "0.303, 0.396", \
+            "0.436, 0.494" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.19, -0.255", \
-            "-0.306, -0.355" \
+            "-0.19, -0.256", \
+            "-0.307, -0.357" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.002, -0.009", \
-            "-0.033, -0.081" \
+            "0.008, 0.002", \
+            "-0.031, -0.013" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.265, 0.408", \
-            "0.387, 0.512" \
+            "0.267, 0.409", \
+            "0.389, 0.513" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.297, 0.381", \
-            "0.438, 0.495" \
+            "0.303, 0.397", \
+            "0.437, 0.495" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.191, -0.255", \
-            "-0.307, -0.355" \
+            "-0.19, -0.256", \
+            "-0.307, -0.357" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004792;
+      capacitance : 0.004793;
       rise_capacitance : 0.004718;
-      fall_capacitance : 0.004792;
+      fall_capacitance : 0.004793;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.09455, 0.093357, 0.096362, 0.111484, 0.135144" \
+            "0.0963, 0.094888, 0.098089, 0.115279, 0.139936" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037191, 0.036799, 0.03616, 0.035633, 0.035747" \
+            "0.03741, 0.037021, 0.036374, 0.035813, 0.035891" \
           );
         }
       }
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00787, 0.007349, 0.006724, 0.006373, 0.006222" \
+            "0.007793, 0.007302, 0.006696, 0.00635, 0.0062" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039478;
+      max_capacitance : 0.037753;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.07702, 0.078916, 0.082392, 0.097913, 0.139259", \
-            "0.075743, 0.077822, 0.083143, 0.097822, 0.138985", \
-            "0.07825, 0.080139, 0.085175, 0.099615, 0.140669", \
-            "0.088019, 0.089884, 0.09487, 0.109242, 0.150282", \
-            "0.109167, 0.111009, 0.115941, 0.130206, 0.171137" \
+            "0.08212, 0.083932, 0.086478, 0.101921, 0.141642", \
+            "0.080592, 0.082634, 0.087811, 0.101948, 0.141383", \
+            "0.08334, 0.085146, 0.089961, 0.103784, 0.14308", \
+            "0.09311, 0.094892, 0.09966, 0.113415, 0.152694", \
+            "0.11425, 0.11601, 0.120728, 0.134381, 0.173553" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.026535, 0.024603, 0.019454, 0.004708, -0.036989", \
-            "0.02663, 0.024688, 0.019518, 0.004747, -0.036969", \
-            "0.026766, 0.024814, 0.019623, 0.004821, -0.03693", \
-            "0.026925, 0.024966, 0.019762, 0.00493, -0.036862", \
-            "0.027067, 0.025105, 0.019893, 0.005044, -0.03678" \
+            "0.026483, 0.024646, 0.019739, 0.00565, -0.034246", \
+            "0.02658, 0.024733, 0.019804, 0.00569, -0.034225", \
+            "0.026716, 0.024858, 0.019911, 0.005765, -0.034185", \
+            "0.026875, 0.025011, 0.02005, 0.005875, -0.034115", \
+            "0.027017, 0.02515, 0.020182, 0.00599, -0.034032" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.080212, 0.082124, 0.085593, 0.101369, 0.143392", \
-            "0.079457, 0.081567, 0.086962, 0.101876, 0.143737", \
-            "0.082158, 0.084069, 0.089173, 0.103856, 0.145637", \
-            "0.090462, 0.092352, 0.097407, 0.111988, 0.153636", \
-            "0.107302, 0.109164, 0.114149, 0.128565, 0.169919" \
+            "0.085319, 0.087147, 0.089653, 0.10537, 0.145748", \
+            "0.084292, 0.086369, 0.091628, 0.105999, 0.146108", \
+            "0.087257, 0.089085, 0.093967, 0.108023, 0.148019", \
+            "0.095564, 0.09737, 0.102204, 0.11616, 0.156023", \
+            "0.112394, 0.114174, 0.118942, 0.132739, 0.172316" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.079951, 0.081863, 0.085336, 0.10111, 0.143131", \
-            "0.0792, 0.081309, 0.086703, 0.101616, 0.143476", \
-            "0.081911, 0.083821, 0.088925, 0.103609, 0.145391", \
-            "0.09023, 0.09212, 0.097174, 0.111756, 0.153403", \
-            "0.107074, 0.108935, 0.113921, 0.128336, 0.16969" \
+            "0.085058, 0.086886, 0.089399, 0.10511, 0.145487", \
+            "0.084036, 0.086112, 0.09137, 0.105739, 0.145847", \
+            "0.08701, 0.088837, 0.093719, 0.107775, 0.147771", \
+            "0.095332, 0.097138, 0.101972, 0.115928, 0.15579", \
+            "0.112165, 0.113945, 0.118713, 0.132511, 0.172086" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.079954, 0.081866, 0.085196, 0.10109, 0.143134", \
-            "0.079051, 0.081175, 0.086589, 0.101517, 0.143384", \
-            "0.081243, 0.083154, 0.088258, 0.102944, 0.144728", \
-            "0.087893, 0.089782, 0.094835, 0.109415, 0.151067", \
-            "0.101024, 0.102885, 0.107873, 0.122297, 0.16368" \
+            "0.085061, 0.086889, 0.089179, 0.105078, 0.145489", \
+            "0.083862, 0.085959, 0.091246, 0.105637, 0.145753", \
+            "0.086343, 0.08817, 0.093052, 0.107111, 0.14711", \
+            "0.092995, 0.0948, 0.099632, 0.113587, 0.153454", \
+            "0.106115, 0.107896, 0.112665, 0.126471, 0.166076" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.080226, 0.082138, 0.085446, 0.101358, 0.143406", \
-            "0.079304, 0.08143, 0.08685, 0.10178, 0.143647", \
-            "0.081497, 0.083408, 0.088512, 0.103198, 0.144984", \
-            "0.088141, 0.090029, 0.095082, 0.109662, 0.151312", \
-            "0.101243, 0.103105, 0.108092, 0.122516, 0.163898" \
+            "0.085332, 0.087161, 0.089417, 0.105344, 0.145761", \
+            "0.08411, 0.086211, 0.091504, 0.1059, 0.146018", \
+            "0.086597, 0.088425, 0.093307, 0.107365, 0.147366", \
+            "0.093242, 0.095048, 0.099879, 0.113834, 0.153699", \
+            "0.106335, 0.108115, 0.112885, 0.126691, 0.166293" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.277915, 0.282077, 0.292728, 0.320698, 0.391253", \
-            "0.285986, 0.290146, 0.300793, 0.328751, 0.399296", \
-            "0.316803, 0.320954, 0.331578, 0.359492, 0.429994", \
-            "0.407131, 0.411264, 0.421852, 0.449732, 0.52026", \
-            "0.5718, 0.57592, 0.5865, 0.61433, 0.6848" \
+            "0.282142, 0.28602, 0.295997, 0.322482, 0.389937", \
+            "0.290212, 0.294089, 0.304062, 0.330536, 0.397981", \
+            "0.321027, 0.324894, 0.334845, 0.361277, 0.42868", \
+            "0.411355, 0.415205, 0.425123, 0.451521, 0.518944", \
+            "0.57604, 0.57988, 0.58978, 0.61613, 0.68349" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.039242, 0.042586, 0.051421, 0.076157, 0.143776", \
-            "0.050218, 0.053563, 0.062416, 0.087228, 0.154974", \
-            "0.076673, 0.080747, 0.090749, 0.115619, 0.183318", \
-            "0.108239, 0.114801, 0.130792, 0.168727, 0.247597", \
-            "0.129827, 0.139537, 0.163087, 0.218387, 0.331227" \
+            "0.044853, 0.048024, 0.056403, 0.079952, 0.144594", \
+            "0.055833, 0.05901, 0.067413, 0.091034, 0.155793", \
+            "0.083414, 0.08702, 0.096005, 0.119399, 0.184139", \
+            "0.119102, 0.124867, 0.139137, 0.173937, 0.248427", \
+            "0.145897, 0.154387, 0.175327, 0.225927, 0.332397" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089657, 0.093741, 0.104507, 0.135182, 0.224379", \
-            "0.089681, 0.093767, 0.104539, 0.135219, 0.224403", \
-            "0.089775, 0.093864, 0.104643, 0.135317, 0.224462", \
-            "0.090277, 0.094358, 0.105098, 0.13565, 0.224603", \
-            "0.09205, 0.09604, 0.10657, 0.1367, 0.22512" \
+            "0.097084, 0.100872, 0.110942, 0.140005, 0.225115", \
+            "0.097109, 0.1009, 0.110975, 0.140042, 0.225139", \
+            "0.097206, 0.101, 0.11108, 0.140141, 0.225201", \
+            "0.097712, 0.101492, 0.111531, 0.140476, 0.225346", \
+            "0.09945, 0.10314, 0.11298, 0.14153, 0.22588" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.051032, 0.055275, 0.066486, 0.098011, 0.185592", \
-            "0.051153, 0.0553, 0.066574, 0.098241, 0.185816", \
-            "0.063424, 0.06647, 0.074991, 0.101702, 0.185807", \
-            "0.098586, 0.102326, 0.111914, 0.137062, 0.20447", \
-            "0.14726, 0.15202, 0.16421, 0.19576, 0.26972" \
+            "0.057122, 0.061141, 0.071781, 0.101843, 0.185632", \
+            "0.057124, 0.061192, 0.071913, 0.10208, 0.185855", \
+            "0.067516, 0.070563, 0.079001, 0.105028, 0.185853", \
+            "0.10337, 0.106863, 0.115846, 0.139612, 0.204305", \
+            "0.15315, 0.15761, 0.16903, 0.19882, 0.26938" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.279827, 0.284005, 0.294715, 0.322924, 0.394244", \
-            "0.289221, 0.293401, 0.304111, 0.332321, 0.403664", \
-            "0.316453, 0.320631, 0.331336, 0.359539, 0.430899", \
-            "0.39029, 0.39446, 0.40513, 0.43325, 0.50451", \
-            "0.52042, 0.52457, 0.53519, 0.56316, 0.63408" \
+            "0.284059, 0.287955, 0.297989, 0.324704, 0.392897", \
+            "0.293455, 0.29735, 0.307385, 0.334102, 0.402315", \
+            "0.320685, 0.32458, 0.33461, 0.361319, 0.429548", \
+            "0.39452, 0.3984, 0.4084, 0.43504, 0.50316", \
+            "0.52466, 0.52852, 0.53847, 0.56495, 0.63275" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089562, 0.093627, 0.104334, 0.134864, 0.223925", \
-            "0.089564, 0.093629, 0.104337, 0.134864, 0.223916", \
-            "0.089578, 0.093645, 0.104358, 0.13489, 0.223933", \
-            "0.08975, 0.09383, 0.10454, 0.13507, 0.22407", \
-            "0.09127, 0.09529, 0.10588, 0.13611, 0.2246" \
+            "0.09698, 0.100747, 0.110763, 0.139687, 0.224659", \
+            "0.096983, 0.10075, 0.110765, 0.139687, 0.224652", \
+            "0.097, 0.100766, 0.110786, 0.139712, 0.224661", \
+            "0.09718, 0.10095, 0.11097, 0.1399, 0.2248", \
+            "0.09869, 0.1024, 0.1123, 0.14092, 0.22536" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.279665, 0.283846, 0.294555, 0.322767, 0.394092", \
-            "0.28901, 0.29319, 0.303901, 0.332114, 0.403461", \
-            "0.316273, 0.320452, 0.331158, 0.359364, 0.430728", \
-            "0.39017, 0.39433, 0.405, 0.43313, 0.50439", \
-            "0.52031, 0.52446, 0.53508, 0.56305, 0.63398" \
+            "0.283899, 0.287795, 0.29783, 0.324547, 0.392745", \
+            "0.293243, 0.297139, 0.307175, 0.333895, 0.402112", \
+            "0.320507, 0.324401, 0.334433, 0.361144, 0.429377", \
+            "0.3944, 0.39828, 0.40828, 0.43492, 0.50304", \
+            "0.52455, 0.52841, 0.53836, 0.56484, 0.63264" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089569, 0.093635, 0.104346, 0.134875, 0.223934", \
-            "0.089573, 0.093636, 0.104346, 0.134874, 0.223927", \
-            "0.089587, 0.093655, 0.104368, 0.1349, 0.223942", \
-            "0.08976, 0.09384, 0.10455, 0.13509, 0.22407", \
-            "0.09129, 0.0953, 0.10589, 0.13611, 0.22461" \
+            "0.096991, 0.100755, 0.110773, 0.139698, 0.224669", \
+            "0.09699, 0.100759, 0.110775, 0.139698, 0.224662", \
+            "0.09701, 0.100775, 0.110795, 0.139724, 0.22468", \
+            "0.09719, 0.10096, 0.11099, 0.13991, 0.22481", \
+            "0.09869, 0.10242, 0.1123, 0.14094, 0.22536" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.284217, 0.288396, 0.299105, 0.327313, 0.398631", \
-            "0.292308, 0.296488, 0.307198, 0.335408, 0.406749", \
-            "0.312322, 0.316502, 0.327207, 0.355412, 0.426773", \
-            "0.36652, 0.37068, 0.38135, 0.40947, 0.48073", \
-            "0.45973, 0.46391, 0.47461, 0.50274, 0.57383" \
+            "0.28845, 0.292345, 0.302379, 0.329093, 0.397284", \
+            "0.296542, 0.300437, 0.310472, 0.337188, 0.4054", \
+            "0.316556, 0.32045, 0.330482, 0.357192, 0.425422", \
+            "0.37075, 0.37463, 0.38462, 0.41125, 0.47938", \
+            "0.46401, 0.4679, 0.47791, 0.50454, 0.57249" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089556, 0.09362, 0.104328, 0.134853, 0.22391", \
-            "0.089559, 0.093624, 0.104332, 0.134858, 0.223914", \
-            "0.089572, 0.093638, 0.104349, 0.134876, 0.223918", \
-            "0.08979, 0.09386, 0.10458, 0.13509, 0.22406", \
-            "0.0921, 0.09611, 0.10668, 0.13678, 0.22497" \
+            "0.096974, 0.100742, 0.110755, 0.139676, 0.224643", \
+            "0.09698, 0.100745, 0.110759, 0.13968, 0.224639", \
+            "0.096993, 0.100758, 0.110775, 0.139699, 0.224656", \
+            "0.09721, 0.10098, 0.111, 0.13992, 0.2248", \
+            "0.09953, 0.10324, 0.1131, 0.14161, 0.22573" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.284826, 0.289005, 0.299715, 0.327925, 0.399248", \
-            "0.292936, 0.297115, 0.307827, 0.336039, 0.407385", \
-            "0.312964, 0.317143, 0.327851, 0.356059, 0.427425", \
-            "0.36714, 0.3713, 0.38197, 0.41009, 0.48135", \
-            "0.46023, 0.46441, 0.47512, 0.50326, 0.57436" \
+            "0.289059, 0.292955, 0.302989, 0.329705, 0.397901", \
+            "0.297169, 0.301065, 0.3111, 0.337819, 0.406036", \
+            "0.317198, 0.321093, 0.331125, 0.357839, 0.426074", \
+            "0.37137, 0.37525, 0.38524, 0.41187, 0.48", \
+            "0.46451, 0.4684, 0.47842, 0.50506, 0.57303" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000395, 0.00158, 0.00474, 0.0138, 0.0395" \
+            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
           );
           values ( \
-            "0.089563, 0.093628, 0.104336, 0.134864, 0.223919", \
-            "0.089568, 0.093631, 0.104341, 0.134868, 0.223916", \
-            "0.089581, 0.093648, 0.104359, 0.134887, 0.223924", \
-            "0.0898, 0.09387, 0.10459, 0.13511, 0.22407", \
-            "0.09214, 0.09616, 0.10672, 0.13682, 0.22501" \
+            "0.096981, 0.100748, 0.110764, 0.139687, 0.224654", \
+            "0.096984, 0.100753, 0.11077, 0.139691, 0.224651", \
+            "0.097002, 0.10077, 0.110786, 0.139709, 0.224663", \
+            "0.09722, 0.10099, 0.11101, 0.13993, 0.22481", \
+            "0.09958, 0.10329, 0.11315, 0.14166, 0.22578" \
           );
         }
       }

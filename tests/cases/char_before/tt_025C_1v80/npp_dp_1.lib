@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.017, -0.05", \
-            "-0.025, -0.019" \
+            "-0.015, -0.044", \
+            "-0.028, -0.009" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.201, 0.357", \
-            "0.319, 0.457" \
+            "0.204, 0.358", \
+            "0.321, 0.457" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.224, 0.309", \
-            "0.362, 0.445" \
+            "0.23, 0.315", \
+            "0.358, 0.445" \
           );
         }
       }
@@ -196,8 +196,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.132, -0.218", \
-            "-0.252, -0.322" \
+            "-0.133, -0.22", \
+            "-0.254, -0.324" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.017, -0.05", \
-            "-0.025, -0.018" \
+            "-0.015, -0.044", \
+            "-0.028, -0.009" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.201, 0.357", \
-            "0.319, 0.457" \
+            "0.204, 0.358", \
+            "0.321, 0.457" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.224, 0.309", \
-            "0.362, 0.445" \
+            "0.23, 0.315", \
+            "0.356, 0.445" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.132, -0.218", \
-            "-0.251, -0.322" \
+            "-0.133, -0.22", \
+            "-0.254, -0.324" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.007", \
-            "-0.015, -0.015" \
+            "-0.002, 0.009", \
+            "-0.015, -0.003" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.199, 0.347", \
-            "0.314, 0.448" \
+            "0.201, 0.348", \
+            "0.316, 0.45" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.226, 0.286", \
-            "0.365, 0.42" \
+            "0.231, 0.29", \
+            "0.361, 0.436" \
           );
         }
       }
@@ -350,8 +350,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.198", \
-            "-0.253, -0.307" \
+            "-0.134, -0.196", \
+            "-0.255, -0.309" \
           );
         }
       }
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.006", \
-            "-0.013, -0.015" \
+            "0.001, 0.009", \
+            "-0.013, -0.003" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.198, 0.346", \
-            "0.313, 0.447" \
+            "0.2, 0.347", \
+            "0.315, 0.449" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.226, 0.287", \
-            "0.366, 0.42" \
+            "0.232, 0.29", \
+            "0.361, 0.436" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.198", \
-            "-0.253, -0.307" \
+            "-0.134, -0.197", \
+            "-0.255, -0.309" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.00482;
+      capacitance : 0.004821;
       rise_capacitance : 0.004739;
-      fall_capacitance : 0.00482;
+      fall_capacitance : 0.004821;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.083995, 0.082644, 0.088097, 0.107504, 0.131994" \
+            "0.085178, 0.083711, 0.089371, 0.111092, 0.136747" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037064, 0.036513, 0.03582, 0.035383, 0.035754" \
+            "0.037281, 0.036732, 0.036026, 0.035552, 0.035889" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000628, 0.000634, 0.000641, 0.000649, 0.000658" \
+            "0.000627, 0.000634, 0.000641, 0.000649, 0.000658" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007836, 0.007203, 0.006605, 0.006312, 0.006183" \
+            "0.00776, 0.00716, 0.006577, 0.006288, 0.006161" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056111;
+      max_capacitance : 0.054543;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.069482, 0.072324, 0.0797, 0.100438, 0.159009", \
-            "0.06966, 0.072388, 0.079637, 0.100286, 0.158822", \
-            "0.07263, 0.075315, 0.082492, 0.103065, 0.161581", \
-            "0.085065, 0.087725, 0.094859, 0.115412, 0.173995", \
-            "0.107131, 0.109754, 0.116805, 0.137209, 0.195661" \
+            "0.074449, 0.077265, 0.084499, 0.104753, 0.161569", \
+            "0.074745, 0.077406, 0.084467, 0.104609, 0.161382", \
+            "0.077728, 0.080342, 0.087329, 0.107392, 0.164143", \
+            "0.090159, 0.09275, 0.099696, 0.11974, 0.176557", \
+            "0.112214, 0.114771, 0.121638, 0.141538, 0.198224" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.025383, 0.022626, 0.015273, -0.005706, -0.064915", \
-            "0.02545, 0.022683, 0.015315, -0.005681, -0.06491", \
-            "0.025554, 0.022778, 0.015392, -0.005632, -0.064885", \
-            "0.025682, 0.022899, 0.015498, -0.005554, -0.064841", \
-            "0.025797, 0.023011, 0.015601, -0.005469, -0.064784" \
+            "0.025323, 0.02265, 0.015512, -0.00492, -0.062335", \
+            "0.02539, 0.022707, 0.015555, -0.004895, -0.062324", \
+            "0.025494, 0.022802, 0.015632, -0.004845, -0.062299", \
+            "0.025622, 0.022923, 0.015739, -0.004766, -0.062253", \
+            "0.025738, 0.023036, 0.015843, -0.00468, -0.062196" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072647, 0.075526, 0.083014, 0.104147, 0.163657", \
-            "0.07336, 0.076127, 0.083501, 0.104574, 0.164082", \
-            "0.076235, 0.078969, 0.086289, 0.107296, 0.166785", \
-            "0.086511, 0.08921, 0.09645, 0.117296, 0.176618", \
-            "0.104291, 0.106948, 0.114087, 0.134712, 0.193708" \
+            "0.077618, 0.080473, 0.087821, 0.108464, 0.166197", \
+            "0.078456, 0.081157, 0.088342, 0.108899, 0.166621", \
+            "0.081348, 0.084011, 0.091138, 0.111625, 0.169325", \
+            "0.091617, 0.094247, 0.101296, 0.121626, 0.179161", \
+            "0.109385, 0.111975, 0.118926, 0.139042, 0.196257" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072388, 0.075267, 0.082755, 0.103888, 0.163398", \
-            "0.073103, 0.07587, 0.083243, 0.104316, 0.163824", \
-            "0.075991, 0.078725, 0.086045, 0.107052, 0.16654", \
-            "0.086278, 0.088977, 0.096216, 0.117063, 0.176384", \
-            "0.104061, 0.106718, 0.113856, 0.134482, 0.193478" \
+            "0.07736, 0.080214, 0.087562, 0.108205, 0.165937", \
+            "0.078199, 0.080899, 0.088084, 0.108641, 0.166362", \
+            "0.081104, 0.083767, 0.090894, 0.11138, 0.16908", \
+            "0.091384, 0.094014, 0.101063, 0.121393, 0.178927", \
+            "0.109155, 0.111745, 0.118696, 0.138812, 0.196027" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.072353, 0.075244, 0.082743, 0.103882, 0.163396", \
-            "0.07294, 0.075708, 0.083083, 0.104159, 0.163668", \
-            "0.075019, 0.077754, 0.085077, 0.106091, 0.165584", \
-            "0.082775, 0.085478, 0.092728, 0.113599, 0.172957", \
-            "0.096359, 0.099027, 0.10619, 0.126876, 0.185972" \
+            "0.077309, 0.080181, 0.087548, 0.108198, 0.165934", \
+            "0.078035, 0.080737, 0.087924, 0.108483, 0.166207", \
+            "0.080133, 0.082797, 0.089927, 0.11042, 0.168124", \
+            "0.087882, 0.090516, 0.097575, 0.11793, 0.175498", \
+            "0.101457, 0.104056, 0.111032, 0.131206, 0.188519" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.07262, 0.075513, 0.083014, 0.104153, 0.163668", \
-            "0.073203, 0.075971, 0.083347, 0.104423, 0.163932", \
-            "0.075272, 0.078007, 0.08533, 0.106344, 0.165838", \
-            "0.083001, 0.085704, 0.092954, 0.113826, 0.173182", \
-            "0.096566, 0.099234, 0.106397, 0.127082, 0.186177" \
+            "0.077573, 0.080449, 0.087818, 0.108469, 0.166207", \
+            "0.078298, 0.081, 0.088188, 0.108747, 0.166472", \
+            "0.080386, 0.08305, 0.09018, 0.110673, 0.168378", \
+            "0.088109, 0.090742, 0.097801, 0.118156, 0.175725", \
+            "0.101664, 0.104263, 0.111239, 0.131412, 0.188724" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.202839, 0.207867, 0.220658, 0.254133, 0.341486", \
-            "0.211147, 0.216168, 0.228943, 0.262384, 0.349719", \
-            "0.24234, 0.24734, 0.260074, 0.293475, 0.38081", \
-            "0.327693, 0.332693, 0.345442, 0.378919, 0.46638", \
-            "0.46403, 0.46909, 0.48193, 0.51558, 0.60309" \
+            "0.206387, 0.21118, 0.223432, 0.255841, 0.340498", \
+            "0.214696, 0.219481, 0.231716, 0.264092, 0.348732", \
+            "0.245883, 0.25065, 0.262847, 0.295184, 0.379822", \
+            "0.331254, 0.336018, 0.348227, 0.380632, 0.465391", \
+            "0.46767, 0.47247, 0.48476, 0.51731, 0.60211" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.030691, 0.034316, 0.043883, 0.07057, 0.143725", \
-            "0.041472, 0.045072, 0.054631, 0.081376, 0.154639", \
-            "0.064426, 0.069454, 0.081451, 0.109349, 0.182497", \
-            "0.088158, 0.096307, 0.11558, 0.159178, 0.246167", \
-            "0.100397, 0.112487, 0.140897, 0.204377, 0.328447" \
+            "0.03502, 0.038523, 0.047772, 0.073691, 0.144585", \
+            "0.045772, 0.049269, 0.058525, 0.084505, 0.1555", \
+            "0.070406, 0.074934, 0.085927, 0.112446, 0.183358", \
+            "0.097864, 0.105157, 0.122723, 0.163652, 0.247037", \
+            "0.114807, 0.125577, 0.151377, 0.210837, 0.329677" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073844, 0.079162, 0.093247, 0.133874, 0.253998", \
-            "0.073889, 0.079209, 0.093298, 0.133924, 0.25402", \
-            "0.074099, 0.079422, 0.093498, 0.134065, 0.254067", \
-            "0.075388, 0.080606, 0.094452, 0.134623, 0.254234", \
-            "0.076678, 0.081932, 0.09582, 0.135727, 0.25488" \
+            "0.080531, 0.085582, 0.099088, 0.138521, 0.25488", \
+            "0.080575, 0.085629, 0.099145, 0.138573, 0.254902", \
+            "0.080793, 0.085849, 0.099344, 0.138713, 0.25495", \
+            "0.082062, 0.087015, 0.100288, 0.139271, 0.255123", \
+            "0.083465, 0.088457, 0.10169, 0.14038, 0.25577" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.038034, 0.042642, 0.05482, 0.088969, 0.183988", \
-            "0.038744, 0.04304, 0.054826, 0.089136, 0.184156", \
-            "0.053671, 0.05717, 0.065823, 0.093789, 0.184185", \
-            "0.086091, 0.090661, 0.102107, 0.130812, 0.203807", \
-            "0.13064, 0.13665, 0.15166, 0.18866, 0.27031" \
+            "0.042735, 0.047187, 0.05897, 0.092175, 0.184301", \
+            "0.043071, 0.047337, 0.058988, 0.092349, 0.184468", \
+            "0.056954, 0.060018, 0.068745, 0.096505, 0.184503", \
+            "0.090236, 0.094559, 0.105438, 0.133024, 0.203907", \
+            "0.1359, 0.14161, 0.15588, 0.19138, 0.27026" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.204263, 0.209329, 0.222244, 0.256161, 0.344594", \
-            "0.213167, 0.218231, 0.231145, 0.265061, 0.353518", \
-            "0.240016, 0.245074, 0.257973, 0.291862, 0.380336", \
-            "0.30866, 0.31368, 0.32651, 0.36025, 0.44855", \
-            "0.4166, 0.42167, 0.43456, 0.46835, 0.55649" \
+            "0.207825, 0.212654, 0.225027, 0.257869, 0.343583", \
+            "0.216728, 0.221556, 0.233929, 0.266769, 0.352506", \
+            "0.243576, 0.248399, 0.260756, 0.293571, 0.379323", \
+            "0.31221, 0.317, 0.32929, 0.36195, 0.44753", \
+            "0.42021, 0.42504, 0.43738, 0.47007, 0.55548" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073739, 0.079026, 0.093039, 0.133531, 0.25371", \
-            "0.073742, 0.07903, 0.093042, 0.133536, 0.253709", \
-            "0.073781, 0.07907, 0.093089, 0.133577, 0.253721", \
-            "0.074281, 0.079543, 0.093507, 0.133889, 0.25385", \
-            "0.07711, 0.08227, 0.09597, 0.13575, 0.25468" \
+            "0.080412, 0.085436, 0.098878, 0.138178, 0.254587", \
+            "0.080415, 0.085439, 0.098883, 0.138181, 0.254585", \
+            "0.080456, 0.085484, 0.098928, 0.138223, 0.254603", \
+            "0.080945, 0.085955, 0.099349, 0.138532, 0.25473", \
+            "0.0838, 0.08869, 0.10181, 0.1404, 0.25558" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.204138, 0.209203, 0.22212, 0.25604, 0.344476", \
-            "0.213015, 0.21808, 0.230995, 0.264913, 0.353373", \
-            "0.239893, 0.244952, 0.257852, 0.291744, 0.380221", \
-            "0.30857, 0.31359, 0.32642, 0.36016, 0.44846", \
-            "0.41651, 0.42158, 0.43447, 0.46827, 0.55641" \
+            "0.207699, 0.212529, 0.224904, 0.257748, 0.343465", \
+            "0.216575, 0.221404, 0.233779, 0.266621, 0.352361", \
+            "0.243454, 0.248277, 0.260635, 0.293452, 0.379207", \
+            "0.31212, 0.31691, 0.3292, 0.36187, 0.44745", \
+            "0.42013, 0.42495, 0.43729, 0.46999, 0.5554" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073746, 0.079034, 0.093045, 0.13354, 0.253715", \
-            "0.073748, 0.079039, 0.093051, 0.133543, 0.253715", \
-            "0.073788, 0.079079, 0.093096, 0.133586, 0.253732", \
-            "0.074288, 0.07955, 0.093513, 0.133894, 0.25385", \
-            "0.07712, 0.08228, 0.09597, 0.13576, 0.25468" \
+            "0.080419, 0.085443, 0.098887, 0.138186, 0.254592", \
+            "0.080421, 0.085448, 0.098891, 0.13819, 0.254591", \
+            "0.080464, 0.085491, 0.098937, 0.138232, 0.254604", \
+            "0.080962, 0.085962, 0.099356, 0.138538, 0.25473", \
+            "0.0838, 0.0887, 0.10182, 0.14041, 0.25558" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.207648, 0.212713, 0.225627, 0.259542, 0.347975", \
-            "0.214793, 0.219858, 0.232771, 0.266686, 0.355144", \
-            "0.233751, 0.238811, 0.251713, 0.285609, 0.374087", \
-            "0.281977, 0.287014, 0.299863, 0.33364, 0.42199", \
-            "0.35571, 0.36083, 0.37385, 0.40786, 0.49622" \
+            "0.211206, 0.216037, 0.228409, 0.26125, 0.346964", \
+            "0.218351, 0.22318, 0.235553, 0.268394, 0.354131", \
+            "0.23731, 0.242134, 0.254496, 0.287317, 0.373073", \
+            "0.285539, 0.29034, 0.30265, 0.33535, 0.42098", \
+            "0.35936, 0.36423, 0.37668, 0.40959, 0.49522" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073733, 0.079021, 0.093037, 0.133526, 0.253704", \
-            "0.073735, 0.079026, 0.09304, 0.133529, 0.253704", \
-            "0.073774, 0.079064, 0.093077, 0.133564, 0.253713", \
-            "0.074536, 0.079771, 0.093675, 0.133949, 0.25385", \
-            "0.0776, 0.08277, 0.09646, 0.13615, 0.25488" \
+            "0.080409, 0.085433, 0.098871, 0.138174, 0.25458", \
+            "0.080412, 0.085437, 0.098876, 0.138177, 0.25458", \
+            "0.080447, 0.085474, 0.098917, 0.13821, 0.254595", \
+            "0.081208, 0.086182, 0.09951, 0.138592, 0.25472", \
+            "0.08432, 0.08921, 0.10231, 0.14081, 0.25578" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.208113, 0.213179, 0.226095, 0.260013, 0.348449", \
-            "0.215274, 0.220339, 0.233254, 0.267173, 0.355634", \
-            "0.23423, 0.23929, 0.252193, 0.286092, 0.374574", \
-            "0.282386, 0.287425, 0.30027, 0.33406, 0.42241", \
-            "0.35603, 0.36115, 0.37417, 0.40819, 0.49659" \
+            "0.211674, 0.216504, 0.228878, 0.261721, 0.347438", \
+            "0.218836, 0.223665, 0.236038, 0.268881, 0.354622", \
+            "0.237789, 0.242615, 0.254976, 0.2878, 0.37356", \
+            "0.285946, 0.290749, 0.30306, 0.33577, 0.42139", \
+            "0.35968, 0.36455, 0.37701, 0.40992, 0.49558" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000561, 0.00224, 0.00673, 0.0196, 0.0561" \
+            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
           );
           values ( \
-            "0.073743, 0.07903, 0.09304, 0.133534, 0.253709", \
-            "0.073746, 0.079033, 0.093047, 0.133538, 0.25371", \
-            "0.073779, 0.079069, 0.093088, 0.133572, 0.253722", \
-            "0.07456, 0.079803, 0.093701, 0.133966, 0.25385", \
-            "0.07763, 0.0828, 0.0965, 0.1362, 0.25493" \
+            "0.080414, 0.085439, 0.098882, 0.13818, 0.254585", \
+            "0.080418, 0.085444, 0.098885, 0.138185, 0.254586", \
+            "0.080457, 0.085483, 0.098923, 0.13822, 0.254594", \
+            "0.081231, 0.086204, 0.099528, 0.13861, 0.25473", \
+            "0.08434, 0.08925, 0.10235, 0.14085, 0.25584" \
           );
         }
       }
