@@ -281,6 +281,12 @@ section 4), and the review of that change is the next table.
      - Two 0.84 um pull-down stacks; max_capacitance and
        min_pulse_width_high.
      - settle_npp_dor4_1; OpenSTA.
+   * - Readers pull a held Y
+     - cla8 at ss_075C_1v80: held high Y fell 15.8% while 17 reader pins
+       evaluated.
+     - Breaks a requirement
+     - Foot between X and F, inputs to ground; precharge and keeper 1.0 um.
+     - readhold_npp_dor4_1.
 
 Review of the output stage
 --------------------------

@@ -91,26 +91,37 @@ against the kit's 2.72 um.
 
 The keeper of npp_dor4_1 is gated by K, the output of a static inverter on
 X, so it conducts whenever X is high, also at the start of an evaluation that
-follows a held high Y. The devices of npp_dor4_1 are listed below from its
-schematic, cells/npp_dor4_1.spice.
+follows a held high Y. The clocked foot joins X to the node F, and the inputs
+join F to ground. An input that is on therefore keeps its channel at ground
+in both phases, and its gate charge is drawn while its driver drives it. A
+domino reader that evaluates during the precharge of its driver then neither
+draws charge from the held Y nor couples the fall of its X into it (section
+3.5, bench readhold_npp_dor4_1). With the foot above F, X shares its charge
+with F in a false evaluation after an input has grounded F, which the
+precharge and keeper pfets of 1.0 um keep within the share row. The devices
+of npp_dor4_1 are listed below from its schematic, cells/npp_dor4_1.spice.
 
 | Device       | Type                        | W/L (um)  | Role                                                  |
 |--------------|-----------------------------|-----------|-------------------------------------------------------|
-| XMPC         | sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | Precharge of X, gated by CLK                          |
-| XMPK         | sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | Keeper of X, gated by K                               |
-| XMN1 to XMN4 | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A1 to A4, X to F           |
-| XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, F to VGND                               |
+| XMPC         | sky130_fd_pr__pfet_01v8_hvt | 1.0/0.15  | Precharge of X, gated by CLK                          |
+| XMPK         | sky130_fd_pr__pfet_01v8_hvt | 1.0/0.15  | Keeper of X, gated by K                               |
+| XMN1 to XMN4 | sky130_fd_pr__nfet_01v8_lvt | 0.74/0.15 | Evaluation network, inputs A1 to A4, F to VGND        |
+| XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.74/0.15 | Clocked foot, X to F                                  |
 | XMPO         | sky130_fd_pr__pfet_01v8     | 2.32/0.15 | Output pull-up, gated by X, two fingers of 1.16       |
 | XMNC, XMNC2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Clocked output nfets, Y to M and to M2, hold Y while CLK is low |
 | XMNO, XMNO2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Output pull-downs, gated by X, M and M2 to VGND       |
 | XMCP         | sky130_fd_pr__pfet_01v8     | 1.0/1.2   | Capacitor on Y, source and drain on VPWR, body VPB    |
-| XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/1.2  | Capacitor on Y, source and drain on VGND, body VNB    |
+| XMCN         | sky130_fd_pr__nfet_01v8     | 0.42/1.2  | Capacitor on Y, source and drain on VGND, body VNB    |
 | XMPI         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Keeper inverter pull-up, gated by X, K to VPWR        |
 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.74/0.15 | Keeper inverter pull-down, gated by X, K to VGND      |
 
 npp_dor4_1 is 4.25 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
 um high against the kit's 2.72 um, and it is 17 sites wide against the kit
-cell's 6 sites (2.76 um). Beside the evaluation stack the cell holds a
+cell's 6 sites (2.76 um). The evaluation strip reads F, VGND, F, VGND, F
+and X, with the gates A1 to A4 and CLK between the columns, so the foot
+drain is the strip's only X column. The F columns are joined in li1 along
+the top of the strip, and each VGND column has its own li1 strap down to the
+rail. Beside the evaluation stack the cell holds a
 clocked foot, a precharge pfet and a keeper pfet on X, an output stage with
 two pull-down stacks, each a clocked nfet in series with an X nfet, two MOS
 capacitors on Y, and the keeper inverter. The output n diffusion reads VGND,
@@ -141,27 +152,33 @@ therefore take the complement rails from static inverters outside the cell,
 and npp_dp_1 declares the legal input pairs (A ^ A_N) & (B ^ B_N) in
 signoff/npp.toml. The devices that differ from npp_dor4_1 are listed below
 from the schematics cells/npp_dp_1.spice and cells/npp_dg_1.spice. The
-precharge, keeper, foot, two-finger pull-up and keeper inverter pull-up are
-those of npp_dor4_1, and so is the output stage of both cells.
+precharge, keeper, two-finger pull-up and keeper inverter pull-up are those
+of npp_dor4_1, and so is the rest of the output stage of both cells. Their
+evaluation devices and foot are 0.84 um, because their inputs come from the
+operand registers and at most one domino pin per net, and only npp_dor4_1,
+whose outputs carry up to 16 of its own input pins, needs the narrower ones.
 
 | Cell     | Device       | Type                        | W/L (um)  | Role                                             |
 |----------|--------------|-----------------------------|-----------|--------------------------------------------------|
-| npp_dp_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A.B, X to P1 to F                          |
-| npp_dp_1 | XMN3, XMN4   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A_N.B_N, X to P2 to F                      |
-| npp_dg_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A_N and B_N, X to F   |
+| npp_dp_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A.B, F to P1 to VGND                       |
+| npp_dp_1 | XMN3, XMN4   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A_N.B_N, F to P2 to VGND                   |
+| npp_dp_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, X to F                             |
+| npp_dp_1 | XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/1.2  | Capacitor on Y, source and drain on VGND         |
+| npp_dg_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A_N and B_N, F to VGND |
+| npp_dg_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, X to F                             |
 | npp_dg_1 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Keeper inverter pull-down                        |
 
-The evaluation strip of npp_dp_1 reads F, P1, X, P2, F and VGND from left to
-right, with the gates B, A, A_N, B_N and CLK between the columns. The stack
-nodes P1 and P2 have no contact, the two F columns are joined in li1 under the
-strip, and X sits in the middle, so both stacks share one X contact. The
-strip has as many gates as that of npp_dor4_1, so npp_dp_1 has the same 17
-sites.
+The evaluation strip of npp_dp_1 reads F, P1, VGND, P2, F and X from left to
+right, with the gates A, B, B_N, A_N and CLK between the columns. The stack
+nodes P1 and P2 have no contact, the two F columns are joined in li1 along
+the top of the strip, and VGND sits in the middle, so both stacks share one
+ground contact. The strip has as many gates as that of npp_dor4_1, so
+npp_dp_1 has the same 17 sites.
 
 The inverted G of bit i drives one input of every product term that holds
 it, up to 8 inputs of the first OR plane for bit 0. One input of npp_dor4_1
-takes 0.68 fF, so the G net carries about 5.4 fF of gates, plus its wire,
-which is not known before cla8 is routed. npp_dg_1 was therefore the first
+takes 1.13 to 1.25 fF at ss_075C_1v80 in the Liberty of section 3.6, so the
+G net carries up to about 10 fF of gates, plus its wire. npp_dg_1 was therefore the first
 cell with a second pull-up finger, drawn over the clocked nfet in the column
 next to the precharge pfets, and every domino cell has it since the output
 stage was redrawn. Its keeper inverter nfet is 0.84 um, and with its
@@ -184,11 +201,9 @@ precharge after a low Y, and 50% delay and 20 to 80% slew.
 | ss_075C_1v80 |        40 |                     230 |                    172 |                    334 |                   330 |
 
 At 20 fF the second finger takes 50 ps off the delay at tt_025C_1v80 and 54
-ps at ss_075C_1v80, and it halves the slew that the OR plane sees. The input
-capacitance of 0.68 fF was measured in the same run as the charge drawn by A1
-of npp_dor4_1 over a 0.1 ns rise, with CLK low and X precharged. These are
-study figures from two corners, and the delays of the library come from
-characterisation with the next step of the order of work.
+ps at ss_075C_1v80, and it halves the slew that the OR plane sees. These are
+study figures from two corners on the earlier drawing, with the inputs still
+above the foot, and the delays of the library come from characterisation.
 
 ### 3.3 npp_tspcdff_1
 
@@ -254,7 +269,7 @@ met1 track number k in parentheses.
 | npp_dor4_1    | A1, A2, A3, A4  | two each, at x = 0.23 to 2.07 on k = 4 and 6     |
 | npp_dor4_1    | CLK             | x = 2.99, k = 1, 2, 3                            |
 | npp_dor4_1    | Y               | x = 3.45, k = 1, 2, 3 and x = 3.91, k = 8, 9     |
-| npp_dp_1      | B, A, A_N, B_N  | two each, at x = 0.23 to 2.07 on k = 4 and 6     |
+| npp_dp_1      | A, B, B_N, A_N  | two each, at x = 0.23 to 2.07 on k = 4 and 6     |
 | npp_dp_1      | CLK, Y          | as npp_dor4_1                                    |
 | npp_dg_1      | A_N, B_N        | two each, at x = 0.23 to 1.15 on k = 4 and 6     |
 | npp_dg_1      | CLK             | x = 2.07, k = 1, 2, 3                            |
@@ -294,57 +309,71 @@ of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
 | keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
 | settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 |
+| readhold_npp_dor4_1 | One, read by six npp_dor4_1 of the other phase on 17 pins, with the clocks of the settle bench | Largest distance of a held Y from its rail from the falling CLK to the next rising CLK, while the readers evaluate true, held high and held low |
 
-The largest Liberty loads are 73.7 fF for npp_dor4_1 and npp_dg_1 and 73.9
-fF for npp_dp_1 (the last load index at ff_000C_1v80), and the smallest are
-0.389, 0.387 and 0.386 fF for npp_dor4_1, npp_dp_1 and npp_dg_1 (the first
-at ss_075C_1v80), in the Liberty of commit e7e05cc. The margin figures below
-that name an earlier run were made on an earlier drawing at the loads of its
-own Liberty. The settle bench loads Y with four pass stages of the other
-phase (16 input pins) and 17.4 fF of wire, as dom_y2_8 is loaded in the
-routed cla8 of `nipipe block cla8 --util 0.70` at 7360812. The share decks are written by benches/share.py, whose
-header in each deck gives the reason for its moves. npp_dp_1 can join X to a
-stack node that the last evaluation grounded through the upper device of a
-stack while the lower one is off, which keeps the evaluation false. In
-npp_dor4_1 and npp_dg_1 the inputs join X to the foot node in parallel, so a
-false evaluation sees no charge sharing, only the coupling of inputs that fall
-just before CLK rises.
+The largest Liberty loads are 74.9, 73.4 and 75 fF for npp_dor4_1, npp_dp_1
+and npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
+0.396, 0.378 and 0.4 fF (the first at ss_075C_1v80), in the Liberty of
+commit 64ec03f. The margin figures below that name an earlier run were made
+on an earlier drawing at the loads of its own Liberty. The settle bench loads
+Y with four pass stages of the other phase (16 input pins) and 13.2 fF of
+wire, as dom_y2_6 is loaded in the routed cla8 of `nipipe block cla8 --util
+0.70` at 4d1cbd7. The readhold bench loads Y as dom_y2_8 is loaded in that
+route, the output with 16 reader pins and the least wire (9.9 fF): five pass
+stages, one with four inputs on Y and four with three, and a sixth reader
+with one pin more. Y is held high while every reader evaluates true through
+it, and held low while the readers evaluate true through their other input.
+Each hold begins on the rail, after a second evaluation to the same value.
+The share decks are written by benches/share.py, whose header in each deck
+gives the reason for its moves. The foot joins X to F at the start of every
+evaluation, so a false evaluation after an input has grounded F shares the
+charge of X with F, and in npp_dp_1 also with the middle node of a stack
+whose upper device is on. The inputs that fall just before CLK rises pull F
+below ground and add to the share.
 
 The figures of every domino margin row are listed below, from `signoff run
-signoff/npp.toml` at commit ebac437 on the output stage with two pull-down
-stacks, in which every spec row passed (26 of 26). Each is the value at the
-corner named, with the keeper rows at 0 C and 75 C. The hold, share and
-settle figures are percentages of the supply.
+signoff/npp.toml` on the tree of commit 9e66736, in which every spec row
+passed (28 of 28). Each is the value at the corner named, with the keeper
+rows at 0 C and 75 C. The hold, share, settle and readhold figures are
+percentages of the supply.
 
-| Row               | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
-|-------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
-| hold_npp_dor4_1   | of the corner   | at most 10 %   |         7.26 |         7.33 |         7.24 | met    |
-| hold_npp_dp_1     | of the corner   | at most 10 %   |         7.28 |         7.35 |         7.26 | met    |
-| hold_npp_dg_1     | of the corner   | at most 10 %   |         7.27 |         7.34 |         7.25 | met    |
-| keeper_npp_dor4_1 | 0               | at least 0.5 V |        0.664 |        0.719 |        0.601 | met    |
-| keeper_npp_dor4_1 | 75              | at least 0.5 V |        0.633 |        0.691 |        0.570 | met    |
-| keeper_npp_dp_1   | 0               | at least 0.5 V |        0.726 |        0.780 |        0.664 | met    |
-| keeper_npp_dp_1   | 75              | at least 0.5 V |        0.705 |        0.759 |        0.642 | met    |
-| keeper_npp_dg_1   | 0               | at least 0.5 V |        0.705 |        0.759 |        0.643 | met    |
-| keeper_npp_dg_1   | 75              | at least 0.5 V |        0.682 |        0.738 |        0.619 | met    |
-| share_npp_dor4_1  | of the corner   | at most 10 %   |         7.04 |         7.09 |         7.00 | met    |
-| share_npp_dp_1    | of the corner   | at most 10 %   |         5.36 |         5.12 |         5.42 | met    |
-| share_npp_dg_1    | of the corner   | at most 10 %   |         3.60 |         3.64 |         3.56 | met    |
-| settle_npp_dor4_1 | of the corner   | at most 10 %   |         2.68 |         5.32 |         1.23 | met    |
+| Row                      | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
+|--------------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
+| hold_npp_dor4_1          | of the corner   | at most 10 %   |         7.61 |         7.69 |         7.59 | met    |
+| hold_npp_dp_1            | of the corner   | at most 10 %   |         7.37 |         7.45 |         7.36 | met    |
+| hold_npp_dg_1            | of the corner   | at most 10 %   |         7.61 |         7.69 |         7.59 | met    |
+| keeper_npp_dor4_1        | 0               | at least 0.5 V |        0.715 |        0.775 |        0.649 | met    |
+| keeper_npp_dor4_1        | 75              | at least 0.5 V |        0.686 |        0.745 |        0.619 | met    |
+| keeper_npp_dp_1          | 0               | at least 0.5 V |        0.763 |        0.821 |        0.698 | met    |
+| keeper_npp_dp_1          | 75              | at least 0.5 V |        0.744 |        0.800 |        0.677 | met    |
+| keeper_npp_dg_1          | 0               | at least 0.5 V |        0.754 |        0.812 |        0.689 | met    |
+| keeper_npp_dg_1          | 75              | at least 0.5 V |        0.731 |        0.787 |        0.664 | met    |
+| share_npp_dor4_1         | of the corner   | at most 10 %   |         7.15 |         7.70 |         6.61 | met    |
+| share_npp_dp_1           | of the corner   | at most 10 %   |         7.91 |         7.94 |         7.79 | met    |
+| share_npp_dg_1           | of the corner   | at most 10 %   |         3.74 |         3.79 |         3.62 | met    |
+| settle_npp_dor4_1        | of the corner   | at most 10 %   |         6.08 |         6.19 |         6.52 | met    |
+| readhold_high_npp_dor4_1 | of the corner   | at most 10 %   |         3.23 |         3.04 |         3.16 | met    |
+| readhold_low_npp_dor4_1  | of the corner   | at most 10 %   |         2.12 |         2.09 |         2.15 | met    |
 
 Every margin row passes at every corner and temperature. The least keeper
-margin is 0.570 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
-leaks most. The charge-sharing figures fell from those of the one-stack
-stage (npp_dor4_1 from 8.17% to 7.09% at ss_075C_1v80), which fits the
-larger gate load on X of the wider X nfets. In the settle bench at
-ss_075C_1v80, Y stands at 0.99% of the supply when CLK falls and rises to
-5.32% in the precharge that follows, as the readers' phase starts.
+margin is 0.619 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
+leaks most, with the keeper of 1.0 um. The share rows carry the charge that
+X gives F through the foot in a false evaluation, and the precharge and
+keeper pfets of 1.0 um hold npp_dor4_1 at 7.70% at ss_075C_1v80. The first
+drawing with the inputs below the foot, with pfets of 0.64 um and evaluation
+devices of 0.84 um, gave 11.1% in `signoff sim` and was not kept. In the settle
+bench at ss_075C_1v80, Y stands at -0.75% of the supply when CLK falls and
+moves to 6.19% in the precharge that follows, as the readers' phase starts.
+In the readhold bench, the held high Y of the cells before the inputs moved
+below the foot fell by 17.5% at ss_075C_1v80 (22.5% at ff_000C_1v80) and the
+held low rose to 11.4% below ground at ff_000C_1v80, against 3.04% and
+2.15% now.
 
 The largest hold move is a held low Y at one minimum inverter input, pushed
-below ground when CLK falls, 7.3% of the supply for every cell at
-ss_075C_1v80 in the sweep of section 3.8. The move towards the other rail,
+below ground when CLK falls, 7.4% to 7.7% of the supply at ss_075C_1v80 in
+the sweep of section 3.8. The move towards the other rail,
 the one that could turn a held value, is judged by the own rows
-hold_toward_CELL and stays at 2.99% or less, and the states the benches start from are
+hold_toward_CELL and stays at 3.56% or less, and the states the benches start from are
 checked by the own rows hold_high_start_CELL, hold_low_start_CELL,
 keeper_held_high_CELL and keeper_held_low_CELL, which all pass. Section 3.8
 gives the output stage, the sweep that chose it and both moves at each load.
@@ -384,21 +413,21 @@ benches" and "Review of the output stage".
 The hold bench also shows a dip of Y that no row measures. A Y held high
 that enters a true evaluation falls while X is still high, because the
 clocked nfets conduct at once and X needs the foot and the stack to
-discharge. With one minimum inverter input, Y fell to 0.57 V and stayed
-below half the supply for 104 ps at ss_075C_1v80 in the run of the picture
-below (at 1 ns, with the bench's 10 ps clock edge), and fell to 1.55 V at the
+discharge. With one minimum inverter input, Y fell to 0.44 V and stayed
+below half the supply for 146 ps at ss_075C_1v80 in the run of the picture
+below (at 1 ns, with the bench's 10 ps clock edge), and fell to 1.54 V at the
 largest load, read from the waveforms of that run. With the 40 ps clock edge
-of the sweep the lowest level is 0.67 V (section 3.8). Whether a reader of
+of the sweep the lowest level is given in section 3.8. Whether a reader of
 such a Y in cla8 can take the dip for a value depends on its phase and its
 clock skew, and that is not checked yet.
 
 The hold and keeper benches of npp_dor4_1 at ss_075C_1v80 are drawn below by
-`make margin-plots` (doc/studies/margin_plots.py) at commit ae31858. The
+`make margin-plots` (doc/studies/margin_plots.py) at commit c3a53ae. The
 generator reruns the deck that `signoff sim` wrote, with probes added, and
 checks that its figures equal those of signoff. The hold picture shades the
 two held phases. The keeper picture shows the 75 C run at the level the
-search found, 0.691 V, where X of both copies stays above 90.1% of the
-supply, and at 50 mV above it, where X settles at 84.1%.
+search found, 0.745 V, where X of both copies stays above 90.07% of the
+supply, and at 50 mV above it, where X falls to 81.6%.
 
 ![hold_npp_dor4_1](pictures/hold_npp_dor4_1.png)
 
@@ -428,33 +457,35 @@ keeper's drain capacitance on X and its gate on K.
 | ff_000C_1v80 |        20 | CLK to Y |            175.0 |        163.6 |      11.4 |      7.0 |
 | ff_000C_1v80 |        20 | A1 to Y  |            170.9 |        159.8 |      11.1 |      6.9 |
 
-The evaluation wins at every corner with the keeper as drawn. At
-ss_075C_1v80 the keeper adds 19 to 20 ps, and the CLK to Y delay with it
-matched the Liberty of that drawing within 1.5 ps at 5 fF. The keeper of
-npp_dor4_1 is sized for this margin and not for the planted faults. The
-fault weak_keeper (w=0.42 l=0.5, 7.57 uA against 28.7 uA for the drawn
-keeper at a gate drive of 1.8 V and 0.18 V across it, tt) took
-keeper_npp_dor4_1 to 0.476 V at ff_000C_1v80 and 75 C, against 0.570 V for
-the drawn keeper, in the run of the table above, and it met the row at the
-other five points, so the row falls by only 0.09 V for a keeper about a
-quarter as strong, because the lvt stack current rises steeply with the
-input level. The catch rests on that one point, 24 mV under the limit. The
-fault keeper_from_y, a keeper gated by Y, gave 0.508 V at the same point and
-is no longer caught (section 5).
+The evaluation wins at every corner with the keeper as drawn then. At
+ss_075C_1v80 the keeper of 0.64 um added 19 to 20 ps, and the CLK to Y delay
+with it matched the Liberty of that drawing within 1.5 ps at 5 fF. The keeper
+is now 1.0 um, sized with the precharge pfet for the share row, and the cost
+was not measured again. It is sized for those margins and not for the
+planted faults. The fault weak_keeper (w=0.42 l=0.5, 7.57 uA against 44.9 uA
+for the drawn keeper at a gate drive of 1.8 V and 0.18 V across it, tt) took
+keeper_npp_dor4_1 to 0.501 V at ff_000C_1v80 and 75 C, against 0.619 V for
+the drawn keeper, and met the row at the other five points, so it is not
+caught (section 5). The row falls by only 0.12 V for a keeper about a sixth
+as strong, because the lvt stack current rises steeply with the input level.
+The fault keeper_from_y, a keeper gated by Y, gave 0.494 V at the same point
+and is caught.
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
 figure fails the comparison. The values below are from a run of the test's
-comparison at commit ae31858. The keeper level of npp_dor4_1 (0.664 V at 0
-C, 0.633 V at 75 C) is set against the DC balance of the keeper and the
-stack with X held at 90% of the supply (0.672 V and 0.643 V). The hold move
-of npp_dor4_1 (7.26%) is set against a held state from an operating point
-and one clock fall (7.27%), whose largest move is a held low Y at one
-minimum inverter input (131 mV). At 5 ns the move is the charge injected at
+comparison at commit c3a53ae. The keeper level of npp_dor4_1 (0.715 V at 0
+C, 0.686 V at 75 C) is set against the DC balance of the keeper and the
+stack with X held at 90% of the supply (0.722 V and 0.692 V). The hold move
+of npp_dor4_1 (7.61%) is set against a held state from an operating point
+and one clock fall (7.63%), whose largest move is a held low Y at one
+minimum inverter input (137 mV). At 5 ns the move is the charge injected at
 the clock edge, and leakage moved Y back by only about 17 mV over the phase
 on an earlier drawing, so an estimate of leakage current over capacitance
-would not test it. The worst false move of npp_dp_1 (5.36%) is set against a
-second deck that reaches the same state after a 1 ns precharge (5.50%).
+would not test it. The worst false move of npp_dp_1 (8.19%), B and B_N
+flipping with A low and A_N high after a true evaluation through A_N and B_N
+has grounded F and P2, is set against a second deck that reaches the same
+state after a 1 ns precharge (8.20%).
 
 The locked row slowclock_npp_tspcdff_1 stores 32 random bits (seed 1) in
 npp_tspcdff_1 at a 100 MHz clock with a slew of 600 ps and 5 fF on Q, and
@@ -473,10 +504,9 @@ cell at each corner.
 npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
 char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 `signoff extract` wrote. The figures of this section are those of lib/ and
-cells/*.v as written by `nipipe char` at commit e7e05cc, on the netlists of
-the output stage with two pull-down stacks (section 3.8). The Liberty was
-written by `make lib` on the cells of commit f4342c2, and the rebuilt check
-of a later CI run is given in *CI times*, section 1.
+cells/*.v as written by `make lib` at commit 64ec03f, on the netlists of the
+cells with the inputs below the foot (section 3.1), and the rebuilt check of
+a later CI run is given in *CI times*, section 1.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
@@ -493,9 +523,9 @@ fall).
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
 | npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
-| npp_dor4_1   | 55.7 / 38.9 / 73.7                | A1 0.80, A2 0.91, A3 0.84, A4 0.93, CLK 5.01  |
-| npp_dp_1     | 55.5 / 38.7 / 73.9                | A 0.91, A_N 0.88, B 0.77, B_N 0.94, CLK 5.00  |
-| npp_dg_1     | 55.7 / 38.6 / 73.7                | A_N 0.78, B_N 0.91, CLK 5.01                  |
+| npp_dor4_1   | 56.7 / 39.6 / 74.9                | A1 1.14, A2 1.24, A3 1.16, A4 1.26, CLK 4.77  |
+| npp_dp_1     | 54.5 / 37.8 / 73.4                | A 1.10, A_N 1.39, B 1.39, B_N 1.32, CLK 4.83  |
+| npp_dg_1     | 56.7 / 40.0 / 75.0                | A_N 1.26, B_N 1.37, CLK 4.81                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -506,7 +536,7 @@ pin rises to Y during evaluation from the slowest side state in which it
 controls the output. The slowest states are found at 120 ps and 5 fF, and the
 pick of the larger of two delays is tested in both orders in
 tests/test_char.py. Every domino cell is positive-unate, so raising one more
-input can only add a path from X to the foot. The slowest true state is
+input can only add a path from F to ground. The slowest true state is
 therefore sought only among the least true states, those whose high inputs
 hold no smaller true state (the four one-hot states of npp_dor4_1, both true
 states of npp_dp_1).
@@ -538,15 +568,14 @@ clock slew alone and is made once for both data slews.
 
 Until commit 7485c21 each point was a search of six transients that
 alternated bisection with steps along the figure, and the working end of its
-last bracket was stated. In that characteriser's run on the netlists of the
-redrawn output stage (tests/cases/char_before) those brackets were 9.3 ps
-wide in the median and up to 47 ps. That run has no npp_dg_1 at
-ff_000C_1v80 (section 3.6.1), so 508 of the 540 constraint entries of the
-five cells can be set beside it. Counted from its Liberty and from lib/, 334
-are now lower, by up to 19 ps, 71 are higher by 1 or 2 ps, one is higher by
-5 ps and 102 are unchanged. Every new bracket meets the earlier one within
-the search resolution except that of the entry 5 ps higher, which is a
-listed miss (section 3.6.1).
+last bracket was stated. In that characteriser's run on the netlists of
+commit 64ec03f (tests/cases/char_before) those brackets were 11.9 ps wide in
+the median and up to 59.4 ps. That run has no npp_dor4_1 at ss_075C_1v80
+(section 3.6.1), so 464 of the constraint entries of the five cells can be
+set beside it. Counted from its Liberty and from lib/, 316 are now lower, by
+up to 49 ps, 54 are higher by 1 or 2 ps, one is higher by 3 ps and 93 are
+unchanged. Every new bracket meets the earlier one within the search
+resolution.
 
 A search finds one crossing of its bracket, not the highest. On the earlier
 drawing of the output stage, setup_rising of npp_dp_1 at tt_025C_1v80 with a
@@ -557,13 +586,12 @@ the search of 7485c21 and the present one stopped in the lower range there,
 so the four entries of that point were about 100 ps more optimistic than the
 push-out criterion allows. npp_dor4_1 had the same lower range at that
 point. Both searches found its upper crossing, and a trial that seeded the
-first pin from the delay-table estimates found the lower one instead. The
-sweep was not repeated at that point on the cells with two pull-down stacks,
-whose Liberty states -54, -53, -41 and -40 ps there for A, A_N, B and B_N of
-npp_dp_1 and -41 ps for every pin of npp_dor4_1. They do have such a range
-elsewhere: setup_rising of A_N of npp_dp_1 at ss_075C_1v80 with 40 ps edges
-is stated at -123 ps below a failing stretch from -80 to -65 ps (section
-3.6.1). The weakness is a listed miss
+first pin from the delay-table estimates found the lower one instead. With
+the inputs below the foot, X begins to fall as soon as CLK rises over an
+input still high, and the Liberty now states -25, -25, -13 and -11 ps at
+that point for A, A_N, B and B_N of npp_dp_1 and -11 ps for A1 of
+npp_dor4_1. No sweep for a working range below those crossings was run on
+these cells. The weakness is a listed miss
 (tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
 
 In npp_dp_1 a pin
@@ -576,13 +604,19 @@ Energy is given per output transition as the supply energy less leakage and
 half the load's CV^2, so a falling output has a negative entry and rise plus
 fall is the energy of a cycle less CV^2. CLK carries its own energy twice,
 when the function is true and when it is false, with the output already at its
-value, so the precharge of a discharged X is charged to CLK. Leakage is the
-supply power at the DC operating point of each state, with X held high except
-where CLK is high and the function is true.
+value, so the precharge of a discharged X is charged to CLK. Each is one
+cycle from the operating point of the precharge. With the function false, F
+floats near 0 V there, so the first rise charges F through the foot, and the
+figure (5.2 to 8.4 fJ at 10 ps) is that of a false evaluation after a
+precharge that grounded F. In a run of false evaluations F stays charged,
+and signoff, which measures the rise after a warm-up cycle, gives 0.72 to
+0.77 fJ (three rows of signoff/pending). Leakage is the supply power at the
+DC operating point of each state, with X held high except where CLK is high
+and the function is true.
 
 The delays in picoseconds at one middle point, an input slew of 120 ps and a
 load of 5 fF, are set beside the kit's nearest cell below, from
-doc/studies/kit_compare.py run on the Liberty of commit e7e05cc. The kit's
+doc/studies/kit_compare.py run on the Liberty of commit 64ec03f. The kit's
 sequential-free cells have no clock arc, so that column is empty for the
 clock rows.
 
@@ -590,24 +624,28 @@ clock rows.
 |---|---|---|---:|---|---|---:|
 | npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
 | npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
-| npp_dor4_1 | CLK to Y | rise | 193.9 | or4_1 | none | none |
-| npp_dor4_1 | CLK to Y | fall | 80.6 | or4_1 | none | none |
-| npp_dor4_1 | A1 to Y | rise | 193.4 | or4_1 | A to output | 139.5 |
-| npp_dp_1 | CLK to Y | rise | 226.6 | xnor2_1 | none | none |
-| npp_dp_1 | CLK to Y | fall | 80.6 | xnor2_1 | none | none |
-| npp_dp_1 | A to Y | rise | 225.0 | xnor2_1 | A to output | 143.1 |
-| npp_dg_1 | CLK to Y | rise | 185.5 | nand2_1 | none | none |
-| npp_dg_1 | CLK to Y | fall | 80.7 | nand2_1 | none | none |
-| npp_dg_1 | A_N to Y | rise | 188.9 | nand2_1 | A to output | 100.2 |
+| npp_dor4_1 | CLK to Y | rise | 220.2 | or4_1 | none | none |
+| npp_dor4_1 | CLK to Y | fall | 76.6 | or4_1 | none | none |
+| npp_dor4_1 | A1 to Y | rise | 216.4 | or4_1 | A to output | 139.5 |
+| npp_dp_1 | CLK to Y | rise | 258.5 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 82.0 | xnor2_1 | none | none |
+| npp_dp_1 | A to Y | rise | 256.4 | xnor2_1 | A to output | 143.1 |
+| npp_dg_1 | CLK to Y | rise | 202.4 | nand2_1 | none | none |
+| npp_dg_1 | CLK to Y | fall | 76.5 | nand2_1 | none | none |
+| npp_dg_1 | A_N to Y | rise | 196.7 | nand2_1 | A to output | 100.2 |
 
 npp_dor4_1, npp_dp_1 and npp_dg_1 are slower than or4_1, xnor2_1 and
 nand2_1 at this point. The domino path is the clocked foot, the lvt stack, X
 and an output stage whose pull-up is two standard-threshold pfet fingers of
 1.16 um in every domino cell, and Y also carries the two MOS capacitors of
 the output stage (section 3.8), whose pfet capacitor is inverted through the
-rise of Y. The pull-up of or4_1 is one pfet_01v8_hvt of 1.0 um in the kit's
-SPICE netlist. The three domino cells share one output stage, so their fall
-is the same and their max_capacitance differs by under 1%. The kit's
+rise of Y. npp_dor4_1 has evaluation devices of 0.74 um, so that the 16
+input pins that cla8 hangs on one of its outputs stay within its
+max_capacitance, and npp_dp_1 and npp_dg_1 keep 0.84 um. The pull-up of
+or4_1 is one pfet_01v8_hvt of 1.0 um in the kit's SPICE netlist. The three
+domino cells share the output stage but for the nfet capacitor of
+npp_dp_1 (0.64 um against 0.42 um, section 3.8), so their fall is the same
+within 6 ps and their max_capacitance within 6%. The kit's
 clkinv_2 pulls up through three pfet_01v8_hvt fingers, so it leaks about a
 hundredth of npp_clkinv_2, whose pull-up is pfet_01v8.
 
@@ -617,32 +655,32 @@ The leakage of each state at tt_025C_1v80 is listed below.
 |--------------|------------------------------------------|-------------:|
 | npp_clkinv_2 | !A                                       |        0.007 |
 | npp_clkinv_2 | A                                        |        1.066 |
-| npp_dor4_1   | !CLK, every input low                    |        0.554 |
-| npp_dor4_1   | !CLK, any input high (15 states)         | 0.569 to 0.570 |
-| npp_dor4_1   | CLK, every input low                     |        1.628 |
-| npp_dor4_1   | CLK, any input high (15 states)          |        0.032 |
-| npp_dp_1     | !CLK, A = B                              |        0.563 |
-| npp_dp_1     | !CLK, A != B                             |        0.553 |
-| npp_dp_1     | CLK, A = B                               |        0.032 |
-| npp_dp_1     | CLK, A != B                              |        1.618 |
-| npp_dg_1     | !CLK, A_N and B_N low                    |        0.547 |
-| npp_dg_1     | !CLK, A_N or B_N high (3 states)         |        0.558 |
-| npp_dg_1     | CLK, A_N and B_N low                     |        1.613 |
-| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.032 |
+| npp_dor4_1   | !CLK, every input low                    |        0.544 |
+| npp_dor4_1   | !CLK, any input high (15 states)         |        0.546 |
+| npp_dor4_1   | CLK, every input low                     |        1.626 |
+| npp_dor4_1   | CLK, any input high (15 states)          |        0.033 |
+| npp_dp_1     | !CLK, A = B                              |        0.547 |
+| npp_dp_1     | !CLK, A != B                             |        0.544 |
+| npp_dp_1     | CLK, A = B                               |        0.033 |
+| npp_dp_1     | CLK, A != B                              |        1.622 |
+| npp_dg_1     | !CLK, A_N and B_N low                    |        0.544 |
+| npp_dg_1     | !CLK, A_N or B_N high (3 states)         |        0.547 |
+| npp_dg_1     | CLK, A_N and B_N low                     |        1.616 |
+| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.033 |
 
-The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.350 nW for
-npp_dor4_1, 0.692 nW for npp_dp_1 and 0.491 nW for npp_dg_1, against 0.004,
+The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.339 nW for
+npp_dor4_1, 0.686 nW for npp_dp_1 and 0.487 nW for npp_dg_1, against 0.004,
 0.001, 0.002 and 0.002 nW in the kit's Liberty of clkinv_2, or4_1, xnor2_1 and
 nand2_1. A complement rail of npp_dp_1 is always the inverse of its rail, so
 each state is named by A and B. With CLK high and the function false, X is
 kept high, so the lvt stack and the two pull-up fingers, off with Y low, leak
 across the whole supply. That is the leakiest state of each domino cell, at
-1.613 to 1.628 nW in all three.
+1.616 to 1.626 nW in all three.
 
 The characterisation counts, per corner (tt / ss / ff), of the `make lib`
-run committed at e7e05cc are 67 transients for npp_clkinv_2, 533 / 533 / 529
-for npp_dor4_1, 584 / 619 / 558 for npp_dp_1 and 369 / 370 / 372 for
-npp_dg_1. Each domino session spends 17 of them on the least pulse of
+runs committed at 64e27c7 (npp_dor4_1, npp_dg_1) and 64ec03f (npp_dp_1) are
+67 transients for npp_clkinv_2, 531 / 529 / 530 for npp_dor4_1, 585 / 606 /
+569 for npp_dp_1 and 360 / 370 / 365 for npp_dg_1. Each domino session spends 17 of them on the least pulse of
 section 3.6.2, as brackets.csv records. Characterisation times are given in *CI times*, section 4.
 
 #### 3.6.1 Simulation
@@ -667,10 +705,12 @@ Until commit 7485c21 every run reloaded the deck and took steps of at most
 characteriser's by tests/test_char_compare.py, whose reference
 (tests/cases/char_before) was
 made by doc/studies/char_before.py from commit 7485c21 on the same extracted
-netlists, those of the output stage with two pull-down stacks. For the
-domino cells it takes max_capacitance from lib/ in place of the old
-characteriser's own search, which knows no settling load (section 3.6.2),
-so that both libraries have the same load index. Delays and transitions must
+netlists, those of commit 64ec03f. For the domino cells it takes
+max_capacitance from lib/ in place of the old characteriser's own search,
+which knows no settling load (section 3.6.2), so that both libraries have the
+same load index, and it starts each setup_rising search from the present
+first bracket, because the old start placed the CLK edge of npp_dp_1 before
+time zero. Delays and transitions must
 agree within 1% or 1 ps, whichever is larger, and energies within 1% of the
 entry or of the largest entry of its table, since the falling edges carry
 energies near zero. A constraint must have its new bracket meet the earlier
@@ -681,31 +721,19 @@ comparison.
 
 The comparison was run as `.venv/bin/python -m pytest -q -s
 tests/test_char_compare.py` on build/lib and build/char of the `make lib`
-run whose Liberty was committed at e7e05cc. It compared 1,480 delay, 1,480
-transition, 1,750 energy and 540 constraint entries. Measured against its
-limit, the largest difference in a delay was 0.43 ps in 140.6 ps (0.30%, A to
-Y fall of npp_clkinv_2 at ss_075C_1v80), in a transition 0.93 ps in 28.3 ps
-(Q fall of npp_tspcdff_1 at ff_000C_1v80), and in an energy 0.51% (CLK of
-npp_tspcdff_1 at ss_075C_1v80). Among the domino cells the largest were
-0.08% in a delay (CLK to Y fall of npp_dor4_1 at tt_025C_1v80), 0.17% in a
-transition (npp_dor4_1 at ss_075C_1v80) and 0.28% of the limit in an energy
-(CLK of npp_dp_1 at tt_025C_1v80).
-
-Every constraint bracket but three met the earlier one within 2 ps. The three
-are setup_rising of A, B and B_N of npp_dp_1 at ss_075C_1v80 with 40 ps clock
-and data edges, 31.4, 43.1 and 43.5 ps apart, each a listed miss
-(tests/test_char_compare.py::test_brackets_listed_apart_meet). The present
-search states -89, -51 and -51 ps against -122, -95 and -96 ps from the
-characteriser of 7485c21, the more cautious values. A sweep of that point in
-5 ps steps with the tests of both characterisers, in scratch scripts not
-kept, put Y at the push-out deadline within 3.4 mV of half the supply for
-data falling 60 to 110 ps after CLK. The present test reads Y 1.3 to 3.4 mV
-higher there, so it fails on parts of that stretch and stops near its top,
-while the old test works all the way down, and the time steps of the two
-characterisers decide where each search crosses. The same sweep found the
-stated -123 ps of A_N at that point below a failing stretch from -80 to -65
-ps, the weakness of a search that finds one crossing and not the highest,
-listed as tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket.
+runs committed at 64e27c7 and 64ec03f. The old characteriser stopped on
+npp_dor4_1 at ss_075C_1v80 with "Timestep too small" in a hold_rising search,
+a listed miss, so that session is not compared. It compared 1,330 delay,
+1,330 transition, 1,580 energy and 476 constraint entries. Measured against
+its limit, the largest difference in a delay was 0.43 ps in 140.6 ps (A to
+Y fall of npp_clkinv_2 at ss_075C_1v80) and in a transition 0.93 ps in 28.3
+ps (Q fall of npp_tspcdff_1 at ff_000C_1v80). Five energies are past their
+limit: the CLK energy of npp_dp_1 with the function false at tt_025C_1v80,
+0.655 to 0.682 fJ against 0.627 to 0.658 fJ from the characteriser of
+7485c21, 3.5% to 4.5% apart. They are listed misses
+(tests/test_char_compare.py::test_energies_listed_apart_agree), and their
+cause was not looked into. Every constraint bracket met the earlier one
+within 2 ps.
 The last rows of the clock tables of npp_tspcdff_1 at tt_025C_1v80 and
 ss_075C_1v80 are not compared, because their clock slew moved with
 max_transition (section 3.7).
@@ -733,14 +761,14 @@ ps, and the larger, moved to the working side and rounded up to a whole
 picosecond, is min_pulse_width_high. A slower clock edge needs the longer
 pulse. The phase of 0.42 ns is set by cla8, whose 1.0 ns clock reaches the
 domino CLK pins of the routed block as a high phase of at least 0.466 ns at
-ss_075C_1v80 (*cla8 block*, section 7). The figures of the Liberty of commit e7e05cc are
+ss_075C_1v80 (*cla8 block*, section 7). The figures of the Liberty of commit 64ec03f are
 listed below.
 
 | Cell       | max_capacitance tt / ss / ff (fF) | min_pulse_width_high tt / ss / ff (ns) |
 |------------|-----------------------------------|----------------------------------------|
-| npp_dor4_1 | 55.7 / 38.9 / 73.7                | 0.421 / 0.421 / 0.420                  |
-| npp_dp_1   | 55.5 / 38.7 / 73.9                | 0.421 / 0.421 / 0.421                  |
-| npp_dg_1   | 55.7 / 38.6 / 73.7                | 0.421 / 0.420 / 0.421                  |
+| npp_dor4_1 | 56.7 / 39.6 / 74.9                | 0.421 / 0.420 / 0.421                  |
+| npp_dp_1   | 54.5 / 37.8 / 73.4                | 0.420 / 0.420 / 0.421                  |
+| npp_dg_1   | 56.7 / 40.0 / 75.0                | 0.421 / 0.421 / 0.420                  |
 
 `signoff`'s arcs check does not simulate a pin's min_pulse_width_high, which
 it lists as not simulated. A min_pulse_width timing group, which it does
@@ -749,15 +777,15 @@ long: signoff ran it as a true evaluation from a low Y (A2 high), which
 worked at 280 ps against the 400 ps tried, so a pulse stated for a false
 evaluation at max_capacitance reads as padded there. tests/test_char_pulse.py compares the stated pair
 of npp_dor4_1 at ss_075C_1v80 with an ngspice deck of its own. In its run on
-the Liberty of e7e05cc, the stated 421 ps at 38.9 fF left Y at 0.3% and 9.8%
-of the supply with 10 ps and 200 ps edges, 70% of it left Y at 10.0% and
-44.9%, and 0.42 ns at 1.3 times max_capacitance left Y at 21.9%.
+the Liberty of 64ec03f, the stated 420 ps at 39.6 fF left Y at 0.3% and 9.6%
+of the supply with 10 ps and 200 ps edges, 70% of it left Y at 10.1% and
+44.4%, and 0.42 ns at 1.3 times max_capacitance (51.5 fF) left Y at 21.5%.
 tests/test_domino_sta.py times one npp_dor4_1 behind npp_clkinv_2
 (tests/cases/domino_stage.v and domino_stage.sdc) with OpenSTA at
 ss_075C_1v80. It passes at a 1.0 ns clock and 95% of max_capacitance, and
-OpenSTA reports a violation at 105% of max_capacitance (40.8 fF against 38.9
-fF) and at a high phase of 95% of min_pulse_width_high (a 0.8 ns clock gave
-403 ps at the CLK pin against 421 ps).
+OpenSTA reports a violation at 105% of max_capacitance (41.6 fF against 39.6
+fF) and at a high phase of 95% of min_pulse_width_high (a clock of twice 95%
+of the stated pulse, 0.798 ns).
 
 ### 3.7 npp_tspcdff_1 timing
 
@@ -885,76 +913,90 @@ false evaluation must bring Y within 10% of ground before CLK falls (section
 speeds the second and injects more charge into the first, so Y carries two
 MOS capacitors on one gate: a pfet capacitor (source and drain on VPWR, body
 on VPB), which is large while Y is low, and an nfet capacitor (source and
-drain on VGND, body on VNB), which is large while Y is high.
+drain on VGND, body on VNB), which is large while Y is high. The domino
+readers of the other phase also evaluate while Y floats. Their inputs stand
+below the foot (section 3.1), so they neither draw channel charge from Y nor
+couple the fall of their X into it, and the output stage is not sized for
+them.
 
-All three domino cells have the same stage: two pull-up fingers of 1.16 um,
-two pull-down stacks drawn as VGND, X, M, CLK, Y, CLK, M2, X, VGND, so that
-each clocked nfet sits next to Y, and the capacitors on one gate of l = 1.2
-um. The keeper inverter is unchanged. The sizes are listed below.
+All three domino cells have the same stage but for the nfet capacitor of
+npp_dp_1: two pull-up fingers of 1.16 um, two pull-down stacks drawn as
+VGND, X, M, CLK, Y, CLK, M2, X, VGND, so that each clocked nfet sits next to
+Y, and the capacitors on one gate of l = 1.2 um. The keeper inverter is
+unchanged. The sizes are listed below.
 
 | Cell       | Pull-up (um) | Pull-down stacks, clocked and X nfet (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Keeper inverter nfet (um) | Sites |
 |------------|--------------|-------------------------------------------|-------------------------|-------------------------|--------------------------:|------:|
-| npp_dor4_1 | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    17 |
+| npp_dor4_1 | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.42/1.2                |                      0.74 |    17 |
 | npp_dp_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    17 |
-| npp_dg_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.84 |    15 |
+| npp_dg_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.42/1.2                |                      0.84 |    15 |
 
-The sizes were chosen by doc/studies/output_stage.py at commit ada3fec. It
-draws each variant with the domino PCell in a copy of the project, runs the
-drawn checks (drc, abutment, lvs and lef of `signoff run
-signoff/cell.toml`) and `signoff extract`, runs the hold bench through
-`signoff sim` at every corner at 0 C and 75 C, and times CLK to Y with a 40
-ps clock edge in its own ngspice deck. It also finds, in a deck of its own,
-the least CLK high pulse after which a false evaluation after a held 1
-leaves Y within 10% of ground, at ss_075C_1v80 and 75 C with 200 ps clock
-edges and 38.4 fF on Y. That load is the generator's estimate of the
-heaviest domino output of cla8, 16 input pins of npp_dor4_1 of about 0.9 fF
-and 1.5 fF of wire each (*Design review*, DR-10). The rule of the choice is
-the least width in sites, then the fastest rise at tt_025C_1v80 and 5 fF,
-among the variants that pass the drawn checks, move a held Y by at most 8%
-of the supply at every corner at 0 C and 75 C (2 points under the row), and
-settle after a pulse of 0.42 ns (section 3.6.2). The variants of npp_dor4_1
-are listed below, with the first drawn stage and the former one-stack stage
-for reference.
+The sizes were chosen by doc/studies/output_stage.py at commit af9a33a, on
+the evaluation networks of section 3.1. It draws each variant with the
+domino PCell in a copy of the project, runs the drawn checks (drc, abutment,
+lvs and lef of `signoff run signoff/cell.toml`) and `signoff extract`, runs
+the hold bench through `signoff sim` at every corner at 0 C and 75 C, and
+times CLK to Y with a 40 ps clock edge in its own ngspice deck. It also
+finds, in a deck of its own, the least CLK high pulse after which a false
+evaluation after a held 1 leaves Y within 10% of ground, at ss_075C_1v80 and
+75 C with 200 ps clock edges and 36.2 fF on Y. That load is the heaviest
+domino output of the routed cla8 at 7360812 on the present Liberty, y2_8
+with 16 input pins of npp_dor4_1 (18.8 fF at ss_075C_1v80) and 17.4 fF of
+wire. The rule of the choice is the least width in sites, then the fastest
+rise at tt_025C_1v80 and 5 fF, among the variants that pass the drawn checks,
+move a held Y by at most 8% of the supply at every corner at 0 C and 75 C (2
+points under the row), and settle after a pulse of 0.42 ns (section 3.6.2).
+The variants of npp_dor4_1 are listed below, with the first drawn stage and
+the former one-stack stage for reference, as the study printed them.
 
-| Stage | Pull-down stacks (um) | Capacitors (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---:|---|---:|---:|---:|---:|---:|---:|
-| first drawn | 1 x 0.64 | none | 12 | PASS | 4.7 / 16.5 | 16.8 | 123 / 56 | 338 / 321 | 742 | 0.38 |
-| former | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 14 | PASS | 5.5 / 7.6 | 7.9 | 130 / 70 | 261 / 301 | 704 | 0.90 |
-| stacks 0.64, caps l 0.8 | 2 x 0.64 | p 1.0, n 0.64, l 0.8 | 15 | PASS | 4.3 / 7.8 | 8.1 | 154 / 59 | 288 / 201 | 506 | 0.75 |
-| stacks 0.64, caps l 1.0 | 2 x 0.64 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.9 / 6.9 | 7.2 | 160 / 63 | 294 / 206 | 522 | 0.85 |
-| stacks 0.64, caps l 1.2 | 2 x 0.64 | p 1.0, n 0.64, l 1.2 | 16 | PASS | 3.6 / 6.1 | 6.4 | 166 / 67 | 300 / 212 | 536 | 0.93 |
-| stacks 0.74, caps l 0.8 | 2 x 0.74 | p 1.0, n 0.64, l 0.8 | 16 | PASS | 4.1 / 8.6 | 8.9 | 157 / 52 | 292 / 169 | 442 | 0.60 |
-| stacks 0.74, caps l 1.0 | 2 x 0.74 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.7 / 7.5 | 7.8 | 163 / 55 | 298 / 174 | 454 | 0.70 |
-| stacks 0.74, caps l 1.2 | 2 x 0.74 | p 1.0, n 0.64, l 1.2 | 17 | PASS | 3.4 / 6.7 | 7.0 | 169 / 59 | 304 / 179 | 466 | 0.79 |
-| stacks 0.84, caps l 0.8 | 2 x 0.84 | p 1.0, n 0.64, l 0.8 | 16 | PASS | 4.0 / 9.3 | 9.5 | 160 / 47 | 295 / 147 | 398 | 0.47 |
-| stacks 0.84, caps l 1.0 | 2 x 0.84 | p 1.0, n 0.64, l 1.0 | 16 | PASS | 3.7 / 8.2 | 8.5 | 166 / 50 | 301 / 151 | 408 | 0.58 |
-| stacks 0.84, caps l 1.2 (drawn) | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 17 | PASS | 3.4 / 7.3 | 7.6 | 172 / 53 | 308 / 156 | 418 | 0.67 |
+| Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 36.2 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|
+| drawn before | 1 x 1.16 | 1 x 0.64 | none | 0.64 | 12 | PASS | 6.6 / 16.7 | 17.1 | 134 / 58 | 359 / 326 | 712 | 0.41 |
+| drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 189 / 51 | 341 / 155 | 402 | 0.52 |
+| former | 2 x 1.16 | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 145 / 74 | 290 / 307 | 680 | 0.89 |
+| stacks 0.64, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.6 / 7.2 | 7.6 | 176 / 60 | 326 / 205 | 498 | 0.71 |
+| stacks 0.64, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.2 / 6.4 | 6.8 | 182 / 64 | 332 / 210 | 510 | 0.78 |
+| stacks 0.64, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 5.3 / 7.0 | 7.3 | 179 / 65 | 328 / 211 | 508 | 0.81 |
+| stacks 0.64, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.64, l 1.2 | 0.74 | 16 | PASS | 4.9 / 6.2 | 6.6 | 185 / 70 | 334 / 217 | 522 | 0.89 |
+| stacks 0.74, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.5 / 7.9 | 8.2 | 180 / 53 | 330 / 173 | 436 | 0.56 |
+| stacks 0.74, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.1 / 7.1 | 7.4 | 185 / 56 | 336 / 177 | 446 | 0.64 |
+| stacks 0.74, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 5.0 / 7.7 | 8.0 | 182 / 57 | 333 / 178 | 444 | 0.66 |
+| stacks 0.74, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.7 / 6.9 | 7.2 | 188 / 61 | 339 / 183 | 456 | 0.74 |
+| stacks 0.84, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.4 / 8.6 | 8.9 | 183 / 48 | 335 / 151 | 392 | 0.43 |
+| stacks 0.84, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 189 / 51 | 341 / 155 | 402 | 0.52 |
+| stacks 0.84, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 4.9 / 8.3 | 8.6 | 186 / 52 | 337 / 156 | 400 | 0.52 |
+| stacks 0.84, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.6 / 7.4 | 7.7 | 192 / 55 | 344 / 160 | 410 | 0.62 |
 
-The rule picks stacks of 0.84 um with capacitors of l = 1.2 um for all three
-cells, the stage drawn. It passes the pulse limit by 2 ps, the search's
-step, and no variant of fewer sites meets both limits: the stacks of 0.64 um
-hold within 8% but need 506 to 536 ps, and those of 0.84 um with shorter
-capacitors settle in 398 and 408 ps but move a held Y by 9.5% and 8.5%. The
-pulse figure depends on the output stage alone, because X stays high in a
-false evaluation, so it is the same in all three cells. The drawn stages of
-npp_dp_1 and npp_dg_1 are listed below with their former stages.
+The rule picks stacks of 0.84 um with capacitors of p 1.0 and n 0.42 um at
+l = 1.2 um for npp_dor4_1 and npp_dg_1, and the same stage with an nfet
+capacitor of 0.64 um for npp_dp_1, the stages drawn. The margins are thin.
+The drawn stage of npp_dor4_1 moves a held low Y by 7.996% at ff_000C_1v80
+and 75 C, that of npp_dg_1 by 7.988%, and with the 0.42 um capacitor
+npp_dp_1 moved it by 8.0004%, which the rule refuses. No variant of fewer
+sites meets both limits: the stacks of 0.64 um need 496 to 524 ps, and the
+shorter capacitors move a held Y by 8.2% to 8.9% or need 434 to 444 ps. The
+drawn stages of npp_dp_1 and npp_dg_1 are listed below with their former
+stages.
 
-| Cell | Stage | Pull-down stacks (um) | Capacitors (um) | Sites | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| npp_dp_1 | former | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 14 | 5.5 / 7.9 | 7.9 | 159 / 70 | 308 / 301 | 704 | 0.69 |
-| npp_dp_1 | drawn | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 17 | 3.4 / 7.3 | 7.6 | 209 / 53 | 364 / 156 | 418 | 0.42 |
-| npp_dg_1 | former | 1 x 0.84 | p 1.0, n 0.64, l 0.5 | 12 | 5.1 / 7.4 | 7.7 | 128 / 68 | 255 / 266 | 632 | 0.98 |
-| npp_dg_1 | drawn | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 15 | 3.5 / 7.3 | 7.6 | 165 / 53 | 297 / 156 | 418 | 0.75 |
+| Cell | Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 36.2 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|
+| npp_dp_1 | drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.6 / 7.4 | 7.8 | 228 / 55 | 405 / 160 | 410 | 0.40 |
+| npp_dp_1 | former | 2 x 1.16 | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 174 / 73 | 342 / 307 | 680 | 0.72 |
+| npp_dg_1 | drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 4.9 / 7.7 | 8.0 | 172 / 50 | 312 / 153 | 400 | 0.64 |
+| npp_dg_1 | former | 2 x 1.16 | 1 x 0.84 | p 1.0, n 0.64, l 0.5 | 0.84 | 12 | PASS | 6.6 / 7.5 | 7.9 | 136 / 70 | 270 / 270 | 610 | 0.99 |
 
 The stage costs rise time, area and clock load. CLK to Y rise of npp_dor4_1
-at tt_025C_1v80, a 40 ps clock and 5 fF is 172 ps in the sweep, against 130
-ps for the former stage and 124 ps for the first drawn one, because the
-pfet capacitor of l = 1.2 um is inverted through the rise of Y from 0 V to
-half the supply. npp_dor4_1 and npp_dp_1 grew from 14 to 17 sites and
-npp_dg_1 from 12 to 15, and the CLK pin carries 5.0 fF against 3.5 fF
-(section 3.6). The fall at ss_075C_1v80 and 40 fF is 156 ps against 301 ps.
-The held 1 dips further at the next true evaluation, to 0.67, 0.42 and 0.75
-V with one minimum inverter input at ss_075C_1v80, because the wider
+at tt_025C_1v80, a 40 ps clock and 5 fF is 189 ps in the sweep (188.2 ps in
+the Liberty of section 3.6). The stage drawn before, with the inputs above
+the foot, evaluation devices of 0.84 um and an nfet capacitor of 0.64 um,
+rose in 172 ps (the study at ada3fec). On the present evaluation network the
+former one-stack stage rises in 145 ps and the first drawn one in 134 ps, and
+the first drawing as it was rose in 124 ps. The pfet capacitor of l = 1.2 um is
+inverted through the rise of Y, and the evaluation devices of 0.74 um
+discharge X more slowly. npp_dor4_1 and npp_dp_1 are 17 sites and npp_dg_1
+15, and the CLK pin carries 4.8 fF (section 3.6). The held 1 dips further at
+the next true evaluation, to 0.52, 0.40 and 0.64 V with one minimum inverter
+input at ss_075C_1v80 for npp_dor4_1, npp_dp_1 and npp_dg_1, because the
 clocked nfets pull Y down before X has fallen. Whether a reader in cla8 can
 take the dip for a value is not checked, and review:evaluation_dip stays on
 signoff/pending with these figures.
@@ -1005,24 +1047,26 @@ labels.
 
 ## 5. Status
 
-On the output stage with two pull-down stacks, `signoff run
-signoff/npp.toml` at commit 4cbad34, with the routed cla8 of the run at
-7360812 as its [routed] block, ended with SIGNOFF OPEN npp: 13 passed, faults
-open, goals not applicable. liberty passed 92 of 92 items, arcs 382 of 382,
-rebuilt 33 of 33, routed 11 of 11, spec 26 of 26 and faults 4 of 5. The
-faults were reported as below.
+On the cells with the inputs below the foot, `signoff run signoff/npp.toml`
+on the tree of commit 9e66736, with the routed cla8 of the run at 64ec03f as
+its [routed] block, ended with SIGNOFF OPEN npp: 12 passed, arcs and faults
+open, goals not applicable. liberty passed 92 of 92 items, arcs 379 of 382,
+rebuilt 33 of 33, routed 11 of 11, spec 28 of 28 and faults 4 of 5. The
+three open arcs items are the CLK energy of a false evaluation of each
+domino cell, which nipipe char measures from the operating point of the
+precharge, with F discharged, and signoff after a warm-up cycle (section
+3.6, and three rows of signoff/pending). The faults were reported as below.
 
     tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
-    output_hold: caught by spec:hold_npp_dor4_1: 100.0221 % (at most 10) at ff_000C_1v80; 3 values from 100 to 100.02, 3 outside
-    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.476367 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.47637 to 0.66094, 1 outside
-    keeper_from_y: no item of spec:keeper_npp_dor4_1 went from pass to fail
+    output_hold: caught by spec:hold_npp_dor4_1: 100 % (at most 10) at tt_025C_1v80; 3 values from 100 to 100, 3 outside
+    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.493945 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49395 to 0.63633, 1 outside
+    weak_keeper: no item of spec:keeper_npp_dor4_1 went from pass to fail
 
-keeper_from_y, the keeper gated by Y, is no longer caught: with the Y of the
-keeper bench loaded by 73.7 fF, the largest Liberty load since
-max_capacitance is set by the settling load, the keeper row gives 0.508 V at
+weak_keeper, the keeper of w=0.42 l=0.5, is no longer caught: with the Y of
+the keeper bench loaded by 74.9 fF, the keeper row gives 0.501 V at
 ff_000C_1v80 and 75 C against 0.5 V. It stands on signoff/pending as
-npp:faults:keeper_from_y. The rest of this section is the earlier run of
+npp:faults:weak_keeper. The rest of this section is the earlier run of
 section 3, on the first drawing.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
