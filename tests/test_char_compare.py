@@ -406,8 +406,11 @@ def apart_reason(where):
 
 @pytest.mark.parametrize("where", [
     pytest.param(where, marks=pytest.mark.xfail(strict=True, reason=apart_reason(where)))
-    for where in sorted(APART)])
+    for where in sorted(APART)] or [pytest.param(None, id="none-listed")])
 def test_brackets_listed_apart_meet(library_findings, where):
+    if where is None:
+        assert not [item for item in failed(library_findings) if item.kind == "constraint"]
+        return
     assert [item.passed for item in library_findings if item.where == where] == [True]
 
 
