@@ -10,7 +10,7 @@ from nipipe.char.spice import SLOT_NAMES, CharError
 
 SETTLE = 0.05e-9          # quiet time before the first edge
 PUSH_OUT = 0.01           # a constraint holds while the output moves at most 1% later
-GLITCH = 0.05             # or, where it must not move, by at most 5% of the supply
+GLITCH = 0.05             # and settles within 5% of the supply of its rail; a held one peaks at most 5%
 SEARCH_RUNS = 12          # most transients per constraint search
 RESOLUTION = 2e-12        # width of the last bracket of a constraint search
 NEAR = 1e-12              # half width of a bracket about a crossing of another pin
@@ -419,7 +419,7 @@ class Constraints:
     """The four races of a domino data pin against CLK. Where the output must
     move, a point works while the output crosses 50% no later than the
     reference crossing pushed out by PUSH_OUT and ends at its rail; where it
-    must hold, while it moves by at most GLITCH of the supply."""
+    must hold, while its peak is at most GLITCH of the supply."""
 
     def __init__(self, bench, pin, state, delays, references=None):
         self.bench = bench
@@ -560,7 +560,7 @@ class Constraints:
         return search(probe, *start, limits=(lowest, highest))
 
     def hold_falling(self, clock_slew, data_slew, load, near=None):
-        # data rises after CLK fell: Y, low, must not move
+        # data rises after CLK fell: Y, low, must peak at most GLITCH of the supply
         self.load = load
         data_delay = self.delays["data_rise"](data_slew)
         ramp_c, ramp_d = clock_slew / 0.6, data_slew / 0.6

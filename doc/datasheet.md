@@ -546,10 +546,11 @@ with 2 fF on Y, the load of signoff's logic check. A falling input must come
 before CLK rises (setup_rising) and may leave only after the evaluation has
 taken it (hold_rising). A rising input must come early enough before CLK falls
 to raise Y on time (setup_falling) and may come after it only so late that Y
-does not move (hold_falling). Where Y must move, a point works while Y crosses
+stays low (hold_falling). Where Y must move, a point works while Y crosses
 50% no more than 1% later than with the data edge far away and stays within 5%
-of its rail once settled. Where Y must hold, a point works while Y moves by
-less than 5% of the supply.
+of its rail once settled. Where Y must hold, a point works while the peak of Y
+is at most 5% of the supply. The peak is a level above ground, not a move from
+the level below ground to which the falling CLK first takes Y.
 
 Each point is found by bisection until its bracket is at most 2 ps wide,
 the search resolution, with at most twelve transients. The first data pin
