@@ -368,8 +368,8 @@ def domino_or(n, **sizes):
 # The P and G blocks read the operand registers and a few domino pins, so their
 # evaluation devices keep 0.84 um for speed. Only the OR, whose outputs carry up
 # to 16 of its own input pins, takes the narrower default. The P block keeps the
-# wider nfet capacitor on Y, because its held low moves 8.0004% at ff 75 C with
-# the narrower one, past the 8% of the output stage study.
+# wider nfet capacitor on Y, because the output stage study refuses the narrower
+# one for it (npp cell library, section 3.8).
 def domino_p(w_eval=0.84, cap=(1.0, 0.64, 1.2), **sizes):
     return domino("npp_dp_1", ["F", "P1", "G", "P2", "F", "X"], ["A", "B", "B_N", "A_N"],
                   w_eval=w_eval, cap=cap, **sizes)
