@@ -1,4 +1,4 @@
-* settle_npp_dor4_1: false evaluation after a held 1 at the heaviest load of cla8
+* settle_npp_dor4_1: evaluations after a held 0 and a held 1 at the heaviest load of cla8
 *
 * The writer is loaded as the heaviest domino output of the routed cla8,
 * dom_y2_6: four pass stages of the other phase with all four inputs on Y
@@ -10,7 +10,10 @@
 * The writer evaluates false, then true, so Y is held high, and then false
 * again, so Y must fall within that evaluation. The level of Y at the falling
 * CLK (fall_pct) and its largest distance from ground from that edge to the
-* next rising CLK (low_pct) are printed as shares of the supply.
+* next rising CLK (low_pct) are printed as shares of the supply. The true
+* evaluation follows a held 0 and must raise Y before its own CLK falls, and
+* high_pct is the largest distance of Y from the supply over the precharge
+* after it.
 
 .param period = 1n
 .param ramp = 80p
@@ -42,6 +45,10 @@ CR4   r4 0 5f
 set num_threads=1
 tran 1p 3.8n
 meas tran supply AVG v(vdd) from=0 to=0.4n
+meas tran true_fall WHEN v(clk)=0.9 FALL=2
+meas tran true_next WHEN v(clk)=0.9 RISE=3
+meas tran high_max MAX v(y) from=true_fall to=true_next
+meas tran high_min MIN v(y) from=true_fall to=true_next
 meas tran clk_fall WHEN v(clk)=0.9 FALL=3
 meas tran clk_rise WHEN v(clk)=0.9 RISE=4
 meas tran at_fall FIND v(y) AT=clk_fall
@@ -49,6 +56,7 @@ meas tran held_max MAX v(y) from=clk_fall to=clk_rise
 meas tran held_min MIN v(y) from=clk_fall to=clk_rise
 let fall_pct = 100 * at_fall / supply
 let low_pct = 100 * max(held_max, -held_min) / supply
-print fall_pct low_pct
+let high_pct = 100 * max(supply - high_min, high_max - supply) / supply
+print fall_pct low_pct high_pct
 .endc
 .end
