@@ -84,16 +84,23 @@ LICONS = {"F": "high", "X": "high", "G": "low"}
 
 
 def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2, fingers=2,
-           cap=(1.0, 0.42, 1.2), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
+           feet=1, cap=(1.0, 0.42, 1.2), w_inv_n=0.74, vt_eval="lvt", vt_pre="hvt"):
     """nets: the evaluation strip's contact columns left to right, the inputs between
     F and the ground columns G, ending with the foot from F to X; inputs: the gate
     between each pair of columns, the foot last;
     w_out_n: W of each output pull-down stack; pull_down: how many stacks (1 or 2);
-    fingers: output pull-up pfets across the p band (1 or 2); cap: W of the pfet and
-    nfet capacitors on Y (0 for none) and their common L; w_inv_n: W of the keeper
-    inverter nfet."""
-    if pull_down not in (1, 2) or fingers not in (1, 2):
-        raise ValueError(f"{name}: pull_down and fingers take 1 or 2, not {pull_down} and {fingers}")
+    fingers: output pull-up pfets across the p band (1 or 2, or 4 on two stacks with
+    capacitors); feet: clocked foot nfets of W w_eval between X and F (1, or 2 on two
+    stacks); cap: W of the pfet and nfet capacitors on Y (0 for none) and their common
+    L; w_inv_n: W of the keeper inverter nfet."""
+    if pull_down not in (1, 2) or fingers not in (1, 2, 4) or feet not in (1, 2):
+        raise ValueError(f"{name}: pull_down and feet take 1 or 2 and fingers 1, 2 or 4, "
+                         f"not {pull_down}, {feet} and {fingers}")
+    if pull_down == 1 and (fingers == 4 or feet == 2):
+        raise ValueError(f"{name}: four fingers and two feet take the two-stack stage")
+    # the capacitor gate keeps the keeper inverter's VPWR column clear of the fourth finger
+    if fingers == 4 and not (cap and (cap[0] or cap[1])):
+        raise ValueError(f"{name}: four fingers need the capacitors on Y")
     # without capacitors the keeper inverter shares the output VGND column, where the gates
     # on both sides leave no room for a step in the n diffusion
     if not (cap and (cap[0] or cap[1])) and w_inv_n != w_out_n:
@@ -108,15 +115,27 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
         low_level, high_level = level(4), level(6)
         edge = t.edges.diff_clear + r.licon_diff_enc[0] + r.licon / 2
 
-        # contact columns: evaluation strip with the foot drain X last, output stage, capacitors
-        xs = [edge] + [track(k) for k in range(1, len(nets))]
-        g = xs[-1]
+        # Contact columns: evaluation strip with the foot drain X, output stage, capacitors. A
+        # second foot ends the strip with an F column under the CLK pin.
+        strip = nets + ["F"] if feet == 2 else nets
+        xs = [edge] + [track(k) for k in range(1, len(strip))]
+        g = xs[len(nets) - 1]
         clk_x = keep_x = g + t.site.width
         if pull_down == 1:
             out = [g + k * t.site.width for k in (2, 3, 4)]
             cap_gate, rail, x_pad2 = _cap_columns(t, out[2], cap)
         else:
-            out, stack_gates = _stack_columns(t, clk_x)
+            # The first VGND column keeps the li1 space from the CLK pin and the diffusion space
+            # from a second foot. Four fingers put a VPWR column ahead of it, whose diffusion
+            # keeps the space from the precharge.
+            reach = r.licon / 2 + r.licon_diff_enc[0]
+            ahead = r.licon + 2 * r.licon_gate - r.poly_space
+            first = clk_x + r.li1_width + r.li1_space
+            if feet == 2:
+                first = max(first, clk_x + 2 * reach + r.diff_space)
+            if fingers == 4:
+                first = max(first, clk_x + 2 * reach + r.diff_space + ahead)
+            out, stack_gates = _stack_columns(t, first)
             cap_gate, rail, x_pad2 = _cap_after(t, out[-1], cap, w_out_n)
         k_col = rail + t.site.width
         sites = math.ceil((k_col + edge - 1e-9) / t.site.width)
@@ -126,8 +145,11 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
         # stand between F and ground and the foot between X and F, so an input that is on
         # keeps its channel at ground in both phases: the evaluation of X neither draws
         # channel charge from the held Y that drives it nor couples its fall into that Y.
-        gates = b.mos("n", vt_eval, w_eval, xs, licons=[LICONS.get(v, "none") for v in nets])
-        foot = gates[-1]
+        licons = [LICONS.get(v, "none") for v in strip]
+        if feet == 2:
+            licons[len(nets) - 2], licons[-1] = "all", "low"
+        gates = b.mos("n", vt_eval, w_eval, xs, licons=licons)
+        foot = gates[len(nets) - 2]
         n_top = t.bands.ndiff[0] + w_eval
         f_li = [x for x, v in zip(xs, nets) if v == "F"]
         g_li = [x for x, v in zip(xs, nets) if v == "G"]
@@ -136,6 +158,10 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
         b.li1(f_li[0] - r.li1_width / 2, high_licon, f_li[-1] + r.li1_width / 2, high_licon + r.licon)
         for x in g_li:
             b.vline("li1", x, 0.0, low_licon + r.licon)
+        if feet == 2:
+            # the second foot's F joins the first below the X contact
+            b.li1(xs[len(nets) - 2] - r.li1_width / 2, low_licon, xs[-1] + r.li1_width / 2,
+                  low_licon + r.licon)
 
         # precharge and keeper over the foot
         p_top = t.bands.pdiff[1]
@@ -203,11 +229,26 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
             first, centre, last = out
             x_left, clk_left, clk_right, x_right = stack_gates
             near = centre - clk_left
-            b.mos("n", "svt", w_out_n, out, gates=stack_gates)
-            p_left, p_right = clk_left - near, clk_right + near
-            b.mos("p", "svt", wp, [p_left, centre, p_right] if fingers == 2 else [centre, p_right])
+            # with a second foot the CLK pin reaches over the first VGND column, so it keeps one licon
+            b.mos("n", "svt", w_out_n, out, gates=stack_gates,
+                  licons=["low", "all", "all"] if feet == 2 else None)
+            if fingers == 4:
+                # VPWR, Y, VPWR, Y, VPWR, so Y keeps the two inner columns
+                p_columns = [centre + k * near for k in (-4, -2, 0, 2, 4)]
+                p_gates = [centre + k * near for k in (-3, -1, 1, 3)]
+                supplies = p_columns[::2]
+            elif fingers == 2:
+                p_columns = [clk_left - near, centre, clk_right + near]
+                p_gates = [clk_left, clk_right]
+                supplies = p_columns[::2]
+            else:
+                p_columns = [centre, clk_right + near]
+                p_gates = [clk_right]
+                supplies = p_columns[1:]
+            p_right = p_columns[-1]
+            b.mos("p", "svt", wp, p_columns)
             b.vline("li1", first, 0.0, t.bands.ndiff[0] + w_out_n / 2)
-            for x in (p_left, p_right) if fingers == 2 else (p_right,):
+            for x in supplies:
                 b.vline("li1", x, p_top - wp / 2, b.height)
             if cap_gate is None:
                 # the pull-up diffusion runs on to the keeper inverter's VPWR column
@@ -216,6 +257,8 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
             # The clock run ends at the CLK pad, and li1 takes CLK over the left X gate to a
             # bar across the clocked gates.
             b.hline("poly", run_y, foot - r.poly_width / 2, clk_x + r.poly_width / 2)
+            if feet == 2:
+                b.vline("poly", gates[-1], n_top, run_y)
             bar_half = r.licon / 2 + r.licon_poly_enc[0]
             b.poly(clk_left - r.poly_width / 2, low_level - bar_half, clk_right + r.poly_width / 2,
                    low_level + bar_half)
@@ -228,24 +271,26 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
             x_run = low_level + bar_half + r.poly_space + r.poly_width / 2
             x_pad = x_left + r.poly_width / 2 - r.licon / 2 - r.licon_poly_enc[0]
             b.pad(x_pad, x_pad_y)
-            x_end = x_right if cap_gate is not None else k_gate
+            x_end = max(x_right, p_gates[-1]) if cap_gate is not None else k_gate
             b.hline("poly", x_run, x_pad, x_end + r.poly_width / 2)
             for x in (x_left, x_right):
                 b.vline("poly", x, out_top, x_run + r.poly_width / 2)
-            for x in (clk_left, clk_right) if fingers == 2 else (clk_right,):
+            for x in p_gates:
                 b.vline("poly", x, x_run - r.poly_width / 2, t.bands.pdiff[0])
 
             # Y climbs over M2 past the clock pad and comes back to the pfet drain above
             # the strap. Below the clock pad the li1 spans both columns, so the router
             # reaches Y on the track between them.
-            y_up = centre
+            y_drains = p_columns[1::2] if fingers == 4 else [centre]
+            y_up = y_drains[0]
             climb = last - r.li1_width - r.li1_space
             b.li1(centre - r.li1_width / 2, y_low, climb + r.li1_width / 2,
                   low_level - r.licon / 2 - r.li1_space)
             b.vline("li1", climb, y_low, keep_y + r.licon / 2)
-            b.li1(centre - r.li1_width / 2, keep_y - r.licon / 2, climb + r.li1_width / 2,
+            b.li1(y_up - r.li1_width / 2, keep_y - r.licon / 2, climb + r.li1_width / 2,
                   keep_y + r.licon / 2)
-            b.vline("li1", centre, keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
+            for x in y_drains:
+                b.vline("li1", x, keep_y - r.licon / 2, t.bands.pdiff[0] + r.licon_diff_enc[1] + r.licon)
             b.port("Y", climb - r.li1_width / 2, y_low, climb + r.li1_width / 2, keep_y + r.licon / 2)
 
         # input pads, alternating levels, each pin along one met1 track
@@ -258,11 +303,15 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
             b.li1(x1, y - r.licon / 2, x2, y + r.licon / 2)
             b.port(pin, x1, y - r.licon / 2, x2, y + r.licon / 2)
 
-        # clock pin on the clock run, down to track 1 because the X strap blocks track 4
+        # Clock pin on the clock run, down to track 1 because the X strap blocks track 4. Over a
+        # second foot's F column it stops at track 3 and reaches the next track along instead.
         b.pad(clk_x, low_level)
-        clk_low = level(1) - r.mcon / 2
-        b.li1(clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
-        b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_x + r.li1_width / 2, low_level + r.licon / 2)
+        if feet == 2:
+            clk_low, clk_right = level(3) - r.mcon / 2, clk_x + t.site.width + r.mcon / 2
+        else:
+            clk_low, clk_right = level(1) - r.mcon / 2, clk_x + r.li1_width / 2
+        b.li1(clk_x - r.li1_width / 2, clk_low, clk_right, low_level + r.licon / 2)
+        b.port("CLK", clk_x - r.li1_width / 2, clk_low, clk_right, low_level + r.licon / 2)
 
         # X wall from the foot drain to the precharge drain; with capacitors the keeper
         # inverter has its own X pad, because the capacitor gate splits the X run
@@ -320,14 +369,13 @@ def _cap_columns(t, rail, cap):
     return gate, next_rail, next_rail + t.site.width - r.li1_width - r.li1_space
 
 
-def _stack_columns(t, clk_x):
-    """Contact columns VGND, Y, VGND of two output stacks and their gates X, CLK,
-    CLK, X. M and M2 have no contacts, so their gates stand at the poly space, and
-    the first VGND column keeps the li1 space from the CLK pin."""
+def _stack_columns(t, left):
+    """Contact columns VGND, Y, VGND of two output stacks from the first VGND column
+    at left, and their gates X, CLK, CLK, X. M and M2 have no contacts, so their
+    gates stand at the poly space."""
     r = t.rules
     near = r.licon / 2 + r.licon_gate + r.poly_width / 2
     apart = r.poly_width + r.poly_space
-    left = clk_x + r.li1_width + r.li1_space
     centre = left + 2 * near + apart
     gates = [left + near, centre - near, centre + near, centre + near + apart]
     return [left, centre, centre + 2 * near + apart], gates
@@ -354,11 +402,14 @@ def _cap_after(t, column, cap, w_stack):
     return gate, rail, rail + t.site.width - r.li1_width - r.li1_space
 
 
-def domino_or(n, **sizes):
+# The drawn cells take four pull-up fingers and two feet, because a true evaluation
+# after a held 0 rises too slowly at ss_075C_1v80 with two fingers and one foot.
+def domino_or(n, fingers=4, feet=2, **sizes):
     # F and G alternate so each input gate has an F and a ground column; the last is F,
     # where the foot to X starts
     nets = ["G" if (n - i) % 2 else "F" for i in range(n + 1)] + ["X"]
-    return domino(f"npp_dor{n}_1", nets, [f"A{i + 1}" for i in range(n)], **sizes)
+    return domino(f"npp_dor{n}_1", nets, [f"A{i + 1}" for i in range(n)], fingers=fingers,
+                  feet=feet, **sizes)
 
 
 # ---------------------------------------------------------------------------
@@ -370,14 +421,14 @@ def domino_or(n, **sizes):
 # to 16 of its own input pins, takes the narrower default. The P block keeps the
 # wider nfet capacitor on Y, because the output stage study refuses the narrower
 # one for it (npp cell library, section 3.8).
-def domino_p(w_eval=0.84, cap=(1.0, 0.64, 1.2), **sizes):
+def domino_p(w_eval=0.84, cap=(1.0, 0.64, 1.2), fingers=4, feet=2, **sizes):
     return domino("npp_dp_1", ["F", "P1", "G", "P2", "F", "X"], ["A", "B", "B_N", "A_N"],
-                  w_eval=w_eval, cap=cap, **sizes)
+                  w_eval=w_eval, cap=cap, fingers=fingers, feet=feet, **sizes)
 
 
-def domino_g(w_eval=0.84, w_inv_n=0.84, **sizes):
+def domino_g(w_eval=0.84, w_inv_n=0.84, fingers=4, feet=2, **sizes):
     return domino("npp_dg_1", ["F", "G", "F", "X"], ["A_N", "B_N"], w_eval=w_eval, w_inv_n=w_inv_n,
-                  **sizes)
+                  fingers=fingers, feet=feet, **sizes)
 
 
 # output stages of the domino cells, one entry each for layout studies
