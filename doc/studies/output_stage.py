@@ -61,24 +61,25 @@ SETTLE_PS = round(EVAL_PHASE * 1e12, 6)
 CLK_RISE, CLK_FALL, CLK_AGAIN, DATA_MOVES, STOP = 1.0, 3.0, 5.0, 4.0, 7.0
 
 # the first drawn stages, then the one-stack stage that the two stacks replaced
-BEFORE = {"npp_dor4_1": dict(fingers=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
-          "npp_dp_1":   dict(fingers=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
-          "npp_dg_1":   dict(fingers=2, pull_down=1, cap=None, w_out_n=0.84, w_inv_n=0.84)}
-FORMER = {"npp_dor4_1": dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
-          "npp_dp_1":   dict(fingers=2, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
-          "npp_dg_1":   dict(fingers=2, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
+BEFORE = {"npp_dor4_1": dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
+          "npp_dp_1":   dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
+          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=None, w_out_n=0.84, w_inv_n=0.84)}
+FORMER = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
+          "npp_dp_1":   dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
+          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
 
 # the stages drawn now by the product PCell, with their committed schematics
-NOW = {"npp_dor4_1": dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dp_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dg_1":   dict(fingers=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
+NOW = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dp_1":   dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dg_1":   dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
 REFERENCES = ("drawn before", "drawn now", "former")
 
 # sweep: two stacks of each width, nfet capacitor of each width and length
 STACKS = [0.64, 0.74, 0.84]
 CAP_NFETS = [0.42, 0.64]
 CAP_LENGTHS = [1.0, 1.2]
-SWEEP = {f"stacks {w}, caps n {n}, l {l}": dict(fingers=2, pull_down=2, cap=(1.0, n, l), w_out_n=w)
+SWEEP = {f"stacks {w}, caps n {n}, l {l}": dict(fingers=2, feet=1, pull_down=2, cap=(1.0, n, l),
+                                           w_out_n=w)
          for w in STACKS for n in CAP_NFETS for l in CAP_LENGTHS}
 INVERTER_N = {"npp_dor4_1": 0.74, "npp_dp_1": 0.74, "npp_dg_1": 0.84}
 
