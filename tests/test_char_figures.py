@@ -635,8 +635,8 @@ def test_domino_max_capacitance(tmp_path):
                         {**measured["full"], **measured["half"]}, vdd, stop)
     found = {name: {key: found[key] for key in edges} for name, edges in measured.items()}
 
-    # A domino Y's max_capacitance is the smaller of the transition load and the load at which a
-    # false evaluation settles in the shortest CLK phase. Where the transition stays under its
+    # A domino Y's max_capacitance is the smaller of the transition load and the load at which
+    # both evaluations settle in the shortest CLK phase. Where the transition stays under its
     # limit, the second sets it, and tests/test_char_pulse.py compares that one.
     name, value = worst(found["full"])
     limit = output_pin(model).max_transition * 1e-9

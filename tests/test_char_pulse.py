@@ -121,6 +121,68 @@ def test_false_evaluation_without_a_level_fails():
                               {"A1": 1, "A2": 0, "A3": 0, "A4": 0}, 10e-12, 0.4e-9, 10e-15)
 
 
+def test_true_pulse_shorter_than_its_ramp_is_refused():
+    with pytest.raises(CharError, match="shorter than"):
+        bench().true_evaluation({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
+                                {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 200e-12, 0.3e-9, 10e-15)
+
+
+def test_true_evaluation_without_a_level_fails():
+    cell = bench()
+    cell.session = Silent()
+    with pytest.raises(CharError, match="no level"):
+        cell.true_evaluation({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
+                             {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 10e-12, 0.4e-9, 10e-15)
+
+
+class Levels:
+    """Session that gives fixed lowest and highest levels of Y (V)."""
+    slots = 3
+    transients = 0
+
+    def __init__(self, lowest, highest):
+        self.levels = {"lowest": lowest, "highest": highest}
+
+    def transient(self, params, stop, measures):
+        return {name: self.levels[name] for name in measures}
+
+
+@pytest.mark.parametrize("lowest, highest, share", [
+    (1.62, 1.80, 0.10), (1.80, 1.98, 0.10),      # below and above the supply
+    (1.71, 1.98, 0.10), (1.62, 1.89, 0.10),      # the larger side, in either order
+    (1.62 - 1e-4, 1.80, 0.10 + 1e-4 / 1.8),      # just past the share
+])
+def test_true_evaluation_takes_the_larger_distance_from_the_supply(lowest, highest, share):
+    cell = bench()
+    cell.session = Levels(lowest, highest)
+    found = cell.true_evaluation({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
+                                 {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 10e-12, 0.4e-9, 10e-15)
+    assert found == pytest.approx(share)
+
+
+class Edges:
+    """Bench whose false and true evaluations give fixed shares."""
+    def __init__(self, false, true):
+        self.shares = (false, true)
+        self.calls = []
+
+    def false_evaluation(self, state, before, slew, width, load):
+        self.calls.append(("false", state, before))
+        return self.shares[0]
+
+    def true_evaluation(self, state, before, slew, width, load):
+        self.calls.append(("true", state, before))
+        return self.shares[1]
+
+
+@pytest.mark.parametrize("false, true", [(0.04, 0.12), (0.12, 0.04)])
+def test_settle_level_is_the_worse_edge_in_either_order(false, true):
+    edges = Edges(false, true)
+    level = charrun._settle_level(edges, "rise", "fall")
+    assert level(10e-12, PHASE, 30e-15) == 0.12
+    assert ("false", "fall", "rise") in edges.calls and ("true", "rise", "fall") in edges.calls
+
+
 # ---------------------------------------------------------------------------
 # Liberty and Verilog
 # ---------------------------------------------------------------------------

@@ -171,15 +171,15 @@ class Bench:
             waves = self.levels(state)
             waves[clock] = (0, [edge])
         else:
-            waves, precharge, edge = self._after_held_one(state, before, slew)
+            waves, precharge, edge = self._after_held(state, before, slew)
             waves[clock] = (1, [precharge, edge])
         stop = edge.end + guess
         return self.output_edge(waves, load, 0 if rising_out else 1, edge.at, rising_out, stop,
                                 edge.start)
 
-    def _after_held_one(self, state, before, slew):
+    def _after_held(self, state, before, slew):
         """Data waves, precharge edge and next rising CLK edge of a run that
-        starts in an evaluation of before, with Y high, and moves the data to
+        starts in an evaluation of before, which Y holds, and moves the data to
         state in the precharge."""
         precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
         moves = precharge.end + 0.2e-9
@@ -249,7 +249,7 @@ class Bench:
         if width < ramp:
             raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
                             f"its {ramp * 1e12:.4g} ps ramp")
-        waves, precharge, rise = self._after_held_one(state, before, slew)
+        waves, precharge, rise = self._after_held(state, before, slew)
         fall = Edge(rise.at + width, slew, 0.0)
         waves[self.spec.clock] = (1, [precharge, rise, fall])
         stop = fall.end + 0.2e-9
@@ -259,6 +259,28 @@ class Bench:
         if values["level"] is None:
             raise CharError(f"{self.spec.name}: false evaluation gave no level")
         return values["level"] / self.vdd
+
+    def true_evaluation(self, state, before, slew, width, load):
+        """Largest distance of Y from the supply, as a share of it, from the
+        falling CLK of one pulse of width (50% to 50%) in which the function at
+        state is true. Y was held low after an evaluation of before, and the data
+        moved to state in the precharge. The window opens at the 50% point of the
+        falling edge, because the precharge of X then turns the pull-up off."""
+        ramp = slew / 0.6
+        if width < ramp:
+            raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
+                            f"its {ramp * 1e12:.4g} ps ramp")
+        waves, precharge, rise = self._after_held(state, before, slew)
+        fall = Edge(rise.at + width, slew, 0.0)
+        waves[self.spec.clock] = (1, [precharge, rise, fall])
+        stop = fall.end + 0.2e-9
+        out = self.spec.output.lower()
+        window = f"from={fall.at:.6g} to={stop * 0.9999:.6g}"
+        values = self.run(waves, load, 0, stop, {"lowest": f"min v({out}) {window}",
+                                                 "highest": f"max v({out}) {window}"})
+        if values["lowest"] is None or values["highest"] is None:
+            raise CharError(f"{self.spec.name}: true evaluation gave no level")
+        return max(self.vdd - values["lowest"], values["highest"] - self.vdd) / self.vdd
 
     def settle_capacitance(self, level_at, high, share):
         """Largest load up to high at which level_at(load) is at most share, by

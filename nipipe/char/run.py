@@ -232,10 +232,9 @@ def _domino(bench, spec, model, log):
 
     max_cap = bench.max_capacitance(worst_transition, limit)
 
-    # a false evaluation after a held 1 must settle in the shortest CLK phase,
-    # which may lower max_capacitance, and the least pulse is stated there
-    def level(slew, width, load):
-        return bench.false_evaluation(fall_state, rise_state, slew, width, load)
+    # both edges must finish in the shortest CLK phase, which may lower
+    # max_capacitance, and the least pulse is stated there
+    level = _settle_level(bench, rise_state, fall_state)
 
     slowest = cellspec.CLOCK_SLEW_LIMIT * 1e-9
     max_cap = bench.settle_capacitance(lambda load: level(slowest, cellspec.EVAL_PHASE, load),
@@ -339,10 +338,20 @@ def _domino(bench, spec, model, log):
     model.rise_candidates = len(high)
 
 
+def _settle_level(bench, rise_state, fall_state):
+    """Worse share of a pulse's two evaluations that Y must finish: a false one
+    after a held 1, judged from ground, and a true one after a held 0, judged
+    from the supply. Y floats at the level it reached once CLK falls."""
+    def level(slew, width, load):
+        return max(bench.false_evaluation(fall_state, rise_state, slew, width, load),
+                   bench.true_evaluation(rise_state, fall_state, slew, width, load))
+    return level
+
+
 def _least_pulse(level, slews, load):
-    """Least CLK high pulse after which Y stands within SETTLE_SHARE of ground,
-    the larger over the clock slews; level(slew, width, load) gives Y's share.
-    Each search runs from the phase down to the pulse's own ramp."""
+    """Least CLK high pulse after which Y stands within SETTLE_SHARE of its
+    rail, the larger over the clock slews; level(slew, width, load) gives Y's
+    share. Each search runs from the phase down to the pulse's own ramp."""
     found = []
     for slew in slews:
         ramp = slew / 0.6
