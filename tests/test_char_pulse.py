@@ -161,26 +161,47 @@ def test_true_evaluation_takes_the_larger_distance_from_the_supply(lowest, highe
 
 
 class Edges:
-    """Bench whose false and true evaluations give fixed shares."""
+    """Bench whose evaluations give a fixed share for each (state, before)."""
     def __init__(self, false, true):
-        self.shares = (false, true)
+        self.shares = {"false": false, "true": true}
         self.calls = []
 
     def false_evaluation(self, state, before, slew, width, load):
         self.calls.append(("false", state, before))
-        return self.shares[0]
+        return self.shares["false"][state, before]
 
     def true_evaluation(self, state, before, slew, width, load):
         self.calls.append(("true", state, before))
-        return self.shares[1]
+        return self.shares["true"][state, before]
 
 
-@pytest.mark.parametrize("false, true", [(0.04, 0.12), (0.12, 0.04)])
-def test_settle_level_is_the_worse_edge_in_either_order(false, true):
+@pytest.mark.parametrize("false, true", [
+    ({("f", "r"): 0.04}, {("r", "f"): 0.12, ("s", "f"): 0.08}),     # a true pair is worst
+    ({("f", "r"): 0.12}, {("r", "f"): 0.04, ("s", "f"): 0.08}),     # the false one is
+    ({("f", "r"): 0.04}, {("r", "f"): 0.08, ("s", "f"): 0.12}),     # the second true pair is
+])
+def test_settle_level_is_the_worst_pair_of_either_edge(false, true):
     edges = Edges(false, true)
-    level = charrun._settle_level(edges, "rise", "fall")
+    level = charrun._settle_level(edges, list(true), list(false))
     assert level(10e-12, PHASE, 30e-15) == 0.12
-    assert ("false", "fall", "rise") in edges.calls and ("true", "rise", "fall") in edges.calls
+    assert {call[0] for call in edges.calls} == {"false", "true"}
+    assert len(edges.calls) == len(true) + len(false)
+
+
+def test_settle_level_without_pairs_fails():
+    with pytest.raises(CharError, match="no pair"):
+        charrun._settle_level(Edges({}, {}), [], [("f", "r")])
+
+
+def test_settle_level_stops_on_an_evaluation_without_a_level():
+    cell = bench()
+    cell.session = Silent()
+    level = charrun._settle_level(cell, [({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
+                                          {"A1": 0, "A2": 0, "A3": 0, "A4": 0})],
+                                  [({"A1": 0, "A2": 0, "A3": 0, "A4": 0},
+                                    {"A1": 1, "A2": 0, "A3": 0, "A4": 0})])
+    with pytest.raises(CharError, match="no level"):
+        level(10e-12, 0.4e-9, 10e-15)
 
 
 # ---------------------------------------------------------------------------

@@ -232,11 +232,14 @@ def _domino(bench, spec, model, log):
 
     max_cap = bench.max_capacitance(worst_transition, limit)
 
-    # both edges must finish in the shortest CLK phase, which may lower
-    # max_capacitance, and the least pulse is stated there
-    level = _settle_level(bench, rise_state, fall_state)
-
+    # Both edges must finish in the shortest CLK phase, which may lower
+    # max_capacitance, and the least pulse is stated there. The state that is
+    # slowest to finish an edge changes with the load and need not be the one
+    # with the longest delay, so every pair of states before and after the hold
+    # is run.
     slowest = cellspec.CLOCK_SLEW_LIMIT * 1e-9
+    level = _settle_level(bench, [(s, b) for s in high for b in low],
+                          [(s, b) for s in low for b in high])
     max_cap = bench.settle_capacitance(lambda load: level(slowest, cellspec.EVAL_PHASE, load),
                                        max_cap, cellspec.SETTLE_SHARE)
     pulse = _least_pulse(level, [slews[0] * 1e-9, slowest], max_cap)
@@ -338,13 +341,19 @@ def _domino(bench, spec, model, log):
     model.rise_candidates = len(high)
 
 
-def _settle_level(bench, rise_state, fall_state):
-    """Worse share of a pulse's two evaluations that Y must finish: a false one
-    after a held 1, judged from ground, and a true one after a held 0, judged
-    from the supply. Y floats at the level it reached once CLK falls."""
+def _settle_level(bench, true_pairs, false_pairs):
+    """Worst share of a pulse's evaluations that Y must finish: every false one
+    after a held 1, judged from ground, and every true one after a held 0,
+    judged from the supply. Y floats at the level it reached once CLK falls.
+    Each pair is (state, before)."""
+    if not true_pairs or not false_pairs:
+        raise CharError("no pair of states to settle")
+
     def level(slew, width, load):
-        return max(bench.false_evaluation(fall_state, rise_state, slew, width, load),
-                   bench.true_evaluation(rise_state, fall_state, slew, width, load))
+        return max([bench.false_evaluation(state, before, slew, width, load)
+                    for state, before in false_pairs]
+                   + [bench.true_evaluation(state, before, slew, width, load)
+                      for state, before in true_pairs])
     return level
 
 
