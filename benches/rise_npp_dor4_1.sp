@@ -6,15 +6,15 @@
 * the slowest edge and the largest load at which the Liberty lets a block use
 * the cell. The period is the 1.0 ns of cla8.
 *
-* A first, long evaluation is false, so Y is held low. A1 rises in the
+* A first, long evaluation is false, so Y is held low. A3 rises in the
 * precharge after it, 300 ps before CLK rises again. That evaluation is true
 * and must raise Y before CLK falls, because Y then floats through the
 * precharge at the level it reached. high_pct is the largest distance of Y
 * from the supply from that falling CLK to the next rising CLK, as a share of
 * the supply.
 
-.param load = 39.617f
-.param pulse = 420p
+.param load = 38.072f
+.param pulse = 421p
 .param slew = 200p
 .param ramp = {slew / 0.6}
 
@@ -22,10 +22,10 @@ VDD   vdd 0 {vdd}
 VCLK  clk 0 PWL(0 0 {0.5n - ramp / 2} 0 {0.5n + ramp / 2} {vdd} {1.5n - ramp / 2} {vdd}
 + {1.5n + ramp / 2} 0 {2.3n - ramp / 2} 0 {2.3n + ramp / 2} {vdd} {2.3n + pulse - ramp / 2} {vdd}
 + {2.3n + pulse + ramp / 2} 0 {3.3n - ramp / 2} 0 {3.3n + ramp / 2} {vdd})
-VA1   a1  0 PWL(0 0 2.0n 0 2.04n {vdd})
-VA2   a2  0 0
+VA3   a3  0 PWL(0 0 1.98n 0 2.02n {vdd})
+VA1   a1  0 0
 
-XW    a1 a2 a2 a2 clk 0 0 vdd vdd y npp_dor4_1
+XW    a1 a1 a3 a1 clk 0 0 vdd vdd y npp_dor4_1
 CL    y 0 {load}
 
 .control

@@ -6,15 +6,15 @@
 * the slowest edge and the largest load at which the Liberty lets a block use
 * the cell. The period is the 1.0 ns of cla8.
 *
-* A first, long evaluation is false, so Y is held low. A is high, and B rises
-* with B_N falling in the precharge after it, 300 ps before CLK rises again.
+* A first, long evaluation is false, so Y is held low. A_N is high, and B_N
+* rises with B falling in the precharge after it, 300 ps before CLK rises again.
 * That evaluation is true and must raise Y before CLK falls, because Y then
 * floats through the precharge at the level it reached. high_pct is the
 * largest distance of Y from the supply from that falling CLK to the next
 * rising CLK, as a share of the supply.
 
-.param load = 37.753f
-.param pulse = 420p
+.param load = 25.066f
+.param pulse = 421p
 .param slew = 200p
 .param ramp = {slew / 0.6}
 
@@ -22,10 +22,10 @@ VDD   vdd 0 {vdd}
 VCLK  clk 0 PWL(0 0 {0.5n - ramp / 2} 0 {0.5n + ramp / 2} {vdd} {1.5n - ramp / 2} {vdd}
 + {1.5n + ramp / 2} 0 {2.3n - ramp / 2} 0 {2.3n + ramp / 2} {vdd} {2.3n + pulse - ramp / 2} {vdd}
 + {2.3n + pulse + ramp / 2} 0 {3.3n - ramp / 2} 0 {3.3n + ramp / 2} {vdd})
-VA    a   0 {vdd}
-VAN   an  0 0
-VB    b   0 PWL(0 0 2.0n 0 2.04n {vdd})
-VBN   bn  0 PWL(0 {vdd} 2.0n {vdd} 2.04n 0)
+VA    a   0 0
+VAN   an  0 {vdd}
+VB    b   0 PWL(0 {vdd} 1.98n {vdd} 2.02n 0)
+VBN   bn  0 PWL(0 0 1.98n 0 2.02n {vdd})
 
 XW    a an b bn clk 0 0 vdd vdd y npp_dp_1
 CL    y 0 {load}

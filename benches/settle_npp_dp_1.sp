@@ -8,8 +8,8 @@
 * second npp_clkinv_2 after it, as in the generated tree, at the 1.0 ns clock
 * of cla8.
 *
-* A is high. The first evaluation is false, so Y is held low, and B rises with
-* B_N falling in the precharge after it, 350 ps before CLK rises again. That
+* A_N is high. The first evaluation is false, so Y is held low, and B_N rises
+* with B falling in the precharge after it, 350 ps before CLK rises again. That
 * evaluation is true and must raise Y before CLK falls, because Y then floats
 * through the precharge at the level it reached. high_pct is the largest
 * distance of Y from the supply from that falling CLK to the next rising CLK,
@@ -20,10 +20,10 @@
 
 VDD   vdd 0 {vdd}
 VIN   cin 0 PULSE({vdd} 0 0.5n {ramp} {ramp} {period / 2 - ramp} {period})
-VA    a   0 {vdd}
-VAN   an  0 0
-VB    b   0 PWL(0 0 1.2n 0 1.24n {vdd})
-VBN   bn  0 PWL(0 {vdd} 1.2n {vdd} 1.24n 0)
+VA    a   0 0
+VAN   an  0 {vdd}
+VB    b   0 PWL(0 {vdd} 1.2n {vdd} 1.24n 0)
+VBN   bn  0 PWL(0 0 1.2n 0 1.24n {vdd})
 
 * clock phases
 XCK   cin  0 0 vdd vdd clk  npp_clkinv_2
