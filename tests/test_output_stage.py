@@ -63,7 +63,7 @@ def test_a_missing_or_garbled_line_fails(line):
 # Schematic of a variant
 # ---------------------------------------------------------------------------
 def stage(name, sizes):
-    return output_stage.stage_netlist((ROOT / "cells" / f"{name}.spice").read_text(), sizes, name)
+    return output_stage.stage_netlist(name, (ROOT / "cells" / f"{name}.spice").read_text(), sizes, name)
 
 
 def devices(text):
@@ -79,28 +79,56 @@ def test_one_stack_without_capacitors_drops_their_devices():
     found = devices(stage("npp_dor4_1", output_stage.BEFORE["npp_dor4_1"]))
     assert not {"XMNC2", "XMNO2", "XMCP", "XMCN"} & set(found)
     assert found["XMPO"] == ["w=1.16", "l=0.15"]
+    assert found["XMNF"] == ["w=0.74", "l=0.15"]
     assert found["XMNC"] == found["XMNO"] == found["XMNI"] == ["w=0.64", "l=0.15"]
 
 
 def test_two_stacks_take_their_width_and_the_capacitors_their_sizes():
-    sizes = dict(output_stage.SWEEP["stacks 0.64, caps n 0.64, l 1.0"], w_inv_n=0.84)
+    sizes = dict(output_stage.NOW["npp_dg_1"], w_out_n=0.64, cap=(1.0, 0.64, 1.0))
     found = devices(stage("npp_dg_1", sizes))
     assert found["XMNC2"] == found["XMNO2"] == found["XMNC"] == ["w=0.64", "l=0.15"]
     assert (found["XMCP"], found["XMCN"]) == (["w=1", "l=1"], ["w=0.64", "l=1"])
     assert found["XMNI"] == ["w=0.84", "l=0.15"]
 
 
+@pytest.mark.parametrize("name, fingers, feet, pull_up, foot", [
+    ("npp_dor4_1", 2, 1, "w=2.32", "w=0.74"), ("npp_dor4_1", 4, 2, "w=4.64", "w=1.48"),
+    ("npp_dp_1", 2, 2, "w=2.32", "w=1.68"), ("npp_dg_1", 4, 1, "w=4.64", "w=0.84")])
+def test_fingers_and_feet_set_the_pull_up_and_the_foot(name, fingers, feet, pull_up, foot):
+    found = devices(stage(name, dict(output_stage.NOW[name], fingers=fingers, feet=feet)))
+    assert (found["XMPO"], found["XMNF"]) == ([pull_up, "l=0.15"], [foot, "l=0.15"])
+
+
 @pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
-def test_the_sweep_holds_the_stage_drawn_now(name):
-    swept = [dict(sizes, w_inv_n=output_stage.INVERTER_N[name]) for sizes in output_stage.SWEEP.values()]
-    assert len(swept) == 12
+def test_the_sweep_crosses_fingers_and_feet_at_the_stage_drawn_now(name):
+    swept = list(output_stage.SWEEP[name].values())
+    assert sorted((sizes["fingers"], sizes["feet"]) for sizes in swept) == [(2, 1), (2, 2), (4, 1), (4, 2)]
     assert swept.count(output_stage.NOW[name]) == 1
+    others = {key for sizes in swept for key in sizes if sizes[key] != output_stage.NOW[name][key]}
+    assert others == {"fingers", "feet"}
 
 
-def test_a_schematic_without_the_second_stack_fails():
-    text = (ROOT / "cells" / "npp_dp_1.spice").read_text().replace("XMNO2", "XMNP2")
-    with pytest.raises(StudyError, match="XMNO2"):
-        output_stage.stage_netlist(text, output_stage.NOW["npp_dp_1"], "npp_dp_1")
+@pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
+def test_every_stage_of_the_study_is_one_the_pcell_takes(name):
+    stages = [output_stage.BEFORE[name], output_stage.NOW[name], output_stage.FORMER[name],
+              *output_stage.SWEEP[name].values()]
+    for sizes in stages:
+        output_stage.cells.DOMINO[name](**sizes)
+
+
+@pytest.mark.parametrize("device", ["XMNO2", "XMNF"])
+def test_a_schematic_without_a_device_of_the_stage_fails(device):
+    text = (ROOT / "cells" / "npp_dp_1.spice").read_text().replace(f"{device} ", "XMZZ ")
+    with pytest.raises(StudyError, match=device):
+        output_stage.stage_netlist("npp_dp_1", text, output_stage.NOW["npp_dp_1"], "npp_dp_1")
+
+
+@pytest.mark.parametrize("sizes", [
+    {key: value for key, value in output_stage.NOW["npp_dg_1"].items() if key != "feet"},
+    dict(output_stage.NOW["npp_dg_1"], foot=2)])
+def test_stage_sizes_without_feet_or_with_a_stray_size_fail(sizes):
+    with pytest.raises(StudyError, match="stage sizes"):
+        stage("npp_dg_1", sizes)
 
 
 # ---------------------------------------------------------------------------
@@ -135,19 +163,79 @@ def test_a_level_that_does_not_fall_with_the_width_fails():
 
 
 # ---------------------------------------------------------------------------
+# Pulse decks and their levels
+# ---------------------------------------------------------------------------
+def deck(held, widths=(400,)):
+    netlist = ROOT / "cells" / "npp_dp_1.spice"
+    return output_stage.pulse_deck("npp_dp_1", netlist, output_stage.Corner.named(SS), list(widths), held)
+
+
+@pytest.mark.parametrize("held, watch, start", [(1, "max", 5000 + 400 + 200 / 0.6),
+                                                (0, "min", 5000 + 400 + 100 / 0.6)])
+def test_a_fall_is_watched_from_the_end_of_the_clock_edge_and_a_rise_from_its_middle(held, watch, start):
+    line = next(line for line in deck(held).splitlines() if line.startswith("meas tran m_w400"))
+    assert line == (f"meas tran m_w400 {watch} v(y_w400) from={start:.3f}p "
+                    f"to={5000 + 400 + 200 / 0.6 + 200:.3f}p")
+
+
+@pytest.mark.parametrize("held, first, then", [(1, "1.8", "0"), (0, "0", "1.8")])
+def test_the_data_turn_the_function_the_other_way_in_the_precharge(held, first, then):
+    lines = deck(held).splitlines()
+    data = next(line for line in lines if line.startswith("VD "))
+    complement = next(line for line in lines if line.startswith("VDN "))
+    assert data.startswith(f"VD d_move 0 PWL(0 {first} 4.0n {first} ") and data.endswith(f" {then})")
+    assert complement.startswith(f"VDN n_move 0 PWL(0 {then} ") and complement.endswith(f" {first})")
+    assert "Xw400 d_move n_move vdd 0 clk_w400 0 0 vdd vdd y_w400 npp_dp_1" in lines
+
+
+def levels(held_at, level, width=400):
+    return f"b_w{width} = {held_at!r}\nm_w{width} = {level!r}\n"
+
+
+@pytest.mark.parametrize("held, held_at, level, settles", [
+    (0, 0.0, 1.62 + 1e-4, True), (0, 0.0, 1.62 - 1e-4, False),
+    (1, 1.8, 0.18 - 1e-4, True), (1, 1.8, 0.18 + 1e-4, False)])
+def test_y_settles_within_the_share_of_its_rail(held, held_at, level, settles):
+    found = output_stage.settled_widths(levels(held_at, level), [400], 1.8, held)
+    assert found == ([400] if settles else [])
+
+
+def test_each_width_is_judged_by_its_own_level():
+    text = levels(0.0, 1.7, 400) + levels(0.0, 1.5, 380)
+    assert output_stage.settled_widths(text, [380, 400], 1.8, 0) == [400]
+    text = levels(0.0, 1.5, 400) + levels(0.0, 1.7, 380)
+    assert output_stage.settled_widths(text, [380, 400], 1.8, 0) == [380]
+
+
+@pytest.mark.parametrize("held, held_at", [(0, 0.18 + 1e-4), (1, 1.62 - 1e-4)])
+def test_y_not_held_before_the_pulse_fails(held, held_at):
+    with pytest.raises(StudyError, match="not (low|high)"):
+        output_stage.settled_widths(levels(held_at, 0.9), [400], 1.8, held)
+
+
+@pytest.mark.parametrize("text", ["b_w400 = 0.0\n", "b_w400 = 0.0\nm_w400 = nan-ish\n",
+                                  "b_w400 = 0.0\nm_w400 = 1.7\nm_w400 = 1.7\n"])
+def test_a_missing_or_garbled_level_fails(text):
+    with pytest.raises(StudyError):
+        output_stage.settled_widths(text, [400], 1.8, 0)
+
+
+# ---------------------------------------------------------------------------
 # Choice of the stage
 # ---------------------------------------------------------------------------
 RUNS = [(corner, temp) for corner in output_stage.CORNERS for temp in output_stage.TEMPS]
 
 
-def result(name, sites=16, hold=7.0, rise=130.0, pulse=400, drawn="PASS", state="low", run=(SS, "75")):
+def result(name, sites=16, hold=7.0, rise=130.0, pulse=400, rise_pulse=390, drawn="PASS", state="low",
+           run=(SS, "75")):
     moves = {at: {"high": 1.0, "low": 1.0} for at in RUNS}
     moves[run] = {**moves[run], state: hold}
-    return dict(name=name, sites=sites, drc=drawn, hold=moves, pulse=pulse, arcs={(TT, "rise", 5): rise})
+    return dict(name=name, sites=sites, drc=drawn, hold=moves, pulse=pulse, rise_pulse=rise_pulse,
+                arcs={(TT, "rise", 5): rise})
 
 
 def pick(*variants):
-    references = [result("drawn before", sites=12, hold=12.0, rise=90, pulse=None),
+    references = [result("drawn before", sites=12, hold=12.0, rise=90, pulse=None, rise_pulse=None),
                   result("drawn now", sites=12, rise=90), result("former", sites=12, rise=90)]
     return output_stage.choose("npp_dor4_1", [*references, *variants])
 
@@ -167,8 +255,20 @@ def test_a_pulse_just_past_the_phase_is_not_chosen(past):
     assert best["name"] == "inside"
 
 
-def test_a_pulse_that_never_settles_is_not_chosen():
-    assert pick(result("never", pulse=None)) is None
+@pytest.mark.parametrize("past", [420.01, 422])
+def test_a_rise_pulse_just_past_the_phase_is_not_chosen(past):
+    best = pick(result("past", rise_pulse=past, rise=100), result("inside", rise_pulse=420, rise=120))
+    assert best["name"] == "inside"
+
+
+@pytest.mark.parametrize("fall, rise", [(430, 410), (410, 430)])
+def test_either_pulse_past_the_phase_keeps_a_stage_out(fall, rise):
+    assert pick(result("one past", pulse=fall, rise_pulse=rise)) is None
+
+
+@pytest.mark.parametrize("key", ["pulse", "rise_pulse"])
+def test_a_pulse_that_never_settles_is_not_chosen(key):
+    assert pick(result("never", **{key: None})) is None
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -206,9 +306,10 @@ def setting(value, *path):
 
 
 @pytest.mark.parametrize("change", [
-    without("pulse"), without((TT, "rise", 5), "arcs"), without(("ff_000C_1v80", "0"), "hold"),
+    without("pulse"), without("rise_pulse"), without((TT, "rise", 5), "arcs"), without(("ff_000C_1v80", "0"), "hold"),
     without("high", "hold", (TT, "75")), setting(float("nan"), "hold", (SS, "0"), "low"),
     setting("7.0", "hold", (SS, "75"), "low"), setting("400", "pulse"), setting(float("inf"), "pulse"),
+    setting("390", "rise_pulse"), setting(float("nan"), "rise_pulse"), setting(True, "rise_pulse"),
     setting("pass", "drc"), setting(None, "drc"), setting(None, "sites"),
     setting(float("nan"), "arcs", (TT, "rise", 5))])
 def test_a_missing_or_garbled_figure_fails(change):

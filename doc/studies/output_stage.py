@@ -32,7 +32,7 @@ CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
 TT, SS = CORNERS[:2]
 TEMPS = ["0", "75"]
 OUT = ROOT / "build" / "studies" / "output_stage"
-JOBS = 4
+JOBS = 2
 SIM_CORES = 2
 
 # hold margin asked of a chosen stage, points under the 10% of the hold row
@@ -44,7 +44,7 @@ SLEW_PS = 40
 LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40]}
 DIP_CORNER = "ss_075C_1v80"
 
-# least CLK high pulse after a held 1, at the routed load of the heaviest domino Y
+# least CLK high pulse after a held 1 and after a held 0, at the routed load of the heaviest domino Y
 # of cla8 and the characteriser's slowest clock edges. That Y is y2_8 of dom_y2_8,
 # with 16 npp_dor4_1 pins (18.8 fF at ss_075C_1v80 on the present Liberty) and
 # 17.4 fF of wire from 6_final.spef of nipipe block cla8 --util 0.70 at 7360812.
@@ -69,19 +69,20 @@ FORMER = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.
           "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
 
 # the stages drawn now by the product PCell, with their committed schematics
-NOW = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dp_1":   dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dg_1":   dict(fingers=2, feet=1, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
+NOW = {"npp_dor4_1": dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dp_1":   dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
+       "npp_dg_1":   dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
 REFERENCES = ("drawn before", "drawn now", "former")
 
-# sweep: two stacks of each width, nfet capacitor of each width and length
-STACKS = [0.64, 0.74, 0.84]
-CAP_NFETS = [0.42, 0.64]
-CAP_LENGTHS = [1.0, 1.2]
-SWEEP = {f"stacks {w}, caps n {n}, l {l}": dict(fingers=2, feet=1, pull_down=2, cap=(1.0, n, l),
-                                           w_out_n=w)
-         for w in STACKS for n in CAP_NFETS for l in CAP_LENGTHS}
-INVERTER_N = {"npp_dor4_1": 0.74, "npp_dp_1": 0.74, "npp_dg_1": 0.84}
+# evaluation width of each cell, which every foot of XMNF takes
+EVAL_WIDTH = {"npp_dor4_1": 0.74, "npp_dp_1": 0.84, "npp_dg_1": 0.84}
+STAGE_SIZES = {"fingers", "feet", "pull_down", "cap", "w_out_n", "w_inv_n"}
+
+# sweep: pull-up fingers and feet at the stacks, capacitors and keeper inverter drawn now
+FINGERS = [2, 4]
+FEET = [1, 2]
+SWEEP = {cell: {f"fingers {f}, feet {n}": dict(now, fingers=f, feet=n) for f in FINGERS for n in FEET}
+         for cell, now in NOW.items()}
 
 # data pins: the driven one, its complement where both rails enter, the static ones
 DRIVE = {
@@ -122,12 +123,16 @@ def draw(cell, sizes, root):
     return builder.sites
 
 
-def stage_netlist(text, sizes, where):
-    """The schematic text with the variant's output stage. The second stack is
-    dropped for one stack, and a capacitor of width 0 or no capacitors at all."""
+def stage_netlist(cell, text, sizes, where):
+    """The schematic text with the variant's output stage and feet. The second
+    stack is dropped for one stack, and a capacitor of width 0 or no capacitors
+    at all."""
+    if set(sizes) != STAGE_SIZES:
+        raise StudyError(f"{where}: stage sizes {sorted(sizes)}, not {sorted(STAGE_SIZES)}")
     w_p, w_n, length = sizes["cap"] or (0, 0, 0)
     stack = (sizes["w_out_n"], 0.15) if sizes["pull_down"] == 2 else (0, 0)
-    widths = {"XMPO": (sizes["fingers"] * 1.16, 0.15),
+    widths = {"XMNF": (sizes["feet"] * EVAL_WIDTH[cell], 0.15),
+              "XMPO": (sizes["fingers"] * 1.16, 0.15),
               "XMNC": (sizes["w_out_n"], 0.15), "XMNO": (sizes["w_out_n"], 0.15),
               "XMNC2": stack, "XMNO2": stack,
               "XMCP": (w_p, length), "XMCN": (w_n, length),
@@ -152,7 +157,7 @@ def stage_netlist(text, sizes, where):
 def schematic(cell, sizes, root):
     # the extraction compares the layout against this schematic
     path = root / "cells" / f"{cell}.spice"
-    path.write_text(stage_netlist(path.read_text(), sizes, path))
+    path.write_text(stage_netlist(cell, path.read_text(), sizes, path))
 
 
 def signoff(root, args, log):
@@ -309,39 +314,59 @@ def arcs(cell, netlist, folder):
 
 
 # ---------------------------------------------------------------------------
-# Least CLK pulse after a held 1
+# Least CLK pulse after a held 1 and after a held 0
 # ---------------------------------------------------------------------------
-def pulse_deck(cell, netlist, corner, widths):
-    """One instance for each CLK high pulse width (ps, 50% to 50%). Y rises in
-    the first evaluation and is held through the precharge, in which the data
-    turns the function false; the pulse from 5 ns then discharges it."""
+def pulse_deck(cell, netlist, corner, widths, held):
+    """One instance for each CLK high pulse width (ps, 50% to 50%). The first
+    evaluation leaves Y at held, and the data turn the function the other way
+    in the precharge, so the pulse from 5 ns must discharge a held 1 or raise a
+    held 0. A rise is watched from the 50% point of the falling CLK, because
+    the precharge of X then turns the pull-up off."""
     vdd = corner.vdd
     ramp = PULSE_SLEW_PS / 0.6
     full = SLEW_PS / 0.6
     drive = DRIVE[cell]
     last_fall = CLK_AGAIN * 1e3 + max(widths) + ramp
-    lines = [f"* {cell} least CLK pulse after a held 1 at {corner.name}", *model_lines(corner.process),
-             f".temp {corner.temp}", ".options reltol=1e-4", Path(netlist).read_text(),
+    before, after = (vdd, 0) if held else (0, vdd)
+    moved = DATA_MOVES * 1e3 + full
+    lines = [f"* {cell} least CLK pulse after a held {held} at {corner.name}",
+             *model_lines(corner.process), f".temp {corner.temp}", ".options reltol=1e-4",
+             Path(netlist).read_text(),
              f"VP vdd 0 {vdd}",
-             f"VFALL d_fall 0 PWL(0 {vdd} {DATA_MOVES}n {vdd} {DATA_MOVES * 1e3 + full:.3f}p 0)",
-             f"VFALLN n_fall 0 PWL(0 0 {DATA_MOVES}n 0 {DATA_MOVES * 1e3 + full:.3f}p {vdd})"]
-    pins = ["d_fall" if port == drive["data"] else "n_fall" if port == drive["complement"]
+             f"VD d_move 0 PWL(0 {before} {DATA_MOVES}n {before} {moved:.3f}p {after})",
+             f"VDN n_move 0 PWL(0 {after} {DATA_MOVES}n {after} {moved:.3f}p {before})"]
+    pins = ["d_move" if port == drive["data"] else "n_move" if port == drive["complement"]
             else "vdd" if port in drive["high"] else "0" for port in drive["ports"].split()]
     measures = []
     for width in widths:
         tag = f"w{width}"
         fall = CLK_AGAIN * 1e3 + width
+        watch = (f"max v(y_{tag}) from={fall + ramp:.3f}p" if held else
+                 f"min v(y_{tag}) from={fall + ramp / 2:.3f}p")
         lines += [f"VC{tag} clk_{tag} 0 PWL(0 0 {CLK_RISE}n 0 {CLK_RISE * 1e3 + ramp:.3f}p {vdd} "
                   f"{CLK_FALL}n {vdd} {CLK_FALL * 1e3 + ramp:.3f}p 0 {CLK_AGAIN}n 0 "
                   f"{CLK_AGAIN * 1e3 + ramp:.3f}p {vdd} {fall:.3f}p {vdd} {fall + ramp:.3f}p 0)",
                   f"X{tag} {' '.join(pins)} clk_{tag} 0 0 vdd vdd y_{tag} {cell}",
                   f"C{tag} y_{tag} 0 {PULSE_LOAD_FF}f"]
         measures += [f"meas tran b_{tag} find v(y_{tag}) at={CLK_AGAIN - 0.01}n",
-                     f"meas tran m_{tag} max v(y_{tag}) from={fall + ramp:.3f}p "
-                     f"to={fall + ramp + PULSE_WATCH_PS:.3f}p"]
+                     f"meas tran m_{tag} {watch} to={fall + ramp + PULSE_WATCH_PS:.3f}p"]
     stop = (last_fall + PULSE_WATCH_PS) / 1e3 + 0.01
     lines += [".control", "set num_threads=1", f"tran 1p {stop:.3f}n", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settled_widths(text, widths, vdd, held):
+    """Widths of one pulse deck after which Y came within SETTLE_SHARE of the
+    rail opposite to held. Y must have been held at held before the pulse."""
+    found = []
+    for width in widths:
+        start, level = measured(text, f"b_w{width}"), measured(text, f"m_w{width}")
+        if (start < (1 - SETTLE_SHARE) * vdd) if held else (start > SETTLE_SHARE * vdd):
+            raise StudyError(f"pulse of {width} ps, Y held at {start:.3f} V, not "
+                             f"{'high' if held else 'low'}")
+        if (level <= SETTLE_SHARE * vdd) if held else (level >= (1 - SETTLE_SHARE) * vdd):
+            found.append(width)
+    return found
 
 
 def pulse_widths(fails, works, points):
@@ -376,26 +401,19 @@ def pulse_search(settled):
     return works
 
 
-def least_pulse(cell, netlist, folder):
+def least_pulse(cell, netlist, folder, held):
     corner = Corner.named(PULSE_CORNER)
     passes = []
 
     def settled(widths):
         passes.append(f"pass_{len(passes) + 1}")
-        text = run_decks({passes[-1]: pulse_deck(cell, netlist, corner, widths)}, folder)[passes[-1]]
-        found = []
-        for width in widths:
-            held = measured(text, f"b_w{width}")
-            if held < 0.9 * corner.vdd:
-                raise StudyError(f"pulse of {width} ps, Y held at {held:.3f} V, not high")
-            if measured(text, f"m_w{width}") <= SETTLE_SHARE * corner.vdd:
-                found.append(width)
-        return found
+        deck = pulse_deck(cell, netlist, corner, widths, held)
+        return settled_widths(run_decks({passes[-1]: deck}, folder)[passes[-1]], widths, corner.vdd, held)
 
     try:
         return pulse_search(settled)
     except StudyError as error:
-        raise StudyError(f"{cell}: {error}; see {folder}") from None
+        raise StudyError(f"{cell} after a held {held}: {error}; see {folder}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -409,7 +427,7 @@ def variant(cell, name, sizes):
     now = name == "drawn now"
     if now:
         path = root / "cells" / f"{cell}.spice"
-        if stage_netlist(path.read_text(), sizes, path) != path.read_text():
+        if stage_netlist(cell, path.read_text(), sizes, path) != path.read_text():
             raise StudyError(f"NOW of {cell} does not describe the output stage of {path}")
     with DRAWING:
         sites = draw(cell, None if now else sizes, root)
@@ -417,8 +435,15 @@ def variant(cell, name, sizes):
         schematic(cell, sizes, root)
 
     netlist = extract(cell, root)
-    return dict(name=name, sizes=sizes, sites=sites, drc=drawn(cell, root), hold=hold(cell, root),
-                arcs=arcs(cell, netlist, folder / "arcs"), pulse=least_pulse(cell, netlist, folder / "pulse"))
+    found = dict(name=name, sizes=sizes, sites=sites, drc=drawn(cell, root), hold=hold(cell, root),
+                 arcs=arcs(cell, netlist, folder / "arcs"))
+
+    # both searches at once, one deck each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        falls, rises = (pool.submit(least_pulse, cell, netlist, folder / f"pulse_held_{held}", held)
+                        for held in (1, 0))
+        found.update(pulse=falls.result(), rise_pulse=rises.result())
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -442,15 +467,18 @@ def worst_hold(result):
 
 def usable(result):
     """Whether a variant passes the drawn checks, keeps the hold margin and
-    settles within the phase; a garbled or missing figure stops the study."""
+    settles within the phase after a held 1 and after a held 0; a garbled or
+    missing figure stops the study."""
     name = result["name"]
     if not isinstance(result["drc"], str) or not re.fullmatch(r"PASS|FAIL( \w+)+", result["drc"]):
         raise StudyError(f"{name}: drawn checks {result['drc']!r}")
     number(result["sites"], f"{name} sites")
     number(result["arcs"][TT, "rise", 5], f"{name} rise at tt and 5 fF")
     held = worst_hold(result)
-    pulse = result["pulse"]
-    settles = pulse is not None and number(pulse, f"{name} least pulse") <= SETTLE_PS
+    settles = True
+    for key, what in (("pulse", "after a held 1"), ("rise_pulse", "after a held 0")):
+        pulse = result[key]
+        settles &= pulse is not None and number(pulse, f"{name} least pulse {what}") <= SETTLE_PS
     return result["drc"] == "PASS" and held <= HOLD_LIMIT - HOLD_MARGIN and settles
 
 
@@ -469,31 +497,37 @@ def choose(cell, results):
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
-def describe(sizes):
+def describe(cell, sizes):
     cap = sizes.get("cap")
     caps = "none" if not cap else f"p {cap[0]}, n {cap[1]}, l {cap[2]}"
-    return (f"{sizes['fingers']} x 1.16 | {sizes['pull_down']} x {sizes['w_out_n']} | {caps} "
-            f"| {sizes['w_inv_n']}")
+    return (f"{sizes['fingers']} x 1.16 | {sizes['feet']} x {EVAL_WIDTH[cell]} "
+            f"| {sizes['pull_down']} x {sizes['w_out_n']} | {caps} | {sizes['w_inv_n']}")
+
+
+def least(pulse):
+    return f"over {PULSE_LONGEST_PS}" if pulse is None else f"{pulse:.0f}"
 
 
 def table(cell, results):
     print(f"\n{cell}: held Y moves (% of the supply, worst of both loads), CLK to Y arcs "
-          f"({SLEW_PS} ps clock, 50% delays) and the least CLK pulse after a held 1 "
-          f"({PULSE_SLEW_PS:.0f} ps clock, Y within {100 * SETTLE_SHARE:.0f}% of ground)\n")
-    print("| Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) "
-          "| Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C "
-          "| Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) "
-          f"| Least CLK pulse, ss 75 C, {PULSE_LOAD_FF} fF (ps) | Lowest level of the dip, ss (V) |")
-    print("|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|")
+          f"({SLEW_PS} ps clock, 50% delays) and the least CLK pulse ({PULSE_SLEW_PS:.0f} ps clock) "
+          f"after which Y is within {100 * SETTLE_SHARE:.0f}% of ground after a held 1 and of the "
+          f"supply after a held 0\n")
+    print("| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Capacitors (um) "
+          "| Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C "
+          "| Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) "
+          f"| Least CLK pulse after a held 1, ss 75 C, {PULSE_LOAD_FF} fF (ps) "
+          f"| Least CLK pulse after a held 0, ss 75 C, {PULSE_LOAD_FF} fF (ps) "
+          "| Lowest level of the dip, ss (V) |")
+    print("|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|")
     for r in results:
         a = r["arcs"]
         ss = r["hold"][SS, "75"]
-        pulse = f"over {PULSE_LONGEST_PS}" if r["pulse"] is None else f"{r['pulse']:.0f}"
-        print(f"| {r['name']} | {describe(r['sizes'])} | {r['sites']} | {r['drc']} "
+        print(f"| {r['name']} | {describe(cell, r['sizes'])} | {r['sites']} | {r['drc']} "
               f"| {ss['high']:.1f} / {ss['low']:.1f} | {worst_hold(r):.1f} "
               f"| {a[TT, 'rise', 5]:.0f} / {a[TT, 'fall', 5]:.0f} "
               f"| {a[SS, 'rise', 40]:.0f} / {a[SS, 'fall', 40]:.0f} "
-              f"| {pulse} | {a['dip']:.2f} |")
+              f"| {least(r['pulse'])} | {least(r['rise_pulse'])} | {a['dip']:.2f} |")
 
 
 def main(argv=None):
@@ -513,7 +547,7 @@ def main(argv=None):
             raise StudyError(f"unknown cell {cell}")
         stages = [("drawn before", BEFORE[cell]), ("drawn now", NOW[cell]), ("former", FORMER[cell])]
         if cell in options.sweep.split(","):
-            stages += [(name, {**sizes, "w_inv_n": INVERTER_N[cell]}) for name, sizes in SWEEP.items()]
+            stages += list(SWEEP[cell].items())
         jobs += [(cell, name, sizes) for name, sizes in stages]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         done = list(pool.map(lambda job: variant(*job), jobs))
@@ -522,7 +556,8 @@ def main(argv=None):
                   hold=[dict(corner=c, temp=t, **m) for (c, t), m in r["hold"].items()],
                   arcs=[dict(corner=key[0], edge=key[1], load_ff=key[2], ps=v)
                         for key, v in r["arcs"].items() if key != "dip"],
-                  dip_v=r["arcs"]["dip"], pulse_ps=r["pulse"]) for (cell, _, _), r in zip(jobs, done)]
+                  dip_v=r["arcs"]["dip"], pulse_ps=r["pulse"], rise_pulse_ps=r["rise_pulse"])
+             for (cell, _, _), r in zip(jobs, done)]
     (OUT / "results.json").write_text(json.dumps(dict(commit=commit(), results=saved), indent=1) + "\n")
 
     for cell in options.cells.split(","):
@@ -530,7 +565,8 @@ def main(argv=None):
         table(cell, results)
         rule = (f"least sites, then the fastest rise at tt and 5 fF, among the swept variants that pass "
                 f"the drawn checks, move a held Y by at most {HOLD_LIMIT - HOLD_MARGIN:.0f}% at every "
-                f"corner at 0 and 75 C and settle after a CLK pulse of {SETTLE_PS:.0f} ps")
+                f"corner at 0 and 75 C and settle after a CLK pulse of {SETTLE_PS:.0f} ps after a held 1 "
+                f"and after a held 0")
         best = choose(cell, results)
         if best is None:
             print(f"\n{cell}: no variant meets the rule ({rule})")
