@@ -34,7 +34,7 @@ SCHEMA = {
               "implant_width": "len", "implant_diff_enc": "len", "vt_gate_enc": "len",
               "vt_space": "len", "nwell_diff_enc": "len", "nwell_ndiff_space": "len",
               "tap_enc": "len", "tap_reach": "len", "gate_pitch": "len",
-              "vt_gate_gap": "len"},
+              "vt_gate_gap": "len", "poly_diff_space": "len", "licon_pdiff_space": "len"},
 }
 
 

@@ -61,22 +61,35 @@ SETTLE_PS = round(EVAL_PHASE * 1e12, 6)
 CLK_RISE, CLK_FALL, CLK_AGAIN, DATA_MOVES, STOP = 1.0, 3.0, 5.0, 4.0, 7.0
 
 # the first drawn stages, then the one-stack stage that the two stacks replaced
-BEFORE = {"npp_dor4_1": dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
-          "npp_dp_1":   dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64),
-          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=None, w_out_n=0.84, w_inv_n=0.84)}
-FORMER = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
-          "npp_dp_1":   dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74, w_inv_n=0.74),
-          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84, w_inv_n=0.84)}
+BEFORE = {"npp_dor4_1": dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64,
+                             vt_out="svt"),
+          "npp_dp_1":   dict(fingers=1, feet=1, pull_down=1, cap=None, w_out_n=0.64, w_inv_n=0.64,
+                             vt_out="svt"),
+          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=None, w_out_n=0.84, w_inv_n=0.84,
+                             vt_out="svt")}
+FORMER = {"npp_dor4_1": dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74,
+                             w_inv_n=0.74, vt_out="svt"),
+          "npp_dp_1":   dict(fingers=2, feet=1, pull_down=1, cap=(0.84, 0.42, 0.5), w_out_n=0.74,
+                             w_inv_n=0.74, vt_out="svt"),
+          "npp_dg_1":   dict(fingers=2, feet=1, pull_down=1, cap=(1.0, 0.64, 0.5), w_out_n=0.84,
+                             w_inv_n=0.84, vt_out="svt")}
 
 # the stages drawn now by the product PCell, with their committed schematics
-NOW = {"npp_dor4_1": dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dp_1":   dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74),
-       "npp_dg_1":   dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84)}
+NOW = {"npp_dor4_1": dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.74,
+                          vt_out="lvt"),
+       "npp_dp_1":   dict(fingers=6, feet=3, pull_down=2, cap=(1.0, 0.64, 1.2), w_out_n=0.84, w_inv_n=0.74,
+                          vt_out="lvt"),
+       "npp_dg_1":   dict(fingers=4, feet=2, pull_down=2, cap=(1.0, 0.42, 1.2), w_out_n=0.84, w_inv_n=0.84,
+                          vt_out="lvt")}
 REFERENCES = ("drawn before", "drawn now", "former")
 
 # evaluation width of each cell, which every foot of XMNF takes
 EVAL_WIDTH = {"npp_dor4_1": 0.74, "npp_dp_1": 0.84, "npp_dg_1": 0.84}
-STAGE_SIZES = {"fingers", "feet", "pull_down", "cap", "w_out_n", "w_inv_n"}
+STAGE_SIZES = {"fingers", "feet", "pull_down", "cap", "w_out_n", "w_inv_n", "vt_out"}
+
+# models of the output stack nfets by vt_out
+STACK = {"XMNC", "XMNO", "XMNC2", "XMNO2"}
+STACK_MODELS = {"svt": "sky130_fd_pr__nfet_01v8", "lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 
 # sweep: pull-up fingers and feet at the stacks, capacitors and keeper inverter drawn now
 FINGERS = [2, 4]
@@ -148,6 +161,11 @@ def stage_netlist(cell, text, sizes, where):
             line, count = re.subn(r"w=\S+ l=\S+$", f"w={w:g} l={l:g}", line)
             if count != 1:
                 raise StudyError(f"{where}: {name} has no w and l to set")
+            if name in STACK:
+                model = STACK_MODELS[sizes["vt_out"]]
+                line, count = re.subn(r" sky130_fd_pr__nfet_01v8\S* ", f" {model} ", line)
+                if count != 1:
+                    raise StudyError(f"{where}: {name} has no nfet model to set")
         lines.append(line)
     if seen != set(widths):
         raise StudyError(f"{where}: devices {sorted(set(widths) - seen)} not found")
