@@ -109,7 +109,7 @@ class Silent:
     slots = 3
     transients = 0
 
-    def transient(self, params, stop, measures):
+    def transient(self, params, stop, measures, step=None):
         return {name: None for name in measures}
 
 
@@ -143,7 +143,7 @@ class Levels:
     def __init__(self, lowest, highest):
         self.levels = {"lowest": lowest, "highest": highest}
 
-    def transient(self, params, stop, measures):
+    def transient(self, params, stop, measures, step=None):
         return {name: self.levels[name] for name in measures}
 
 
@@ -316,6 +316,83 @@ def test_stated_pulse_and_load_agree_with_a_second_simulation(tmp_path):
     # max_capacitance is where the phase just settles at the slew limit
     over = second_level(tmp_path, "over", limit, PHASE, 1.3 * load)
     print(f"Y at {over:.3f} of the supply after {PHASE * 1e12:.0f} ps at {1.3 * load * 1e15:.1f} fF")
+    assert over > SHARE
+
+
+RISE_CELL = "npp_dp_1"
+
+
+def second_rise(tmp_path, name, slew, width, load):
+    """Distance of Y from the supply after one CLK pulse that raises it, in a deck
+    of its own: A_N high and B high in a long false evaluation, B falling and B_N
+    rising in the precharge after it, then one pulse of width (50% to 50%). The
+    lowest level counts from the 50% point of the falling CLK."""
+    import re
+    import shutil
+    import subprocess
+
+    from nipipe.char.spice import model_lines
+
+    netlist = charrun.ROOT / "build" / "extracted" / f"{RISE_CELL}.spice"
+    if not netlist.is_file() or shutil.which("ngspice") is None:
+        pytest.fail(f"the second simulation needs build/extracted/{RISE_CELL}.spice and ngspice")
+    corner = Corner.named(SECOND_CORNER)
+    ramp = slew / 0.6
+    rise = 3.5e-9
+    fall = rise + width
+    vdd = corner.vdd
+    points = [(0, 0.0), (0.5e-9, 0.0), (0.5e-9 + 0.04e-9 / 0.6, vdd), (1.5e-9, vdd),
+              (1.5e-9 + 0.04e-9 / 0.6, 0.0), (rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
+              (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    clock = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    lines = [f"* second rise {name}", *model_lines(corner.process), f".temp {corner.temp}",
+             f".include {netlist}", f"VDD vdd 0 {vdd}", "VA a 0 0", f"VAN an 0 {vdd}",
+             f"VB b 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0)", f"VBN bn 0 PWL(0 0 2.2n 0 2.25n {vdd})",
+             f"VCLK clk 0 PWL({clock})",
+             f"XDUT a an b bn clk 0 0 vdd vdd y {RISE_CELL}", f"CL y 0 {load:.6g}",
+             ".control", "set num_threads=1", f"tran 2p {fall + 0.6e-9:.6g}",
+             f"meas tran held FIND v(y) AT={rise - ramp / 2:.6g}",
+             f"meas tran lowest MIN v(y) FROM={fall:.6g} TO={fall + 0.5e-9:.6g}",
+             "print held lowest", ".endc", ".end"]
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    found = dict(re.findall(r"^(held|lowest)\s*=\s*(\S+)", done.stdout, re.M))
+    if set(found) != {"held", "lowest"}:
+        pytest.fail(f"the second rise {name} printed no level: {done.stdout[-300:]}")
+    if float(found["held"]) > 0.1 * vdd:
+        pytest.fail(f"the second rise {name}: Y was not held low before the pulse")
+    return 1 - float(found["lowest"]) / vdd
+
+
+def test_stated_pulse_and_load_let_a_rise_finish_in_a_second_simulation(tmp_path):
+    model = liberty.read(charrun.ROOT / "lib" / SECOND_CORNER / f"{RISE_CELL}.lib")
+    clock = next(pin for pin in model.pins if pin.name == "CLK")
+    out = next(pin for pin in model.pins if pin.name == "Y")
+    if clock.min_pulse_width_high is None:
+        pytest.fail(f"lib/{SECOND_CORNER}/{RISE_CELL}.lib states no min_pulse_width_high")
+    width = clock.min_pulse_width_high * 1e-9
+    load = out.max_capacitance * 1e-12
+    limit = clock.max_transition * 1e-9
+    slews = (cellspec.SLEWS[0] * 1e-9, limit)
+
+    # the stated pulse lets Y rise at both slews, and one 30% shorter does not at one of them
+    stated = [second_rise(tmp_path, f"stated_{index}", slew, width, load)
+              for index, slew in enumerate(slews)]
+    short = [second_rise(tmp_path, f"short_{index}", slew, SHORT_SHARE * width, load)
+             for index, slew in enumerate(slews)]
+    print(f"{RISE_CELL} {SECOND_CORNER}: min_pulse_width_high {width * 1e12:.0f} ps at "
+          f"{load * 1e15:.1f} fF, Y {stated} of the supply below it, and {short} after "
+          f"{SHORT_SHARE:.0%} of it")
+    assert max(stated) <= SHARE
+    assert max(short) > SHARE
+
+    # where the rise sets max_capacitance, a load 30% over it does not rise in the phase
+    over = second_rise(tmp_path, "over", limit, PHASE, 1.3 * load)
+    print(f"Y {over:.3f} of the supply below it after {PHASE * 1e12:.0f} ps at "
+          f"{1.3 * load * 1e15:.1f} fF")
     assert over > SHARE
 
 

@@ -11,13 +11,14 @@ from nipipe.char.spice import SLOT_NAMES, CharError
 SETTLE = 0.05e-9          # quiet time before the first edge
 PUSH_OUT = 0.01           # a constraint holds while the output moves at most 1% later
 GLITCH = 0.05             # and settles within 5% of the supply of its rail; a held one peaks at most 5%
-SEARCH_RUNS = 12          # most transients per constraint search
+SEARCH_RUNS = 16          # most transients per constraint search
 RESOLUTION = 2e-12        # width of the last bracket of a constraint search
 NEAR = 1e-12              # half width of a bracket about a crossing of another pin
 PREPARE_SLEW = 0.04e-9    # edges that set up a state before the measured edge
 CAP_RUNS = 8              # transients per max_capacitance search
 CAP_RANGE = (1e-15, 2e-12)
 CAP_RESOLUTION = 0.01     # of the log load, in the search for the load a pulse settles
+SETTLE_STEP = 1e-12       # largest time step of a settling run
 
 
 # ---------------------------------------------------------------------------
@@ -85,7 +86,7 @@ class Bench:
     def transients(self):
         return self.session.transients
 
-    def run(self, waves, load, y_start, stop, measures):
+    def run(self, waves, load, y_start, stop, measures, step=None):
         params = {}
         for pin in self.spec.inputs:
             level, edges = waves.get(pin, (0, []))
@@ -102,7 +103,7 @@ class Bench:
         elif self.spec.kind == "ff":
             clock, data = (waves.get(pin, (0, []))[0] for pin in (self.spec.clock, self.spec.data[0]))
             params.update(self.flop_nodes(clock, data, y_start))
-        return self.session.transient(params, stop, measures)
+        return self.session.transient(params, stop, measures, step=step)
 
     def levels(self, state):
         return {pin: (value, []) for pin, value in state.items()}
@@ -255,7 +256,7 @@ class Bench:
         stop = fall.end + 0.2e-9
         out = self.spec.output.lower()
         values = self.run(waves, load, 1, stop, {
-            "level": f"max v({out}) from={fall.end:.6g} to={stop * 0.9999:.6g}"})
+            "level": f"max v({out}) from={fall.end:.6g} to={stop * 0.9999:.6g}"}, step=SETTLE_STEP)
         if values["level"] is None:
             raise CharError(f"{self.spec.name}: false evaluation gave no level")
         return values["level"] / self.vdd
@@ -276,8 +277,10 @@ class Bench:
         stop = fall.end + 0.2e-9
         out = self.spec.output.lower()
         window = f"from={fall.at:.6g} to={stop * 0.9999:.6g}"
+        # the default step misses the level of a Y still rising by about 1% of the supply
         values = self.run(waves, load, 0, stop, {"lowest": f"min v({out}) {window}",
-                                                 "highest": f"max v({out}) {window}"})
+                                                 "highest": f"max v({out}) {window}"},
+                          step=SETTLE_STEP)
         if values["lowest"] is None or values["highest"] is None:
             raise CharError(f"{self.spec.name}: true evaluation gave no level")
         return max(self.vdd - values["lowest"], values["highest"] - self.vdd) / self.vdd
