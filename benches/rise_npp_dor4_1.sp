@@ -13,7 +13,7 @@
 * from the supply from that falling CLK to the next rising CLK, as a share of
 * the supply.
 
-.param load = 38.072f
+.param load = 49.452f
 .param pulse = 421p
 .param slew = 200p
 .param ramp = {slew / 0.6}

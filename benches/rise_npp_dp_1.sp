@@ -13,7 +13,7 @@
 * largest distance of Y from the supply from that falling CLK to the next
 * rising CLK, as a share of the supply.
 
-.param load = 25.066f
+.param load = 38.184f
 .param pulse = 421p
 .param slew = 200p
 .param ramp = {slew / 0.6}

@@ -269,12 +269,12 @@ MACRO npp_dor4_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.513000 ;
+    ANTENNAGATEAREA 0.624000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
-        RECT 2.825 1.445 4.285 1.615 ;
-        RECT 2.905 0.425 3.075 1.445 ;
+        RECT 2.825 1.445 4.535 1.615 ;
+        RECT 2.905 1.105 3.535 1.445 ;
     END
   END CLK
   PIN VGND
@@ -313,13 +313,14 @@ MACRO npp_dor4_1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 1.704000 ;
-    ANTENNADIFFAREA 0.560000 ;
+    ANTENNADIFFAREA 0.884800 ;
     PORT
       LAYER li1 ;
-        RECT 4.035 2.360 4.205 3.540 ;
-        RECT 4.035 2.190 6.020 2.360 ;
-        RECT 4.485 1.275 4.655 2.190 ;
-        RECT 4.035 0.350 4.655 1.275 ;
+        RECT 3.855 2.360 4.025 3.540 ;
+        RECT 4.715 2.360 4.885 3.540 ;
+        RECT 3.855 2.190 6.270 2.360 ;
+        RECT 4.735 1.275 4.905 2.190 ;
+        RECT 4.285 0.350 4.905 1.275 ;
     END
   END Y
   OBS
@@ -328,30 +329,34 @@ MACRO npp_dor4_1
         RECT 1.985 2.690 2.155 3.995 ;
         RECT 0.175 1.050 0.345 1.130 ;
         RECT 1.065 1.050 1.235 1.130 ;
-        RECT 1.985 1.050 2.155 1.130 ;
         RECT 0.175 0.880 2.155 1.050 ;
         RECT 0.175 0.800 0.345 0.880 ;
         RECT 1.065 0.800 1.235 0.880 ;
-        RECT 1.985 0.800 2.155 0.880 ;
-        RECT 2.445 0.800 2.615 3.700 ;
-        RECT 2.905 2.690 3.075 3.995 ;
-        RECT 3.605 2.530 3.775 3.995 ;
-        RECT 4.465 2.530 4.635 3.995 ;
-        RECT 4.825 3.130 4.995 3.995 ;
-        RECT 6.595 2.530 6.765 3.995 ;
-        RECT 2.825 2.190 3.155 2.360 ;
-        RECT 3.320 1.785 3.650 1.955 ;
-        RECT 6.715 1.705 6.885 2.035 ;
         RECT 0.605 0.085 0.775 0.680 ;
         RECT 1.525 0.085 1.695 0.680 ;
-        RECT 3.245 0.085 3.415 1.020 ;
-        RECT 4.825 0.085 4.995 1.020 ;
-        RECT 6.595 0.085 6.765 1.020 ;
-        RECT 7.055 0.350 7.225 3.730 ;
+        RECT 1.985 0.600 2.155 0.880 ;
+        RECT 2.445 0.800 2.615 3.700 ;
+        RECT 2.905 2.690 3.075 3.995 ;
+        RECT 3.425 2.530 3.595 3.995 ;
+        RECT 4.285 2.530 4.455 3.995 ;
+        RECT 5.075 3.130 5.315 3.995 ;
+        RECT 5.145 2.530 5.315 3.130 ;
+        RECT 6.845 2.530 7.015 3.995 ;
+        RECT 2.825 2.190 3.155 2.360 ;
+        RECT 3.570 1.785 3.900 1.955 ;
+        RECT 6.965 1.705 7.135 2.035 ;
+        RECT 2.905 0.600 3.075 0.680 ;
+        RECT 1.985 0.430 3.075 0.600 ;
+        RECT 1.985 0.350 2.155 0.430 ;
+        RECT 2.905 0.350 3.075 0.430 ;
+        RECT 3.495 0.085 3.665 0.790 ;
+        RECT 5.075 0.085 5.245 1.020 ;
+        RECT 6.845 0.085 7.015 1.020 ;
+        RECT 7.305 0.350 7.475 3.730 ;
         RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 2.845 2.160 7.285 2.390 ;
-        RECT 2.385 1.755 6.945 1.985 ;
+        RECT 2.845 2.160 7.535 2.390 ;
+        RECT 2.385 1.755 7.195 1.985 ;
   END
 END npp_dor4_1
 
@@ -359,7 +364,7 @@ MACRO npp_dp_1
   CLASS CORE ;
   FOREIGN npp_dp_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.820 BY 4.080 ;
+  SIZE 8.280 BY 4.080 ;
   SYMMETRY X Y ;
   SITE npp_site ;
   PIN A
@@ -405,12 +410,12 @@ MACRO npp_dp_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.528000 ;
+    ANTENNAGATEAREA 0.780000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
-        RECT 2.825 1.445 4.285 1.615 ;
-        RECT 2.905 0.425 3.075 1.445 ;
+        RECT 2.825 1.445 4.925 1.615 ;
+        RECT 3.825 1.105 4.455 1.445 ;
     END
   END CLK
   PIN VGND
@@ -418,7 +423,7 @@ MACRO npp_dp_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 7.820 0.240 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
     END
   END VGND
   PIN VNB
@@ -426,7 +431,7 @@ MACRO npp_dp_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.820 2.210 ;
+        RECT 0.000 0.000 8.280 2.210 ;
     END
   END VNB
   PIN VPB
@@ -434,7 +439,7 @@ MACRO npp_dp_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 7.820 4.270 ;
+        RECT 0.000 2.210 8.280 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -442,49 +447,58 @@ MACRO npp_dp_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 7.820 4.320 ;
+        RECT 0.000 3.840 8.280 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 1.968000 ;
-    ANTENNADIFFAREA 0.560000 ;
+    ANTENNADIFFAREA 1.209600 ;
     PORT
       LAYER li1 ;
-        RECT 4.035 2.360 4.205 3.540 ;
-        RECT 4.035 2.190 6.020 2.360 ;
-        RECT 4.485 1.275 4.655 2.190 ;
-        RECT 4.035 0.350 4.655 1.275 ;
+        RECT 3.540 2.360 3.710 3.540 ;
+        RECT 4.400 2.360 4.570 3.540 ;
+        RECT 5.260 2.360 5.430 3.540 ;
+        RECT 3.540 2.190 6.740 2.360 ;
+        RECT 5.125 1.275 5.295 2.190 ;
+        RECT 4.675 0.350 5.295 1.275 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.995 7.820 4.165 ;
+        RECT 0.000 3.995 8.280 4.165 ;
         RECT 1.985 2.690 2.155 3.995 ;
         RECT 0.175 1.150 0.345 1.230 ;
-        RECT 1.985 1.150 2.155 1.230 ;
+        RECT 2.445 1.150 2.615 3.700 ;
+        RECT 2.905 2.690 3.075 3.995 ;
+        RECT 3.970 2.530 4.140 3.995 ;
+        RECT 4.830 2.530 5.000 3.995 ;
+        RECT 5.690 2.530 5.860 3.995 ;
+        RECT 7.315 2.530 7.485 3.995 ;
+        RECT 2.905 2.065 3.075 2.395 ;
+        RECT 3.960 1.785 4.290 1.955 ;
+        RECT 7.435 1.705 7.605 2.035 ;
+        RECT 3.365 1.150 3.535 1.230 ;
         RECT 0.175 0.980 2.155 1.150 ;
         RECT 0.175 0.900 0.345 0.980 ;
-        RECT 1.985 0.900 2.155 0.980 ;
-        RECT 2.445 0.900 2.615 3.700 ;
-        RECT 2.905 2.690 3.075 3.995 ;
-        RECT 3.605 2.530 3.775 3.995 ;
-        RECT 4.465 2.530 4.635 3.995 ;
-        RECT 4.825 3.130 4.995 3.995 ;
-        RECT 6.595 2.530 6.765 3.995 ;
-        RECT 2.825 2.190 3.155 2.360 ;
-        RECT 3.320 1.785 3.650 1.955 ;
-        RECT 6.715 1.705 6.885 2.035 ;
         RECT 1.065 0.085 1.235 0.680 ;
-        RECT 3.245 0.085 3.415 1.020 ;
-        RECT 4.825 0.085 4.995 1.020 ;
-        RECT 6.595 0.085 6.765 1.020 ;
-        RECT 7.055 0.350 7.225 3.730 ;
-        RECT 0.000 -0.085 7.820 0.085 ;
+        RECT 1.985 0.600 2.155 0.980 ;
+        RECT 2.445 0.980 3.535 1.150 ;
+        RECT 2.445 0.900 2.615 0.980 ;
+        RECT 3.365 0.900 3.535 0.980 ;
+        RECT 2.905 0.600 3.075 0.680 ;
+        RECT 1.985 0.430 3.075 0.600 ;
+        RECT 1.985 0.350 2.155 0.430 ;
+        RECT 2.905 0.350 3.075 0.430 ;
+        RECT 3.885 0.085 4.055 0.790 ;
+        RECT 5.465 0.085 5.635 1.020 ;
+        RECT 7.315 0.085 7.485 1.020 ;
+        RECT 7.775 0.350 7.945 3.730 ;
+        RECT 0.000 -0.085 8.280 0.085 ;
       LAYER met1 ;
-        RECT 2.845 2.160 7.285 2.390 ;
-        RECT 2.385 1.755 6.945 1.985 ;
+        RECT 2.845 2.160 8.005 2.390 ;
+        RECT 2.385 1.755 7.665 1.985 ;
   END
 END npp_dp_1
 
@@ -518,12 +532,12 @@ MACRO npp_dg_1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.528000 ;
+    ANTENNAGATEAREA 0.654000 ;
     ANTENNADIFFAREA 0.000000 ;
     PORT
       LAYER li1 ;
-        RECT 1.905 1.445 3.365 1.615 ;
-        RECT 1.985 0.425 2.155 1.445 ;
+        RECT 1.905 1.445 3.615 1.615 ;
+        RECT 1.985 1.105 2.615 1.445 ;
     END
   END CLK
   PIN VGND
@@ -562,13 +576,14 @@ MACRO npp_dg_1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 1.704000 ;
-    ANTENNADIFFAREA 0.560000 ;
+    ANTENNADIFFAREA 0.884800 ;
     PORT
       LAYER li1 ;
-        RECT 3.115 2.360 3.285 3.540 ;
-        RECT 3.115 2.190 5.100 2.360 ;
-        RECT 3.565 1.275 3.735 2.190 ;
-        RECT 3.115 0.350 3.735 1.275 ;
+        RECT 2.935 2.360 3.105 3.540 ;
+        RECT 3.795 2.360 3.965 3.540 ;
+        RECT 2.935 2.190 5.350 2.360 ;
+        RECT 3.815 1.275 3.985 2.190 ;
+        RECT 3.365 0.350 3.985 1.275 ;
     END
   END Y
   OBS
@@ -576,28 +591,32 @@ MACRO npp_dg_1
         RECT 0.000 3.995 6.900 4.165 ;
         RECT 1.065 2.690 1.235 3.995 ;
         RECT 0.175 1.150 0.345 1.230 ;
-        RECT 1.065 1.150 1.235 1.230 ;
         RECT 0.175 0.980 1.235 1.150 ;
         RECT 0.175 0.900 0.345 0.980 ;
-        RECT 1.065 0.900 1.235 0.980 ;
+        RECT 0.605 0.085 0.775 0.680 ;
+        RECT 1.065 0.600 1.235 0.980 ;
         RECT 1.525 0.900 1.695 3.700 ;
         RECT 1.985 2.690 2.155 3.995 ;
-        RECT 2.685 2.530 2.855 3.995 ;
-        RECT 3.545 2.530 3.715 3.995 ;
-        RECT 3.905 3.130 4.075 3.995 ;
-        RECT 5.675 2.530 5.845 3.995 ;
+        RECT 2.505 2.530 2.675 3.995 ;
+        RECT 3.365 2.530 3.535 3.995 ;
+        RECT 4.155 3.130 4.395 3.995 ;
+        RECT 4.225 2.530 4.395 3.130 ;
+        RECT 5.925 2.530 6.095 3.995 ;
         RECT 1.905 2.190 2.235 2.360 ;
-        RECT 2.400 1.785 2.730 1.955 ;
-        RECT 5.795 1.705 5.965 2.035 ;
-        RECT 0.605 0.085 0.775 0.680 ;
-        RECT 2.325 0.085 2.495 1.020 ;
-        RECT 3.905 0.085 4.075 1.020 ;
-        RECT 5.675 0.085 5.845 1.020 ;
-        RECT 6.135 0.350 6.305 3.730 ;
+        RECT 2.650 1.785 2.980 1.955 ;
+        RECT 6.045 1.705 6.215 2.035 ;
+        RECT 1.985 0.600 2.155 0.680 ;
+        RECT 1.065 0.430 2.155 0.600 ;
+        RECT 1.065 0.350 1.235 0.430 ;
+        RECT 1.985 0.350 2.155 0.430 ;
+        RECT 2.575 0.085 2.745 0.790 ;
+        RECT 4.155 0.085 4.325 1.020 ;
+        RECT 5.925 0.085 6.095 1.020 ;
+        RECT 6.385 0.350 6.555 3.730 ;
         RECT 0.000 -0.085 6.900 0.085 ;
       LAYER met1 ;
-        RECT 1.925 2.160 6.365 2.390 ;
-        RECT 1.465 1.755 6.025 1.985 ;
+        RECT 1.925 2.160 6.615 2.390 ;
+        RECT 1.465 1.755 6.275 1.985 ;
   END
 END npp_dg_1
 

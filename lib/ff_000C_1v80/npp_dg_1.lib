@@ -68,37 +68,37 @@ library ("npp_dg_1__ff_000C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.17925;
+    cell_leakage_power : 1.52245;
     leakage_power () {
-      value : 1.33239;
+      value : 1.34475;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98511;
+      value : 6.63457;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001282;
-      rise_capacitance : 0.001282;
-      fall_capacitance : 0.001244;
+      capacitance : 0.001285;
+      rise_capacitance : 0.001285;
+      fall_capacitance : 0.001252;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, 0", \
-            "0.016, 0.026" \
+            "-0.011, -0.115", \
+            "0.046, -0.176" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.121, 0.29", \
-            "0.206, 0.358" \
+            "0.102, 0.293", \
+            "0.153, 0.328" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.125, 0.19", \
-            "0.3, 0.343" \
+            "0.097, 0.171", \
+            "0.282, 0.31" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.073, -0.127", \
-            "-0.153, -0.202" \
+            "-0.058, -0.112", \
+            "-0.102, -0.156" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001393;
-      rise_capacitance : 0.001393;
-      fall_capacitance : 0.001361;
+      capacitance : 0.001398;
+      rise_capacitance : 0.001398;
+      fall_capacitance : 0.00137;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.003, 0", \
-            "0.016, 0.026" \
+            "-0.01, -0.115", \
+            "0.045, -0.176" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.29", \
-            "0.206, 0.358" \
+            "0.103, 0.293", \
+            "0.153, 0.328" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.124, 0.19", \
-            "0.3, 0.343" \
+            "0.098, 0.171", \
+            "0.282, 0.31" \
           );
         }
       }
@@ -265,19 +265,19 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.072, -0.127", \
-            "-0.153, -0.202" \
+            "-0.059, -0.112", \
+            "-0.102, -0.156" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004857;
-      rise_capacitance : 0.004777;
-      fall_capacitance : 0.004857;
+      capacitance : 0.005288;
+      rise_capacitance : 0.005117;
+      fall_capacitance : 0.005288;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -288,7 +288,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.064816, 0.064275, 0.071838, 0.089663, 0.11443" \
+            "0.078171, 0.07737, 0.084967, 0.10211, 0.123947" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037608, 0.036795, 0.036284, 0.036587, 0.038381" \
+            "0.040691, 0.039302, 0.038469, 0.038882, 0.040956" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003, -0.002997, -0.002998, -0.002995, -0.002986" \
+            "-0.003063, -0.003062, -0.003058, -0.003053, -0.003043" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007878, 0.00714, 0.00657, 0.006317, 0.0062" \
+            "0.008606, 0.007761, 0.007195, 0.006968, 0.006867" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.07499;
+      max_capacitance : 0.096586;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.061199, 0.064825, 0.074442, 0.101927, 0.180271", \
-            "0.061438, 0.065038, 0.074609, 0.102071, 0.180448", \
-            "0.065348, 0.068942, 0.078534, 0.106089, 0.184586", \
-            "0.076743, 0.080312, 0.08986, 0.117381, 0.19586", \
-            "0.094867, 0.098368, 0.107786, 0.1351, 0.213344" \
+            "0.070177, 0.074832, 0.087236, 0.122783, 0.22387", \
+            "0.070238, 0.074865, 0.087229, 0.122761, 0.223911", \
+            "0.073307, 0.077917, 0.09028, 0.125911, 0.227194", \
+            "0.083578, 0.088067, 0.100222, 0.135566, 0.236596", \
+            "0.100217, 0.104556, 0.116381, 0.151145, 0.251552" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.020931, 0.017215, 0.007359, -0.020701, -0.099898", \
-            "0.020956, 0.017235, 0.007372, -0.020694, -0.099895", \
-            "0.021001, 0.017275, 0.007402, -0.020676, -0.099885", \
-            "0.021058, 0.017329, 0.007449, -0.020642, -0.099866", \
-            "0.021114, 0.017383, 0.0075, -0.020603, -0.099842" \
+            "0.02437, 0.01956, 0.006828, -0.029364, -0.131281", \
+            "0.024409, 0.019589, 0.006849, -0.029351, -0.131274", \
+            "0.024478, 0.01965, 0.006894, -0.029323, -0.131262", \
+            "0.024566, 0.019733, 0.006961, -0.029277, -0.131238", \
+            "0.024654, 0.019811, 0.007038, -0.029222, -0.1312" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.06434, 0.068079, 0.078006, 0.106245, 0.185619", \
-            "0.064946, 0.068674, 0.07858, 0.106804, 0.186215", \
-            "0.068541, 0.072236, 0.082081, 0.110238, 0.189676", \
-            "0.077745, 0.081373, 0.091083, 0.119016, 0.198315", \
-            "0.09201, 0.095567, 0.105122, 0.132755, 0.211704" \
+            "0.073278, 0.078071, 0.090844, 0.127249, 0.229367", \
+            "0.073967, 0.078747, 0.091502, 0.12789, 0.230062", \
+            "0.078536, 0.083229, 0.095826, 0.132035, 0.234201", \
+            "0.089927, 0.094439, 0.106649, 0.142227, 0.243877", \
+            "0.10684, 0.111171, 0.122973, 0.157744, 0.258408" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.064211, 0.067949, 0.077875, 0.106114, 0.18549", \
-            "0.064819, 0.068545, 0.078454, 0.106676, 0.186087", \
-            "0.068416, 0.072112, 0.081957, 0.11011, 0.189554", \
-            "0.077625, 0.081254, 0.090965, 0.1189, 0.198186", \
-            "0.091894, 0.095452, 0.105006, 0.13264, 0.211564" \
+            "0.073151, 0.07794, 0.090715, 0.127118, 0.229237", \
+            "0.073839, 0.078617, 0.091374, 0.127766, 0.229932", \
+            "0.078409, 0.083102, 0.0957, 0.131907, 0.234075", \
+            "0.089805, 0.094317, 0.106529, 0.142103, 0.243755", \
+            "0.106722, 0.111053, 0.122857, 0.157625, 0.25829" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.12362, 0.12923, 0.143697, 0.183213, 0.293773", \
-            "0.132385, 0.137992, 0.152425, 0.191932, 0.302524", \
-            "0.16091, 0.166532, 0.181027, 0.220686, 0.331441", \
-            "0.217531, 0.22327, 0.237896, 0.277729, 0.388477", \
-            "0.288693, 0.294569, 0.309453, 0.349417, 0.46008" \
+            "0.091996, 0.096189, 0.106621, 0.133909, 0.205918", \
+            "0.098483, 0.102654, 0.113074, 0.140367, 0.212414", \
+            "0.119123, 0.123358, 0.133888, 0.161337, 0.233485", \
+            "0.153298, 0.157728, 0.168632, 0.196529, 0.268867", \
+            "0.188437, 0.193158, 0.204493, 0.232769, 0.305114" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.024937, 0.028676, 0.038521, 0.066243, 0.143973", \
-            "0.035356, 0.039071, 0.048899, 0.076664, 0.154468", \
-            "0.053644, 0.059637, 0.073473, 0.104179, 0.181745", \
-            "0.068475, 0.078239, 0.100554, 0.149184, 0.243557", \
-            "0.068567, 0.083057, 0.115917, 0.186497, 0.320637" \
+            "0.023032, 0.027066, 0.037791, 0.068105, 0.152276", \
+            "0.031469, 0.035568, 0.046269, 0.076649, 0.160925", \
+            "0.040663, 0.047713, 0.063853, 0.099148, 0.183291", \
+            "0.034818, 0.046244, 0.072153, 0.127766, 0.233367", \
+            "0.000617, 0.017407, 0.055217, 0.135347, 0.284727" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.059215, 0.066155, 0.084804, 0.139637, 0.300316", \
-            "0.059325, 0.066282, 0.08491, 0.139687, 0.300296", \
-            "0.060104, 0.06695, 0.085366, 0.139865, 0.300367", \
-            "0.061145, 0.067928, 0.086095, 0.140026, 0.300498", \
-            "0.063223, 0.06952, 0.08661, 0.139253, 0.299127" \
+            "0.039071, 0.043594, 0.055518, 0.089507, 0.190276", \
+            "0.03918, 0.04371, 0.055611, 0.089562, 0.190299", \
+            "0.040637, 0.045124, 0.056654, 0.089987, 0.190388", \
+            "0.042438, 0.046763, 0.058092, 0.091041, 0.190925", \
+            "0.047501, 0.051541, 0.062012, 0.092708, 0.19071" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.029296, 0.034122, 0.046966, 0.083643, 0.186984", \
-            "0.031198, 0.035439, 0.047371, 0.083816, 0.187111", \
-            "0.048056, 0.052027, 0.061671, 0.090385, 0.1872", \
-            "0.079436, 0.084896, 0.098182, 0.130295, 0.208695", \
-            "0.12176, 0.12906, 0.14679, 0.18891, 0.27817" \
+            "0.026945, 0.032208, 0.046248, 0.086319, 0.198878", \
+            "0.02973, 0.034208, 0.046973, 0.086489, 0.199088", \
+            "0.04723, 0.051976, 0.063487, 0.094634, 0.199225", \
+            "0.077492, 0.084106, 0.099906, 0.136815, 0.224036", \
+            "0.11785, 0.12665, 0.14768, 0.19609, 0.29807" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.124689, 0.130436, 0.14525, 0.185656, 0.297488", \
-            "0.132646, 0.138423, 0.153216, 0.193622, 0.305491", \
-            "0.15478, 0.160508, 0.175272, 0.215608, 0.327542", \
-            "0.196912, 0.202671, 0.217408, 0.25764, 0.36933", \
-            "0.24746, 0.25328, 0.26814, 0.30822, 0.4195" \
+            "0.094898, 0.099161, 0.109812, 0.137584, 0.2102", \
+            "0.104598, 0.108856, 0.119504, 0.147274, 0.219925", \
+            "0.132264, 0.136478, 0.147043, 0.17472, 0.247364", \
+            "0.180812, 0.185195, 0.196021, 0.223875, 0.296304", \
+            "0.2347, 0.23943, 0.25085, 0.27933, 0.35163" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.058994, 0.065936, 0.084515, 0.139345, 0.300154", \
-            "0.058996, 0.065945, 0.084535, 0.139349, 0.300223", \
-            "0.059189, 0.066128, 0.08469, 0.139417, 0.300275", \
-            "0.061688, 0.068378, 0.086438, 0.140278, 0.300394", \
-            "0.0656, 0.07196, 0.08934, 0.14194, 0.3009" \
+            "0.038898, 0.043389, 0.055194, 0.08916, 0.190172", \
+            "0.038898, 0.04341, 0.055211, 0.089171, 0.190166", \
+            "0.039376, 0.043851, 0.055577, 0.089335, 0.190201", \
+            "0.044897, 0.049051, 0.059941, 0.091876, 0.190795", \
+            "0.0518, 0.05593, 0.06642, 0.09643, 0.19246" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.124627, 0.13039, 0.145204, 0.185608, 0.297445", \
-            "0.132597, 0.138365, 0.153165, 0.193562, 0.305433", \
-            "0.154724, 0.160463, 0.175215, 0.21556, 0.327481", \
-            "0.196869, 0.202624, 0.217369, 0.257589, 0.36928", \
-            "0.24741, 0.25324, 0.2681, 0.30819, 0.41946" \
+            "0.09486, 0.099116, 0.109767, 0.137541, 0.21016", \
+            "0.104563, 0.108811, 0.119458, 0.147232, 0.219881", \
+            "0.132218, 0.136435, 0.147002, 0.17468, 0.247325", \
+            "0.180767, 0.185154, 0.195984, 0.223835, 0.296271", \
+            "0.23466, 0.23939, 0.25081, 0.27929, 0.35159" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.058985, 0.06592, 0.084524, 0.139325, 0.300128", \
-            "0.059007, 0.065948, 0.084529, 0.139327, 0.300229", \
-            "0.0592, 0.066132, 0.084667, 0.139414, 0.300247", \
-            "0.061692, 0.068381, 0.086439, 0.140339, 0.300371", \
-            "0.06558, 0.07196, 0.08934, 0.14194, 0.30094" \
+            "0.038894, 0.0434, 0.055222, 0.089163, 0.190175", \
+            "0.03891, 0.043416, 0.055235, 0.089189, 0.190173", \
+            "0.039385, 0.043852, 0.055582, 0.089347, 0.190204", \
+            "0.044899, 0.049055, 0.05991, 0.091881, 0.190825", \
+            "0.0518, 0.05594, 0.06642, 0.09644, 0.19247" \
           );
         }
       }

@@ -68,133 +68,133 @@ library ("npp_dor4_1__ff_000C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.809135;
+    cell_leakage_power : 0.90486;
     leakage_power () {
-      value : 1.33284;
+      value : 1.34532;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 3.99605;
+      value : 6.64573;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.001161;
-      rise_capacitance : 0.001161;
-      fall_capacitance : 0.001139;
+      capacitance : 0.001163;
+      rise_capacitance : 0.001163;
+      fall_capacitance : 0.001142;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.011, 0.013" \
+            "-0.059, -0.126", \
+            "0.038, -0.195" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.3", \
-            "0.225, 0.377" \
+            "0.11, 0.3", \
+            "0.168, 0.343" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.14, 0.212", \
-            "0.312, 0.367" \
+            "0.109, 0.188", \
+            "0.292, 0.336" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.145", \
-            "-0.177, -0.234" \
+            "-0.066, -0.129", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.001262;
-      rise_capacitance : 0.001262;
-      fall_capacitance : 0.001243;
+      capacitance : 0.001264;
+      rise_capacitance : 0.001264;
+      fall_capacitance : 0.001246;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.01", \
-            "0.011, 0.015" \
+            "-0.06, -0.126", \
+            "0.038, -0.195" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.133, 0.3", \
-            "0.225, 0.377" \
+            "0.111, 0.3", \
+            "0.168, 0.343" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.212", \
-            "0.312, 0.367" \
+            "0.108, 0.188", \
+            "0.292, 0.336" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.082, -0.145", \
-            "-0.177, -0.234" \
+            "-0.065, -0.129", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.001181;
-      rise_capacitance : 0.001181;
-      fall_capacitance : 0.001159;
+      capacitance : 0.001183;
+      rise_capacitance : 0.001183;
+      fall_capacitance : 0.001162;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.01", \
-            "0.011, 0.015" \
+            "-0.059, -0.126", \
+            "0.038, -0.193" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.3", \
-            "0.225, 0.377" \
+            "0.11, 0.3", \
+            "0.168, 0.343" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.14, 0.212", \
-            "0.312, 0.367" \
+            "0.109, 0.188", \
+            "0.292, 0.336" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.083, -0.145", \
-            "-0.177, -0.234" \
+            "-0.066, -0.129", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.001282;
-      rise_capacitance : 0.001282;
-      fall_capacitance : 0.001262;
+      capacitance : 0.001286;
+      rise_capacitance : 0.001286;
+      fall_capacitance : 0.001267;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.005, -0.01", \
-            "0.011, 0.013" \
+            "-0.06, -0.126", \
+            "0.038, -0.195" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.3", \
-            "0.225, 0.377" \
+            "0.109, 0.3", \
+            "0.168, 0.343" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.139, 0.212", \
-            "0.312, 0.367" \
+            "0.11, 0.188", \
+            "0.292, 0.336" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.082, -0.145", \
-            "-0.177, -0.234" \
+            "-0.065, -0.129", \
+            "-0.122, -0.182" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.00482;
-      rise_capacitance : 0.004741;
-      fall_capacitance : 0.00482;
+      capacitance : 0.005206;
+      rise_capacitance : 0.005027;
+      fall_capacitance : 0.005206;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -530,7 +530,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.068957, 0.068334, 0.076387, 0.096007, 0.120248" \
+            "0.081858, 0.081088, 0.089205, 0.106718, 0.127934" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036829, 0.036123, 0.035616, 0.035854, 0.037524" \
+            "0.039557, 0.0384, 0.03761, 0.03796, 0.039912" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001413, -0.001414, -0.001411, -0.001406, -0.0014" \
+            "-0.001416, -0.001413, -0.00141, -0.0014, -0.001394" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007823, 0.007086, 0.006516, 0.006261, 0.006146" \
+            "0.008444, 0.007601, 0.007035, 0.006803, 0.006702" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074941;
+      max_capacitance : 0.091912;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.06222, 0.06586, 0.075486, 0.103015, 0.181174", \
-            "0.062431, 0.066042, 0.075621, 0.10311, 0.181276", \
-            "0.066405, 0.069997, 0.079561, 0.107099, 0.185371", \
-            "0.078521, 0.082076, 0.09159, 0.119092, 0.197348", \
-            "0.097797, 0.101293, 0.110667, 0.137948, 0.215959" \
+            "0.071024, 0.075459, 0.087175, 0.12109, 0.217098", \
+            "0.071053, 0.07546, 0.08713, 0.121017, 0.217062", \
+            "0.074254, 0.078629, 0.090281, 0.124228, 0.220393", \
+            "0.085047, 0.089311, 0.100748, 0.134384, 0.230275", \
+            "0.102519, 0.106624, 0.11772, 0.150758, 0.245977" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.022538, 0.018827, 0.008995, -0.019061, -0.098065", \
-            "0.022576, 0.018856, 0.009018, -0.019048, -0.098054", \
-            "0.022638, 0.018913, 0.009064, -0.019024, -0.098041", \
-            "0.022718, 0.018988, 0.009127, -0.018973, -0.098015", \
-            "0.022795, 0.019066, 0.009197, -0.018924, -0.097982" \
+            "0.026057, 0.021473, 0.009442, -0.025109, -0.121984", \
+            "0.026107, 0.021512, 0.009466, -0.025097, -0.121979", \
+            "0.026189, 0.021587, 0.009521, -0.025063, -0.121964", \
+            "0.0263, 0.021686, 0.009604, -0.025007, -0.121934", \
+            "0.026408, 0.021785, 0.009693, -0.024938, -0.121891" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065296, 0.069026, 0.078916, 0.107156, 0.186372", \
-            "0.065847, 0.069564, 0.079435, 0.107655, 0.186903", \
-            "0.06935, 0.073035, 0.082846, 0.110989, 0.190253", \
-            "0.079064, 0.082683, 0.092352, 0.120258, 0.199346", \
-            "0.094281, 0.097829, 0.107339, 0.134928, 0.213639" \
+            "0.074089, 0.078629, 0.090656, 0.125367, 0.22246", \
+            "0.074718, 0.079249, 0.091256, 0.125951, 0.223081", \
+            "0.079168, 0.083625, 0.095495, 0.130013, 0.227118", \
+            "0.091316, 0.095593, 0.10708, 0.140927, 0.237422", \
+            "0.109327, 0.113428, 0.124517, 0.157549, 0.252984" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065172, 0.068903, 0.078792, 0.107032, 0.186255", \
-            "0.065727, 0.069442, 0.079313, 0.107535, 0.186774", \
-            "0.069235, 0.072924, 0.082732, 0.110874, 0.190143", \
-            "0.078957, 0.082576, 0.092245, 0.120152, 0.199236", \
-            "0.094178, 0.097726, 0.107236, 0.134823, 0.213534" \
+            "0.073964, 0.078504, 0.090531, 0.125241, 0.222334", \
+            "0.074596, 0.079126, 0.091134, 0.12583, 0.222962", \
+            "0.079054, 0.083513, 0.095381, 0.129899, 0.227005", \
+            "0.091211, 0.095488, 0.106973, 0.140819, 0.237314", \
+            "0.109223, 0.113327, 0.124415, 0.157447, 0.252883" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065307, 0.069038, 0.078928, 0.107167, 0.18639", \
-            "0.065857, 0.069574, 0.079445, 0.107666, 0.186905", \
-            "0.06936, 0.073045, 0.082855, 0.110999, 0.190267", \
-            "0.079072, 0.082691, 0.092358, 0.120266, 0.199358", \
-            "0.094288, 0.097836, 0.107346, 0.134935, 0.21365" \
+            "0.0741, 0.078641, 0.090667, 0.125381, 0.222471", \
+            "0.074727, 0.079258, 0.091266, 0.125962, 0.223092", \
+            "0.079176, 0.083633, 0.095504, 0.130022, 0.227125", \
+            "0.091323, 0.095601, 0.107086, 0.140933, 0.237428", \
+            "0.109333, 0.113436, 0.124525, 0.157557, 0.252993" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065165, 0.068894, 0.078785, 0.107024, 0.186248", \
-            "0.065716, 0.069433, 0.079303, 0.107523, 0.186768", \
-            "0.069221, 0.072907, 0.082716, 0.11086, 0.190121", \
-            "0.078939, 0.082556, 0.092225, 0.120132, 0.199216", \
-            "0.094158, 0.097705, 0.107216, 0.134803, 0.213515" \
+            "0.073957, 0.078499, 0.090527, 0.125235, 0.22233", \
+            "0.074585, 0.079117, 0.091124, 0.125819, 0.22295", \
+            "0.079036, 0.083493, 0.095364, 0.129881, 0.226987", \
+            "0.091188, 0.095464, 0.10695, 0.140796, 0.237291", \
+            "0.109198, 0.113302, 0.124391, 0.157423, 0.252856" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.134632, 0.140372, 0.155052, 0.194866, 0.305212", \
-            "0.143432, 0.149176, 0.163808, 0.203603, 0.313975", \
-            "0.173288, 0.179013, 0.193676, 0.233562, 0.344047", \
-            "0.237504, 0.243294, 0.258096, 0.298179, 0.408636", \
-            "0.32217, 0.328128, 0.34313, 0.383302, 0.49349" \
+            "0.099959, 0.104113, 0.114352, 0.141057, 0.209928", \
+            "0.106507, 0.110646, 0.120864, 0.147562, 0.216467", \
+            "0.128549, 0.132717, 0.142998, 0.169809, 0.238806", \
+            "0.168806, 0.17314, 0.183712, 0.210881, 0.280096", \
+            "0.213728, 0.218293, 0.229233, 0.256803, 0.326022" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.025114, 0.028922, 0.038904, 0.066973, 0.14489", \
-            "0.035464, 0.039225, 0.049188, 0.077299, 0.15528", \
-            "0.053741, 0.059756, 0.073614, 0.104472, 0.182231", \
-            "0.068572, 0.078346, 0.100642, 0.14936, 0.243697", \
-            "0.068647, 0.083157, 0.115987, 0.186617, 0.320587" \
+            "0.02308, 0.026992, 0.037264, 0.066515, 0.146879", \
+            "0.031445, 0.035401, 0.04564, 0.074954, 0.155435", \
+            "0.040582, 0.047353, 0.062805, 0.097133, 0.177548", \
+            "0.03468, 0.045643, 0.07042, 0.12445, 0.226967", \
+            "0.000397, 0.016517, 0.052667, 0.130517, 0.275597" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.061037, 0.067925, 0.086325, 0.140671, 0.30035", \
-            "0.061125, 0.068038, 0.086419, 0.140705, 0.300337", \
-            "0.061763, 0.068578, 0.086822, 0.140871, 0.300376", \
-            "0.063318, 0.070047, 0.087893, 0.141438, 0.300489", \
-            "0.064878, 0.071192, 0.088326, 0.140814, 0.299707" \
+            "0.041045, 0.045402, 0.056621, 0.088695, 0.183415", \
+            "0.041141, 0.045501, 0.056724, 0.088716, 0.183408", \
+            "0.042338, 0.046545, 0.057487, 0.089109, 0.183522", \
+            "0.044024, 0.048251, 0.059126, 0.090467, 0.184213", \
+            "0.048552, 0.052553, 0.062711, 0.092058, 0.184161" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.029826, 0.034722, 0.047662, 0.084393, 0.18732", \
-            "0.031589, 0.035898, 0.047982, 0.084528, 0.187424", \
-            "0.048211, 0.052214, 0.061907, 0.090913, 0.187464", \
-            "0.079453, 0.084961, 0.098229, 0.130425, 0.208885", \
-            "0.12168, 0.12906, 0.14678, 0.18898, 0.27815" \
+            "0.027219, 0.032314, 0.045683, 0.084013, 0.190847", \
+            "0.02991, 0.034252, 0.046388, 0.084174, 0.191032", \
+            "0.047241, 0.05178, 0.062818, 0.092572, 0.191463", \
+            "0.077391, 0.083759, 0.098744, 0.134514, 0.217608", \
+            "0.1177, 0.12616, 0.14614, 0.19296, 0.29131" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136837, 0.14269, 0.15767, 0.198306, 0.30996", \
-            "0.145135, 0.150985, 0.16595, 0.206578, 0.318279", \
-            "0.168185, 0.174015, 0.188935, 0.229512, 0.341242", \
-            "0.215741, 0.221578, 0.23648, 0.276889, 0.38834", \
-            "0.27637, 0.28231, 0.29732, 0.33766, 0.4487" \
+            "0.104364, 0.108567, 0.118978, 0.146128, 0.215625", \
+            "0.114128, 0.118325, 0.128734, 0.155885, 0.225401", \
+            "0.142682, 0.146847, 0.157179, 0.184235, 0.253741", \
+            "0.197413, 0.201708, 0.212225, 0.239377, 0.30862", \
+            "0.26152, 0.26612, 0.27717, 0.30499, 0.37422" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060865, 0.067714, 0.086087, 0.140348, 0.300237", \
-            "0.06086, 0.067748, 0.086099, 0.140341, 0.300178", \
-            "0.061008, 0.067861, 0.08619, 0.140413, 0.300171", \
-            "0.063263, 0.069903, 0.087805, 0.141252, 0.300298", \
-            "0.06715, 0.0736, 0.09085, 0.14309, 0.30099" \
+            "0.040907, 0.045218, 0.056345, 0.08834, 0.183251", \
+            "0.040922, 0.045228, 0.056355, 0.088357, 0.183243", \
+            "0.041196, 0.045482, 0.056604, 0.088495, 0.183229", \
+            "0.046192, 0.050262, 0.060626, 0.090906, 0.183952", \
+            "0.05296, 0.057, 0.06712, 0.0958, 0.18595" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136752, 0.142623, 0.157587, 0.198226, 0.309883", \
-            "0.145028, 0.15089, 0.165853, 0.206488, 0.318183", \
-            "0.168102, 0.173938, 0.188858, 0.229428, 0.341165", \
-            "0.21567, 0.221512, 0.236412, 0.276817, 0.38827", \
-            "0.27631, 0.28223, 0.29725, 0.33759, 0.44862" \
+            "0.104271, 0.108482, 0.118893, 0.146044, 0.215541", \
+            "0.114043, 0.118241, 0.128649, 0.155803, 0.225323", \
+            "0.142603, 0.146778, 0.157104, 0.18416, 0.253665", \
+            "0.197346, 0.201637, 0.212151, 0.239304, 0.30854", \
+            "0.26145, 0.26604, 0.27711, 0.30492, 0.37416" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060857, 0.067735, 0.086092, 0.14035, 0.300195", \
-            "0.060881, 0.067732, 0.086071, 0.140404, 0.300229", \
-            "0.061008, 0.067881, 0.086212, 0.140423, 0.300306", \
-            "0.063265, 0.069906, 0.087802, 0.141252, 0.300359", \
-            "0.06718, 0.07356, 0.09083, 0.1431, 0.301" \
+            "0.040919, 0.045222, 0.056355, 0.088353, 0.183257", \
+            "0.040923, 0.045232, 0.056359, 0.088361, 0.183214", \
+            "0.041191, 0.045489, 0.05659, 0.088487, 0.183282", \
+            "0.046214, 0.050267, 0.060674, 0.09093, 0.183959", \
+            "0.05294, 0.05702, 0.06712, 0.09579, 0.18589" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136868, 0.14274, 0.157702, 0.198342, 0.310009", \
-            "0.145147, 0.151018, 0.165971, 0.20661, 0.318305", \
-            "0.16821, 0.17404, 0.188962, 0.229538, 0.341278", \
-            "0.215755, 0.221601, 0.236503, 0.276909, 0.38836", \
-            "0.27638, 0.28232, 0.29733, 0.33768, 0.44872" \
+            "0.104374, 0.10859, 0.119004, 0.146155, 0.215655", \
+            "0.114139, 0.118346, 0.128756, 0.155907, 0.225426", \
+            "0.142708, 0.146873, 0.157199, 0.184256, 0.253771", \
+            "0.197428, 0.201721, 0.212239, 0.239393, 0.30864", \
+            "0.26152, 0.26612, 0.27718, 0.305, 0.37424" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060871, 0.067735, 0.086088, 0.140345, 0.300272", \
-            "0.060866, 0.067751, 0.086079, 0.140384, 0.300231", \
-            "0.060998, 0.067865, 0.086193, 0.140417, 0.300284", \
-            "0.063235, 0.069906, 0.087834, 0.141263, 0.300384", \
-            "0.06717, 0.0736, 0.09083, 0.14309, 0.30094" \
+            "0.040907, 0.045222, 0.056353, 0.088338, 0.183255", \
+            "0.040924, 0.04523, 0.05636, 0.088337, 0.183238", \
+            "0.041202, 0.045482, 0.056613, 0.088501, 0.18326", \
+            "0.0462, 0.050268, 0.060658, 0.090934, 0.183972", \
+            "0.05294, 0.05702, 0.06712, 0.09579, 0.1859" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136829, 0.142695, 0.157661, 0.198306, 0.309959", \
-            "0.145106, 0.150955, 0.165929, 0.206568, 0.318262", \
-            "0.168179, 0.174002, 0.188925, 0.2295, 0.341238", \
-            "0.215724, 0.221571, 0.236476, 0.276885, 0.38834", \
-            "0.27636, 0.2823, 0.29731, 0.33764, 0.44869" \
+            "0.104361, 0.108563, 0.118974, 0.146125, 0.215619", \
+            "0.114119, 0.118315, 0.128725, 0.155876, 0.225395", \
+            "0.142677, 0.146835, 0.157169, 0.184228, 0.253737", \
+            "0.197406, 0.201698, 0.212212, 0.239368, 0.30862", \
+            "0.2615, 0.26609, 0.27717, 0.30498, 0.37422" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060867, 0.067741, 0.086071, 0.140367, 0.300214", \
-            "0.060873, 0.067735, 0.08608, 0.140353, 0.300212", \
-            "0.061022, 0.067866, 0.086193, 0.140407, 0.300232", \
-            "0.063264, 0.069906, 0.087824, 0.141261, 0.300383", \
-            "0.06716, 0.0736, 0.09085, 0.14308, 0.30102" \
+            "0.040914, 0.045221, 0.056348, 0.08832, 0.183214", \
+            "0.040922, 0.045224, 0.056365, 0.088338, 0.183255", \
+            "0.041199, 0.045495, 0.056613, 0.088487, 0.183295", \
+            "0.046213, 0.05027, 0.060676, 0.090924, 0.183975", \
+            "0.05295, 0.05702, 0.06713, 0.0958, 0.18596" \
           );
         }
       }

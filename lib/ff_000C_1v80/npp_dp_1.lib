@@ -67,38 +67,38 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 1.67374;
+    area : 33.7824;
+    cell_leakage_power : 3.01233;
     leakage_power () {
-      value : 1.3377;
+      value : 1.3667;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043915;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33253;
+      value : 1.34957;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.99038;
+      value : 9.28912;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33253;
+      value : 1.34957;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.99038;
+      value : 9.28912;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.3667;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043915;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001117;
-      rise_capacitance : 0.001117;
-      fall_capacitance : 0.001084;
+      capacitance : 0.001155;
+      rise_capacitance : 0.001155;
+      fall_capacitance : 0.001122;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.011, -0.017", \
-            "-0.006, 0.005" \
+            "-0.017, -0.134", \
+            "0.027, -0.243" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.157, 0.313", \
-            "0.256, 0.4" \
+            "0.141, 0.328", \
+            "0.199, 0.374" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.171, 0.254", \
-            "0.32, 0.389" \
+            "0.133, 0.231", \
+            "0.288, 0.353" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.173", \
-            "-0.205, -0.272" \
+            "-0.077, -0.152", \
+            "-0.137, -0.204" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001414;
-      rise_capacitance : 0.001394;
-      fall_capacitance : 0.001414;
+      capacitance : 0.001411;
+      rise_capacitance : 0.0014;
+      fall_capacitance : 0.001411;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.01, -0.017", \
-            "-0.006, 0.005" \
+            "-0.016, -0.134", \
+            "0.027, -0.243" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.156, 0.313", \
-            "0.256, 0.4" \
+            "0.142, 0.328", \
+            "0.199, 0.374" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.17, 0.254", \
-            "0.32, 0.389" \
+            "0.134, 0.231", \
+            "0.288, 0.353" \
           );
         }
       }
@@ -273,16 +273,16 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.096, -0.173", \
-            "-0.203, -0.272" \
+            "-0.076, -0.152", \
+            "-0.137, -0.204" \
           );
         }
       }
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.001413;
-      rise_capacitance : 0.001413;
+      capacitance : 0.001414;
+      rise_capacitance : 0.001414;
       fall_capacitance : 0.001379;
       clock : "false";
       related_ground_pin : "VGND";
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.001, 0.017", \
-            "0.008, 0.021" \
+            "-0.011, -0.088", \
+            "0.029, -0.211" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.153, 0.305", \
-            "0.252, 0.39" \
+            "0.135, 0.31", \
+            "0.193, 0.358" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.171, 0.226", \
-            "0.322, 0.369" \
+            "0.135, 0.201", \
+            "0.288, 0.335" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.097, -0.147", \
-            "-0.205, -0.254" \
+            "-0.077, -0.128", \
+            "-0.137, -0.186" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001344;
-      rise_capacitance : 0.001344;
-      fall_capacitance : 0.001321;
+      capacitance : 0.001348;
+      rise_capacitance : 0.001348;
+      fall_capacitance : 0.001324;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0, 0.017", \
-            "0.008, 0.021" \
+            "-0.01, -0.086", \
+            "0.031, -0.211" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.154, 0.305", \
-            "0.252, 0.39" \
+            "0.136, 0.31", \
+            "0.193, 0.358" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.172, 0.226", \
-            "0.322, 0.369" \
+            "0.134, 0.201", \
+            "0.288, 0.337" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.098, -0.147", \
-            "-0.207, -0.254" \
+            "-0.076, -0.128", \
+            "-0.139, -0.186" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004878;
-      rise_capacitance : 0.004782;
-      fall_capacitance : 0.004878;
+      capacitance : 0.006023;
+      rise_capacitance : 0.005741;
+      fall_capacitance : 0.006023;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.078523, 0.077281, 0.085018, 0.106898, 0.132472" \
+            "0.11395, 0.11158, 0.11593, 0.132607, 0.15702" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037488, 0.036799, 0.03617, 0.03627, 0.037868" \
+            "0.046606, 0.045094, 0.04344, 0.043206, 0.044957" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000438, 0.000441, 0.000445, 0.000452, 0.000461" \
+            "-0.000749, -0.000746, -0.000745, -0.000729, -0.000713" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007817, 0.007114, 0.006555, 0.006304, 0.006193" \
+            "0.009649, 0.008807, 0.008219, 0.007984, 0.007886" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073357;
+      max_capacitance : 0.095757;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.070257, 0.073834, 0.083306, 0.110388, 0.186896", \
-            "0.070435, 0.073969, 0.083377, 0.110394, 0.186885", \
-            "0.074356, 0.077849, 0.087199, 0.114187, 0.190739", \
-            "0.08763, 0.091089, 0.100374, 0.127312, 0.203852", \
-            "0.109211, 0.112603, 0.121753, 0.14843, 0.224671" \
+            "0.093924, 0.098514, 0.110607, 0.145466, 0.245195", \
+            "0.093904, 0.098372, 0.110373, 0.145158, 0.244872", \
+            "0.096749, 0.101137, 0.113024, 0.147722, 0.247474", \
+            "0.108258, 0.112537, 0.124185, 0.1585, 0.25789", \
+            "0.129288, 0.133388, 0.14462, 0.178079, 0.276346" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.024449, 0.020851, 0.011263, -0.016232, -0.093562", \
-            "0.024501, 0.020895, 0.011293, -0.016217, -0.093555", \
-            "0.024586, 0.020974, 0.011351, -0.016179, -0.093543", \
-            "0.024702, 0.021076, 0.011443, -0.016117, -0.093506", \
-            "0.024801, 0.021172, 0.011533, -0.016049, -0.093461" \
+            "0.030262, 0.02551, 0.01291, -0.022929, -0.123979", \
+            "0.030343, 0.025569, 0.012945, -0.02291, -0.123972", \
+            "0.030471, 0.025678, 0.013025, -0.022864, -0.123952", \
+            "0.030629, 0.025822, 0.013147, -0.022789, -0.123915", \
+            "0.030781, 0.025956, 0.013271, -0.02269, -0.123851" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073448, 0.077084, 0.086738, 0.114405, 0.191983", \
-            "0.074111, 0.077713, 0.087333, 0.114974, 0.192563", \
-            "0.077837, 0.081409, 0.09097, 0.118528, 0.196114", \
-            "0.089044, 0.092551, 0.101972, 0.12927, 0.206615", \
-            "0.106939, 0.110373, 0.119634, 0.146598, 0.22348" \
+            "0.097008, 0.101645, 0.113888, 0.149309, 0.250137", \
+            "0.097704, 0.102236, 0.114421, 0.149818, 0.250672", \
+            "0.101608, 0.106077, 0.118178, 0.153449, 0.254278", \
+            "0.116895, 0.121168, 0.13281, 0.16719, 0.267009", \
+            "0.140773, 0.144821, 0.155936, 0.18916, 0.287252" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073191, 0.076826, 0.086479, 0.114148, 0.191724", \
-            "0.073854, 0.077457, 0.087075, 0.114717, 0.192307", \
-            "0.077593, 0.081165, 0.090727, 0.118282, 0.195869", \
-            "0.088808, 0.092313, 0.101735, 0.129032, 0.206381", \
-            "0.106702, 0.110139, 0.1194, 0.146366, 0.223235" \
+            "0.096755, 0.101391, 0.113634, 0.149051, 0.249882", \
+            "0.097446, 0.101978, 0.114163, 0.14956, 0.250414", \
+            "0.101353, 0.105825, 0.117929, 0.153197, 0.254024", \
+            "0.11665, 0.120919, 0.132562, 0.16694, 0.266761", \
+            "0.14053, 0.144577, 0.155693, 0.188917, 0.287009" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073168, 0.076805, 0.086463, 0.114129, 0.191719", \
-            "0.073623, 0.077225, 0.086846, 0.114488, 0.192077", \
-            "0.076307, 0.079882, 0.089452, 0.117024, 0.194611", \
-            "0.084672, 0.088192, 0.097651, 0.125019, 0.202443", \
-            "0.098788, 0.102248, 0.111563, 0.138645, 0.215723" \
+            "0.096735, 0.101378, 0.113625, 0.149046, 0.249876", \
+            "0.097269, 0.101802, 0.113989, 0.149389, 0.250243", \
+            "0.10017, 0.104643, 0.116755, 0.152044, 0.252874", \
+            "0.111393, 0.115711, 0.127465, 0.162087, 0.262218", \
+            "0.130216, 0.134337, 0.145633, 0.179267, 0.278031" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073439, 0.077075, 0.086732, 0.114401, 0.191981", \
-            "0.073888, 0.07749, 0.08711, 0.114753, 0.192345", \
-            "0.07656, 0.080135, 0.089706, 0.117277, 0.194872", \
-            "0.084894, 0.088417, 0.097872, 0.12524, 0.202664", \
-            "0.098998, 0.102459, 0.111773, 0.138854, 0.215934" \
+            "0.097007, 0.101652, 0.113899, 0.14932, 0.25015", \
+            "0.097541, 0.102069, 0.114257, 0.149658, 0.250511", \
+            "0.100426, 0.104899, 0.117008, 0.152299, 0.253128", \
+            "0.111616, 0.115935, 0.12769, 0.162312, 0.262441", \
+            "0.130423, 0.134542, 0.14584, 0.179474, 0.278238" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.16163, 0.167518, 0.182473, 0.222469, 0.330886", \
-            "0.169763, 0.175636, 0.190544, 0.230512, 0.338919", \
-            "0.199586, 0.205411, 0.220296, 0.260277, 0.368738", \
-            "0.270844, 0.276725, 0.291705, 0.331781, 0.440238", \
-            "0.371081, 0.377044, 0.392159, 0.432366, 0.54066" \
+            "0.132456, 0.136487, 0.146249, 0.169926, 0.224397", \
+            "0.136875, 0.140867, 0.150639, 0.174285, 0.22877", \
+            "0.155594, 0.15959, 0.169322, 0.192969, 0.247512", \
+            "0.197244, 0.201349, 0.211314, 0.235517, 0.291086", \
+            "0.250513, 0.254733, 0.26488, 0.289214, 0.344702" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.028773, 0.032559, 0.042526, 0.070498, 0.147243", \
-            "0.039002, 0.042745, 0.05268, 0.080686, 0.157533", \
-            "0.059269, 0.064732, 0.077642, 0.107359, 0.184023", \
-            "0.077488, 0.086281, 0.106899, 0.153298, 0.244977", \
-            "0.081847, 0.094827, 0.125037, 0.192127, 0.322077" \
+            "0.028051, 0.03211, 0.042889, 0.073443, 0.158174", \
+            "0.036417, 0.040456, 0.051239, 0.081889, 0.166775", \
+            "0.049013, 0.05532, 0.07017, 0.103977, 0.188826", \
+            "0.048289, 0.058431, 0.082089, 0.134906, 0.238527", \
+            "0.020347, 0.035157, 0.069517, 0.145367, 0.291507" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072807, 0.07934, 0.096855, 0.148767, 0.302963", \
-            "0.072869, 0.079409, 0.096891, 0.148869, 0.302968", \
-            "0.073363, 0.079857, 0.097253, 0.149013, 0.303021", \
-            "0.075409, 0.081769, 0.098911, 0.149993, 0.303211", \
-            "0.075952, 0.082167, 0.098974, 0.149949, 0.303041" \
+            "0.048148, 0.051535, 0.060026, 0.082256, 0.143408", \
+            "0.048163, 0.05158, 0.060085, 0.082337, 0.143444", \
+            "0.048705, 0.052091, 0.060561, 0.08268, 0.143566", \
+            "0.050695, 0.054197, 0.062969, 0.085537, 0.145753", \
+            "0.055643, 0.058756, 0.066603, 0.087488, 0.146944" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.034343, 0.039178, 0.051971, 0.088062, 0.188436", \
-            "0.03542, 0.039859, 0.052058, 0.088206, 0.188606", \
-            "0.051297, 0.055144, 0.064468, 0.093681, 0.188706", \
-            "0.08335, 0.088543, 0.101305, 0.1325, 0.209611", \
-            "0.12656, 0.13357, 0.15055, 0.19134, 0.27835" \
+            "0.032487, 0.037779, 0.051831, 0.091724, 0.203281", \
+            "0.034087, 0.03887, 0.052157, 0.091946, 0.20359", \
+            "0.051075, 0.055642, 0.066769, 0.098679, 0.203761", \
+            "0.082343, 0.088677, 0.103848, 0.139851, 0.226635", \
+            "0.12385, 0.13229, 0.15244, 0.19949, 0.29917" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.162691, 0.168635, 0.183787, 0.224461, 0.334159", \
-            "0.170957, 0.176882, 0.192039, 0.232704, 0.342423", \
-            "0.196016, 0.201918, 0.217042, 0.25764, 0.367371", \
-            "0.253098, 0.258977, 0.274013, 0.31438, 0.42379", \
-            "0.33244, 0.33837, 0.35346, 0.39376, 0.50279" \
+            "0.134304, 0.13833, 0.148155, 0.172037, 0.226886", \
+            "0.143709, 0.147747, 0.15756, 0.181446, 0.236308", \
+            "0.172651, 0.176666, 0.18646, 0.210307, 0.265176", \
+            "0.240063, 0.24406, 0.253831, 0.277523, 0.3322", \
+            "0.32843, 0.33266, 0.3429, 0.36744, 0.42285" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072688, 0.079176, 0.096584, 0.148438, 0.302732", \
-            "0.07269, 0.07918, 0.096583, 0.148457, 0.302791", \
-            "0.072802, 0.079287, 0.096712, 0.148549, 0.302843", \
-            "0.074449, 0.080786, 0.097922, 0.14921, 0.302983", \
-            "0.07787, 0.08403, 0.10072, 0.15113, 0.30375" \
+            "0.04808, 0.05147, 0.059877, 0.081922, 0.143059", \
+            "0.04809, 0.051466, 0.059881, 0.081939, 0.143055", \
+            "0.048159, 0.051547, 0.059994, 0.082049, 0.143105", \
+            "0.051809, 0.055029, 0.063086, 0.084319, 0.144137", \
+            "0.06041, 0.0635, 0.07127, 0.09136, 0.14839" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.162586, 0.168525, 0.183689, 0.22437, 0.334043", \
-            "0.170812, 0.176758, 0.191908, 0.232584, 0.34231", \
-            "0.195918, 0.201828, 0.216947, 0.257551, 0.367283", \
-            "0.253021, 0.258898, 0.273936, 0.3143, 0.42371", \
-            "0.33238, 0.33829, 0.35339, 0.39369, 0.50272" \
+            "0.134219, 0.138259, 0.148077, 0.171962, 0.226817", \
+            "0.143628, 0.147661, 0.157484, 0.181368, 0.236235", \
+            "0.172575, 0.176598, 0.186389, 0.210231, 0.265111", \
+            "0.240004, 0.244005, 0.253778, 0.27747, 0.33214", \
+            "0.32837, 0.3326, 0.34285, 0.36739, 0.4228" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072672, 0.079179, 0.09659, 0.148445, 0.302738", \
-            "0.072681, 0.079178, 0.096601, 0.14845, 0.302788", \
-            "0.072808, 0.079295, 0.096701, 0.148539, 0.302832", \
-            "0.074448, 0.080794, 0.097932, 0.149229, 0.302951", \
-            "0.07787, 0.08404, 0.10073, 0.15114, 0.30373" \
+            "0.048092, 0.051463, 0.059884, 0.081919, 0.143052", \
+            "0.048096, 0.051461, 0.059884, 0.081941, 0.143062", \
+            "0.048164, 0.051559, 0.059999, 0.082066, 0.143115", \
+            "0.0518, 0.055049, 0.063075, 0.084315, 0.144162", \
+            "0.06043, 0.06351, 0.07127, 0.0914, 0.1484" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.165402, 0.171345, 0.186514, 0.227172, 0.336873", \
-            "0.171513, 0.177458, 0.192612, 0.233278, 0.343006", \
-            "0.188319, 0.19423, 0.209361, 0.249973, 0.359701", \
-            "0.226111, 0.232038, 0.247163, 0.287678, 0.39721", \
-            "0.27727, 0.28328, 0.29853, 0.33911, 0.44838" \
+            "0.137011, 0.141048, 0.150866, 0.174751, 0.2296", \
+            "0.14378, 0.147821, 0.157639, 0.181525, 0.236386", \
+            "0.163665, 0.167689, 0.177489, 0.201346, 0.256217", \
+            "0.209329, 0.213382, 0.223291, 0.247271, 0.30222", \
+            "0.26864, 0.27286, 0.28315, 0.30794, 0.36389" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072667, 0.07917, 0.09661, 0.148439, 0.302824", \
-            "0.072671, 0.079176, 0.096578, 0.148494, 0.302782", \
-            "0.072789, 0.079264, 0.096677, 0.14854, 0.302733", \
-            "0.074604, 0.080938, 0.098088, 0.149303, 0.30301", \
-            "0.07794, 0.08417, 0.10093, 0.15132, 0.30378" \
+            "0.0481, 0.051456, 0.059875, 0.081927, 0.143044", \
+            "0.04809, 0.05147, 0.059881, 0.081934, 0.14305", \
+            "0.048184, 0.051559, 0.059985, 0.082034, 0.143085", \
+            "0.051444, 0.054751, 0.062954, 0.084391, 0.14426", \
+            "0.0582, 0.06147, 0.06953, 0.09041, 0.14833" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.165787, 0.171722, 0.186886, 0.227556, 0.337242", \
-            "0.171896, 0.177832, 0.193002, 0.233664, 0.34339", \
-            "0.188676, 0.194597, 0.209728, 0.250347, 0.360094", \
-            "0.226402, 0.23233, 0.247463, 0.287989, 0.39752", \
-            "0.27752, 0.28355, 0.29878, 0.33936, 0.44866" \
+            "0.137377, 0.14141, 0.151238, 0.175123, 0.229976", \
+            "0.144155, 0.148178, 0.158011, 0.181903, 0.236765", \
+            "0.164015, 0.168043, 0.177839, 0.201697, 0.256572", \
+            "0.209609, 0.213652, 0.223568, 0.247554, 0.30251", \
+            "0.26886, 0.27308, 0.28337, 0.30816, 0.36413" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072687, 0.079171, 0.096616, 0.148453, 0.302721", \
-            "0.072677, 0.079156, 0.096604, 0.148498, 0.302798", \
-            "0.072777, 0.079254, 0.096679, 0.148536, 0.302841", \
-            "0.07463, 0.08099, 0.098126, 0.14933, 0.303005", \
-            "0.07796, 0.08418, 0.10098, 0.15138, 0.3038" \
+            "0.048101, 0.051465, 0.059875, 0.081905, 0.143051", \
+            "0.048093, 0.051465, 0.059878, 0.081933, 0.143058", \
+            "0.048184, 0.051561, 0.059988, 0.082025, 0.143088", \
+            "0.051436, 0.054768, 0.06297, 0.084452, 0.144276", \
+            "0.05818, 0.06147, 0.06955, 0.09042, 0.14838" \
           );
         }
       }

@@ -68,37 +68,37 @@ library ("npp_dg_1__ss_075C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.07446;
+    cell_leakage_power : 1.39827;
     leakage_power () {
-      value : 1.21174;
+      value : 1.23768;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61656;
+      value : 6.01299;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001243;
-      rise_capacitance : 0.001243;
-      fall_capacitance : 0.001207;
+      capacitance : 0.001246;
+      rise_capacitance : 0.001246;
+      fall_capacitance : 0.001215;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.006", \
-            "-0.021, -0.041" \
+            "-0.006, -0.029", \
+            "-0.194, -0.061" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.187, 0.348", \
-            "0.299, 0.451" \
+            "0.148, 0.331", \
+            "0.236, 0.408" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.198, 0.286", \
-            "0.353, 0.433" \
+            "0.146, 0.248", \
+            "0.323, 0.404" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.123, -0.207", \
-            "-0.247, -0.327" \
+            "-0.093, -0.184", \
+            "-0.185, -0.268" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001354;
-      rise_capacitance : 0.001354;
-      fall_capacitance : 0.001323;
+      capacitance : 0.00136;
+      rise_capacitance : 0.00136;
+      fall_capacitance : 0.001332;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.003, -0.004", \
-            "-0.021, -0.041" \
+            "-0.007, -0.028", \
+            "-0.194, -0.061" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.188, 0.348", \
-            "0.301, 0.451" \
+            "0.149, 0.331", \
+            "0.236, 0.408" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.199, 0.286", \
-            "0.353, 0.433" \
+            "0.147, 0.248", \
+            "0.323, 0.404" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.207", \
-            "-0.247, -0.327" \
+            "-0.092, -0.184", \
+            "-0.185, -0.268" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.00478;
-      rise_capacitance : 0.004711;
-      fall_capacitance : 0.00478;
+      capacitance : 0.00521;
+      rise_capacitance : 0.005055;
+      fall_capacitance : 0.00521;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -288,7 +288,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.072763, 0.07181, 0.076432, 0.09527, 0.119994" \
+            "0.081439, 0.080274, 0.085051, 0.101485, 0.123426" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037624, 0.037064, 0.03641, 0.035997, 0.036222" \
+            "0.040655, 0.039721, 0.038629, 0.038144, 0.038419" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002639, -0.002636, -0.002635, -0.002628, -0.002624" \
+            "-0.00251, -0.002509, -0.002506, -0.002497, -0.002489" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007869, 0.007339, 0.006706, 0.006352, 0.006202" \
+            "0.008599, 0.008006, 0.007369, 0.007041, 0.006901" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039984;
+      max_capacitance : 0.050711;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.066613, 0.068615, 0.073846, 0.08864, 0.130288", \
-            "0.066696, 0.068633, 0.073778, 0.0885, 0.130128", \
-            "0.069033, 0.070952, 0.076059, 0.090738, 0.132365", \
-            "0.079042, 0.080951, 0.08605, 0.100758, 0.142464", \
-            "0.096487, 0.098373, 0.103421, 0.11804, 0.159665" \
+            "0.073755, 0.076245, 0.082809, 0.101423, 0.154397", \
+            "0.073611, 0.076065, 0.082577, 0.101161, 0.154141", \
+            "0.075644, 0.078077, 0.084565, 0.103151, 0.15618", \
+            "0.084238, 0.086651, 0.093099, 0.111643, 0.164666", \
+            "0.099102, 0.101452, 0.107773, 0.126074, 0.178812" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.023008, 0.021045, 0.015786, 0.000745, -0.041513", \
-            "0.023062, 0.021083, 0.015823, 0.000775, -0.041505", \
-            "0.023128, 0.021144, 0.015876, 0.000812, -0.041484", \
-            "0.02321, 0.021222, 0.015947, 0.000869, -0.041448", \
-            "0.023287, 0.021296, 0.016017, 0.000927, -0.041406" \
+            "0.027092, 0.024568, 0.017883, -0.00109, -0.054687", \
+            "0.027155, 0.024627, 0.017934, -0.001042, -0.054673", \
+            "0.027262, 0.024721, 0.018012, -0.00099, -0.054647", \
+            "0.027387, 0.024844, 0.01812, -0.000908, -0.054596", \
+            "0.0275, 0.024959, 0.018228, -0.000818, -0.054533" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.069728, 0.071785, 0.077169, 0.092394, 0.134905", \
-            "0.07023, 0.072224, 0.077526, 0.092684, 0.135186", \
-            "0.072319, 0.074291, 0.079554, 0.09466, 0.137149", \
-            "0.07987, 0.081821, 0.087024, 0.102017, 0.144401", \
-            "0.092835, 0.094753, 0.099884, 0.114719, 0.156875" \
+            "0.076918, 0.079488, 0.086253, 0.105401, 0.159277", \
+            "0.077324, 0.079858, 0.086584, 0.105707, 0.159602", \
+            "0.079796, 0.082305, 0.088989, 0.108061, 0.161976", \
+            "0.088777, 0.091222, 0.097769, 0.116593, 0.170289", \
+            "0.10331, 0.105676, 0.112046, 0.130499, 0.183678" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.069598, 0.071655, 0.07704, 0.092263, 0.134776", \
-            "0.070102, 0.072095, 0.077397, 0.092556, 0.135056", \
-            "0.072193, 0.074169, 0.079429, 0.094533, 0.137025", \
-            "0.079753, 0.081704, 0.086908, 0.1019, 0.144284", \
-            "0.092722, 0.094641, 0.099773, 0.114607, 0.156762" \
+            "0.076787, 0.079358, 0.086123, 0.105271, 0.159145", \
+            "0.077197, 0.079728, 0.086454, 0.105578, 0.159473", \
+            "0.079671, 0.082178, 0.088862, 0.107934, 0.16185", \
+            "0.088659, 0.091101, 0.097648, 0.116473, 0.170169", \
+            "0.103193, 0.10556, 0.111929, 0.130384, 0.183561" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.192509, 0.196256, 0.205868, 0.231809, 0.300061", \
-            "0.201765, 0.205483, 0.215116, 0.24104, 0.309323", \
-            "0.233758, 0.237467, 0.247082, 0.273035, 0.341362", \
-            "0.316988, 0.320736, 0.330426, 0.356519, 0.425035", \
-            "0.445266, 0.449109, 0.45894, 0.4853, 0.55406" \
+            "0.14081, 0.143769, 0.151189, 0.170317, 0.217536", \
+            "0.148634, 0.151587, 0.159009, 0.178141, 0.225388", \
+            "0.175693, 0.17865, 0.186104, 0.205273, 0.252605", \
+            "0.238592, 0.241642, 0.249315, 0.269021, 0.316753", \
+            "0.323281, 0.326498, 0.334531, 0.354731, 0.403252" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.038648, 0.041894, 0.05048, 0.074763, 0.141957", \
-            "0.0497, 0.05296, 0.061569, 0.085916, 0.153231", \
-            "0.076375, 0.080435, 0.090403, 0.115093, 0.182371", \
-            "0.107988, 0.114592, 0.130681, 0.168877, 0.247847", \
-            "0.129607, 0.139407, 0.163167, 0.218997, 0.332367" \
+            "0.036226, 0.039704, 0.048964, 0.075158, 0.148136", \
+            "0.045982, 0.049462, 0.058755, 0.085051, 0.158176", \
+            "0.06743, 0.072098, 0.083488, 0.110943, 0.184095", \
+            "0.086208, 0.093659, 0.111721, 0.154221, 0.241947", \
+            "0.088197, 0.099067, 0.125257, 0.186327, 0.310337" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076598, 0.080808, 0.091951, 0.124097, 0.217889", \
-            "0.07666, 0.080872, 0.091991, 0.124173, 0.217944", \
-            "0.076952, 0.081116, 0.09224, 0.124295, 0.217979", \
-            "0.078392, 0.082452, 0.09332, 0.124935, 0.218198", \
-            "0.080177, 0.084168, 0.094936, 0.126264, 0.21883" \
+            "0.053042, 0.055863, 0.063148, 0.083308, 0.140402", \
+            "0.053122, 0.055947, 0.063264, 0.08338, 0.14049", \
+            "0.05357, 0.056357, 0.063643, 0.083632, 0.140584", \
+            "0.056413, 0.059139, 0.066216, 0.085708, 0.141753", \
+            "0.060127, 0.062715, 0.069426, 0.088109, 0.143219" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.049097, 0.053247, 0.064378, 0.096091, 0.185382", \
-            "0.049327, 0.053431, 0.064537, 0.096348, 0.185548", \
-            "0.062477, 0.065472, 0.073823, 0.100501, 0.185471", \
-            "0.098285, 0.102056, 0.111646, 0.136981, 0.204711", \
-            "0.14718, 0.15204, 0.1644, 0.19641, 0.27074" \
+            "0.045514, 0.050024, 0.062171, 0.096551, 0.193553", \
+            "0.046035, 0.050356, 0.062313, 0.096776, 0.193836", \
+            "0.061039, 0.064226, 0.073327, 0.101913, 0.193964", \
+            "0.094089, 0.098665, 0.110137, 0.139279, 0.214565", \
+            "0.13856, 0.14444, 0.15917, 0.19602, 0.28098" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.193848, 0.197643, 0.20747, 0.23396, 0.3033", \
-            "0.203165, 0.206967, 0.216811, 0.243283, 0.312667", \
-            "0.228499, 0.232308, 0.242112, 0.26858, 0.338008", \
-            "0.29015, 0.293924, 0.30368, 0.33006, 0.39939", \
-            "0.38305, 0.38691, 0.39681, 0.42342, 0.49283" \
+            "0.144727, 0.147743, 0.155314, 0.174778, 0.2225", \
+            "0.155485, 0.158476, 0.166036, 0.185524, 0.233263", \
+            "0.186285, 0.189276, 0.196824, 0.216299, 0.264091", \
+            "0.257369, 0.260376, 0.267941, 0.2874, 0.33517", \
+            "0.35558, 0.35881, 0.36685, 0.38714, 0.43586" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076264, 0.080422, 0.091505, 0.123571, 0.217474", \
-            "0.07628, 0.080442, 0.091494, 0.123569, 0.217488", \
-            "0.076325, 0.0805, 0.091576, 0.123619, 0.217468", \
-            "0.077185, 0.08127, 0.09221, 0.124047, 0.217664", \
-            "0.08092, 0.08497, 0.09565, 0.12675, 0.21903" \
+            "0.052697, 0.055446, 0.062703, 0.082691, 0.139949", \
+            "0.052705, 0.055477, 0.062697, 0.082692, 0.139947", \
+            "0.052801, 0.055559, 0.062781, 0.082769, 0.13997", \
+            "0.055349, 0.058007, 0.06493, 0.08421, 0.140553", \
+            "0.06282, 0.06536, 0.07195, 0.09018, 0.14414" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.193776, 0.197573, 0.207404, 0.233893, 0.303237", \
-            "0.203077, 0.206876, 0.216701, 0.243199, 0.312574", \
-            "0.228407, 0.232216, 0.24202, 0.268495, 0.33792", \
-            "0.290081, 0.293845, 0.30361, 0.32999, 0.39933", \
-            "0.38298, 0.38683, 0.39675, 0.42336, 0.49277" \
+            "0.144663, 0.147666, 0.155231, 0.174712, 0.222437", \
+            "0.155394, 0.158397, 0.165956, 0.185436, 0.233187", \
+            "0.186215, 0.189203, 0.196758, 0.216229, 0.264026", \
+            "0.257307, 0.260312, 0.267879, 0.287337, 0.33512", \
+            "0.35553, 0.35875, 0.36677, 0.38709, 0.4358" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076268, 0.08043, 0.091504, 0.12357, 0.217429", \
-            "0.076289, 0.080445, 0.091515, 0.123569, 0.217483", \
-            "0.076333, 0.080501, 0.091564, 0.12364, 0.217488", \
-            "0.077171, 0.081305, 0.092216, 0.124057, 0.21767", \
-            "0.08092, 0.08492, 0.09567, 0.12676, 0.21906" \
+            "0.052717, 0.055481, 0.062689, 0.082707, 0.139956", \
+            "0.052704, 0.055478, 0.062679, 0.082712, 0.139917", \
+            "0.052804, 0.055583, 0.062812, 0.082775, 0.139976", \
+            "0.055392, 0.058026, 0.064912, 0.084239, 0.140551", \
+            "0.06281, 0.06536, 0.07193, 0.09021, 0.14415" \
           );
         }
       }

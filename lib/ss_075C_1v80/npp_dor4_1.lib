@@ -68,133 +68,133 @@ library ("npp_dor4_1__ss_075C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.739033;
+    cell_leakage_power : 0.839935;
     leakage_power () {
-      value : 1.21254;
+      value : 1.23906;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 3.63341;
+      value : 6.03016;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.21826;
+      value : 1.25336;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053891;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ss_075C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.001125;
-      rise_capacitance : 0.001125;
-      fall_capacitance : 0.001103;
+      capacitance : 0.001127;
+      rise_capacitance : 0.001127;
+      fall_capacitance : 0.001106;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.008, -0.019", \
-            "-0.03, -0.067" \
+            "-0.008, -0.041", \
+            "-0.214, -0.306" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.215, 0.371", \
-            "0.331, 0.482" \
+            "0.164, 0.346", \
+            "0.26, 0.432" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.232, 0.324", \
-            "0.382, 0.468" \
+            "0.168, 0.276", \
+            "0.344, 0.439" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.146, -0.238", \
-            "-0.281, -0.369" \
+            "-0.109, -0.209", \
+            "-0.215, -0.307" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.001226;
-      rise_capacitance : 0.001226;
-      fall_capacitance : 0.001207;
+      capacitance : 0.001227;
+      rise_capacitance : 0.001227;
+      fall_capacitance : 0.00121;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.021", \
-            "-0.031, -0.067" \
+            "-0.009, -0.041", \
+            "-0.214, -0.306" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.214, 0.371", \
-            "0.331, 0.482" \
+            "0.165, 0.346", \
+            "0.26, 0.432" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.231, 0.324", \
-            "0.382, 0.468" \
+            "0.167, 0.276", \
+            "0.344, 0.439" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.147, -0.238", \
-            "-0.281, -0.369" \
+            "-0.108, -0.209", \
+            "-0.215, -0.307" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.001143;
-      rise_capacitance : 0.001143;
-      fall_capacitance : 0.001122;
+      capacitance : 0.001147;
+      rise_capacitance : 0.001147;
+      fall_capacitance : 0.001126;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.019", \
-            "-0.03, -0.067" \
+            "-0.008, -0.041", \
+            "-0.214, -0.306" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.215, 0.371", \
-            "0.331, 0.482" \
+            "0.164, 0.346", \
+            "0.26, 0.432" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.232, 0.324", \
-            "0.382, 0.468" \
+            "0.168, 0.276", \
+            "0.344, 0.439" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.146, -0.238", \
-            "-0.281, -0.369" \
+            "-0.109, -0.209", \
+            "-0.215, -0.307" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.001245;
-      rise_capacitance : 0.001245;
-      fall_capacitance : 0.001226;
+      capacitance : 0.00125;
+      rise_capacitance : 0.00125;
+      fall_capacitance : 0.001231;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.019", \
-            "-0.03, -0.067" \
+            "-0.009, -0.041", \
+            "-0.214, -0.306" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.214, 0.371", \
-            "0.331, 0.482" \
+            "0.165, 0.346", \
+            "0.26, 0.432" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.233, 0.324", \
-            "0.382, 0.468" \
+            "0.167, 0.276", \
+            "0.344, 0.439" \
           );
         }
       }
@@ -507,19 +507,19 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.147, -0.238", \
-            "-0.281, -0.369" \
+            "-0.108, -0.209", \
+            "-0.215, -0.307" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004739;
-      rise_capacitance : 0.004674;
-      fall_capacitance : 0.004739;
+      capacitance : 0.005119;
+      rise_capacitance : 0.004962;
+      fall_capacitance : 0.005119;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -530,7 +530,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.080102, 0.079088, 0.083421, 0.102335, 0.125975" \
+            "0.087119, 0.085938, 0.090574, 0.107945, 0.12942" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036783, 0.036336, 0.035738, 0.035301, 0.035442" \
+            "0.039421, 0.038712, 0.037748, 0.037244, 0.037438" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000993, -0.000991, -0.000986, -0.000975, -0.000974" \
+            "-0.000816, -0.000811, -0.000804, -0.000798, -0.000789" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007819, 0.00729, 0.006658, 0.006303, 0.006152" \
+            "0.008449, 0.007857, 0.007221, 0.006892, 0.006754" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039617;
+      max_capacitance : 0.049452;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.068944, 0.07104, 0.076394, 0.091223, 0.132422", \
-            "0.069328, 0.071258, 0.076389, 0.09107, 0.13222", \
-            "0.071557, 0.07345, 0.078512, 0.093118, 0.134232", \
-            "0.081696, 0.083572, 0.088612, 0.103205, 0.144369", \
-            "0.100768, 0.102626, 0.107611, 0.122107, 0.16318" \
+            "0.075485, 0.077964, 0.084403, 0.102639, 0.154277", \
+            "0.075411, 0.077806, 0.084147, 0.102336, 0.153971", \
+            "0.077352, 0.079718, 0.086008, 0.104163, 0.155817", \
+            "0.086477, 0.088808, 0.095048, 0.113145, 0.164779", \
+            "0.102605, 0.104877, 0.110978, 0.128809, 0.180125" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.024683, 0.022734, 0.017548, 0.002609, -0.039127", \
-            "0.02474, 0.022791, 0.017589, 0.002642, -0.039119", \
-            "0.024835, 0.022881, 0.017666, 0.002694, -0.03909", \
-            "0.024953, 0.022994, 0.017766, 0.002776, -0.039035", \
-            "0.025056, 0.023095, 0.017867, 0.002861, -0.038977" \
+            "0.028713, 0.026271, 0.019811, 0.001264, -0.051031", \
+            "0.028819, 0.02636, 0.019854, 0.001287, -0.051022", \
+            "0.028945, 0.026477, 0.019952, 0.00135, -0.050991", \
+            "0.029103, 0.026623, 0.020082, 0.001454, -0.050927", \
+            "0.029246, 0.026763, 0.020215, 0.00156, -0.050849" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.071949, 0.074097, 0.079571, 0.094771, 0.136788", \
-            "0.072804, 0.074779, 0.080024, 0.095068, 0.137053", \
-            "0.074766, 0.076702, 0.081891, 0.096862, 0.138818", \
-            "0.082498, 0.084413, 0.089544, 0.104399, 0.146232", \
-            "0.09655, 0.09843, 0.103491, 0.118185, 0.15976" \
+            "0.078561, 0.081118, 0.087724, 0.106431, 0.158973", \
+            "0.079075, 0.081539, 0.088053, 0.10672, 0.159272", \
+            "0.081374, 0.083805, 0.09027, 0.108877, 0.161437", \
+            "0.090578, 0.092951, 0.099286, 0.117654, 0.169967", \
+            "0.106344, 0.108636, 0.114794, 0.132777, 0.18452" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.071827, 0.073975, 0.079448, 0.094645, 0.136666", \
-            "0.072681, 0.074656, 0.079901, 0.094947, 0.136932", \
-            "0.074653, 0.076587, 0.081775, 0.096747, 0.138703", \
-            "0.082393, 0.084306, 0.089437, 0.104295, 0.146128", \
-            "0.09645, 0.098332, 0.103392, 0.118084, 0.159659" \
+            "0.078437, 0.080993, 0.0876, 0.106307, 0.158849", \
+            "0.078954, 0.081416, 0.087928, 0.106599, 0.159149", \
+            "0.081261, 0.08369, 0.090154, 0.108764, 0.161322", \
+            "0.090474, 0.092847, 0.099182, 0.11755, 0.169864", \
+            "0.106244, 0.108536, 0.114696, 0.132678, 0.18442" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.071959, 0.074109, 0.079584, 0.094783, 0.136803", \
-            "0.072811, 0.074787, 0.080033, 0.095077, 0.137062", \
-            "0.074775, 0.076712, 0.081899, 0.096871, 0.138826", \
-            "0.082507, 0.084422, 0.089551, 0.104408, 0.146241", \
-            "0.096557, 0.098439, 0.103497, 0.118193, 0.159767" \
+            "0.078572, 0.081129, 0.087733, 0.106444, 0.158984", \
+            "0.079085, 0.081548, 0.088062, 0.10673, 0.159284", \
+            "0.081385, 0.083811, 0.090277, 0.108883, 0.161444", \
+            "0.090585, 0.092956, 0.099293, 0.11766, 0.169974", \
+            "0.10635, 0.108642, 0.114799, 0.132783, 0.184526" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.071817, 0.073966, 0.07944, 0.094639, 0.136657", \
-            "0.072669, 0.074644, 0.079889, 0.094937, 0.136918", \
-            "0.07464, 0.076573, 0.081761, 0.096732, 0.138691", \
-            "0.082375, 0.084289, 0.089419, 0.104276, 0.146108", \
-            "0.096428, 0.09831, 0.103369, 0.118064, 0.159638" \
+            "0.078431, 0.080985, 0.087589, 0.1063, 0.158842", \
+            "0.078943, 0.081401, 0.087919, 0.106587, 0.15914", \
+            "0.081244, 0.083671, 0.090136, 0.108744, 0.1613", \
+            "0.090453, 0.09282, 0.099156, 0.117524, 0.169837", \
+            "0.106217, 0.108509, 0.114668, 0.13265, 0.184393" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.220036, 0.223852, 0.233735, 0.2602, 0.328408", \
-            "0.229135, 0.232971, 0.242826, 0.269291, 0.337509", \
-            "0.261483, 0.265288, 0.275151, 0.301593, 0.36982", \
-            "0.35012, 0.35394, 0.363804, 0.390313, 0.458676", \
-            "0.49737, 0.50125, 0.5112, 0.53785, 0.60622" \
+            "0.158723, 0.161778, 0.169429, 0.189112, 0.236619", \
+            "0.166458, 0.169515, 0.177164, 0.196856, 0.244384", \
+            "0.193946, 0.196981, 0.204641, 0.224336, 0.271926", \
+            "0.263625, 0.266744, 0.2745, 0.294433, 0.342226", \
+            "0.363428, 0.366663, 0.374704, 0.395133, 0.443632" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.038979, 0.042237, 0.050901, 0.075408, 0.142336", \
-            "0.049982, 0.053254, 0.061933, 0.086513, 0.153544", \
-            "0.076537, 0.080579, 0.090521, 0.115317, 0.182335", \
-            "0.10814, 0.114673, 0.130658, 0.168787, 0.247267", \
-            "0.129737, 0.139427, 0.163007, 0.218677, 0.331177" \
+            "0.036443, 0.039888, 0.049037, 0.075023, 0.146693", \
+            "0.046129, 0.049594, 0.058767, 0.084834, 0.156644", \
+            "0.067494, 0.072076, 0.083252, 0.110418, 0.182282", \
+            "0.086251, 0.093545, 0.111214, 0.153155, 0.239637", \
+            "0.088217, 0.098827, 0.124447, 0.184657, 0.306817" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.080418, 0.084482, 0.095414, 0.126986, 0.218538", \
-            "0.080446, 0.084543, 0.095459, 0.12704, 0.218533", \
-            "0.080633, 0.084703, 0.095633, 0.127116, 0.2186", \
-            "0.081568, 0.08562, 0.096395, 0.127608, 0.218799", \
-            "0.083735, 0.0877, 0.09821, 0.129, 0.21957" \
+            "0.057025, 0.059811, 0.066976, 0.0866, 0.141585", \
+            "0.057122, 0.059873, 0.067044, 0.08668, 0.141626", \
+            "0.057448, 0.060204, 0.067328, 0.086839, 0.1417", \
+            "0.059823, 0.062522, 0.069478, 0.088601, 0.142419", \
+            "0.06306, 0.065692, 0.072395, 0.090994, 0.14454" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.05003, 0.054146, 0.065307, 0.096978, 0.184927", \
-            "0.050189, 0.054273, 0.065432, 0.097193, 0.185155", \
-            "0.062901, 0.065891, 0.074292, 0.101017, 0.185146", \
-            "0.098391, 0.102119, 0.111732, 0.137063, 0.204279", \
-            "0.14725, 0.15202, 0.16428, 0.19619, 0.27001" \
+            "0.046192, 0.050638, 0.062527, 0.096272, 0.190754", \
+            "0.046643, 0.050955, 0.062668, 0.096553, 0.191083", \
+            "0.06129, 0.06446, 0.07339, 0.10157, 0.191198", \
+            "0.094199, 0.098655, 0.109824, 0.138625, 0.212245", \
+            "0.13856, 0.14428, 0.15863, 0.19497, 0.27857" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.22327, 0.227146, 0.237155, 0.264065, 0.333282", \
-            "0.23317, 0.237044, 0.247066, 0.273971, 0.343213", \
-            "0.259249, 0.263108, 0.273127, 0.300004, 0.369289", \
-            "0.32553, 0.32939, 0.33935, 0.36613, 0.4353", \
-            "0.4324, 0.43629, 0.44633, 0.47325, 0.54233" \
+            "0.165116, 0.168208, 0.175968, 0.195967, 0.24398", \
+            "0.176016, 0.17912, 0.186863, 0.206867, 0.254901", \
+            "0.207293, 0.210358, 0.218119, 0.238097, 0.286165", \
+            "0.283362, 0.28644, 0.294131, 0.31402, 0.36201", \
+            "0.39611, 0.39934, 0.40739, 0.42792, 0.47659" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.080165, 0.084255, 0.095087, 0.126544, 0.218099", \
-            "0.080167, 0.084242, 0.095087, 0.126514, 0.218101", \
-            "0.080202, 0.084293, 0.095107, 0.126582, 0.218105", \
-            "0.080591, 0.084648, 0.09545, 0.12685, 0.21819", \
-            "0.0838, 0.08779, 0.09835, 0.12908, 0.21932" \
+            "0.056765, 0.059478, 0.066544, 0.08597, 0.141018", \
+            "0.056775, 0.059503, 0.06654, 0.086011, 0.141016", \
+            "0.056838, 0.05954, 0.066641, 0.086057, 0.141005", \
+            "0.058197, 0.060835, 0.067732, 0.086918, 0.14145", \
+            "0.0651, 0.06771, 0.07431, 0.09238, 0.14466" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.223142, 0.227009, 0.237029, 0.263927, 0.333157", \
-            "0.233006, 0.236901, 0.246915, 0.273816, 0.34307", \
-            "0.259113, 0.262977, 0.27297, 0.299872, 0.369156", \
-            "0.32542, 0.32926, 0.33922, 0.36602, 0.43518", \
-            "0.4323, 0.43619, 0.44625, 0.47315, 0.54223" \
+            "0.164979, 0.168084, 0.175819, 0.195833, 0.243849", \
+            "0.175904, 0.178971, 0.186729, 0.20672, 0.254769", \
+            "0.207154, 0.210235, 0.217996, 0.237969, 0.286049", \
+            "0.283263, 0.286328, 0.294032, 0.31391, 0.36191", \
+            "0.39601, 0.39926, 0.4073, 0.42783, 0.47649" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.080169, 0.084241, 0.095067, 0.126521, 0.218089", \
-            "0.080183, 0.08427, 0.095092, 0.126558, 0.21805", \
-            "0.080217, 0.084299, 0.095132, 0.12659, 0.218103", \
-            "0.080596, 0.084626, 0.095478, 0.12684, 0.21821", \
-            "0.08379, 0.0878, 0.09833, 0.12905, 0.21935" \
+            "0.056769, 0.059508, 0.066537, 0.085983, 0.14103", \
+            "0.056807, 0.059517, 0.066546, 0.085988, 0.141001", \
+            "0.056842, 0.05958, 0.066643, 0.086078, 0.141037", \
+            "0.058198, 0.060839, 0.067759, 0.086927, 0.141428", \
+            "0.0651, 0.06772, 0.07431, 0.09237, 0.14468" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.223321, 0.227192, 0.237208, 0.264118, 0.333346", \
-            "0.233208, 0.237106, 0.247112, 0.274019, 0.34326", \
-            "0.259286, 0.263151, 0.273168, 0.300049, 0.369336", \
-            "0.32557, 0.32942, 0.33938, 0.36618, 0.43534", \
-            "0.43243, 0.43632, 0.44636, 0.47328, 0.54237" \
+            "0.165151, 0.168255, 0.175992, 0.196006, 0.244022", \
+            "0.17607, 0.17914, 0.186899, 0.206906, 0.25494", \
+            "0.20729, 0.210394, 0.218136, 0.238127, 0.286199", \
+            "0.283393, 0.286467, 0.29416, 0.31404, 0.36204", \
+            "0.39613, 0.39936, 0.40741, 0.42796, 0.47662" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.080169, 0.084244, 0.09508, 0.126545, 0.218065", \
-            "0.080174, 0.084256, 0.095092, 0.126525, 0.218055", \
-            "0.08019, 0.084296, 0.095106, 0.126589, 0.218104", \
-            "0.080602, 0.084624, 0.095487, 0.12685, 0.2182", \
-            "0.08381, 0.08777, 0.09835, 0.12906, 0.21934" \
+            "0.056777, 0.059521, 0.066529, 0.085986, 0.14104", \
+            "0.056797, 0.0595, 0.06656, 0.085984, 0.141034", \
+            "0.056858, 0.059567, 0.066581, 0.086098, 0.14104", \
+            "0.058212, 0.060843, 0.067741, 0.086905, 0.141464", \
+            "0.0651, 0.06771, 0.07432, 0.09235, 0.14468" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.223286, 0.227141, 0.237147, 0.264066, 0.333288", \
-            "0.233159, 0.237034, 0.247033, 0.273945, 0.343179", \
-            "0.259214, 0.263076, 0.273093, 0.29999, 0.369269", \
-            "0.32553, 0.32938, 0.33935, 0.36613, 0.43529", \
-            "0.43239, 0.43629, 0.44634, 0.47325, 0.54233" \
+            "0.165111, 0.168196, 0.175957, 0.195961, 0.243975", \
+            "0.176006, 0.179089, 0.186847, 0.206859, 0.25489", \
+            "0.207241, 0.210339, 0.21809, 0.238076, 0.286151", \
+            "0.283362, 0.286442, 0.294123, 0.31401, 0.362", \
+            "0.39609, 0.39935, 0.40737, 0.42791, 0.47658" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000396, 0.00158, 0.00475, 0.0139, 0.0396" \
+            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
           );
           values ( \
-            "0.080185, 0.08425, 0.095084, 0.126546, 0.218108", \
-            "0.080174, 0.084273, 0.095094, 0.126556, 0.218067", \
-            "0.080208, 0.084288, 0.095133, 0.126586, 0.218077", \
-            "0.080602, 0.084677, 0.09546, 0.12687, 0.21822", \
-            "0.0838, 0.08781, 0.09834, 0.12908, 0.21934" \
+            "0.056765, 0.059486, 0.066578, 0.085988, 0.14104", \
+            "0.056808, 0.059503, 0.066519, 0.085996, 0.141029", \
+            "0.05685, 0.059579, 0.066594, 0.086077, 0.141049", \
+            "0.058215, 0.060841, 0.067739, 0.086905, 0.141462", \
+            "0.0651, 0.06773, 0.07427, 0.09239, 0.14471" \
           );
         }
       }

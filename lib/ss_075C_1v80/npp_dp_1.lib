@@ -67,38 +67,38 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 1.52243;
+    area : 33.7824;
+    cell_leakage_power : 2.74614;
     leakage_power () {
-      value : 1.22062;
+      value : 1.27409;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053892;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21196;
+      value : 1.24211;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.62189;
+      value : 8.41448;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21195;
+      value : 1.2421;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.62189;
+      value : 8.41448;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.27409;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053892;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001093;
-      rise_capacitance : 0.001093;
-      fall_capacitance : 0.001066;
+      capacitance : 0.001133;
+      rise_capacitance : 0.001133;
+      fall_capacitance : 0.001103;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.022, -0.064", \
-            "-0.048, -0.072" \
+            "-0.02, -0.087", \
+            "-0.271, -0.1" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.272, 0.414", \
-            "0.39, 0.526" \
+            "0.231, 0.406", \
+            "0.317, 0.49" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.3, 0.401", \
-            "0.419, 0.514" \
+            "0.234, 0.345", \
+            "0.377, 0.482" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.189, -0.289", \
-            "-0.331, -0.43" \
+            "-0.14, -0.248", \
+            "-0.253, -0.354" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.00137;
-      rise_capacitance : 0.001356;
-      fall_capacitance : 0.00137;
+      capacitance : 0.001369;
+      rise_capacitance : 0.001362;
+      fall_capacitance : 0.001369;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.021, -0.064", \
-            "-0.048, -0.072" \
+            "-0.019, -0.085", \
+            "-0.271, -0.104" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.273, 0.414", \
-            "0.39, 0.526" \
+            "0.23, 0.406", \
+            "0.317, 0.49" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.301, 0.401", \
-            "0.419, 0.514" \
+            "0.233, 0.345", \
+            "0.377, 0.482" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.188, -0.289", \
-            "-0.329, -0.43" \
+            "-0.141, -0.248", \
+            "-0.251, -0.354" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0, 0.001", \
-            "-0.034, -0.052" \
+            "-0.004, -0.017", \
+            "-0.263, -0.34" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.268, 0.406", \
-            "0.386, 0.516" \
+            "0.223, 0.388", \
+            "0.311, 0.468" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.304, 0.379", \
-            "0.423, 0.492" \
+            "0.236, 0.317", \
+            "0.379, 0.456" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.191, -0.265", \
-            "-0.333, -0.406" \
+            "-0.142, -0.218", \
+            "-0.255, -0.33" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001305;
-      rise_capacitance : 0.001305;
-      fall_capacitance : 0.001283;
+      capacitance : 0.00131;
+      rise_capacitance : 0.00131;
+      fall_capacitance : 0.001287;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.005, 0.003", \
-            "-0.032, -0.051" \
+            "-0.003, -0.017", \
+            "-0.263, -0.34" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.267, 0.404", \
-            "0.384, 0.514" \
+            "0.224, 0.386", \
+            "0.309, 0.468" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.305, 0.379", \
-            "0.423, 0.494" \
+            "0.237, 0.317", \
+            "0.381, 0.456" \
           );
         }
       }
@@ -427,19 +427,19 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.192, -0.267", \
-            "-0.335, -0.406" \
+            "-0.143, -0.218", \
+            "-0.255, -0.33" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004797;
-      rise_capacitance : 0.004718;
-      fall_capacitance : 0.004797;
+      capacitance : 0.005936;
+      rise_capacitance : 0.005688;
+      fall_capacitance : 0.005936;
       clock : "true";
-      min_pulse_width_high : 0.42;
+      min_pulse_width_high : 0.421;
       max_transition : 0.2;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -450,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.096281, 0.09487, 0.098078, 0.115277, 0.139911" \
+            "0.124815, 0.122845, 0.123775, 0.137841, 0.160735" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037433, 0.03703, 0.036382, 0.035823, 0.035898" \
+            "0.046442, 0.045701, 0.044197, 0.043016, 0.04289" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000795, 0.000801, 0.000808, 0.000819, 0.00083" \
+            "-0.000165, -0.00016, -0.00015, -0.000137, -0.00012" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007814, 0.007311, 0.006696, 0.006349, 0.006199" \
+            "0.009615, 0.009037, 0.008387, 0.008048, 0.007909" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.037753;
+      max_capacitance : 0.038184;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.082091, 0.083915, 0.086461, 0.101895, 0.141608", \
-            "0.080572, 0.082615, 0.087793, 0.10192, 0.141349", \
-            "0.083322, 0.085129, 0.089945, 0.103765, 0.143056", \
-            "0.093104, 0.094887, 0.099652, 0.113407, 0.152678", \
-            "0.114238, 0.115999, 0.120718, 0.134372, 0.173537" \
+            "0.097115, 0.100277, 0.107241, 0.122793, 0.162371", \
+            "0.100266, 0.102526, 0.108037, 0.122454, 0.161854", \
+            "0.103204, 0.104996, 0.109758, 0.123569, 0.162815", \
+            "0.111996, 0.11373, 0.118378, 0.132024, 0.171142", \
+            "0.13065, 0.132331, 0.136848, 0.150197, 0.188843" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.026477, 0.024629, 0.019736, 0.005652, -0.034242", \
-            "0.026581, 0.024734, 0.019804, 0.005692, -0.034225", \
-            "0.026709, 0.024857, 0.019914, 0.005762, -0.034184", \
-            "0.026873, 0.025011, 0.02005, 0.005871, -0.034113", \
-            "0.027015, 0.025149, 0.020182, 0.00599, -0.034033" \
+            "0.03345, 0.031545, 0.026572, 0.012181, -0.028023", \
+            "0.033596, 0.031705, 0.026694, 0.012281, -0.028007", \
+            "0.033804, 0.031908, 0.026849, 0.012387, -0.027955", \
+            "0.034037, 0.032117, 0.02705, 0.012539, -0.027853", \
+            "0.03424, 0.032316, 0.027235, 0.012703, -0.027737" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085284, 0.087114, 0.089629, 0.105344, 0.14571", \
-            "0.084266, 0.086343, 0.091605, 0.10597, 0.146075", \
-            "0.087242, 0.089069, 0.09395, 0.108009, 0.147999", \
-            "0.095565, 0.097369, 0.102202, 0.116159, 0.156012", \
-            "0.112385, 0.114164, 0.118932, 0.132727, 0.172296" \
+            "0.100021, 0.103237, 0.110321, 0.126104, 0.166261", \
+            "0.103914, 0.106247, 0.111887, 0.126561, 0.166572", \
+            "0.107826, 0.109648, 0.114483, 0.128523, 0.168422", \
+            "0.116732, 0.118491, 0.123209, 0.137065, 0.176734", \
+            "0.136878, 0.138568, 0.143112, 0.156553, 0.195457" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085024, 0.086851, 0.089376, 0.105081, 0.145451", \
-            "0.084011, 0.086086, 0.091346, 0.105713, 0.145816", \
-            "0.086992, 0.088823, 0.093705, 0.10776, 0.147745", \
-            "0.095331, 0.097137, 0.10197, 0.115925, 0.15578", \
-            "0.112153, 0.113933, 0.1187, 0.132495, 0.172064" \
+            "0.099772, 0.102984, 0.110067, 0.125846, 0.166", \
+            "0.103654, 0.105982, 0.111627, 0.126299, 0.166315", \
+            "0.107567, 0.109386, 0.114226, 0.128266, 0.168164", \
+            "0.116486, 0.118246, 0.122962, 0.136815, 0.176486", \
+            "0.136633, 0.138323, 0.142871, 0.156313, 0.195215" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085026, 0.086855, 0.089156, 0.105049, 0.145451", \
-            "0.083836, 0.085931, 0.091219, 0.105608, 0.145715", \
-            "0.086318, 0.088146, 0.09303, 0.107086, 0.147078", \
-            "0.09298, 0.094784, 0.09962, 0.113575, 0.153432", \
-            "0.106096, 0.107874, 0.112643, 0.126448, 0.166047" \
+            "0.099424, 0.102729, 0.109953, 0.125842, 0.166015", \
+            "0.103523, 0.105866, 0.111541, 0.126235, 0.166252", \
+            "0.106973, 0.10879, 0.113623, 0.127659, 0.167565", \
+            "0.113931, 0.115691, 0.120406, 0.134249, 0.173915", \
+            "0.128611, 0.130314, 0.134894, 0.148407, 0.187474" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085297, 0.087125, 0.089395, 0.105313, 0.145725", \
-            "0.084084, 0.086184, 0.091477, 0.105873, 0.145978", \
-            "0.086571, 0.088403, 0.093285, 0.107342, 0.147331", \
-            "0.093231, 0.095039, 0.09987, 0.113825, 0.153683", \
-            "0.106319, 0.108098, 0.11287, 0.126674, 0.16627" \
+            "0.099646, 0.102966, 0.110206, 0.126118, 0.16629", \
+            "0.103772, 0.106121, 0.111803, 0.1265, 0.166524", \
+            "0.107225, 0.109051, 0.11388, 0.127918, 0.167821", \
+            "0.114175, 0.115935, 0.120651, 0.134492, 0.174155", \
+            "0.128833, 0.13053, 0.135106, 0.148624, 0.187686" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.282012, 0.2859, 0.295878, 0.322345, 0.3898", \
-            "0.290095, 0.293984, 0.30395, 0.330408, 0.397859", \
-            "0.320949, 0.324813, 0.33477, 0.361209, 0.428619", \
-            "0.411275, 0.41514, 0.425042, 0.451447, 0.518883", \
-            "0.57589, 0.57974, 0.58965, 0.61601, 0.68337" \
+            "0.226671, 0.229097, 0.235143, 0.250718, 0.286039", \
+            "0.231767, 0.23418, 0.240257, 0.255811, 0.291131", \
+            "0.253724, 0.256116, 0.262161, 0.277688, 0.313008", \
+            "0.320683, 0.323025, 0.32912, 0.344653, 0.379988", \
+            "0.431893, 0.43432, 0.440479, 0.45631, 0.49233" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.044867, 0.048047, 0.05643, 0.079972, 0.144628", \
-            "0.055848, 0.059024, 0.06743, 0.091035, 0.155812", \
-            "0.083412, 0.087016, 0.096005, 0.119402, 0.18416", \
-            "0.119083, 0.124853, 0.13912, 0.173907, 0.248417", \
-            "0.145857, 0.154347, 0.175277, 0.225877, 0.332337" \
+            "0.044343, 0.04702, 0.05409, 0.074361, 0.130421", \
+            "0.054002, 0.056677, 0.063772, 0.084123, 0.140383", \
+            "0.077583, 0.080791, 0.088863, 0.109661, 0.165947", \
+            "0.102255, 0.107319, 0.119986, 0.15197, 0.222017", \
+            "0.111467, 0.118797, 0.137067, 0.182887, 0.281927" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.097154, 0.100982, 0.111057, 0.140078, 0.225151", \
-            "0.097191, 0.101009, 0.111081, 0.140094, 0.225184", \
-            "0.09728, 0.101102, 0.111193, 0.140237, 0.225248", \
-            "0.097823, 0.101612, 0.111624, 0.140556, 0.225423", \
-            "0.09955, 0.10321, 0.11308, 0.1416, 0.22598" \
+            "0.072221, 0.073869, 0.078063, 0.089239, 0.11753", \
+            "0.072255, 0.0739, 0.078109, 0.089327, 0.117668", \
+            "0.072385, 0.073993, 0.078233, 0.089514, 0.117813", \
+            "0.07374, 0.07537, 0.079567, 0.090597, 0.118546", \
+            "0.077394, 0.079033, 0.083286, 0.09444, 0.122371" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.057163, 0.061196, 0.07185, 0.101963, 0.18573", \
-            "0.057175, 0.061271, 0.071998, 0.102154, 0.185993", \
-            "0.067593, 0.070598, 0.079056, 0.105137, 0.18599", \
-            "0.1035, 0.106987, 0.115984, 0.139803, 0.204479", \
-            "0.1533, 0.1578, 0.16924, 0.19903, 0.26972" \
+            "0.054583, 0.058058, 0.067219, 0.093551, 0.16674", \
+            "0.054634, 0.058092, 0.067395, 0.093938, 0.167216", \
+            "0.066385, 0.069059, 0.07635, 0.098749, 0.167549", \
+            "0.100655, 0.104003, 0.112553, 0.13513, 0.191651", \
+            "0.14627, 0.15057, 0.16149, 0.19004, 0.25691" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.283905, 0.2878, 0.297851, 0.324577, 0.392769", \
-            "0.293326, 0.297237, 0.307277, 0.333988, 0.402216", \
-            "0.320675, 0.324559, 0.334592, 0.361323, 0.429565", \
-            "0.39449, 0.39837, 0.40838, 0.43502, 0.50315", \
-            "0.52455, 0.52842, 0.53836, 0.56487, 0.63267" \
+            "0.229238, 0.231644, 0.237733, 0.253379, 0.288936", \
+            "0.23971, 0.242134, 0.248224, 0.263866, 0.299423", \
+            "0.270617, 0.273037, 0.279103, 0.294733, 0.330301", \
+            "0.35128, 0.35367, 0.35973, 0.37531, 0.41082", \
+            "0.49166, 0.49406, 0.50018, 0.51571, 0.5511" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.097093, 0.100852, 0.110881, 0.139758, 0.224711", \
-            "0.097082, 0.100866, 0.110883, 0.139775, 0.224702", \
-            "0.097088, 0.100866, 0.110893, 0.139768, 0.224751", \
-            "0.0973, 0.10106, 0.1111, 0.13999, 0.22483", \
-            "0.0988, 0.10253, 0.11236, 0.14102, 0.22543" \
+            "0.072155, 0.073786, 0.077927, 0.088952, 0.117038", \
+            "0.07215, 0.073785, 0.077877, 0.088976, 0.117043", \
+            "0.072156, 0.073787, 0.077923, 0.089012, 0.117009", \
+            "0.07245, 0.07409, 0.07827, 0.08937, 0.11742", \
+            "0.07728, 0.07882, 0.08273, 0.09328, 0.12015" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.283739, 0.287648, 0.297696, 0.324414, 0.392621", \
-            "0.293108, 0.29703, 0.30706, 0.333782, 0.402018", \
-            "0.320462, 0.324373, 0.334414, 0.361149, 0.429353", \
-            "0.39437, 0.39825, 0.40825, 0.4349, 0.50304", \
-            "0.52444, 0.52832, 0.53826, 0.56475, 0.63256" \
+            "0.229108, 0.231515, 0.237616, 0.253249, 0.288814", \
+            "0.239582, 0.24199, 0.248083, 0.263734, 0.299277", \
+            "0.270472, 0.272904, 0.278957, 0.294595, 0.330173", \
+            "0.3512, 0.35357, 0.35964, 0.37521, 0.41072", \
+            "0.49158, 0.49397, 0.50009, 0.51562, 0.55102" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.097115, 0.100873, 0.110889, 0.139785, 0.224718", \
-            "0.097091, 0.100874, 0.110872, 0.139746, 0.224752", \
-            "0.097093, 0.100885, 0.11091, 0.139818, 0.224739", \
-            "0.0973, 0.10107, 0.11108, 0.13995, 0.2249", \
-            "0.09881, 0.10254, 0.11238, 0.141, 0.22543" \
+            "0.072115, 0.073786, 0.077942, 0.088957, 0.116999", \
+            "0.072152, 0.073753, 0.077896, 0.088976, 0.117041", \
+            "0.072118, 0.073794, 0.077946, 0.088984, 0.117033", \
+            "0.07244, 0.07409, 0.07825, 0.08939, 0.1174", \
+            "0.0773, 0.07881, 0.0828, 0.0933, 0.12013" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.288298, 0.292203, 0.302238, 0.328956, 0.397155", \
-            "0.296396, 0.300283, 0.310332, 0.337057, 0.405271", \
-            "0.316488, 0.320381, 0.33042, 0.357149, 0.42537", \
-            "0.37074, 0.37462, 0.38463, 0.41126, 0.47939", \
-            "0.46392, 0.4678, 0.47783, 0.50448, 0.57243" \
+            "0.233737, 0.23612, 0.242199, 0.257842, 0.29339", \
+            "0.242139, 0.244525, 0.250622, 0.266263, 0.301808", \
+            "0.264208, 0.26661, 0.272733, 0.288342, 0.323915", \
+            "0.32204, 0.32441, 0.33046, 0.34603, 0.38154", \
+            "0.41894, 0.42138, 0.42763, 0.44353, 0.47957" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.09708, 0.100858, 0.110875, 0.139762, 0.224701", \
-            "0.097094, 0.100829, 0.110847, 0.139731, 0.224734", \
-            "0.097091, 0.100847, 0.110876, 0.139795, 0.224733", \
-            "0.0973, 0.1011, 0.11112, 0.13998, 0.22483", \
-            "0.09962, 0.10336, 0.11321, 0.14169, 0.22581" \
+            "0.072109, 0.073741, 0.077935, 0.08895, 0.117028", \
+            "0.072113, 0.073784, 0.077887, 0.088973, 0.116978", \
+            "0.072123, 0.073791, 0.077916, 0.089001, 0.11704", \
+            "0.072628, 0.074227, 0.078403, 0.089485, 0.11739", \
+            "0.07835, 0.0799, 0.08387, 0.09456, 0.12136" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.288903, 0.292804, 0.302851, 0.329553, 0.397775", \
-            "0.297014, 0.300918, 0.310946, 0.337687, 0.405893", \
-            "0.317106, 0.321024, 0.331054, 0.357776, 0.426008", \
-            "0.37134, 0.37522, 0.38522, 0.41189, 0.48", \
-            "0.46443, 0.4683, 0.47835, 0.505, 0.57296" \
+            "0.234297, 0.236733, 0.242816, 0.258462, 0.294009", \
+            "0.242749, 0.245115, 0.251226, 0.266849, 0.302421", \
+            "0.264777, 0.267201, 0.273281, 0.288915, 0.3245", \
+            "0.32253, 0.32495, 0.33099, 0.34658, 0.38207", \
+            "0.41933, 0.42181, 0.42804, 0.44395, 0.47999" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.097077, 0.10086, 0.110883, 0.139781, 0.224717", \
-            "0.097087, 0.100868, 0.110832, 0.139738, 0.224739", \
-            "0.097118, 0.100882, 0.11089, 0.139765, 0.224754", \
-            "0.09734, 0.10108, 0.11111, 0.14002, 0.22487", \
-            "0.09964, 0.10339, 0.11328, 0.14174, 0.22586" \
+            "0.07212, 0.073744, 0.077893, 0.088974, 0.117038", \
+            "0.072112, 0.073743, 0.077932, 0.088961, 0.117032", \
+            "0.072136, 0.073798, 0.077944, 0.089008, 0.117061", \
+            "0.072591, 0.074243, 0.07844, 0.089488, 0.1175", \
+            "0.07833, 0.07996, 0.08399, 0.0946, 0.12142" \
           );
         }
       }

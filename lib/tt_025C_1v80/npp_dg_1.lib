@@ -68,37 +68,37 @@ library ("npp_dg_1__tt_025C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 0.487405;
+    cell_leakage_power : 0.630711;
     leakage_power () {
-      value : 0.543847;
+      value : 0.554438;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61629;
+      value : 2.68834;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001259;
-      rise_capacitance : 0.001259;
-      fall_capacitance : 0.001224;
+      capacitance : 0.001262;
+      rise_capacitance : 0.001262;
+      fall_capacitance : 0.001231;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.003", \
-            "-0.005, -0.011" \
+            "-0.009, -0.053", \
+            "0.016, -0.228" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.148, 0.314", \
-            "0.251, 0.404" \
+            "0.122, 0.309", \
+            "0.193, 0.367" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.154, 0.234", \
-            "0.32, 0.387" \
+            "0.117, 0.209", \
+            "0.299, 0.356" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.094, -0.168", \
-            "-0.204, -0.27" \
+            "-0.075, -0.152", \
+            "-0.146, -0.219" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001371;
-      rise_capacitance : 0.001371;
-      fall_capacitance : 0.001339;
+      capacitance : 0.001376;
+      rise_capacitance : 0.001376;
+      fall_capacitance : 0.001349;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.003, -0.001", \
-            "-0.005, -0.011" \
+            "-0.01, -0.052", \
+            "0.016, -0.228" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.147, 0.314", \
-            "0.251, 0.404" \
+            "0.121, 0.309", \
+            "0.193, 0.367" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.155, 0.234", \
-            "0.32, 0.387" \
+            "0.118, 0.209", \
+            "0.299, 0.356" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.168", \
-            "-0.204, -0.27" \
+            "-0.074, -0.152", \
+            "-0.146, -0.219" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004808;
-      rise_capacitance : 0.004733;
-      fall_capacitance : 0.004808;
+      capacitance : 0.005238;
+      rise_capacitance : 0.005075;
+      fall_capacitance : 0.005238;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -288,7 +288,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.067918, 0.067086, 0.073642, 0.092885, 0.118281" \
+            "0.079142, 0.078057, 0.084667, 0.10177, 0.123511" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037445, 0.036747, 0.036091, 0.035783, 0.036265" \
+            "0.040449, 0.039248, 0.038191, 0.037906, 0.038485" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002802, -0.002801, -0.002799, -0.002796, -0.002793" \
+            "-0.00277, -0.002769, -0.002767, -0.002761, -0.002754" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00784, 0.007197, 0.00659, 0.006295, 0.00617" \
+            "0.008569, 0.007833, 0.00723, 0.006959, 0.006844" \
           );
         }
       }
@@ -323,7 +323,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056705;
+      max_capacitance : 0.074048;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.063722, 0.066483, 0.073778, 0.094587, 0.153779", \
-            "0.063789, 0.066527, 0.073782, 0.094555, 0.153753", \
-            "0.067038, 0.069761, 0.077006, 0.097805, 0.157078", \
-            "0.078163, 0.080879, 0.088124, 0.108977, 0.168338", \
-            "0.096266, 0.098948, 0.106126, 0.126863, 0.186129" \
+            "0.071692, 0.075288, 0.084837, 0.11211, 0.189476", \
+            "0.071615, 0.075185, 0.084694, 0.111945, 0.189341", \
+            "0.074221, 0.077779, 0.087295, 0.114625, 0.192152", \
+            "0.083586, 0.087091, 0.096522, 0.123764, 0.201242", \
+            "0.099174, 0.102592, 0.111825, 0.138737, 0.21587" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.02188, 0.019073, 0.011618, -0.009636, -0.069576", \
-            "0.021906, 0.019088, 0.01163, -0.009623, -0.06957", \
-            "0.02196, 0.019136, 0.011668, -0.0096, -0.069557", \
-            "0.02202, 0.019196, 0.011722, -0.009559, -0.069532", \
-            "0.022084, 0.019258, 0.011777, -0.009513, -0.069501" \
+            "0.025578, 0.021889, 0.012136, -0.015641, -0.093769", \
+            "0.025622, 0.021928, 0.012152, -0.015626, -0.093754", \
+            "0.025703, 0.022001, 0.012207, -0.015594, -0.093739", \
+            "0.025803, 0.022093, 0.012288, -0.015535, -0.093708", \
+            "0.025899, 0.022185, 0.01237, -0.01547, -0.093667" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.066849, 0.069692, 0.077212, 0.098622, 0.158797", \
-            "0.067304, 0.070132, 0.077629, 0.099015, 0.159202", \
-            "0.070178, 0.072988, 0.080445, 0.10178, 0.161992", \
-            "0.078837, 0.081606, 0.088981, 0.110177, 0.170293", \
-            "0.092812, 0.095536, 0.102812, 0.123807, 0.183677" \
+            "0.074815, 0.078517, 0.088352, 0.116341, 0.194701", \
+            "0.075317, 0.079004, 0.088821, 0.116795, 0.195189", \
+            "0.078802, 0.082451, 0.092197, 0.120093, 0.198535", \
+            "0.089108, 0.092653, 0.102175, 0.129706, 0.207871", \
+            "0.104798, 0.108225, 0.11749, 0.144513, 0.22206" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.06672, 0.069564, 0.077084, 0.098492, 0.158669", \
-            "0.067176, 0.070002, 0.077502, 0.098885, 0.159072", \
-            "0.070057, 0.072862, 0.080322, 0.101657, 0.161868", \
-            "0.07872, 0.081488, 0.088865, 0.110059, 0.170176", \
-            "0.0927, 0.095423, 0.102698, 0.123696, 0.183566" \
+            "0.074687, 0.078386, 0.088223, 0.116212, 0.194572", \
+            "0.075189, 0.078875, 0.088692, 0.116665, 0.195059", \
+            "0.078676, 0.082326, 0.092072, 0.11997, 0.198409", \
+            "0.088986, 0.09253, 0.102053, 0.129585, 0.207749", \
+            "0.104681, 0.108109, 0.117374, 0.144396, 0.221943" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.150239, 0.154827, 0.166608, 0.198407, 0.285238", \
-            "0.159442, 0.164025, 0.175778, 0.207573, 0.294434", \
-            "0.190727, 0.195314, 0.207093, 0.238973, 0.325939", \
-            "0.263769, 0.268437, 0.280358, 0.312455, 0.399564", \
-            "0.365223, 0.369999, 0.382166, 0.414622, 0.50184" \
+            "0.111439, 0.11504, 0.123979, 0.147066, 0.205683", \
+            "0.118737, 0.122323, 0.131262, 0.154352, 0.213003", \
+            "0.143549, 0.147149, 0.156142, 0.179348, 0.238115", \
+            "0.193281, 0.197056, 0.206366, 0.230079, 0.289391", \
+            "0.254164, 0.258156, 0.267856, 0.292137, 0.351755" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.030264, 0.033788, 0.043061, 0.069165, 0.142143", \
-            "0.041151, 0.044663, 0.053954, 0.080124, 0.153195", \
-            "0.064215, 0.06925, 0.081201, 0.108903, 0.181822", \
-            "0.087968, 0.096189, 0.115533, 0.159273, 0.246507", \
-            "0.100217, 0.112447, 0.141017, 0.204847, 0.329547" \
+            "0.028061, 0.031915, 0.042168, 0.071153, 0.151366", \
+            "0.037314, 0.041171, 0.05142, 0.080482, 0.160829", \
+            "0.052973, 0.058942, 0.073031, 0.105013, 0.185296", \
+            "0.059584, 0.069208, 0.091727, 0.141993, 0.240157", \
+            "0.044247, 0.058337, 0.091107, 0.163477, 0.302427" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.064592, 0.070109, 0.084686, 0.127201, 0.252178", \
-            "0.064688, 0.070186, 0.084779, 0.127252, 0.252183", \
-            "0.065132, 0.070605, 0.085107, 0.127431, 0.252293", \
-            "0.066818, 0.072161, 0.086364, 0.1283, 0.252375", \
-            "0.067795, 0.072906, 0.08672, 0.127987, 0.252136" \
+            "0.043684, 0.047351, 0.056959, 0.083887, 0.16258", \
+            "0.043783, 0.047448, 0.057056, 0.083945, 0.162633", \
+            "0.044559, 0.048152, 0.057575, 0.084231, 0.162701", \
+            "0.046715, 0.050275, 0.059574, 0.086017, 0.163671", \
+            "0.050919, 0.05422, 0.062801, 0.087513, 0.163959" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.036578, 0.041115, 0.053128, 0.087439, 0.184151", \
-            "0.037489, 0.041683, 0.053267, 0.087639, 0.184273", \
-            "0.053122, 0.056586, 0.065106, 0.092924, 0.18434", \
-            "0.08593, 0.090588, 0.102063, 0.130828, 0.204311", \
-            "0.13065, 0.13678, 0.15188, 0.18909, 0.27136" \
+            "0.033594, 0.038595, 0.051935, 0.08995, 0.196793", \
+            "0.035097, 0.039635, 0.05222, 0.090197, 0.196946", \
+            "0.051868, 0.056074, 0.066224, 0.096595, 0.197103", \
+            "0.083046, 0.08872, 0.102655, 0.136385, 0.219198", \
+            "0.12454, 0.13206, 0.1504, 0.19416, 0.28914" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.151482, 0.156168, 0.168205, 0.200724, 0.288766", \
-            "0.160222, 0.164907, 0.17695, 0.209463, 0.297541", \
-            "0.184818, 0.189498, 0.201507, 0.233998, 0.322138", \
-            "0.239352, 0.244032, 0.256043, 0.288464, 0.37648", \
-            "0.31403, 0.3188, 0.33096, 0.36353, 0.45145" \
+            "0.1148, 0.118456, 0.127576, 0.151081, 0.210249", \
+            "0.125157, 0.128818, 0.137932, 0.16144, 0.220633", \
+            "0.155295, 0.158947, 0.168022, 0.191499, 0.250741", \
+            "0.217792, 0.221518, 0.230757, 0.254413, 0.31363", \
+            "0.29643, 0.30042, 0.31019, 0.33464, 0.39439" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.064345, 0.069805, 0.084354, 0.126824, 0.252034", \
-            "0.064371, 0.06983, 0.084364, 0.12683, 0.251974", \
-            "0.064463, 0.069912, 0.08445, 0.126888, 0.252035", \
-            "0.066152, 0.071495, 0.085722, 0.127627, 0.252143", \
-            "0.06965, 0.07479, 0.08865, 0.1297, 0.25309" \
+            "0.04345, 0.047075, 0.056577, 0.083467, 0.162364", \
+            "0.04347, 0.047095, 0.056606, 0.083471, 0.162331", \
+            "0.043633, 0.047257, 0.056746, 0.083558, 0.162368", \
+            "0.047768, 0.05115, 0.060049, 0.085603, 0.163037", \
+            "0.05471, 0.05803, 0.06645, 0.09053, 0.16544" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.151418, 0.156114, 0.16815, 0.200672, 0.288711", \
-            "0.160145, 0.164841, 0.176877, 0.209392, 0.297475", \
-            "0.184751, 0.189434, 0.201442, 0.233934, 0.32207", \
-            "0.239293, 0.243971, 0.255992, 0.288407, 0.37643", \
-            "0.31398, 0.31876, 0.33091, 0.36349, 0.4514" \
+            "0.114742, 0.118409, 0.127522, 0.151029, 0.210197", \
+            "0.125097, 0.128761, 0.137868, 0.16138, 0.220582", \
+            "0.155248, 0.158888, 0.167966, 0.191448, 0.250688", \
+            "0.217727, 0.221472, 0.230708, 0.254367, 0.31358", \
+            "0.29639, 0.30036, 0.31015, 0.33461, 0.39435" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.064361, 0.069811, 0.084359, 0.126847, 0.252069", \
-            "0.064372, 0.069828, 0.084372, 0.126838, 0.252003", \
-            "0.06447, 0.069925, 0.084453, 0.126887, 0.252082", \
-            "0.066148, 0.071501, 0.085737, 0.127615, 0.252177", \
-            "0.06962, 0.0748, 0.08866, 0.1297, 0.25305" \
+            "0.043464, 0.047091, 0.056579, 0.083455, 0.162341", \
+            "0.043464, 0.047095, 0.056603, 0.083476, 0.162362", \
+            "0.043642, 0.047267, 0.056746, 0.083576, 0.162345", \
+            "0.04778, 0.051159, 0.060058, 0.085592, 0.163018", \
+            "0.05473, 0.05801, 0.06647, 0.09054, 0.16544" \
           );
         }
       }

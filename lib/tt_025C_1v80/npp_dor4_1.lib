@@ -68,133 +68,133 @@ library ("npp_dor4_1__tt_025C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.339215;
+    cell_leakage_power : 0.382723;
     leakage_power () {
-      value : 0.544178;
+      value : 0.5549;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.62565;
+      value : 2.69784;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.001141;
-      rise_capacitance : 0.001141;
-      fall_capacitance : 0.001119;
+      capacitance : 0.001142;
+      rise_capacitance : 0.001142;
+      fall_capacitance : 0.001122;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.012", \
-            "-0.011, -0.026" \
+            "-0.011, -0.069", \
+            "0.007, -0.251" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.165, 0.329", \
-            "0.274, 0.427" \
+            "0.133, 0.319", \
+            "0.212, 0.385" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.176, 0.262", \
-            "0.338, 0.413" \
+            "0.132, 0.23", \
+            "0.312, 0.387" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.11, -0.192", \
-            "-0.231, -0.306" \
+            "-0.085, -0.172", \
+            "-0.17, -0.249" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.001241;
-      rise_capacitance : 0.001241;
-      fall_capacitance : 0.001223;
+      capacitance : 0.001243;
+      rise_capacitance : 0.001243;
+      fall_capacitance : 0.001226;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "-0.011, -0.028" \
+            "-0.012, -0.069", \
+            "0.007, -0.251" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.329", \
-            "0.274, 0.427" \
+            "0.132, 0.319", \
+            "0.212, 0.385" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.175, 0.262", \
-            "0.338, 0.413" \
+            "0.133, 0.23", \
+            "0.312, 0.387" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.192", \
-            "-0.229, -0.306" \
+            "-0.084, -0.172", \
+            "-0.17, -0.249" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.00116;
-      rise_capacitance : 0.00116;
-      fall_capacitance : 0.001138;
+      capacitance : 0.001162;
+      rise_capacitance : 0.001162;
+      fall_capacitance : 0.001142;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.012", \
-            "-0.011, -0.027" \
+            "-0.011, -0.067", \
+            "0.007, -0.251" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.165, 0.329", \
-            "0.274, 0.427" \
+            "0.133, 0.319", \
+            "0.212, 0.385" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.176, 0.262", \
-            "0.338, 0.413" \
+            "0.132, 0.23", \
+            "0.312, 0.387" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.11, -0.192", \
-            "-0.231, -0.306" \
+            "-0.085, -0.172", \
+            "-0.17, -0.249" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.001261;
-      rise_capacitance : 0.001261;
-      fall_capacitance : 0.001241;
+      capacitance : 0.001265;
+      rise_capacitance : 0.001265;
+      fall_capacitance : 0.001246;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "-0.011, -0.027" \
+            "-0.01, -0.067", \
+            "0.007, -0.251" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.164, 0.329", \
-            "0.274, 0.427" \
+            "0.132, 0.319", \
+            "0.212, 0.385" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.175, 0.262", \
-            "0.338, 0.413" \
+            "0.133, 0.23", \
+            "0.312, 0.387" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.192", \
-            "-0.231, -0.306" \
+            "-0.084, -0.172", \
+            "-0.17, -0.249" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004768;
-      rise_capacitance : 0.004696;
-      fall_capacitance : 0.004768;
+      capacitance : 0.00515;
+      rise_capacitance : 0.004984;
+      fall_capacitance : 0.00515;
       clock : "true";
       min_pulse_width_high : 0.421;
       max_transition : 0.2;
@@ -530,7 +530,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.073219, 0.072302, 0.078872, 0.099613, 0.123934" \
+            "0.083581, 0.082483, 0.089344, 0.107192, 0.128297" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036652, 0.036063, 0.035437, 0.035093, 0.035485" \
+            "0.039281, 0.038316, 0.037349, 0.037019, 0.037514" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001195, -0.00119, -0.001187, -0.001182, -0.001174" \
+            "-0.001107, -0.001104, -0.0011, -0.001095, -0.001082" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007789, 0.007141, 0.006538, 0.006243, 0.006118" \
+            "0.008413, 0.00768, 0.007075, 0.006804, 0.00669" \
           );
         }
       }
@@ -565,7 +565,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056659;
+      max_capacitance : 0.072796;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.06535, 0.068131, 0.07546, 0.096317, 0.155503", \
-            "0.065408, 0.068157, 0.075438, 0.096243, 0.155426", \
-            "0.068577, 0.071303, 0.078545, 0.099333, 0.158554", \
-            "0.080374, 0.083089, 0.09032, 0.111143, 0.170452", \
-            "0.099976, 0.102646, 0.109803, 0.130498, 0.189704" \
+            "0.072925, 0.076464, 0.085855, 0.112727, 0.188756", \
+            "0.07282, 0.076328, 0.085674, 0.112511, 0.188555", \
+            "0.075466, 0.078949, 0.088275, 0.11515, 0.191292", \
+            "0.085438, 0.08887, 0.098105, 0.12487, 0.200964", \
+            "0.102141, 0.105478, 0.114502, 0.140912, 0.216619" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.023467, 0.020658, 0.013218, -0.008009, -0.067909", \
-            "0.023511, 0.020697, 0.013248, -0.00799, -0.067904", \
-            "0.023586, 0.020767, 0.013305, -0.007953, -0.067886", \
-            "0.023678, 0.020852, 0.013379, -0.007893, -0.067853", \
-            "0.023762, 0.020937, 0.013457, -0.007834, -0.06781" \
+            "0.027214, 0.023599, 0.014012, -0.01333, -0.090124", \
+            "0.027274, 0.023647, 0.014044, -0.013314, -0.09012", \
+            "0.02737, 0.02374, 0.014108, -0.013278, -0.0901", \
+            "0.027495, 0.02385, 0.01421, -0.013201, -0.090065", \
+            "0.027612, 0.023962, 0.014311, -0.013122, -0.090012" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068407, 0.071252, 0.078766, 0.100156, 0.160345", \
-            "0.068853, 0.07167, 0.079149, 0.100513, 0.160705", \
-            "0.071556, 0.074354, 0.081792, 0.103101, 0.163299", \
-            "0.080646, 0.083406, 0.09076, 0.111916, 0.171995", \
-            "0.095694, 0.098405, 0.105661, 0.126606, 0.186409" \
+            "0.076006, 0.079627, 0.089257, 0.11679, 0.193845", \
+            "0.076474, 0.080075, 0.089686, 0.117201, 0.194286", \
+            "0.079764, 0.083337, 0.092885, 0.120323, 0.197438", \
+            "0.090679, 0.094144, 0.103464, 0.130515, 0.207305", \
+            "0.10757, 0.11092, 0.119979, 0.146503, 0.222612" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068283, 0.071128, 0.078639, 0.100032, 0.160219", \
-            "0.06873, 0.071548, 0.079028, 0.100392, 0.160588", \
-            "0.071441, 0.074241, 0.081678, 0.102987, 0.163186", \
-            "0.08054, 0.0833, 0.090656, 0.111811, 0.171887", \
-            "0.095593, 0.098305, 0.105559, 0.126506, 0.186308" \
+            "0.075879, 0.079502, 0.089133, 0.116666, 0.193721", \
+            "0.076352, 0.079952, 0.089565, 0.117081, 0.194163", \
+            "0.079651, 0.083223, 0.092772, 0.120208, 0.197324", \
+            "0.090574, 0.094038, 0.103361, 0.13041, 0.207199", \
+            "0.107469, 0.110817, 0.119879, 0.146398, 0.222511" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.06842, 0.071263, 0.078777, 0.100168, 0.160353", \
-            "0.068863, 0.07168, 0.079159, 0.100523, 0.16072", \
-            "0.071566, 0.074363, 0.0818, 0.10311, 0.163312", \
-            "0.080654, 0.083414, 0.09077, 0.111924, 0.172002", \
-            "0.095701, 0.098413, 0.105668, 0.126614, 0.186414" \
+            "0.076015, 0.079639, 0.089269, 0.116804, 0.193856", \
+            "0.076484, 0.080084, 0.089696, 0.117211, 0.194297", \
+            "0.079772, 0.083345, 0.092893, 0.120331, 0.197445", \
+            "0.090685, 0.09415, 0.10347, 0.130523, 0.207312", \
+            "0.107576, 0.110924, 0.119984, 0.146508, 0.222617" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068275, 0.07112, 0.078633, 0.100024, 0.16021", \
-            "0.068719, 0.071538, 0.079018, 0.100378, 0.160576", \
-            "0.071427, 0.074225, 0.081665, 0.102972, 0.163173", \
-            "0.080521, 0.083281, 0.090635, 0.111789, 0.171867", \
-            "0.095571, 0.098283, 0.105536, 0.126484, 0.186284" \
+            "0.075874, 0.079496, 0.089127, 0.116661, 0.193714", \
+            "0.07634, 0.079941, 0.089552, 0.117068, 0.194151", \
+            "0.079632, 0.083203, 0.092751, 0.12019, 0.197304", \
+            "0.090549, 0.094013, 0.103336, 0.130385, 0.207175", \
+            "0.107442, 0.110791, 0.119852, 0.146371, 0.222484" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.167097, 0.171823, 0.183894, 0.216159, 0.303232", \
-            "0.176241, 0.180964, 0.193011, 0.225258, 0.312346", \
-            "0.208289, 0.212991, 0.22502, 0.257301, 0.344458", \
-            "0.288546, 0.293289, 0.305394, 0.337824, 0.425125", \
-            "0.406516, 0.411382, 0.423709, 0.4564, 0.54377" \
+            "0.123121, 0.126842, 0.136025, 0.159544, 0.217961", \
+            "0.130408, 0.134108, 0.14329, 0.166805, 0.225244", \
+            "0.156053, 0.159756, 0.168964, 0.192546, 0.251082", \
+            "0.212529, 0.21632, 0.225759, 0.249718, 0.308727", \
+            "0.285515, 0.289526, 0.299303, 0.323781, 0.383098" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.030498, 0.034085, 0.043517, 0.06997, 0.143337", \
-            "0.041325, 0.044903, 0.05433, 0.08085, 0.15431", \
-            "0.064341, 0.069408, 0.081407, 0.109271, 0.182631", \
-            "0.088097, 0.096337, 0.115692, 0.159492, 0.246867", \
-            "0.100357, 0.112597, 0.141167, 0.204997, 0.329797" \
+            "0.028211, 0.03206, 0.042274, 0.071134, 0.15038", \
+            "0.037388, 0.04122, 0.051445, 0.080397, 0.159771", \
+            "0.053014, 0.058912, 0.072839, 0.104621, 0.183988", \
+            "0.059612, 0.069099, 0.091332, 0.141141, 0.238407", \
+            "0.044267, 0.058157, 0.090487, 0.162167, 0.299757" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.067121, 0.072557, 0.086971, 0.128999, 0.253042", \
-            "0.067148, 0.072611, 0.087033, 0.129061, 0.253059", \
-            "0.067519, 0.072939, 0.087303, 0.129198, 0.253097", \
-            "0.069363, 0.074638, 0.088569, 0.129818, 0.25323", \
-            "0.070161, 0.075361, 0.089211, 0.13036, 0.253316" \
+            "0.04643, 0.050042, 0.059449, 0.085729, 0.162198", \
+            "0.046498, 0.050127, 0.059545, 0.085812, 0.162216", \
+            "0.047049, 0.050619, 0.059961, 0.086027, 0.162291", \
+            "0.049135, 0.052715, 0.061988, 0.087731, 0.163157", \
+            "0.052719, 0.056095, 0.064741, 0.089219, 0.163759" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.037258, 0.041831, 0.053956, 0.088317, 0.184793", \
-            "0.038065, 0.042322, 0.054016, 0.088528, 0.184989", \
-            "0.053393, 0.056867, 0.065475, 0.093503, 0.184966", \
-            "0.086011, 0.090625, 0.102193, 0.131083, 0.204727", \
-            "0.13064, 0.13678, 0.15192, 0.18934, 0.2716" \
+            "0.034078, 0.039035, 0.052247, 0.089819, 0.19464", \
+            "0.035494, 0.039998, 0.052503, 0.090027, 0.194794", \
+            "0.051995, 0.056171, 0.066241, 0.096346, 0.195048", \
+            "0.083059, 0.088684, 0.102334, 0.135828, 0.217384", \
+            "0.12447, 0.13188, 0.14993, 0.19321, 0.28721" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169787, 0.174585, 0.18687, 0.21976, 0.308041", \
-            "0.178959, 0.183765, 0.196031, 0.228929, 0.317238", \
-            "0.20427, 0.209062, 0.221321, 0.254185, 0.342542", \
-            "0.264089, 0.268861, 0.281056, 0.3138, 0.402", \
-            "0.35077, 0.35563, 0.368, 0.40091, 0.48901" \
+            "0.128381, 0.13213, 0.141476, 0.165379, 0.224352", \
+            "0.13885, 0.142574, 0.151916, 0.175818, 0.234817", \
+            "0.169534, 0.173272, 0.182583, 0.20646, 0.265495", \
+            "0.238104, 0.241873, 0.251247, 0.275114, 0.33403", \
+            "0.32896, 0.333, 0.34285, 0.36752, 0.42699" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066896, 0.072317, 0.086672, 0.128637, 0.252901", \
-            "0.066932, 0.07233, 0.086702, 0.128643, 0.252833", \
-            "0.066967, 0.072387, 0.086742, 0.128683, 0.252853", \
-            "0.068173, 0.073476, 0.087632, 0.129171, 0.253022", \
-            "0.07166, 0.07681, 0.09064, 0.13137, 0.25391" \
+            "0.046244, 0.049815, 0.059134, 0.085313, 0.161882", \
+            "0.046225, 0.049823, 0.059112, 0.085301, 0.161879", \
+            "0.046347, 0.049925, 0.059221, 0.085361, 0.16191", \
+            "0.049583, 0.05294, 0.061777, 0.086951, 0.162406", \
+            "0.05637, 0.05968, 0.06814, 0.09197, 0.16498" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169683, 0.174483, 0.186759, 0.219658, 0.307941", \
-            "0.178842, 0.183648, 0.195915, 0.228813, 0.317134", \
-            "0.204164, 0.208962, 0.221213, 0.25408, 0.342441", \
-            "0.263998, 0.268772, 0.280976, 0.31371, 0.40192", \
-            "0.3507, 0.35556, 0.36793, 0.40084, 0.48893" \
+            "0.128276, 0.132022, 0.141368, 0.165271, 0.224245", \
+            "0.138729, 0.142468, 0.151809, 0.175714, 0.23471", \
+            "0.169457, 0.173173, 0.182489, 0.206369, 0.265397", \
+            "0.238046, 0.241791, 0.251161, 0.275033, 0.33395", \
+            "0.32888, 0.33292, 0.34276, 0.36745, 0.42691" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066901, 0.072326, 0.08669, 0.128641, 0.252911", \
-            "0.066932, 0.072331, 0.086704, 0.128641, 0.252891", \
-            "0.067, 0.072399, 0.086759, 0.128684, 0.252827", \
-            "0.068163, 0.073475, 0.087608, 0.12917, 0.25295", \
-            "0.07166, 0.07683, 0.09065, 0.13138, 0.25391" \
+            "0.046236, 0.049813, 0.059138, 0.085303, 0.161854", \
+            "0.046236, 0.04983, 0.059128, 0.085296, 0.16185", \
+            "0.04634, 0.049924, 0.059236, 0.0854, 0.161892", \
+            "0.049563, 0.052979, 0.061765, 0.086957, 0.16241", \
+            "0.05636, 0.05968, 0.06812, 0.09198, 0.16493" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169831, 0.174631, 0.186912, 0.219804, 0.308084", \
-            "0.178994, 0.183795, 0.196067, 0.228965, 0.317282", \
-            "0.204305, 0.209091, 0.221353, 0.254224, 0.342582", \
-            "0.26412, 0.268891, 0.281084, 0.31383, 0.40203", \
-            "0.35079, 0.35566, 0.36802, 0.40094, 0.48904" \
+            "0.128425, 0.132174, 0.141501, 0.165411, 0.224384", \
+            "0.138851, 0.142612, 0.151941, 0.175843, 0.234848", \
+            "0.169556, 0.173294, 0.182605, 0.206484, 0.265517", \
+            "0.238121, 0.241892, 0.251266, 0.275131, 0.33405", \
+            "0.32898, 0.33301, 0.34286, 0.36753, 0.42701" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066924, 0.072328, 0.086671, 0.128652, 0.252824", \
-            "0.066935, 0.072327, 0.086691, 0.128642, 0.252848", \
-            "0.066974, 0.072402, 0.086739, 0.128704, 0.252814", \
-            "0.068184, 0.073476, 0.087644, 0.129144, 0.253022", \
-            "0.07166, 0.07685, 0.09066, 0.13138, 0.25386" \
+            "0.046236, 0.049819, 0.059138, 0.085319, 0.161869", \
+            "0.04625, 0.049823, 0.059106, 0.085308, 0.161884", \
+            "0.046351, 0.049929, 0.059225, 0.085386, 0.161879", \
+            "0.049589, 0.05298, 0.061788, 0.08693, 0.162405", \
+            "0.05637, 0.05968, 0.06815, 0.09197, 0.16494" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169786, 0.17458, 0.186859, 0.219758, 0.308045", \
-            "0.178935, 0.183739, 0.196018, 0.228904, 0.317222", \
-            "0.204256, 0.209039, 0.221302, 0.254171, 0.342531", \
-            "0.26407, 0.26885, 0.281049, 0.31379, 0.402", \
-            "0.35076, 0.35563, 0.36799, 0.40091, 0.489" \
+            "0.128372, 0.132122, 0.141466, 0.165373, 0.224347", \
+            "0.138808, 0.14256, 0.151903, 0.175805, 0.234804", \
+            "0.169526, 0.173269, 0.18257, 0.206447, 0.265476", \
+            "0.238092, 0.241863, 0.251237, 0.275104, 0.33403", \
+            "0.32895, 0.33298, 0.34283, 0.36752, 0.42698" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066923, 0.072333, 0.086692, 0.128639, 0.252813", \
-            "0.066923, 0.072329, 0.086706, 0.128655, 0.252843", \
-            "0.066999, 0.072406, 0.08676, 0.128689, 0.252865", \
-            "0.068178, 0.073494, 0.08764, 0.129172, 0.25301", \
-            "0.07167, 0.07684, 0.09066, 0.13138, 0.25389" \
+            "0.046248, 0.049817, 0.059135, 0.085314, 0.161868", \
+            "0.046254, 0.049833, 0.059146, 0.085304, 0.161867", \
+            "0.046345, 0.049929, 0.059222, 0.085374, 0.161901", \
+            "0.049585, 0.05296, 0.061789, 0.086924, 0.162416", \
+            "0.05636, 0.05968, 0.06814, 0.09198, 0.16497" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 0.686284;
+    area : 33.7824;
+    cell_leakage_power : 1.23322;
     leakage_power () {
-      value : 0.547124;
+      value : 0.569509;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.03929;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.543962;
+      value : 0.55854;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.62153;
+      value : 3.76553;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.543962;
+      value : 0.55854;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.62153;
+      value : 3.76553;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.569509;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.03929;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001098;
-      rise_capacitance : 0.001098;
-      fall_capacitance : 0.001069;
+      capacitance : 0.001138;
+      rise_capacitance : 0.001138;
+      fall_capacitance : 0.001108;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.016, -0.044", \
-            "-0.028, -0.037" \
+            "-0.017, -0.086", \
+            "-0.214, -0.309" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.2, 0.352", \
-            "0.314, 0.457" \
+            "0.177, 0.358", \
+            "0.252, 0.428" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.22, 0.315", \
-            "0.356, 0.445" \
+            "0.173, 0.281", \
+            "0.322, 0.417" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.134, -0.228", \
-            "-0.265, -0.353" \
+            "-0.105, -0.203", \
+            "-0.195, -0.284" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001389;
-      rise_capacitance : 0.001372;
-      fall_capacitance : 0.001389;
+      capacitance : 0.001387;
+      rise_capacitance : 0.001378;
+      fall_capacitance : 0.001387;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.044", \
-            "-0.028, -0.037" \
+            "-0.016, -0.086", \
+            "-0.214, -0.309" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.201, 0.352", \
-            "0.314, 0.457" \
+            "0.176, 0.36", \
+            "0.252, 0.428" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.219, 0.315", \
-            "0.356, 0.445" \
+            "0.174, 0.281", \
+            "0.322, 0.417" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.228", \
-            "-0.265, -0.353" \
+            "-0.104, -0.203", \
+            "-0.195, -0.284" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.002, 0.008", \
-            "-0.014, -0.017" \
+            "-0.007, -0.028", \
+            "-0.206, -0.275" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.198, 0.344", \
-            "0.31, 0.447" \
+            "0.171, 0.34", \
+            "0.246, 0.408" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.222, 0.289", \
-            "0.358, 0.419" \
+            "0.175, 0.251", \
+            "0.324, 0.391" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.136, -0.2", \
-            "-0.267, -0.331" \
+            "-0.107, -0.175", \
+            "-0.197, -0.262" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001321;
-      rise_capacitance : 0.001321;
-      fall_capacitance : 0.001299;
+      capacitance : 0.001325;
+      rise_capacitance : 0.001325;
+      fall_capacitance : 0.001303;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.001, 0.01", \
-            "-0.012, -0.017" \
+            "-0.006, -0.026", \
+            "-0.206, -0.273" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.197, 0.344", \
-            "0.31, 0.445" \
+            "0.17, 0.34", \
+            "0.246, 0.408" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.223, 0.289", \
-            "0.36, 0.421" \
+            "0.176, 0.251", \
+            "0.324, 0.393" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.135, -0.202", \
-            "-0.267, -0.331" \
+            "-0.106, -0.175", \
+            "-0.197, -0.262" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004825;
-      rise_capacitance : 0.004738;
-      fall_capacitance : 0.004825;
+      capacitance : 0.005968;
+      rise_capacitance : 0.005704;
+      fall_capacitance : 0.005968;
       clock : "true";
       min_pulse_width_high : 0.42;
       max_transition : 0.2;
@@ -450,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.085169, 0.083699, 0.089364, 0.11109, 0.136732" \
+            "0.117647, 0.115287, 0.117984, 0.133961, 0.157311" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037303, 0.036743, 0.036028, 0.035561, 0.035897" \
+            "0.046254, 0.045078, 0.043369, 0.042435, 0.042684" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000655, 0.000658, 0.000664, 0.000671, 0.000682" \
+            "-0.000426, -0.000422, -0.000419, -0.000406, -0.000392" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007781, 0.007165, 0.006577, 0.006287, 0.006162" \
+            "0.009597, 0.008874, 0.008245, 0.007967, 0.007851" \
           );
         }
       }
@@ -485,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.054543;
+      max_capacitance : 0.070313;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.074443, 0.077259, 0.084486, 0.104734, 0.161542", \
-            "0.074741, 0.077401, 0.08446, 0.104599, 0.161365", \
-            "0.077724, 0.080338, 0.087324, 0.107384, 0.164123", \
-            "0.090162, 0.092752, 0.099697, 0.119738, 0.176544", \
-            "0.112207, 0.114762, 0.121633, 0.141533, 0.198215" \
+            "0.095937, 0.099752, 0.109053, 0.134848, 0.208015", \
+            "0.096339, 0.099767, 0.108746, 0.134429, 0.207563", \
+            "0.098523, 0.101798, 0.110621, 0.1362, 0.20931", \
+            "0.108707, 0.111917, 0.120615, 0.146019, 0.21903", \
+            "0.12836, 0.131466, 0.139904, 0.164799, 0.237147" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.025453, 0.02277, 0.015644, -0.004787, -0.062207", \
-            "0.025521, 0.022836, 0.015684, -0.004765, -0.062191", \
-            "0.025622, 0.022929, 0.015766, -0.004711, -0.062169", \
-            "0.025752, 0.02305, 0.015864, -0.004636, -0.062123", \
-            "0.025868, 0.023164, 0.015972, -0.00455, -0.062065" \
+            "0.03163, 0.028163, 0.018941, -0.007414, -0.081579", \
+            "0.031747, 0.028251, 0.018981, -0.007393, -0.081572", \
+            "0.031898, 0.028386, 0.019078, -0.007335, -0.081543", \
+            "0.032079, 0.028555, 0.019225, -0.007233, -0.081491", \
+            "0.032243, 0.028712, 0.019368, -0.007124, -0.081427" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077606, 0.080461, 0.087807, 0.108448, 0.16617", \
-            "0.078447, 0.081151, 0.088334, 0.108887, 0.1666", \
-            "0.08135, 0.084013, 0.09114, 0.111624, 0.169312", \
-            "0.091622, 0.094252, 0.101302, 0.121625, 0.17915", \
-            "0.109384, 0.111971, 0.118922, 0.139036, 0.196241" \
+            "0.098987, 0.102847, 0.112263, 0.138437, 0.212544", \
+            "0.10014, 0.103614, 0.112722, 0.138831, 0.212947", \
+            "0.103198, 0.106529, 0.115505, 0.141525, 0.21563", \
+            "0.115348, 0.118587, 0.127362, 0.152981, 0.226629", \
+            "0.137378, 0.140478, 0.148913, 0.173803, 0.246331" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.07735, 0.080203, 0.087549, 0.108188, 0.16591", \
-            "0.078189, 0.080894, 0.088076, 0.108631, 0.166341", \
-            "0.081103, 0.083768, 0.090894, 0.11138, 0.169069", \
-            "0.091389, 0.094016, 0.101063, 0.121392, 0.178915", \
-            "0.109152, 0.111737, 0.11869, 0.138803, 0.196009" \
+            "0.09873, 0.102589, 0.112007, 0.13818, 0.212286", \
+            "0.099884, 0.103354, 0.112463, 0.138571, 0.212688", \
+            "0.102942, 0.106276, 0.115246, 0.141273, 0.215375", \
+            "0.115101, 0.118342, 0.127114, 0.152735, 0.226379", \
+            "0.137137, 0.140236, 0.14867, 0.173561, 0.246088" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077297, 0.080167, 0.087533, 0.108182, 0.165907", \
-            "0.078024, 0.080728, 0.087912, 0.108468, 0.166184", \
-            "0.080129, 0.082794, 0.089921, 0.110412, 0.168108", \
-            "0.087879, 0.090511, 0.097569, 0.117925, 0.17548", \
-            "0.10145, 0.104047, 0.111022, 0.131195, 0.188499" \
+            "0.098667, 0.102557, 0.112001, 0.138182, 0.212292", \
+            "0.099754, 0.103232, 0.112342, 0.138453, 0.212571", \
+            "0.102037, 0.105373, 0.114342, 0.140379, 0.214485", \
+            "0.111018, 0.114273, 0.123071, 0.148771, 0.22252", \
+            "0.127499, 0.130641, 0.139179, 0.164306, 0.237228" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077558, 0.080434, 0.087801, 0.108449, 0.166179", \
-            "0.078287, 0.080989, 0.088176, 0.108736, 0.166447", \
-            "0.080382, 0.083046, 0.09018, 0.110668, 0.168362", \
-            "0.088108, 0.09074, 0.097799, 0.118154, 0.175711", \
-            "0.101662, 0.104258, 0.111232, 0.131406, 0.188708" \
+            "0.098931, 0.102827, 0.112278, 0.138455, 0.212565", \
+            "0.100021, 0.103498, 0.112608, 0.138722, 0.212839", \
+            "0.102289, 0.105626, 0.1146, 0.140632, 0.214741", \
+            "0.111246, 0.114501, 0.123301, 0.149, 0.222748", \
+            "0.127705, 0.130847, 0.139385, 0.164511, 0.237435" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.206344, 0.211133, 0.22338, 0.25579, 0.340454", \
-            "0.214658, 0.219446, 0.231677, 0.264056, 0.348696", \
-            "0.24586, 0.250621, 0.262819, 0.295162, 0.379805", \
-            "0.331207, 0.335984, 0.348181, 0.380597, 0.465364", \
-            "0.46755, 0.47237, 0.48466, 0.51723, 0.60203" \
+            "0.169442, 0.172946, 0.181537, 0.202442, 0.24931", \
+            "0.174383, 0.177888, 0.186476, 0.207374, 0.254237", \
+            "0.195406, 0.198887, 0.207432, 0.22831, 0.275203", \
+            "0.252191, 0.255799, 0.264604, 0.285845, 0.333063", \
+            "0.335096, 0.338719, 0.347538, 0.368981, 0.416926" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.035072, 0.038575, 0.047843, 0.073801, 0.144723", \
-            "0.045802, 0.049306, 0.058578, 0.084579, 0.155605", \
-            "0.070417, 0.074948, 0.08594, 0.112473, 0.183414", \
-            "0.097841, 0.105146, 0.122704, 0.163637, 0.247027", \
-            "0.114777, 0.125547, 0.151347, 0.210797, 0.329617" \
+            "0.034314, 0.038037, 0.047911, 0.075927, 0.15347", \
+            "0.043442, 0.047159, 0.057061, 0.085173, 0.162911", \
+            "0.062106, 0.067231, 0.079658, 0.109302, 0.187092", \
+            "0.074213, 0.082392, 0.102092, 0.147999, 0.241337", \
+            "0.065577, 0.077467, 0.105997, 0.171847, 0.303587" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080592, 0.085655, 0.099148, 0.138606, 0.254902", \
-            "0.080622, 0.08571, 0.099219, 0.138629, 0.255009", \
-            "0.08086, 0.085923, 0.099411, 0.138764, 0.254994", \
-            "0.082142, 0.087088, 0.100375, 0.139339, 0.255175", \
-            "0.083533, 0.088537, 0.101772, 0.140456, 0.25591" \
+            "0.056616, 0.059252, 0.065918, 0.083377, 0.129706", \
+            "0.056647, 0.059289, 0.065968, 0.083465, 0.129738", \
+            "0.056871, 0.059544, 0.066225, 0.08367, 0.129858", \
+            "0.059584, 0.062291, 0.068907, 0.085984, 0.130974", \
+            "0.061906, 0.064448, 0.070951, 0.087906, 0.133572" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.042841, 0.0473, 0.059098, 0.092322, 0.184502", \
-            "0.043165, 0.047426, 0.059092, 0.092484, 0.18464", \
-            "0.057013, 0.060082, 0.068801, 0.096586, 0.184652", \
-            "0.090326, 0.094683, 0.105554, 0.133225, 0.204072", \
-            "0.13605, 0.14175, 0.15601, 0.19161, 0.27062" \
+            "0.040513, 0.045324, 0.058098, 0.094463, 0.195887", \
+            "0.04112, 0.045718, 0.05822, 0.094757, 0.19618", \
+            "0.056498, 0.060373, 0.069952, 0.100031, 0.19643", \
+            "0.088629, 0.093807, 0.106701, 0.138465, 0.217473", \
+            "0.13135, 0.13821, 0.15511, 0.19609, 0.28606" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.207774, 0.212607, 0.224971, 0.257822, 0.343537", \
-            "0.21671, 0.221542, 0.233922, 0.266747, 0.352501", \
-            "0.24359, 0.24842, 0.260776, 0.293601, 0.379353", \
-            "0.31218, 0.31698, 0.32926, 0.36193, 0.44752", \
-            "0.42014, 0.42497, 0.43731, 0.47001, 0.55542" \
+            "0.171641, 0.175163, 0.183776, 0.204835, 0.252034", \
+            "0.181709, 0.18522, 0.193841, 0.214899, 0.262105", \
+            "0.212203, 0.215713, 0.224325, 0.245365, 0.292582", \
+            "0.289766, 0.293221, 0.30173, 0.32263, 0.36973", \
+            "0.40799, 0.41159, 0.42039, 0.4418, 0.48945" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080475, 0.085488, 0.098932, 0.138253, 0.254649", \
-            "0.080478, 0.085511, 0.098948, 0.13823, 0.254627", \
-            "0.080531, 0.085558, 0.098986, 0.138245, 0.254628", \
-            "0.081025, 0.08603, 0.099415, 0.138576, 0.25478", \
-            "0.08389, 0.08876, 0.1019, 0.14047, 0.25569" \
+            "0.056554, 0.059184, 0.065762, 0.083047, 0.129248", \
+            "0.056547, 0.059172, 0.065772, 0.083052, 0.129229", \
+            "0.056569, 0.05921, 0.06581, 0.083104, 0.129239", \
+            "0.057614, 0.060224, 0.066788, 0.083957, 0.12979", \
+            "0.06514, 0.0676, 0.07377, 0.08978, 0.13341" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.207642, 0.212472, 0.224851, 0.257697, 0.343422", \
-            "0.216548, 0.221384, 0.233759, 0.266602, 0.352342", \
-            "0.243475, 0.248291, 0.260654, 0.293472, 0.379232", \
-            "0.31209, 0.31688, 0.32917, 0.36185, 0.44743", \
-            "0.42004, 0.42488, 0.43722, 0.46992, 0.55534" \
+            "0.171545, 0.175055, 0.183691, 0.204744, 0.251942", \
+            "0.181605, 0.185116, 0.193729, 0.214794, 0.262001", \
+            "0.212094, 0.215618, 0.224226, 0.245269, 0.292496", \
+            "0.28969, 0.293153, 0.30167, 0.32256, 0.36966", \
+            "0.40793, 0.41152, 0.42032, 0.44174, 0.48939" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080477, 0.085508, 0.098922, 0.138252, 0.254642", \
-            "0.08049, 0.085532, 0.09893, 0.13824, 0.254644", \
-            "0.080527, 0.085575, 0.099007, 0.138273, 0.254731", \
-            "0.081029, 0.086035, 0.099421, 0.13859, 0.25477", \
-            "0.08386, 0.08877, 0.10191, 0.14045, 0.25566" \
+            "0.056558, 0.059185, 0.065781, 0.083052, 0.129254", \
+            "0.05655, 0.059193, 0.06577, 0.083049, 0.129215", \
+            "0.056597, 0.059225, 0.065822, 0.083119, 0.129244", \
+            "0.057617, 0.060238, 0.066768, 0.083967, 0.12981", \
+            "0.06513, 0.0676, 0.07374, 0.08977, 0.1334" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.211147, 0.215985, 0.228352, 0.261201, 0.346919", \
-            "0.21832, 0.223141, 0.235519, 0.268358, 0.354103", \
-            "0.237323, 0.242157, 0.254521, 0.287339, 0.373094", \
-            "0.285538, 0.290332, 0.30264, 0.33535, 0.42098", \
-            "0.3593, 0.36418, 0.37663, 0.40954, 0.49518" \
+            "0.175058, 0.17855, 0.187183, 0.208248, 0.255436", \
+            "0.182695, 0.186194, 0.194805, 0.215879, 0.263071", \
+            "0.204184, 0.2077, 0.216316, 0.23736, 0.284579", \
+            "0.258537, 0.262048, 0.270616, 0.291617, 0.33881", \
+            "0.33977, 0.3434, 0.35238, 0.37412, 0.42238" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080457, 0.085483, 0.098937, 0.138221, 0.254637", \
-            "0.080471, 0.085509, 0.098916, 0.138224, 0.254624", \
-            "0.080499, 0.085558, 0.098981, 0.138245, 0.254706", \
-            "0.081284, 0.086251, 0.099577, 0.138646, 0.25474", \
-            "0.08439, 0.0893, 0.10241, 0.14086, 0.25591" \
+            "0.056542, 0.059172, 0.065765, 0.083049, 0.129238", \
+            "0.056559, 0.059168, 0.065763, 0.083056, 0.129236", \
+            "0.056563, 0.059214, 0.065805, 0.08309, 0.129246", \
+            "0.058231, 0.060793, 0.067262, 0.084221, 0.129852", \
+            "0.06424, 0.0668, 0.07319, 0.08974, 0.1339" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.21162, 0.21644, 0.228824, 0.261664, 0.347388", \
-            "0.218793, 0.223618, 0.235996, 0.268839, 0.35458", \
-            "0.237793, 0.242621, 0.254983, 0.287808, 0.373568", \
-            "0.285937, 0.29073, 0.30305, 0.33576, 0.42139", \
-            "0.35962, 0.3645, 0.37696, 0.40988, 0.49554" \
+            "0.175521, 0.179022, 0.187645, 0.208704, 0.255903", \
+            "0.183159, 0.18664, 0.195292, 0.21634, 0.263544", \
+            "0.204637, 0.208141, 0.216744, 0.237796, 0.285022", \
+            "0.258924, 0.262387, 0.271011, 0.29199, 0.33918", \
+            "0.34005, 0.3437, 0.35264, 0.37441, 0.42268" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080479, 0.085508, 0.098946, 0.138258, 0.254712", \
-            "0.080474, 0.085501, 0.098919, 0.138228, 0.254694", \
-            "0.080512, 0.085568, 0.098989, 0.138274, 0.254621", \
-            "0.081297, 0.086276, 0.099568, 0.13868, 0.25486", \
-            "0.08442, 0.08931, 0.10244, 0.14091, 0.25594" \
+            "0.056555, 0.05916, 0.065764, 0.083048, 0.129249", \
+            "0.056543, 0.059184, 0.065775, 0.083045, 0.129213", \
+            "0.056566, 0.059207, 0.065814, 0.083095, 0.12924", \
+            "0.05825, 0.060834, 0.067295, 0.084236, 0.12985", \
+            "0.06425, 0.06681, 0.0732, 0.08979, 0.13391" \
           );
         }
       }
