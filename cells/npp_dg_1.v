@@ -28,9 +28,9 @@ module npp_dg_1 (
         (A_N +=> Y) = (0.147043:0.168022:0.196824, 0.147043:0.168022:0.196824);
         (B_N +=> Y) = (0.147002:0.167966:0.196758, 0.147002:0.167966:0.196758);
         $setuphold(posedge CLK, negedge A_N, 0.046:0.016:-0.006, 0.328:0.367:0.408);
-        $setuphold(negedge CLK, posedge A_N, 0.31:0.356:0.404, -0.058:-0.075:-0.093);
+        $setuphold(negedge CLK, posedge A_N, 0.31:0.356:0.406, -0.058:-0.075:-0.093);
         $setuphold(posedge CLK, negedge B_N, 0.045:0.016:-0.007, 0.328:0.367:0.408);
-        $setuphold(negedge CLK, posedge B_N, 0.31:0.356:0.404, -0.059:-0.074:-0.092);
+        $setuphold(negedge CLK, posedge B_N, 0.31:0.356:0.406, -0.059:-0.074:-0.092);
         $width(posedge CLK, 0.421:0.421:0.421);
         // verilator lint_on SPECIFYIGN
     endspecify

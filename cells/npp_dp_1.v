@@ -41,7 +41,7 @@ module npp_dp_1 (
         $hold(negedge CLK &&& (!B & B_N), posedge A_N, -0.076:-0.104:-0.141);
         $setup(negedge B, posedge CLK, 0.029:-0.007:-0.004);
         $hold(posedge CLK &&& (A & !A_N), negedge B, 0.358:0.408:0.468);
-        $setup(posedge B, negedge CLK, 0.335:0.391:0.456);
+        $setup(posedge B, negedge CLK, 0.337:0.393:0.456);
         $hold(negedge CLK &&& (A & !A_N), posedge B, -0.077:-0.107:-0.142);
         $setup(negedge B_N, posedge CLK, 0.031:-0.006:-0.003);
         $hold(posedge CLK &&& (!A & A_N), negedge B_N, 0.358:0.408:0.468);

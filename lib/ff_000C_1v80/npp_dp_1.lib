@@ -333,7 +333,7 @@ library ("npp_dp_1__ff_000C_1v80") {
           );
           values ( \
             "0.135, 0.201", \
-            "0.288, 0.335" \
+            "0.288, 0.337" \
           );
         }
       }

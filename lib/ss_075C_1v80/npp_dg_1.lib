@@ -177,7 +177,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "0.146, 0.248", \
-            "0.323, 0.404" \
+            "0.323, 0.406" \
           );
         }
       }
@@ -250,7 +250,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "0.147, 0.248", \
-            "0.323, 0.404" \
+            "0.323, 0.406" \
           );
         }
       }

@@ -333,7 +333,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "0.236, 0.317", \
-            "0.379, 0.456" \
+            "0.381, 0.456" \
           );
         }
       }

@@ -333,7 +333,7 @@ library ("npp_dp_1__tt_025C_1v80") {
           );
           values ( \
             "0.175, 0.251", \
-            "0.324, 0.391" \
+            "0.324, 0.393" \
           );
         }
       }

@@ -490,9 +490,9 @@ class Constraints:
             self.references[key] = values["t50"] - trigger
         return values["t50"] - trigger
 
-    def _late(self, waves, y_start, deadline, rising, stop, settle):
+    def _late(self, waves, y_start, deadline, rising, stop, settle, step=None):
         return late(self.bench, waves, self.load, y_start, deadline, rising, stop, settle,
-                    f"{self.pin} constraint run")
+                    f"{self.pin} constraint run", step)
 
     def table_bracket(self, kind, clock_slew, data_slew):
         """Working and failing ends about an estimate from the delay tables."""
@@ -577,10 +577,11 @@ class Constraints:
         reference = self._reference(waves_at(works + ramp_d), 0, early, early - ramp_d / 2, True,
                                     stop)
 
+        # a late data edge leaves Y still rising as CLK falls, which the default step misreads
         def probe(offset):
             deadline = fall_at - offset + reference * (1 + PUSH_OUT)
             settle = max(fall_at - offset + 3 * reference, fall_at + ramp_c / 2)
-            return self._late(waves_at(offset), 0, deadline, True, stop, settle)
+            return self._late(waves_at(offset), 0, deadline, True, stop, settle, SETTLE_STEP)
 
         return search(probe, *start, limits=(lowest, highest))
 
@@ -609,7 +610,7 @@ class Constraints:
         return search(probe, *start, limits=(lowest, highest))
 
 
-def late(bench, waves, load, y_start, deadline, rising, stop, settle, what):
+def late(bench, waves, load, y_start, deadline, rising, stop, settle, what, step=None):
     """Figure of a run that must leave the output at the rail of `rising`: above
     0 if it is on the wrong side of 50% at the deadline, or strays from that rail
     by more than GLITCH after settle."""
@@ -617,7 +618,7 @@ def late(bench, waves, load, y_start, deadline, rising, stop, settle, what):
     values = bench.run(waves, load, y_start, stop, {
         "level": f"find v({out}) at={deadline:.6g}",
         "low": f"min v({out}) from={settle:.6g} to={stop * 0.9999:.6g}",
-        "high": f"max v({out}) from={settle:.6g} to={stop * 0.9999:.6g}"})
+        "high": f"max v({out}) from={settle:.6g} to={stop * 0.9999:.6g}"}, step=step)
     if None in values.values():
         raise CharError(f"{bench.spec.name}: {what} gave no level")
     share = values["level"] / bench.vdd
