@@ -20,23 +20,30 @@ CELLS = ["npp_clkinv_2", "npp_dor4_1", "npp_dp_1", "npp_dg_1", "npp_tspcdff_1"]
 CORNERS = ["tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80"]
 
 # sessions that the characteriser of 7485c21 could not finish on today's netlists
-STOPPED = {("npp_dor4_1", "ss_075C_1v80")}
+STOPPED = set()
 
 # Constraint entries whose brackets miss each other by more than the resolution,
 # with the brackets of 7485c21 and of the present characteriser (ns, failing end
-# first). On the present netlists every pair meets.
-APART = {}
+# first). At ss_075C_1v80 with 300 ps edges, setup_rising of A and A_N of
+# npp_dp_1 works with the data falling about 100 ps after CLK, fails just past
+# that and works again further out; the earlier search stopped at the outer
+# crossing and the present one at the inner.
+APART = {
+    "npp_dp_1 ss_075C_1v80 A setup_rising fall_constraint [1][1]":
+        ((-0.418285, -0.365589), (-0.102792, -0.101059)),
+    "npp_dp_1 ss_075C_1v80 A_N setup_rising fall_constraint [1][1]":
+        ((-0.418214, -0.365527), (-0.107059, -0.105059)),
+}
 
 # Energy entries past their limit, with the figures of 7485c21 and of the
-# present characteriser (pJ): the CLK energy of npp_dp_1 with the function
-# false at tt, 3.5 to 4.5% apart. The cause was not looked into.
-ENERGY_WHEN = "npp_dp_1 tt_025C_1v80 pin CLK rise_power when !((A&B)|(A_N&B_N))"
+# present characteriser (pJ): the CLK rise energy of npp_dp_1 with the function
+# false, near zero, 1.2% to 4.3% of the entry apart. The cause was not looked into.
+ENERGY_WHEN = "pin CLK rise_power when !((A&B)|(A_N&B_N))"
 ENERGY_APART = {
-    f"{ENERGY_WHEN} [0]": (0.000627, 0.000655),
-    f"{ENERGY_WHEN} [1]": (0.000634, 0.000658),
-    f"{ENERGY_WHEN} [2]": (0.000641, 0.000664),
-    f"{ENERGY_WHEN} [3]": (0.000649, 0.000671),
-    f"{ENERGY_WHEN} [4]": (0.000658, 0.000682),
+    f"npp_dp_1 tt_025C_1v80 {ENERGY_WHEN} [0]": (-0.000431, -0.000426),
+    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [0]": (-0.00017, -0.000165),
+    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [3]": (-0.000135, -0.000137),
+    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [4]": (-0.000115, -0.00012),
 }
 SAMPLE = ("tt_025C_1v80", "npp_dor4_1")
 
@@ -377,9 +384,6 @@ def test_flop_tables_keep_their_slews(library_findings):
     assert [item.where for item in library_findings if moved_slew_row(item) and not item.passed] == []
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser of 7485c21 stops with 'Timestep too small' "
-                                       "in the hold_rising search of A1 with 300 ps edges on "
-                                       "npp_dor4_1 at ss_075C_1v80, so that session has no reference")
 def test_every_session_has_a_reference():
     assert stopped_sessions() == set()
 

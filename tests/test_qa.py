@@ -68,6 +68,13 @@ def moved(side, delta, piece=None):
     return change
 
 
+def pieces(source, cell, layer):
+    layout = db.Layout()
+    layout.read(str(source))
+    region = db.Region(layout.cell(cell).shapes(layout.layer(*LAYERS[layer]))).merged()
+    return region.count()
+
+
 def added(*extra):
     return lambda boxes: [*boxes, *extra]
 
@@ -143,9 +150,14 @@ def test_fill_holds_no_vt_and_no_npc(tmp_path, t, drawn):
 @pytest.mark.parametrize("side", ["bottom", "top"])
 @pytest.mark.parametrize("layer", ["lvtn", "hvtp"])
 def test_vt_band_edge_off(tmp_path, t, drawn, layer, side, delta):
-    path = edit(drawn["npp_dor4_1"], tmp_path / "x.gds", "npp_dor4_1", {layer: moved(side, delta)})
-    found = template_findings(path, "npp_dor4_1", t)
-    assert len(found) == 1 and f"bands.{layer}" in found[0], found
+    # npp_dor4_1 has two lvtn pieces, the evaluation strip and the output stacks
+    count = pieces(drawn["npp_dor4_1"], "npp_dor4_1", layer)
+    assert count == (2 if layer == "lvtn" else 1)
+    for piece in range(count):
+        path = edit(drawn["npp_dor4_1"], tmp_path / "x.gds", "npp_dor4_1",
+                    {layer: moved(side, delta, piece)})
+        found = template_findings(path, "npp_dor4_1", t)
+        assert len(found) == 1 and f"bands.{layer}" in found[0], (piece, found)
 
 
 def _vt_piece(tmp_path, t, drawn, layer, x1, x2):

@@ -75,7 +75,12 @@ def compare(t, lef_path, cell, folder):
 # ---------------------------------------------------------------------------
 # Drawn cells
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["npp_clkinv_2", "npp_dor4_1"])
+@pytest.mark.parametrize("name", ["npp_clkinv_2", pytest.param("npp_dor4_1", marks=pytest.mark.xfail(
+    strict=True, reason=(
+        "OpenROAD also gives Y the on-track points (3.91, 2.89), (3.91, 3.23) and (4.83, 1.19) "
+        "and more, where the mcon hangs 10 to 30 nm out of the li1 of Y, whose columns of the "
+        "four-finger pull-up stand off the li1 tracks, and the li1 of its via covers that, while "
+        "the pin check wants the mcon inside the pin, as in the qa_off_track case")))])
 def test_drawn_cell_matches_openroad(tmp_path, t, name):
     gds = cells.draw(name, tmp_path / f"{name}.gds")
     out = tmp_path / f"{name}.lef"

@@ -11,8 +11,8 @@
 #
 # The domino cells take max_capacitance from the present Liberty in lib/ in
 # place of the old search. The present characteriser lowers it to the load at
-# which a false evaluation settles in the shortest CLK pulse, and the load
-# index is a share of it, so the old search would tabulate other loads.
+# which both evaluations settle in the shortest CLK pulse, and the load index
+# is a share of it, so the old search would tabulate other loads.
 #
 # The domino cells also start each setup_rising search from the first bracket
 # of the present characteriser (Constraints.table_bracket). The old bracket

@@ -68,37 +68,37 @@ library ("npp_dg_1__ff_000C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.17925;
+    cell_leakage_power : 1.52245;
     leakage_power () {
-      value : 1.33239;
+      value : 1.34475;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.98511;
+      value : 6.63457;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.35605;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034484;
+      value : 0.044032;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ff_000C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001282;
-      rise_capacitance : 0.001282;
-      fall_capacitance : 0.001243;
+      capacitance : 0.001285;
+      rise_capacitance : 0.001285;
+      fall_capacitance : 0.001251;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.001", \
-            "0.024, 0.029" \
+            "-0.012, -0.107", \
+            "0.044, -0.148" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.295", \
-            "0.207, 0.36" \
+            "0.102, 0.293", \
+            "0.156, 0.328" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.192", \
-            "0.305, 0.343" \
+            "0.099, 0.175", \
+            "0.288, 0.313" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.125", \
-            "-0.148, -0.195" \
+            "-0.057, -0.111", \
+            "-0.099, -0.157" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001393;
-      rise_capacitance : 0.001393;
-      fall_capacitance : 0.001359;
+      capacitance : 0.001399;
+      rise_capacitance : 0.001399;
+      fall_capacitance : 0.001368;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.001", \
-            "0.024, 0.029" \
+            "-0.012, -0.107", \
+            "0.043, -0.148" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.122, 0.295", \
-            "0.207, 0.36" \
+            "0.102, 0.293", \
+            "0.156, 0.328" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.126, 0.192", \
-            "0.305, 0.343" \
+            "0.099, 0.175", \
+            "0.288, 0.313" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.071, -0.125", \
-            "-0.148, -0.195" \
+            "-0.057, -0.111", \
+            "-0.099, -0.157" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004853;
-      rise_capacitance : 0.004777;
-      fall_capacitance : 0.004853;
+      capacitance : 0.005284;
+      rise_capacitance : 0.005117;
+      fall_capacitance : 0.005284;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.064815, 0.064272, 0.071846, 0.089672, 0.114434" \
+            "0.078164, 0.077366, 0.08497, 0.102109, 0.123948" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037586, 0.036781, 0.036277, 0.036576, 0.038372" \
+            "0.040664, 0.039289, 0.038461, 0.03887, 0.040948" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003003, -0.003, -0.002998, -0.002995, -0.00299" \
+            "-0.003068, -0.003063, -0.00306, -0.003054, -0.003045" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007857, 0.007135, 0.006571, 0.006318, 0.006204" \
+            "0.008583, 0.007753, 0.007195, 0.006964, 0.006863" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.07499;
+      max_capacitance : 0.096586;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.061193, 0.06482, 0.074439, 0.101927, 0.180327", \
-            "0.061432, 0.065032, 0.074607, 0.102068, 0.180498", \
-            "0.065337, 0.068933, 0.078527, 0.106082, 0.18464", \
-            "0.076731, 0.080299, 0.089851, 0.11738, 0.195921", \
-            "0.094851, 0.098358, 0.107779, 0.135091, 0.213392" \
+            "0.070167, 0.074826, 0.087232, 0.122778, 0.22387", \
+            "0.070236, 0.074862, 0.087223, 0.122759, 0.223913", \
+            "0.073297, 0.077905, 0.090271, 0.125901, 0.22719", \
+            "0.083563, 0.088057, 0.100209, 0.135553, 0.236591", \
+            "0.100198, 0.104539, 0.116357, 0.151127, 0.25154" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.020963, 0.017246, 0.007389, -0.020671, -0.099864", \
-            "0.020989, 0.01727, 0.007406, -0.020661, -0.09986", \
-            "0.021035, 0.01731, 0.007438, -0.020642, -0.099851", \
-            "0.021094, 0.017365, 0.007485, -0.020609, -0.099833", \
-            "0.021149, 0.017418, 0.007534, -0.02057, -0.099808" \
+            "0.024362, 0.019554, 0.006824, -0.029363, -0.131281", \
+            "0.024408, 0.01959, 0.006849, -0.029349, -0.131275", \
+            "0.024478, 0.019651, 0.006894, -0.029323, -0.131263", \
+            "0.024569, 0.019734, 0.006963, -0.029278, -0.131239", \
+            "0.024655, 0.019817, 0.007036, -0.029222, -0.131205" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.064335, 0.068074, 0.078002, 0.106244, 0.185677", \
-            "0.06494, 0.068668, 0.078576, 0.106801, 0.186262", \
-            "0.068532, 0.072226, 0.082072, 0.110229, 0.189725", \
-            "0.077736, 0.081367, 0.091078, 0.119016, 0.198367", \
-            "0.092, 0.095563, 0.105118, 0.132752, 0.211744" \
+            "0.073272, 0.078062, 0.090838, 0.127242, 0.229365", \
+            "0.073962, 0.078739, 0.091494, 0.127886, 0.230065", \
+            "0.078527, 0.083219, 0.095815, 0.132024, 0.234201", \
+            "0.08992, 0.094431, 0.106641, 0.142218, 0.243877", \
+            "0.106829, 0.111163, 0.122964, 0.157735, 0.258407" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.064206, 0.067945, 0.077873, 0.106115, 0.185547", \
-            "0.064812, 0.06854, 0.078448, 0.106673, 0.186134", \
-            "0.068407, 0.072101, 0.081947, 0.110104, 0.189599", \
-            "0.077617, 0.081248, 0.090959, 0.118897, 0.198249", \
-            "0.091884, 0.095447, 0.105003, 0.132636, 0.211628" \
+            "0.073143, 0.077933, 0.090709, 0.127113, 0.229236", \
+            "0.073834, 0.078611, 0.091366, 0.127759, 0.229936", \
+            "0.078401, 0.083092, 0.095688, 0.131898, 0.234073", \
+            "0.089798, 0.094309, 0.10652, 0.142096, 0.243755", \
+            "0.106711, 0.111045, 0.122846, 0.157616, 0.25829" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.123622, 0.129247, 0.143702, 0.183219, 0.293763", \
-            "0.132396, 0.138002, 0.152424, 0.191927, 0.30251", \
-            "0.160909, 0.16654, 0.181035, 0.220693, 0.331431", \
-            "0.217558, 0.223288, 0.237916, 0.277743, 0.388485", \
-            "0.288762, 0.294622, 0.309499, 0.349464, 0.46012" \
+            "0.092003, 0.096185, 0.106618, 0.133904, 0.205909", \
+            "0.098473, 0.102644, 0.113059, 0.140352, 0.212396", \
+            "0.119115, 0.123352, 0.133882, 0.161331, 0.233475", \
+            "0.153304, 0.157739, 0.168632, 0.196525, 0.268863", \
+            "0.188471, 0.193187, 0.204514, 0.232789, 0.305129" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.024931, 0.02867, 0.038517, 0.066247, 0.14398", \
-            "0.035364, 0.03907, 0.048897, 0.076669, 0.15448", \
-            "0.053656, 0.059648, 0.073482, 0.104185, 0.181741", \
-            "0.068501, 0.078259, 0.100576, 0.149208, 0.243577", \
-            "0.068597, 0.083087, 0.115957, 0.186537, 0.320697" \
+            "0.023022, 0.02706, 0.037775, 0.068097, 0.152248", \
+            "0.031468, 0.035573, 0.046264, 0.076641, 0.160908", \
+            "0.040669, 0.047721, 0.063857, 0.099148, 0.183275", \
+            "0.034841, 0.046268, 0.072181, 0.127789, 0.233377", \
+            "0.000657, 0.017457, 0.055267, 0.135397, 0.284777" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.059168, 0.066136, 0.084789, 0.139567, 0.300171", \
-            "0.059278, 0.066245, 0.084879, 0.139611, 0.300176", \
-            "0.060053, 0.066921, 0.085338, 0.139798, 0.300198", \
-            "0.061095, 0.067876, 0.086043, 0.139997, 0.300409", \
-            "0.063155, 0.069423, 0.086534, 0.139228, 0.299107" \
+            "0.039048, 0.043578, 0.055475, 0.089456, 0.190229", \
+            "0.039167, 0.043697, 0.055583, 0.089512, 0.190242", \
+            "0.040629, 0.045098, 0.056625, 0.089941, 0.190323", \
+            "0.042397, 0.046721, 0.058044, 0.091004, 0.190901", \
+            "0.047459, 0.051514, 0.06198, 0.092654, 0.190605" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.029298, 0.034121, 0.046963, 0.083589, 0.186894", \
-            "0.031165, 0.035412, 0.047356, 0.08375, 0.187016", \
-            "0.048018, 0.051971, 0.061609, 0.090325, 0.187052", \
-            "0.079337, 0.084791, 0.098078, 0.130109, 0.2085", \
-            "0.12162, 0.12892, 0.14664, 0.18864, 0.27776" \
+            "0.026926, 0.032185, 0.046218, 0.086249, 0.198798", \
+            "0.029724, 0.034185, 0.04692, 0.086426, 0.198949", \
+            "0.047174, 0.051905, 0.063424, 0.094526, 0.199123", \
+            "0.077392, 0.08401, 0.099743, 0.136669, 0.223899", \
+            "0.11772, 0.12655, 0.1475, 0.19586, 0.29761" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.124694, 0.13045, 0.145259, 0.18566, 0.29748", \
-            "0.132639, 0.138391, 0.153195, 0.193594, 0.30546", \
-            "0.154789, 0.160516, 0.175264, 0.215604, 0.327521", \
-            "0.196931, 0.202674, 0.21742, 0.257642, 0.36933", \
-            "0.24751, 0.25333, 0.26816, 0.30826, 0.41953" \
+            "0.094905, 0.099162, 0.109808, 0.137578, 0.210178", \
+            "0.1046, 0.108858, 0.119496, 0.147267, 0.219905", \
+            "0.132272, 0.136486, 0.147043, 0.174721, 0.247355", \
+            "0.180823, 0.185207, 0.19603, 0.223879, 0.296311", \
+            "0.23475, 0.23946, 0.25087, 0.27936, 0.35165" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.058951, 0.065889, 0.084496, 0.139298, 0.300112", \
-            "0.058964, 0.065902, 0.084507, 0.139303, 0.300112", \
-            "0.059159, 0.066082, 0.084646, 0.13937, 0.30012", \
-            "0.061628, 0.068321, 0.086392, 0.140259, 0.300274", \
-            "0.06554, 0.07192, 0.08927, 0.1419, 0.30079" \
+            "0.038878, 0.043365, 0.055176, 0.08913, 0.190095", \
+            "0.038894, 0.043378, 0.055188, 0.08914, 0.190094", \
+            "0.039368, 0.043817, 0.055536, 0.089322, 0.190132", \
+            "0.04485, 0.049003, 0.059873, 0.091818, 0.190783", \
+            "0.05177, 0.05591, 0.06635, 0.09635, 0.19242" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.124644, 0.130401, 0.145211, 0.185613, 0.297432", \
-            "0.132581, 0.138335, 0.153139, 0.193539, 0.305405", \
-            "0.154737, 0.160463, 0.175212, 0.215553, 0.32747", \
-            "0.196883, 0.202627, 0.217374, 0.257595, 0.36928", \
-            "0.24747, 0.25328, 0.26812, 0.30822, 0.41949" \
+            "0.094861, 0.099118, 0.109765, 0.137537, 0.210138", \
+            "0.104553, 0.108812, 0.11945, 0.147223, 0.219863", \
+            "0.132227, 0.136441, 0.146999, 0.174679, 0.247315", \
+            "0.180781, 0.185165, 0.195989, 0.223839, 0.296272", \
+            "0.23472, 0.23942, 0.25084, 0.27932, 0.35162" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00075, 0.003, 0.009, 0.0262, 0.075" \
+            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
           );
           values ( \
-            "0.058954, 0.065892, 0.084499, 0.139301, 0.300112", \
-            "0.058967, 0.065904, 0.08451, 0.139305, 0.300112", \
-            "0.059163, 0.066086, 0.08465, 0.139372, 0.300122", \
-            "0.061631, 0.068324, 0.086395, 0.140258, 0.300271", \
-            "0.06554, 0.07193, 0.08926, 0.1419, 0.30079" \
+            "0.038883, 0.043369, 0.05518, 0.089135, 0.190097", \
+            "0.038897, 0.043383, 0.055193, 0.089145, 0.190096", \
+            "0.039371, 0.04382, 0.05554, 0.089326, 0.190135", \
+            "0.044851, 0.049006, 0.059877, 0.091822, 0.190783", \
+            "0.05177, 0.0559, 0.06636, 0.09636, 0.19242" \
           );
         }
       }

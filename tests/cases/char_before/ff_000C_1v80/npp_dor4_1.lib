@@ -68,133 +68,133 @@ library ("npp_dor4_1__ff_000C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.809135;
+    cell_leakage_power : 0.90486;
     leakage_power () {
-      value : 1.33284;
+      value : 1.34532;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 3.99605;
+      value : 6.64573;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 1.33653;
+      value : 1.35372;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043914;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__ff_000C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.001162;
-      rise_capacitance : 0.001162;
-      fall_capacitance : 0.001138;
+      capacitance : 0.001163;
+      rise_capacitance : 0.001163;
+      fall_capacitance : 0.001141;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.013, 0.013" \
+            "-0.059, -0.114", \
+            "0.049, -0.191" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.305", \
-            "0.225, 0.379" \
+            "0.112, 0.3", \
+            "0.169, 0.342" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.145, 0.223", \
-            "0.32, 0.375" \
+            "0.108, 0.19", \
+            "0.299, 0.336" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.138", \
-            "-0.177, -0.223" \
+            "-0.064, -0.126", \
+            "-0.118, -0.172" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.001262;
-      rise_capacitance : 0.001262;
-      fall_capacitance : 0.001241;
+      capacitance : 0.001264;
+      rise_capacitance : 0.001264;
+      fall_capacitance : 0.001244;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.013, 0.013" \
+            "-0.059, -0.114", \
+            "0.049, -0.191" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.305", \
-            "0.225, 0.379" \
+            "0.113, 0.3", \
+            "0.169, 0.342" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.145, 0.223", \
-            "0.32, 0.375" \
+            "0.108, 0.19", \
+            "0.299, 0.336" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.138", \
-            "-0.177, -0.223" \
+            "-0.064, -0.126", \
+            "-0.118, -0.172" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.001181;
-      rise_capacitance : 0.001181;
-      fall_capacitance : 0.001157;
+      capacitance : 0.001183;
+      rise_capacitance : 0.001183;
+      fall_capacitance : 0.001161;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.014, 0.015" \
+            "-0.059, -0.114", \
+            "0.049, -0.191" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.305", \
-            "0.225, 0.379" \
+            "0.112, 0.3", \
+            "0.169, 0.342" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.145, 0.223", \
-            "0.32, 0.375" \
+            "0.108, 0.19", \
+            "0.299, 0.336" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.138", \
-            "-0.177, -0.223" \
+            "-0.064, -0.126", \
+            "-0.118, -0.172" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.001282;
-      rise_capacitance : 0.001282;
-      fall_capacitance : 0.001261;
+      capacitance : 0.001286;
+      rise_capacitance : 0.001286;
+      fall_capacitance : 0.001266;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.012", \
-            "0.014, 0.015" \
+            "-0.059, -0.114", \
+            "0.049, -0.191" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.131, 0.305", \
-            "0.225, 0.379" \
+            "0.112, 0.3", \
+            "0.169, 0.342" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.145, 0.223", \
-            "0.32, 0.375" \
+            "0.108, 0.19", \
+            "0.299, 0.336" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.08, -0.138", \
-            "-0.177, -0.223" \
+            "-0.064, -0.126", \
+            "-0.118, -0.172" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004815;
-      rise_capacitance : 0.004741;
-      fall_capacitance : 0.004815;
+      capacitance : 0.005201;
+      rise_capacitance : 0.005028;
+      fall_capacitance : 0.005201;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.068951, 0.068326, 0.076389, 0.096011, 0.120251" \
+            "0.081847, 0.08108, 0.089204, 0.106715, 0.127935" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036805, 0.036112, 0.035613, 0.035845, 0.037519" \
+            "0.039531, 0.038388, 0.037603, 0.03795, 0.039901" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001418, -0.001414, -0.001411, -0.001406, -0.0014" \
+            "-0.00142, -0.001414, -0.00141, -0.001403, -0.001394" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007802, 0.007079, 0.006516, 0.006263, 0.006149" \
+            "0.008422, 0.007593, 0.007035, 0.006804, 0.006703" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074941;
+      max_capacitance : 0.091912;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.062217, 0.065858, 0.075486, 0.10302, 0.181232", \
-            "0.062428, 0.066039, 0.075619, 0.10311, 0.181334", \
-            "0.066396, 0.069987, 0.079553, 0.107094, 0.18542", \
-            "0.078507, 0.082067, 0.091583, 0.119092, 0.197411", \
-            "0.097791, 0.101288, 0.110666, 0.137941, 0.216004" \
+            "0.071012, 0.075448, 0.087171, 0.121087, 0.217098", \
+            "0.071049, 0.075453, 0.087126, 0.121012, 0.21706", \
+            "0.074243, 0.078618, 0.090271, 0.124218, 0.220393", \
+            "0.085038, 0.089299, 0.10073, 0.134368, 0.230267", \
+            "0.102497, 0.106608, 0.117708, 0.150744, 0.245966" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.022535, 0.018823, 0.008993, -0.019062, -0.098062", \
-            "0.022574, 0.018857, 0.009018, -0.019048, -0.098055", \
-            "0.022637, 0.018913, 0.009062, -0.01902, -0.098042", \
-            "0.02272, 0.01899, 0.009128, -0.018974, -0.098016", \
-            "0.022797, 0.019065, 0.009196, -0.01892, -0.097982" \
+            "0.026051, 0.021468, 0.009435, -0.025116, -0.121989", \
+            "0.026105, 0.021512, 0.009465, -0.025098, -0.121981", \
+            "0.026191, 0.021587, 0.009521, -0.025065, -0.121965", \
+            "0.026301, 0.021689, 0.009606, -0.025008, -0.121935", \
+            "0.026407, 0.021789, 0.009696, -0.024939, -0.121892" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065295, 0.069025, 0.078917, 0.107159, 0.186441", \
-            "0.065843, 0.06956, 0.079432, 0.107654, 0.186959", \
-            "0.069342, 0.073028, 0.082837, 0.110985, 0.190309", \
-            "0.079058, 0.082679, 0.092349, 0.120258, 0.199405", \
-            "0.094276, 0.097828, 0.10734, 0.13493, 0.21368" \
+            "0.074082, 0.078622, 0.090651, 0.125365, 0.222465", \
+            "0.074713, 0.07924, 0.091249, 0.125947, 0.223085", \
+            "0.079157, 0.083613, 0.095484, 0.130004, 0.227118", \
+            "0.09131, 0.095588, 0.107072, 0.14092, 0.237424", \
+            "0.109317, 0.113424, 0.124513, 0.157544, 0.252988" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.06517, 0.068901, 0.078792, 0.107034, 0.186317", \
-            "0.065721, 0.069439, 0.07931, 0.107533, 0.186837", \
-            "0.069228, 0.072913, 0.082723, 0.11087, 0.190193", \
-            "0.078952, 0.082573, 0.092242, 0.120151, 0.199299", \
-            "0.094173, 0.097725, 0.107236, 0.134826, 0.213578" \
+            "0.073958, 0.078498, 0.090527, 0.12524, 0.222339", \
+            "0.074592, 0.079119, 0.091128, 0.125826, 0.222964", \
+            "0.079044, 0.083499, 0.09537, 0.12989, 0.227005", \
+            "0.091204, 0.095481, 0.106966, 0.140812, 0.237318", \
+            "0.109214, 0.113321, 0.12441, 0.15744, 0.252883" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065306, 0.069037, 0.078929, 0.10717, 0.186453", \
-            "0.065853, 0.06957, 0.079442, 0.107664, 0.186968", \
-            "0.069352, 0.073037, 0.082847, 0.110994, 0.190318", \
-            "0.079066, 0.082687, 0.092356, 0.120266, 0.199412", \
-            "0.094283, 0.097835, 0.107347, 0.134937, 0.213687" \
+            "0.074094, 0.078634, 0.090663, 0.125377, 0.222476", \
+            "0.074723, 0.07925, 0.09126, 0.125957, 0.223095", \
+            "0.079165, 0.083622, 0.095492, 0.130013, 0.227127", \
+            "0.091317, 0.095595, 0.107079, 0.140927, 0.237431", \
+            "0.109324, 0.113431, 0.12452, 0.157549, 0.252993" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.065164, 0.068895, 0.078786, 0.107028, 0.186311", \
-            "0.065711, 0.069428, 0.0793, 0.107523, 0.186826", \
-            "0.069213, 0.072899, 0.082708, 0.110855, 0.190179", \
-            "0.078932, 0.082553, 0.092222, 0.120132, 0.199279", \
-            "0.094152, 0.097704, 0.107215, 0.134805, 0.213556" \
+            "0.073952, 0.078492, 0.090521, 0.125235, 0.222334", \
+            "0.074581, 0.079108, 0.091117, 0.125815, 0.222953", \
+            "0.079025, 0.083481, 0.095352, 0.129872, 0.226987", \
+            "0.091181, 0.095458, 0.106943, 0.140789, 0.237295", \
+            "0.10919, 0.113297, 0.124386, 0.157416, 0.25286" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.134641, 0.140392, 0.155061, 0.19488, 0.305219", \
-            "0.143444, 0.149177, 0.16381, 0.203597, 0.313955", \
-            "0.173286, 0.179017, 0.193678, 0.233564, 0.344043", \
-            "0.237553, 0.243324, 0.258115, 0.298197, 0.408657", \
-            "0.322253, 0.328185, 0.343185, 0.383357, 0.49352" \
+            "0.099971, 0.10412, 0.11435, 0.141053, 0.209918", \
+            "0.106503, 0.110641, 0.120851, 0.147546, 0.21644", \
+            "0.128555, 0.13272, 0.14299, 0.169804, 0.238797", \
+            "0.168828, 0.173156, 0.183715, 0.210877, 0.280091", \
+            "0.213781, 0.218336, 0.229264, 0.256829, 0.326049" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.025105, 0.028907, 0.038897, 0.066963, 0.144863", \
-            "0.035469, 0.039228, 0.049184, 0.077287, 0.155268", \
-            "0.053748, 0.059761, 0.073619, 0.104474, 0.18223", \
-            "0.068595, 0.078364, 0.100666, 0.149376, 0.243707", \
-            "0.068697, 0.083197, 0.116027, 0.186657, 0.320647" \
+            "0.023073, 0.02698, 0.037254, 0.066502, 0.146846", \
+            "0.031444, 0.035404, 0.045632, 0.074941, 0.155416", \
+            "0.040591, 0.047362, 0.062812, 0.097135, 0.177536", \
+            "0.0347, 0.04566, 0.070443, 0.124473, 0.226977", \
+            "0.000447, 0.016557, 0.052707, 0.130577, 0.275647" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060996, 0.067899, 0.086311, 0.140602, 0.300223", \
-            "0.061088, 0.06799, 0.086391, 0.140648, 0.300229", \
-            "0.061714, 0.06855, 0.086794, 0.140823, 0.300252", \
-            "0.063292, 0.06997, 0.087836, 0.141376, 0.300396", \
-            "0.064789, 0.071111, 0.088261, 0.140776, 0.299553" \
+            "0.041033, 0.045366, 0.056579, 0.088635, 0.183352", \
+            "0.041125, 0.045469, 0.056678, 0.088695, 0.183367", \
+            "0.042323, 0.046518, 0.057444, 0.089053, 0.183448", \
+            "0.043979, 0.048209, 0.059063, 0.090427, 0.18415", \
+            "0.048501, 0.052504, 0.062653, 0.091995, 0.184091" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.029798, 0.034694, 0.04762, 0.084318, 0.187149", \
-            "0.031559, 0.035872, 0.047933, 0.084465, 0.187274", \
-            "0.048166, 0.052151, 0.061846, 0.090788, 0.187341", \
-            "0.079377, 0.084845, 0.098142, 0.13027, 0.208658", \
-            "0.1216, 0.1289, 0.14662, 0.1887, 0.27777" \
+            "0.027215, 0.032283, 0.04565, 0.083954, 0.190785", \
+            "0.029906, 0.034219, 0.046351, 0.084136, 0.19096", \
+            "0.047183, 0.051734, 0.062749, 0.092498, 0.191293", \
+            "0.077303, 0.083644, 0.098653, 0.134367, 0.217387", \
+            "0.11756, 0.126, 0.14597, 0.19278, 0.29101" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136855, 0.142709, 0.157675, 0.198312, 0.309956", \
-            "0.145107, 0.150961, 0.165923, 0.206555, 0.31824", \
-            "0.168191, 0.174017, 0.188929, 0.2295, 0.34122", \
-            "0.21577, 0.221604, 0.236491, 0.276899, 0.38835", \
-            "0.27644, 0.28235, 0.29735, 0.3377, 0.44873" \
+            "0.104359, 0.10857, 0.118976, 0.146124, 0.215603", \
+            "0.11412, 0.118326, 0.128729, 0.155875, 0.225385", \
+            "0.142684, 0.146851, 0.157178, 0.184234, 0.253736", \
+            "0.197443, 0.201728, 0.212235, 0.239381, 0.30862", \
+            "0.26157, 0.26615, 0.27721, 0.30502, 0.37426" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060817, 0.067685, 0.086045, 0.140321, 0.300147", \
-            "0.06083, 0.067696, 0.086051, 0.140325, 0.300146", \
-            "0.06097, 0.067831, 0.086167, 0.140387, 0.300154", \
-            "0.063206, 0.069872, 0.087761, 0.141206, 0.300278", \
-            "0.06713, 0.07352, 0.09078, 0.14304, 0.30087" \
+            "0.040891, 0.045186, 0.056304, 0.088293, 0.183177", \
+            "0.040902, 0.045193, 0.056314, 0.0883, 0.183177", \
+            "0.041177, 0.045464, 0.05656, 0.088454, 0.183218", \
+            "0.046165, 0.050214, 0.060598, 0.090871, 0.183894", \
+            "0.05293, 0.05696, 0.06706, 0.09571, 0.18587" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136769, 0.142624, 0.157591, 0.198228, 0.309873", \
-            "0.145016, 0.15087, 0.165832, 0.206465, 0.31815", \
-            "0.168107, 0.173934, 0.188846, 0.229418, 0.341138", \
-            "0.215698, 0.221532, 0.236419, 0.276825, 0.38827", \
-            "0.27638, 0.28229, 0.29729, 0.33763, 0.44866" \
+            "0.104273, 0.108483, 0.118891, 0.146041, 0.215522", \
+            "0.114034, 0.118241, 0.128644, 0.155793, 0.225304", \
+            "0.142606, 0.146773, 0.1571, 0.184159, 0.253662", \
+            "0.19737, 0.201657, 0.212163, 0.23931, 0.30855", \
+            "0.26151, 0.26608, 0.27714, 0.30496, 0.37419" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.060821, 0.067689, 0.086049, 0.140323, 0.300148", \
-            "0.060832, 0.067699, 0.086055, 0.140328, 0.300147", \
-            "0.060975, 0.067836, 0.086169, 0.14039, 0.300156", \
-            "0.063207, 0.069873, 0.087762, 0.141209, 0.300282", \
-            "0.06712, 0.07353, 0.09078, 0.14304, 0.30086" \
+            "0.040895, 0.045189, 0.056309, 0.088298, 0.183179", \
+            "0.040905, 0.045196, 0.056319, 0.088304, 0.18318", \
+            "0.04118, 0.045468, 0.056564, 0.088459, 0.183221", \
+            "0.046167, 0.050218, 0.060601, 0.090873, 0.183896", \
+            "0.05293, 0.05697, 0.06707, 0.09572, 0.18587" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136886, 0.142741, 0.157708, 0.198345, 0.30999", \
-            "0.145135, 0.150989, 0.165952, 0.206585, 0.318271", \
-            "0.168218, 0.174044, 0.188957, 0.229529, 0.341249", \
-            "0.21579, 0.221625, 0.236514, 0.276924, 0.38837", \
-            "0.27646, 0.28237, 0.29737, 0.33772, 0.44875" \
+            "0.104383, 0.108594, 0.119001, 0.146151, 0.215632", \
+            "0.11414, 0.118347, 0.128751, 0.155899, 0.22541", \
+            "0.142702, 0.146869, 0.157197, 0.184256, 0.253759", \
+            "0.197458, 0.201743, 0.21225, 0.2394, 0.30864", \
+            "0.26158, 0.26616, 0.27722, 0.30504, 0.37428" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.06082, 0.067688, 0.086048, 0.140323, 0.300147", \
-            "0.060833, 0.0677, 0.086056, 0.140327, 0.300147", \
-            "0.060973, 0.067835, 0.08617, 0.14039, 0.300156", \
-            "0.063213, 0.069879, 0.087768, 0.141206, 0.300284", \
-            "0.06713, 0.07353, 0.09079, 0.14305, 0.30088" \
+            "0.040894, 0.04519, 0.05631, 0.088298, 0.183179", \
+            "0.040905, 0.045198, 0.05632, 0.088305, 0.183179", \
+            "0.041181, 0.045468, 0.056564, 0.088459, 0.183221", \
+            "0.046168, 0.050217, 0.060604, 0.090878, 0.183897", \
+            "0.05293, 0.05697, 0.06707, 0.09572, 0.18588" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.136852, 0.142706, 0.157673, 0.19831, 0.309955", \
-            "0.145093, 0.150947, 0.165909, 0.206543, 0.318228", \
-            "0.168181, 0.174007, 0.18892, 0.229491, 0.341212", \
-            "0.215759, 0.221593, 0.236482, 0.276892, 0.38834", \
-            "0.27643, 0.28234, 0.29734, 0.33769, 0.44872" \
+            "0.104354, 0.108565, 0.118972, 0.146122, 0.215603", \
+            "0.114109, 0.118316, 0.12872, 0.155868, 0.22538", \
+            "0.142674, 0.146841, 0.157169, 0.184227, 0.25373", \
+            "0.197433, 0.201719, 0.212226, 0.239376, 0.30862", \
+            "0.26156, 0.26614, 0.2772, 0.30502, 0.37426" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000749, 0.003, 0.00899, 0.0262, 0.0749" \
+            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
           );
           values ( \
-            "0.06082, 0.067689, 0.086048, 0.140323, 0.300148", \
-            "0.060833, 0.0677, 0.086055, 0.140327, 0.300148", \
-            "0.060974, 0.067835, 0.08617, 0.14039, 0.300153", \
-            "0.063212, 0.069879, 0.087768, 0.141208, 0.300276", \
-            "0.06713, 0.07352, 0.09079, 0.14304, 0.30088" \
+            "0.040894, 0.04519, 0.056309, 0.088297, 0.183179", \
+            "0.040905, 0.045197, 0.056319, 0.088305, 0.18318", \
+            "0.041181, 0.045468, 0.056565, 0.088458, 0.183221", \
+            "0.046168, 0.050218, 0.060604, 0.090877, 0.183902", \
+            "0.05293, 0.05697, 0.06707, 0.09572, 0.18588" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__ff_000C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 1.67374;
+    area : 33.7824;
+    cell_leakage_power : 3.01233;
     leakage_power () {
-      value : 1.3377;
+      value : 1.3667;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043915;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.33253;
+      value : 1.34957;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.99038;
+      value : 9.28912;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.33253;
+      value : 1.34957;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.99038;
+      value : 9.28912;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.3377;
+      value : 1.3667;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.034367;
+      value : 0.043915;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ff_000C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001117;
-      rise_capacitance : 0.001117;
-      fall_capacitance : 0.001083;
+      capacitance : 0.001155;
+      rise_capacitance : 0.001155;
+      fall_capacitance : 0.001121;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.012, -0.017", \
-            "-0.006, 0.009" \
+            "-0.017, -0.116", \
+            "0.031, -0.208" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.16, 0.319", \
-            "0.26, 0.403" \
+            "0.14, 0.334", \
+            "0.202, 0.379" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.172, 0.261", \
-            "0.32, 0.398" \
+            "0.139, 0.243", \
+            "0.29, 0.354" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.094, -0.164", \
-            "-0.191, -0.273" \
+            "-0.076, -0.148", \
+            "-0.134, -0.195" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001413;
-      rise_capacitance : 0.001395;
-      fall_capacitance : 0.001413;
+      capacitance : 0.00141;
+      rise_capacitance : 0.001401;
+      fall_capacitance : 0.00141;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.011, -0.017", \
-            "-0.006, 0.009" \
+            "-0.016, -0.116", \
+            "0.031, -0.208" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.16, 0.319", \
-            "0.26, 0.403" \
+            "0.14, 0.334", \
+            "0.202, 0.379" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.172, 0.261", \
-            "0.32, 0.398" \
+            "0.139, 0.243", \
+            "0.29, 0.354" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.094, -0.164", \
-            "-0.191, -0.273" \
+            "-0.076, -0.148", \
+            "-0.134, -0.195" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.001, 0.016", \
-            "0.006, 0.02" \
+            "-0.012, -0.087", \
+            "0.029, -0.195" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.153, 0.308", \
-            "0.255, 0.393" \
+            "0.14, 0.312", \
+            "0.193, 0.358" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.173, 0.237", \
-            "0.321, 0.376" \
+            "0.139, 0.201", \
+            "0.291, 0.337" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.142", \
-            "-0.192, -0.241" \
+            "-0.076, -0.128", \
+            "-0.136, -0.178" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001344;
-      rise_capacitance : 0.001344;
-      fall_capacitance : 0.001319;
+      capacitance : 0.001348;
+      rise_capacitance : 0.001348;
+      fall_capacitance : 0.001323;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.001, 0.016", \
-            "0.008, 0.021" \
+            "-0.011, -0.086", \
+            "0.03, -0.195" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.152, 0.307", \
-            "0.254, 0.392" \
+            "0.139, 0.312", \
+            "0.193, 0.358" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.173, 0.238", \
-            "0.321, 0.377" \
+            "0.14, 0.201", \
+            "0.291, 0.337" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.095, -0.142", \
-            "-0.192, -0.242" \
+            "-0.077, -0.128", \
+            "-0.136, -0.178" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004873;
-      rise_capacitance : 0.004782;
-      fall_capacitance : 0.004873;
+      capacitance : 0.006018;
+      rise_capacitance : 0.005741;
+      fall_capacitance : 0.006018;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.078516, 0.077274, 0.085017, 0.106898, 0.13248" \
+            "0.113939, 0.111567, 0.115921, 0.132605, 0.157028" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037466, 0.036788, 0.036165, 0.036261, 0.037861" \
+            "0.046575, 0.045081, 0.043427, 0.043191, 0.044941" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000436, 0.00044, 0.000446, 0.000453, 0.000461" \
+            "-0.000756, -0.000747, -0.00074, -0.00073, -0.000716" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007796, 0.007107, 0.006555, 0.006305, 0.006194" \
+            "0.009623, 0.008799, 0.008219, 0.007985, 0.007886" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.073357;
+      max_capacitance : 0.095757;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.070258, 0.073836, 0.083309, 0.110397, 0.186965", \
-            "0.070435, 0.073967, 0.083377, 0.110397, 0.18695", \
-            "0.074349, 0.077842, 0.087192, 0.114186, 0.190787", \
-            "0.087626, 0.091082, 0.100369, 0.127309, 0.203903", \
-            "0.109207, 0.112601, 0.121747, 0.148428, 0.224732" \
+            "0.093922, 0.098515, 0.110604, 0.145464, 0.245195", \
+            "0.093904, 0.098375, 0.110371, 0.145154, 0.244868", \
+            "0.096736, 0.101129, 0.113015, 0.147711, 0.247463", \
+            "0.108248, 0.112527, 0.124171, 0.158484, 0.257878", \
+            "0.129272, 0.133379, 0.144606, 0.178057, 0.276328" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.024444, 0.020849, 0.01126, -0.016235, -0.093565", \
-            "0.0245, 0.020895, 0.011292, -0.016217, -0.093556", \
-            "0.024588, 0.020974, 0.011354, -0.016179, -0.093538", \
-            "0.0247, 0.021078, 0.011443, -0.016117, -0.093506", \
-            "0.024802, 0.021177, 0.011532, -0.016047, -0.093462" \
+            "0.030255, 0.025503, 0.012902, -0.022934, -0.123984", \
+            "0.030343, 0.025571, 0.012945, -0.022911, -0.123973", \
+            "0.030472, 0.02568, 0.013025, -0.022865, -0.123952", \
+            "0.030631, 0.025825, 0.013144, -0.022788, -0.123912", \
+            "0.030778, 0.025965, 0.013268, -0.022694, -0.123857" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073451, 0.077085, 0.086741, 0.114411, 0.192052", \
-            "0.074108, 0.077709, 0.08733, 0.114973, 0.192627", \
-            "0.077827, 0.081398, 0.09096, 0.11852, 0.196164", \
-            "0.089032, 0.092542, 0.101964, 0.129265, 0.206668", \
-            "0.106923, 0.110365, 0.119628, 0.146592, 0.223532" \
+            "0.097008, 0.101645, 0.113887, 0.149303, 0.250136", \
+            "0.097702, 0.102231, 0.114416, 0.149811, 0.25067", \
+            "0.101604, 0.106074, 0.11817, 0.15344, 0.254271", \
+            "0.116889, 0.121161, 0.132799, 0.167178, 0.267", \
+            "0.140766, 0.144818, 0.155925, 0.189147, 0.287241" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073193, 0.076827, 0.086483, 0.114154, 0.191794", \
-            "0.073853, 0.077454, 0.087075, 0.114718, 0.192372", \
-            "0.077584, 0.081155, 0.090717, 0.118276, 0.195921", \
-            "0.088797, 0.092307, 0.101729, 0.12903, 0.206432", \
-            "0.106691, 0.110133, 0.119397, 0.14636, 0.2233" \
+            "0.096752, 0.101389, 0.113631, 0.149048, 0.249878", \
+            "0.097444, 0.101973, 0.114158, 0.149553, 0.250411", \
+            "0.10135, 0.105821, 0.117916, 0.153187, 0.254017", \
+            "0.116642, 0.120914, 0.132552, 0.166931, 0.266752", \
+            "0.140523, 0.144574, 0.155682, 0.188902, 0.286998" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073172, 0.076808, 0.086467, 0.114139, 0.191782", \
-            "0.073622, 0.077224, 0.086846, 0.114492, 0.192147", \
-            "0.0763, 0.079875, 0.089445, 0.11702, 0.19467", \
-            "0.084668, 0.088192, 0.097648, 0.125019, 0.202502", \
-            "0.098784, 0.102249, 0.111566, 0.138649, 0.215765" \
+            "0.096737, 0.101381, 0.113627, 0.149044, 0.249885", \
+            "0.097269, 0.1018, 0.113986, 0.149384, 0.250243", \
+            "0.100169, 0.104642, 0.116745, 0.152033, 0.252869", \
+            "0.111393, 0.115711, 0.12746, 0.16208, 0.262214", \
+            "0.130217, 0.134341, 0.145627, 0.179263, 0.278027" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.073442, 0.077079, 0.086738, 0.11441, 0.192053", \
-            "0.073887, 0.077489, 0.087111, 0.114757, 0.192411", \
-            "0.076553, 0.080127, 0.089697, 0.117272, 0.194922", \
-            "0.084888, 0.088412, 0.097868, 0.125239, 0.202722", \
-            "0.098991, 0.102456, 0.111772, 0.138854, 0.215972" \
+            "0.09701, 0.101656, 0.113902, 0.14932, 0.250161", \
+            "0.097537, 0.102067, 0.114254, 0.149652, 0.250511", \
+            "0.100425, 0.104898, 0.117, 0.152288, 0.253122", \
+            "0.111615, 0.115933, 0.127682, 0.162302, 0.262437", \
+            "0.13042, 0.134544, 0.145831, 0.179467, 0.278231" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.16166, 0.16753, 0.182483, 0.2225, 0.330901", \
-            "0.169782, 0.175635, 0.190551, 0.230518, 0.338909", \
-            "0.199594, 0.205423, 0.220307, 0.260281, 0.368735", \
-            "0.270879, 0.276757, 0.291732, 0.3318, 0.440247", \
-            "0.371167, 0.377115, 0.392222, 0.432429, 0.54072" \
+            "0.132484, 0.136499, 0.146271, 0.169932, 0.224407", \
+            "0.13687, 0.140878, 0.150631, 0.174268, 0.228747", \
+            "0.155599, 0.159586, 0.169314, 0.192955, 0.247494", \
+            "0.197274, 0.201364, 0.211333, 0.235517, 0.291076", \
+            "0.250568, 0.254776, 0.264926, 0.289238, 0.344719" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.028763, 0.032544, 0.042512, 0.070476, 0.147228", \
-            "0.038996, 0.042737, 0.052675, 0.080677, 0.157515", \
-            "0.059272, 0.064734, 0.077644, 0.107357, 0.184012", \
-            "0.077502, 0.086299, 0.106918, 0.153319, 0.244997", \
-            "0.081887, 0.094867, 0.125077, 0.192167, 0.322137" \
+            "0.028043, 0.032106, 0.042884, 0.073434, 0.158147", \
+            "0.036424, 0.040458, 0.051234, 0.081876, 0.166766", \
+            "0.049031, 0.055339, 0.070184, 0.103983, 0.188818", \
+            "0.048328, 0.058468, 0.082126, 0.134938, 0.238537", \
+            "0.020407, 0.035227, 0.069587, 0.145437, 0.291567" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072756, 0.079275, 0.096795, 0.148729, 0.302809", \
-            "0.072826, 0.079348, 0.096872, 0.148787, 0.302822", \
-            "0.073302, 0.079797, 0.097229, 0.148977, 0.302858", \
-            "0.075332, 0.081704, 0.098849, 0.149945, 0.303041", \
-            "0.075897, 0.082109, 0.098922, 0.149923, 0.302989" \
+            "0.04811, 0.0515, 0.059987, 0.082193, 0.14334", \
+            "0.048155, 0.051553, 0.060049, 0.082268, 0.143376", \
+            "0.048668, 0.052062, 0.060521, 0.082612, 0.143518", \
+            "0.050646, 0.054159, 0.062898, 0.085484, 0.1457", \
+            "0.055587, 0.05871, 0.066527, 0.087393, 0.146905" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.034312, 0.039155, 0.051937, 0.088011, 0.188334", \
-            "0.035401, 0.039825, 0.052019, 0.088142, 0.188468", \
-            "0.051252, 0.055074, 0.064439, 0.093609, 0.188542", \
-            "0.083247, 0.088428, 0.101165, 0.13235, 0.209375", \
-            "0.12649, 0.13342, 0.15038, 0.19111, 0.27812" \
+            "0.032466, 0.037758, 0.051807, 0.091659, 0.203209", \
+            "0.034071, 0.038847, 0.052115, 0.091908, 0.20345", \
+            "0.05101, 0.055578, 0.066705, 0.098612, 0.203641", \
+            "0.082248, 0.088555, 0.103684, 0.13965, 0.226506", \
+            "0.12368, 0.13213, 0.15229, 0.19918, 0.29893" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.162719, 0.168652, 0.183807, 0.224477, 0.33415", \
-            "0.170936, 0.176868, 0.192017, 0.232684, 0.342389", \
-            "0.196003, 0.201915, 0.217025, 0.257629, 0.367343", \
-            "0.253113, 0.259003, 0.27403, 0.3144, 0.42379", \
-            "0.33252, 0.33843, 0.35351, 0.39381, 0.50284" \
+            "0.134312, 0.13834, 0.148167, 0.172041, 0.226877", \
+            "0.143723, 0.147749, 0.157573, 0.181445, 0.236301", \
+            "0.172661, 0.176674, 0.186473, 0.210305, 0.26517", \
+            "0.240097, 0.244097, 0.253854, 0.277542, 0.3322", \
+            "0.3285, 0.33272, 0.34295, 0.36749, 0.42289" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.07263, 0.079113, 0.096559, 0.148408, 0.302665", \
-            "0.072638, 0.079121, 0.096568, 0.148414, 0.302664", \
-            "0.07274, 0.079229, 0.096668, 0.148486, 0.302681", \
-            "0.074397, 0.080751, 0.09789, 0.149177, 0.302818", \
-            "0.07779, 0.08397, 0.10066, 0.1511, 0.30362" \
+            "0.048064, 0.051432, 0.059839, 0.081862, 0.142993", \
+            "0.048072, 0.051437, 0.059841, 0.081871, 0.142992", \
+            "0.048149, 0.051524, 0.059949, 0.081986, 0.143048", \
+            "0.051765, 0.054987, 0.063029, 0.084249, 0.144093", \
+            "0.06036, 0.06348, 0.0712, 0.0913, 0.14836" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.162616, 0.168549, 0.183706, 0.224379, 0.334053", \
-            "0.170822, 0.176753, 0.191904, 0.232572, 0.342278", \
-            "0.19591, 0.201823, 0.216934, 0.25754, 0.367254", \
-            "0.253035, 0.258925, 0.273954, 0.31432, 0.42372", \
-            "0.33244, 0.33836, 0.35344, 0.39374, 0.50277" \
+            "0.134239, 0.138266, 0.148095, 0.17197, 0.22681", \
+            "0.143642, 0.147669, 0.157494, 0.181368, 0.236227", \
+            "0.17259, 0.176604, 0.186402, 0.210236, 0.265105", \
+            "0.240038, 0.244038, 0.253795, 0.277484, 0.33215", \
+            "0.32845, 0.33267, 0.3429, 0.36744, 0.42284" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072634, 0.07912, 0.096567, 0.148414, 0.302667", \
-            "0.072644, 0.079126, 0.096575, 0.14842, 0.302666", \
-            "0.072746, 0.079235, 0.096674, 0.148491, 0.302682", \
-            "0.074401, 0.080756, 0.097901, 0.149186, 0.302825", \
-            "0.07779, 0.08397, 0.10067, 0.15111, 0.30362" \
+            "0.048068, 0.051435, 0.059842, 0.081867, 0.143", \
+            "0.048073, 0.051438, 0.059846, 0.081876, 0.142999", \
+            "0.048151, 0.051527, 0.059951, 0.081991, 0.143055", \
+            "0.051767, 0.054988, 0.063032, 0.084259, 0.144093", \
+            "0.06036, 0.06348, 0.0712, 0.0913, 0.14836" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.165442, 0.171375, 0.186529, 0.227199, 0.336873", \
-            "0.171522, 0.177454, 0.192606, 0.233275, 0.34298", \
-            "0.188298, 0.194215, 0.209334, 0.249955, 0.359675", \
-            "0.226139, 0.23206, 0.24717, 0.287682, 0.3972", \
-            "0.27734, 0.28333, 0.29856, 0.33915, 0.4484" \
+            "0.137034, 0.141061, 0.150889, 0.174761, 0.229598", \
+            "0.14379, 0.147816, 0.15764, 0.181513, 0.236369", \
+            "0.163671, 0.167686, 0.177488, 0.201327, 0.256193", \
+            "0.209354, 0.21341, 0.223298, 0.247279, 0.30221", \
+            "0.2687, 0.27291, 0.2832, 0.30797, 0.36391" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072625, 0.079111, 0.096556, 0.148402, 0.302659", \
-            "0.07263, 0.079117, 0.096562, 0.148408, 0.302662", \
-            "0.072725, 0.079211, 0.09665, 0.148468, 0.302673", \
-            "0.074534, 0.080891, 0.098025, 0.149272, 0.302838", \
-            "0.07788, 0.0841, 0.10089, 0.15129, 0.30362" \
+            "0.048066, 0.05143, 0.059833, 0.081857, 0.142986", \
+            "0.048071, 0.051434, 0.059837, 0.081866, 0.142989", \
+            "0.048151, 0.051524, 0.059943, 0.081971, 0.143039", \
+            "0.051398, 0.054701, 0.062922, 0.084342, 0.144195", \
+            "0.05815, 0.0614, 0.06947, 0.09032, 0.14826" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.165821, 0.171754, 0.186909, 0.22758, 0.337256", \
-            "0.171915, 0.177848, 0.192999, 0.23367, 0.343376", \
-            "0.188672, 0.19459, 0.209709, 0.250332, 0.360053", \
-            "0.226433, 0.232357, 0.247473, 0.287995, 0.39751", \
-            "0.27758, 0.28357, 0.29881, 0.3394, 0.44868" \
+            "0.137404, 0.141432, 0.151259, 0.175134, 0.229975", \
+            "0.144164, 0.148191, 0.158018, 0.181892, 0.236751", \
+            "0.164023, 0.168038, 0.17784, 0.201682, 0.256551", \
+            "0.209625, 0.213681, 0.223575, 0.247563, 0.30251", \
+            "0.26892, 0.27313, 0.28342, 0.30819, 0.36415" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000734, 0.00293, 0.0088, 0.0257, 0.0734" \
+            "0.000958, 0.00383, 0.0115, 0.0335, 0.0958" \
           );
           values ( \
-            "0.072633, 0.079115, 0.096561, 0.148409, 0.302661", \
-            "0.072639, 0.079122, 0.096569, 0.148414, 0.302663", \
-            "0.072735, 0.079219, 0.096656, 0.148475, 0.302678", \
-            "0.074567, 0.08093, 0.098064, 0.149295, 0.302851", \
-            "0.0779, 0.08413, 0.10091, 0.15132, 0.30367" \
+            "0.048061, 0.05143, 0.059839, 0.081864, 0.142994", \
+            "0.048071, 0.051437, 0.059844, 0.081868, 0.142993", \
+            "0.048147, 0.051526, 0.059951, 0.081977, 0.143044", \
+            "0.051418, 0.054724, 0.062943, 0.084369, 0.144217", \
+            "0.05815, 0.06142, 0.06948, 0.09035, 0.1483" \
           );
         }
       }

@@ -68,37 +68,37 @@ library ("npp_dg_1__ss_075C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 1.07446;
+    cell_leakage_power : 1.39827;
     leakage_power () {
-      value : 1.21174;
+      value : 1.23768;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.61656;
+      value : 6.01299;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.25803;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.035188;
+      value : 0.0538;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__ss_075C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001243;
-      rise_capacitance : 0.001243;
-      fall_capacitance : 0.001206;
+      capacitance : 0.001246;
+      rise_capacitance : 0.001246;
+      fall_capacitance : 0.001214;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.007", \
-            "-0.021, -0.041" \
+            "-0.006, -0.029", \
+            "-0.174, -0.027" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.192, 0.352", \
-            "0.306, 0.451" \
+            "0.152, 0.33", \
+            "0.241, 0.413" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.199, 0.294", \
-            "0.36, 0.432" \
+            "0.153, 0.263", \
+            "0.333, 0.415" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.207", \
-            "-0.246, -0.312" \
+            "-0.091, -0.179", \
+            "-0.182, -0.255" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001355;
-      rise_capacitance : 0.001355;
-      fall_capacitance : 0.001322;
+      capacitance : 0.00136;
+      rise_capacitance : 0.00136;
+      fall_capacitance : 0.001331;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.007", \
-            "-0.022, -0.041" \
+            "-0.006, -0.029", \
+            "-0.174, -0.026" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.192, 0.352", \
-            "0.306, 0.451" \
+            "0.152, 0.33", \
+            "0.241, 0.413" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.198, 0.294", \
-            "0.36, 0.432" \
+            "0.153, 0.263", \
+            "0.333, 0.415" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.122, -0.207", \
-            "-0.246, -0.312" \
+            "-0.091, -0.179", \
+            "-0.182, -0.255" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004776;
-      rise_capacitance : 0.004711;
-      fall_capacitance : 0.004776;
+      capacitance : 0.005205;
+      rise_capacitance : 0.005055;
+      fall_capacitance : 0.005205;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.07277, 0.071815, 0.076435, 0.095283, 0.120007" \
+            "0.081439, 0.080273, 0.085053, 0.101495, 0.123431" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037602, 0.037054, 0.036406, 0.035988, 0.036214" \
+            "0.040628, 0.03971, 0.038621, 0.038133, 0.038411" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002639, -0.002636, -0.002633, -0.002628, -0.002621" \
+            "-0.002514, -0.002509, -0.002504, -0.002496, -0.002484" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007851, 0.007331, 0.006705, 0.006353, 0.006199" \
+            "0.008577, 0.007999, 0.007369, 0.007041, 0.006902" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.039984;
+      max_capacitance : 0.050711;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.066615, 0.068617, 0.073853, 0.088651, 0.130308", \
-            "0.066695, 0.068634, 0.07378, 0.088503, 0.130139", \
-            "0.06903, 0.070946, 0.076054, 0.090736, 0.132369", \
-            "0.079036, 0.080947, 0.08605, 0.100756, 0.142464", \
-            "0.096485, 0.098373, 0.103425, 0.118043, 0.159671" \
+            "0.073748, 0.076242, 0.082805, 0.101425, 0.1544", \
+            "0.073606, 0.076058, 0.082572, 0.101157, 0.154137", \
+            "0.075631, 0.078065, 0.084556, 0.10314, 0.156173", \
+            "0.084229, 0.08664, 0.09309, 0.111636, 0.164661", \
+            "0.099094, 0.101446, 0.107765, 0.126069, 0.178809" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.023056, 0.021083, 0.015832, 0.000797, -0.041474", \
-            "0.023103, 0.021125, 0.015865, 0.000816, -0.041463", \
-            "0.023171, 0.021187, 0.015917, 0.000853, -0.041443", \
-            "0.023253, 0.021267, 0.015989, 0.000911, -0.041407", \
-            "0.02333, 0.021341, 0.01606, 0.000972, -0.041362" \
+            "0.027079, 0.024562, 0.017888, -0.001069, -0.054688", \
+            "0.027153, 0.024627, 0.017934, -0.001042, -0.054674", \
+            "0.027262, 0.024724, 0.018012, -0.000991, -0.054647", \
+            "0.02739, 0.024846, 0.01812, -0.000909, -0.054598", \
+            "0.027507, 0.02496, 0.018228, -0.000818, -0.054535" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.069732, 0.071789, 0.077175, 0.092401, 0.13492", \
-            "0.070232, 0.072227, 0.077529, 0.092688, 0.135195", \
-            "0.072309, 0.074284, 0.079547, 0.094652, 0.137149", \
-            "0.079867, 0.081817, 0.087022, 0.102014, 0.144406", \
-            "0.09283, 0.094749, 0.099883, 0.114717, 0.156879" \
+            "0.076916, 0.079486, 0.086252, 0.105404, 0.159284", \
+            "0.077321, 0.079852, 0.086578, 0.105706, 0.159604", \
+            "0.079786, 0.082293, 0.088977, 0.10805, 0.161971", \
+            "0.088763, 0.09121, 0.097758, 0.116584, 0.170284", \
+            "0.103296, 0.105668, 0.112038, 0.13049, 0.183672" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.069602, 0.071659, 0.077045, 0.092271, 0.134788", \
-            "0.070102, 0.072097, 0.077399, 0.092558, 0.135063", \
-            "0.072185, 0.074159, 0.079422, 0.094528, 0.137025", \
-            "0.07975, 0.081699, 0.086904, 0.101897, 0.144289", \
-            "0.092717, 0.094637, 0.099771, 0.114605, 0.156767" \
+            "0.076785, 0.079355, 0.086121, 0.105273, 0.159154", \
+            "0.07719, 0.079722, 0.086448, 0.105575, 0.159473", \
+            "0.079659, 0.082167, 0.08885, 0.107923, 0.161845", \
+            "0.088643, 0.09109, 0.097637, 0.116463, 0.170163", \
+            "0.10318, 0.105552, 0.111922, 0.130373, 0.183555" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.192547, 0.196278, 0.205907, 0.231841, 0.300104", \
-            "0.201791, 0.205516, 0.215135, 0.241064, 0.309345", \
-            "0.233766, 0.237488, 0.247098, 0.27304, 0.341365", \
-            "0.317034, 0.320778, 0.330453, 0.356544, 0.425051", \
-            "0.445369, 0.44919, 0.45903, 0.48537, 0.55412" \
+            "0.140835, 0.143783, 0.151204, 0.170326, 0.217541", \
+            "0.148646, 0.151591, 0.15901, 0.178133, 0.225374", \
+            "0.175703, 0.178653, 0.186089, 0.205267, 0.252591", \
+            "0.23862, 0.241667, 0.249315, 0.269026, 0.316747", \
+            "0.323353, 0.326567, 0.334571, 0.354763, 0.403274" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.038649, 0.041895, 0.050484, 0.074759, 0.141966", \
-            "0.049703, 0.052957, 0.06157, 0.085917, 0.153239", \
-            "0.076385, 0.08045, 0.090413, 0.115097, 0.182362", \
-            "0.108015, 0.114622, 0.130708, 0.168907, 0.247867", \
-            "0.129647, 0.139447, 0.163207, 0.219057, 0.332427" \
+            "0.036205, 0.039695, 0.048953, 0.075149, 0.148112", \
+            "0.04597, 0.049467, 0.058751, 0.085035, 0.15815", \
+            "0.067438, 0.072106, 0.083495, 0.110939, 0.184068", \
+            "0.086234, 0.093686, 0.11175, 0.15425, 0.241957", \
+            "0.088247, 0.099107, 0.125307, 0.186377, 0.310397" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076527, 0.080727, 0.091872, 0.124051, 0.217821", \
-            "0.076591, 0.08079, 0.091937, 0.124099, 0.217838", \
-            "0.076873, 0.081065, 0.092173, 0.124254, 0.217897", \
-            "0.078311, 0.082391, 0.093254, 0.124896, 0.218121", \
-            "0.080043, 0.08408, 0.094851, 0.126209, 0.21873" \
+            "0.052974, 0.055789, 0.063103, 0.083257, 0.140386", \
+            "0.053063, 0.055875, 0.063185, 0.083324, 0.140414", \
+            "0.053507, 0.056296, 0.063556, 0.083569, 0.140507", \
+            "0.056341, 0.059087, 0.066167, 0.08564, 0.141679", \
+            "0.060042, 0.062618, 0.06931, 0.087984, 0.143158" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.049083, 0.053246, 0.064333, 0.096056, 0.18513", \
-            "0.04932, 0.053383, 0.064503, 0.096302, 0.185334", \
-            "0.062438, 0.0654, 0.07374, 0.100368, 0.185364", \
-            "0.098159, 0.101914, 0.111523, 0.136791, 0.204533", \
-            "0.14707, 0.15189, 0.16417, 0.19605, 0.27038" \
+            "0.045456, 0.049999, 0.062079, 0.096453, 0.193427", \
+            "0.04598, 0.050318, 0.06223, 0.096732, 0.193688", \
+            "0.060982, 0.064171, 0.073219, 0.101755, 0.193811", \
+            "0.09396, 0.098511, 0.109955, 0.139076, 0.214364", \
+            "0.1384, 0.14424, 0.15892, 0.19577, 0.28065" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.19389, 0.197691, 0.207513, 0.233989, 0.303331", \
-            "0.203194, 0.206997, 0.216819, 0.243295, 0.312671", \
-            "0.228471, 0.232266, 0.242077, 0.268542, 0.337961", \
-            "0.290157, 0.293933, 0.3037, 0.33007, 0.3994", \
-            "0.3831, 0.38695, 0.39686, 0.42346, 0.49286" \
+            "0.144762, 0.147762, 0.155322, 0.174791, 0.222502", \
+            "0.1555, 0.158499, 0.166061, 0.18553, 0.233267", \
+            "0.186296, 0.189289, 0.196837, 0.216298, 0.264081", \
+            "0.257405, 0.260409, 0.267967, 0.287417, 0.33519", \
+            "0.35567, 0.35887, 0.36688, 0.38719, 0.43588" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076199, 0.080367, 0.091445, 0.123532, 0.217402", \
-            "0.076201, 0.080373, 0.091449, 0.123534, 0.217399", \
-            "0.076265, 0.080431, 0.091508, 0.12358, 0.217411", \
-            "0.077107, 0.081228, 0.092169, 0.12401, 0.217583", \
-            "0.08086, 0.08487, 0.09557, 0.12672, 0.21896" \
+            "0.052647, 0.055413, 0.062628, 0.082636, 0.139874", \
+            "0.052655, 0.055419, 0.062633, 0.08264, 0.13987", \
+            "0.052744, 0.055512, 0.062726, 0.082715, 0.139892", \
+            "0.055309, 0.057946, 0.064842, 0.084151, 0.140469", \
+            "0.06272, 0.06526, 0.07184, 0.09009, 0.1441" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.193821, 0.197622, 0.207445, 0.233922, 0.303266", \
-            "0.2031, 0.206903, 0.216725, 0.243203, 0.31258", \
-            "0.228383, 0.232179, 0.241991, 0.268457, 0.337878", \
-            "0.290086, 0.293863, 0.30363, 0.33, 0.39933", \
-            "0.38304, 0.38689, 0.3968, 0.4234, 0.4928" \
+            "0.144694, 0.147694, 0.155256, 0.174726, 0.22244", \
+            "0.155423, 0.158423, 0.165986, 0.185457, 0.233197", \
+            "0.186224, 0.189218, 0.196767, 0.21623, 0.264016", \
+            "0.257342, 0.260346, 0.267906, 0.287357, 0.33513", \
+            "0.35561, 0.35882, 0.36683, 0.38713, 0.43584" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.0004, 0.0016, 0.0048, 0.014, 0.04" \
+            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
           );
           values ( \
-            "0.076205, 0.080371, 0.09145, 0.123537, 0.217406", \
-            "0.076206, 0.080378, 0.091454, 0.12354, 0.217402", \
-            "0.07627, 0.080437, 0.091513, 0.123585, 0.217417", \
-            "0.07711, 0.081232, 0.092173, 0.124023, 0.217584", \
-            "0.08087, 0.08488, 0.09558, 0.12672, 0.21896" \
+            "0.052652, 0.055418, 0.062633, 0.082642, 0.139882", \
+            "0.05266, 0.055423, 0.062637, 0.082648, 0.139876", \
+            "0.05275, 0.055517, 0.062731, 0.082721, 0.139898", \
+            "0.055312, 0.057953, 0.064847, 0.084155, 0.140481", \
+            "0.06272, 0.06526, 0.07185, 0.0901, 0.1441" \
           );
         }
       }

@@ -67,38 +67,38 @@ library ("npp_dp_1__ss_075C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 1.52243;
+    area : 33.7824;
+    cell_leakage_power : 2.74614;
     leakage_power () {
-      value : 1.22062;
+      value : 1.27409;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053892;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.21196;
+      value : 1.24211;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 3.62189;
+      value : 8.41448;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 1.21195;
+      value : 1.2421;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 3.62189;
+      value : 8.41448;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 1.22062;
+      value : 1.27409;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.03528;
+      value : 0.053892;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__ss_075C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001093;
-      rise_capacitance : 0.001093;
-      fall_capacitance : 0.001064;
+      capacitance : 0.001133;
+      rise_capacitance : 0.001133;
+      fall_capacitance : 0.001102;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.065", \
-            "-0.048, -0.073" \
+            "-0.019, -0.087", \
+            "-0.255, -0.365" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.275, 0.42", \
-            "0.395, 0.531" \
+            "0.236, 0.415", \
+            "0.323, 0.493" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.3, 0.42", \
-            "0.432, 0.517" \
+            "0.247, 0.344", \
+            "0.391, 0.496" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.186, -0.277", \
-            "-0.304, -0.43" \
+            "-0.14, -0.245", \
+            "-0.23, -0.345" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001368;
-      rise_capacitance : 0.001356;
-      fall_capacitance : 0.001368;
+      capacitance : 0.001366;
+      rise_capacitance : 0.001363;
+      fall_capacitance : 0.001366;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.02, -0.064", \
-            "-0.048, -0.073" \
+            "-0.02, -0.086", \
+            "-0.255, -0.365" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.276, 0.42", \
-            "0.395, 0.531" \
+            "0.236, 0.415", \
+            "0.323, 0.494" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.3, 0.419", \
-            "0.431, 0.516" \
+            "0.247, 0.344", \
+            "0.39, 0.495" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.186, -0.277", \
-            "-0.304, -0.43" \
+            "-0.14, -0.244", \
+            "-0.23, -0.345" \
           );
         }
       }
@@ -298,8 +298,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0, 0.001", \
-            "-0.034, -0.014" \
+            "-0.004, -0.014", \
+            "-0.256, -0.297" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.269, 0.411", \
-            "0.39, 0.515" \
+            "0.224, 0.387", \
+            "0.316, 0.473" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.303, 0.396", \
-            "0.436, 0.494" \
+            "0.25, 0.32", \
+            "0.395, 0.456" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.19, -0.256", \
-            "-0.307, -0.357" \
+            "-0.143, -0.216", \
+            "-0.231, -0.329" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001305;
-      rise_capacitance : 0.001305;
-      fall_capacitance : 0.001281;
+      capacitance : 0.00131;
+      rise_capacitance : 0.00131;
+      fall_capacitance : 0.001285;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.008, 0.002", \
-            "-0.031, -0.013" \
+            "-0.001, -0.016", \
+            "-0.257, -0.297" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.267, 0.409", \
-            "0.389, 0.513" \
+            "0.224, 0.386", \
+            "0.316, 0.472" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.303, 0.397", \
-            "0.437, 0.495" \
+            "0.25, 0.32", \
+            "0.396, 0.456" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.19, -0.256", \
-            "-0.307, -0.357" \
+            "-0.143, -0.216", \
+            "-0.232, -0.329" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004793;
-      rise_capacitance : 0.004718;
-      fall_capacitance : 0.004793;
+      capacitance : 0.005931;
+      rise_capacitance : 0.005689;
+      fall_capacitance : 0.005931;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.0963, 0.094888, 0.098089, 0.115279, 0.139936" \
+            "0.124816, 0.122842, 0.123775, 0.137838, 0.160751" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03741, 0.037021, 0.036374, 0.035813, 0.035891" \
+            "0.046411, 0.045689, 0.044187, 0.043002, 0.04288" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000794, 0.0008, 0.000809, 0.000819, 0.000832" \
+            "-0.00017, -0.00016, -0.00015, -0.000135, -0.000115" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007793, 0.007302, 0.006696, 0.00635, 0.0062" \
+            "0.00959, 0.009031, 0.008388, 0.008048, 0.007908" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.037753;
+      max_capacitance : 0.038184;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.08212, 0.083932, 0.086478, 0.101921, 0.141642", \
-            "0.080592, 0.082634, 0.087811, 0.101948, 0.141383", \
-            "0.08334, 0.085146, 0.089961, 0.103784, 0.14308", \
-            "0.09311, 0.094892, 0.09966, 0.113415, 0.152694", \
-            "0.11425, 0.11601, 0.120728, 0.134381, 0.173553" \
+            "0.097122, 0.100282, 0.107247, 0.122804, 0.16238", \
+            "0.100273, 0.102534, 0.108045, 0.122461, 0.16186", \
+            "0.10321, 0.105005, 0.109766, 0.123571, 0.162815", \
+            "0.111983, 0.113719, 0.118367, 0.13201, 0.171129", \
+            "0.130647, 0.132331, 0.136851, 0.150195, 0.188833" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.026483, 0.024646, 0.019739, 0.00565, -0.034246", \
-            "0.02658, 0.024733, 0.019804, 0.00569, -0.034225", \
-            "0.026716, 0.024858, 0.019911, 0.005765, -0.034185", \
-            "0.026875, 0.025011, 0.02005, 0.005875, -0.034115", \
-            "0.027017, 0.02515, 0.020182, 0.00599, -0.034032" \
+            "0.033429, 0.03156, 0.02659, 0.012223, -0.028037", \
+            "0.033594, 0.031704, 0.026697, 0.01228, -0.028009", \
+            "0.033813, 0.031902, 0.026854, 0.012387, -0.027953", \
+            "0.03404, 0.03212, 0.027051, 0.012542, -0.027855", \
+            "0.034242, 0.032318, 0.027239, 0.012706, -0.027735" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085319, 0.087147, 0.089653, 0.10537, 0.145748", \
-            "0.084292, 0.086369, 0.091628, 0.105999, 0.146108", \
-            "0.087257, 0.089085, 0.093967, 0.108023, 0.148019", \
-            "0.095564, 0.09737, 0.102204, 0.11616, 0.156023", \
-            "0.112394, 0.114174, 0.118942, 0.132739, 0.172316" \
+            "0.100034, 0.103254, 0.110335, 0.126114, 0.166272", \
+            "0.103926, 0.106255, 0.111899, 0.126565, 0.166581", \
+            "0.107829, 0.109653, 0.11449, 0.128524, 0.168422", \
+            "0.116727, 0.118491, 0.12321, 0.137057, 0.176727", \
+            "0.136874, 0.138571, 0.143123, 0.156557, 0.195457" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085058, 0.086886, 0.089399, 0.10511, 0.145487", \
-            "0.084036, 0.086112, 0.09137, 0.105739, 0.145847", \
-            "0.08701, 0.088837, 0.093719, 0.107775, 0.147771", \
-            "0.095332, 0.097138, 0.101972, 0.115928, 0.15579", \
-            "0.112165, 0.113945, 0.118713, 0.132511, 0.172086" \
+            "0.099783, 0.103001, 0.110078, 0.125856, 0.166013", \
+            "0.103667, 0.105995, 0.111638, 0.126303, 0.166318", \
+            "0.107571, 0.109395, 0.114233, 0.128266, 0.168164", \
+            "0.11648, 0.118243, 0.122962, 0.136809, 0.176479", \
+            "0.136631, 0.138328, 0.14288, 0.156314, 0.195214" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085061, 0.086889, 0.089179, 0.105078, 0.145489", \
-            "0.083862, 0.085959, 0.091246, 0.105637, 0.145753", \
-            "0.086343, 0.08817, 0.093052, 0.107111, 0.14711", \
-            "0.092995, 0.0948, 0.099632, 0.113587, 0.153454", \
-            "0.106115, 0.107896, 0.112665, 0.126471, 0.166076" \
+            "0.099434, 0.102745, 0.109964, 0.125852, 0.166025", \
+            "0.103536, 0.105882, 0.111554, 0.126241, 0.166261", \
+            "0.106981, 0.108802, 0.113635, 0.127667, 0.16757", \
+            "0.113929, 0.115689, 0.120404, 0.134243, 0.17391", \
+            "0.128623, 0.13033, 0.134908, 0.148415, 0.187475" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.085332, 0.087161, 0.089417, 0.105344, 0.145761", \
-            "0.08411, 0.086211, 0.091504, 0.1059, 0.146018", \
-            "0.086597, 0.088425, 0.093307, 0.107365, 0.147366", \
-            "0.093242, 0.095048, 0.099879, 0.113834, 0.153699", \
-            "0.106335, 0.108115, 0.112885, 0.126691, 0.166293" \
+            "0.099658, 0.102981, 0.110221, 0.126125, 0.166299", \
+            "0.103785, 0.106136, 0.111815, 0.126509, 0.166531", \
+            "0.107235, 0.109057, 0.11389, 0.127923, 0.167826", \
+            "0.114171, 0.115932, 0.120645, 0.134484, 0.174149", \
+            "0.128835, 0.130541, 0.135119, 0.148626, 0.187686" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.282142, 0.28602, 0.295997, 0.322482, 0.389937", \
-            "0.290212, 0.294089, 0.304062, 0.330536, 0.397981", \
-            "0.321027, 0.324894, 0.334845, 0.361277, 0.42868", \
-            "0.411355, 0.415205, 0.425123, 0.451521, 0.518944", \
-            "0.57604, 0.57988, 0.58978, 0.61613, 0.68349" \
+            "0.226775, 0.229175, 0.235238, 0.25078, 0.286089", \
+            "0.231868, 0.234269, 0.240331, 0.255871, 0.291177", \
+            "0.253766, 0.256161, 0.262208, 0.277718, 0.313005", \
+            "0.320725, 0.323114, 0.329152, 0.344664, 0.379998", \
+            "0.431989, 0.434428, 0.440583, 0.45638, 0.49238" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.044853, 0.048024, 0.056403, 0.079952, 0.144594", \
-            "0.055833, 0.05901, 0.067413, 0.091034, 0.155793", \
-            "0.083414, 0.08702, 0.096005, 0.119399, 0.184139", \
-            "0.119102, 0.124867, 0.139137, 0.173937, 0.248427", \
-            "0.145897, 0.154387, 0.175327, 0.225927, 0.332397" \
+            "0.044333, 0.047002, 0.05407, 0.074337, 0.130398", \
+            "0.053995, 0.056674, 0.063767, 0.084121, 0.140365", \
+            "0.077595, 0.080804, 0.088874, 0.109667, 0.165934", \
+            "0.102305, 0.107367, 0.120035, 0.152014, 0.222037", \
+            "0.111547, 0.118877, 0.137147, 0.182967, 0.281977" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.097084, 0.100872, 0.110942, 0.140005, 0.225115", \
-            "0.097109, 0.1009, 0.110975, 0.140042, 0.225139", \
-            "0.097206, 0.101, 0.11108, 0.140141, 0.225201", \
-            "0.097712, 0.101492, 0.111531, 0.140476, 0.225346", \
-            "0.09945, 0.10314, 0.11298, 0.14153, 0.22588" \
+            "0.072138, 0.073779, 0.077971, 0.089168, 0.117444", \
+            "0.072163, 0.073807, 0.078009, 0.08922, 0.117496", \
+            "0.072291, 0.07395, 0.078165, 0.089397, 0.117645", \
+            "0.0737, 0.075331, 0.079469, 0.090506, 0.118369", \
+            "0.077271, 0.078935, 0.08316, 0.094362, 0.122258" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.057122, 0.061141, 0.071781, 0.101843, 0.185632", \
-            "0.057124, 0.061192, 0.071913, 0.10208, 0.185855", \
-            "0.067516, 0.070563, 0.079001, 0.105028, 0.185853", \
-            "0.10337, 0.106863, 0.115846, 0.139612, 0.204305", \
-            "0.15315, 0.15761, 0.16903, 0.19882, 0.26938" \
+            "0.054512, 0.057979, 0.067165, 0.093516, 0.166647", \
+            "0.054573, 0.058046, 0.067338, 0.093844, 0.167036", \
+            "0.066328, 0.069005, 0.076296, 0.098664, 0.16743", \
+            "0.100505, 0.10385, 0.112385, 0.134924, 0.191458", \
+            "0.14604, 0.15034, 0.16127, 0.18977, 0.25642" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.284059, 0.287955, 0.297989, 0.324704, 0.392897", \
-            "0.293455, 0.29735, 0.307385, 0.334102, 0.402315", \
-            "0.320685, 0.32458, 0.33461, 0.361319, 0.429548", \
-            "0.39452, 0.3984, 0.4084, 0.43504, 0.50316", \
-            "0.52466, 0.52852, 0.53847, 0.56495, 0.63275" \
+            "0.22935, 0.231757, 0.237834, 0.253446, 0.288987", \
+            "0.239824, 0.242228, 0.248305, 0.26392, 0.299468", \
+            "0.270671, 0.273075, 0.27915, 0.294761, 0.330315", \
+            "0.35137, 0.35376, 0.35981, 0.37536, 0.41084", \
+            "0.49181, 0.4942, 0.50026, 0.51579, 0.55117" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.09698, 0.100747, 0.110763, 0.139687, 0.224659", \
-            "0.096983, 0.10075, 0.110765, 0.139687, 0.224652", \
-            "0.097, 0.100766, 0.110786, 0.139712, 0.224661", \
-            "0.09718, 0.10095, 0.11097, 0.1399, 0.2248", \
-            "0.09869, 0.1024, 0.1123, 0.14092, 0.22536" \
+            "0.072062, 0.073695, 0.077834, 0.08888, 0.116884", \
+            "0.072067, 0.073692, 0.077838, 0.088885, 0.116879", \
+            "0.07208, 0.073711, 0.07786, 0.088915, 0.1169", \
+            "0.07235, 0.074, 0.07818, 0.08929, 0.11726", \
+            "0.07719, 0.07874, 0.08268, 0.09319, 0.12001" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.283899, 0.287795, 0.29783, 0.324547, 0.392745", \
-            "0.293243, 0.297139, 0.307175, 0.333895, 0.402112", \
-            "0.320507, 0.324401, 0.334433, 0.361144, 0.429377", \
-            "0.3944, 0.39828, 0.40828, 0.43492, 0.50304", \
-            "0.52455, 0.52841, 0.53836, 0.56484, 0.63264" \
+            "0.229225, 0.231631, 0.237709, 0.253323, 0.288867", \
+            "0.239679, 0.242084, 0.248162, 0.263777, 0.299328", \
+            "0.270537, 0.27294, 0.279015, 0.294627, 0.330184", \
+            "0.35126, 0.35366, 0.3597, 0.37526, 0.41075", \
+            "0.49172, 0.49412, 0.50017, 0.5157, 0.55109" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.096991, 0.100755, 0.110773, 0.139698, 0.224669", \
-            "0.09699, 0.100759, 0.110775, 0.139698, 0.224662", \
-            "0.09701, 0.100775, 0.110795, 0.139724, 0.22468", \
-            "0.09719, 0.10096, 0.11099, 0.13991, 0.22481", \
-            "0.09869, 0.10242, 0.1123, 0.14094, 0.22536" \
+            "0.072062, 0.073699, 0.077839, 0.088885, 0.116891", \
+            "0.07207, 0.073698, 0.07784, 0.088889, 0.116887", \
+            "0.072085, 0.073712, 0.077864, 0.08892, 0.116909", \
+            "0.07236, 0.07401, 0.07818, 0.08928, 0.11727", \
+            "0.07719, 0.07875, 0.08268, 0.09319, 0.12001" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.28845, 0.292345, 0.302379, 0.329093, 0.397284", \
-            "0.296542, 0.300437, 0.310472, 0.337188, 0.4054", \
-            "0.316556, 0.32045, 0.330482, 0.357192, 0.425422", \
-            "0.37075, 0.37463, 0.38462, 0.41125, 0.47938", \
-            "0.46401, 0.4679, 0.47791, 0.50454, 0.57249" \
+            "0.233817, 0.236221, 0.242298, 0.257911, 0.293451", \
+            "0.24222, 0.244626, 0.250704, 0.266317, 0.301866", \
+            "0.264257, 0.266663, 0.272738, 0.28835, 0.323905", \
+            "0.32205, 0.32444, 0.33049, 0.34604, 0.38153", \
+            "0.41906, 0.42152, 0.4277, 0.44358, 0.4796" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.096974, 0.100742, 0.110755, 0.139676, 0.224643", \
-            "0.09698, 0.100745, 0.110759, 0.13968, 0.224639", \
-            "0.096993, 0.100758, 0.110775, 0.139699, 0.224656", \
-            "0.09721, 0.10098, 0.111, 0.13992, 0.2248", \
-            "0.09953, 0.10324, 0.1131, 0.14161, 0.22573" \
+            "0.07206, 0.073686, 0.077831, 0.088877, 0.116875", \
+            "0.072059, 0.073694, 0.077834, 0.088879, 0.116873", \
+            "0.072079, 0.073708, 0.077852, 0.088905, 0.116892", \
+            "0.072544, 0.074187, 0.078336, 0.089403, 0.11732", \
+            "0.07823, 0.07982, 0.08383, 0.09447, 0.12125" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.289059, 0.292955, 0.302989, 0.329705, 0.397901", \
-            "0.297169, 0.301065, 0.3111, 0.337819, 0.406036", \
-            "0.317198, 0.321093, 0.331125, 0.357839, 0.426074", \
-            "0.37137, 0.37525, 0.38524, 0.41187, 0.48", \
-            "0.46451, 0.4684, 0.47842, 0.50506, 0.57303" \
+            "0.234424, 0.236831, 0.242908, 0.25852, 0.294063", \
+            "0.242839, 0.245242, 0.25132, 0.266937, 0.302487", \
+            "0.264853, 0.267258, 0.273335, 0.288947, 0.324506", \
+            "0.32259, 0.32498, 0.33103, 0.34658, 0.38207", \
+            "0.41948, 0.42193, 0.42812, 0.444, 0.48004" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000378, 0.00151, 0.00453, 0.0132, 0.0378" \
+            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
           );
           values ( \
-            "0.096981, 0.100748, 0.110764, 0.139687, 0.224654", \
-            "0.096984, 0.100753, 0.11077, 0.139691, 0.224651", \
-            "0.097002, 0.10077, 0.110786, 0.139709, 0.224663", \
-            "0.09722, 0.10099, 0.11101, 0.13993, 0.22481", \
-            "0.09958, 0.10329, 0.11315, 0.14166, 0.22578" \
+            "0.07206, 0.073692, 0.077831, 0.088879, 0.116882", \
+            "0.072067, 0.073694, 0.077839, 0.088886, 0.116881", \
+            "0.072076, 0.073712, 0.077857, 0.088908, 0.116897", \
+            "0.072553, 0.074194, 0.078354, 0.089413, 0.11733", \
+            "0.07828, 0.07986, 0.08387, 0.0945, 0.12129" \
           );
         }
       }

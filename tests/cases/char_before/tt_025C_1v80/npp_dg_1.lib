@@ -68,37 +68,37 @@ library ("npp_dg_1__tt_025C_1v80") {
   }
   cell ("npp_dg_1") {
     area : 28.152;
-    cell_leakage_power : 0.487405;
+    cell_leakage_power : 0.630711;
     leakage_power () {
-      value : 0.543847;
+      value : 0.554438;
       when : "!A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.61629;
+      value : 2.68834;
       when : "!A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "!A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "!A_N&B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "A_N&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "A_N&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.561631;
       when : "A_N&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032575;
+      value : 0.039339;
       when : "A_N&B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dg_1__tt_025C_1v80") {
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001259;
-      rise_capacitance : 0.001259;
-      fall_capacitance : 0.001222;
+      capacitance : 0.001262;
+      rise_capacitance : 0.001262;
+      fall_capacitance : 0.00123;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.003", \
-            "-0.005, 0" \
+            "-0.009, -0.052", \
+            "0.021, -0.199" \
           );
         }
       }
@@ -160,8 +160,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.149, 0.319", \
-            "0.255, 0.405" \
+            "0.125, 0.308", \
+            "0.194, 0.368" \
           );
         }
       }
@@ -176,8 +176,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.159, 0.247", \
-            "0.327, 0.399" \
+            "0.117, 0.208", \
+            "0.307, 0.359" \
           );
         }
       }
@@ -192,17 +192,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.091, -0.157", \
-            "-0.186, -0.271" \
+            "-0.071, -0.144", \
+            "-0.142, -0.218" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001371;
-      rise_capacitance : 0.001371;
-      fall_capacitance : 0.001338;
+      capacitance : 0.001376;
+      rise_capacitance : 0.001376;
+      fall_capacitance : 0.001347;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -217,8 +217,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.004, -0.003", \
-            "-0.005, -0.011" \
+            "-0.009, -0.052", \
+            "0.021, -0.199" \
           );
         }
       }
@@ -233,8 +233,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.15, 0.319", \
-            "0.255, 0.405" \
+            "0.125, 0.308", \
+            "0.194, 0.368" \
           );
         }
       }
@@ -249,8 +249,8 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.159, 0.247", \
-            "0.327, 0.399" \
+            "0.117, 0.208", \
+            "0.307, 0.359" \
           );
         }
       }
@@ -265,17 +265,17 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.091, -0.157", \
-            "-0.186, -0.271" \
+            "-0.071, -0.144", \
+            "-0.142, -0.218" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004803;
-      rise_capacitance : 0.004733;
-      fall_capacitance : 0.004803;
+      capacitance : 0.005233;
+      rise_capacitance : 0.005075;
+      fall_capacitance : 0.005233;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -286,7 +286,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.067919, 0.067082, 0.073642, 0.092901, 0.118293" \
+            "0.079138, 0.078062, 0.084671, 0.101774, 0.123514" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -294,7 +294,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037425, 0.03673, 0.036086, 0.035772, 0.036256" \
+            "0.040422, 0.039234, 0.038186, 0.037896, 0.038477" \
           );
         }
       }
@@ -305,7 +305,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.002804, -0.002801, -0.002799, -0.002795, -0.002791" \
+            "-0.002774, -0.00277, -0.002766, -0.00276, -0.002753" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -313,7 +313,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007821, 0.007189, 0.00659, 0.006296, 0.006166" \
+            "0.008548, 0.007828, 0.007229, 0.00696, 0.006843" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056705;
+      max_capacitance : 0.074048;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.063722, 0.066484, 0.073781, 0.094593, 0.153795", \
-            "0.063785, 0.066523, 0.07378, 0.094555, 0.153762", \
-            "0.067029, 0.069754, 0.076998, 0.097799, 0.15708", \
-            "0.078156, 0.080876, 0.088124, 0.108975, 0.168346", \
-            "0.096263, 0.098949, 0.106125, 0.126864, 0.18614" \
+            "0.071686, 0.075282, 0.084832, 0.112109, 0.189479", \
+            "0.071609, 0.075179, 0.084689, 0.11194, 0.189339", \
+            "0.074211, 0.077772, 0.087289, 0.114617, 0.192147", \
+            "0.083571, 0.087083, 0.096515, 0.123758, 0.20124", \
+            "0.099162, 0.102582, 0.111814, 0.138724, 0.215862" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.021872, 0.019059, 0.011609, -0.009638, -0.06957", \
-            "0.021906, 0.019088, 0.01163, -0.009625, -0.069569", \
-            "0.021958, 0.019136, 0.011668, -0.009599, -0.069556", \
-            "0.022024, 0.019199, 0.011724, -0.009558, -0.069532", \
-            "0.022086, 0.019259, 0.01178, -0.009512, -0.069501" \
+            "0.025568, 0.021884, 0.012121, -0.015645, -0.093764", \
+            "0.025622, 0.021929, 0.012151, -0.015627, -0.093756", \
+            "0.025703, 0.022, 0.012207, -0.015593, -0.093739", \
+            "0.025806, 0.022096, 0.012289, -0.015536, -0.093708", \
+            "0.025901, 0.022188, 0.012372, -0.01547, -0.093667" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.06685, 0.069693, 0.077214, 0.098625, 0.15881", \
-            "0.067301, 0.070129, 0.077627, 0.099014, 0.159213", \
-            "0.070171, 0.072978, 0.080436, 0.101773, 0.161992", \
-            "0.078832, 0.081602, 0.088978, 0.110174, 0.170302", \
-            "0.092808, 0.095535, 0.102813, 0.123809, 0.183688" \
+            "0.074814, 0.078513, 0.088349, 0.11634, 0.194703", \
+            "0.075312, 0.078998, 0.088816, 0.116791, 0.195191", \
+            "0.07879, 0.082439, 0.092186, 0.120084, 0.198533", \
+            "0.089099, 0.092644, 0.102167, 0.129699, 0.207871", \
+            "0.10479, 0.108222, 0.117487, 0.144507, 0.222062" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.06672, 0.069563, 0.077085, 0.098495, 0.15868", \
-            "0.067173, 0.07, 0.077498, 0.098885, 0.159083", \
-            "0.070047, 0.072854, 0.080312, 0.101649, 0.161868", \
-            "0.078714, 0.081484, 0.08886, 0.110056, 0.170183", \
-            "0.092694, 0.095421, 0.102699, 0.123695, 0.183575" \
+            "0.074684, 0.078383, 0.088219, 0.11621, 0.194573", \
+            "0.075183, 0.078869, 0.088686, 0.116662, 0.195061", \
+            "0.078664, 0.082313, 0.09206, 0.119958, 0.198405", \
+            "0.088978, 0.092523, 0.102046, 0.129577, 0.207751", \
+            "0.104673, 0.108105, 0.117369, 0.14439, 0.221945" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.150246, 0.15484, 0.166611, 0.198423, 0.285255", \
-            "0.159445, 0.164027, 0.17578, 0.207577, 0.294431", \
-            "0.190733, 0.195317, 0.207093, 0.238974, 0.32594", \
-            "0.263793, 0.268453, 0.280375, 0.312469, 0.399575", \
-            "0.3653, 0.370069, 0.382222, 0.414675, 0.50189" \
+            "0.111458, 0.115038, 0.123975, 0.147068, 0.205684", \
+            "0.118749, 0.122319, 0.131244, 0.154339, 0.212984", \
+            "0.14356, 0.147153, 0.156135, 0.179343, 0.238103", \
+            "0.193299, 0.197061, 0.206373, 0.230076, 0.289383", \
+            "0.254215, 0.25819, 0.267898, 0.292166, 0.351781" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.030253, 0.033773, 0.043044, 0.069159, 0.142118", \
-            "0.041146, 0.044664, 0.053944, 0.080123, 0.153178", \
-            "0.064218, 0.069261, 0.081209, 0.108903, 0.181818", \
-            "0.087989, 0.096218, 0.115556, 0.159299, 0.246517", \
-            "0.100257, 0.112497, 0.141067, 0.204887, 0.329617" \
+            "0.028049, 0.031908, 0.042152, 0.071131, 0.151334", \
+            "0.037319, 0.041167, 0.051418, 0.080477, 0.160815", \
+            "0.05298, 0.058956, 0.073035, 0.105013, 0.185295", \
+            "0.059604, 0.069236, 0.091755, 0.142012, 0.240167", \
+            "0.044287, 0.058387, 0.091167, 0.163527, 0.302467" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.064566, 0.070059, 0.084656, 0.127158, 0.252118", \
-            "0.064652, 0.070146, 0.084732, 0.127207, 0.25213", \
-            "0.065101, 0.07056, 0.085054, 0.127371, 0.252166", \
-            "0.066773, 0.072098, 0.086308, 0.128238, 0.252334", \
-            "0.067702, 0.072841, 0.086659, 0.127939, 0.252032" \
+            "0.043654, 0.047322, 0.056906, 0.083844, 0.162548", \
+            "0.043757, 0.04742, 0.057003, 0.083906, 0.162568", \
+            "0.044525, 0.048116, 0.057534, 0.084182, 0.162641", \
+            "0.046667, 0.050216, 0.059504, 0.085944, 0.163588", \
+            "0.050885, 0.05418, 0.062724, 0.087419, 0.163883" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.036553, 0.041075, 0.053075, 0.087347, 0.184007", \
-            "0.037447, 0.041644, 0.053215, 0.087544, 0.184162", \
-            "0.053076, 0.05654, 0.065037, 0.0928, 0.184176", \
-            "0.085849, 0.090457, 0.101928, 0.130691, 0.204108", \
-            "0.13056, 0.13664, 0.15174, 0.18894, 0.27102" \
+            "0.033568, 0.038566, 0.05189, 0.089899, 0.196633", \
+            "0.035089, 0.039599, 0.052186, 0.090123, 0.196827", \
+            "0.051814, 0.055995, 0.066156, 0.096517, 0.196937", \
+            "0.082944, 0.088629, 0.102492, 0.1362, 0.218991", \
+            "0.12441, 0.13192, 0.15017, 0.19388, 0.28877" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.151491, 0.156181, 0.168221, 0.200737, 0.288774", \
-            "0.160206, 0.164896, 0.176932, 0.209447, 0.29752", \
-            "0.184799, 0.189477, 0.201489, 0.233979, 0.322107", \
-            "0.239355, 0.244037, 0.256052, 0.288469, 0.37648", \
-            "0.31408, 0.31884, 0.331, 0.36357, 0.45148" \
+            "0.114825, 0.118465, 0.127575, 0.151083, 0.210241", \
+            "0.125176, 0.12882, 0.137927, 0.161434, 0.220621", \
+            "0.155317, 0.158939, 0.168016, 0.191497, 0.250731", \
+            "0.217816, 0.221532, 0.230767, 0.254421, 0.31363", \
+            "0.29648, 0.30046, 0.31022, 0.33468, 0.39442" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.06431, 0.069776, 0.084311, 0.126782, 0.251938", \
-            "0.064316, 0.069781, 0.08432, 0.126788, 0.251938", \
-            "0.064412, 0.069873, 0.084403, 0.126841, 0.251947", \
-            "0.066101, 0.071438, 0.085671, 0.127565, 0.2521", \
-            "0.06955, 0.07475, 0.0886, 0.12964, 0.25299" \
+            "0.04343, 0.047047, 0.05654, 0.083404, 0.162284", \
+            "0.043442, 0.047063, 0.056553, 0.08341, 0.162282", \
+            "0.043603, 0.047223, 0.056702, 0.083509, 0.162309", \
+            "0.047717, 0.051093, 0.059979, 0.085544, 0.162955", \
+            "0.0547, 0.05796, 0.06638, 0.09045, 0.16536" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.151433, 0.156124, 0.168164, 0.200681, 0.28872", \
-            "0.160134, 0.164825, 0.176862, 0.209377, 0.297451", \
-            "0.184734, 0.189412, 0.201425, 0.233916, 0.322045", \
-            "0.239299, 0.243981, 0.255997, 0.288414, 0.37643", \
-            "0.31403, 0.31879, 0.33095, 0.36352, 0.45144" \
+            "0.11477, 0.118411, 0.127523, 0.151033, 0.210193", \
+            "0.125118, 0.128761, 0.13787, 0.161379, 0.220569", \
+            "0.155262, 0.158886, 0.167963, 0.191446, 0.250683", \
+            "0.217766, 0.221483, 0.230718, 0.254374, 0.31358", \
+            "0.29644, 0.30042, 0.31018, 0.33464, 0.39438" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
           );
           values ( \
-            "0.064314, 0.06978, 0.084315, 0.126787, 0.25194", \
-            "0.064319, 0.069784, 0.084325, 0.126793, 0.251939", \
-            "0.064415, 0.069878, 0.084407, 0.126845, 0.25195", \
-            "0.066107, 0.071443, 0.085675, 0.127562, 0.252096", \
-            "0.06957, 0.07475, 0.0886, 0.12964, 0.25298" \
+            "0.043434, 0.04705, 0.056546, 0.08341, 0.162288", \
+            "0.043445, 0.047067, 0.056557, 0.083416, 0.162286", \
+            "0.043606, 0.047229, 0.056707, 0.083515, 0.162313", \
+            "0.04772, 0.051096, 0.059984, 0.085549, 0.162953", \
+            "0.0547, 0.05796, 0.06639, 0.09046, 0.16536" \
           );
         }
       }

@@ -68,133 +68,133 @@ library ("npp_dor4_1__tt_025C_1v80") {
   }
   cell ("npp_dor4_1") {
     area : 31.9056;
-    cell_leakage_power : 0.339215;
+    cell_leakage_power : 0.382723;
     leakage_power () {
-      value : 0.544178;
+      value : 0.5549;
       when : "!A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 1.62565;
+      value : 2.69784;
       when : "!A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "!A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "!A1&A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&!A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&!A2&A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&!A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&!A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&!A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&!A3&A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&A3&!A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&A3&!A4&CLK";
     }
     leakage_power () {
-      value : 0.546478;
+      value : 0.560338;
       when : "A1&A2&A3&A4&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.039289;
       when : "A1&A2&A3&A4&CLK";
     }
     latch ("IQ", "IQN") {
@@ -223,9 +223,9 @@ library ("npp_dor4_1__tt_025C_1v80") {
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.001141;
-      rise_capacitance : 0.001141;
-      fall_capacitance : 0.001118;
+      capacitance : 0.001142;
+      rise_capacitance : 0.001142;
+      fall_capacitance : 0.001121;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -240,8 +240,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.013", \
-            "-0.011, -0.01" \
+            "-0.011, -0.067", \
+            "0.007, -0.249" \
           );
         }
       }
@@ -256,8 +256,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.333", \
-            "0.28, 0.426" \
+            "0.136, 0.318", \
+            "0.215, 0.389" \
           );
         }
       }
@@ -272,8 +272,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.176, 0.271", \
-            "0.349, 0.425" \
+            "0.138, 0.246", \
+            "0.322, 0.397" \
           );
         }
       }
@@ -288,17 +288,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.189", \
-            "-0.23, -0.297" \
+            "-0.082, -0.165", \
+            "-0.17, -0.246" \
           );
         }
       }
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.001242;
-      rise_capacitance : 0.001242;
-      fall_capacitance : 0.001222;
+      capacitance : 0.001243;
+      rise_capacitance : 0.001243;
+      fall_capacitance : 0.001224;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -313,8 +313,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.013", \
-            "-0.013, -0.01" \
+            "-0.011, -0.067", \
+            "0.007, -0.249" \
           );
         }
       }
@@ -329,8 +329,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.333", \
-            "0.28, 0.427" \
+            "0.136, 0.319", \
+            "0.215, 0.389" \
           );
         }
       }
@@ -345,8 +345,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.175, 0.271", \
-            "0.349, 0.425" \
+            "0.138, 0.246", \
+            "0.322, 0.396" \
           );
         }
       }
@@ -361,17 +361,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.189", \
-            "-0.23, -0.297" \
+            "-0.082, -0.165", \
+            "-0.17, -0.246" \
           );
         }
       }
     }
     pin ("A3") {
       direction : "input";
-      capacitance : 0.001161;
-      rise_capacitance : 0.001161;
-      fall_capacitance : 0.001138;
+      capacitance : 0.001163;
+      rise_capacitance : 0.001163;
+      fall_capacitance : 0.001141;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -386,8 +386,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.013", \
-            "-0.011, -0.01" \
+            "-0.011, -0.067", \
+            "0.007, -0.249" \
           );
         }
       }
@@ -402,8 +402,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.333", \
-            "0.28, 0.426" \
+            "0.136, 0.318", \
+            "0.215, 0.389" \
           );
         }
       }
@@ -418,8 +418,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.176, 0.271", \
-            "0.349, 0.425" \
+            "0.138, 0.246", \
+            "0.322, 0.397" \
           );
         }
       }
@@ -434,17 +434,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.189", \
-            "-0.23, -0.297" \
+            "-0.082, -0.165", \
+            "-0.17, -0.247" \
           );
         }
       }
     }
     pin ("A4") {
       direction : "input";
-      capacitance : 0.001261;
-      rise_capacitance : 0.001261;
-      fall_capacitance : 0.001241;
+      capacitance : 0.001266;
+      rise_capacitance : 0.001266;
+      fall_capacitance : 0.001246;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -459,8 +459,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.013", \
-            "-0.011, -0.01" \
+            "-0.011, -0.067", \
+            "0.009, -0.249" \
           );
         }
       }
@@ -475,8 +475,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.169, 0.333", \
-            "0.28, 0.426" \
+            "0.136, 0.318", \
+            "0.215, 0.389" \
           );
         }
       }
@@ -491,8 +491,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.175, 0.271", \
-            "0.349, 0.425" \
+            "0.138, 0.246", \
+            "0.322, 0.397" \
           );
         }
       }
@@ -507,17 +507,17 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.109, -0.189", \
-            "-0.23, -0.297" \
+            "-0.082, -0.165", \
+            "-0.17, -0.247" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004763;
-      rise_capacitance : 0.004697;
-      fall_capacitance : 0.004763;
+      capacitance : 0.005145;
+      rise_capacitance : 0.004984;
+      fall_capacitance : 0.005145;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -528,7 +528,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.073217, 0.072295, 0.078873, 0.099621, 0.123946" \
+            "0.083574, 0.082489, 0.089346, 0.107192, 0.128304" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -536,7 +536,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.036627, 0.036049, 0.035436, 0.035084, 0.035479" \
+            "0.039257, 0.038306, 0.03734, 0.037017, 0.037505" \
           );
         }
       }
@@ -547,7 +547,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001195, -0.001191, -0.001187, -0.001182, -0.001176" \
+            "-0.001111, -0.001105, -0.0011, -0.001093, -0.001085" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -555,7 +555,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.007769, 0.007137, 0.006538, 0.006244, 0.006115" \
+            "0.008392, 0.007673, 0.007075, 0.006806, 0.006689" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.056659;
+      max_capacitance : 0.072796;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.065352, 0.068134, 0.075466, 0.096325, 0.155527", \
-            "0.065408, 0.068157, 0.075438, 0.096248, 0.15544", \
-            "0.068573, 0.071297, 0.078542, 0.099334, 0.158563", \
-            "0.080376, 0.083088, 0.09032, 0.111145, 0.170468", \
-            "0.099975, 0.102652, 0.109806, 0.130502, 0.189721" \
+            "0.07292, 0.076458, 0.085851, 0.112725, 0.188762", \
+            "0.072814, 0.076322, 0.08567, 0.112507, 0.188555", \
+            "0.075453, 0.078939, 0.088266, 0.115139, 0.191289", \
+            "0.085428, 0.088861, 0.098094, 0.124866, 0.200965", \
+            "0.102134, 0.105473, 0.114496, 0.140903, 0.216621" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.023463, 0.020656, 0.013216, -0.008008, -0.067907", \
-            "0.023511, 0.020697, 0.013248, -0.00799, -0.067903", \
-            "0.023585, 0.020765, 0.013302, -0.007954, -0.067885", \
-            "0.023678, 0.020853, 0.01338, -0.007896, -0.067851", \
-            "0.023765, 0.020937, 0.013458, -0.007832, -0.067809" \
+            "0.027207, 0.023592, 0.014005, -0.013337, -0.090135", \
+            "0.027273, 0.023647, 0.014043, -0.013315, -0.090123", \
+            "0.027373, 0.023735, 0.014111, -0.013272, -0.090103", \
+            "0.027498, 0.023852, 0.014211, -0.013202, -0.090064", \
+            "0.027614, 0.023964, 0.014313, -0.013122, -0.090013" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068411, 0.071257, 0.07877, 0.100165, 0.16036", \
-            "0.068851, 0.07167, 0.07915, 0.100515, 0.16072", \
-            "0.071548, 0.074345, 0.081785, 0.103095, 0.163304", \
-            "0.080642, 0.083402, 0.090757, 0.111914, 0.172004", \
-            "0.095693, 0.09841, 0.105664, 0.126611, 0.186423" \
+            "0.076002, 0.079623, 0.089257, 0.116791, 0.193854", \
+            "0.076467, 0.080069, 0.089681, 0.117198, 0.194288", \
+            "0.079753, 0.083323, 0.092872, 0.120314, 0.197434", \
+            "0.09067, 0.094136, 0.103459, 0.13051, 0.207305", \
+            "0.107565, 0.110918, 0.119978, 0.146497, 0.222615" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068287, 0.071132, 0.078646, 0.100041, 0.160236", \
-            "0.06873, 0.071548, 0.079028, 0.100394, 0.160597", \
-            "0.071433, 0.074231, 0.081671, 0.102981, 0.163191", \
-            "0.080537, 0.083296, 0.090651, 0.111808, 0.171897", \
-            "0.095591, 0.098308, 0.105562, 0.126509, 0.18632" \
+            "0.075878, 0.079499, 0.089132, 0.116666, 0.193728", \
+            "0.076345, 0.079948, 0.089559, 0.117077, 0.194165", \
+            "0.07964, 0.08321, 0.092759, 0.1202, 0.197321", \
+            "0.090565, 0.094031, 0.103354, 0.130404, 0.207199", \
+            "0.107464, 0.110817, 0.119877, 0.146396, 0.222513" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.068423, 0.071268, 0.078782, 0.100177, 0.160372", \
-            "0.068861, 0.07168, 0.07916, 0.100525, 0.160729", \
-            "0.071557, 0.074354, 0.081794, 0.103105, 0.163313", \
-            "0.08065, 0.08341, 0.090764, 0.111921, 0.172011", \
-            "0.095699, 0.098416, 0.105671, 0.126617, 0.186428" \
+            "0.076014, 0.079635, 0.089268, 0.116803, 0.193865", \
+            "0.076477, 0.080079, 0.089691, 0.117208, 0.194297", \
+            "0.079761, 0.083331, 0.09288, 0.120322, 0.197443", \
+            "0.090676, 0.094142, 0.103465, 0.130516, 0.207312", \
+            "0.10757, 0.110924, 0.119984, 0.146503, 0.222621" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.06828, 0.071125, 0.078639, 0.100034, 0.160228", \
-            "0.068718, 0.071537, 0.079017, 0.100382, 0.160586", \
-            "0.071418, 0.074216, 0.081656, 0.102966, 0.163175", \
-            "0.080516, 0.083276, 0.090631, 0.111788, 0.171876", \
-            "0.095569, 0.098286, 0.10554, 0.126487, 0.186299" \
+            "0.075871, 0.079493, 0.089126, 0.116661, 0.193723", \
+            "0.076334, 0.079936, 0.089548, 0.117065, 0.194154", \
+            "0.07962, 0.08319, 0.09274, 0.120181, 0.197303", \
+            "0.09054, 0.094006, 0.103329, 0.130379, 0.207175", \
+            "0.107437, 0.11079, 0.11985, 0.146369, 0.222487" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.167115, 0.171846, 0.183909, 0.216185, 0.303268", \
-            "0.176252, 0.180972, 0.193015, 0.225268, 0.312356", \
-            "0.20829, 0.212995, 0.225028, 0.257306, 0.344459", \
-            "0.288584, 0.29332, 0.305427, 0.337854, 0.425148", \
-            "0.406624, 0.411465, 0.423778, 0.45647, 0.54384" \
+            "0.123149, 0.126842, 0.136026, 0.159548, 0.21796", \
+            "0.13042, 0.134104, 0.143276, 0.166792, 0.225223", \
+            "0.156069, 0.159759, 0.168953, 0.192542, 0.251068", \
+            "0.212544, 0.216346, 0.225767, 0.249719, 0.30873", \
+            "0.285584, 0.28957, 0.299338, 0.323823, 0.383134" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.030486, 0.034074, 0.043503, 0.069955, 0.143311", \
-            "0.041322, 0.044896, 0.054331, 0.080844, 0.154299", \
-            "0.064348, 0.069412, 0.081411, 0.109276, 0.182614", \
-            "0.088119, 0.096357, 0.115716, 0.159513, 0.246887", \
-            "0.100397, 0.112637, 0.141207, 0.205047, 0.329837" \
+            "0.028201, 0.032053, 0.042266, 0.071121, 0.150347", \
+            "0.037391, 0.041223, 0.051438, 0.08038, 0.159755", \
+            "0.053018, 0.058918, 0.072846, 0.104621, 0.183971", \
+            "0.059632, 0.069123, 0.091356, 0.141166, 0.238417", \
+            "0.044307, 0.058197, 0.090537, 0.162207, 0.299787" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.067065, 0.072504, 0.086936, 0.128949, 0.252987", \
-            "0.067127, 0.072569, 0.087001, 0.128996, 0.253", \
-            "0.067463, 0.072885, 0.087256, 0.129139, 0.253034", \
-            "0.069317, 0.074607, 0.088515, 0.129757, 0.253177", \
-            "0.070087, 0.07527, 0.089118, 0.130292, 0.253253" \
+            "0.046388, 0.050002, 0.059402, 0.085685, 0.16212", \
+            "0.046468, 0.050088, 0.059488, 0.085747, 0.162142", \
+            "0.047007, 0.050589, 0.059902, 0.085975, 0.162208", \
+            "0.049093, 0.052663, 0.061946, 0.087686, 0.163118", \
+            "0.052679, 0.056022, 0.064652, 0.089155, 0.163738" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.037215, 0.041798, 0.053906, 0.088249, 0.184647", \
-            "0.038016, 0.042279, 0.053983, 0.088432, 0.184803", \
-            "0.053321, 0.056823, 0.065423, 0.093413, 0.184839", \
-            "0.085929, 0.090551, 0.102058, 0.130909, 0.204536", \
-            "0.13056, 0.13665, 0.15178, 0.18904, 0.27124" \
+            "0.034046, 0.039014, 0.052206, 0.089727, 0.194497", \
+            "0.035466, 0.039967, 0.052456, 0.089962, 0.194708", \
+            "0.05195, 0.056094, 0.066181, 0.096258, 0.194872", \
+            "0.082966, 0.088568, 0.10225, 0.135639, 0.217192", \
+            "0.12435, 0.13174, 0.14975, 0.19301, 0.28684" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.16981, 0.174609, 0.186886, 0.21978, 0.308058", \
-            "0.178955, 0.183755, 0.196028, 0.228922, 0.317232", \
-            "0.204248, 0.209037, 0.221291, 0.254158, 0.342506", \
-            "0.2641, 0.268871, 0.28107, 0.31381, 0.40201", \
-            "0.35083, 0.35569, 0.36805, 0.40096, 0.48905" \
+            "0.128408, 0.13215, 0.141481, 0.165385, 0.224346", \
+            "0.138852, 0.14259, 0.15192, 0.175823, 0.23481", \
+            "0.169557, 0.173282, 0.182584, 0.20646, 0.265485", \
+            "0.238145, 0.241906, 0.251259, 0.275125, 0.33404", \
+            "0.32904, 0.33304, 0.34289, 0.36756, 0.42703" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.06687, 0.072277, 0.086644, 0.128583, 0.252781", \
-            "0.066875, 0.072283, 0.08665, 0.128587, 0.252779", \
-            "0.066936, 0.072347, 0.086708, 0.128629, 0.252789", \
-            "0.068111, 0.073425, 0.087577, 0.129115, 0.252905", \
-            "0.07158, 0.07677, 0.09058, 0.13132, 0.2538" \
+            "0.046205, 0.049775, 0.059077, 0.08524, 0.161812", \
+            "0.046203, 0.049778, 0.05908, 0.085248, 0.161808", \
+            "0.046302, 0.049878, 0.059184, 0.085326, 0.161833", \
+            "0.04952, 0.052902, 0.061723, 0.086875, 0.162324", \
+            "0.05629, 0.05961, 0.06806, 0.0919, 0.1649" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169707, 0.174507, 0.186784, 0.21968, 0.307959", \
-            "0.178842, 0.183641, 0.195916, 0.228811, 0.317121", \
-            "0.204144, 0.208934, 0.221189, 0.254057, 0.342406", \
-            "0.264012, 0.268783, 0.280982, 0.31372, 0.40193", \
-            "0.35075, 0.35561, 0.36797, 0.40088, 0.48897" \
+            "0.128302, 0.132045, 0.141376, 0.165283, 0.224246", \
+            "0.138745, 0.142484, 0.151816, 0.17572, 0.23471", \
+            "0.169462, 0.173186, 0.182491, 0.206368, 0.265396", \
+            "0.23806, 0.241821, 0.251174, 0.275042, 0.33396", \
+            "0.32896, 0.33296, 0.34281, 0.36749, 0.42695" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066873, 0.072281, 0.086647, 0.128588, 0.252782", \
-            "0.066879, 0.072287, 0.086654, 0.128591, 0.25278", \
-            "0.066938, 0.07235, 0.086714, 0.128635, 0.252791", \
-            "0.068113, 0.073434, 0.087586, 0.129124, 0.252902", \
-            "0.07158, 0.07677, 0.09059, 0.13131, 0.25379" \
+            "0.046208, 0.04978, 0.059082, 0.085247, 0.161817", \
+            "0.04621, 0.049783, 0.059087, 0.085253, 0.161814", \
+            "0.046306, 0.049884, 0.059192, 0.085332, 0.161838", \
+            "0.049522, 0.052903, 0.061728, 0.086881, 0.162329", \
+            "0.0563, 0.0596, 0.06806, 0.0919, 0.16491" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169849, 0.174649, 0.186925, 0.219822, 0.308101", \
-            "0.178989, 0.18379, 0.196064, 0.228959, 0.31727", \
-            "0.204281, 0.209071, 0.221325, 0.254194, 0.342543", \
-            "0.264129, 0.2689, 0.2811, 0.31384, 0.40205", \
-            "0.35085, 0.35571, 0.36807, 0.40099, 0.48908" \
+            "0.128437, 0.132179, 0.141511, 0.165417, 0.224381", \
+            "0.138876, 0.142615, 0.151946, 0.175851, 0.234841", \
+            "0.169578, 0.173303, 0.182606, 0.206485, 0.265512", \
+            "0.238163, 0.241924, 0.251278, 0.275148, 0.33406", \
+            "0.32905, 0.33306, 0.3429, 0.36758, 0.42705" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066874, 0.072282, 0.086649, 0.128588, 0.252782", \
-            "0.066879, 0.072288, 0.086654, 0.128591, 0.252781", \
-            "0.066941, 0.072351, 0.086714, 0.128635, 0.252794", \
-            "0.068119, 0.073431, 0.087583, 0.129128, 0.252904", \
-            "0.07158, 0.07677, 0.09059, 0.13133, 0.2538" \
+            "0.046209, 0.04978, 0.059082, 0.085247, 0.161817", \
+            "0.046207, 0.049782, 0.059084, 0.085254, 0.161814", \
+            "0.046306, 0.049881, 0.059189, 0.085332, 0.161838", \
+            "0.049526, 0.052908, 0.06173, 0.086888, 0.162334", \
+            "0.05629, 0.05961, 0.06807, 0.0919, 0.16492" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.169808, 0.174608, 0.186885, 0.219781, 0.30806", \
-            "0.178935, 0.183736, 0.196009, 0.228905, 0.317216", \
-            "0.204234, 0.209024, 0.221278, 0.254147, 0.342496", \
-            "0.264092, 0.268863, 0.281063, 0.3138, 0.40201", \
-            "0.35082, 0.35568, 0.36804, 0.40095, 0.48905" \
+            "0.128401, 0.132144, 0.141476, 0.165382, 0.224346", \
+            "0.138837, 0.142575, 0.151906, 0.175812, 0.234801", \
+            "0.169543, 0.173268, 0.182571, 0.206449, 0.265477", \
+            "0.238134, 0.241895, 0.251249, 0.275118, 0.33404", \
+            "0.32903, 0.33303, 0.34288, 0.36756, 0.42702" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000567, 0.00227, 0.0068, 0.0198, 0.0567" \
+            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
           );
           values ( \
-            "0.066874, 0.072282, 0.086649, 0.128588, 0.252782", \
-            "0.066879, 0.072288, 0.086654, 0.128591, 0.252781", \
-            "0.06694, 0.072351, 0.086713, 0.128635, 0.252791", \
-            "0.068118, 0.073438, 0.08759, 0.129125, 0.252902", \
-            "0.07159, 0.07678, 0.09059, 0.13133, 0.2538" \
+            "0.046209, 0.04978, 0.059083, 0.085246, 0.161818", \
+            "0.046207, 0.049782, 0.059085, 0.085254, 0.161814", \
+            "0.046306, 0.049883, 0.059189, 0.085332, 0.161838", \
+            "0.049526, 0.052907, 0.06173, 0.086888, 0.162333", \
+            "0.0563, 0.05961, 0.06807, 0.09191, 0.16491" \
           );
         }
       }

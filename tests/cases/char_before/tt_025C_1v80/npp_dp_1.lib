@@ -67,38 +67,38 @@ library ("npp_dp_1__tt_025C_1v80") {
     );
   }
   cell ("npp_dp_1") {
-    area : 31.9056;
-    cell_leakage_power : 0.686284;
+    area : 33.7824;
+    cell_leakage_power : 1.23322;
     leakage_power () {
-      value : 0.547124;
+      value : 0.569509;
       when : "!A&A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.03929;
       when : "!A&A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.543962;
+      value : 0.55854;
       when : "!A&A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 1.62153;
+      value : 3.76553;
       when : "!A&A_N&B&!B_N&CLK";
     }
     leakage_power () {
-      value : 0.543962;
+      value : 0.55854;
       when : "A&!A_N&!B&B_N&!CLK";
     }
     leakage_power () {
-      value : 1.62153;
+      value : 3.76553;
       when : "A&!A_N&!B&B_N&CLK";
     }
     leakage_power () {
-      value : 0.547124;
+      value : 0.569509;
       when : "A&!A_N&B&!B_N&!CLK";
     }
     leakage_power () {
-      value : 0.032526;
+      value : 0.03929;
       when : "A&!A_N&B&!B_N&CLK";
     }
     latch ("IQ", "IQN") {
@@ -127,9 +127,9 @@ library ("npp_dp_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001098;
-      rise_capacitance : 0.001098;
-      fall_capacitance : 0.001068;
+      capacitance : 0.001138;
+      rise_capacitance : 0.001138;
+      fall_capacitance : 0.001107;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -144,8 +144,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.044", \
-            "-0.028, -0.009" \
+            "-0.017, -0.087", \
+            "-0.184, -0.28" \
           );
         }
       }
@@ -162,8 +162,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.204, 0.358", \
-            "0.321, 0.457" \
+            "0.176, 0.366", \
+            "0.258, 0.435" \
           );
         }
       }
@@ -178,8 +178,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.23, 0.315", \
-            "0.358, 0.445" \
+            "0.175, 0.289", \
+            "0.323, 0.431" \
           );
         }
       }
@@ -196,17 +196,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.22", \
-            "-0.254, -0.324" \
+            "-0.104, -0.2", \
+            "-0.195, -0.275" \
           );
         }
       }
     }
     pin ("A_N") {
       direction : "input";
-      capacitance : 0.001388;
-      rise_capacitance : 0.001372;
-      fall_capacitance : 0.001388;
+      capacitance : 0.001385;
+      rise_capacitance : 0.001378;
+      fall_capacitance : 0.001385;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -221,8 +221,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.015, -0.044", \
-            "-0.028, -0.009" \
+            "-0.017, -0.087", \
+            "-0.184, -0.28" \
           );
         }
       }
@@ -239,8 +239,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.204, 0.358", \
-            "0.321, 0.457" \
+            "0.176, 0.366", \
+            "0.258, 0.435" \
           );
         }
       }
@@ -255,8 +255,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.23, 0.315", \
-            "0.356, 0.445" \
+            "0.175, 0.289", \
+            "0.323, 0.431" \
           );
         }
       }
@@ -273,8 +273,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.133, -0.22", \
-            "-0.254, -0.324" \
+            "-0.104, -0.2", \
+            "-0.195, -0.275" \
           );
         }
       }
@@ -283,7 +283,7 @@ library ("npp_dp_1__tt_025C_1v80") {
       direction : "input";
       capacitance : 0.001392;
       rise_capacitance : 0.001392;
-      fall_capacitance : 0.001357;
+      fall_capacitance : 0.001358;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -298,8 +298,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.002, 0.009", \
-            "-0.015, -0.003" \
+            "-0.008, -0.029", \
+            "-0.185, -0.264" \
           );
         }
       }
@@ -316,8 +316,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.201, 0.348", \
-            "0.316, 0.45" \
+            "0.173, 0.342", \
+            "0.253, 0.411" \
           );
         }
       }
@@ -332,8 +332,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.231, 0.29", \
-            "0.361, 0.436" \
+            "0.176, 0.263", \
+            "0.324, 0.407" \
           );
         }
       }
@@ -350,17 +350,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.134, -0.196", \
-            "-0.255, -0.309" \
+            "-0.105, -0.169", \
+            "-0.197, -0.254" \
           );
         }
       }
     }
     pin ("B_N") {
       direction : "input";
-      capacitance : 0.001321;
-      rise_capacitance : 0.001321;
-      fall_capacitance : 0.001298;
+      capacitance : 0.001325;
+      rise_capacitance : 0.001325;
+      fall_capacitance : 0.001302;
       clock : "false";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -375,8 +375,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.001, 0.009", \
-            "-0.013, -0.003" \
+            "-0.007, -0.028", \
+            "-0.185, -0.264" \
           );
         }
       }
@@ -393,8 +393,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.2, 0.347", \
-            "0.315, 0.449" \
+            "0.172, 0.341", \
+            "0.252, 0.41" \
           );
         }
       }
@@ -409,8 +409,8 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.232, 0.29", \
-            "0.361, 0.436" \
+            "0.177, 0.263", \
+            "0.324, 0.407" \
           );
         }
       }
@@ -427,17 +427,17 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.134, -0.197", \
-            "-0.255, -0.309" \
+            "-0.106, -0.169", \
+            "-0.197, -0.254" \
           );
         }
       }
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.004821;
-      rise_capacitance : 0.004739;
-      fall_capacitance : 0.004821;
+      capacitance : 0.005962;
+      rise_capacitance : 0.005705;
+      fall_capacitance : 0.005962;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -448,7 +448,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.085178, 0.083711, 0.089371, 0.111092, 0.136747" \
+            "0.117642, 0.11528, 0.117979, 0.133959, 0.157325" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -456,7 +456,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.037281, 0.036732, 0.036026, 0.035552, 0.035889" \
+            "0.046224, 0.045064, 0.043357, 0.042421, 0.042675" \
           );
         }
       }
@@ -467,7 +467,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.000627, 0.000634, 0.000641, 0.000649, 0.000658" \
+            "-0.000431, -0.000423, -0.000416, -0.000405, -0.00039" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -475,7 +475,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.00776, 0.00716, 0.006577, 0.006288, 0.006161" \
+            "0.009571, 0.008865, 0.008247, 0.00797, 0.007853" \
           );
         }
       }
@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.054543;
+      max_capacitance : 0.070313;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.074449, 0.077265, 0.084499, 0.104753, 0.161569", \
-            "0.074745, 0.077406, 0.084467, 0.104609, 0.161382", \
-            "0.077728, 0.080342, 0.087329, 0.107392, 0.164143", \
-            "0.090159, 0.09275, 0.099696, 0.11974, 0.176557", \
-            "0.112214, 0.114771, 0.121638, 0.141538, 0.198224" \
+            "0.095939, 0.09975, 0.109057, 0.134854, 0.208022", \
+            "0.096342, 0.099766, 0.108745, 0.13443, 0.207561", \
+            "0.098523, 0.101803, 0.110622, 0.136194, 0.209309", \
+            "0.108697, 0.111914, 0.120609, 0.146012, 0.219028", \
+            "0.128355, 0.131466, 0.139907, 0.16479, 0.237142" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.025323, 0.02265, 0.015512, -0.00492, -0.062335", \
-            "0.02539, 0.022707, 0.015555, -0.004895, -0.062324", \
-            "0.025494, 0.022802, 0.015632, -0.004845, -0.062299", \
-            "0.025622, 0.022923, 0.015739, -0.004766, -0.062253", \
-            "0.025738, 0.023036, 0.015843, -0.00468, -0.062196" \
+            "0.031632, 0.028162, 0.018922, -0.007427, -0.081592", \
+            "0.031743, 0.028251, 0.01898, -0.007395, -0.081574", \
+            "0.031899, 0.028385, 0.019082, -0.007334, -0.081544", \
+            "0.03208, 0.028555, 0.019225, -0.007233, -0.08149", \
+            "0.032244, 0.028713, 0.019369, -0.007119, -0.081418" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077618, 0.080473, 0.087821, 0.108464, 0.166197", \
-            "0.078456, 0.081157, 0.088342, 0.108899, 0.166621", \
-            "0.081348, 0.084011, 0.091138, 0.111625, 0.169325", \
-            "0.091617, 0.094247, 0.101296, 0.121626, 0.179161", \
-            "0.109385, 0.111975, 0.118926, 0.139042, 0.196257" \
+            "0.098993, 0.10285, 0.112265, 0.138443, 0.212551", \
+            "0.100143, 0.103617, 0.112723, 0.13883, 0.212949", \
+            "0.103199, 0.106531, 0.115498, 0.14152, 0.215627", \
+            "0.115341, 0.118585, 0.127353, 0.152974, 0.22662", \
+            "0.137378, 0.140483, 0.148915, 0.173799, 0.246329" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.07736, 0.080214, 0.087562, 0.108205, 0.165937", \
-            "0.078199, 0.080899, 0.088084, 0.108641, 0.166362", \
-            "0.081104, 0.083767, 0.090894, 0.11138, 0.16908", \
-            "0.091384, 0.094014, 0.101063, 0.121393, 0.178927", \
-            "0.109155, 0.111745, 0.118696, 0.138812, 0.196027" \
+            "0.098736, 0.102593, 0.112008, 0.138186, 0.212293", \
+            "0.099883, 0.103357, 0.112463, 0.13857, 0.212689", \
+            "0.102944, 0.106276, 0.115243, 0.141266, 0.215373", \
+            "0.115094, 0.118338, 0.127105, 0.152728, 0.226372", \
+            "0.137135, 0.14024, 0.148672, 0.173556, 0.246086" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077309, 0.080181, 0.087548, 0.108198, 0.165934", \
-            "0.078035, 0.080737, 0.087924, 0.108483, 0.166207", \
-            "0.080133, 0.082797, 0.089927, 0.11042, 0.168124", \
-            "0.087882, 0.090516, 0.097575, 0.11793, 0.175498", \
-            "0.101457, 0.104056, 0.111032, 0.131206, 0.188519" \
+            "0.098676, 0.102566, 0.112007, 0.13819, 0.212302", \
+            "0.099761, 0.103237, 0.112346, 0.138455, 0.212576", \
+            "0.102042, 0.105374, 0.114344, 0.140375, 0.214485", \
+            "0.11102, 0.114277, 0.123075, 0.148771, 0.222522", \
+            "0.127505, 0.130651, 0.139185, 0.164306, 0.23723" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.077573, 0.080449, 0.087818, 0.108469, 0.166207", \
-            "0.078298, 0.081, 0.088188, 0.108747, 0.166472", \
-            "0.080386, 0.08305, 0.09018, 0.110673, 0.168378", \
-            "0.088109, 0.090742, 0.097801, 0.118156, 0.175725", \
-            "0.101664, 0.104263, 0.111239, 0.131412, 0.188724" \
+            "0.09894, 0.102835, 0.11228, 0.138464, 0.212576", \
+            "0.100026, 0.103503, 0.112613, 0.138723, 0.212844", \
+            "0.102295, 0.105628, 0.114598, 0.140629, 0.214741", \
+            "0.111249, 0.114505, 0.123303, 0.148998, 0.222747", \
+            "0.127708, 0.130854, 0.139387, 0.164509, 0.237433" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.206387, 0.21118, 0.223432, 0.255841, 0.340498", \
-            "0.214696, 0.219481, 0.231716, 0.264092, 0.348732", \
-            "0.245883, 0.25065, 0.262847, 0.295184, 0.379822", \
-            "0.331254, 0.336018, 0.348227, 0.380632, 0.465391", \
-            "0.46767, 0.47247, 0.48476, 0.51731, 0.60211" \
+            "0.169498, 0.172992, 0.18158, 0.202474, 0.249335", \
+            "0.174418, 0.17791, 0.18649, 0.207369, 0.25423", \
+            "0.195425, 0.198899, 0.207454, 0.228307, 0.275189", \
+            "0.252208, 0.255821, 0.26464, 0.285861, 0.333071", \
+            "0.335187, 0.33878, 0.347606, 0.369028, 0.416954" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.03502, 0.038523, 0.047772, 0.073691, 0.144585", \
-            "0.045772, 0.049269, 0.058525, 0.084505, 0.1555", \
-            "0.070406, 0.074934, 0.085927, 0.112446, 0.183358", \
-            "0.097864, 0.105157, 0.122723, 0.163652, 0.247037", \
-            "0.114807, 0.125577, 0.151377, 0.210837, 0.329677" \
+            "0.034312, 0.038027, 0.047899, 0.075907, 0.15345", \
+            "0.043443, 0.047159, 0.057055, 0.085171, 0.162904", \
+            "0.062124, 0.067248, 0.079673, 0.109312, 0.187084", \
+            "0.074252, 0.082433, 0.102132, 0.148037, 0.241357", \
+            "0.065637, 0.077547, 0.106067, 0.171927, 0.303637" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080531, 0.085582, 0.099088, 0.138521, 0.25488", \
-            "0.080575, 0.085629, 0.099145, 0.138573, 0.254902", \
-            "0.080793, 0.085849, 0.099344, 0.138713, 0.25495", \
-            "0.082062, 0.087015, 0.100288, 0.139271, 0.255123", \
-            "0.083465, 0.088457, 0.10169, 0.14038, 0.25577" \
+            "0.056575, 0.059213, 0.065862, 0.083313, 0.129621", \
+            "0.056606, 0.059252, 0.065912, 0.083379, 0.129664", \
+            "0.056838, 0.059494, 0.066172, 0.083607, 0.129779", \
+            "0.059558, 0.062227, 0.068862, 0.08595, 0.130947", \
+            "0.06185, 0.064417, 0.070857, 0.087831, 0.133475" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.042735, 0.047187, 0.05897, 0.092175, 0.184301", \
-            "0.043071, 0.047337, 0.058988, 0.092349, 0.184468", \
-            "0.056954, 0.060018, 0.068745, 0.096505, 0.184503", \
-            "0.090236, 0.094559, 0.105438, 0.133024, 0.203907", \
-            "0.1359, 0.14161, 0.15588, 0.19138, 0.27026" \
+            "0.040482, 0.045294, 0.058078, 0.094389, 0.195775", \
+            "0.041112, 0.04568, 0.058181, 0.094693, 0.196075", \
+            "0.056408, 0.060303, 0.069875, 0.099948, 0.196283", \
+            "0.088529, 0.093722, 0.10655, 0.138248, 0.217228", \
+            "0.1312, 0.13808, 0.15495, 0.19585, 0.28571" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.207825, 0.212654, 0.225027, 0.257869, 0.343583", \
-            "0.216728, 0.221556, 0.233929, 0.266769, 0.352506", \
-            "0.243576, 0.248399, 0.260756, 0.293571, 0.379323", \
-            "0.31221, 0.317, 0.32929, 0.36195, 0.44753", \
-            "0.42021, 0.42504, 0.43738, 0.47007, 0.55548" \
+            "0.171696, 0.175196, 0.183822, 0.204867, 0.252047", \
+            "0.181751, 0.185249, 0.193875, 0.21492, 0.262113", \
+            "0.212229, 0.215726, 0.224341, 0.245374, 0.292582", \
+            "0.289799, 0.293253, 0.30178, 0.32265, 0.36975", \
+            "0.40807, 0.41165, 0.42047, 0.44186, 0.48949" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080412, 0.085436, 0.098878, 0.138178, 0.254587", \
-            "0.080415, 0.085439, 0.098883, 0.138181, 0.254585", \
-            "0.080456, 0.085484, 0.098928, 0.138223, 0.254603", \
-            "0.080945, 0.085955, 0.099349, 0.138532, 0.25473", \
-            "0.0838, 0.08869, 0.10181, 0.1404, 0.25558" \
+            "0.056517, 0.059131, 0.065716, 0.082977, 0.129165", \
+            "0.056519, 0.059135, 0.065719, 0.08298, 0.12916", \
+            "0.056548, 0.05917, 0.065762, 0.083035, 0.129188", \
+            "0.05758, 0.06018, 0.066723, 0.083877, 0.12972", \
+            "0.06512, 0.06756, 0.07368, 0.08972, 0.13333" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.207699, 0.212529, 0.224904, 0.257748, 0.343465", \
-            "0.216575, 0.221404, 0.233779, 0.266621, 0.352361", \
-            "0.243454, 0.248277, 0.260635, 0.293452, 0.379207", \
-            "0.31212, 0.31691, 0.3292, 0.36187, 0.44745", \
-            "0.42013, 0.42495, 0.43729, 0.46999, 0.5554" \
+            "0.171601, 0.175102, 0.183728, 0.204775, 0.251959", \
+            "0.181645, 0.185145, 0.19377, 0.214818, 0.262015", \
+            "0.212133, 0.215632, 0.224247, 0.245281, 0.292493", \
+            "0.289725, 0.293178, 0.3017, 0.32258, 0.36967", \
+            "0.408, 0.41159, 0.4204, 0.4418, 0.48943" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080419, 0.085443, 0.098887, 0.138186, 0.254592", \
-            "0.080421, 0.085448, 0.098891, 0.13819, 0.254591", \
-            "0.080464, 0.085491, 0.098937, 0.138232, 0.254604", \
-            "0.080962, 0.085962, 0.099356, 0.138538, 0.25473", \
-            "0.0838, 0.0887, 0.10182, 0.14041, 0.25558" \
+            "0.05652, 0.059136, 0.06572, 0.082983, 0.129172", \
+            "0.056521, 0.059138, 0.065722, 0.082986, 0.129168", \
+            "0.056552, 0.059174, 0.065765, 0.083041, 0.129196", \
+            "0.057574, 0.060184, 0.066718, 0.083882, 0.12973", \
+            "0.06511, 0.06756, 0.07369, 0.08972, 0.13333" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.211206, 0.216037, 0.228409, 0.26125, 0.346964", \
-            "0.218351, 0.22318, 0.235553, 0.268394, 0.354131", \
-            "0.23731, 0.242134, 0.254496, 0.287317, 0.373073", \
-            "0.285539, 0.29034, 0.30265, 0.33535, 0.42098", \
-            "0.35936, 0.36423, 0.37668, 0.40959, 0.49522" \
+            "0.175105, 0.178606, 0.187229, 0.208275, 0.255455", \
+            "0.182723, 0.186222, 0.194848, 0.215894, 0.263087", \
+            "0.204183, 0.207682, 0.216298, 0.237334, 0.284543", \
+            "0.258577, 0.262063, 0.270654, 0.291632, 0.33881", \
+            "0.33984, 0.34348, 0.35242, 0.37416, 0.42241" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080409, 0.085433, 0.098871, 0.138174, 0.25458", \
-            "0.080412, 0.085437, 0.098876, 0.138177, 0.25458", \
-            "0.080447, 0.085474, 0.098917, 0.13821, 0.254595", \
-            "0.081208, 0.086182, 0.09951, 0.138592, 0.25472", \
-            "0.08432, 0.08921, 0.10231, 0.14081, 0.25578" \
+            "0.056518, 0.059135, 0.06571, 0.082973, 0.129159", \
+            "0.056517, 0.059132, 0.065716, 0.082976, 0.129157", \
+            "0.056546, 0.059167, 0.065755, 0.083023, 0.129177", \
+            "0.058187, 0.060753, 0.067201, 0.084144, 0.129765", \
+            "0.06417, 0.06673, 0.07312, 0.08968, 0.13382" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.211674, 0.216504, 0.228878, 0.261721, 0.347438", \
-            "0.218836, 0.223665, 0.236038, 0.268881, 0.354622", \
-            "0.237789, 0.242615, 0.254976, 0.2878, 0.37356", \
-            "0.285946, 0.290749, 0.30306, 0.33577, 0.42139", \
-            "0.35968, 0.36455, 0.37701, 0.40992, 0.49558" \
+            "0.175568, 0.179069, 0.187693, 0.20874, 0.255923", \
+            "0.183191, 0.186693, 0.195316, 0.216365, 0.263562", \
+            "0.204629, 0.208126, 0.216743, 0.237781, 0.284993", \
+            "0.258945, 0.262436, 0.271026, 0.292007, 0.33919", \
+            "0.34012, 0.34376, 0.35271, 0.37445, 0.42271" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000545, 0.00218, 0.00655, 0.0191, 0.0545" \
+            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
           );
           values ( \
-            "0.080414, 0.085439, 0.098882, 0.13818, 0.254585", \
-            "0.080418, 0.085444, 0.098885, 0.138185, 0.254586", \
-            "0.080457, 0.085483, 0.098923, 0.13822, 0.254594", \
-            "0.081231, 0.086204, 0.099528, 0.13861, 0.25473", \
-            "0.08434, 0.08925, 0.10235, 0.14085, 0.25584" \
+            "0.056518, 0.059134, 0.065715, 0.082979, 0.129167", \
+            "0.056524, 0.059141, 0.065716, 0.082983, 0.129164", \
+            "0.056551, 0.059171, 0.065758, 0.083025, 0.129186", \
+            "0.058208, 0.060773, 0.067223, 0.084164, 0.129784", \
+            "0.06419, 0.06674, 0.07313, 0.08969, 0.13385" \
           );
         }
       }
