@@ -99,13 +99,54 @@ def test_fingers_and_feet_set_the_pull_up_and_the_foot(name, fingers, feet, pull
     assert (found["XMPO"], found["XMNF"]) == ([pull_up, "l=0.15"], [foot, "l=0.15"])
 
 
-@pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
-def test_the_sweep_crosses_fingers_and_feet_at_the_stage_drawn_now(name):
+@pytest.mark.parametrize("name, fingers, feet", [("npp_dor4_1", (2, 4), (1, 2)), ("npp_dp_1", (4, 6), (2, 3)),
+                                                 ("npp_dg_1", (2, 4), (1, 2))])
+def test_the_sweep_crosses_vt_fingers_and_feet_at_the_stage_drawn_now(name, fingers, feet):
     swept = list(output_stage.SWEEP[name].values())
-    assert sorted((sizes["fingers"], sizes["feet"]) for sizes in swept) == [(2, 1), (2, 2), (4, 1), (4, 2)]
+    grid = sorted((sizes["vt_out"], sizes["fingers"], sizes["feet"]) for sizes in swept)
+    assert grid == [(vt, f, n) for vt in ("lvt", "svt") for f in fingers for n in feet]
     assert swept.count(output_stage.NOW[name]) == 1
     others = {key for sizes in swept for key in sizes if sizes[key] != output_stage.NOW[name][key]}
-    assert others == {"fingers", "feet"}
+    assert others == {"vt_out", "fingers", "feet"}
+
+
+@pytest.mark.parametrize("name, fingers, feet", [("npp_dor4_1", 4, 2), ("npp_dp_1", 6, 3), ("npp_dg_1", 4, 2)])
+def test_the_stage_drawn_now_has_low_vt_stacks_and_its_own_fingers_and_feet(name, fingers, feet):
+    now = output_stage.NOW[name]
+    assert (now["vt_out"], now["fingers"], now["feet"]) == ("lvt", fingers, feet)
+
+
+def models(text):
+    return {line.split()[0]: line.split()[5] for line in text.splitlines() if line.startswith("XM")}
+
+
+@pytest.mark.parametrize("vt, model", [("svt", "sky130_fd_pr__nfet_01v8"), ("lvt", "sky130_fd_pr__nfet_01v8_lvt")])
+def test_vt_out_sets_the_model_of_the_four_stack_nfets_only(vt, model):
+    committed = models((ROOT / "cells" / "npp_dp_1.spice").read_text())
+    found = models(stage("npp_dp_1", dict(output_stage.NOW["npp_dp_1"], vt_out=vt)))
+    stack = {"XMNC", "XMNO", "XMNC2", "XMNO2"}
+    assert {found[name] for name in stack} == {model}
+    assert {name: found[name] for name in found if name not in stack} == \
+        {name: committed[name] for name in committed if name not in stack}
+
+
+def test_one_stack_keeps_its_nfet_model_for_the_stack_left():
+    found = models(stage("npp_dor4_1", output_stage.FORMER["npp_dor4_1"]))
+    assert not {"XMNC2", "XMNO2"} & set(found)
+    assert found["XMNC"] == found["XMNO"] == "sky130_fd_pr__nfet_01v8"
+
+
+@pytest.mark.parametrize("vt", ["hvt", "LVT", None])
+def test_an_unknown_vt_out_fails(vt):
+    with pytest.raises(StudyError, match="vt_out"):
+        stage("npp_dg_1", dict(output_stage.NOW["npp_dg_1"], vt_out=vt))
+
+
+def test_a_stack_device_without_an_nfet_model_fails():
+    text = (ROOT / "cells" / "npp_dp_1.spice").read_text()
+    text = text.replace("XMNO2 M2 X VGND VNB sky130_fd_pr__nfet_01v8_lvt", "XMNO2 M2 X VGND VNB nlvt")
+    with pytest.raises(StudyError, match="XMNO2 has no nfet model"):
+        output_stage.stage_netlist("npp_dp_1", text, output_stage.NOW["npp_dp_1"], "npp_dp_1")
 
 
 @pytest.mark.parametrize("name", ["npp_dor4_1", "npp_dp_1", "npp_dg_1"])
@@ -176,6 +217,13 @@ def test_a_fall_is_watched_from_the_end_of_the_clock_edge_and_a_rise_from_its_mi
     line = next(line for line in deck(held).splitlines() if line.startswith("meas tran m_w400"))
     assert line == (f"meas tran m_w400 {watch} v(y_w400) from={start:.3f}p "
                     f"to={5000 + 400 + 200 / 0.6 + 200:.3f}p")
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_every_pulse_drives_the_heaviest_routed_y_load(held):
+    assert output_stage.PULSE_LOAD_FF == 38.4
+    lines = deck(held, widths=(380, 400)).splitlines()
+    assert [line for line in lines if line.startswith("Cw")] == ["Cw380 y_w380 0 38.4f", "Cw400 y_w400 0 38.4f"]
 
 
 @pytest.mark.parametrize("held, first, then", [(1, "1.8", "0"), (0, "0", "1.8")])
@@ -317,6 +365,37 @@ def test_a_missing_or_garbled_figure_fails(change):
     change(garbled)
     with pytest.raises(StudyError):
         pick(result("clean"), garbled)
+
+
+# ---------------------------------------------------------------------------
+# Printed table
+# ---------------------------------------------------------------------------
+def row(name, sizes):
+    variant = result(name)
+    variant["hold"] = {at: {"high": 1.5, "low": 7.0} for at in RUNS}
+    variant["arcs"].update({(TT, "fall", 5): 60.0, (SS, "rise", 40): 300.0, (SS, "fall", 40): 200.0,
+                            "dip": 1.71})
+    return dict(variant, sizes=sizes)
+
+
+def cells_of(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_table_gives_the_vt_of_the_output_stacks_in_its_own_column(order, capsys):
+    now = output_stage.NOW["npp_dp_1"]
+    rows = [row("svt, fingers 4, feet 2", dict(now, vt_out="svt", fingers=4, feet=2)), row("drawn now", now)]
+    output_stage.table("npp_dp_1", rows[::1 - 2 * order])
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("|")]
+    header, rule, *body = [cells_of(line) for line in lines]
+    assert len(rule) == len(header) and all(len(cells) == len(header) for cells in body)
+    vt = header.index("Output stack Vt")
+    assert header[vt - 1] == "Pull-down stacks (um)" and header[vt + 1] == "Capacitors (um)"
+    found = {cells[0]: (cells[vt - 3], cells[vt - 2], cells[vt]) for cells in body}
+    assert found == {"svt, fingers 4, feet 2": ("4 x 1.16", "2 x 0.84", "svt"),
+                     "drawn now": ("6 x 1.16", "3 x 0.84", "lvt")}
+    assert "Least CLK pulse after a held 1, ss 75 C, 38.4 fF (ps)" in header
 
 
 # ---------------------------------------------------------------------------

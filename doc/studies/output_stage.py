@@ -44,12 +44,11 @@ SLEW_PS = 40
 LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40]}
 DIP_CORNER = "ss_075C_1v80"
 
-# least CLK high pulse after a held 1 and after a held 0, at the routed load of the heaviest domino Y
-# of cla8 and the characteriser's slowest clock edges. That Y is y2_8 of dom_y2_8,
-# with 16 npp_dor4_1 pins (18.8 fF at ss_075C_1v80 on the present Liberty) and
-# 17.4 fF of wire from 6_final.spef of nipipe block cla8 --util 0.70 at 7360812.
-PULSE_CORNER = "ss_075C_1v80"
-PULSE_LOAD_FF = 36.2
+# least CLK high pulse after a held 1 and after a held 0, at the characteriser's slowest clock
+# edges and the heaviest domino Y load of the routed cla8. That is dom_y2_6 (npp_dor4_1, 16 pins)
+# at ss_075C_1v80, as cla8_loads.py gave it on the route of nipipe block cla8 --util 0.70 at b554d32.
+PULSE_CORNER  = "ss_075C_1v80"
+PULSE_LOAD_FF = 38.4
 PULSE_SLEW_PS = round(CLOCK_SLEW_LIMIT * 1e3, 6)
 PULSE_STEP_PS = 2
 PULSE_LONGEST_PS = 1600
@@ -91,11 +90,14 @@ STAGE_SIZES = {"fingers", "feet", "pull_down", "cap", "w_out_n", "w_inv_n", "vt_
 STACK = {"XMNC", "XMNO", "XMNC2", "XMNO2"}
 STACK_MODELS = {"svt": "sky130_fd_pr__nfet_01v8", "lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 
-# sweep: pull-up fingers and feet at the stacks, capacitors and keeper inverter drawn now
-FINGERS = [2, 4]
-FEET = [1, 2]
-SWEEP = {cell: {f"fingers {f}, feet {n}": dict(now, fingers=f, feet=n) for f in FINGERS for n in FEET}
-         for cell, now in NOW.items()}
+# sweep: output stack Vt, pull-up fingers and feet, with the rest of the stage drawn now
+VTS = ["svt", "lvt"]
+GRIDS = {"npp_dor4_1": dict(fingers=[2, 4], feet=[1, 2]),
+         "npp_dp_1":   dict(fingers=[4, 6], feet=[2, 3]),
+         "npp_dg_1":   dict(fingers=[2, 4], feet=[1, 2])}
+SWEEP = {cell: {f"{vt}, fingers {f}, feet {n}": dict(NOW[cell], vt_out=vt, fingers=f, feet=n)
+                for vt in VTS for f in grid["fingers"] for n in grid["feet"]}
+         for cell, grid in GRIDS.items()}
 
 # data pins: the driven one, its complement where both rails enter, the static ones
 DRIVE = {
@@ -142,6 +144,8 @@ def stage_netlist(cell, text, sizes, where):
     at all."""
     if set(sizes) != STAGE_SIZES:
         raise StudyError(f"{where}: stage sizes {sorted(sizes)}, not {sorted(STAGE_SIZES)}")
+    if sizes["vt_out"] not in STACK_MODELS:
+        raise StudyError(f"{where}: vt_out {sizes['vt_out']!r}, not one of {sorted(STACK_MODELS)}")
     w_p, w_n, length = sizes["cap"] or (0, 0, 0)
     stack = (sizes["w_out_n"], 0.15) if sizes["pull_down"] == 2 else (0, 0)
     widths = {"XMNF": (sizes["feet"] * EVAL_WIDTH[cell], 0.15),
@@ -519,7 +523,7 @@ def describe(cell, sizes):
     cap = sizes.get("cap")
     caps = "none" if not cap else f"p {cap[0]}, n {cap[1]}, l {cap[2]}"
     return (f"{sizes['fingers']} x 1.16 | {sizes['feet']} x {EVAL_WIDTH[cell]} "
-            f"| {sizes['pull_down']} x {sizes['w_out_n']} | {caps} | {sizes['w_inv_n']}")
+            f"| {sizes['pull_down']} x {sizes['w_out_n']} | {sizes['vt_out']} | {caps} | {sizes['w_inv_n']}")
 
 
 def least(pulse):
@@ -531,13 +535,13 @@ def table(cell, results):
           f"({SLEW_PS} ps clock, 50% delays) and the least CLK pulse ({PULSE_SLEW_PS:.0f} ps clock) "
           f"after which Y is within {100 * SETTLE_SHARE:.0f}% of ground after a held 1 and of the "
           f"supply after a held 0\n")
-    print("| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Capacitors (um) "
+    print("| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Output stack Vt | Capacitors (um) "
           "| Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C "
           "| Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) "
           f"| Least CLK pulse after a held 1, ss 75 C, {PULSE_LOAD_FF} fF (ps) "
           f"| Least CLK pulse after a held 0, ss 75 C, {PULSE_LOAD_FF} fF (ps) "
           "| Lowest level of the dip, ss (V) |")
-    print("|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|")
+    print("|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|")
     for r in results:
         a = r["arcs"]
         ss = r["hold"][SS, "75"]
