@@ -240,7 +240,7 @@ Findings of the margin benches
 ------------------------------
 
 The margin benches of step 4 found the first case below in the drawn cells,
-and a transistor-level run of the routed cla8 the second. The first fix
+and transistor-level runs of the routed cla8 the others. The first fix
 changed the output stage of the modified domino gate (*nipipe architecture*,
 section 4), and the review of that change is the next table.
 
@@ -287,6 +287,13 @@ section 4), and the review of that change is the next table.
      - Breaks a requirement
      - Foot between X and F, inputs to ground; precharge and keeper 1.0 um.
      - readhold_npp_dor4_1.
+   * - True evaluation ends short of the supply
+     - settle_npp_dp_1 at ss_075C_1v80 (dom_np_6 load, 1.0 ns): Y held
+       29.6% below the supply.
+     - Breaks a requirement
+     - Wider pull-up and foot, low-Vt stacks; both edges set the Liberty
+       limits.
+     - settle_high_CELL, rise_CELL; OpenSTA.
 
 Review of the output stage
 --------------------------

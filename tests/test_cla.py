@@ -721,10 +721,11 @@ UNTIMED = ("the stand-ins switch in zero time while the clock tree and the drawn
            "a CLK-phase pass stage changes before the later CLKB leaf closes its reader; the delta rule counts "
            "on every domino's own clock-to-Y delay")
 
-SUM_RACE = ("at typ the false evaluation of the sum stage dom_ns_3 drops ns_3 3 ps before the CLK leaf of "
-            "reg_s_3 falls (CLK rises at dom_ns_3 84 ps before that fall, and its CLK to Y fall is 81.4 ps); "
-            "with the fall of 84.8 ps before the inputs moved below the foot it landed 1 ps after, and the "
-            "delta rule of the generator judges the leaf skew at the fast corner only")
+SUM_RACE = ("on the domino cells with low-Vt output stacks the run fails at min already: 426 lines say "
+            "BENCH FAIL, the first 'hold: reg_s_0 D moved at 5000 while its CLK was high'; on the stage "
+            "before them it failed at typ only, where the false evaluation of the sum stage dom_ns_3 "
+            "dropped ns_3 3 ps before the CLK leaf of reg_s_3 fell; the cause of the new failure was not "
+            "looked into")
 
 ICARUS = [
     pytest.param((4,), False, id="or4",

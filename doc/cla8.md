@@ -106,15 +106,15 @@ the Liberty in lib/, before any flow runs (*nipipe architecture*, section
 7.2, and DR-10). Each leaf drives the clock pins of one phase. The wire of
 every net is estimated as 1.5 fF per pin, the figure of DR-10, until routed
 parasitics replace it. The rules are listed below with the generator's figure
-for the tree of `nipipe block cla8` at 64e27c7, on the Liberty of the domino
-cells with the inputs below the foot.
+for the tree of `nipipe block cla8` at 24cb130, on the Liberty of the domino
+cells with low-Vt output stacks.
 
 | Rule | Limit | Generated tree |
 |------|-------|----------------|
-| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 122.3 ps at a CLK leaf |
-| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 32.1 fF at a CLK leaf |
-| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 49.6 ps against 144.5 ps |
-| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 45.5 ps at most (ss_075C_1v80), from signoff's clocks item on the routed block of section 7 |
+| Slew at every clock pin, tt_025C_1v80 | at most 150 ps | 110.9 ps at a CLKB inner level |
+| Load of any clkinv_2, ss_075C_1v80 | at most max_capacitance, 149.7 fF | 28.8 fF at a CLK and a CLKB inner level |
+| CLK/CLKB leaf skew, ff_000C_1v80 | under delta | 46.5 ps against 119.3 ps |
+| Port registers' clock arrival, every corner | within 300 ps of the mean (the larger of 2% of the period and 300 ps) | 49.0 ps at most (ss_075C_1v80), from signoff's clocks item on the routed block of section 7 |
 
 The generator loads each inverter only up to a slew of 135 ps at tt_025C_1v80
 (TREE_SLEW in nipipe/block/clock.py), 15 ps under the rule, because a leaf's
@@ -125,8 +125,8 @@ wire and reached 156.5 ps where the generator showed 142 ps.
 delta is the shortest launch into a domino reader of the other phase, less
 the largest hold_falling constraint of the domino cells and the hold
 uncertainty of the specification (20 ps), all at ff_000C_1v80. The shortest
-launch is 92.5 ps, CLK to Y of dom_y3_6 into dom_y4_3/A1, and the largest
-hold constraint is -72.0 ps. A launch through a
+launch is 81.3 ps, CLK to Y of dom_y3_6 into dom_y4_3/A1, and the largest
+hold constraint is -58.0 ps. A launch through a
 complement inverter counts as the falling CLK to Y plus the inverter's rising
 delay, and the operand registers' CLK to Q counts as a launch too. The skew
 is the largest distance between any CLK leaf and any CLKB leaf for either
@@ -144,7 +144,11 @@ margins of the shapes by a few picoseconds, and the kept shape changed from
 the domino cells with capacitors on Y (commit 026eb2d) changed it to 56
 inverters with 30 leaves, and that of the two pull-down stacks (commit
 e7e05cc) to 61 inverters with 34 leaves. With the inputs below the foot and
-the 135 ps target the tree has 84 inverters and 53 leaves.
+the 135 ps target the tree had 84 inverters and 53 leaves. The larger CLK
+pins of the domino cells with low-Vt output stacks (5.15 to 5.97 fF at
+tt_025C_1v80, against 4.77 to 4.83 fF) give 90 inverters and 48 leaves, with
+the leaves of the other phase at 80% of the leaf load and one fanout before
+them.
 
 The tree is listed below by level. The arrival is the range over the level's
 inverters, in ps from the edge of the port, for the port's rising and
@@ -153,28 +157,27 @@ falling edges.
 | Level | Phase | Kind  | Inverters | Pins | Load (fF) | Slew at tt (ps) | Arrival at tt | Arrival at ss | Arrival at ff |
 |------:|-------|-------|----------:|-----:|----------:|----------------:|---------------|---------------|---------------|
 |     1 | CLKB  | inner |         1 |    3 |      21.6 |            83.1 | 56-56 / 69-69 | 69-69 / 78-78 | 46-46 / 66-66 |
-|     2 | CLK   | inner |         3 |    9 |      21.6 |            84.3 | 137-137 / 144-144 | 162-162 / 168-168 | 121-121 / 128-128 |
-|     3 | CLKB  | inner |         9 |   36 |      28.8 |           109.8 | 224-224 / 245-245 | 268-268 / 281-281 | 193-193 / 222-222 |
-|     4 | CLK   | inner |        18 |   35 |      14.4 |            63.7 | 276-295 / 296-313 | 329-350 / 344-365 | 239-257 / 262-277 |
-|     4 | CLK   | leaf  |        18 |   85 |      32.1 |           122.3 | 322-338 / 334-346 | 379-398 / 390-405 | 282-299 / 296-306 |
-|     5 | CLKB  | leaf  |        35 |   76 |      18.8 |            74.6 | 320-357 / 350-386 | 383-427 / 405-448 | 275-308 / 312-346 |
+|     2 | CLK   | inner |         3 |   12 |      28.8 |           109.3 | 154-154 / 156-156 | 181-181 / 183-183 | 138-138 / 138-138 |
+|     3 | CLKB  | inner |        12 |   48 |      28.8 |           110.9 | 250-250 / 262-262 | 297-297 / 304-304 | 217-217 / 236-236 |
+|     4 | CLK   | inner |        26 |   26 |       7.2 |            42.5 | 303-303 / 314-314 | 359-359 / 367-367 | 264-264 / 276-276 |
+|     4 | CLK   | leaf  |        22 |   85 |      28.4 |           109.9 | 337-357 / 344-358 | 396-418 / 402-420 | 296-316 / 303-315 |
+|     5 | CLKB  | leaf  |        26 |   76 |      22.4 |            86.1 | 349-364 / 369-391 | 415-434 / 429-453 | 302-315 / 329-350 |
 
 tests/test_cla_slew.py compares the slew of the leaf with the largest slew
 with one ngspice transient of the extracted npp_clkinv_2 loaded by the
 extracted sink cells and the wire estimate at tt_025C_1v80. The test allows
-10%, and the figures below are from its run at commit c3a53ae on the tree of
-64e27c7. That leaf is clk_4_15, a CLK leaf of four domino clock pins and one
-result register (32.1 fF at tt_025C_1v80).
+10%, and the figures below are from its run at 068c653 on the tree of 5d1350f. That leaf
+is clk_4_0, a CLK leaf of four domino clock pins (28.4 fF at tt_025C_1v80).
 
 | Leaf output edge | Slew, generator (ps) | Slew, ngspice (ps) | Delay, generator (ps) | Delay, ngspice (ps) |
 |------------------|---------------------:|-------------------:|----------------------:|--------------------:|
-| Rising           |               122.32 |             123.75 |                114.50 |              113.72 |
-| Falling          |                81.23 |              78.60 |                101.62 |              101.43 |
+| Rising           |               109.89 |             108.16 |                106.87 |              107.88 |
+| Falling          |                74.34 |              72.25 |                 95.80 |              96.11 |
 
 A sweep of the same deck over all 25 leaves of the earlier tree (commit
 f46c377), run once in a scratch folder and not kept, put the generator
 between 8.6% under and 4.0% over ngspice. It was not run again on the later
-trees (be07442, d1ff93b, 7360812 and 64e27c7). The sinks' data state moves
+trees (be07442, d1ff93b, 7360812, 64e27c7 and 5d1350f). The sinks' data state moves
 the figures by up to about 9%, and the test holds one state only.
 
 ## 6. Proofs
@@ -190,12 +193,12 @@ result register and fails the run if it moves while that register's CLK is
 high. Icarus does not support the models' timing checks ($setuphold, $width),
 so setup and hold are left to static timing. A domino model takes its
 function when CLK rises, lets an input only raise Y while CLK is high, and
-holds Y while CLK is low, as the circuit does. On the netlist of 337 cells of
-commit 64e27c7 and the cell models of that commit, the command of `make
-cla8-sim`, run as `python -m nipipe.block.sim -T min,typ,max`, checked 65,536
-pairs at each selection at a latency of three cycles with no failure, and the
-last output move came 0.650, 0.729 and 0.805 ns after the clock edge at min,
-typ and max. With the earlier models, which let Y follow the function while
+holds Y while CLK is low, as the circuit does. On the netlist of 343 cells of
+commit 5d1350f and the cell models of commit dd0ed25, the command of `make
+cla8-sim`, run as `python -m nipipe.block.sim -T min,typ,max` at 068c653,
+checked 65,536 pairs at each selection at a latency of three cycles with no
+failure, and the last output move came 0.650, 0.729 and 0.805 ns after the
+clock edge at min, typ and max. With the earlier models, which let Y follow the function while
 CLK was high, the typ and max runs failed: a false evaluation of dom_y5_8
 fell 3 ps before the CLK of its reader dom_y6_0 fell and pulled that
 reader's Y down. These delays come from the middle entries of the
@@ -203,7 +206,7 @@ models' tables with no wire, so they only point at the timing that the routed
 block will show.
 
 `signoff run signoff/cla8.toml` judges the block against the behavioural
-RTL. In the run of `nipipe block cla8 --util 0.70` at 64ec03f it ended with
+RTL. In the run of `nipipe block cla8 --util 0.70` at b554d32 it ended with
 SIGNOFF OPEN, 29 items passed and slack open. The gate simulation passed on
 the generated and on the routed netlist from all four starts, and equiv
 passed against the generated netlist. rtl passed against the RTL with 9 of
@@ -220,10 +223,13 @@ The generator's tests, tests/test_cla.py, run the 4-bit adder exhaustively in
 Icarus for OR widths {4} and {2, ..., 9}, hold the planted cases of the
 phase and clock rules and check that the committed netlist equals the
 generator's output. The two timed runs of the 4-bit adder are listed misses.
-At typ the false evaluation of its sum stage dom_ns_3 drops ns_3 3 ps before
-the CLK leaf of reg_s_3 falls, because the two leaves overlap by 84 ps and the
-CLK to Y fall is 81.4 ps. The generator's delta rule judges the leaf skew at
-ff_000C_1v80 only.
+On the domino cells with low-Vt output stacks they fail at min already, where
+the hold monitor finds the D pin of reg_s_0 moving while its CLK is high, and
+the cause was not looked into. On the stage before them they failed at typ
+only, where the false evaluation of the sum stage dom_ns_3 dropped ns_3 3 ps
+before the CLK leaf of reg_s_3 fell. The generator's delta rule judges the
+leaf skew at ff_000C_1v80 only, and the 8-bit cla8 passes all three
+selections.
 
 ## 7. Placement and routing
 
@@ -264,29 +270,32 @@ check and Magic's well rules need the tap cell to be a CORE WELLTAP and a row
 end that keeps the nwell enclosure of p diffusion, so npp_tap_1 is a CORE
 WELLTAP that also closes every row, and the fill cells are CORE SPACER.
 
-The routed block of `nipipe block cla8 --util 0.70` at commit 64ec03f, on the
-netlist of 337 cells that the Liberty of the domino cells with the inputs
-below the foot gave, is summarised in reports/cla8.md, from signoff's figures
-of that run. The request of 70% sizes the core from the netlist's cell area before
-the rows are snapped and the taps placed, and signoff's utilisation_pct, the
-reported figure, counts cells and taps over the core that was built. In that
-run it was 78.5%, with zero detailed-route violations, and every item of
-`signoff run signoff/cla8.toml` passed except setup, which misses by 0.038 ns
-at ss_075C_1v80 on 14 of 553 endpoints (B[0] through its port inverter to
-reg_b_0/D, cla8:slack on signoff/pending). The frozen netlist item passed with no cell added, removed
-or resized, and runs/signoff.csv was recorded from that run.
+The routed block of `nipipe block cla8 --util 0.70` at commit b554d32, on the
+netlist of 343 cells that the Liberty of the domino cells with low-Vt output
+stacks gave, is summarised in reports/cla8.md, from signoff's figures of
+that run. The request of 70% sizes the core from the netlist's cell area
+before the rows are snapped and the taps placed, and signoff's
+utilisation_pct, the reported figure, counts cells and taps over the core
+that was built. In that run it was 75.8%, with zero detailed-route
+violations, and every item of `signoff run signoff/cla8.toml` passed except
+setup, which misses by 0.007 ns at ss_075C_1v80 on 8 of 553 endpoints (B[4]
+through its port inverter to reg_b_4/D, cla8:slack on signoff/pending). The
+frozen netlist item passed with no cell added, removed or resized, and
+runs/signoff.csv was recorded from the same route at 24cb130.
 
 Each domino Y stays within the max_capacitance of its Liberty, and each
 domino CLK pin within its max_transition and min_pulse_width_high
 (*npp cell library*, section 3.6.2), which signoff's electrical and slack
 items check at every corner. Their worst figures in that run are listed
-below.
+below, with the largest loads from doc/studies/cla8_loads.py on the same
+route.
 
 | Check | ss_075C_1v80 | tt_025C_1v80 | ff_000C_1v80 |
 |---|---|---|---|
-| Largest domino Y load, against max_capacitance | 33.19 fF (dom_y2_6) against 39.62 fF | 32.09 fF (dom_y2_6) against 56.66 fF | 31.18 fF (dom_y2_6) against 74.94 fF |
-| Largest domino CLK slew, against 200 ps | 148.2 ps (dom_y3_36) | 130.9 ps (dom_y3_36) | 122.3 ps (dom_y3_36) |
-| Least CLK pulse slack (dom_y2_0) | 0.064 ns | 0.057 ns | 0.052 ns |
+| Largest domino Y load, against max_capacitance | 38.38 fF (dom_y2_6) against 49.45 fF | 37.04 fF (dom_y2_6) against 72.80 fF | 35.59 fF (dom_y2_6) against 91.91 fF |
+| Largest npp_dp_1 load, against max_capacitance | 27.68 fF (dom_np_5) against 38.18 fF | | |
+| Largest domino CLK slew, against 200 ps | 116.2 ps (dom_y5_0) | 103.5 ps (dom_y5_0) | 96.8 ps (dom_y5_0) |
+| Least CLK pulse slack (dom_y4_3) | 0.069 ns | 0.065 ns | 0.059 ns |
 
 ## 8. Not in the first cla8
 

@@ -7,8 +7,9 @@ npp is a library of SKY130 standard cells for the critical path of cla8, an
 domino cells follow the modified domino gate of section II-B of the paper "A
 Low Power High-Speed 8-Bit Pipelining CLA Design Using Dual Threshold Voltage
 Domino Logic". The precharge and keeper pfets on the dynamic node X are
-high-Vt, the evaluation network and the clocked foot are low-Vt, and a clocked
-nfet in series with the output pull-down holds Y while CLK is low. The cells
+high-Vt, the evaluation network, the clocked foot and the output pull-down
+stacks are low-Vt, and a clocked nfet in series with the output pull-down
+holds Y while CLK is low. The cells
 are drawn by nipipe with klayout.db from the schematics in cells/ and are
 judged by the machine's `signoff` command. Eight cells are drawn so far.
 
@@ -66,8 +67,8 @@ which ended with the verdict line below. The CI run exited with 0.
 
 The drawn cells are listed below. The area is the figure CELL.area_um2 of that
 run, except for npp_dor4_1, npp_dp_1 and npp_dg_1, whose output stage was
-redrawn (section 3.8). Their area is the figure of `nipipe build` at commit
-f4342c2. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
+redrawn (section 3.8). Their area is that of their LEF as built by `nipipe
+build` at commit 964a300. The kit's nearest cell is from sky130_fd_sc_hd, with its area from the
 SIZE of the kit's LEF, and the ratio is the npp area over the kit area. Pins
 are given in the order of the `.subckt` line.
 
@@ -75,7 +76,7 @@ are given in the order of the `.subckt` line.
 |---------------|-------------------------------------------------------------------|----------------------------------------------|------:|-----------:|-----------:|---------------------------|---------------:|------:|
 | npp_clkinv_2  | Y = NOT A, clock inverter                                         | A, VGND, VNB, VPB, VPWR, Y                   |     4 |       1.84 |     7.5072 | sky130_fd_sc_hd__clkinv_2 |         5.0048 |  1.50 |
 | npp_dor4_1    | Y = A1 OR A2 OR A3 OR A4 while CLK is high, held while CLK is low | A1, A2, A3, A4, CLK, VGND, VNB, VPB, VPWR, Y |    17 |       7.82 |     31.906 | sky130_fd_sc_hd__or4_1    |         7.5072 |  4.25 |
-| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    17 |       7.82 |     31.906 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  3.64 |
+| npp_dp_1      | Y = A.B + A_N.B_N while CLK is high, held while CLK is low        | A, A_N, B, B_N, CLK, VGND, VNB, VPB, VPWR, Y |    18 |       8.28 |     33.782 | sky130_fd_sc_hd__xnor2_1  |         8.7584 |  3.86 |
 | npp_dg_1      | Y = A_N + B_N while CLK is high, held while CLK is low            | A_N, B_N, CLK, VGND, VNB, VPB, VPWR, Y       |    15 |       6.90 |     28.152 | sky130_fd_sc_hd__nand2_1  |         3.7536 |  7.50 |
 | npp_tspcdff_1 | Q = D at the rising edge of CLK                                   | CLK, D, VGND, VNB, VPB, VPWR, Q              |    11 |       5.06 |    20.6448 | sky130_fd_sc_hd__dfxtp_1  |        20.0192 |  1.03 |
 | npp_tap_1     | Ties VPB to VPWR and VNB to VGND                                  | VGND, VNB, VPB, VPWR                         |     2 |       0.92 |     3.7536 |                           |                |       |
@@ -98,18 +99,20 @@ domino reader that evaluates during the precharge of its driver then neither
 draws charge from the held Y nor couples the fall of its X into it (section
 3.5, bench readhold_npp_dor4_1). With the foot above F, X shares its charge
 with F in a false evaluation after an input has grounded F, which the
-precharge and keeper pfets of 1.0 um keep within the share row. The devices
-of npp_dor4_1 are listed below from its schematic, cells/npp_dor4_1.spice.
+precharge and keeper pfets of 1.0 um keep within the share row. The foot has
+two fingers and the pull-up four, so that a true evaluation raises Y within
+the shortest CLK phase (section 3.6.2). The devices of npp_dor4_1 are listed
+below from its schematic, cells/npp_dor4_1.spice.
 
 | Device       | Type                        | W/L (um)  | Role                                                  |
 |--------------|-----------------------------|-----------|-------------------------------------------------------|
 | XMPC         | sky130_fd_pr__pfet_01v8_hvt | 1.0/0.15  | Precharge of X, gated by CLK                          |
 | XMPK         | sky130_fd_pr__pfet_01v8_hvt | 1.0/0.15  | Keeper of X, gated by K                               |
 | XMN1 to XMN4 | sky130_fd_pr__nfet_01v8_lvt | 0.74/0.15 | Evaluation network, inputs A1 to A4, F to VGND        |
-| XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.74/0.15 | Clocked foot, X to F                                  |
-| XMPO         | sky130_fd_pr__pfet_01v8     | 2.32/0.15 | Output pull-up, gated by X, two fingers of 1.16       |
-| XMNC, XMNC2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Clocked output nfets, Y to M and to M2, hold Y while CLK is low |
-| XMNO, XMNO2  | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Output pull-downs, gated by X, M and M2 to VGND       |
+| XMNF         | sky130_fd_pr__nfet_01v8_lvt | 1.48/0.15 | Clocked foot, X to F, two fingers of 0.74             |
+| XMPO         | sky130_fd_pr__pfet_01v8     | 4.64/0.15 | Output pull-up, gated by X, four fingers of 1.16      |
+| XMNC, XMNC2  | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked output nfets, Y to M and to M2, hold Y while CLK is low |
+| XMNO, XMNO2  | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Output pull-downs, gated by X, M and M2 to VGND       |
 | XMCP         | sky130_fd_pr__pfet_01v8     | 1.0/1.2   | Capacitor on Y, source and drain on VPWR, body VPB    |
 | XMCN         | sky130_fd_pr__nfet_01v8     | 0.42/1.2  | Capacitor on Y, source and drain on VGND, body VNB    |
 | XMPI         | sky130_fd_pr__pfet_01v8     | 1.16/0.15 | Keeper inverter pull-up, gated by X, K to VPWR        |
@@ -117,30 +120,35 @@ of npp_dor4_1 are listed below from its schematic, cells/npp_dor4_1.spice.
 
 npp_dor4_1 is 4.25 times the area of sky130_fd_sc_hd__or4_1. Its row is 4.08
 um high against the kit's 2.72 um, and it is 17 sites wide against the kit
-cell's 6 sites (2.76 um). The evaluation strip reads F, VGND, F, VGND, F
-and X, with the gates A1 to A4 and CLK between the columns, so the foot
-drain is the strip's only X column. The F columns are joined in li1 along
-the top of the strip, and each VGND column has its own li1 strap down to the
-rail. Beside the evaluation stack the cell holds a
-clocked foot, a precharge pfet and a keeper pfet on X, an output stage with
-two pull-down stacks, each a clocked nfet in series with an X nfet, two MOS
-capacitors on Y, and the keeper inverter. The output n diffusion reads VGND,
-M, Y, M2 and VGND, with the X nfets next to VGND and the clocked nfets next
-to Y. M and M2 have no contact, so their gates stand at the poly space. The
-output p diffusion reads VPWR, Y and VPWR under the two pull-up fingers,
-which stand over the clocked nfets. Each clocked line carries CLK below a
-poly bar, fed in li1 from the CLK pad, and X above it. The capacitors stand
-between the last VGND or VPWR column and a second rail column, which the
-keeper inverter shares with its drain K. One poly gate of l = 1.2 um crosses
-both diffusions, so the nfet capacitor and the pfet capacitor have the same
-gate, contacted in the npc band and joined to Y in li1. Because the
-capacitor gate cuts the poly line that joined the X gates, the keeper
-inverter's X gate has its own poly contact on the X strap in met1, and K
-returns to the keeper gate on met1. The devices of three thresholds stand in separate Vt
-regions. The lvtn piece covers the evaluation stack and foot, the hvtp piece
-the precharge and keeper, and the output stage, the capacitors and the keeper
-inverter are standard-threshold and lie under no Vt layer. The rule table asks for 0.18 um of Vt enclosure around a gate and
-0.415 um from a gate edge to a gate of another Vt across diffusion.
+cell's 6 sites (2.76 um). The evaluation strip reads F, VGND, F, VGND, F,
+X and F, with the gates A1 to A4, CLK and CLK between the columns, so X is
+the shared drain of the two foot fingers and the strip's only X column. The
+F columns along the top of the strip are joined in li1, the last one below
+the X contact, and each VGND column has its own li1 strap down to the rail.
+Beside the evaluation stack the cell holds a precharge pfet and a keeper
+pfet on X, an output stage with two pull-down stacks, each a clocked nfet in
+series with an X nfet, two MOS capacitors on Y, and the keeper inverter. The
+output n diffusion reads VGND, M, Y, M2 and VGND, with the X nfets next to
+VGND and the clocked nfets next to Y. M and M2 have no contact, so their
+gates stand at the poly space. The output p diffusion reads VPWR, Y, VPWR, Y
+and VPWR under the four pull-up fingers. The two inner fingers stand over the
+clocked nfets, whose lines carry CLK below a poly bar, fed in li1 from the
+CLK pad, and X above it, and the outer X lines rise from the X run beside
+them. The CLK pin drops to track 3 on the two li1 tracks after the strip. The
+capacitors stand between the last VGND or VPWR column and a second rail
+column, which the keeper inverter shares with its drain K. One poly gate of
+l = 1.2 um crosses both diffusions, so the nfet capacitor and the pfet
+capacitor have the same gate, contacted in the npc band and joined to Y in
+li1. Because the capacitor gate cuts the poly line that joined the X gates,
+the keeper inverter's X gate has its own poly contact on the X strap in
+met1, and K returns to the keeper gate on met1. The devices of three
+thresholds stand in separate Vt regions. One lvtn piece covers the
+evaluation stack and foot and a second one the output stacks, the hvtp piece
+covers the precharge and keeper, and the capacitors, the pull-up and the
+keeper inverter are standard-threshold and lie under no Vt layer. The rule
+table asks for 0.18 um of Vt enclosure around a gate and 0.415 um from a gate
+edge to a gate of another Vt across diffusion, which the capacitor gate keeps
+from the outer X nfets.
 
 ### 3.2 npp_dp_1 and npp_dg_1
 
@@ -152,35 +160,41 @@ therefore take the complement rails from static inverters outside the cell,
 and npp_dp_1 declares the legal input pairs (A ^ A_N) & (B ^ B_N) in
 signoff/npp.toml. The devices that differ from npp_dor4_1 are listed below
 from the schematics cells/npp_dp_1.spice and cells/npp_dg_1.spice. The
-precharge, keeper, two-finger pull-up and keeper inverter pull-up are those
-of npp_dor4_1, and so is the rest of the output stage of both cells. Their
-evaluation devices and foot are 0.84 um, because their inputs come from the
-operand registers and at most one domino pin per net, and only npp_dor4_1,
-whose outputs carry up to 16 of its own input pins, needs the narrower ones.
+precharge, keeper and keeper inverter pull-up are those of npp_dor4_1, and so
+is the rest of the output stage of both cells. npp_dg_1 also has the
+four-finger pull-up. Their evaluation devices and foot fingers are 0.84 um,
+because their inputs come from the operand registers and at most one domino
+pin per net, and only npp_dor4_1, whose outputs carry up to 16 of its own
+input pins, needs the narrower ones. npp_dp_1 discharges X through a foot
+and two devices in series, so it has three foot fingers and six pull-up
+fingers to raise Y within the shortest CLK phase (section 3.6.2).
 
 | Cell     | Device       | Type                        | W/L (um)  | Role                                             |
 |----------|--------------|-----------------------------|-----------|--------------------------------------------------|
 | npp_dp_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A.B, F to P1 to VGND                       |
 | npp_dp_1 | XMN3, XMN4   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Stack A_N.B_N, F to P2 to VGND                   |
-| npp_dp_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, X to F                             |
+| npp_dp_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 2.52/0.15 | Clocked foot, X to F, three fingers of 0.84      |
+| npp_dp_1 | XMPO         | sky130_fd_pr__pfet_01v8     | 6.96/0.15 | Output pull-up, gated by X, six fingers of 1.16  |
 | npp_dp_1 | XMCN         | sky130_fd_pr__nfet_01v8     | 0.64/1.2  | Capacitor on Y, source and drain on VGND         |
 | npp_dg_1 | XMN1, XMN2   | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Evaluation network, inputs A_N and B_N, F to VGND |
-| npp_dg_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 0.84/0.15 | Clocked foot, X to F                             |
+| npp_dg_1 | XMNF         | sky130_fd_pr__nfet_01v8_lvt | 1.68/0.15 | Clocked foot, X to F, two fingers of 0.84        |
 | npp_dg_1 | XMNI         | sky130_fd_pr__nfet_01v8     | 0.84/0.15 | Keeper inverter pull-down                        |
 
-The evaluation strip of npp_dp_1 reads F, P1, VGND, P2, F and X from left to
-right, with the gates A, B, B_N, A_N and CLK between the columns. The stack
-nodes P1 and P2 have no contact, the two F columns are joined in li1 along
-the top of the strip, and VGND sits in the middle, so both stacks share one
-ground contact. The strip has as many gates as that of npp_dor4_1, so
-npp_dp_1 has the same 17 sites.
+The evaluation strip of npp_dp_1 reads F, P1, VGND, P2, F, X, F and X from
+left to right, with the gates A, B, B_N, A_N and three CLK gates between the
+columns. The stack nodes P1 and P2 have no contact, the F columns are joined
+in li1, and VGND sits in the middle, so both stacks share one ground
+contact. The second X column joins the first in li1 above the F contact
+between them. The six pull-up fingers stand in one p diffusion that starts at
+the precharge's VPWR column, which saves a site, and npp_dp_1 is 18 sites
+wide.
 
 The inverted G of bit i drives one input of every product term that holds
 it, up to 8 inputs of the first OR plane for bit 0. One input of npp_dor4_1
 takes 1.13 to 1.25 fF at ss_075C_1v80 in the Liberty of section 3.6, so the
 G net carries up to about 10 fF of gates, plus its wire. npp_dg_1 was therefore the first
 cell with a second pull-up finger, drawn over the clocked nfet in the column
-next to the precharge pfets, and every domino cell has it since the output
+next to the precharge pfets, and every domino cell has at least four since the output
 stage was redrawn. Its keeper inverter nfet is 0.84 um, and with its
 shorter evaluation strip it is 15 sites wide. The table below
 gives the CLK to Y rise of the extracted npp_dg_1 of the earlier drawing,
@@ -299,27 +313,35 @@ that another pin could place.
 The margins of the domino cells are measured by plain ngspice decks in
 benches/, one per row and cell, which `signoff` runs on the extracted
 netlists at every corner and judges by the locked rows of the specification
-(*nipipe architecture*, section 6). The keeper rows also run at 0 C and 75 C
-at each corner. Every clock and input edge of the decks has the fastest slew
-of the Liberty tables, 10 ps from 20% to 80%. The benches are listed below.
+(*nipipe architecture*, section 6) and by the project's own rows. The keeper
+rows also run at 0 C and 75 C at each corner. Every clock and input edge of
+the hold, keeper and share decks has the fastest slew of the Liberty tables,
+10 ps from 20% to 80%. The benches are listed below.
 
 | Bench          | Copies of the cell                                                                     | Figure                                                                                                  |
 |----------------|----------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------|
 | hold_CELL      | Two, one at the largest Liberty load of any corner and one at one minimum inverter input | Largest move of a held Y, up or down from its level at the falling CLK edge, over one 5 ns precharge, held high and then held low |
 | keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
-| settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 |
+| settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 (low_pct), and of Y from the supply after a true evaluation that follows a held 0 (high_pct) |
+| settle_npp_dp_1 | One, loaded as the heaviest npp_dp_1 output of the routed cla8, with the clocks of settle_npp_dor4_1 | Largest distance of Y from the supply from the falling CLK to the next rising CLK, after a true evaluation that follows a held 0 |
+| rise_CELL (npp_dor4_1, npp_dp_1) | One, at the max_capacitance, min_pulse_width_high and CLK max_transition of the ss_075C_1v80 Liberty, run at that corner only | The same distance from the supply after a true evaluation that follows a held 0 |
 | readhold_npp_dor4_1 | One, read by six npp_dor4_1 of the other phase on 17 pins, with the clocks of the settle bench | Largest distance of a held Y from its rail from the falling CLK to the next rising CLK, while the readers evaluate true, held high and held low |
 
-The largest Liberty loads are 74.9, 73.4 and 75 fF for npp_dor4_1, npp_dp_1
+The largest Liberty loads are 91.9, 95.8 and 96.6 fF for npp_dor4_1, npp_dp_1
 and npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
-0.396, 0.378 and 0.4 fF (the first at ss_075C_1v80), in the Liberty of
-commit 64ec03f. The margin figures below that name an earlier run were made
-on an earlier drawing at the loads of its own Liberty. The settle bench loads
-Y with four pass stages of the other phase (16 input pins) and 13.2 fF of
-wire, as dom_y2_6 is loaded in the routed cla8 of `nipipe block cla8 --util
-0.70` at 4d1cbd7. The readhold bench loads Y as dom_y2_8 is loaded in that
-route, the output with 16 reader pins and the least wire (9.9 fF): five pass
+0.495, 0.382 and 0.507 fF (the first at ss_075C_1v80), in the Liberty of
+commit 24cb130. The margin figures below that name an earlier run were made
+on an earlier drawing at the loads of its own Liberty. The settle bench of
+npp_dor4_1 loads Y with four pass stages of the other phase (16 input pins)
+and 13.2 fF of wire, as dom_y2_6 is loaded in the routed cla8 of `nipipe
+block cla8 --util 0.70` at 4d1cbd7, and that of npp_dp_1 loads Y as dom_np_6
+is loaded in the route at 36d2276, with ten input pins of npp_dor4_1 and
+10.6 fF of wire. Their writers evaluate false, true and false (npp_dor4_1) or
+false and true (npp_dp_1), so the true evaluation follows a held 0. The rise
+decks hold Y low through a long false evaluation before the measured pulse,
+and move the data 300 ps before CLK rises. The readhold bench loads Y as dom_y2_8 is loaded in the
+route at 4d1cbd7, the output with 16 reader pins and the least wire (9.9 fF): five pass
 stages, one with four inputs on Y and four with three, and a sixth reader
 with one pin more. Y is held high while every reader evaluates true through
 it, and held low while the readers evaluate true through their other input.
@@ -332,48 +354,59 @@ whose upper device is on. The inputs that fall just before CLK rises pull F
 below ground and add to the share.
 
 The figures of every domino margin row are listed below, from `signoff run
-signoff/npp.toml` on the tree of commit 9e66736, in which every spec row
-passed (28 of 28). Each is the value at the corner named, with the keeper
-rows at 0 C and 75 C. The hold, share, settle and readhold figures are
-percentages of the supply.
+signoff/npp.toml` on the tree of commit bbfdd6e with the weak_keeper row taken out of
+signoff/pending, in which every spec row
+passed (32 of 32). Each is the value at the corner named, with the keeper
+rows at 0 C and 75 C. The rise rows run at ss_075C_1v80 only. The hold,
+share, settle, rise and readhold figures are percentages of the supply.
 
 | Row                      | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
 |--------------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
-| hold_npp_dor4_1          | of the corner   | at most 10 %   |         7.61 |         7.69 |         7.59 | met    |
-| hold_npp_dp_1            | of the corner   | at most 10 %   |         7.37 |         7.45 |         7.36 | met    |
-| hold_npp_dg_1            | of the corner   | at most 10 %   |         7.61 |         7.69 |         7.59 | met    |
-| keeper_npp_dor4_1        | 0               | at least 0.5 V |        0.715 |        0.775 |        0.649 | met    |
-| keeper_npp_dor4_1        | 75              | at least 0.5 V |        0.686 |        0.745 |        0.619 | met    |
-| keeper_npp_dp_1          | 0               | at least 0.5 V |        0.763 |        0.821 |        0.698 | met    |
-| keeper_npp_dp_1          | 75              | at least 0.5 V |        0.744 |        0.800 |        0.677 | met    |
-| keeper_npp_dg_1          | 0               | at least 0.5 V |        0.754 |        0.812 |        0.689 | met    |
-| keeper_npp_dg_1          | 75              | at least 0.5 V |        0.731 |        0.787 |        0.664 | met    |
-| share_npp_dor4_1         | of the corner   | at most 10 %   |         7.15 |         7.70 |         6.61 | met    |
-| share_npp_dp_1           | of the corner   | at most 10 %   |         7.91 |         7.94 |         7.79 | met    |
-| share_npp_dg_1           | of the corner   | at most 10 %   |         3.74 |         3.79 |         3.62 | met    |
-| settle_npp_dor4_1        | of the corner   | at most 10 %   |         6.08 |         6.19 |         6.52 | met    |
-| readhold_high_npp_dor4_1 | of the corner   | at most 10 %   |         3.23 |         3.04 |         3.16 | met    |
-| readhold_low_npp_dor4_1  | of the corner   | at most 10 %   |         2.12 |         2.09 |         2.15 | met    |
+| hold_npp_dor4_1          | of the corner   | at most 10 %   |         7.38 |         7.49 |         7.34 | met    |
+| hold_npp_dp_1            | of the corner   | at most 10 %   |         7.16 |         7.26 |         7.17 | met    |
+| hold_npp_dg_1            | of the corner   | at most 10 %   |         7.39 |         7.50 |         7.35 | met    |
+| keeper_npp_dor4_1        | 0               | at least 0.5 V |        0.710 |        0.772 |        0.645 | met    |
+| keeper_npp_dor4_1        | 75              | at least 0.5 V |        0.680 |        0.740 |        0.613 | met    |
+| keeper_npp_dp_1          | 0               | at least 0.5 V |        0.758 |        0.816 |        0.691 | met    |
+| keeper_npp_dp_1          | 75              | at least 0.5 V |        0.737 |        0.793 |        0.670 | met    |
+| keeper_npp_dg_1          | 0               | at least 0.5 V |        0.749 |        0.809 |        0.684 | met    |
+| keeper_npp_dg_1          | 75              | at least 0.5 V |        0.726 |        0.784 |        0.659 | met    |
+| share_npp_dor4_1         | of the corner   | at most 10 %   |         8.03 |         8.53 |         7.63 | met    |
+| share_npp_dp_1           | of the corner   | at most 10 %   |         7.17 |         7.06 |         7.16 | met    |
+| share_npp_dg_1           | of the corner   | at most 10 %   |         5.02 |         5.15 |         4.77 | met    |
+| settle_npp_dor4_1        | of the corner   | at most 10 %   |         5.98 |         5.85 |         6.42 | met    |
+| settle_high_npp_dor4_1   | of the corner   | at most 10 %   |         3.34 |         3.22 |         3.23 | met    |
+| settle_high_npp_dp_1     | of the corner   | at most 10 %   |         4.09 |         4.16 |         3.66 | met    |
+| rise_npp_dor4_1          | of the corner   | at most 10 %   |              |         9.67 |              | met    |
+| rise_npp_dp_1            | of the corner   | at most 10 %   |              |         9.49 |              | met    |
+| readhold_high_npp_dor4_1 | of the corner   | at most 10 %   |         3.99 |         3.87 |         3.72 | met    |
+| readhold_low_npp_dor4_1  | of the corner   | at most 10 %   |         1.95 |         1.94 |         1.95 | met    |
 
 Every margin row passes at every corner and temperature. The least keeper
-margin is 0.619 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
+margin is 0.613 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
 leaks most, with the keeper of 1.0 um. The share rows carry the charge that
 X gives F through the foot in a false evaluation, and the precharge and
-keeper pfets of 1.0 um hold npp_dor4_1 at 7.70% at ss_075C_1v80. The first
-drawing with the inputs below the foot, with pfets of 0.64 um and evaluation
-devices of 0.84 um, gave 11.1% in `signoff sim` and was not kept. In the settle
-bench at ss_075C_1v80, Y stands at -0.75% of the supply when CLK falls and
-moves to 6.19% in the precharge that follows, as the readers' phase starts.
-In the readhold bench, the held high Y of the cells before the inputs moved
-below the foot fell by 17.5% at ss_075C_1v80 (22.5% at ff_000C_1v80) and the
-held low rose to 11.4% below ground at ff_000C_1v80, against 3.04% and
-2.15% now.
+keeper pfets of 1.0 um hold npp_dor4_1 at 8.53% at ss_075C_1v80, against
+7.70% before the output stage was redrawn. The first drawing with the inputs below the foot, with pfets of
+0.64 um and evaluation devices of 0.84 um, gave 11.1% in `signoff sim` and
+was not kept. In the settle bench at ss_075C_1v80, Y moves to 5.85% of the
+supply from ground in the precharge after the false evaluation, and stays
+within 3.22% of the supply after the true one. On the cells before the
+four-finger pull-up, two feet and low-Vt stacks, the same benches at
+ss_075C_1v80 left Y 21.3% (npp_dor4_1) and 29.6% (npp_dp_1) below the supply
+after the true evaluation, and 45.8% and 64.7% in the rise decks at the
+limits of their Liberty (signoff sim on the cells of 36d2276). The rise rows stand close
+to their limit by construction, because the rise decks run at the load that
+the Liberty states as the largest at which the rise still finishes. In the
+readhold bench, the held high Y of the cells before the inputs moved below
+the foot fell by 17.5% at ss_075C_1v80 (22.5% at ff_000C_1v80) and the held
+low rose to 11.4% below ground at ff_000C_1v80, against 3.87% and 1.95% now.
 
 The largest hold move is a held low Y at one minimum inverter input, pushed
-below ground when CLK falls, 7.4% to 7.7% of the supply at ss_075C_1v80 in
+below ground when CLK falls, 7.3% to 7.5% of the supply at ss_075C_1v80 in
 the sweep of section 3.8. The move towards the other rail,
 the one that could turn a held value, is judged by the own rows
-hold_toward_CELL and stays at 3.56% or less, and the states the benches start from are
+hold_toward_CELL and stays at 3.03% or less, and the states the benches start from are
 checked by the own rows hold_high_start_CELL, hold_low_start_CELL,
 keeper_held_high_CELL and keeper_held_low_CELL, which all pass. Section 3.8
 gives the output stage, the sweep that chose it and both moves at each load.
@@ -462,14 +495,15 @@ ss_075C_1v80 the keeper of 0.64 um added 19 to 20 ps, and the CLK to Y delay
 with it matched the Liberty of that drawing within 1.5 ps at 5 fF. The keeper
 is now 1.0 um, sized with the precharge pfet for the share row, and the cost
 was not measured again. It is sized for those margins and not for the
-planted faults. The fault weak_keeper (w=0.42 l=0.5, 7.57 uA against 44.9 uA
-for the drawn keeper at a gate drive of 1.8 V and 0.18 V across it, tt) took
-keeper_npp_dor4_1 to 0.501 V at ff_000C_1v80 and 75 C, against 0.619 V for
-the drawn keeper, and met the row at the other five points, so it is not
-caught (section 5). The row falls by only 0.12 V for a keeper about a sixth
-as strong, because the lvt stack current rises steeply with the input level.
-The fault keeper_from_y, a keeper gated by Y, gave 0.494 V at the same point
-and is caught.
+planted faults. The fault weak_keeper (w=0.42 l=0.5, about a fifth of the
+drawn keeper's current at a gate drive of 1.8 V and 0.18 V across it, tt)
+took keeper_npp_dor4_1 to 0.499 V at ff_000C_1v80 and 75 C with the bench's
+load of 91.9 fF, against 0.613 V for the drawn keeper, and met the row at
+the other five points, so it is caught, but within one step of the bench's
+search (1.76 mV) of the bar (section 5). The row falls by only 0.11 V for
+the weaker keeper, because the lvt stack current rises steeply with the
+input level. The fault keeper_from_y, a keeper gated by Y, gave 0.494 V at
+the same point and is caught.
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
@@ -504,9 +538,10 @@ cell at each corner.
 npp_clkinv_2, npp_dor4_1, npp_dp_1 and npp_dg_1 are characterised by `nipipe
 char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 `signoff extract` wrote. The figures of this section are those of lib/ and
-cells/*.v as written by `make lib` at commit 64ec03f, on the netlists of the
-cells with the inputs below the foot (section 3.1), and the rebuilt check of
-a later CI run is given in *CI times*, section 1.
+cells/*.v as written by `make lib` at commit 16f47a3 and committed at 24cb130,
+on the netlists of the cells with low-Vt output stacks (sections 3.1 and
+3.8), and the rebuilt check of a later CI run is given in *CI times*,
+section 1.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
@@ -514,18 +549,18 @@ input slews of 10, 40, 120, 300 and 600 ps and loads of 1, 4, 12, 35 and 100%
 of the output's max_capacitance. For npp_clkinv_2, max_capacitance is the
 load at which the slower output edge reaches a transition of 600 ps at an
 input slew of 600 ps, and 600 ps is also the max_transition of Y. A domino Y
-takes the smaller of that load and the load at which a false evaluation
-still settles in the shortest CLK phase (section 3.6.2), and at every corner
-the second is the smaller. The table below gives max_capacitance with the
-input capacitance at tt_025C_1v80 (charge over swing, the larger of rise and
-fall).
+takes the smaller of that load and the load at which both evaluations still
+settle in the shortest CLK phase (section 3.6.2), and at every corner the
+second is the smaller, by a factor of 2.5 to 4.7. The table below gives
+max_capacitance with the input capacitance at tt_025C_1v80 (charge over
+swing, the larger of rise and fall).
 
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
 | npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
-| npp_dor4_1   | 56.7 / 39.6 / 74.9                | A1 1.14, A2 1.24, A3 1.16, A4 1.26, CLK 4.77  |
-| npp_dp_1     | 54.5 / 37.8 / 73.4                | A 1.10, A_N 1.39, B 1.39, B_N 1.32, CLK 4.83  |
-| npp_dg_1     | 56.7 / 40.0 / 75.0                | A_N 1.26, B_N 1.37, CLK 4.81                  |
+| npp_dor4_1   | 72.8 / 49.5 / 91.9                | A1 1.14, A2 1.24, A3 1.16, A4 1.27, CLK 5.15  |
+| npp_dp_1     | 70.3 / 38.2 / 95.8                | A 1.14, A_N 1.39, B 1.39, B_N 1.32, CLK 5.97  |
+| npp_dg_1     | 74.0 / 50.7 / 96.6                | A_N 1.26, B_N 1.38, CLK 5.24                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -553,7 +588,7 @@ is at most 5% of the supply. The peak is a level above ground, not a move from
 the level below ground to which the falling CLK first takes Y.
 
 Each point is found by bisection until its bracket is at most 2 ps wide,
-the search resolution, with at most twelve transients. The first data pin
+the search resolution, with at most sixteen transients. The first data pin
 of a cell starts from a bracket about an estimate made from the delay
 tables. Each later pin starts from a bracket of 2 ps about the crossing of
 the pin before it at the same point, moved by the difference of the two pins
@@ -570,13 +605,12 @@ clock slew alone and is made once for both data slews.
 Until commit 7485c21 each point was a search of six transients that
 alternated bisection with steps along the figure, and the working end of its
 last bracket was stated. In that characteriser's run on the netlists of
-commit 64ec03f (tests/cases/char_before) those brackets were 11.9 ps wide in
-the median and up to 59.4 ps. That run has no npp_dor4_1 at ss_075C_1v80
-(section 3.6.1), so 464 of the constraint entries of the five cells can be
-set beside it. Counted from its Liberty and from lib/, 316 are now lower, by
-up to 49 ps, 54 are higher by 1 or 2 ps, one is higher by 3 ps and 93 are
-unchanged. Every new bracket meets the earlier one within the search
-resolution.
+commit 64ec03f (tests/cases/char_before as committed before 7cb3f43) those
+brackets were 11.9 ps wide in the median and up to 59.4 ps. That run has no
+npp_dor4_1 at ss_075C_1v80, so 464 of the constraint entries of the five
+cells could be set beside it. Counted from its Liberty and from lib/ of that time, 316 were then lower, by
+up to 49 ps, 54 higher by 1 or 2 ps, one higher by 3 ps and 93 unchanged,
+and every new bracket met the earlier one within the search resolution.
 
 A search finds one crossing of its bracket, not the highest. On the earlier
 drawing of the output stage, setup_rising of npp_dp_1 at tt_025C_1v80 with a
@@ -608,16 +642,16 @@ when the function is true and when it is false, with the output already at its
 value, so the precharge of a discharged X is charged to CLK. Each is one
 cycle from the operating point of the precharge. With the function false, F
 floats near 0 V there, so the first rise charges F through the foot, and the
-figure (5.2 to 8.4 fJ at 10 ps) is that of a false evaluation after a
-precharge that grounded F. In a run of false evaluations F stays charged,
-and signoff, which measures the rise after a warm-up cycle, gives 0.72 to
-0.77 fJ (three rows of signoff/pending). Leakage is the supply power at the
+figure (5.5 to 9.5 fJ at 10 ps and the smallest load) is that of a false
+evaluation after a precharge that grounded F. In a run of false evaluations
+F stays charged, and signoff measures the rise after a warm-up cycle (rows
+npp:arcs:* of signoff/pending). Leakage is the supply power at the
 DC operating point of each state, with X held high except where CLK is high
 and the function is true.
 
 The delays in picoseconds at one middle point, an input slew of 120 ps and a
 load of 5 fF, are set beside the kit's nearest cell below, from
-doc/studies/kit_compare.py run on the Liberty of commit 64ec03f. The kit's
+doc/studies/kit_compare.py run on the Liberty of commit 24cb130. The kit's
 sequential-free cells have no clock arc, so that column is empty for the
 clock rows.
 
@@ -625,28 +659,28 @@ clock rows.
 |---|---|---|---:|---|---|---:|
 | npp_clkinv_2 | A to Y | rise | 58.5 | clkinv_2 | A to output | 70.6 |
 | npp_clkinv_2 | A to Y | fall | 45.8 | clkinv_2 | A to output | 66.7 |
-| npp_dor4_1 | CLK to Y | rise | 220.2 | or4_1 | none | none |
-| npp_dor4_1 | CLK to Y | fall | 76.6 | or4_1 | none | none |
-| npp_dor4_1 | A1 to Y | rise | 216.4 | or4_1 | A to output | 139.5 |
-| npp_dp_1 | CLK to Y | rise | 258.5 | xnor2_1 | none | none |
-| npp_dp_1 | CLK to Y | fall | 82.0 | xnor2_1 | none | none |
-| npp_dp_1 | A to Y | rise | 256.4 | xnor2_1 | A to output | 143.1 |
-| npp_dg_1 | CLK to Y | rise | 202.4 | nand2_1 | none | none |
-| npp_dg_1 | CLK to Y | fall | 76.5 | nand2_1 | none | none |
-| npp_dg_1 | A_N to Y | rise | 196.7 | nand2_1 | A to output | 100.2 |
+| npp_dor4_1 | CLK to Y | rise | 163.1 | or4_1 | none | none |
+| npp_dor4_1 | CLK to Y | fall | 63.9 | or4_1 | none | none |
+| npp_dor4_1 | A1 to Y | rise | 176.6 | or4_1 | A to output | 139.5 |
+| npp_dp_1 | CLK to Y | rise | 202.2 | xnor2_1 | none | none |
+| npp_dp_1 | CLK to Y | fall | 72.1 | xnor2_1 | none | none |
+| npp_dp_1 | A to Y | rise | 219.1 | xnor2_1 | A to output | 143.1 |
+| npp_dg_1 | CLK to Y | rise | 150.2 | nand2_1 | none | none |
+| npp_dg_1 | CLK to Y | fall | 63.8 | nand2_1 | none | none |
+| npp_dg_1 | A_N to Y | rise | 162.1 | nand2_1 | A to output | 100.2 |
 
 npp_dor4_1, npp_dp_1 and npp_dg_1 are slower than or4_1, xnor2_1 and
 nand2_1 at this point. The domino path is the clocked foot, the lvt stack, X
-and an output stage whose pull-up is two standard-threshold pfet fingers of
-1.16 um in every domino cell, and Y also carries the two MOS capacitors of
-the output stage (section 3.8), whose pfet capacitor is inverted through the
-rise of Y. npp_dor4_1 has evaluation devices of 0.74 um, so that the 16
-input pins that cla8 hangs on one of its outputs stay within its
-max_capacitance, and npp_dp_1 and npp_dg_1 keep 0.84 um. The pull-up of
-or4_1 is one pfet_01v8_hvt of 1.0 um in the kit's SPICE netlist. The three
-domino cells share the output stage but for the nfet capacitor of
-npp_dp_1 (0.64 um against 0.42 um, section 3.8), so their fall is the same
-within 6 ps and their max_capacitance within 6%. The kit's
+and an output stage whose pull-up is four standard-threshold pfet fingers of
+1.16 um (six in npp_dp_1), and Y also carries the two MOS capacitors of the
+output stage (section 3.8), whose pfet capacitor is inverted through the rise
+of Y. npp_dor4_1 has evaluation devices of 0.74 um, so that the 16 input pins
+that cla8 hangs on one of its outputs stay within its max_capacitance, and
+npp_dp_1 and npp_dg_1 keep 0.84 um. The pull-up of or4_1 is one
+pfet_01v8_hvt of 1.0 um in the kit's SPICE netlist. npp_dp_1 discharges X
+through two devices in series below its foot, so its rise is the slowest and
+its max_capacitance at ss_075C_1v80 the smallest despite its wider foot and
+pull-up. The kit's
 clkinv_2 pulls up through three pfet_01v8_hvt fingers, so it leaks about a
 hundredth of npp_clkinv_2, whose pull-up is pfet_01v8.
 
@@ -656,33 +690,36 @@ The leakage of each state at tt_025C_1v80 is listed below.
 |--------------|------------------------------------------|-------------:|
 | npp_clkinv_2 | !A                                       |        0.007 |
 | npp_clkinv_2 | A                                        |        1.066 |
-| npp_dor4_1   | !CLK, every input low                    |        0.544 |
-| npp_dor4_1   | !CLK, any input high (15 states)         |        0.546 |
-| npp_dor4_1   | CLK, every input low                     |        1.626 |
-| npp_dor4_1   | CLK, any input high (15 states)          |        0.033 |
-| npp_dp_1     | !CLK, A = B                              |        0.547 |
-| npp_dp_1     | !CLK, A != B                             |        0.544 |
-| npp_dp_1     | CLK, A = B                               |        0.033 |
-| npp_dp_1     | CLK, A != B                              |        1.622 |
-| npp_dg_1     | !CLK, A_N and B_N low                    |        0.544 |
-| npp_dg_1     | !CLK, A_N or B_N high (3 states)         |        0.547 |
-| npp_dg_1     | CLK, A_N and B_N low                     |        1.616 |
-| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.033 |
+| npp_dor4_1   | !CLK, every input low                    |        0.555 |
+| npp_dor4_1   | !CLK, any input high (15 states)         |        0.560 |
+| npp_dor4_1   | CLK, every input low                     |        2.698 |
+| npp_dor4_1   | CLK, any input high (15 states)          |        0.039 |
+| npp_dp_1     | !CLK, A = B                              |        0.570 |
+| npp_dp_1     | !CLK, A != B                             |        0.559 |
+| npp_dp_1     | CLK, A = B                               |        0.039 |
+| npp_dp_1     | CLK, A != B                              |        3.766 |
+| npp_dg_1     | !CLK, A_N and B_N low                    |        0.554 |
+| npp_dg_1     | !CLK, A_N or B_N high (3 states)         |        0.562 |
+| npp_dg_1     | CLK, A_N and B_N low                     |        2.688 |
+| npp_dg_1     | CLK, A_N or B_N high (3 states)          |        0.039 |
 
-The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.339 nW for
-npp_dor4_1, 0.686 nW for npp_dp_1 and 0.487 nW for npp_dg_1, against 0.004,
+The means (cell_leakage_power) are 0.536 nW for npp_clkinv_2, 0.383 nW for
+npp_dor4_1, 1.233 nW for npp_dp_1 and 0.631 nW for npp_dg_1, against 0.004,
 0.001, 0.002 and 0.002 nW in the kit's Liberty of clkinv_2, or4_1, xnor2_1 and
 nand2_1. A complement rail of npp_dp_1 is always the inverse of its rail, so
 each state is named by A and B. With CLK high and the function false, X is
-kept high, so the lvt stack and the two pull-up fingers, off with Y low, leak
+kept high, so the lvt stack and the pull-up fingers, off with Y low, leak
 across the whole supply. That is the leakiest state of each domino cell, at
-1.616 to 1.626 nW in all three.
+2.69 to 2.70 nW for the four fingers of npp_dor4_1 and npp_dg_1 and 3.77 nW
+for the six of npp_dp_1.
 
 The characterisation counts, per corner (tt / ss / ff), of the `make lib`
-runs committed at 64e27c7 (npp_dor4_1, npp_dg_1) and 64ec03f (npp_dp_1) are
-67 transients for npp_clkinv_2, 531 / 529 / 530 for npp_dor4_1, 585 / 606 /
-569 for npp_dp_1 and 360 / 370 / 365 for npp_dg_1. Each domino session spends 17 of them on the least pulse of
-section 3.6.2, as brackets.csv records. Characterisation times are given in *CI times*, section 4.
+run committed at 24cb130 are 67 transients for npp_clkinv_2, 720 / 722 / 718
+for npp_dor4_1, 771 / 783 / 769 for npp_dp_1 and 445 / 451 / 448 for
+npp_dg_1. Each domino session evaluates the settling level 17 times for the
+least pulse of section 3.6.2, as brackets.csv records, and each evaluation
+runs every pair of states, eight transients for npp_dor4_1 and npp_dp_1 and
+four for npp_dg_1. Characterisation times are given in *CI times*, section 4.
 
 #### 3.6.1 Simulation
 
@@ -698,7 +735,7 @@ are kept.
 | chgtol    | 1e-17 C                         | The default of 1e-14 C is some thousand times the charge of a cell's node and leaves the step control loose |
 | trtol     | 2                               | The default of 7 put the 20 to 80% points of npp_clkinv_2 at a 600 ps input slew 1.4 ps late     |
 | reltol    | 1e-4                            | As before                                                                                       |
-| Largest step | 30 ps, or 1/200 of a run longer than 6 ns | Quiet stretches need few points                                                  |
+| Largest step | 30 ps, or 1/200 of a run longer than 6 ns; 1 ps in the settling runs of section 3.6.2 | Quiet stretches need few points, and a Y still rising as CLK falls needs fine ones |
 
 Until commit 7485c21 every run reloaded the deck and took steps of at most
 1 ps, 1,600 time points a run on average against 269 now in the profiles of
@@ -706,7 +743,7 @@ Until commit 7485c21 every run reloaded the deck and took steps of at most
 characteriser's by tests/test_char_compare.py, whose reference
 (tests/cases/char_before) was
 made by doc/studies/char_before.py from commit 7485c21 on the same extracted
-netlists, those of commit 64ec03f. For the domino cells it takes
+netlists, those of the cells drawn at commit 964a300. For the domino cells it takes
 max_capacitance from lib/ in place of the old characteriser's own search,
 which knows no settling load (section 3.6.2), so that both libraries have the
 same load index, and it starts each setup_rising search from the present
@@ -722,71 +759,93 @@ comparison.
 
 The comparison was run as `.venv/bin/python -m pytest -q -s
 tests/test_char_compare.py` on build/lib and build/char of the `make lib`
-runs committed at 64e27c7 and 64ec03f. The old characteriser stopped on
-npp_dor4_1 at ss_075C_1v80 with "Timestep too small" in a hold_rising search,
-a listed miss, so that session is not compared. It compared 1,330 delay,
-1,330 transition, 1,580 energy and 476 constraint entries. Measured against
-its limit, the largest difference in a delay was 0.43 ps in 140.6 ps (A to
-Y fall of npp_clkinv_2 at ss_075C_1v80) and in a transition 0.93 ps in 28.3
-ps (Q fall of npp_tspcdff_1 at ff_000C_1v80). Five energies are past their
-limit: the CLK energy of npp_dp_1 with the function false at tt_025C_1v80,
-0.655 to 0.682 fJ against 0.627 to 0.658 fJ from the characteriser of
-7485c21, 3.5% to 4.5% apart. They are listed misses
-(tests/test_char_compare.py::test_energies_listed_apart_agree), and their
-cause was not looked into. Every constraint bracket met the earlier one
-within 2 ps.
+run committed at 24cb130 and the setup_falling searches at 1 ps steps of
+the run after it, with the reference that doc/studies/char_before.py made on
+the same netlists. The old characteriser finished every session. It compared
+1,480 delay, 1,480 transition, 1,750 energy and 540 constraint entries.
+Measured against its limit, the largest difference in a delay was 0.43 ps in
+140.6 ps (A to Y fall of npp_clkinv_2 at ss_075C_1v80) and in a transition
+0.93 ps in 28.3 ps (Q fall of npp_tspcdff_1 at ff_000C_1v80). Four energies
+are past their limit, the CLK rise energy of npp_dp_1 with the function false,
+near zero, 1.2% to 4.3% of the entry apart, and two constraints: setup_rising
+of A and A_N of npp_dp_1 at ss_075C_1v80 with 300 ps edges works with the
+data falling about 100 ps after CLK, fails just past that and works again
+further out, and the old search stopped at the outer crossing (-366 ps) and
+the present one at the inner (-101 and -105 ps). They are listed misses
+(tests/test_char_compare.py::test_energies_listed_apart_agree and
+test_brackets_listed_apart_meet), and the cause of the energies was not
+looked into. Every other constraint bracket met the earlier one within 2 ps.
 The last rows of the clock tables of npp_tspcdff_1 at tt_025C_1v80 and
 ss_075C_1v80 are not compared, because their clock slew moved with
 max_transition (section 3.7).
 
 #### 3.6.2 CLK pulse and output load of the domino cells
 
-A domino Y falls only while CLK is high, through the two clocked nfets and
-the X nfets in series. After a held 1, a false evaluation must bring Y within
-10% of ground before CLK falls, because the falling CLK turns the clocked
-nfets off and Y then floats through the precharge at the level it reached,
-while the readers of the other phase evaluate on it. The Liberty of each
-domino cell states the condition for a block's timing as three limits, which
-OpenSTA checks: max_capacitance of Y, min_pulse_width_high of CLK and a
-max_transition of 200 ps on CLK.
+A domino Y moves only while CLK is high. It falls through the clocked nfets
+and the X nfets in series, and it rises through the pull-up while X is low.
+When CLK falls, the clocked nfets turn off and X precharges, which turns the
+pull-up off, so Y then floats through the precharge at the level it reached,
+while the readers of the other phase evaluate on it. After a held 1, a false
+evaluation must bring Y within 10% of ground before CLK falls, and after a
+held 0, a true evaluation must bring Y within 10% of the supply. The Liberty
+of each domino cell states the condition for a block's timing as three
+limits, which OpenSTA checks: max_capacitance of Y, min_pulse_width_high of
+CLK and a max_transition of 200 ps on CLK.
 
-The condition is run on the clock arc's slowest false state, after an
-evaluation of its slowest true state has raised Y and a precharge has moved
-the data, and Y is judged by its highest level in the 200 ps after the
-falling CLK edge. With CLK edges of 200 ps (20 to 80%), the largest load at
-which a CLK high pulse of 0.42 ns leaves Y within 10% of ground is found by
-bisection of the log load to 1%, and max_capacitance is the smaller of that
-load and the transition load of section 3.6. At max_capacitance the least
-pulse is then found at CLK edges of 10 ps and of 200 ps, by bisection to 2
-ps, and the larger, moved to the working side and rounded up to a whole
+The condition is run on every pair of states. Each false state follows an
+evaluation of each least true state that has raised Y, and each least true
+state follows an evaluation of each false state that has held Y low, with a
+precharge in between that moves the data, so the foot and stack nodes stand
+as they do in use. The state that ends furthest from its rail changes with
+the load, and it need not be the state with the longest delay. A false
+evaluation is judged by the highest level of Y in the 200 ps after the
+falling CLK edge. A true one is judged by the largest distance of Y from the
+supply from the 50% point of the falling CLK edge to 200 ps after that edge,
+because the precharge of X turns the pull-up off from there. Both runs take
+time steps of at most 1 ps, because at the default step the level of a Y
+still rising at the falling edge came out about 1% of the supply too close
+to its rail. With CLK edges of 200 ps (20 to 80%), the largest load at which
+a CLK high pulse of 0.42 ns leaves Y within 10% of its rail in every pair is
+found by bisection of the log load to 1%, and max_capacitance is the smaller
+of that load and the transition load of section 3.6. At max_capacitance the
+least pulse is then found at CLK edges of 10 ps and of 200 ps, by bisection
+to 2 ps, and the larger, moved to the working side and rounded up to a whole
 picosecond, is min_pulse_width_high. A slower clock edge needs the longer
 pulse. The phase of 0.42 ns is set by cla8, whose 1.0 ns clock reaches the
-domino CLK pins of the routed block as a high phase of at least 0.466 ns at
-ss_075C_1v80 (*cla8 block*, section 7). The figures of the Liberty of commit 64ec03f are
-listed below.
+domino CLK pins of the routed block as a high phase of at least 0.490 ns at
+ss_075C_1v80 in OpenSTA, the stated 0.421 ns and the least pulse slack of
+*cla8 block*, section 7. The figures of the Liberty of commit
+24cb130 are listed below. At ss_075C_1v80 the rise of a true evaluation sets
+max_capacitance of npp_dor4_1 and npp_dp_1, and the fall of a false one that
+of npp_dg_1.
 
 | Cell       | max_capacitance tt / ss / ff (fF) | min_pulse_width_high tt / ss / ff (ns) |
 |------------|-----------------------------------|----------------------------------------|
-| npp_dor4_1 | 56.7 / 39.6 / 74.9                | 0.421 / 0.420 / 0.421                  |
-| npp_dp_1   | 54.5 / 37.8 / 73.4                | 0.420 / 0.420 / 0.421                  |
-| npp_dg_1   | 56.7 / 40.0 / 75.0                | 0.421 / 0.421 / 0.420                  |
+| npp_dor4_1 | 72.8 / 49.5 / 91.9                | 0.421 / 0.421 / 0.421                  |
+| npp_dp_1   | 70.3 / 38.2 / 95.8                | 0.420 / 0.421 / 0.421                  |
+| npp_dg_1   | 74.0 / 50.7 / 96.6                | 0.421 / 0.421 / 0.421                  |
 
 `signoff`'s arcs check does not simulate a pin's min_pulse_width_high, which
 it lists as not simulated. A min_pulse_width timing group, which it does
-simulate, was tried on npp_dor4_1 in a scratch copy and failed there as too
-long: signoff ran it as a true evaluation from a low Y (A2 high), which
-worked at 280 ps against the 400 ps tried, so a pulse stated for a false
-evaluation at max_capacitance reads as padded there. tests/test_char_pulse.py compares the stated pair
-of npp_dor4_1 at ss_075C_1v80 with an ngspice deck of its own. In its run on
-the Liberty of 64ec03f, the stated 420 ps at 39.6 fF left Y at 0.3% and 9.6%
-of the supply with 10 ps and 200 ps edges, 70% of it left Y at 10.1% and
-44.4%, and 0.42 ns at 1.3 times max_capacitance (51.5 fF) left Y at 21.5%.
-tests/test_domino_sta.py times one npp_dor4_1 behind npp_clkinv_2
-(tests/cases/domino_stage.v and domino_stage.sdc) with OpenSTA at
-ss_075C_1v80. It passes at a 1.0 ns clock and 95% of max_capacitance, and
-OpenSTA reports a violation at 105% of max_capacitance (41.6 fF against 39.6
-fF) and at a high phase of 95% of min_pulse_width_high (a clock of twice 95%
-of the stated pulse, 0.798 ns).
+simulate, was tried on npp_dor4_1 in a scratch copy on an earlier drawing and
+failed there as too long: signoff ran it as a true evaluation from a low Y
+(A2 high), which worked at 280 ps against the 400 ps tried, so a pulse stated
+for a false evaluation at max_capacitance read as padded there.
+tests/test_char_pulse.py compares the stated pair at ss_075C_1v80 with
+ngspice decks of its own, for the fall of npp_dor4_1 and for the rise of
+npp_dp_1. In its run on the Liberty of 24cb130, the stated 421 ps at 49.5 fF
+left the Y of npp_dor4_1 at 1.4% and 9.0% of the supply with 10 ps and 200
+ps edges, 70% of it left Y at 11.9% and 41.0%, and 0.42 ns at 1.3 times
+max_capacitance (64.3 fF) left Y at 20.5%. For npp_dp_1 the stated 421 ps at
+38.2 fF left Y 3.9% and 9.8% of the supply below it, 70% of it 45.7% and
+88.7%, and 0.42 ns at 49.6 fF left it 16.9% below. The rows rise_npp_dor4_1
+and rise_npp_dp_1 of section 3.5 run the same rise at the limits of the
+ss_075C_1v80 Liberty as benches of signoff. tests/test_domino_sta.py times
+one npp_dor4_1 behind npp_clkinv_2 (tests/cases/domino_stage.v and
+domino_stage.sdc) with OpenSTA at ss_075C_1v80. It passes at a 1.0 ns clock
+and 95% of max_capacitance, and OpenSTA reports a violation at 105% of
+max_capacitance (51.9 fF against 49.5 fF) and at a high phase of 95% of
+min_pulse_width_high (a clock of twice 95% of the stated pulse, 0.800 ns).
 
 ### 3.7 npp_tspcdff_1 timing
 
@@ -905,102 +964,128 @@ characterisation takes 305 to 310 transients per corner, and its time is in
 ### 3.8 Output stage of the domino cells
 
 The output stage of every domino cell holds Y while CLK is low, so Y floats
-through the precharge. It must do two things that pull apart. A held Y must
+through the precharge. It must do three things that pull apart. A held Y must
 stay within 10% of its rail, although the falling clock edge pushes the
-clocked nfets' channel and overlap charge into a held low Y and the rising
-X pushes the pull-up's charge into a held high Y. And after a held 1, a
-false evaluation must bring Y within 10% of ground before CLK falls (section
-3.6.2), through a clocked nfet and an X nfet in series. A wider clocked nfet
-speeds the second and injects more charge into the first, so Y carries two
-MOS capacitors on one gate: a pfet capacitor (source and drain on VPWR, body
-on VPB), which is large while Y is low, and an nfet capacitor (source and
-drain on VGND, body on VNB), which is large while Y is high. The domino
-readers of the other phase also evaluate while Y floats. Their inputs stand
-below the foot (section 3.1), so they neither draw channel charge from Y nor
-couple the fall of their X into it, and the output stage is not sized for
-them.
+clocked nfets' channel and overlap charge into a held low Y and the rising X
+pushes the pull-up's charge into a held high Y. After a held 1, a false
+evaluation must bring Y within 10% of ground before CLK falls, through a
+clocked nfet and an X nfet in series. After a held 0, a true evaluation must
+bring Y within 10% of the supply before CLK falls, through the pull-up while
+X is low (section 3.6.2). A wider clocked nfet speeds the fall and injects
+more charge into a held low Y, so Y carries two MOS capacitors on one gate:
+a pfet capacitor (source and drain on VPWR, body on VPB), which is large
+while Y is low, and an nfet capacitor (source and drain on VGND, body on
+VNB), which is large while Y is high. The pfet capacitor also slows the rise.
+The domino readers of the other phase also evaluate while Y floats. Their
+inputs stand below the foot (section 3.1), so they neither draw channel
+charge from Y nor couple the fall of their X into it, and the output stage
+is not sized for them.
 
-All three domino cells have the same stage but for the nfet capacitor of
-npp_dp_1: two pull-up fingers of 1.16 um, two pull-down stacks drawn as
-VGND, X, M, CLK, Y, CLK, M2, X, VGND, so that each clocked nfet sits next to
-Y, and the capacitors on one gate of l = 1.2 um. The keeper inverter is
-unchanged. The sizes are listed below.
+All three domino cells have two pull-down stacks drawn as VGND, X, M, CLK,
+Y, CLK, M2, X, VGND, so that each clocked nfet sits next to Y, with low-Vt
+nfets of 0.84 um, and the capacitors on one gate of l = 1.2 um. The low-Vt
+clocked nfets turn on earlier in a slow clock edge, which the fall needs.
+npp_dor4_1 and npp_dg_1 have four pull-up fingers and two foot fingers, and
+npp_dp_1, whose X falls through two stacked devices below its foot, six and
+three. The keeper inverter is unchanged. The sizes are listed below.
 
-| Cell       | Pull-up (um) | Pull-down stacks, clocked and X nfet (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Keeper inverter nfet (um) | Sites |
-|------------|--------------|-------------------------------------------|-------------------------|-------------------------|--------------------------:|------:|
-| npp_dor4_1 | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.42/1.2                |                      0.74 |    17 |
-| npp_dp_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    17 |
-| npp_dg_1   | 2 x 1.16     | 2 x 0.84                                  | 1.0/1.2                 | 0.42/1.2                |                      0.84 |    15 |
+| Cell       | Pull-up (um) | Foot (um) | Pull-down stacks, clocked and X nfet (um) | pfet capacitor W/L (um) | nfet capacitor W/L (um) | Keeper inverter nfet (um) | Sites |
+|------------|--------------|-----------|-------------------------------------------|-------------------------|-------------------------|--------------------------:|------:|
+| npp_dor4_1 | 4 x 1.16     | 2 x 0.74  | 2 x 0.84, low Vt                          | 1.0/1.2                 | 0.42/1.2                |                      0.74 |    17 |
+| npp_dp_1   | 6 x 1.16     | 3 x 0.84  | 2 x 0.84, low Vt                          | 1.0/1.2                 | 0.64/1.2                |                      0.74 |    18 |
+| npp_dg_1   | 4 x 1.16     | 2 x 0.84  | 2 x 0.84, low Vt                          | 1.0/1.2                 | 0.42/1.2                |                      0.84 |    15 |
 
-The sizes were chosen by doc/studies/output_stage.py at commit af9a33a, on
-the evaluation networks of section 3.1. It draws each variant with the
-domino PCell in a copy of the project, runs the drawn checks (drc, abutment,
-lvs and lef of `signoff run signoff/cell.toml`) and `signoff extract`, runs
-the hold bench through `signoff sim` at every corner at 0 C and 75 C, and
-times CLK to Y with a 40 ps clock edge in its own ngspice deck. It also
-finds, in a deck of its own, the least CLK high pulse after which a false
-evaluation after a held 1 leaves Y within 10% of ground, at ss_075C_1v80 and
-75 C with 200 ps clock edges and 36.2 fF on Y. That load is the heaviest
-domino output of the routed cla8 at 7360812 on the present Liberty, y2_8
-with 16 input pins of npp_dor4_1 (18.8 fF at ss_075C_1v80) and 17.4 fF of
-wire. The rule of the choice is the least width in sites, then the fastest
-rise at tt_025C_1v80 and 5 fF, among the variants that pass the drawn checks,
-move a held Y by at most 8% of the supply at every corner at 0 C and 75 C (2
-points under the row), and settle after a pulse of 0.42 ns (section 3.6.2).
-The variants of npp_dor4_1 are listed below, with the first drawn stage and
-the former one-stack stage for reference, as the study printed them.
+The stacks, capacitors and keeper inverter were chosen by
+doc/studies/output_stage.py at commit af9a33a, and the Vt of the stacks,
+the pull-up fingers and the feet by the same study as committed at 8b3e49e,
+whose tables are below (run in a clone whose commit 6ab750d holds the same
+study and cells). It draws each variant with the domino PCell in a copy of
+the project, runs the drawn checks (drc, abutment, lvs and lef of `signoff
+run signoff/cell.toml`) and `signoff extract`, runs the hold bench through
+`signoff sim` at every corner at 0 C and 75 C, and times CLK to Y with a 40
+ps clock edge in its own ngspice deck. It also finds, in decks of its own,
+the least CLK high pulse after which a false evaluation after a held 1
+leaves Y within 10% of ground, and the least after which a true evaluation
+after a held 0 leaves Y within 10% of the supply, at ss_075C_1v80 and 75 C
+with 200 ps clock edges and 38.4 fF on Y. That load is the heaviest domino
+output of the routed cla8 of `nipipe block cla8 --util 0.70` at b554d32,
+dom_y2_6 with 16 input pins of npp_dor4_1 and 19.5 fF of wire, as
+doc/studies/cla8_loads.py gave it. The rule of the choice is the least width
+in sites, then the fastest rise at tt_025C_1v80 and 5 fF, among the swept
+variants that pass the drawn checks, move a held Y by at most 8% of the
+supply at every corner at 0 C and 75 C (2 points under the row), and settle
+both pulses within 0.42 ns (section 3.6.2). The rule picks the stage drawn
+now for all three cells. The variants are listed below, with the first drawn
+stage, the former one-stack stage and the stage drawn now for reference, as
+the study printed them. The tables of npp_dor4_1, npp_dp_1 and npp_dg_1
+follow one another.
 
-| Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 36.2 fF (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|
-| drawn before | 1 x 1.16 | 1 x 0.64 | none | 0.64 | 12 | PASS | 6.6 / 16.7 | 17.1 | 134 / 58 | 359 / 326 | 712 | 0.41 |
-| drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 189 / 51 | 341 / 155 | 402 | 0.52 |
-| former | 2 x 1.16 | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 145 / 74 | 290 / 307 | 680 | 0.89 |
-| stacks 0.64, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.6 / 7.2 | 7.6 | 176 / 60 | 326 / 205 | 498 | 0.71 |
-| stacks 0.64, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.2 / 6.4 | 6.8 | 182 / 64 | 332 / 210 | 510 | 0.78 |
-| stacks 0.64, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 5.3 / 7.0 | 7.3 | 179 / 65 | 328 / 211 | 508 | 0.81 |
-| stacks 0.64, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.64 | p 1.0, n 0.64, l 1.2 | 0.74 | 16 | PASS | 4.9 / 6.2 | 6.6 | 185 / 70 | 334 / 217 | 522 | 0.89 |
-| stacks 0.74, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.5 / 7.9 | 8.2 | 180 / 53 | 330 / 173 | 436 | 0.56 |
-| stacks 0.74, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.1 / 7.1 | 7.4 | 185 / 56 | 336 / 177 | 446 | 0.64 |
-| stacks 0.74, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 5.0 / 7.7 | 8.0 | 182 / 57 | 333 / 178 | 444 | 0.66 |
-| stacks 0.74, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.74 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.7 / 6.9 | 7.2 | 188 / 61 | 339 / 183 | 456 | 0.74 |
-| stacks 0.84, caps n 0.42, l 1.0 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.0 | 0.74 | 16 | PASS | 5.4 / 8.6 | 8.9 | 183 / 48 | 335 / 151 | 392 | 0.43 |
-| stacks 0.84, caps n 0.42, l 1.2 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 189 / 51 | 341 / 155 | 402 | 0.52 |
-| stacks 0.84, caps n 0.64, l 1.0 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.0 | 0.74 | 16 | PASS | 4.9 / 8.3 | 8.6 | 186 / 52 | 337 / 156 | 400 | 0.52 |
-| stacks 0.84, caps n 0.64, l 1.2 | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.6 / 7.4 | 7.7 | 192 / 55 | 344 / 160 | 410 | 0.62 |
+| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Output stack Vt | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse after a held 1, ss 75 C, 38.4 fF (ps) | Least CLK pulse after a held 0, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| drawn before | 1 x 1.16 | 1 x 0.74 | 1 x 0.64 | svt | none | 0.64 | 12 | PASS | 6.6 / 16.7 | 17.1 | 134 / 58 | 359 / 326 | 746 | 718 | 0.41 |
+| drawn now | 4 x 1.16 | 2 x 0.74 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 6.1 / 7.5 | 7.8 | 138 / 45 | 232 / 136 | 364 | 386 | 0.59 |
+| former | 2 x 1.16 | 1 x 0.74 | 1 x 0.74 | svt | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 145 / 74 | 290 / 307 | 708 | 522 | 0.89 |
+| svt, fingers 2, feet 1 | 2 x 1.16 | 1 x 0.74 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 189 / 51 | 341 / 155 | 414 | 590 | 0.52 |
+| svt, fingers 2, feet 2 | 2 x 1.16 | 2 x 0.74 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.8 | 8.1 | 157 / 51 | 292 / 155 | 414 | 528 | 0.80 |
+| svt, fingers 4, feet 1 | 4 x 1.16 | 1 x 0.74 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 6.0 / 7.5 | 7.8 | 176 / 54 | 291 / 161 | 422 | 458 | 0.50 |
+| svt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.74 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 6.0 / 7.5 | 7.9 | 139 / 54 | 234 / 161 | 422 | 386 | 0.79 |
+| lvt, fingers 2, feet 1 | 2 x 1.16 | 1 x 0.74 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.6 | 7.9 | 187 / 42 | 338 / 130 | 356 | 588 | 0.29 |
+| lvt, fingers 2, feet 2 | 2 x 1.16 | 2 x 0.74 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 5.0 / 7.7 | 8.0 | 155 / 42 | 289 / 131 | 356 | 526 | 0.60 |
+| lvt, fingers 4, feet 1 | 4 x 1.16 | 1 x 0.74 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 6.1 / 7.4 | 7.7 | 174 / 45 | 290 / 135 | 364 | 456 | 0.28 |
+| lvt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.74 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.74 | 17 | PASS | 6.1 / 7.5 | 7.8 | 138 / 45 | 232 / 136 | 364 | 386 | 0.59 |
 
-The rule picks stacks of 0.84 um with capacitors of p 1.0 and n 0.42 um at
-l = 1.2 um for npp_dor4_1 and npp_dg_1, and the same stage with an nfet
-capacitor of 0.64 um for npp_dp_1, the stages drawn. The margins are thin.
-The drawn stage of npp_dor4_1 moves a held low Y by 7.996% at ff_000C_1v80
-and 75 C, that of npp_dg_1 by 7.988%, and with the 0.42 um capacitor
-npp_dp_1 moved it by 8.0004%, which the rule refuses. No variant of fewer
-sites meets both limits: the stacks of 0.64 um need 496 to 524 ps, and the
-shorter capacitors move a held Y by 8.2% to 8.9% or need 434 to 444 ps. The
-drawn stages of npp_dp_1 and npp_dg_1 are listed below with their former
-stages.
+| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Output stack Vt | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse after a held 1, ss 75 C, 38.4 fF (ps) | Least CLK pulse after a held 0, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| drawn before | 1 x 1.16 | 1 x 0.84 | 1 x 0.64 | svt | none | 0.64 | 12 | PASS | 6.6 / 16.8 | 17.2 | 158 / 57 | 402 / 326 | 746 | 762 | 0.22 |
+| drawn now | 6 x 1.16 | 3 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 6.2 / 7.3 | 7.7 | 182 / 51 | 294 / 143 | 378 | 420 | 0.37 |
+| former | 2 x 1.16 | 1 x 0.84 | 1 x 0.74 | svt | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 174 / 73 | 342 / 307 | 708 | 574 | 0.72 |
+| svt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 5.6 / 7.3 | 7.7 | 182 / 58 | 305 / 166 | 432 | 462 | 0.62 |
+| svt, fingers 4, feet 3 | 4 x 1.16 | 3 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 5.5 / 7.5 | 7.9 | 181 / 58 | 303 / 165 | 432 | 454 | 0.63 |
+| svt, fingers 6, feet 2 | 6 x 1.16 | 2 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 6.2 / 7.1 | 7.5 | 185 / 61 | 301 / 171 | 440 | 436 | 0.59 |
+| svt, fingers 6, feet 3 | 6 x 1.16 | 3 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 6.1 / 7.3 | 7.8 | 182 / 61 | 296 / 170 | 438 | 422 | 0.61 |
+| lvt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 5.6 / 7.3 | 7.6 | 181 / 48 | 303 / 140 | 372 | 462 | 0.38 |
+| lvt, fingers 4, feet 3 | 4 x 1.16 | 3 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 5.5 / 7.4 | 7.8 | 180 / 48 | 301 / 139 | 372 | 452 | 0.40 |
+| lvt, fingers 6, feet 2 | 6 x 1.16 | 2 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 6.2 / 7.0 | 7.4 | 184 / 51 | 300 / 144 | 378 | 434 | 0.35 |
+| lvt, fingers 6, feet 3 | 6 x 1.16 | 3 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.64, l 1.2 | 0.74 | 18 | PASS | 6.2 / 7.3 | 7.7 | 182 / 51 | 294 / 143 | 378 | 420 | 0.37 |
 
-| Cell | Variant | Pull-up (um) | Pull-down stacks (um) | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse, ss 75 C, 36.2 fF (ps) | Lowest level of the dip, ss (V) |
-|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|
-| npp_dp_1 | drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.64, l 1.2 | 0.74 | 17 | PASS | 4.6 / 7.4 | 7.8 | 228 / 55 | 405 / 160 | 410 | 0.40 |
-| npp_dp_1 | former | 2 x 1.16 | 1 x 0.74 | p 0.84, n 0.42, l 0.5 | 0.74 | 14 | PASS | 7.3 / 7.7 | 8.2 | 174 / 73 | 342 / 307 | 680 | 0.72 |
-| npp_dg_1 | drawn now | 2 x 1.16 | 2 x 0.84 | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 4.9 / 7.7 | 8.0 | 172 / 50 | 312 / 153 | 400 | 0.64 |
-| npp_dg_1 | former | 2 x 1.16 | 1 x 0.84 | p 1.0, n 0.64, l 0.5 | 0.84 | 12 | PASS | 6.6 / 7.5 | 7.9 | 136 / 70 | 270 / 270 | 610 | 0.99 |
+| Variant | Pull-up (um) | Foot (um) | Pull-down stacks (um) | Output stack Vt | Capacitors (um) | Keeper inverter nfet (um) | Sites | Drawn checks | High / low, ss 75 C | Worst hold, any corner, 0 and 75 C | Rise / fall, tt, 5 fF (ps) | Rise / fall, ss, 40 fF (ps) | Least CLK pulse after a held 1, ss 75 C, 38.4 fF (ps) | Least CLK pulse after a held 0, ss 75 C, 38.4 fF (ps) | Lowest level of the dip, ss (V) |
+|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| drawn before | 2 x 1.16 | 1 x 0.84 | 1 x 0.84 | svt | none | 0.84 | 10 | PASS | 9.2 / 17.3 | 17.9 | 114 / 49 | 247 / 243 | 572 | 462 | 0.28 |
+| drawn now | 4 x 1.16 | 2 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 6.0 / 7.5 | 7.9 | 126 / 45 | 212 / 135 | 364 | 362 | 0.68 |
+| former | 2 x 1.16 | 1 x 0.84 | 1 x 0.84 | svt | p 1.0, n 0.64, l 0.5 | 0.84 | 12 | PASS | 6.6 / 7.5 | 7.9 | 136 / 70 | 270 / 270 | 634 | 504 | 0.99 |
+| svt, fingers 2, feet 1 | 2 x 1.16 | 1 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 4.9 / 7.7 | 8.0 | 172 / 50 | 312 / 153 | 412 | 558 | 0.64 |
+| svt, fingers 2, feet 2 | 2 x 1.16 | 2 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 4.9 / 7.8 | 8.1 | 146 / 50 | 274 / 154 | 412 | 506 | 0.88 |
+| svt, fingers 4, feet 1 | 4 x 1.16 | 1 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 6.0 / 7.5 | 7.8 | 157 / 54 | 258 / 159 | 422 | 422 | 0.63 |
+| svt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.84 | 2 x 0.84 | svt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 6.0 / 7.5 | 8.0 | 127 / 54 | 213 / 160 | 422 | 362 | 0.88 |
+| lvt, fingers 2, feet 1 | 2 x 1.16 | 1 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 5.0 / 7.6 | 7.9 | 170 / 42 | 309 / 129 | 356 | 556 | 0.43 |
+| lvt, fingers 2, feet 2 | 2 x 1.16 | 2 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 5.0 / 7.7 | 8.0 | 144 / 42 | 271 / 130 | 356 | 504 | 0.70 |
+| lvt, fingers 4, feet 1 | 4 x 1.16 | 1 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 6.1 / 7.4 | 7.7 | 156 / 45 | 257 / 134 | 364 | 420 | 0.41 |
+| lvt, fingers 4, feet 2 | 4 x 1.16 | 2 x 0.84 | 2 x 0.84 | lvt | p 1.0, n 0.42, l 1.2 | 0.84 | 15 | PASS | 6.0 / 7.5 | 7.9 | 126 / 45 | 212 / 135 | 364 | 362 | 0.68 |
 
-The stage costs rise time, area and clock load. CLK to Y rise of npp_dor4_1
-at tt_025C_1v80, a 40 ps clock and 5 fF is 189 ps in the sweep (188.2 ps in
-the Liberty of section 3.6). The stage drawn before, with the inputs above
-the foot, evaluation devices of 0.84 um and an nfet capacitor of 0.64 um,
-rose in 172 ps (the study at ada3fec). On the present evaluation network the
-former one-stack stage rises in 145 ps and the first drawn one in 134 ps, and
-the first drawing as it was rose in 124 ps. The pfet capacitor of l = 1.2 um is
-inverted through the rise of Y, and the evaluation devices of 0.74 um
-discharge X more slowly. npp_dor4_1 and npp_dp_1 are 17 sites and npp_dg_1
-15, and the CLK pin carries 4.8 fF (section 3.6). The held 1 dips further at
-the next true evaluation, to 0.52, 0.40 and 0.64 V with one minimum inverter
-input at ss_075C_1v80 for npp_dor4_1, npp_dp_1 and npp_dg_1, because the
-clocked nfets pull Y down before X has fallen. Whether a reader in cla8 can
-take the dip for a value is not checked, and review:evaluation_dip stays on
-signoff/pending with these figures.
+With four fingers and two feet, the standard-threshold stacks miss only the
+pulse after a held 1 at this load in npp_dor4_1 and npp_dg_1 (422 ps), and
+in npp_dp_1 every standard-threshold variant also misses the pulse after a
+held 0 (422 ps or more). The stage drawn in npp_dp_1 settles after a held 0
+in exactly 420 ps, so its margin is nil at this load, and its max_capacitance
+at ss_075C_1v80 (38.2 fF, section 3.6.2) is set by that rise. The margins of
+the hold are thin as well: the worst move of a held Y at any corner at 0 C
+and 75 C is 7.7% to 7.9% of the supply, against the rule's 8%.
+
+The stage costs area, clock load and leakage, and buys speed. CLK to Y rise
+of npp_dor4_1 at tt_025C_1v80, a 40 ps clock and 5 fF is 138 ps in the
+sweep, and 137.4 ps interpolated in the Liberty of section 3.6, against 189
+ps for the stage before it, and the first drawing as it was rose in 124 ps.
+The pfet capacitor of l = 1.2 um is inverted through the rise of Y, and
+review:output_stage_rise stays on signoff/pending with these figures.
+npp_dp_1 is 18 sites, the CLK pin carries 5.15 to 5.97 fF at tt_025C_1v80
+(section 3.6), and the leakiest state of each cell leaks 2.7 to 3.8 nW. The
+held 1 dips at the next true evaluation, to 0.59, 0.37 and 0.68 V with one
+minimum inverter input at ss_075C_1v80 for npp_dor4_1, npp_dp_1 and
+npp_dg_1, because the clocked nfets pull Y down before X has fallen, and the
+low-Vt clocked nfets pull harder than standard-threshold ones (0.79, 0.62
+and 0.88 V in the sweep). Whether a reader in cla8 can take the dip for a
+value is not checked, and review:evaluation_dip stays on signoff/pending
+with these figures.
 
 ## 4. Pictures
 
@@ -1048,27 +1133,28 @@ labels.
 
 ## 5. Status
 
-On the cells with the inputs below the foot, `signoff run signoff/npp.toml`
-on the tree of commit 9e66736, with the routed cla8 of the run at 64ec03f as
-its [routed] block, ended with SIGNOFF OPEN npp: 12 passed, arcs and faults
-open, goals not applicable. liberty passed 92 of 92 items, arcs 379 of 382,
-rebuilt 33 of 33, routed 11 of 11, spec 28 of 28 and faults 4 of 5. The
-three open arcs items are the CLK energy of a false evaluation of each
-domino cell, which nipipe char measures from the operating point of the
-precharge, with F discharged, and signoff after a warm-up cycle (section
-3.6, and three rows of signoff/pending). The faults were reported as below.
+On the cells with four pull-up fingers (six in npp_dp_1), two feet (three in
+npp_dp_1) and low-Vt output stacks, `signoff run signoff/npp.toml` on the
+tree of commit bbfdd6e with the weak_keeper row taken out of signoff/pending,
+with the routed cla8 of the run at b554d32 as its
+[routed] block, ended with SIGNOFF OPEN npp: 13 passed, arcs open, goals not
+applicable. liberty passed 92 of 92 items, arcs 409 of 412, rebuilt 33 of
+33, routed 11 of 11, spec 32 of 32 and faults 5 of 5. The three open arcs
+items are the CLK energy of a false evaluation of each domino cell, which
+nipipe char measures from the operating point of the precharge, with F
+discharged, and signoff after a warm-up cycle (section 3.6, and three rows of
+signoff/pending). The faults were reported as below.
 
-    tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
-    output_hold: caught by spec:hold_npp_dor4_1: 100 % (at most 10) at tt_025C_1v80; 3 values from 100 to 100, 3 outside
-    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.493945 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49395 to 0.63633, 1 outside
-    weak_keeper: no item of spec:keeper_npp_dor4_1 went from pass to fail
+    tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
+    output_hold: caught by spec:hold_npp_dor4_1: 100.0001 % (at most 10) at tt_025C_1v80; 3 values from 100 to 100, 3 outside
+    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.499219 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49922 to 0.68027, 1 outside
+    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.493945 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49395 to 0.62754, 1 outside
 
-weak_keeper, the keeper of w=0.42 l=0.5, is no longer caught: with the Y of
-the keeper bench loaded by 74.9 fF, the keeper row gives 0.501 V at
-ff_000C_1v80 and 75 C against 0.5 V. It stands on signoff/pending as
-npp:faults:weak_keeper. The rest of this section is the earlier run of
-section 3, on the first drawing.
+weak_keeper, the keeper of w=0.42 l=0.5, is caught again, by 0.8 mV, within
+one step of the keeper bench's search (1.76 mV), with the Y of the bench
+loaded by 91.9 fF, the largest Liberty load now. The rest of this section is
+the earlier run of section 3, on the first drawing.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
 lef and original checks, and the logic, lock, rebuilt and faults checks passed
