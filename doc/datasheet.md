@@ -815,9 +815,11 @@ pulse. The phase of 0.42 ns is set by cla8, whose 1.0 ns clock reaches the
 domino CLK pins of the routed block as a high phase of at least 0.490 ns at
 ss_075C_1v80 in OpenSTA, the stated 0.421 ns and the least pulse slack of
 *cla8 block*, section 7. The figures of the Liberty of commit
-24cb130 are listed below. At ss_075C_1v80 the rise of a true evaluation sets
-max_capacitance of npp_dor4_1 and npp_dp_1, and the fall of a false one that
-of npp_dg_1.
+24cb130 are listed below. In a run of the characteriser's two settling
+measurements at the stated load of ss_075C_1v80 and pulses of 0.420 and 0.421 ns, not kept, the
+rise of a true evaluation ended nearest its limit for npp_dor4_1 (9.8% of
+the supply against 9.0% for the fall) and npp_dp_1 (9.7% against 4.3%), and
+the fall of a false one for npp_dg_1 (9.9% against 7.3%).
 
 | Cell       | max_capacitance tt / ss / ff (fF) | min_pulse_width_high tt / ss / ff (ns) |
 |------------|-----------------------------------|----------------------------------------|
