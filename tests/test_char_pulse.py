@@ -99,10 +99,14 @@ def test_stated_pulse_lies_on_the_working_side():
     assert charrun._limit(0.4122e-9) == 0.413
 
 
-def test_pulse_shorter_than_its_ramp_is_refused():
+LOW, HIGH = {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, {"A1": 1, "A2": 0, "A3": 0, "A4": 0}
+EDGES = [("false_evaluation", LOW, HIGH), ("true_evaluation", HIGH, LOW)]
+
+
+@pytest.mark.parametrize("method, state, before", EDGES)
+def test_pulse_shorter_than_its_ramp_is_refused(method, state, before):
     with pytest.raises(CharError, match="shorter than"):
-        bench().false_evaluation({"A1": 0, "A2": 0, "A3": 0, "A4": 0},
-                                 {"A1": 1, "A2": 0, "A3": 0, "A4": 0}, 200e-12, 0.3e-9, 10e-15)
+        getattr(bench(), method)(state, before, 200e-12, 0.3e-9, 10e-15)
 
 
 class Silent:
@@ -113,26 +117,12 @@ class Silent:
         return {name: None for name in measures}
 
 
-def test_false_evaluation_without_a_level_fails():
+@pytest.mark.parametrize("method, state, before", EDGES)
+def test_evaluation_without_a_level_fails(method, state, before):
     cell = bench()
     cell.session = Silent()
     with pytest.raises(CharError, match="no level"):
-        cell.false_evaluation({"A1": 0, "A2": 0, "A3": 0, "A4": 0},
-                              {"A1": 1, "A2": 0, "A3": 0, "A4": 0}, 10e-12, 0.4e-9, 10e-15)
-
-
-def test_true_pulse_shorter_than_its_ramp_is_refused():
-    with pytest.raises(CharError, match="shorter than"):
-        bench().true_evaluation({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
-                                {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 200e-12, 0.3e-9, 10e-15)
-
-
-def test_true_evaluation_without_a_level_fails():
-    cell = bench()
-    cell.session = Silent()
-    with pytest.raises(CharError, match="no level"):
-        cell.true_evaluation({"A1": 1, "A2": 0, "A3": 0, "A4": 0},
-                             {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 10e-12, 0.4e-9, 10e-15)
+        getattr(cell, method)(state, before, 10e-12, 0.4e-9, 10e-15)
 
 
 class Levels:
@@ -253,70 +243,57 @@ SECOND_CORNER = "ss_075C_1v80"
 SHORT_SHARE   = 0.7
 
 
-def second_level(tmp_path, name, slew, width, load):
-    """Y after one CLK pulse in a deck of its own: A1 high in a long evaluation,
-    falling in the precharge after it, then one pulse of width (50% to 50%)."""
+def second_deck(tmp_path, name, cell, lines, names):
+    """Runs one deck of its own on the extracted cell at SECOND_CORNER and gives
+    the printed figures in names; a missing one fails."""
     import re
     import shutil
     import subprocess
 
     from nipipe.char.spice import model_lines
 
-    netlist = charrun.ROOT / "build" / "extracted" / "npp_dor4_1.spice"
+    netlist = charrun.ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file() or shutil.which("ngspice") is None:
-        pytest.fail("the second simulation needs build/extracted/npp_dor4_1.spice and ngspice")
+        pytest.fail(f"the second simulation needs build/extracted/{cell}.spice and ngspice")
     corner = Corner.named(SECOND_CORNER)
-    ramp = slew / 0.6
-    rise = 3.5e-9
+    text = [f"* second simulation {name}", *model_lines(corner.process), f".temp {corner.temp}",
+            f".include {netlist}", *lines, ".endc", ".end"]
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "deck.sp").write_text("\n".join(text) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
+    if set(found) != set(names):
+        pytest.fail(f"the second simulation {name} printed no level: {done.stdout[-300:]}")
+    return {key: float(value) for key, value in found.items()}
+
+
+def pulse_clock(held_start, slew, width, rise=3.5e-9):
+    """CLK PWL: a first evaluation of 1 ns from 0.5 ns with 40 ps edges (CLK
+    starts high where held_start), then one pulse of width from rise."""
+    vdd = Corner.named(SECOND_CORNER).vdd
+    ramp, quick = slew / 0.6, 0.04e-9 / 0.6
     fall = rise + width
-    vdd = corner.vdd
-    points = [(0, vdd), (1.0e-9, vdd), (1.0e-9 + 0.04e-9 / 0.6, 0.0), (rise - ramp / 2, 0.0),
-              (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    clock = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
-    lines = [f"* second simulation {name}", *model_lines(corner.process), f".temp {corner.temp}",
-             f".include {netlist}", f"VDD vdd 0 {vdd}", "VZ z 0 0",
+    first = [(0, vdd), (1.0e-9, vdd), (1.0e-9 + quick, 0.0)] if held_start else \
+        [(0, 0.0), (0.5e-9, 0.0), (0.5e-9 + quick, vdd), (1.5e-9, vdd), (1.5e-9 + quick, 0.0)]
+    points = first + [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd),
+                      (fall + ramp / 2, 0.0)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points), fall
+
+
+def second_level(tmp_path, name, slew, width, load):
+    """Y after one CLK pulse in a deck of its own: A1 high in a long evaluation,
+    falling in the precharge after it, then one pulse of width (50% to 50%)."""
+    vdd = Corner.named(SECOND_CORNER).vdd
+    clock, fall = pulse_clock(True, slew, width)
+    lines = [f"VDD vdd 0 {vdd}", "VZ z 0 0",
              "VA1 a1 0 PWL(0 0 0.2n 0 0.25n {0} 1.5n {0} 1.55n 0)".format(vdd),
              f"VCLK clk 0 PWL(0 0 0.5n 0 0.55n {vdd} {clock.split(' ', 2)[2]})",
              "XDUT a1 z z z clk 0 0 vdd vdd y npp_dor4_1", f"CL y 0 {load:.6g}",
              ".control", "set num_threads=1", f"tran 2p {fall + 1e-9:.6g}",
-             f"meas tran after FIND v(y) AT={fall + 0.5e-9:.6g}", "print after", ".endc", ".end"]
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300)
-    found = re.search(r"^after\s*=\s*(\S+)", done.stdout, re.M)
-    if not found:
-        pytest.fail(f"the second simulation {name} printed no level: {done.stdout[-300:]}")
-    return float(found.group(1)) / vdd
-
-
-def test_stated_pulse_and_load_agree_with_a_second_simulation(tmp_path):
-    model = liberty.read(charrun.ROOT / "lib" / SECOND_CORNER / "npp_dor4_1.lib")
-    clock = next(pin for pin in model.pins if pin.name == "CLK")
-    out = next(pin for pin in model.pins if pin.name == "Y")
-    if clock.min_pulse_width_high is None:
-        pytest.fail("lib/ss_075C_1v80/npp_dor4_1.lib states no min_pulse_width_high")
-    width = clock.min_pulse_width_high * 1e-9
-    load = out.max_capacitance * 1e-12
-    limit = clock.max_transition * 1e-9
-    slews = (cellspec.SLEWS[0] * 1e-9, limit)
-
-    # the stated pulse settles at both slews, and one 30% shorter does not at one of them
-    stated = [second_level(tmp_path, f"stated_{index}", slew, width, load)
-              for index, slew in enumerate(slews)]
-    short = [second_level(tmp_path, f"short_{index}", slew, SHORT_SHARE * width, load)
-             for index, slew in enumerate(slews)]
-    print(f"npp_dor4_1 {SECOND_CORNER}: min_pulse_width_high {width * 1e12:.0f} ps at "
-          f"{load * 1e15:.1f} fF, Y at {stated} of the supply, and at {short} after "
-          f"{SHORT_SHARE:.0%} of it")
-    assert max(stated) <= SHARE
-    assert max(short) > SHARE
-
-    # max_capacitance is where the phase just settles at the slew limit
-    over = second_level(tmp_path, "over", limit, PHASE, 1.3 * load)
-    print(f"Y at {over:.3f} of the supply after {PHASE * 1e12:.0f} ps at {1.3 * load * 1e15:.1f} fF")
-    assert over > SHARE
+             f"meas tran after FIND v(y) AT={fall + 0.5e-9:.6g}", "print after"]
+    return second_deck(tmp_path, name, "npp_dor4_1", lines, ["after"])["after"] / vdd
 
 
 RISE_CELL = "npp_dp_1"
@@ -327,73 +304,54 @@ def second_rise(tmp_path, name, slew, width, load):
     of its own: A_N high and B high in a long false evaluation, B falling and B_N
     rising in the precharge after it, then one pulse of width (50% to 50%). The
     lowest level counts from the 50% point of the falling CLK."""
-    import re
-    import shutil
-    import subprocess
-
-    from nipipe.char.spice import model_lines
-
-    netlist = charrun.ROOT / "build" / "extracted" / f"{RISE_CELL}.spice"
-    if not netlist.is_file() or shutil.which("ngspice") is None:
-        pytest.fail(f"the second simulation needs build/extracted/{RISE_CELL}.spice and ngspice")
-    corner = Corner.named(SECOND_CORNER)
-    ramp = slew / 0.6
-    rise = 3.5e-9
-    fall = rise + width
-    vdd = corner.vdd
-    points = [(0, 0.0), (0.5e-9, 0.0), (0.5e-9 + 0.04e-9 / 0.6, vdd), (1.5e-9, vdd),
-              (1.5e-9 + 0.04e-9 / 0.6, 0.0), (rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
-              (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    clock = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
-    lines = [f"* second rise {name}", *model_lines(corner.process), f".temp {corner.temp}",
-             f".include {netlist}", f"VDD vdd 0 {vdd}", "VA a 0 0", f"VAN an 0 {vdd}",
+    vdd = Corner.named(SECOND_CORNER).vdd
+    clock, fall = pulse_clock(False, slew, width)
+    rise = fall - width
+    lines = [f"VDD vdd 0 {vdd}", "VA a 0 0", f"VAN an 0 {vdd}",
              f"VB b 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0)", f"VBN bn 0 PWL(0 0 2.2n 0 2.25n {vdd})",
              f"VCLK clk 0 PWL({clock})",
              f"XDUT a an b bn clk 0 0 vdd vdd y {RISE_CELL}", f"CL y 0 {load:.6g}",
              ".control", "set num_threads=1", f"tran 2p {fall + 0.6e-9:.6g}",
-             f"meas tran held FIND v(y) AT={rise - ramp / 2:.6g}",
+             f"meas tran held FIND v(y) AT={rise - slew / 0.6 / 2:.6g}",
              f"meas tran lowest MIN v(y) FROM={fall:.6g} TO={fall + 0.5e-9:.6g}",
-             "print held lowest", ".endc", ".end"]
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300)
-    found = dict(re.findall(r"^(held|lowest)\s*=\s*(\S+)", done.stdout, re.M))
-    if set(found) != {"held", "lowest"}:
-        pytest.fail(f"the second rise {name} printed no level: {done.stdout[-300:]}")
-    if float(found["held"]) > 0.1 * vdd:
-        pytest.fail(f"the second rise {name}: Y was not held low before the pulse")
-    return 1 - float(found["lowest"]) / vdd
+             "print held lowest"]
+    found = second_deck(tmp_path, name, RISE_CELL, lines, ["held", "lowest"])
+    if found["held"] > 0.1 * vdd:
+        pytest.fail(f"the second simulation {name}: Y was not held low before the pulse")
+    return 1 - found["lowest"] / vdd
 
 
-def test_stated_pulse_and_load_let_a_rise_finish_in_a_second_simulation(tmp_path):
-    model = liberty.read(charrun.ROOT / "lib" / SECOND_CORNER / f"{RISE_CELL}.lib")
+def check_stated(tmp_path, cell, level, what):
+    """The stated pulse settles at both slews, one 30% shorter does not at one of
+    them, and the phase does not settle at 1.3 times max_capacitance."""
+    model = liberty.read(charrun.ROOT / "lib" / SECOND_CORNER / f"{cell}.lib")
     clock = next(pin for pin in model.pins if pin.name == "CLK")
     out = next(pin for pin in model.pins if pin.name == "Y")
     if clock.min_pulse_width_high is None:
-        pytest.fail(f"lib/{SECOND_CORNER}/{RISE_CELL}.lib states no min_pulse_width_high")
+        pytest.fail(f"lib/{SECOND_CORNER}/{cell}.lib states no min_pulse_width_high")
     width = clock.min_pulse_width_high * 1e-9
     load = out.max_capacitance * 1e-12
     limit = clock.max_transition * 1e-9
     slews = (cellspec.SLEWS[0] * 1e-9, limit)
 
-    # the stated pulse lets Y rise at both slews, and one 30% shorter does not at one of them
-    stated = [second_rise(tmp_path, f"stated_{index}", slew, width, load)
-              for index, slew in enumerate(slews)]
-    short = [second_rise(tmp_path, f"short_{index}", slew, SHORT_SHARE * width, load)
+    stated = [level(tmp_path, f"stated_{index}", slew, width, load) for index, slew in enumerate(slews)]
+    short = [level(tmp_path, f"short_{index}", slew, SHORT_SHARE * width, load)
              for index, slew in enumerate(slews)]
-    print(f"{RISE_CELL} {SECOND_CORNER}: min_pulse_width_high {width * 1e12:.0f} ps at "
-          f"{load * 1e15:.1f} fF, Y {stated} of the supply below it, and {short} after "
-          f"{SHORT_SHARE:.0%} of it")
+    over = level(tmp_path, "over", limit, PHASE, 1.3 * load)
+    print(f"{cell} {SECOND_CORNER} ({what}): min_pulse_width_high {width * 1e12:.0f} ps at "
+          f"{load * 1e15:.1f} fF leaves Y {stated} of the supply from its rail, {SHORT_SHARE:.0%} of "
+          f"it {short}, and {PHASE * 1e12:.0f} ps at {1.3 * load * 1e15:.1f} fF {over:.3f}")
     assert max(stated) <= SHARE
     assert max(short) > SHARE
-
-    # where the rise sets max_capacitance, a load 30% over it does not rise in the phase
-    over = second_rise(tmp_path, "over", limit, PHASE, 1.3 * load)
-    print(f"Y {over:.3f} of the supply below it after {PHASE * 1e12:.0f} ps at "
-          f"{1.3 * load * 1e15:.1f} fF")
     assert over > SHARE
+
+
+def test_stated_pulse_and_load_agree_with_a_second_simulation(tmp_path):
+    check_stated(tmp_path, "npp_dor4_1", second_level, "fall after a held 1")
+
+
+def test_stated_pulse_and_load_let_a_rise_finish_in_a_second_simulation(tmp_path):
+    check_stated(tmp_path, RISE_CELL, second_rise, "rise after a held 0")
 
 
 def test_verilog_width_that_is_not_positive_fails(tmp_path):

@@ -239,13 +239,12 @@ class Bench:
         return low
 
     # -----------------------------------------------------------------------
-    # False evaluation after a held 1 in one CLK pulse
+    # One evaluation in one CLK pulse, after a held 1 or a held 0
     # -----------------------------------------------------------------------
-    def false_evaluation(self, state, before, slew, width, load):
-        """Highest level of Y, as a share of the supply, after one CLK pulse of
-        width (50% to 50%) in which the function at state is false. Y was raised
-        by an evaluation of before and held through a precharge in which the
-        data moved to state, as in clock_point."""
+    def _pulse(self, state, before, slew, width):
+        """Waves, falling CLK edge and stop of one CLK pulse of width (50% to
+        50%) with the data at state, after an evaluation of before that Y holds
+        and a precharge in which the data moved to state."""
         ramp = slew / 0.6
         if width < ramp:
             raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
@@ -253,7 +252,13 @@ class Bench:
         waves, precharge, rise = self._after_held(state, before, slew)
         fall = Edge(rise.at + width, slew, 0.0)
         waves[self.spec.clock] = (1, [precharge, rise, fall])
-        stop = fall.end + 0.2e-9
+        return waves, fall, fall.end + 0.2e-9
+
+    def false_evaluation(self, state, before, slew, width, load):
+        """Highest level of Y, as a share of the supply, after one CLK pulse in
+        which the function at state is false. Y was raised by an evaluation of
+        before, as in clock_point."""
+        waves, fall, stop = self._pulse(state, before, slew, width)
         out = self.spec.output.lower()
         values = self.run(waves, load, 1, stop, {
             "level": f"max v({out}) from={fall.end:.6g} to={stop * 0.9999:.6g}"}, step=SETTLE_STEP)
@@ -263,18 +268,11 @@ class Bench:
 
     def true_evaluation(self, state, before, slew, width, load):
         """Largest distance of Y from the supply, as a share of it, from the
-        falling CLK of one pulse of width (50% to 50%) in which the function at
-        state is true. Y was held low after an evaluation of before, and the data
-        moved to state in the precharge. The window opens at the 50% point of the
-        falling edge, because the precharge of X then turns the pull-up off."""
-        ramp = slew / 0.6
-        if width < ramp:
-            raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
-                            f"its {ramp * 1e12:.4g} ps ramp")
-        waves, precharge, rise = self._after_held(state, before, slew)
-        fall = Edge(rise.at + width, slew, 0.0)
-        waves[self.spec.clock] = (1, [precharge, rise, fall])
-        stop = fall.end + 0.2e-9
+        falling CLK of one pulse in which the function at state is true. Y was
+        held low after an evaluation of before. The window opens at the 50% point
+        of the falling edge, because the precharge of X then turns the pull-up
+        off."""
+        waves, fall, stop = self._pulse(state, before, slew, width)
         out = self.spec.output.lower()
         window = f"from={fall.at:.6g} to={stop * 0.9999:.6g}"
         # the default step misses the level of a Y still rising by about 1% of the supply
