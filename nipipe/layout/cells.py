@@ -247,8 +247,9 @@ def domino(name, nets, inputs, w_eval=0.74, w_pre=1.0, w_out_n=0.84, pull_down=2
             b.port("Y", out[0] - r.li1_width / 2, y_low, out[0] + r.li1_width / 2, keep_y + r.licon / 2)
         else:
             # Two stacks VGND, X, M, CLK, Y, CLK, M2, X, VGND, each clocked gate next to Y. The
-            # pfets VPWR, X, Y, X, VPWR sit over the clocked gates, whose lines carry X above.
-            # Six fingers start from the precharge instead.
+            # pull-up reads VPWR, Y, VPWR across the p band for two fingers, over the clocked
+            # gates, whose lines carry X above, and VPWR, Y, VPWR, Y, VPWR for four, over all four
+            # gates. Six fingers start from the precharge instead.
             first, centre, last = out
             x_left, clk_left, clk_right, x_right = stack_gates
             # with two or three feet the CLK pin reaches over the first VGND column, so it keeps
