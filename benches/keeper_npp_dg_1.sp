@@ -2,10 +2,10 @@
 *
 * XHI evaluates A_N high and XLO both inputs low, so the second evaluation
 * starts from a held high Y in XHI and a held low Y in XLO. Both inputs move
-* to the noise level in the precharge between. Ten halvings of the bracket
-* from 0 V to the supply find the highest level at which X of both copies
-* stays within 10% of the supply through the second evaluation, and the last
-* level that passed is printed. A search that never fails prints no figure.
+* to the noise level in the precharge between. Sixteen halvings of the bracket
+* from 0 V to the supply (steps of 27 uV) find the highest level at which X of
+* both copies stays within 10% of the supply through the second evaluation,
+* and the last level that passed is printed. A search that never fails prints no figure.
 * The held levels of Y are read in the last run of the search. The load is
 * the largest of the Liberty tables at any corner.
 
@@ -36,7 +36,7 @@ let top = v(vdd)
 set passed = 0
 set failed = "$&top"
 set ceiling = "$&top"
-repeat 10
+repeat 16
   let middle = ($passed + $failed) / 2
   set level = "$&middle"
   alterparam noise = $level

@@ -5,12 +5,12 @@
 * supply, the copies X2 hold A_N and B, and each pair of copies starts the
 * noisy evaluation from a held high Y (H) and a held low Y (L). The first
 * evaluation is A.B for X1H, A_N.B_N for X2H, and a false state for X1L and
-* X2L. Ten halvings of the bracket from 0 V to the supply find the highest
-* level at which X of all four copies stays within 10% of the supply through
-* the second evaluation, and the last level that passed is printed. A search
-* that never fails prints no figure. The held levels of Y are read in the last
-* run of the search. The load is the largest of the Liberty tables at any
-* corner.
+* X2L. Sixteen halvings of the bracket from 0 V to the supply (steps of 27 uV)
+* find the highest level at which X of all four copies stays within 10% of the
+* supply through the second evaluation, and the last level that passed is
+* printed. A search that never fails prints no figure. The held levels of Y
+* are read in the last run of the search. The load is the largest of the
+* Liberty tables at any corner.
 
 .param noise = 0
 .param slew  = 10p
@@ -47,7 +47,7 @@ let top = v(vdd)
 set passed = 0
 set failed = "$&top"
 set ceiling = "$&top"
-repeat 10
+repeat 16
   let middle = ($passed + $failed) / 2
   set level = "$&middle"
   alterparam noise = $level

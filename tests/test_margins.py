@@ -30,8 +30,9 @@ CORNERS = ("tt_025C_1v80", "ss_075C_1v80", "ff_000C_1v80")
 CORNER  = "tt_025C_1v80"
 SUPPLY  = 1.8
 
-RESOLUTION  = SUPPLY / 2 ** 10      # ten halvings of the bracket from 0 V to the supply
-BESIDE      = 0.002                 # stand-in threshold from the keeper limit, over one step
+HALVINGS    = 16
+RESOLUTION  = SUPPLY / 2 ** HALVINGS   # halvings of the bracket from 0 V to the supply
+BESIDE      = 1.5 * RESOLUTION      # stand-in threshold from the keeper limit, just over one step
 AGREEMENT   = 0.10
 STEP        = "5p"                  # second simulations; 10 ps moved the share dip by 0.3% of the supply
 SIMULATIONS = 3
@@ -252,8 +253,8 @@ def test_keeper_held_level_takes_the_worse_copy_in_either_order(tmp_path, cell, 
 def _search_pass(cell):
     """One pass of the search loop, up to the end of its test of the level."""
     lines = [line.strip() for line in _text(f"keeper_{cell}.sp").splitlines()]
-    assert lines.count("repeat 10") == 1
-    loop = lines[lines.index("repeat 10") + 1:]
+    assert lines.count(f"repeat {HALVINGS}") == 1
+    loop = lines[lines.index(f"repeat {HALVINGS}") + 1:]
     return loop[:loop.index("end") + 1]
 
 
@@ -348,7 +349,8 @@ def searches(tmp_path_factory):
 def test_keeper_search_finds_the_threshold(searches, cell, side):
     threshold, noise = searches[(cell, side)]
     assert threshold - RESOLUTION < noise <= threshold
-    assert noise / RESOLUTION == pytest.approx(round(noise / RESOLUTION), abs=1e-3)
+    # on the search grid, to the six digits that ngspice prints
+    assert noise / RESOLUTION == pytest.approx(round(noise / RESOLUTION), abs=0.05)
     assert (noise >= _keeper_row(cell)["min"]) == (side == "above")
 
 
@@ -772,7 +774,7 @@ def _share_pair(compared):
 
 
 def test_keeper_noise_level_against_a_dc_balance(compared):
-    # The bench reads a few mV low: X undershoots after the CLK edge, and the search steps 1.76 mV.
+    # The bench reads a few mV low: X undershoots after the CLK edge.
     for bench, second in _keeper_pairs(compared):
         print(f"keeper_npp_dor4_1 noise_v {bench:.5g} V, DC balance {second:.5g} V")
         assert _agree(bench, second)
