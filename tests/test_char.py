@@ -513,3 +513,105 @@ def test_leakage_without_an_operating_point_fails():
 ])
 def test_constraint_moves_to_the_working_side_and_whole_picoseconds(found, stated):
     assert charrun._limit(found) == pytest.approx(stated)
+
+
+# ---------------------------------------------------------------------------
+# Pin runs: CLK energy after a prepared cycle
+# ---------------------------------------------------------------------------
+class PinSession:
+    """Records the one transient of a pin run and answers its measures."""
+
+    slots = 4
+
+    def __init__(self, values=None):
+        self.values = values
+        self.runs = []
+
+    def transient(self, params, stop, measures, step):
+        self.runs.append((params, stop, measures))
+        if self.values is not None:
+            return self.values
+        return {"q_rise": -1.8e-15, "q_fall": 1.8e-15, "e_rise": 1e-15 / 1.8, "e_fall": -2e-15 / 1.8}
+
+
+def pin_bench(session):
+    from nipipe.char.measure import Bench
+    from nipipe.char.model import Corner
+    return Bench(session, cellspec.spec("npp_dor4_1"), Corner.named("tt_025C_1v80"))
+
+
+def clock_edges(params):
+    """(start, ramp, level) of each CLK edge that starts before the far slots."""
+    return [(params[f"clk_t{slot}"], params[f"clk_r{slot}"], params[f"clk_v{slot}"])
+            for slot in "abcd" if params[f"clk_t{slot}"] < 1e-6]
+
+
+def window(measure):
+    words = dict(word.split("=") for word in measure.split() if "=" in word)
+    return float(words["from"]), float(words["to"])
+
+
+@pytest.mark.parametrize("slew", [0.01e-9, 0.6e-9])
+def test_prepared_clock_run_measures_the_second_cycle(slew):
+    from nipipe.char.measure import PREPARE_SLEW
+    session = PinSession()
+    figures = pin_bench(session).pin_charge("CLK", {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, slew,
+                                            prepared=True)
+    ((params, stop, measures),) = session.runs
+    edges = clock_edges(params)
+    assert [level for _, _, level in edges] == [1.8, 0.0, 1.8, 0.0]
+    assert [ramp for _, ramp, _ in edges] == pytest.approx(
+        [PREPARE_SLEW / 0.6, PREPARE_SLEW / 0.6, slew / 0.6, slew / 0.6])
+    # the windows start at the third edge and tile the second cycle to the stop
+    rise, fall = window(measures["e_rise"]), window(measures["e_fall"])
+    assert rise[0] == pytest.approx(edges[2][0], rel=1e-5)
+    assert rise[0] > edges[1][0] + edges[1][1]
+    assert rise[1] == pytest.approx(fall[0]) and fall[1] == pytest.approx(stop, rel=1e-5)
+    assert edges[2][0] + edges[2][1] < rise[1] <= edges[3][0] * (1 + 1e-5)
+    assert window(measures["q_rise"]) == rise and window(measures["q_fall"]) == fall
+    # energies from the supply over the windows, less leakage (none here)
+    assert figures["rise_power"] == pytest.approx(-1e-15)
+    assert figures["fall_power"] == pytest.approx(2e-15)
+
+
+def test_unprepared_clock_run_measures_the_first_cycle():
+    session = PinSession()
+    pin_bench(session).pin_charge("CLK", {"A1": 1, "A2": 0, "A3": 0, "A4": 0}, 0.01e-9)
+    ((params, _, measures),) = session.runs
+    edges = clock_edges(params)
+    assert [level for _, _, level in edges] == [1.8, 0.0]
+    assert window(measures["e_rise"])[0] == pytest.approx(edges[0][0], rel=1e-5)
+
+
+def test_prepared_run_of_a_pin_with_a_partner_fails():
+    from nipipe.char.measure import Bench
+    from nipipe.char.model import Corner
+    bench = Bench(PinSession(), cellspec.spec("npp_dp_1"), Corner.named("tt_025C_1v80"))
+    with pytest.raises(CharError, match="partner"):
+        bench.pin_charge("A", {"B": 1, "B_N": 0}, 0.01e-9, prepared=True)
+
+
+def test_prepared_clock_run_without_a_figure_fails():
+    session = PinSession({"q_rise": -1e-15, "q_fall": 1e-15, "e_rise": None, "e_fall": -1e-15})
+    with pytest.raises(CharError, match="gave no figure"):
+        pin_bench(session).pin_charge("CLK", {"A1": 0, "A2": 0, "A3": 0, "A4": 0}, 0.01e-9,
+                                      prepared=True)
+
+
+def test_clock_energies_of_both_states_are_prepared(monkeypatch):
+    calls = []
+
+    class Recorder:
+        def pin_charge(self, pin, state, slew, y_start=0, prepared=False):
+            calls.append((pin, dict(state), y_start, prepared))
+            return {"rise_capacitance": 1e-15, "fall_capacitance": 1e-15,
+                    "rise_power": 1e-15, "fall_power": 2e-15}
+
+    spec = cellspec.spec("npp_dor4_1")
+    true_state, false_state = {"A1": 1, "A2": 0, "A3": 0, "A4": 0}, {"A1": 0, "A2": 0, "A3": 0, "A4": 0}
+    pin = charrun._clock_pin(Recorder(), spec, true_state, false_state, [0.01, 0.6])
+    energy = [call for call in calls if call[3]]
+    assert sorted((call[2], call[1] == true_state) for call in energy) == [(0, False)] * 2 + [(1, True)] * 2
+    # the pin capacitance keeps its single run from the operating point
+    assert [call for call in calls if not call[3]] == [("CLK", false_state, 0, False)]
+    assert set(pin.power_when) == {spec.function, f"!({spec.function})"}

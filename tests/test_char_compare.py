@@ -35,16 +35,23 @@ APART = {
         ((-0.418214, -0.365527), (-0.107059, -0.105059)),
 }
 
-# Energy entries past their limit, with the figures of 7485c21 and of the
-# present characteriser (pJ): the CLK rise energy of npp_dp_1 with the function
-# false, near zero, 1.2% to 4.3% of the entry apart. The cause was not looked into.
-ENERGY_WHEN = "pin CLK rise_power when !((A&B)|(A_N&B_N))"
-ENERGY_APART = {
-    f"npp_dp_1 tt_025C_1v80 {ENERGY_WHEN} [0]": (-0.000431, -0.000426),
-    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [0]": (-0.00017, -0.000165),
-    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [3]": (-0.000135, -0.000137),
-    f"npp_dp_1 ss_075C_1v80 {ENERGY_WHEN} [4]": (-0.000115, -0.00012),
-}
+# Entries whose definition changed after 7485c21, and which are not compared
+# with it: CLK's rise_power in each when of a domino cell is taken in the
+# second cycle, after one cycle at 40 ps edges, where the characteriser of
+# 7485c21 took the first cycle from the operating point of the precharge. With
+# the function false, that first rise also charges the foot node F (about 7 fJ
+# at ss_075C_1v80). tests/test_char_figures.py compares the new figure with a
+# deck of its own, and signoff's arcs item with its own run; the fall_power
+# entries of the same groups are still compared here.
+DOMINO = ("npp_dor4_1", "npp_dp_1", "npp_dg_1")
+REDEFINED_TABLE = "pin CLK rise_power when "
+
+
+def redefined(item):
+    words = item.where.split(" ", 2)
+    return item.kind == "energy" and words[0] in DOMINO and words[2].startswith(REDEFINED_TABLE)
+
+
 SAMPLE = ("tt_025C_1v80", "npp_dor4_1")
 
 # The clock slew tables of npp_tspcdff_1 end at its max_transition, which the
@@ -371,9 +378,9 @@ def test_library_agrees_with_the_earlier_characteriser(library_findings):
     for line in compare.report(library_findings):
         print(line)
     unexpected = [item.where for item in failed(library_findings)
-                  if not moved_slew_row(item) and item.where not in APART and item.where not in ENERGY_APART]
+                  if not moved_slew_row(item) and item.where not in APART and not redefined(item)]
     assert unexpected == []
-    assert set(APART) | set(ENERGY_APART) <= {item.where for item in library_findings}
+    assert set(APART) <= {item.where for item in library_findings}
     assert [item for item in library_findings if item.kind == "slew limit"]
 
 
@@ -418,11 +425,17 @@ def test_brackets_listed_apart_meet(library_findings, where):
     assert [item.passed for item in library_findings if item.where == where] == [True]
 
 
-@pytest.mark.parametrize("where", [
-    pytest.param(where, marks=pytest.mark.xfail(
-        strict=True, reason=f"{ENERGY_APART[where][0]} pJ from 7485c21 against {ENERGY_APART[where][1]} pJ"))
-    for where in sorted(ENERGY_APART)])
-def test_energies_listed_apart_agree(library_findings, where):
-    found = [item for item in library_findings if item.where == where]
-    assert [(item.before, item.after) for item in found] == [ENERGY_APART[where]]
-    assert [item.passed for item in found] == [True]
+def test_redefined_entries_are_the_clock_rise_energies_of_the_domino_cells(library_findings):
+    found = [item for item in library_findings if redefined(item)]
+    # two whens of five slews, each cell at each corner
+    assert len(found) == len(DOMINO) * len(CORNERS) * 2 * 5
+    assert {item.where.split(" ", 2)[0] for item in found} == set(DOMINO)
+
+
+def test_a_data_pin_or_a_fall_energy_is_not_redefined():
+    for where in ["npp_dor4_1 tt_025C_1v80 pin CLK fall_power when !(A1|A2|A3|A4) [0]",
+                  "npp_tspcdff_1 tt_025C_1v80 pin CLK rise_power when D&Q [0]",
+                  "npp_dor4_1 tt_025C_1v80 CLK->Y rise_power [0][0]"]:
+        assert not redefined(compare.Finding("energy", where, 1.0, 2.0, 0.01))
+    assert redefined(compare.Finding(
+        "energy", "npp_dp_1 ss_075C_1v80 pin CLK rise_power when !((A&B)|(A_N&B_N)) [0]", 1.0, 2.0, 0.01))

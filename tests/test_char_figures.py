@@ -533,6 +533,47 @@ def test_domino_clock_energy(tmp_path):
     assert_energy(f"{cell} CLK fall_power", measured_fall, fall_power, rise_power)
 
 
+def test_domino_clock_energy_of_a_false_evaluation(tmp_path):
+    # CLK's own energy with the function false, at the corner where the first
+    # cycle from the precharge and the state's cycle were found 10 times apart:
+    # a cycle with 40 ps edges charges F, then a 10 ps rise and fall are measured
+    # in windows of this deck's own, each to the next edge and 1 ns after the fall
+    cell = "npp_dor4_1"
+    model = lib_model("ss_075C_1v80", cell)
+    vdd = model.corner.vdd
+    pin = only([pin for pin in model.pins if pin.name == "CLK"], "CLK pin")
+    energy = pin.power_when["!(A1|A2|A3|A4)"]
+    assert pin.power_index[0] == pytest.approx(0.01)
+    slew = pin.power_index[0] * 1e-9
+    rise_power, fall_power = (energy[name][0] * 1e-12 for name in ("rise_power", "fall_power"))
+    leak = model.cell_leakage_power * 1e-9
+    quick = 0.04e-9
+
+    first = [ramp(0.3e-9, quick, vdd), ramp(1.0e-9, quick, 0.0)]
+    measured = [ramp(1.7e-9, slew, vdd), ramp(2.4e-9, slew, 0.0)]
+    nets = {"CLK": "clk", "A1": "0", "A2": "0", "A3": "0", "A4": "0", "Y": "y", "VPWR": "vpwr",
+            "VPB": "vpb", "VGND": "0", "VNB": "0"}
+    body = [f"vpwr vpwr 0 {vdd:.6g}", f"vpb vpb 0 {vdd:.6g}", f"vclk clk 0 {pwl(0.0, first + measured)}",
+            instance("dut", cell, nets), "cload y 0 1f", f".nodeset v(xdut.x)={vdd:.6g}",
+            ".ic v(y)=0"]
+    rise_start, fall_start = measured[0][0], measured[1][0]
+    stop = fall_start + 1.0e-9
+    drawn = energies(tmp_path, model.corner, cell, body,
+                     {"first": (first[0][0], rise_start), "rise": (rise_start, fall_start),
+                      "fall": (fall_start, stop)})
+    measured_rise = drawn["rise"] - leak * (fall_start - rise_start)
+    measured_fall = drawn["fall"] - leak * (stop - fall_start)
+    first_cycle = drawn["first"] - leak * (rise_start - first[0][0])
+    print(f"{cell} first cycle from the precharge {first_cycle * 1e15:.4g} fJ, "
+          f"measured cycle {(measured_rise + measured_fall) * 1e15:.4g} fJ")
+    assert_energy(f"{cell} CLK rise_power, function false", measured_rise, rise_power, fall_power)
+    assert_energy(f"{cell} CLK fall_power, function false", measured_fall, fall_power, rise_power)
+    # the cycle, a small difference of the two edges, within 0.1 fJ, and far
+    # under the first cycle, which charges F through the foot
+    assert abs(measured_rise + measured_fall - (rise_power + fall_power)) <= 0.1e-15
+    assert first_cycle > 4 * (rise_power + fall_power)
+
+
 # ---------------------------------------------------------------------------
 # max_capacitance
 # ---------------------------------------------------------------------------

@@ -288,7 +288,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.078171, 0.07737, 0.084967, 0.10211, 0.123947" \
+            "0.077051, 0.07632, 0.084148, 0.101896, 0.124635" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040691, 0.039302, 0.038469, 0.038882, 0.040956" \
+            "0.04069, 0.039304, 0.038469, 0.038883, 0.040957" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.003063, -0.003062, -0.003058, -0.003053, -0.003043" \
+            "-0.007635, -0.007634, -0.007634, -0.007631, -0.007621" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008606, 0.007761, 0.007195, 0.006968, 0.006867" \
+            "0.008591, 0.007745, 0.007181, 0.006947, 0.006845" \
           );
         }
       }

@@ -530,7 +530,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.081858, 0.081088, 0.089205, 0.106718, 0.127934" \
+            "0.080821, 0.080107, 0.088565, 0.106998, 0.128942" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.039557, 0.0384, 0.03761, 0.03796, 0.039912" \
+            "0.039558, 0.038399, 0.03761, 0.037961, 0.039911" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001416, -0.001413, -0.00141, -0.0014, -0.001394" \
+            "-0.007452, -0.007448, -0.007446, -0.007441, -0.007433" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008444, 0.007601, 0.007035, 0.006803, 0.006702" \
+            "0.008429, 0.00759, 0.007019, 0.006791, 0.006685" \
           );
         }
       }

@@ -450,7 +450,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.11395, 0.11158, 0.11593, 0.132607, 0.15702" \
+            "0.113298, 0.110632, 0.115295, 0.13306, 0.158173" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046606, 0.045094, 0.04344, 0.043206, 0.044957" \
+            "0.046606, 0.045093, 0.043438, 0.043207, 0.044958" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000749, -0.000746, -0.000745, -0.000729, -0.000713" \
+            "-0.008621, -0.008622, -0.008611, -0.008601, -0.008589" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.009649, 0.008807, 0.008219, 0.007984, 0.007886" \
+            "0.009626, 0.008784, 0.008194, 0.007963, 0.007861" \
           );
         }
       }

@@ -288,7 +288,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.081439, 0.080274, 0.085051, 0.101485, 0.123426" \
+            "0.080192, 0.07906, 0.083987, 0.100856, 0.123748" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040655, 0.039721, 0.038629, 0.038144, 0.038419" \
+            "0.040657, 0.039721, 0.03863, 0.038142, 0.038421" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00251, -0.002509, -0.002506, -0.002497, -0.002489" \
+            "-0.007833, -0.007834, -0.007833, -0.007829, -0.007818" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008599, 0.008006, 0.007369, 0.007041, 0.006901" \
+            "0.008577, 0.007985, 0.007347, 0.007016, 0.006877" \
           );
         }
       }

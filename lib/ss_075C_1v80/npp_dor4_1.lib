@@ -530,7 +530,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.087119, 0.085938, 0.090574, 0.107945, 0.12942" \
+            "0.085987, 0.084817, 0.08963, 0.107824, 0.130245" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.039421, 0.038712, 0.037748, 0.037244, 0.037438" \
+            "0.039424, 0.038712, 0.037749, 0.037245, 0.037438" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000816, -0.000811, -0.000804, -0.000798, -0.000789" \
+            "-0.007647, -0.00765, -0.007646, -0.007642, -0.007633" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008449, 0.007857, 0.007221, 0.006892, 0.006754" \
+            "0.008428, 0.007835, 0.007198, 0.006867, 0.006727" \
           );
         }
       }

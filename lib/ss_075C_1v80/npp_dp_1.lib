@@ -450,7 +450,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.124815, 0.122845, 0.123775, 0.137841, 0.160735" \
+            "0.124316, 0.122051, 0.122991, 0.138099, 0.161842" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046442, 0.045701, 0.044197, 0.043016, 0.04289" \
+            "0.046442, 0.045701, 0.044198, 0.043015, 0.042888" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000165, -0.00016, -0.00015, -0.000137, -0.00012" \
+            "-0.008779, -0.008773, -0.008765, -0.008748, -0.008735" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.009615, 0.009037, 0.008387, 0.008048, 0.007909" \
+            "0.009578, 0.009, 0.008349, 0.008006, 0.007863" \
           );
         }
       }

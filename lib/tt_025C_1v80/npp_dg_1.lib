@@ -288,7 +288,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.079142, 0.078057, 0.084667, 0.10177, 0.123511" \
+            "0.07794, 0.07691, 0.083707, 0.101352, 0.124114" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -296,7 +296,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.040449, 0.039248, 0.038191, 0.037906, 0.038485" \
+            "0.040448, 0.039246, 0.038192, 0.037905, 0.038483" \
           );
         }
       }
@@ -307,7 +307,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.00277, -0.002769, -0.002767, -0.002761, -0.002754" \
+            "-0.007697, -0.0077, -0.007697, -0.007692, -0.007688" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -315,7 +315,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008569, 0.007833, 0.00723, 0.006959, 0.006844" \
+            "0.008553, 0.007818, 0.007213, 0.006941, 0.006825" \
           );
         }
       }

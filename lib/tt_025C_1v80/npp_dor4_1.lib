@@ -530,7 +530,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.083581, 0.082483, 0.089344, 0.107192, 0.128297" \
+            "0.082459, 0.081405, 0.08852, 0.107302, 0.129285" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -538,7 +538,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.039281, 0.038316, 0.037349, 0.037019, 0.037514" \
+            "0.03928, 0.038315, 0.037347, 0.037027, 0.037513" \
           );
         }
       }
@@ -549,7 +549,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.001107, -0.001104, -0.0011, -0.001095, -0.001082" \
+            "-0.007511, -0.007513, -0.007512, -0.007506, -0.007503" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -557,7 +557,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.008413, 0.00768, 0.007075, 0.006804, 0.00669" \
+            "0.008399, 0.007663, 0.007057, 0.006785, 0.006671" \
           );
         }
       }

@@ -450,7 +450,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.117647, 0.115287, 0.117984, 0.133961, 0.157311" \
+            "0.116927, 0.114309, 0.117176, 0.134376, 0.158527" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -458,7 +458,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.046254, 0.045078, 0.043369, 0.042435, 0.042684" \
+            "0.046255, 0.045075, 0.043368, 0.042435, 0.042685" \
           );
         }
       }
@@ -469,7 +469,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "-0.000426, -0.000422, -0.000419, -0.000406, -0.000392" \
+            "-0.008668, -0.008665, -0.008658, -0.008648, -0.008637" \
           );
         }
         fall_power ("energy_inputs_5") {
@@ -477,7 +477,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.009597, 0.008874, 0.008245, 0.007967, 0.007851" \
+            "0.009569, 0.008844, 0.008217, 0.007939, 0.007822" \
           );
         }
       }

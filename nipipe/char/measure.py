@@ -323,17 +323,29 @@ class Bench:
     # -----------------------------------------------------------------------
     # Pin capacitance and input pin energy
     # -----------------------------------------------------------------------
-    def pin_charge(self, pin, state, slew, y_start=0):
+    def pin_charge(self, pin, state, slew, y_start=0, prepared=False):
         """Charge into pin over its rise and over its fall, and the supply
-        energy of each, with the other inputs held at state and CLK low."""
+        energy of each, with the other inputs held at state and CLK low.
+        prepared: the measured rise and fall follow one rise and fall of pin
+        at PREPARE_SLEW, so that they start from the state's own charges and
+        not from the operating point."""
         waves = self.levels(state)
         if self.spec.clock and pin != self.spec.clock:
             waves[self.spec.clock] = (0, [])
-        rise = Edge(SETTLE + slew / 0.6 / 2, slew, self.vdd)
+        edges = []
+        start = SETTLE
+        if prepared:
+            first = Edge(start + PREPARE_SLEW / 1.2, PREPARE_SLEW, self.vdd)
+            second = Edge(first.end + 0.6e-9 + PREPARE_SLEW / 1.2, PREPARE_SLEW, 0.0)
+            edges = [first, second]
+            start = second.end + 0.6e-9
+        rise = Edge(start + slew / 0.6 / 2, slew, self.vdd)
         fall = Edge(rise.end + 0.6e-9 + slew / 0.6 / 2, slew, 0.0)
-        waves[pin] = (0, [rise, fall])
+        waves[pin] = (0, edges + [rise, fall])
         partner = self.spec.partner(pin)
         if partner:
+            if prepared:
+                raise CharError(f"{self.spec.name}: {pin} has a partner, whose prepared edges are not written")
             waves[partner] = (1, [Edge(rise.at, slew, 0.0), Edge(fall.at, slew, self.vdd)])
         stop = fall.end + 0.6e-9
         middle = rise.end + 0.6e-9

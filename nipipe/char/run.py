@@ -60,7 +60,7 @@ def characterise(cell, corner_name, root=ROOT, log=None):
     internal = {"domino": ["X"], "ff": ["A", "B", "QB"]}.get(spec.kind, [])
     flop = spec.kind == "ff"
     session = Session(cell, netlist, corner, spec.inputs, [spec.output], folder, internal=internal,
-                      output_guess=flop, slots={"ff": 4, "domino": 3}.get(spec.kind, 2),
+                      output_guess=flop, slots={"ff": 4, "domino": 4}.get(spec.kind, 2),
                       hold_internal=flop)
     with session:
         bench = Bench(session, spec, corner)
@@ -391,11 +391,14 @@ def _predict(found, pin, point):
 def _clock_pin(bench, spec, rise_state, fall_state, slews):
     charge = bench.pin_charge(spec.clock, fall_state, slews[1] * 1e-9)
     pin = _input(spec.clock, charge, clock=True)
-    # CLK's own energy with the output already at its value: the precharge of a
-    # discharged X (function true) and of a kept X (function false)
+    # CLK's own energy in the state that each when names, with the output already
+    # at its value: the precharge of a discharged X (function true) and of a kept X
+    # (function false). A prepared cycle comes first, so that the measured one finds
+    # F as the state leaves it: after a false evaluation F is charged, and the charge
+    # that the first false evaluation after a true one gives F is not CLK's.
     groups = {}
     for name, state, y_start in (("true", rise_state, 1), ("false", fall_state, 0)):
-        groups[name] = _energies(bench, spec.clock, state, slews, y_start=y_start)
+        groups[name] = _energies(bench, spec.clock, state, slews, y_start=y_start, prepared=True)
     pin.power_when = {
         spec.function: groups["true"],
         f"!({spec.function})": groups["false"],
@@ -520,11 +523,11 @@ def _round_down(value):
     return round(math.floor(value / scale + 1e-9) * scale, 6)
 
 
-def _energies(bench, pin, state, slews, y_start=0):
+def _energies(bench, pin, state, slews, y_start=0, prepared=False):
     """rise_power and fall_power of an input pin (pJ) over the slews (ns)."""
     rises, falls = [], []
     for slew in slews:
-        figures = bench.pin_charge(pin, state, slew * 1e-9, y_start=y_start)
+        figures = bench.pin_charge(pin, state, slew * 1e-9, y_start=y_start, prepared=prepared)
         rises.append(round(figures["rise_power"] * 1e12, 6))
         falls.append(round(figures["fall_power"] * 1e12, 6))
     return {"rise_power": rises, "fall_power": falls}
