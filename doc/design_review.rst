@@ -40,13 +40,14 @@ section 14), and its checks are not built yet.
        least 0.5 V at every corner at 0 C and 75 C. The keeper is sized with
        the OR width.
      - The locked rows keeper_npp_dor4_1, keeper_npp_dp_1 and keeper_npp_dg_1
-       (benches/keeper_CELL.sp, a ten-step search of the input level from both
+       (benches/keeper_CELL.sp, a search of the input level from both
        held Y states at the largest Liberty load) at every corner at 0 C and
-       75 C. The least margin is 0.570 V, npp_dor4_1 at ff_000C_1v80 and
-       75 C. The fault weak_keeper, a keeper of w=0.42 l=0.5 in a copy of
-       npp_dor4_1 (0.29 of the drawn keeper's current), fails
-       keeper_npp_dor4_1 with 0.476 V. Both figures are from ``signoff run
-       signoff/npp.toml`` at commit ebac437. tests/test_margins.py::
+       75 C. The least margin was 0.570 V, npp_dor4_1 at ff_000C_1v80 and
+       75 C, and the fault weak_keeper, a keeper of w=0.42 l=0.5 in a copy of
+       npp_dor4_1 (0.29 of the drawn keeper's current), failed
+       keeper_npp_dor4_1 with 0.476 V, in ``signoff run signoff/npp.toml`` at
+       commit ebac437. On the present cells the fault meets the row
+       (npp:faults:weak_keeper). tests/test_margins.py::
        test_keeper_noise_level_against_a_dc_balance compares the searched
        level with the DC balance of keeper and stack at tt_025C_1v80.
    * - DR-3
@@ -294,6 +295,12 @@ section 4), and the review of that change is the next table.
      - Wider pull-up and foot, low-Vt stacks; both edges set the Liberty
        limits.
      - settle_high_CELL, rise_CELL; OpenSTA.
+   * - Two checks lost
+     - weak_keeper met the keeper row by 0.1 mV; false-state CLK energy
+       was 7.6 fJ against 0.81 fJ re-simulated.
+     - Breaks a requirement
+     - Keeper search in 27 uV steps; CLK energy after a prepared cycle.
+     - arcs; npp:faults:weak_keeper open.
 
 Review of the output stage
 --------------------------

@@ -321,7 +321,7 @@ the hold, keeper and share decks has the fastest slew of the Liberty tables,
 | Bench          | Copies of the cell                                                                     | Figure                                                                                                  |
 |----------------|----------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------|
 | hold_CELL      | Two, one at the largest Liberty load of any corner and one at one minimum inverter input | Largest move of a held Y, up or down from its level at the falling CLK edge, over one 5 ns precharge, held high and then held low |
-| keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by ten halvings of 0 V to the supply |
+| keeper_CELL    | Two, evaluating after a held high and a held low Y (four for npp_dp_1, one pair for each choice of rails held at the supply) | Highest DC level on the evaluation inputs at which X stays within 10% of the supply through one 5 ns evaluation, found by sixteen halvings of 0 V to the supply (27 uV) |
 | share_CELL     | One per input move, 16 for npp_dp_1 and npp_dg_1 and 31 for npp_dor4_1, at the smallest Liberty load | Largest fall of X from the middle of the precharge to the end of a false evaluation, each move ending as CLK starts to rise |
 | settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 (low_pct), and of Y from the supply after a true evaluation that follows a held 0 (high_pct) |
 | settle_npp_dp_1 | One, loaded as the heaviest npp_dp_1 output of the routed cla8, with the clocks of settle_npp_dor4_1 | Largest distance of Y from the supply from the falling CLK to the next rising CLK, after a true evaluation that follows a held 0 |
@@ -354,8 +354,7 @@ whose upper device is on. The inputs that fall just before CLK rises pull F
 below ground and add to the share.
 
 The figures of every domino margin row are listed below, from `signoff run
-signoff/npp.toml` on the tree of commit bbfdd6e with the weak_keeper row taken out of
-signoff/pending, in which every spec row
+signoff/npp.toml` on the tree of commit 5a723fa, in which every spec row
 passed (32 of 32). Each is the value at the corner named, with the keeper
 rows at 0 C and 75 C. The rise rows run at ss_075C_1v80 only. The hold,
 share, settle, rise and readhold figures are percentages of the supply.
@@ -365,12 +364,12 @@ share, settle, rise and readhold figures are percentages of the supply.
 | hold_npp_dor4_1          | of the corner   | at most 10 %   |         7.38 |         7.49 |         7.34 | met    |
 | hold_npp_dp_1            | of the corner   | at most 10 %   |         7.16 |         7.26 |         7.17 | met    |
 | hold_npp_dg_1            | of the corner   | at most 10 %   |         7.39 |         7.50 |         7.35 | met    |
-| keeper_npp_dor4_1        | 0               | at least 0.5 V |        0.710 |        0.772 |        0.645 | met    |
-| keeper_npp_dor4_1        | 75              | at least 0.5 V |        0.680 |        0.740 |        0.613 | met    |
-| keeper_npp_dp_1          | 0               | at least 0.5 V |        0.758 |        0.816 |        0.691 | met    |
-| keeper_npp_dp_1          | 75              | at least 0.5 V |        0.737 |        0.793 |        0.670 | met    |
-| keeper_npp_dg_1          | 0               | at least 0.5 V |        0.749 |        0.809 |        0.684 | met    |
-| keeper_npp_dg_1          | 75              | at least 0.5 V |        0.726 |        0.784 |        0.659 | met    |
+| keeper_npp_dor4_1        | 0               | at least 0.5 V |        0.711 |        0.772 |        0.645 | met    |
+| keeper_npp_dor4_1        | 75              | at least 0.5 V |        0.682 |        0.741 |        0.615 | met    |
+| keeper_npp_dp_1          | 0               | at least 0.5 V |        0.758 |        0.816 |        0.693 | met    |
+| keeper_npp_dp_1          | 75              | at least 0.5 V |        0.737 |        0.794 |        0.671 | met    |
+| keeper_npp_dg_1          | 0               | at least 0.5 V |        0.750 |        0.809 |        0.685 | met    |
+| keeper_npp_dg_1          | 75              | at least 0.5 V |        0.727 |        0.784 |        0.661 | met    |
 | share_npp_dor4_1         | of the corner   | at most 10 %   |         8.03 |         8.53 |         7.63 | met    |
 | share_npp_dp_1           | of the corner   | at most 10 %   |         7.17 |         7.06 |         7.16 | met    |
 | share_npp_dg_1           | of the corner   | at most 10 %   |         5.02 |         5.15 |         4.77 | met    |
@@ -383,7 +382,7 @@ share, settle, rise and readhold figures are percentages of the supply.
 | readhold_low_npp_dor4_1  | of the corner   | at most 10 %   |         1.95 |         1.94 |         1.95 | met    |
 
 Every margin row passes at every corner and temperature. The least keeper
-margin is 0.613 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
+margin is 0.615 V, npp_dor4_1 at ff_000C_1v80 and 75 C, where the lvt stack
 leaks most, with the keeper of 1.0 um. The share rows carry the charge that
 X gives F through the foot in a false evaluation, and the precharge and
 keeper pfets of 1.0 um hold npp_dor4_1 at 8.53% at ss_075C_1v80, against
@@ -497,13 +496,15 @@ is now 1.0 um, sized with the precharge pfet for the share row, and the cost
 was not measured again. It is sized for those margins and not for the
 planted faults. The fault weak_keeper (w=0.42 l=0.5, about a fifth of the
 drawn keeper's current at a gate drive of 1.8 V and 0.18 V across it, tt)
-took keeper_npp_dor4_1 to 0.499 V at ff_000C_1v80 and 75 C with the bench's
-load of 91.9 fF, against 0.613 V for the drawn keeper, and met the row at
-the other five points, so it is caught, but within one step of the bench's
-search (1.76 mV) of the bar (section 5). The row falls by only 0.11 V for
-the weaker keeper, because the lvt stack current rises steeply with the
-input level. The fault keeper_from_y, a keeper gated by Y, gave 0.494 V at
-the same point and is caught.
+takes keeper_npp_dor4_1 to 0.5001 V at ff_000C_1v80 and 75 C with the
+bench's load of 91.9 fF, against 0.615 V for the drawn keeper, so it meets
+the row and is not caught (npp:faults:weak_keeper, section 5). The row falls
+by only 0.115 V for the weaker keeper, because with the inputs below the foot
+the threshold of the lvt evaluation devices sets most of it and their
+current rises steeply with the input level. No sizing that takes the fault
+under the bar without weakening the drawn cell or enlarging the fault was
+found, and the drawing is unchanged. The fault keeper_from_y, a keeper gated
+by Y, gives 0.495 V at the same point and is caught.
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
@@ -639,13 +640,24 @@ Energy is given per output transition as the supply energy less leakage and
 half the load's CV^2, so a falling output has a negative entry and rise plus
 fall is the energy of a cycle less CV^2. CLK carries its own energy twice,
 when the function is true and when it is false, with the output already at its
-value, so the precharge of a discharged X is charged to CLK. Each is one
-cycle from the operating point of the precharge. With the function false, F
-floats near 0 V there, so the first rise charges F through the foot, and the
-figure (5.5 to 9.5 fJ at 10 ps and the smallest load) is that of a false
-evaluation after a precharge that grounded F. In a run of false evaluations
-F stays charged, and signoff measures the rise after a warm-up cycle (rows
-npp:arcs:* of signoff/pending). Leakage is the supply power at the
+value, so the precharge of a discharged X is charged to CLK. Each is the
+rise and fall of CLK at the table's slew in a second cycle, after one cycle
+with 40 ps edges from the operating point of the precharge, so that the
+measured cycle finds the nodes as the state leaves them. With the function
+false, F then stays charged, and rise plus fall is 0.74 to 1.01 fJ at 10 ps
+over the three cells and corners (the rise returns 7.65 fJ to the supply and
+the fall takes 8.43 fJ, npp_dor4_1 at ss_075C_1v80). From the third slew of
+the table on the pair sums below zero, down to -0.94 fJ, because the
+measured rise follows the prepared 40 ps fall, which pushes the floating low
+Y further below ground than a slower measured fall does (-96 mV against
+-42 mV at 600 ps, and -125 mV at 10 ps, npp_dor4_1 at ss_075C_1v80 in a
+scratch deck, not kept), and the rise returns that charge. The charge that the first false evaluation after a true
+one gives F through the foot, about 6.3 fJ for npp_dor4_1 at ss_075C_1v80,
+is a cost of the data transition that made the function false, and is not in
+the Liberty (lib:data_pin_energy, section 5). tests/test_char_figures.py
+sets the figure with the function false beside a deck of its own (-7.61 and
+8.40 fJ against -7.65 and 8.43 fJ), and signoff's arcs item passes every
+energy item in the run of section 5. Leakage is the supply power at the
 DC operating point of each state, with X held high except where CLK is high
 and the function is true.
 
@@ -1137,26 +1149,22 @@ labels.
 
 On the cells with four pull-up fingers (six in npp_dp_1), two feet (three in
 npp_dp_1) and low-Vt output stacks, `signoff run signoff/npp.toml` on the
-tree of commit bbfdd6e with the weak_keeper row taken out of signoff/pending,
-with the routed cla8 of the run at b554d32 as its
-[routed] block, ended with SIGNOFF OPEN npp: 13 passed, arcs open, goals not
-applicable. liberty passed 92 of 92 items, arcs 409 of 412, rebuilt 33 of
-33, routed 11 of 11, spec 32 of 32 and faults 5 of 5. The three open arcs
-items are the CLK energy of a false evaluation of each domino cell, which
-nipipe char measures from the operating point of the precharge, with F
-discharged, and signoff after a warm-up cycle (section 3.6, and three rows of
-signoff/pending). The faults were reported as below.
+tree of commit 5a723fa, with the routed cla8 of the run at b554d32 as its
+[routed] block, ended with SIGNOFF OPEN npp: 13 passed, faults open, goals
+not applicable. liberty passed 92 of 92 items, arcs 412 of 412, rebuilt 33
+of 33, routed 11 of 11, spec 32 of 32 and faults 4 of 5. The open faults
+item is weak_keeper, which meets the keeper row at 0.5001 V (section 3.5,
+and the row npp:faults:weak_keeper of signoff/pending). The faults were
+reported as below.
 
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
     tspc_swap: caught by lvs:npp_tspcdff_1: in the layout, port CLK lacks 1 nfet_01v8 gate, 2 pfet_01v8 gate; in the layout, port D also has 1 nfet_01v8 gate, 2 pfet_01v8 gate
     output_hold: caught by spec:hold_npp_dor4_1: 100.0001 % (at most 10) at tt_025C_1v80; 3 values from 100 to 100, 3 outside
-    weak_keeper: caught by spec:keeper_npp_dor4_1: 0.499219 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49922 to 0.68027, 1 outside
-    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.493945 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49395 to 0.62754, 1 outside
+    keeper_from_y: caught by spec:keeper_npp_dor4_1: 0.494578 V (at least 0.5) at ff_000C_1v80 temp=75; 6 values from 0.49458 to 0.62809, 1 outside
+    weak_keeper: no item of spec:keeper_npp_dor4_1 went from pass to fail; see build/signoff/npp/faults/weak_keeper
 
-weak_keeper, the keeper of w=0.42 l=0.5, is caught again, by 0.8 mV, within
-one step of the keeper bench's search (1.76 mV), with the Y of the bench
-loaded by 91.9 fF, the largest Liberty load now. The rest of this section is
-the earlier run of section 3, on the first drawing.
+The rest of this section is the earlier run of section 3, on the first
+drawing.
 
 In the run of section 3 the eight cells passed the drc, abutment, lvs, pex,
 lef and original checks, and the logic, lock, rebuilt and faults checks passed
@@ -1203,8 +1211,11 @@ inverter, are kit devices in no layout.
 The routed cla8 block does not meet setup yet, and its row and the rows of
 the cells and steps of the plan not built yet are in signoff/pending. The
 library is not released while that file holds a row. The data pins of the domino cells
-carry no energy of their own in the Liberty, and that row is on
-signoff/pending too. The foot of npp_dor4_1 is
-low-Vt and its output stage is standard-threshold as drawn. Section 3.6 gives
-the delay and leakage of that choice, and no variant with another threshold
-has been measured against it.
+carry no energy of their own in the Liberty, and that row
+(lib:data_pin_energy) is on signoff/pending too; the charge that the first
+false evaluation after a true one gives F, which CLK's energy does not hold,
+belongs with them (section 3.6). The foot of npp_dor4_1 and the four nfets
+of its output pull-down stacks are low-Vt, and its output pull-up is
+standard-threshold. Section 3.8 gives the sweep of the stacks' threshold
+that chose them; no foot of another threshold has been measured against the
+low-Vt one.
