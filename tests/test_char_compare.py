@@ -39,10 +39,10 @@ APART = {
 # with it: CLK's rise_power in each when of a domino cell is taken in the
 # second cycle, after one cycle at 40 ps edges, where the characteriser of
 # 7485c21 took the first cycle from the operating point of the precharge. With
-# the function false, that first rise also charges the foot node F (about 7 fJ
-# at ss_075C_1v80). tests/test_char_figures.py compares the new figure with a
-# deck of its own, and signoff's arcs item with its own run; the fall_power
-# entries of the same groups are still compared here.
+# the function false, that first rise also charges the foot node F (npp cell
+# library, section 3.6). tests/test_char_figures.py compares the new figure
+# with a deck of its own at one point, and signoff's arcs item with its own
+# run; the fall_power entries of the same groups are still compared here.
 DOMINO = ("npp_dor4_1", "npp_dp_1", "npp_dg_1")
 REDEFINED_TABLE = "pin CLK rise_power when "
 
@@ -432,7 +432,7 @@ def test_redefined_entries_are_the_clock_rise_energies_of_the_domino_cells(libra
     assert {item.where.split(" ", 2)[0] for item in found} == set(DOMINO)
 
 
-def test_a_data_pin_or_a_fall_energy_is_not_redefined():
+def test_only_the_clock_rise_energies_of_domino_cells_are_redefined():
     for where in ["npp_dor4_1 tt_025C_1v80 pin CLK fall_power when !(A1|A2|A3|A4) [0]",
                   "npp_tspcdff_1 tt_025C_1v80 pin CLK rise_power when D&Q [0]",
                   "npp_dor4_1 tt_025C_1v80 CLK->Y rise_power [0][0]"]:
