@@ -296,10 +296,10 @@ section 4), and the review of that change is the next table.
        limits.
      - settle_high_CELL, rise_CELL; OpenSTA.
    * - Two checks lost
-     - weak_keeper met the keeper row by 0.1 mV; false-state CLK energy
-       was 7.6 fJ against 0.81 fJ re-simulated.
+     - weak_keeper met the keeper row by 0.1 mV (94787a5); false-state
+       CLK energy 7.6 fJ against 0.81 fJ (bbfdd6e).
      - Breaks a requirement
-     - Keeper search in 27 uV steps; CLK energy after a prepared cycle.
+     - 27 uV keeper search; CLK energy after a prepared cycle.
      - arcs; npp:faults:weak_keeper open.
 
 Review of the output stage

@@ -598,7 +598,7 @@ def test_prepared_clock_run_without_a_figure_fails():
                                       prepared=True)
 
 
-def test_clock_energies_of_both_states_are_prepared(monkeypatch):
+def test_clock_energies_of_both_states_are_prepared():
     calls = []
 
     class Recorder:

@@ -497,14 +497,15 @@ was not measured again. It is sized for those margins and not for the
 planted faults. The fault weak_keeper (w=0.42 l=0.5, about a fifth of the
 drawn keeper's current at a gate drive of 1.8 V and 0.18 V across it, tt)
 takes keeper_npp_dor4_1 to 0.5001 V at ff_000C_1v80 and 75 C with the
-bench's load of 91.9 fF, against 0.615 V for the drawn keeper, so it meets
+bench's load of 91.9 fF (`signoff sim` on a patched copy of 94787a5),
+against 0.615 V for the drawn keeper, so it meets
 the row and is not caught (npp:faults:weak_keeper, section 5). The row falls
 by only 0.115 V for the weaker keeper, because with the inputs below the foot
 the threshold of the lvt evaluation devices sets most of it and their
 current rises steeply with the input level. No sizing that takes the fault
 under the bar without weakening the drawn cell or enlarging the fault was
 found, and the drawing is unchanged. The fault keeper_from_y, a keeper gated
-by Y, gives 0.495 V at the same point and is caught.
+by Y, gives 0.495 V at the same point and is caught (section 5).
 
 Each bench has one figure compared with a second simulation in
 tests/test_margins.py at tt_025C_1v80, within 10%, and a doubled or halved
@@ -643,21 +644,26 @@ when the function is true and when it is false, with the output already at its
 value, so the precharge of a discharged X is charged to CLK. Each is the
 rise and fall of CLK at the table's slew in a second cycle, after one cycle
 with 40 ps edges from the operating point of the precharge, so that the
-measured cycle finds the nodes as the state leaves them. With the function
-false, F then stays charged, and rise plus fall is 0.74 to 1.01 fJ at 10 ps
-over the three cells and corners (the rise returns 7.65 fJ to the supply and
-the fall takes 8.43 fJ, npp_dor4_1 at ss_075C_1v80). From the third slew of
-the table on the pair sums below zero, down to -0.94 fJ, because the
-measured rise follows the prepared 40 ps fall, which pushes the floating low
-Y further below ground than a slower measured fall does (-96 mV against
+measured cycle finds the nodes as the state leaves them. These CLK pin
+energies of the three domino cells are those of lib/ as written by `nipipe
+char npp_dor4_1 npp_dp_1 npp_dg_1` and committed at 5a723fa; the other
+figures of the Liberty did not change in that run. With the function false,
+F then stays charged, and rise plus fall is 0.74 to 1.01 fJ at 10 ps over
+the three cells and corners (the rise returns 7.65 fJ to the supply and the
+fall takes 8.43 fJ, npp_dor4_1 at ss_075C_1v80). From the third slew of the
+table on the pair sums below zero, down to -0.94 fJ, because the measured
+rise follows the prepared 40 ps fall, which pushes the floating low Y
+further below ground than a slower measured fall does (-96 mV against
 -42 mV at 600 ps, and -125 mV at 10 ps, npp_dor4_1 at ss_075C_1v80 in a
-scratch deck, not kept), and the rise returns that charge. The charge that the first false evaluation after a true
-one gives F through the foot, about 6.3 fJ for npp_dor4_1 at ss_075C_1v80,
-is a cost of the data transition that made the function false, and is not in
-the Liberty (lib:data_pin_energy, section 5). tests/test_char_figures.py
-sets the figure with the function false beside a deck of its own (-7.61 and
-8.40 fJ against -7.65 and 8.43 fJ), and signoff's arcs item passes every
-energy item in the run of section 5. Leakage is the supply power at the
+scratch deck, not kept), and the rise returns that charge. The charge that
+the first false evaluation after a true one gives F through the foot, about
+6.3 fJ for npp_dor4_1 at ss_075C_1v80 (the first cycle less the measured
+one in tests/test_char_figures.py at 5a723fa), is a cost of the data
+transition that made the function false, and is not in the Liberty
+(lib:data_pin_energy, section 5). That test sets the figure with the
+function false beside a deck of its own (-7.61 and 8.40 fJ against -7.65
+and 8.43 fJ), and signoff's arcs item passes every energy item in the run
+of section 5. Leakage is the supply power at the
 DC operating point of each state, with X held high except where CLK is high
 and the function is true.
 
@@ -1153,8 +1159,8 @@ tree of commit 5a723fa, with the routed cla8 of the run at b554d32 as its
 [routed] block, ended with SIGNOFF OPEN npp: 13 passed, faults open, goals
 not applicable. liberty passed 92 of 92 items, arcs 412 of 412, rebuilt 33
 of 33, routed 11 of 11, spec 32 of 32 and faults 4 of 5. The open faults
-item is weak_keeper, which meets the keeper row at 0.5001 V (section 3.5,
-and the row npp:faults:weak_keeper of signoff/pending). The faults were
+item is weak_keeper, which meets the keeper row (section 3.5, and the row
+npp:faults:weak_keeper of signoff/pending). The faults were
 reported as below.
 
     pin_off_grid: the command exited with 1 and printed 'pin A has no access point on the track grid'
