@@ -58,13 +58,14 @@ def _expected(benches, at=()):
             for bench in benches for corner in CORNERS]
 
 
-def test_margin_runs_the_six_benches_of_npp_dor4_1_at_every_corner(project, tmp_path):
+def test_margin_runs_the_seven_benches_of_npp_dor4_1_at_every_corner(project, tmp_path):
     env, log = _fake(tmp_path)
     result = nipipe(project, "margin", "npp_dor4_1", env=env)
     assert result.returncode == 0, result.stderr
     assert _calls(log) == _expected(["hold_npp_dor4_1", "keeper_npp_dor4_1", "share_npp_dor4_1",
-                                     "settle_npp_dor4_1", "readhold_npp_dor4_1", "rise_npp_dor4_1"])
-    assert result.stdout.count("fake signoff sim") == 18
+                                     "settle_npp_dor4_1", "readhold_npp_dor4_1", "rise_npp_dor4_1",
+                                     "limits_npp_dor4_1"])
+    assert result.stdout.count("fake signoff sim") == 21
     assert "--- share_npp_dor4_1 at ff_000C_1v80\nfake signoff sim" in result.stdout
 
 
