@@ -16,7 +16,7 @@
 
 .param slew = 10p
 .param ramp = {slew / 0.6}
-.param load = 91.9f
+.param load = 93.4f
 
 VDD   vdd 0 {vdd}
 VCLK  clk 0 PWL(0 0 1n 0 {1n + ramp} {vdd} 6n {vdd} {6n + ramp} 0 11n 0 {11n + ramp} {vdd}

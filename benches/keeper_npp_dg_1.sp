@@ -12,7 +12,7 @@
 .param noise = 0
 .param slew  = 10p
 .param ramp  = {slew / 0.6}
-.param load  = 96.6f
+.param load  = 98.2f
 
 VDD   vdd 0 {vdd}
 VCLK  clk 0 PWL(0 0 1n 0 {1n + ramp} {vdd} 6n {vdd} {6n + ramp} 0 11n 0 {11n + ramp} {vdd}

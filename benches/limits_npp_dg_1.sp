@@ -1,55 +1,50 @@
 * limits_npp_dg_1: held levels at the Liberty limits of ss_075C_1v80, driven and loaded as in cla8
 *
-* The writer runs at the three limits that lib/ss_075C_1v80/npp_dg_1.lib
-* states for a held Y, but with the clock tree and readers of cla8 in place
-* of the straight CLK ramps and bare capacitor of characterisation. CLK
-* comes from an npp_clkinv_2 whose input edges have the CLK max_transition
-* as 20 to 80% slew, and the readers' phase from a second npp_clkinv_2 on
-* CLK, as in the generated tree. Y carries four pass stages of the other
-* phase with all four inputs on Y (16 pins) and a wire. Their pin
-* capacitance (readers, four times A1+A2+A3+A4 of
-* lib/ss_075C_1v80/npp_dor4_1.lib) and the wire add up to max_capacitance
-* (load). The period is the 1.0 ns of cla8.
+* npp_dg_1 writes Y at the CLK max_transition, the CLK min_pulse_width_high
+* and the Y max_capacitance of lib/ss_075C_1v80/npp_dg_1.lib, with the
+* clock tree and readers of cla8. CLK comes from an npp_clkinv_2 whose input
+* edges have max_transition as 20 to 80% slew, and cck loads it. The readers'
+* phase comes from a second npp_clkinv_2 on CLK. Y carries four pass-stage
+* npp_dor4_1 readers of that phase, with all four inputs on Y, and a wire.
+* Their Liberty pin capacitance (readers) and the wire add up to
+* max_capacitance (load). The period is the 1.0 ns of cla8.
 *
-* The writer evaluates false (long pulse), true (short pulse), true (long)
-* and false (short). The true short pulse follows a held 0, and the false
-* one a held 1 that starts on the supply. cck sets the CLK rise slew of both
-* short pulses, measured at the writer's CLK pin, just under the CLK
-* max_transition (slew_ps, the larger of the two). low_true and low_false
-* set their CLK high pulses (50 to 50%) just over min_pulse_width_high
-* (pulse_ps, the smaller). The data move 300 ps before CLK crosses 50% on
-* its rise, with 40 ps edges. delay is the lag of that crossing behind the
-* input's 50% point. high_pct is the largest distance of Y from the supply
-* from the falling CLK (50%) of the short true pulse to the next rising CLK
-* (50%). low_pct is the largest distance of Y from ground from the point
-* where the falling CLK of the short false pulse crosses 10% of the supply
-* to the next rising CLK. Both are shares of the supply.
+* The writer evaluates false (long pulse), true (short), true (long) and
+* false (short). The short true pulse follows a held 0, and the short false
+* one a held 1 that starts on the supply. low_true and low_false are the
+* clock input's low times, which set the CLK high pulses of the short
+* evaluations. The data move 300 ps before CLK crosses 50% on its rise, with
+* 40 ps edges, and delay is the lag of that crossing behind the input's 50%
+* point. high_pct is the largest distance of Y from the supply from the
+* falling CLK (50%) of the short true pulse to the next rising CLK (50%).
+* low_pct is the largest distance of Y from ground from the point where the
+* falling CLK of the short false pulse crosses 10% of the supply to the next
+* rising CLK. Both are shares of the supply. slew_ps is the larger CLK rise
+* slew (20 to 80%) and pulse_ps the shorter CLK high pulse (50 to 50%) of
+* the two short evaluations, both at the writer's CLK pin.
 *
-* cck, low_true, low_false and delay were set by a calibration loop, not
-* kept, which repeats signoff sim of this deck at ss_075C_1v80 until the
-* larger CLK rise slew stands within 3 ps under its limit and both CLK high
-* pulses within 2 ps over theirs. Its last run, on the extracted netlists at
-* 8b1c401, gave CLK rise slews of 198.59 and 193.01 ps and CLK high pulses
-* of 422.10 and 421.51 ps in the short true and the short false evaluation,
-* and CLK crossed 50% 209 ps after the input did.
+* The true state is B_N alone high, and the false state has both inputs low.
 *
-* B_N carries the data, and A_N stays low. A_N alone and B_N alone were run
-* as the true state, every run calibrated to within 0.1 ps of the same CLK
-* slew and pulses (signoff sim at ss_075C_1v80, at 8b1c401). They gave
-* high_pct of 8.065 and 8.069 and low_pct of 15.295 and 15.313. B_N is taken
-* because it gave the larger of both. The false state has both inputs low.
+* benches/limits_cal.py writes slew, load and readers from the Liberty, and
+* cck, low_true, low_false and delay from repeated signoff sim of this deck at
+* ss_075C_1v80, until the larger CLK rise slew stands within 3 ps under
+* max_transition and both CLK high pulses within 2 ps over
+* min_pulse_width_high. Its last run, on the extracted netlists of the working
+* tree at 02deab1, gave CLK rise slews of 148.51 and 143.22 ps and CLK high
+* pulses of 422.03 and 422.05 ps in the short true and the short false
+* evaluation, and CLK crossed 50% 159 ps after the input did.
 
 .param period    = 1n
-.param slew      = 200p
+.param slew      = 150p
 .param ramp      = {slew / 0.6}
 .param long      = {period / 2}
-.param cck       = 36.03f
-.param low_true  = 464.90p
-.param low_false = 463.60p
-.param delay     = 209p
+.param cck       = 23.70f
+.param low_true  = 444.71p
+.param low_false = 445.94p
+.param delay     = 159p
 .param to_true   = {1.5n + ramp / 2 + delay - 300p}
 .param to_false  = {3.5n + ramp / 2 + delay - 300p}
-.param load      = 50.711f
+.param load      = 47.52f
 .param readers   = 19.004f
 
 * clock input and data

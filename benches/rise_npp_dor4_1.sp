@@ -13,9 +13,9 @@
 * from the supply from that falling CLK to the next rising CLK, as a share of
 * the supply.
 
-.param load = 49.452f
-.param pulse = 421p
-.param slew = 200p
+.param load = 47.1f
+.param pulse = 420p
+.param slew = 150p
 .param ramp = {slew / 0.6}
 
 VDD   vdd 0 {vdd}

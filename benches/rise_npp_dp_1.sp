@@ -13,9 +13,9 @@
 * largest distance of Y from the supply from that falling CLK to the next
 * rising CLK, as a share of the supply.
 
-.param load = 38.184f
+.param load = 37.568f
 .param pulse = 421p
-.param slew = 200p
+.param slew = 150p
 .param ramp = {slew / 0.6}
 
 VDD   vdd 0 {vdd}

@@ -9,9 +9,9 @@ BENCHES = Path(__file__).resolve().parent
 
 # smallest load of the Liberty tables at any corner, for the fastest Y
 CELLS = {
-    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.382f"),
-    "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.495f"),
-    "npp_dg_1": dict(pins=["A_N", "B_N"], load="0.507f"),
+    "npp_dp_1": dict(pins=["A", "A_N", "B", "B_N"], load="0.376f"),
+    "npp_dor4_1": dict(pins=["A1", "A2", "A3", "A4"], load="0.471f"),
+    "npp_dg_1": dict(pins=["A_N", "B_N"], load="0.475f"),
 }
 
 LATE = 11.0        # ns, start of the second rising CLK edge

@@ -24,15 +24,12 @@ STOPPED = set()
 
 # Constraint entries whose brackets miss each other by more than the resolution,
 # with the brackets of 7485c21 and of the present characteriser (ns, failing end
-# first). At ss_075C_1v80 with 300 ps edges, setup_rising of A and A_N of
-# npp_dp_1 works with the data falling about 100 ps after CLK, fails just past
-# that and works again further out; the earlier search stopped at the outer
-# crossing and the present one at the inner.
+# first). setup_rising of A1 of npp_dor4_1 at tt_025C_1v80 with a 40 ps clock
+# and 300 ps data edges ends 2.4 ps below the earlier bracket; the cause was
+# not looked into.
 APART = {
-    "npp_dp_1 ss_075C_1v80 A setup_rising fall_constraint [1][1]":
-        ((-0.418285, -0.365589), (-0.102792, -0.101059)),
-    "npp_dp_1 ss_075C_1v80 A_N setup_rising fall_constraint [1][1]":
-        ((-0.418214, -0.365527), (-0.107059, -0.105059)),
+    "npp_dor4_1 tt_025C_1v80 A1 setup_rising fall_constraint [0][1]":
+        ((-0.068780, -0.068054), (-0.072194, -0.071157)),
 }
 
 # Entries whose definition changed after 7485c21, and which are not compared

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_limit_benches.py  Held levels at the Liberty limits: figures and limits
 # ---------------------------------------------------------------------------
+import importlib.util
 import math
 import re
 import shutil
@@ -10,7 +11,7 @@ import pytest
 
 from nipipe.char import liberty
 from test_benches import _figures, _lets
-from test_margins import CONFIG, LIB, _function, _legal, _param, _ports, _printed, _text
+from test_margins import BENCHES, CONFIG, LIB, _function, _legal, _param, _ports, _printed, _text
 
 SUPPLY  = 1.8
 LIMIT   = 10.0
@@ -21,6 +22,10 @@ READER  = "npp_dor4_1"
 INPUTS  = ("A1", "A2", "A3", "A4")
 READERS = 4
 FIGURES = ["high_pct", "low_pct", "slew_ps", "pulse_ps"]
+
+# guard row windows, ps
+SLEW_BELOW  = 3.0
+PULSE_ABOVE = 2.0
 
 # every measure that the figures use, at levels that pass
 MEASURED = dict(supply=SUPPLY, high_min=1.75, high_max=1.81, low_min=-0.01, low_max=0.05,
@@ -245,8 +250,11 @@ def _check_limits(cell, lib_root=LIB, config=CONFIG):
             f"{deck}: {name} {found:.4g}, Liberty {wanted[name]:.4g}"
 
     rows = _rows(config)
-    for row_name, key, value in ((f"limits_slew_{cell}", "max", wanted["slew"] * 1e12),
-                                 (f"limits_pulse_{cell}", "min", wanted["pulse"] * 1e12)):
+    slew, pulse = wanted["slew"] * 1e12, wanted["pulse"] * 1e12
+    for row_name, key, value in ((f"limits_slew_{cell}", "min", slew - SLEW_BELOW),
+                                 (f"limits_slew_{cell}", "max", slew),
+                                 (f"limits_pulse_{cell}", "min", pulse),
+                                 (f"limits_pulse_{cell}", "max", pulse + PULSE_ABOVE)):
         row = rows.get(row_name)
         if row is None or key not in row:
             pytest.fail(f"{config} has no row {row_name} with a {key}")
@@ -303,14 +311,20 @@ def test_limit_check_without_an_attribute_fails(tmp_path, cell, attribute):
         _check_limits("npp_dg_1", tmp_path)
 
 
-@pytest.mark.parametrize("row, key", [("limits_slew_npp_dg_1", "max"), ("limits_pulse_npp_dg_1", "min")])
-def test_limit_check_fails_on_a_moved_or_missing_row(tmp_path, row, key):
+@pytest.mark.parametrize("row, key", [
+    ("limits_slew_npp_dg_1", "min"),
+    ("limits_slew_npp_dg_1", "max"),
+    ("limits_pulse_npp_dg_1", "min"),
+    ("limits_pulse_npp_dg_1", "max"),
+])
+@pytest.mark.parametrize("step", [-0.01, 0.01])
+def test_limit_check_fails_on_a_moved_or_missing_row(tmp_path, row, key, step):
     text = CONFIG.read_text()
-    found = re.search(rf'name\s*=\s*"{row}"\n(?:(?!\[\[).*\n)*?{key}\s*=\s*(\S+)', text)
+    found = re.search(rf'name\s*=\s*"{row}"\n(?:(?!\[\[).*\n)*?{key}\s*=\s*(\S+)\n', text)
     assert found, row
-    moved = f"{float(found.group(1)) * 1.1:.6g}"
+    moved = f"{float(found.group(1)) + step:.6g}"
     config = tmp_path / "npp.toml"
-    config.write_text("# Deliberate test bug: one limit row moved 10% up in a copy.\n"
+    config.write_text(f"# Deliberate test bug: {key} of one limit row moved {step:+g} ps in a copy.\n"
                       + text[:found.start(1)] + moved + text[found.end(1):])
     with pytest.raises(AssertionError):
         _check_limits("npp_dg_1", config=config)
@@ -318,3 +332,138 @@ def test_limit_check_fails_on_a_moved_or_missing_row(tmp_path, row, key):
     config.write_text(text.replace(f'"{row}"', f'"{row}_gone"'))
     with pytest.raises(pytest.fail.Exception, match="no row"):
         _check_limits("npp_dg_1", config=config)
+
+    dropped = text[:found.start(1)].rsplit("\n", 1)[0] + text[found.end(0) - 1:]
+    config.write_text(dropped)
+    assert _rows(config)[row].get(key) is None
+    with pytest.raises(pytest.fail.Exception, match=f"with a {key}"):
+        _check_limits("npp_dg_1", config=config)
+
+
+# ---------------------------------------------------------------------------
+# Calibrator of the limits decks
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def calibrator():
+    path = BENCHES / "limits_cal.py"
+    if not path.is_file():
+        pytest.fail(f"no calibrator {path}")
+    spec = importlib.util.spec_from_file_location("limits_cal", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_calibrator_reads_the_limits_that_the_check_reads(calibrator, cell):
+    wanted = _limits(LIB, cell)
+    found = calibrator.limits(cell)
+    for name, key, scale in (("slew", "slew_ps", 1e12), ("pulse", "pulse_ps", 1e12),
+                             ("load", "load_ff", 1e15), ("readers", "readers_ff", 1e15)):
+        assert math.isclose(found[key], wanted[name] * scale, rel_tol=1e-9), name
+    slew, pulse = wanted["slew"] * 1e12, wanted["pulse"] * 1e12
+    window = calibrator.bounds(found)
+    assert window["slew"] == pytest.approx((slew - SLEW_BELOW, slew))
+    assert window["pulse"] == pytest.approx((pulse, pulse + PULSE_ABOVE))
+
+
+STEP = 0.01
+GOOD = dict(slews=(148.5, 144.0), pulses=(421.0, 421.0), delay=159.0, lag=159.0)
+
+
+def _accepted(calibrator, slews=GOOD["slews"], pulses=GOOD["pulses"], lag=GOOD["lag"]):
+    limit = {"slew_ps": 150.0, "pulse_ps": 420.0}
+    return calibrator.accepted(limit, list(slews), list(pulses), GOOD["delay"], lag)
+
+
+def test_calibrator_accepts_a_clock_inside_the_windows(calibrator):
+    assert _accepted(calibrator)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("edge, inward", [(147.0, 1), (150.0, -1)])
+def test_calibrator_slew_just_past_a_window_edge(calibrator, order, edge, inward):
+    clear = edge + inward * calibrator.CLEARANCE
+    assert _accepted(calibrator, slews=(clear + inward * STEP, 140.0)[::order])
+    assert not _accepted(calibrator, slews=(clear - inward * STEP, 140.0)[::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("edge, inward", [(420.0, 1), (422.0, -1)])
+def test_calibrator_pulse_just_past_a_window_edge(calibrator, order, edge, inward):
+    clear = edge + inward * calibrator.CLEARANCE
+    assert _accepted(calibrator, pulses=(clear + inward * STEP, 421.0)[::order])
+    assert not _accepted(calibrator, pulses=(clear - inward * STEP, 421.0)[::order])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_calibrator_delay_just_past_its_tolerance(calibrator, sign):
+    tolerance = calibrator.DELAY_TOLERANCE
+    assert _accepted(calibrator, lag=GOOD["delay"] + sign * (tolerance - STEP))
+    assert not _accepted(calibrator, lag=GOOD["delay"] + sign * (tolerance + STEP))
+
+
+@pytest.mark.parametrize("cell, attribute", [
+    ("npp_dg_1", "max_capacitance"),
+    ("npp_dg_1", "min_pulse_width_high"),
+    ("npp_dg_1", "max_transition"),
+    (READER, "capacitance"),
+])
+def test_calibrator_fails_without_a_liberty_attribute(tmp_path, calibrator, cell, attribute):
+    _copy(tmp_path)
+    path = tmp_path / CORNER / f"{cell}.lib"
+    text = path.read_text()
+    path.write_text(re.sub(rf"^\s*{attribute} : [0-9.]+;\n", "", text, count=1, flags=re.M))
+    assert path.read_text() != text
+    with pytest.raises(calibrator.CalibrationError, match="lacks"):
+        calibrator.limits("npp_dg_1", lib=tmp_path)
+
+
+def test_calibrator_fails_without_a_liberty_file(tmp_path, calibrator):
+    with pytest.raises(calibrator.CalibrationError):
+        calibrator.limits("npp_dg_1", lib=tmp_path)
+
+
+def _log(values):
+    return "".join(f"{name:<20}= {value}\n" for name, value in values.items())
+
+
+def test_calibrator_log_needs_every_measure_once(calibrator):
+    values = {name: 1.5e-9 for name in calibrator.MEASURES}
+    assert calibrator.logged("npp_dg_1", _log(values)) == values
+    for name in calibrator.MEASURES:
+        with pytest.raises(calibrator.CalibrationError, match=name):
+            calibrator.logged("npp_dg_1", _log({key: value for key, value in values.items() if key != name}))
+        with pytest.raises(calibrator.CalibrationError, match=name):
+            calibrator.logged("npp_dg_1", _log(dict(values, **{name: "1.2.3e-9"})))
+    with pytest.raises(calibrator.CalibrationError, match="twice"):
+        calibrator.logged("npp_dg_1", _log(values) + "slew_ps = 148.5\n")
+
+
+def test_calibrator_writes_both_bounds_of_both_rows(calibrator):
+    limit = {"slew_ps": 100.0, "pulse_ps": 300.0}
+    rows = tomllib.loads(calibrator.with_rows(CONFIG.read_text(), "npp_dg_1", limit))["spec"]
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+    assert found["limits_slew_npp_dg_1"] == (100.0 - SLEW_BELOW, 100.0)
+    assert found["limits_pulse_npp_dg_1"] == (300.0, 300.0 + PULSE_ABOVE)
+    assert found["limits_slew_npp_dp_1"] == (_rows(CONFIG)["limits_slew_npp_dp_1"]["min"],
+                                             _rows(CONFIG)["limits_slew_npp_dp_1"]["max"])
+
+
+@pytest.mark.parametrize("row, key", [("limits_slew_npp_dg_1", "min"), ("limits_pulse_npp_dg_1", "max")])
+def test_calibrator_fails_on_a_row_without_a_bound(calibrator, row, key):
+    text = CONFIG.read_text()
+    found = re.search(rf'name\s*=\s*"{row}"\n(?:(?!\[\[).*\n)*?({key}\s*=\s*\S+\n)', text)
+    assert found, row
+    with pytest.raises(calibrator.CalibrationError, match=f"no {key} in row {row}"):
+        calibrator.with_rows(text[:found.start(1)] + text[found.end(1):], "npp_dg_1",
+                             {"slew_ps": 150.0, "pulse_ps": 421.0})
+
+
+def test_calibrator_replaces_exactly_its_own_paragraph(calibrator):
+    text = "* title\n*\n* first\n*\n* benches/limits_cal.py writes an old\n* paragraph\n*\n* last\n\n.end\n"
+    assert calibrator.with_paragraph(text, ["* new"]) == "* title\n*\n* first\n*\n* new\n*\n* last\n\n.end\n"
+    with pytest.raises(calibrator.CalibrationError):
+        calibrator.with_paragraph(text.replace("limits_cal", "share"), ["* new"])
+    with pytest.raises(calibrator.CalibrationError):
+        calibrator.with_paragraph(text + text, ["* new"])

@@ -19,7 +19,7 @@ STUDIES = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDIES))
 
 from keeper_cost import ROOT, StudyError, commit, heading, measured, run_decks  # noqa: E402
-from nipipe.char.cells import CLOCK_SLEW_LIMIT, EVAL_PHASE, SETTLE_SHARE  # noqa: E402
+from nipipe.char.cells import EVAL_PHASE, SETTLE_SHARE  # noqa: E402
 from nipipe.char.model import Corner  # noqa: E402
 from nipipe.char.spice import model_lines  # noqa: E402
 from nipipe import template  # noqa: E402
@@ -44,12 +44,13 @@ SLEW_PS = 40
 LOADS = {"tt_025C_1v80": [5], "ss_075C_1v80": [40]}
 DIP_CORNER = "ss_075C_1v80"
 
-# least CLK high pulse after a held 1 and after a held 0, at the characteriser's slowest clock
-# edges and the heaviest domino Y load of the routed cla8. That is dom_y2_6 (npp_dor4_1, 16 pins)
-# at ss_075C_1v80, as cla8_loads.py gave it on the route of nipipe block cla8 --util 0.70 at b554d32.
+# least CLK high pulse after a held 1 and after a held 0, at 200 ps straight clock edges (the CLK
+# max_transition of the Liberty when the sweep was run) and the heaviest domino Y load of the routed
+# cla8. That is dom_y2_6 (npp_dor4_1, 16 pins) at ss_075C_1v80, as cla8_loads.py gave it on the
+# route of nipipe block cla8 --util 0.70 at b554d32.
 PULSE_CORNER  = "ss_075C_1v80"
 PULSE_LOAD_FF = 38.4
-PULSE_SLEW_PS = round(CLOCK_SLEW_LIMIT * 1e3, 6)
+PULSE_SLEW_PS = 200
 PULSE_STEP_PS = 2
 PULSE_LONGEST_PS = 1600
 PULSE_POINTS = 12

@@ -277,8 +277,8 @@ library ("npp_dg_1__ff_000C_1v80") {
       rise_capacitance : 0.005117;
       fall_capacitance : 0.005288;
       clock : "true";
-      min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      min_pulse_width_high : 0.42;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -323,7 +323,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.096586;
+      max_capacitance : 0.098168;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.070177, 0.074832, 0.087236, 0.122783, 0.22387", \
-            "0.070238, 0.074865, 0.087229, 0.122761, 0.223911", \
-            "0.073307, 0.077917, 0.09028, 0.125911, 0.227194", \
-            "0.083578, 0.088067, 0.100222, 0.135566, 0.236596", \
-            "0.100217, 0.104556, 0.116381, 0.151145, 0.251552" \
+            "0.070201, 0.074945, 0.087556, 0.123745, 0.226451", \
+            "0.070264, 0.07498, 0.087548, 0.123726, 0.226496", \
+            "0.073335, 0.078028, 0.0906, 0.126874, 0.229782", \
+            "0.083603, 0.088177, 0.10054, 0.136521, 0.239179", \
+            "0.100241, 0.104663, 0.116688, 0.152095, 0.254128" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.02437, 0.01956, 0.006828, -0.029364, -0.131281", \
-            "0.024409, 0.019589, 0.006849, -0.029351, -0.131274", \
-            "0.024478, 0.01965, 0.006894, -0.029323, -0.131262", \
-            "0.024566, 0.019733, 0.006961, -0.029277, -0.131238", \
-            "0.024654, 0.019811, 0.007038, -0.029222, -0.1312" \
+            "0.024343, 0.019444, 0.006499, -0.03034, -0.133874", \
+            "0.024382, 0.019472, 0.006522, -0.030325, -0.133869", \
+            "0.024451, 0.019534, 0.006565, -0.030298, -0.133857", \
+            "0.02454, 0.019617, 0.006633, -0.030257, -0.133832", \
+            "0.02463, 0.019697, 0.006702, -0.030201, -0.133795" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.073278, 0.078071, 0.090844, 0.127249, 0.229367", \
-            "0.073967, 0.078747, 0.091502, 0.12789, 0.230062", \
-            "0.078536, 0.083229, 0.095826, 0.132035, 0.234201", \
-            "0.089927, 0.094439, 0.106649, 0.142227, 0.243877", \
-            "0.10684, 0.111171, 0.122973, 0.157744, 0.258408" \
+            "0.073304, 0.078185, 0.091173, 0.128227, 0.231961", \
+            "0.073995, 0.078864, 0.09183, 0.128873, 0.232657", \
+            "0.078563, 0.083342, 0.096152, 0.133012, 0.236802", \
+            "0.089952, 0.09455, 0.106968, 0.143192, 0.246469", \
+            "0.106865, 0.111276, 0.123281, 0.158694, 0.26099" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.073151, 0.07794, 0.090715, 0.127118, 0.229237", \
-            "0.073839, 0.078617, 0.091374, 0.127766, 0.229932", \
-            "0.078409, 0.083102, 0.0957, 0.131907, 0.234075", \
-            "0.089805, 0.094317, 0.106529, 0.142103, 0.243755", \
-            "0.106722, 0.111053, 0.122857, 0.157625, 0.25829" \
+            "0.073176, 0.078058, 0.091044, 0.128099, 0.231833", \
+            "0.073865, 0.078729, 0.091702, 0.128743, 0.232528", \
+            "0.078435, 0.083218, 0.096025, 0.132886, 0.236674", \
+            "0.08983, 0.094426, 0.106846, 0.14307, 0.246346", \
+            "0.106746, 0.111158, 0.123165, 0.158577, 0.260871" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.091996, 0.096189, 0.106621, 0.133909, 0.205918", \
-            "0.098483, 0.102654, 0.113074, 0.140367, 0.212414", \
-            "0.119123, 0.123358, 0.133888, 0.161337, 0.233485", \
-            "0.153298, 0.157728, 0.168632, 0.196529, 0.268867", \
-            "0.188437, 0.193158, 0.204493, 0.232769, 0.305114" \
+            "0.092016, 0.096279, 0.106881, 0.134616, 0.207728", \
+            "0.098508, 0.102757, 0.113332, 0.141077, 0.21424", \
+            "0.119131, 0.123449, 0.134152, 0.162049, 0.235302", \
+            "0.153322, 0.157842, 0.168904, 0.197246, 0.270695", \
+            "0.188463, 0.193274, 0.204771, 0.23349, 0.306935" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.023032, 0.027066, 0.037791, 0.068105, 0.152276", \
-            "0.031469, 0.035568, 0.046269, 0.076649, 0.160925", \
-            "0.040663, 0.047713, 0.063853, 0.099148, 0.183291", \
-            "0.034818, 0.046244, 0.072153, 0.127766, 0.233367", \
-            "0.000617, 0.017407, 0.055217, 0.135347, 0.284727" \
+            "0.023051, 0.027161, 0.038065, 0.068927, 0.154408", \
+            "0.031493, 0.035666, 0.046543, 0.077462, 0.163052", \
+            "0.040704, 0.047875, 0.064231, 0.09997, 0.185421", \
+            "0.03488, 0.04651, 0.072757, 0.129042, 0.235597", \
+            "0.000717, 0.017807, 0.056097, 0.137177, 0.287827" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.039071, 0.043594, 0.055518, 0.089507, 0.190276", \
-            "0.03918, 0.04371, 0.055611, 0.089562, 0.190299", \
-            "0.040637, 0.045124, 0.056654, 0.089987, 0.190388", \
-            "0.042438, 0.046763, 0.058092, 0.091041, 0.190925", \
-            "0.047501, 0.051541, 0.062012, 0.092708, 0.19071" \
+            "0.039085, 0.043713, 0.055813, 0.090414, 0.192864", \
+            "0.039206, 0.043824, 0.055931, 0.090463, 0.192926", \
+            "0.040676, 0.045233, 0.056952, 0.0909, 0.192988", \
+            "0.042462, 0.04686, 0.058379, 0.091953, 0.193556", \
+            "0.047521, 0.051657, 0.062304, 0.093561, 0.193298" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.026945, 0.032208, 0.046248, 0.086319, 0.198878", \
-            "0.02973, 0.034208, 0.046973, 0.086489, 0.199088", \
-            "0.04723, 0.051976, 0.063487, 0.094634, 0.199225", \
-            "0.077492, 0.084106, 0.099906, 0.136815, 0.224036", \
-            "0.11785, 0.12665, 0.14768, 0.19609, 0.29807" \
+            "0.026974, 0.032339, 0.046612, 0.08737, 0.201798", \
+            "0.029767, 0.034329, 0.047287, 0.087577, 0.201963", \
+            "0.047257, 0.052086, 0.063785, 0.095533, 0.202062", \
+            "0.077522, 0.084276, 0.100271, 0.137721, 0.22641", \
+            "0.11792, 0.12684, 0.14817, 0.19728, 0.30033" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.094898, 0.099161, 0.109812, 0.137584, 0.2102", \
-            "0.104598, 0.108856, 0.119504, 0.147274, 0.219925", \
-            "0.132264, 0.136478, 0.147043, 0.17472, 0.247364", \
-            "0.180812, 0.185195, 0.196021, 0.223875, 0.296304", \
-            "0.2347, 0.23943, 0.25085, 0.27933, 0.35163" \
+            "0.094921, 0.099261, 0.110079, 0.138303, 0.212026", \
+            "0.104627, 0.108962, 0.119767, 0.147993, 0.221752", \
+            "0.132296, 0.136578, 0.147308, 0.17544, 0.249186", \
+            "0.180832, 0.185296, 0.196296, 0.224591, 0.298134", \
+            "0.23473, 0.23955, 0.25113, 0.28005, 0.35344" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.038898, 0.043389, 0.055194, 0.08916, 0.190172", \
-            "0.038898, 0.04341, 0.055211, 0.089171, 0.190166", \
-            "0.039376, 0.043851, 0.055577, 0.089335, 0.190201", \
-            "0.044897, 0.049051, 0.059941, 0.091876, 0.190795", \
-            "0.0518, 0.05593, 0.06642, 0.09643, 0.19246" \
+            "0.038924, 0.043503, 0.055513, 0.090116, 0.192793", \
+            "0.03894, 0.043506, 0.055537, 0.090102, 0.192796", \
+            "0.039404, 0.043958, 0.055862, 0.090271, 0.192782", \
+            "0.044915, 0.049158, 0.060202, 0.092769, 0.193466", \
+            "0.05184, 0.05603, 0.06668, 0.09728, 0.19501" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.09486, 0.099116, 0.109767, 0.137541, 0.21016", \
-            "0.104563, 0.108811, 0.119458, 0.147232, 0.219881", \
-            "0.132218, 0.136435, 0.147002, 0.17468, 0.247325", \
-            "0.180767, 0.185154, 0.195984, 0.223835, 0.296271", \
-            "0.23466, 0.23939, 0.25081, 0.27929, 0.35159" \
+            "0.094876, 0.099227, 0.110035, 0.13826, 0.211977", \
+            "0.104577, 0.108911, 0.119722, 0.14795, 0.221708", \
+            "0.132242, 0.136543, 0.147265, 0.175398, 0.249154", \
+            "0.18079, 0.185256, 0.196255, 0.224552, 0.298097", \
+            "0.23471, 0.2395, 0.25109, 0.28002, 0.3534" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.038894, 0.0434, 0.055222, 0.089163, 0.190175", \
-            "0.03891, 0.043416, 0.055235, 0.089189, 0.190173", \
-            "0.039385, 0.043852, 0.055582, 0.089347, 0.190204", \
-            "0.044899, 0.049055, 0.05991, 0.091881, 0.190825", \
-            "0.0518, 0.05594, 0.06642, 0.09644, 0.19247" \
+            "0.038924, 0.04349, 0.055518, 0.090092, 0.192745", \
+            "0.038943, 0.043519, 0.05553, 0.090099, 0.19279", \
+            "0.039413, 0.043946, 0.055886, 0.090307, 0.192821", \
+            "0.044919, 0.049153, 0.060208, 0.092765, 0.193449", \
+            "0.05185, 0.05604, 0.06669, 0.0973, 0.19505" \
           );
         }
       }

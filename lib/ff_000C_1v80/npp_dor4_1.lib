@@ -519,8 +519,8 @@ library ("npp_dor4_1__ff_000C_1v80") {
       rise_capacitance : 0.005027;
       fall_capacitance : 0.005206;
       clock : "true";
-      min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      min_pulse_width_high : 0.42;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.091912;
+      max_capacitance : 0.093417;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.071024, 0.075459, 0.087175, 0.12109, 0.217098", \
-            "0.071053, 0.07546, 0.08713, 0.121017, 0.217062", \
-            "0.074254, 0.078629, 0.090281, 0.124228, 0.220393", \
-            "0.085047, 0.089311, 0.100748, 0.134384, 0.230275", \
-            "0.102519, 0.106624, 0.11772, 0.150758, 0.245977" \
+            "0.071048, 0.075554, 0.087497, 0.121892, 0.219515", \
+            "0.071077, 0.075554, 0.087452, 0.121814, 0.219481", \
+            "0.07428, 0.078723, 0.0906, 0.125031, 0.222818", \
+            "0.085071, 0.089403, 0.101058, 0.135178, 0.23269", \
+            "0.102539, 0.106714, 0.118029, 0.151546, 0.248385" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.026057, 0.021473, 0.009442, -0.025109, -0.121984", \
-            "0.026107, 0.021512, 0.009466, -0.025097, -0.121979", \
-            "0.026189, 0.021587, 0.009521, -0.025063, -0.121964", \
-            "0.0263, 0.021686, 0.009604, -0.025007, -0.121934", \
-            "0.026408, 0.021785, 0.009693, -0.024938, -0.121891" \
+            "0.026032, 0.021374, 0.009113, -0.025926, -0.124416", \
+            "0.026082, 0.021414, 0.009135, -0.025911, -0.124412", \
+            "0.026164, 0.021488, 0.009194, -0.025879, -0.124397", \
+            "0.026275, 0.021588, 0.009276, -0.025818, -0.124366", \
+            "0.026382, 0.021684, 0.009366, -0.025751, -0.124326" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.074089, 0.078629, 0.090656, 0.125367, 0.22246", \
-            "0.074718, 0.079249, 0.091256, 0.125951, 0.223081", \
-            "0.079168, 0.083625, 0.095495, 0.130013, 0.227118", \
-            "0.091316, 0.095593, 0.10708, 0.140927, 0.237422", \
-            "0.109327, 0.113428, 0.124517, 0.157549, 0.252984" \
+            "0.074112, 0.078727, 0.090986, 0.126184, 0.224892", \
+            "0.074743, 0.079346, 0.091582, 0.126768, 0.225515", \
+            "0.079191, 0.083722, 0.095821, 0.130826, 0.229553", \
+            "0.091339, 0.095687, 0.107395, 0.14173, 0.239851", \
+            "0.109348, 0.11352, 0.124824, 0.15834, 0.255402" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.073964, 0.078504, 0.090531, 0.125241, 0.222334", \
-            "0.074596, 0.079126, 0.091134, 0.12583, 0.222962", \
-            "0.079054, 0.083513, 0.095381, 0.129899, 0.227005", \
-            "0.091211, 0.095488, 0.106973, 0.140819, 0.237314", \
-            "0.109223, 0.113327, 0.124415, 0.157447, 0.252883" \
+            "0.073988, 0.078603, 0.09086, 0.126061, 0.224768", \
+            "0.074622, 0.079225, 0.091461, 0.126645, 0.225394", \
+            "0.079078, 0.083609, 0.095706, 0.130713, 0.22944", \
+            "0.091233, 0.095582, 0.107289, 0.141622, 0.239744", \
+            "0.109245, 0.113417, 0.124721, 0.158237, 0.255297" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.0741, 0.078641, 0.090667, 0.125381, 0.222471", \
-            "0.074727, 0.079258, 0.091266, 0.125962, 0.223092", \
-            "0.079176, 0.083633, 0.095504, 0.130022, 0.227125", \
-            "0.091323, 0.095601, 0.107086, 0.140933, 0.237428", \
-            "0.109333, 0.113436, 0.124525, 0.157557, 0.252993" \
+            "0.074126, 0.078739, 0.090997, 0.1262, 0.224904", \
+            "0.074754, 0.079357, 0.091592, 0.126779, 0.225524", \
+            "0.079199, 0.08373, 0.095829, 0.130835, 0.229561", \
+            "0.091346, 0.095694, 0.107401, 0.141737, 0.239858", \
+            "0.109356, 0.113525, 0.12483, 0.158347, 0.255409" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.073957, 0.078499, 0.090527, 0.125235, 0.22233", \
-            "0.074585, 0.079117, 0.091124, 0.125819, 0.22295", \
-            "0.079036, 0.083493, 0.095364, 0.129881, 0.226987", \
-            "0.091188, 0.095464, 0.10695, 0.140796, 0.237291", \
-            "0.109198, 0.113302, 0.124391, 0.157423, 0.252856" \
+            "0.073981, 0.078597, 0.090854, 0.126054, 0.22476", \
+            "0.07461, 0.079214, 0.091452, 0.126636, 0.225383", \
+            "0.079062, 0.083591, 0.095688, 0.130695, 0.229422", \
+            "0.091209, 0.095558, 0.107266, 0.141599, 0.239721", \
+            "0.109222, 0.113392, 0.124694, 0.158212, 0.255272" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.099959, 0.104113, 0.114352, 0.141057, 0.209928", \
-            "0.106507, 0.110646, 0.120864, 0.147562, 0.216467", \
-            "0.128549, 0.132717, 0.142998, 0.169809, 0.238806", \
-            "0.168806, 0.17314, 0.183712, 0.210881, 0.280096", \
-            "0.213728, 0.218293, 0.229233, 0.256803, 0.326022" \
+            "0.099994, 0.104203, 0.11462, 0.141654, 0.211627", \
+            "0.10653, 0.110733, 0.121134, 0.148163, 0.218176", \
+            "0.128567, 0.132807, 0.143265, 0.170412, 0.240515", \
+            "0.168829, 0.173234, 0.183989, 0.211484, 0.281808", \
+            "0.213752, 0.218388, 0.229518, 0.257414, 0.32773" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.02308, 0.026992, 0.037264, 0.066515, 0.146879", \
-            "0.031445, 0.035401, 0.04564, 0.074954, 0.155435", \
-            "0.040582, 0.047353, 0.062805, 0.097133, 0.177548", \
-            "0.03468, 0.045643, 0.07042, 0.12445, 0.226967", \
-            "0.000397, 0.016517, 0.052667, 0.130517, 0.275597" \
+            "0.023099, 0.027075, 0.037545, 0.067204, 0.14888", \
+            "0.031469, 0.035484, 0.045916, 0.075636, 0.157436", \
+            "0.040621, 0.047494, 0.063189, 0.097833, 0.179553", \
+            "0.034743, 0.04586, 0.071036, 0.125536, 0.229107", \
+            "0.000497, 0.016837, 0.053557, 0.132077, 0.278577" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.041045, 0.045402, 0.056621, 0.088695, 0.183415", \
-            "0.041141, 0.045501, 0.056724, 0.088716, 0.183408", \
-            "0.042338, 0.046545, 0.057487, 0.089109, 0.183522", \
-            "0.044024, 0.048251, 0.059126, 0.090467, 0.184213", \
-            "0.048552, 0.052553, 0.062711, 0.092058, 0.184161" \
+            "0.041072, 0.045491, 0.056929, 0.089418, 0.185837", \
+            "0.041165, 0.045596, 0.057024, 0.089505, 0.185879", \
+            "0.042363, 0.046623, 0.057787, 0.089831, 0.185954", \
+            "0.044038, 0.048353, 0.059402, 0.091235, 0.186605", \
+            "0.048575, 0.052639, 0.062982, 0.092778, 0.186564" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.027219, 0.032314, 0.045683, 0.084013, 0.190847", \
-            "0.02991, 0.034252, 0.046388, 0.084174, 0.191032", \
-            "0.047241, 0.05178, 0.062818, 0.092572, 0.191463", \
-            "0.077391, 0.083759, 0.098744, 0.134514, 0.217608", \
-            "0.1177, 0.12616, 0.14614, 0.19296, 0.29131" \
+            "0.027247, 0.032402, 0.046052, 0.084927, 0.193545", \
+            "0.029934, 0.034328, 0.046738, 0.08508, 0.193734", \
+            "0.047267, 0.051892, 0.063128, 0.093344, 0.194028", \
+            "0.077418, 0.083849, 0.099116, 0.135308, 0.219797", \
+            "0.11774, 0.12635, 0.14661, 0.19395, 0.29349" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104364, 0.108567, 0.118978, 0.146128, 0.215625", \
-            "0.114128, 0.118325, 0.128734, 0.155885, 0.225401", \
-            "0.142682, 0.146847, 0.157179, 0.184235, 0.253741", \
-            "0.197413, 0.201708, 0.212225, 0.239377, 0.30862", \
-            "0.26152, 0.26612, 0.27717, 0.30499, 0.37422" \
+            "0.104375, 0.108656, 0.119251, 0.146737, 0.217336", \
+            "0.114154, 0.118421, 0.129008, 0.156493, 0.227117", \
+            "0.142698, 0.146936, 0.157451, 0.184844, 0.255464", \
+            "0.197437, 0.2018, 0.212499, 0.239983, 0.31032", \
+            "0.26155, 0.26622, 0.27746, 0.3056, 0.37593" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040907, 0.045218, 0.056345, 0.08834, 0.183251", \
-            "0.040922, 0.045228, 0.056355, 0.088357, 0.183243", \
-            "0.041196, 0.045482, 0.056604, 0.088495, 0.183229", \
-            "0.046192, 0.050262, 0.060626, 0.090906, 0.183952", \
-            "0.05296, 0.057, 0.06712, 0.0958, 0.18595" \
+            "0.040928, 0.04531, 0.056649, 0.089081, 0.185695", \
+            "0.040941, 0.045322, 0.056659, 0.089124, 0.185653", \
+            "0.041219, 0.045571, 0.056905, 0.089275, 0.185731", \
+            "0.046217, 0.050347, 0.060933, 0.091654, 0.186332", \
+            "0.05301, 0.05709, 0.0674, 0.09648, 0.18833" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104271, 0.108482, 0.118893, 0.146044, 0.215541", \
-            "0.114043, 0.118241, 0.128649, 0.155803, 0.225323", \
-            "0.142603, 0.146778, 0.157104, 0.18416, 0.253665", \
-            "0.197346, 0.201637, 0.212151, 0.239304, 0.30854", \
-            "0.26145, 0.26604, 0.27711, 0.30492, 0.37416" \
+            "0.10429, 0.108572, 0.119167, 0.146655, 0.21725", \
+            "0.114053, 0.11833, 0.128927, 0.156411, 0.227032", \
+            "0.142629, 0.146854, 0.157376, 0.184769, 0.255386", \
+            "0.197371, 0.201733, 0.212427, 0.239912, 0.31026", \
+            "0.26148, 0.26615, 0.27739, 0.30553, 0.37586" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040919, 0.045222, 0.056355, 0.088353, 0.183257", \
-            "0.040923, 0.045232, 0.056359, 0.088361, 0.183214", \
-            "0.041191, 0.045489, 0.05659, 0.088487, 0.183282", \
-            "0.046214, 0.050267, 0.060674, 0.09093, 0.183959", \
-            "0.05294, 0.05702, 0.06712, 0.09579, 0.18589" \
+            "0.040929, 0.045314, 0.056645, 0.089123, 0.185666", \
+            "0.040944, 0.045325, 0.056647, 0.089131, 0.185647", \
+            "0.041217, 0.045596, 0.056892, 0.089277, 0.185736", \
+            "0.046237, 0.05034, 0.060906, 0.091641, 0.186356", \
+            "0.05299, 0.05709, 0.0674, 0.0965, 0.18833" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104374, 0.10859, 0.119004, 0.146155, 0.215655", \
-            "0.114139, 0.118346, 0.128756, 0.155907, 0.225426", \
-            "0.142708, 0.146873, 0.157199, 0.184256, 0.253771", \
-            "0.197428, 0.201721, 0.212239, 0.239393, 0.30864", \
-            "0.26152, 0.26612, 0.27718, 0.305, 0.37424" \
+            "0.104404, 0.10868, 0.119277, 0.146763, 0.217369", \
+            "0.11416, 0.118443, 0.12903, 0.156516, 0.227148", \
+            "0.142725, 0.14696, 0.157471, 0.184865, 0.255487", \
+            "0.197451, 0.201811, 0.212514, 0.240001, 0.31035", \
+            "0.26155, 0.26623, 0.27747, 0.30561, 0.37595" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040907, 0.045222, 0.056353, 0.088338, 0.183255", \
-            "0.040924, 0.04523, 0.05636, 0.088337, 0.183238", \
-            "0.041202, 0.045482, 0.056613, 0.088501, 0.18326", \
-            "0.0462, 0.050268, 0.060658, 0.090934, 0.183972", \
-            "0.05294, 0.05702, 0.06712, 0.09579, 0.1859" \
+            "0.040937, 0.045315, 0.056648, 0.089118, 0.185678", \
+            "0.040942, 0.045304, 0.056665, 0.089101, 0.185697", \
+            "0.041215, 0.045576, 0.056895, 0.089281, 0.185736", \
+            "0.04622, 0.050361, 0.060943, 0.09165, 0.186396", \
+            "0.053, 0.05709, 0.0674, 0.09649, 0.18833" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104361, 0.108563, 0.118974, 0.146125, 0.215619", \
-            "0.114119, 0.118315, 0.128725, 0.155876, 0.225395", \
-            "0.142677, 0.146835, 0.157169, 0.184228, 0.253737", \
-            "0.197406, 0.201698, 0.212212, 0.239368, 0.30862", \
-            "0.2615, 0.26609, 0.27717, 0.30498, 0.37422" \
+            "0.104378, 0.108655, 0.119248, 0.146736, 0.217334", \
+            "0.114142, 0.118405, 0.128999, 0.156485, 0.227114", \
+            "0.142694, 0.146932, 0.157442, 0.184838, 0.255451", \
+            "0.197427, 0.201789, 0.212491, 0.239977, 0.31033", \
+            "0.26154, 0.26621, 0.27745, 0.3056, 0.37593" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040914, 0.045221, 0.056348, 0.08832, 0.183214", \
-            "0.040922, 0.045224, 0.056365, 0.088338, 0.183255", \
-            "0.041199, 0.045495, 0.056613, 0.088487, 0.183295", \
-            "0.046213, 0.05027, 0.060676, 0.090924, 0.183975", \
-            "0.05295, 0.05702, 0.06713, 0.0958, 0.18596" \
+            "0.040933, 0.045296, 0.056639, 0.089114, 0.185698", \
+            "0.040945, 0.045324, 0.05666, 0.089101, 0.185695", \
+            "0.041211, 0.045573, 0.056912, 0.089285, 0.18573", \
+            "0.046221, 0.050352, 0.060916, 0.091665, 0.186401", \
+            "0.053, 0.05709, 0.0674, 0.0965, 0.18834" \
           );
         }
       }

@@ -440,7 +440,7 @@ library ("npp_dp_1__ff_000C_1v80") {
       fall_capacitance : 0.006023;
       clock : "true";
       min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

@@ -145,7 +145,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "-0.006, -0.029", \
-            "-0.194, -0.061" \
+            "-0.194, -0.062" \
           );
         }
       }
@@ -217,8 +217,8 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.007, -0.028", \
-            "-0.194, -0.061" \
+            "-0.005, -0.028", \
+            "-0.194, -0.058" \
           );
         }
       }
@@ -278,7 +278,7 @@ library ("npp_dg_1__ss_075C_1v80") {
       fall_capacitance : 0.00521;
       clock : "true";
       min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -323,7 +323,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.050711;
+      max_capacitance : 0.04752;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.073755, 0.076245, 0.082809, 0.101423, 0.154397", \
-            "0.073611, 0.076065, 0.082577, 0.101161, 0.154141", \
-            "0.075644, 0.078077, 0.084565, 0.103151, 0.15618", \
-            "0.084238, 0.086651, 0.093099, 0.111643, 0.164666", \
-            "0.099102, 0.101452, 0.107773, 0.126074, 0.178812" \
+            "0.073701, 0.076031, 0.082181, 0.099664, 0.149251", \
+            "0.073561, 0.075854, 0.081952, 0.0994, 0.148989", \
+            "0.075593, 0.077869, 0.083943, 0.101388, 0.151025", \
+            "0.084188, 0.086445, 0.092475, 0.10988, 0.159513", \
+            "0.099053, 0.10125, 0.107164, 0.12433, 0.173675" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.027092, 0.024568, 0.017883, -0.00109, -0.054687", \
-            "0.027155, 0.024627, 0.017934, -0.001042, -0.054673", \
-            "0.027262, 0.024721, 0.018012, -0.00099, -0.054647", \
-            "0.027387, 0.024844, 0.01812, -0.000908, -0.054596", \
-            "0.0275, 0.024959, 0.018228, -0.000818, -0.054533" \
+            "0.02714, 0.024734, 0.018534, 0.000731, -0.0495", \
+            "0.027209, 0.024842, 0.018576, 0.000751, -0.049483", \
+            "0.027315, 0.024939, 0.018654, 0.000805, -0.049452", \
+            "0.027443, 0.025061, 0.018762, 0.000887, -0.049401", \
+            "0.02756, 0.025177, 0.018873, 0.000979, -0.049336" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.076918, 0.079488, 0.086253, 0.105401, 0.159277", \
-            "0.077324, 0.079858, 0.086584, 0.105707, 0.159602", \
-            "0.079796, 0.082305, 0.088989, 0.108061, 0.161976", \
-            "0.088777, 0.091222, 0.097769, 0.116593, 0.170289", \
-            "0.10331, 0.105676, 0.112046, 0.130499, 0.183678" \
+            "0.076863, 0.07927, 0.085606, 0.103595, 0.154075", \
+            "0.077274, 0.079642, 0.085939, 0.103902, 0.154398", \
+            "0.079746, 0.082092, 0.088346, 0.106255, 0.156763", \
+            "0.088726, 0.091012, 0.097139, 0.114806, 0.16508", \
+            "0.103259, 0.105472, 0.111431, 0.12874, 0.178501" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.076787, 0.079358, 0.086123, 0.105271, 0.159145", \
-            "0.077197, 0.079728, 0.086454, 0.105578, 0.159473", \
-            "0.079671, 0.082178, 0.088862, 0.107934, 0.16185", \
-            "0.088659, 0.091101, 0.097648, 0.116473, 0.170169", \
-            "0.103193, 0.10556, 0.111929, 0.130384, 0.183561" \
+            "0.076733, 0.07914, 0.085476, 0.103465, 0.153945", \
+            "0.077143, 0.079511, 0.085809, 0.103773, 0.154267", \
+            "0.079617, 0.081965, 0.088221, 0.106131, 0.156635", \
+            "0.088604, 0.090892, 0.097019, 0.114685, 0.16496", \
+            "0.103144, 0.105356, 0.111315, 0.128624, 0.178386" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.14081, 0.143769, 0.151189, 0.170317, 0.217536", \
-            "0.148634, 0.151587, 0.159009, 0.178141, 0.225388", \
-            "0.175693, 0.17865, 0.186104, 0.205273, 0.252605", \
-            "0.238592, 0.241642, 0.249315, 0.269021, 0.316753", \
-            "0.323281, 0.326498, 0.334531, 0.354731, 0.403252" \
+            "0.140761, 0.143532, 0.150509, 0.168599, 0.213195", \
+            "0.148574, 0.151337, 0.15834, 0.176423, 0.221039", \
+            "0.175644, 0.178403, 0.185407, 0.203548, 0.248255", \
+            "0.238541, 0.24139, 0.248601, 0.267262, 0.31239", \
+            "0.323202, 0.326241, 0.333785, 0.35293, 0.398836" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.036226, 0.039704, 0.048964, 0.075158, 0.148136", \
-            "0.045982, 0.049462, 0.058755, 0.085051, 0.158176", \
-            "0.06743, 0.072098, 0.083488, 0.110943, 0.184095", \
-            "0.086208, 0.093659, 0.111721, 0.154221, 0.241947", \
-            "0.088197, 0.099067, 0.125257, 0.186327, 0.310337" \
+            "0.036143, 0.039405, 0.048083, 0.072696, 0.14114", \
+            "0.045903, 0.049181, 0.057873, 0.082569, 0.15116", \
+            "0.067328, 0.071709, 0.082451, 0.108475, 0.177071", \
+            "0.086048, 0.093039, 0.110081, 0.150607, 0.234647", \
+            "0.087957, 0.098157, 0.122887, 0.181147, 0.300097" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.053042, 0.055863, 0.063148, 0.083308, 0.140402", \
-            "0.053122, 0.055947, 0.063264, 0.08338, 0.14049", \
-            "0.05357, 0.056357, 0.063643, 0.083632, 0.140584", \
-            "0.056413, 0.059139, 0.066216, 0.085708, 0.141753", \
-            "0.060127, 0.062715, 0.069426, 0.088109, 0.143219" \
+            "0.052976, 0.055583, 0.062478, 0.081422, 0.134821", \
+            "0.053061, 0.055709, 0.062569, 0.081499, 0.134835", \
+            "0.053492, 0.056122, 0.062925, 0.081771, 0.134955", \
+            "0.056358, 0.0589, 0.065541, 0.083879, 0.136182", \
+            "0.060077, 0.062433, 0.068787, 0.086364, 0.137688" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.045514, 0.050024, 0.062171, 0.096551, 0.193553", \
-            "0.046035, 0.050356, 0.062313, 0.096776, 0.193836", \
-            "0.061039, 0.064226, 0.073327, 0.101913, 0.193964", \
-            "0.094089, 0.098665, 0.110137, 0.139279, 0.214565", \
-            "0.13856, 0.14444, 0.15917, 0.19602, 0.28098" \
+            "0.045394, 0.049645, 0.061019, 0.093324, 0.184148", \
+            "0.045936, 0.049998, 0.061113, 0.0936, 0.184454", \
+            "0.060973, 0.063945, 0.072407, 0.09897, 0.184717", \
+            "0.093977, 0.098254, 0.109074, 0.136684, 0.206931", \
+            "0.13843, 0.14397, 0.15786, 0.19283, 0.27351" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.144727, 0.147743, 0.155314, 0.174778, 0.2225", \
-            "0.155485, 0.158476, 0.166036, 0.185524, 0.233263", \
-            "0.186285, 0.189276, 0.196824, 0.216299, 0.264091", \
-            "0.257369, 0.260376, 0.267941, 0.2874, 0.33517", \
-            "0.35558, 0.35881, 0.36685, 0.38714, 0.43586" \
+            "0.144668, 0.147484, 0.154599, 0.173033, 0.218124", \
+            "0.155403, 0.158225, 0.165338, 0.18377, 0.228887", \
+            "0.186212, 0.189021, 0.196128, 0.214549, 0.259706", \
+            "0.2573, 0.260125, 0.26725, 0.285649, 0.3308", \
+            "0.35553, 0.35853, 0.36609, 0.38534, 0.43143" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.052697, 0.055446, 0.062703, 0.082691, 0.139949", \
-            "0.052705, 0.055477, 0.062697, 0.082692, 0.139947", \
-            "0.052801, 0.055559, 0.062781, 0.082769, 0.13997", \
-            "0.055349, 0.058007, 0.06493, 0.08421, 0.140553", \
-            "0.06282, 0.06536, 0.07195, 0.09018, 0.14414" \
+            "0.052654, 0.055242, 0.061999, 0.080825, 0.134282", \
+            "0.052657, 0.055221, 0.062005, 0.08083, 0.134271", \
+            "0.052737, 0.055351, 0.062123, 0.08091, 0.134289", \
+            "0.05533, 0.057802, 0.064229, 0.082397, 0.134925", \
+            "0.06274, 0.06512, 0.07132, 0.08847, 0.1387" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.144663, 0.147666, 0.155231, 0.174712, 0.222437", \
-            "0.155394, 0.158397, 0.165956, 0.185436, 0.233187", \
-            "0.186215, 0.189203, 0.196758, 0.216229, 0.264026", \
-            "0.257307, 0.260312, 0.267879, 0.287337, 0.33512", \
-            "0.35553, 0.35875, 0.36677, 0.38709, 0.4358" \
+            "0.14461, 0.147436, 0.154531, 0.172967, 0.218062", \
+            "0.155333, 0.158157, 0.165259, 0.183692, 0.228814", \
+            "0.186148, 0.188962, 0.196055, 0.214474, 0.259644", \
+            "0.257249, 0.260057, 0.267174, 0.285591, 0.33074", \
+            "0.35546, 0.35848, 0.36602, 0.38528, 0.43138" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.052717, 0.055481, 0.062689, 0.082707, 0.139956", \
-            "0.052704, 0.055478, 0.062679, 0.082712, 0.139917", \
-            "0.052804, 0.055583, 0.062812, 0.082775, 0.139976", \
-            "0.055392, 0.058026, 0.064912, 0.084239, 0.140551", \
-            "0.06281, 0.06536, 0.07193, 0.09021, 0.14415" \
+            "0.052651, 0.055232, 0.062028, 0.080825, 0.134287", \
+            "0.052654, 0.055235, 0.06201, 0.080841, 0.134284", \
+            "0.052749, 0.055316, 0.062109, 0.080905, 0.134301", \
+            "0.05534, 0.057801, 0.064271, 0.082419, 0.134945", \
+            "0.06276, 0.06512, 0.07128, 0.08848, 0.1387" \
           );
         }
       }

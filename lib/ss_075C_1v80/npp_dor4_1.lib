@@ -240,7 +240,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.008, -0.041", \
+            "-0.008, -0.044", \
             "-0.214, -0.306" \
           );
         }
@@ -313,7 +313,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.041", \
+            "-0.009, -0.043", \
             "-0.214, -0.306" \
           );
         }
@@ -386,8 +386,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.008, -0.041", \
-            "-0.214, -0.306" \
+            "-0.008, -0.043", \
+            "-0.212, -0.306" \
           );
         }
       }
@@ -459,7 +459,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.041", \
+            "-0.009, -0.042", \
             "-0.214, -0.306" \
           );
         }
@@ -519,8 +519,8 @@ library ("npp_dor4_1__ss_075C_1v80") {
       rise_capacitance : 0.004962;
       fall_capacitance : 0.005119;
       clock : "true";
-      min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      min_pulse_width_high : 0.42;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -565,7 +565,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.049452;
+      max_capacitance : 0.0471;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.075485, 0.077964, 0.084403, 0.102639, 0.154277", \
-            "0.075411, 0.077806, 0.084147, 0.102336, 0.153971", \
-            "0.077352, 0.079718, 0.086008, 0.104163, 0.155817", \
-            "0.086477, 0.088808, 0.095048, 0.113145, 0.164779", \
-            "0.102605, 0.104877, 0.110978, 0.128809, 0.180125" \
+            "0.075447, 0.077801, 0.083948, 0.101365, 0.15042", \
+            "0.075374, 0.077645, 0.0837, 0.101056, 0.150112", \
+            "0.077316, 0.079557, 0.085563, 0.102887, 0.151958", \
+            "0.086439, 0.088651, 0.094605, 0.111867, 0.160918", \
+            "0.102568, 0.104724, 0.110544, 0.127545, 0.176282" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.028713, 0.026271, 0.019811, 0.001264, -0.051031", \
-            "0.028819, 0.02636, 0.019854, 0.001287, -0.051022", \
-            "0.028945, 0.026477, 0.019952, 0.00135, -0.050991", \
-            "0.029103, 0.026623, 0.020082, 0.001454, -0.050927", \
-            "0.029246, 0.026763, 0.020215, 0.00156, -0.050849" \
+            "0.028827, 0.026441, 0.020252, 0.002552, -0.047148", \
+            "0.028859, 0.026523, 0.020316, 0.002591, -0.047128", \
+            "0.028989, 0.026644, 0.02041, 0.002652, -0.047093", \
+            "0.029142, 0.026791, 0.020543, 0.002754, -0.047032", \
+            "0.029275, 0.02693, 0.020672, 0.002868, -0.046952" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078561, 0.081118, 0.087724, 0.106431, 0.158973", \
-            "0.079075, 0.081539, 0.088053, 0.10672, 0.159272", \
-            "0.081374, 0.083805, 0.09027, 0.108877, 0.161437", \
-            "0.090578, 0.092951, 0.099286, 0.117654, 0.169967", \
-            "0.106344, 0.108636, 0.114794, 0.132777, 0.18452" \
+            "0.078519, 0.080948, 0.087256, 0.10512, 0.155073", \
+            "0.079038, 0.081373, 0.087588, 0.105409, 0.155368", \
+            "0.081338, 0.08364, 0.089811, 0.107571, 0.157526", \
+            "0.090541, 0.09279, 0.098839, 0.116359, 0.166066", \
+            "0.106307, 0.108481, 0.114358, 0.131503, 0.180645" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078437, 0.080993, 0.0876, 0.106307, 0.158849", \
-            "0.078954, 0.081416, 0.087928, 0.106599, 0.159149", \
-            "0.081261, 0.08369, 0.090154, 0.108764, 0.161322", \
-            "0.090474, 0.092847, 0.099182, 0.11755, 0.169864", \
-            "0.106244, 0.108536, 0.114696, 0.132678, 0.18442" \
+            "0.078395, 0.080823, 0.087132, 0.104996, 0.154947", \
+            "0.078916, 0.081251, 0.087469, 0.105288, 0.155247", \
+            "0.081228, 0.083528, 0.089696, 0.107456, 0.15741", \
+            "0.090438, 0.092685, 0.09873, 0.116253, 0.165962", \
+            "0.106209, 0.108382, 0.114257, 0.131404, 0.180546" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078572, 0.081129, 0.087733, 0.106444, 0.158984", \
-            "0.079085, 0.081548, 0.088062, 0.10673, 0.159284", \
-            "0.081385, 0.083811, 0.090277, 0.108883, 0.161444", \
-            "0.090585, 0.092956, 0.099293, 0.11766, 0.169974", \
-            "0.10635, 0.108642, 0.114799, 0.132783, 0.184526" \
+            "0.078529, 0.080958, 0.087268, 0.105131, 0.155085", \
+            "0.079046, 0.081382, 0.087602, 0.105418, 0.155378", \
+            "0.081342, 0.083646, 0.089818, 0.107577, 0.157533", \
+            "0.090549, 0.092796, 0.098845, 0.116365, 0.166071", \
+            "0.106313, 0.108487, 0.114364, 0.131509, 0.180651" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078431, 0.080985, 0.087589, 0.1063, 0.158842", \
-            "0.078943, 0.081401, 0.087919, 0.106587, 0.15914", \
-            "0.081244, 0.083671, 0.090136, 0.108744, 0.1613", \
-            "0.090453, 0.09282, 0.099156, 0.117524, 0.169837", \
-            "0.106217, 0.108509, 0.114668, 0.13265, 0.184393" \
+            "0.078386, 0.080814, 0.087125, 0.104989, 0.154939", \
+            "0.078901, 0.081239, 0.087454, 0.105276, 0.155234", \
+            "0.081203, 0.083508, 0.089679, 0.107433, 0.157392", \
+            "0.090411, 0.092661, 0.098709, 0.116229, 0.165935", \
+            "0.106181, 0.108354, 0.114231, 0.131374, 0.180517" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.158723, 0.161778, 0.169429, 0.189112, 0.236619", \
-            "0.166458, 0.169515, 0.177164, 0.196856, 0.244384", \
-            "0.193946, 0.196981, 0.204641, 0.224336, 0.271926", \
-            "0.263625, 0.266744, 0.2745, 0.294433, 0.342226", \
-            "0.363428, 0.366663, 0.374704, 0.395133, 0.443632" \
+            "0.158682, 0.161575, 0.168898, 0.187805, 0.233302", \
+            "0.166418, 0.169314, 0.176642, 0.195552, 0.241062", \
+            "0.193889, 0.19678, 0.20411, 0.223031, 0.2686", \
+            "0.26355, 0.26651, 0.273975, 0.293114, 0.338896", \
+            "0.363372, 0.366446, 0.374157, 0.393782, 0.440269" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.036443, 0.039888, 0.049037, 0.075023, 0.146693", \
-            "0.046129, 0.049594, 0.058767, 0.084834, 0.156644", \
-            "0.067494, 0.072076, 0.083252, 0.110418, 0.182282", \
-            "0.086251, 0.093545, 0.111214, 0.153155, 0.239637", \
-            "0.088217, 0.098827, 0.124447, 0.184657, 0.306817" \
+            "0.036385, 0.039663, 0.048407, 0.073217, 0.141415", \
+            "0.046072, 0.049361, 0.058118, 0.083018, 0.151379", \
+            "0.067422, 0.071776, 0.0825, 0.108607, 0.177004", \
+            "0.086136, 0.093067, 0.11003, 0.150513, 0.234107", \
+            "0.088047, 0.098147, 0.122737, 0.180887, 0.299087" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.057025, 0.059811, 0.066976, 0.0866, 0.141585", \
-            "0.057122, 0.059873, 0.067044, 0.08668, 0.141626", \
-            "0.057448, 0.060204, 0.067328, 0.086839, 0.1417", \
-            "0.059823, 0.062522, 0.069478, 0.088601, 0.142419", \
-            "0.06306, 0.065692, 0.072395, 0.090994, 0.14454" \
+            "0.057006, 0.059636, 0.06646, 0.085237, 0.137397", \
+            "0.057078, 0.0597, 0.066543, 0.085266, 0.137435", \
+            "0.057381, 0.059984, 0.066841, 0.085487, 0.137543", \
+            "0.059804, 0.062344, 0.069012, 0.08723, 0.138268", \
+            "0.063024, 0.065516, 0.071934, 0.089692, 0.140403" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.046192, 0.050638, 0.062527, 0.096272, 0.190754", \
-            "0.046643, 0.050955, 0.062668, 0.096553, 0.191083", \
-            "0.06129, 0.06446, 0.07339, 0.10157, 0.191198", \
-            "0.094199, 0.098655, 0.109824, 0.138625, 0.212245", \
-            "0.13856, 0.14428, 0.15863, 0.19497, 0.27857" \
+            "0.046105, 0.050343, 0.061713, 0.093932, 0.18383", \
+            "0.046578, 0.050666, 0.061819, 0.094221, 0.184064", \
+            "0.061246, 0.064237, 0.072777, 0.099394, 0.184366", \
+            "0.094095, 0.098356, 0.109048, 0.136717, 0.20642", \
+            "0.13847, 0.14385, 0.15763, 0.19256, 0.27292" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165116, 0.168208, 0.175968, 0.195967, 0.24398", \
-            "0.176016, 0.17912, 0.186863, 0.206867, 0.254901", \
-            "0.207293, 0.210358, 0.218119, 0.238097, 0.286165", \
-            "0.283362, 0.28644, 0.294131, 0.31402, 0.36201", \
-            "0.39611, 0.39934, 0.40739, 0.42792, 0.47659" \
+            "0.165061, 0.168004, 0.175434, 0.194633, 0.24063", \
+            "0.17598, 0.178907, 0.186332, 0.205542, 0.251556", \
+            "0.207218, 0.21015, 0.217582, 0.236771, 0.282816", \
+            "0.283311, 0.286247, 0.293621, 0.3127, 0.35865", \
+            "0.39606, 0.39912, 0.40684, 0.42657, 0.47321" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056765, 0.059478, 0.066544, 0.08597, 0.141018", \
-            "0.056775, 0.059503, 0.06654, 0.086011, 0.141016", \
-            "0.056838, 0.05954, 0.066641, 0.086057, 0.141005", \
-            "0.058197, 0.060835, 0.067732, 0.086918, 0.14145", \
-            "0.0651, 0.06771, 0.07431, 0.09238, 0.14466" \
+            "0.05673, 0.059303, 0.066075, 0.084633, 0.136845", \
+            "0.056718, 0.059339, 0.066076, 0.084651, 0.136817", \
+            "0.056779, 0.059384, 0.066146, 0.084698, 0.136865", \
+            "0.058151, 0.060654, 0.067259, 0.085575, 0.137276", \
+            "0.06507, 0.06753, 0.07385, 0.09108, 0.14064" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.164979, 0.168084, 0.175819, 0.195833, 0.243849", \
-            "0.175904, 0.178971, 0.186729, 0.20672, 0.254769", \
-            "0.207154, 0.210235, 0.217996, 0.237969, 0.286049", \
-            "0.283263, 0.286328, 0.294032, 0.31391, 0.36191", \
-            "0.39601, 0.39926, 0.4073, 0.42783, 0.47649" \
+            "0.164929, 0.167878, 0.175292, 0.194504, 0.2405", \
+            "0.175827, 0.178763, 0.186194, 0.205407, 0.251418", \
+            "0.207097, 0.210028, 0.217448, 0.236638, 0.282697", \
+            "0.283212, 0.286134, 0.293494, 0.3126, 0.35855", \
+            "0.39598, 0.39902, 0.40675, 0.42648, 0.47312" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056769, 0.059508, 0.066537, 0.085983, 0.14103", \
-            "0.056807, 0.059517, 0.066546, 0.085988, 0.141001", \
-            "0.056842, 0.05958, 0.066643, 0.086078, 0.141037", \
-            "0.058198, 0.060839, 0.067759, 0.086927, 0.141428", \
-            "0.0651, 0.06772, 0.07431, 0.09237, 0.14468" \
+            "0.056731, 0.059323, 0.066031, 0.084649, 0.136862", \
+            "0.056731, 0.059335, 0.066032, 0.084652, 0.136834", \
+            "0.056813, 0.05936, 0.066129, 0.084725, 0.136852", \
+            "0.05816, 0.060664, 0.067245, 0.085577, 0.137309", \
+            "0.06506, 0.06753, 0.07385, 0.09114, 0.14064" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165151, 0.168255, 0.175992, 0.196006, 0.244022", \
-            "0.17607, 0.17914, 0.186899, 0.206906, 0.25494", \
-            "0.20729, 0.210394, 0.218136, 0.238127, 0.286199", \
-            "0.283393, 0.286467, 0.29416, 0.31404, 0.36204", \
-            "0.39613, 0.39936, 0.40741, 0.42796, 0.47662" \
+            "0.165091, 0.168039, 0.175478, 0.194679, 0.240673", \
+            "0.175989, 0.178945, 0.186369, 0.205576, 0.251597", \
+            "0.207272, 0.210201, 0.217608, 0.236801, 0.282847", \
+            "0.283357, 0.286258, 0.29363, 0.31273, 0.35869", \
+            "0.39608, 0.39914, 0.40686, 0.42659, 0.47324" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056777, 0.059521, 0.066529, 0.085986, 0.14104", \
-            "0.056797, 0.0595, 0.06656, 0.085984, 0.141034", \
-            "0.056858, 0.059567, 0.066581, 0.086098, 0.14104", \
-            "0.058212, 0.060843, 0.067741, 0.086905, 0.141464", \
-            "0.0651, 0.06771, 0.07432, 0.09235, 0.14468" \
+            "0.056751, 0.05931, 0.066034, 0.084654, 0.136857", \
+            "0.05674, 0.059343, 0.066083, 0.084669, 0.13686", \
+            "0.056805, 0.059393, 0.066145, 0.08473, 0.136881", \
+            "0.058176, 0.060652, 0.067274, 0.085548, 0.137297", \
+            "0.06507, 0.06753, 0.07385, 0.09114, 0.14064" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165111, 0.168196, 0.175957, 0.195961, 0.243975", \
-            "0.176006, 0.179089, 0.186847, 0.206859, 0.25489", \
-            "0.207241, 0.210339, 0.21809, 0.238076, 0.286151", \
-            "0.283362, 0.286442, 0.294123, 0.31401, 0.362", \
-            "0.39609, 0.39935, 0.40737, 0.42791, 0.47658" \
+            "0.165073, 0.16799, 0.17542, 0.194634, 0.240624", \
+            "0.175959, 0.178877, 0.186316, 0.20553, 0.251535", \
+            "0.207204, 0.21013, 0.21755, 0.236753, 0.282799", \
+            "0.283322, 0.286245, 0.293591, 0.31269, 0.35865", \
+            "0.39607, 0.39914, 0.40684, 0.42656, 0.47321" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056765, 0.059486, 0.066578, 0.085988, 0.14104", \
-            "0.056808, 0.059503, 0.066519, 0.085996, 0.141029", \
-            "0.05685, 0.059579, 0.066594, 0.086077, 0.141049", \
-            "0.058215, 0.060841, 0.067739, 0.086905, 0.141462", \
-            "0.0651, 0.06773, 0.07427, 0.09239, 0.14471" \
+            "0.056745, 0.059294, 0.066034, 0.084661, 0.136873", \
+            "0.056737, 0.059301, 0.066072, 0.084655, 0.136828", \
+            "0.056814, 0.059358, 0.066127, 0.084715, 0.136873", \
+            "0.058157, 0.060658, 0.067256, 0.085546, 0.1373", \
+            "0.06507, 0.06756, 0.07386, 0.09112, 0.14065" \
           );
         }
       }

@@ -145,7 +145,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "-0.02, -0.087", \
-            "-0.271, -0.1" \
+            "-0.273, -0.379" \
           );
         }
       }
@@ -221,8 +221,8 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.019, -0.085", \
-            "-0.271, -0.104" \
+            "-0.019, -0.087", \
+            "-0.273, -0.379" \
           );
         }
       }
@@ -299,7 +299,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "-0.004, -0.017", \
-            "-0.263, -0.34" \
+            "-0.263, -0.341" \
           );
         }
       }
@@ -376,7 +376,7 @@ library ("npp_dp_1__ss_075C_1v80") {
           );
           values ( \
             "-0.003, -0.017", \
-            "-0.263, -0.34" \
+            "-0.263, -0.341" \
           );
         }
       }
@@ -440,7 +440,7 @@ library ("npp_dp_1__ss_075C_1v80") {
       fall_capacitance : 0.005936;
       clock : "true";
       min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -485,7 +485,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038184;
+      max_capacitance : 0.037568;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.097115, 0.100277, 0.107241, 0.122793, 0.162371", \
-            "0.100266, 0.102526, 0.108037, 0.122454, 0.161854", \
-            "0.103204, 0.104996, 0.109758, 0.123569, 0.162815", \
-            "0.111996, 0.11373, 0.118378, 0.132024, 0.171142", \
-            "0.13065, 0.132331, 0.136848, 0.150197, 0.188843" \
+            "0.097101, 0.100202, 0.107094, 0.122302, 0.161408", \
+            "0.100252, 0.102468, 0.10791, 0.121975, 0.160902", \
+            "0.103194, 0.104952, 0.109646, 0.123099, 0.161866", \
+            "0.111987, 0.113682, 0.118269, 0.131556, 0.170188", \
+            "0.130642, 0.132286, 0.136744, 0.149736, 0.187897" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.03345, 0.031545, 0.026572, 0.012181, -0.028023", \
-            "0.033596, 0.031705, 0.026694, 0.012281, -0.028007", \
-            "0.033804, 0.031908, 0.026849, 0.012387, -0.027955", \
-            "0.034037, 0.032117, 0.02705, 0.012539, -0.027853", \
-            "0.03424, 0.032316, 0.027235, 0.012703, -0.027737" \
+            "0.033457, 0.031601, 0.026702, 0.012741, -0.027057", \
+            "0.033607, 0.031752, 0.02681, 0.01277, -0.027032", \
+            "0.033814, 0.031958, 0.02697, 0.012875, -0.026977", \
+            "0.034048, 0.032171, 0.027167, 0.013032, -0.026876", \
+            "0.034249, 0.032365, 0.027354, 0.013194, -0.02676" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.100021, 0.103237, 0.110321, 0.126104, 0.166261", \
-            "0.103914, 0.106247, 0.111887, 0.126561, 0.166572", \
-            "0.107826, 0.109648, 0.114483, 0.128523, 0.168422", \
-            "0.116732, 0.118491, 0.123209, 0.137065, 0.176734", \
-            "0.136878, 0.138568, 0.143112, 0.156553, 0.195457" \
+            "0.100006, 0.103163, 0.110174, 0.12561, 0.165291", \
+            "0.103904, 0.106183, 0.111763, 0.126075, 0.165602", \
+            "0.107816, 0.109597, 0.114372, 0.128042, 0.167454", \
+            "0.116722, 0.118442, 0.123099, 0.13659, 0.175768", \
+            "0.136868, 0.138522, 0.14301, 0.156091, 0.194506" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099772, 0.102984, 0.110067, 0.125846, 0.166", \
-            "0.103654, 0.105982, 0.111627, 0.126299, 0.166315", \
-            "0.107567, 0.109386, 0.114226, 0.128266, 0.168164", \
-            "0.116486, 0.118246, 0.122962, 0.136815, 0.176486", \
-            "0.136633, 0.138323, 0.142871, 0.156313, 0.195215" \
+            "0.099753, 0.102909, 0.109919, 0.125349, 0.165032", \
+            "0.103642, 0.105927, 0.111506, 0.125813, 0.165341", \
+            "0.107558, 0.109341, 0.114113, 0.127787, 0.167194", \
+            "0.116477, 0.118201, 0.122853, 0.136341, 0.175519", \
+            "0.136625, 0.138279, 0.142767, 0.15585, 0.194261" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099424, 0.102729, 0.109953, 0.125842, 0.166015", \
-            "0.103523, 0.105866, 0.111541, 0.126235, 0.166252", \
-            "0.106973, 0.10879, 0.113623, 0.127659, 0.167565", \
-            "0.113931, 0.115691, 0.120406, 0.134249, 0.173915", \
-            "0.128611, 0.130314, 0.134894, 0.148407, 0.187474" \
+            "0.099405, 0.102648, 0.109803, 0.125349, 0.165044", \
+            "0.103509, 0.105811, 0.111417, 0.125749, 0.165284", \
+            "0.106962, 0.108743, 0.113511, 0.127181, 0.166599", \
+            "0.113923, 0.115642, 0.120299, 0.133774, 0.172951", \
+            "0.128605, 0.130273, 0.134785, 0.147944, 0.186518" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099646, 0.102966, 0.110206, 0.126118, 0.16629", \
-            "0.103772, 0.106121, 0.111803, 0.1265, 0.166524", \
-            "0.107225, 0.109051, 0.11388, 0.127918, 0.167821", \
-            "0.114175, 0.115935, 0.120651, 0.134492, 0.174155", \
-            "0.128833, 0.13053, 0.135106, 0.148624, 0.187686" \
+            "0.099628, 0.102883, 0.110057, 0.125618, 0.16532", \
+            "0.10376, 0.106061, 0.11168, 0.126016, 0.165554", \
+            "0.107217, 0.108998, 0.113772, 0.127441, 0.166852", \
+            "0.114166, 0.115888, 0.120542, 0.134016, 0.17319", \
+            "0.128824, 0.130486, 0.135, 0.148156, 0.186732" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.226671, 0.229097, 0.235143, 0.250718, 0.286039", \
-            "0.231767, 0.23418, 0.240257, 0.255811, 0.291131", \
-            "0.253724, 0.256116, 0.262161, 0.277688, 0.313008", \
-            "0.320683, 0.323025, 0.32912, 0.344653, 0.379988", \
-            "0.431893, 0.43432, 0.440479, 0.45631, 0.49233" \
+            "0.226645, 0.229044, 0.235021, 0.250215, 0.285261", \
+            "0.231755, 0.234117, 0.240117, 0.255321, 0.290375", \
+            "0.253712, 0.256042, 0.262028, 0.277202, 0.312249", \
+            "0.320677, 0.322998, 0.328995, 0.344145, 0.379219", \
+            "0.43188, 0.434253, 0.440341, 0.45582, 0.49155" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.044343, 0.04702, 0.05409, 0.074361, 0.130421", \
-            "0.054002, 0.056677, 0.063772, 0.084123, 0.140383", \
-            "0.077583, 0.080791, 0.088863, 0.109661, 0.165947", \
-            "0.102255, 0.107319, 0.119986, 0.15197, 0.222017", \
-            "0.111467, 0.118797, 0.137067, 0.182887, 0.281927" \
+            "0.044326, 0.046951, 0.05393, 0.073676, 0.129087", \
+            "0.053987, 0.056606, 0.06361, 0.083431, 0.139039", \
+            "0.077565, 0.08071, 0.088684, 0.108974, 0.164577", \
+            "0.102233, 0.107188, 0.119711, 0.15097, 0.220537", \
+            "0.111427, 0.118607, 0.136667, 0.181467, 0.279847" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072221, 0.073869, 0.078063, 0.089239, 0.11753", \
-            "0.072255, 0.0739, 0.078109, 0.089327, 0.117668", \
-            "0.072385, 0.073993, 0.078233, 0.089514, 0.117813", \
-            "0.07374, 0.07537, 0.079567, 0.090597, 0.118546", \
-            "0.077394, 0.079033, 0.083286, 0.09444, 0.122371" \
+            "0.07222, 0.073822, 0.077941, 0.088887, 0.116889", \
+            "0.072243, 0.073858, 0.078004, 0.088968, 0.116959", \
+            "0.072377, 0.073981, 0.078169, 0.089141, 0.117105", \
+            "0.073738, 0.075366, 0.079456, 0.090255, 0.117889", \
+            "0.077393, 0.079011, 0.083185, 0.094053, 0.121726" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.054583, 0.058058, 0.067219, 0.093551, 0.16674", \
-            "0.054634, 0.058092, 0.067395, 0.093938, 0.167216", \
-            "0.066385, 0.069059, 0.07635, 0.098749, 0.167549", \
-            "0.100655, 0.104003, 0.112553, 0.13513, 0.191651", \
-            "0.14627, 0.15057, 0.16149, 0.19004, 0.25691" \
+            "0.054563, 0.057968, 0.067028, 0.09266, 0.165016", \
+            "0.054616, 0.058021, 0.067165, 0.093059, 0.165425", \
+            "0.066375, 0.068979, 0.076179, 0.097998, 0.16589", \
+            "0.100661, 0.103916, 0.112325, 0.134387, 0.190279", \
+            "0.14627, 0.15044, 0.16128, 0.18915, 0.25543" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.229238, 0.231644, 0.237733, 0.253379, 0.288936", \
-            "0.23971, 0.242134, 0.248224, 0.263866, 0.299423", \
-            "0.270617, 0.273037, 0.279103, 0.294733, 0.330301", \
-            "0.35128, 0.35367, 0.35973, 0.37531, 0.41082", \
-            "0.49166, 0.49406, 0.50018, 0.51571, 0.5511" \
+            "0.229216, 0.231595, 0.237612, 0.252897, 0.288168", \
+            "0.239694, 0.242081, 0.248079, 0.263373, 0.298651", \
+            "0.270592, 0.272935, 0.278971, 0.294227, 0.329524", \
+            "0.35127, 0.3536, 0.35961, 0.37483, 0.41005", \
+            "0.49164, 0.494, 0.50005, 0.51522, 0.55033" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072155, 0.073786, 0.077927, 0.088952, 0.117038", \
-            "0.07215, 0.073785, 0.077877, 0.088976, 0.117043", \
-            "0.072156, 0.073787, 0.077923, 0.089012, 0.117009", \
-            "0.07245, 0.07409, 0.07827, 0.08937, 0.11742", \
-            "0.07728, 0.07882, 0.08273, 0.09328, 0.12015" \
+            "0.072103, 0.073737, 0.077804, 0.088607, 0.116371", \
+            "0.072134, 0.073714, 0.077822, 0.088625, 0.116366", \
+            "0.072117, 0.073748, 0.07783, 0.088666, 0.116411", \
+            "0.07244, 0.07403, 0.07819, 0.08903, 0.1167", \
+            "0.07725, 0.07877, 0.08268, 0.09299, 0.11954" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.229108, 0.231515, 0.237616, 0.253249, 0.288814", \
-            "0.239582, 0.24199, 0.248083, 0.263734, 0.299277", \
-            "0.270472, 0.272904, 0.278957, 0.294595, 0.330173", \
-            "0.3512, 0.35357, 0.35964, 0.37521, 0.41072", \
-            "0.49158, 0.49397, 0.50009, 0.51562, 0.55102" \
+            "0.229107, 0.231502, 0.237503, 0.252772, 0.288043", \
+            "0.239568, 0.241931, 0.247949, 0.263215, 0.298511", \
+            "0.27045, 0.272817, 0.278851, 0.294108, 0.3294", \
+            "0.35119, 0.35351, 0.35951, 0.37471, 0.40994", \
+            "0.49156, 0.49392, 0.49995, 0.51511, 0.55025" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072115, 0.073786, 0.077942, 0.088957, 0.116999", \
-            "0.072152, 0.073753, 0.077896, 0.088976, 0.117041", \
-            "0.072118, 0.073794, 0.077946, 0.088984, 0.117033", \
-            "0.07244, 0.07409, 0.07825, 0.08939, 0.1174", \
-            "0.0773, 0.07881, 0.0828, 0.0933, 0.12013" \
+            "0.072152, 0.073719, 0.077827, 0.088613, 0.116368", \
+            "0.072145, 0.073749, 0.077834, 0.088607, 0.116362", \
+            "0.072153, 0.073765, 0.077815, 0.08862, 0.116419", \
+            "0.07243, 0.07406, 0.07815, 0.08905, 0.11677", \
+            "0.07729, 0.07876, 0.08268, 0.09292, 0.11954" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.233737, 0.23612, 0.242199, 0.257842, 0.29339", \
-            "0.242139, 0.244525, 0.250622, 0.266263, 0.301808", \
-            "0.264208, 0.26661, 0.272733, 0.288342, 0.323915", \
-            "0.32204, 0.32441, 0.33046, 0.34603, 0.38154", \
-            "0.41894, 0.42138, 0.42763, 0.44353, 0.47957" \
+            "0.233694, 0.236038, 0.242059, 0.257342, 0.292627", \
+            "0.242088, 0.244465, 0.250481, 0.265756, 0.301035", \
+            "0.264203, 0.266571, 0.272575, 0.287844, 0.323152", \
+            "0.32202, 0.32436, 0.33035, 0.34553, 0.38077", \
+            "0.41893, 0.42135, 0.42746, 0.44301, 0.47878" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072109, 0.073741, 0.077935, 0.08895, 0.117028", \
-            "0.072113, 0.073784, 0.077887, 0.088973, 0.116978", \
-            "0.072123, 0.073791, 0.077916, 0.089001, 0.11704", \
-            "0.072628, 0.074227, 0.078403, 0.089485, 0.11739", \
-            "0.07835, 0.0799, 0.08387, 0.09456, 0.12136" \
+            "0.07214, 0.073731, 0.07782, 0.088596, 0.116342", \
+            "0.072138, 0.073744, 0.077803, 0.088587, 0.116382", \
+            "0.07216, 0.073755, 0.077851, 0.088612, 0.116325", \
+            "0.072627, 0.074224, 0.0783, 0.089144, 0.11683", \
+            "0.07834, 0.07988, 0.08387, 0.09426, 0.12077" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.234297, 0.236733, 0.242816, 0.258462, 0.294009", \
-            "0.242749, 0.245115, 0.251226, 0.266849, 0.302421", \
-            "0.264777, 0.267201, 0.273281, 0.288915, 0.3245", \
-            "0.32253, 0.32495, 0.33099, 0.34658, 0.38207", \
-            "0.41933, 0.42181, 0.42804, 0.44395, 0.47999" \
+            "0.234298, 0.236646, 0.242668, 0.257951, 0.293241", \
+            "0.242702, 0.245052, 0.25109, 0.266361, 0.301651", \
+            "0.264822, 0.267125, 0.273162, 0.288444, 0.323725", \
+            "0.32253, 0.32487, 0.33087, 0.34609, 0.3813", \
+            "0.41931, 0.42174, 0.4279, 0.44343, 0.47921" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.07212, 0.073744, 0.077893, 0.088974, 0.117038", \
-            "0.072112, 0.073743, 0.077932, 0.088961, 0.117032", \
-            "0.072136, 0.073798, 0.077944, 0.089008, 0.117061", \
-            "0.072591, 0.074243, 0.07844, 0.089488, 0.1175", \
-            "0.07833, 0.07996, 0.08399, 0.0946, 0.12142" \
+            "0.072143, 0.07373, 0.077819, 0.088583, 0.116368", \
+            "0.072147, 0.073702, 0.077849, 0.088606, 0.116392", \
+            "0.072127, 0.073728, 0.077828, 0.088652, 0.116407", \
+            "0.072634, 0.07425, 0.078322, 0.089133, 0.11684", \
+            "0.07831, 0.0799, 0.08386, 0.09427, 0.12081" \
           );
         }
       }

@@ -144,7 +144,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.009, -0.053", \
+            "-0.009, -0.051", \
             "0.016, -0.228" \
           );
         }
@@ -217,7 +217,7 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.01, -0.052", \
+            "-0.01, -0.053", \
             "0.016, -0.228" \
           );
         }
@@ -278,7 +278,7 @@ library ("npp_dg_1__tt_025C_1v80") {
       fall_capacitance : 0.005238;
       clock : "true";
       min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -323,7 +323,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074048;
+      max_capacitance : 0.072855;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -335,14 +335,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.071692, 0.075288, 0.084837, 0.11211, 0.189476", \
-            "0.071615, 0.075185, 0.084694, 0.111945, 0.189341", \
-            "0.074221, 0.077779, 0.087295, 0.114625, 0.192152", \
-            "0.083586, 0.087091, 0.096522, 0.123764, 0.201242", \
-            "0.099174, 0.102592, 0.111825, 0.138737, 0.21587" \
+            "0.071675, 0.075208, 0.084595, 0.111468, 0.187705", \
+            "0.071598, 0.075105, 0.084454, 0.111302, 0.187564", \
+            "0.074205, 0.0777, 0.087057, 0.113983, 0.190376", \
+            "0.083571, 0.087015, 0.096282, 0.123123, 0.199467", \
+            "0.099156, 0.102513, 0.111591, 0.138101, 0.214099" \
           );
         }
         fall_power ("energy_5x5") {
@@ -350,14 +350,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.025578, 0.021889, 0.012136, -0.015641, -0.093769", \
-            "0.025622, 0.021928, 0.012152, -0.015626, -0.093754", \
-            "0.025703, 0.022001, 0.012207, -0.015594, -0.093739", \
-            "0.025803, 0.022093, 0.012288, -0.015535, -0.093708", \
-            "0.025899, 0.022185, 0.01237, -0.01547, -0.093667" \
+            "0.025591, 0.021971, 0.012367, -0.014994, -0.091976", \
+            "0.02564, 0.02201, 0.012398, -0.014976, -0.091971", \
+            "0.025725, 0.022083, 0.01245, -0.01494, -0.091955", \
+            "0.025823, 0.022175, 0.012534, -0.014886, -0.091923", \
+            "0.025917, 0.02227, 0.012617, -0.014818, -0.091879" \
           );
         }
       }
@@ -368,14 +368,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.074815, 0.078517, 0.088352, 0.116341, 0.194701", \
-            "0.075317, 0.079004, 0.088821, 0.116795, 0.195189", \
-            "0.078802, 0.082451, 0.092197, 0.120093, 0.198535", \
-            "0.089108, 0.092653, 0.102175, 0.129706, 0.207871", \
-            "0.104798, 0.108225, 0.11749, 0.144513, 0.22206" \
+            "0.074799, 0.078434, 0.088104, 0.115686, 0.192917", \
+            "0.075299, 0.078922, 0.088573, 0.116139, 0.193402", \
+            "0.078784, 0.082369, 0.091952, 0.11944, 0.196748", \
+            "0.08909, 0.092572, 0.101933, 0.129056, 0.206082", \
+            "0.104781, 0.108148, 0.117254, 0.14387, 0.220282" \
           );
         }
       }
@@ -386,14 +386,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.074687, 0.078386, 0.088223, 0.116212, 0.194572", \
-            "0.075189, 0.078875, 0.088692, 0.116665, 0.195059", \
-            "0.078676, 0.082326, 0.092072, 0.11997, 0.198409", \
-            "0.088986, 0.09253, 0.102053, 0.129585, 0.207749", \
-            "0.104681, 0.108109, 0.117374, 0.144396, 0.221943" \
+            "0.074669, 0.078304, 0.087974, 0.115555, 0.192786", \
+            "0.075173, 0.078792, 0.088444, 0.11601, 0.193272", \
+            "0.078657, 0.082245, 0.091825, 0.119315, 0.19662", \
+            "0.088969, 0.09245, 0.101812, 0.128935, 0.205963", \
+            "0.104665, 0.108031, 0.117138, 0.143755, 0.220163" \
           );
         }
       }
@@ -406,14 +406,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.111439, 0.11504, 0.123979, 0.147066, 0.205683", \
-            "0.118737, 0.122323, 0.131262, 0.154352, 0.213003", \
-            "0.143549, 0.147149, 0.156142, 0.179348, 0.238115", \
-            "0.193281, 0.197056, 0.206366, 0.230079, 0.289391", \
-            "0.254164, 0.258156, 0.267856, 0.292137, 0.351755" \
+            "0.111415, 0.114964, 0.123757, 0.146549, 0.204384", \
+            "0.118719, 0.122244, 0.131045, 0.153836, 0.211699", \
+            "0.143528, 0.147073, 0.155926, 0.178829, 0.236809", \
+            "0.193262, 0.196973, 0.206145, 0.229549, 0.288078", \
+            "0.254145, 0.258069, 0.267627, 0.291606, 0.350446" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -421,14 +421,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.028061, 0.031915, 0.042168, 0.071153, 0.151366", \
-            "0.037314, 0.041171, 0.05142, 0.080482, 0.160829", \
-            "0.052973, 0.058942, 0.073031, 0.105013, 0.185296", \
-            "0.059584, 0.069208, 0.091727, 0.141993, 0.240157", \
-            "0.044247, 0.058337, 0.091107, 0.163477, 0.302427" \
+            "0.028041, 0.031827, 0.041905, 0.070469, 0.149538", \
+            "0.037296, 0.041081, 0.051164, 0.079804, 0.159016", \
+            "0.052942, 0.058818, 0.072696, 0.104337, 0.18348", \
+            "0.059534, 0.068996, 0.091204, 0.140961, 0.238277", \
+            "0.044167, 0.058047, 0.090357, 0.162007, 0.299777" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -436,14 +436,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.043684, 0.047351, 0.056959, 0.083887, 0.16258", \
-            "0.043783, 0.047448, 0.057056, 0.083945, 0.162633", \
-            "0.044559, 0.048152, 0.057575, 0.084231, 0.162701", \
-            "0.046715, 0.050275, 0.059574, 0.086017, 0.163671", \
-            "0.050919, 0.05422, 0.062801, 0.087513, 0.163959" \
+            "0.043663, 0.047271, 0.056707, 0.083247, 0.160786", \
+            "0.043764, 0.047367, 0.056802, 0.083295, 0.160786", \
+            "0.044535, 0.048065, 0.057343, 0.083574, 0.16085", \
+            "0.046698, 0.050193, 0.059321, 0.085378, 0.161804", \
+            "0.050916, 0.054132, 0.062603, 0.086886, 0.162099" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -451,14 +451,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.033594, 0.038595, 0.051935, 0.08995, 0.196793", \
-            "0.035097, 0.039635, 0.05222, 0.090197, 0.196946", \
-            "0.051868, 0.056074, 0.066224, 0.096595, 0.197103", \
-            "0.083046, 0.08872, 0.102655, 0.136385, 0.219198", \
-            "0.12454, 0.13206, 0.1504, 0.19416, 0.28914" \
+            "0.033569, 0.038479, 0.051585, 0.089064, 0.194318", \
+            "0.035092, 0.039527, 0.0519, 0.089296, 0.194561", \
+            "0.051837, 0.055959, 0.065971, 0.095813, 0.194639", \
+            "0.083015, 0.088608, 0.102329, 0.135643, 0.217069", \
+            "0.1245, 0.1319, 0.14995, 0.19316, 0.28723" \
           );
         }
       }
@@ -471,14 +471,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.1148, 0.118456, 0.127576, 0.151081, 0.210249", \
-            "0.125157, 0.128818, 0.137932, 0.16144, 0.220633", \
-            "0.155295, 0.158947, 0.168022, 0.191499, 0.250741", \
-            "0.217792, 0.221518, 0.230757, 0.254413, 0.31363", \
-            "0.29643, 0.30042, 0.31019, 0.33464, 0.39439" \
+            "0.114781, 0.118375, 0.127357, 0.150555, 0.208937", \
+            "0.125138, 0.128739, 0.137707, 0.160911, 0.219318", \
+            "0.155278, 0.158865, 0.167801, 0.190975, 0.249428", \
+            "0.217764, 0.221442, 0.230532, 0.253889, 0.31231", \
+            "0.29641, 0.30032, 0.30995, 0.33411, 0.39307" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -486,14 +486,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.04345, 0.047075, 0.056577, 0.083467, 0.162364", \
-            "0.04347, 0.047095, 0.056606, 0.083471, 0.162331", \
-            "0.043633, 0.047257, 0.056746, 0.083558, 0.162368", \
-            "0.047768, 0.05115, 0.060049, 0.085603, 0.163037", \
-            "0.05471, 0.05803, 0.06645, 0.09053, 0.16544" \
+            "0.043433, 0.046988, 0.056346, 0.082819, 0.16047", \
+            "0.043448, 0.047011, 0.056367, 0.082824, 0.160467", \
+            "0.043613, 0.047182, 0.056498, 0.082936, 0.160545", \
+            "0.047755, 0.051063, 0.059818, 0.084966, 0.161189", \
+            "0.05471, 0.05796, 0.06623, 0.08996, 0.16364" \
           );
         }
       }
@@ -506,14 +506,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.114742, 0.118409, 0.127522, 0.151029, 0.210197", \
-            "0.125097, 0.128761, 0.137868, 0.16138, 0.220582", \
-            "0.155248, 0.158888, 0.167966, 0.191448, 0.250688", \
-            "0.217727, 0.221472, 0.230708, 0.254367, 0.31358", \
-            "0.29639, 0.30036, 0.31015, 0.33461, 0.39435" \
+            "0.114731, 0.118324, 0.127304, 0.150504, 0.208888", \
+            "0.125087, 0.128676, 0.13765, 0.160857, 0.21927", \
+            "0.155221, 0.158813, 0.167747, 0.190923, 0.249374", \
+            "0.217719, 0.221376, 0.230482, 0.25384, 0.31227", \
+            "0.29638, 0.30027, 0.30991, 0.33407, 0.39303" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -521,14 +521,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.043464, 0.047091, 0.056579, 0.083455, 0.162341", \
-            "0.043464, 0.047095, 0.056603, 0.083476, 0.162362", \
-            "0.043642, 0.047267, 0.056746, 0.083576, 0.162345", \
-            "0.04778, 0.051159, 0.060058, 0.085592, 0.163018", \
-            "0.05473, 0.05801, 0.06647, 0.09054, 0.16544" \
+            "0.043441, 0.047012, 0.056346, 0.08283, 0.160511", \
+            "0.043454, 0.047013, 0.056369, 0.082826, 0.160521", \
+            "0.043623, 0.047186, 0.056523, 0.082943, 0.160527", \
+            "0.047756, 0.051061, 0.059834, 0.084992, 0.161168", \
+            "0.0547, 0.05795, 0.06625, 0.08993, 0.16364" \
           );
         }
       }

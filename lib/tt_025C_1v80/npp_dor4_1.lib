@@ -240,7 +240,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.011, -0.069", \
+            "-0.011, -0.07", \
             "0.007, -0.251" \
           );
         }
@@ -256,7 +256,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.133, 0.319", \
+            "0.132, 0.319", \
             "0.212, 0.385" \
           );
         }
@@ -313,7 +313,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.012, -0.069", \
+            "-0.012, -0.068", \
             "0.007, -0.251" \
           );
         }
@@ -329,7 +329,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.319", \
+            "0.133, 0.319", \
             "0.212, 0.385" \
           );
         }
@@ -386,7 +386,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.011, -0.067", \
+            "-0.011, -0.068", \
             "0.007, -0.251" \
           );
         }
@@ -402,7 +402,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.133, 0.319", \
+            "0.132, 0.319", \
             "0.212, 0.385" \
           );
         }
@@ -459,7 +459,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.01, -0.067", \
+            "-0.01, -0.068", \
             "0.007, -0.251" \
           );
         }
@@ -475,7 +475,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "0.132, 0.319", \
+            "0.133, 0.319", \
             "0.212, 0.385" \
           );
         }
@@ -519,8 +519,8 @@ library ("npp_dor4_1__tt_025C_1v80") {
       rise_capacitance : 0.004984;
       fall_capacitance : 0.00515;
       clock : "true";
-      min_pulse_width_high : 0.421;
-      max_transition : 0.2;
+      min_pulse_width_high : 0.42;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -565,7 +565,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.072796;
+      max_capacitance : 0.072207;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -577,14 +577,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.072925, 0.076464, 0.085855, 0.112727, 0.188756", \
-            "0.07282, 0.076328, 0.085674, 0.112511, 0.188555", \
-            "0.075466, 0.078949, 0.088275, 0.11515, 0.191292", \
-            "0.085438, 0.08887, 0.098105, 0.12487, 0.200964", \
-            "0.102141, 0.105478, 0.114502, 0.140912, 0.216619" \
+            "0.072915, 0.076432, 0.085724, 0.112407, 0.18779", \
+            "0.07281, 0.076294, 0.085546, 0.11219, 0.187586", \
+            "0.075456, 0.078917, 0.088146, 0.114825, 0.190324", \
+            "0.085429, 0.088842, 0.097977, 0.124549, 0.199999", \
+            "0.102133, 0.105449, 0.114377, 0.140595, 0.215658" \
           );
         }
         fall_power ("energy_5x5") {
@@ -592,14 +592,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.027214, 0.023599, 0.014012, -0.01333, -0.090124", \
-            "0.027274, 0.023647, 0.014044, -0.013314, -0.09012", \
-            "0.02737, 0.02374, 0.014108, -0.013278, -0.0901", \
-            "0.027495, 0.02385, 0.01421, -0.013201, -0.090065", \
-            "0.027612, 0.023962, 0.014311, -0.013122, -0.090012" \
+            "0.027224, 0.02363, 0.014146, -0.012994, -0.089154", \
+            "0.027284, 0.023679, 0.014174, -0.012988, -0.089149", \
+            "0.027382, 0.02376, 0.01424, -0.012951, -0.089127", \
+            "0.027504, 0.023884, 0.014342, -0.012873, -0.089089", \
+            "0.027626, 0.023996, 0.014444, -0.012797, -0.089037" \
           );
         }
       }
@@ -610,14 +610,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.076006, 0.079627, 0.089257, 0.11679, 0.193845", \
-            "0.076474, 0.080075, 0.089686, 0.117201, 0.194286", \
-            "0.079764, 0.083337, 0.092885, 0.120323, 0.197438", \
-            "0.090679, 0.094144, 0.103464, 0.130515, 0.207305", \
-            "0.10757, 0.11092, 0.119979, 0.146503, 0.222612" \
+            "0.075995, 0.079594, 0.089126, 0.116462, 0.192871", \
+            "0.076464, 0.080044, 0.089556, 0.116873, 0.193312", \
+            "0.079754, 0.083305, 0.092754, 0.119995, 0.19646", \
+            "0.09067, 0.094113, 0.103337, 0.130195, 0.206329", \
+            "0.107561, 0.110888, 0.119853, 0.14618, 0.221641" \
           );
         }
       }
@@ -628,14 +628,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.075879, 0.079502, 0.089133, 0.116666, 0.193721", \
-            "0.076352, 0.079952, 0.089565, 0.117081, 0.194163", \
-            "0.079651, 0.083223, 0.092772, 0.120208, 0.197324", \
-            "0.090574, 0.094038, 0.103361, 0.13041, 0.207199", \
-            "0.107469, 0.110817, 0.119879, 0.146398, 0.222511" \
+            "0.07587, 0.079466, 0.089002, 0.116339, 0.192747", \
+            "0.076343, 0.079919, 0.089433, 0.116751, 0.19319", \
+            "0.079643, 0.08319, 0.092641, 0.119881, 0.196345", \
+            "0.090564, 0.094007, 0.103232, 0.130086, 0.206223", \
+            "0.107461, 0.110787, 0.119753, 0.146078, 0.221541" \
           );
         }
       }
@@ -646,14 +646,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.076015, 0.079639, 0.089269, 0.116804, 0.193856", \
-            "0.076484, 0.080084, 0.089696, 0.117211, 0.194297", \
-            "0.079772, 0.083345, 0.092893, 0.120331, 0.197445", \
-            "0.090685, 0.09415, 0.10347, 0.130523, 0.207312", \
-            "0.107576, 0.110924, 0.119984, 0.146508, 0.222617" \
+            "0.076006, 0.079606, 0.089138, 0.116474, 0.192882", \
+            "0.076473, 0.080051, 0.089565, 0.116883, 0.193321", \
+            "0.079762, 0.083313, 0.092761, 0.120005, 0.196469", \
+            "0.090677, 0.094118, 0.103344, 0.1302, 0.206337", \
+            "0.107567, 0.110893, 0.119859, 0.146188, 0.221647" \
           );
         }
       }
@@ -664,14 +664,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.075874, 0.079496, 0.089127, 0.116661, 0.193714", \
-            "0.07634, 0.079941, 0.089552, 0.117068, 0.194151", \
-            "0.079632, 0.083203, 0.092751, 0.12019, 0.197304", \
-            "0.090549, 0.094013, 0.103336, 0.130385, 0.207175", \
-            "0.107442, 0.110791, 0.119852, 0.146371, 0.222484" \
+            "0.075865, 0.079462, 0.088995, 0.116332, 0.19274", \
+            "0.07633, 0.07991, 0.089421, 0.116741, 0.193177", \
+            "0.079623, 0.083171, 0.092621, 0.119862, 0.196329", \
+            "0.090539, 0.093982, 0.103207, 0.130062, 0.2062", \
+            "0.107433, 0.110761, 0.119727, 0.146051, 0.221515" \
           );
         }
       }
@@ -684,14 +684,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.123121, 0.126842, 0.136025, 0.159544, 0.217961", \
-            "0.130408, 0.134108, 0.14329, 0.166805, 0.225244", \
-            "0.156053, 0.159756, 0.168964, 0.192546, 0.251082", \
-            "0.212529, 0.21632, 0.225759, 0.249718, 0.308727", \
-            "0.285515, 0.289526, 0.299303, 0.323781, 0.383098" \
+            "0.123111, 0.126807, 0.135902, 0.159279, 0.217242", \
+            "0.1304, 0.134067, 0.14317, 0.166537, 0.224526", \
+            "0.156042, 0.15973, 0.168839, 0.192283, 0.250366", \
+            "0.212516, 0.216297, 0.225639, 0.249446, 0.308016", \
+            "0.285517, 0.289491, 0.299167, 0.323509, 0.382382" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -699,14 +699,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.028211, 0.03206, 0.042274, 0.071134, 0.15038", \
-            "0.037388, 0.04122, 0.051445, 0.080397, 0.159771", \
-            "0.053014, 0.058912, 0.072839, 0.104621, 0.183988", \
-            "0.059612, 0.069099, 0.091332, 0.141141, 0.238407", \
-            "0.044267, 0.058157, 0.090487, 0.162167, 0.299757" \
+            "0.028196, 0.032023, 0.042134, 0.070804, 0.149385", \
+            "0.037379, 0.041188, 0.051308, 0.080048, 0.158782", \
+            "0.052997, 0.058861, 0.072662, 0.104282, 0.182994", \
+            "0.059582, 0.06902, 0.091053, 0.140626, 0.237367", \
+            "0.044217, 0.058037, 0.090077, 0.161417, 0.298307" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -714,14 +714,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.04643, 0.050042, 0.059449, 0.085729, 0.162198", \
-            "0.046498, 0.050127, 0.059545, 0.085812, 0.162216", \
-            "0.047049, 0.050619, 0.059961, 0.086027, 0.162291", \
-            "0.049135, 0.052715, 0.061988, 0.087731, 0.163157", \
-            "0.052719, 0.056095, 0.064741, 0.089219, 0.163759" \
+            "0.04642, 0.05001, 0.059326, 0.0854, 0.161183", \
+            "0.046492, 0.05008, 0.059417, 0.085459, 0.161219", \
+            "0.04704, 0.050593, 0.05982, 0.085734, 0.161265", \
+            "0.049128, 0.052685, 0.061865, 0.087452, 0.162184", \
+            "0.05273, 0.056053, 0.064626, 0.088933, 0.162778" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -729,14 +729,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.034078, 0.039035, 0.052247, 0.089819, 0.19464", \
-            "0.035494, 0.039998, 0.052503, 0.090027, 0.194794", \
-            "0.051995, 0.056171, 0.066241, 0.096346, 0.195048", \
-            "0.083059, 0.088684, 0.102334, 0.135828, 0.217384", \
-            "0.12447, 0.13188, 0.14993, 0.19321, 0.28721" \
+            "0.034044, 0.038978, 0.052066, 0.089361, 0.193315", \
+            "0.035484, 0.039958, 0.052342, 0.089595, 0.193553", \
+            "0.051987, 0.056113, 0.066107, 0.096008, 0.193725", \
+            "0.083059, 0.088626, 0.102218, 0.13544, 0.216363", \
+            "0.12446, 0.13182, 0.14968, 0.19273, 0.28619" \
           );
         }
       }
@@ -749,14 +749,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128381, 0.13213, 0.141476, 0.165379, 0.224352", \
-            "0.13885, 0.142574, 0.151916, 0.175818, 0.234817", \
-            "0.169534, 0.173272, 0.182583, 0.20646, 0.265495", \
-            "0.238104, 0.241873, 0.251247, 0.275114, 0.33403", \
-            "0.32896, 0.333, 0.34285, 0.36752, 0.42699" \
+            "0.128376, 0.132101, 0.141346, 0.165106, 0.22363", \
+            "0.138813, 0.142539, 0.151791, 0.175549, 0.234099", \
+            "0.169524, 0.173237, 0.182462, 0.20619, 0.264767", \
+            "0.238092, 0.241851, 0.251124, 0.274842, 0.33331", \
+            "0.32895, 0.33293, 0.34271, 0.36724, 0.42627" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -764,14 +764,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046244, 0.049815, 0.059134, 0.085313, 0.161882", \
-            "0.046225, 0.049823, 0.059112, 0.085301, 0.161879", \
-            "0.046347, 0.049925, 0.059221, 0.085361, 0.16191", \
-            "0.049583, 0.05294, 0.061777, 0.086951, 0.162406", \
-            "0.05637, 0.05968, 0.06814, 0.09197, 0.16498" \
+            "0.046212, 0.049786, 0.059, 0.08497, 0.160887", \
+            "0.04624, 0.049788, 0.05898, 0.085004, 0.160871", \
+            "0.046338, 0.049893, 0.059121, 0.08506, 0.160894", \
+            "0.049572, 0.052938, 0.061674, 0.086623, 0.161392", \
+            "0.05636, 0.05962, 0.06803, 0.0917, 0.16395" \
           );
         }
       }
@@ -784,14 +784,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128276, 0.132022, 0.141368, 0.165271, 0.224245", \
-            "0.138729, 0.142468, 0.151809, 0.175714, 0.23471", \
-            "0.169457, 0.173173, 0.182489, 0.206369, 0.265397", \
-            "0.238046, 0.241791, 0.251161, 0.275033, 0.33395", \
-            "0.32888, 0.33292, 0.34276, 0.36745, 0.42691" \
+            "0.128262, 0.131989, 0.141245, 0.165002, 0.223529", \
+            "0.138713, 0.142433, 0.151686, 0.17545, 0.233997", \
+            "0.169426, 0.173139, 0.182366, 0.206095, 0.264682", \
+            "0.238009, 0.241757, 0.251039, 0.274765, 0.33323", \
+            "0.32888, 0.33287, 0.34263, 0.36717, 0.42619" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -799,14 +799,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046236, 0.049813, 0.059138, 0.085303, 0.161854", \
-            "0.046236, 0.04983, 0.059128, 0.085296, 0.16185", \
-            "0.04634, 0.049924, 0.059236, 0.0854, 0.161892", \
-            "0.049563, 0.052979, 0.061765, 0.086957, 0.16241", \
-            "0.05636, 0.05968, 0.06812, 0.09198, 0.16493" \
+            "0.046216, 0.049783, 0.059008, 0.084962, 0.160893", \
+            "0.046238, 0.049793, 0.059015, 0.085005, 0.160887", \
+            "0.046345, 0.049889, 0.059111, 0.085069, 0.160918", \
+            "0.049571, 0.052928, 0.061659, 0.08664, 0.161363", \
+            "0.05635, 0.05964, 0.06802, 0.09168, 0.16396" \
           );
         }
       }
@@ -819,14 +819,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128425, 0.132174, 0.141501, 0.165411, 0.224384", \
-            "0.138851, 0.142612, 0.151941, 0.175843, 0.234848", \
-            "0.169556, 0.173294, 0.182605, 0.206484, 0.265517", \
-            "0.238121, 0.241892, 0.251266, 0.275131, 0.33405", \
-            "0.32898, 0.33301, 0.34286, 0.36753, 0.42701" \
+            "0.128417, 0.132136, 0.141377, 0.165137, 0.223665", \
+            "0.138836, 0.142567, 0.151816, 0.175577, 0.23413", \
+            "0.169545, 0.173259, 0.182483, 0.206214, 0.264799", \
+            "0.23811, 0.241857, 0.251143, 0.274865, 0.33334", \
+            "0.32897, 0.33295, 0.34273, 0.36727, 0.42629" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -834,14 +834,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046236, 0.049819, 0.059138, 0.085319, 0.161869", \
-            "0.04625, 0.049823, 0.059106, 0.085308, 0.161884", \
-            "0.046351, 0.049929, 0.059225, 0.085386, 0.161879", \
-            "0.049589, 0.05298, 0.061788, 0.08693, 0.162405", \
-            "0.05637, 0.05968, 0.06815, 0.09197, 0.16494" \
+            "0.046228, 0.04979, 0.059001, 0.084982, 0.160899", \
+            "0.046246, 0.049794, 0.059004, 0.085011, 0.160891", \
+            "0.046341, 0.049897, 0.059117, 0.085067, 0.160909", \
+            "0.049578, 0.052922, 0.061677, 0.086636, 0.161423", \
+            "0.05636, 0.05964, 0.06803, 0.09168, 0.16401" \
           );
         }
       }
@@ -854,14 +854,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128372, 0.132122, 0.141466, 0.165373, 0.224347", \
-            "0.138808, 0.14256, 0.151903, 0.175805, 0.234804", \
-            "0.169526, 0.173269, 0.18257, 0.206447, 0.265476", \
-            "0.238092, 0.241863, 0.251237, 0.275104, 0.33403", \
-            "0.32895, 0.33298, 0.34283, 0.36752, 0.42698" \
+            "0.128362, 0.132086, 0.141344, 0.165104, 0.223629", \
+            "0.138797, 0.142535, 0.151782, 0.175536, 0.234086", \
+            "0.169514, 0.17324, 0.182446, 0.206177, 0.264765", \
+            "0.238085, 0.24183, 0.251114, 0.274838, 0.33331", \
+            "0.32895, 0.33293, 0.34271, 0.36724, 0.42627" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -869,14 +869,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046248, 0.049817, 0.059135, 0.085314, 0.161868", \
-            "0.046254, 0.049833, 0.059146, 0.085304, 0.161867", \
-            "0.046345, 0.049929, 0.059222, 0.085374, 0.161901", \
-            "0.049585, 0.05296, 0.061789, 0.086924, 0.162416", \
-            "0.05636, 0.05968, 0.06814, 0.09198, 0.16497" \
+            "0.046237, 0.049781, 0.059008, 0.084991, 0.160899", \
+            "0.046244, 0.049795, 0.059018, 0.084976, 0.160834", \
+            "0.046336, 0.049893, 0.059101, 0.085071, 0.160911", \
+            "0.049574, 0.052929, 0.061666, 0.086668, 0.1614", \
+            "0.05633, 0.05966, 0.06803, 0.09168, 0.16402" \
           );
         }
       }

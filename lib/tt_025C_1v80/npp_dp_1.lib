@@ -221,7 +221,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.016, -0.086", \
+            "-0.016, -0.084", \
             "-0.214, -0.309" \
           );
         }
@@ -375,7 +375,7 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.04, 0.3" \
           );
           values ( \
-            "-0.006, -0.026", \
+            "-0.006, -0.028", \
             "-0.206, -0.273" \
           );
         }
@@ -440,7 +440,7 @@ library ("npp_dp_1__tt_025C_1v80") {
       fall_capacitance : 0.005968;
       clock : "true";
       min_pulse_width_high : 0.42;
-      max_transition : 0.2;
+      max_transition : 0.15;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {
@@ -485,7 +485,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.070313;
+      max_capacitance : 0.06918;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -497,14 +497,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.095937, 0.099752, 0.109053, 0.134848, 0.208015", \
-            "0.096339, 0.099767, 0.108746, 0.134429, 0.207563", \
-            "0.098523, 0.101798, 0.110621, 0.1362, 0.20931", \
-            "0.108707, 0.111917, 0.120615, 0.146019, 0.21903", \
-            "0.12836, 0.131466, 0.139904, 0.164799, 0.237147" \
+            "0.095916, 0.099678, 0.108827, 0.134209, 0.206247", \
+            "0.09632, 0.099699, 0.108525, 0.133795, 0.205794", \
+            "0.098506, 0.101737, 0.1104, 0.135565, 0.207541", \
+            "0.108687, 0.111855, 0.120396, 0.145385, 0.217262", \
+            "0.128344, 0.131406, 0.139696, 0.164178, 0.235387" \
           );
         }
         fall_power ("energy_5x5") {
@@ -512,14 +512,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.03163, 0.028163, 0.018941, -0.007414, -0.081579", \
-            "0.031747, 0.028251, 0.018981, -0.007393, -0.081572", \
-            "0.031898, 0.028386, 0.019078, -0.007335, -0.081543", \
-            "0.032079, 0.028555, 0.019225, -0.007233, -0.081491", \
-            "0.032243, 0.028712, 0.019368, -0.007124, -0.081427" \
+            "0.031649, 0.028239, 0.019167, -0.006761, -0.079805", \
+            "0.03176, 0.028318, 0.019209, -0.006744, -0.079791", \
+            "0.031916, 0.028451, 0.019313, -0.006683, -0.079759", \
+            "0.032096, 0.02862, 0.019456, -0.006585, -0.079705", \
+            "0.032261, 0.028773, 0.019599, -0.006467, -0.079643" \
           );
         }
       }
@@ -530,14 +530,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098987, 0.102847, 0.112263, 0.138437, 0.212544", \
-            "0.10014, 0.103614, 0.112722, 0.138831, 0.212947", \
-            "0.103198, 0.106529, 0.115505, 0.141525, 0.21563", \
-            "0.115348, 0.118587, 0.127362, 0.152981, 0.226629", \
-            "0.137378, 0.140478, 0.148913, 0.173803, 0.246331" \
+            "0.098967, 0.102774, 0.112038, 0.137789, 0.210762", \
+            "0.100121, 0.103548, 0.112501, 0.138183, 0.211161", \
+            "0.103177, 0.106466, 0.115278, 0.140877, 0.213843", \
+            "0.115332, 0.118526, 0.127139, 0.152344, 0.224847", \
+            "0.137361, 0.140419, 0.148701, 0.17318, 0.244568" \
           );
         }
       }
@@ -548,14 +548,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.09873, 0.102589, 0.112007, 0.13818, 0.212286", \
-            "0.099884, 0.103354, 0.112463, 0.138571, 0.212688", \
-            "0.102942, 0.106276, 0.115246, 0.141273, 0.215375", \
-            "0.115101, 0.118342, 0.127114, 0.152735, 0.226379", \
-            "0.137137, 0.140236, 0.14867, 0.173561, 0.246088" \
+            "0.09871, 0.102518, 0.111777, 0.137532, 0.210506", \
+            "0.099862, 0.103288, 0.112236, 0.137925, 0.210902", \
+            "0.102924, 0.106209, 0.115025, 0.140625, 0.213591", \
+            "0.115084, 0.118279, 0.126893, 0.152096, 0.224601", \
+            "0.137121, 0.140177, 0.148459, 0.172933, 0.244325" \
           );
         }
       }
@@ -566,14 +566,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098667, 0.102557, 0.112001, 0.138182, 0.212292", \
-            "0.099754, 0.103232, 0.112342, 0.138453, 0.212571", \
-            "0.102037, 0.105373, 0.114342, 0.140379, 0.214485", \
-            "0.111018, 0.114273, 0.123071, 0.148771, 0.22252", \
-            "0.127499, 0.130641, 0.139179, 0.164306, 0.237228" \
+            "0.098645, 0.102487, 0.111773, 0.137535, 0.210508", \
+            "0.099739, 0.103167, 0.11212, 0.137805, 0.210785", \
+            "0.102024, 0.10531, 0.114123, 0.139732, 0.212702", \
+            "0.111, 0.114211, 0.122851, 0.14813, 0.22074", \
+            "0.127483, 0.130581, 0.138966, 0.163678, 0.23546" \
           );
         }
       }
@@ -584,14 +584,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098931, 0.102827, 0.112278, 0.138455, 0.212565", \
-            "0.100021, 0.103498, 0.112608, 0.138722, 0.212839", \
-            "0.102289, 0.105626, 0.1146, 0.140632, 0.214741", \
-            "0.111246, 0.114501, 0.123301, 0.149, 0.222748", \
-            "0.127705, 0.130847, 0.139385, 0.164511, 0.237435" \
+            "0.098908, 0.102756, 0.112049, 0.137809, 0.210783", \
+            "0.100003, 0.103433, 0.112387, 0.138074, 0.211055", \
+            "0.102279, 0.105562, 0.114374, 0.139984, 0.212955", \
+            "0.111231, 0.11444, 0.123083, 0.148359, 0.220966", \
+            "0.12769, 0.130786, 0.139171, 0.163879, 0.235667" \
           );
         }
       }
@@ -604,14 +604,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.169442, 0.172946, 0.181537, 0.202442, 0.24931", \
-            "0.174383, 0.177888, 0.186476, 0.207374, 0.254237", \
-            "0.195406, 0.198887, 0.207432, 0.22831, 0.275203", \
-            "0.252191, 0.255799, 0.264604, 0.285845, 0.333063", \
-            "0.335096, 0.338719, 0.347538, 0.368981, 0.416926" \
+            "0.169424, 0.17289, 0.181335, 0.201971, 0.248295", \
+            "0.174383, 0.17782, 0.186276, 0.206896, 0.253224", \
+            "0.195397, 0.198816, 0.207229, 0.22784, 0.274183", \
+            "0.252169, 0.255733, 0.264395, 0.285366, 0.332041", \
+            "0.335076, 0.338648, 0.347343, 0.368502, 0.415883" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -619,14 +619,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.034314, 0.038037, 0.047911, 0.075927, 0.15347", \
-            "0.043442, 0.047159, 0.057061, 0.085173, 0.162911", \
-            "0.062106, 0.067231, 0.079658, 0.109302, 0.187092", \
-            "0.074213, 0.082392, 0.102092, 0.147999, 0.241337", \
-            "0.065577, 0.077467, 0.105997, 0.171847, 0.303587" \
+            "0.034301, 0.037971, 0.04766, 0.075229, 0.151635", \
+            "0.043419, 0.04709, 0.056811, 0.08449, 0.16107", \
+            "0.062076, 0.067137, 0.07937, 0.108618, 0.185244", \
+            "0.074162, 0.082243, 0.101633, 0.146994, 0.239437", \
+            "0.065507, 0.077257, 0.105337, 0.170417, 0.300927" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -634,14 +634,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056616, 0.059252, 0.065918, 0.083377, 0.129706", \
-            "0.056647, 0.059289, 0.065968, 0.083465, 0.129738", \
-            "0.056871, 0.059544, 0.066225, 0.08367, 0.129858", \
-            "0.059584, 0.062291, 0.068907, 0.085984, 0.130974", \
-            "0.061906, 0.064448, 0.070951, 0.087906, 0.133572" \
+            "0.056602, 0.059212, 0.065757, 0.082969, 0.128589", \
+            "0.056607, 0.059245, 0.065804, 0.083048, 0.128631", \
+            "0.056834, 0.059479, 0.066054, 0.083262, 0.128737", \
+            "0.059579, 0.062238, 0.068769, 0.085613, 0.129927", \
+            "0.061912, 0.064418, 0.070739, 0.087518, 0.132453" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -649,14 +649,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.040513, 0.045324, 0.058098, 0.094463, 0.195887", \
-            "0.04112, 0.045718, 0.05822, 0.094757, 0.19618", \
-            "0.056498, 0.060373, 0.069952, 0.100031, 0.19643", \
-            "0.088629, 0.093807, 0.106701, 0.138465, 0.217473", \
-            "0.13135, 0.13821, 0.15511, 0.19609, 0.28606" \
+            "0.040485, 0.045218, 0.05778, 0.093571, 0.193503", \
+            "0.041122, 0.045622, 0.057894, 0.093852, 0.193741", \
+            "0.056468, 0.060313, 0.069698, 0.099264, 0.194001", \
+            "0.088606, 0.093726, 0.106398, 0.137736, 0.215412", \
+            "0.13134, 0.1381, 0.15477, 0.19515, 0.28413" \
           );
         }
       }
@@ -669,14 +669,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.171641, 0.175163, 0.183776, 0.204835, 0.252034", \
-            "0.181709, 0.18522, 0.193841, 0.214899, 0.262105", \
-            "0.212203, 0.215713, 0.224325, 0.245365, 0.292582", \
-            "0.289766, 0.293221, 0.30173, 0.32263, 0.36973", \
-            "0.40799, 0.41159, 0.42039, 0.4418, 0.48945" \
+            "0.17163, 0.175099, 0.183577, 0.204364, 0.25101", \
+            "0.181692, 0.185156, 0.193652, 0.214426, 0.261084", \
+            "0.212184, 0.215639, 0.22412, 0.244887, 0.29156", \
+            "0.289747, 0.293156, 0.30153, 0.32215, 0.36871", \
+            "0.40797, 0.41152, 0.42019, 0.44132, 0.48842" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -684,14 +684,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056554, 0.059184, 0.065762, 0.083047, 0.129248", \
-            "0.056547, 0.059172, 0.065772, 0.083052, 0.129229", \
-            "0.056569, 0.05921, 0.06581, 0.083104, 0.129239", \
-            "0.057614, 0.060224, 0.066788, 0.083957, 0.12979", \
-            "0.06514, 0.0676, 0.07377, 0.08978, 0.13341" \
+            "0.056532, 0.059136, 0.065604, 0.082637, 0.128126", \
+            "0.056533, 0.059123, 0.065605, 0.082642, 0.12812", \
+            "0.056548, 0.059154, 0.065666, 0.082692, 0.12814", \
+            "0.057588, 0.060194, 0.066622, 0.083558, 0.12868", \
+            "0.06515, 0.06756, 0.07363, 0.08942, 0.13235" \
           );
         }
       }
@@ -704,14 +704,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.171545, 0.175055, 0.183691, 0.204744, 0.251942", \
-            "0.181605, 0.185116, 0.193729, 0.214794, 0.262001", \
-            "0.212094, 0.215618, 0.224226, 0.245269, 0.292496", \
-            "0.28969, 0.293153, 0.30167, 0.32256, 0.36966", \
-            "0.40793, 0.41152, 0.42032, 0.44174, 0.48939" \
+            "0.171535, 0.174993, 0.183477, 0.204266, 0.250919", \
+            "0.181579, 0.185053, 0.193528, 0.214317, 0.26098", \
+            "0.212078, 0.215532, 0.224017, 0.244801, 0.291473", \
+            "0.289675, 0.293061, 0.30147, 0.32208, 0.36864", \
+            "0.40791, 0.41143, 0.42011, 0.44125, 0.48836" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -719,14 +719,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056558, 0.059185, 0.065781, 0.083052, 0.129254", \
-            "0.05655, 0.059193, 0.06577, 0.083049, 0.129215", \
-            "0.056597, 0.059225, 0.065822, 0.083119, 0.129244", \
-            "0.057617, 0.060238, 0.066768, 0.083967, 0.12981", \
-            "0.06513, 0.0676, 0.07374, 0.08977, 0.1334" \
+            "0.056535, 0.059126, 0.065611, 0.082648, 0.128134", \
+            "0.056546, 0.059123, 0.065618, 0.082642, 0.128122", \
+            "0.056583, 0.059162, 0.065653, 0.082703, 0.128158", \
+            "0.057602, 0.060176, 0.066615, 0.083576, 0.12866", \
+            "0.06513, 0.06759, 0.07361, 0.08944, 0.13235" \
           );
         }
       }
@@ -739,14 +739,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.175058, 0.17855, 0.187183, 0.208248, 0.255436", \
-            "0.182695, 0.186194, 0.194805, 0.215879, 0.263071", \
-            "0.204184, 0.2077, 0.216316, 0.23736, 0.284579", \
-            "0.258537, 0.262048, 0.270616, 0.291617, 0.33881", \
-            "0.33977, 0.3434, 0.35238, 0.37412, 0.42238" \
+            "0.17505, 0.178501, 0.186989, 0.207774, 0.254415", \
+            "0.182672, 0.18613, 0.194606, 0.215395, 0.262053", \
+            "0.204183, 0.207633, 0.216106, 0.236886, 0.283555", \
+            "0.258521, 0.261985, 0.270421, 0.291151, 0.33778", \
+            "0.33976, 0.34333, 0.35216, 0.37363, 0.42134" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -754,14 +754,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056542, 0.059172, 0.065765, 0.083049, 0.129238", \
-            "0.056559, 0.059168, 0.065763, 0.083056, 0.129236", \
-            "0.056563, 0.059214, 0.065805, 0.08309, 0.129246", \
-            "0.058231, 0.060793, 0.067262, 0.084221, 0.129852", \
-            "0.06424, 0.0668, 0.07319, 0.08974, 0.1339" \
+            "0.056546, 0.059117, 0.065607, 0.082633, 0.128119", \
+            "0.056529, 0.059138, 0.065605, 0.082629, 0.128116", \
+            "0.056572, 0.059167, 0.065659, 0.082665, 0.128136", \
+            "0.058215, 0.060751, 0.067113, 0.08382, 0.128735", \
+            "0.06422, 0.06675, 0.07304, 0.08934, 0.13279" \
           );
         }
       }
@@ -774,14 +774,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.175521, 0.179022, 0.187645, 0.208704, 0.255903", \
-            "0.183159, 0.18664, 0.195292, 0.21634, 0.263544", \
-            "0.204637, 0.208141, 0.216744, 0.237796, 0.285022", \
-            "0.258924, 0.262387, 0.271011, 0.29199, 0.33918", \
-            "0.34005, 0.3437, 0.35264, 0.37441, 0.42268" \
+            "0.175508, 0.178961, 0.187441, 0.208228, 0.254881", \
+            "0.183135, 0.186581, 0.195078, 0.215863, 0.262521", \
+            "0.204616, 0.208049, 0.216547, 0.23732, 0.284", \
+            "0.258892, 0.262331, 0.2708, 0.291516, 0.33816", \
+            "0.34005, 0.34365, 0.35243, 0.37391, 0.42164" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -789,14 +789,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056555, 0.05916, 0.065764, 0.083048, 0.129249", \
-            "0.056543, 0.059184, 0.065775, 0.083045, 0.129213", \
-            "0.056566, 0.059207, 0.065814, 0.083095, 0.12924", \
-            "0.05825, 0.060834, 0.067295, 0.084236, 0.12985", \
-            "0.06425, 0.06681, 0.0732, 0.08979, 0.13391" \
+            "0.056544, 0.059119, 0.065605, 0.08265, 0.128126", \
+            "0.056525, 0.059127, 0.065617, 0.082657, 0.128125", \
+            "0.056575, 0.059168, 0.065655, 0.08269, 0.128144", \
+            "0.058232, 0.060781, 0.06714, 0.08383, 0.128741", \
+            "0.0642, 0.06675, 0.07305, 0.08937, 0.13282" \
           );
         }
       }

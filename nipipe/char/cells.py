@@ -11,13 +11,13 @@ SLEWS = [0.01, 0.04, 0.12, 0.3, 0.6]
 
 # A false evaluation after a held 1 must leave a domino Y within SETTLE_SHARE
 # of ground, and a true one after a held 0 within SETTLE_SHARE of the supply,
-# by the end of a CLK high pulse of EVAL_PHASE (s), at max_capacitance and up
-# to the CLK slew limit (ns, also max_transition of CLK), which may lower
-# max_capacitance. The least such pulse at the fastest and at the limit slew,
-# the larger, is min_pulse_width_high.
+# through the precharge after a CLK high pulse of EVAL_PHASE (s), at
+# max_capacitance and up to the CLK slew limit (ns, also max_transition of
+# CLK), which may lower max_capacitance. The least such pulse at the fastest
+# and at the limit slew, the larger, is min_pulse_width_high.
 EVAL_PHASE = 0.42e-9
 SETTLE_SHARE = 0.1
-CLOCK_SLEW_LIMIT = 0.2
+CLOCK_SLEW_LIMIT = 0.15
 
 # loads as shares of the output's max_capacitance at the corner
 LOAD_SHARES = [0.01, 0.04, 0.12, 0.35, 1.0]

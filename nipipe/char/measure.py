@@ -239,57 +239,16 @@ class Bench:
         return low
 
     # -----------------------------------------------------------------------
-    # One evaluation in one CLK pulse, after a held 1 or a held 0
+    # Load at which a CLK pulse still settles
     # -----------------------------------------------------------------------
-    def _pulse(self, state, before, slew, width):
-        """Waves, falling CLK edge and stop of one CLK pulse of width (50% to
-        50%) with the data at state, after an evaluation of before that Y holds
-        and a precharge in which the data moved to state."""
-        ramp = slew / 0.6
-        if width < ramp:
-            raise CharError(f"{self.spec.name}: a pulse of {width * 1e12:.4g} ps is shorter than "
-                            f"its {ramp * 1e12:.4g} ps ramp")
-        waves, precharge, rise = self._after_held(state, before, slew)
-        fall = Edge(rise.at + width, slew, 0.0)
-        waves[self.spec.clock] = (1, [precharge, rise, fall])
-        return waves, fall, fall.end + 0.2e-9
-
-    def false_evaluation(self, state, before, slew, width, load):
-        """Highest level of Y, as a share of the supply, after one CLK pulse in
-        which the function at state is false. Y was raised by an evaluation of
-        before, as in clock_point."""
-        waves, fall, stop = self._pulse(state, before, slew, width)
-        out = self.spec.output.lower()
-        values = self.run(waves, load, 1, stop, {
-            "level": f"max v({out}) from={fall.end:.6g} to={stop * 0.9999:.6g}"}, step=SETTLE_STEP)
-        if values["level"] is None:
-            raise CharError(f"{self.spec.name}: false evaluation gave no level")
-        return values["level"] / self.vdd
-
-    def true_evaluation(self, state, before, slew, width, load):
-        """Largest distance of Y from the supply, as a share of it, from the
-        falling CLK of one pulse in which the function at state is true. Y was
-        held low after an evaluation of before. The window opens at the 50% point
-        of the falling edge, because the precharge of X then turns the pull-up
-        off."""
-        waves, fall, stop = self._pulse(state, before, slew, width)
-        out = self.spec.output.lower()
-        window = f"from={fall.at:.6g} to={stop * 0.9999:.6g}"
-        # the default step misses the level of a Y still rising by about 1% of the supply
-        values = self.run(waves, load, 0, stop, {"lowest": f"min v({out}) {window}",
-                                                 "highest": f"max v({out}) {window}"},
-                          step=SETTLE_STEP)
-        if values["lowest"] is None or values["highest"] is None:
-            raise CharError(f"{self.spec.name}: true evaluation gave no level")
-        return max(self.vdd - values["lowest"], values["highest"] - self.vdd) / self.vdd
-
-    def settle_capacitance(self, level_at, high, share):
-        """Largest load up to high at which level_at(load) is at most share, by
-        bisection of the log load. high itself is returned where it settles."""
+    def settle_capacitance(self, level_at, high, share, floor=CAP_RANGE[0]):
+        """Largest load from floor up to high at which level_at(load) is at most
+        share, by bisection of the log load. high itself is returned where it
+        settles."""
         at_high = level_at(high)
         if at_high <= share:
             return high
-        lowest, highest = -math.log(high), -math.log(CAP_RANGE[0])
+        lowest, highest = -math.log(high), -math.log(floor)
         works = min(-math.log(high / 8), highest)
 
         def probe(offset):

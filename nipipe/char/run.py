@@ -7,9 +7,11 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import ExitStack
 from pathlib import Path
 
 from nipipe.char import cells as cellspec
+from nipipe.char import use
 from nipipe.char.flop import Flop
 from nipipe.char.measure import NEAR, Bracket, CharError, Bench, Constraints, pick_worst, search, table
 from nipipe.char.model import SHORT, CORNERS, Arc, CellModel, Constraint, Corner, Leakage, Pin, Table
@@ -62,16 +64,24 @@ def characterise(cell, corner_name, root=ROOT, log=None):
     session = Session(cell, netlist, corner, spec.inputs, [spec.output], folder, internal=internal,
                       output_guess=flop, slots={"ff": 4, "domino": 4}.get(spec.kind, 2),
                       hold_internal=flop)
-    with session:
+    with ExitStack() as stack:
+        stack.enter_context(session)
         bench = Bench(session, spec, corner)
         model = CellModel(cell, corner, area, [], SUPPLY_PINS)
         if spec.kind == "comb":
             _combinational(bench, spec, model, log)
         elif spec.kind == "domino":
-            _domino(bench, spec, model, log)
+            extracted = netlist.parent
+            readers, model.transients = use.reader_capacitance(
+                extracted, corner, folder / "readers", cellspec.SLEWS[1] * 1e-9)
+            in_use = stack.enter_context(Session(
+                cell, netlist, corner, spec.inputs, [spec.output], folder / "use",
+                internal=internal, slots=4, around=use.around(spec, extracted)))
+            _domino(bench, use.UseBench(in_use, spec, corner, readers), spec, model, log)
+            model.transients += in_use.transients
         else:
             _flipflop(bench, spec, model, log)
-        model.transients = session.transients
+        model.transients += session.transients
         model.brackets = [(pin, spec.clock, entry, row, column, bracket)
                           for pin, entry, row, column, bracket in bench.brackets]
     _write_brackets(model, folder / "brackets.csv")
@@ -191,7 +201,7 @@ def _input(pin, charge, clock=False, power=None, index=None):
 # ---------------------------------------------------------------------------
 # Domino cell
 # ---------------------------------------------------------------------------
-def _domino(bench, spec, model, log):
+def _domino(bench, in_use, spec, model, log):
     _leakage(bench, spec, model, [0, 1])
     slews = cellspec.SLEWS
     middle = slews[len(slews) // 2] * 1e-9
@@ -233,18 +243,24 @@ def _domino(bench, spec, model, log):
     max_cap = bench.max_capacitance(worst_transition, limit)
 
     # Both edges must finish in the shortest CLK phase, which may lower
-    # max_capacitance, and the least pulse is stated there. The state that is
-    # slowest to finish an edge changes with the load and need not be the one
-    # with the longest delay, so every pair of states before and after the hold
-    # is run.
+    # max_capacitance, and the least pulse is stated there. The runs are made
+    # as a block uses the cell, with CLK from the clock inverter and readers on
+    # Y. The state that is slowest to finish an edge changes with the load and
+    # need not be the one with the longest delay, so every pair of states
+    # before and after the hold is run.
     slowest = cellspec.CLOCK_SLEW_LIMIT * 1e-9
-    level = _settle_level(bench, [(s, b) for s in high for b in low],
+    level = _settle_level(in_use, [(s, b) for s in high for b in low],
                           [(s, b) for s in low for b in high])
     max_cap = bench.settle_capacitance(lambda load: level(slowest, cellspec.EVAL_PHASE, load),
-                                       max_cap, cellspec.SETTLE_SHARE)
+                                       max_cap, cellspec.SETTLE_SHARE, floor=in_use.readers)
     pulse = _least_pulse(level, [slews[0] * 1e-9, slowest], max_cap)
     bench.brackets.append((clock, "min_pulse_width_high/pin", 0, 0, pulse))
     loads = _loads(max_cap * 1e12)
+    for slew, drive in in_use.drives.items():
+        log(f"clock inverter at {slew * 1e12:.0f} ps: load {drive.load * 1e15:.2f} fF, CLK rise "
+            f"{drive.rise_slew * 1e12:.1f} ps, fall {drive.fall_slew * 1e12:.1f} ps")
+    log(f"readers {in_use.readers * 1e15:.3f} fF, CLK pulses within {in_use.moved * 1e12:.2f} ps "
+        f"of those asked for")
     log(f"max_capacitance {max_cap * 1e15:.1f} fF, min_pulse_width_high "
         f"{pulse.works * 1e9:.4f} ns")
 
@@ -598,6 +614,8 @@ def run(cells, corner_text="tt_25,ss_75,ff_0", root=ROOT, jobs=None, out="lib"):
                 continue
             target.parent.mkdir(parents=True, exist_ok=True)
             liberty.write(model, target)
+            (Path(root) / "build" / "char" / cell / corner / "char.log").write_text(
+                "\n".join(lines) + "\n")
             print(f"{cell} {corner}: {model.transients} transients, {seconds:.1f} s -> "
                   f"{os.path.relpath(target, root)}")
     return failed

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -29,6 +30,19 @@ ABORTED = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "singula
 
 class CharError(Exception):
     """A characterisation step that cannot give a figure."""
+
+
+@dataclass
+class Around:
+    """Cells about the one under test: their netlists and deck lines, the node
+    that an input's source drives in place of the pin, capacitors that runs
+    alter through a parameter of the same name, and vectors to keep."""
+    netlists: list
+    lines: list
+    sources: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    saved: list = field(default_factory=list)
 
 
 # ---------------------------------------------------------------------------
@@ -110,11 +124,12 @@ class Session:
     """One ngspice process in pipe mode on a deck that is read once. The input
     edges and the output loads are changed in place with alter. The start
     levels (.ic and .nodeset) are deck parameters, and only a change of one of
-    them costs alterparam and reset."""
+    them costs alterparam and reset. around adds cells about the one under test."""
 
     def __init__(self, cell, netlist, corner, inputs, outputs, folder, ngspice="ngspice",
-                 internal=(), output_guess=False, slots=2, hold_internal=False):
+                 internal=(), output_guess=False, slots=2, hold_internal=False, around=None):
         self.cell = cell
+        self.around = around
         self.corner = corner
         self.inputs = list(inputs)
         self.outputs = list(outputs)
@@ -140,6 +155,11 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         deck = self.folder / "cell.sp"
+        if around:
+            for path in around.netlists:
+                read_netlist(path, Path(path).stem)
+            for name, value in around.loads.items():
+                self.params[name] = value
         deck.write_text(self._deck(Path(netlist).resolve(), ports))
         self.process = subprocess.Popen(
             [ngspice, "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -151,6 +171,10 @@ class Session:
         lines = [f"* nipipe char {self.cell} {self.corner.name}"]
         lines += model_lines(self.corner.process)
         lines.append(f'.include "{netlist}"')
+        around = self.around
+        if around:
+            lines += [f'.include "{Path(path).resolve()}"' for path in around.netlists
+                      if Path(path).resolve() != netlist]
         lines.append(f".param vdd={self.corner.vdd}")
         for pin in self.inputs:
             name = pin.lower()
@@ -158,12 +182,19 @@ class Session:
             for number, slot in enumerate(SLOT_NAMES[:self.slots], start=1):
                 self.params.update({f"{name}_t{slot}": number * 1e-6, f"{name}_r{slot}": 1e-11,
                                     f"{name}_v{slot}": 0})
-            lines.append(f"v_{name} {name} 0 PWL({self._points(pin)})")
+            node = around.sources.get(pin, name) if around else name
+            lines.append(f"v_{name} {node} 0 PWL({self._points(pin)})")
             self.live[f"v_{name}"] = self._points(pin)
         lines.append("vdd vdd 0 {vdd}")
         nodes = [SUPPLIES.get(port, port.lower()) for port in ports]
         lines.append(f"xdut {' '.join(nodes)} {self.cell}")
         saved = ["i(vdd)"] + [f"i(v_{pin.lower()})" for pin in self.inputs]
+        if around:
+            lines += around.lines
+            for name, value in around.loads.items():
+                lines.append(f"{name} {around.nodes[name]} 0 {value:.9g}")
+                self.live[name] = f"{value:.9g}"
+            saved += around.saved
         for pin in self.outputs:
             name = pin.lower()
             self.params.update({f"{name}_cl": 1e-15, f"{name}_ic": 0})
@@ -289,9 +320,11 @@ class Session:
             if self.live.get(source) != points:
                 lines.append(f"alter @{source}[pwl] = [ {points} ]")
                 self.live[source] = points
-        for pin in self.outputs:
-            load = f"c_{pin.lower()}"
-            value = f"{self.params[f'{pin.lower()}_cl']:.9g}"
+        loads = [(f"c_{pin.lower()}", self.params[f"{pin.lower()}_cl"]) for pin in self.outputs]
+        if self.around:
+            loads += [(name, self.params[name]) for name in self.around.loads]
+        for load, value in loads:
+            value = f"{value:.9g}"
             if self.live.get(load) != value:
                 lines.append(f"alter {load} = {value}")
                 self.live[load] = value
@@ -302,8 +335,10 @@ class Session:
     # -----------------------------------------------------------------------
     def transient(self, params, stop, measures, step=None):
         """Sets the parameters, runs one transient to `stop` and returns each
-        measure by name, None where it found nothing. The step is the largest
-        that ngspice may take, by default MAX_STEP or a share of a long window."""
+        measure by name, None where it found nothing. A measure may name an
+        earlier one of the same run as <name>, for a window that opens at it.
+        The step is the largest that ngspice may take, by default MAX_STEP or a
+        share of a long window."""
         self._serial += 1
         lines = self._alter(params)
         step = step or max(MAX_STEP, stop / WINDOW_STEPS)
@@ -312,6 +347,10 @@ class Session:
         names = {}
         for name, text in measures.items():
             variable = f"m{self._serial}_{name}".lower()
+            for earlier, known in names.items():
+                text = text.replace(f"<{known}>", earlier)
+            if "<" in text:
+                raise CharError(f"measure {name} names no earlier measure: {text}")
             names[variable] = name
             lines.append(f"meas tran {variable} {text}")
         for variable in names:

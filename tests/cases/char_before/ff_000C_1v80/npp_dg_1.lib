@@ -321,7 +321,7 @@ library ("npp_dg_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.096586;
+      max_capacitance : 0.098168;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.070167, 0.074826, 0.087232, 0.122778, 0.22387", \
-            "0.070236, 0.074862, 0.087223, 0.122759, 0.223913", \
-            "0.073297, 0.077905, 0.090271, 0.125901, 0.22719", \
-            "0.083563, 0.088057, 0.100209, 0.135553, 0.236591", \
-            "0.100198, 0.104539, 0.116357, 0.151127, 0.25154" \
+            "0.070192, 0.074938, 0.087553, 0.12374, 0.226453", \
+            "0.070262, 0.074973, 0.087542, 0.123721, 0.226496", \
+            "0.073323, 0.078016, 0.090591, 0.126865, 0.229775", \
+            "0.083588, 0.088166, 0.100525, 0.136514, 0.239172", \
+            "0.100222, 0.104645, 0.116666, 0.152075, 0.254114" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.024362, 0.019554, 0.006824, -0.029363, -0.131281", \
-            "0.024408, 0.01959, 0.006849, -0.029349, -0.131275", \
-            "0.024478, 0.019651, 0.006894, -0.029323, -0.131263", \
-            "0.024569, 0.019734, 0.006963, -0.029278, -0.131239", \
-            "0.024655, 0.019817, 0.007036, -0.029222, -0.131205" \
+            "0.024336, 0.019438, 0.006497, -0.030338, -0.133876", \
+            "0.024381, 0.019474, 0.006521, -0.030325, -0.133869", \
+            "0.024451, 0.019535, 0.006566, -0.030299, -0.133857", \
+            "0.024542, 0.019618, 0.006634, -0.030254, -0.133833", \
+            "0.024628, 0.0197, 0.006707, -0.030199, -0.1338" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.073272, 0.078062, 0.090838, 0.127242, 0.229365", \
-            "0.073962, 0.078739, 0.091494, 0.127886, 0.230065", \
-            "0.078527, 0.083219, 0.095815, 0.132024, 0.234201", \
-            "0.08992, 0.094431, 0.106641, 0.142218, 0.243877", \
-            "0.106829, 0.111163, 0.122964, 0.157735, 0.258407" \
+            "0.073298, 0.078178, 0.091167, 0.128223, 0.231957", \
+            "0.073989, 0.078855, 0.091823, 0.128867, 0.232659", \
+            "0.078553, 0.083332, 0.096141, 0.133003, 0.236798", \
+            "0.089945, 0.09454, 0.106959, 0.143187, 0.246471", \
+            "0.106853, 0.111268, 0.123272, 0.158685, 0.260988" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.073143, 0.077933, 0.090709, 0.127113, 0.229236", \
-            "0.073834, 0.078611, 0.091366, 0.127759, 0.229936", \
-            "0.078401, 0.083092, 0.095688, 0.131898, 0.234073", \
-            "0.089798, 0.094309, 0.10652, 0.142096, 0.243755", \
-            "0.106711, 0.111045, 0.122846, 0.157616, 0.25829" \
+            "0.073169, 0.078049, 0.091038, 0.128094, 0.231827", \
+            "0.07386, 0.078726, 0.091695, 0.128738, 0.232531", \
+            "0.078426, 0.083206, 0.096014, 0.132876, 0.236672", \
+            "0.089823, 0.094419, 0.106837, 0.143064, 0.246348", \
+            "0.106735, 0.11115, 0.123154, 0.158566, 0.260869" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.092003, 0.096185, 0.106618, 0.133904, 0.205909", \
-            "0.098473, 0.102644, 0.113059, 0.140352, 0.212396", \
-            "0.119115, 0.123352, 0.133882, 0.161331, 0.233475", \
-            "0.153304, 0.157739, 0.168632, 0.196525, 0.268863", \
-            "0.188471, 0.193187, 0.204514, 0.232789, 0.305129" \
+            "0.092026, 0.096283, 0.106878, 0.134612, 0.207727", \
+            "0.098497, 0.102743, 0.113318, 0.141061, 0.214216", \
+            "0.119139, 0.123453, 0.134144, 0.162042, 0.235295", \
+            "0.15333, 0.157843, 0.1689, 0.197242, 0.270688", \
+            "0.188498, 0.193297, 0.20479, 0.23351, 0.306949" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.023022, 0.02706, 0.037775, 0.068097, 0.152248", \
-            "0.031468, 0.035573, 0.046264, 0.076641, 0.160908", \
-            "0.040669, 0.047721, 0.063857, 0.099148, 0.183275", \
-            "0.034841, 0.046268, 0.072181, 0.127789, 0.233377", \
-            "0.000657, 0.017457, 0.055267, 0.135397, 0.284777" \
+            "0.023045, 0.027158, 0.038052, 0.06891, 0.154378", \
+            "0.031492, 0.035668, 0.046539, 0.077456, 0.163039", \
+            "0.040711, 0.047883, 0.064236, 0.099971, 0.185406", \
+            "0.034908, 0.04653, 0.072785, 0.129067, 0.235607", \
+            "0.000757, 0.017847, 0.056147, 0.137227, 0.287887" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.039048, 0.043578, 0.055475, 0.089456, 0.190229", \
-            "0.039167, 0.043697, 0.055583, 0.089512, 0.190242", \
-            "0.040629, 0.045098, 0.056625, 0.089941, 0.190323", \
-            "0.042397, 0.046721, 0.058044, 0.091004, 0.190901", \
-            "0.047459, 0.051514, 0.06198, 0.092654, 0.190605" \
+            "0.039072, 0.043685, 0.05578, 0.090387, 0.192851", \
+            "0.039193, 0.043808, 0.055885, 0.090444, 0.192863", \
+            "0.040654, 0.045205, 0.056922, 0.090863, 0.19294", \
+            "0.042422, 0.046822, 0.058331, 0.091922, 0.193509", \
+            "0.047483, 0.051613, 0.062249, 0.093524, 0.193208" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.026926, 0.032185, 0.046218, 0.086249, 0.198798", \
-            "0.029724, 0.034185, 0.04692, 0.086426, 0.198949", \
-            "0.047174, 0.051905, 0.063424, 0.094526, 0.199123", \
-            "0.077392, 0.08401, 0.099743, 0.136669, 0.223899", \
-            "0.11772, 0.12655, 0.1475, 0.19586, 0.29761" \
+            "0.026956, 0.032315, 0.046577, 0.087328, 0.201658", \
+            "0.029747, 0.034295, 0.047262, 0.087506, 0.201807", \
+            "0.047201, 0.052016, 0.063705, 0.09543, 0.20195", \
+            "0.07743, 0.084163, 0.100123, 0.137566, 0.226234", \
+            "0.11778, 0.12675, 0.14801, 0.19702, 0.29989" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.094905, 0.099162, 0.109808, 0.137578, 0.210178", \
-            "0.1046, 0.108858, 0.119496, 0.147267, 0.219905", \
-            "0.132272, 0.136486, 0.147043, 0.174721, 0.247355", \
-            "0.180823, 0.185207, 0.19603, 0.223879, 0.296311", \
-            "0.23475, 0.23946, 0.25087, 0.27936, 0.35165" \
+            "0.094929, 0.099262, 0.110073, 0.138297, 0.212002", \
+            "0.104625, 0.108957, 0.119762, 0.147985, 0.221731", \
+            "0.132296, 0.136585, 0.147307, 0.175438, 0.249183", \
+            "0.180848, 0.185311, 0.196298, 0.224596, 0.298134", \
+            "0.23478, 0.23957, 0.25116, 0.28008, 0.35347" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.038878, 0.043365, 0.055176, 0.08913, 0.190095", \
-            "0.038894, 0.043378, 0.055188, 0.08914, 0.190094", \
-            "0.039368, 0.043817, 0.055536, 0.089322, 0.190132", \
-            "0.04485, 0.049003, 0.059873, 0.091818, 0.190783", \
-            "0.05177, 0.05591, 0.06635, 0.09635, 0.19242" \
+            "0.038903, 0.043471, 0.055479, 0.090065, 0.192718", \
+            "0.038919, 0.043487, 0.055494, 0.090072, 0.192719", \
+            "0.039393, 0.043924, 0.05584, 0.090251, 0.192755", \
+            "0.044874, 0.049106, 0.060149, 0.092714, 0.193386", \
+            "0.05179, 0.05599, 0.06661, 0.0972, 0.19499" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.094861, 0.099118, 0.109765, 0.137537, 0.210138", \
-            "0.104553, 0.108812, 0.11945, 0.147223, 0.219863", \
-            "0.132227, 0.136441, 0.146999, 0.174679, 0.247315", \
-            "0.180781, 0.185165, 0.195989, 0.223839, 0.296272", \
-            "0.23472, 0.23942, 0.25084, 0.27932, 0.35162" \
+            "0.094885, 0.099219, 0.11003, 0.138256, 0.211963", \
+            "0.104578, 0.108912, 0.119716, 0.147942, 0.221689", \
+            "0.13225, 0.136541, 0.147263, 0.175397, 0.249143", \
+            "0.180806, 0.185269, 0.196257, 0.224557, 0.298095", \
+            "0.23474, 0.23953, 0.25112, 0.28005, 0.35343" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000966, 0.00386, 0.0116, 0.0338, 0.0966" \
+            "0.000982, 0.00393, 0.0118, 0.0344, 0.0982" \
           );
           values ( \
-            "0.038883, 0.043369, 0.05518, 0.089135, 0.190097", \
-            "0.038897, 0.043383, 0.055193, 0.089145, 0.190096", \
-            "0.039371, 0.04382, 0.05554, 0.089326, 0.190135", \
-            "0.044851, 0.049006, 0.059877, 0.091822, 0.190783", \
-            "0.05177, 0.0559, 0.06636, 0.09636, 0.19242" \
+            "0.038907, 0.043476, 0.055484, 0.090071, 0.19272", \
+            "0.038923, 0.043492, 0.055499, 0.090076, 0.192721", \
+            "0.039396, 0.043928, 0.055844, 0.090255, 0.192758", \
+            "0.044875, 0.049109, 0.060153, 0.092719, 0.193387", \
+            "0.0518, 0.056, 0.06662, 0.0972, 0.19498" \
           );
         }
       }

@@ -563,7 +563,7 @@ library ("npp_dor4_1__ff_000C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.091912;
+      max_capacitance : 0.093417;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.071012, 0.075448, 0.087171, 0.121087, 0.217098", \
-            "0.071049, 0.075453, 0.087126, 0.121012, 0.21706", \
-            "0.074243, 0.078618, 0.090271, 0.124218, 0.220393", \
-            "0.085038, 0.089299, 0.10073, 0.134368, 0.230267", \
-            "0.102497, 0.106608, 0.117708, 0.150744, 0.245966" \
+            "0.071036, 0.075545, 0.087491, 0.121888, 0.219517", \
+            "0.071073, 0.075548, 0.087445, 0.121813, 0.219481", \
+            "0.074266, 0.078713, 0.09059, 0.125021, 0.222814", \
+            "0.085061, 0.089392, 0.101045, 0.135166, 0.232687", \
+            "0.102519, 0.106698, 0.118015, 0.15153, 0.248374" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.026051, 0.021468, 0.009435, -0.025116, -0.121989", \
-            "0.026105, 0.021512, 0.009465, -0.025098, -0.121981", \
-            "0.026191, 0.021587, 0.009521, -0.025065, -0.121965", \
-            "0.026301, 0.021689, 0.009606, -0.025008, -0.121935", \
-            "0.026407, 0.021789, 0.009696, -0.024939, -0.121892" \
+            "0.026026, 0.021369, 0.009107, -0.025928, -0.124421", \
+            "0.02608, 0.021413, 0.009137, -0.025911, -0.124412", \
+            "0.026165, 0.021487, 0.009193, -0.025878, -0.124397", \
+            "0.026276, 0.021589, 0.009278, -0.025821, -0.124367", \
+            "0.026382, 0.02169, 0.009367, -0.025753, -0.124325" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.074082, 0.078622, 0.090651, 0.125365, 0.222465", \
-            "0.074713, 0.07924, 0.091249, 0.125947, 0.223085", \
-            "0.079157, 0.083613, 0.095484, 0.130004, 0.227118", \
-            "0.09131, 0.095588, 0.107072, 0.14092, 0.237424", \
-            "0.109317, 0.113424, 0.124513, 0.157544, 0.252988" \
+            "0.074107, 0.078721, 0.090979, 0.126182, 0.224897", \
+            "0.074738, 0.079339, 0.091577, 0.126764, 0.225518", \
+            "0.079181, 0.08371, 0.095809, 0.130819, 0.229555", \
+            "0.091333, 0.095681, 0.107389, 0.141723, 0.239854", \
+            "0.109339, 0.113514, 0.12482, 0.158332, 0.255403" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.073958, 0.078498, 0.090527, 0.12524, 0.222339", \
-            "0.074592, 0.079119, 0.091128, 0.125826, 0.222964", \
-            "0.079044, 0.083499, 0.09537, 0.12989, 0.227005", \
-            "0.091204, 0.095481, 0.106966, 0.140812, 0.237318", \
-            "0.109214, 0.113321, 0.12441, 0.15744, 0.252883" \
+            "0.073982, 0.078596, 0.090855, 0.126057, 0.224773", \
+            "0.074617, 0.079218, 0.091456, 0.126643, 0.225398", \
+            "0.079068, 0.083596, 0.095695, 0.130704, 0.22944", \
+            "0.091227, 0.095575, 0.107282, 0.141617, 0.239748", \
+            "0.109236, 0.113411, 0.124717, 0.15823, 0.255299" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.074094, 0.078634, 0.090663, 0.125377, 0.222476", \
-            "0.074723, 0.07925, 0.09126, 0.125957, 0.223095", \
-            "0.079165, 0.083622, 0.095492, 0.130013, 0.227127", \
-            "0.091317, 0.095595, 0.107079, 0.140927, 0.237431", \
-            "0.109324, 0.113431, 0.12452, 0.157549, 0.252993" \
+            "0.074119, 0.078733, 0.090991, 0.126194, 0.22491", \
+            "0.074748, 0.079349, 0.091588, 0.126774, 0.225529", \
+            "0.07919, 0.083719, 0.095817, 0.130826, 0.229562", \
+            "0.09134, 0.095688, 0.107395, 0.14173, 0.239861", \
+            "0.109346, 0.113521, 0.124826, 0.15834, 0.255409" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.073952, 0.078492, 0.090521, 0.125235, 0.222334", \
-            "0.074581, 0.079108, 0.091117, 0.125815, 0.222953", \
-            "0.079025, 0.083481, 0.095352, 0.129872, 0.226987", \
-            "0.091181, 0.095458, 0.106943, 0.140789, 0.237295", \
-            "0.10919, 0.113297, 0.124386, 0.157416, 0.25286" \
+            "0.073976, 0.078591, 0.090849, 0.126051, 0.224768", \
+            "0.074606, 0.079207, 0.091445, 0.126632, 0.225387", \
+            "0.07905, 0.083578, 0.095677, 0.130688, 0.229422", \
+            "0.091204, 0.095552, 0.107259, 0.141593, 0.239725", \
+            "0.109212, 0.113386, 0.124692, 0.158205, 0.255274" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.099971, 0.10412, 0.11435, 0.141053, 0.209918", \
-            "0.106503, 0.110641, 0.120851, 0.147546, 0.21644", \
-            "0.128555, 0.13272, 0.14299, 0.169804, 0.238797", \
-            "0.168828, 0.173156, 0.183715, 0.210877, 0.280091", \
-            "0.213781, 0.218336, 0.229264, 0.256829, 0.326049" \
+            "0.099994, 0.104208, 0.114619, 0.141653, 0.211625", \
+            "0.106526, 0.110729, 0.121118, 0.148147, 0.218146", \
+            "0.128578, 0.132808, 0.14326, 0.170407, 0.240504", \
+            "0.168853, 0.173248, 0.18399, 0.211484, 0.281801", \
+            "0.213806, 0.218433, 0.229545, 0.257441, 0.327755" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.023073, 0.02698, 0.037254, 0.066502, 0.146846", \
-            "0.031444, 0.035404, 0.045632, 0.074941, 0.155416", \
-            "0.040591, 0.047362, 0.062812, 0.097135, 0.177536", \
-            "0.0347, 0.04566, 0.070443, 0.124473, 0.226977", \
-            "0.000447, 0.016557, 0.052707, 0.130577, 0.275647" \
+            "0.023095, 0.027066, 0.037533, 0.067185, 0.148847", \
+            "0.031467, 0.035487, 0.045911, 0.075625, 0.157418", \
+            "0.04063, 0.047502, 0.063196, 0.097834, 0.179539", \
+            "0.034763, 0.045886, 0.071056, 0.125558, 0.229117", \
+            "0.000537, 0.016887, 0.053597, 0.132127, 0.278627" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.041033, 0.045366, 0.056579, 0.088635, 0.183352", \
-            "0.041125, 0.045469, 0.056678, 0.088695, 0.183367", \
-            "0.042323, 0.046518, 0.057444, 0.089053, 0.183448", \
-            "0.043979, 0.048209, 0.059063, 0.090427, 0.18415", \
-            "0.048501, 0.052504, 0.062653, 0.091995, 0.184091" \
+            "0.041057, 0.045462, 0.056885, 0.0894, 0.18579", \
+            "0.041149, 0.045562, 0.056977, 0.089459, 0.185804", \
+            "0.042347, 0.04661, 0.057744, 0.089811, 0.185883", \
+            "0.044002, 0.048299, 0.059355, 0.091185, 0.186574", \
+            "0.048524, 0.052586, 0.062919, 0.092716, 0.186507" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.027215, 0.032283, 0.04565, 0.083954, 0.190785", \
-            "0.029906, 0.034219, 0.046351, 0.084136, 0.19096", \
-            "0.047183, 0.051734, 0.062749, 0.092498, 0.191293", \
-            "0.077303, 0.083644, 0.098653, 0.134367, 0.217387", \
-            "0.11756, 0.126, 0.14597, 0.19278, 0.29101" \
+            "0.027242, 0.032394, 0.046012, 0.084852, 0.193465", \
+            "0.029929, 0.034313, 0.046696, 0.085037, 0.193637", \
+            "0.047209, 0.051829, 0.063037, 0.093247, 0.193929", \
+            "0.07734, 0.083776, 0.099036, 0.135124, 0.219546", \
+            "0.11761, 0.12618, 0.14648, 0.19376, 0.29317" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104359, 0.10857, 0.118976, 0.146124, 0.215603", \
-            "0.11412, 0.118326, 0.128729, 0.155875, 0.225385", \
-            "0.142684, 0.146851, 0.157178, 0.184234, 0.253736", \
-            "0.197443, 0.201728, 0.212235, 0.239381, 0.30862", \
-            "0.26157, 0.26615, 0.27721, 0.30502, 0.37426" \
+            "0.104383, 0.10866, 0.119249, 0.146733, 0.217317", \
+            "0.114143, 0.118416, 0.129002, 0.156484, 0.2271", \
+            "0.142707, 0.146939, 0.15745, 0.184842, 0.255452", \
+            "0.197468, 0.201819, 0.21251, 0.239988, 0.31033", \
+            "0.2616, 0.26625, 0.27749, 0.30563, 0.37596" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040891, 0.045186, 0.056304, 0.088293, 0.183177", \
-            "0.040902, 0.045193, 0.056314, 0.0883, 0.183177", \
-            "0.041177, 0.045464, 0.05656, 0.088454, 0.183218", \
-            "0.046165, 0.050214, 0.060598, 0.090871, 0.183894", \
-            "0.05293, 0.05696, 0.06706, 0.09571, 0.18587" \
+            "0.040914, 0.045279, 0.056602, 0.089058, 0.18562", \
+            "0.040926, 0.045288, 0.056616, 0.089066, 0.185619", \
+            "0.041201, 0.045559, 0.056862, 0.089217, 0.185658", \
+            "0.046188, 0.050297, 0.060879, 0.091605, 0.186316", \
+            "0.05296, 0.05705, 0.06734, 0.0964, 0.18826" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104273, 0.108483, 0.118891, 0.146041, 0.215522", \
-            "0.114034, 0.118241, 0.128644, 0.155793, 0.225304", \
-            "0.142606, 0.146773, 0.1571, 0.184159, 0.253662", \
-            "0.19737, 0.201657, 0.212163, 0.23931, 0.30855", \
-            "0.26151, 0.26608, 0.27714, 0.30496, 0.37419" \
+            "0.104296, 0.108573, 0.119164, 0.14665, 0.217235", \
+            "0.114058, 0.11833, 0.128918, 0.156401, 0.227019", \
+            "0.142629, 0.146861, 0.157373, 0.184767, 0.255377", \
+            "0.197394, 0.201747, 0.212438, 0.239917, 0.31026", \
+            "0.26153, 0.26618, 0.27743, 0.30557, 0.3759" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040895, 0.045189, 0.056309, 0.088298, 0.183179", \
-            "0.040905, 0.045196, 0.056319, 0.088304, 0.18318", \
-            "0.04118, 0.045468, 0.056564, 0.088459, 0.183221", \
-            "0.046167, 0.050218, 0.060601, 0.090873, 0.183896", \
-            "0.05293, 0.05697, 0.06707, 0.09572, 0.18587" \
+            "0.040919, 0.045282, 0.056608, 0.089063, 0.185623", \
+            "0.040929, 0.04529, 0.05662, 0.089071, 0.185621", \
+            "0.041204, 0.045563, 0.056867, 0.089222, 0.185661", \
+            "0.046189, 0.050302, 0.060882, 0.091606, 0.186317", \
+            "0.05295, 0.05706, 0.06733, 0.09641, 0.18825" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104383, 0.108594, 0.119001, 0.146151, 0.215632", \
-            "0.11414, 0.118347, 0.128751, 0.155899, 0.22541", \
-            "0.142702, 0.146869, 0.157197, 0.184256, 0.253759", \
-            "0.197458, 0.201743, 0.21225, 0.2394, 0.30864", \
-            "0.26158, 0.26616, 0.27722, 0.30504, 0.37428" \
+            "0.104406, 0.108683, 0.119273, 0.14676, 0.217345", \
+            "0.114163, 0.118436, 0.129024, 0.156508, 0.227125", \
+            "0.142725, 0.146957, 0.15747, 0.184863, 0.255475", \
+            "0.197482, 0.201833, 0.212525, 0.240007, 0.31035", \
+            "0.26161, 0.26626, 0.27751, 0.30565, 0.37598" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040894, 0.04519, 0.05631, 0.088298, 0.183179", \
-            "0.040905, 0.045198, 0.05632, 0.088305, 0.183179", \
-            "0.041181, 0.045468, 0.056564, 0.088459, 0.183221", \
-            "0.046168, 0.050217, 0.060604, 0.090878, 0.183897", \
-            "0.05293, 0.05697, 0.06707, 0.09572, 0.18588" \
+            "0.040917, 0.045283, 0.056606, 0.089063, 0.185623", \
+            "0.040929, 0.045293, 0.05662, 0.089071, 0.185622", \
+            "0.041205, 0.045564, 0.056867, 0.089223, 0.185661", \
+            "0.046192, 0.050302, 0.060884, 0.091613, 0.186318", \
+            "0.05296, 0.05706, 0.06734, 0.09641, 0.18826" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.104354, 0.108565, 0.118972, 0.146122, 0.215603", \
-            "0.114109, 0.118316, 0.12872, 0.155868, 0.22538", \
-            "0.142674, 0.146841, 0.157169, 0.184227, 0.25373", \
-            "0.197433, 0.201719, 0.212226, 0.239376, 0.30862", \
-            "0.26156, 0.26614, 0.2772, 0.30502, 0.37426" \
+            "0.104378, 0.108655, 0.119245, 0.146731, 0.217317", \
+            "0.114132, 0.118405, 0.128993, 0.156477, 0.227094", \
+            "0.142697, 0.146929, 0.157441, 0.184835, 0.255446", \
+            "0.197457, 0.201809, 0.212501, 0.239982, 0.31033", \
+            "0.26159, 0.26624, 0.27748, 0.30563, 0.37596" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ff_000C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000919, 0.00368, 0.011, 0.0322, 0.0919" \
+            "0.000934, 0.00374, 0.0112, 0.0327, 0.0934" \
           );
           values ( \
-            "0.040894, 0.04519, 0.056309, 0.088297, 0.183179", \
-            "0.040905, 0.045197, 0.056319, 0.088305, 0.18318", \
-            "0.041181, 0.045468, 0.056565, 0.088458, 0.183221", \
-            "0.046168, 0.050218, 0.060604, 0.090877, 0.183902", \
-            "0.05293, 0.05697, 0.06707, 0.09572, 0.18588" \
+            "0.040917, 0.045282, 0.056606, 0.089064, 0.185622", \
+            "0.040929, 0.045291, 0.05662, 0.089071, 0.185622", \
+            "0.041204, 0.045563, 0.056866, 0.089222, 0.185661", \
+            "0.046192, 0.050302, 0.060885, 0.091612, 0.186323", \
+            "0.05296, 0.05706, 0.06734, 0.09641, 0.18826" \
           );
         }
       }

@@ -177,7 +177,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "0.153, 0.263", \
-            "0.333, 0.415" \
+            "0.333, 0.416" \
           );
         }
       }
@@ -250,7 +250,7 @@ library ("npp_dg_1__ss_075C_1v80") {
           );
           values ( \
             "0.153, 0.263", \
-            "0.333, 0.415" \
+            "0.333, 0.416" \
           );
         }
       }
@@ -321,7 +321,7 @@ library ("npp_dg_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.050711;
+      max_capacitance : 0.04752;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.073748, 0.076242, 0.082805, 0.101425, 0.1544", \
-            "0.073606, 0.076058, 0.082572, 0.101157, 0.154137", \
-            "0.075631, 0.078065, 0.084556, 0.10314, 0.156173", \
-            "0.084229, 0.08664, 0.09309, 0.111636, 0.164661", \
-            "0.099094, 0.101446, 0.107765, 0.126069, 0.178809" \
+            "0.073695, 0.07603, 0.082177, 0.099662, 0.149252", \
+            "0.073554, 0.075849, 0.081947, 0.099396, 0.148988", \
+            "0.07558, 0.077857, 0.083932, 0.101377, 0.151019", \
+            "0.084178, 0.086434, 0.092469, 0.109875, 0.159507", \
+            "0.099044, 0.101245, 0.107156, 0.124325, 0.173674" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.027079, 0.024562, 0.017888, -0.001069, -0.054688", \
-            "0.027153, 0.024627, 0.017934, -0.001042, -0.054674", \
-            "0.027262, 0.024724, 0.018012, -0.000991, -0.054647", \
-            "0.02739, 0.024846, 0.01812, -0.000909, -0.054598", \
-            "0.027507, 0.02496, 0.018228, -0.000818, -0.054535" \
+            "0.027131, 0.024777, 0.018527, 0.000722, -0.049495", \
+            "0.027207, 0.024842, 0.018575, 0.000751, -0.049481", \
+            "0.027315, 0.02494, 0.018654, 0.000803, -0.049452", \
+            "0.027443, 0.025062, 0.018764, 0.000887, -0.0494", \
+            "0.027561, 0.025177, 0.018872, 0.00098, -0.049336" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.076916, 0.079486, 0.086252, 0.105404, 0.159284", \
-            "0.077321, 0.079852, 0.086578, 0.105706, 0.159604", \
-            "0.079786, 0.082293, 0.088977, 0.10805, 0.161971", \
-            "0.088763, 0.09121, 0.097758, 0.116584, 0.170284", \
-            "0.103296, 0.105668, 0.112038, 0.13049, 0.183672" \
+            "0.076861, 0.079267, 0.085605, 0.103596, 0.154082", \
+            "0.077267, 0.079636, 0.085933, 0.103899, 0.154398", \
+            "0.079733, 0.082079, 0.088335, 0.106245, 0.156758", \
+            "0.088712, 0.091001, 0.097128, 0.114797, 0.165077", \
+            "0.103246, 0.105465, 0.111423, 0.128731, 0.178496" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.076785, 0.079355, 0.086121, 0.105273, 0.159154", \
-            "0.07719, 0.079722, 0.086448, 0.105575, 0.159473", \
-            "0.079659, 0.082167, 0.08885, 0.107923, 0.161845", \
-            "0.088643, 0.09109, 0.097637, 0.116463, 0.170163", \
-            "0.10318, 0.105552, 0.111922, 0.130373, 0.183555" \
+            "0.076731, 0.079137, 0.085474, 0.103465, 0.15395", \
+            "0.077137, 0.079506, 0.085803, 0.103768, 0.154267", \
+            "0.079607, 0.081953, 0.088208, 0.106119, 0.156632", \
+            "0.088591, 0.090881, 0.097007, 0.114676, 0.164956", \
+            "0.10313, 0.105349, 0.111307, 0.128615, 0.178379" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.140835, 0.143783, 0.151204, 0.170326, 0.217541", \
-            "0.148646, 0.151591, 0.15901, 0.178133, 0.225374", \
-            "0.175703, 0.178653, 0.186089, 0.205267, 0.252591", \
-            "0.23862, 0.241667, 0.249315, 0.269026, 0.316747", \
-            "0.323353, 0.326567, 0.334571, 0.354763, 0.403274" \
+            "0.140772, 0.143534, 0.150514, 0.168605, 0.213199", \
+            "0.148583, 0.151343, 0.158319, 0.176412, 0.221029", \
+            "0.17564, 0.178406, 0.185399, 0.203541, 0.248242", \
+            "0.238555, 0.241412, 0.248606, 0.267267, 0.312385", \
+            "0.323283, 0.326301, 0.333831, 0.352963, 0.398863" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.036205, 0.039695, 0.048953, 0.075149, 0.148112", \
-            "0.04597, 0.049467, 0.058751, 0.085035, 0.15815", \
-            "0.067438, 0.072106, 0.083495, 0.110939, 0.184068", \
-            "0.086234, 0.093686, 0.11175, 0.15425, 0.241957", \
-            "0.088247, 0.099107, 0.125307, 0.186377, 0.310397" \
+            "0.036132, 0.039399, 0.048067, 0.072682, 0.141104", \
+            "0.045895, 0.049169, 0.057861, 0.08256, 0.151133", \
+            "0.067337, 0.071717, 0.082457, 0.108474, 0.177043", \
+            "0.086073, 0.093066, 0.110111, 0.150635, 0.234657", \
+            "0.088007, 0.098207, 0.122937, 0.181207, 0.300167" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.052974, 0.055789, 0.063103, 0.083257, 0.140386", \
-            "0.053063, 0.055875, 0.063185, 0.083324, 0.140414", \
-            "0.053507, 0.056296, 0.063556, 0.083569, 0.140507", \
-            "0.056341, 0.059087, 0.066167, 0.08564, 0.141679", \
-            "0.060042, 0.062618, 0.06931, 0.087984, 0.143158" \
+            "0.052917, 0.055549, 0.062407, 0.081372, 0.13475", \
+            "0.053004, 0.055632, 0.062492, 0.08144, 0.134778", \
+            "0.053446, 0.056062, 0.062869, 0.081694, 0.13488", \
+            "0.056284, 0.058853, 0.065496, 0.083813, 0.136108", \
+            "0.059989, 0.062395, 0.06867, 0.08622, 0.137619" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.045456, 0.049999, 0.062079, 0.096453, 0.193427", \
-            "0.04598, 0.050318, 0.06223, 0.096732, 0.193688", \
-            "0.060982, 0.064171, 0.073219, 0.101755, 0.193811", \
-            "0.09396, 0.098511, 0.109955, 0.139076, 0.214364", \
-            "0.1384, 0.14424, 0.15892, 0.19577, 0.28065" \
+            "0.045361, 0.049612, 0.06092, 0.093206, 0.184048", \
+            "0.04589, 0.049945, 0.061061, 0.09348, 0.184316", \
+            "0.060916, 0.063891, 0.072324, 0.098914, 0.184484", \
+            "0.093864, 0.09813, 0.108894, 0.13648, 0.206657", \
+            "0.13827, 0.14376, 0.15756, 0.19253, 0.27317" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.144762, 0.147762, 0.155322, 0.174791, 0.222502", \
-            "0.1555, 0.158499, 0.166061, 0.18553, 0.233267", \
-            "0.186296, 0.189289, 0.196837, 0.216298, 0.264081", \
-            "0.257405, 0.260409, 0.267967, 0.287417, 0.33519", \
-            "0.35567, 0.35887, 0.36688, 0.38719, 0.43588" \
+            "0.144697, 0.147509, 0.154619, 0.173041, 0.218132", \
+            "0.155435, 0.158247, 0.165357, 0.183781, 0.228895", \
+            "0.186231, 0.189036, 0.196135, 0.214548, 0.259702", \
+            "0.25734, 0.260155, 0.267265, 0.285669, 0.33081", \
+            "0.3556, 0.3586, 0.36614, 0.38537, 0.43146" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.052647, 0.055413, 0.062628, 0.082636, 0.139874", \
-            "0.052655, 0.055419, 0.062633, 0.08264, 0.13987", \
-            "0.052744, 0.055512, 0.062726, 0.082715, 0.139892", \
-            "0.055309, 0.057946, 0.064842, 0.084151, 0.140469", \
-            "0.06272, 0.06526, 0.07184, 0.09009, 0.1441" \
+            "0.05259, 0.055175, 0.061943, 0.080757, 0.134218", \
+            "0.052597, 0.055185, 0.061945, 0.080761, 0.134214", \
+            "0.052687, 0.055274, 0.062039, 0.080837, 0.13424", \
+            "0.055252, 0.057725, 0.064186, 0.082329, 0.134862", \
+            "0.06267, 0.06504, 0.07122, 0.08836, 0.13866" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.144694, 0.147694, 0.155256, 0.174726, 0.22244", \
-            "0.155423, 0.158423, 0.165986, 0.185457, 0.233197", \
-            "0.186224, 0.189218, 0.196767, 0.21623, 0.264016", \
-            "0.257342, 0.260346, 0.267906, 0.287357, 0.33513", \
-            "0.35561, 0.35882, 0.36683, 0.38713, 0.43584" \
+            "0.144629, 0.147441, 0.154552, 0.172977, 0.218071", \
+            "0.155359, 0.158171, 0.165282, 0.183708, 0.228825", \
+            "0.18616, 0.188966, 0.196065, 0.21448, 0.259637", \
+            "0.257278, 0.260093, 0.267203, 0.285609, 0.33075", \
+            "0.35554, 0.35855, 0.36609, 0.38532, 0.43141" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000507, 0.00203, 0.00609, 0.0177, 0.0507" \
+            "0.000475, 0.0019, 0.0057, 0.0166, 0.0475" \
           );
           values ( \
-            "0.052652, 0.055418, 0.062633, 0.082642, 0.139882", \
-            "0.05266, 0.055423, 0.062637, 0.082648, 0.139876", \
-            "0.05275, 0.055517, 0.062731, 0.082721, 0.139898", \
-            "0.055312, 0.057953, 0.064847, 0.084155, 0.140481", \
-            "0.06272, 0.06526, 0.07185, 0.0901, 0.1441" \
+            "0.052593, 0.055179, 0.061948, 0.080762, 0.134225", \
+            "0.052601, 0.055191, 0.06195, 0.080768, 0.134222", \
+            "0.052691, 0.055281, 0.062044, 0.080843, 0.134248", \
+            "0.055256, 0.05773, 0.064192, 0.082333, 0.134874", \
+            "0.06267, 0.06505, 0.07122, 0.08836, 0.13866" \
           );
         }
       }

@@ -563,7 +563,7 @@ library ("npp_dor4_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.049452;
+      max_capacitance : 0.0471;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.07548, 0.077965, 0.0844, 0.102643, 0.154286", \
-            "0.075406, 0.077803, 0.084146, 0.102335, 0.153971", \
-            "0.077345, 0.079709, 0.086003, 0.104158, 0.155812", \
-            "0.086467, 0.088803, 0.095045, 0.113141, 0.164779", \
-            "0.1026, 0.104876, 0.11098, 0.128808, 0.180123" \
+            "0.075439, 0.0778, 0.083948, 0.101362, 0.150429", \
+            "0.075367, 0.077642, 0.083697, 0.101055, 0.150112", \
+            "0.077307, 0.07955, 0.085557, 0.102879, 0.151953", \
+            "0.08643, 0.088646, 0.094601, 0.111864, 0.16092", \
+            "0.102564, 0.104722, 0.110545, 0.127545, 0.176278" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.028723, 0.026278, 0.019799, 0.001253, -0.051039", \
-            "0.028816, 0.026358, 0.019856, 0.001287, -0.051023", \
-            "0.028949, 0.026477, 0.019952, 0.001349, -0.050989", \
-            "0.029104, 0.026625, 0.020084, 0.001451, -0.050929", \
-            "0.029247, 0.026764, 0.020215, 0.001561, -0.050851" \
+            "0.028763, 0.026442, 0.020257, 0.002555, -0.047146", \
+            "0.028856, 0.026523, 0.020316, 0.00259, -0.04713", \
+            "0.028989, 0.026643, 0.020412, 0.002654, -0.047094", \
+            "0.029144, 0.026791, 0.020546, 0.002757, -0.047031", \
+            "0.029287, 0.026931, 0.020677, 0.002869, -0.046952" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078562, 0.081117, 0.087724, 0.106437, 0.158982", \
-            "0.079072, 0.081533, 0.088049, 0.106722, 0.159277", \
-            "0.081367, 0.083794, 0.090258, 0.10887, 0.161432", \
-            "0.090566, 0.092938, 0.099275, 0.117644, 0.169963", \
-            "0.106336, 0.108632, 0.11479, 0.13277, 0.184519" \
+            "0.07852, 0.080946, 0.08726, 0.105125, 0.15508", \
+            "0.079032, 0.081368, 0.087588, 0.10541, 0.155373", \
+            "0.081328, 0.083631, 0.089799, 0.107562, 0.157522", \
+            "0.090528, 0.092778, 0.098824, 0.116348, 0.166061", \
+            "0.106299, 0.108477, 0.114351, 0.131496, 0.180642" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078437, 0.080991, 0.087599, 0.106312, 0.158856", \
-            "0.07895, 0.081411, 0.087927, 0.106599, 0.159155", \
-            "0.081253, 0.08368, 0.090143, 0.108756, 0.161316", \
-            "0.090462, 0.092833, 0.09917, 0.117539, 0.169857", \
-            "0.106236, 0.108533, 0.11469, 0.13267, 0.184418" \
+            "0.078395, 0.080821, 0.087135, 0.105, 0.154956", \
+            "0.07891, 0.081246, 0.087465, 0.105288, 0.155251", \
+            "0.081214, 0.083517, 0.089685, 0.107447, 0.157409", \
+            "0.090423, 0.092674, 0.09872, 0.116243, 0.165954", \
+            "0.106199, 0.108378, 0.114252, 0.131396, 0.180543" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.078573, 0.081128, 0.087736, 0.106449, 0.158993", \
-            "0.079082, 0.081543, 0.088059, 0.106731, 0.159288", \
-            "0.081375, 0.083802, 0.090265, 0.108878, 0.161439", \
-            "0.090573, 0.092944, 0.099281, 0.117651, 0.169968", \
-            "0.106341, 0.108638, 0.114796, 0.132775, 0.184524" \
+            "0.078531, 0.080958, 0.087272, 0.105137, 0.155092", \
+            "0.079042, 0.081378, 0.087598, 0.10542, 0.155384", \
+            "0.081335, 0.083638, 0.089807, 0.107569, 0.157529", \
+            "0.090534, 0.092784, 0.098831, 0.116354, 0.166066", \
+            "0.106304, 0.108483, 0.114357, 0.131501, 0.180649" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.07843, 0.080985, 0.087592, 0.106306, 0.158851", \
-            "0.078938, 0.081399, 0.087915, 0.106588, 0.159144", \
-            "0.081234, 0.083661, 0.090124, 0.108737, 0.161298", \
-            "0.090436, 0.092808, 0.099145, 0.117514, 0.169832", \
-            "0.106208, 0.108505, 0.114662, 0.132642, 0.184391" \
+            "0.078388, 0.080815, 0.087128, 0.104994, 0.154948", \
+            "0.078898, 0.081234, 0.087454, 0.105276, 0.15524", \
+            "0.081194, 0.083497, 0.089666, 0.107428, 0.157389", \
+            "0.090398, 0.092648, 0.098694, 0.116218, 0.165929", \
+            "0.106171, 0.10835, 0.114224, 0.131368, 0.180514" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.158749, 0.161799, 0.169445, 0.189128, 0.236636", \
-            "0.166485, 0.169533, 0.177175, 0.196856, 0.24438", \
-            "0.19395, 0.196993, 0.204635, 0.224333, 0.271913", \
-            "0.263652, 0.26676, 0.274535, 0.294448, 0.342236", \
-            "0.363519, 0.366736, 0.374759, 0.39518, 0.443671" \
+            "0.158698, 0.161596, 0.168922, 0.187822, 0.233314", \
+            "0.166435, 0.16933, 0.176652, 0.195548, 0.241057", \
+            "0.1939, 0.196792, 0.20411, 0.223024, 0.268587", \
+            "0.263601, 0.266556, 0.274002, 0.293128, 0.338904", \
+            "0.363467, 0.366524, 0.374212, 0.393831, 0.440308" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.036425, 0.039882, 0.04903, 0.075002, 0.146656", \
-            "0.046118, 0.049581, 0.058751, 0.084817, 0.156634", \
-            "0.067502, 0.072082, 0.083256, 0.110414, 0.182267", \
-            "0.086275, 0.093566, 0.111235, 0.15318, 0.239637", \
-            "0.088267, 0.098887, 0.124497, 0.184707, 0.306867" \
+            "0.036369, 0.039651, 0.048385, 0.07319, 0.14138", \
+            "0.046062, 0.049348, 0.058104, 0.082998, 0.151352", \
+            "0.067426, 0.071781, 0.082504, 0.108605, 0.176976", \
+            "0.086154, 0.093087, 0.110052, 0.150535, 0.234117", \
+            "0.088087, 0.098187, 0.122787, 0.180937, 0.299137" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056982, 0.059745, 0.066883, 0.086515, 0.141516", \
-            "0.057051, 0.059815, 0.066954, 0.086576, 0.141544", \
-            "0.057373, 0.060128, 0.06724, 0.086783, 0.141628", \
-            "0.059772, 0.062466, 0.069404, 0.08849, 0.142334", \
-            "0.062972, 0.065576, 0.072295, 0.090867, 0.144453" \
+            "0.056938, 0.059562, 0.066384, 0.085155, 0.13735", \
+            "0.057007, 0.059627, 0.066454, 0.08522, 0.137379", \
+            "0.057328, 0.05994, 0.066747, 0.085431, 0.137469", \
+            "0.05973, 0.062285, 0.068921, 0.087166, 0.138214", \
+            "0.06293, 0.0654, 0.071818, 0.089573, 0.140348" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.046141, 0.050615, 0.062455, 0.096216, 0.190679", \
-            "0.046588, 0.050872, 0.062566, 0.0965, 0.190957", \
-            "0.061247, 0.064401, 0.073316, 0.10142, 0.191108", \
-            "0.094051, 0.098503, 0.109688, 0.138394, 0.211992", \
-            "0.13839, 0.1441, 0.15841, 0.19469, 0.27809" \
+            "0.046068, 0.050311, 0.061619, 0.093852, 0.183664", \
+            "0.04652, 0.050582, 0.061721, 0.094131, 0.183946", \
+            "0.061198, 0.064184, 0.072666, 0.099348, 0.184132", \
+            "0.093979, 0.098208, 0.108924, 0.136494, 0.206221", \
+            "0.1383, 0.14372, 0.15743, 0.19231, 0.27244" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165152, 0.168241, 0.176, 0.19599, 0.243991", \
-            "0.17606, 0.179148, 0.186907, 0.206898, 0.254921", \
-            "0.207291, 0.210376, 0.218123, 0.238103, 0.286161", \
-            "0.283421, 0.286479, 0.294167, 0.31404, 0.36202", \
-            "0.3962, 0.39941, 0.40745, 0.42798, 0.47663" \
+            "0.165102, 0.168037, 0.175468, 0.194664, 0.240647", \
+            "0.176009, 0.178944, 0.186374, 0.205571, 0.251575", \
+            "0.20724, 0.21017, 0.217592, 0.236777, 0.282811", \
+            "0.28337, 0.286275, 0.29364, 0.31272, 0.35867", \
+            "0.39615, 0.3992, 0.4069, 0.42662, 0.47326" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056726, 0.05944, 0.066476, 0.085928, 0.140959", \
-            "0.056729, 0.059444, 0.066478, 0.085931, 0.140952", \
-            "0.056782, 0.059504, 0.066543, 0.08599, 0.14097", \
-            "0.058131, 0.060789, 0.067676, 0.086822, 0.141384", \
-            "0.06505, 0.06761, 0.07417, 0.09227, 0.14463" \
+            "0.056681, 0.059261, 0.065986, 0.084578, 0.136781", \
+            "0.056683, 0.059266, 0.065988, 0.084581, 0.136776", \
+            "0.056738, 0.059321, 0.066052, 0.084639, 0.136796", \
+            "0.058085, 0.060615, 0.067192, 0.085487, 0.13723", \
+            "0.06501, 0.06744, 0.07371, 0.091, 0.1406" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165017, 0.168106, 0.175866, 0.195857, 0.243862", \
-            "0.175922, 0.17901, 0.186769, 0.206762, 0.254789", \
-            "0.207166, 0.21025, 0.217998, 0.23798, 0.286042", \
-            "0.283312, 0.28637, 0.294059, 0.31394, 0.36192", \
-            "0.3961, 0.39932, 0.40736, 0.42788, 0.47653" \
+            "0.164967, 0.167903, 0.175333, 0.19453, 0.240518", \
+            "0.175871, 0.178806, 0.186237, 0.205435, 0.251442", \
+            "0.207115, 0.210045, 0.217469, 0.236655, 0.282692", \
+            "0.283261, 0.286167, 0.293533, 0.31261, 0.35857", \
+            "0.39605, 0.39911, 0.40681, 0.42652, 0.47316" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056729, 0.059446, 0.066479, 0.085936, 0.140967", \
-            "0.056731, 0.05945, 0.066484, 0.08594, 0.14096", \
-            "0.056788, 0.059509, 0.066549, 0.085996, 0.140979", \
-            "0.058132, 0.0608, 0.067686, 0.086832, 0.141392", \
-            "0.06506, 0.06762, 0.07418, 0.09226, 0.14463" \
+            "0.056683, 0.059267, 0.065989, 0.084584, 0.136789", \
+            "0.056684, 0.059271, 0.065992, 0.084587, 0.136784", \
+            "0.056744, 0.059326, 0.066058, 0.084645, 0.136804", \
+            "0.058096, 0.060625, 0.067203, 0.085497, 0.137238", \
+            "0.06502, 0.06745, 0.07372, 0.09101, 0.1406" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.16519, 0.168279, 0.176039, 0.19603, 0.244035", \
-            "0.176092, 0.17918, 0.18694, 0.206933, 0.25496", \
-            "0.207318, 0.210403, 0.218151, 0.238133, 0.286195", \
-            "0.283446, 0.286504, 0.294193, 0.31407, 0.36205", \
-            "0.39622, 0.39944, 0.40747, 0.428, 0.47666" \
+            "0.165139, 0.168075, 0.175507, 0.194704, 0.240691", \
+            "0.176041, 0.178977, 0.186407, 0.205606, 0.251614", \
+            "0.207267, 0.210198, 0.21762, 0.236807, 0.282844", \
+            "0.283395, 0.2863, 0.293666, 0.31275, 0.3587", \
+            "0.39617, 0.39922, 0.40693, 0.42664, 0.47329" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.05673, 0.059445, 0.066481, 0.085934, 0.140966", \
-            "0.056734, 0.059447, 0.066484, 0.085938, 0.14096", \
-            "0.056786, 0.059509, 0.066548, 0.085996, 0.140978", \
-            "0.058139, 0.060798, 0.067684, 0.086829, 0.141389", \
-            "0.06506, 0.06761, 0.07419, 0.09228, 0.14464" \
+            "0.056686, 0.059265, 0.065992, 0.084585, 0.136789", \
+            "0.056688, 0.05927, 0.065994, 0.084587, 0.136782", \
+            "0.056742, 0.059326, 0.066056, 0.084645, 0.136803", \
+            "0.058093, 0.060623, 0.0672, 0.085494, 0.137234", \
+            "0.06501, 0.06745, 0.07371, 0.09101, 0.14061" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.165145, 0.168234, 0.175994, 0.195985, 0.24399", \
-            "0.176039, 0.179128, 0.186888, 0.20688, 0.254907", \
-            "0.20727, 0.210354, 0.218102, 0.238084, 0.286146", \
-            "0.283408, 0.286466, 0.294155, 0.31403, 0.36201", \
-            "0.39619, 0.3994, 0.40744, 0.42797, 0.47663" \
+            "0.165094, 0.16803, 0.175462, 0.194659, 0.240646", \
+            "0.175989, 0.178924, 0.186355, 0.205554, 0.251561", \
+            "0.207219, 0.210149, 0.217572, 0.236758, 0.282796", \
+            "0.283357, 0.286262, 0.293628, 0.31271, 0.35867", \
+            "0.39614, 0.39919, 0.40689, 0.42661, 0.47325" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000495, 0.00198, 0.00593, 0.0173, 0.0495" \
+            "0.000471, 0.00188, 0.00565, 0.0165, 0.0471" \
           );
           values ( \
-            "0.056731, 0.059444, 0.066481, 0.085934, 0.140966", \
-            "0.056733, 0.059448, 0.066483, 0.085938, 0.140959", \
-            "0.056786, 0.059509, 0.066548, 0.085997, 0.140978", \
-            "0.058137, 0.060795, 0.067681, 0.086826, 0.141387", \
-            "0.06506, 0.06761, 0.07419, 0.09228, 0.14464" \
+            "0.056685, 0.059266, 0.065991, 0.084585, 0.136788", \
+            "0.056687, 0.059271, 0.065994, 0.084586, 0.136783", \
+            "0.056742, 0.059326, 0.066057, 0.084646, 0.136804", \
+            "0.058091, 0.06062, 0.067197, 0.085501, 0.137232", \
+            "0.06501, 0.06745, 0.07371, 0.09102, 0.14061" \
           );
         }
       }

@@ -483,7 +483,7 @@ library ("npp_dp_1__ss_075C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.038184;
+      max_capacitance : 0.037568;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.097122, 0.100282, 0.107247, 0.122804, 0.16238", \
-            "0.100273, 0.102534, 0.108045, 0.122461, 0.16186", \
-            "0.10321, 0.105005, 0.109766, 0.123571, 0.162815", \
-            "0.111983, 0.113719, 0.118367, 0.13201, 0.171129", \
-            "0.130647, 0.132331, 0.136851, 0.150195, 0.188833" \
+            "0.097104, 0.100205, 0.107104, 0.122314, 0.161423", \
+            "0.100261, 0.102476, 0.107924, 0.121983, 0.160904", \
+            "0.103201, 0.104958, 0.109657, 0.1231, 0.161859", \
+            "0.111974, 0.113674, 0.11826, 0.131543, 0.170175", \
+            "0.130638, 0.132287, 0.136746, 0.149736, 0.187886" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.033429, 0.03156, 0.02659, 0.012223, -0.028037", \
-            "0.033594, 0.031704, 0.026697, 0.01228, -0.028009", \
-            "0.033813, 0.031902, 0.026854, 0.012387, -0.027953", \
-            "0.03404, 0.03212, 0.027051, 0.012542, -0.027855", \
-            "0.034242, 0.032318, 0.027239, 0.012706, -0.027735" \
+            "0.033439, 0.031608, 0.026703, 0.012712, -0.027064", \
+            "0.033604, 0.031753, 0.026812, 0.012769, -0.027036", \
+            "0.033823, 0.031952, 0.026969, 0.012877, -0.026979", \
+            "0.03405, 0.032171, 0.027167, 0.013034, -0.02688", \
+            "0.034252, 0.032368, 0.027355, 0.013198, -0.02676" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.100034, 0.103254, 0.110335, 0.126114, 0.166272", \
-            "0.103926, 0.106255, 0.111899, 0.126565, 0.166581", \
-            "0.107829, 0.109653, 0.11449, 0.128524, 0.168422", \
-            "0.116727, 0.118491, 0.12321, 0.137057, 0.176727", \
-            "0.136874, 0.138571, 0.143123, 0.156557, 0.195457" \
+            "0.100016, 0.103175, 0.110189, 0.125618, 0.165302", \
+            "0.103914, 0.106196, 0.111776, 0.126079, 0.165611", \
+            "0.107819, 0.109606, 0.114379, 0.128045, 0.167454", \
+            "0.116718, 0.118445, 0.123101, 0.136582, 0.17576", \
+            "0.136865, 0.138526, 0.143017, 0.156095, 0.194504" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099783, 0.103001, 0.110078, 0.125856, 0.166013", \
-            "0.103667, 0.105995, 0.111638, 0.126303, 0.166318", \
-            "0.107571, 0.109395, 0.114233, 0.128266, 0.168164", \
-            "0.11648, 0.118243, 0.122962, 0.136809, 0.176479", \
-            "0.136631, 0.138328, 0.14288, 0.156314, 0.195214" \
+            "0.099765, 0.102922, 0.109932, 0.125359, 0.165044", \
+            "0.103654, 0.105936, 0.111515, 0.125818, 0.16535", \
+            "0.107561, 0.109348, 0.114122, 0.127786, 0.167194", \
+            "0.116471, 0.118197, 0.122853, 0.136334, 0.175512", \
+            "0.136622, 0.138283, 0.142774, 0.155852, 0.194261" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099434, 0.102745, 0.109964, 0.125852, 0.166025", \
-            "0.103536, 0.105882, 0.111554, 0.126241, 0.166261", \
-            "0.106981, 0.108802, 0.113635, 0.127667, 0.16757", \
-            "0.113929, 0.115689, 0.120404, 0.134243, 0.17391", \
-            "0.128623, 0.13033, 0.134908, 0.148415, 0.187475" \
+            "0.099415, 0.102663, 0.109817, 0.125354, 0.165055", \
+            "0.103523, 0.105823, 0.11143, 0.125755, 0.165293", \
+            "0.106971, 0.108754, 0.113524, 0.127188, 0.1666", \
+            "0.11392, 0.115643, 0.120295, 0.133769, 0.172943", \
+            "0.128614, 0.130285, 0.134802, 0.147951, 0.186521" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.099658, 0.102981, 0.110221, 0.126125, 0.166299", \
-            "0.103785, 0.106136, 0.111815, 0.126509, 0.166531", \
-            "0.107235, 0.109057, 0.11389, 0.127923, 0.167826", \
-            "0.114171, 0.115932, 0.120645, 0.134484, 0.174149", \
-            "0.128835, 0.130541, 0.135119, 0.148626, 0.187686" \
+            "0.099639, 0.1029, 0.110073, 0.125627, 0.165331", \
+            "0.103772, 0.106076, 0.111691, 0.126023, 0.165561", \
+            "0.107226, 0.109009, 0.113779, 0.127444, 0.166858", \
+            "0.114162, 0.115886, 0.120537, 0.13401, 0.173185", \
+            "0.128826, 0.130497, 0.135013, 0.148161, 0.18673" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.226775, 0.229175, 0.235238, 0.25078, 0.286089", \
-            "0.231868, 0.234269, 0.240331, 0.255871, 0.291177", \
-            "0.253766, 0.256161, 0.262208, 0.277718, 0.313005", \
-            "0.320725, 0.323114, 0.329152, 0.344664, 0.379998", \
-            "0.431989, 0.434428, 0.440583, 0.45638, 0.49238" \
+            "0.226762, 0.229113, 0.235104, 0.250288, 0.285322", \
+            "0.231856, 0.234207, 0.240197, 0.255379, 0.290411", \
+            "0.253753, 0.256099, 0.262073, 0.277228, 0.312239", \
+            "0.320713, 0.323052, 0.329018, 0.344173, 0.37923", \
+            "0.431976, 0.434365, 0.440446, 0.45588, 0.4916" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.044333, 0.047002, 0.05407, 0.074337, 0.130398", \
-            "0.053995, 0.056674, 0.063767, 0.084121, 0.140365", \
-            "0.077595, 0.080804, 0.088874, 0.109667, 0.165934", \
-            "0.102305, 0.107367, 0.120035, 0.152014, 0.222037", \
-            "0.111547, 0.118877, 0.137147, 0.182967, 0.281977" \
+            "0.044319, 0.046932, 0.053907, 0.073651, 0.129055", \
+            "0.053981, 0.056604, 0.063605, 0.083433, 0.139018", \
+            "0.077578, 0.080721, 0.088695, 0.108983, 0.164584", \
+            "0.102278, 0.107237, 0.119755, 0.151013, 0.220557", \
+            "0.111507, 0.118687, 0.136747, 0.181537, 0.279907" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072138, 0.073779, 0.077971, 0.089168, 0.117444", \
-            "0.072163, 0.073807, 0.078009, 0.08922, 0.117496", \
-            "0.072291, 0.07395, 0.078165, 0.089397, 0.117645", \
-            "0.0737, 0.075331, 0.079469, 0.090506, 0.118369", \
-            "0.077271, 0.078935, 0.08316, 0.094362, 0.122258" \
+            "0.07213, 0.073738, 0.077875, 0.088802, 0.116785", \
+            "0.072154, 0.073766, 0.077913, 0.088853, 0.116838", \
+            "0.072283, 0.073906, 0.078071, 0.089028, 0.116987", \
+            "0.073692, 0.075288, 0.079378, 0.090145, 0.117717", \
+            "0.07726, 0.078899, 0.083067, 0.093996, 0.12161" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.054512, 0.057979, 0.067165, 0.093516, 0.166647", \
-            "0.054573, 0.058046, 0.067338, 0.093844, 0.167036", \
-            "0.066328, 0.069005, 0.076296, 0.098664, 0.16743", \
-            "0.100505, 0.10385, 0.112385, 0.134924, 0.191458", \
-            "0.14604, 0.15034, 0.16127, 0.18977, 0.25642" \
+            "0.054493, 0.057888, 0.066954, 0.092625, 0.164888", \
+            "0.054555, 0.057955, 0.067125, 0.092949, 0.165276", \
+            "0.066314, 0.068935, 0.076127, 0.097878, 0.165703", \
+            "0.100487, 0.103765, 0.112192, 0.134194, 0.190047", \
+            "0.14603, 0.15023, 0.16103, 0.18886, 0.25495" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.22935, 0.231757, 0.237834, 0.253446, 0.288987", \
-            "0.239824, 0.242228, 0.248305, 0.26392, 0.299468", \
-            "0.270671, 0.273075, 0.27915, 0.294761, 0.330315", \
-            "0.35137, 0.35376, 0.35981, 0.37536, 0.41084", \
-            "0.49181, 0.4942, 0.50026, 0.51579, 0.55117" \
+            "0.229337, 0.231694, 0.237699, 0.252953, 0.288216", \
+            "0.239811, 0.242166, 0.248171, 0.263426, 0.298698", \
+            "0.270658, 0.273013, 0.279015, 0.294267, 0.329544", \
+            "0.35135, 0.3537, 0.35967, 0.37487, 0.41007", \
+            "0.4918, 0.49414, 0.50012, 0.5153, 0.5504" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072062, 0.073695, 0.077834, 0.08888, 0.116884", \
-            "0.072067, 0.073692, 0.077838, 0.088885, 0.116879", \
-            "0.07208, 0.073711, 0.07786, 0.088915, 0.1169", \
-            "0.07235, 0.074, 0.07818, 0.08929, 0.11726", \
-            "0.07719, 0.07874, 0.08268, 0.09319, 0.12001" \
+            "0.072053, 0.073653, 0.077743, 0.088523, 0.116226", \
+            "0.072058, 0.073652, 0.077744, 0.088524, 0.116223", \
+            "0.072072, 0.073667, 0.077767, 0.088552, 0.116247", \
+            "0.07235, 0.07397, 0.07808, 0.08893, 0.1166", \
+            "0.07719, 0.07871, 0.08259, 0.09285, 0.11937" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.229225, 0.231631, 0.237709, 0.253323, 0.288867", \
-            "0.239679, 0.242084, 0.248162, 0.263777, 0.299328", \
-            "0.270537, 0.27294, 0.279015, 0.294627, 0.330184", \
-            "0.35126, 0.35366, 0.3597, 0.37526, 0.41075", \
-            "0.49172, 0.49412, 0.50017, 0.5157, 0.55109" \
+            "0.229212, 0.231569, 0.237574, 0.25283, 0.288095", \
+            "0.239666, 0.242022, 0.248027, 0.263283, 0.298557", \
+            "0.270524, 0.272878, 0.278881, 0.294133, 0.329412", \
+            "0.35125, 0.35359, 0.35957, 0.37476, 0.40997", \
+            "0.49171, 0.49406, 0.50004, 0.51522, 0.55032" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.072062, 0.073699, 0.077839, 0.088885, 0.116891", \
-            "0.07207, 0.073698, 0.07784, 0.088889, 0.116887", \
-            "0.072085, 0.073712, 0.077864, 0.08892, 0.116909", \
-            "0.07236, 0.07401, 0.07818, 0.08928, 0.11727", \
-            "0.07719, 0.07875, 0.08268, 0.09319, 0.12001" \
+            "0.072054, 0.073655, 0.077748, 0.088527, 0.116233", \
+            "0.072062, 0.073656, 0.077745, 0.088529, 0.11623", \
+            "0.072076, 0.073672, 0.07777, 0.088558, 0.116254", \
+            "0.07236, 0.07396, 0.07809, 0.08893, 0.11662", \
+            "0.07718, 0.0787, 0.08259, 0.09285, 0.11938" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.233817, 0.236221, 0.242298, 0.257911, 0.293451", \
-            "0.24222, 0.244626, 0.250704, 0.266317, 0.301866", \
-            "0.264257, 0.266663, 0.272738, 0.28835, 0.323905", \
-            "0.32205, 0.32444, 0.33049, 0.34604, 0.38153", \
-            "0.41906, 0.42152, 0.4277, 0.44358, 0.4796" \
+            "0.233804, 0.236159, 0.242163, 0.257417, 0.29268", \
+            "0.242207, 0.244564, 0.250568, 0.265825, 0.301095", \
+            "0.264245, 0.266601, 0.272604, 0.287856, 0.323134", \
+            "0.32204, 0.32438, 0.33035, 0.34554, 0.38075", \
+            "0.41905, 0.42145, 0.42756, 0.44308, 0.47882" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.07206, 0.073686, 0.077831, 0.088877, 0.116875", \
-            "0.072059, 0.073694, 0.077834, 0.088879, 0.116873", \
-            "0.072079, 0.073708, 0.077852, 0.088905, 0.116892", \
-            "0.072544, 0.074187, 0.078336, 0.089403, 0.11732", \
-            "0.07823, 0.07982, 0.08383, 0.09447, 0.12125" \
+            "0.072052, 0.073645, 0.077737, 0.088516, 0.116219", \
+            "0.072051, 0.073651, 0.077743, 0.08852, 0.116217", \
+            "0.072069, 0.073667, 0.077758, 0.088545, 0.116235", \
+            "0.072533, 0.07414, 0.078251, 0.089042, 0.11667", \
+            "0.07822, 0.07978, 0.08375, 0.09412, 0.12062" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.234424, 0.236831, 0.242908, 0.25852, 0.294063", \
-            "0.242839, 0.245242, 0.25132, 0.266937, 0.302487", \
-            "0.264853, 0.267258, 0.273335, 0.288947, 0.324506", \
-            "0.32259, 0.32498, 0.33103, 0.34658, 0.38207", \
-            "0.41948, 0.42193, 0.42812, 0.444, 0.48004" \
+            "0.234411, 0.236768, 0.242773, 0.258027, 0.293292", \
+            "0.242826, 0.245181, 0.251186, 0.266442, 0.301716", \
+            "0.26484, 0.267196, 0.2732, 0.288454, 0.323734", \
+            "0.32258, 0.32492, 0.33089, 0.34608, 0.3813", \
+            "0.41946, 0.42187, 0.42798, 0.4435, 0.47926" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__ss_075C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000382, 0.00153, 0.00458, 0.0134, 0.0382" \
+            "0.000376, 0.0015, 0.00451, 0.0131, 0.0376" \
           );
           values ( \
-            "0.07206, 0.073692, 0.077831, 0.088879, 0.116882", \
-            "0.072067, 0.073694, 0.077839, 0.088886, 0.116881", \
-            "0.072076, 0.073712, 0.077857, 0.088908, 0.116897", \
-            "0.072553, 0.074194, 0.078354, 0.089413, 0.11733", \
-            "0.07828, 0.07986, 0.08387, 0.0945, 0.12129" \
+            "0.072051, 0.07365, 0.07774, 0.08852, 0.116224", \
+            "0.072059, 0.073653, 0.077746, 0.088525, 0.116226", \
+            "0.072067, 0.07367, 0.077765, 0.088548, 0.116241", \
+            "0.072542, 0.074148, 0.078258, 0.08906, 0.11668", \
+            "0.07827, 0.07981, 0.08378, 0.09416, 0.12066" \
           );
         }
       }

@@ -321,7 +321,7 @@ library ("npp_dg_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.074048;
+      max_capacitance : 0.072855;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -333,14 +333,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.071686, 0.075282, 0.084832, 0.112109, 0.189479", \
-            "0.071609, 0.075179, 0.084689, 0.11194, 0.189339", \
-            "0.074211, 0.077772, 0.087289, 0.114617, 0.192147", \
-            "0.083571, 0.087083, 0.096515, 0.123758, 0.20124", \
-            "0.099162, 0.102582, 0.111814, 0.138724, 0.215862" \
+            "0.071668, 0.075201, 0.084591, 0.111467, 0.187706", \
+            "0.071591, 0.075099, 0.084449, 0.111299, 0.187566", \
+            "0.074194, 0.077692, 0.087048, 0.113974, 0.19037", \
+            "0.083553, 0.087004, 0.096276, 0.123116, 0.199463", \
+            "0.099145, 0.102504, 0.111579, 0.138087, 0.214091" \
           );
         }
         fall_power ("energy_5x5") {
@@ -348,14 +348,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.025568, 0.021884, 0.012121, -0.015645, -0.093764", \
-            "0.025622, 0.021929, 0.012151, -0.015627, -0.093756", \
-            "0.025703, 0.022, 0.012207, -0.015593, -0.093739", \
-            "0.025806, 0.022096, 0.012289, -0.015536, -0.093708", \
-            "0.025901, 0.022188, 0.012372, -0.01547, -0.093667" \
+            "0.025586, 0.021966, 0.012367, -0.014993, -0.09198", \
+            "0.02564, 0.022012, 0.012397, -0.014976, -0.091971", \
+            "0.025722, 0.022083, 0.012454, -0.014941, -0.091955", \
+            "0.025824, 0.022179, 0.012536, -0.014884, -0.091923", \
+            "0.02592, 0.022271, 0.012619, -0.014818, -0.091881" \
           );
         }
       }
@@ -366,14 +366,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.074814, 0.078513, 0.088349, 0.11634, 0.194703", \
-            "0.075312, 0.078998, 0.088816, 0.116791, 0.195191", \
-            "0.07879, 0.082439, 0.092186, 0.120084, 0.198533", \
-            "0.089099, 0.092644, 0.102167, 0.129699, 0.207871", \
-            "0.10479, 0.108222, 0.117487, 0.144507, 0.222062" \
+            "0.074796, 0.07843, 0.088101, 0.115684, 0.192919", \
+            "0.075294, 0.078915, 0.088568, 0.116136, 0.193405", \
+            "0.078772, 0.082357, 0.09194, 0.11943, 0.196744", \
+            "0.089082, 0.092564, 0.101926, 0.129049, 0.206084", \
+            "0.104773, 0.108145, 0.117251, 0.143867, 0.220282" \
           );
         }
       }
@@ -384,14 +384,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.074684, 0.078383, 0.088219, 0.11621, 0.194573", \
-            "0.075183, 0.078869, 0.088686, 0.116662, 0.195061", \
-            "0.078664, 0.082313, 0.09206, 0.119958, 0.198405", \
-            "0.088978, 0.092523, 0.102046, 0.129577, 0.207751", \
-            "0.104673, 0.108105, 0.117369, 0.14439, 0.221945" \
+            "0.074666, 0.0783, 0.087971, 0.115554, 0.19279", \
+            "0.075164, 0.078786, 0.088438, 0.116006, 0.193276", \
+            "0.078646, 0.082231, 0.091813, 0.119303, 0.196618", \
+            "0.088961, 0.092443, 0.101805, 0.128928, 0.205961", \
+            "0.104656, 0.108027, 0.117134, 0.14375, 0.220165" \
           );
         }
       }
@@ -404,14 +404,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.111458, 0.115038, 0.123975, 0.147068, 0.205684", \
-            "0.118749, 0.122319, 0.131244, 0.154339, 0.212984", \
-            "0.14356, 0.147153, 0.156135, 0.179343, 0.238103", \
-            "0.193299, 0.197061, 0.206373, 0.230076, 0.289383", \
-            "0.254215, 0.25819, 0.267898, 0.292166, 0.351781" \
+            "0.11144, 0.11496, 0.123758, 0.146551, 0.204379", \
+            "0.118731, 0.12224, 0.131027, 0.153822, 0.211679", \
+            "0.143542, 0.147074, 0.155917, 0.178824, 0.236797", \
+            "0.19328, 0.196978, 0.206147, 0.22955, 0.288074", \
+            "0.254195, 0.258103, 0.267665, 0.291631, 0.350467" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -419,14 +419,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.028049, 0.031908, 0.042152, 0.071131, 0.151334", \
-            "0.037319, 0.041167, 0.051418, 0.080477, 0.160815", \
-            "0.05298, 0.058956, 0.073035, 0.105013, 0.185295", \
-            "0.059604, 0.069236, 0.091755, 0.142012, 0.240167", \
-            "0.044287, 0.058387, 0.091167, 0.163527, 0.302467" \
+            "0.028029, 0.031821, 0.041893, 0.070456, 0.149515", \
+            "0.0373, 0.04108, 0.051159, 0.079799, 0.158994", \
+            "0.052949, 0.058826, 0.072705, 0.104339, 0.183474", \
+            "0.059554, 0.069027, 0.091231, 0.140985, 0.238287", \
+            "0.044207, 0.058087, 0.090397, 0.162057, 0.299837" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -434,14 +434,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.043654, 0.047322, 0.056906, 0.083844, 0.162548", \
-            "0.043757, 0.04742, 0.057003, 0.083906, 0.162568", \
-            "0.044525, 0.048116, 0.057534, 0.084182, 0.162641", \
-            "0.046667, 0.050216, 0.059504, 0.085944, 0.163588", \
-            "0.050885, 0.05418, 0.062724, 0.087419, 0.163883" \
+            "0.043637, 0.047242, 0.056662, 0.083209, 0.160706", \
+            "0.043738, 0.047341, 0.056764, 0.083273, 0.160724", \
+            "0.044507, 0.048033, 0.057301, 0.083554, 0.160801", \
+            "0.046649, 0.050135, 0.059269, 0.085321, 0.16176", \
+            "0.050869, 0.054104, 0.062517, 0.086831, 0.16206" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -449,14 +449,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.033568, 0.038566, 0.05189, 0.089899, 0.196633", \
-            "0.035089, 0.039599, 0.052186, 0.090123, 0.196827", \
-            "0.051814, 0.055995, 0.066156, 0.096517, 0.196937", \
-            "0.082944, 0.088629, 0.102492, 0.1362, 0.218991", \
-            "0.12441, 0.13192, 0.15017, 0.19388, 0.28877" \
+            "0.033543, 0.038455, 0.051551, 0.089006, 0.194198", \
+            "0.035067, 0.039495, 0.05186, 0.08923, 0.194394", \
+            "0.051794, 0.055904, 0.065909, 0.095754, 0.194515", \
+            "0.082916, 0.088505, 0.102161, 0.135466, 0.21699", \
+            "0.12437, 0.13175, 0.14975, 0.19295, 0.28685" \
           );
         }
       }
@@ -469,14 +469,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.114825, 0.118465, 0.127575, 0.151083, 0.210241", \
-            "0.125176, 0.12882, 0.137927, 0.161434, 0.220621", \
-            "0.155317, 0.158939, 0.168016, 0.191497, 0.250731", \
-            "0.217816, 0.221532, 0.230767, 0.254421, 0.31363", \
-            "0.29648, 0.30046, 0.31022, 0.33468, 0.39442" \
+            "0.114806, 0.118384, 0.127353, 0.150558, 0.20893", \
+            "0.125157, 0.128739, 0.137704, 0.160909, 0.21931", \
+            "0.155298, 0.15886, 0.167795, 0.190972, 0.249418", \
+            "0.217797, 0.22145, 0.230543, 0.253894, 0.31231", \
+            "0.29646, 0.30037, 0.30999, 0.33414, 0.39311" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -484,14 +484,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.04343, 0.047047, 0.05654, 0.083404, 0.162284", \
-            "0.043442, 0.047063, 0.056553, 0.08341, 0.162282", \
-            "0.043603, 0.047223, 0.056702, 0.083509, 0.162309", \
-            "0.047717, 0.051093, 0.059979, 0.085544, 0.162955", \
-            "0.0547, 0.05796, 0.06638, 0.09045, 0.16536" \
+            "0.043412, 0.046966, 0.056305, 0.082769, 0.160437", \
+            "0.043423, 0.046981, 0.056312, 0.082774, 0.160435", \
+            "0.043585, 0.047145, 0.056465, 0.082876, 0.160461", \
+            "0.047699, 0.051015, 0.059759, 0.084931, 0.161124", \
+            "0.05469, 0.05789, 0.06617, 0.08987, 0.16357" \
           );
         }
       }
@@ -504,14 +504,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.11477, 0.118411, 0.127523, 0.151033, 0.210193", \
-            "0.125118, 0.128761, 0.13787, 0.161379, 0.220569", \
-            "0.155262, 0.158886, 0.167963, 0.191446, 0.250683", \
-            "0.217766, 0.221483, 0.230718, 0.254374, 0.31358", \
-            "0.29644, 0.30042, 0.31018, 0.33464, 0.39438" \
+            "0.114752, 0.118331, 0.127301, 0.150508, 0.208883", \
+            "0.1251, 0.12868, 0.137647, 0.160855, 0.219258", \
+            "0.155244, 0.158806, 0.167742, 0.190921, 0.24937", \
+            "0.217748, 0.2214, 0.230494, 0.253847, 0.31227", \
+            "0.29642, 0.30033, 0.30994, 0.3341, 0.39307" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -519,14 +519,14 @@ library ("npp_dg_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.00074, 0.00296, 0.00889, 0.0259, 0.074" \
+            "0.000729, 0.00291, 0.00874, 0.0255, 0.0729" \
           );
           values ( \
-            "0.043434, 0.04705, 0.056546, 0.08341, 0.162288", \
-            "0.043445, 0.047067, 0.056557, 0.083416, 0.162286", \
-            "0.043606, 0.047229, 0.056707, 0.083515, 0.162313", \
-            "0.04772, 0.051096, 0.059984, 0.085549, 0.162953", \
-            "0.0547, 0.05796, 0.06639, 0.09046, 0.16536" \
+            "0.043416, 0.046972, 0.056311, 0.082775, 0.160442", \
+            "0.043428, 0.046984, 0.056319, 0.082779, 0.16044", \
+            "0.043588, 0.04715, 0.05647, 0.082881, 0.160465", \
+            "0.047703, 0.051019, 0.059763, 0.084937, 0.161122", \
+            "0.05468, 0.05789, 0.06618, 0.08988, 0.16356" \
           );
         }
       }

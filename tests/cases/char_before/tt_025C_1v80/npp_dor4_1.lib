@@ -460,7 +460,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
           );
           values ( \
             "-0.011, -0.067", \
-            "0.009, -0.249" \
+            "0.007, -0.249" \
           );
         }
       }
@@ -563,7 +563,7 @@ library ("npp_dor4_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.072796;
+      max_capacitance : 0.072207;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -575,14 +575,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.07292, 0.076458, 0.085851, 0.112725, 0.188762", \
-            "0.072814, 0.076322, 0.08567, 0.112507, 0.188555", \
-            "0.075453, 0.078939, 0.088266, 0.115139, 0.191289", \
-            "0.085428, 0.088861, 0.098094, 0.124866, 0.200965", \
-            "0.102134, 0.105473, 0.114496, 0.140903, 0.216621" \
+            "0.072911, 0.076426, 0.085722, 0.112405, 0.187795", \
+            "0.072804, 0.07629, 0.085542, 0.112187, 0.187588", \
+            "0.075444, 0.078907, 0.088138, 0.114818, 0.19032", \
+            "0.085419, 0.08883, 0.097967, 0.124545, 0.199997", \
+            "0.102125, 0.105442, 0.114371, 0.140586, 0.215656" \
           );
         }
         fall_power ("energy_5x5") {
@@ -590,14 +590,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.027207, 0.023592, 0.014005, -0.013337, -0.090135", \
-            "0.027273, 0.023647, 0.014043, -0.013315, -0.090123", \
-            "0.027373, 0.023735, 0.014111, -0.013272, -0.090103", \
-            "0.027498, 0.023852, 0.014211, -0.013202, -0.090064", \
-            "0.027614, 0.023964, 0.014313, -0.013122, -0.090013" \
+            "0.027217, 0.023625, 0.014136, -0.013012, -0.089162", \
+            "0.027283, 0.02368, 0.014174, -0.01299, -0.08915", \
+            "0.027383, 0.023768, 0.014243, -0.012947, -0.08913", \
+            "0.027508, 0.023885, 0.014343, -0.012876, -0.089091", \
+            "0.027624, 0.023997, 0.014444, -0.012796, -0.08904" \
           );
         }
       }
@@ -608,14 +608,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.076002, 0.079623, 0.089257, 0.116791, 0.193854", \
-            "0.076467, 0.080069, 0.089681, 0.117198, 0.194288", \
-            "0.079753, 0.083323, 0.092872, 0.120314, 0.197434", \
-            "0.09067, 0.094136, 0.103459, 0.13051, 0.207305", \
-            "0.107565, 0.110918, 0.119978, 0.146497, 0.222615" \
+            "0.075992, 0.07959, 0.089124, 0.116464, 0.19288", \
+            "0.076457, 0.080036, 0.089549, 0.116871, 0.193312", \
+            "0.079743, 0.08329, 0.092741, 0.119987, 0.196458", \
+            "0.09066, 0.094104, 0.103331, 0.130186, 0.206331", \
+            "0.107555, 0.110887, 0.119853, 0.146177, 0.221645" \
           );
         }
       }
@@ -626,14 +626,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.075878, 0.079499, 0.089132, 0.116666, 0.193728", \
-            "0.076345, 0.079948, 0.089559, 0.117077, 0.194165", \
-            "0.07964, 0.08321, 0.092759, 0.1202, 0.197321", \
-            "0.090565, 0.094031, 0.103354, 0.130404, 0.207199", \
-            "0.107464, 0.110817, 0.119877, 0.146396, 0.222513" \
+            "0.075868, 0.079466, 0.089, 0.116339, 0.192754", \
+            "0.076335, 0.079915, 0.089428, 0.116749, 0.193191", \
+            "0.07963, 0.083177, 0.092628, 0.119873, 0.196345", \
+            "0.090555, 0.093999, 0.103225, 0.13008, 0.206225", \
+            "0.107454, 0.110786, 0.119752, 0.146076, 0.221544" \
           );
         }
       }
@@ -644,14 +644,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.076014, 0.079635, 0.089268, 0.116803, 0.193865", \
-            "0.076477, 0.080079, 0.089691, 0.117208, 0.194297", \
-            "0.079761, 0.083331, 0.09288, 0.120322, 0.197443", \
-            "0.090676, 0.094142, 0.103465, 0.130516, 0.207312", \
-            "0.10757, 0.110924, 0.119984, 0.146503, 0.222621" \
+            "0.076004, 0.079602, 0.089136, 0.116476, 0.192891", \
+            "0.076467, 0.080046, 0.089559, 0.116881, 0.193323", \
+            "0.079751, 0.083298, 0.092749, 0.119995, 0.196467", \
+            "0.090667, 0.094111, 0.103337, 0.130192, 0.206337", \
+            "0.107561, 0.110893, 0.119859, 0.146184, 0.22165" \
           );
         }
       }
@@ -662,14 +662,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.075871, 0.079493, 0.089126, 0.116661, 0.193723", \
-            "0.076334, 0.079936, 0.089548, 0.117065, 0.194154", \
-            "0.07962, 0.08319, 0.09274, 0.120181, 0.197303", \
-            "0.09054, 0.094006, 0.103329, 0.130379, 0.207175", \
-            "0.107437, 0.11079, 0.11985, 0.146369, 0.222487" \
+            "0.075861, 0.079459, 0.088994, 0.116333, 0.192749", \
+            "0.076324, 0.079903, 0.089416, 0.116738, 0.193179", \
+            "0.079611, 0.083158, 0.092609, 0.119854, 0.196327", \
+            "0.09053, 0.093974, 0.1032, 0.130055, 0.2062", \
+            "0.107428, 0.110759, 0.119725, 0.146049, 0.221517" \
           );
         }
       }
@@ -682,14 +682,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.123149, 0.126842, 0.136026, 0.159548, 0.21796", \
-            "0.13042, 0.134104, 0.143276, 0.166792, 0.225223", \
-            "0.156069, 0.159759, 0.168953, 0.192542, 0.251068", \
-            "0.212544, 0.216346, 0.225767, 0.249719, 0.30873", \
-            "0.285584, 0.28957, 0.299338, 0.323823, 0.383134" \
+            "0.123139, 0.126809, 0.135905, 0.159283, 0.217245", \
+            "0.130409, 0.134071, 0.143155, 0.166526, 0.224507", \
+            "0.156059, 0.159726, 0.168832, 0.192276, 0.250352", \
+            "0.212533, 0.216312, 0.225644, 0.24945, 0.308014", \
+            "0.285573, 0.289534, 0.299211, 0.323549, 0.382415" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -697,14 +697,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.028201, 0.032053, 0.042266, 0.071121, 0.150347", \
-            "0.037391, 0.041223, 0.051438, 0.08038, 0.159755", \
-            "0.053018, 0.058918, 0.072846, 0.104621, 0.183971", \
-            "0.059632, 0.069123, 0.091356, 0.141166, 0.238417", \
-            "0.044307, 0.058197, 0.090537, 0.162207, 0.299787" \
+            "0.02819, 0.032018, 0.042127, 0.07078, 0.149353", \
+            "0.037381, 0.041188, 0.051299, 0.080038, 0.158759", \
+            "0.053001, 0.058866, 0.072669, 0.104282, 0.182975", \
+            "0.059605, 0.06904, 0.091075, 0.14065, 0.237387", \
+            "0.044267, 0.058077, 0.090127, 0.161467, 0.298347" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -712,14 +712,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046388, 0.050002, 0.059402, 0.085685, 0.16212", \
-            "0.046468, 0.050088, 0.059488, 0.085747, 0.162142", \
-            "0.047007, 0.050589, 0.059902, 0.085975, 0.162208", \
-            "0.049093, 0.052663, 0.061946, 0.087686, 0.163118", \
-            "0.052679, 0.056022, 0.064652, 0.089155, 0.163738" \
+            "0.046377, 0.049969, 0.059276, 0.08537, 0.161125", \
+            "0.046458, 0.050055, 0.05936, 0.085432, 0.161147", \
+            "0.046998, 0.050557, 0.059774, 0.085664, 0.161214", \
+            "0.049084, 0.05263, 0.06182, 0.087378, 0.16213", \
+            "0.05267, 0.055993, 0.064534, 0.088863, 0.16276" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -727,14 +727,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.034046, 0.039014, 0.052206, 0.089727, 0.194497", \
-            "0.035466, 0.039967, 0.052456, 0.089962, 0.194708", \
-            "0.05195, 0.056094, 0.066181, 0.096258, 0.194872", \
-            "0.082966, 0.088568, 0.10225, 0.135639, 0.217192", \
-            "0.12435, 0.13174, 0.14975, 0.19301, 0.28684" \
+            "0.034033, 0.038967, 0.052026, 0.089284, 0.193172", \
+            "0.035454, 0.039925, 0.052283, 0.089516, 0.193382", \
+            "0.051939, 0.056057, 0.066047, 0.095877, 0.193555", \
+            "0.082951, 0.088519, 0.102073, 0.135274, 0.216093", \
+            "0.12434, 0.13168, 0.14952, 0.19253, 0.28579" \
           );
         }
       }
@@ -747,14 +747,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128408, 0.13215, 0.141481, 0.165385, 0.224346", \
-            "0.138852, 0.14259, 0.15192, 0.175823, 0.23481", \
-            "0.169557, 0.173282, 0.182584, 0.20646, 0.265485", \
-            "0.238145, 0.241906, 0.251259, 0.275125, 0.33404", \
-            "0.32904, 0.33304, 0.34289, 0.36756, 0.42703" \
+            "0.128398, 0.132116, 0.141358, 0.165116, 0.223627", \
+            "0.138842, 0.142556, 0.151797, 0.175554, 0.23409", \
+            "0.169547, 0.173248, 0.182462, 0.206191, 0.264764", \
+            "0.238134, 0.241873, 0.251135, 0.274857, 0.33332", \
+            "0.32902, 0.333, 0.34276, 0.36729, 0.42631" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -762,14 +762,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046205, 0.049775, 0.059077, 0.08524, 0.161812", \
-            "0.046203, 0.049778, 0.05908, 0.085248, 0.161808", \
-            "0.046302, 0.049878, 0.059184, 0.085326, 0.161833", \
-            "0.04952, 0.052902, 0.061723, 0.086875, 0.162324", \
-            "0.05629, 0.05961, 0.06806, 0.0919, 0.1649" \
+            "0.046194, 0.049743, 0.05895, 0.08493, 0.160815", \
+            "0.046193, 0.049745, 0.058957, 0.084932, 0.160813", \
+            "0.046292, 0.049847, 0.059061, 0.08501, 0.160838", \
+            "0.049512, 0.05287, 0.061604, 0.086574, 0.16134", \
+            "0.05629, 0.05958, 0.06794, 0.0916, 0.16393" \
           );
         }
       }
@@ -782,14 +782,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128302, 0.132045, 0.141376, 0.165283, 0.224246", \
-            "0.138745, 0.142484, 0.151816, 0.17572, 0.23471", \
-            "0.169462, 0.173186, 0.182491, 0.206368, 0.265396", \
-            "0.23806, 0.241821, 0.251174, 0.275042, 0.33396", \
-            "0.32896, 0.33296, 0.34281, 0.36749, 0.42695" \
+            "0.128292, 0.132011, 0.141253, 0.165014, 0.223527", \
+            "0.138734, 0.14245, 0.151692, 0.175451, 0.233991", \
+            "0.169452, 0.173153, 0.182367, 0.206099, 0.264676", \
+            "0.238049, 0.241788, 0.251051, 0.274773, 0.33324", \
+            "0.32895, 0.33293, 0.34268, 0.36721, 0.42623" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -797,14 +797,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046208, 0.04978, 0.059082, 0.085247, 0.161817", \
-            "0.04621, 0.049783, 0.059087, 0.085253, 0.161814", \
-            "0.046306, 0.049884, 0.059192, 0.085332, 0.161838", \
-            "0.049522, 0.052903, 0.061728, 0.086881, 0.162329", \
-            "0.0563, 0.0596, 0.06806, 0.0919, 0.16491" \
+            "0.046199, 0.049747, 0.058954, 0.084936, 0.16082", \
+            "0.0462, 0.049751, 0.058964, 0.084938, 0.160817", \
+            "0.046297, 0.049852, 0.059067, 0.085017, 0.160842", \
+            "0.049512, 0.052873, 0.061608, 0.086581, 0.161344", \
+            "0.05629, 0.05958, 0.06795, 0.09161, 0.16393" \
           );
         }
       }
@@ -817,14 +817,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128437, 0.132179, 0.141511, 0.165417, 0.224381", \
-            "0.138876, 0.142615, 0.151946, 0.175851, 0.234841", \
-            "0.169578, 0.173303, 0.182606, 0.206485, 0.265512", \
-            "0.238163, 0.241924, 0.251278, 0.275148, 0.33406", \
-            "0.32905, 0.33306, 0.3429, 0.36758, 0.42705" \
+            "0.128426, 0.132145, 0.141388, 0.165148, 0.223662", \
+            "0.138866, 0.142581, 0.151823, 0.175582, 0.234122", \
+            "0.169567, 0.173269, 0.182484, 0.206215, 0.264792", \
+            "0.238152, 0.241891, 0.251155, 0.274879, 0.33335", \
+            "0.32904, 0.33302, 0.34277, 0.36731, 0.42633" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -832,14 +832,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046209, 0.04978, 0.059082, 0.085247, 0.161817", \
-            "0.046207, 0.049782, 0.059084, 0.085254, 0.161814", \
-            "0.046306, 0.049881, 0.059189, 0.085332, 0.161838", \
-            "0.049526, 0.052908, 0.06173, 0.086888, 0.162334", \
-            "0.05629, 0.05961, 0.06807, 0.0919, 0.16492" \
+            "0.046199, 0.049747, 0.058956, 0.084935, 0.16082", \
+            "0.046197, 0.049749, 0.058961, 0.084938, 0.160818", \
+            "0.046296, 0.04985, 0.059066, 0.085017, 0.160842", \
+            "0.049517, 0.052876, 0.061611, 0.086587, 0.161349", \
+            "0.05628, 0.05958, 0.06795, 0.0916, 0.16395" \
           );
         }
       }
@@ -852,14 +852,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.128401, 0.132144, 0.141476, 0.165382, 0.224346", \
-            "0.138837, 0.142575, 0.151906, 0.175812, 0.234801", \
-            "0.169543, 0.173268, 0.182571, 0.206449, 0.265477", \
-            "0.238134, 0.241895, 0.251249, 0.275118, 0.33404", \
-            "0.32903, 0.33303, 0.34288, 0.36756, 0.42702" \
+            "0.128391, 0.13211, 0.141353, 0.165113, 0.223627", \
+            "0.138826, 0.142542, 0.151783, 0.175543, 0.234082", \
+            "0.169533, 0.173234, 0.182449, 0.20618, 0.264756", \
+            "0.238123, 0.241862, 0.251126, 0.27485, 0.33331", \
+            "0.32902, 0.33299, 0.34275, 0.36728, 0.4263" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -867,14 +867,14 @@ library ("npp_dor4_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000728, 0.00291, 0.00874, 0.0255, 0.0728" \
+            "0.000722, 0.00289, 0.00866, 0.0253, 0.0722" \
           );
           values ( \
-            "0.046209, 0.04978, 0.059083, 0.085246, 0.161818", \
-            "0.046207, 0.049782, 0.059085, 0.085254, 0.161814", \
-            "0.046306, 0.049883, 0.059189, 0.085332, 0.161838", \
-            "0.049526, 0.052907, 0.06173, 0.086888, 0.162333", \
-            "0.0563, 0.05961, 0.06807, 0.09191, 0.16491" \
+            "0.046199, 0.049748, 0.058956, 0.084936, 0.160821", \
+            "0.046198, 0.04975, 0.058962, 0.084938, 0.160818", \
+            "0.046295, 0.049851, 0.059067, 0.085016, 0.160842", \
+            "0.049516, 0.052875, 0.061611, 0.086586, 0.161349", \
+            "0.05629, 0.05958, 0.06795, 0.09161, 0.16394" \
           );
         }
       }

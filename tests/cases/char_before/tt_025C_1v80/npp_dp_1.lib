@@ -483,7 +483,7 @@ library ("npp_dp_1__tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.070313;
+      max_capacitance : 0.06918;
       power_down_function : "(!VPWR + VGND)";
       max_transition : 0.6;
       related_ground_pin : "VGND";
@@ -495,14 +495,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.095939, 0.09975, 0.109057, 0.134854, 0.208022", \
-            "0.096342, 0.099766, 0.108745, 0.13443, 0.207561", \
-            "0.098523, 0.101803, 0.110622, 0.136194, 0.209309", \
-            "0.108697, 0.111914, 0.120609, 0.146012, 0.219028", \
-            "0.128355, 0.131466, 0.139907, 0.16479, 0.237142" \
+            "0.095918, 0.09968, 0.108831, 0.134215, 0.206254", \
+            "0.096324, 0.099702, 0.108523, 0.133793, 0.205794", \
+            "0.098506, 0.10174, 0.110402, 0.135558, 0.207541", \
+            "0.10868, 0.111853, 0.120392, 0.145378, 0.21726", \
+            "0.128339, 0.131406, 0.139695, 0.164167, 0.235385" \
           );
         }
         fall_power ("energy_5x5") {
@@ -510,14 +510,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.031632, 0.028162, 0.018922, -0.007427, -0.081592", \
-            "0.031743, 0.028251, 0.01898, -0.007395, -0.081574", \
-            "0.031899, 0.028385, 0.019082, -0.007334, -0.081544", \
-            "0.03208, 0.028555, 0.019225, -0.007233, -0.08149", \
-            "0.032244, 0.028713, 0.019369, -0.007119, -0.081418" \
+            "0.03165, 0.028227, 0.019151, -0.006777, -0.079808", \
+            "0.031762, 0.028317, 0.01921, -0.006744, -0.07979", \
+            "0.031917, 0.028452, 0.019312, -0.006682, -0.079761", \
+            "0.032099, 0.028621, 0.019457, -0.00658, -0.079705", \
+            "0.032263, 0.02878, 0.019601, -0.006466, -0.079633" \
           );
         }
       }
@@ -528,14 +528,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098993, 0.10285, 0.112265, 0.138443, 0.212551", \
-            "0.100143, 0.103617, 0.112723, 0.13883, 0.212949", \
-            "0.103199, 0.106531, 0.115498, 0.14152, 0.215627", \
-            "0.115341, 0.118585, 0.127353, 0.152974, 0.22662", \
-            "0.137378, 0.140483, 0.148915, 0.173799, 0.246329" \
+            "0.098972, 0.10278, 0.112037, 0.137795, 0.210769", \
+            "0.100124, 0.103551, 0.112497, 0.138182, 0.211165", \
+            "0.103181, 0.106467, 0.115274, 0.140874, 0.213843", \
+            "0.115324, 0.118524, 0.127133, 0.152335, 0.22484", \
+            "0.137362, 0.140424, 0.148703, 0.173176, 0.244565" \
           );
         }
       }
@@ -546,14 +546,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098736, 0.102593, 0.112008, 0.138186, 0.212293", \
-            "0.099883, 0.103357, 0.112463, 0.13857, 0.212689", \
-            "0.102944, 0.106276, 0.115243, 0.141266, 0.215373", \
-            "0.115094, 0.118338, 0.127105, 0.152728, 0.226372", \
-            "0.137135, 0.14024, 0.148672, 0.173556, 0.246086" \
+            "0.098715, 0.102523, 0.11178, 0.137538, 0.210511", \
+            "0.099865, 0.103291, 0.112237, 0.137922, 0.210906", \
+            "0.102926, 0.106212, 0.115019, 0.140619, 0.213587", \
+            "0.115077, 0.118277, 0.126886, 0.152087, 0.224592", \
+            "0.137119, 0.140181, 0.148461, 0.172933, 0.244324" \
           );
         }
       }
@@ -564,14 +564,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.098676, 0.102566, 0.112007, 0.13819, 0.212302", \
-            "0.099761, 0.103237, 0.112346, 0.138455, 0.212576", \
-            "0.102042, 0.105374, 0.114344, 0.140375, 0.214485", \
-            "0.11102, 0.114277, 0.123075, 0.148771, 0.222522", \
-            "0.127505, 0.130651, 0.139185, 0.164306, 0.23723" \
+            "0.098655, 0.102495, 0.111778, 0.137541, 0.21052", \
+            "0.099742, 0.103172, 0.11212, 0.137807, 0.210792", \
+            "0.102024, 0.105311, 0.11412, 0.139728, 0.212702", \
+            "0.111003, 0.114215, 0.122855, 0.14813, 0.22074", \
+            "0.127489, 0.130591, 0.138971, 0.163678, 0.235462" \
           );
         }
       }
@@ -582,14 +582,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.09894, 0.102835, 0.11228, 0.138464, 0.212576", \
-            "0.100026, 0.103503, 0.112613, 0.138723, 0.212844", \
-            "0.102295, 0.105628, 0.114598, 0.140629, 0.214741", \
-            "0.111249, 0.114505, 0.123303, 0.148998, 0.222747", \
-            "0.127708, 0.130854, 0.139387, 0.164509, 0.237433" \
+            "0.098919, 0.102764, 0.112052, 0.137816, 0.210794", \
+            "0.100007, 0.103438, 0.112387, 0.138075, 0.21106", \
+            "0.102278, 0.105564, 0.114374, 0.139981, 0.212955", \
+            "0.111231, 0.114443, 0.123083, 0.148357, 0.220966", \
+            "0.127691, 0.130794, 0.139173, 0.163879, 0.235664" \
           );
         }
       }
@@ -602,14 +602,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.169498, 0.172992, 0.18158, 0.202474, 0.249335", \
-            "0.174418, 0.17791, 0.18649, 0.207369, 0.25423", \
-            "0.195425, 0.198899, 0.207454, 0.228307, 0.275189", \
-            "0.252208, 0.255821, 0.26464, 0.285861, 0.333071", \
-            "0.335187, 0.33878, 0.347606, 0.369028, 0.416954" \
+            "0.16948, 0.172928, 0.181377, 0.202001, 0.248318", \
+            "0.174399, 0.177846, 0.186287, 0.206897, 0.253213", \
+            "0.195406, 0.198834, 0.207251, 0.227834, 0.274171", \
+            "0.252188, 0.255754, 0.264434, 0.285383, 0.332049", \
+            "0.335168, 0.338713, 0.347397, 0.368544, 0.415917" \
           );
         }
         cell_fall ("delay_5x5") {
@@ -617,14 +617,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.034312, 0.038027, 0.047899, 0.075907, 0.15345", \
-            "0.043443, 0.047159, 0.057055, 0.085171, 0.162904", \
-            "0.062124, 0.067248, 0.079673, 0.109312, 0.187084", \
-            "0.074252, 0.082433, 0.102132, 0.148037, 0.241357", \
-            "0.065637, 0.077547, 0.106067, 0.171927, 0.303637" \
+            "0.034293, 0.037956, 0.047654, 0.075219, 0.151604", \
+            "0.043424, 0.047088, 0.056809, 0.08448, 0.161055", \
+            "0.062097, 0.067153, 0.079382, 0.108624, 0.185232", \
+            "0.074208, 0.082283, 0.101673, 0.14703, 0.239447", \
+            "0.065577, 0.077327, 0.105407, 0.170487, 0.300977" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -632,14 +632,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056575, 0.059213, 0.065862, 0.083313, 0.129621", \
-            "0.056606, 0.059252, 0.065912, 0.083379, 0.129664", \
-            "0.056838, 0.059494, 0.066172, 0.083607, 0.129779", \
-            "0.059558, 0.062227, 0.068862, 0.08595, 0.130947", \
-            "0.06185, 0.064417, 0.070857, 0.087831, 0.133475" \
+            "0.056561, 0.059166, 0.065699, 0.082898, 0.128501", \
+            "0.056592, 0.059204, 0.065751, 0.082965, 0.128544", \
+            "0.056823, 0.059442, 0.066009, 0.083193, 0.128664", \
+            "0.059544, 0.062179, 0.0687, 0.085545, 0.129849", \
+            "0.061836, 0.064369, 0.070702, 0.087427, 0.13237" \
           );
         }
         fall_transition ("delay_5x5") {
@@ -647,14 +647,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.040482, 0.045294, 0.058078, 0.094389, 0.195775", \
-            "0.041112, 0.04568, 0.058181, 0.094693, 0.196075", \
-            "0.056408, 0.060303, 0.069875, 0.099948, 0.196283", \
-            "0.088529, 0.093722, 0.10655, 0.138248, 0.217228", \
-            "0.1312, 0.13808, 0.15495, 0.19585, 0.28571" \
+            "0.040456, 0.045203, 0.05776, 0.093496, 0.193344", \
+            "0.041087, 0.045593, 0.057865, 0.093797, 0.193647", \
+            "0.056387, 0.060231, 0.069634, 0.099167, 0.193856", \
+            "0.088501, 0.093626, 0.106247, 0.137522, 0.215226", \
+            "0.13116, 0.13795, 0.15455, 0.19493, 0.28378" \
           );
         }
       }
@@ -667,14 +667,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.171696, 0.175196, 0.183822, 0.204867, 0.252047", \
-            "0.181751, 0.185249, 0.193875, 0.21492, 0.262113", \
-            "0.212229, 0.215726, 0.224341, 0.245374, 0.292582", \
-            "0.289799, 0.293253, 0.30178, 0.32265, 0.36975", \
-            "0.40807, 0.41165, 0.42047, 0.44186, 0.48949" \
+            "0.171677, 0.175131, 0.183617, 0.204389, 0.251025", \
+            "0.181732, 0.185185, 0.19367, 0.214442, 0.261091", \
+            "0.21221, 0.215662, 0.224137, 0.244896, 0.291559", \
+            "0.289781, 0.293189, 0.30157, 0.32218, 0.36872", \
+            "0.40805, 0.41159, 0.42026, 0.44137, 0.48847" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -682,14 +682,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056517, 0.059131, 0.065716, 0.082977, 0.129165", \
-            "0.056519, 0.059135, 0.065719, 0.08298, 0.12916", \
-            "0.056548, 0.05917, 0.065762, 0.083035, 0.129188", \
-            "0.05758, 0.06018, 0.066723, 0.083877, 0.12972", \
-            "0.06512, 0.06756, 0.07368, 0.08972, 0.13333" \
+            "0.056503, 0.059084, 0.065555, 0.082565, 0.128044", \
+            "0.056505, 0.059085, 0.065558, 0.082568, 0.12804", \
+            "0.056534, 0.059123, 0.0656, 0.082622, 0.128067", \
+            "0.057563, 0.060133, 0.066571, 0.083476, 0.1286", \
+            "0.0651, 0.06751, 0.07354, 0.08933, 0.13225" \
           );
         }
       }
@@ -702,14 +702,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.171601, 0.175102, 0.183728, 0.204775, 0.251959", \
-            "0.181645, 0.185145, 0.19377, 0.214818, 0.262015", \
-            "0.212133, 0.215632, 0.224247, 0.245281, 0.292493", \
-            "0.289725, 0.293178, 0.3017, 0.32258, 0.36967", \
-            "0.408, 0.41159, 0.4204, 0.4418, 0.48943" \
+            "0.171582, 0.175038, 0.183523, 0.204297, 0.250937", \
+            "0.181626, 0.18508, 0.193566, 0.21434, 0.260992", \
+            "0.212115, 0.215568, 0.224043, 0.244804, 0.29147", \
+            "0.289706, 0.293114, 0.3015, 0.32211, 0.36865", \
+            "0.40799, 0.41152, 0.4202, 0.44131, 0.4884" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -717,14 +717,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.05652, 0.059136, 0.06572, 0.082983, 0.129172", \
-            "0.056521, 0.059138, 0.065722, 0.082986, 0.129168", \
-            "0.056552, 0.059174, 0.065765, 0.083041, 0.129196", \
-            "0.057574, 0.060184, 0.066718, 0.083882, 0.12973", \
-            "0.06511, 0.06756, 0.07369, 0.08972, 0.13333" \
+            "0.056506, 0.05909, 0.065558, 0.082571, 0.128052", \
+            "0.056507, 0.059091, 0.065561, 0.082574, 0.128049", \
+            "0.056538, 0.059127, 0.065605, 0.082628, 0.128076", \
+            "0.057567, 0.060137, 0.066566, 0.083481, 0.12862", \
+            "0.0651, 0.06751, 0.07353, 0.08934, 0.13225" \
           );
         }
       }
@@ -737,14 +737,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.175105, 0.178606, 0.187229, 0.208275, 0.255455", \
-            "0.182723, 0.186222, 0.194848, 0.215894, 0.263087", \
-            "0.204183, 0.207682, 0.216298, 0.237334, 0.284543", \
-            "0.258577, 0.262063, 0.270654, 0.291632, 0.33881", \
-            "0.33984, 0.34348, 0.35242, 0.37416, 0.42241" \
+            "0.175087, 0.178541, 0.187027, 0.207799, 0.254433", \
+            "0.182704, 0.186158, 0.194643, 0.215416, 0.262064", \
+            "0.204165, 0.207617, 0.216094, 0.236857, 0.28352", \
+            "0.258558, 0.261998, 0.270451, 0.291155, 0.33778", \
+            "0.33982, 0.34341, 0.35221, 0.37367, 0.42137" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -752,14 +752,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056518, 0.059135, 0.06571, 0.082973, 0.129159", \
-            "0.056517, 0.059132, 0.065716, 0.082976, 0.129157", \
-            "0.056546, 0.059167, 0.065755, 0.083023, 0.129177", \
-            "0.058187, 0.060753, 0.067201, 0.084144, 0.129765", \
-            "0.06417, 0.06673, 0.07312, 0.08968, 0.13382" \
+            "0.056504, 0.059086, 0.065553, 0.082563, 0.128038", \
+            "0.056503, 0.059084, 0.065556, 0.082564, 0.128037", \
+            "0.056532, 0.05912, 0.065594, 0.082611, 0.128059", \
+            "0.058174, 0.060704, 0.067042, 0.083731, 0.128659", \
+            "0.06415, 0.06669, 0.07297, 0.08927, 0.13273" \
           );
         }
       }
@@ -772,14 +772,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.175568, 0.179069, 0.187693, 0.20874, 0.255923", \
-            "0.183191, 0.186693, 0.195316, 0.216365, 0.263562", \
-            "0.204629, 0.208126, 0.216743, 0.237781, 0.284993", \
-            "0.258945, 0.262436, 0.271026, 0.292007, 0.33919", \
-            "0.34012, 0.34376, 0.35271, 0.37445, 0.42271" \
+            "0.175549, 0.179004, 0.187489, 0.208263, 0.254902", \
+            "0.183172, 0.186628, 0.195113, 0.215888, 0.26254", \
+            "0.204611, 0.208061, 0.216541, 0.237304, 0.28397", \
+            "0.258926, 0.26237, 0.270824, 0.291532, 0.33817", \
+            "0.3401, 0.34369, 0.3525, 0.37395, 0.42167" \
           );
         }
         rise_transition ("delay_5x5") {
@@ -787,14 +787,14 @@ library ("npp_dp_1__tt_025C_1v80") {
             "0.01, 0.04, 0.12, 0.3, 0.6" \
           );
           index_2 ( \
-            "0.000703, 0.00281, 0.00844, 0.0246, 0.0703" \
+            "0.000692, 0.00277, 0.0083, 0.0242, 0.0692" \
           );
           values ( \
-            "0.056518, 0.059134, 0.065715, 0.082979, 0.129167", \
-            "0.056524, 0.059141, 0.065716, 0.082983, 0.129164", \
-            "0.056551, 0.059171, 0.065758, 0.083025, 0.129186", \
-            "0.058208, 0.060773, 0.067223, 0.084164, 0.129784", \
-            "0.06419, 0.06674, 0.07313, 0.08969, 0.13385" \
+            "0.056504, 0.059087, 0.065553, 0.082567, 0.128046", \
+            "0.056509, 0.059093, 0.06556, 0.082571, 0.128042", \
+            "0.056537, 0.059121, 0.065601, 0.082618, 0.128063", \
+            "0.058195, 0.060726, 0.067067, 0.083758, 0.12867", \
+            "0.06417, 0.0667, 0.07298, 0.08931, 0.13277" \
           );
         }
       }
