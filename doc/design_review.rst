@@ -301,6 +301,12 @@ section 4), and the review of that change is the next table.
      - Breaks a requirement
      - 27 uV keeper search; CLK energy after a prepared cycle.
      - arcs; npp:faults:weak_keeper open.
+   * - Liberty limits kinder than use
+     - ss_075C_1v80 at the stated limits, CLK from npp_clkinv_2, four readers
+       on Y: a held Y 16.6% from its rail (02deab1).
+     - Breaks a requirement
+     - Limits found in that use; CLK max_transition 150 ps.
+     - limits_CELL; OpenSTA.
 
 Review of the output stage
 --------------------------

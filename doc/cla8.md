@@ -286,16 +286,17 @@ runs/signoff.csv was recorded from the same route at 24cb130.
 Each domino Y stays within the max_capacitance of its Liberty, and each
 domino CLK pin within its max_transition and min_pulse_width_high
 (*npp cell library*, section 3.6.2), which signoff's electrical and slack
-items check at every corner. Their worst figures in that run are listed
-below, with the largest loads from doc/studies/cla8_loads.py on the same
-route.
+items check at every corner. Their worst figures are listed below, from
+`make cla8-flow` and `signoff run signoff/cla8.toml` on the Liberty of
+e369666 (29 items passed, setup open as above), with the largest loads
+from doc/studies/cla8_loads.py on the same route.
 
 | Check | ss_075C_1v80 | tt_025C_1v80 | ff_000C_1v80 |
 |---|---|---|---|
-| Largest domino Y load, against max_capacitance | 38.38 fF (dom_y2_6) against 49.45 fF | 37.04 fF (dom_y2_6) against 72.80 fF | 35.59 fF (dom_y2_6) against 91.91 fF |
-| Largest npp_dp_1 load, against max_capacitance | 27.68 fF (dom_np_5) against 38.18 fF | | |
-| Largest domino CLK slew, against 200 ps | 116.2 ps (dom_y5_0) | 103.5 ps (dom_y5_0) | 96.8 ps (dom_y5_0) |
-| Least CLK pulse slack (dom_y4_3) | 0.069 ns | 0.065 ns | 0.059 ns |
+| Largest domino Y load, against max_capacitance | 38.38 fF (dom_y2_6) against 47.10 fF | 37.04 fF (dom_y2_6) against 72.21 fF | 35.59 fF (dom_y2_6) against 93.42 fF |
+| Largest npp_dp_1 load, against max_capacitance | 27.68 fF (dom_np_5) against 37.57 fF | | |
+| Largest domino CLK slew, against 150 ps | 116.2 ps (dom_y5_0) | 103.5 ps (dom_y5_0) | 96.8 ps (dom_y5_0) |
+| Least CLK pulse slack (dom_y4_3) | 0.070 ns | 0.066 ns | 0.060 ns |
 
 ## 8. Not in the first cla8
 

@@ -326,12 +326,13 @@ the hold, keeper and share decks has the fastest slew of the Liberty tables,
 | settle_npp_dor4_1 | One, loaded as the heaviest domino output of the routed cla8, with CLK and the readers' phase from two npp_clkinv_2 at 1.0 ns | Largest distance of Y from ground from the falling CLK to the next rising CLK, after a false evaluation that follows a held 1 (low_pct), and of Y from the supply after a true evaluation that follows a held 0 (high_pct) |
 | settle_npp_dp_1 | One, loaded as the heaviest npp_dp_1 output of the routed cla8, with the clocks of settle_npp_dor4_1 | Largest distance of Y from the supply from the falling CLK to the next rising CLK, after a true evaluation that follows a held 0 |
 | rise_CELL (npp_dor4_1, npp_dp_1) | One, at the max_capacitance, min_pulse_width_high and CLK max_transition of the ss_075C_1v80 Liberty, run at that corner only | The same distance from the supply after a true evaluation that follows a held 0 |
+| limits_CELL (npp_dor4_1, npp_dp_1, npp_dg_1) | One, at the three limits of the ss_075C_1v80 Liberty, with CLK from npp_clkinv_2 and four pass stages of npp_dor4_1 on Y (section 3.6.2), run at that corner only | Largest distance of Y from the supply after a true evaluation that follows a held 0 (high_pct), and from ground after a false one that follows a held 1 on the supply (low_pct), up to the next rising CLK |
 | readhold_npp_dor4_1 | One, read by six npp_dor4_1 of the other phase on 17 pins, with the clocks of the settle bench | Largest distance of a held Y from its rail from the falling CLK to the next rising CLK, while the readers evaluate true, held high and held low |
 
-The largest Liberty loads are 91.9, 95.8 and 96.6 fF for npp_dor4_1, npp_dp_1
+The largest Liberty loads are 93.4, 95.8 and 98.2 fF for npp_dor4_1, npp_dp_1
 and npp_dg_1 (the last load index at ff_000C_1v80), and the smallest are
-0.495, 0.382 and 0.507 fF (the first at ss_075C_1v80), in the Liberty of
-commit 24cb130. The margin figures below that name an earlier run were made
+0.471, 0.376 and 0.475 fF (the first at ss_075C_1v80), in the Liberty of
+commit e369666. The margin figures below that name an earlier run were made
 on an earlier drawing at the loads of its own Liberty. The settle bench of
 npp_dor4_1 loads Y with four pass stages of the other phase (16 input pins)
 and 13.2 fF of wire, as dom_y2_6 is loaded in the routed cla8 of `nipipe
@@ -340,7 +341,14 @@ is loaded in the route at 36d2276, with ten input pins of npp_dor4_1 and
 10.6 fF of wire. Their writers evaluate false, true and false (npp_dor4_1) or
 false and true (npp_dp_1), so the true evaluation follows a held 0. The rise
 decks hold Y low through a long false evaluation before the measured pulse,
-and move the data 300 ps before CLK rises. The readhold bench loads Y as dom_y2_8 is loaded in the
+and move the data 300 ps before CLK rises. The limits decks evaluate false,
+true, true and false, with the second and fourth pulses short. Their load is
+max_capacitance, made of the four readers and a wire, and their clock
+inverter's load and input pulses are written by benches/limits_cal.py, which
+repeats `signoff sim` until the CLK rise stands within 3 ps under the CLK
+max_transition and both short pulses within 2 ps over min_pulse_width_high.
+The own rows limits_slew_CELL and limits_pulse_CELL hold the benches in
+those windows. The readhold bench loads Y as dom_y2_8 is loaded in the
 route at 4d1cbd7, the output with 16 reader pins and the least wire (9.9 fF): five pass
 stages, one with four inputs on Y and four with three, and a sixth reader
 with one pin more. Y is held high while every reader evaluates true through
@@ -354,10 +362,11 @@ whose upper device is on. The inputs that fall just before CLK rises pull F
 below ground and add to the share.
 
 The figures of every domino margin row are listed below, from `signoff run
-signoff/npp.toml` on the tree of commit 5a723fa, in which every spec row
-passed (32 of 32). Each is the value at the corner named, with the keeper
-rows at 0 C and 75 C. The rise rows run at ss_075C_1v80 only. The hold,
-share, settle, rise and readhold figures are percentages of the supply.
+signoff/npp.toml` on the tree of commit e369666, in which every spec row
+passed (44 of 44). Each is the value at the corner named, with the keeper
+rows at 0 C and 75 C. The rise and limits rows run at ss_075C_1v80 only. The
+hold, share, settle, rise, limits and readhold figures are percentages of
+the supply.
 
 | Row                      | Temperature (C) | Limit          | tt_025C_1v80 | ss_075C_1v80 | ff_000C_1v80 | Result |
 |--------------------------|-----------------|----------------|-------------:|-------------:|-------------:|--------|
@@ -370,14 +379,20 @@ share, settle, rise and readhold figures are percentages of the supply.
 | keeper_npp_dp_1          | 75              | at least 0.5 V |        0.737 |        0.794 |        0.671 | met    |
 | keeper_npp_dg_1          | 0               | at least 0.5 V |        0.750 |        0.809 |        0.685 | met    |
 | keeper_npp_dg_1          | 75              | at least 0.5 V |        0.727 |        0.784 |        0.661 | met    |
-| share_npp_dor4_1         | of the corner   | at most 10 %   |         8.03 |         8.53 |         7.63 | met    |
+| share_npp_dor4_1         | of the corner   | at most 10 %   |         8.03 |         8.53 |         7.64 | met    |
 | share_npp_dp_1           | of the corner   | at most 10 %   |         7.17 |         7.06 |         7.16 | met    |
 | share_npp_dg_1           | of the corner   | at most 10 %   |         5.02 |         5.15 |         4.77 | met    |
 | settle_npp_dor4_1        | of the corner   | at most 10 %   |         5.98 |         5.85 |         6.42 | met    |
 | settle_high_npp_dor4_1   | of the corner   | at most 10 %   |         3.34 |         3.22 |         3.23 | met    |
 | settle_high_npp_dp_1     | of the corner   | at most 10 %   |         4.09 |         4.16 |         3.66 | met    |
-| rise_npp_dor4_1          | of the corner   | at most 10 %   |              |         9.67 |              | met    |
-| rise_npp_dp_1            | of the corner   | at most 10 %   |              |         9.49 |              | met    |
+| rise_npp_dor4_1          | of the corner   | at most 10 %   |              |         6.43 |              | met    |
+| rise_npp_dp_1            | of the corner   | at most 10 %   |              |         6.11 |              | met    |
+| limits_high_npp_dor4_1   | of the corner   | at most 10 %   |              |         8.11 |              | met    |
+| limits_low_npp_dor4_1    | of the corner   | at most 10 %   |              |         9.52 |              | met    |
+| limits_high_npp_dp_1     | of the corner   | at most 10 %   |              |         9.26 |              | met    |
+| limits_low_npp_dp_1      | of the corner   | at most 10 %   |              |         7.68 |              | met    |
+| limits_high_npp_dg_1     | of the corner   | at most 10 %   |              |         5.36 |              | met    |
+| limits_low_npp_dg_1      | of the corner   | at most 10 %   |              |         9.48 |              | met    |
 | readhold_high_npp_dor4_1 | of the corner   | at most 10 %   |         3.99 |         3.87 |         3.72 | met    |
 | readhold_low_npp_dor4_1  | of the corner   | at most 10 %   |         1.95 |         1.94 |         1.95 | met    |
 
@@ -394,9 +409,11 @@ within 3.22% of the supply after the true one. On the cells before the
 four-finger pull-up, two feet and low-Vt stacks, the same benches at
 ss_075C_1v80 left Y 21.3% (npp_dor4_1) and 29.6% (npp_dp_1) below the supply
 after the true evaluation, and 45.8% and 64.7% in the rise decks at the
-limits of their Liberty (signoff sim on the cells of 36d2276). The rise rows stand close
-to their limit by construction, because the rise decks run at the load that
-the Liberty states as the largest at which the rise still finishes. In the
+limits of their Liberty (signoff sim on the cells of 36d2276). The rise rows
+run with straight CLK ramps and a capacitor on Y, which are kinder than the
+clock inverter and readers with which the limits are found (section 3.6.2),
+so they stand well inside their limit. The limits rows stand closest to it,
+at up to 9.52%, because their decks run in that use at the limits. In the
 readhold bench, the held high Y of the cells before the inputs moved below
 the foot fell by 17.5% at ss_075C_1v80 (22.5% at ff_000C_1v80) and the held
 low rose to 11.4% below ground at ff_000C_1v80, against 3.87% and 1.95% now.
@@ -543,7 +560,11 @@ char` at tt_025C_1v80, ss_075C_1v80 and ff_000C_1v80 on the netlists that
 cells/*.v as written by `make lib` at commit 16f47a3 and committed at 24cb130,
 on the netlists of the cells with low-Vt output stacks (sections 3.1 and
 3.8), and the rebuilt check of a later CI run is given in *CI times*,
-section 1.
+section 1. The Liberty of e369666 changed the limits of section 3.6.2,
+the load indices of the domino cells, which follow max_capacitance, and the
+entries at them, and moved eight constraint entries by 2 to 3 ps and two by
+279 and 275 ps (section 3.6.1). doc/studies/kit_compare.py gives the same
+delays on it as in the table below.
 
 Every input is a straight ramp. A slew is the 20 to 80% time and a delay runs
 from 50% to 50%, as the Liberty header states. The tables are 5 by 5, over
@@ -553,16 +574,16 @@ load at which the slower output edge reaches a transition of 600 ps at an
 input slew of 600 ps, and 600 ps is also the max_transition of Y. A domino Y
 takes the smaller of that load and the load at which both evaluations still
 settle in the shortest CLK phase (section 3.6.2), and at every corner the
-second is the smaller, by a factor of 2.5 to 4.7. The table below gives
+second is the smaller, by more than a factor of two. The table below gives
 max_capacitance with the input capacitance at tt_025C_1v80 (charge over
 swing, the larger of rise and fall).
 
 | Cell         | max_capacitance tt / ss / ff (fF) | Input capacitance at tt (fF)                  |
 |--------------|-----------------------------------|-----------------------------------------------|
 | npp_clkinv_2 | 164.1 / 149.7 / 170.2             | A 5.70                                        |
-| npp_dor4_1   | 72.8 / 49.5 / 91.9                | A1 1.14, A2 1.24, A3 1.16, A4 1.27, CLK 5.15  |
-| npp_dp_1     | 70.3 / 38.2 / 95.8                | A 1.14, A_N 1.39, B 1.39, B_N 1.32, CLK 5.97  |
-| npp_dg_1     | 74.0 / 50.7 / 96.6                | A_N 1.26, B_N 1.38, CLK 5.24                  |
+| npp_dor4_1   | 72.2 / 47.1 / 93.4                | A1 1.14, A2 1.24, A3 1.16, A4 1.27, CLK 5.15  |
+| npp_dp_1     | 69.2 / 37.6 / 95.8                | A 1.14, A_N 1.39, B 1.39, B_N 1.32, CLK 5.97  |
+| npp_dg_1     | 72.9 / 47.5 / 98.2                | A_N 1.26, B_N 1.38, CLK 5.24                  |
 
 The domino cells are latches enabled by CLK with data_in equal to the
 function. CLK to Y rises from the slowest state in which the function is true,
@@ -625,8 +646,8 @@ push-out criterion allows. npp_dor4_1 had the same lower range at that
 point. Both searches found its upper crossing, and a trial that seeded the
 first pin from the delay-table estimates found the lower one instead. With
 the inputs below the foot, X begins to fall as soon as CLK rises over an
-input still high, and the Liberty now states -25, -25, -13 and -11 ps at
-that point for A, A_N, B and B_N of npp_dp_1 and -11 ps for A1 of
+input still high, and the Liberty of e369666 states -214, -214, -206 and
+-206 ps at that point for A, A_N, B and B_N of npp_dp_1 and 7 ps for A1 of
 npp_dor4_1. No sweep for a working range below those crossings was run on
 these cells. The weakness is a listed miss
 (tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
@@ -732,12 +753,16 @@ across the whole supply. That is the leakiest state of each domino cell, at
 for the six of npp_dp_1.
 
 The characterisation counts, per corner (tt / ss / ff), of the `make lib`
-run committed at 24cb130 are 67 transients for npp_clkinv_2, 720 / 722 / 718
-for npp_dor4_1, 771 / 783 / 769 for npp_dp_1 and 445 / 451 / 448 for
-npp_dg_1. Each domino session evaluates the settling level 17 times for the
-least pulse of section 3.6.2, as brackets.csv records, and each evaluation
-runs every pair of states, eight transients for npp_dor4_1 and npp_dp_1 and
-four for npp_dg_1. Characterisation times are given in *CI times*, section 4.
+run committed at e369666 are 67 transients for npp_clkinv_2, 818 / 826 /
+805 for npp_dor4_1, 857 / 870 / 847 for npp_dp_1 and 531 / 546 / 532 for
+npp_dg_1. The domino counts hold a second session per corner, on the cell
+with its clock inverter and readers (section 3.6.2), which evaluates the
+settling level 18 times for the least pulse, as brackets.csv records. Each
+evaluation runs every pair of states, eight transients for npp_dor4_1 and
+npp_dp_1 and four for npp_dg_1, after the runs that set the clock
+inverter's input pulse. In that run each domino session took 295 to 569 s,
+eight sessions side by side on eight cores, and the whole stage 603 s.
+Characterisation times are given in *CI times*, section 4.
 
 #### 3.6.1 Simulation
 
@@ -777,22 +802,27 @@ comparison.
 
 The comparison was run as `.venv/bin/python -m pytest -q -s
 tests/test_char_compare.py` on build/lib and build/char of the `make lib`
-run committed at 24cb130 and the setup_falling searches at 1 ps steps of
-the run after it, with the reference that doc/studies/char_before.py made on
-the same netlists. The old characteriser finished every session. It compared
-1,480 delay, 1,480 transition, 1,750 energy and 540 constraint entries.
-Measured against its limit, the largest difference in a delay was 0.43 ps in
-140.6 ps (A to Y fall of npp_clkinv_2 at ss_075C_1v80) and in a transition
-0.93 ps in 28.3 ps (Q fall of npp_tspcdff_1 at ff_000C_1v80). Four energies
-are past their limit, the CLK rise energy of npp_dp_1 with the function false,
-near zero, 1.2% to 4.3% of the entry apart, and two constraints: setup_rising
-of A and A_N of npp_dp_1 at ss_075C_1v80 with 300 ps edges works with the
-data falling about 100 ps after CLK, fails just past that and works again
-further out, and the old search stopped at the outer crossing (-366 ps) and
-the present one at the inner (-101 and -105 ps). They are listed misses
-(tests/test_char_compare.py::test_energies_listed_apart_agree and
-test_brackets_listed_apart_meet), and the cause of the energies was not
-looked into. Every other constraint bracket met the earlier one within 2 ps.
+run committed at e369666, with the reference that
+doc/studies/char_before.py made on the same netlists and with the
+max_capacitance of that Liberty. The old characteriser finished every
+session. It compared 1,480 delay, 1,480 transition, 1,750 energy and 540
+constraint entries. Measured against its limit, the largest difference in a
+delay was 0.43 ps in 140.6 ps (A to Y fall of npp_clkinv_2 at ss_075C_1v80)
+and in a transition 0.93 ps in 28.3 ps (Q fall of npp_tspcdff_1 at
+ff_000C_1v80). The CLK rise energies of the domino cells are not compared
+(section 3.6), and every other energy agreed. One constraint is past its
+limit, setup_rising of A1 of npp_dor4_1 at tt_025C_1v80 with a 40 ps clock
+and 300 ps data edges, whose bracket ends 2.4 ps below the earlier one. It
+is a listed miss (tests/test_char_compare.py::test_brackets_listed_apart_meet),
+and its cause was not looked into. Every other constraint bracket met the
+earlier one within 2 ps. At ss_075C_1v80 with 300 ps edges, setup_rising of
+A and A_N of npp_dp_1 works with the data falling about 100 ps after CLK,
+fails just past that and works again further out, as the comparison on the
+Liberty of 8b1c401 found. Both characterisers now stop at the outer
+crossing, and the Liberty states -0.380 ns there, where it stated -0.101 and
+-0.105 ns before, so it lets the data fall later than the cell holds. The
+search stops at any crossing, a listed miss
+(tests/test_char.py::test_search_finds_the_top_crossing_above_a_working_pocket).
 The last rows of the clock tables of npp_tspcdff_1 at tt_025C_1v80 and
 ss_075C_1v80 are not compared, because their clock slew moved with
 max_transition (section 3.7).
@@ -804,68 +834,100 @@ and the X nfets in series, and it rises through the pull-up while X is low.
 When CLK falls, the clocked nfets turn off and X precharges, which turns the
 pull-up off, so Y then floats through the precharge at the level it reached,
 while the readers of the other phase evaluate on it. After a held 1, a false
-evaluation must bring Y within 10% of ground before CLK falls, and after a
-held 0, a true evaluation must bring Y within 10% of the supply. The Liberty
-of each domino cell states the condition for a block's timing as three
-limits, which OpenSTA checks: max_capacitance of Y, min_pulse_width_high of
-CLK and a max_transition of 200 ps on CLK.
+evaluation must bring Y within 10% of ground, and after a held 0, a true
+evaluation within 10% of the supply, and Y must stay there until CLK rises
+again. The Liberty of each domino cell states the condition for a block's
+timing as three limits, which OpenSTA checks: max_capacitance of Y,
+min_pulse_width_high of CLK and a max_transition of 150 ps on CLK.
 
-The condition is run on every pair of states. Each false state follows an
-evaluation of each least true state that has raised Y, and each least true
-state follows an evaluation of each false state that has held Y low, with a
-precharge in between that moves the data, so the foot and stack nodes stand
-as they do in use. The state that ends furthest from its rail changes with
-the load, and it need not be the state with the longest delay. A false
-evaluation is judged by the highest level of Y in the 200 ps after the
-falling CLK edge. A true one is judged by the largest distance of Y from the
-supply from the 50% point of the falling CLK edge to 200 ps after that edge,
-because the precharge of X turns the pull-up off from there. Both runs take
-time steps of at most 1 ps, because at the default step the level of a Y
-still rising at the falling edge came out about 1% of the supply too close
-to its rail. With CLK edges of 200 ps (20 to 80%), the largest load at which
+The condition is run as a block uses the cell. CLK comes from an
+npp_clkinv_2 whose input edges have the clock slew, and whose output is
+loaded so that the CLK rise at the pin has that slew (20 to 80%). The
+readers' phase comes from a second npp_clkinv_2 on CLK with 8 fF of wire. Y
+carries four pass stages of npp_dor4_1, each with every input on Y (16 pins,
+the heaviest reader set of cla8) and 5 fF on its output, and a wire. A load
+is the wire plus the readers' pin capacitance as the Liberty of npp_dor4_1
+states it (19.0 fF at ss_075C_1v80), the sum that OpenSTA forms, which is
+measured in each session by the pin runs of section 3.6. The CLK pulse is
+set at the pin, from 50% to 50%. A short pulse falls before CLK has reached
+the supply, so the input pulse of the clock inverter is found by a secant
+search to 0.25 ps for each pulse and each sense of the function, and every
+run must then land within 2 ps of the pulse asked for.
+
+Each false state follows an evaluation of each least true state that has
+raised Y to the supply, and each least true state follows an evaluation of
+each false state that has held Y low, with a precharge in between that moves
+the data 300 ps before CLK rises, so the foot and stack nodes stand as they
+do in use. The state that ends furthest from its rail changes with the load,
+and it need not be the state with the longest delay. A false evaluation is
+judged by the largest distance of Y from ground from the point where the
+falling CLK crosses 10% of the supply, where the clocked nfets are off, to
+the 50% point of the next rising CLK of the 1.0 ns clock of cla8. A true one
+is judged by the largest distance of Y from the supply from the 50% point of
+the falling CLK, where the precharge of X turns the pull-up off, to the same
+point. The readers lift a held low through the precharge, because their
+clocked feet charge the nodes under their inputs, and the next rising CLK
+lifts it again through the clocked nfets before it reaches 50%, by about
+0.5% of the supply for npp_dor4_1 at ss_075C_1v80 in a scratch run, not
+kept. Both runs take time steps of at most 1 ps.
+
+With the clock inverter loaded for a 150 ps rise, the largest load at which
 a CLK high pulse of 0.42 ns leaves Y within 10% of its rail in every pair is
-found by bisection of the log load to 1%, and max_capacitance is the smaller
-of that load and the transition load of section 3.6. At max_capacitance the
-least pulse is then found at CLK edges of 10 ps and of 200 ps, by bisection
-to 2 ps, and the larger, moved to the working side and rounded up to a whole
-picosecond, is min_pulse_width_high. A slower clock edge needs the longer
-pulse. The phase of 0.42 ns is set by cla8, whose 1.0 ns clock reaches the
-domino CLK pins of the routed block as a high phase of at least 0.490 ns at
-ss_075C_1v80 in OpenSTA, the stated 0.421 ns and the least pulse slack of
-*cla8 block*, section 7. The figures of the Liberty of commit
-24cb130 are listed below. In a run of the characteriser's two settling
-measurements at the stated load of ss_075C_1v80 and pulses of 0.420 and 0.421 ns, not kept, the
-rise of a true evaluation ended nearest its limit for npp_dor4_1 (9.8% of
-the supply against 9.0% for the fall) and npp_dp_1 (9.7% against 4.3%), and
-the fall of a false one for npp_dg_1 (9.9% against 7.3%).
+found by bisection of the log load to 1%, down to the readers' own
+capacitance, and max_capacitance is the smaller of that load and the
+transition load of section 3.6. At max_capacitance the least pulse is then
+found with 10 ps input edges on the unloaded inverter and with the 150 ps
+clock, by bisection to 2 ps, and the larger, moved to the working side and
+rounded up to a whole picosecond, is min_pulse_width_high. The phase of 0.42
+ns is set by cla8, whose 1.0 ns clock reaches the domino CLK pins of the
+routed block as a high phase of at least 0.490 ns at ss_075C_1v80 (*cla8
+block*, section 7). The CLK max_transition of 150 ps lies above the 116.2 ps
+of the slowest domino CLK pin of cla8 at ss_075C_1v80 and equals the clock
+slew limit of signoff's clocks item at tt_025C_1v80.
+
+The figures of the Liberty of the `make lib` run committed at e369666 are
+listed below. In that run the loaded clock inverter rose in 150 ps and fell
+in 110, 98 and 89 ps at ss, tt and ff, the unloaded one rose in 42 to 52 ps,
+and every CLK pulse landed within 1.5 ps of the one asked for.
 
 | Cell       | max_capacitance tt / ss / ff (fF) | min_pulse_width_high tt / ss / ff (ns) |
 |------------|-----------------------------------|----------------------------------------|
-| npp_dor4_1 | 72.8 / 49.5 / 91.9                | 0.421 / 0.421 / 0.421                  |
-| npp_dp_1   | 70.3 / 38.2 / 95.8                | 0.420 / 0.421 / 0.421                  |
-| npp_dg_1   | 74.0 / 50.7 / 96.6                | 0.421 / 0.421 / 0.421                  |
+| npp_dor4_1 | 72.2 / 47.1 / 93.4                | 0.420 / 0.420 / 0.420                  |
+| npp_dp_1   | 69.2 / 37.6 / 95.8                | 0.420 / 0.421 / 0.421                  |
+| npp_dg_1   | 72.9 / 47.5 / 98.2                | 0.421 / 0.421 / 0.420                  |
+
+A scratch sweep of npp_dor4_1 at ss_075C_1v80 with an earlier form of these
+decks (a 196 ps clock), not kept, put the largest held low between the
+readers alone and max_capacitance at the two ends. With the readers alone
+(19.0 fF and no wire), a pulse of 0.421 ns left a held low 9.55% of the
+supply from ground for npp_dor4_1 and npp_dg_1 and 9.00% for npp_dp_1 at
+ss_075C_1v80 with the 150 ps clock, in a run of the characteriser's own
+evaluations at that load, not kept. The limits hold for at most 16 reader
+pins on Y. In the same kind of run, five pass stages with every input on Y
+and no wire (23.8 fF, inside max_capacitance) left the held low of
+npp_dor4_1 11.0% from ground, and eight (38.0 fF) 14.5%, and no Liberty
+attribute that OpenSTA checks bounds the number of reader pins
+(review:reader_pins on signoff/pending).
 
 `signoff`'s arcs check does not simulate a pin's min_pulse_width_high, which
-it lists as not simulated. A min_pulse_width timing group, which it does
-simulate, was tried on npp_dor4_1 in a scratch copy on an earlier drawing and
-failed there as too long: signoff ran it as a true evaluation from a low Y
-(A2 high), which worked at 280 ps against the 400 ps tried, so a pulse stated
-for a false evaluation at max_capacitance read as padded there.
-tests/test_char_pulse.py compares the stated pair at ss_075C_1v80 with
-ngspice decks of its own, for the fall of npp_dor4_1 and for the rise of
-npp_dp_1. In its run on the Liberty of 24cb130, the stated 421 ps at 49.5 fF
-left the Y of npp_dor4_1 at 1.4% and 9.0% of the supply with 10 ps and 200
-ps edges, 70% of it left Y at 11.9% and 41.0%, and 0.42 ns at 1.3 times
-max_capacitance (64.3 fF) left Y at 20.5%. For npp_dp_1 the stated 421 ps at
-38.2 fF left Y 3.9% and 9.8% of the supply below it, 70% of it 45.7% and
-88.7%, and 0.42 ns at 49.6 fF left it 16.9% below. The rows rise_npp_dor4_1
-and rise_npp_dp_1 of section 3.5 run the same rise at the limits of the
-ss_075C_1v80 Liberty as benches of signoff. tests/test_domino_sta.py times
-one npp_dor4_1 behind npp_clkinv_2 (tests/cases/domino_stage.v and
-domino_stage.sdc) with OpenSTA at ss_075C_1v80. It passes at a 1.0 ns clock
-and 95% of max_capacitance, and OpenSTA reports a violation at 105% of
-max_capacitance (51.9 fF against 49.5 fF) and at a high phase of 95% of
-min_pulse_width_high (a clock of twice 95% of the stated pulse, 0.800 ns).
+it lists as not simulated. The rows limits_CELL of section 3.5 run each
+domino cell at the three limits of the ss_075C_1v80 Liberty with the clock
+inverter and the readers in benches of their own, and the rows
+rise_npp_dor4_1 and rise_npp_dp_1 the rise with straight CLK ramps and a
+capacitor. tests/test_char_pulse.py compares the stated pair at ss_075C_1v80
+with ngspice decks of its own, built in the same way, for the fall of
+npp_dor4_1 and for the rise of npp_dp_1. In its run on the Liberty of
+e369666, the stated 420 ps at 47.1 fF left the Y of npp_dor4_1 at 6.4% and
+9.9% of the supply with 10 ps and 150 ps clocks, 70% of it left Y at 18.2%
+and 38.1%, and 0.42 ns at 1.3 times max_capacitance (61.2 fF) left Y at
+17.2%. For npp_dp_1 the stated 421 ps at 37.6 fF left Y 4.9% and 9.6% of the
+supply below it, 70% of it 49.4% and 80.6%, and 0.42 ns at 48.8 fF left it
+16.3% below. tests/test_domino_sta.py times one npp_dor4_1 behind
+npp_clkinv_2 (tests/cases/domino_stage.v and domino_stage.sdc) with OpenSTA
+at ss_075C_1v80. It passes at a 1.0 ns clock and 95% of max_capacitance, and
+OpenSTA reports a violation at 105% of max_capacitance, at a high phase of
+95% of min_pulse_width_high, and at a CLK slew of 157.5 ps (33.8 fF on the
+clock inverter), while 142.5 ps (29.9 fF) passes.
 
 ### 3.7 npp_tspcdff_1 timing
 
@@ -1087,7 +1149,7 @@ pulse after a held 1 at this load in npp_dor4_1 and npp_dg_1 (422 ps), and
 in npp_dp_1 every standard-threshold variant also misses the pulse after a
 held 0 (422 ps or more). The stage drawn in npp_dp_1 settles after a held 0
 in exactly 420 ps, so its margin is nil at this load, and its max_capacitance
-at ss_075C_1v80 (38.2 fF, section 3.6.2) is set by that rise. The margins of
+at ss_075C_1v80 (37.6 fF, section 3.6.2) is set by that rise. The margins of
 the hold are thin as well: the worst move of a held Y at any corner at 0 C
 and 75 C is 7.7% to 7.9% of the supply, against the rule's 8%.
 
@@ -1155,10 +1217,10 @@ labels.
 
 On the cells with four pull-up fingers (six in npp_dp_1), two feet (three in
 npp_dp_1) and low-Vt output stacks, `signoff run signoff/npp.toml` on the
-tree of commit 5a723fa, with the routed cla8 of the run at b554d32 as its
-[routed] block, ended with SIGNOFF OPEN npp: 13 passed, faults open, goals
-not applicable. liberty passed 92 of 92 items, arcs 412 of 412, rebuilt 33
-of 33, routed 11 of 11, spec 32 of 32 and faults 4 of 5. The open faults
+tree of commit e369666, with the routed cla8 of `make cla8-flow` on the
+same tree as its [routed] block, ended with SIGNOFF OPEN npp: 13 passed,
+faults open, goals not applicable. liberty passed 92 of 92 items, arcs 412
+of 412, rebuilt 33 of 33, routed 11 of 11, spec 44 of 44 and faults 4 of 5. The open faults
 item is weak_keeper, which meets the keeper row (section 3.5, and the row
 npp:faults:weak_keeper of signoff/pending). The faults were
 reported as below.
