@@ -61,6 +61,17 @@ def wave_params(pin, level, edges, slots=2):
     return params
 
 
+def data_moves(spec, state, before, at, vdd):
+    """Data waves that stand at before and move to state at time at."""
+    waves = {}
+    for pin in spec.data:
+        if before[pin] == state[pin]:
+            waves[pin] = (state[pin], [])
+        else:
+            waves[pin] = (before[pin], [Edge(at, PREPARE_SLEW, state[pin] * vdd)])
+    return waves
+
+
 def pick_worst(delays):
     """Key of the largest delay; a missing delay is an error, never a pick."""
     if not delays:
@@ -185,13 +196,7 @@ class Bench:
         precharge = Edge(SETTLE, PREPARE_SLEW, 0.0)
         moves = precharge.end + 0.2e-9
         rise = Edge(moves + 0.3e-9 + slew / 0.6 / 2, slew, self.vdd)
-        waves = {}
-        for pin in self.spec.data:
-            if before[pin] == state[pin]:
-                waves[pin] = (state[pin], [])
-            else:
-                waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
-        return waves, precharge, rise
+        return data_moves(self.spec, state, before, moves, self.vdd), precharge, rise
 
     def data_point(self, pin, state, slew, load, guess, clock_slew):
         clock = self.spec.clock

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from nipipe.char import cells as cellspec
-from nipipe.char.measure import PREPARE_SLEW, SETTLE, SETTLE_STEP, Bench, Edge, wave_params
+from nipipe.char.measure import SETTLE, SETTLE_STEP, Bench, Edge, data_moves, wave_params
 from nipipe.char.spice import SUPPLIES, Around, CharError, Session, read_netlist
 
 DRIVER = "npp_clkinv_2"
@@ -212,12 +212,7 @@ class UseBench:
         if next_in.start < fall_in.end:
             raise CharError(f"{self.spec.name}: an inverter input pulse of {input_width * 1e12:.4g} "
                             f"ps leaves no precharge in the {PERIOD * 1e12:.4g} ps period")
-        waves = {}
-        for pin in self.spec.data:
-            if before[pin] == state[pin]:
-                waves[pin] = (state[pin], [])
-            else:
-                waves[pin] = (before[pin], [Edge(moves, PREPARE_SLEW, state[pin] * self.vdd)])
+        waves = data_moves(self.spec, state, before, moves, self.vdd)
         return waves, (0, [precharge, rise_in, fall_in, next_in]), drive, rise_at
 
     def _pin_pulse(self, state, before, slew, input_width, load, y_start, held=None):
