@@ -12,6 +12,7 @@ import pytest
 from nipipe.char import liberty
 from test_benches import _figures, _lets
 from test_margins import BENCHES, CONFIG, LIB, _function, _legal, _param, _ports, _printed, _text
+from test_rise_benches import plant
 
 SUPPLY  = 1.8
 LIMIT   = 10.0
@@ -282,15 +283,7 @@ def _copy(tmp_path):
 ])
 def test_limit_check_fails_on_a_planted_liberty(tmp_path, cell, attribute):
     _copy(tmp_path)
-    path = tmp_path / CORNER / f"{cell}.lib"
-    text = path.read_text()
-    found = re.search(rf"^(\s*{attribute} : )([0-9.]+);", text, re.M)
-    assert found, attribute
-    moved = f"{float(found.group(2)) * 1.1:.6g}"
-    note = (f"/* Deliberate test bug: the first {attribute} moved 10% up in a copy, so the\n"
-            f"   limits deck of npp_dg_1 no longer stands at the Liberty limits. */\n")
-    path.write_text(note + text[:found.start(2)] + moved + text[found.end(2):])
-    liberty.read(path)
+    plant(tmp_path / CORNER / f"{cell}.lib", attribute, "limits deck of npp_dg_1")
     with pytest.raises(AssertionError):
         _check_limits("npp_dg_1", tmp_path)
 

@@ -110,20 +110,26 @@ def test_rise_deck_stands_at_the_liberty_limits(cell):
     _check_limits(cell)
 
 
+def plant(path, attribute, deck):
+    """Moves the first attribute of a Liberty copy 10% up, so that deck no
+    longer stands at the Liberty limits."""
+    text = path.read_text()
+    found = re.search(rf"^(\s*{attribute} : )([0-9.]+);", text, re.M)
+    assert found, attribute
+    moved = f"{float(found.group(2)) * 1.1:.6g}"
+    note = (f"/* Deliberate test bug: the first {attribute} moved 10% up in a copy, so the\n"
+            f"   {deck} no longer stands at the Liberty limits. */\n")
+    path.write_text(note + text[:found.start(2)] + moved + text[found.end(2):])
+    liberty.read(path)
+
+
 @pytest.mark.parametrize("attribute", ["max_capacitance", "min_pulse_width_high", "max_transition"])
 def test_limit_check_fails_on_a_planted_liberty(tmp_path, attribute):
     cell = "npp_dp_1"
     (tmp_path / CORNER).mkdir()
     path = tmp_path / CORNER / f"{cell}.lib"
     shutil.copy(LIB / CORNER / f"{cell}.lib", path)
-    text = path.read_text()
-    found = re.search(rf"^(\s*{attribute} : )([0-9.]+);", text, re.M)
-    assert found, attribute
-    moved = f"{float(found.group(2)) * 1.1:.6g}"
-    note = (f"/* Deliberate test bug: the first {attribute} moved 10% up in a copy, so the\n"
-            f"   rise deck no longer stands at the Liberty limits. */\n")
-    path.write_text(note + text[:found.start(2)] + moved + text[found.end(2):])
-    liberty.read(path)
+    plant(path, attribute, "rise deck")
     with pytest.raises(AssertionError):
         _check_limits(cell, tmp_path)
 
